@@ -1,0 +1,1 @@
+"""Cell families. Each module registers its cells with `library.register`."""

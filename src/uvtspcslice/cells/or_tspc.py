@@ -1,0 +1,89 @@
+"""TSPC OR gates: conventional and diode-stacked variants.
+
+Schematics (by hand): netlists/uts_or2_conv_x1.sp, netlists/uts_or2_dio_x1.sp.
+
+Stick plan of uts_or2_conv_x1 (left to right):
+  NMOS  VSS |CLK| . |A| DN |B| . |CLK| VSS |DN| nl |CLK| X
+  PMOS                          DN |CLK| VDD |DN| X
+The footer is split in two (one per input branch) so the NMOS chain is one
+unbroken diffusion with DN in its middle. CLK reaches the latch clock device by a
+GatPoly line under the DN Metal1; the latch DN gate is split into an NMOS and a
+PMOS gate contact so that line can pass between them.
+"""
+from __future__ import annotations
+
+from ..layout import Canvas
+from .. import slice as S
+
+OR2_CONV_SITES = 8
+OR2_DIO_SITES = 10
+
+PL = 0.13        # gate length
+HL = PL / 2
+
+
+def or2_conv(c: Canvas) -> None:
+    wn, wf, wl = 0.8, 0.8, 0.8     # inputs, footers, latch NMOS
+    wpp, wpl = 0.5, 0.78           # precharge PMOS, latch PMOS
+    n = c.chain("n", 0.15, [
+        "VSS", ("CLK", wf), ("~fa", 0.2), ("A", wn), ("DN", 0.08), ("B", wn), ("~fb", 0.3),
+        ("CLK", wf), "VSS", ("DN", wl), ("~nl", 0.1), ("CLK", wl), "X"],
+        cont_lim={8: (0.0, 1.0)})
+    g_clka, g_a, g_b, g_clkb, g_dn, g_clk4 = n["g"]
+    d_vss1, _, d_dn, _, d_vss2, _, d_x = n["d"]
+    ntop = S.NMOS_BAND[0] + max(n["w"])
+    # PMOS chain aligned: its CLK gate on g_clkb, its DN gate on g_dn
+    x0p = g_clkb - HL - (0.34 + 0.0)     # left Activ edge so the first gate lands on g_clkb
+    p = c.chain("p", x0p, ["DN", ("CLK", wpp), "VDD", ("DN", wpl), "X"],
+                cont_lim={4: (2.83, 9.0)})
+    pg_clk, pg_dn = p["g"]
+    assert abs(pg_clk - g_clkb) < 1e-6 and abs(pg_dn - g_dn) < 1e-6, (p["g"], n["g"])
+    dp_dn, dp_vdd, dp_x = p["d"]
+    pbot_pp = S.PMOS_BAND[1] - wpp
+    pbot_pl = S.PMOS_BAND[1] - wpl
+
+    # rails
+    for x in (d_vss1, d_vss2):
+        c.m1(x - 0.08, S.VSS_RAIL[1] - 0.02, x + 0.08, S.NMOS_BAND[0] + 0.2)
+    c.m1(dp_vdd - 0.08, S.PMOS_BAND[1] - 0.2, dp_vdd + 0.08, S.VDD_RAIL[0] + 0.02)
+
+    # --- gate contacts -------------------------------------------------------
+    y_dn_n, y_clk, y_dn_p, y_in = 1.50, 1.895, 2.29, 2.30
+    # CLK: footer A gate contact, shared column (footer B + precharge), latch clock by poly
+    c.pcont(g_clka, y_clk, "h")
+    c.pcont(g_clkb, y_clk, "h")
+    c.poly(g_clka - HL, ntop, g_clka + HL, y_clk)
+    c.poly(g_clkb - HL, ntop, g_clkb + HL, pbot_pp)          # shared N/P CLK column
+    c.poly(g_clkb, y_clk - HL, g_clk4 + HL, y_clk + HL)       # line to the latch clock
+    c.poly(g_clk4 - HL, ntop, g_clk4 + HL, y_clk + HL)
+    # DN: latch NMOS and PMOS gates, each its own contact
+    c.poly(g_dn - HL, ntop, g_dn + HL, y_dn_n)
+    c.pcont(g_dn, y_dn_n, "v")
+    c.poly(g_dn - HL, y_dn_p, g_dn + HL, pbot_pl)
+    c.pcont(g_dn, y_dn_p, "v")
+    # inputs above the CLK wire
+    xa = g_a - 0.005
+    c.poly(g_a - HL, ntop, g_a + HL, y_in)
+    c.pcont(xa, y_in, "v")
+    c.poly(g_b - HL, ntop, g_b + HL, y_in)
+    c.pcont(g_b, y_in, "v")
+
+    # --- Metal1 ----------------------------------------------------------------
+    # CLK wire and pin (track 1)
+    c.wire([(g_clka, y_clk), (g_clkb, y_clk)])
+    c.vpin("CLK", 1, 1.70, 3.30, "input", "clock")
+    # DN: N contact -> latch NMOS gate; P contact -> latch PMOS gate; join
+    c.wire([(d_dn, ntop - 0.2), (d_dn, y_dn_n), (g_dn, y_dn_n)])
+    c.wire([(dp_dn, S.PMOS_BAND[1] - 0.25), (dp_dn, y_dn_p), (g_dn, y_dn_p)])
+    c.wire([(g_dn, y_dn_n), (g_dn, y_dn_p)])
+    # inputs: A on track 2, B on track 3
+    c.vpin("A", 2, 2.16, 3.30)
+    c.vpin("B", 3, 2.16, 3.30)
+    c.m1(3 * S.SITE + 0.10, y_in - 0.13, g_b, y_in + 0.13)
+    # X on track 7
+    c.vpin("X", 7, 0.48, 3.30, "output")
+    c.m1(dp_x - 0.08, 2.70, 7 * S.SITE, S.PMOS_BAND[1])
+
+
+def or2_dio(c: Canvas) -> None:
+    pass

@@ -1,0 +1,74 @@
+"""The cell list: one entry per cell, the name every tool relies on.
+
+Naming: uts_<function>[_<variant>]_x<drive>
+  variant conv = conventional TSPC, dio = diode-stacked (ULPD pair + stacked NMOS)
+  physical cells: uts_tap, uts_tiehi, uts_tielo, uts_fill<N>
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from typing import Callable
+
+from .cells import physical, or_tspc
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    sites: int
+    draw: Callable
+    kind: str                      # logic | tap | tie | fill
+    pins: tuple[str, ...]          # subckt port order (signal pins, then VDD VSS)
+    function: str = ""             # human text
+    clock: str | None = None       # clock pin of a clocked cell
+    tie_contacts: bool = True
+    variant: str | None = None     # conv | dio
+
+
+CELLS: dict[str, CellSpec] = {}
+
+
+def register(spec: CellSpec) -> CellSpec:
+    if spec.name in CELLS:
+        raise ValueError(f"duplicate cell {spec.name}")
+    CELLS[spec.name] = spec
+    return spec
+
+
+register(CellSpec("uts_tap", 1, physical.tap, "tap", ("VDD", "VSS"),
+                  "substrate and well tie, one contact each"))
+register(CellSpec("uts_tiehi", 3, physical.tiehi, "tie", ("HI", "VDD", "VSS"),
+                  "constant 1"))
+register(CellSpec("uts_tielo", 3, physical.tielo, "tie", ("LO", "VDD", "VSS"),
+                  "constant 0"))
+for n in (1, 2, 4, 8):
+    register(CellSpec(f"uts_fill{n}", n, physical.fill, "fill", ("VDD", "VSS"),
+                      f"filler, {n} site(s), tie diffusion without contacts",
+                      tie_contacts=False))
+register(CellSpec("uts_or2_conv_x1", or_tspc.OR2_CONV_SITES, or_tspc.or2_conv, "logic",
+                  ("CLK", "A", "B", "X", "VDD", "VSS"),
+                  "X = A | B, evaluated while CLK is high, held while CLK is low",
+                  clock="CLK", variant="conv"))
+register(CellSpec("uts_or2_dio_x1", or_tspc.OR2_DIO_SITES, or_tspc.or2_dio, "logic",
+                  ("CLK", "A", "B", "X", "VDD", "VSS"),
+                  "X = A | B, evaluated while CLK is high, held while CLK is low",
+                  clock="CLK", variant="dio"))
+
+
+class UnknownCell(KeyError):
+    def __str__(self):
+        return (f"unknown cell '{self.args[0]}'; known cells: "
+                + ", ".join(sorted(CELLS)))
+
+
+def get(name: str) -> CellSpec:
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise UnknownCell(name) from None
+
+
+def select(names: list[str] | None) -> list[CellSpec]:
+    if not names:
+        return list(CELLS.values())
+    return [get(n) for n in names]

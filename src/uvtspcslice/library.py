@@ -23,6 +23,19 @@ class CellSpec:
     clock: str | None = None       # clock pin of a clocked cell
     tie_contacts: bool = True
     variant: str | None = None     # conv | dio
+    verilog: Callable | None = None  # name -> behavioural Verilog module text
+
+    @property
+    def signals(self) -> tuple[str, ...]:
+        return tuple(p for p in self.pins if p not in ("VDD", "VSS"))
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return tuple(p for p in self.signals if p not in self.outputs and p != self.clock)
+
+    @property
+    def outputs(self) -> tuple[str, ...]:
+        return tuple(p for p in self.signals if p in ("X", "Q", "QN", "HI", "LO", "Y", "Z"))
 
 
 CELLS: dict[str, CellSpec] = {}
@@ -35,24 +48,25 @@ def register(spec: CellSpec) -> CellSpec:
     return spec
 
 
+PV = physical.verilog
 register(CellSpec("uts_tap", 1, physical.tap, "tap", ("VDD", "VSS"),
-                  "substrate and well tie, one contact each"))
+                  "substrate and well tie, one contact per site", verilog=PV))
 register(CellSpec("uts_tiehi", 3, physical.tiehi, "tie", ("HI", "VDD", "VSS"),
-                  "constant 1"))
+                  "constant 1", verilog=PV))
 register(CellSpec("uts_tielo", 3, physical.tielo, "tie", ("LO", "VDD", "VSS"),
-                  "constant 0"))
+                  "constant 0", verilog=PV))
 for n in (1, 2, 4, 8):
     register(CellSpec(f"uts_fill{n}", n, physical.fill, "fill", ("VDD", "VSS"),
                       f"filler, {n} site(s), tie diffusion without contacts",
-                      tie_contacts=False))
+                      tie_contacts=False, verilog=PV))
 register(CellSpec("uts_or2_conv_x1", or_tspc.OR2_CONV_SITES, or_tspc.or2_conv, "logic",
                   ("CLK", "A", "B", "X", "VDD", "VSS"),
                   "X = A | B, evaluated while CLK is high, held while CLK is low",
-                  clock="CLK", variant="conv"))
+                  clock="CLK", variant="conv", verilog=or_tspc.verilog))
 register(CellSpec("uts_or2_dio_x1", or_tspc.OR2_DIO_SITES, or_tspc.or2_dio, "logic",
                   ("CLK", "A", "B", "X", "VDD", "VSS"),
                   "X = A | B, evaluated while CLK is high, held while CLK is low",
-                  clock="CLK", variant="dio"))
+                  clock="CLK", variant="dio", verilog=or_tspc.verilog))
 
 
 class UnknownCell(KeyError):

@@ -166,3 +166,30 @@ def or2_dio(c: Canvas) -> None:
     xb = 10 * S.SITE
     c.vpin("X", 10, 0.48, 3.30, "output")
     c.m1(dp_x - 0.08, 2.70, xb, S.PMOS_BAND[1])
+
+
+def verilog(name: str) -> str:
+    """Behavioural model: X takes A|B at the rising CLK edge and holds it while CLK is
+    low. While CLK is high the dynamic node can only fall, so an input that rises
+    during evaluation drives X high, one that falls cannot bring it back."""
+    return f"""\
+`celldefine
+module {name} (CLK, A, B, X);
+  input CLK, A, B;
+  output X;
+  reg q;
+  reg notifier;
+  always @(posedge CLK) q <= A | B;
+  always @(A or B) if (CLK === 1'b1 && (A | B) === 1'b1) q <= 1'b1;
+  always @(notifier) q <= 1'bx;
+  assign X = q;
+  specify
+    (posedge CLK => (X +: 1'b1)) = (0.0, 0.0);
+    $setup(A, posedge CLK, 0.0, notifier);
+    $setup(B, posedge CLK, 0.0, notifier);
+    $hold(negedge CLK, A, 0.0, notifier);
+    $hold(negedge CLK, B, 0.0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+"""

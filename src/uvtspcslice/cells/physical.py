@@ -56,3 +56,11 @@ def tielo(c: Canvas) -> None:
 
 def fill(c: Canvas) -> None:
     """Rails and tie diffusion, no contacts."""
+
+
+def verilog(name: str) -> str:
+    if name == "uts_tiehi":
+        return f"`celldefine\nmodule {name} (HI);\n  output HI;\n  assign HI = 1'b1;\nendmodule\n`endcelldefine\n"
+    if name == "uts_tielo":
+        return f"`celldefine\nmodule {name} (LO);\n  output LO;\n  assign LO = 1'b0;\nendmodule\n`endcelldefine\n"
+    return f"`celldefine\nmodule {name} ();\nendmodule\n`endcelldefine\n"

@@ -22,6 +22,7 @@ from .. import BUILD, pdk
 from .. import slice as S
 from ..build import atomic_write_gds, draw
 from ..library import CellSpec, get
+from ..util import euler_pairs
 
 
 @dataclass
@@ -99,21 +100,8 @@ def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 2) -> DrcResult:
 # --- benches ---------------------------------------------------------------
 
 def _abut_sequence(names: list[str]) -> list[str]:
-    """A sequence holding every ordered pair (a, b) adjacent (Eulerian circuit
-    of the complete directed graph with loops)."""
-    n = len(names)
-    if n == 1:
-        return names * 2
-    out_edges = {i: list(range(n)) for i in range(n)}
-    stack, circuit = [0], []
-    while stack:
-        v = stack[-1]
-        if out_edges[v]:
-            stack.append(out_edges[v].pop())
-        else:
-            circuit.append(stack.pop())
-    circuit.reverse()
-    return [names[i] for i in circuit]
+    """A sequence holding every ordered pair of cells side by side."""
+    return [names[i] for i in euler_pairs(len(names))]
 
 
 def bench_layout(specs: list[CellSpec], row_sites: int = 120,

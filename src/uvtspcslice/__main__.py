@@ -1,0 +1,71 @@
+"""Command line: python -m uvtspcslice <command> [cells...]
+
+  build     GDS of each cell in build/gds/ and the library GDS
+  views     lib/uvtspcslice.v (and later LEF / Liberty)
+  png       build/png/<cell>.png pictures, docs/ pictures
+  drc | lvs | sim | dc | xor   one check; exit 1 if any row fails
+  check     all checks
+  report    all checks, then reports/cells.md
+"""
+from __future__ import annotations
+
+import sys
+import time
+
+from . import pdk
+
+
+def _table(rows) -> None:
+    for r in rows:
+        print(f"{'ok  ' if r.ok else 'FAIL'} {r.check:7s} {r.cell:22s} {r.detail}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] in ("-h", "--help"):
+        print(__doc__)
+        return 0
+    cmd, names = argv[0], argv[1:]
+    try:
+        from . import library
+        if cmd == "build":
+            from .build import main as build_main
+            return build_main(names)
+        if cmd == "views":
+            from .views import verilog
+            print(verilog.write())
+            return 0
+        if cmd == "png":
+            from .docs import pictures
+            pictures(names)
+            return 0
+        from .checks import CHECKS, run
+        if cmd in CHECKS:
+            rows = run(cmd, names or None)
+            _table(rows)
+            return 0 if all(r.ok for r in rows) else 1
+        if cmd in ("check", "report"):
+            rows = []
+            for kind in CHECKS:
+                t = time.time()
+                print(f"== {kind}", flush=True)
+                rows += run(kind, names or None)
+                print(f"   {kind} done in {time.time() - t:.0f} s", flush=True)
+            _table(rows)
+            if cmd == "report":
+                from .report import write
+                write(library.select(names or None), rows)
+                print("wrote reports/cells.md")
+            return 0 if all(r.ok for r in rows) else 1
+        print(f"unknown command '{cmd}'\n{__doc__}", file=sys.stderr)
+        return 2
+    except library.UnknownCell as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    except pdk.SetupError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 3
+
+
+if __name__ == "__main__":
+    sys.exit(main())

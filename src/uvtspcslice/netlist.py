@@ -1,0 +1,95 @@
+"""One hand-written schematic source per cell (netlists/<cell>.sp, M-device CDL form)
+and its two renderings: CDL for the kit LVS (M lines) and ngspice (X lines, the kit's
+MOS models are subcircuits)."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    devices: list[list[str]]     # tokens of each M line
+
+
+def _lines(text: str) -> list[str]:
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def parse(text: str) -> list[Subckt]:
+    subs: list[Subckt] = []
+    cur = None
+    for line in _lines(text):
+        tok = line.split()
+        head = tok[0].upper()
+        if head == ".SUBCKT":
+            cur = Subckt(tok[1], tok[2:], [])
+        elif head == ".ENDS":
+            if cur is None:
+                raise ValueError(".ENDS without .SUBCKT")
+            subs.append(cur)
+            cur = None
+        elif cur is not None and head.startswith("M"):
+            if len(tok) < 6:
+                raise ValueError(f"short device line: {line}")
+            cur.devices.append(tok)
+        elif cur is not None and head.startswith("X"):
+            cur.devices.append(tok)
+    if cur is not None:
+        raise ValueError(f"subckt {cur.name} has no .ENDS")
+    return subs
+
+
+def to_cdl(text: str) -> str:
+    """The source is already CDL; normalise units so both LVS decks read it."""
+    return text
+
+
+def to_ngspice(text: str) -> str:
+    """M lines -> X lines (kit models are subcircuits)."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.lstrip()
+        if s[:1] in ("M", "m") and not s.upper().startswith(("MODEL",)):
+            out.append("X" + s)
+        elif s.upper().startswith("*.PININFO"):
+            out.append("* " + s)
+        else:
+            out.append(raw)
+    return "\n".join(out) + "\n"
+
+
+def ports(text: str, name: str) -> list[str]:
+    for s in parse(text):
+        if s.name == name:
+            return s.ports
+    raise KeyError(f"subckt {name} not found")
+
+
+def device_count(text: str, name: str) -> int:
+    for s in parse(text):
+        if s.name == name:
+            return len(s.devices)
+    raise KeyError(name)
+
+
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
+
+
+def subckt_ports(text: str, name: str) -> list[str]:
+    """Port order of a subckt in any SPICE text (e.g. an extracted netlist)."""
+    for m in _SUBCKT.finditer(text):
+        if m.group(1) == name:
+            return m.group(2).split()
+    raise KeyError(f"subckt {name} not in netlist")

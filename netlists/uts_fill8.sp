@@ -1,5 +1,5 @@
 * uts_fill8 -- filler, 8 site(s). Written by hand. No devices; rails only.
-* The tie diffusion has no contacts: it is tied by abutting cells (see docs/slice.md).
+* Its ties are contacted like every cell's (see docs/slice.md).
 .SUBCKT uts_fill8 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS uts_fill8

@@ -38,6 +38,7 @@ class Canvas:
     layout: db.Layout = field(default=None)
     pins: list[Pin] = field(default_factory=list)
     tie_contacts: bool = True
+    psd_cuts: list = field(default_factory=list)   # (x0, y0, x1, y1) removed from pSD
 
     def __post_init__(self):
         if self.layout is None:
@@ -284,6 +285,9 @@ class Canvas:
             if shapes.is_empty():
                 continue
             reg = db.Region(shapes).merged()
+            if lname == "pSD":
+                for b in self.psd_cuts:
+                    reg -= db.Region(db.Box(*(nm(v) for v in b)))
             shapes.clear()
             shapes.insert(reg)
         return self.cell

@@ -49,16 +49,15 @@ def register(spec: CellSpec) -> CellSpec:
 
 
 PV = physical.verilog
-register(CellSpec("uts_tap", 1, physical.tap, "tap", ("VDD", "VSS"),
-                  "substrate and well tie, one contact per site", verilog=PV))
+register(CellSpec("uts_tap", 2, physical.tap, "tap", ("VDD", "VSS"),
+                  "strong substrate and well tie, two contacts each", verilog=PV))
 register(CellSpec("uts_tiehi", 3, physical.tiehi, "tie", ("HI", "VDD", "VSS"),
                   "constant 1", verilog=PV))
 register(CellSpec("uts_tielo", 3, physical.tielo, "tie", ("LO", "VDD", "VSS"),
                   "constant 0", verilog=PV))
 for n in (1, 2, 4, 8):
     register(CellSpec(f"uts_fill{n}", n, physical.fill, "fill", ("VDD", "VSS"),
-                      f"filler, {n} site(s), tie diffusion without contacts",
-                      tie_contacts=False, verilog=PV))
+                      f"filler, {n} site(s), with contacted ties", verilog=PV))
 register(CellSpec("uts_or2_conv_x1", or_tspc.OR2_CONV_SITES, or_tspc.or2_conv, "logic",
                   ("CLK", "A", "B", "X", "VDD", "VSS"),
                   "X = A | B, evaluated while CLK is high, held while CLK is low",

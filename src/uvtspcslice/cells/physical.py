@@ -1,9 +1,10 @@
 """Physical cells: tap, tie-hi, tie-lo, fill.
 
-Tap policy (docs/slice.md): every logic cell carries abutted ties under both rails
-with one contact per site. Fill cells carry the tie diffusion without contacts;
-uts_tap restores contacts inside long fill runs (LU.c/LU.c1: an abutted tie may not
-extend more than 6 um beyond a Cont).
+Tap policy (docs/slice.md): every cell, fills included, carries abutted ties under
+both rails with one contact per site, so any row of our cells and sg13g2_stdcell
+cells is tied everywhere (LU.a/LU.b, 20 um) and no tie diffusion runs more than
+0.24 um past a contact (LU.c/LU.d, 6 um). No tap insertion is needed. uts_tap is a
+stronger tie (two contacts on a taller tie under each rail) for macro edges.
 """
 from __future__ import annotations
 
@@ -12,7 +13,19 @@ from .. import slice as S
 
 
 def tap(c: Canvas) -> None:
-    """Only the slice: rails, ties with contacts, wells."""
+    """Two sites; in the middle the ties grow into the cell with a second contact each:
+    p+ up to y=0.49, n+ down to y=3.29, both 0.33 um from the cell edges, so they keep
+    Act.b and pSD.d from any neighbour's devices."""
+    x0, x1 = 0.33, 0.63
+    xc = (x0 + x1) / 2
+    c.box("Activ", x0, 0.0, x1, 0.49)
+    c.box("pSD", x0 - 0.03, 0.0, x1 + 0.03, 0.52)
+    c.box("Activ", x0, 3.29, x1, S.HEIGHT)
+    c.psd_cuts.append((x0 - 0.03, 3.26, x1 + 0.03, S.HEIGHT))   # n+ stays out of pSD
+    c.box("Cont", xc - 0.08, 0.26, xc + 0.08, 0.42)
+    c.box("Cont", xc - 0.08, 3.36, xc + 0.08, 3.52)
+    c.m1(xc - 0.08, 0.0, xc + 0.08, 0.47)
+    c.m1(xc - 0.08, 3.31, xc + 0.08, S.HEIGHT)
 
 
 def _tie(c: Canvas, hi: bool) -> None:
@@ -55,7 +68,7 @@ def tielo(c: Canvas) -> None:
 
 
 def fill(c: Canvas) -> None:
-    """Rails and tie diffusion, no contacts."""
+    """Rails and contacted ties only."""
 
 
 def verilog(name: str) -> str:

@@ -1,0 +1,45 @@
+# uvtspcslice -- `make` builds everything, `make test` runs every check.
+# Both run setup/setup.sh first (venv with pinned packages; idempotent).
+PY      := .venv/bin/python
+SETUP   := .venv/.setup-done
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all setup gds views png test drc lvs sim dc xor check report bench clean
+
+all: setup gds views
+
+setup:
+	@setup/setup.sh
+
+$(SETUP):
+	@setup/setup.sh
+
+gds: $(SETUP)
+	$(PY) -m uvtspcslice build
+
+views: $(SETUP)
+	$(PY) -m uvtspcslice views
+
+png: $(SETUP)
+	$(PY) -m uvtspcslice png
+
+# every check with its negative tests
+test: setup
+	$(PY) -m pytest -q tests
+
+# one check each (positive run over the library)
+drc lvs sim dc xor: $(SETUP)
+	$(PY) -m uvtspcslice $@
+
+check: $(SETUP)
+	$(PY) -m uvtspcslice check
+
+report: $(SETUP)
+	$(PY) -m uvtspcslice report
+
+bench: $(SETUP)
+	$(PY) scripts/bench_test_time.py
+
+clean:
+	rm -rf build

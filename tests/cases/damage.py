@@ -1,0 +1,87 @@
+"""Planted faults the tests apply to copies of our cells and views (test inputs
+written by the project). Each must be caught by its check."""
+from __future__ import annotations
+
+import re
+
+import klayout.db as db
+
+UM = 1000  # dbu per um
+
+
+def _layer(ly: db.Layout, l: int, d: int = 0) -> int:
+    return ly.layer(l, d)
+
+
+def drc_m1_spacing_cut(ly: db.Layout, cells: dict, cell: str = "uts_or2_conv_x1",
+                       gap: float = 0.10) -> str:
+    """A Metal1 bar placed `gap` um right of the cell's X pin bar (M1.b is 0.18 um)."""
+    c = cells[cell]
+    m1 = _layer(ly, 8, 0)
+    pin = _layer(ly, 8, 2)
+    bars = [s.bbox() for s in c.shapes(pin).each() if s.bbox().height() > 2000]
+    x_bar = max(bars, key=lambda b: b.right)          # the rightmost tall pin: X
+    x0 = x_bar.right + int(gap * UM)
+    c.shapes(m1).insert(db.Box(x0, 1000, x0 + 200, 2000))
+    return f"Metal1 bar {gap} um from X in {cell}"
+
+
+def _boxes(c: db.Cell, li: int) -> list[db.Box]:
+    return [s.bbox() for s in c.shapes(li).each()]
+
+
+def lvs_remove_gate_contact(ly: db.Layout, cell: db.Cell, pin: str = "A") -> str:
+    """Remove the only Cont of the input gate node `pin`: the one under the pin's Metal1."""
+    cont = _layer(ly, 6, 0)
+    poly = db.Region(cell.shapes(_layer(ly, 5, 0)))
+    text = _layer(ly, 8, 25)
+    m1 = db.Region(cell.shapes(_layer(ly, 8, 0))).merged()
+    label = [s.text for s in cell.shapes(text).each() if s.is_text() and s.text.string == pin][0]
+    pt = label.trans.disp
+    net_m1 = m1.interacting(db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1)))
+    victims = [s for s in cell.shapes(cont).each()
+               if net_m1.interacting(db.Region(s.bbox())).count()
+               and poly.interacting(db.Region(s.bbox())).count()]
+    if len(victims) != 1:
+        raise AssertionError(f"expected one gate contact on {pin}, found {len(victims)}")
+    cell.shapes(cont).erase(victims[0])
+    return f"only contact of the {pin} gate removed"
+
+
+# where each cell's dynamic-node (DN) Metal1 wire runs horizontally: (x, y) in um
+DN_WIRE = {"uts_or2_conv_x1": (2.07, 1.50), "uts_or2_dio_x1": (3.19, 1.50)}
+
+
+def lvs_cut_inner_node(ly: db.Layout, cell: db.Cell) -> str:
+    """Cut the dynamic node's Metal1 wire with a 0.3 um slot; the wire must split."""
+    x, y = DN_WIRE[cell.name]
+    m1 = _layer(ly, 8, 0)
+    before = db.Region(cell.shapes(m1)).merged()
+    xx, yy = int(x * UM), int(y * UM)
+    cut = db.Region(db.Box(xx - 150, yy - 120, xx + 150, yy + 120))
+    after = (before - cut).merged()
+    if after.count() <= before.count():
+        raise AssertionError(f"cut at ({x}, {y}) did not split a wire in {cell.name}")
+    cell.shapes(m1).clear()
+    cell.shapes(m1).insert(after)
+    return f"DN wire cut at x={x:.2f} um"
+
+
+def model_swap_ports(verilog: str, module: str, a: str = "CLK", b: str = "A") -> str:
+    """Swap two inputs inside a module of the model (the pins keep their names, the
+    behaviour sees them exchanged), as if the two pins were wired crosswise."""
+    start = verilog.index(f"module {module} ")
+    end = verilog.index("endmodule", start)
+    body = verilog[start:end]
+    head, rest = body.split(";", 1)
+    tmp = "__SWAP__"
+    rest = re.sub(rf"\b{a}\b", tmp, rest)
+    rest = re.sub(rf"\b{b}\b", a, rest)
+    rest = rest.replace(tmp, b)
+    return verilog[:start] + head + ";" + rest + verilog[end:]
+
+
+def strip_tie_contacts(ly: db.Layout, cell: db.Cell) -> str:
+    """Remove every Cont of a (fill) cell: its ties become contact-free diffusion."""
+    cell.shapes(_layer(ly, 6, 0)).clear()
+    return f"tie contacts of {cell.name} removed"

@@ -1,0 +1,34 @@
+"""Extracted netlists in ngspice against the Verilog models in Icarus, tt and ss."""
+import pytest
+
+from uvtspcslice import LIB
+from uvtspcslice.build import gds_path
+from uvtspcslice.library import get, select
+from uvtspcslice.verify.extract import extract
+from uvtspcslice.verify.function import check_clocked
+from tests.cases import damage
+
+LOGIC = [s.name for s in select(None) if s.kind == "logic"]
+
+
+@pytest.fixture(scope="module")
+def extracted(built):
+    return {n: extract(gds_path(n), n) for n in LOGIC}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("name", LOGIC)
+def test_extracted_matches_model(extracted, name, corner):
+    r = check_clocked(get(name), extracted[name], corner)
+    assert r.compared >= 2 * 16, r
+    assert r.ok, r.mismatches[:5]
+
+
+def test_model_with_swapped_inputs_is_caught(extracted, tmp_path):
+    """CLK and A exchanged inside the OR2 model. (A and B cannot be told apart by any
+    vector: OR is symmetric in them, so the swap planted is CLK <-> A.)"""
+    name = "uts_or2_conv_x1"
+    bad = tmp_path / "bad.v"
+    bad.write_text(damage.model_swap_ports((LIB / "uvtspcslice.v").read_text(), name, "CLK", "A"))
+    r = check_clocked(get(name), extracted[name], "tt", model=bad, run_dir=tmp_path / "run")
+    assert not r.ok and r.mismatches

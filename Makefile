@@ -5,9 +5,9 @@ SETUP   := .venv/.setup-done
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup gds views png test drc lvs sim dc xor check report bench clean
+.PHONY: all setup gds views png test drc lvs sim dc xor sta check report bench clean
 
-all: setup gds views
+all: setup gds views png
 
 setup:
 	@setup/setup.sh
@@ -18,7 +18,8 @@ $(SETUP):
 gds: $(SETUP)
 	$(PY) -m uvtspcslice build
 
-views: $(SETUP)
+# characterization at tt/ss/ff (parallel), Liberty, LEF, Verilog, datasheets
+views: $(SETUP) gds
 	$(PY) -m uvtspcslice views
 
 png: $(SETUP)
@@ -31,6 +32,9 @@ test: setup
 # one check each (positive run over the library)
 drc lvs sim dc xor: $(SETUP)
 	$(PY) -m uvtspcslice $@
+
+sta: $(SETUP)
+	$(PY) -m uvtspcslice sta
 
 check: $(SETUP)
 	$(PY) -m uvtspcslice check

@@ -52,11 +52,11 @@ module uts_or2_conv_x1 (CLK, A, B, X);
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
-    (posedge CLK => (X +: 1'b1)) = (0.0, 0.0);
-    $setup(A, posedge CLK, 0.0, notifier);
-    $setup(B, posedge CLK, 0.0, notifier);
-    $hold(negedge CLK, A, 0.0, notifier);
-    $hold(negedge CLK, B, 0.0, notifier);
+    (posedge CLK => (X +: 1'b1)) = (0.0999, 0.0438);
+    $setuphold(posedge CLK, A, -0.0023, 0.1312, notifier);
+    $hold(negedge CLK, A, 0.0000, notifier);
+    $setuphold(posedge CLK, B, -0.0023, 0.1312, notifier);
+    $hold(negedge CLK, B, 0.0000, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -72,11 +72,11 @@ module uts_or2_dio_x1 (CLK, A, B, X);
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
-    (posedge CLK => (X +: 1'b1)) = (0.0, 0.0);
-    $setup(A, posedge CLK, 0.0, notifier);
-    $setup(B, posedge CLK, 0.0, notifier);
-    $hold(negedge CLK, A, 0.0, notifier);
-    $hold(negedge CLK, B, 0.0, notifier);
+    (posedge CLK => (X +: 1'b1)) = (0.1404, 0.0435);
+    $setuphold(posedge CLK, A, -0.0340, 0.1687, notifier);
+    $hold(negedge CLK, A, 0.0000, notifier);
+    $setuphold(posedge CLK, B, -0.0340, 0.1687, notifier);
+    $hold(negedge CLK, B, 0.0000, notifier);
   endspecify
 endmodule
 `endcelldefine

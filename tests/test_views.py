@@ -1,16 +1,129 @@
-"""Committed views equal the regenerated ones; the Verilog compiles in Icarus."""
+"""Views: committed LEF, Liberty and Verilog equal the regenerated ones; LEF agrees with
+the layout; OpenSTA reads every Liberty cleanly and times a path through each cell; one
+arc per cell re-simulated within 10 % of its table entry. Planted faults caught."""
+import random
+import shutil
 import subprocess
 
-from uvtspcslice import LIB, pdk
-from uvtspcslice.views import verilog
+import pytest
+
+from uvtspcslice import BUILD, LIB, pdk
+from uvtspcslice import charlib
+from uvtspcslice.library import get, select
+from uvtspcslice.sim import CORNERS
+from uvtspcslice.verify import sta
+from uvtspcslice.verify.arc import check_arc
+from uvtspcslice.util import numeric_diff
+from uvtspcslice.views import lef, liberty, verilog
+
+LOGIC = [s.name for s in select(None) if s.kind == "logic"]
 
 
-def test_verilog_committed_equals_generated():
-    assert (LIB / "uvtspcslice.v").read_text() == verilog.text(), \
-        "lib/uvtspcslice.v is stale: run `make views` and commit it"
+# --- LEF ---------------------------------------------------------------------
+
+def test_lef_committed_equals_generated(built):
+    assert (LIB / "uvtspcslice.lef").read_text() == lef.text(), \
+        "lib/uvtspcslice.lef is stale: run `make views` and commit it"
+
+
+def test_lef_agrees_with_layout(built):
+    assert lef.check_against_layout((LIB / "uvtspcslice.lef").read_text(), select(None)) == []
+
+
+def test_lef_check_catches_a_moved_pin(built):
+    text = (LIB / "uvtspcslice.lef").read_text()
+    start = text.index("MACRO uts_or2_conv_x1")
+    pin = text.index("  PIN A", start)
+    rect = text.index(" RECT ", pin) + 1
+    end = text.index(";", rect)
+    x0, y0, x1, y1 = (float(v) for v in text[rect + 4:end].split())
+    moved = text[:rect] + f"RECT {x0 + 0.6:.3f} {y0} {x1 + 0.6:.3f} {y1} " + text[end:]
+    bad = lef.check_against_layout(moved, [get("uts_or2_conv_x1")])
+    assert any("uts_or2_conv_x1.A" in b for b in bad), bad
+
+
+# --- Liberty --------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def characterized(built):
+    """Characterize every cell at every corner now (in parallel), from this checkout."""
+    charlib.run()
+    return True
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_liberty_committed_equals_generated(characterized, corner):
+    specs = select(None)
+    chars, leak = charlib.load(corner, specs)
+    fresh = liberty.text(corner, specs, chars, leak)
+    diff = numeric_diff(liberty.lib_path(corner).read_text(), fresh)
+    assert not diff, f"{liberty.lib_path(corner).name} differs from the regenerated one " \
+        f"(run `make views`): {diff}"
+
+
+def test_normalised_compare_catches_a_real_change():
+    text = liberty.lib_path("tt").read_text()
+    i = text.index("values")
+    j = text.index('"', i) + 1
+    k = min(text.index(",", j), text.index('"', j))
+    v = float(text[j:k])
+    changed = text[:j] + liberty.fmt(v * 1.01) + text[k:]
+    assert numeric_diff(text, changed)
+    assert not numeric_diff(text, text[:j] + liberty.fmt(v * 1.0001) + text[k:])
+
+
+def test_verilog_committed_equals_generated(characterized):
+    diff = numeric_diff((LIB / "uvtspcslice.v").read_text(), verilog.text())
+    assert not diff, f"lib/uvtspcslice.v is stale (run `make views`): {diff}"
 
 
 def test_verilog_compiles(tmp_path):
     r = subprocess.run([pdk.tool("iverilog"), "-g2012", "-o", str(tmp_path / "a"),
                         str(LIB / "uvtspcslice.v")], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_sta_reads_liberty_and_times_every_cell(corner, tmp_path):
+    r = sta.check(liberty.lib_path(corner), select(None), tmp_path)
+    assert r.ok, r.problems
+    assert set(r.paths) == set(LOGIC)
+
+
+def _arc_for(name):
+    """The arc this test re-simulates for a cell: chosen by a seeded draw."""
+    rnd = random.Random(f"arc-{name}")
+    return rnd.choice(["cell_rise", "cell_fall"]), rnd.randrange(1, 4), rnd.randrange(1, 4)
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_one_arc_resimulated_within_10_percent(built, name):
+    key, i, j = _arc_for(name)
+    net = BUILD / "pex" / name / f"{name}.pex.spice"
+    r = check_arc(get(name), net, "tt", key, i, j)
+    assert r.ok, f"{r.arc} at {r.slew} ns / {r.load} pF: table {r.table:.4f} sim {r.simulated:.4f}"
+
+
+def test_arc_check_catches_a_halved_delay(built, tmp_path):
+    name = LOGIC[0]
+    key, i, j = _arc_for(name)
+    text = liberty.lib_path("tt").read_text()
+    i1, i2, vals = liberty.read_table(text, name, "X", key)
+    # halve the entry inside this cell's X table only
+    c0 = text.index(f"cell ({name})")
+    t0 = text.index(f"{key} (", text.index("pin (X)", c0))
+    v0 = text.index("values", t0)
+    rows_end = text.index(");", v0)
+    block = text[v0:rows_end].split("\n")
+    row = block[1 + i]
+    cells = row.strip().strip('\\').strip().strip(',').strip('"').split(", ")
+    cells[j] = liberty.fmt(vals[i][j] / 2)
+    block[1 + i] = row[:row.index('"')] + '"' + ", ".join(cells) + '"' + row[row.rindex('"') + 1:]
+    bad = text[:v0] + "\n".join(block) + text[rows_end:]
+    # make sure the replaced number was the table entry of this cell's arc
+    assert liberty.read_table(bad, name, "X", key)[2][i][j] == pytest.approx(vals[i][j] / 2, rel=1e-3)
+    p = tmp_path / "bad.lib"
+    p.write_text(bad)
+    net = BUILD / "pex" / name / f"{name}.pex.spice"
+    r = check_arc(get(name), net, "tt", key, i, j, lib=p, run_dir=tmp_path / "arc")
+    assert not r.ok

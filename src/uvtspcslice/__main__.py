@@ -1,7 +1,9 @@
 """Command line: python -m uvtspcslice <command> [cells...]
 
   build     GDS of each cell in build/gds/ and the library GDS
-  views     lib/uvtspcslice.v (and later LEF / Liberty)
+  views     all views: characterization (all corners, in parallel), Liberty, LEF,
+            Verilog with specify, datasheets (docs/cells/)
+  lef | liberty | verilog | datasheets   one view (liberty re-characterizes)
   png       build/png/<cell>.png pictures, docs/ pictures
   drc | lvs | sim | dc | xor   one check; exit 1 if any row fails
   check     all checks
@@ -31,9 +33,26 @@ def main(argv: list[str] | None = None) -> int:
         if cmd == "build":
             from .build import main as build_main
             return build_main(names)
-        if cmd == "views":
-            from .views import verilog
-            print(verilog.write())
+        if cmd in ("views", "lef", "liberty", "verilog", "datasheets"):
+            from .views import datasheet, lef, verilog
+            from . import charlib
+            if cmd in ("views", "liberty"):
+                print("== characterization (ngspice, extracted layouts)", flush=True)
+                charlib.run()
+                for p in charlib.write_all():
+                    print(p)
+            if cmd in ("views", "lef"):
+                print(lef.write())
+            if cmd in ("views", "verilog"):
+                print(verilog.write())
+            if cmd in ("views", "datasheets"):
+                from .docs import pictures
+                print("== side-by-side benches against the kit cells", flush=True)
+                for s in library.select(None):
+                    if s.kind == "logic":
+                        datasheet.run_compare(s)
+                for p in datasheet.write():
+                    print(p)
             return 0
         if cmd == "png":
             from .docs import pictures

@@ -31,6 +31,7 @@ def atomic_write_gds(layout: db.Layout, path: Path, cell: db.Cell | None = None)
         opt.select_cell(cell.cell_index())
     try:
         layout.write(tmp, opt)
+        os.chmod(tmp, 0o644)
         os.replace(tmp, path)
     finally:
         if os.path.exists(tmp):

@@ -112,7 +112,22 @@ def run_xor(specs: list[CellSpec]) -> list[CheckRow]:
     return rows
 
 
-CHECKS = {"drc": run_drc, "lvs": run_lvs, "sim": run_function, "dc": run_dc, "xor": run_xor}
+def run_sta(specs: list[CellSpec]) -> list[CheckRow]:
+    from .sim import CORNERS
+    from .verify import sta
+    from .views import liberty
+    rows = []
+    for c in CORNERS:
+        r = sta.check(liberty.lib_path(c), specs)
+        rows.append(CheckRow("sta", liberty.lib_path(c).name, r.ok,
+                             "; ".join(r.problems) if r.problems else
+                             "read clean; paths through " + ", ".join(
+                                 f"{k} (slack {v:.2f} ns)" for k, v in sorted(r.paths.items()))))
+    return rows
+
+
+CHECKS = {"drc": run_drc, "lvs": run_lvs, "sim": run_function, "dc": run_dc, "xor": run_xor,
+          "sta": run_sta}
 
 
 def run(kind: str, names: list[str] | None = None) -> list[CheckRow]:

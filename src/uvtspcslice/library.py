@@ -24,6 +24,7 @@ class CellSpec:
     tie_contacts: bool = True
     variant: str | None = None     # conv | dio
     verilog: Callable | None = None  # name -> behavioural Verilog module text
+    logic: str | None = None       # next-state / output function (Liberty syntax)
 
     @property
     def signals(self) -> tuple[str, ...]:
@@ -61,11 +62,11 @@ for n in (1, 2, 4, 8):
 register(CellSpec("uts_or2_conv_x1", or_tspc.OR2_CONV_SITES, or_tspc.or2_conv, "logic",
                   ("CLK", "A", "B", "X", "VDD", "VSS"),
                   "X = A | B, evaluated while CLK is high, held while CLK is low",
-                  clock="CLK", variant="conv", verilog=or_tspc.verilog))
+                  clock="CLK", variant="conv", verilog=or_tspc.verilog, logic="(A|B)"))
 register(CellSpec("uts_or2_dio_x1", or_tspc.OR2_DIO_SITES, or_tspc.or2_dio, "logic",
                   ("CLK", "A", "B", "X", "VDD", "VSS"),
                   "X = A | B, evaluated while CLK is high, held while CLK is low",
-                  clock="CLK", variant="dio", verilog=or_tspc.verilog))
+                  clock="CLK", variant="dio", verilog=or_tspc.verilog, logic="(A|B)"))
 
 
 class UnknownCell(KeyError):

@@ -93,3 +93,32 @@ def subckt_ports(text: str, name: str) -> list[str]:
         if m.group(1) == name:
             return m.group(2).split()
     raise KeyError(f"subckt {name} not in netlist")
+
+
+def devices(text: str, name: str) -> list[tuple[str, str, str, str, str]]:
+    """(d, g, s, b, model) of each MOS device of subckt `name` in a SPICE text
+    (M lines of a schematic, or X lines of an extracted netlist)."""
+    out = []
+    inside = False
+    for line in _lines(text):
+        tok = line.split()
+        head = tok[0].lower()
+        if head == ".subckt":
+            inside = tok[1] == name
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] in "mx" and len(tok) >= 6 and "mos" in tok[5]:
+            out.append((tok[1], tok[2], tok[3], tok[4], tok[5]))
+    return out
+
+
+def precharge_node(text: str, name: str, clock: str = "CLK", vdd: str = "VDD") -> str:
+    """The dynamic node of a TSPC/domino stage: the far terminal of the PMOS whose gate is
+    the clock and whose other terminal is VDD."""
+    found = []
+    for d, g, s, b, model in devices(text, name):
+        if "pmos" in model and g == clock and vdd in (d, s):
+            found.append(s if d == vdd else d)
+    if len(found) != 1:
+        raise ValueError(f"{name}: expected one precharge PMOS, found {found}")
+    return found[0]

@@ -12,6 +12,27 @@ from .util import atomic_write
 COMMAND = "make report  (python -m uvtspcslice report)"
 
 
+def comparison_lines(specs: list[CellSpec]) -> list[str]:
+    """Side-by-side figures against the kit cell, from the datasheet bench (tt)."""
+    from .views.datasheet import comparison_path, load_compare
+    rows = []
+    for s in specs:
+        if s.kind != "logic" or not comparison_path(s.name, "tt").exists():
+            continue
+        c = load_compare(s.name, "tt")
+        r = c.ratios()
+        rows.append(f"| {s.name} | {c.peer} | {r['area']:.2f} | {r['delay_rise']:.2f} | "
+                    f"{r['delay_fall']:.2f} | {r['energy']:.2f} | {r['leak_25']:.2f} | {r['leak_110']:.2f} |")
+    if not rows:
+        return []
+    return ["## Against the kit cell (after extraction, one bench, tt, ratios ours / kit)", "",
+            "From `make views` (benches.kit_compare); details in docs/cells/<cell>.md. Delay: ours "
+            "CLK->X, kit A/B->X, mean over all output edges of the every-input-pair vectors at "
+            "500 MHz, 5 fF; energy per cycle; mean leakage over input states (ours with CLK low).", "",
+            "| cell | kit cell | area | delay rise | delay fall | energy/cycle | leakage 25 C | leakage 110 C |",
+            "|---|---|---|---|---|---|---|---|"] + rows
+
+
 def _cell_text(rows: list[CheckRow], check: str, cell: str) -> str:
     for r in rows:
         if r.check == check and r.cell == cell:
@@ -53,6 +74,9 @@ def write(specs: list[CellSpec], rows: list[CheckRow]) -> str:
         lines += ["", "| check | scope | result |", "|---|---|---|"]
         for r in extra:
             lines.append(f"| {r.check} | {r.cell} | {'ok' if r.ok else 'FAIL'}: {r.detail} |")
+    cmp_lines = comparison_lines(specs)
+    if cmp_lines:
+        lines += [""] + cmp_lines
     bad = [r for r in rows if not r.ok]
     lines += ["", f"**{len(rows) - len(bad)} of {len(rows)} checks pass.**", ""]
     text = "\n".join(lines)

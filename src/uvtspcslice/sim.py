@@ -39,8 +39,12 @@ class SimError(RuntimeError):
     pass
 
 
-def run_deck(deck: str, run_dir: Path, name: str = "bench", timeout: int = 900) -> Path:
-    """Write <name>.sp into run_dir, run ngspice -b there, return the run dir."""
+def run_deck(deck: str, run_dir: Path, name: str = "bench", timeout: int = 900,
+             meas_may_fail: bool = False) -> Path:
+    """Write <name>.sp into run_dir, run ngspice -b there, return the run dir.
+
+    meas_may_fail: a failed `meas` (a crossing that did not happen) is data for the
+    characterization's pass/fail probes, not an error."""
     run_dir.mkdir(parents=True, exist_ok=True)
     init = pdk.spiceinit()
     if not init.exists():
@@ -58,8 +62,9 @@ def run_deck(deck: str, run_dir: Path, name: str = "bench", timeout: int = 900) 
     log.write_text(proc.stdout + proc.stderr)
     text = proc.stdout + proc.stderr
     bad = [l for l in text.splitlines()
-           if l.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in l.lower()
-           or "timestep too small" in l.lower()]
+           if (l.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in l.lower()
+               or "timestep too small" in l.lower())
+           and not (meas_may_fail and "measure" in l.lower())]
     if proc.returncode != 0 or bad:
         why = "; ".join(bad[:3]) or f"exit {proc.returncode}"
         raise SimError(f"ngspice failed on {path}: {why} (log: {log})")

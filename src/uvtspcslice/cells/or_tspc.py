@@ -168,10 +168,21 @@ def or2_dio(c: Canvas) -> None:
     c.m1(dp_x - 0.08, 2.70, xb, S.PMOS_BAND[1])
 
 
-def verilog(name: str) -> str:
+def verilog(name: str, t: dict | None = None) -> str:
     """Behavioural model: X takes A|B at the rising CLK edge and holds it while CLK is
     low. While CLK is high the dynamic node can only fall, so an input that rises
-    during evaluation drives X high, one that falls cannot bring it back."""
+    during evaluation drives X high, one that falls cannot bring it back.
+
+    t: specify numbers (ns) from the typical Liberty: rise, fall (CLK->X), and per
+    input setup, hold_r (after the rising edge, input falling), hold_f (after the
+    falling edge, input rising). Negative holds are written as $setuphold limits."""
+    t = t or {"rise": 0, "fall": 0, **{f"{p}_{k}": 0 for p in "AB"
+                                       for k in ("setup", "hold_r", "hold_f")}}
+    f = lambda x: f"{x:.4f}"
+    checks = []
+    for p in "AB":
+        checks.append(f"    $setuphold(posedge CLK, {p}, {f(t[p + '_setup'])}, {f(t[p + '_hold_r'])}, notifier);")
+        checks.append(f"    $hold(negedge CLK, {p}, {f(max(0.0, t[p + '_hold_f']))}, notifier);")
     return f"""\
 `celldefine
 module {name} (CLK, A, B, X);
@@ -184,11 +195,8 @@ module {name} (CLK, A, B, X);
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
-    (posedge CLK => (X +: 1'b1)) = (0.0, 0.0);
-    $setup(A, posedge CLK, 0.0, notifier);
-    $setup(B, posedge CLK, 0.0, notifier);
-    $hold(negedge CLK, A, 0.0, notifier);
-    $hold(negedge CLK, B, 0.0, notifier);
+    (posedge CLK => (X +: 1'b1)) = ({f(t['rise'])}, {f(t['fall'])});
+""" + "\n".join(checks) + """
   endspecify
 endmodule
 `endcelldefine

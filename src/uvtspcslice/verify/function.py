@@ -43,6 +43,23 @@ class Schedule:
             out.append((k, "H", (k + 1) * self.period + self.period / 2 - d))
         return out
 
+    def clock_pwl(self, v: float) -> str:
+        ts, vs = [0.0], [0.0]
+        for k in range(len(self.vectors) + 1):
+            tr = self.t_rise(k)
+            ts += [tr, tr + SLEW, tr + self.period / 2, tr + self.period / 2 + SLEW]
+            vs += [0, v, v, 0]
+        return pwl(ts, vs)
+
+    def input_pwl(self, p: str, v: float) -> str:
+        ts, vs = [0.0], [self.vectors[0][p] * v]
+        for k, vec in enumerate(self.vectors):
+            t = self.t_change(k)
+            prev = self.vectors[k - 1][p] if k else vec[p]
+            ts += [t, t + SLEW]
+            vs += [prev * v, vec[p] * v]
+        return pwl(ts, vs)
+
     @property
     def t_end(self):
         return (len(self.vectors) + 1) * self.period + self.period / 2
@@ -70,20 +87,9 @@ def spice_samples(spec: CellSpec, netlist: Path, corner: Corner, sch: Schedule,
              f".include {netlist.resolve()}",
              f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0"]
     if sch.clock:
-        ts, vs = [0.0], [0.0]
-        for k in range(len(sch.vectors) + 1):
-            tr = sch.t_rise(k)
-            ts += [tr, tr + SLEW, tr + sch.period / 2, tr + sch.period / 2 + SLEW]
-            vs += [0, v, v, 0]
-        lines.append(f"Vclk {sch.clock} 0 {pwl(ts, vs)}")
+        lines.append(f"Vclk {sch.clock} 0 {sch.clock_pwl(v)}")
     for p in spec.inputs:
-        ts, vs = [0.0], [sch.vectors[0][p] * v]
-        for k, vec in enumerate(sch.vectors):
-            t = sch.t_change(k)
-            prev = sch.vectors[k - 1][p] if k else vec[p]
-            ts += [t, t + SLEW]
-            vs += [prev * v, vec[p] * v]
-        lines.append(f"V{p} {p} 0 {pwl(ts, vs)}")
+        lines.append(f"V{p} {p} 0 {sch.input_pwl(p, v)}")
     lines.append(f"Xdut {' '.join(ports)} {spec.name}")
     for o in spec.outputs:
         lines.append(f"Cl_{o} {o} 0 {load}")

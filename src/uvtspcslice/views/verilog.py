@@ -15,9 +15,38 @@ HEADER = """\
 """
 
 
+SPEC_SLEW, SPEC_LOAD, SPEC_CSLEW = 1, 1, 1     # table indices used for the specify numbers
+
+
+def timing(name: str) -> dict:
+    """Specify numbers for a clocked cell from its typical characterization."""
+    from ..charlib import CHAR
+    from ..characterize import Char
+    path = CHAR / name / "tt.json"
+    if not path.exists():
+        raise FileNotFoundError(f"no characterization for {name} ({path}); run `make views`")
+    ch = Char.load(path)
+    t = {"rise": ch.delay["cell_rise"][SPEC_SLEW][SPEC_LOAD],
+         "fall": ch.delay["cell_fall"][SPEC_SLEW][SPEC_LOAD]}
+    k = SPEC_CSLEW
+    for key, v in ch.constraints.items():
+        pin, kind = key.split(":")
+        name_ = {"setup_rise": None, "setup_fall": None, "hold_fall": "hold_r", "hold_rise": "hold_f"}[kind]
+        if kind.startswith("setup"):
+            t[f"{pin}_setup"] = max(t.get(f"{pin}_setup", -1e9), v[k][k])
+        else:
+            t[f"{pin}_{name_}"] = v[k][k]
+    return {a: round(b, 4) for a, b in t.items()}
+
+
 def text(specs: list[CellSpec] | None = None) -> str:
     specs = specs or list(CELLS.values())
-    return HEADER + "\n".join(s.verilog(s.name) for s in specs if s.verilog)
+    mods = []
+    for s in specs:
+        if not s.verilog:
+            continue
+        mods.append(s.verilog(s.name, timing(s.name)) if s.kind == "logic" else s.verilog(s.name))
+    return HEADER + "\n".join(mods)
 
 
 def write(path: Path | None = None) -> Path:

@@ -1,0 +1,185 @@
+"""Side-by-side bench: one of our cells and its sg13g2_stdcell counterpart, both
+extracted with Magic, in ONE ngspice run per corner with the same input vectors.
+
+  TSPC / dynamic gates  vs sg13g2_or2_1   (ours: CLK->X, kit: A/B->X)
+  flip-flops            vs sg13g2_dfrbp_1 (added with the flip-flops)
+
+Per corner: energy per cycle at 500 MHz over every input pair (the function bench's
+vector set), the mean delays of every output edge, and leakage per input state at
+25 C and 110 C (DC operating points; our dynamic nodes held at their logical
+values as in the characterization, with CLK low: the clock-gated idle state).
+"""
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import BUILD, pdk
+from .. import slice as S
+from ..library import CellSpec
+from ..netlist import precharge_node, subckt_ports
+from ..sim import CORNERS, Corner, header, read_wrdata, run_deck
+from ..verify.extract import extract
+from ..verify.function import Schedule, all_pairs_vectors
+
+KIT_PEER = {"or": "sg13g2_or2_1"}
+LOAD = 5e-15
+PERIOD = 2e-9
+
+
+@dataclass
+class Side:
+    name: str
+    area: float
+    energy_per_cycle: float          # pJ
+    delay_rise: float                # ns, mean over output rises
+    delay_fall: float
+    leakage: dict[str, dict[str, float]] = field(default_factory=dict)   # temp -> state -> pW
+
+    def mean_leak(self, temp: str) -> float:
+        v = self.leakage[temp]
+        return sum(v.values()) / len(v)
+
+
+@dataclass
+class Comparison:
+    cell: str
+    peer: str
+    corner: str
+    ours: Side
+    kit: Side
+
+    def ratios(self) -> dict[str, float]:
+        o, k = self.ours, self.kit
+        return {"area": o.area / k.area,
+                "delay_rise": o.delay_rise / k.delay_rise,
+                "delay_fall": o.delay_fall / k.delay_fall,
+                "energy": o.energy_per_cycle / k.energy_per_cycle,
+                "leak_25": o.mean_leak("25") / k.mean_leak("25"),
+                "leak_110": o.mean_leak("110") / k.mean_leak("110")}
+
+
+def kit_netlist(peer: str) -> Path:
+    return extract(pdk.stdcell_dir() / "gds" / "sg13g2_stdcell.gds", peer,
+                   BUILD / "pex" / peer)
+
+
+def kit_area(peer: str) -> float:
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(pdk.stdcell_dir() / "gds" / "sg13g2_stdcell.gds"))
+    c = ly.cell(peer)
+    b = db.Region(c.begin_shapes_rec(ly.layer(*S.PRBOUNDARY))).bbox()
+    return b.width() * b.height() * ly.dbu ** 2
+
+
+def _crossings(t, y, level, rising):
+    s = np.sign(y - level)
+    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return [t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]) for i in idx]
+
+
+def transient(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corner,
+              run_dir: Path) -> tuple[Side, Side]:
+    v = corner.vdd
+    sch = Schedule(PERIOD, all_pairs_vectors(spec.inputs), spec.clock)
+    po = subckt_ports(ours.read_text(), spec.name)
+    pk = subckt_ports(kitnet.read_text(), peer)
+    lines = [f"* {spec.name} vs {peer}, {corner.label}", header(corner),
+             f".include {ours.resolve()}", f".include {kitnet.resolve()}",
+             f"Vvdda VDDA 0 DC {v}", f"Vvddk VDDK 0 DC {v}", "Vvss VSS 0 DC 0"]
+    lines.append(f"Vclk CLK 0 {sch.clock_pwl(v)}")
+    for p in spec.inputs:
+        lines.append(f"V{p} {p} 0 {sch.input_pwl(p, v)}")
+    mo = {p: p for p in po}
+    mo.update({"VDD": "VDDA", "X": "XA"})
+    mk = {p: p for p in pk}
+    mk.update({"VDD": "VDDK", "X": "XK"})
+    lines += [f"Xours {' '.join(mo[p] for p in po)} {spec.name}",
+              f"Xkit {' '.join(mk[p] for p in pk)} {peer}",
+              f"Cla XA 0 {LOAD}", f"Clk XK 0 {LOAD}"]
+    n = len(sch.vectors)
+    t0, t1 = sch.t_change(1) - PERIOD / 8, sch.t_change(n - 1) + 7 * PERIOD / 8 - PERIOD / 8
+    cycles = (t1 - t0) / PERIOD
+    lines += [f".tran 2p {sch.t_end:.6g}", ".control", "run",
+              f"meas tran ea integ i(Vvdda) from={t0:.6g} to={t1:.6g}",
+              f"meas tran ek integ i(Vvddk) from={t0:.6g} to={t1:.6g}",
+              "echo R $&ea $&ek",
+              "wrdata wave.txt v(CLK) v(XA) v(XK) " + " ".join(f"v({p})" for p in spec.inputs),
+              ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", run_dir, "compare")
+    ea = ek = None
+    for line in (run_dir / "compare.log").read_text().splitlines():
+        if line.startswith("R "):
+            ea, ek = (float(x) for x in line.split()[1:3])
+    d = read_wrdata(run_dir / "wave.txt", ["clk", "xa", "xk"] + list(spec.inputs))
+    t = d["time"]
+    half = v / 2
+    clk_r = _crossings(t, d["clk"], half, True)
+    data_edges = sorted(sum((_crossings(t, d[p], half, r) for p in spec.inputs for r in (True, False)), []))
+
+    def after(events, x):
+        prev = [e for e in events if e <= x]
+        return x - prev[-1] if prev else None
+
+    def mean_delay(out, rising, ref):
+        ds = [after(ref, x) for x in _crossings(t, d[out], half, rising) if x > t0]
+        ds = [q for q in ds if q is not None]
+        return float(np.mean(ds)) * 1e9 if ds else float("nan")
+
+    ours_side = Side(spec.name, S.width(spec.sites) * S.HEIGHT, -ea * v / cycles * 1e12,
+                     mean_delay("xa", True, clk_r), mean_delay("xa", False, clk_r))
+    kit_side = Side(peer, kit_area(peer), -ek * v / cycles * 1e12,
+                    mean_delay("xk", True, data_edges), mean_delay("xk", False, data_edges))
+    return ours_side, kit_side
+
+
+def leakage(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corner, temp: float,
+            run_dir: Path) -> tuple[dict[str, float], dict[str, float]]:
+    """pW per input state (CLK low for ours), both cells, one operating point."""
+    v = corner.vdd
+    c = Corner(corner.name, corner.lib, v, temp, corner.liberty)
+    ins = list(spec.inputs)
+    po = subckt_ports(ours.read_text(), spec.name)
+    pk = subckt_ports(kitnet.read_text(), peer)
+    lines = [f"* leakage {spec.name} vs {peer} at {temp} C", header(c),
+             f".include {ours.resolve()}", f".include {kitnet.resolve()}", "Vvss VSS 0 DC 0"]
+    states = [{p: (n >> (len(ins) - 1 - k)) & 1 for k, p in enumerate(ins)} for n in range(2 ** len(ins))]
+    for n, vals in enumerate(states):
+        x = int(any(vals.values()))
+        for side, ports, sub in (("a", po, spec.name), ("k", pk, peer)):
+            node = {p: f"{p}_{side}{n}" for p in ports}
+            node["VSS"] = "VSS"
+            lines.append(f"Vdd{side}{n} {node['VDD']} 0 DC {v}")
+            for p in ins:
+                lines.append(f"V{p}{side}{n} {node[p]} 0 DC {vals[p] * v}")
+            if side == "a":
+                lines.append(f"Vclk{n} {node['CLK']} 0 DC 0")
+                lines.append(f"Vfx{n} {node['X']} 0 DC {x * v}")     # held output (CLK low)
+            lines.append(f"X{side}{n} {' '.join(node[p] for p in ports)} {sub}")
+    lines += [".control", "op"]
+    lines += [f"echo R {n} $&vdda{n}#branch $&vddk{n}#branch" for n in range(len(states))]
+    lines += [".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", run_dir, f"leak_{int(temp)}")
+    la, lk = {}, {}
+    for line in (run_dir / f"leak_{int(temp)}.log").read_text().splitlines():
+        if line.startswith("R "):
+            _, n, a, k = line.split()
+            vals = states[int(n)]
+            key = "&".join(p if vals[p] else f"!{p}" for p in ins)
+            la[key], lk[key] = -float(a) * v * 1e12, -float(k) * v * 1e12
+    return la, lk
+
+
+def compare(spec: CellSpec, ours: Path, corner_name: str, run_dir: Path | None = None) -> Comparison:
+    peer = KIT_PEER["or"]
+    corner = CORNERS[corner_name]
+    run_dir = run_dir or BUILD / "compare" / spec.name / corner_name
+    kitnet = kit_netlist(peer)
+    o, k = transient(spec, ours, peer, kitnet, corner, run_dir)
+    for temp in (25, 110):
+        la, lk = leakage(spec, ours, peer, kitnet, corner, temp, run_dir)
+        o.leakage[str(temp)], k.leakage[str(temp)] = la, lk
+    return Comparison(spec.name, peer, corner_name, o, k)

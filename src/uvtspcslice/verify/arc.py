@@ -1,0 +1,93 @@
+"""Re-simulate one timing arc of a cell with a bench independent of the
+characterizer (own waveforms, crossings found in Python) and compare it with the
+committed Liberty table entry."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import BUILD
+from ..characterize import ramp
+from ..library import CellSpec
+from ..netlist import subckt_ports
+from ..sim import CORNERS, header, pwl, read_wrdata, run_deck
+from ..views.liberty import lib_path, read_table
+
+TOL = 0.10
+
+
+@dataclass
+class ArcResult:
+    cell: str
+    arc: str
+    slew: float
+    load: float
+    table: float
+    simulated: float
+
+    @property
+    def error(self) -> float:
+        return abs(self.simulated - self.table) / abs(self.table)
+
+    @property
+    def ok(self) -> bool:
+        return self.error <= TOL
+
+
+def _cross(t, y, level, rising, after):
+    for i in range(len(t) - 1):
+        if t[i] < after:
+            continue
+        if (y[i] - level) * (y[i + 1] - level) <= 0 and ((y[i + 1] > y[i]) == rising) and y[i + 1] != y[i]:
+            return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+    return None
+
+
+def simulate_clk_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float, load: float,
+                        run_dir: Path) -> dict[str, float]:
+    """CLK->X rise and fall delays (ns) at one CLK slew (ns) and load (pF)."""
+    c = CORNERS[corner]
+    v = c.vdd
+    r = ramp(slew)
+    T = 4.0 + 4 * r
+    edges = [T / 2 + k * T for k in range(3)]
+    clk_t, clk_v = [0.0], [0.0]
+    for e in edges:
+        clk_t += [e - r / 2, e + r / 2, e + T / 2 - r / 2, e + T / 2 + r / 2]
+        clk_v += [0, v, v, 0]
+    a = spec.inputs[0]
+    dt = [0.0, edges[1] - T / 4, edges[1] - T / 4 + 0.05, edges[2] - T / 4, edges[2] - T / 4 + 0.05]
+    dv = [0, 0, v, v, 0]
+    ports = subckt_ports(netlist.read_text(), spec.name)
+    lines = [f"* arc check {spec.name} {c.label}", header(c), f".include {netlist.resolve()}",
+             f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0",
+             f"Vclk {spec.clock} 0 {pwl([x * 1e-9 for x in clk_t], clk_v)}",
+             f"V{a} {a} 0 {pwl([x * 1e-9 for x in dt], dv)}"]
+    for p in spec.inputs[1:]:
+        lines.append(f"V{p} {p} 0 DC 0")
+    out = spec.outputs[0]
+    lines += [f"Xdut {' '.join(ports)} {spec.name}", f"Cl {out} 0 {load}p",
+              f".tran 1p {(edges[2] + T / 2) * 1e-9:.6g}", ".control", "run",
+              f"wrdata arc.txt v({spec.clock}) v({out})", ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", run_dir, "arc")
+    d = read_wrdata(run_dir / "arc.txt", ["clk", "x"])
+    t = d["time"] * 1e9
+    half = v / 2
+    res = {}
+    for key, k, rising in (("cell_rise", 1, True), ("cell_fall", 2, False)):
+        tc = _cross(t, d["clk"], half, True, edges[k] - T / 4)
+        tx = _cross(t, d["x"], half, rising, edges[k] - T / 4)
+        res[key] = (tx - tc) if (tc is not None and tx is not None) else float("nan")
+    return res
+
+
+def check_arc(spec: CellSpec, netlist: Path, corner: str, key: str, i: int, j: int,
+              lib: Path | None = None, run_dir: Path | None = None) -> ArcResult:
+    lib = lib or lib_path(corner)
+    i1, i2, vals = read_table(lib.read_text(), spec.name, spec.outputs[0], key)
+    slew, load = i1[i], i2[j]
+    sim = simulate_clk_to_out(spec, netlist, corner, slew, load,
+                              run_dir or BUILD / "arc" / spec.name / corner)
+    return ArcResult(spec.name, f"{spec.clock}->{spec.outputs[0]} {key}", slew, load, vals[i][j], sim[key])

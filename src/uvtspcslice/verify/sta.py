@@ -1,0 +1,73 @@
+"""OpenSTA on our Liberty: every file reads with no error or warning, and a timed
+path goes through every cell (a one-cell design per cell, clocked at 500 MHz)."""
+from __future__ import annotations
+
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import BUILD, pdk
+from ..library import CellSpec
+
+
+@dataclass
+class StaResult:
+    lib: Path
+    ok: bool
+    problems: list[str]
+    paths: dict[str, float]       # cell -> worst setup slack (ns) of a path through it
+    log: Path
+
+
+def design_verilog(specs: list[CellSpec]) -> str:
+    out = []
+    for s in specs:
+        ins = list(s.inputs) + ([s.clock] if s.clock else [])
+        ports = ins + list(s.outputs)
+        out.append(f"module top_{s.name} ({', '.join(ports)});")
+        out += [f"  input {p};" for p in ins] + [f"  output {p};" for p in s.outputs]
+        conn = ", ".join(f".{p}({p})" for p in s.signals)
+        out += [f"  {s.name} u0 ({conn});", "endmodule", ""]
+    return "\n".join(out)
+
+
+def check(lib: Path, specs: list[CellSpec], run_dir: Path | None = None) -> StaResult:
+    run_dir = run_dir or BUILD / "sta" / lib.stem
+    run_dir.mkdir(parents=True, exist_ok=True)
+    timed = [s for s in specs if s.kind == "logic"]
+    tcl = [f"read_liberty {lib.resolve()}"]
+    for s in timed:
+        ins = [p for p in s.inputs]
+        v = run_dir / f"top_{s.name}.v"
+        v.write_text(design_verilog([s]))
+        tcl += [f"read_verilog {v}", f"link_design top_{s.name}",
+                f"create_clock -name clk -period 2.0 [get_ports {s.clock}]",
+                f"set_input_transition 0.05 [all_inputs]",
+                f"set_input_delay 0.5 -clock clk [get_ports {{{' '.join(ins)}}}]",
+                f"set_output_delay 0.2 -clock clk [get_ports {{{' '.join(s.outputs)}}}]",
+                f"set_load 0.005 [get_ports {{{' '.join(s.outputs)}}}]",
+                f'puts "== {s.name}"',
+                f"report_checks -path_delay max -through [get_pins u0/{s.outputs[0]}] -format full",
+                f"report_checks -path_delay min -to [get_pins u0/{s.inputs[0]}] -format full",
+                f"report_checks -path_delay max -to [get_pins u0/{s.inputs[0]}] -format full"]
+    tcl.append("exit")
+    (run_dir / "run.tcl").write_text("\n".join(tcl) + "\n")
+    proc = subprocess.run([pdk.tool("sta"), "-no_splash", "-exit", str(run_dir / "run.tcl")],
+                          capture_output=True, text=True, cwd=run_dir, timeout=300)
+    text = proc.stdout + proc.stderr
+    log = run_dir / "sta.log"
+    log.write_text(text)
+    problems = [l for l in text.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
+    if proc.returncode:
+        problems.append(f"sta exit {proc.returncode}")
+    paths = {}
+    for s in timed:
+        m = re.search(rf"== {s.name}\n(.*?)(?:\n== |\Z)", text, re.S)
+        block = m.group(1) if m else ""
+        slacks = [float(x) for x in re.findall(r"(-?\d+\.\d+)\s+slack", block)]
+        if f"u0/{s.outputs[0]}" not in block or len(slacks) < 3:
+            problems.append(f"{s.name}: no timed path through the cell")
+        else:
+            paths[s.name] = min(slacks)
+    return StaResult(lib, not problems, problems, paths, log)

@@ -1,0 +1,122 @@
+"""docs/cells/<cell>.md: a one-page datasheet per cell, generated.
+
+Numbers come from the characterization (build/char/<cell>/<corner>.json, the same
+data as the Liberty files) and from the side-by-side bench against the kit cell
+(benches.kit_compare), run after extraction.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+from .. import BUILD, ROOT
+from .. import slice as S
+from ..benches.kit_compare import Comparison, Side, compare
+from ..characterize import CSLEWS, LOADS, SLEWS, Char
+from ..charlib import CHAR
+from ..library import CellSpec, select
+from ..sim import CORNERS
+from ..util import atomic_write
+
+DOCS = ROOT / "docs" / "cells"
+PT_S, PT_L, PT_C = 1, 2, 1          # table point shown: slew 0.04 ns, load 12 fF, constraint slews 0.1 ns
+
+
+def comparison_path(name: str, corner: str) -> Path:
+    return BUILD / "compare" / name / f"{corner}.json"
+
+
+def run_compare(spec: CellSpec, corners=("tt", "ss", "ff")) -> dict[str, Comparison]:
+    out = {}
+    net = BUILD / "pex" / spec.name / f"{spec.name}.pex.spice"
+    for c in corners:
+        cmp = compare(spec, net, c)
+        comparison_path(spec.name, c).parent.mkdir(parents=True, exist_ok=True)
+        comparison_path(spec.name, c).write_text(json.dumps(asdict(cmp), indent=1, sort_keys=True))
+        out[c] = cmp
+    return out
+
+
+def load_compare(name: str, corner: str) -> Comparison:
+    d = json.loads(comparison_path(name, corner).read_text())
+    return Comparison(d["cell"], d["peer"], d["corner"], Side(**d["ours"]), Side(**d["kit"]))
+
+
+def _ps(x: float) -> str:
+    return f"{x * 1000:.1f}"
+
+
+def page(spec: CellSpec) -> str:
+    w = S.width(spec.sites)
+    L = [f"# {spec.name}", "", f"{spec.function}.", ""]
+    if spec.variant:
+        L.append(f"Variant: **{'conventional TSPC' if spec.variant == 'conv' else 'diode-stacked TSPC'}** "
+                 "(see [docs/or2.md](../or2.md)).")
+        L.append("")
+    L += [f"Size: {w:.2f} x {S.HEIGHT:.2f} um ({spec.sites} sites of {S.SITE_NAME}), "
+          f"{w * S.HEIGHT:.2f} um2. Schematic: [netlists/{spec.name}.sp](../../netlists/{spec.name}.sp). "
+          "Views: `lib/uvtspcslice.lef`, `lib/uvtspcslice__*.lib`, `lib/uvtspcslice.v`.", "",
+          f"![{spec.name}](../img/{spec.name}.png)", ""]
+    if spec.kind != "logic":
+        L += ["No timing arcs.", ""]
+        return "\n".join(L)
+    chars = {c: Char.load(CHAR / spec.name / f"{c}.json") for c in CORNERS}
+    tt = chars["tt"]
+    L += ["## Pins", "", "| pin | direction | capacitance tt (fF, rise/fall) |", "|---|---|---|"]
+    for p in (spec.clock,) + spec.inputs:
+        c = tt.caps[p]
+        L.append(f"| {p} | input{' (clock)' if p == spec.clock else ''} | "
+                 f"{c['rise'] * 1000:.2f} / {c['fall'] * 1000:.2f} |")
+    for p in spec.outputs:
+        L.append(f"| {p} | output (max load {LOADS[-1] * 1000:.0f} fF) | - |")
+    L += ["", "VDD, VSS: Metal1 rails.", "",
+          f"## Timing and power per corner",
+          "",
+          f"Delays at CLK slew {SLEWS[PT_S] * 1000:.0f} ps and load {LOADS[PT_L] * 1000:.0f} fF; "
+          f"setup/hold at {CSLEWS[PT_C] * 1000:.0f} ps data and CLK slews (pin {spec.inputs[0]}); "
+          "energy per cycle at 500 MHz over every input pair (5 fF load); leakage with CLK low "
+          "(clock-gated idle), per input state. Full tables: the Liberty files.", ""]
+    states = list(load_compare(spec.name, "tt").ours.leakage["25"])
+    head = ["quantity"] + [f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS]
+    L += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    rows = [("CLK->X rise (ps)", lambda ch, cp: _ps(ch.delay["cell_rise"][PT_S][PT_L])),
+            ("CLK->X fall (ps)", lambda ch, cp: _ps(ch.delay["cell_fall"][PT_S][PT_L])),
+            ("X rise transition (ps)", lambda ch, cp: _ps(ch.delay["rise_transition"][PT_S][PT_L])),
+            ("X fall transition (ps)", lambda ch, cp: _ps(ch.delay["fall_transition"][PT_S][PT_L]))]
+    p0 = spec.inputs[0]
+    for kind, label in (("setup_rise", "setup, input rising (ps)"), ("setup_fall", "setup, input falling (ps)"),
+                        ("hold_fall", "hold after CLK rise, input falling (ps)"),
+                        ("hold_rise", "hold after CLK fall, input rising (ps)")):
+        rows.append((label, lambda ch, cp, k=kind: _ps(ch.constraints[f"{p0}:{k}"][PT_C][PT_C])))
+    rows.append(("energy per cycle at 500 MHz (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}"))
+    for t in ("25", "110"):
+        for st in states:
+            rows.append((f"leakage {t} C, {st} (pW)", lambda ch, cp, t=t, st=st: f"{cp.ours.leakage[t][st]:.1f}"))
+    cmps = {c: load_compare(spec.name, c) for c in CORNERS}
+    for label, fn in rows:
+        L.append(f"| {label} | " + " | ".join(fn(chars[c], cmps[c]) for c in CORNERS) + " |")
+    cp = cmps["tt"]
+    r = cp.ratios()
+    L += ["", f"## Against {cp.peer} (after extraction, one bench, tt)", "",
+          f"Both cells extracted with Magic and simulated in one ngspice run with the same inputs "
+          f"(every input pair, 500 MHz, 5 fF). Ours is timed from CLK, {cp.peer} from its inputs.", "",
+          f"| quantity | {spec.name} | {cp.peer} | ratio |", "|---|---|---|---|",
+          f"| area (um2) | {cp.ours.area:.2f} | {cp.kit.area:.2f} | {r['area']:.2f} |",
+          f"| mean delay, output rising (ps) | {_ps(cp.ours.delay_rise)} | {_ps(cp.kit.delay_rise)} | {r['delay_rise']:.2f} |",
+          f"| mean delay, output falling (ps) | {_ps(cp.ours.delay_fall)} | {_ps(cp.kit.delay_fall)} | {r['delay_fall']:.2f} |",
+          f"| energy per cycle (fJ) | {cp.ours.energy_per_cycle * 1000:.2f} | {cp.kit.energy_per_cycle * 1000:.2f} | {r['energy']:.2f} |",
+          f"| mean leakage 25 C (pW) | {cp.ours.mean_leak('25'):.1f} | {cp.kit.mean_leak('25'):.1f} | {r['leak_25']:.2f} |",
+          f"| mean leakage 110 C (pW) | {cp.ours.mean_leak('110'):.1f} | {cp.kit.mean_leak('110'):.1f} | {r['leak_110']:.2f} |",
+          "", "The clocked cell spends energy every cycle (precharge and evaluation), whatever its "
+          "inputs do; the static gate only when an input changes.", ""]
+    return "\n".join(L)
+
+
+def write(specs: list[CellSpec] | None = None) -> list[Path]:
+    out = []
+    for s in specs or select(None):
+        if s.kind == "fill" and s.sites > 1:
+            continue
+        out.append(atomic_write(DOCS / f"{s.name}.md", page(s)))
+    return out

@@ -1,0 +1,215 @@
+"""lib/uvtspcslice__<corner>.lib from our own ngspice characterization.
+
+Numbers are printed with 5 significant digits (the documented normalisation: two
+Liberty files are equal when every number agrees to 5 significant digits, which the
+byte comparison then checks).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .. import LIB
+from .. import slice as S
+from ..characterize import CSLEWS, LOADS, SLEWS, Char
+from ..library import CellSpec
+from ..sim import CORNERS
+from ..util import atomic_write
+
+
+def fmt(x: float) -> str:
+    if x == 0 or abs(x) < 1e-12:
+        return "0"
+    return f"{x:.5g}"
+
+
+def _idx(v: list[float]) -> str:
+    return '"' + ", ".join(fmt(x) for x in v) + '"'
+
+
+def _table(name: str, template: str, tab, i1=None, i2=None, ind: str = "        ") -> list[str]:
+    out = [f"{ind}{name} ({template}) {{"]
+    if i1 is not None:
+        out.append(f"{ind}  index_1 ({_idx(i1)});")
+    if i2 is not None:
+        out.append(f"{ind}  index_2 ({_idx(i2)});")
+    if isinstance(tab[0], list):
+        rows = [", ".join(fmt(x) for x in r) for r in tab]
+        out.append(f"{ind}  values ( \\")
+        out += [f'{ind}    "{r}"' + (", \\" if k < len(rows) - 1 else " \\") for k, r in enumerate(rows)]
+        out.append(f"{ind}  );")
+    else:
+        out.append(f'{ind}  values ("{", ".join(fmt(x) for x in tab)}");')
+    out.append(f"{ind}}}")
+    return out
+
+
+def lib_name(corner: str) -> str:
+    return f"uvtspcslice_{CORNERS[corner].liberty}"
+
+
+def lib_path(corner: str) -> Path:
+    return LIB / f"uvtspcslice__{CORNERS[corner].liberty}.lib"
+
+
+def header(corner: str) -> list[str]:
+    c = CORNERS[corner]
+    n = len(SLEWS)
+    return [
+        f"/* uvtspcslice, {c.label}: characterized with ngspice on Magic-extracted layouts",
+        "   by uvtspcslice.characterize (generated; do not edit). */",
+        f"library ({lib_name(corner)}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.002;",
+        "  default_input_pin_cap : 0.002;",
+        "  default_output_pin_cap : 0;",
+        f"  default_max_transition : {fmt(SLEWS[-1])};",
+        "  input_threshold_pct_fall : 50;",
+        "  input_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  slew_derate_from_library : 1;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {fmt(c.temp)};",
+        f"  nom_voltage : {fmt(c.vdd)};",
+        f"  operating_conditions ({lib_name(corner)}) {{",
+        f"    process : 1;", f"    temperature : {fmt(c.temp)};", f"    voltage : {fmt(c.vdd)};", "  }",
+        f"  default_operating_conditions : {lib_name(corner)};",
+        f"  lu_table_template (DELAY_{n}x{n}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_idx(SLEWS)});", f"    index_2 ({_idx(LOADS)});", "  }",
+        f"  power_lut_template (POWER_{n}x{n}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_idx(SLEWS)});", f"    index_2 ({_idx(LOADS)});", "  }",
+        f"  power_lut_template (PASSIVE_{n}) {{",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 ({_idx(SLEWS)});", "  }",
+        f"  lu_table_template (CONSTRAINT_{len(CSLEWS)}x{len(CSLEWS)}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 ({_idx(CSLEWS)});", f"    index_2 ({_idx(CSLEWS)});", "  }",
+    ]
+
+
+def area(spec: CellSpec) -> float:
+    return round(S.width(spec.sites) * S.HEIGHT, 4)
+
+
+def cell_clocked(spec: CellSpec, ch: Char, function: str) -> list[str]:
+    n = len(SLEWS)
+    out = spec.outputs[0]
+    leak = ch.leakage
+    L = [f"  cell ({spec.name}) {{",
+         f"    area : {fmt(area(spec))};",
+         f'    cell_footprint : "{spec.name.rsplit("_", 1)[0]}";',
+         f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};"]
+    for when, val in leak.items():
+        L += ["    leakage_power () {", f"      value : {fmt(val)};", f'      when : "{when}";', "    }"]
+    L += ["    ff (IQ,IQN) {", f'      clocked_on : "{spec.clock}";', f'      next_state : "{function}";', "    }"]
+    # clock pin
+    c = ch.caps[spec.clock]
+    L += [f"    pin ({spec.clock}) {{", '      direction : "input";', "      clock : true;",
+          f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
+          f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
+          f"      max_transition : {fmt(SLEWS[-1])};"]
+    off = "&".join(f"!{p}" for p in spec.inputs)
+    for st, when in (("0", off), ("1", f"!({off})")):
+        L += ["      internal_power () {", f'        when : "{when}";']
+        L += _table("rise_power", f"PASSIVE_{n}", ch.clk_power[f"{st}_rise"], SLEWS)
+        L += _table("fall_power", f"PASSIVE_{n}", ch.clk_power[f"{st}_fall"], SLEWS)
+        L += ["      }"]
+    L += ["    }"]
+    # data pins
+    tmpl = f"CONSTRAINT_{len(CSLEWS)}x{len(CSLEWS)}"
+    for p in spec.inputs:
+        c = ch.caps[p]
+        L += [f"    pin ({p}) {{", '      direction : "input";', '      nextstate_type : "data";',
+              f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
+              f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
+              f"      max_transition : {fmt(SLEWS[-1])};"]
+        k = ch.constraints
+        L += ["      timing () {", f'        related_pin : "{spec.clock}";', "        timing_type : setup_rising;"]
+        L += _table("rise_constraint", tmpl, k[f"{p}:setup_rise"], CSLEWS, CSLEWS)
+        L += _table("fall_constraint", tmpl, k[f"{p}:setup_fall"], CSLEWS, CSLEWS)
+        L += ["      }"]
+        L += ["      timing () {", f'        related_pin : "{spec.clock}";', "        timing_type : hold_rising;"]
+        L += _table("fall_constraint", tmpl, k[f"{p}:hold_fall"], CSLEWS, CSLEWS)
+        L += ["      }"]
+        L += ["      timing () {", f'        related_pin : "{spec.clock}";', "        timing_type : hold_falling;"]
+        L += _table("rise_constraint", tmpl, k[f"{p}:hold_rise"], CSLEWS, CSLEWS)
+        L += ["      }", "    }"]
+    # output
+    L += [f"    pin ({out}) {{", '      direction : "output";', '      function : "IQ";',
+          f"      max_capacitance : {fmt(LOADS[-1])};",
+          "      timing () {", f'        related_pin : "{spec.clock}";', "        timing_sense : non_unate;",
+          "        timing_type : rising_edge;"]
+    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += _table(key, f"DELAY_{n}x{n}", ch.delay[key], SLEWS, LOADS)
+    L += ["      }", "      internal_power () {", f'        related_pin : "{spec.clock}";']
+    L += _table("rise_power", f"POWER_{n}x{n}", ch.power["rise"], SLEWS, LOADS)
+    L += _table("fall_power", f"POWER_{n}x{n}", ch.power["fall"], SLEWS, LOADS)
+    L += ["      }", "    }", "  }"]
+    return L
+
+
+def cell_static(spec: CellSpec, leakage: float) -> list[str]:
+    L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area(spec))};",
+         f"    cell_leakage_power : {fmt(leakage)};"]
+    if spec.kind in ("tap", "fill"):
+        L.append("    dont_use : true;")
+    if spec.kind == "tie":
+        out = spec.outputs[0]
+        L += [f"    pin ({out}) {{", '      direction : "output";',
+              f'      function : "{1 if out == "HI" else 0}";', "    }"]
+    L.append("  }")
+    return L
+
+
+def text(corner: str, specs: list[CellSpec], chars: dict[str, Char], tie_leak: dict[str, float]) -> str:
+    L = header(corner)
+    for spec in specs:
+        if spec.kind == "logic":
+            L += cell_clocked(spec, chars[spec.name], spec.logic)
+        else:
+            L += cell_static(spec, tie_leak.get(spec.name, 0.0))
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def write(corner: str, specs, chars, tie_leak) -> Path:
+    return atomic_write(lib_path(corner), text(corner, specs, chars, tie_leak))
+
+
+def read_table(text: str, cell: str, pin: str, key: str, timing_type: str = "rising_edge"):
+    """(index_1, index_2, values) of one table of one timing group in a Liberty text."""
+    import re
+    start = text.find(f"cell ({cell})")
+    if start < 0:
+        raise KeyError(f"cell {cell} not in Liberty")
+    end = text.find("\n  cell (", start + 1)
+    body = text[start:end if end > 0 else len(text)]
+    p = body.find(f"pin ({pin})")
+    if p < 0:
+        raise KeyError(f"pin {pin} of {cell} not in Liberty")
+    q = body.find(f"timing_type : {timing_type};", p)
+    if q < 0:
+        raise KeyError(f"{cell}/{pin}: no {timing_type} timing")
+    t = body.find(f"{key} (", q)
+    blk = body[t:body.find("}", t)]
+    nums = lambda s: [float(x) for x in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", s)]
+    i1 = nums(re.search(r"index_1 \(\"([^\"]*)\"\)", blk).group(1))
+    i2 = nums(re.search(r"index_2 \(\"([^\"]*)\"\)", blk).group(1))
+    rows = re.findall(r"\"([^\"]*)\"", blk[blk.find("values"):])
+    return i1, i2, [nums(r) for r in rows]

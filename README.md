@@ -12,7 +12,7 @@ On a machine of the `chip` kind (Debian 13 with the EDA tools listed below):
 
 ```sh
 make         # set-up (venv + pinned packages, tool check) and build: GDS + views
-make test    # set-up, then every check with its planted-fault tests (~4 min on 8 cores)
+make test    # set-up, then every check with its planted-fault tests (see reports/bench*.md)
 ```
 
 Both commands run `setup/setup.sh` first; it is idempotent (a few seconds when done).
@@ -57,6 +57,42 @@ Verilog module (`lib/uvtspcslice.v`).
   simulation vs model at tt and ss, XOR against the kit (`make report`).
 * `reports/bench*.md`: wall time of each check stage (`make bench`).
 
+## Views (`lib/`, committed; `make views` regenerates them)
+
+| file | what | from |
+|---|---|---|
+| `lib/uvtspcslice.lef` | one MACRO per cell: CLASS, SIZE on the site grid, `SITE CoreSite`, `SYMMETRY X Y`, VDD/VSS `SHAPE ABUTMENT`, signal pins with their Metal1 shapes and antenna areas, Metal1 OBS | read from the generated layout by code (`views/lef.py`) |
+| `lib/uvtspcslice__typ_1p20V_25C.lib`, `__slow_1p08V_125C.lib`, `__fast_1p32V_m40C.lib` | NLDM timing (5x5 CLK slew 10 ps-1 ns x load 1-100 fF; 3x3 constraints), internal power, leakage per state, pin capacitance | our ngspice runs on Magic-extracted layouts (`characterize.py`), cells and corners in parallel |
+| `lib/uvtspcslice.v` | behavioural models with specify blocks (numbers from the typical Liberty) | `views/verilog.py` |
+| `docs/cells/<cell>.md` | one-page datasheets, with the kit comparison | `views/datasheet.py`, `benches/kit_compare.py` |
+
+TSPC cells are modelled as flip-flops whose next state is the cell's function, clocked on
+the rising edge of CLK (`ff` group, `next_state : "(A|B)"`): CLK->X `rising_edge` arcs,
+`setup_rising` for each input, `hold_rising` (an input may fall only after the dynamic
+node has discharged) and `hold_falling` (an input may not rise before CLK falls). Like
+every dynamic gate they need their inputs stable, or rising monotonically, while CLK is
+high; OpenSTA checks `hold_falling` against the previous falling edge, so keep data that
+feeds a TSPC cell launched from the opposite clock phase (see `docs/or2.md`).
+
+Pointing the tools at the views (with the kit's own views):
+
+```tcl
+# OpenSTA
+read_liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_liberty lib/uvtspcslice__typ_1p20V_25C.lib
+read_verilog my_block.v ; link_design my_block
+```
+
+```make
+# ORFS config.mk (platform ihp-sg13g2): ADDITIONAL_LIBS is ignored on this platform
+export ADDITIONAL_LEFS     = $(UTS)/lib/uvtspcslice.lef
+export ADDITIONAL_GDS      = $(UTS)/build/gds/uvtspcslice.gds
+export ADDITIONAL_TYP_LIBS = $(UTS)/lib/uvtspcslice__typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(UTS)/lib/uvtspcslice__slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(UTS)/lib/uvtspcslice__fast_1p32V_m40C.lib
+export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate by hand
+```
+
 ## Checks
 
 | make target | what | fails when |
@@ -66,7 +102,8 @@ Verilog module (`lib/uvtspcslice.v`).
 | `make sim` | Magic extraction (`ext2spice cthresh 0`), ngspice at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), 500 MHz, every input pair, vs `lib/uvtspcslice.v` in Icarus | any sample differs |
 | `make dc` | tie output levels (tt, ss; unloaded and 1 uA); tap and fill connectivity | a level more than 50 mV off its rail; a well or tie off its rail |
 | `make xor` | Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell, 4 orientations | an empty XOR |
-| `make test` | all of the above, plus planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite | a check misses a fault or passes a good cell wrongly |
+| `make sta` | OpenSTA reads each Liberty and times a one-cell design per cell at 500 MHz | any warning or error, or no path through a cell |
+| `make test` | all of the above; the committed LEF, Liberty and Verilog equal the ones regenerated now (Liberty and Verilog numbers within 0.2 %, the documented normalisation; LEF byte for byte); LEF pins lie on the layout's pin Metal1; one CLK->X arc per cell re-simulated by an independent bench within 10 % of its table entry; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved | a check misses a fault or passes a good cell wrongly |
 
 Command line: `.venv/bin/python -m uvtspcslice build|views|png|drc|lvs|sim|dc|xor|check|report [cells...]`.
 Generated files go to `build/` (never committed); `lib/` holds the committed views.

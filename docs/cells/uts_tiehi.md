@@ -1,0 +1,9 @@
+# uts_tiehi
+
+constant 1.
+
+Size: 1.44 x 3.78 um (3 sites of CoreSite), 5.44 um2. Schematic: [netlists/uts_tiehi.sp](../../netlists/uts_tiehi.sp). Views: `lib/uvtspcslice.lef`, `lib/uvtspcslice__*.lib`, `lib/uvtspcslice.v`.
+
+![uts_tiehi](../img/uts_tiehi.png)
+
+No timing arcs.

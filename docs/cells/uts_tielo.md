@@ -1,0 +1,9 @@
+# uts_tielo
+
+constant 0.
+
+Size: 1.44 x 3.78 um (3 sites of CoreSite), 5.44 um2. Schematic: [netlists/uts_tielo.sp](../../netlists/uts_tielo.sp). Views: `lib/uvtspcslice.lef`, `lib/uvtspcslice__*.lib`, `lib/uvtspcslice.v`.
+
+![uts_tielo](../img/uts_tielo.png)
+
+No timing arcs.

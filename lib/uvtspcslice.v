@@ -62,6 +62,54 @@ endmodule
 `endcelldefine
 
 `celldefine
+module uts_or4_conv_x1 (CLK, A, B, C, D, X);
+  input CLK, A, B, C, D;
+  output X;
+  reg q;
+  reg notifier;
+  always @(posedge CLK) q <= A | B | C | D;
+  always @(A or B or C or D) if (CLK === 1'b1 && (A | B | C | D) === 1'b1) q <= 1'b1;
+  always @(notifier) q <= 1'bx;
+  assign X = q;
+  specify
+    (posedge CLK => (X +: 1'b1)) = (0.1144, 0.0433);
+    $setuphold(posedge CLK, A, -0.0059, 0.1437, notifier);
+    $hold(negedge CLK, A, 0.0000, notifier);
+    $setuphold(posedge CLK, B, -0.0059, 0.1437, notifier);
+    $hold(negedge CLK, B, 0.0000, notifier);
+    $setuphold(posedge CLK, C, -0.0059, 0.1437, notifier);
+    $hold(negedge CLK, C, 0.0000, notifier);
+    $setuphold(posedge CLK, D, -0.0023, 0.1437, notifier);
+    $hold(negedge CLK, D, 0.0000, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_or4_dio_x1 (CLK, A, B, C, D, X);
+  input CLK, A, B, C, D;
+  output X;
+  reg q;
+  reg notifier;
+  always @(posedge CLK) q <= A | B | C | D;
+  always @(A or B or C or D) if (CLK === 1'b1 && (A | B | C | D) === 1'b1) q <= 1'b1;
+  always @(notifier) q <= 1'bx;
+  assign X = q;
+  specify
+    (posedge CLK => (X +: 1'b1)) = (0.1634, 0.0438);
+    $setuphold(posedge CLK, A, -0.0445, 0.1906, notifier);
+    $hold(negedge CLK, A, 0.0000, notifier);
+    $setuphold(posedge CLK, B, -0.0480, 0.1906, notifier);
+    $hold(negedge CLK, B, 0.0000, notifier);
+    $setuphold(posedge CLK, C, -0.0480, 0.1906, notifier);
+    $hold(negedge CLK, C, 0.0000, notifier);
+    $setuphold(posedge CLK, D, -0.0445, 0.1906, notifier);
+    $hold(negedge CLK, D, 0.0000, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module uts_or2_dio_x1 (CLK, A, B, X);
   input CLK, A, B;
   output X;
@@ -77,6 +125,73 @@ module uts_or2_dio_x1 (CLK, A, B, X);
     $hold(negedge CLK, A, 0.0000, notifier);
     $setuphold(posedge CLK, B, -0.0340, 0.1687, notifier);
     $hold(negedge CLK, B, 0.0000, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_wldrv_x2 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0377, 0.0347);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_wldrv_x4 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0377, 0.0347);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_clkbuf_x4 (A, Y);
+  input A;
+  output Y;
+  assign Y = A;
+  specify
+    (A => Y) = (0.0970, 0.1146);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_and2_conv_x1 (CLK, A, B, X);
+  input CLK, A, B;
+  output X;
+  reg q;
+  always @(CLK or A or B)
+    if (CLK !== 1'b1) q = 1'b0;
+    else if (A === 1'b1 && B === 1'b1) q = 1'b1;
+  assign X = q;
+  specify
+    (CLK => X) = (0.1050, 0.1204);
+    (A => X) = (0.0953, 0.0953);
+    (B => X) = (0.0953, 0.0953);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_and2_dio_x1 (CLK, A, B, X);
+  input CLK, A, B;
+  output X;
+  reg q;
+  always @(CLK or A or B)
+    if (CLK !== 1'b1) q = 1'b0;
+    else if (A === 1'b1 && B === 1'b1) q = 1'b1;
+  assign X = q;
+  specify
+    (CLK => X) = (0.1363, 0.1266);
+    (A => X) = (0.1110, 0.1110);
+    (B => X) = (0.1110, 0.1110);
   endspecify
 endmodule
 `endcelldefine

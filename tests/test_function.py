@@ -5,15 +5,16 @@ from uvtspcslice import LIB
 from uvtspcslice.build import gds_path
 from uvtspcslice.library import get, select
 from uvtspcslice.verify.extract import extract
-from uvtspcslice.verify.function import check_clocked
+from uvtspcslice.verify.function import check_clocked, check_comb
 from tests.cases import damage
 
-LOGIC = [s.name for s in select(None) if s.kind == "logic"]
+LOGIC = [s.name for s in select(None) if s.kind in ("logic", "domino")]
+COMB = [s.name for s in select(None) if s.kind == "comb"]
 
 
 @pytest.fixture(scope="module")
 def extracted(built):
-    return {n: extract(gds_path(n), n) for n in LOGIC}
+    return {n: extract(gds_path(n), n) for n in LOGIC + COMB}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -21,6 +22,14 @@ def extracted(built):
 def test_extracted_matches_model(extracted, name, corner):
     r = check_clocked(get(name), extracted[name], corner)
     assert r.compared >= 2 * 16, r
+    assert r.ok, r.mismatches[:5]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("name", COMB)
+def test_extracted_static_cell_matches_model(extracted, name, corner):
+    r = check_comb(get(name), extracted[name], corner)
+    assert r.compared >= 4, r
     assert r.ok, r.mismatches[:5]
 
 

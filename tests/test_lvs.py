@@ -41,3 +41,16 @@ def test_verdict_parser_reads_mismatch_although_exit_is_zero():
     assert parse_verdict("... Comparison mode: FAIL (netlists do not match).") == (False, "mismatch")
     assert parse_verdict("Netlists match\n| Outcome | Comparison mode: PASS (netlists match). |")[0]
     assert not parse_verdict("nothing useful here")[0]
+
+
+def test_word_driver_missing_input_contact_caught_by_lvs_and_simulation(built, tmp_path):
+    """Planted fault: the only contact of the word driver's input removed."""
+    from uvtspcslice.library import get
+    from uvtspcslice.verify.extract import extract
+    from uvtspcslice.verify.function import check_comb
+    name = "uts_wldrv_x2"
+    what, r = _damaged(name, damage.lvs_remove_gate_contact, tmp_path)
+    assert not r.match, f"{what}: LVS still says {r.verdict}"
+    net = extract(tmp_path / f"{name}.gds", name, tmp_path / "pex")
+    f = check_comb(get(name), net, "tt", run_dir=tmp_path / "sim")
+    assert not f.ok, f"{what}: simulation still matches the model"

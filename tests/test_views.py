@@ -16,7 +16,8 @@ from uvtspcslice.verify.arc import check_arc
 from uvtspcslice.util import numeric_diff
 from uvtspcslice.views import lef, liberty, verilog
 
-LOGIC = [s.name for s in select(None) if s.kind == "logic"]
+LOGIC = [s.name for s in select(None) if s.kind in ("logic", "domino")]
+COMB = [s.name for s in select(None) if s.kind == "comb"]
 
 
 # --- LEF ---------------------------------------------------------------------
@@ -47,7 +48,7 @@ def test_lef_check_catches_a_moved_pin(built):
 @pytest.fixture(scope="module")
 def characterized(built):
     """Characterize every cell at every corner now (in parallel), from this checkout."""
-    charlib.run()
+    charlib.run(fresh=True)
     return True
 
 
@@ -87,7 +88,7 @@ def test_verilog_compiles(tmp_path):
 def test_sta_reads_liberty_and_times_every_cell(corner, tmp_path):
     r = sta.check(liberty.lib_path(corner), select(None), tmp_path)
     assert r.ok, r.problems
-    assert set(r.paths) == set(LOGIC)
+    assert set(r.paths) == set(LOGIC + COMB)
 
 
 def _arc_for(name):
@@ -96,7 +97,7 @@ def _arc_for(name):
     return rnd.choice(["cell_rise", "cell_fall"]), rnd.randrange(1, 4), rnd.randrange(1, 4)
 
 
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", LOGIC + COMB)
 def test_one_arc_resimulated_within_10_percent(built, name):
     key, i, j = _arc_for(name)
     net = BUILD / "pex" / name / f"{name}.pex.spice"

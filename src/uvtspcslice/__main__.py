@@ -49,7 +49,7 @@ def main(argv: list[str] | None = None) -> int:
                 from .docs import pictures
                 print("== side-by-side benches against the kit cells", flush=True)
                 for s in library.select(None):
-                    if s.kind == "logic":
+                    if s.kind in ("logic", "comb", "domino"):
                         datasheet.run_compare(s)
                 for p in datasheet.write():
                     print(p)

@@ -24,7 +24,8 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .library import CellSpec
-from .netlist import precharge_node, subckt_ports
+from .logic import evaluate, sensitization, sensitize
+from .netlist import latch_input, precharge_node, subckt_ports
 from .sim import CORNERS, Corner, header, run_deck
 
 # index values (ns, pF); 20-80 % slews
@@ -153,78 +154,142 @@ def data_wave(changes: list[tuple[float, int]], slew: float, v: float, init: int
 # under test; the others held at 0 (controlling value for OR: X follows it).
 # ---------------------------------------------------------------------------
 
-def _delay_bench(spec, netlist, corner, arc_pin: str) -> Bench:
+def okey(spec: CellSpec, out: str, key: str) -> str:
+    """Table key of an output: plain for a cell's first output, '<out>:<key>' else."""
+    return key if out == spec.outputs[0] else f"{out}:{key}"
+
+
+def delay_arc(spec: CellSpec, out: str) -> tuple[str, dict[str, int], bool]:
+    """The input that the delay bench of `out` toggles, the values of the other inputs
+    and the polarity: the first input (in pin order) that steers `out`, positive
+    polarity preferred (for an OR: the first input, the others low)."""
+    f = spec.funcs[out]
+    for neg in (False, True):
+        for p in spec.inputs:
+            for a, n in sensitize(f, spec.inputs, p):
+                if n == neg:
+                    return p, a, neg
+    raise ValueError(f"{spec.name}: no input steers {out}")
+
+
+def _delay_bench(spec, netlist, corner) -> Bench:
     b = Bench(spec, netlist, corner)
     v = corner.vdd
-    out = spec.outputs[0]
-    for i, s in enumerate(SLEWS):
-        T = period(s)
-        edges = [T / 2 + k * T for k in range(6)]
-        seq = [0, 1, 0, 0, 1, 1]          # X: 0 1 0 0 1 1 (rise in c1, fall in c2)
-        ch = [(e - T / 4, val) for e, val in zip(edges, seq)]
-        for j, cl in enumerate(LOADS):
-            src = {spec.clock: clock_wave(edges, s, v, T)}
-            for p in spec.inputs:
-                src[p] = data_wave(ch, DSLEW, v, 0) if p == arc_pin else [(0, 0), (1, 0)]
-            t1, t2, t3, t5 = edges[1], edges[2], edges[3], edges[5]
-            w = lambda k: (edges[k] - 3 * T / 8, edges[k] + 5 * T / 8)
-            m = [f"meas tran xr when v({out})={v/2} rise=1 td={t1 - T/4:.6g}n",
-                 f"meas tran xf when v({out})={v/2} fall=1 td={t2 - T/4:.6g}n",
-                 f"meas tran r2 when v({out})={0.2*v} rise=1 td={t1 - T/4:.6g}n",
-                 f"meas tran r8 when v({out})={0.8*v} rise=1 td={t1 - T/4:.6g}n",
-                 f"meas tran f8 when v({out})={0.8*v} fall=1 td={t2 - T/4:.6g}n",
-                 f"meas tran f2 when v({out})={0.2*v} fall=1 td={t2 - T/4:.6g}n"]
-            names = ["xr", "xf", "r2", "r8", "f2", "f8"]
-            for k, tag in ((1, "er"), (2, "ef"), (3, "e0"), (5, "e1")):
-                a, z = w(k)
-                m.append(f"meas tran {tag} integ i(Vvdd) from={a:.6g}n to={z:.6g}n")
-                names.append(tag)
-            for st, k in (("0", 3), ("1", 5)):   # CLK edge energies, X steady
-                e = edges[k]
-                m.append(f"meas tran c{st}r integ i(Vvdd) from={e - T/8:.6g}n to={e + 3*T/8:.6g}n")
-                m.append(f"meas tran c{st}f integ i(Vvdd) from={e + 3*T/8:.6g}n to={e + 7*T/8:.6g}n")
-                names += [f"c{st}r", f"c{st}f"]
-            b.add(f"d{i}_{j}", src, {out: cl}, edges[5] + T, m, names, step=DSTEP)
+    for k_out, out in enumerate(spec.outputs):
+        arc_pin, assign, neg = delay_arc(spec, out)
+        tagp = "" if k_out == 0 else f"o{k_out}_"
+        for i, s in enumerate(SLEWS):
+            T = period(s)
+            edges = [T / 2 + k * T for k in range(6)]
+            seq = [0, 1, 0, 0, 1, 1]          # out: 0 1 0 0 1 1 (rise in c1, fall in c2)
+            ch = [(e - T / 4, val ^ neg) for e, val in zip(edges, seq)]
+            for j, cl in enumerate(LOADS):
+                src = {spec.clock: clock_wave(edges, s, v, T)}
+                for p in spec.inputs:
+                    src[p] = (data_wave(ch, DSLEW, v, int(neg)) if p == arc_pin
+                              else [(0, assign[p] * v), (1, assign[p] * v)])
+                t1, t2, t3, t5 = edges[1], edges[2], edges[3], edges[5]
+                w = lambda k: (edges[k] - 3 * T / 8, edges[k] + 5 * T / 8)
+                m = [f"meas tran xr when v({out})={v/2} rise=1 td={t1 - T/4:.6g}n",
+                     f"meas tran xf when v({out})={v/2} fall=1 td={t2 - T/4:.6g}n",
+                     f"meas tran r2 when v({out})={0.2*v} rise=1 td={t1 - T/4:.6g}n",
+                     f"meas tran r8 when v({out})={0.8*v} rise=1 td={t1 - T/4:.6g}n",
+                     f"meas tran f8 when v({out})={0.8*v} fall=1 td={t2 - T/4:.6g}n",
+                     f"meas tran f2 when v({out})={0.2*v} fall=1 td={t2 - T/4:.6g}n"]
+                names = ["xr", "xf", "r2", "r8", "f2", "f8"]
+                for k, tag in ((1, "er"), (2, "ef"), (3, "e0"), (5, "e1")):
+                    a, z = w(k)
+                    m.append(f"meas tran {tag} integ i(Vvdd) from={a:.6g}n to={z:.6g}n")
+                    names.append(tag)
+                for st, k in (("0", 3), ("1", 5)):   # CLK edge energies, outputs steady
+                    e = edges[k]
+                    m.append(f"meas tran c{st}r integ i(Vvdd) from={e - T/8:.6g}n to={e + 3*T/8:.6g}n")
+                    m.append(f"meas tran c{st}f integ i(Vvdd) from={e + 3*T/8:.6g}n to={e + 7*T/8:.6g}n")
+                    names += [f"c{st}r", f"c{st}f"]
+                b.add(f"{tagp}d{i}_{j}", src, {out: cl}, edges[5] + T, m, names, step=DSTEP)
     return b
 
 
+def _co_switching(spec: CellSpec, out: str) -> tuple[list[str], list[str]]:
+    """Other outputs that switch in the delay bench of `out`: (rise with out, fall with
+    out). Their energy is in the same window; the window's internal energy is shared
+    equally among the outputs that switch in it."""
+    arc_pin, assign, neg = delay_arc(spec, out)
+    lo = {**assign, arc_pin: int(neg)}          # out = 0
+    hi = {**assign, arc_pin: int(not neg)}      # out = 1
+    up, down = [], []
+    for o, f in spec.funcs.items():
+        if o == out:
+            continue
+        a, z = evaluate(f, lo), evaluate(f, hi)
+        if a != z:
+            (up if z > a else down).append(o)
+    return up, down
+
+
 def measure_delays(spec: CellSpec, netlist: Path, corner: Corner, run_dir: Path, ch: Char) -> None:
-    pin = spec.inputs[0]
-    res = _delay_bench(spec, netlist, corner, pin).run(run_dir, "delay")
+    res = _delay_bench(spec, netlist, corner).run(run_dir, "delay")
     v = corner.vdd
-    tabs = {k: [[0.0] * len(LOADS) for _ in SLEWS] for k in
-            ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    pw = {k: [[0.0] * len(LOADS) for _ in SLEWS] for k in ("rise", "fall")}
+    E = lambda q: -q * v * 1e12        # integ i(Vvdd) is negative for current drawn; pJ
+    c_other = 1e-3                     # pF on the outputs not under test (Bench default)
     clk = {k: [0.0] * len(SLEWS) for k in ("0_rise", "0_fall", "1_rise", "1_fall")}
-    for i, s in enumerate(SLEWS):
-        T = period(s)
-        edges = [T / 2 + k * T for k in range(6)]
-        for j, cl in enumerate(LOADS):
-            r = res.get(f"d{i}_{j}")
-            if r is None or min(r[:6]) < -1e29:
-                raise RuntimeError(f"{spec.name} {corner.name}: delay point slew {s} load {cl} "
-                                   f"did not switch (see {run_dir}/delay.log)")
-            xr, xf, r2, r8, f2, f8, er, ef, e0, e1, c0r, c0f, c1r, c1f = r
-            tabs["cell_rise"][i][j] = (xr * 1e9 - edges[1])
-            tabs["cell_fall"][i][j] = (xf * 1e9 - edges[2])
-            tabs["rise_transition"][i][j] = (r8 - r2) * 1e9
-            tabs["fall_transition"][i][j] = (f2 - f8) * 1e9
-            # energies: integ i(Vvdd) is negative for current drawn; pJ
-            E = lambda q: -q * v * 1e12
-            pw["rise"][i][j] = E(er) - E(e1) - cl * v * v
-            pw["fall"][i][j] = E(ef) - E(e0)
-            if j == 0:
-                clk["0_rise"][i], clk["0_fall"][i] = E(c0r), E(c0f)
-                clk["1_rise"][i], clk["1_fall"][i] = E(c1r), E(c1f)
-    ch.delay.update(tabs)
-    ch.power.update(pw)
+    for k_out, out in enumerate(spec.outputs):
+        tagp = "" if k_out == 0 else f"o{k_out}_"
+        up, down = _co_switching(spec, out)
+        share = 1.0 / (1 + len(up) + len(down))
+        tabs = {k: [[0.0] * len(LOADS) for _ in SLEWS] for k in
+                ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        pw = {k: [[0.0] * len(LOADS) for _ in SLEWS] for k in ("rise", "fall")}
+        for i, s in enumerate(SLEWS):
+            T = period(s)
+            edges = [T / 2 + k * T for k in range(6)]
+            for j, cl in enumerate(LOADS):
+                r = res.get(f"{tagp}d{i}_{j}")
+                if r is None or min(r[:6]) < -1e29:
+                    raise RuntimeError(f"{spec.name} {corner.name}: delay point {out} slew {s} load "
+                                       f"{cl} did not switch (see {run_dir}/delay.log)")
+                xr, xf, r2, r8, f2, f8, er, ef, e0, e1, c0r, c0f, c1r, c1f = r
+                tabs["cell_rise"][i][j] = (xr * 1e9 - edges[1])
+                tabs["cell_fall"][i][j] = (xf * 1e9 - edges[2])
+                tabs["rise_transition"][i][j] = (r8 - r2) * 1e9
+                tabs["fall_transition"][i][j] = (f2 - f8) * 1e9
+                # internal energy: the window less the steady cycle and the load charge of
+                # every output that rises in it
+                pw["rise"][i][j] = share * (E(er) - E(e1) - cl * v * v - len(down) * c_other * v * v)
+                pw["fall"][i][j] = share * (E(ef) - E(e0) - len(up) * c_other * v * v)
+                if j == 0 and k_out == 0:
+                    clk["0_rise"][i], clk["0_fall"][i] = E(c0r), E(c0f)
+                    clk["1_rise"][i], clk["1_fall"][i] = E(c1r), E(c1f)
+        ch.delay.update({okey(spec, out, k): t for k, t in tabs.items()})
+        ch.power.update({okey(spec, out, k): t for k, t in pw.items()})
     ch.clk_power.update(clk)
 
 
-def _constraint_case(spec, corner, pin, kind, ds, cs, off, b: Bench, tag: str):
-    """One probe: data pin `pin` changes at offset `off` (ns) from the reference edge."""
+def literals(spec: CellSpec) -> list[tuple[str, bool, str, dict[str, int]]]:
+    """(pin, neg, output, assignment) for each input and each polarity with which it
+    steers some output: a constraint is measured on the first such output. An OR's
+    inputs are positive only; a predecoder's address inputs steer some outputs through
+    an inverter and get both."""
+    out = []
+    for p in spec.inputs:
+        for neg in (False, True):
+            s = sensitization(spec.funcs, spec.inputs, p, neg)
+            if s:
+                out.append((p, neg, s[0], s[1]))
+    return out
+
+
+def ckey(pin: str, neg: bool, kind: str) -> str:
+    """Constraint key: kinds name the steered output's (the literal's) edge;
+    '~' marks a literal that is the pin's inverse."""
+    return f"{pin}:{'~' if neg else ''}{kind}"
+
+
+def _constraint_case(spec, corner, lit, kind, ds, cs, off, b: Bench, tag: str):
+    """One probe: the literal (pin, or its inverse) changes at offset `off` (ns) from
+    the reference edge; kind names the literal's edge, seen on the steered output."""
+    pin, neg, out, assign = lit
     v = corner.vdd
-    out = spec.outputs[0]
     T = period(max(cs, ds))
     edges = [T / 2 + k * T for k in range(3)]
     t0, t1, t2 = edges
@@ -238,9 +303,12 @@ def _constraint_case(spec, corner, pin, kind, ds, cs, off, b: Bench, tag: str):
         ch, init = [(t1 - T / 4, 1), (t1 + off, 0)], 0
     else:
         raise ValueError(kind)
+    if neg:
+        ch, init = [(t, 1 - val) for t, val in ch], 1 - init
     src = {spec.clock: clock_wave(edges, cs, v, T)}
     for p in spec.inputs:
-        src[p] = data_wave(ch, ds, v, init) if p == pin else [(0, 0), (1, 0)]
+        src[p] = data_wave(ch, ds, v, init) if p == pin else \
+            [(0, assign[p] * v), (1, assign[p] * v)]
     m, names = [], []
     if kind in ("setup_rise", "hold_fall"):
         m.append(f"meas tran tx when v({out})={v/2} rise=1 td={t1 - T/4:.6g}n")
@@ -283,48 +351,49 @@ WINDOW = {"setup_rise": (-0.6, 1.2), "setup_fall": (-0.6, 1.2),
 def measure_constraints(spec: CellSpec, netlist: Path, corner: Corner, run_dir: Path, ch: Char,
                         progress=None) -> None:
     v = corner.vdd
-    points = [(p, k, i, j) for p in spec.inputs for k in KINDS
+    lits = literals(spec)
+    points = [(n, k, i, j) for n, _ in enumerate(lits) for k in KINDS
               for i, _ in enumerate(CSLEWS) for j, _ in enumerate(CSLEWS)]
     # reference delays (data early) per CLK slew, at CLOAD
     b = Bench(spec, netlist, corner)
-    for p in spec.inputs:
+    for n, lit in enumerate(lits):
         for j, cs in enumerate(CSLEWS):
             for kind, early in (("setup_rise", 1.5), ("setup_fall", 1.5)):
-                _constraint_case(spec, corner, p, kind, DSLEW, cs, early, b, f"ref_{p}_{kind}_{j}")
+                _constraint_case(spec, corner, lit, kind, DSLEW, cs, early, b, f"ref_{n}_{kind}_{j}")
     res = b.run(run_dir, "cref")
     ref = {}
-    for p in spec.inputs:
+    for n, lit in enumerate(lits):
         for j, cs in enumerate(CSLEWS):
             T = period(max(cs, DSLEW))
             t1 = T / 2 + T
             for kind in ("setup_rise", "setup_fall"):
-                tx = res[f"ref_{p}_{kind}_{j}"][0]
+                tx = res[f"ref_{n}_{kind}_{j}"][0]
                 if tx < -1e29:
-                    raise RuntimeError(f"{spec.name} {corner.name}: reference edge missing ({p} {kind})")
-                ref[(p, kind, j)] = tx * 1e9 - t1
+                    raise RuntimeError(f"{spec.name} {corner.name}: reference edge missing "
+                                       f"({ckey(lit[0], lit[1], kind)} on {lit[2]})")
+                ref[(n, kind, j)] = tx * 1e9 - t1
     lo = {pt: WINDOW[pt[1]][0] for pt in points}
     hi = {pt: WINDOW[pt[1]][1] for pt in points}
 
     def probe(offsets: dict, name: str) -> dict:
         b = Bench(spec, netlist, corner)
         edges = {}
-        for n, (pt, off) in enumerate(offsets.items()):
-            p, kind, i, j = pt
-            edges[pt] = _constraint_case(spec, corner, p, kind, CSLEWS[i], CSLEWS[j], off, b, f"c{n}")
+        for m, (pt, off) in enumerate(offsets.items()):
+            n, kind, i, j = pt
+            edges[pt] = _constraint_case(spec, corner, lits[n], kind, CSLEWS[i], CSLEWS[j], off, b, f"c{m}")
         res = b.run(run_dir, name)
         out = {}
-        for n, pt in enumerate(offsets):
-            p, kind, i, j = pt
+        for m, pt in enumerate(offsets):
+            n, kind, i, j = pt
             rk = "setup_fall" if kind == "setup_fall" else "setup_rise"
-            out[pt] = _passes(kind, res[f"c{n}"], edges[pt], ref[(p, rk, j)], v)
+            out[pt] = _passes(kind, res[f"c{m}"], edges[pt], ref[(n, rk, j)], v)
         return out
 
-    ok_hi = probe(hi, "cprobe_hi")
-    ok_lo = probe(lo, "cprobe_lo")
-    for pt in points:
-        if not ok_hi[pt]:
-            raise RuntimeError(f"{spec.name} {corner.name}: {pt} fails even at offset {hi[pt]} ns")
-    active = [pt for pt in points if not ok_lo[pt]]   # those passing at lo: constraint <= lo
+    # bisection between the window ends: lo is assumed to fail and hi to pass; a point
+    # whose hi end never passed is an error, one whose lo end passes ends at lo (the
+    # constraint is at most lo: the table keeps lo, on the safe side)
+    passed = {pt: False for pt in points}
+    active = list(points)
     for rnd in range(ROUNDS):
         if progress:
             progress(rnd + 1, ROUNDS)
@@ -333,15 +402,24 @@ def measure_constraints(spec: CellSpec, netlist: Path, corner: Corner, run_dir: 
         for pt in active:
             if ok[pt]:
                 hi[pt] = mids[pt]
+                passed[pt] = True
             else:
                 lo[pt] = mids[pt]
-    for p in spec.inputs:
+    never = [pt for pt in points if not passed[pt]]
+    if never:
+        ok = probe({pt: WINDOW[pt[1]][1] for pt in never}, "cprobe_hi")
+        bad = [pt for pt in never if not ok[pt]]
+        if bad:
+            n, kind = bad[0][:2]
+            raise RuntimeError(f"{spec.name} {corner.name}: {ckey(lits[n][0], lits[n][1], kind)} "
+                               f"fails even at offset {WINDOW[kind][1]} ns")
+    for n, (p, neg, _, _) in enumerate(lits):
         for kind in KINDS:
             tab = [[0.0] * len(CSLEWS) for _ in CSLEWS]
             for i in range(len(CSLEWS)):
                 for j in range(len(CSLEWS)):
-                    tab[i][j] = hi[(p, kind, i, j)]
-            ch.constraints[f"{p}:{kind}"] = tab
+                    tab[i][j] = hi[(n, kind, i, j)]
+            ch.constraints[ckey(p, neg, kind)] = tab
 
 
 def measure_static(spec: CellSpec, netlist: Path, corner: Corner, run_dir: Path, ch: Char) -> None:
@@ -358,6 +436,7 @@ def measure_static(spec: CellSpec, netlist: Path, corner: Corner, run_dir: Path,
     v = corner.vdd
     ins = list(spec.inputs)
     out = spec.outputs[0]
+    funcs = spec.funcs
     states = []
     for clk in (0, 1):
         for n in range(2 ** len(ins)):
@@ -365,12 +444,11 @@ def measure_static(spec: CellSpec, netlist: Path, corner: Corner, run_dir: Path,
             states.append((clk, vals))
     text = netlist.read_text()
     ports = subckt_ports(text, spec.name)
-    dn = precharge_node(text, spec.name, spec.clock)
+    dns = {o: latch_input(text, spec.name, o) for o in spec.outputs}
     # one DUT per state, each with its own supply, all in one operating point
     lines = [f"* leakage {spec.name} {corner.label}", header(corner),
              f".include {netlist.resolve()}", "Vvss VSS 0 DC 0"]
     for n, (clk, vals) in enumerate(states):
-        xval = int(any(vals.values()))             # OR-type: X = OR of the inputs
         node = {p: f"{p}_{n}" for p in ports}
         node["VSS"] = "VSS"
         lines.append(f"Vvdd{n} {node['VDD']} 0 DC {v}")
@@ -379,10 +457,13 @@ def measure_static(spec: CellSpec, netlist: Path, corner: Corner, run_dir: Path,
             lines.append(f"V{p}{n} {node[p]} 0 DC {vals[p] * v}")
         lines.append(f"Xdut{n} {' '.join(node[p] for p in ports)} {spec.name}")
         # hold only the nodes that no device drives in this state
-        if not clk:
-            lines.append(f"Vfx{n} {node[out]} 0 DC {xval * v}")
-        if clk and not xval:
-            lines.append(f"Vfdn{n} Xdut{n}.{dn} 0 DC {v}")
+        for k, o in enumerate(spec.outputs):
+            xval = evaluate(funcs[o], vals)
+            sfx = "" if k == 0 else f"_{k}"
+            if not clk:
+                lines.append(f"Vfx{n}{sfx} {node[o]} 0 DC {xval * v}")
+            if clk and not xval:
+                lines.append(f"Vfdn{n}{sfx} Xdut{n}.{dns[o]} 0 DC {v}")
     lines += [".control", "set noaskquit", "op"]
     lines += [f"echo R l{n} $&vvdd{n}#branch" for n in range(len(states))]
     lines += [".endc", ".end"]
@@ -393,9 +474,9 @@ def measure_static(spec: CellSpec, netlist: Path, corner: Corner, run_dir: Path,
             t = line.split()
             res[t[1]] = float(t[2])
     for n, (clk, vals) in enumerate(states):
-        xval = int(any(vals.values()))
-        terms = [("CLK" if clk else "!CLK")] + [(p if vals[p] else f"!{p}") for p in ins] + \
-                [out if xval else f"!{out}"]
+        terms = [("CLK" if clk else "!CLK")] + [(p if vals[p] else f"!{p}") for p in ins]
+        for o in spec.outputs:
+            terms.append(o if evaluate(funcs[o], vals) else f"!{o}")
         ch.leakage["&".join(terms)] = -res[f"l{n}"] * v * 1e12
     b = Bench(spec, netlist, corner)
     for p in (spec.clock,) + spec.inputs:
@@ -433,3 +514,224 @@ def static_leakage(spec: CellSpec, netlist: Path, corner_name: str, run_dir: Pat
         if line.startswith("R "):
             return -float(line.split()[1]) * corner.vdd * 1e12
     raise RuntimeError(f"no leakage result for {spec.name} (see {run_dir})")
+
+
+# ---------------------------------------------------------------------------
+# static single-input cells (drivers, clock buffer): A -> Y
+# ---------------------------------------------------------------------------
+
+def drive_loads(spec: CellSpec) -> list[float]:
+    """Load index scaled to the drive: x2 up to 0.2 pF, x4 up to 0.4 pF."""
+    f = int(spec.name.rsplit("_x", 1)[1]) if "_x" in spec.name else 1
+    return [round(l * f, 6) for l in LOADS]
+
+
+def logic_inverts(spec: CellSpec) -> bool:
+    return spec.logic.replace("(", "").replace(")", "").startswith("!")
+
+
+def characterize_comb(spec: CellSpec, netlist: Path, corner_name: str, run_dir: Path) -> Char:
+    corner = CORNERS[corner_name]
+    v = corner.vdd
+    loads = drive_loads(spec)
+    ch = Char(spec.name, corner_name, corner.vdd, corner.temp, SLEWS, loads, [])
+    pin, out = spec.inputs[0], spec.outputs[0]
+    inv = logic_inverts(spec)
+    b = Bench(spec, netlist, corner)
+    for i, s in enumerate(SLEWS):
+        r = ramp(s)
+        for j, cl in enumerate(loads):
+            T = 2.0 + 4 * r + 20 * cl          # room for the output edge at large loads
+            t_r, t_f = T / 2, 3 * T / 2          # input rises, falls (50 % points)
+            src = {pin: [(0, 0), (t_r - r / 2, 0), (t_r + r / 2, v), (t_f - r / 2, v), (t_f + r / 2, 0)]}
+            oe_r, oe_f = ("fall", "rise") if inv else ("rise", "fall")
+            m = [f"meas tran tr when v({pin})={v/2} rise=1",
+                 f"meas tran tf when v({pin})={v/2} fall=1",
+                 f"meas tran o1 when v({out})={v/2} {oe_r}=1 td={t_r - r:.6g}n",
+                 f"meas tran o2 when v({out})={v/2} {oe_f}=1 td={t_f - r:.6g}n",
+                 f"meas tran a1 when v({out})={0.2*v} {oe_r}=1 td={t_r - r:.6g}n",
+                 f"meas tran b1 when v({out})={0.8*v} {oe_r}=1 td={t_r - r:.6g}n",
+                 f"meas tran a2 when v({out})={0.2*v} {oe_f}=1 td={t_f - r:.6g}n",
+                 f"meas tran b2 when v({out})={0.8*v} {oe_f}=1 td={t_f - r:.6g}n",
+                 f"meas tran e1 integ i(Vvdd) from={t_r - T/4:.6g}n to={t_r + T/2 - T/8:.6g}n",
+                 f"meas tran e2 integ i(Vvdd) from={t_f - T/4:.6g}n to={t_f + T/2 - T/8:.6g}n"]
+            names = ["tr", "tf", "o1", "o2", "a1", "b1", "a2", "b2", "e1", "e2"]
+            b.add(f"d{i}_{j}", src, {out: cl}, 2 * T, m, names, step=DSTEP)
+    res = b.run(run_dir, "delay")
+    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    tabs = {k: [[0.0] * len(loads) for _ in SLEWS] for k in keys}
+    pw = {k: [[0.0] * len(loads) for _ in SLEWS] for k in ("rise", "fall")}
+    for i, s in enumerate(SLEWS):
+        for j, cl in enumerate(loads):
+            r = res.get(f"d{i}_{j}")
+            if r is None or min(r[:8]) < -1e29:
+                raise RuntimeError(f"{spec.name} {corner_name}: point slew {s} load {cl} did not "
+                                   f"switch (see {run_dir}/delay.log)")
+            tr, tf, o1, o2, a1, b1, a2, b2, e1, e2 = r
+            # output edge caused by input rise = o1; by input fall = o2
+            d_in_r, d_in_f = (o1 - tr) * 1e9, (o2 - tf) * 1e9
+            t1, t2 = abs(b1 - a1) * 1e9, abs(b2 - a2) * 1e9
+            E = lambda q: -q * v * 1e12
+            if inv:      # input rise -> output fall
+                tabs["cell_fall"][i][j], tabs["cell_rise"][i][j] = d_in_r, d_in_f
+                tabs["fall_transition"][i][j], tabs["rise_transition"][i][j] = t1, t2
+                pw["fall"][i][j], pw["rise"][i][j] = E(e1), E(e2) - cl * v * v
+            else:
+                tabs["cell_rise"][i][j], tabs["cell_fall"][i][j] = d_in_r, d_in_f
+                tabs["rise_transition"][i][j], tabs["fall_transition"][i][j] = t1, t2
+                pw["rise"][i][j], pw["fall"][i][j] = E(e1) - cl * v * v, E(e2)
+    ch.delay.update(tabs)
+    ch.power.update(pw)
+    # leakage per input state and input capacitance
+    ports = subckt_ports(netlist.read_text(), spec.name)
+    lines = [f"* leakage {spec.name} {corner.label}", header(corner), f".include {netlist.resolve()}",
+             "Vvss VSS 0 DC 0"]
+    for n, a in enumerate((0, 1)):
+        node = {p: f"{p}_{n}" for p in ports}
+        node["VSS"] = "VSS"
+        lines += [f"Vvdd{n} {node['VDD']} 0 DC {v}", f"Va{n} {node[pin]} 0 DC {a * v}",
+                  f"Xdut{n} {' '.join(node[p] for p in ports)} {spec.name}"]
+    lines += [".control", "op", "echo R l0 $&vvdd0#branch", "echo R l1 $&vvdd1#branch", ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", run_dir, "leakage")
+    vals = {}
+    for line in (run_dir / "leakage.log").read_text().splitlines():
+        if line.startswith("R "):
+            t = line.split()
+            vals[t[1]] = -float(t[2]) * v * 1e12
+    ch.leakage[f"!{pin}"] = vals["l0"]
+    ch.leakage[pin] = vals["l1"]
+    b = Bench(spec, netlist, corner)
+    for edge in ("rise", "fall"):
+        a, z = (0, 1) if edge == "rise" else (1, 0)
+        src = {pin: [(0, a * v), (2.0, a * v), (2.0 + ramp(0.05), z * v)]}
+        b.add(f"c_{edge}", src, {out: loads[1]}, 3.0, [f"meas tran q integ i(V{pin}) from=1.9n to=3.0n"],
+              ["q"], step=DSTEP)
+    res = b.run(run_dir, "caps")
+    ch.caps[pin] = {e: abs(res[f"c_{e}"][0]) / v * 1e12 for e in ("rise", "fall")}
+    return ch
+
+
+# ---------------------------------------------------------------------------
+# domino gates: X = CLK & inputs, modelled as combinational
+#   CLK -> X  rise (inputs high at the rising edge) and fall (at the falling edge)
+#   Ai  -> X  rise only (CLK high, other inputs high, Ai rising during evaluation);
+#             a falling input cannot pull X low before CLK falls
+# ---------------------------------------------------------------------------
+
+def characterize_domino(spec: CellSpec, netlist: Path, corner_name: str, run_dir: Path) -> Char:
+    corner = CORNERS[corner_name]
+    v = corner.vdd
+    ch = Char(spec.name, corner_name, v, corner.temp, SLEWS, LOADS, [])
+    out = spec.outputs[0]
+    ins = list(spec.inputs)
+    b = Bench(spec, netlist, corner)
+    E = lambda q: -q * v * 1e12
+    for i, s in enumerate(SLEWS):
+        r = ramp(s)
+        for j, cl in enumerate(LOADS):
+            T = 3.0 + 4 * r + 20 * cl
+            # CLK arc: inputs high; CLK pulse: X rises on CLK rise, falls on CLK fall
+            t_r, t_f = T / 2, T
+            src = {spec.clock: [(0, 0), (t_r - r / 2, 0), (t_r + r / 2, v), (t_f - r / 2, v), (t_f + r / 2, 0)]}
+            for p in ins:
+                src[p] = [(0, v), (1, v)]
+            m = [f"meas tran x1 when v({out})={v/2} rise=1 td={t_r - r:.6g}n",
+                 f"meas tran x2 when v({out})={v/2} fall=1 td={t_f - r:.6g}n",
+                 f"meas tran a1 when v({out})={0.2*v} rise=1 td={t_r - r:.6g}n",
+                 f"meas tran b1 when v({out})={0.8*v} rise=1 td={t_r - r:.6g}n",
+                 f"meas tran a2 when v({out})={0.8*v} fall=1 td={t_f - r:.6g}n",
+                 f"meas tran b2 when v({out})={0.2*v} fall=1 td={t_f - r:.6g}n",
+                 f"meas tran e1 integ i(Vvdd) from={t_r - T/8:.6g}n to={t_f - T/8:.6g}n",
+                 f"meas tran e2 integ i(Vvdd) from={t_f - T/8:.6g}n to={t_f + T/2:.6g}n"]
+            # (tstop off the PWL grid: ngspice stalled exactly at t_f + T/2 once)
+            b.add(f"c{i}_{j}", src, {out: cl}, t_f + T / 2 + 0.011, m,
+                  ["x1", "x2", "a1", "b1", "a2", "b2", "e1", "e2"], step=DSTEP)
+            # input arcs: CLK high from early on, the input rises late in evaluation
+            for k, p in enumerate(ins):
+                t_c, t_in = 0.5, T / 2
+                src = {spec.clock: [(0, 0), (t_c, 0), (t_c + 0.05, v)]}
+                for q in ins:
+                    src[q] = [(0, v), (1, v)] if q != p else \
+                        [(0, 0), (t_in - r / 2, 0), (t_in + r / 2, v)]
+                m = [f"meas tran x1 when v({out})={v/2} rise=1 td={t_in - r:.6g}n",
+                     f"meas tran a1 when v({out})={0.2*v} rise=1 td={t_in - r:.6g}n",
+                     f"meas tran b1 when v({out})={0.8*v} rise=1 td={t_in - r:.6g}n",
+                     f"meas tran e1 integ i(Vvdd) from={t_in - T/8:.6g}n to={t_in + T/2:.6g}n"]
+                b.add(f"i{k}_{i}_{j}", src, {out: cl}, t_in + T / 2 + 0.011, m, ["x1", "a1", "b1", "e1"],
+                      step=DSTEP)
+    res = b.run(run_dir, "delay")
+    shape = lambda: [[0.0] * len(LOADS) for _ in SLEWS]
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        ch.delay[key] = shape()
+    for p in ins:
+        ch.delay[f"{p}:cell_rise"] = shape()
+        ch.delay[f"{p}:rise_transition"] = shape()
+        ch.power[f"{p}:rise"] = shape()
+    ch.power["rise"], ch.power["fall"] = shape(), shape()
+    for i, s in enumerate(SLEWS):
+        r = ramp(s)
+        for j, cl in enumerate(LOADS):
+            T = 3.0 + 4 * r + 20 * cl
+            x = res.get(f"c{i}_{j}")
+            if x is None or min(x[:6]) < -1e29:
+                raise RuntimeError(f"{spec.name} {corner_name}: CLK arc at slew {s} load {cl} did "
+                                   f"not switch (see {run_dir}/delay.log)")
+            x1, x2, a1, b1, a2, b2, e1, e2 = x
+            ch.delay["cell_rise"][i][j] = x1 * 1e9 - T / 2
+            ch.delay["cell_fall"][i][j] = x2 * 1e9 - T
+            ch.delay["rise_transition"][i][j] = (b1 - a1) * 1e9
+            ch.delay["fall_transition"][i][j] = (b2 - a2) * 1e9
+            ch.power["rise"][i][j] = E(e1) - cl * v * v
+            ch.power["fall"][i][j] = E(e2)
+            for k, p in enumerate(ins):
+                y = res.get(f"i{k}_{i}_{j}")
+                if y is None or min(y[:3]) < -1e29:
+                    raise RuntimeError(f"{spec.name} {corner_name}: {p} arc did not switch")
+                ch.delay[f"{p}:cell_rise"][i][j] = y[0] * 1e9 - T / 2
+                ch.delay[f"{p}:rise_transition"][i][j] = (y[2] - y[1]) * 1e9
+                ch.power[f"{p}:rise"][i][j] = E(y[3]) - cl * v * v
+    # leakage: DC, every (CLK, inputs) state; DN is driven in every state but one
+    # (CLK high, inputs not all high: DN floats high) where it is held at VDD
+    text = netlist.read_text()
+    ports = subckt_ports(text, spec.name)
+    dn = precharge_node(text, spec.name, spec.clock)
+    lines = [f"* leakage {spec.name} {corner.label}", header(corner), f".include {netlist.resolve()}",
+             "Vvss VSS 0 DC 0"]
+    states = []
+    for clk in (0, 1):
+        for nbits in range(2 ** len(ins)):
+            vals = {p: (nbits >> (len(ins) - 1 - k)) & 1 for k, p in enumerate(ins)}
+            states.append((clk, vals))
+    for n, (clk, vals) in enumerate(states):
+        node = {p: f"{p}_{n}" for p in ports}
+        node["VSS"] = "VSS"
+        lines += [f"Vvdd{n} {node['VDD']} 0 DC {v}", f"Vc{n} {node[spec.clock]} 0 DC {clk * v}"]
+        lines += [f"V{p}{n} {node[p]} 0 DC {vals[p] * v}" for p in ins]
+        lines.append(f"Xdut{n} {' '.join(node[p] for p in ports)} {spec.name}")
+        if clk and not all(vals.values()):
+            lines.append(f"Vfdn{n} Xdut{n}.{dn} 0 DC {v}")
+    lines += [".control", "op"] + [f"echo R l{n} $&vvdd{n}#branch" for n in range(len(states))]
+    lines += [".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", run_dir, "leakage")
+    vals_ = {}
+    for line in (run_dir / "leakage.log").read_text().splitlines():
+        if line.startswith("R "):
+            t = line.split()
+            vals_[t[1]] = -float(t[2]) * v * 1e12
+    for n, (clk, vals) in enumerate(states):
+        xv = int(clk and all(vals.values()))
+        terms = [("CLK" if clk else "!CLK")] + [(p if vals[p] else f"!{p}") for p in ins] + \
+                [out if xv else f"!{out}"]
+        ch.leakage["&".join(terms)] = vals_[f"l{n}"]
+    b = Bench(spec, netlist, corner)
+    for p in (spec.clock,) + spec.inputs:
+        for edge in ("rise", "fall"):
+            src = {q: [(0, 0), (1, 0)] for q in (spec.clock,) + spec.inputs}
+            a, z = (0, 1) if edge == "rise" else (1, 0)
+            src[p] = [(0, a * v), (2.0, a * v), (2.0 + ramp(0.05), z * v)]
+            b.add(f"c_{p}_{edge}", src, {out: CLOAD}, 3.0, [f"meas tran q integ i(V{p}) from=1.9n to=3.0n"],
+                  ["q"], step=DSTEP)
+    res = b.run(run_dir, "caps")
+    for p in (spec.clock,) + spec.inputs:
+        ch.caps[p] = {e: abs(res[f"c_{p}_{e}"][0]) / v * 1e12 for e in ("rise", "fall")}
+    return ch

@@ -248,6 +248,45 @@ class Canvas:
         self.pin(name, x - S.PIN_W / 2, y0, x + S.PIN_W / 2, y1, direction, use)
         return x
 
+    # -- tiles (cells composed of drawn sub-cells) ------------------------------
+    def paste(self, sub: "Canvas", dx: float) -> dict[str, tuple[float, float, float, float]]:
+        """Copy a finished sub-canvas's shapes into this canvas, moved right by dx (um).
+        Returns the sub-cell's pin boxes in this canvas's coordinates."""
+        t = db.Trans(nm(dx), 0)
+        for lname, li in sub._li.items():
+            if lname in _NO_PASTE:
+                continue
+            shapes = sub.cell.shapes(li)
+            if shapes.is_empty():
+                continue
+            self.cell.shapes(self._li[lname]).insert(db.Region(shapes).transformed(t))
+        self.psd_cuts += [(a + dx, b, c_ + dx, d) for a, b, c_, d in sub.psd_cuts]
+        return {k: (a + dx, b, c_ + dx, d) for k, (a, b, c_, d) in pin_boxes(sub).items()}
+
+    def via_stack(self, x: float, y1: float, y3: float) -> None:
+        """Metal1 (a pin bar at x) up to a Metal3 bus at y3: Via1 at (x, y1), a vertical
+        Metal2 stub, Via2 at (x, y3). The stub keeps Via1/Via2 end caps (0.05) and the
+        Metal2 minimum area."""
+        h = 0.095            # Via1/Via2 0.19 square
+        self.box("Via1", x - h, y1 - h, x + h, y1 + h)
+        self.box("Via2", x - h, y3 - h, x + h, y3 + h)
+        lo, hi = min(y1, y3) - h - 0.05, max(y1, y3) + h + 0.05
+        wm2 = 0.20
+        amin = 0.144
+        if (hi - lo) * wm2 < amin:
+            grow = (amin / wm2 - (hi - lo)) / 2 + 0.005
+            lo, hi = lo - grow, hi + grow
+        self.box("Metal2", x - wm2 / 2, lo, x + wm2 / 2, hi)
+
+    def bus(self, y: float, xs: list[float], w: float = 0.20, layer: str = "Metal3") -> None:
+        """A horizontal bus joining the via stacks at xs (Via2 end caps 0.05 kept)."""
+        self.box(layer, min(xs) - 0.095 - 0.05, y - w / 2, max(xs) + 0.095 + 0.05, y + w / 2)
+
+    def label(self, name: str, box, direction: str = "input", use: str = "signal") -> None:
+        """Make an existing Metal1 shape (a pasted sub-cell's pin bar) a pin of this canvas."""
+        x0, y0, x1, y1 = box
+        self.pin(name, x0, y0, x1, y1, direction, use)
+
     # -- the slice ----------------------------------------------------------
     def finish(self) -> db.Cell:
         w = self.w
@@ -291,3 +330,33 @@ class Canvas:
             shapes.clear()
             shapes.insert(reg)
         return self.cell
+
+
+# -- tiles: cells composed of other drawn cells ---------------------------------
+# Layers a pasted sub-cell does not pass on: its labels, pin marks and boundary (the
+# tile labels its own pins; its boundary is the tile's).
+_NO_PASTE = ("Metal1.pin", "Metal1.text", "prBoundary")
+
+
+def sub_canvas(name: str, sites: int, draw_fn, tie_contacts: bool = True) -> "Canvas":
+    """Draw a sub-cell in a scratch layout (for Canvas.paste)."""
+    sub = Canvas(name, sites, tie_contacts=tie_contacts)
+    draw_fn(sub)
+    sub.finish()
+    return sub
+
+
+def pin_boxes(c: "Canvas") -> dict[str, tuple[float, float, float, float]]:
+    """{pin name: Metal1.pin box (um)} of a finished canvas (one box per signal pin)."""
+    out = {}
+    li_pin = c._li["Metal1.pin"]
+    li_txt = c._li["Metal1.text"]
+    for s in c.cell.shapes(li_txt).each():
+        if not s.is_text():
+            continue
+        p = s.text.trans.disp
+        for b in db.Region(c.cell.shapes(li_pin)).each():
+            bb = b.bbox()
+            if bb.contains(p):
+                out[s.text.string] = (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000)
+    return out

@@ -9,7 +9,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import Callable
 
-from .cells import physical, or_tspc
+from .cells import domino, drivers, physical, or_tspc, predecoder
 
 
 @dataclass(frozen=True)
@@ -25,6 +25,7 @@ class CellSpec:
     variant: str | None = None     # conv | dio
     verilog: Callable | None = None  # name -> behavioural Verilog module text
     logic: str | None = None       # next-state / output function (Liberty syntax)
+    functions: tuple[tuple[str, str], ...] = ()   # multi-output cells: (output, function)
 
     @property
     def signals(self) -> tuple[str, ...]:
@@ -36,7 +37,16 @@ class CellSpec:
 
     @property
     def outputs(self) -> tuple[str, ...]:
+        if self.functions:
+            return tuple(o for o, _ in self.functions)
         return tuple(p for p in self.signals if p in ("X", "Q", "QN", "HI", "LO", "Y", "Z"))
+
+    @property
+    def funcs(self) -> dict[str, str]:
+        """{output: function} (Liberty syntax) of a logic cell."""
+        if self.functions:
+            return dict(self.functions)
+        return {self.outputs[0]: self.logic} if self.logic else {}
 
 
 CELLS: dict[str, CellSpec] = {}
@@ -63,6 +73,14 @@ register(CellSpec("uts_or2_conv_x1", or_tspc.OR2_CONV_SITES, or_tspc.or2_conv, "
                   ("CLK", "A", "B", "X", "VDD", "VSS"),
                   "X = A | B, evaluated while CLK is high, held while CLK is low",
                   clock="CLK", variant="conv", verilog=or_tspc.verilog, logic="(A|B)"))
+register(CellSpec("uts_or4_conv_x1", or_tspc.OR4_CONV_SITES, or_tspc.or4_conv, "logic",
+                  ("CLK", "A", "B", "C", "D", "X", "VDD", "VSS"),
+                  "X = A | B | C | D, evaluated while CLK is high, held while CLK is low",
+                  clock="CLK", variant="conv", verilog=or_tspc.verilog, logic="(A|B|C|D)"))
+register(CellSpec("uts_or4_dio_x1", or_tspc.OR4_DIO_SITES, or_tspc.or4_dio, "logic",
+                  ("CLK", "A", "B", "C", "D", "X", "VDD", "VSS"),
+                  "X = A | B | C | D, evaluated while CLK is high, held while CLK is low",
+                  clock="CLK", variant="dio", verilog=or_tspc.verilog, logic="(A|B|C|D)"))
 register(CellSpec("uts_or2_dio_x1", or_tspc.OR2_DIO_SITES, or_tspc.or2_dio, "logic",
                   ("CLK", "A", "B", "X", "VDD", "VSS"),
                   "X = A | B, evaluated while CLK is high, held while CLK is low",
@@ -86,3 +104,14 @@ def select(names: list[str] | None) -> list[CellSpec]:
     if not names:
         return list(CELLS.values())
     return [get(n) for n in names]
+
+for n, sites in (("uts_wldrv_x2", 5), ("uts_wldrv_x4", 7)):
+    register(CellSpec(n, sites, getattr(drivers, n[4:]), "comb", ("A", "Y", "VDD", "VSS"),
+                      "Y = !A: static word-line driver", verilog=drivers.verilog, logic="(!A)"))
+register(CellSpec("uts_clkbuf_x4", 10, drivers.clkbuf_x4, "comb", ("A", "Y", "VDD", "VSS"),
+                  "Y = A: two-stage clock buffer", verilog=drivers.verilog, logic="(A)"))
+for v, fn, sites in (("conv", domino.and2_conv, domino.SITES_CONV),
+                     ("dio", domino.and2_dio, domino.SITES_DIO)):
+    register(CellSpec(f"uts_and2_{v}_x1", sites, fn, "domino", ("CLK", "A", "B", "X", "VDD", "VSS"),
+                      "X = CLK & A & B: footed domino, X low while CLK is low",
+                      clock="CLK", variant=v, verilog=domino.verilog, logic="(CLK&A&B)"))

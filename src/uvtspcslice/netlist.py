@@ -122,3 +122,13 @@ def precharge_node(text: str, name: str, clock: str = "CLK", vdd: str = "VDD") -
     if len(found) != 1:
         raise ValueError(f"{name}: expected one precharge PMOS, found {found}")
     return found[0]
+
+
+def latch_input(text: str, name: str, out: str, vdd: str = "VDD") -> str:
+    """The dynamic node that drives output `out` of a TSPC stage: the gate of the PMOS
+    between VDD and `out` (the n-latch pull-up)."""
+    found = {g for d, g, s, b, model in devices(text, name)
+             if "pmos" in model and {d, s} == {out, vdd}}
+    if len(found) != 1:
+        raise ValueError(f"{name}: expected one latch pull-up PMOS on {out}, found gates {sorted(found)}")
+    return found.pop()

@@ -36,6 +36,11 @@ def tool_env() -> dict[str, str]:
     env = dict(os.environ)
     env["PDK_ROOT"] = str(pdk_root())
     env["PDK"] = KIT
+    # ngspice runs an OpenMP helper thread that spins while it waits; with one ngspice
+    # per (cell, corner) in parallel the spinning made 8 concurrent runs 6x slower than
+    # with passive waiting (measured: 225 s vs 35 s for 8 delay benches on 8 cores)
+    env["OMP_NUM_THREADS"] = "1"
+    env["OMP_WAIT_POLICY"] = "PASSIVE"
     return env
 
 

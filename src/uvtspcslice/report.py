@@ -17,7 +17,7 @@ def comparison_lines(specs: list[CellSpec]) -> list[str]:
     from .views.datasheet import comparison_path, load_compare
     rows = []
     for s in specs:
-        if s.kind != "logic" or not comparison_path(s.name, "tt").exists():
+        if s.kind not in ("logic", "comb", "domino") or not comparison_path(s.name, "tt").exists():
             continue
         c = load_compare(s.name, "tt")
         r = c.ratios()
@@ -41,6 +41,36 @@ def _cell_text(rows: list[CheckRow], check: str, cell: str) -> str:
     return "-"
 
 
+def variant_leakage_lines(specs: list[CellSpec]) -> list[str]:
+    """Idle leakage of each conventional / diode-stacked pair (CLK low, inputs all low
+    and all high, 25 and 110 C; tt process and voltage), from the kit-comparison bench."""
+    from .views.datasheet import comparison_path, load_compare
+    names = {s.name for s in specs}
+    rows = []
+    for s in specs:
+        if s.variant != "conv":
+            continue
+        other = s.name.replace("_conv_", "_dio_")
+        if other not in names or not comparison_path(s.name, "tt").exists() \
+                or not comparison_path(other, "tt").exists():
+            continue
+        a, b = load_compare(s.name, "tt").ours, load_compare(other, "tt").ours
+        lo = "&".join(f"!{p}" for p in s.inputs)
+        hi = "&".join(s.inputs)
+        cells = []
+        for t in ("25", "110"):
+            for st in (lo, hi):
+                cells.append(f"{a.leakage[t][st]:.1f} / {b.leakage[t][st]:.1f}")
+        rows.append(f"| {s.name.replace('_conv_', '_*_')} | " + " | ".join(cells) + " |")
+    if not rows:
+        return []
+    return ["## Idle leakage of the variants (pW, conventional / diode-stacked)", "",
+            "CLK low (clock-gated idle), tt process at 1.20 V; DC operating points after "
+            "extraction (held dynamic nodes at their logical value).", "",
+            "| cells | 25 C, inputs low | 25 C, inputs high | 110 C, inputs low | 110 C, inputs high |",
+            "|---|---|---|---|---|"] + rows
+
+
 def write(specs: list[CellSpec], rows: list[CheckRow]) -> str:
     by = defaultdict(list)
     for r in rows:
@@ -60,7 +90,7 @@ def write(specs: list[CellSpec], rows: list[CheckRow]) -> str:
         size = f"{w:.2f} x {S.HEIGHT:.2f} ({s.sites} sites, {w * S.HEIGHT:.2f} um2)"
         drc = _cell_text(rows, "drc", s.name)
         lvs = _cell_text(rows, "lvs", s.name)
-        if s.kind == "logic":
+        if s.kind in ("logic", "comb", "domino"):
             tt, ss = _cell_text(rows, "sim tt", s.name), _cell_text(rows, "sim ss", s.name)
         elif s.kind == "tie":
             tt, ss = _cell_text(rows, "dc tt", s.name), _cell_text(rows, "dc ss", s.name)
@@ -77,6 +107,9 @@ def write(specs: list[CellSpec], rows: list[CheckRow]) -> str:
     cmp_lines = comparison_lines(specs)
     if cmp_lines:
         lines += [""] + cmp_lines
+    leak_lines = variant_leakage_lines(specs)
+    if leak_lines:
+        lines += [""] + leak_lines
     bad = [r for r in rows if not r.ok]
     lines += ["", f"**{len(rows) - len(bad)} of {len(rows)} checks pass.**", ""]
     text = "\n".join(lines)

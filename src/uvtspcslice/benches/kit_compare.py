@@ -1,7 +1,9 @@
 """Side-by-side bench: one of our cells and its sg13g2_stdcell counterpart, both
 extracted with Magic, in ONE ngspice run per corner with the same input vectors.
 
-  TSPC / dynamic gates  vs sg13g2_or2_1   (ours: CLK->X, kit: A/B->X)
+  TSPC / dynamic gates  vs the kit gate of the same function where one exists
+                        (OR2 -> sg13g2_or2_1, OR4 -> sg13g2_or4_1), else sg13g2_or2_1
+                        (ours: CLK->X, kit: inputs->X)
   flip-flops            vs sg13g2_dfrbp_1 (added with the flip-flops)
 
 Per corner: energy per cycle at 500 MHz over every input pair (the function bench's
@@ -24,7 +26,92 @@ from ..sim import CORNERS, Corner, header, read_wrdata, run_deck
 from ..verify.extract import extract
 from ..verify.function import Schedule, all_pairs_vectors
 
-KIT_PEER = {"or": "sg13g2_or2_1"}
+def kit_peer(spec: CellSpec) -> str:
+    fn = spec.name.split("_")[1]            # uts_<function>_...
+    if spec.kind == "comb":
+        return {"uts_wldrv_x2": "sg13g2_inv_2", "uts_wldrv_x4": "sg13g2_inv_4",
+                "uts_clkbuf_x4": "sg13g2_buf_4"}[spec.name]
+    return {"or2": "sg13g2_or2_1", "or4": "sg13g2_or4_1", "and2": "sg13g2_and2_1"}.get(fn, "sg13g2_or2_1")
+
+
+# loads the static drivers are sized for (docs/drivers.md): a word line of 32 / 64 bit
+# cells, and the decoder's clock spine
+COMB_LOAD = {"uts_wldrv_x2": 25e-15, "uts_wldrv_x4": 50e-15, "uts_clkbuf_x4": 50e-15}
+
+
+def transient_comb(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corner,
+                   run_dir: Path) -> tuple[Side, Side]:
+    """Both drivers driven by the same 500 MHz square wave into the same load."""
+    v = corner.vdd
+    load = COMB_LOAD[spec.name]
+    po = subckt_ports(ours.read_text(), spec.name)
+    pk = subckt_ports(kitnet.read_text(), peer)
+    out_k = [p for p in pk if p not in ("A", "VDD", "VSS")][0]
+    n_cyc = 6
+    t0, t1 = 1.5 * PERIOD, (1.5 + n_cyc - 1) * PERIOD
+    lines = [f"* {spec.name} vs {peer}, {corner.label}", header(corner),
+             f".include {ours.resolve()}", f".include {kitnet.resolve()}",
+             f"Vvdda VDDA 0 DC {v}", f"Vvddk VDDK 0 DC {v}", "Vvss VSS 0 DC 0",
+             f"Va A 0 PULSE(0 {v} {PERIOD / 4:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})"]
+    mo = {p: p for p in po}
+    mo.update({"VDD": "VDDA", "Y": "YA"})
+    mk = {p: p for p in pk}
+    mk.update({"VDD": "VDDK", out_k: "YK"})
+    lines += [f"Xours {' '.join(mo[p] for p in po)} {spec.name}",
+              f"Xkit {' '.join(mk[p] for p in pk)} {peer}",
+              f"Cla YA 0 {load}", f"Clk YK 0 {load}",
+              f".tran 2p {(n_cyc + 1) * PERIOD:.6g}", ".control", "run",
+              f"meas tran ea integ i(Vvdda) from={t0:.6g} to={t1:.6g}",
+              f"meas tran ek integ i(Vvddk) from={t0:.6g} to={t1:.6g}",
+              "echo R $&ea $&ek", "wrdata wave.txt v(A) v(YA) v(YK)", ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", run_dir, "compare")
+    for line in (run_dir / "compare.log").read_text().splitlines():
+        if line.startswith("R "):
+            ea, ek = (float(x) for x in line.split()[1:3])
+    d = read_wrdata(run_dir / "wave.txt", ["a", "ya", "yk"])
+    t = d["time"]
+    half = v / 2
+    edges = sorted(_crossings(t, d["a"], half, True) + _crossings(t, d["a"], half, False))
+
+    def mean_delay(out, rising):
+        ds = []
+        for x in _crossings(t, d[out], half, rising):
+            prev = [e for e in edges if e <= x]
+            if prev and x > t0:
+                ds.append(x - prev[-1])
+        return float(np.mean(ds)) * 1e9 if ds else float("nan")
+
+    cycles = (t1 - t0) / PERIOD
+    o = Side(spec.name, S.width(spec.sites) * S.HEIGHT, -ea * v / cycles * 1e12,
+             mean_delay("ya", True), mean_delay("ya", False))
+    k = Side(peer, kit_area(peer), -ek * v / cycles * 1e12, mean_delay("yk", True), mean_delay("yk", False))
+    return o, k
+
+
+def leakage_comb(spec, ours, peer, kitnet, corner, temp, run_dir):
+    v = corner.vdd
+    c = Corner(corner.name, corner.lib, v, temp, corner.liberty)
+    po = subckt_ports(ours.read_text(), spec.name)
+    pk = subckt_ports(kitnet.read_text(), peer)
+    lines = [f"* leakage {spec.name} vs {peer} at {temp} C", header(c),
+             f".include {ours.resolve()}", f".include {kitnet.resolve()}", "Vvss VSS 0 DC 0"]
+    for n, a in enumerate((0, 1)):
+        for side, ports, sub in (("a", po, spec.name), ("k", pk, peer)):
+            node = {p: f"{p}_{side}{n}" for p in ports}
+            node["VSS"] = "VSS"
+            lines += [f"Vdd{side}{n} {node['VDD']} 0 DC {v}", f"Vin{side}{n} {node['A']} 0 DC {a * v}",
+                      f"X{side}{n} {' '.join(node[p] for p in ports)} {sub}"]
+    lines += [".control", "op"]
+    lines += [f"echo R {n} $&vdda{n}#branch $&vddk{n}#branch" for n in range(2)]
+    lines += [".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", run_dir, f"leak_{int(temp)}")
+    la, lk = {}, {}
+    for line in (run_dir / f"leak_{int(temp)}.log").read_text().splitlines():
+        if line.startswith("R "):
+            _, n, a, k = line.split()
+            key = "A" if n == "1" else "!A"
+            la[key], lk[key] = -float(a) * v * 1e12, -float(k) * v * 1e12
+    return la, lk
 LOAD = 5e-15
 PERIOD = 2e-9
 
@@ -157,7 +244,8 @@ def leakage(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corner,
                 lines.append(f"V{p}{side}{n} {node[p]} 0 DC {vals[p] * v}")
             if side == "a":
                 lines.append(f"Vclk{n} {node['CLK']} 0 DC 0")
-                lines.append(f"Vfx{n} {node['X']} 0 DC {x * v}")     # held output (CLK low)
+                if spec.kind == "logic":                            # TSPC: X is held, not driven
+                    lines.append(f"Vfx{n} {node['X']} 0 DC {x * v}")
             lines.append(f"X{side}{n} {' '.join(node[p] for p in ports)} {sub}")
     lines += [".control", "op"]
     lines += [f"echo R {n} $&vdda{n}#branch $&vddk{n}#branch" for n in range(len(states))]
@@ -174,12 +262,13 @@ def leakage(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corner,
 
 
 def compare(spec: CellSpec, ours: Path, corner_name: str, run_dir: Path | None = None) -> Comparison:
-    peer = KIT_PEER["or"]
+    peer = kit_peer(spec)
     corner = CORNERS[corner_name]
     run_dir = run_dir or BUILD / "compare" / spec.name / corner_name
     kitnet = kit_netlist(peer)
-    o, k = transient(spec, ours, peer, kitnet, corner, run_dir)
+    comb = spec.kind == "comb"
+    o, k = (transient_comb if comb else transient)(spec, ours, peer, kitnet, corner, run_dir)
     for temp in (25, 110):
-        la, lk = leakage(spec, ours, peer, kitnet, corner, temp, run_dir)
+        la, lk = (leakage_comb if comb else leakage)(spec, ours, peer, kitnet, corner, temp, run_dir)
         o.leakage[str(temp)], k.leakage[str(temp)] = la, lk
     return Comparison(spec.name, peer, corner_name, o, k)

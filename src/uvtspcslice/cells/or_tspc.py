@@ -17,24 +17,55 @@ from .. import slice as S
 
 OR2_CONV_SITES = 8
 OR2_DIO_SITES = 11
+OR4_CONV_SITES = 13
+OR4_DIO_SITES = 14
 
 PL = 0.13        # gate length
 HL = PL / 2
 
 
-def or2_conv(c: Canvas) -> None:
+def _input_pins(c: Canvas, ins: list[str], gates: list[float], y_in: float,
+                taken: set[int], pull: bool = False) -> None:
+    """A gate contact at y_in on each input gate and a pin bar on the nearest free
+    Metal1 track, joined by a Metal1 patch."""
+    for name, g in zip(ins, gates):
+        k = min((t for t in range(1, 64) if t not in taken), key=lambda t: abs(t * S.SITE - g))
+        taken.add(k)
+        xt = k * S.SITE
+        # pull: move the pad towards its bar as far as it still covers the gate
+        xp = round(min(max(xt, g - 0.085), g + 0.085), 3) if pull else (g - 0.005 if xt < g else g)
+        c.pcont(xp, y_in, "v")
+        c.vpin(name, k, 2.16, 3.30)
+        lo, hi = sorted((xt, xp))
+        c.m1(lo, y_in - 0.13, hi, y_in + 0.13)
+
+
+def or_conv(c: Canvas, ins: list[str]) -> None:
+    """Conventional TSPC OR of len(ins) inputs (2 or 4): input pairs, each pair
+    VSS |CLK| . |I1| DN |I2| . |CLK| VSS sharing its VSS with the next pair, then the
+    n-latch. Precharge and latch PMOS as in the OR2."""
     wn, wf, wl = 0.8, 0.8, 0.8     # inputs, footers, latch NMOS
     wpp, wpl = 0.5, 0.78           # precharge PMOS, latch PMOS
-    n = c.chain("n", 0.15, [
-        "VSS", ("CLK", wf), ("~fa", 0.2), ("A", wn), ("DN", 0.08), ("B", wn), ("~fb", 0.3),
-        ("CLK", wf), "VSS", ("DN", wl), ("~nl", 0.1), ("CLK", wl), "X"],
-        cont_lim={8: (0.0, 1.0)})
-    g_clka, g_a, g_b, g_clkb, g_dn, g_clk4 = n["g"]
-    d_vss1, _, d_dn, _, d_vss2, _, d_x = n["d"]
+    items = ["VSS"]
+    for k in range(0, len(ins), 2):
+        items += [("CLK", wf), ("~fa", 0.2), (ins[k], wn), ("DN", 0.08), (ins[k + 1], wn),
+                  ("~fb", 0.3), ("CLK", wf), "VSS"]
+    # the DN wire (y 1.50) passes over every VSS contact but the first: keep them low
+    low = {k: (0.0, 1.0) for k, it in enumerate(items) if it == "VSS" and k > 0}
+    items += [("DN", wl), ("~nl", 0.1), ("CLK", wl), "X"]
+    n = c.chain("n", 0.15, items, cont_lim=low)
+    g = n["g"]
+    npair = len(ins) // 2
+    g_clk_foot = [g[4 * k] for k in range(npair)] + [g[4 * k + 3] for k in range(npair)]
+    g_in = [x for k in range(npair) for x in (g[4 * k + 1], g[4 * k + 2])]
+    g_clkb, g_dn, g_clk4 = g[4 * npair - 1], g[4 * npair], g[4 * npair + 1]
+    d = n["d"]
+    d_vss = [x for x, it in zip(d, items[0::2]) if it == "VSS"]
+    d_dns = [x for x, it in zip(d, items[0::2]) if (it[0] if isinstance(it, tuple) else it) == "DN"][:npair]
+    d_x = d[-1]
     ntop = S.NMOS_BAND[0] + max(n["w"])
-    # PMOS chain aligned: its CLK gate on g_clkb, its DN gate on g_dn
-    x0p = g_clkb - HL - (0.34 + 0.0)     # left Activ edge so the first gate lands on g_clkb
-    p = c.chain("p", x0p, ["DN", ("CLK", wpp), "VDD", ("DN", wpl), "X"],
+    # PMOS chain aligned: its CLK gate on the last footer, its DN gate on the latch DN
+    p = c.chain("p", g_clkb - HL - 0.34, ["DN", ("CLK", wpp), "VDD", ("DN", wpl), "X"],
                 cont_lim={4: (2.83, 9.0)})
     pg_clk, pg_dn = p["g"]
     assert abs(pg_clk - g_clkb) < 1e-6 and abs(pg_dn - g_dn) < 1e-6, (p["g"], n["g"])
@@ -42,67 +73,87 @@ def or2_conv(c: Canvas) -> None:
     pbot_pp = S.PMOS_BAND[1] - wpp
     pbot_pl = S.PMOS_BAND[1] - wpl
 
-    # rails
-    for x in (d_vss1, d_vss2):
+    for x in d_vss:
         c.m1(x - 0.08, S.VSS_RAIL[1] - 0.02, x + 0.08, S.NMOS_BAND[0] + 0.2)
     c.m1(dp_vdd - 0.08, S.PMOS_BAND[1] - 0.2, dp_vdd + 0.08, S.VDD_RAIL[0] + 0.02)
 
-    # --- gate contacts -------------------------------------------------------
     y_dn_n, y_clk, y_dn_p, y_in = 1.50, 1.895, 2.29, 2.30
-    # CLK: footer A gate contact, shared column (footer B + precharge), latch clock by poly
-    c.pcont(g_clka, y_clk, "h")
-    c.pcont(g_clkb, y_clk, "h")
-    c.poly(g_clka - HL, ntop, g_clka + HL, y_clk)
-    c.poly(g_clkb - HL, ntop, g_clkb + HL, pbot_pp)          # shared N/P CLK column
-    c.poly(g_clkb, y_clk - HL, g_clk4 + HL, y_clk + HL)       # line to the latch clock
+    # CLK: a contact on every footer gate, one Metal1 wire; the last footer's gate is
+    # shared with the precharge PMOS; the latch clock is reached in GatPoly
+    for x in g_clk_foot:
+        c.pcont(x, y_clk, "h")
+        if x != g_clkb:
+            c.poly(x - HL, ntop, x + HL, y_clk)
+    c.poly(g_clkb - HL, ntop, g_clkb + HL, pbot_pp)
+    c.poly(g_clkb, y_clk - HL, g_clk4 + HL, y_clk + HL)
     c.poly(g_clk4 - HL, ntop, g_clk4 + HL, y_clk + HL)
+    c.wire([(min(g_clk_foot), y_clk), (max(g_clk_foot), y_clk)])
+    c.vpin("CLK", 1, 1.70, 3.30, "input", "clock")
     # DN: latch NMOS and PMOS gates, each its own contact
     c.poly(g_dn - HL, ntop, g_dn + HL, y_dn_n)
     c.pcont(g_dn, y_dn_n, "v")
     c.poly(g_dn - HL, y_dn_p, g_dn + HL, pbot_pl)
     c.pcont(g_dn, y_dn_p, "v")
-    # inputs above the CLK wire
-    xa = g_a - 0.005
-    c.poly(g_a - HL, ntop, g_a + HL, y_in)
-    c.pcont(xa, y_in, "v")
-    c.poly(g_b - HL, ntop, g_b + HL, y_in)
-    c.pcont(g_b, y_in, "v")
-
-    # --- Metal1 ----------------------------------------------------------------
-    # CLK wire and pin (track 1)
-    c.wire([(g_clka, y_clk), (g_clkb, y_clk)])
-    c.vpin("CLK", 1, 1.70, 3.30, "input", "clock")
-    # DN: N contact -> latch NMOS gate; P contact -> latch PMOS gate; join
-    c.wire([(d_dn, ntop - 0.2), (d_dn, y_dn_n), (g_dn, y_dn_n)])
+    for x in d_dns:
+        c.wire([(x, ntop - 0.2), (x, y_dn_n)])
+    c.wire([(min(d_dns), y_dn_n), (g_dn, y_dn_n)])
     c.wire([(dp_dn, S.PMOS_BAND[1] - 0.25), (dp_dn, y_dn_p), (g_dn, y_dn_p)])
     c.wire([(g_dn, y_dn_n), (g_dn, y_dn_p)])
-    # inputs: A on track 2, B on track 3
-    c.vpin("A", 2, 2.16, 3.30)
-    c.vpin("B", 3, 2.16, 3.30)
-    c.m1(3 * S.SITE + 0.10, y_in - 0.13, g_b, y_in + 0.13)
-    # X on track 7
-    c.vpin("X", 7, 0.48, 3.30, "output")
-    c.m1(dp_x - 0.08, 2.70, 7 * S.SITE, S.PMOS_BAND[1])
+    # inputs: gate contacts above the CLK wire, pins on free tracks
+    for x in g_in:
+        c.poly(x - HL, ntop, x + HL, y_in)
+    _input_pins(c, ins, g_in, y_in, {1})
+    # X on the first track right of the latch
+    kx = int(round(d_x / S.SITE))
+    c.vpin("X", kx, 0.48, 3.30, "output")
+    c.m1(dp_x - 0.08, 2.70, kx * S.SITE, S.PMOS_BAND[1])
 
 
-def or2_dio(c: Canvas) -> None:
-    """Stick plan (left to right):
+def or2_conv(c: Canvas) -> None:
+    or_conv(c, ["A", "B"])
+
+
+def or4_conv(c: Canvas) -> None:
+    or_conv(c, ["A", "B", "C", "D"])
+
+
+def or_dio(c: Canvas, ins: list[str]) -> None:
+    """Diode-stacked TSPC OR of len(ins) inputs (2 or 4). Stick plan (OR2):
       NMOS VSS |TEN| NF |TLN| NN |A| DN |B| NN |TS1| ns |TS2| VSS |DN| nl |CLK| X
       PMOS        NF |TLP| NN              DN |TPP| VDD |DN| X
-    CLK reaches TEN by a GatPoly line (under the NN and NF Metal1); TS1/TS2 are
-    bridged in GatPoly; the latch clock is reached as in the conventional cell.
+    OR4 repeats |I| DN |I| NN before TS1. CLK reaches TEN by a GatPoly line (under the
+    NN and NF Metal1); TS1/TS2 are bridged in GatPoly; the latch clock is reached as in
+    the conventional cell. The first input's gate contact sits below that line.
     """
     wf, wd, wi, ws, wl = 0.4, 0.4, 0.7, 0.8, 0.8   # footer, diode, inputs, stack, latch
     wpp, wpl, wtlp = 0.5, 0.78, 0.4
-    n = c.chain("n", 0.15, [
-        "VSS", ("CLK", wf), "NF", ("NN", wd), ("NN", 0.30), ("A", wi), ("DN", 0.36),
-        ("B", wi), "NN", ("CLK", ws), "~ns", ("CLK", ws), "VSS", ("DN", wl), ("~nl", 0.1),
-        ("CLK", wl), "X"],
-        cont_lim={4: (0.63, 0.63), 6: (1.02, 1.03), 8: (0.63, 1.2), 12: (0.0, 1.0)})
-    g_ten, g_tln, g_a, g_b, g_ts1, g_ts2, g_dn, g_clk4 = n["g"]
-    d_vss1, d_nf, d_nn2, d_dn, d_nn1, _, d_vss2, _, d_x = n["d"]
-    nt = {k: S.NMOS_BAND[0] + w for k, w in zip(
-        ("ten", "tln", "a", "b", "ts1", "ts2", "dn", "clk4"), n["w"])}
+    items = ["VSS", ("CLK", wf), "NF", ("NN", wd), ("NN", 0.30)]
+    for k in range(0, len(ins), 2):
+        last = k + 2 == len(ins)
+        items += [(ins[k], wi), ("DN", 0.36), (ins[k + 1], wi), ("NN", 0.0 if len(ins) == 2 or not last else 0.3)]
+    items += [("CLK", ws), "~ns", ("CLK", ws), "VSS", ("DN", wl), ("~nl", 0.1), ("CLK", wl), "X"]
+    kind = [it[0] if isinstance(it, tuple) else it for it in items]
+    lim = {}
+    for k in range(0, len(items), 2):
+        if kind[k] == "NN":
+            lim[k] = (0.63, 0.63) if k == 4 else (0.63, 1.2)
+        elif kind[k] == "DN":
+            lim[k] = (1.02, 1.03)
+        elif kind[k] == "VSS" and k > 0:
+            lim[k] = (0.0, 1.0)
+    n = c.chain("n", 0.15, items, cont_lim=lim)
+    g, d, w = n["g"], n["d"], n["w"]
+    g_ten, g_tln = g[0], g[1]
+    g_in = g[2:2 + len(ins)]
+    g_ts1, g_ts2, g_dn, g_clk4 = g[-4:]
+    w_in, w_ts, w_dn, w_clk4 = w[2], w[-3], w[-2], w[-1]
+    dk = list(zip(d, kind[0::2]))
+    d_vss = [x for x, k in dk if k == "VSS"]
+    d_nf = [x for x, k in dk if k == "NF"][0]
+    d_nns = [x for x, k in dk if k == "NN"]
+    d_dns = [x for x, k in dk if k == "DN"]
+    d_x = d[-1]
+    nb = S.NMOS_BAND[0]
     # PMOS: precharge + latch, aligned on TS2 / latch DN
     p = c.chain("p", g_ts2 - HL - 0.34, ["DN", ("CLK", wpp), "VDD", ("DN", wpl), "X"],
                 cont_lim={4: (2.83, 9.0)})
@@ -112,86 +163,101 @@ def or2_dio(c: Canvas) -> None:
     # PMOS diode TLP over TLN
     q = c.chain("p", g_tln - HL - 0.34, ["NF", ("NF", wtlp), "NN"])
     (qg_tlp,) = q["g"]
-    dq_nf, dq_nn = q["d"][0], q["d"][1]
+    dq_nn = q["d"][1]
     pb = {"pp": S.PMOS_BAND[1] - wpp, "pl": S.PMOS_BAND[1] - wpl, "tlp": S.PMOS_BAND[1] - wtlp}
 
-    # rails
-    for x in (d_vss1, d_vss2):
+    for x in d_vss:
         c.m1(x - 0.08, S.VSS_RAIL[1] - 0.02, x + 0.08, S.NMOS_BAND[0] + 0.2)
     c.m1(dp_vdd - 0.08, S.PMOS_BAND[1] - 0.2, dp_vdd + 0.08, S.VDD_RAIL[0] + 0.02)
 
-    y_dn_n, y_clk, y_dn_p, y_b = 1.50, 1.895, 2.29, 2.30
+    y_dn_n, y_clk, y_dn_p, y_in = 1.50, 1.895, 2.29, 2.30
     # --- CLK ------------------------------------------------------------------
     c.pcont(g_ts2, y_clk, "h")
-    c.poly(g_ts2 - HL, nt["ts2"], g_ts2 + HL, pb["pp"])                 # TS2 + TPP column
-    c.poly(g_ts1 - HL, nt["ts1"] + 0.08, g_ts2 + HL, nt["ts1"] + 0.08 + PL)  # TS1-TS2 bridge
+    c.poly(g_ts2 - HL, nb + w_ts, g_ts2 + HL, pb["pp"])                  # TS2 + TPP column
+    c.poly(g_ts1 - HL, nb + w_ts + 0.08, g_ts2 + HL, nb + w_ts + 0.08 + PL)  # TS1-TS2 bridge
     c.poly(g_ts2, y_clk - HL, g_clk4 + HL, y_clk + HL)                   # to latch clock
-    c.poly(g_clk4 - HL, nt["clk4"], g_clk4 + HL, y_clk + HL)
-    x_j = 2.32                                                           # jumper contact
+    c.poly(g_clk4 - HL, nb + w_clk4, g_clk4 + HL, y_clk + HL)
+    x_j = d_dns[0] + 0.01                                                # jumper contact
     c.pcont(x_j, y_clk, "v")
     c.poly(g_ten - HL, y_clk - HL, x_j, y_clk + HL)                     # line to TEN
-    c.poly(g_ten - HL, nt["ten"], g_ten + HL, y_clk + HL)
+    c.poly(g_ten - HL, nb + wf, g_ten + HL, y_clk + HL)
     c.wire([(x_j, y_clk), (g_ts2, y_clk)])
-    c.vpin("CLK", 5, 1.76, 3.30, "input", "clock")
+    k_clk = int(round(x_j / S.SITE))
+    c.vpin("CLK", k_clk, 1.76, 3.30, "input", "clock")
     # --- DN ---------------------------------------------------------------------
-    c.poly(g_dn - HL, nt["dn"], g_dn + HL, y_dn_n)
+    c.poly(g_dn - HL, nb + w_dn, g_dn + HL, y_dn_n)
     c.pcont(g_dn, y_dn_n, "v")
     c.poly(g_dn - HL, y_dn_p, g_dn + HL, pb["pl"])
     c.pcont(g_dn, y_dn_p, "v")
-    c.wire([(d_dn, nt["a"] - 0.2), (d_dn, y_dn_n), (g_dn, y_dn_n)])
+    for x in d_dns:
+        c.wire([(x, nb + w_in - 0.2), (x, y_dn_n)])
+    c.wire([(d_dns[0], y_dn_n), (g_dn, y_dn_n)])
     c.wire([(dp_dn, S.PMOS_BAND[1] - 0.25), (dp_dn, y_dn_p), (g_dn, y_dn_p)])
     c.wire([(g_dn, y_dn_n), (g_dn, y_dn_p)])
-    # --- inputs -------------------------------------------------------------------
-    y_a = nt["a"] + 0.22
-    c.poly(g_a - HL, nt["a"], g_a + HL, y_a)
-    c.pcont(4 * S.SITE, y_a, "v")
-    c.vpin("A", 4, y_a - 0.13, 3.30)
-    c.poly(g_b - HL, nt["b"], g_b + HL, y_b)
-    c.pcont(2.80, y_b, "v")
-    c.vpin("B", 6, 2.16, 3.30)
-    # --- NN: bottom wire NN1-NN2, up to TLP source, TLN gate ----------------------
-    c.wire([(d_nn2, 0.63), (d_nn1, 0.63)])
-    y_tln = nt["tln"] + 0.22
-    c.poly(g_tln - HL, nt["tln"], g_tln + HL, y_tln)
-    c.pcont(1.15, y_tln, "v")
-    c.m1(1.15, y_tln - 0.13, d_nn2, y_tln + 0.13)
-    c.wire([(d_nn2, 0.63), (d_nn2, 3.10), (dq_nn, 3.10)])
+    # --- inputs: the first below the CLK line, the others above the CLK wire -------
+    y_a = nb + w_in + 0.22
+    k_a = int(round(g_in[0] / S.SITE))
+    c.poly(g_in[0] - HL, nb + w_in, g_in[0] + HL, y_a)
+    c.pcont(k_a * S.SITE, y_a, "v")
+    c.vpin(ins[0], k_a, y_a - 0.13, 3.30)
+    for x in g_in[1:]:
+        c.poly(x - HL, nb + w_in, x + HL, y_in)
+    _input_pins(c, ins[1:], g_in[1:], y_in, {k_clk, k_a}, pull=True)
+    # --- NN: bottom wire, up to TLP source, TLN gate ------------------------------
+    c.wire([(d_nns[0], 0.63), (d_nns[-1], 0.63)])
+    y_tln = nb + wd + 0.22
+    x_tln = g_tln + 0.085
+    c.poly(g_tln - HL, nb + wd, g_tln + HL, y_tln)
+    c.pcont(x_tln, y_tln, "v")
+    c.m1(x_tln, y_tln - 0.13, d_nns[0], y_tln + 0.13)
+    c.wire([(d_nns[0], 0.63), (d_nns[0], 3.10), (dq_nn, 3.10)])
     # --- NF: N contact up to TLP drain, TLP gate ----------------------------------
     y_tlp = 2.29
+    x_tlp = qg_tlp - 0.085
     c.poly(qg_tlp - HL, y_tlp, qg_tlp + HL, pb["tlp"])
-    c.pcont(0.98, y_tlp, "v")
+    c.pcont(x_tlp, y_tlp, "v")
     c.wire([(d_nf, 0.63), (d_nf, 3.10)])
-    c.m1(d_nf, y_tlp - 0.13, 0.98, y_tlp + 0.13)
+    c.m1(d_nf, y_tlp - 0.13, x_tlp, y_tlp + 0.13)
     # --- X --------------------------------------------------------------------------
-    xb = 10 * S.SITE
-    c.vpin("X", 10, 0.48, 3.30, "output")
-    c.m1(dp_x - 0.08, 2.70, xb, S.PMOS_BAND[1])
+    kx = int(round(d_x / S.SITE))
+    c.vpin("X", kx, 0.48, 3.30, "output")
+    c.m1(dp_x - 0.08, 2.70, kx * S.SITE, S.PMOS_BAND[1])
 
 
-def verilog(name: str, t: dict | None = None) -> str:
-    """Behavioural model: X takes A|B at the rising CLK edge and holds it while CLK is
-    low. While CLK is high the dynamic node can only fall, so an input that rises
-    during evaluation drives X high, one that falls cannot bring it back.
+def or2_dio(c: Canvas) -> None:
+    or_dio(c, ["A", "B"])
+
+
+def or4_dio(c: Canvas) -> None:
+    or_dio(c, ["A", "B", "C", "D"])
+
+
+def verilog(spec, t: dict | None = None) -> str:
+    """Behavioural model: X takes the OR of the inputs at the rising CLK edge and holds
+    it while CLK is low. While CLK is high the dynamic node can only fall, so an input
+    that rises during evaluation drives X high, one that falls cannot bring it back.
 
     t: specify numbers (ns) from the typical Liberty: rise, fall (CLK->X), and per
-    input setup, hold_r (after the rising edge, input falling), hold_f (after the
-    falling edge, input rising). Negative holds are written as $setuphold limits."""
-    t = t or {"rise": 0, "fall": 0, **{f"{p}_{k}": 0 for p in "AB"
+    input <pin>_setup, <pin>_hold_r (after the rising edge, input falling), <pin>_hold_f
+    (after the falling edge, input rising)."""
+    ins = list(spec.inputs)
+    t = t or {"rise": 0, "fall": 0, **{f"{p}_{k}": 0 for p in ins
                                        for k in ("setup", "hold_r", "hold_f")}}
     f = lambda x: f"{x:.4f}"
+    anyin = " | ".join(ins)
     checks = []
-    for p in "AB":
+    for p in ins:
         checks.append(f"    $setuphold(posedge CLK, {p}, {f(t[p + '_setup'])}, {f(t[p + '_hold_r'])}, notifier);")
         checks.append(f"    $hold(negedge CLK, {p}, {f(max(0.0, t[p + '_hold_f']))}, notifier);")
     return f"""\
 `celldefine
-module {name} (CLK, A, B, X);
-  input CLK, A, B;
+module {spec.name} (CLK, {", ".join(ins)}, X);
+  input CLK, {", ".join(ins)};
   output X;
   reg q;
   reg notifier;
-  always @(posedge CLK) q <= A | B;
-  always @(A or B) if (CLK === 1'b1 && (A | B) === 1'b1) q <= 1'b1;
+  always @(posedge CLK) q <= {anyin};
+  always @({" or ".join(ins)}) if (CLK === 1'b1 && ({anyin}) === 1'b1) q <= 1'b1;
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify

@@ -71,7 +71,8 @@ def fill(c: Canvas) -> None:
     """Rails and contacted ties only."""
 
 
-def verilog(name: str) -> str:
+def verilog(spec) -> str:
+    name = spec.name
     if name == "uts_tiehi":
         return f"`celldefine\nmodule {name} (HI);\n  output HI;\n  assign HI = 1'b1;\nendmodule\n`endcelldefine\n"
     if name == "uts_tielo":

@@ -83,11 +83,71 @@ def simulate_clk_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float,
     return res
 
 
+def simulate_in_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float, load: float,
+                       run_dir: Path) -> dict[str, float]:
+    """A static cell: input A ramps up then down; delays (ns) of the output edges."""
+    c = CORNERS[corner]
+    v = c.vdd
+    r = ramp(slew)
+    T = 4.0 + 4 * r + 20 * load
+    a = spec.inputs[0]
+    ports = subckt_ports(netlist.read_text(), spec.name)
+    out = spec.outputs[0]
+    pts = [0, T / 2 - r / 2, T / 2 + r / 2, 1.5 * T - r / 2, 1.5 * T + r / 2]
+    lines = [f"* arc check {spec.name} {c.label}", header(c), f".include {netlist.resolve()}",
+             f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0",
+             f"V{a} {a} 0 {pwl([x * 1e-9 for x in pts], [0, 0, v, v, 0])}",
+             f"Xdut {' '.join(ports)} {spec.name}", f"Cl {out} 0 {load}p",
+             f".tran 1p {2 * T * 1e-9:.6g}", ".control", "run",
+             f"wrdata arc.txt v({a}) v({out})", ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", run_dir, "arc")
+    d = read_wrdata(run_dir / "arc.txt", ["a", "y"])
+    t = d["time"] * 1e9
+    half = v / 2
+    ta_r = _cross(t, d["a"], half, True, 0)
+    ta_f = _cross(t, d["a"], half, False, T)
+    inv = spec.logic.replace("(", "").startswith("!")
+    y1 = _cross(t, d["y"], half, not inv, T / 4)
+    y2 = _cross(t, d["y"], half, inv, T)
+    if inv:
+        return {"cell_fall": y1 - ta_r, "cell_rise": y2 - ta_f}
+    return {"cell_rise": y1 - ta_r, "cell_fall": y2 - ta_f}
+
+
+def simulate_domino(spec: CellSpec, netlist: Path, corner: str, slew: float, load: float,
+                    run_dir: Path) -> dict[str, float]:
+    """Domino: inputs high, one CLK pulse; X follows CLK up and down."""
+    c = CORNERS[corner]
+    v = c.vdd
+    r = ramp(slew)
+    T = 4.0 + 4 * r + 20 * load
+    ports = subckt_ports(netlist.read_text(), spec.name)
+    out = spec.outputs[0]
+    pts = [0, T / 2 - r / 2, T / 2 + r / 2, T - r / 2, T + r / 2]
+    lines = [f"* arc check {spec.name} {c.label}", header(c), f".include {netlist.resolve()}",
+             f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0",
+             f"Vclk {spec.clock} 0 {pwl([x * 1e-9 for x in pts], [0, 0, v, v, 0])}"]
+    lines += [f"V{p} {p} 0 DC {v}" for p in spec.inputs]
+    lines += [f"Xdut {' '.join(ports)} {spec.name}", f"Cl {out} 0 {load}p",
+              f".tran 1p {1.6 * T * 1e-9:.6g}", ".control", "run",
+              f"wrdata arc.txt v({spec.clock}) v({out})", ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", run_dir, "arc")
+    d = read_wrdata(run_dir / "arc.txt", ["c", "y"])
+    t = d["time"] * 1e9
+    half = v / 2
+    tc_r, tc_f = _cross(t, d["c"], half, True, 0), _cross(t, d["c"], half, False, T / 2)
+    return {"cell_rise": _cross(t, d["y"], half, True, T / 4) - tc_r,
+            "cell_fall": _cross(t, d["y"], half, False, 3 * T / 4) - tc_f}
+
+
 def check_arc(spec: CellSpec, netlist: Path, corner: str, key: str, i: int, j: int,
               lib: Path | None = None, run_dir: Path | None = None) -> ArcResult:
     lib = lib or lib_path(corner)
-    i1, i2, vals = read_table(lib.read_text(), spec.name, spec.outputs[0], key)
+    comb = spec.kind == "comb"
+    i1, i2, vals = read_table(lib.read_text(), spec.name, spec.outputs[0], key,
+                              "rising_edge" if spec.kind == "logic" else "combinational")
     slew, load = i1[i], i2[j]
-    sim = simulate_clk_to_out(spec, netlist, corner, slew, load,
-                              run_dir or BUILD / "arc" / spec.name / corner)
-    return ArcResult(spec.name, f"{spec.clock}->{spec.outputs[0]} {key}", slew, load, vals[i][j], sim[key])
+    fn = {"comb": simulate_in_to_out, "domino": simulate_domino}.get(spec.kind, simulate_clk_to_out)
+    sim = fn(spec, netlist, corner, slew, load, run_dir or BUILD / "arc" / spec.name / corner)
+    src = spec.inputs[0] if comb else spec.clock
+    return ArcResult(spec.name, f"{src}->{spec.outputs[0]} {key}", slew, load, vals[i][j], sim[key])

@@ -40,7 +40,8 @@ class Schedule:
         d = 0.04 * self.period
         for k in range(len(self.vectors)):
             out.append((k, "E", (k + 1) * self.period - d))
-            out.append((k, "H", (k + 1) * self.period + self.period / 2 - d))
+            if self.clock:        # a clocked cell also holds through the next low phase
+                out.append((k, "H", (k + 1) * self.period + self.period / 2 - d))
         return out
 
     def clock_pwl(self, v: float) -> str:
@@ -195,6 +196,17 @@ def compare(spec: CellSpec, spice: Samples, model: Samples, corner: str,
             bad.append(f"cycle {k} {ph} {o}: model {want} spice {got} "
                        f"({spice.values.get(key, float('nan')):.3f} V)")
     return FunctionResult(spec.name, corner, cycles, n, bad)
+
+
+def check_comb(spec: CellSpec, netlist: Path, corner_name: str, period: float = 2e-9,
+               model: Path | None = None, run_dir: Path | None = None) -> FunctionResult:
+    """A static cell: every input pair, one vector per period, sampled at its end."""
+    corner = CORNERS[corner_name]
+    sch = Schedule(period, all_pairs_vectors(spec.inputs), None)
+    run_dir = run_dir or BUILD / "func" / spec.name / corner_name
+    sp = spice_samples(spec, netlist, corner, sch, run_dir, load=20e-15)
+    md = model_samples(spec, sch, run_dir, model)
+    return compare(spec, sp, md, corner_name, skip_first=0)
 
 
 def check_clocked(spec: CellSpec, netlist: Path, corner_name: str,

@@ -35,22 +35,25 @@ def design_verilog(specs: list[CellSpec]) -> str:
 def check(lib: Path, specs: list[CellSpec], run_dir: Path | None = None) -> StaResult:
     run_dir = run_dir or BUILD / "sta" / lib.stem
     run_dir.mkdir(parents=True, exist_ok=True)
-    timed = [s for s in specs if s.kind == "logic"]
+    timed = [s for s in specs if s.kind in ("logic", "comb", "domino")]
     tcl = [f"read_liberty {lib.resolve()}"]
     for s in timed:
         ins = [p for p in s.inputs]
         v = run_dir / f"top_{s.name}.v"
         v.write_text(design_verilog([s]))
-        tcl += [f"read_verilog {v}", f"link_design top_{s.name}",
-                f"create_clock -name clk -period 2.0 [get_ports {s.clock}]",
+        if s.kind == "domino":     # CLK is a data input of the combinational model
+            ins = [s.clock] + ins
+        clock = (f"create_clock -name clk -period 2.0 [get_ports {s.clock}]" if s.kind == "logic"
+                 else "create_clock -name clk -period 2.0")     # virtual clock
+        tcl += [f"read_verilog {v}", f"link_design top_{s.name}", clock,
                 f"set_input_transition 0.05 [all_inputs]",
                 f"set_input_delay 0.5 -clock clk [get_ports {{{' '.join(ins)}}}]",
                 f"set_output_delay 0.2 -clock clk [get_ports {{{' '.join(s.outputs)}}}]",
                 f"set_load 0.005 [get_ports {{{' '.join(s.outputs)}}}]",
                 f'puts "== {s.name}"',
                 f"report_checks -path_delay max -through [get_pins u0/{s.outputs[0]}] -format full",
-                f"report_checks -path_delay min -to [get_pins u0/{s.inputs[0]}] -format full",
-                f"report_checks -path_delay max -to [get_pins u0/{s.inputs[0]}] -format full"]
+                f"report_checks -path_delay min -through [get_pins u0/{s.inputs[0]}] -format full",
+                f"report_checks -path_delay max -through [get_pins u0/{s.inputs[0]}] -format full"]
     tcl.append("exit")
     (run_dir / "run.tcl").write_text("\n".join(tcl) + "\n")
     proc = subprocess.run([pdk.tool("sta"), "-no_splash", "-exit", str(run_dir / "run.tcl")],

@@ -27,9 +27,18 @@ def comparison_path(name: str, corner: str) -> Path:
     return BUILD / "compare" / name / f"{corner}.json"
 
 
+def hold_path(name: str) -> Path:
+    return BUILD / "compare" / name / "hold.json"
+
+
 def run_compare(spec: CellSpec, corners=("tt", "ss", "ff")) -> dict[str, Comparison]:
     out = {}
     net = BUILD / "pex" / spec.name / f"{spec.name}.pex.spice"
+    if spec.kind == "logic":          # how long the dynamic node holds (ss, 110 C)
+        from ..benches.dn_hold import dn_hold
+        h = dn_hold(spec, net, "ss", 110.0, period=2.0, t_sim=100000.0)
+        hold_path(spec.name).parent.mkdir(parents=True, exist_ok=True)
+        hold_path(spec.name).write_text(json.dumps(asdict(h)))
     for c in corners:
         cmp = compare(spec, net, c)
         comparison_path(spec.name, c).parent.mkdir(parents=True, exist_ok=True)
@@ -58,6 +67,10 @@ def page(spec: CellSpec) -> str:
           f"{w * S.HEIGHT:.2f} um2. Schematic: [netlists/{spec.name}.sp](../../netlists/{spec.name}.sp). "
           "Views: `lib/uvtspcslice.lef`, `lib/uvtspcslice__*.lib`, `lib/uvtspcslice.v`.", "",
           f"![{spec.name}](../img/{spec.name}.png)", ""]
+    if spec.kind == "comb":
+        return "\n".join(L + comb_page(spec))
+    if spec.kind == "domino":
+        return "\n".join(L + domino_page(spec))
     if spec.kind != "logic":
         L += ["No timing arcs.", ""]
         return "\n".join(L)
@@ -96,21 +109,102 @@ def page(spec: CellSpec) -> str:
     cmps = {c: load_compare(spec.name, c) for c in CORNERS}
     for label, fn in rows:
         L.append(f"| {label} | " + " | ".join(fn(chars[c], cmps[c]) for c in CORNERS) + " |")
-    cp = cmps["tt"]
-    r = cp.ratios()
-    L += ["", f"## Against {cp.peer} (after extraction, one bench, tt)", "",
-          f"Both cells extracted with Magic and simulated in one ngspice run with the same inputs "
-          f"(every input pair, 500 MHz, 5 fF). Ours is timed from CLK, {cp.peer} from its inputs.", "",
-          f"| quantity | {spec.name} | {cp.peer} | ratio |", "|---|---|---|---|",
-          f"| area (um2) | {cp.ours.area:.2f} | {cp.kit.area:.2f} | {r['area']:.2f} |",
-          f"| mean delay, output rising (ps) | {_ps(cp.ours.delay_rise)} | {_ps(cp.kit.delay_rise)} | {r['delay_rise']:.2f} |",
-          f"| mean delay, output falling (ps) | {_ps(cp.ours.delay_fall)} | {_ps(cp.kit.delay_fall)} | {r['delay_fall']:.2f} |",
-          f"| energy per cycle (fJ) | {cp.ours.energy_per_cycle * 1000:.2f} | {cp.kit.energy_per_cycle * 1000:.2f} | {r['energy']:.2f} |",
-          f"| mean leakage 25 C (pW) | {cp.ours.mean_leak('25'):.1f} | {cp.kit.mean_leak('25'):.1f} | {r['leak_25']:.2f} |",
-          f"| mean leakage 110 C (pW) | {cp.ours.mean_leak('110'):.1f} | {cp.kit.mean_leak('110'):.1f} | {r['leak_110']:.2f} |",
-          "", "The clocked cell spends energy every cycle (precharge and evaluation), whatever its "
+    if hold_path(spec.name).exists():
+        h = json.loads(hold_path(spec.name).read_text())
+        tf = h["t_fail"]
+        L += ["", "## Dynamic-node hold", "",
+              "Slow corner (mos_ss, 1.08 V) at 110 C, every input low, CLK held high after a "
+              "precharge: leakage through the input branches discharges the dynamic node until "
+              "the latch flips X. "
+              + (f"X stays low for {tf / 1000:.1f} us (DN {h['dn_after_period']:.3f} V one 2 ns "
+                 f"period in), so CLK may stay high up to about {tf / 1000:.1f} us: the cell works "
+                 f"down to {1e3 / (2 * tf) * 1e3:.0f} kHz at 50 % duty." if tf else
+                 f"X stayed low for the {h['t_sim'] / 1000:.0f} us simulated.")]
+    L += _compare_table(spec, cmps["tt"], "Both cells extracted with Magic and simulated in one "
+                        "ngspice run with the same inputs (every input pair, 500 MHz, 5 fF). Ours is "
+                        f"timed from CLK, {cmps['tt'].peer} from its inputs.")
+    L += ["The clocked cell spends energy every cycle (precharge and evaluation), whatever its "
           "inputs do; the static gate only when an input changes.", ""]
     return "\n".join(L)
+
+
+def comb_page(spec: CellSpec) -> list[str]:
+    from ..benches.kit_compare import COMB_LOAD
+    chars = {c: Char.load(CHAR / spec.name / f"{c}.json") for c in CORNERS}
+    tt = chars["tt"]
+    load = COMB_LOAD[spec.name]
+    j = min(range(len(tt.loads)), key=lambda k: abs(tt.loads[k] - load * 1e12))
+    c = tt.caps["A"]
+    L = ["A static CMOS driver has no dynamic node: the conventional / diode-stacked "
+         "variants do not apply (see docs/drivers.md).", "",
+         "## Pins", "", "| pin | direction | capacitance tt (fF, rise/fall) |", "|---|---|---|",
+         f"| A | input | {c['rise'] * 1000:.2f} / {c['fall'] * 1000:.2f} |",
+         f"| Y | output (max load {tt.loads[-1] * 1000:.0f} fF) | - |", "",
+         "## Timing and power per corner", "",
+         f"Delays at input slew {SLEWS[PT_S] * 1000:.0f} ps and load {tt.loads[j] * 1000:.0f} fF "
+         f"(the stated load is {load * 1e15:.0f} fF); energy per cycle with a 500 MHz square wave "
+         f"on A into {load * 1e15:.0f} fF; leakage per input state.", ""]
+    head = ["quantity"] + [f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS]
+    L += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    cmps = {c: load_compare(spec.name, c) for c in CORNERS}
+    rows = [("A->Y rise (ps)", lambda ch, cp: _ps(ch.delay["cell_rise"][PT_S][j])),
+            ("A->Y fall (ps)", lambda ch, cp: _ps(ch.delay["cell_fall"][PT_S][j])),
+            ("Y rise transition (ps)", lambda ch, cp: _ps(ch.delay["rise_transition"][PT_S][j])),
+            ("Y fall transition (ps)", lambda ch, cp: _ps(ch.delay["fall_transition"][PT_S][j])),
+            ("energy per cycle at 500 MHz (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}")]
+    for t in ("25", "110"):
+        for st in cmps["tt"].ours.leakage[t]:
+            rows.append((f"leakage {t} C, {st} (pW)", lambda ch, cp, t=t, st=st: f"{cp.ours.leakage[t][st]:.1f}"))
+    for label, fn in rows:
+        L.append(f"| {label} | " + " | ".join(fn(chars[c], cmps[c]) for c in CORNERS) + " |")
+    L += _compare_table(spec, cmps["tt"], f"Both cells extracted with Magic and simulated in one "
+                        f"ngspice run: the same 500 MHz square wave on A, {load * 1e15:.0f} fF on the output.")
+    return L
+
+
+def domino_page(spec: CellSpec) -> list[str]:
+    chars = {c: Char.load(CHAR / spec.name / f"{c}.json") for c in CORNERS}
+    tt = chars["tt"]
+    L = ["## Pins", "", "| pin | direction | capacitance tt (fF, rise/fall) |", "|---|---|---|"]
+    for p in (spec.clock,) + spec.inputs:
+        c = tt.caps[p]
+        L.append(f"| {p} | input | {c['rise'] * 1000:.2f} / {c['fall'] * 1000:.2f} |")
+    L += [f"| X | output (max load {LOADS[-1] * 1000:.0f} fF) | - |", "",
+          "Domino rule: A and B must be stable, or rise only, while CLK is high; X falls only "
+          "when CLK falls.", "", "## Timing and power per corner", "",
+          f"Delays at input slew {SLEWS[PT_S] * 1000:.0f} ps and load {LOADS[PT_L] * 1000:.0f} fF; "
+          "energy per cycle at 500 MHz over every input pair (5 fF); leakage with CLK low.", ""]
+    head = ["quantity"] + [f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS]
+    L += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    cmps = {c: load_compare(spec.name, c) for c in CORNERS}
+    p0 = spec.inputs[0]
+    rows = [("CLK->X rise (ps)", lambda ch, cp: _ps(ch.delay["cell_rise"][PT_S][PT_L])),
+            ("CLK->X fall (ps)", lambda ch, cp: _ps(ch.delay["cell_fall"][PT_S][PT_L])),
+            (f"{p0}->X rise (ps)", lambda ch, cp: _ps(ch.delay[f"{p0}:cell_rise"][PT_S][PT_L])),
+            ("X rise transition (ps)", lambda ch, cp: _ps(ch.delay["rise_transition"][PT_S][PT_L])),
+            ("X fall transition (ps)", lambda ch, cp: _ps(ch.delay["fall_transition"][PT_S][PT_L])),
+            ("energy per cycle at 500 MHz (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}")]
+    for t in ("25", "110"):
+        for st in cmps["tt"].ours.leakage[t]:
+            rows.append((f"leakage {t} C, {st} (pW)", lambda ch, cp, t=t, st=st: f"{cp.ours.leakage[t][st]:.1f}"))
+    for label, fn in rows:
+        L.append(f"| {label} | " + " | ".join(fn(chars[c], cmps[c]) for c in CORNERS) + " |")
+    L += _compare_table(spec, cmps["tt"], "Both cells extracted with Magic and simulated in one "
+                        "ngspice run with the same inputs (every input pair, 500 MHz, 5 fF). Ours is "
+                        f"timed from CLK, {cmps['tt'].peer} from its inputs.")
+    return L
+
+
+def _compare_table(spec: CellSpec, cp: Comparison, how: str) -> list[str]:
+    r = cp.ratios()
+    return ["", f"## Against {cp.peer} (after extraction, one bench, tt)", "", how, "",
+            f"| quantity | {spec.name} | {cp.peer} | ratio |", "|---|---|---|---|",
+            f"| area (um2) | {cp.ours.area:.2f} | {cp.kit.area:.2f} | {r['area']:.2f} |",
+            f"| mean delay, output rising (ps) | {_ps(cp.ours.delay_rise)} | {_ps(cp.kit.delay_rise)} | {r['delay_rise']:.2f} |",
+            f"| mean delay, output falling (ps) | {_ps(cp.ours.delay_fall)} | {_ps(cp.kit.delay_fall)} | {r['delay_fall']:.2f} |",
+            f"| energy per cycle (fJ) | {cp.ours.energy_per_cycle * 1000:.2f} | {cp.kit.energy_per_cycle * 1000:.2f} | {r['energy']:.2f} |",
+            f"| mean leakage 25 C (pW) | {cp.ours.mean_leak('25'):.1f} | {cp.kit.mean_leak('25'):.1f} | {r['leak_25']:.2f} |",
+            f"| mean leakage 110 C (pW) | {cp.ours.mean_leak('110'):.1f} | {cp.kit.mean_leak('110'):.1f} | {r['leak_110']:.2f} |", ""]
 
 
 def write(specs: list[CellSpec] | None = None) -> list[Path]:

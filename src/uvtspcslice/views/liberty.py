@@ -164,6 +164,78 @@ def cell_clocked(spec: CellSpec, ch: Char, function: str) -> list[str]:
     return L
 
 
+def cell_comb(spec: CellSpec, ch: Char) -> list[str]:
+    """A static single-input cell: A -> Y combinational arcs."""
+    n = len(SLEWS)
+    pin, out = spec.inputs[0], spec.outputs[0]
+    inv = spec.logic.replace("(", "").startswith("!")
+    c = ch.caps[pin]
+    leak = ch.leakage
+    L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area(spec))};",
+         f'    cell_footprint : "{spec.name.rsplit("_", 1)[0]}";',
+         f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};"]
+    for when, val in leak.items():
+        L += ["    leakage_power () {", f"      value : {fmt(val)};", f'      when : "{when}";', "    }"]
+    L += [f"    pin ({pin}) {{", '      direction : "input";',
+          f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
+          f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
+          f"      max_transition : {fmt(SLEWS[-1])};", "    }",
+          f"    pin ({out}) {{", '      direction : "output";',
+          f'      function : "{spec.logic}";', f"      max_capacitance : {fmt(ch.loads[-1])};",
+          "      timing () {", f'        related_pin : "{pin}";',
+          f"        timing_sense : {'negative_unate' if inv else 'positive_unate'};",
+          "        timing_type : combinational;"]
+    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += _table(key, f"DELAY_{n}x{n}", ch.delay[key], SLEWS, ch.loads)
+    L += ["      }", "      internal_power () {", f'        related_pin : "{pin}";']
+    L += _table("rise_power", f"POWER_{n}x{n}", ch.power["rise"], SLEWS, ch.loads)
+    L += _table("fall_power", f"POWER_{n}x{n}", ch.power["fall"], SLEWS, ch.loads)
+    L += ["      }", "    }", "  }"]
+    return L
+
+
+def cell_domino(spec: CellSpec, ch: Char) -> list[str]:
+    """Domino gate as a combinational cell of CLK and its inputs: CLK->X rise and fall;
+    each input->X rise only (an input falling during evaluation cannot pull X low)."""
+    n = len(SLEWS)
+    out = spec.outputs[0]
+    leak = ch.leakage
+    L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area(spec))};",
+         f'    cell_footprint : "{spec.name.rsplit("_", 1)[0]}";',
+         f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};"]
+    for when, val in leak.items():
+        L += ["    leakage_power () {", f"      value : {fmt(val)};", f'      when : "{when}";', "    }"]
+    for p in (spec.clock,) + spec.inputs:
+        c = ch.caps[p]
+        L += [f"    pin ({p}) {{", '      direction : "input";',
+              f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
+              f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
+              f"      max_transition : {fmt(SLEWS[-1])};", "    }"]
+    L += [f"    pin ({out}) {{", '      direction : "output";', f'      function : "{spec.logic}";',
+          f"      max_capacitance : {fmt(LOADS[-1])};",
+          "      timing () {", f'        related_pin : "{spec.clock}";',
+          "        timing_sense : positive_unate;", "        timing_type : combinational;"]
+    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += _table(key, f"DELAY_{n}x{n}", ch.delay[key], SLEWS, LOADS)
+    L.append("      }")
+    for p in spec.inputs:
+        L += ["      timing () {", f'        related_pin : "{p}";', "        timing_sense : positive_unate;",
+              "        timing_type : combinational_rise;"]
+        L += _table("cell_rise", f"DELAY_{n}x{n}", ch.delay[f"{p}:cell_rise"], SLEWS, LOADS)
+        L += _table("rise_transition", f"DELAY_{n}x{n}", ch.delay[f"{p}:rise_transition"], SLEWS, LOADS)
+        L.append("      }")
+    L += ["      internal_power () {", f'        related_pin : "{spec.clock}";']
+    L += _table("rise_power", f"POWER_{n}x{n}", ch.power["rise"], SLEWS, LOADS)
+    L += _table("fall_power", f"POWER_{n}x{n}", ch.power["fall"], SLEWS, LOADS)
+    L.append("      }")
+    for p in spec.inputs:
+        L += ["      internal_power () {", f'        related_pin : "{p}";']
+        L += _table("rise_power", f"POWER_{n}x{n}", ch.power[f"{p}:rise"], SLEWS, LOADS)
+        L.append("      }")
+    L += ["    }", "  }"]
+    return L
+
+
 def cell_static(spec: CellSpec, leakage: float) -> list[str]:
     L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area(spec))};",
          f"    cell_leakage_power : {fmt(leakage)};"]
@@ -182,6 +254,10 @@ def text(corner: str, specs: list[CellSpec], chars: dict[str, Char], tie_leak: d
     for spec in specs:
         if spec.kind == "logic":
             L += cell_clocked(spec, chars[spec.name], spec.logic)
+        elif spec.kind == "comb":
+            L += cell_comb(spec, chars[spec.name])
+        elif spec.kind == "domino":
+            L += cell_domino(spec, chars[spec.name])
         else:
             L += cell_static(spec, tie_leak.get(spec.name, 0.0))
     L.append("}")

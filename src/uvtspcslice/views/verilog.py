@@ -39,13 +39,36 @@ def timing(name: str) -> dict:
     return {a: round(b, 4) for a, b in t.items()}
 
 
+def comb_timing(name: str) -> dict:
+    from ..charlib import CHAR
+    from ..characterize import Char
+    path = CHAR / name / "tt.json"
+    if not path.exists():
+        raise FileNotFoundError(f"no characterization for {name} ({path}); run `make views`")
+    ch = Char.load(path)
+    return {"rise": round(ch.delay["cell_rise"][SPEC_SLEW][SPEC_LOAD], 4),
+            "fall": round(ch.delay["cell_fall"][SPEC_SLEW][SPEC_LOAD], 4)}
+
+
 def text(specs: list[CellSpec] | None = None) -> str:
     specs = specs or list(CELLS.values())
     mods = []
     for s in specs:
         if not s.verilog:
             continue
-        mods.append(s.verilog(s.name, timing(s.name)) if s.kind == "logic" else s.verilog(s.name))
+        if s.kind == "logic":
+            mods.append(s.verilog(s, timing(s.name)))
+        elif s.kind == "comb":
+            mods.append(s.verilog(s, comb_timing(s.name)))
+        elif s.kind == "domino":
+            t = comb_timing(s.name)
+            from ..charlib import CHAR
+            from ..characterize import Char
+            ch = Char.load(CHAR / s.name / "tt.json")
+            mods.append(s.verilog(s, {"clk_rise": t["rise"], "clk_fall": t["fall"],
+                                      "in_rise": round(ch.delay[f"{s.inputs[0]}:cell_rise"][SPEC_SLEW][SPEC_LOAD], 4)}))
+        else:
+            mods.append(s.verilog(s))
     return HEADER + "\n".join(mods)
 
 

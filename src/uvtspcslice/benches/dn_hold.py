@@ -1,0 +1,65 @@
+"""Dynamic-node hold: how long a TSPC gate keeps its precharged dynamic node (DN) with
+every input low while CLK stays high (evaluation), after extraction.
+
+The bench precharges DN, raises CLK at t0 and keeps it high with all inputs low. The
+gate holds as long as X stays low: leakage through the input branches discharges DN,
+and once DN falls far enough the latch flips X high. Reported: DN and X one clock
+period (2 ns at 500 MHz) after t0, and the time at which X first crosses 10 % VDD.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import BUILD
+from ..library import CellSpec
+from ..netlist import precharge_node, subckt_ports
+from ..sim import CORNERS, Corner, header, pwl, read_wrdata, run_deck
+
+
+@dataclass
+class HoldResult:
+    cell: str
+    corner: str
+    temp: float
+    period: float              # ns
+    dn_after_period: float     # V
+    x_max_in_period: float     # V
+    t_fail: float | None       # ns after t0 at which X crosses 10 % VDD (None: held to the end)
+    t_sim: float               # ns simulated after t0
+    vdd: float
+
+    @property
+    def ok(self) -> bool:
+        return self.x_max_in_period < 0.1 * self.vdd and (self.t_fail is None or self.t_fail > self.period)
+
+
+def dn_hold(spec: CellSpec, netlist: Path, corner_name: str = "ss", temp: float = 110.0,
+            period: float = 2.0, t_sim: float = 200.0, load: float = 0.005,
+            run_dir: Path | None = None) -> HoldResult:
+    base = CORNERS[corner_name]
+    c = Corner(base.name, base.lib, base.vdd, temp, base.liberty)
+    v = c.vdd
+    text = netlist.read_text()
+    ports = subckt_ports(text, spec.name)
+    dn = precharge_node(text, spec.name, spec.clock)
+    t0 = 1.0
+    run_dir = run_dir or BUILD / "hold" / spec.name / f"{corner_name}_{int(temp)}"
+    lines = [f"* DN hold {spec.name} {corner_name} {temp} C", header(c),
+             f".include {netlist.resolve()}", f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0",
+             f"Vclk {spec.clock} 0 {pwl([0, (t0 - 0.025) * 1e-9, (t0 + 0.025) * 1e-9], [0, 0, v])}"]
+    lines += [f"V{p} {p} 0 DC 0" for p in spec.inputs]
+    lines += [f"Xdut {' '.join(ports)} {spec.name}", f"Cl {spec.outputs[0]} 0 {load}p",
+              f".tran {max(0.01, t_sim / 20000):.4g}n {(t0 + t_sim) * 1e-9:.6g}", ".control", "run",
+              f"wrdata hold.txt v(Xdut.{dn}) v({spec.outputs[0]})", ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", run_dir, "hold")
+    d = read_wrdata(run_dir / "hold.txt", ["dn", "x"])
+    t = d["time"] * 1e9 - t0
+    in_period = (t > 0.2) & (t <= period)
+    dn_p = float(np.interp(period, t, d["dn"]))
+    xmax = float(d["x"][in_period].max())
+    late = np.where((t > 0.2) & (d["x"] > 0.1 * v))[0]
+    t_fail = float(t[late[0]]) if len(late) else None
+    return HoldResult(spec.name, corner_name, temp, period, dn_p, xmax, t_fail, t_sim, v)

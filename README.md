@@ -40,6 +40,10 @@ kit `ihp-sg13g2` under `PDK_ROOT` (default `/opt/pdk`). The project forces
 |---|---|---|
 | `uts_or2_conv_x1` | TSPC OR2, conventional: X = A\|B at CLK rise, held while CLK low | 8 sites (3.84 x 3.78 um) |
 | `uts_or2_dio_x1` | TSPC OR2, diode-stacked (TLP/TLN diode pair, TS1/TS2 stack) | 11 sites (5.28 x 3.78 um) |
+| `uts_or4_conv_x1`, `uts_or4_dio_x1` | TSPC OR4, both variants | 13 / 14 sites |
+| `uts_and2_conv_x1`, `uts_and2_dio_x1` | domino AND2: conventional footed, footed-diode (docs/domino.md); X = CLK & A & B | 7 / 10 sites |
+| `uts_wldrv_x2`, `uts_wldrv_x4` | static word-line drivers, Y = !A (docs/drivers.md) | 5 / 7 sites |
+| `uts_clkbuf_x4` | clock buffer, Y = A | 10 sites |
 | `uts_tiehi`, `uts_tielo` | constant 1 / 0 | 3 sites |
 | `uts_tap` | strong substrate and well tie | 2 sites |
 | `uts_fill1/2/4/8` | filler with contacted ties | 1/2/4/8 sites |
@@ -52,7 +56,10 @@ Verilog module (`lib/uvtspcslice.v`).
 * `docs/slice.md`: the slice's numbers, the tap policy, and which drawing path each
   cell takes (all cells: our klayout.db generator with PDKMaster rules; flexcell cannot
   build a 3.78 um row).
-* `docs/or2.md`: the two OR2 circuits, and why the diode-stacked one is wired as it is.
+* `docs/or2.md`: the TSPC OR circuits, and why the diode-stacked one is wired as it is;
+  `docs/domino.md`: the domino AND2 pair and what the paper's footed diode does at 1.2 V;
+  `docs/drivers.md`: the static drivers and the loads they are sized for.
+* `docs/cells/<cell>.md`: one-page datasheets.
 * `reports/cells.md`: per cell, size, kit DRC items, kit LVS verdict, extracted
   simulation vs model at tt and ss, XOR against the kit (`make report`).
 * `reports/bench*.md`: wall time of each check stage (`make bench`).

@@ -1,0 +1,20 @@
+# Static drivers: word-line drivers and the clock buffer
+
+| cell | function | fingers (Wn / Wp per finger) | sized for |
+|---|---|---|---|
+| `uts_wldrv_x2` | Y = !A | 2 (0.74 / 1.10 um) | a 25 fF word line: 32 bit cells (two access gates of about 0.4 fF each) plus 32 x 1.5 um of Metal wire at about 0.2 fF/um |
+| `uts_wldrv_x4` | Y = !A | 4 (0.74 / 1.10 um) | a 50 fF word line: 64 bit cells, same assumptions |
+| `uts_clkbuf_x4` | Y = A | 1 + 4 (0.74 / 1.00 um) | the decoder macro's clock spine: 50 fF (a column of 32 TSPC gates at about 1.5 fF of CLK pin each) |
+
+The decoder's last stage is a TSPC OR whose output is low for the selected row
+(active-low select); the word driver inverts it into an active-high word line.
+
+A static CMOS driver has no dynamic node and no precharge/evaluate stack, so the
+diode-stacked technique (a diode pair and a stacked NMOS pair around the dynamic
+node) does not apply: there is one variant of each driver. Their datasheets compare
+them, after extraction in one bench, with sg13g2_inv_2, sg13g2_inv_4 and sg13g2_buf_4
+driving the same load from the same 500 MHz square wave.
+
+Layout: the gates of all fingers are tied by a GatPoly bridge in the middle band, the
+outputs by vertical Metal1 joined under the bridge; the input contact sits on track 1,
+left of the first finger, so the output can take a full-height pin on track 3.

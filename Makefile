@@ -5,7 +5,7 @@ SETUP   := .venv/.setup-done
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup gds views png test drc lvs sim dc xor sta check report bench clean
+.PHONY: all setup gds views views-check png test drc lvs sim dc xor sta check report bench clean
 
 all: setup gds views png
 
@@ -21,6 +21,10 @@ gds: $(SETUP)
 # characterization at tt/ss/ff (parallel), Liberty, LEF, Verilog, datasheets
 views: $(SETUP) gds
 	$(PY) -m uvtspcslice views
+
+# every cell characterized again from scratch, compared with the committed Liberty
+views-check: $(SETUP) gds
+	$(PY) -m uvtspcslice views-check
 
 png: $(SETUP)
 	$(PY) -m uvtspcslice png

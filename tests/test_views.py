@@ -45,21 +45,79 @@ def test_lef_check_catches_a_moved_pin(built):
 
 # --- Liberty --------------------------------------------------------------------
 
+CHAR_CELLS = [s.name for s in select(None) if s.kind in charlib.CHARACTERIZED]
+
+
 @pytest.fixture(scope="module")
-def characterized(built):
-    """Characterize every cell at every corner now (in parallel), from this checkout."""
-    charlib.run(fresh=True)
+def extracted_all(built):
+    """Every characterized cell extracted from this checkout (a few seconds)."""
+    from uvtspcslice.build import gds_path
+    from uvtspcslice.verify.extract import extract
+    for n in CHAR_CELLS:
+        extract(gds_path(n), n)
     return True
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_liberty_committed_equals_generated(characterized, corner):
-    specs = select(None)
-    chars, leak = charlib.load(corner, specs)
-    fresh = liberty.text(corner, specs, chars, leak)
-    diff = numeric_diff(liberty.lib_path(corner).read_text(), fresh)
-    assert not diff, f"{liberty.lib_path(corner).name} differs from the regenerated one " \
-        f"(run `make views`): {diff}"
+def test_liberty_records_the_current_inputs(extracted_all, corner):
+    """Each cell of the committed Liberty names the hash of what it was characterized
+    from (extracted netlist, characterization code, corner, cell spec); a layout or code
+    change since then makes it stale."""
+    rec = liberty.recorded_hashes(liberty.lib_path(corner).read_text())
+    stale = [n for n in CHAR_CELLS if rec.get(n) != charlib.input_hash(n, corner)]
+    assert not stale, f"{liberty.lib_path(corner).name} is stale for {stale}: run `make views`"
+
+
+def test_stale_liberty_is_caught(extracted_all, tmp_path):
+    """A layout change (one more Metal1 patch) changes the extraction, and with it the hash."""
+    import klayout.db as db
+    from uvtspcslice.build import gds_path
+    from uvtspcslice.verify.extract import extract
+    name = "uts_or2_conv_x1"
+    ly = db.Layout()
+    ly.read(str(gds_path(name)))
+    c = ly.cell(name)
+    c.shapes(ly.layer(8, 0)).insert(db.Box(1500, 600, 1700, 700))
+    from uvtspcslice.build import atomic_write_gds
+    g = atomic_write_gds(ly, tmp_path / f"{name}.gds", c)
+    net = extract(g, name, tmp_path / "pex")
+    rec = liberty.recorded_hashes(liberty.lib_path("tt").read_text())[name]
+    assert charlib.input_hash(name, "tt", net) != rec
+
+
+def _sample():
+    """The (cell, corner) pairs re-characterized in full by this test: one cell per
+    corner, drawn with a seed that changes whenever the cell list does, among the
+    single-output cells (a multi-output tile takes 20+ min a corner on one core; the
+    hash check and `make views-check` cover the tiles)."""
+    rnd = random.Random("regen-" + ",".join(CHAR_CELLS))
+    pool = [n for n in CHAR_CELLS if get(n).kind != "tie" and len(get(n).outputs) == 1]
+    return [(rnd.choice(pool), c) for c in CORNERS]
+
+
+@pytest.fixture(scope="module")
+def regenerated(extracted_all):
+    charlib.run(pairs=_sample(), fresh=True)
+    return True
+
+
+def _cell_block(text: str, name: str) -> str:
+    start = text.index(f"  cell ({name})")
+    end = text.find("\n  cell (", start + 1)
+    return text[start:end if end > 0 else len(text)]
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_liberty_sample_regenerated_equals_committed(regenerated, corner):
+    """One cell per corner characterized again from scratch: its Liberty block equals
+    the committed one (within the documented normalisation). `make views-check`
+    regenerates every cell."""
+    name = dict((c, n) for n, c in _sample())[corner]
+    spec = get(name)
+    chars, leak = charlib.load(corner, [spec])
+    fresh = liberty.text(corner, [spec], chars, leak)
+    diff = numeric_diff(_cell_block(liberty.lib_path(corner).read_text(), name), _cell_block(fresh, name))
+    assert not diff, f"{name} at {corner} differs from the regenerated one (run `make views`): {diff}"
 
 
 def test_normalised_compare_catches_a_real_change():
@@ -73,7 +131,7 @@ def test_normalised_compare_catches_a_real_change():
     assert not numeric_diff(text, text[:j] + liberty.fmt(v * 1.0001) + text[k:])
 
 
-def test_verilog_committed_equals_generated(characterized):
+def test_verilog_committed_equals_generated():
     diff = numeric_diff((LIB / "uvtspcslice.v").read_text(), verilog.text())
     assert not diff, f"lib/uvtspcslice.v is stale (run `make views`): {diff}"
 

@@ -4,6 +4,8 @@
   views     all views: characterization (all corners, in parallel), Liberty, LEF,
             Verilog with specify, datasheets (docs/cells/)
   lef | liberty | verilog | datasheets   one view (liberty re-characterizes)
+  views-check   characterize every cell from scratch and compare with the committed
+            Liberty files (what `make test` does for one sampled cell per corner)
   png       build/png/<cell>.png pictures, docs/ pictures
   drc | lvs | sim | dc | xor   one check; exit 1 if any row fails
   check     all checks
@@ -54,6 +56,22 @@ def main(argv: list[str] | None = None) -> int:
                 for p in datasheet.write():
                     print(p)
             return 0
+        if cmd == "views-check":
+            from . import charlib
+            from .util import numeric_diff
+            from .views import liberty
+            charlib.run(fresh=True)
+            specs = library.select(None)
+            bad = 0
+            for c in ("tt", "ss", "ff"):
+                chars, leak = charlib.load(c, specs)
+                hashes = {s.name: charlib.stored_hash(s.name, c) for s in specs}
+                d = numeric_diff(liberty.lib_path(c).read_text(),
+                                 liberty.text(c, specs, chars, leak, hashes))
+                print(f"{'ok  ' if not d else 'FAIL'} {liberty.lib_path(c).name}: "
+                      + ("equals the regenerated one" if not d else "; ".join(d[:3])))
+                bad += bool(d)
+            return 1 if bad else 0
         if cmd == "png":
             from .docs import pictures
             pictures(names)

@@ -255,8 +255,8 @@ def measure_delays(spec: CellSpec, netlist: Path, corner: Corner, run_dir: Path,
                 tabs["fall_transition"][i][j] = (f2 - f8) * 1e9
                 # internal energy: the window less the steady cycle and the load charge of
                 # every output that rises in it
-                pw["rise"][i][j] = share * (E(er) - E(e1) - cl * v * v - len(down) * c_other * v * v)
-                pw["fall"][i][j] = share * (E(ef) - E(e0) - len(up) * c_other * v * v)
+                pw["rise"][i][j] = share * (E(er) - E(e1) - cl * v * v - len(up) * c_other * v * v)
+                pw["fall"][i][j] = share * (E(ef) - E(e0) - len(down) * c_other * v * v)
                 if j == 0 and k_out == 0:
                     clk["0_rise"][i], clk["0_fall"][i] = E(c0r), E(c0f)
                     clk["1_rise"][i], clk["1_fall"][i] = E(c1r), E(c1f)

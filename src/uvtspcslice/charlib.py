@@ -20,16 +20,21 @@ from .views import liberty
 CHAR = BUILD / "char"
 
 
-def input_hash(name: str, corner: str) -> str:
+def input_hash(name: str, corner: str, netlist: Path | None = None) -> str:
     """What a characterization result depends on: the extracted netlist, the
-    characterization code and the corner. A stored result with the same hash is
+    characterization code (characterize.py, logic.py), the corner's definition and the
+    cell's spec. A stored result with the same hash is
     reused by `make views` (a clean checkout, as in CI, always recomputes)."""
     import hashlib
-    from . import characterize as C
+    from . import characterize, logic
+    from .sim import CORNERS
+    spec = get(name)
     h = hashlib.sha256()
-    h.update((BUILD / "pex" / name / f"{name}.pex.spice").read_bytes())
-    h.update(Path(C.__file__).read_bytes())
-    h.update(corner.encode())
+    h.update((netlist or BUILD / "pex" / name / f"{name}.pex.spice").read_bytes())
+    for mod in (characterize, logic):          # the benches and measurements
+        h.update(Path(mod.__file__).read_bytes())
+    h.update(repr((spec.kind, spec.pins, spec.clock, spec.logic, spec.functions)).encode())
+    h.update(repr(CORNERS[corner]).encode())
     return h.hexdigest()[:16]
 
 
@@ -54,21 +59,32 @@ def _job(name: str, corner: str) -> tuple[str, str, float]:
     return name, corner, time.time() - t
 
 
+CHARACTERIZED = ("logic", "comb", "domino", "tie")
+
+
+def _cost(name: str) -> int:
+    """Rough relative cost of a job (longest first keeps all workers busy)."""
+    spec = get(name)
+    net = BUILD / "pex" / name / f"{name}.pex.spice"
+    size = len(net.read_text().splitlines()) if net.exists() else 50
+    return size * (len(spec.inputs) + len(spec.outputs)) * (4 if spec.kind == "logic" else 1)
+
+
 def run(specs: list[CellSpec] | None = None, corners=("tt", "ss", "ff"), jobs: int | None = None,
-        fresh: bool = False) -> dict:
-    """Characterize; fresh=True ignores stored results (the regeneration test)."""
-    if fresh:
-        for s in specs or select(None):
-            for c in corners:
-                (CHAR / s.name / f"{c}.hash").unlink(missing_ok=True)
+        fresh: bool = False, pairs: list[tuple[str, str]] | None = None) -> dict:
+    """Characterize every (cell, corner) of specs x corners, or the given pairs, in
+    parallel; fresh=True ignores stored results (the regeneration test)."""
     specs = specs or select(None)
-    todo = [s for s in specs if s.kind in ("logic", "comb", "domino", "tie")]
-    for s in todo:                       # extraction is quick and serial
-        build_cell(s)
-        extract(gds_path(s.name), s.name)
+    work = pairs or [(s.name, c) for s in specs if s.kind in CHARACTERIZED for c in corners]
+    if fresh:
+        for n, c in work:
+            (CHAR / n / f"{c}.hash").unlink(missing_ok=True)
+    for n in sorted({n for n, _ in work}):      # extraction is quick and serial
+        build_cell(get(n))
+        extract(gds_path(n), n)
+    work.sort(key=lambda w: -_cost(w[0]))
     jobs = jobs or os.cpu_count() or 1
     times = {}
-    work = [(s.name, c) for s in todo for c in corners]
     with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as ex:
         futs = [ex.submit(_job, n, c) for n, c in work]
         for i, f in enumerate(as_completed(futs), 1):
@@ -77,6 +93,12 @@ def run(specs: list[CellSpec] | None = None, corners=("tt", "ss", "ff"), jobs: i
             print(f"  [{i}/{len(work)}] characterized {name} at {corner} "
                   + (f"in {dt:.0f} s" if dt else "(unchanged inputs: stored result)"), flush=True)
     return times
+
+
+def stored_hash(name: str, corner: str) -> str:
+    """The input hash of a stored characterization result ('' if none)."""
+    stamp = CHAR / name / f"{corner}.hash"
+    return stamp.read_text() if stamp.exists() else ""
 
 
 def load(corner: str, specs: list[CellSpec]) -> tuple[dict, dict]:
@@ -94,5 +116,6 @@ def write_all(corners=("tt", "ss", "ff")) -> list[Path]:
     out = []
     for c in corners:
         chars, leak = load(c, specs)
-        out.append(liberty.write(c, specs, chars, leak))
+        hashes = {s.name: stored_hash(s.name, c) for s in specs}
+        out.append(liberty.write(c, specs, chars, leak, hashes))
     return out

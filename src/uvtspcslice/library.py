@@ -115,3 +115,9 @@ for v, fn, sites in (("conv", domino.and2_conv, domino.SITES_CONV),
     register(CellSpec(f"uts_and2_{v}_x1", sites, fn, "domino", ("CLK", "A", "B", "X", "VDD", "VSS"),
                       "X = CLK & A & B: footed domino, X low while CLK is low",
                       clock="CLK", variant=v, verilog=domino.verilog, logic="(CLK&A&B)"))
+for v, fn in (("conv", predecoder.predec_conv), ("dio", predecoder.predec_dio)):
+    register(CellSpec(f"uts_predec2to4_{v}_x1", predecoder.sites(v == "dio"), fn, "logic",
+                      ("CLK", "A0", "A1") + predecoder.OUTS + ("VDD", "VSS"),
+                      "2-to-4 predecoder slice: YNi low when A1A0 = i, evaluated while CLK is "
+                      "high, held while CLK is low", clock="CLK", variant=v,
+                      verilog=or_tspc.verilog, functions=tuple(predecoder.FUNCTIONS.items())))

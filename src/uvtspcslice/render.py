@@ -8,7 +8,8 @@ import klayout.lay as lay
 
 from . import pdk
 
-SHOW = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (31, 0), (189, 4), (8, 25), (10, 25)}
+SHOW = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0), (189, 4),
+        (8, 25), (10, 25)}
 
 
 def png(gds: Path, out: Path, cell: str | None = None, width: int = 900, layers=SHOW) -> Path:

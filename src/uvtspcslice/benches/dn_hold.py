@@ -15,7 +15,7 @@ import numpy as np
 
 from .. import BUILD
 from ..library import CellSpec
-from ..netlist import precharge_node, subckt_ports
+from ..netlist import latch_input, subckt_ports
 from ..sim import CORNERS, Corner, header, pwl, read_wrdata, run_deck
 
 
@@ -44,7 +44,7 @@ def dn_hold(spec: CellSpec, netlist: Path, corner_name: str = "ss", temp: float 
     v = c.vdd
     text = netlist.read_text()
     ports = subckt_ports(text, spec.name)
-    dn = precharge_node(text, spec.name, spec.clock)
+    dn = latch_input(text, spec.name, spec.outputs[0])   # the first output's dynamic node
     t0 = 1.0
     run_dir = run_dir or BUILD / "hold" / spec.name / f"{corner_name}_{int(temp)}"
     lines = [f"* DN hold {spec.name} {corner_name} {temp} C", header(c),

@@ -21,13 +21,29 @@ import numpy as np
 from .. import BUILD, pdk
 from .. import slice as S
 from ..library import CellSpec
+from ..logic import evaluate
 from ..netlist import precharge_node, subckt_ports
 from ..sim import CORNERS, Corner, header, read_wrdata, run_deck
 from ..verify.extract import extract
 from ..verify.function import Schedule, all_pairs_vectors
 
+# kit compositions for our multi-output tiles: (name, {instance: (kit cell, connections)})
+# a 2-to-4 predecoder from kit cells: YNi = OR2 of the address literals, as ours
+KIT_COMPOSED = {
+    "kit_predec2to4": (("A0", "A1", "YN0", "YN1", "YN2", "YN3", "VDD", "VSS"), [
+        ("sg13g2_inv_1", {"A": "A0", "Y": "A0N"}),
+        ("sg13g2_inv_1", {"A": "A1", "Y": "A1N"}),
+        ("sg13g2_or2_1", {"A": "A1", "B": "A0", "X": "YN0"}),
+        ("sg13g2_or2_1", {"A": "A1", "B": "A0N", "X": "YN1"}),
+        ("sg13g2_or2_1", {"A": "A1N", "B": "A0", "X": "YN2"}),
+        ("sg13g2_or2_1", {"A": "A1N", "B": "A0N", "X": "YN3"})]),
+}
+
+
 def kit_peer(spec: CellSpec) -> str:
     fn = spec.name.split("_")[1]            # uts_<function>_...
+    if fn == "predec2to4":
+        return "kit_predec2to4"
     if spec.kind == "comb":
         return {"uts_wldrv_x2": "sg13g2_inv_2", "uts_wldrv_x4": "sg13g2_inv_4",
                 "uts_clkbuf_x4": "sg13g2_buf_4"}[spec.name]
@@ -149,11 +165,31 @@ class Comparison:
 
 
 def kit_netlist(peer: str) -> Path:
+    if peer in KIT_COMPOSED:
+        return _composed_netlist(peer)
     return extract(pdk.stdcell_dir() / "gds" / "sg13g2_stdcell.gds", peer,
                    BUILD / "pex" / peer)
 
 
+def _composed_netlist(peer: str) -> Path:
+    """A subckt of extracted kit cells wired as KIT_COMPOSED says."""
+    ports, insts = KIT_COMPOSED[peer]
+    cells = sorted({c for c, _ in insts})
+    parts = [kit_netlist(c).read_text() for c in cells]
+    lines = [f".subckt {peer} {' '.join(ports)}"]
+    for k, (c, conn) in enumerate(insts):
+        cp = subckt_ports(kit_netlist(c).read_text(), c)
+        lines.append(f"X{k} {' '.join(conn.get(p, p) for p in cp)} {c}")
+    lines.append(f".ends {peer}")
+    path = BUILD / "pex" / peer / f"{peer}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(parts) + "\n" + "\n".join(lines) + "\n")
+    return path
+
+
 def kit_area(peer: str) -> float:
+    if peer in KIT_COMPOSED:
+        return sum(kit_area(c) for c, _ in KIT_COMPOSED[peer][1])
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(pdk.stdcell_dir() / "gds" / "sg13g2_stdcell.gds"))
@@ -180,13 +216,15 @@ def transient(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corne
     lines.append(f"Vclk CLK 0 {sch.clock_pwl(v)}")
     for p in spec.inputs:
         lines.append(f"V{p} {p} 0 {sch.input_pwl(p, v)}")
+    outs = list(spec.outputs)
+    kouts = outs if all(o in pk for o in outs) else ["X"]      # composed peers keep our names
     mo = {p: p for p in po}
-    mo.update({"VDD": "VDDA", "X": "XA"})
+    mo.update({"VDD": "VDDA", **{o: f"{o}_A" for o in outs}})
     mk = {p: p for p in pk}
-    mk.update({"VDD": "VDDK", "X": "XK"})
+    mk.update({"VDD": "VDDK", **{o: f"{o}_K" for o in kouts}})
     lines += [f"Xours {' '.join(mo[p] for p in po)} {spec.name}",
-              f"Xkit {' '.join(mk[p] for p in pk)} {peer}",
-              f"Cla XA 0 {LOAD}", f"Clk XK 0 {LOAD}"]
+              f"Xkit {' '.join(mk[p] for p in pk)} {peer}"]
+    lines += [f"Cla{o} {o}_A 0 {LOAD}" for o in outs] + [f"Clk{o} {o}_K 0 {LOAD}" for o in kouts]
     n = len(sch.vectors)
     t0, t1 = sch.t_change(1) - PERIOD / 8, sch.t_change(n - 1) + 7 * PERIOD / 8 - PERIOD / 8
     cycles = (t1 - t0) / PERIOD
@@ -194,14 +232,16 @@ def transient(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corne
               f"meas tran ea integ i(Vvdda) from={t0:.6g} to={t1:.6g}",
               f"meas tran ek integ i(Vvddk) from={t0:.6g} to={t1:.6g}",
               "echo R $&ea $&ek",
-              "wrdata wave.txt v(CLK) v(XA) v(XK) " + " ".join(f"v({p})" for p in spec.inputs),
+              "wrdata wave.txt v(CLK) " + " ".join(f"v({o}_A)" for o in outs) + " "
+              + " ".join(f"v({o}_K)" for o in kouts) + " " + " ".join(f"v({p})" for p in spec.inputs),
               ".endc", ".end"]
     run_deck("\n".join(lines) + "\n", run_dir, "compare")
     ea = ek = None
     for line in (run_dir / "compare.log").read_text().splitlines():
         if line.startswith("R "):
             ea, ek = (float(x) for x in line.split()[1:3])
-    d = read_wrdata(run_dir / "wave.txt", ["clk", "xa", "xk"] + list(spec.inputs))
+    d = read_wrdata(run_dir / "wave.txt", ["clk"] + [f"{o}_A" for o in outs] +
+                    [f"{o}_K" for o in kouts] + list(spec.inputs))
     t = d["time"]
     half = v / 2
     clk_r = _crossings(t, d["clk"], half, True)
@@ -211,15 +251,16 @@ def transient(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corne
         prev = [e for e in events if e <= x]
         return x - prev[-1] if prev else None
 
-    def mean_delay(out, rising, ref):
-        ds = [after(ref, x) for x in _crossings(t, d[out], half, rising) if x > t0]
+    def mean_delay(nodes, rising, ref):
+        ds = [after(ref, x) for o in nodes for x in _crossings(t, d[o], half, rising) if x > t0]
         ds = [q for q in ds if q is not None]
         return float(np.mean(ds)) * 1e9 if ds else float("nan")
 
+    oa, ok_ = [f"{o}_A" for o in outs], [f"{o}_K" for o in kouts]
     ours_side = Side(spec.name, S.width(spec.sites) * S.HEIGHT, -ea * v / cycles * 1e12,
-                     mean_delay("xa", True, clk_r), mean_delay("xa", False, clk_r))
+                     mean_delay(oa, True, clk_r), mean_delay(oa, False, clk_r))
     kit_side = Side(peer, kit_area(peer), -ek * v / cycles * 1e12,
-                    mean_delay("xk", True, data_edges), mean_delay("xk", False, data_edges))
+                    mean_delay(ok_, True, data_edges), mean_delay(ok_, False, data_edges))
     return ours_side, kit_side
 
 
@@ -235,7 +276,6 @@ def leakage(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corner,
              f".include {ours.resolve()}", f".include {kitnet.resolve()}", "Vvss VSS 0 DC 0"]
     states = [{p: (n >> (len(ins) - 1 - k)) & 1 for k, p in enumerate(ins)} for n in range(2 ** len(ins))]
     for n, vals in enumerate(states):
-        x = int(any(vals.values()))
         for side, ports, sub in (("a", po, spec.name), ("k", pk, peer)):
             node = {p: f"{p}_{side}{n}" for p in ports}
             node["VSS"] = "VSS"
@@ -244,8 +284,9 @@ def leakage(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corner,
                 lines.append(f"V{p}{side}{n} {node[p]} 0 DC {vals[p] * v}")
             if side == "a":
                 lines.append(f"Vclk{n} {node['CLK']} 0 DC 0")
-                if spec.kind == "logic":                            # TSPC: X is held, not driven
-                    lines.append(f"Vfx{n} {node['X']} 0 DC {x * v}")
+                if spec.kind == "logic":                   # TSPC: outputs held, not driven
+                    for o, f in spec.funcs.items():
+                        lines.append(f"Vfx{o}{n} {node[o]} 0 DC {evaluate(f, vals) * v}")
             lines.append(f"X{side}{n} {' '.join(node[p] for p in ports)} {sub}")
     lines += [".control", "op"]
     lines += [f"echo R {n} $&vdda{n}#branch $&vddk{n}#branch" for n in range(len(states))]

@@ -233,37 +233,41 @@ def or4_dio(c: Canvas) -> None:
 
 
 def verilog(spec, t: dict | None = None) -> str:
-    """Behavioural model: X takes the OR of the inputs at the rising CLK edge and holds
-    it while CLK is low. While CLK is high the dynamic node can only fall, so an input
-    that rises during evaluation drives X high, one that falls cannot bring it back.
+    """Behavioural model of a TSPC cell (one or more outputs, each a function of the
+    inputs): an output takes its function at the rising CLK edge and holds it while
+    CLK is low. While CLK is high the dynamic node can only fall, so an output whose
+    function becomes 1 during evaluation goes high, and cannot come back.
 
-    t: specify numbers (ns) from the typical Liberty: rise, fall (CLK->X), and per
-    input <pin>_setup, <pin>_hold_r (after the rising edge, input falling), <pin>_hold_f
-    (after the falling edge, input rising)."""
+    t: specify numbers (ns) from the typical Liberty: rise, fall (CLK->first output),
+    <out>_rise/<out>_fall for further outputs, and per input <pin>_setup, <pin>_hold_r
+    (after the rising edge), <pin>_hold_f (after the falling edge)."""
     ins = list(spec.inputs)
-    t = t or {"rise": 0, "fall": 0, **{f"{p}_{k}": 0 for p in ins
-                                       for k in ("setup", "hold_r", "hold_f")}}
+    outs = list(spec.outputs)
+    funcs = spec.funcs
+    t = t or {"rise": 0, "fall": 0, **{f"{o}_{k}": 0 for o in outs for k in ("rise", "fall")},
+              **{f"{p}_{k}": 0 for p in ins for k in ("setup", "hold_r", "hold_f")}}
     f = lambda x: f"{x:.4f}"
-    anyin = " | ".join(ins)
+    vexpr = lambda fn: fn.replace("!", "~")
+    q = {o: "q" if len(outs) == 1 else f"q_{o}" for o in outs}
+    body = [f"  reg {', '.join(q.values())};", "  reg notifier;"]
+    sens = " or ".join(ins)
+    for o in outs:
+        e = vexpr(funcs[o])
+        body += [f"  always @(posedge CLK) {q[o]} <= {e};",
+                 f"  always @({sens}) if (CLK === 1'b1 && ({e}) === 1'b1) {q[o]} <= 1'b1;",
+                 f"  always @(notifier) {q[o]} <= 1'bx;",
+                 f"  assign {o} = {q[o]};"]
+    paths = []
+    for k, o in enumerate(outs):
+        r, fa = (t["rise"], t["fall"]) if k == 0 else (t[f"{o}_rise"], t[f"{o}_fall"])
+        paths.append(f"    (posedge CLK => ({o} +: 1'b1)) = ({f(r)}, {f(fa)});")
     checks = []
     for p in ins:
         checks.append(f"    $setuphold(posedge CLK, {p}, {f(t[p + '_setup'])}, {f(t[p + '_hold_r'])}, notifier);")
         checks.append(f"    $hold(negedge CLK, {p}, {f(max(0.0, t[p + '_hold_f']))}, notifier);")
-    return f"""\
-`celldefine
-module {spec.name} (CLK, {", ".join(ins)}, X);
-  input CLK, {", ".join(ins)};
-  output X;
-  reg q;
-  reg notifier;
-  always @(posedge CLK) q <= {anyin};
-  always @({" or ".join(ins)}) if (CLK === 1'b1 && ({anyin}) === 1'b1) q <= 1'b1;
-  always @(notifier) q <= 1'bx;
-  assign X = q;
-  specify
-    (posedge CLK => (X +: 1'b1)) = ({f(t['rise'])}, {f(t['fall'])});
-""" + "\n".join(checks) + """
-  endspecify
-endmodule
-`endcelldefine
-"""
+    return "\n".join([
+        "`celldefine",
+        f"module {spec.name} (CLK, {', '.join(ins)}, {', '.join(outs)});",
+        f"  input CLK, {', '.join(ins)};",
+        f"  output {', '.join(outs)};"] + body + ["  specify"] + paths + checks +
+        ["  endspecify", "endmodule", "`endcelldefine", ""])

@@ -10,7 +10,8 @@ the row OR gates, so its outputs are latched while the rows evaluate (docs/prede
 
 Plan (left to right, abutted in one row):
   | INV A0 | INV A1 | OR2 -> YN0 | OR2 -> YN1 | OR2 -> YN2 | OR2 -> YN3 |
-The literals A0, !A0, A1, !A1 and CLK run as five Metal3 buses over the tile; each
+The literals A0, !A0, A1, !A1 and CLK run as five Metal3 buses over the tile (y 0.60 to
+2.28; Metal3 at y 0.18, 2.70, 3.12 and 3.54 stays free for the macro); each
 OR2 input, each OR2 clock and each inverter pin reaches its bus by a Via1/Metal2/Via2
 stack on its own Metal1 pin bar. Pins (Metal1): A0, A1 (the inverter inputs), CLK (the
 first OR2's clock bar), YN0..YN3 (the OR2 outputs).
@@ -23,8 +24,10 @@ from . import drivers, or_tspc
 INV_SITES = 4
 OUTS = ("YN0", "YN1", "YN2", "YN3")
 FUNCTIONS = {"YN0": "(A1|A0)", "YN1": "(A1|!A0)", "YN2": "(!A1|A0)", "YN3": "(!A1|!A0)"}
-# Metal3 bus heights (um); 0.48 apart (M3 0.20 wide, 0.21 space)
-BUS_Y = {"A0": 0.72, "A0N": 1.20, "A1": 1.68, "A1N": 2.16, "CLK": 2.64}
+# Metal3 bus heights (um), 0.42 apart (M3 0.20 wide, 0.21 space), packed low so that
+# four Metal3 tracks stay free across the tile for a macro to take the outputs away
+BUS_Y = {"A0": 0.60, "A0N": 1.02, "A1": 1.44, "A1N": 1.86, "CLK": 2.28}
+FREE_M3_Y = (0.18, 2.70, 3.12, 3.54)
 # literal on each OR2's A (address bit 1) and B (address bit 0) input
 LITERALS = {"YN0": ("A1", "A0"), "YN1": ("A1", "A0N"), "YN2": ("A1N", "A0"), "YN3": ("A1N", "A0N")}
 

@@ -60,8 +60,11 @@ def page(spec: CellSpec) -> str:
     w = S.width(spec.sites)
     L = [f"# {spec.name}", "", f"{spec.function}.", ""]
     if spec.variant:
-        L.append(f"Variant: **{'conventional TSPC' if spec.variant == 'conv' else 'diode-stacked TSPC'}** "
-                 "(see [docs/or2.md](../or2.md)).")
+        fam = spec.name.split("_")[1]
+        doc = {"and2": "domino.md", "predec2to4": "predecoder.md"}.get(fam, "or2.md")
+        kind = {"and2": "domino"}.get(fam, "TSPC")
+        L.append(f"Variant: **{'conventional' if spec.variant == 'conv' else 'diode-stacked'} {kind}** "
+                 f"(see [docs/{doc}](../{doc})).")
         L.append("")
     L += [f"Size: {w:.2f} x {S.HEIGHT:.2f} um ({spec.sites} sites of {S.SITE_NAME}), "
           f"{w * S.HEIGHT:.2f} um2. Schematic: [netlists/{spec.name}.sp](../../netlists/{spec.name}.sp). "
@@ -93,10 +96,14 @@ def page(spec: CellSpec) -> str:
     states = list(load_compare(spec.name, "tt").ours.leakage["25"])
     head = ["quantity"] + [f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS]
     L += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    rows = [("CLK->X rise (ps)", lambda ch, cp: _ps(ch.delay["cell_rise"][PT_S][PT_L])),
-            ("CLK->X fall (ps)", lambda ch, cp: _ps(ch.delay["cell_fall"][PT_S][PT_L])),
-            ("X rise transition (ps)", lambda ch, cp: _ps(ch.delay["rise_transition"][PT_S][PT_L])),
-            ("X fall transition (ps)", lambda ch, cp: _ps(ch.delay["fall_transition"][PT_S][PT_L]))]
+    o = spec.outputs[0]
+    rows = [(f"CLK->{o} rise (ps)", lambda ch, cp: _ps(ch.delay["cell_rise"][PT_S][PT_L])),
+            (f"CLK->{o} fall (ps)", lambda ch, cp: _ps(ch.delay["cell_fall"][PT_S][PT_L])),
+            (f"{o} rise transition (ps)", lambda ch, cp: _ps(ch.delay["rise_transition"][PT_S][PT_L])),
+            (f"{o} fall transition (ps)", lambda ch, cp: _ps(ch.delay["fall_transition"][PT_S][PT_L]))]
+    for o2 in spec.outputs[1:]:
+        rows += [(f"CLK->{o2} rise (ps)", lambda ch, cp, o2=o2: _ps(ch.delay[f"{o2}:cell_rise"][PT_S][PT_L])),
+                 (f"CLK->{o2} fall (ps)", lambda ch, cp, o2=o2: _ps(ch.delay[f"{o2}:cell_fall"][PT_S][PT_L]))]
     p0 = spec.inputs[0]
     for kind, label in (("setup_rise", "setup, input rising (ps)"), ("setup_fall", "setup, input falling (ps)"),
                         ("hold_fall", "hold after CLK rise, input falling (ps)"),
@@ -115,11 +122,11 @@ def page(spec: CellSpec) -> str:
         L += ["", "## Dynamic-node hold", "",
               "Slow corner (mos_ss, 1.08 V) at 110 C, every input low, CLK held high after a "
               "precharge: leakage through the input branches discharges the dynamic node until "
-              "the latch flips X. "
-              + (f"X stays low for {tf / 1000:.1f} us (DN {h['dn_after_period']:.3f} V one 2 ns "
+              f"the latch flips {spec.outputs[0]}. "
+              + (f"{spec.outputs[0]} stays low for {tf / 1000:.1f} us (DN {h['dn_after_period']:.3f} V one 2 ns "
                  f"period in), so CLK may stay high up to about {tf / 1000:.1f} us: the cell works "
                  f"down to {1e3 / (2 * tf) * 1e3:.0f} kHz at 50 % duty." if tf else
-                 f"X stayed low for the {h['t_sim'] / 1000:.0f} us simulated.")]
+                 f"{spec.outputs[0]} stayed low for the {h['t_sim'] / 1000:.0f} us simulated.")]
     L += _compare_table(spec, cmps["tt"], "Both cells extracted with Magic and simulated in one "
                         "ngspice run with the same inputs (every input pair, 500 MHz, 5 fF). Ours is "
                         f"timed from CLK, {cmps['tt'].peer} from its inputs.")

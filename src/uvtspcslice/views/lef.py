@@ -38,6 +38,7 @@ class MacroGeom:
     height: float
     pins: dict[str, PinGeom] = field(default_factory=dict)
     obs: list[tuple[float, float, float, float]] = field(default_factory=list)
+    obs_upper: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
 
 
 def _rects(region: db.Region) -> list[tuple[float, float, float, float]]:
@@ -58,15 +59,18 @@ def analyse(layout: db.Layout, cell: db.Cell, spec: CellSpec) -> MacroGeom:
         return l2n.make_layer(layout.layer(l, d), n)
 
     activ, poly, cont, m1 = mk(1, 0, "activ"), mk(5, 0, "poly"), mk(6, 0, "cont"), mk(8, 0, "m1")
+    # tiles route on Metal2/Metal3 (Via1/Via2 stacks, Metal3 buses)
+    via1, m2, via2, m3 = mk(19, 0, "via1"), mk(10, 0, "m2"), mk(29, 0, "via2"), mk(30, 0, "m3")
     text = l2n.make_text_layer(layout.layer(*S.M1_TEXT), "m1t")
     gate = activ & poly
     sd = activ - poly
     poly_wire = poly - activ
     for name, r in (("gate", gate), ("sd", sd), ("polyw", poly_wire)):
         l2n.register(r, name)
-    for a, b in ((gate, poly_wire), (poly_wire, cont), (sd, cont), (cont, m1), (m1, text)):
+    for a, b in ((gate, poly_wire), (poly_wire, cont), (sd, cont), (cont, m1), (m1, text),
+                 (m1, via1), (via1, m2), (m2, via2), (via2, m3)):
         l2n.connect(a, b)
-    for r in (gate, poly_wire, sd, cont, m1):
+    for r in (gate, poly_wire, sd, cont, m1, via1, m2, via2, m3):
         l2n.connect(r)
     l2n.extract_netlist()
     circ = l2n.netlist().circuit_by_name(cell.name)
@@ -96,6 +100,10 @@ def analyse(layout: db.Layout, cell: db.Cell, spec: CellSpec) -> MacroGeom:
         pg.diff_area += l2n.shapes_of_net(net, sd, True).area() / UM ** 2
     all_m1 = db.Region(cell.begin_shapes_rec(layout.layer(8, 0))).merged()
     g.obs = _rects(all_m1 - pin_m1)
+    for lname, (l, d) in (("Metal2", (10, 0)), ("Metal3", (30, 0))):
+        reg = db.Region(cell.begin_shapes_rec(layout.layer(l, d))).merged()
+        if not reg.is_empty():
+            g.obs_upper[lname] = _rects(reg)
     missing = [p for p in spec.pins if p not in g.pins]
     if missing:
         raise ValueError(f"{cell.name}: no Metal1 found for pins {missing}")
@@ -128,9 +136,12 @@ def macro_text(spec: CellSpec, g: MacroGeom) -> str:
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;" for a, b, c, d in p.rects]
         lines += ["    END", f"  END {name}"]
-    if g.obs:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;" for a, b, c, d in g.obs]
+    if g.obs or g.obs_upper:
+        lines.append("  OBS")
+        for lname, rects in [("Metal1", g.obs)] + sorted(g.obs_upper.items()):
+            if rects:
+                lines.append(f"    LAYER {lname} ;")
+                lines += [f"      RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;" for a, b, c, d in rects]
         lines.append("  END")
     lines.append(f"END {spec.name}")
     return "\n".join(lines) + "\n"

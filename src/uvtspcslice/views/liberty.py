@@ -107,9 +107,45 @@ def area(spec: CellSpec) -> float:
     return round(S.width(spec.sites) * S.HEIGHT, 4)
 
 
-def cell_clocked(spec: CellSpec, ch: Char, function: str) -> list[str]:
+def _constraints(p: str, k: dict, tmpl: str, clock: str) -> list[str]:
+    """setup_rising, hold_rising and hold_falling groups of data pin p. Keys name the
+    steered output's edge; a '~' key is for the pin's inverse (its edges swap)."""
+    def t(kind: str, pin_edge: str):
+        """Table for the pin's edge: the positive literal's or the inverse literal's."""
+        other = {"rise": "fall", "fall": "rise"}[pin_edge]
+        cands = [k.get(f"{p}:{kind}_{pin_edge}"), k.get(f"{p}:~{kind}_{other}")]
+        cands = [c for c in cands if c is not None]
+        if not cands:
+            return None
+        return [[max(c[i][j] for c in cands) for j in range(len(cands[0][0]))]
+                for i in range(len(cands[0]))]
+    L = []
+    groups = (("setup_rising", (("rise_constraint", t("setup", "rise")), ("fall_constraint", t("setup", "fall")))),
+              # hold_rising: an input may stop steering the output only after the dynamic
+              # node has discharged (the literal falls after the rising edge)
+              ("hold_rising", (("rise_constraint", k.get(f"{p}:~hold_fall")),
+                               ("fall_constraint", k.get(f"{p}:hold_fall")))),
+              # hold_falling: the literal may rise only after CLK has fallen
+              ("hold_falling", (("rise_constraint", k.get(f"{p}:hold_rise")),
+                                ("fall_constraint", k.get(f"{p}:~hold_rise")))))
+    for ttype, tabs in groups:
+        tabs = [(n, tb) for n, tb in tabs if tb is not None]
+        if not tabs:
+            continue
+        L += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {ttype};"]
+        for n, tb in tabs:
+            L += _table(n, tmpl, tb, CSLEWS, CSLEWS)
+        L += ["      }"]
+    return L
+
+
+def cell_clocked(spec: CellSpec, ch: Char) -> list[str]:
+    """A TSPC cell as flip-flops whose next states are its functions, on CLK rise: one
+    ff group per output (IQ for a single output)."""
     n = len(SLEWS)
-    out = spec.outputs[0]
+    outs = spec.outputs
+    funcs = spec.funcs
+    multi = len(outs) > 1
     leak = ch.leakage
     L = [f"  cell ({spec.name}) {{",
          f"    area : {fmt(area(spec))};",
@@ -117,18 +153,29 @@ def cell_clocked(spec: CellSpec, ch: Char, function: str) -> list[str]:
          f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};"]
     for when, val in leak.items():
         L += ["    leakage_power () {", f"      value : {fmt(val)};", f'      when : "{when}";', "    }"]
-    L += ["    ff (IQ,IQN) {", f'      clocked_on : "{spec.clock}";', f'      next_state : "{function}";', "    }"]
+    iq = {o: (f"IQ{k}", f"IQN{k}") if multi else ("IQ", "IQN") for k, o in enumerate(outs)}
+    for o in outs:
+        L += [f"    ff ({iq[o][0]},{iq[o][1]}) {{", f'      clocked_on : "{spec.clock}";',
+              f'      next_state : "{funcs[o]}";', "    }"]
     # clock pin
     c = ch.caps[spec.clock]
     L += [f"    pin ({spec.clock}) {{", '      direction : "input";', "      clock : true;",
           f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
           f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
           f"      max_transition : {fmt(SLEWS[-1])};"]
-    off = "&".join(f"!{p}" for p in spec.inputs)
-    for st, when in (("0", off), ("1", f"!({off})")):
-        L += ["      internal_power () {", f'        when : "{when}";']
-        L += _table("rise_power", f"PASSIVE_{n}", ch.clk_power[f"{st}_rise"], SLEWS)
-        L += _table("fall_power", f"PASSIVE_{n}", ch.clk_power[f"{st}_fall"], SLEWS)
+    cp = ch.clk_power
+    if not multi:
+        off = "&".join(f"!{p}" for p in spec.inputs)
+        for st, when in (("0", off), ("1", f"!({off})")):
+            L += ["      internal_power () {", f'        when : "{when}";']
+            L += _table("rise_power", f"PASSIVE_{n}", cp[f"{st}_rise"], SLEWS)
+            L += _table("fall_power", f"PASSIVE_{n}", cp[f"{st}_fall"], SLEWS)
+            L += ["      }"]
+    else:          # outputs steady: the mean of the two measured input states
+        mean = lambda e: [(a + b) / 2 for a, b in zip(cp[f"0_{e}"], cp[f"1_{e}"])]
+        L += ["      internal_power () {"]
+        L += _table("rise_power", f"PASSIVE_{n}", mean("rise"), SLEWS)
+        L += _table("fall_power", f"PASSIVE_{n}", mean("fall"), SLEWS)
         L += ["      }"]
     L += ["    }"]
     # data pins
@@ -139,28 +186,22 @@ def cell_clocked(spec: CellSpec, ch: Char, function: str) -> list[str]:
               f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
               f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
               f"      max_transition : {fmt(SLEWS[-1])};"]
-        k = ch.constraints
-        L += ["      timing () {", f'        related_pin : "{spec.clock}";', "        timing_type : setup_rising;"]
-        L += _table("rise_constraint", tmpl, k[f"{p}:setup_rise"], CSLEWS, CSLEWS)
-        L += _table("fall_constraint", tmpl, k[f"{p}:setup_fall"], CSLEWS, CSLEWS)
-        L += ["      }"]
-        L += ["      timing () {", f'        related_pin : "{spec.clock}";', "        timing_type : hold_rising;"]
-        L += _table("fall_constraint", tmpl, k[f"{p}:hold_fall"], CSLEWS, CSLEWS)
-        L += ["      }"]
-        L += ["      timing () {", f'        related_pin : "{spec.clock}";', "        timing_type : hold_falling;"]
-        L += _table("rise_constraint", tmpl, k[f"{p}:hold_rise"], CSLEWS, CSLEWS)
+        L += _constraints(p, ch.constraints, tmpl, spec.clock)
+        L += ["    }"]
+    # outputs
+    for o in outs:
+        key = lambda k: k if o == outs[0] else f"{o}:{k}"
+        L += [f"    pin ({o}) {{", '      direction : "output";', f'      function : "{iq[o][0]}";',
+              f"      max_capacitance : {fmt(LOADS[-1])};",
+              "      timing () {", f'        related_pin : "{spec.clock}";', "        timing_sense : non_unate;",
+              "        timing_type : rising_edge;"]
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            L += _table(k, f"DELAY_{n}x{n}", ch.delay[key(k)], SLEWS, LOADS)
+        L += ["      }", "      internal_power () {", f'        related_pin : "{spec.clock}";']
+        L += _table("rise_power", f"POWER_{n}x{n}", ch.power[key("rise")], SLEWS, LOADS)
+        L += _table("fall_power", f"POWER_{n}x{n}", ch.power[key("fall")], SLEWS, LOADS)
         L += ["      }", "    }"]
-    # output
-    L += [f"    pin ({out}) {{", '      direction : "output";', '      function : "IQ";',
-          f"      max_capacitance : {fmt(LOADS[-1])};",
-          "      timing () {", f'        related_pin : "{spec.clock}";', "        timing_sense : non_unate;",
-          "        timing_type : rising_edge;"]
-    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        L += _table(key, f"DELAY_{n}x{n}", ch.delay[key], SLEWS, LOADS)
-    L += ["      }", "      internal_power () {", f'        related_pin : "{spec.clock}";']
-    L += _table("rise_power", f"POWER_{n}x{n}", ch.power["rise"], SLEWS, LOADS)
-    L += _table("fall_power", f"POWER_{n}x{n}", ch.power["fall"], SLEWS, LOADS)
-    L += ["      }", "    }", "  }"]
+    L += ["  }"]
     return L
 
 
@@ -249,11 +290,19 @@ def cell_static(spec: CellSpec, leakage: float) -> list[str]:
     return L
 
 
-def text(corner: str, specs: list[CellSpec], chars: dict[str, Char], tie_leak: dict[str, float]) -> str:
+INPUTS = "characterized from inputs"
+
+
+def text(corner: str, specs: list[CellSpec], chars: dict[str, Char], tie_leak: dict[str, float],
+         hashes: dict[str, str] | None = None) -> str:
+    """hashes: each cell's characterization input hash (charlib.input_hash), written
+    as a comment in the cell so a stale Liberty is found without re-characterizing."""
     L = header(corner)
     for spec in specs:
+        if hashes and hashes.get(spec.name):
+            L.append(f"  /* {spec.name}: {INPUTS} {hashes[spec.name]} */")
         if spec.kind == "logic":
-            L += cell_clocked(spec, chars[spec.name], spec.logic)
+            L += cell_clocked(spec, chars[spec.name])
         elif spec.kind == "comb":
             L += cell_comb(spec, chars[spec.name])
         elif spec.kind == "domino":
@@ -264,8 +313,14 @@ def text(corner: str, specs: list[CellSpec], chars: dict[str, Char], tie_leak: d
     return "\n".join(L) + "\n"
 
 
-def write(corner: str, specs, chars, tie_leak) -> Path:
-    return atomic_write(lib_path(corner), text(corner, specs, chars, tie_leak))
+def write(corner: str, specs, chars, tie_leak, hashes=None) -> Path:
+    return atomic_write(lib_path(corner), text(corner, specs, chars, tie_leak, hashes))
+
+
+def recorded_hashes(text_: str) -> dict[str, str]:
+    """{cell: input hash} as recorded in a Liberty text."""
+    import re
+    return dict(re.findall(rf"/\* (\S+): {INPUTS} (\S+) \*/", text_))
 
 
 def read_table(text: str, cell: str, pin: str, key: str, timing_type: str = "rising_edge"):

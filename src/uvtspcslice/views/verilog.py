@@ -18,55 +18,68 @@ HEADER = """\
 SPEC_SLEW, SPEC_LOAD, SPEC_CSLEW = 1, 1, 1     # table indices used for the specify numbers
 
 
-def timing(name: str) -> dict:
-    """Specify numbers for a clocked cell from its typical characterization."""
-    from ..charlib import CHAR
-    from ..characterize import Char
-    path = CHAR / name / "tt.json"
+def _lib(lib: Path | None = None):
+    """The typical Liberty (committed), parsed: the specify numbers are read from it,
+    so the Verilog follows the Liberty and is regenerated without re-characterizing."""
+    from .liberty import lib_path
+    from .libparse import parse
+    path = lib or lib_path("tt")
     if not path.exists():
-        raise FileNotFoundError(f"no characterization for {name} ({path}); run `make views`")
-    ch = Char.load(path)
-    t = {"rise": ch.delay["cell_rise"][SPEC_SLEW][SPEC_LOAD],
-         "fall": ch.delay["cell_fall"][SPEC_SLEW][SPEC_LOAD]}
-    k = SPEC_CSLEW
-    for key, v in ch.constraints.items():
-        pin, kind = key.split(":")
-        name_ = {"setup_rise": None, "setup_fall": None, "hold_fall": "hold_r", "hold_rise": "hold_f"}[kind]
-        if kind.startswith("setup"):
-            t[f"{pin}_setup"] = max(t.get(f"{pin}_setup", -1e9), v[k][k])
+        raise FileNotFoundError(f"no typical Liberty ({path}); run `make views`")
+    return parse(path.read_text())
+
+
+def _at(tab, i=SPEC_SLEW, j=SPEC_LOAD) -> float:
+    return tab[i][j]
+
+
+def timing(spec: CellSpec, lib) -> dict:
+    """Specify numbers (ns) of a clocked cell from the typical Liberty."""
+    from .libparse import timing_table as tt
+    t = {}
+    for k, o in enumerate(spec.outputs):
+        r = _at(tt(lib, spec.name, o, "rising_edge", "cell_rise"))
+        f = _at(tt(lib, spec.name, o, "rising_edge", "cell_fall"))
+        if k == 0:
+            t["rise"], t["fall"] = r, f
         else:
-            t[f"{pin}_{name_}"] = v[k][k]
+            t[f"{o}_rise"], t[f"{o}_fall"] = r, f
+    c = SPEC_CSLEW
+    for p in spec.inputs:
+        for name, ttype in (("setup", "setup_rising"), ("hold_r", "hold_rising"), ("hold_f", "hold_falling")):
+            vals = [_at(x, c, c) for x in (tt(lib, spec.name, p, ttype, "rise_constraint"),
+                                            tt(lib, spec.name, p, ttype, "fall_constraint")) if x]
+            t[f"{p}_{name}"] = max(vals)
     return {a: round(b, 4) for a, b in t.items()}
 
 
-def comb_timing(name: str) -> dict:
-    from ..charlib import CHAR
-    from ..characterize import Char
-    path = CHAR / name / "tt.json"
-    if not path.exists():
-        raise FileNotFoundError(f"no characterization for {name} ({path}); run `make views`")
-    ch = Char.load(path)
-    return {"rise": round(ch.delay["cell_rise"][SPEC_SLEW][SPEC_LOAD], 4),
-            "fall": round(ch.delay["cell_fall"][SPEC_SLEW][SPEC_LOAD], 4)}
+def comb_timing(spec: CellSpec, lib, related: str | None = None) -> dict:
+    from .libparse import timing_table as tt
+    out = spec.outputs[0]
+    rel = related or spec.inputs[0]
+    return {"rise": round(_at(tt(lib, spec.name, out, "combinational", "cell_rise", rel)), 4),
+            "fall": round(_at(tt(lib, spec.name, out, "combinational", "cell_fall", rel)), 4)}
 
 
-def text(specs: list[CellSpec] | None = None) -> str:
+def text(specs: list[CellSpec] | None = None, lib: Path | None = None) -> str:
     specs = specs or list(CELLS.values())
     mods = []
+    lb = None
     for s in specs:
         if not s.verilog:
             continue
+        if s.kind in ("logic", "comb", "domino") and lb is None:
+            lb = _lib(lib)
         if s.kind == "logic":
-            mods.append(s.verilog(s, timing(s.name)))
+            mods.append(s.verilog(s, timing(s, lb)))
         elif s.kind == "comb":
-            mods.append(s.verilog(s, comb_timing(s.name)))
+            mods.append(s.verilog(s, comb_timing(s, lb)))
         elif s.kind == "domino":
-            t = comb_timing(s.name)
-            from ..charlib import CHAR
-            from ..characterize import Char
-            ch = Char.load(CHAR / s.name / "tt.json")
+            from .libparse import timing_table
+            t = comb_timing(s, lb, s.clock)
+            rise = timing_table(lb, s.name, s.outputs[0], "combinational_rise", "cell_rise", s.inputs[0])
             mods.append(s.verilog(s, {"clk_rise": t["rise"], "clk_fall": t["fall"],
-                                      "in_rise": round(ch.delay[f"{s.inputs[0]}:cell_rise"][SPEC_SLEW][SPEC_LOAD], 4)}))
+                                      "in_rise": round(_at(rise), 4)}))
         else:
             mods.append(s.verilog(s))
     return HEADER + "\n".join(mods)

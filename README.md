@@ -44,6 +44,7 @@ kit `ihp-sg13g2` under `PDK_ROOT` (default `/opt/pdk`). The project forces
 | `uts_and2_conv_x1`, `uts_and2_dio_x1` | domino AND2: conventional footed, footed-diode (docs/domino.md); X = CLK & A & B | 7 / 10 sites |
 | `uts_wldrv_x2`, `uts_wldrv_x4` | static word-line drivers, Y = !A (docs/drivers.md) | 5 / 7 sites |
 | `uts_clkbuf_x4` | clock buffer, Y = A | 10 sites |
+| `uts_predec2to4_conv_x1`, `uts_predec2to4_dio_x1` | 2-to-4 predecoder slice (tile): YNi low when A1A0 = i (docs/predecoder.md) | 40 / 52 sites |
 | `uts_tiehi`, `uts_tielo` | constant 1 / 0 | 3 sites |
 | `uts_tap` | strong substrate and well tie | 2 sites |
 | `uts_fill1/2/4/8` | filler with contacted ties | 1/2/4/8 sites |
@@ -110,7 +111,8 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make dc` | tie output levels (tt, ss; unloaded and 1 uA); tap and fill connectivity | a level more than 50 mV off its rail; a well or tie off its rail |
 | `make xor` | Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell, 4 orientations | an empty XOR |
 | `make sta` | OpenSTA reads each Liberty and times a one-cell design per cell at 500 MHz | any warning or error, or no path through a cell |
-| `make test` | all of the above; the committed LEF, Liberty and Verilog equal the ones regenerated now (Liberty and Verilog numbers within 0.2 %, the documented normalisation; LEF byte for byte); LEF pins lie on the layout's pin Metal1; one CLK->X arc per cell re-simulated by an independent bench within 10 % of its table entry; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved | a check misses a fault or passes a good cell wrongly |
+| `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; one cell per corner (a seeded draw among the single-output cells) is characterized again from scratch and equals its committed Liberty block within 0.2 % (the documented normalisation); LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
+| `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (15-25 min on 8 cores; too long for CI on 2 cores, hence the hash + sample scheme above) | any number differs by more than the normalisation |
 
 Command line: `.venv/bin/python -m uvtspcslice build|views|png|drc|lvs|sim|dc|xor|check|report [cells...]`.
 Generated files go to `build/` (never committed); `lib/` holds the committed views.

@@ -71,3 +71,8 @@ throughout.
 | uts_tap, uts_fill1/2/4/8 | klayout.db (slice only + tie contacts) |
 | uts_tiehi, uts_tielo | klayout.db chains (2 devices) |
 | uts_or2_conv_x1, uts_or2_dio_x1 | klayout.db chains, hand-routed Metal1 + GatPoly |
+| uts_or4_conv_x1, uts_or4_dio_x1, uts_and2_conv_x1, uts_and2_dio_x1 | klayout.db chains, hand-routed Metal1 + GatPoly |
+| uts_wldrv_x2, uts_wldrv_x4, uts_clkbuf_x4 | klayout.db chains (fingered inverter stages, `cells/drivers.py`) |
+| uts_predec2to4_conv_x1, uts_predec2to4_dio_x1 | a tile: the library's own inverter and OR2 drawings pasted side by side (`Canvas.paste`), joined by Metal3 buses through Via1/Metal2/Via2 stacks on their Metal1 pin bars (docs/predecoder.md) |
+
+Tiles are the only cells that use Metal2 and Metal3; their LEF lists those shapes as OBS.

@@ -47,15 +47,15 @@ module uts_or2_conv_x1 (CLK, A, B, X);
   output X;
   reg q;
   reg notifier;
-  always @(posedge CLK) q <= A | B;
-  always @(A or B) if (CLK === 1'b1 && (A | B) === 1'b1) q <= 1'b1;
+  always @(posedge CLK) q <= (A|B);
+  always @(A or B) if (CLK === 1'b1 && ((A|B)) === 1'b1) q <= 1'b1;
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
     (posedge CLK => (X +: 1'b1)) = (0.0999, 0.0438);
-    $setuphold(posedge CLK, A, -0.0023, 0.1312, notifier);
+    $setuphold(posedge CLK, A, -0.0023, 0.1313, notifier);
     $hold(negedge CLK, A, 0.0000, notifier);
-    $setuphold(posedge CLK, B, -0.0023, 0.1312, notifier);
+    $setuphold(posedge CLK, B, -0.0023, 0.1313, notifier);
     $hold(negedge CLK, B, 0.0000, notifier);
   endspecify
 endmodule
@@ -67,8 +67,8 @@ module uts_or4_conv_x1 (CLK, A, B, C, D, X);
   output X;
   reg q;
   reg notifier;
-  always @(posedge CLK) q <= A | B | C | D;
-  always @(A or B or C or D) if (CLK === 1'b1 && (A | B | C | D) === 1'b1) q <= 1'b1;
+  always @(posedge CLK) q <= (A|B|C|D);
+  always @(A or B or C or D) if (CLK === 1'b1 && ((A|B|C|D)) === 1'b1) q <= 1'b1;
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
@@ -91,8 +91,8 @@ module uts_or4_dio_x1 (CLK, A, B, C, D, X);
   output X;
   reg q;
   reg notifier;
-  always @(posedge CLK) q <= A | B | C | D;
-  always @(A or B or C or D) if (CLK === 1'b1 && (A | B | C | D) === 1'b1) q <= 1'b1;
+  always @(posedge CLK) q <= (A|B|C|D);
+  always @(A or B or C or D) if (CLK === 1'b1 && ((A|B|C|D)) === 1'b1) q <= 1'b1;
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
@@ -115,15 +115,15 @@ module uts_or2_dio_x1 (CLK, A, B, X);
   output X;
   reg q;
   reg notifier;
-  always @(posedge CLK) q <= A | B;
-  always @(A or B) if (CLK === 1'b1 && (A | B) === 1'b1) q <= 1'b1;
+  always @(posedge CLK) q <= (A|B);
+  always @(A or B) if (CLK === 1'b1 && ((A|B)) === 1'b1) q <= 1'b1;
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
     (posedge CLK => (X +: 1'b1)) = (0.1404, 0.0435);
-    $setuphold(posedge CLK, A, -0.0340, 0.1687, notifier);
+    $setuphold(posedge CLK, A, -0.0340, 0.1688, notifier);
     $hold(negedge CLK, A, 0.0000, notifier);
-    $setuphold(posedge CLK, B, -0.0340, 0.1687, notifier);
+    $setuphold(posedge CLK, B, -0.0340, 0.1688, notifier);
     $hold(negedge CLK, B, 0.0000, notifier);
   endspecify
 endmodule
@@ -192,6 +192,76 @@ module uts_and2_dio_x1 (CLK, A, B, X);
     (CLK => X) = (0.1363, 0.1266);
     (A => X) = (0.1110, 0.1110);
     (B => X) = (0.1110, 0.1110);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_predec2to4_conv_x1 (CLK, A0, A1, YN0, YN1, YN2, YN3);
+  input CLK, A0, A1;
+  output YN0, YN1, YN2, YN3;
+  reg q_YN0, q_YN1, q_YN2, q_YN3;
+  reg notifier;
+  always @(posedge CLK) q_YN0 <= (A1|A0);
+  always @(A0 or A1) if (CLK === 1'b1 && ((A1|A0)) === 1'b1) q_YN0 <= 1'b1;
+  always @(notifier) q_YN0 <= 1'bx;
+  assign YN0 = q_YN0;
+  always @(posedge CLK) q_YN1 <= (A1|~A0);
+  always @(A0 or A1) if (CLK === 1'b1 && ((A1|~A0)) === 1'b1) q_YN1 <= 1'b1;
+  always @(notifier) q_YN1 <= 1'bx;
+  assign YN1 = q_YN1;
+  always @(posedge CLK) q_YN2 <= (~A1|A0);
+  always @(A0 or A1) if (CLK === 1'b1 && ((~A1|A0)) === 1'b1) q_YN2 <= 1'b1;
+  always @(notifier) q_YN2 <= 1'bx;
+  assign YN2 = q_YN2;
+  always @(posedge CLK) q_YN3 <= (~A1|~A0);
+  always @(A0 or A1) if (CLK === 1'b1 && ((~A1|~A0)) === 1'b1) q_YN3 <= 1'b1;
+  always @(notifier) q_YN3 <= 1'bx;
+  assign YN3 = q_YN3;
+  specify
+    (posedge CLK => (YN0 +: 1'b1)) = (0.1009, 0.0446);
+    (posedge CLK => (YN1 +: 1'b1)) = (0.1007, 0.0446);
+    (posedge CLK => (YN2 +: 1'b1)) = (0.1007, 0.0446);
+    (posedge CLK => (YN3 +: 1'b1)) = (0.1045, 0.0438);
+    $setuphold(posedge CLK, A0, 0.0680, 0.1313, notifier);
+    $hold(negedge CLK, A0, 0.0000, notifier);
+    $setuphold(posedge CLK, A1, 0.0504, 0.1313, notifier);
+    $hold(negedge CLK, A1, 0.0000, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_predec2to4_dio_x1 (CLK, A0, A1, YN0, YN1, YN2, YN3);
+  input CLK, A0, A1;
+  output YN0, YN1, YN2, YN3;
+  reg q_YN0, q_YN1, q_YN2, q_YN3;
+  reg notifier;
+  always @(posedge CLK) q_YN0 <= (A1|A0);
+  always @(A0 or A1) if (CLK === 1'b1 && ((A1|A0)) === 1'b1) q_YN0 <= 1'b1;
+  always @(notifier) q_YN0 <= 1'bx;
+  assign YN0 = q_YN0;
+  always @(posedge CLK) q_YN1 <= (A1|~A0);
+  always @(A0 or A1) if (CLK === 1'b1 && ((A1|~A0)) === 1'b1) q_YN1 <= 1'b1;
+  always @(notifier) q_YN1 <= 1'bx;
+  assign YN1 = q_YN1;
+  always @(posedge CLK) q_YN2 <= (~A1|A0);
+  always @(A0 or A1) if (CLK === 1'b1 && ((~A1|A0)) === 1'b1) q_YN2 <= 1'b1;
+  always @(notifier) q_YN2 <= 1'bx;
+  assign YN2 = q_YN2;
+  always @(posedge CLK) q_YN3 <= (~A1|~A0);
+  always @(A0 or A1) if (CLK === 1'b1 && ((~A1|~A0)) === 1'b1) q_YN3 <= 1'b1;
+  always @(notifier) q_YN3 <= 1'bx;
+  assign YN3 = q_YN3;
+  specify
+    (posedge CLK => (YN0 +: 1'b1)) = (0.1418, 0.0438);
+    (posedge CLK => (YN1 +: 1'b1)) = (0.1416, 0.0438);
+    (posedge CLK => (YN2 +: 1'b1)) = (0.1414, 0.0438);
+    (posedge CLK => (YN3 +: 1'b1)) = (0.1437, 0.0435);
+    $setuphold(posedge CLK, A0, 0.0434, 0.1688, notifier);
+    $hold(negedge CLK, A0, 0.0000, notifier);
+    $setuphold(posedge CLK, A1, 0.0258, 0.1688, notifier);
+    $hold(negedge CLK, A1, 0.0000, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -51,7 +51,7 @@ def main(argv: list[str] | None = None) -> int:
                 from .docs import pictures
                 print("== side-by-side benches against the kit cells", flush=True)
                 for s in library.select(None):
-                    if s.kind in ("logic", "comb", "domino"):
+                    if s.kind in ("logic", "comb", "domino", "ff"):
                         datasheet.run_compare(s)
                 for p in datasheet.write():
                     print(p)

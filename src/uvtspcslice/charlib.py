@@ -33,6 +33,10 @@ def input_hash(name: str, corner: str, netlist: Path | None = None) -> str:
     h.update((netlist or BUILD / "pex" / name / f"{name}.pex.spice").read_bytes())
     for mod in (characterize, logic):          # the benches and measurements
         h.update(Path(mod.__file__).read_bytes())
+    if spec.kind == "ff":
+        from . import characterize_ff
+        h.update(Path(characterize_ff.__file__).read_bytes())
+        h.update(repr((spec.next_state, spec.clear, spec.preset)).encode())
     h.update(repr((spec.kind, spec.pins, spec.clock, spec.logic, spec.functions)).encode())
     h.update(repr(CORNERS[corner]).encode())
     return h.hexdigest()[:16]
@@ -48,8 +52,10 @@ def _job(name: str, corner: str) -> tuple[str, str, float]:
     out = CHAR / name / (f"{corner}.json" if spec.kind != "tie" else f"{corner}.leak")
     if stamp.exists() and stamp.read_text() == key and out.exists():
         return name, corner, 0.0
-    if spec.kind in ("logic", "comb", "domino"):
-        fn = {"logic": characterize, "comb": characterize_comb, "domino": characterize_domino}[spec.kind]
+    if spec.kind in ("logic", "comb", "domino", "ff"):
+        from .characterize_ff import characterize_ff
+        fn = {"logic": characterize, "comb": characterize_comb, "domino": characterize_domino,
+              "ff": characterize_ff}[spec.kind]
         ch = fn(spec, net, corner, run)
         ch.save(CHAR / name / f"{corner}.json")
     else:
@@ -59,7 +65,7 @@ def _job(name: str, corner: str) -> tuple[str, str, float]:
     return name, corner, time.time() - t
 
 
-CHARACTERIZED = ("logic", "comb", "domino", "tie")
+CHARACTERIZED = ("logic", "comb", "domino", "ff", "tie")
 
 
 def _cost(name: str) -> int:
@@ -104,7 +110,7 @@ def stored_hash(name: str, corner: str) -> str:
 def load(corner: str, specs: list[CellSpec]) -> tuple[dict, dict]:
     chars, leak = {}, {}
     for s in specs:
-        if s.kind in ("logic", "comb", "domino"):
+        if s.kind in ("logic", "comb", "domino", "ff"):
             chars[s.name] = Char.load(CHAR / s.name / f"{corner}.json")
         elif s.kind == "tie":
             leak[s.name] = float((CHAR / s.name / f"{corner}.leak").read_text())

@@ -57,7 +57,7 @@ def run_drc(specs: list[CellSpec], mix_kit: bool = True) -> list[CheckRow]:
 
 def run_lvs(specs: list[CellSpec]) -> list[CheckRow]:
     rows = []
-    todo = [s for s in specs if s.kind in ("logic", "comb", "domino", "tie")]
+    todo = [s for s in specs if s.kind in ("logic", "comb", "domino", "ff", "tie")]
     for i, s in enumerate(todo, 1):
         _progress(i, len(todo), f"LVS {s.name}")
         r = lvs.check_cell(s.name)
@@ -71,12 +71,14 @@ def run_lvs(specs: list[CellSpec]) -> list[CheckRow]:
 
 def run_function(specs: list[CellSpec], corners=("tt", "ss")) -> list[CheckRow]:
     rows = []
-    todo = [s for s in specs if s.kind in ("logic", "comb", "domino")]
+    from .verify.function_ff import check_ff
+    todo = [s for s in specs if s.kind in ("logic", "comb", "domino", "ff")]
     for i, s in enumerate(todo, 1):
         _progress(i, len(todo), f"extract + simulate {s.name}")
         net = extract(gds_path(s.name), s.name)
         for c in corners:
-            r = (check_comb if s.kind == "comb" else check_clocked)(s, net, c)
+            fn = {"comb": check_comb, "ff": check_ff}.get(s.kind, check_clocked)
+            r = fn(s, net, c)
             rows.append(CheckRow(f"sim {c}", s.name, r.ok,
                                  f"{r.compared - len(r.mismatches)}/{r.compared} samples match"
                                  + (f"; first: {r.mismatches[0]}" if r.mismatches else "")))
@@ -91,7 +93,7 @@ def run_dc(specs: list[CellSpec], corners=("tt", "ss")) -> list[CheckRow]:
             for c in corners:
                 r = dc.tie_levels(s, net, c, BUILD / "dc" / s.name / c)
                 rows.append(CheckRow(f"dc {c}", s.name, r.ok, r.detail))
-        elif s.kind in ("tap", "logic", "comb", "domino"):
+        elif s.kind in ("tap", "logic", "comb", "domino", "ff"):
             ly = db.Layout()
             ly.read(str(gds_path(s.name)))
             r = dc.tap_check(ly, ly.cell(s.name))

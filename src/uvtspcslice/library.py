@@ -26,6 +26,9 @@ class CellSpec:
     verilog: Callable | None = None  # name -> behavioural Verilog module text
     logic: str | None = None       # next-state / output function (Liberty syntax)
     functions: tuple[tuple[str, str], ...] = ()   # multi-output cells: (output, function)
+    next_state: str | None = None  # flip-flops: next state over data pins and IQ
+    clear: str | None = None       # flip-flops: async clear condition, e.g. "!RN"
+    preset: str | None = None      # flip-flops: async preset condition, e.g. "!SN"
 
     @property
     def signals(self) -> tuple[str, ...]:

@@ -123,6 +123,7 @@ class Builder:
         self.keys: dict[tuple[str, str], dict] = {}                   # (net, region) -> M4 line
         self.regions: dict[str, tuple[int, int]] = {}                 # region -> rows (incl.)
         self.bottom: dict[str, str] = {}                              # bottom pin -> region
+        self._inner: dict = {}
         self.width = 0.0
         self.rows = 0
         self.schematic: list[str] = []                                # X lines
@@ -224,12 +225,14 @@ class Builder:
         return [round(r * H + y, 3) for y in local]
 
     def alloc(self, table: dict, row: int, tracks: list[float], x0: float, x1: float,
-              prefer: float, what: str, net: str | None = None) -> float:
+              prefer: float, what: str, net: str | None = None, ok=None) -> float:
         """A track y in `row` free over x0..x1 (plus spacing); a wire of the same net
         may overlap (they merge)."""
         lo, hi = min(x0, x1) - 0.5, max(x0, x1) + 0.5
         used = table.setdefault(row, [])
         for y in sorted(tracks, key=lambda t: (abs(t - prefer), t)):
+            if ok is not None and not ok(y):
+                continue
             if all(not (uy == y and ux0 < hi and lo < ux1) or (net is not None and un == net)
                    for uy, ux0, ux1, un in used):
                 used.append((y, lo, hi, net))
@@ -267,10 +270,44 @@ class Builder:
                 return x
         raise RuntimeError(f"{self.ms.name}: no Metal4 track for {net} in {region}")
 
-    def _stack_to_m3(self, x: float, bar: tuple, y3: float) -> None:
+    def inner(self, inst: Inst, layer: str) -> list[tuple[float, float, float, float]]:
+        """An instance's own shapes on a layer (macro um): flops may carry a Metal2 strap."""
+        key = (inst.name, layer)
+        if key not in self._inner:
+            t = self.trans(inst.row, inst.x, inst.width, inst.hflip)
+            cell = self.leaf(inst.cell)
+            r = db.Region(cell.begin_shapes_rec(self.ly.layer(*LAYER[layer])))
+            self._inner[key] = [(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+                                for b in (p.bbox().transformed(t) for p in r.each())]
+        return self._inner[key]
+
+    def _via_y(self, inst: Inst | None, x: float, bar: tuple, y3: float) -> tuple[float, bool]:
+        """Where the Via1 on a pin bar goes, and whether the cell already has it there."""
         x0, y0, x1, y1 = bar
-        yv = min(max(y3, y0 + HV + 0.05), y1 - HV - 0.05)
-        self.via(1, x, yv)
+        if inst is not None:
+            for (a, b, c, d) in self.inner(inst, "V1"):
+                if x0 - 1e-6 <= a and c <= x1 + 1e-6 and y0 - 1e-6 <= b and d <= y1 + 1e-6:
+                    return round((b + d) / 2, 3), True
+        return min(max(y3, y0 + HV + 0.05), y1 - HV - 0.05), False
+
+    def stub_ok(self, inst: Inst | None, x: float, bar: tuple, y3: float) -> bool:
+        """The Metal2 stub from the bar's Via1 to y3 keeps 0.21 from the cell's own Metal2
+        (other than the shape its Via1 already lands on)."""
+        if inst is None:
+            return True
+        yv, _ = self._via_y(inst, x, bar, y3)
+        lo, hi = min(yv, y3) - HV - 0.05 - 0.21, max(yv, y3) + HV + 0.05 + 0.21
+        for (a, b, c, d) in self.inner(inst, "M2"):
+            if a <= x <= c and b <= yv <= d:
+                continue                          # the pin's own strap
+            if a < x + 0.1 + 0.21 and x - 0.1 - 0.21 < c and b < hi and lo < d:
+                return False
+        return True
+
+    def _stack_to_m3(self, x: float, bar: tuple, y3: float, inst: Inst | None = None) -> None:
+        yv, have = self._via_y(inst, x, bar, y3)
+        if not have:
+            self.via(1, x, yv)
         self.vseg("M2", x, yv, y3)
         self.via(2, x, y3)
 
@@ -280,8 +317,8 @@ class Builder:
         px = round((bar[0] + bar[2]) / 2, 3)
         tx = self.m4_track(net, region, px if near is None else near)
         y3 = self.alloc(self.m3, inst.row, self.row_tracks(inst), px, tx, (bar[1] + bar[3]) / 2,
-                        "Metal3", net)
-        self._stack_to_m3(px, bar, y3)
+                        "Metal3", net, ok=lambda y: self.stub_ok(inst, px, bar, y))
+        self._stack_to_m3(px, bar, y3, inst)
         self.hseg("M3", y3, px, tx)
         self.via(3, tx, y3)
         self.keys[(net, region)]["pts"].append(y3)
@@ -326,9 +363,10 @@ class Builder:
         """Two pin bars in one row joined on Metal3."""
         ba, bc = a.pins[pa], c.pins[pc]
         xa, xc = round((ba[0] + ba[2]) / 2, 3), round((bc[0] + bc[2]) / 2, 3)
-        y3 = self.alloc(self.m3, a.row, self.row_tracks(a), xa, xc, (ba[1] + ba[3]) / 2, "Metal3")
-        self._stack_to_m3(xa, ba, y3)
-        self._stack_to_m3(xc, bc, y3)
+        y3 = self.alloc(self.m3, a.row, self.row_tracks(a), xa, xc, (ba[1] + ba[3]) / 2, "Metal3",
+                        ok=lambda y: self.stub_ok(a, xa, ba, y) and self.stub_ok(c, xc, bc, y))
+        self._stack_to_m3(xa, ba, y3, a)
+        self._stack_to_m3(xc, bc, y3, c)
         self.hseg("M3", y3, xa, xc)
 
     def edge_pin(self, inst: Inst, pin: str, net: str, side: str) -> None:
@@ -336,8 +374,9 @@ class Builder:
         bar = inst.pins[pin]
         px = round((bar[0] + bar[2]) / 2, 3)
         ex = 0.0 if side == "left" else self.width
-        y3 = self.alloc(self.m3, inst.row, self.row_tracks(inst), px, ex, (bar[1] + bar[3]) / 2, "Metal3")
-        self._stack_to_m3(px, bar, y3)
+        y3 = self.alloc(self.m3, inst.row, self.row_tracks(inst), px, ex, (bar[1] + bar[3]) / 2, "Metal3",
+                        ok=lambda y: self.stub_ok(inst, px, bar, y))
+        self._stack_to_m3(px, bar, y3, inst)
         if side == "left":
             self.box(LAYER["M3"], 0.0, y3 - MW / 2, px + HV + 0.05, y3 + MW / 2)
             self.label("M3", net, 0.0, y3 - MW / 2, 0.4, y3 + MW / 2)

@@ -88,10 +88,18 @@ _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
 
 
 def subckt_ports(text: str, name: str) -> list[str]:
-    """Port order of a subckt in any SPICE text (e.g. an extracted netlist)."""
-    for m in _SUBCKT.finditer(text):
-        if m.group(1) == name:
-            return m.group(2).split()
+    """Port order of a subckt in any SPICE text (e.g. an extracted netlist); the port
+    list may continue on '+' lines."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        m = _SUBCKT.match(line)
+        if m and m.group(1) == name:
+            ports = m.group(2).split()
+            for cont in lines[i + 1:]:
+                if not cont.startswith("+"):
+                    break
+                ports += cont[1:].split()
+            return ports
     raise KeyError(f"subckt {name} not in netlist")
 
 

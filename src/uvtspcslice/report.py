@@ -33,6 +33,27 @@ def comparison_lines(specs: list[CellSpec]) -> list[str]:
             "|---|---|---|---|---|---|---|---|"] + rows
 
 
+def ff_comparison_lines(specs: list[CellSpec]) -> list[str]:
+    """The flip-flops against sg13g2_dfrbp_1 (tt, after extraction)."""
+    from .views.datasheet import comparison_path, load_ff_compare
+    rows = []
+    for s in specs:
+        if s.kind != "ff" or not comparison_path(s.name, "tt").exists():
+            continue
+        c = load_ff_compare(s.name, "tt")
+        r = c.ratios()
+        rows.append(f"| {s.name} | {r['area']:.2f} | {c.ours.clk_to_q * 1000:.0f} / {c.kit.clk_to_q * 1000:.0f} | "
+                    f"{c.ours.setup * 1000:.0f} / {c.kit.setup * 1000:.0f} | {c.ours.hold * 1000:.0f} / "
+                    f"{c.kit.hold * 1000:.0f} | {r['clk_cap']:.2f} | {r['energy']:.2f} | {r['leakage']:.2f} |")
+    if not rows:
+        return []
+    return ["## Flip-flops against sg13g2_dfrbp_1 (after extraction, tt)", "",
+            "Ratios ours / kit, and ours / kit in ps for the times; energy per cycle at 500 MHz with "
+            "10 % data activity; details in docs/cells/<cell>.md.", "",
+            "| cell | area | clock-to-Q (ps) | setup D (ps) | hold D (ps) | CLK cap | energy/cycle | leakage |",
+            "|---|---|---|---|---|---|---|---|"] + rows
+
+
 def _cell_text(rows: list[CheckRow], check: str, cell: str) -> str:
     for r in rows:
         if r.check == check and r.cell == cell:
@@ -48,7 +69,7 @@ def variant_leakage_lines(specs: list[CellSpec]) -> list[str]:
     names = {s.name for s in specs}
     rows = []
     for s in specs:
-        if s.variant != "conv":
+        if s.variant != "conv" or s.kind == "ff":
             continue
         other = s.name.replace("_conv_", "_dio_")
         if other not in names or not comparison_path(s.name, "tt").exists() \
@@ -90,7 +111,7 @@ def write(specs: list[CellSpec], rows: list[CheckRow]) -> str:
         size = f"{w:.2f} x {S.HEIGHT:.2f} ({s.sites} sites, {w * S.HEIGHT:.2f} um2)"
         drc = _cell_text(rows, "drc", s.name)
         lvs = _cell_text(rows, "lvs", s.name)
-        if s.kind in ("logic", "comb", "domino"):
+        if s.kind in ("logic", "comb", "domino", "ff"):
             tt, ss = _cell_text(rows, "sim tt", s.name), _cell_text(rows, "sim ss", s.name)
         elif s.kind == "tie":
             tt, ss = _cell_text(rows, "dc tt", s.name), _cell_text(rows, "dc ss", s.name)
@@ -107,6 +128,9 @@ def write(specs: list[CellSpec], rows: list[CheckRow]) -> str:
     cmp_lines = comparison_lines(specs)
     if cmp_lines:
         lines += [""] + cmp_lines
+    ff_lines = ff_comparison_lines(specs)
+    if ff_lines:
+        lines += [""] + ff_lines
     leak_lines = variant_leakage_lines(specs)
     if leak_lines:
         lines += [""] + leak_lines

@@ -63,3 +63,55 @@ def dn_hold(spec: CellSpec, netlist: Path, corner_name: str = "ss", temp: float 
     late = np.where((t > 0.2) & (d["x"] > 0.1 * v))[0]
     t_fail = float(t[late[0]]) if len(late) else None
     return HoldResult(spec.name, corner_name, temp, period, dn_p, xmax, t_fail, t_sim, v)
+
+
+@dataclass
+class FlopHold:
+    cell: str
+    corner: str
+    temp: float
+    t_hold: dict[str, float | None]   # "clk0_q1" ... -> ns until Q moves 10 % VDD (None: held)
+    t_sim: float
+
+    @property
+    def worst(self) -> float | None:
+        vals = [t for t in self.t_hold.values() if t is not None]
+        return min(vals) if vals else None
+
+    def min_frequency(self) -> float:
+        """Hz: a 50 % duty clock whose phases stay shorter than the worst hold time."""
+        w = self.worst
+        return 1.0 / (2 * w * 1e-9) if w else 1.0 / (2 * self.t_sim * 1e-9)
+
+
+def flop_hold(spec: CellSpec, netlist: Path, corner_name: str = "ss", temp: float = 110.0,
+              t_sim: float = 100000.0, run_dir: Path | None = None) -> FlopHold:
+    """How long a TSPC flop keeps Q with the clock stopped: Q loaded to 0 and 1 at a
+    rising edge, then CLK held low (QB dynamic) or high (N1/N2 dynamic), data at the value
+    that keeps the state. One transient per case; t is when Q first moves 10 % of VDD."""
+    from ..characterize_ff import inactive, load_vector
+    base = CORNERS[corner_name]
+    c = Corner(base.name, base.lib, base.vdd, temp, base.liberty)
+    v = c.vdd
+    ports = subckt_ports(netlist.read_text(), spec.name)
+    out = {}
+    run_dir = run_dir or BUILD / "hold" / spec.name / f"{corner_name}_{int(temp)}"
+    for level in (0, 1):
+        for q in (0, 1):
+            load = {**inactive(spec), **load_vector(spec, q)}
+            t0 = 2.0                          # edge at 1 ns; stop from t0
+            clk = [0, 0.975e-9, 1.025e-9, 1.975e-9, 2.025e-9] if level == 0 else [0, 0.975e-9, 1.025e-9]
+            cv = [0, 0, v, v, 0] if level == 0 else [0, 0, v]
+            lines = [f"* flop hold {spec.name} clk={level} q={q}", header(c), f".include {netlist.resolve()}",
+                     f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0", f"Vclk {spec.clock} 0 {pwl(clk, cv)}"]
+            lines += [f"V{p} {p} 0 DC {load[p] * v}" for p in spec.inputs]
+            lines += [f"Xdut {' '.join(ports)} {spec.name}", "Cl Q 0 5f",
+                      f".tran {max(0.01, t_sim / 20000):.4g}n {(t0 + t_sim) * 1e-9:.6g}", ".control", "run",
+                      "wrdata q.txt v(Q)", ".endc", ".end"]
+            d = run_dir / f"clk{level}_q{q}"
+            run_deck("\n".join(lines) + "\n", d, "hold")
+            w = read_wrdata(d / "q.txt", ["q"])
+            t = w["time"] * 1e9 - t0
+            bad = np.where((t > 0) & (np.abs(w["q"] - q * v) > 0.1 * v))[0]
+            out[f"clk{level}_q{q}"] = float(t[bad[0]]) if len(bad) else None
+    return FlopHold(spec.name, corner_name, temp, out, t_sim)

@@ -57,7 +57,11 @@ def simulate_clk_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float,
     for e in edges:
         clk_t += [e - r / 2, e + r / 2, e + T / 2 - r / 2, e + T / 2 + r / 2]
         clk_v += [0, v, v, 0]
-    a = spec.inputs[0]
+    a, others = spec.inputs[0], {p: 0 for p in spec.inputs[1:]}
+    if spec.kind == "ff":           # the data pin that decides Q, the others enabling it
+        from ..characterize_ff import delay_pin, inactive
+        a, _, assign = delay_pin(spec)
+        others = {**inactive(spec), **assign}
     dt = [0.0, edges[1] - T / 4, edges[1] - T / 4 + 0.05, edges[2] - T / 4, edges[2] - T / 4 + 0.05]
     dv = [0, 0, v, v, 0]
     ports = subckt_ports(netlist.read_text(), spec.name)
@@ -65,8 +69,8 @@ def simulate_clk_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float,
              f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0",
              f"Vclk {spec.clock} 0 {pwl([x * 1e-9 for x in clk_t], clk_v)}",
              f"V{a} {a} 0 {pwl([x * 1e-9 for x in dt], dv)}"]
-    for p in spec.inputs[1:]:
-        lines.append(f"V{p} {p} 0 DC 0")
+    for p, val in others.items():
+        lines.append(f"V{p} {p} 0 DC {val * v}")
     out = spec.outputs[0]
     lines += [f"Xdut {' '.join(ports)} {spec.name}", f"Cl {out} 0 {load}p",
               f".tran 1p {(edges[2] + T / 2) * 1e-9:.6g}", ".control", "run",
@@ -145,7 +149,7 @@ def check_arc(spec: CellSpec, netlist: Path, corner: str, key: str, i: int, j: i
     lib = lib or lib_path(corner)
     comb = spec.kind == "comb"
     i1, i2, vals = read_table(lib.read_text(), spec.name, spec.outputs[0], key,
-                              "rising_edge" if spec.kind == "logic" else "combinational")
+                              "rising_edge" if spec.kind in ("logic", "ff") else "combinational")
     slew, load = i1[i], i2[j]
     fn = {"comb": simulate_in_to_out, "domino": simulate_domino}.get(spec.kind, simulate_clk_to_out)
     sim = fn(spec, netlist, corner, slew, load, run_dir or BUILD / "arc" / spec.name / corner)

@@ -35,7 +35,7 @@ def design_verilog(specs: list[CellSpec]) -> str:
 def check(lib: Path, specs: list[CellSpec], run_dir: Path | None = None) -> StaResult:
     run_dir = run_dir or BUILD / "sta" / lib.stem
     run_dir.mkdir(parents=True, exist_ok=True)
-    timed = [s for s in specs if s.kind in ("logic", "comb", "domino")]
+    timed = [s for s in specs if s.kind in ("logic", "comb", "domino", "ff")]
     tcl = [f"read_liberty {lib.resolve()}"]
     for s in timed:
         ins = [p for p in s.inputs]
@@ -43,7 +43,7 @@ def check(lib: Path, specs: list[CellSpec], run_dir: Path | None = None) -> StaR
         v.write_text(design_verilog([s]))
         if s.kind == "domino":     # CLK is a data input of the combinational model
             ins = [s.clock] + ins
-        clock = (f"create_clock -name clk -period 2.0 [get_ports {s.clock}]" if s.kind == "logic"
+        clock = (f"create_clock -name clk -period 2.0 [get_ports {s.clock}]" if s.kind in ("logic", "ff")
                  else "create_clock -name clk -period 2.0")     # virtual clock
         tcl += [f"read_verilog {v}", f"link_design top_{s.name}", clock,
                 f"set_input_transition 0.05 [all_inputs]",

@@ -31,9 +31,21 @@ def hold_path(name: str) -> Path:
     return BUILD / "compare" / name / "hold.json"
 
 
-def run_compare(spec: CellSpec, corners=("tt", "ss", "ff")) -> dict[str, Comparison]:
+def run_compare(spec: CellSpec, corners=("tt", "ss", "ff")) -> dict:
     out = {}
     net = BUILD / "pex" / spec.name / f"{spec.name}.pex.spice"
+    if spec.kind == "ff":
+        from ..benches.dn_hold import flop_hold
+        from ..benches.kit_compare_ff import compare as compare_ff
+        h = flop_hold(spec, net, "ss", 110.0)
+        hold_path(spec.name).parent.mkdir(parents=True, exist_ok=True)
+        hold_path(spec.name).write_text(json.dumps(asdict(h)))
+        for c in corners:
+            ch = Char.load(CHAR / spec.name / f"{c}.json")
+            cmp = compare_ff(spec, net, c, ch)
+            comparison_path(spec.name, c).write_text(json.dumps(asdict(cmp), indent=1, sort_keys=True))
+            out[c] = cmp
+        return out
     if spec.kind == "logic":          # how long the dynamic node holds (ss, 110 C)
         from ..benches.dn_hold import dn_hold
         h = dn_hold(spec, net, "ss", 110.0, period=2.0, t_sim=100000.0)
@@ -74,6 +86,8 @@ def page(spec: CellSpec) -> str:
         return "\n".join(L + comb_page(spec))
     if spec.kind == "domino":
         return "\n".join(L + domino_page(spec))
+    if spec.kind == "ff":
+        return "\n".join(L + ff_page(spec))
     if spec.kind != "logic":
         L += ["No timing arcs.", ""]
         return "\n".join(L)
@@ -133,6 +147,94 @@ def page(spec: CellSpec) -> str:
     L += ["The clocked cell spends energy every cycle (precharge and evaluation), whatever its "
           "inputs do; the static gate only when an input changes.", ""]
     return "\n".join(L)
+
+
+def load_ff_compare(name: str, corner: str):
+    from ..benches.kit_compare_ff import FlopComparison, FlopSide
+    d = json.loads(comparison_path(name, corner).read_text())
+    return FlopComparison(d["cell"], d["peer"], d["corner"], FlopSide(**d["ours"]), FlopSide(**d["kit"]))
+
+
+def ff_page(spec: CellSpec) -> list[str]:
+    from ..characterize_ff import async_pins, data_pins
+    chars = {c: Char.load(CHAR / spec.name / f"{c}.json") for c in CORNERS}
+    tt = chars["tt"]
+    fn = f"Q takes `{spec.next_state.replace('IQ', 'Q')}` at the rising edge of CLK"
+    if spec.clear:
+        fn += f"; `{spec.clear}` clears Q at once, in either clock phase"
+    if spec.preset:
+        fn += f"; `{spec.preset}` presets Q at once, in either clock phase"
+    L = [f"Function: {fn}.", ""]
+    if spec.variant == "dio":
+        L += ["Diode-stacked: stage 2 (the precharged dynamic stage) uses the reference gate's "
+              "technique (precharge TPP, diode pair TLP/TLN between the input node and the footer "
+              "node, stacked TS1/TS2). Stage 1 (a clocked p-stage), the n-latch and the output "
+              "inverter have no precharged node with an evaluation stack, so the technique does "
+              "not apply to them.", ""]
+    L += ["## Pins", "", "| pin | direction | capacitance tt (fF, rise/fall) |", "|---|---|---|"]
+    for p in (spec.clock,) + spec.inputs:
+        c = tt.caps[p]
+        kind = " (clock)" if p == spec.clock else " (async)" if p in async_pins(spec) else ""
+        L.append(f"| {p} | input{kind} | {c['rise'] * 1000:.2f} / {c['fall'] * 1000:.2f} |")
+    L += [f"| Q | output (max load {LOADS[-1] * 1000:.0f} fF) | - |", "", "VDD, VSS: Metal1 rails.", "",
+          "## Timing and power per corner", "",
+          f"Delays at CLK slew {SLEWS[PT_S] * 1000:.0f} ps and load {LOADS[PT_L] * 1000:.0f} fF; "
+          f"constraints at {CSLEWS[PT_C] * 1000:.0f} ps data and CLK slews; leakage the mean over the "
+          "static states (full tables: the Liberty files).", ""]
+    head = ["quantity"] + [f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS]
+    L += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    rows = [("CLK->Q rise (ps)", lambda ch: _ps(ch.delay["cell_rise"][PT_S][PT_L])),
+            ("CLK->Q fall (ps)", lambda ch: _ps(ch.delay["cell_fall"][PT_S][PT_L]))]
+    for p in data_pins(spec):
+        for kind in ("setup", "hold"):
+            for e in ("rise", "fall"):
+                keys = [k for k in tt.constraints if k.startswith(f"{p}:{kind}_{e}")]
+                if keys:
+                    rows.append((f"{kind} {p} {e} (ps)", lambda ch, keys=keys:
+                                 _ps(max(ch.constraints[k][PT_C][PT_C] for k in keys))))
+    for p in async_pins(spec):
+        for kind in ("recovery", "removal"):
+            rows.append((f"{kind} {p} (ps)", lambda ch, p=p, kind=kind: _ps(ch.constraints[f"{p}:{kind}"][PT_C][PT_C])))
+        e = "fall" if spec.clear and p in spec.clear else "rise"
+        rows.append((f"{p}->Q {e} (ps)", lambda ch, p=p, e=e: _ps(ch.delay[f"{p}:cell_{e}"][PT_S][PT_L])))
+    rows.append(("mean leakage (pW)", lambda ch: f"{sum(ch.leakage.values()) / len(ch.leakage):.1f}"))
+    for label, f in rows:
+        L.append(f"| {label} | " + " | ".join(f(chars[c]) for c in CORNERS) + " |")
+    if hold_path(spec.name).exists():
+        h = json.loads(hold_path(spec.name).read_text())
+        vals = [t for t in h["t_hold"].values() if t is not None]
+        w = min(vals) if vals else None
+        L += ["", "## Lowest clock frequency", "",
+              "Slow corner (mos_ss, 1.08 V) at 110 C: Q loaded to 0 and to 1, then the clock stopped "
+              "low and high; the time until Q first moves by 10 % of VDD:", "",
+              "| clock stopped | Q = 0 | Q = 1 |", "|---|---|---|"]
+        for lv in ("0", "1"):
+            cells = []
+            for q in ("0", "1"):
+                t = h["t_hold"][f"clk{lv}_q{q}"]
+                cells.append(f"{t / 1000:.1f} us" if t is not None else f"held {h['t_sim'] / 1000:.0f} us")
+            L.append(f"| {'low' if lv == '0' else 'high'} | " + " | ".join(cells) + " |")
+        fmin = 1 / (2 * (w if w else h["t_sim"]) * 1e-9)
+        L += ["", f"So each clock phase must stay shorter than {(w if w else h['t_sim']) / 1000:.1f} us: "
+              f"the flop works down to **{fmin / 1e3:.0f} kHz** at 50 % duty "
+              + ("(no failure within the simulated time: a lower bound)." if not w else "."), ""]
+    cp = load_ff_compare(spec.name, "tt")
+    r = cp.ratios()
+    o, k = cp.ours, cp.kit
+    L += ["", f"## Against {cp.peer} (after extraction, tt)", "",
+          "Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with the same "
+          "500 MHz clock and the same D at 10 % activity (5 fF loads); setup, hold and CLK capacitance "
+          "from the same constraint and capacitance benches run on both netlists.", "",
+          f"| quantity | {spec.name} | {cp.peer} | ratio |", "|---|---|---|---|",
+          f"| area (um2) | {o.area:.2f} | {k.area:.2f} | {r['area']:.2f} |",
+          f"| clock-to-Q, mean (ps) | {_ps(o.clk_to_q)} | {_ps(k.clk_to_q)} | {r['clk_to_q']:.2f} |",
+          f"| setup D (ps) | {_ps(o.setup)} | {_ps(k.setup)} | - |",
+          f"| hold D (ps) | {_ps(o.hold)} | {_ps(k.hold)} | - |",
+          f"| CLK capacitance (fF) | {o.clk_cap * 1000:.2f} | {k.clk_cap * 1000:.2f} | {r['clk_cap']:.2f} |",
+          f"| energy per cycle, 10 % activity (fJ) | {o.energy_per_cycle * 1000:.2f} | "
+          f"{k.energy_per_cycle * 1000:.2f} | {r['energy']:.2f} |",
+          f"| mean leakage (pW) | {o.leakage:.1f} | {k.leakage:.1f} | {r['leakage']:.2f} |", ""]
+    return L
 
 
 def comb_page(spec: CellSpec) -> list[str]:

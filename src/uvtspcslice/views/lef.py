@@ -17,7 +17,7 @@ from ..build import draw
 from ..library import CELLS, CellSpec
 from ..util import atomic_write
 
-CLASS = {"logic": "CORE", "comb": "CORE", "domino": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "comb": "CORE", "domino": "CORE", "ff": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 UM = 1000
 
 

@@ -277,6 +277,90 @@ def cell_domino(spec: CellSpec, ch: Char) -> list[str]:
     return L
 
 
+def cell_ff(spec: CellSpec, ch: Char) -> list[str]:
+    """A TSPC flip-flop as a Liberty ff group: setup/hold of each data pin, recovery/removal
+    and clear/preset arcs of each async pin, CLK->Q tables, power, leakage per state."""
+    n = len(SLEWS)
+    leak = ch.leakage
+    k = ch.constraints
+    tmpl = f"CONSTRAINT_{len(CSLEWS)}x{len(CSLEWS)}"
+    L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area(spec))};",
+         f'    cell_footprint : "{spec.name.rsplit("_", 1)[0]}";',
+         f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};"]
+    for when, val in leak.items():
+        L += ["    leakage_power () {", f"      value : {fmt(val)};", f'      when : "{when}";', "    }"]
+    L += ["    ff (IQ,IQN) {", f'      clocked_on : "{spec.clock}";', f'      next_state : "{spec.next_state}";']
+    if spec.clear:
+        L.append(f'      clear : "{spec.clear}";')
+    if spec.preset:
+        L.append(f'      preset : "{spec.preset}";')
+    if spec.clear and spec.preset:
+        L += ['      clear_preset_var1 : L;', '      clear_preset_var2 : H;']
+    L.append("    }")
+    c = ch.caps[spec.clock]
+    L += [f"    pin ({spec.clock}) {{", '      direction : "input";', "      clock : true;",
+          f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
+          f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
+          f"      max_transition : {fmt(SLEWS[-1])};"]
+    for st, when in (("0", "!Q"), ("1", "Q")):     # Q steady
+        L += ["      internal_power () {", f'        when : "{when}";']
+        L += _table("rise_power", f"PASSIVE_{n}", ch.clk_power[f"{st}_rise"], SLEWS)
+        L += _table("fall_power", f"PASSIVE_{n}", ch.clk_power[f"{st}_fall"], SLEWS)
+        L += ["      }"]
+    L += ["    }"]
+    asyncs = {f.strip("!() "): f for f in (spec.clear, spec.preset) if f}
+    for p in spec.inputs:
+        c = ch.caps[p]
+        L += [f"    pin ({p}) {{", '      direction : "input";',
+              f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
+              f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
+              f"      max_transition : {fmt(SLEWS[-1])};"]
+        if p in asyncs:
+            # release is the inactive-going edge: rising for an active-low pin
+            rel = "rise_constraint" if asyncs[p].startswith("!") else "fall_constraint"
+            for ttype, key in (("recovery_rising", "recovery"), ("removal_rising", "removal")):
+                L += ["      timing () {", f'        related_pin : "{spec.clock}";', f"        timing_type : {ttype};"]
+                L += _table(rel, tmpl, k[f"{p}:{key}"], CSLEWS, CSLEWS)
+                L += ["      }"]
+        else:
+            L.append('      nextstate_type : "data";')
+            for ttype, kind in (("setup_rising", "setup"), ("hold_rising", "hold")):
+                tabs = []
+                for edge in ("rise", "fall"):
+                    cands = [k[x] for x in (f"{p}:{kind}_{edge}", f"{p}:{kind}_{edge}~") if x in k]
+                    if cands:
+                        tabs.append((f"{edge}_constraint",
+                                     [[max(c_[i][j] for c_ in cands) for j in range(len(CSLEWS))]
+                                      for i in range(len(CSLEWS))]))
+                if tabs:
+                    L += ["      timing () {", f'        related_pin : "{spec.clock}";', f"        timing_type : {ttype};"]
+                    for name, tb in tabs:
+                        L += _table(name, tmpl, tb, CSLEWS, CSLEWS)
+                    L += ["      }"]
+        L += ["    }"]
+    L += ['    pin (Q) {', '      direction : "output";', '      function : "IQ";',
+          f"      max_capacitance : {fmt(LOADS[-1])};",
+          "      timing () {", f'        related_pin : "{spec.clock}";', "        timing_sense : non_unate;",
+          "        timing_type : rising_edge;"]
+    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += _table(key, f"DELAY_{n}x{n}", ch.delay[key], SLEWS, LOADS)
+    L += ["      }"]
+    for p, f in asyncs.items():
+        clear = f == spec.clear
+        edge = "fall" if clear else "rise"
+        sense = "positive_unate" if f.startswith("!") == clear else "negative_unate"
+        L += ["      timing () {", f'        related_pin : "{p}";', f"        timing_sense : {sense};",
+              f"        timing_type : {'clear' if clear else 'preset'};"]
+        L += _table(f"cell_{edge}", f"DELAY_{n}x{n}", ch.delay[f"{p}:cell_{edge}"], SLEWS, LOADS)
+        L += _table(f"{edge}_transition", f"DELAY_{n}x{n}", ch.delay[f"{p}:{edge}_transition"], SLEWS, LOADS)
+        L += ["      }"]
+    L += ["      internal_power () {", f'        related_pin : "{spec.clock}";']
+    L += _table("rise_power", f"POWER_{n}x{n}", ch.power["rise"], SLEWS, LOADS)
+    L += _table("fall_power", f"POWER_{n}x{n}", ch.power["fall"], SLEWS, LOADS)
+    L += ["      }", "    }", "  }"]
+    return L
+
+
 def cell_static(spec: CellSpec, leakage: float) -> list[str]:
     L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area(spec))};",
          f"    cell_leakage_power : {fmt(leakage)};"]
@@ -307,6 +391,8 @@ def text(corner: str, specs: list[CellSpec], chars: dict[str, Char], tie_leak: d
             L += cell_comb(spec, chars[spec.name])
         elif spec.kind == "domino":
             L += cell_domino(spec, chars[spec.name])
+        elif spec.kind == "ff":
+            L += cell_ff(spec, chars[spec.name])
         else:
             L += cell_static(spec, tie_leak.get(spec.name, 0.0))
     L.append("}")

@@ -66,14 +66,16 @@ def text(specs: list[CellSpec] | None = None, lib: Path | None = None) -> str:
     mods = []
     lb = None
     for s in specs:
-        if not s.verilog:
+        if not s.verilog and s.kind != "ff":
             continue
-        if s.kind in ("logic", "comb", "domino") and lb is None:
+        if s.kind in ("logic", "comb", "domino", "ff") and lb is None:
             lb = _lib(lib)
         if s.kind == "logic":
             mods.append(s.verilog(s, timing(s, lb)))
         elif s.kind == "comb":
             mods.append(s.verilog(s, comb_timing(s, lb)))
+        elif s.kind == "ff":
+            mods.append(ff_module(s, ff_timing(s, lb)))
         elif s.kind == "domino":
             from .libparse import timing_table
             t = comb_timing(s, lb, s.clock)
@@ -88,3 +90,64 @@ def text(specs: list[CellSpec] | None = None, lib: Path | None = None) -> str:
 def write(path: Path | None = None) -> Path:
     path = path or LIB / "uvtspcslice.v"
     return atomic_write(path, text())
+
+
+def ff_module(spec: CellSpec, t: dict | None = None) -> str:
+    """Behavioural model of a TSPC flip-flop (kind "ff") from its spec's next_state,
+    clear and preset; t: specify numbers (ns) rise, fall (CLK->Q), <async pin> (its
+    arc), <pin>_setup, <pin>_hold, <pin>_recovery, <pin>_removal."""
+    from ..characterize_ff import async_pins, data_pins
+    t = t or {}
+    f = lambda k: f"{t.get(k, 0.0):.4f}"
+    ins = list(spec.inputs)
+    nxt = spec.next_state.replace("!", "~").replace("IQ", "q")
+    asyncs = []
+    for cond, val in ((spec.clear, "1'b0"), (spec.preset, "1'b1")):
+        if cond:
+            pin = cond.strip("!() ")
+            low = cond.strip().startswith("!")
+            asyncs.append((pin, low, val))
+    events = ["posedge CLK"] + [f"{'negedge' if low else 'posedge'} {p}" for p, low, _ in asyncs]
+    L = ["`celldefine", f"module {spec.name} (CLK, {', '.join(ins)}, Q);",
+         f"  input CLK, {', '.join(ins)};", "  output Q;", "  reg q;", "  reg notifier;",
+         f"  wire nxt = {nxt};",
+         f"  always @({' or '.join(events)})"]
+    first = True
+    for p, low, val in asyncs:
+        L.append(f"    {'if' if first else 'else if'} ({p} === 1'b{0 if low else 1}) q <= {val};")
+        first = False
+    L.append(f"    {'else ' if not first else ''}q <= nxt;")
+    L += ["  always @(notifier) q <= 1'bx;", "  assign Q = q;", "  specify",
+          f"    (posedge CLK => (Q +: nxt)) = ({f('rise')}, {f('fall')});"]
+    for p, low, val in asyncs:
+        L.append(f"    ({'negedge' if low else 'posedge'} {p} => (Q +: {val})) = ({f(p)}, {f(p)});")
+    for p in data_pins(spec):
+        L.append(f"    $setuphold(posedge CLK, {p}, {f(p + '_setup')}, {f(p + '_hold')}, notifier);")
+    for p, low, val in asyncs:
+        L.append(f"    $recrem({'posedge' if low else 'negedge'} {p}, posedge CLK, {f(p + '_recovery')}, "
+                 f"{f(p + '_removal')}, notifier);")
+    L += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(L)
+
+
+def ff_timing(spec: CellSpec, lib) -> dict:
+    """Specify numbers of a flop from the typical Liberty."""
+    from .libparse import timing_table as tt
+    from ..characterize_ff import async_pins, data_pins
+    t = {"rise": _at(tt(lib, spec.name, "Q", "rising_edge", "cell_rise")),
+         "fall": _at(tt(lib, spec.name, "Q", "rising_edge", "cell_fall"))}
+    c = SPEC_CSLEW
+    for p in data_pins(spec):
+        for name, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            vals = [_at(x, c, c) for x in (tt(lib, spec.name, p, ttype, "rise_constraint"),
+                                            tt(lib, spec.name, p, ttype, "fall_constraint")) if x]
+            t[f"{p}_{name}"] = max(vals)
+    for cond, ttype, edge in ((spec.clear, "clear", "cell_fall"), (spec.preset, "preset", "cell_rise")):
+        if cond:
+            p = cond.strip("!() ")
+            t[p] = _at(tt(lib, spec.name, "Q", ttype, edge, p))
+            for name, tt_ in (("recovery", "recovery_rising"), ("removal", "removal_rising")):
+                vals = [_at(x, c, c) for x in (tt(lib, spec.name, p, tt_, "rise_constraint"),
+                                                tt(lib, spec.name, p, tt_, "fall_constraint")) if x]
+                t[f"{p}_{name}"] = max(vals)
+    return {a: round(b, 4) for a, b in t.items()}

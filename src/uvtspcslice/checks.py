@@ -57,7 +57,7 @@ def run_drc(specs: list[CellSpec], mix_kit: bool = True) -> list[CheckRow]:
 
 def run_lvs(specs: list[CellSpec]) -> list[CheckRow]:
     rows = []
-    todo = [s for s in specs if s.kind in ("logic", "comb", "domino", "tie")]
+    todo = [s for s in specs if s.kind in ("logic", "comb", "domino", "tie", "ff")]
     for i, s in enumerate(todo, 1):
         _progress(i, len(todo), f"LVS {s.name}")
         r = lvs.check_cell(s.name)

@@ -9,7 +9,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import Callable
 
-from .cells import domino, drivers, physical, or_tspc, predecoder
+from .cells import dff, domino, drivers, physical, or_tspc, predecoder
 
 
 @dataclass(frozen=True)
@@ -115,3 +115,6 @@ for v, fn, sites in (("conv", domino.and2_conv, domino.SITES_CONV),
     register(CellSpec(f"uts_and2_{v}_x1", sites, fn, "domino", ("CLK", "A", "B", "X", "VDD", "VSS"),
                       "X = CLK & A & B: footed domino, X low while CLK is low",
                       clock="CLK", variant=v, verilog=domino.verilog, logic="(CLK&A&B)"))
+
+register(CellSpec("uts_dff_conv_x1", 9, dff.dff_conv, "ff", ("CLK", "D", "Q", "VDD", "VSS"),
+                  "positive-edge D flip-flop", clock="CLK", variant="conv"))

@@ -1,0 +1,38 @@
+* uts_dffs_dio_x1 -- diode-stacked TSPC D flip-flop with async active-low set, x1.
+* Written by hand.  Core as uts_dff_dio_x1; set devices:
+*   MPI/MNI   inverter S = !SN
+*   MNS1 (S) pulls N1 low, MPS1 (S) opens the stage-1 pull-up (3-high PMOS stack).
+*   MPS2 (SN) pulls N2 high: with N1 held low the stage-2 pull-down is off, so N2 is
+*     high in every phase.  If SN is released while CLK is high, N2 stays high (it can
+*     only be discharged through N1, which stays low), so Q stays 1 until the next edge.
+*   MNS3 (S) pulls QB low in every phase (QB is dynamic while CLK=0), and MPS3 (S)
+*     opens QB's pull-up, so there is no VDD-VSS path through stage 3.
+* Stage 2 is the diode-stacked dynamic stage of uts_or2_dio_x1 (one input, N1):
+*   TPP precharge PMOS (CLK) on N2; TI input NMOS (N1) N2 -> NN; diode pair NN -> NF
+*   (TLN NMOS G=D=NN, TLP PMOS S=NN G=D=NF, body VDD); TEN footer (CLK) NF -> VSS;
+*   TS1/TS2 stacked NMOS pair (CLK) NN -> NS -> VSS.
+.SUBCKT uts_dffs_dio_x1 CLK D SN Q VDD VSS
+*.PININFO CLK:I D:I SN:I Q:O VDD:B VSS:B
+MPI  S   SN  VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+MNI  S   SN  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+MPS1 PS  S   VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MP1  P1  D   PS  VDD sg13_lv_pmos w=0.78u l=0.13u
+MP2  N1  CLK P1  VDD sg13_lv_pmos w=0.78u l=0.13u
+MN1  N1  D   VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+MNS1 N1  S   VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+MTPP N2  CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+MTI  N2  N1  NN  VSS sg13_lv_nmos w=0.80u l=0.13u
+MTLN NN  NN  NF  VSS sg13_lv_nmos w=0.40u l=0.13u
+MTLP NF  NF  NN  VDD sg13_lv_pmos w=0.40u l=0.13u
+MTEN NF  CLK VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+MTS1 NN  CLK NS  VSS sg13_lv_nmos w=0.80u l=0.13u
+MTS2 NS  CLK VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+MPS2 N2  SN  VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+MPS3 PQ  S   VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MP4  QB  N2  PQ  VDD sg13_lv_pmos w=0.78u l=0.13u
+MN4  QB  CLK N4  VSS sg13_lv_nmos w=0.40u l=0.13u
+MN5  N4  N2  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+MNS3 QB  S   VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+MP5  Q   QB  VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MN6  Q   QB  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+.ENDS uts_dffs_dio_x1

@@ -1,0 +1,36 @@
+* uts_sdffr_dio_x1 -- diode-stacked TSPC scan D flip-flop with async active-low reset, x1.
+* Written by hand.  Front end: transmission-gate 2:1 mux DM = SE ? SI : D with the
+* select inverter SEB = !SE; DM drives stage 1.  Core and reset devices as
+* uts_dffr_conv_x1 (see there why N1 is forced high as well as QB).
+* Stage 2 is the diode-stacked dynamic stage of uts_or2_dio_x1 (one input, N1):
+*   TPP precharge PMOS (CLK) on N2; TI input NMOS (N1) N2 -> NN; diode pair NN -> NF
+*   (TLN NMOS G=D=NN, TLP PMOS S=NN G=D=NF, body VDD); TEN footer (CLK) NF -> VSS;
+*   TS1/TS2 stacked NMOS pair (CLK) NN -> NS -> VSS.
+.SUBCKT uts_sdffr_dio_x1 CLK D SI SE RN Q VDD VSS
+*.PININFO CLK:I D:I SI:I SE:I RN:I Q:O VDD:B VSS:B
+MPE  SEB SE  VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+MNE  SEB SE  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+MNT1 DM  SEB D   VSS sg13_lv_nmos w=0.40u l=0.13u
+MPT1 DM  SE  D   VDD sg13_lv_pmos w=0.50u l=0.13u
+MNT2 DM  SE  SI  VSS sg13_lv_nmos w=0.40u l=0.13u
+MPT2 DM  SEB SI  VDD sg13_lv_pmos w=0.50u l=0.13u
+MP1  P1  DM  VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MP2  N1  CLK P1  VDD sg13_lv_pmos w=0.78u l=0.13u
+MPR1 N1  RN  VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+MN1  N1  DM  NR1 VSS sg13_lv_nmos w=0.50u l=0.13u
+MNR1 NR1 RN  VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+MTPP N2  CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+MTI  N2  N1  NN  VSS sg13_lv_nmos w=0.80u l=0.13u
+MTLN NN  NN  NF  VSS sg13_lv_nmos w=0.40u l=0.13u
+MTLP NF  NF  NN  VDD sg13_lv_pmos w=0.40u l=0.13u
+MTEN NF  CLK VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+MTS1 NN  CLK NS  VSS sg13_lv_nmos w=0.80u l=0.13u
+MTS2 NS  CLK VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+MP4  QB  N2  VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MPR2 QB  RN  VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+MN4  QB  CLK N4  VSS sg13_lv_nmos w=0.50u l=0.13u
+MN5  N4  N2  N5  VSS sg13_lv_nmos w=0.50u l=0.13u
+MNR2 N5  RN  VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+MP5  Q   QB  VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MN6  Q   QB  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+.ENDS uts_sdffr_dio_x1

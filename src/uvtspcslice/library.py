@@ -118,3 +118,5 @@ for v, fn, sites in (("conv", domino.and2_conv, domino.SITES_CONV),
 
 register(CellSpec("uts_dff_conv_x1", 9, dff.dff_conv, "ff", ("CLK", "D", "Q", "VDD", "VSS"),
                   "positive-edge D flip-flop", clock="CLK", variant="conv"))
+register(CellSpec("uts_dff_dio_x1", 13, dff.dff_dio, "ff", ("CLK", "D", "Q", "VDD", "VSS"),
+                  "positive-edge D flip-flop", clock="CLK", variant="dio"))

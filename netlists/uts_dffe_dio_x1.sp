@@ -1,6 +1,10 @@
 * uts_dffe_dio_x1 -- diode-stacked TSPC D flip-flop with enable, x1.
-* Front end: a transmission-gate 2:1 mux DM = E ? D : Q (Q fed back), with the
-* select inverter EB = !E; DM drives stage 1.  Core as uts_dff_dio_x1.
+* The 2:1 mux DM = E ? D : Q is merged into stage 1, which becomes a clocked AOI22:
+*   while CLK=0, N1 = !(E.D + EB.Q); EB = !E from the select inverter MPE/MNE.
+*   Pull-down: MNA1-MNA2 (E, D) in parallel with MNB1-MNB2 (EB, Q).
+*   Pull-up:   (MPA1 E || MPA2 D) in series with (MPB1 Q || MPB2 EB), then MP2 (CLK).
+* Q is fed back to the gates of MNB2/MPB1.  Stages 2, 3 and the output inverter as in
+* uts_dff_dio_x1.
 * Stage 2 is the diode-stacked dynamic stage of uts_or2_dio_x1 (one input, N1):
 *   TPP precharge PMOS (CLK) on N2; TI input NMOS (N1) N2 -> NN; diode pair NN -> NF
 *   (TLN NMOS G=D=NN, TLP PMOS S=NN G=D=NF, body VDD); TEN footer (CLK) NF -> VSS;
@@ -9,13 +13,15 @@
 *.PININFO CLK:I D:I E:I Q:O VDD:B VSS:B
 MPE  EB  E   VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 MNE  EB  E   VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-MNT1 DM  E   D   VSS sg13_lv_nmos w=0.40u l=0.13u
-MPT1 DM  EB  D   VDD sg13_lv_pmos w=0.50u l=0.13u
-MNT2 DM  EB  Q   VSS sg13_lv_nmos w=0.40u l=0.13u
-MPT2 DM  E   Q   VDD sg13_lv_pmos w=0.50u l=0.13u
-MP1  P1  DM  VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MNA1 N1  E   A   VSS sg13_lv_nmos w=0.50u l=0.13u
+MNA2 A   D   VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+MNB2 VSS Q   B   VSS sg13_lv_nmos w=0.50u l=0.13u
+MNB1 B   EB  N1  VSS sg13_lv_nmos w=0.50u l=0.13u
+MPA1 X   E   VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MPA2 X   D   VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MPB1 P1  Q   X   VDD sg13_lv_pmos w=0.78u l=0.13u
+MPB2 P1  EB  X   VDD sg13_lv_pmos w=0.78u l=0.13u
 MP2  N1  CLK P1  VDD sg13_lv_pmos w=0.78u l=0.13u
-MN1  N1  DM  VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 MTPP N2  CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 MTI  N2  N1  NN  VSS sg13_lv_nmos w=0.80u l=0.13u
 MTLN NN  NN  NF  VSS sg13_lv_nmos w=0.40u l=0.13u

@@ -12,8 +12,8 @@
 MP1  P1  D   VDD VDD sg13_lv_pmos w=0.78u l=0.13u
 MP2  N1  CLK P1  VDD sg13_lv_pmos w=0.78u l=0.13u
 MPR1 N1  RN  VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-MN1  N1  D   NR1 VSS sg13_lv_nmos w=0.50u l=0.13u
-MNR1 NR1 RN  VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+MN1  NR1 D   VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+MNR1 N1  RN  NR1 VSS sg13_lv_nmos w=0.50u l=0.13u
 MP3  N2  CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 MN2  N2  N1  N3  VSS sg13_lv_nmos w=0.80u l=0.13u
 MN3  N3  CLK VSS VSS sg13_lv_nmos w=0.80u l=0.13u

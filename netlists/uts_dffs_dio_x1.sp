@@ -1,12 +1,16 @@
 * uts_dffs_dio_x1 -- diode-stacked TSPC D flip-flop with async active-low set, x1.
 * Written by hand.  Core as uts_dff_dio_x1; set devices:
-*   MPI/MNI   inverter S = !SN
-*   MNS1 (S) pulls N1 low, MPS1 (S) opens the stage-1 pull-up (3-high PMOS stack).
-*   MPS2 (SN) pulls N2 high: with N1 held low the stage-2 pull-down is off, so N2 is
-*     high in every phase.  If SN is released while CLK is high, N2 stays high (it can
-*     only be discharged through N1, which stays low), so Q stays 1 until the next edge.
+*   MPI/MNI   select inverter S = !SN
+*   MNS1 (S) pulls N1 low and MPS1 (S) opens the stage-1 pull-up (3-high PMOS stack):
+*     while SN=0, N1=0 in every phase, so the stage-2 input device TI stays off.
 *   MNS3 (S) pulls QB low in every phase (QB is dynamic while CLK=0), and MPS3 (S)
 *     opens QB's pull-up, so there is no VDD-VSS path through stage 3.
+*   MPK (gate QB) is a small keeper from VDD to N2: with QB forced low it holds N2 high
+*     (N2 is otherwise dynamic while CLK=1, and may have been discharged before SN fell).
+*     If SN is released while CLK is high, N2 stays high (N1 is low and cannot rise
+*     before CLK falls), so QB stays low and Q stays 1 until the next rising edge.
+*     In normal operation QB=0 only when N2 should be high, so MPK agrees with stage 2;
+*     at a falling N2 it is overpowered by MN2/MN3 until QB rises and turns it off.
 * Stage 2 is the diode-stacked dynamic stage of uts_or2_dio_x1 (one input, N1):
 *   TPP precharge PMOS (CLK) on N2; TI input NMOS (N1) N2 -> NN; diode pair NN -> NF
 *   (TLN NMOS G=D=NN, TLP PMOS S=NN G=D=NF, body VDD); TEN footer (CLK) NF -> VSS;
@@ -27,9 +31,9 @@ MTLP NF  NF  NN  VDD sg13_lv_pmos w=0.40u l=0.13u
 MTEN NF  CLK VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 MTS1 NN  CLK NS  VSS sg13_lv_nmos w=0.80u l=0.13u
 MTS2 NS  CLK VSS VSS sg13_lv_nmos w=0.80u l=0.13u
-MPS2 N2  SN  VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-MPS3 PQ  S   VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MPK  N2  QB  VDD VDD sg13_lv_pmos w=0.30u l=0.30u
 MP4  QB  N2  PQ  VDD sg13_lv_pmos w=0.78u l=0.13u
+MPS3 PQ  S   VDD VDD sg13_lv_pmos w=0.78u l=0.13u
 MN4  QB  CLK N4  VSS sg13_lv_nmos w=0.40u l=0.13u
 MN5  N4  N2  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 MNS3 QB  S   VSS VSS sg13_lv_nmos w=0.40u l=0.13u

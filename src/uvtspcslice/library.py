@@ -120,3 +120,7 @@ register(CellSpec("uts_dff_conv_x1", 9, dff.dff_conv, "ff", ("CLK", "D", "Q", "V
                   "positive-edge D flip-flop", clock="CLK", variant="conv"))
 register(CellSpec("uts_dff_dio_x1", 13, dff.dff_dio, "ff", ("CLK", "D", "Q", "VDD", "VSS"),
                   "positive-edge D flip-flop", clock="CLK", variant="dio"))
+register(CellSpec("uts_dffr_conv_x1", 14, dff.dffr_conv, "ff", ("CLK", "D", "RN", "Q", "VDD", "VSS"),
+                  "positive-edge D flip-flop, async reset (active low)", clock="CLK", variant="conv"))
+register(CellSpec("uts_dffr_dio_x1", 17, dff.dffr_dio, "ff", ("CLK", "D", "RN", "Q", "VDD", "VSS"),
+                  "positive-edge D flip-flop, async reset (active low)", clock="CLK", variant="dio"))

@@ -24,8 +24,8 @@ MP3  N2  CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 MN2  N2  N1  N3  VSS sg13_lv_nmos w=0.80u l=0.13u
 MN3  N3  CLK VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 MPK  N2  QB  VDD VDD sg13_lv_pmos w=0.30u l=0.30u
-MP4  QB  N2  PQ  VDD sg13_lv_pmos w=0.78u l=0.13u
-MPS3 PQ  S   VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MP4  PQ  N2  VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MPS3 QB  S   PQ  VDD sg13_lv_pmos w=0.78u l=0.13u
 MN4  QB  CLK N4  VSS sg13_lv_nmos w=0.40u l=0.13u
 MN5  N4  N2  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 MNS3 QB  S   VSS VSS sg13_lv_nmos w=0.40u l=0.13u

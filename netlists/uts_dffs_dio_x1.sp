@@ -32,8 +32,8 @@ MTEN NF  CLK VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 MTS1 NN  CLK NS  VSS sg13_lv_nmos w=0.80u l=0.13u
 MTS2 NS  CLK VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 MPK  N2  QB  VDD VDD sg13_lv_pmos w=0.30u l=0.30u
-MP4  QB  N2  PQ  VDD sg13_lv_pmos w=0.78u l=0.13u
-MPS3 PQ  S   VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MP4  PQ  N2  VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MPS3 QB  S   PQ  VDD sg13_lv_pmos w=0.78u l=0.13u
 MN4  QB  CLK N4  VSS sg13_lv_nmos w=0.40u l=0.13u
 MN5  N4  N2  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 MNS3 QB  S   VSS VSS sg13_lv_nmos w=0.40u l=0.13u

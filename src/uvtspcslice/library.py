@@ -124,3 +124,9 @@ register(CellSpec("uts_dffr_conv_x1", 14, dff.dffr_conv, "ff", ("CLK", "D", "RN"
                   "positive-edge D flip-flop, async reset (active low)", clock="CLK", variant="conv"))
 register(CellSpec("uts_dffr_dio_x1", 17, dff.dffr_dio, "ff", ("CLK", "D", "RN", "Q", "VDD", "VSS"),
                   "positive-edge D flip-flop, async reset (active low)", clock="CLK", variant="dio"))
+register(CellSpec("uts_dffs_conv_x1", dff.min_sites(dff.dffs_conv), dff.dffs_conv, "ff",
+                  ("CLK", "D", "SN", "Q", "VDD", "VSS"),
+                  "positive-edge D flip-flop, async set (active low)", clock="CLK", variant="conv"))
+register(CellSpec("uts_dffs_dio_x1", dff.min_sites(dff.dffs_dio), dff.dffs_dio, "ff",
+                  ("CLK", "D", "SN", "Q", "VDD", "VSS"),
+                  "positive-edge D flip-flop, async set (active low)", clock="CLK", variant="dio"))

@@ -64,18 +64,18 @@ def pb(w: float) -> float:
 
 
 
-def via1(c: Canvas, x: float, y: float) -> None:
-    """Via1 with Metal1 and Metal2 landing pads (V1.c/c1, M2.c/c1)."""
+def via1(c: Canvas, x: float, y: float, mw: float = 0.31) -> None:
+    """Via1 with Metal1 (mw x 0.29, M1.d with mw=0.31) and Metal2 landing pads."""
     h = 0.095
     c.box("Via1", x - h, y - h, x + h, y + h)
-    c.m1(x - h - 0.01, y - h - 0.05, x + h + 0.01, y + h + 0.05)
+    c.m1(x - mw / 2, y - h - 0.05, x + mw / 2, y + h + 0.05)
     c.box("Metal2", x - h - 0.05, y - 0.10, x + h + 0.05, y + 0.10)
 
 
-def strap(c: Canvas, y: float, xs: list[float]) -> None:
+def strap(c: Canvas, y: float, xs: list[float], mw: float = 0.31) -> None:
     """A Metal2 strap at y joining Via1s at xs."""
     for x in xs:
-        via1(c, x, y)
+        via1(c, x, y, mw)
     c.box("Metal2", min(xs) - 0.145, y - 0.10, max(xs) + 0.145, y + 0.10)
 
 
@@ -270,6 +270,211 @@ def stage3(c: Canvas, x03: float, s12: dict, front: str) -> dict:
     return out
 
 
+
+def pin_bar(c: Canvas, name: str, xpad: float, ypad: float, y0: float, y1: float,
+            xlo: float, xhi: float, direction: str = "input", use: str = "signal") -> None:
+    """An input pin bar on the 0.48 um track nearest a gate contact at (xpad, ypad),
+    kept inside [xlo, xhi] (the neighbours' Metal1 less M1.b), joined to the pad."""
+    ks = sorted(range(1, c.sites), key=lambda k: abs(k * S.SITE - xpad))
+    for k in ks:
+        t = k * S.SITE
+        x0, x1 = max(t - 0.12, xlo), min(t + 0.12, xhi)
+        if x0 <= t - 0.005 and x1 >= t + 0.005 and x1 - x0 >= 0.16:
+            c.pin(name, x0, y0, x1, y1, direction, use)
+            lo, hi = sorted((t, xpad))
+            c.m1(lo, ypad - 0.13, hi, ypad + 0.13)
+            return
+    raise ValueError(f"{c.name}: no track for pin {name}")
+
+
+def stage2_sep(c: Canvas, prefix: list, x0: float, lim: dict, dio: bool, gap: float,
+               x_mp2: float | None = None) -> dict:
+    """Stage 2 drawn after a stage-1 NMOS prefix that ends in a VSS contact.
+
+    NMOS: prefix + [CLK | ~N3 | N1 | N2] (conv) or [TS2 | ~NS | TS1 | NN | TI | N2] (dio);
+    PMOS: [VDD | CLK | N2] with its N2 contact over the NMOS N2 contact. N1 reaches
+    the MN2 (TI) gate along y=1.11 from the left and rises at 'xg2p'."""
+    w = W
+    k0 = len(prefix)
+    if dio:
+        its = [("CLK", w["n2"]), "~NS", ("CLK", w["n2"]), "NN", ("N1", w["n2"]), "N2"]
+        lim = dict(lim)
+        lim[k0 + 3] = (0.63, 0.70)
+        lim[k0 + 5] = (1.09, 1.13)
+    else:
+        its = [("CLK", w["n2"]), ("~N3", gap), ("N1", w["n2"]), "N2"]
+    itn = prefix + its
+    n = c.chain("n", x0, itn, cont_lim=lim)
+    g, d = n["g"], n["d"]
+    gs = g[(k0 - 1) // 2:]           # stage-2 gates
+    xN3, xN2g, xn_n2 = gs[0], gs[-1], d[-1]
+    itp = ["VDD", ("CLK", w["p3"]), "N2"]
+    p = c.chain("p", at_gate(itp, 0, xn_n2 - 0.255), itp)
+    xMP3 = p["g"][0]
+    xp_vdd, xp_n2 = p["d"][0], p["d"][1]
+    vdd(c, xp_vdd)
+    c.poly(xMP3 - HL, Y_CLK - HL, xMP3 + HL, pb(w["p3"]))
+    c.poly(xN3 - HL, nb(w["n2"]), xN3 + HL, Y_CLK)
+    if dio:
+        c.poly(gs[1] - HL, nb(w["n2"]), gs[1] + HL, Y_CLK)
+    xg2p = xN2g - 0.085
+    c.poly(xN2g - HL, nb(w["n2"]), xN2g + HL, Y_NP)
+    c.pcont(xg2p, Y_NP, "v")
+    out = {"n": n, "g": g, "d": d, "xg2p": xg2p, "xN3": xN3, "p_x0": xp_vdd - 0.15,
+           "xMP3": xMP3}
+    # CLK pin on MN3 (TS2) just above the line
+    xl = xN3 - HL if x_mp2 is None or xN3 - x_mp2 > 0.5 else x_mp2 - HL
+    if dio:
+        xck = (gs[0] + gs[1]) / 2
+        c.poly(xl, Y_CLK - 0.15, gs[1] + HL, Y_CLK + 0.15)
+        c.pcont(xck, Y_CLK, "v")
+    else:
+        xr = xN3 + 0.40
+        xck = xN3 + 0.07
+        c.poly(xl, Y_CLK - 0.15, xr, Y_CLK + 0.15)
+        c.pcont(xck, Y_CLK, "v")
+    out["xck"] = xck
+    if not dio:
+        c.wire([(xn_n2, 0.8), (xn_n2, pb(w["p3"]) + 0.2)])
+        out.update(x1=n["x1"], n2=xn_n2, n2_top=None)
+        return out
+    wd = w["dio"]
+    xn_nn = d[-2]
+    itd = ["NN", ("NN", wd), "NF", ("CLK", wd), "VSS"]
+    dch = c.chain("n", n["x1"] + 0.21, itd)
+    xTLN, xTEN = dch["g"]
+    xd_nn, xd_nf, xd_vss = dch["d"]
+    vss(c, xd_vss)
+    ytop_tlp = round(Y_PP + 0.08 + 0.14 + wd, 3)
+    itl = ["NN", ("NF", wd), "NF"]
+    c.chain("p", at_gate(itl, 0, xTLN), itl, y_edge=ytop_tlp)
+    y_nn = 0.69
+    c.wire([(xn_nn, y_nn), (xd_nn, y_nn), (xd_nn, ytop_tlp - 0.2)])
+    c.poly(xTLN - HL, nb(wd), xTLN + HL, 1.30)
+    c.pcont(xTLN - 0.085, 1.30, "v")
+    c.m1(xd_nn, 1.17, xTLN - 0.085, 1.43)
+    c.wire([(xd_nf, 0.7), (xd_nf, ytop_tlp - 0.2)])
+    c.poly(xTLN - HL, Y_PP, xTLN + HL, ytop_tlp - wd)
+    c.pcont(xTLN + 0.085, Y_PP, "v")
+    c.m1(xTLN + 0.085, Y_PP - 0.13, xd_nf, Y_PP + 0.13)
+    c.poly(xTEN - HL, nb(wd), xTEN + HL, Y_CLK)
+    c.wire([(xn_n2, 1.1), (xn_n2, Y_TOP)])
+    out.update(x1=dch["x1"], n2=xn_n2, n2_top=True)
+    return out
+
+
+def front_set(c: Canvas, xc: float, dio: bool) -> dict:
+    """Set front: select inverter SN -> S, stage 1 with MNS1/MPS1, then stage 2.
+
+      NMOS  S |SN| VSS |S| N1 |D| VSS |CLK| ~N3 |N1| N2      (stage 2 continues)
+      PMOS  S |SN| VDD |S| ~PS |D| ~P1 |CLK| N1     VDD |CLK| N2
+    The SN, S and D columns are left of the CLK line's start (MP2), so they are whole
+    GatPoly columns from NMOS to PMOS."""
+    w = W
+    pre = ["S", ("SN", 0.4), "VSS", ("S", 0.4), "N1", ("D", w["n1"]), "VSS"]
+    lim = {2: (0.63, 0.70), 6: (0.63, 0.70)}
+    x0 = at_gate(pre, 0, xc)
+    s2 = stage2_sep(c, pre, x0, lim, dio, 0.51, x_mp2=x0 + 0.405 + 1.33)
+    g, d = s2["g"], s2["d"]
+    xSN, xS, xD = g[0], g[1], g[2]
+    xn_s, xn_vss1, xn_n1, xn_vss2 = d[0], d[1], d[2], d[3]
+    itp = ["S", ("SN", 0.5), "VDD", ("S", w["p1"]), ("~PS", 0.2), ("D", w["p1"]), "~P1",
+           ("CLK", w["p1"]), "N1"]
+    p = c.chain("p", at_gate(itp, 0, xSN), itp)
+    pg, pd = p["g"], p["d"]
+    assert abs(pg[1] - xS) < 1e-6 and abs(pg[2] - xD) < 1e-6, (pg, g)
+    assert p["x1"] + 0.21 <= s2["p_x0"] + 1e-6, (p["x1"], s2["p_x0"])
+    xMP2 = pg[3]
+    xp_s, xp_vdd, xp_n1 = pd[0], pd[1], pd[-1]
+    vss(c, xn_vss1)
+    vss(c, xn_vss2)
+    vdd(c, xp_vdd)
+    for x, wn, wp in ((xSN, 0.4, 0.5), (xS, 0.4, w["p1"]), (xD, w["n1"], w["p1"])):
+        c.poly(x - HL, nb(wn), x + HL, pb(wp))
+    c.poly(xMP2 - HL, Y_CLK - HL, xMP2 + HL, pb(w["p1"]))
+    # S: inverter output column, across to the S gate column; Metal2 via on it
+    y_s = Y_M2S
+    c.wire([(xn_s, 0.7), (xn_s, 3.0)])
+    c.wire([(xn_s, y_s), (xS - 0.085, y_s)])
+    c.pcont(xS - 0.085, y_s, "h")
+    # SN pin on the SN column
+    c.pcont(xSN + 0.085, 1.55, "v")
+    pin_bar(c, "SN", xSN + 0.085, 1.55, 1.20, 1.70, xn_s + 0.26, xn_n1 - 0.26)
+    # D pin on the D column
+    c.pcont(xD - 0.085, Y_NP, "v")
+    pin_bar(c, "D", xD - 0.085, Y_NP, Y_NP - 0.13, 2.10, xn_n1 + 0.26, s2["xck"] - 0.08 - 0.18)
+    # N1: N contact along 1.11, P contact along 2.40, both to the MN2 (TI) gate contact
+    y_n1p = 2.40
+    c.wire([(xn_n1, 0.8), (xn_n1, 1.11), (s2["xg2p"], 1.11), (s2["xg2p"], y_n1p),
+            (xp_n1, y_n1p), (xp_n1, 3.0)])
+    # CLK pin
+    pin_bar(c, "CLK", s2["xck"], Y_CLK, 1.37, 2.14, s2["xck"] - 0.30, s2["xg2p"] - 0.08 - 0.18,
+            "input", "clock")
+    s2.update(xclk0=xMP2, s_via=(xn_s, y_s))
+    return s2
+
+
+Y_M2S = 2.03        # Metal2 strap height in the set flops
+
+
+def stage3_set(c: Canvas, x03: float, s12: dict) -> dict:
+    """n-latch with the set devices and the N2 keeper, then the output inverter.
+
+      NMOS  QB |CLK| ~N4 |N2| VSS |S| QB     VSS |QB| Q
+      PMOS  N2 |QB(keeper)| VDD |N2| ~PQ |S| QB     VDD |QB| Q
+    The CLK line ends at MN4, so the N2, S and QB columns are whole GatPoly columns."""
+    w = W
+    itn = ["QB", ("CLK", w["n4"]), "~N4", ("N2", w["n4"]), "VSS", ("S", w["n4"]), "QB"]
+    m = c.chain("n", x03, itn, cont_lim={4: (0.63, 0.70)})
+    xMN4, xN2c, xSc = m["g"]
+    xn_qb, _, xn_vss, xn_qb2 = m["d"]
+    vss(c, xn_vss)
+    itp = ["N2", ("QB", 0.30, 0.30), "VDD", ("N2", w["p4"]), ("~PQ", 0.2), ("S", w["p4"]), "QB"]
+    q = c.chain("p", at_gate(itp, 1, xN2c), itp)
+    xMPK = q["g"][0]
+    assert abs(q["g"][2] - xSc) < 1e-6
+    xp_n2k, xp_vdd, _, xp_qb = q["d"]
+    vdd(c, xp_vdd, S.PMOS_BAND[1] - 0.1)
+    x0i = max(m["x1"], q["x1"]) + 0.21
+    itn2 = ["VSS", ("QB", w["n6"]), "Q"]
+    mi = c.chain("n", x0i, itn2, cont_lim={0: (0.63, 0.70)})
+    xQBc = mi["g"][0]
+    xn_vss2, xn_q = mi["d"]
+    vss(c, xn_vss2)
+    ipv = ["VDD", ("QB", w["p4"]), "Q"]
+    iv = c.chain("p", at_gate(ipv, 0, xQBc), ipv, cont_lim={0: (2.86, 3.2)})
+    xp_vdd2, xp_q = iv["d"]
+    vdd(c, xp_vdd2)
+    c.poly(s12["xclk0"] - HL, Y_CLK - HL, xMN4 + HL, Y_CLK + HL)
+    c.poly(xMN4 - HL, nb(w["n4"]), xMN4 + HL, Y_CLK)
+    # N2 into the N2 column; the keeper's drain comes down to the same wire
+    xn2p = xN2c + 0.085
+    if s12["n2_top"]:
+        c.wire([(s12["n2"], Y_TOP), (xp_n2k, Y_TOP), (xp_n2k, Y_N2), (xn2p, Y_N2)])
+    else:
+        c.wire([(s12["n2"], Y_N2), (xn2p, Y_N2)])
+        c.wire([(xp_n2k, 3.15), (xp_n2k, Y_N2)])
+    c.poly(xN2c - HL, nb(w["n4"]), xN2c + HL, pb(w["p4"]))
+    c.pcont(xn2p, Y_N2, "v")
+    # S column: gate contact and the Metal2 via
+    c.poly(xSc - HL, nb(w["n4"]), xSc + HL, pb(w["p4"]))
+    c.pcont(xSc - 0.085, Y_M2S, "h")
+    # QB: N contacts along 1.11, P contact and keeper gate along 2.45, vertical at the QB column
+    y_qbn, y_qbp, y_qbc = 1.11, 2.45, 2.05
+    xqv = xQBc - 0.085
+    c.poly(xQBc - HL, nb(w["n6"]), xQBc + HL, pb(w["p4"]))
+    c.pcont(xqv, y_qbc, "v")
+    xkp = xMPK
+    c.poly(xMPK - 0.15, y_qbp, xMPK + 0.15, pb(0.30))
+    c.pcont(xkp, y_qbp, "v")
+    c.wire([(xn_qb, 0.8), (xn_qb, y_qbn), (xqv, y_qbn), (xqv, y_qbp), (xkp, y_qbp)])
+    c.wire([(xn_qb2, 0.8), (xn_qb2, y_qbn)])
+    c.wire([(xp_qb, 3.0), (xp_qb, y_qbp)])
+    c.wire([(xn_q, 0.8), (xn_q, 3.1)])
+    out_pin(c, "Q", xn_q, xQBc + 0.005, 2.72, 3.18)
+    return {"x1": mi["x1"], "s_via": (xSc - 0.12, Y_M2S)}
+
+
 def out_pin(c: Canvas, name: str, xq: float, xlim: float, y0: float, y1: float) -> None:
     """Output pin over a contact column at xq: a box from the column to the nearest
     0.48 um track, kept right of xlim (the neighbour's Metal1 + M1.b)."""
@@ -287,6 +492,14 @@ def out_pin(c: Canvas, name: str, xq: float, xlim: float, y0: float, y1: float) 
 
 
 def draw(c: Canvas, front: str, dio: bool) -> None:
+    if front == "set":
+        s12 = front_set(c, 0.835, dio)
+        x03 = s12["x1"] + 0.21
+        # the keeper's PMOS chain starts 0.775 left of MN4's column: keep Act.b to stage 2
+        x03 = max(x03, s12["p_x0"] + 0.915 + 0.21 + 0.775 - 0.405)
+        s3 = stage3_set(c, x03, s12)
+        strap(c, Y_M2S, [s12["s_via"][0], s3["s_via"][0]])
+        return
     rst = front in ("reset", "scan")
     xD = 0.48 * (4 if rst else 2) - 0.10 - (0.0 if rst else 0.015)
     s12 = stage12(c, xD, front, dio)
@@ -294,7 +507,7 @@ def draw(c: Canvas, front: str, dio: bool) -> None:
     x03 = s12["x1"] + 0.21
     s3 = stage3(c, x03, s12, front)
     if rst:
-        strap(c, Y_M2, [s12["rn_via"][0], s3["rn_via"][0]])
+        strap(c, Y_M2, [s12["rn_via"][0], s3["rn_via"][0]], 0.21)
 
 
 def dff_conv(c: Canvas) -> None:
@@ -311,6 +524,14 @@ def dffr_conv(c: Canvas) -> None:
 
 def dffr_dio(c: Canvas) -> None:
     draw(c, "reset", True)
+
+
+def dffs_conv(c: Canvas) -> None:
+    draw(c, "set", False)
+
+
+def dffs_dio(c: Canvas) -> None:
+    draw(c, "set", True)
 
 
 def min_sites(draw_fn) -> int:

@@ -130,3 +130,15 @@ register(CellSpec("uts_dffs_conv_x1", dff.min_sites(dff.dffs_conv), dff.dffs_con
 register(CellSpec("uts_dffs_dio_x1", dff.min_sites(dff.dffs_dio), dff.dffs_dio, "ff",
                   ("CLK", "D", "SN", "Q", "VDD", "VSS"),
                   "positive-edge D flip-flop, async set (active low)", clock="CLK", variant="dio"))
+register(CellSpec("uts_dffe_conv_x1", dff.min_sites(dff.dffe_conv), dff.dffe_conv, "ff",
+                  ("CLK", "D", "E", "Q", "VDD", "VSS"),
+                  "positive-edge D flip-flop with enable", clock="CLK", variant="conv"))
+register(CellSpec("uts_sdffr_conv_x1", dff.min_sites(dff.sdffr_conv), dff.sdffr_conv, "ff",
+                  ("CLK", "D", "SI", "SE", "RN", "Q", "VDD", "VSS"),
+                  "scan D flip-flop, async reset (active low)", clock="CLK", variant="conv"))
+register(CellSpec("uts_dffe_dio_x1", dff.min_sites(dff.dffe_dio), dff.dffe_dio, "ff",
+                  ("CLK", "D", "E", "Q", "VDD", "VSS"),
+                  "positive-edge D flip-flop with enable", clock="CLK", variant="dio"))
+register(CellSpec("uts_sdffr_dio_x1", dff.min_sites(dff.sdffr_dio), dff.sdffr_dio, "ff",
+                  ("CLK", "D", "SI", "SE", "RN", "Q", "VDD", "VSS"),
+                  "scan D flip-flop, async reset (active low)", clock="CLK", variant="dio"))

@@ -267,6 +267,7 @@ def stage3(c: Canvas, x03: float, s12: dict, front: str) -> dict:
     c.wire([(xn_q, 0.8), (xn_q, 3.1)])
     out_pin(c, "Q", xn_q, xQBc + 0.005, 2.62, 3.18)
     out["x1"] = m["x1"]
+    out["q"] = xn_q
     return out
 
 
@@ -283,7 +284,7 @@ def pin_bar(c: Canvas, name: str, xpad: float, ypad: float, y0: float, y1: float
             c.pin(name, x0, y0, x1, y1, direction, use)
             lo, hi = sorted((t, xpad))
             c.m1(lo, ypad - 0.13, hi, ypad + 0.13)
-            return
+            return t
     raise ValueError(f"{c.name}: no track for pin {name}")
 
 
@@ -414,6 +415,122 @@ def front_set(c: Canvas, xc: float, dio: bool) -> dict:
     return s2
 
 
+
+def front_aoi(c: Canvas, scan: bool, dio: bool) -> dict:
+    """Enable / scan front: select inverter, then stage 1 as a clocked AOI22.
+
+    Enable: A1=E, A2=D, B1=Q (fed back over Metal2), B2=EB.
+    Scan:   A1=SE, A2=SI, B1=D, B2=SEB, with the reset devices MNR1/MPR1.
+      NMOS  VSS |SEL| SELB   r |A1| ~a |A2| VSS |B1| ~b |B2| r (|RN| N1)   VSS |CLK| ..
+      PMOS  VDD |SEL| SELB   VDD |A1| x |A2| VDD   P1 |B1| x |B2| P1 |CLK| N1 (|RN| VDD)
+    (without reset r is N1).  r is joined along y=1.11 over the NMOS, the two x
+    contacts along y=2.45 under the PMOS, the two P1 contacts along the top lane.
+    SELB runs at y=2.05 to the B2 gate; SEL reaches A1 by a GatPoly bridge at y=1.50.
+    Everything left of MP2 is a whole GatPoly column (the CLK line starts at MP2)."""
+    w = W
+    a1, a2, b1, b2 = ("SE", "SI", "D", "SEB") if scan else ("E", "D", "Q", "EB")
+    sel, selb = a1, b2
+    wn, wp = 0.5, w["p1"]
+    xi = 0.60                       # select inverter column
+    xa = xi + 1.02                  # A1 column
+    # select inverter
+    ii = c.chain("n", at_gate(["VSS", (sel, 0.4), selb], 0, xi), ["VSS", (sel, 0.4), selb])
+    ip = c.chain("p", at_gate(["VDD", (sel, 0.5), selb], 0, xi), ["VDD", (sel, 0.5), selb])
+    vss(c, ii["d"][0])
+    vdd(c, ip["d"][0])
+    xsb = ii["d"][1]
+    c.poly(xi - HL, nb(0.4), xi + HL, pb(0.5))
+    c.wire([(xsb, 0.7), (xsb, 3.0)])
+    # AOI NMOS
+    r = "r" if scan else "N1"
+    itn = [r, (a1, wn), ("~a", 0.2), (a2, wn), ("VSS", 0.51), (b1, wn), ("~b", 0.2), (b2, wn), r]
+    if scan:
+        itn += [("RN", w["nr"]), "N1"]
+    n = c.chain("n", at_gate(itn, 0, xa), itn, cont_lim={4: (0.63, 0.70)})
+    g, d = n["g"], n["d"]
+    xA1, xA2, xB1, xB2 = g[:4]
+    xr0, xvss, xr1 = d[0], d[2], d[4]
+    vss(c, xvss)
+    # AOI PMOS: chain A and chain B
+    ita = ["VDD", (a1, wp), "x", (a2, wp), "VDD"]
+    pa = c.chain("p", at_gate(ita, 0, xA1), ita, cont_lim={0: (2.86, 3.2), 4: (2.86, 3.2)})
+    assert abs(pa["g"][1] - xA2) < 1e-6
+    itb = ["P1", (b1, wp), "x", (b2, wp), "P1", ("CLK", wp), "N1"]
+    if scan:
+        itb += [("RN", w["pr"]), "VDD"]
+    pbch = c.chain("p", at_gate(itb, 0, xB1), itb,
+                   cont_lim={0: (2.86, 3.2), 2: (2.67, 2.86), 4: (2.86, 3.2)})
+    assert abs(pbch["g"][1] - xB2) < 1e-6
+    assert pa["x1"] + 0.21 <= pbch["d"][0] - 0.15 + 1e-6
+    xMP2 = pbch["g"][2]
+    xpa_vdd0, xpa_x, xpa_vdd1 = pa["d"]
+    xp1a, xpx, xp1b, xp_n1 = pbch["d"][:4]
+    vdd(c, xpa_vdd0)
+    vdd(c, xpa_vdd1)
+    for x in (xA1, xA2, xB1, xB2):
+        c.poly(x - HL, nb(wn), x + HL, pb(wp))
+    c.poly(xMP2 - HL, Y_CLK - HL, xMP2 + HL, pb(wp))
+    # joins: r along 1.11, x along 2.45, P1 along the top lane
+    c.wire([(xr0, 0.8), (xr0, 1.11), (xr1, 1.11), (xr1, 0.8)])
+    c.wire([(xpa_x, 2.8), (xpa_x, 2.45), (xpx, 2.45), (xpx, 2.8)])
+    c.wire([(xp1a, 2.9), (xp1a, Y_TOP), (xp1b, Y_TOP), (xp1b, 2.9)])
+    # SEL: bridge to A1 at 1.50, pin on the inverter column
+    c.poly(xi - HL, Y_NP - HL, xA1 + HL, Y_NP + HL)
+    c.pcont(xi - 0.085, 1.95, "v")
+    pin_bar(c, sel, xi - 0.085, 1.95, 1.35, 2.45, S.EDGE_M1, xsb - 0.26)
+    # SELB along 2.05 to the B2 column
+    y_sb = 2.05
+    c.pcont(xB2 - 0.085, y_sb, "h")
+    c.wire([(xsb, y_sb), (xB2 - 0.085, y_sb)])
+    # A2, B1 gate contacts below the SELB wire
+    c.pcont(xA2 - 0.085, Y_NP, "v")
+    pin_bar(c, a2, xA2 - 0.085, Y_NP, 1.37, 1.79, xA1 + 0.25, xB1 - 0.3)
+    c.pcont(xB1 - 0.085, Y_NP, "v")
+    out = {"xclk0": xMP2}
+    if scan:
+        pin_bar(c, b1, xB1 - 0.085, Y_NP, 1.37, 1.79, xvss + 0.1, xB2 - 0.3)
+    else:
+        via1(c, xB1 - 0.085, 1.62, 0.31)
+        out["q_via"] = (xB1 - 0.085, 1.62)
+    # N1
+    if scan:
+        xnr, xn_n1 = g[4], d[5]
+        xpr = pbch["g"][3]
+        xp_vdd2 = pbch["d"][-1]
+        vdd(c, xp_vdd2)
+        assert abs(xn_n1 - xp_n1) < 1e-6
+        c.wire([(xn_n1, 0.8), (xn_n1, 3.0)])
+        # RN: MNR1 gate L under the N1 wire to a contact, up to MPR1's gate contact
+        xrn = xn_n1 + 0.34
+        c.poly(xnr - HL, nb(w["nr"]), xnr + HL, Y_NP + HL)
+        c.poly(xnr - HL, Y_NP - HL, xrn, Y_NP + HL)
+        c.pcont(xrn, Y_NP, "v")
+        c.poly(xpr - HL, Y_PP, xpr + HL, pb(w["pr"]))
+        c.pcont(xrn, Y_PP, "v")
+        c.wire([(xrn, Y_NP), (xrn, Y_PP)])
+        x_s2 = max(n["x1"], pbch["x1"] - 0.3) + 0.21
+        xlo_clk = xrn + 0.26
+        out["rn"] = (xrn, xn_n1 + 0.26)
+    else:
+        xn_n1 = xr1
+        x_s2 = xp_n1 + 0.36
+        xlo_clk = xp_n1 + 0.26
+    s2 = stage2_sep(c, ["VSS"], x_s2, {0: (0.63, 0.70)}, dio, 0.51)
+    vss(c, s2["d"][0])
+    assert s2["p_x0"] >= pbch["x1"] + 0.21 - 1e-6, (s2["p_x0"], pbch["x1"])
+    # N1: NMOS side along 1.11 (r lane when there is no reset), PMOS contact down to it
+    c.wire([(xn_n1, 1.11), (s2["xg2p"], 1.11), (s2["xg2p"], Y_NP)])
+    if not scan:
+        c.wire([(xp_n1, 3.0), (xp_n1, 1.11)])
+    pin_bar(c, "CLK", s2["xck"], Y_CLK, 1.37, 2.14, xlo_clk, s2["xg2p"] - 0.26, "input", "clock")
+    if scan:
+        xrn, xlo = out["rn"]
+        t = pin_bar(c, "RN", xrn, 2.0, 1.55, 2.45, xlo, s2["xck"] - 0.26)
+        out["rn"] = (t, xlo)
+    s2.update(out)
+    return s2
+
+
 Y_M2S = 2.03        # Metal2 strap height in the set flops
 
 
@@ -500,6 +617,17 @@ def draw(c: Canvas, front: str, dio: bool) -> None:
         s3 = stage3_set(c, x03, s12)
         strap(c, Y_M2S, [s12["s_via"][0], s3["s_via"][0]])
         return
+    if front in ("enable", "scan"):
+        s12 = front_aoi(c, front == "scan", dio)
+        x03 = s12["x1"] + 0.21
+        s3 = stage3(c, x03, s12, "reset" if front == "scan" else "plain")
+        if front == "scan":
+            strap(c, Y_M2, [s12["rn"][0], s3["rn_via"][0]], 0.21)
+        else:
+            via1(c, s3["q"] + 0.05, s12["q_via"][1], 0.21)
+            c.box("Metal2", s12["q_via"][0] - 0.145, s12["q_via"][1] - 0.10,
+                  s3["q"] + 0.05 + 0.145, s12["q_via"][1] + 0.10)
+        return
     rst = front in ("reset", "scan")
     xD = 0.48 * (4 if rst else 2) - 0.10 - (0.0 if rst else 0.015)
     s12 = stage12(c, xD, front, dio)
@@ -532,6 +660,22 @@ def dffs_conv(c: Canvas) -> None:
 
 def dffs_dio(c: Canvas) -> None:
     draw(c, "set", True)
+
+
+def dffe_conv(c: Canvas) -> None:
+    draw(c, "enable", False)
+
+
+def dffe_dio(c: Canvas) -> None:
+    draw(c, "enable", True)
+
+
+def sdffr_conv(c: Canvas) -> None:
+    draw(c, "scan", False)
+
+
+def sdffr_dio(c: Canvas) -> None:
+    draw(c, "scan", True)
 
 
 def min_sites(draw_fn) -> int:

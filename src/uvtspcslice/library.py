@@ -116,29 +116,19 @@ for v, fn, sites in (("conv", domino.and2_conv, domino.SITES_CONV),
                       "X = CLK & A & B: footed domino, X low while CLK is low",
                       clock="CLK", variant=v, verilog=domino.verilog, logic="(CLK&A&B)"))
 
-register(CellSpec("uts_dff_conv_x1", 9, dff.dff_conv, "ff", ("CLK", "D", "Q", "VDD", "VSS"),
-                  "positive-edge D flip-flop", clock="CLK", variant="conv"))
-register(CellSpec("uts_dff_dio_x1", 13, dff.dff_dio, "ff", ("CLK", "D", "Q", "VDD", "VSS"),
-                  "positive-edge D flip-flop", clock="CLK", variant="dio"))
-register(CellSpec("uts_dffr_conv_x1", 14, dff.dffr_conv, "ff", ("CLK", "D", "RN", "Q", "VDD", "VSS"),
-                  "positive-edge D flip-flop, async reset (active low)", clock="CLK", variant="conv"))
-register(CellSpec("uts_dffr_dio_x1", 17, dff.dffr_dio, "ff", ("CLK", "D", "RN", "Q", "VDD", "VSS"),
-                  "positive-edge D flip-flop, async reset (active low)", clock="CLK", variant="dio"))
-register(CellSpec("uts_dffs_conv_x1", dff.min_sites(dff.dffs_conv), dff.dffs_conv, "ff",
-                  ("CLK", "D", "SN", "Q", "VDD", "VSS"),
-                  "positive-edge D flip-flop, async set (active low)", clock="CLK", variant="conv"))
-register(CellSpec("uts_dffs_dio_x1", dff.min_sites(dff.dffs_dio), dff.dffs_dio, "ff",
-                  ("CLK", "D", "SN", "Q", "VDD", "VSS"),
-                  "positive-edge D flip-flop, async set (active low)", clock="CLK", variant="dio"))
-register(CellSpec("uts_dffe_conv_x1", dff.min_sites(dff.dffe_conv), dff.dffe_conv, "ff",
-                  ("CLK", "D", "E", "Q", "VDD", "VSS"),
-                  "positive-edge D flip-flop with enable", clock="CLK", variant="conv"))
-register(CellSpec("uts_sdffr_conv_x1", dff.min_sites(dff.sdffr_conv), dff.sdffr_conv, "ff",
-                  ("CLK", "D", "SI", "SE", "RN", "Q", "VDD", "VSS"),
-                  "scan D flip-flop, async reset (active low)", clock="CLK", variant="conv"))
-register(CellSpec("uts_dffe_dio_x1", dff.min_sites(dff.dffe_dio), dff.dffe_dio, "ff",
-                  ("CLK", "D", "E", "Q", "VDD", "VSS"),
-                  "positive-edge D flip-flop with enable", clock="CLK", variant="dio"))
-register(CellSpec("uts_sdffr_dio_x1", dff.min_sites(dff.sdffr_dio), dff.sdffr_dio, "ff",
-                  ("CLK", "D", "SI", "SE", "RN", "Q", "VDD", "VSS"),
-                  "scan D flip-flop, async reset (active low)", clock="CLK", variant="dio"))
+
+# TSPC D flip-flops (cells/dff.py): five front ends x two stage-2 variants
+_FF = {
+    "dff": (("CLK", "D", "Q"), "positive-edge D flip-flop"),
+    "dffr": (("CLK", "D", "RN", "Q"), "positive-edge D flip-flop, async reset RN (active low)"),
+    "dffs": (("CLK", "D", "SN", "Q"), "positive-edge D flip-flop, async set SN (active low)"),
+    "dffe": (("CLK", "D", "E", "Q"), "positive-edge D flip-flop with enable: E=1 loads D, "
+                                     "E=0 keeps Q"),
+    "sdffr": (("CLK", "D", "SI", "SE", "RN", "Q"), "scan D flip-flop: SE=1 loads SI, SE=0 "
+                                                   "loads D; async reset RN (active low)"),
+}
+for _f, (_pins, _txt) in _FF.items():
+    for _v in ("conv", "dio"):
+        _fn = getattr(dff, f"{_f}_{_v}")
+        register(CellSpec(f"uts_{_f}_{_v}_x1", dff.min_sites(_fn), _fn, "ff",
+                          _pins + ("VDD", "VSS"), _txt, clock="CLK", variant=_v))

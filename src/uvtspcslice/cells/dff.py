@@ -376,7 +376,9 @@ def front_set(c: Canvas, dio: bool) -> dict:
     c.pcont(xSN + 0.085, 1.55, "v")
     pin_bar(c, "SN", xSN + 0.085, 1.55, 1.20, 1.70, xn_s + 0.26, xn_n1 - 0.26)
     c.pcont(xD - 0.085, Y_NP, "v")
-    pin_bar(c, "D", xD - 0.085, Y_NP, Y_NP - 0.13, 2.10, xn_n1 + 0.26, s2["xck"] - 0.26)
+    # (the N1 wire passes under the D pin; S's gate contact is the nearest Metal1 left)
+    pin_bar(c, "D", xD - 0.085, Y_NP, Y_NP - 0.13, 2.10, xS - 0.085 + 0.13 + 0.18,
+            s2["xck"] - 0.26)
     # N1: N contact along 1.11, P contact along 2.40, both to the MN2 (TI) gate contact
     y_n1p = 2.40
     c.wire([(xn_n1, 0.8), (xn_n1, Y_N1), (s2["xg2p"], Y_N1), (s2["xg2p"], y_n1p),
@@ -448,7 +450,7 @@ def front_aoi(c: Canvas, scan: bool, dio: bool) -> dict:
     c.pcont(xB2 - 0.085, y_sb, "h")
     c.wire([(xsb, y_sb), (xB2 - 0.085, y_sb)])
     c.pcont(xA2 - 0.085, Y_NP, "v")
-    pin_bar(c, a2, xA2 - 0.085, Y_NP, 1.37, 1.79, xA1 + 0.25, xB1 - 0.3)
+    pin_bar(c, a2, xA2 - 0.085, Y_NP, 1.37, 1.79, xsb + 0.26, xB1 - 0.3)
     c.pcont(xB1 - 0.085, Y_NP, "v")
     out = {"xclk0": xMP2}
     if scan:

@@ -9,7 +9,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import Callable
 
-from .cells import domino, drivers, physical, or_tspc, predecoder
+from .cells import dff, domino, drivers, physical, or_tspc, predecoder
 
 
 @dataclass(frozen=True)
@@ -124,3 +124,24 @@ for v, fn in (("conv", predecoder.predec_conv), ("dio", predecoder.predec_dio)):
                       "2-to-4 predecoder slice: YNi low when A1A0 = i, evaluated while CLK is "
                       "high, held while CLK is low", clock="CLK", variant=v,
                       verilog=or_tspc.verilog, functions=tuple(predecoder.FUNCTIONS.items())))
+
+
+# TSPC D flip-flops (cells/dff.py): five front ends x two stage-2 variants
+_FF = {
+    "dff": (("CLK", "D", "Q"), "positive-edge D flip-flop", "D", None, None),
+    "dffr": (("CLK", "D", "RN", "Q"), "positive-edge D flip-flop, async reset RN (active low)",
+             "D", "!RN", None),
+    "dffs": (("CLK", "D", "SN", "Q"), "positive-edge D flip-flop, async set SN (active low)",
+             "D", None, "!SN"),
+    "dffe": (("CLK", "D", "E", "Q"), "positive-edge D flip-flop with enable: E=1 loads D, "
+                                     "E=0 keeps Q", "(E&D)|(!E&IQ)", None, None),
+    "sdffr": (("CLK", "D", "SI", "SE", "RN", "Q"), "scan D flip-flop: SE=1 loads SI, SE=0 "
+                                                   "loads D; async reset RN (active low)",
+              "(SE&SI)|(!SE&D)", "!RN", None),
+}
+for _f, (_pins, _txt, _ns, _clr, _pre) in _FF.items():
+    for _v in ("conv", "dio"):
+        _fn = getattr(dff, f"{_f}_{_v}")
+        register(CellSpec(f"uts_{_f}_{_v}_x1", dff.min_sites(_fn), _fn, "ff",
+                          _pins + ("VDD", "VSS"), _txt, clock="CLK", variant=_v,
+                          next_state=_ns, clear=_clr, preset=_pre))

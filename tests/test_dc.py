@@ -26,7 +26,7 @@ def test_tie_check_fails_on_a_swapped_tie(built, tmp_path):
     assert not r.ok, r.detail
 
 
-@pytest.mark.parametrize("name", [s.name for s in select(None) if s.kind in ("tap", "logic")])
+@pytest.mark.parametrize("name", [s.name for s in select(None) if s.kind in ("tap", "logic", "comb", "domino", "ff")])
 def test_tap_connectivity(built, name):
     ly = db.Layout()
     ly.read(str(gds_path(name)))

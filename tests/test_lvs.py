@@ -8,7 +8,7 @@ from uvtspcslice.library import select
 from uvtspcslice.verify.lvs import check_cell, parse_verdict, run_lvs
 from tests.cases import damage
 
-DEVICE_CELLS = [s.name for s in select(None) if s.kind in ("logic", "tie")]
+DEVICE_CELLS = [s.name for s in select(None) if s.kind in ("logic", "comb", "domino", "ff", "tie")]
 
 
 @pytest.mark.parametrize("name", DEVICE_CELLS)

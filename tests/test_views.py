@@ -16,7 +16,7 @@ from uvtspcslice.verify.arc import check_arc
 from uvtspcslice.util import numeric_diff
 from uvtspcslice.views import lef, liberty, verilog
 
-LOGIC = [s.name for s in select(None) if s.kind in ("logic", "domino")]
+LOGIC = [s.name for s in select(None) if s.kind in ("logic", "domino", "ff")]
 COMB = [s.name for s in select(None) if s.kind == "comb"]
 
 
@@ -88,10 +88,13 @@ def test_stale_liberty_is_caught(extracted_all, tmp_path):
 def _sample():
     """The (cell, corner) pairs re-characterized in full by this test: one cell per
     corner, drawn with a seed that changes whenever the cell list does, among the
-    single-output cells (a multi-output tile takes 20+ min a corner on one core; the
-    hash check and `make views-check` cover the tiles)."""
+    cheaper half of the single-output cells (a multi-output tile takes 20+ min a corner
+    on one core; the hash check, the arc re-simulation and `make views-check` cover the
+    others)."""
     rnd = random.Random("regen-" + ",".join(CHAR_CELLS))
     pool = [n for n in CHAR_CELLS if get(n).kind != "tie" and len(get(n).outputs) == 1]
+    # the cheaper half (scan and enable flops take 10+ min a corner on one core)
+    pool = sorted(pool, key=charlib._cost)[: max(1, len(pool) // 2)]
     return [(rnd.choice(pool), c) for c in CORNERS]
 
 

@@ -73,6 +73,8 @@ def _cost(name: str) -> int:
     spec = get(name)
     net = BUILD / "pex" / name / f"{name}.pex.spice"
     size = len(net.read_text().splitlines()) if net.exists() else 50
+    if spec.kind == "ff":                      # constraints of every data and async pin
+        return size * (len(spec.inputs) + 1) * 8
     return size * (len(spec.inputs) + len(spec.outputs)) * (4 if spec.kind == "logic" else 1)
 
 

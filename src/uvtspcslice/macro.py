@@ -50,6 +50,7 @@ MIN_LEN = 0.75            # Metal2..Metal5 minimum area 0.144 um2 at 0.20 wide (
 ROW_M3 = (0.63, 1.05, 1.47, 1.89, 2.31, 2.73, 3.15)
 # Metal5 jog tracks of a row (cell-local y), clear of the Metal5 power straps on the rails
 M5_TRACKS = (0.72, 1.20, 1.68, 2.16, 2.64, 3.12)
+INTERNAL_LABELS = ("CLKR", "CLKB")        # internal nets named by a Metal4 text
 LAYER = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0),
          "V1": (19, 0), "V2": (29, 0), "V3": (49, 0), "V4": (66, 0)}
 PIN = {"M3": (30, 2), "M4": (50, 2), "M5": (67, 2)}
@@ -295,11 +296,11 @@ class Builder:
         (other than the shape its Via1 already lands on)."""
         if inst is None:
             return True
-        yv, _ = self._via_y(inst, x, bar, y3)
+        yv, have = self._via_y(inst, x, bar, y3)
         lo, hi = min(yv, y3) - HV - 0.05 - 0.21, max(yv, y3) + HV + 0.05 + 0.21
         for (a, b, c, d) in self.inner(inst, "M2"):
-            if a <= x <= c and b <= yv <= d:
-                continue                          # the pin's own strap
+            if have and a <= x <= c and b <= yv <= d:
+                continue                          # the pin's own strap, on the cell's Via1
             if a < x + 0.1 + 0.21 and x - 0.1 - 0.21 < c and b < hi and lo < d:
                 return False
         return True
@@ -422,6 +423,9 @@ class Builder:
                 self.box(LAYER["M4"], x - MW / 2, 0.0, x + MW / 2, hi + HV + 0.05)
             else:
                 self.vseg("M4", x, lo, hi)
+            if net in INTERNAL_LABELS:   # named inside the macro (benches probe them)
+                li = self.ly.layer(*TEXT["M4"])
+                self.top.shapes(li).insert(db.Text(net, db.Trans(nm(x), nm((lo + hi) / 2))))
 
     def power(self) -> None:
         """Metal5 straps over every rail; Metal4 edge straps join the rails of one net
@@ -554,6 +558,15 @@ def build(ms: MacroSpec, layout: db.Layout | None = None) -> Builder:
     for net in pins_in + (["SO"] if ms.register else []):
         b.bottom[net] = "reg" if (ms.register or net == "CLK") else "pre"
     mid = xc0 + chan_w / 2
+    # register rows: each net's Metal4 line at the median of its pins, so the Metal3
+    # segments to it stay short
+    xs: dict[str, list[float]] = {}
+    for inst, conn in low:
+        for p, net in conn.items():
+            bar = inst.pins[p]
+            xs.setdefault(net, []).append((bar[0] + bar[2]) / 2)
+    for net in sorted(xs, key=lambda n: -len(xs[n])):
+        b.m4_track(net, "reg", sorted(xs[net])[len(xs[net]) // 2])
     for inst, conn in low:
         for p, net in conn.items():
             b.connect(inst, p, net, "reg")

@@ -85,3 +85,20 @@ def strip_tie_contacts(ly: db.Layout, cell: db.Cell) -> str:
     """Remove every Cont of a (fill) cell: its ties become contact-free diffusion."""
     cell.shapes(_layer(ly, 6, 0)).clear()
     return f"tie contacts of {cell.name} removed"
+
+
+def swap_pin_labels(ly: db.Layout, cell: db.Cell, a: str = "D", b: str = "SE") -> str:
+    """Exchange two pins of a cell copy: their labels (and Metal1.pin marks) trade places,
+    as if the pins had been wired crosswise."""
+    text = _layer(ly, 8, 25)
+    found = {}
+    for s in cell.shapes(text).each():
+        if s.is_text() and s.text.string in (a, b):
+            found[s.text.string] = s
+    if set(found) != {a, b}:
+        raise AssertionError(f"{cell.name}: labels {a}/{b} not both found")
+    ta, tb = found[a].text.dup(), found[b].text.dup()
+    ta.string, tb.string = b, a
+    found[a].text = ta
+    found[b].text = tb
+    return f"{a} and {b} labels swapped in {cell.name}"

@@ -67,7 +67,8 @@ def flop_events(spec: CellSpec, period: float = 2e-9) -> Events:
     lead = 4 * len(asyncs) + 2
     cycles = lead + len(vecs) + 1
     P = period
-    init = {**{p: 0 for p in dp}, **off}
+    from ..characterize_ff import load_vector
+    init = {**load_vector(spec, 0), **off}      # the first edge loads a known Q
     ch: dict[str, list] = {p: [] for p in spec.inputs}
     # lead: load 1 (so that a clear shows), then the async episodes
     first = vecs[0]
@@ -77,7 +78,6 @@ def flop_events(spec: CellSpec, period: float = 2e-9) -> Events:
         for phase in ("high", "low"):
             # load the opposite of what the pin forces, so the episode is visible
             forced = 0 if (spec.clear and p in spec.clear) else 1
-            from ..characterize_ff import load_vector
             lv = load_vector(spec, 1 - forced)
             for q in dp:
                 ch[q].append((k * P + P / 4, lv[q]))

@@ -1,0 +1,88 @@
+"""The 5-to-32 decoder macro, both variants: kit DRC zero, kit LVS against the
+composed schematic, the acceptance bench (extracted macro vs its Icarus model, reduced
+vector set, tt and ss), and a planted fault (the word driver's only input contact
+removed) caught by LVS and by the bench. The full vector set runs in `make bench`."""
+import klayout.db as db
+import pytest
+
+from uvtspcslice.benches import macro_bench
+from uvtspcslice.build import atomic_write_gds
+from uvtspcslice.macro import MacroSpec, macro_dir, write
+from uvtspcslice.macro_model import verilog
+from uvtspcslice.verify.drc import run_drc
+from uvtspcslice.verify.extract import extract
+from uvtspcslice.verify.lvs import run_lvs
+from tests.cases import damage
+
+VARIANTS = ["conv", "dio"]
+
+
+@pytest.fixture(scope="module")
+def macros():
+    out = {}
+    for v in VARIANTS:
+        ms = MacroSpec(5, v)
+        gds, sp = write(ms)
+        out[v] = (ms, gds, sp)
+    return out
+
+
+@pytest.fixture(scope="module")
+def model(macros, tmp_path_factory):
+    d = tmp_path_factory.mktemp("model")
+    paths = {}
+    for v, (ms, _, _) in macros.items():
+        p = d / f"{ms.name}.v"
+        p.write_text("`timescale 1ns/1ps\n" + verilog(ms))
+        paths[v] = p
+    return paths
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_macro_drc_clean(macros, variant):
+    ms, gds, _ = macros[variant]
+    r = run_drc(gds, ms.name, macro_dir(ms) / "drc", mp=2)
+    assert r.ok, r.by_rule()
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_macro_lvs_matches_composed_schematic(macros, variant):
+    ms, gds, sp = macros[variant]
+    r = run_lvs(gds, ms.name, sp, macro_dir(ms) / "lvs")
+    assert r.match, f"{r.verdict} (log {r.log})"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_macro_bench_matches_model(macros, model, variant, corner):
+    ms, gds, _ = macros[variant]
+    net = extract(gds, ms.name, macro_dir(ms) / "pex")
+    r = macro_bench.run(ms, corner, model[variant], net, reduced=True)
+    assert r.compared >= 20 * (ms.words + 1), r.compared
+    assert r.ok, r.mismatches[:5]
+
+
+@pytest.fixture(scope="module")
+def broken(macros, tmp_path_factory):
+    """The conventional macro with the only contact of the word driver's input removed
+    (in the driver cell, so in every word line)."""
+    ms, gds, sp = macros["conv"]
+    d = tmp_path_factory.mktemp("broken")
+    ly = db.Layout()
+    ly.read(str(gds))
+    what = damage.lvs_remove_gate_contact(ly, ly.cell("uts_wldrv_x2"), "A")
+    out = atomic_write_gds(ly, d / f"{ms.name}.gds", ly.cell(ms.name))
+    return ms, out, sp, d, what
+
+
+def test_macro_lvs_catches_missing_driver_contact(broken):
+    ms, gds, sp, d, what = broken
+    r = run_lvs(gds, ms.name, sp, d / "lvs")
+    assert not r.match, f"{what}: LVS still says {r.verdict}"
+
+
+def test_macro_bench_catches_missing_driver_contact(broken, model):
+    ms, gds, sp, d, what = broken
+    net = extract(gds, ms.name, d / "pex")
+    r = macro_bench.run(ms, "tt", model["conv"], net, reduced=True, run_dir=d / "bench")
+    assert not r.ok, f"{what}: the bench still matches the model"

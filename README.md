@@ -45,6 +45,11 @@ kit `ihp-sg13g2` under `PDK_ROOT` (default `/opt/pdk`). The project forces
 | `uts_wldrv_x2`, `uts_wldrv_x4` | static word-line drivers, Y = !A (docs/drivers.md) | 5 / 7 sites |
 | `uts_clkbuf_x4` | clock buffer, Y = A | 10 sites |
 | `uts_predec2to4_conv_x1`, `uts_predec2to4_dio_x1` | 2-to-4 predecoder slice (tile): YNi low when A1A0 = i (docs/predecoder.md) | 40 / 52 sites |
+| `uts_dff_conv_x1`, `uts_dff_dio_x1` | TSPC D flip-flop (positive edge), Q (docs/dff.md) | 9 / 13 sites |
+| `uts_dffr_conv_x1`, `uts_dffr_dio_x1` | with async reset RN (active low) | 14 / 17 sites |
+| `uts_dffs_conv_x1`, `uts_dffs_dio_x1` | with async set SN (active low) | 15 / 17 sites |
+| `uts_dffe_conv_x1`, `uts_dffe_dio_x1` | with enable E (E = 0 keeps Q) | 18 / 21 sites |
+| `uts_sdffr_conv_x1`, `uts_sdffr_dio_x1` | scan (SE = 1 loads SI) with async reset RN | 20 / 24 sites |
 | `uts_tiehi`, `uts_tielo` | constant 1 / 0 | 3 sites |
 | `uts_tap` | strong substrate and well tie | 2 sites |
 | `uts_fill1/2/4/8` | filler with contacted ties | 1/2/4/8 sites |
@@ -57,6 +62,8 @@ Verilog module (`lib/uvtspcslice.v`).
 * `docs/slice.md`: the slice's numbers, the tap policy, and which drawing path each
   cell takes (all cells: our klayout.db generator with PDKMaster rules; flexcell cannot
   build a 3.78 um row).
+* `docs/dff.md`: the TSPC flip-flops, their async, enable and scan front ends, and where
+  the diode-stacked technique applies;
 * `docs/or2.md`: the TSPC OR circuits, and why the diode-stacked one is wired as it is;
   `docs/domino.md`: the domino AND2 pair and what the paper's footed diode does at 1.2 V;
   `docs/drivers.md`: the static drivers and the loads they are sized for.

@@ -14,7 +14,7 @@ Size: 3.84 x 3.78 um (8 sites of CoreSite), 14.52 um2. Schematic: [netlists/uts_
 |---|---|---|
 | CLK | input (clock) | 6.63 / 5.90 |
 | A | input | 1.40 / 1.51 |
-| B | input | 1.38 / 1.50 |
+| B | input | 1.38 / 1.49 |
 | X | output (max load 100 fF) | - |
 
 VDD, VSS: Metal1 rails.
@@ -25,7 +25,7 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->X rise (ps) | 132.6 | 203.3 | 90.9 |
+| CLK->X rise (ps) | 132.6 | 203.2 | 90.9 |
 | CLK->X fall (ps) | 71.2 | 105.5 | 53.9 |
 | X rise transition (ps) | 87.7 | 135.2 | 57.2 |
 | X fall transition (ps) | 64.7 | 104.9 | 46.4 |
@@ -42,6 +42,10 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 | leakage 110 C, !A&B (pW) | 1002.6 | 90.9 | 5458.1 |
 | leakage 110 C, A&!B (pW) | 1002.6 | 90.9 | 5458.1 |
 | leakage 110 C, A&B (pW) | 1564.8 | 139.3 | 8515.0 |
+
+## Dynamic-node hold
+
+Slow corner (mos_ss, 1.08 V) at 110 C, every input low, CLK held high after a precharge: leakage through the input branches discharges the dynamic node until the latch flips X. X stays low for 47.4 us (DN 1.138 V one 2 ns period in), so CLK may stay high up to about 47.4 us: the cell works down to 11 kHz at 50 % duty.
 
 ## Against sg13g2_or2_1 (after extraction, one bench, tt)
 

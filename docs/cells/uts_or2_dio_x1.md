@@ -12,9 +12,9 @@ Size: 5.28 x 3.78 um (11 sites of CoreSite), 19.96 um2. Schematic: [netlists/uts
 
 | pin | direction | capacitance tt (fF, rise/fall) |
 |---|---|---|
-| CLK | input (clock) | 7.79 / 6.90 |
+| CLK | input (clock) | 7.77 / 6.89 |
 | A | input | 1.26 / 1.51 |
-| B | input | 1.32 / 1.50 |
+| B | input | 1.31 / 1.48 |
 | X | output (max load 100 fF) | - |
 
 VDD, VSS: Metal1 rails.
@@ -42,6 +42,10 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 | leakage 110 C, !A&B (pW) | 562.2 | 50.2 | 3294.1 |
 | leakage 110 C, A&!B (pW) | 562.2 | 50.2 | 3294.1 |
 | leakage 110 C, A&B (pW) | 565.4 | 50.3 | 3309.1 |
+
+## Dynamic-node hold
+
+Slow corner (mos_ss, 1.08 V) at 110 C, every input low, CLK held high after a precharge: leakage through the input branches discharges the dynamic node until the latch flips X. X stays low for 73.4 us (DN 1.150 V one 2 ns period in), so CLK may stay high up to about 73.4 us: the cell works down to 7 kHz at 50 % duty.
 
 ## Against sg13g2_or2_1 (after extraction, one bench, tt)
 

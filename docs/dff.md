@@ -1,0 +1,70 @@
+# TSPC D flip-flops
+
+Ten cells: five front ends, each with a conventional and a diode-stacked stage 2.
+
+| cell | pins | function |
+|---|---|---|
+| `uts_dff_{conv,dio}_x1` | CLK D Q | Q takes D at the rising edge |
+| `uts_dffr_{conv,dio}_x1` | CLK D RN Q | RN = 0 clears Q at once, in either clock phase |
+| `uts_dffs_{conv,dio}_x1` | CLK D SN Q | SN = 0 sets Q at once, in either clock phase |
+| `uts_dffe_{conv,dio}_x1` | CLK D E Q | E = 1 loads D, E = 0 keeps Q |
+| `uts_sdffr_{conv,dio}_x1` | CLK D SI SE RN Q | SE = 1 loads SI, SE = 0 loads D; RN clears |
+
+The schematics are in `netlists/` (written by hand, every added device explained in
+its comments), the layouts in `src/uvtspcslice/cells/dff.py` (stick plans in its
+docstring).
+
+## Circuit
+
+The Yuan-Svensson true-single-phase flop plus a static output inverter:
+
+* **stage 1**, a clocked p-stage, transparent while CLK is low: N1 = !D;
+* **stage 2**, precharged while CLK is low, evaluated at the rising edge: N2 = !N1;
+* **stage 3**, an n-latch: QB = !N2 while CLK is high, held (dynamic) while CLK is low;
+* **output** Q = !QB.
+
+Stage 2 is sized wide so that N2 falls before the stage-3 stack pulls QB far down (the
+classic TSPC glitch when D = 0 at the edge): after extraction the held Q moves by at
+most 46 mV.
+
+Front ends:
+
+* **reset** (RN): MPR2/MNR2 force QB high and open its pull-down; MPR1/MNR1 also force
+  N1 high, which keeps N2 discharged, so releasing RN while CLK is high leaves Q = 0 until
+  the next edge.
+* **set** (SN): a select inverter makes S = !SN; S forces N1 and QB low. N2 is held high
+  by a small keeper gated by QB instead of an SN pull-up, which keeps SN out of stage 2;
+  without it, releasing SN while CLK is high makes Q revert.
+* **enable** and **scan**: the 2:1 mux is merged into stage 1 as a clocked AOI22,
+  N1 = !(E.D + !E.Q) or !(SE.SI + !SE.D), the select inverter as real devices (a separate
+  transmission-gate mux does not route in Metal1 and GatPoly on this row).
+
+The reset, set and enable flops need one net to cross the whole cell (RN, S, or Q fed
+back to the mux): it is one Metal2 strap; the LEF lists it as an obstruction, and every
+pin keeps a Via1 landing clear of it.
+
+## Where the diode-stacked technique applies
+
+Only stage 2 has what the technique works on: a precharged dynamic node over an
+evaluation stack and a clocked footer. In the `dio` cells stage 2 is the diode-stacked
+stage of `uts_or2_dio_x1`: precharge TPP, the input NMOS from N2 to NN, the diode pair
+TLN/TLP between NN and the footer node NF, the footer TEN and the stacked TS1/TS2. Stage
+1 is a clocked p-stage (no precharge), stage 3 an n-latch whose node is driven in one
+phase and held in the other, and the output inverter is static: none has a footed
+evaluation stack to put the diodes on, so they are the same in both variants.
+
+## Timing model
+
+Liberty `ff` groups: `next_state` over the data pins (and IQ for the enable flop),
+`clear` / `preset` for the async pins; setup and hold of every data pin (rise and
+fall; for a pin that steers Q through an inverter, like SE, both polarities are
+measured and the larger kept), recovery and removal of RN/SN, the clear/preset arcs,
+CLK->Q tables, internal power, leakage per static state with the storage nodes held at
+their logical values (`characterize_ff.py`).
+
+## Lowest clock frequency
+
+A TSPC flop stores its state on dynamic nodes: with the clock stopped it keeps Q only as
+long as those nodes hold. Each datasheet states, at the slow corner and 110 C, how long Q
+holds with the clock stopped low and high, and the lowest 50 %-duty clock frequency that
+follows.

@@ -456,7 +456,8 @@ def front_aoi(c: Canvas, scan: bool, dio: bool) -> dict:
     if scan:
         pin_bar(c, b1, xB1 - 0.085, Y_NP, 1.37, 1.79, xvss + 0.1, xB2 - 0.3)
     else:
-        out["via"] = (xB1 - 0.085, 1.62)
+        # the Q feedback strap (1.43..1.63) leaves CLK's bar free from 1.84 up
+        out["via"] = (xB1 - 0.085, 1.53)
     if scan:
         xnr, xn_n1 = g[4], d[5]
         xpr = pbch["g"][3]

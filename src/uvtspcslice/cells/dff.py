@@ -61,7 +61,8 @@ Y_PP = 2.29              # PMOS-side gate contacts (above the CLK line)
 Y_N1 = 1.11              # Metal1 lane over the NMOS
 Y_TOP = 3.25             # Metal1 lane under the VDD rail (only where no VDD strap crosses)
 Y_N2 = 1.55              # N2 wire into stage 3
-Y_M2 = 1.80              # Metal2 strap (RN, Q feedback)
+Y_M2 = 1.98              # Metal2 strap (RN): 0.21 above a Via1 landing on the low end
+                         # of the D and CLK pin bars (1.37..1.66)
 Y_M2S = 2.03             # Metal2 strap in the set flops (S)
 
 # widths (um)
@@ -542,15 +543,24 @@ def latch(c: Canvas, x03: float, f: dict, reset: bool) -> dict:
     xqv = xQBc - 0.085
     c.poly(xQBc - HL, nb(w["n6"]), xQBc + HL, pb(w["p4"]))
     c.pcont(xqv, y_qbc, "v")
-    c.wire([(xn_qb, 0.8), (xn_qb, y_qbn), (xqv, y_qbn), (xqv, y_qbp), (xp_qb, y_qbp),
-            (xp_qb, pb(w["p4"]) + 0.2)])
     out = {"x1": m["x1"], "q": xn_q}
-    if reset:
-        c.wire([(xp_qb2, 3.0), (xp_qb2, y_qbp)])
+    if not reset:
+        c.wire([(xn_qb, 0.8), (xn_qb, y_qbn), (xqv, y_qbn), (xqv, y_qbp), (xp_qb, y_qbp),
+                (xp_qb, pb(w["p4"]) + 0.2)])
+    else:
+        # The RN via (strap at Y_M2) sits on the RN column under a QB lane raised to
+        # 2.40 from xp_qb past xp_qb2 (MPR2 is narrow: its diffusion starts high); the
+        # lane drops back to 2.30 before the output inverter's VDD contact.
+        y_hi, xj = 2.40, xRN + 0.43
+        c.wire([(xn_qb, 0.8), (xn_qb, y_qbn), (xqv, y_qbn), (xqv, y_qbp), (xj, y_qbp),
+                (xj, y_hi), (xp_qb, y_hi), (xp_qb, pb(w["p4"]) + 0.2)])
+        c.wire([(xp_qb2, 3.0), (xp_qb2, y_hi)])
         c.poly(xRN - HL, nb(wn4), xRN + HL, pb(w["pr"]))
-        c.pcont(xRN + 0.085, Y_M2, "v")
-        c.m1(xRN + 0.085 - 0.105, Y_M2 - 0.23, xRN + 0.085 + 0.105, Y_M2 + 0.23)
-        out["via"] = xRN + 0.085
+        xv = xRN
+        c.pcont(xv, Y_M2, "v")
+        # Metal1 pad 0.30 x 0.31 (M1.d), 0.18 below the raised lane
+        c.m1(xv - 0.15, y_hi - 0.08 - 0.18 - 0.31, xv + 0.15, y_hi - 0.08 - 0.18)
+        out["via"] = xv
     c.wire([(xn_q, 0.8), (xn_q, 3.1)])
     out_pin(c, "Q", xn_q, xQBc + 0.005, 2.62, 3.18)
     return out

@@ -28,7 +28,9 @@ Drawing conventions (all blocks):
     y=0.69 under NMOS contacts kept high.
   * The reset, set and enable flops need one net to cross the whole cell (RN from stage
     1 to stage 3, S from the select inverter to stage 3, Q back to the enable mux): that
-    net is one Metal2 strap with a Via1 at each end. No other Metal2 is used.
+    net is one Metal2 strap with a Via1 at each end. No other Metal2 is used. The strap's
+    y leaves every pin bar it crosses (D, CLK) a 0.29 um Via1 landing 0.21 um clear of
+    it (pin access for a router; /work/pinaccess_check.py).
 
 Stick plans (left to right; |G| a gate, ~n an uncontacted stack node):
   plain/reset, conv (reset adds the bracketed parts):
@@ -499,7 +501,8 @@ def latch(c: Canvas, x03: float, f: dict, reset: bool) -> dict:
 
     The N2 column is whole (the CLK line ends at MN4); QB runs along 1.11 from the
     NMOS and along 2.30 from the PMOS to a vertical left of the QB column. Reset: MNR2
-    sits under MPR2 on one whole RN column, whose gate contact takes the Metal2 via."""
+    sits under MPR2 on one whole RN column, whose gate contact takes the Metal2 via at
+    Y_M2; the PMOS QB lane is raised to 2.40 over that via's Metal1 pad."""
     w = W
     wn4 = w["nr2"] if reset else w["n4"]
     if reset:

@@ -5,9 +5,9 @@ SETUP   := .venv/.setup-done
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup gds views views-check png test drc lvs sim dc xor sta check report bench clean
+.PHONY: all setup gds views views-check macro png test drc lvs sim dc xor sta check report bench benchmark clean
 
-all: setup gds views png
+all: setup gds views macro png
 
 setup:
 	@setup/setup.sh
@@ -46,7 +46,16 @@ check: $(SETUP)
 report: $(SETUP)
 	$(PY) -m uvtspcslice report
 
-bench: $(SETUP)
+# the decoder macros: GDS, composed schematic, characterization, LEF/Liberty/Verilog
+macro: $(SETUP) gds
+	$(PY) -m uvtspcslice macro
+
+# the reviewer's benches: full acceptance bench of the macros (tt, ss) -> reports/macro.md
+bench: $(SETUP) gds
+	$(PY) -m uvtspcslice macro-bench
+
+# wall time of the test stages (speed benchmark)
+benchmark: $(SETUP)
 	$(PY) scripts/bench_test_time.py
 
 clean:

@@ -52,12 +52,31 @@ def test_macro_lvs_matches_composed_schematic(macros, variant):
     assert r.match, f"{r.verdict} (log {r.log})"
 
 
+def _bench(args):
+    variant, corner, gds, model_path, run_dir = args
+    ms = MacroSpec(5, variant)
+    net = extract(gds, ms.name, run_dir / "pex")
+    return (variant, corner), macro_bench.run(ms, corner, model_path, net, reduced=True,
+                                              run_dir=run_dir / "bench")
+
+
+@pytest.fixture(scope="module")
+def benches(macros, model, tmp_path_factory):
+    """The reduced acceptance bench of both variants at tt and ss, and of the broken
+    macro, run side by side (one ngspice process each)."""
+    import os
+    from concurrent.futures import ProcessPoolExecutor
+    d = tmp_path_factory.mktemp("bench")
+    jobs = [(v, c, macros[v][1], model[v], d / f"{v}_{c}") for v in VARIANTS for c in ("tt", "ss")]
+    with ProcessPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as ex:
+        return dict(ex.map(_bench, jobs))
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_macro_bench_matches_model(macros, model, variant, corner):
-    ms, gds, _ = macros[variant]
-    net = extract(gds, ms.name, macro_dir(ms) / "pex")
-    r = macro_bench.run(ms, corner, model[variant], net, reduced=True)
+def test_macro_bench_matches_model(benches, variant, corner):
+    r = benches[(variant, corner)]
+    ms = MacroSpec(5, variant)
     assert r.compared >= 20 * (ms.words + 1), r.compared
     assert r.ok, r.mismatches[:5]
 

@@ -8,6 +8,9 @@
             Liberty files (what `make test` does for one sampled cell per corner)
   png       build/png/<cell>.png pictures, docs/ pictures
   drc | lvs | sim | dc | xor   one check; exit 1 if any row fails
+  macro     the decoder macros: GDS + composed schematic (build/macro/), characterization,
+            lib/uvtspcslice_macros.{lef,v} and lib/uvtspcslice_macros__<corner>.lib
+  macro-bench   full acceptance benches of the macros at tt and ss, reports/macro.md
   check     all checks
   report    all checks, then reports/cells.md
 """
@@ -22,6 +25,15 @@ from . import pdk
 def _table(rows) -> None:
     for r in rows:
         print(f"{'ok  ' if r.ok else 'FAIL'} {r.check:7s} {r.cell:22s} {r.detail}")
+
+
+def _kit_decoder():
+    """The kit-cell decoder's figures, if its flow run exists (benches/kit_decoder.py)."""
+    try:
+        from .benches import kit_decoder
+    except ImportError:
+        return None
+    return kit_decoder.figures()
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -72,6 +84,19 @@ def main(argv: list[str] | None = None) -> int:
                       + ("equals the regenerated one" if not d else "; ".join(d[:3])))
                 bad += bool(d)
             return 1 if bad else 0
+        if cmd == "macro":
+            from . import macro_views
+            print("== decoder macros: build, extract, characterize", flush=True)
+            macro_views.characterize_all()
+            for p_ in macro_views.write_views():
+                print(p_)
+            return 0
+        if cmd == "macro-bench":
+            from . import macro_report
+            res = macro_report.run_all()
+            print(macro_report.write_report(res, _kit_decoder()))
+            return 0 if all(b["ok"] and r["drc"] == 0 and r["lvs"] == "match"
+                            for r in res.values() for b in r["bench"].values()) else 1
         if cmd == "png":
             from .docs import pictures
             pictures(names)

@@ -405,16 +405,12 @@ def states(spec: CellSpec) -> list[tuple[int, dict[str, int], int]]:
 
 def storage_nodes(text: str, spec: CellSpec) -> dict[str, str]:
     """The TSPC flop's storage nodes in a netlist: QB (the output inverter's input), N2
-    (the gate of QB's non-async pull-up: the precharged stage-2 node) and N1 (the stage-2
-    input: the gate of the non-clock NMOS on N2)."""
-    from .netlist import devices, latch_input
+    (the precharged stage-2 node: the far side of the only clocked PMOS on VDD) and N1
+    (the stage-2 input: the gate of the non-clock NMOS on N2)."""
+    from .netlist import devices, latch_input, precharge_node
     ports = set(spec.pins)
     qb = latch_input(text, spec.name, "Q")
-    n2 = {g for d, g, s_, b, m in devices(text, spec.name)
-          if "pmos" in m and {d, s_} == {qb, "VDD"} and g not in ports}
-    if len(n2) != 1:
-        raise ValueError(f"{spec.name}: stage-2 node not found (pull-ups of QB: {sorted(n2)})")
-    n2 = n2.pop()
+    n2 = precharge_node(text, spec.name, spec.clock)      # stage 2's precharge PMOS
     n1 = {g for d, g, s_, b, m in devices(text, spec.name)
           if "nmos" in m and n2 in (d, s_) and g != spec.clock and g not in ports and g != n2}
     if len(n1) != 1:

@@ -195,11 +195,17 @@ class Builder:
             lo, hi = lo - g, hi + g
         self.box(LAYER[m], lo, y - MW / 2, hi, y + MW / 2)
 
-    def vseg(self, m: str, x: float, y0: float, y1: float):
-        lo, hi = min(y0, y1) - HV - 0.05, max(y0, y1) + HV + 0.05
+    @staticmethod
+    def seg_extent(a: float, b: float) -> tuple[float, float]:
+        """Extent of a line between two via centres: end caps, then the minimum area."""
+        lo, hi = min(a, b) - HV - 0.05, max(a, b) + HV + 0.05
         if hi - lo < MIN_LEN:
             g = (MIN_LEN - (hi - lo)) / 2
             lo, hi = lo - g, hi + g
+        return lo, hi
+
+    def vseg(self, m: str, x: float, y0: float, y1: float):
+        lo, hi = self.seg_extent(y0, y1)
         self.box(LAYER[m], x - MW / 2, lo, x + MW / 2, hi)
 
     def label(self, m: str, name: str, x0, y0, x1, y1):
@@ -297,7 +303,8 @@ class Builder:
         if inst is None:
             return True
         yv, have = self._via_y(inst, x, bar, y3)
-        lo, hi = min(yv, y3) - HV - 0.05 - 0.21, max(yv, y3) + HV + 0.05 + 0.21
+        lo, hi = self.seg_extent(yv, y3)
+        lo, hi = lo - 0.21, hi + 0.21
         for (a, b, c, d) in self.inner(inst, "M2"):
             if have and a <= x <= c and b <= yv <= d:
                 continue                          # the pin's own strap, on the cell's Via1

@@ -101,7 +101,7 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
                  f"alter @VEN[pwl] = [ {_pwl(en)} ]", "alter @VSE[pwl] = [ 0n 0 1n 0 ]",
                  "alter @VSI[pwl] = [ 0n 0 1n 0 ]"]
             c += [f"alter @VA{k}[pwl] = [ {_pwl(addr[f'A{k}'])} ]" for k in range(ms.bits)]
-            c += [f"alter Cw{w} {cl:.6g}p" for w in range(ms.words)]
+            c += [f"alter Cw{w} {cl:.6g}p" for w in range(ms.words)] + [f"alter Cso {cl:.6g}p"]
             # WL[a] rises after edge 2 (register took a at edge 1), falls after edge 3
             t2, t3 = edges[2], edges[3]
             c += ["tran 5p 12n",
@@ -114,7 +114,12 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
                   f"meas tran sr when v(SO)={v/2} rise=1 td={edges[1] - 0.2:.6g}n",
                   f"meas tran sf when v(SO)={v/2} fall=1 td={edges[3] - 0.2:.6g}n",
                   f"meas tran ci when v(Xdut.CLKR)={v/2} rise=1 td={edges[4] - 0.2:.6g}n",
-                  f"echo R m{i}_{j} $&tr $&tf $&r2 $&r8 $&f8 $&f2 $&sr $&sf $&ci", "destroy all"]
+                  f"meas tran s2r when v(SO)={0.2*v} rise=1 td={edges[1] - 0.2:.6g}n",
+                  f"meas tran s8r when v(SO)={0.8*v} rise=1 td={edges[1] - 0.2:.6g}n",
+                  f"meas tran s8f when v(SO)={0.8*v} fall=1 td={edges[3] - 0.2:.6g}n",
+                  f"meas tran s2f when v(SO)={0.2*v} fall=1 td={edges[3] - 0.2:.6g}n",
+                  f"echo R m{i}_{j} $&tr $&tf $&r2 $&r8 $&f8 $&f2 $&sr $&sf $&ci $&s2r $&s8r $&s8f $&s2f",
+                  "destroy all"]
             cases += c
     text = _deck(ms, netlist, corner, cases)
     run_deck(text, run_dir, "timing", meas_may_fail=True, timeout=7200)
@@ -125,7 +130,7 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
             res[t[1]] = [float(x) for x in t[2:]]
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     ch.wl = {k: [[0.0] * len(MLOADS) for _ in MSLEWS] for k in keys}
-    ch.so = {k: [[0.0] * len(MLOADS) for _ in MSLEWS] for k in ("cell_rise", "cell_fall")}
+    ch.so = {k: [[0.0] * len(MLOADS) for _ in MSLEWS] for k in keys}
     ch.insertion = [0.0] * len(MSLEWS)
     for i, s in enumerate(MSLEWS):
         edges = [P / 2 + k * P for k in range(6)]
@@ -134,13 +139,15 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
             if r is None or min(r) < -1e29:
                 raise RuntimeError(f"{ms.name} {corner_name}: timing point slew {s} load {cl} "
                                    f"did not switch (see {run_dir}/timing.log)")
-            tr, tf, r2, r8, f8, f2, sr, sf, ci = r
+            tr, tf, r2, r8, f8, f2, sr, sf, ci, s2r, s8r, s8f, s2f = r
             ch.wl["cell_rise"][i][j] = tr * 1e9 - edges[2]
             ch.wl["cell_fall"][i][j] = tf * 1e9 - edges[3]
             ch.wl["rise_transition"][i][j] = (r8 - r2) * 1e9
             ch.wl["fall_transition"][i][j] = (f2 - f8) * 1e9
             ch.so["cell_rise"][i][j] = sr * 1e9 - edges[1]
             ch.so["cell_fall"][i][j] = sf * 1e9 - edges[3]
+            ch.so["rise_transition"][i][j] = (s8r - s2r) * 1e9
+            ch.so["fall_transition"][i][j] = (s2f - s8f) * 1e9
             ch.insertion[i] = ci * 1e9 - edges[4]
     # pin capacitances: charge from each input's source over a 50 ps edge
     cases = []

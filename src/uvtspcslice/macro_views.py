@@ -112,3 +112,158 @@ DIVIDERCHAR "/" ;
 
 def lef(macros: list[MacroSpec]) -> str:
     return HEADER + "\n".join(lef_text(m) for m in macros) + "END LIBRARY\n"
+
+
+# --- Liberty ----------------------------------------------------------------------
+
+def liberty_text(corner: str, chars: list) -> str:
+    """One Liberty library holding the decoder macros' timing models at a corner."""
+    from .macro_char import MLOADS, MSLEWS
+    from .sim import CORNERS
+    from .views.liberty import fmt
+    c = CORNERS[corner]
+    name = f"uvtspcslice_macros_{c.liberty}"
+    idx = lambda v: '"' + ", ".join(fmt(x) for x in v) + '"'
+
+    def table(kind, tmpl, vals, ind="        "):
+        rows = [", ".join(fmt(x) for x in r) for r in vals]
+        out = [f"{ind}{kind} ({tmpl}) {{", f"{ind}  index_1 ({idx(MSLEWS)});", f"{ind}  index_2 ({idx(MLOADS)});",
+               f"{ind}  values ( \\"]
+        out += [f'{ind}    "{r}"' + (", \\" if k < len(rows) - 1 else " \\") for k, r in enumerate(rows)]
+        return out + [f"{ind}  );", f"{ind}}}"]
+
+    def scalar(kind, val, ind="        "):
+        return [f"{ind}{kind} (scalar) {{", f'{ind}  values ("{fmt(val)}");', f"{ind}}}"]
+
+    L = [f"/* uvtspcslice decoder macros, {c.label}: timing models from ngspice runs of the",
+         "   Magic-extracted macros (uvtspcslice.macro_char; generated, do not edit).",
+         "   Input setup/hold/recovery/removal: the register flop's characterized constraints",
+         "   shifted by the clock insertion delay measured on the extracted macro. */",
+         f"library ({name}) {{", "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);",
+         '  current_unit : "1uA";', '  leakage_power_unit : "1pW";', '  time_unit : "1ns";',
+         '  voltage_unit : "1V";', "  input_threshold_pct_fall : 50;", "  input_threshold_pct_rise : 50;",
+         "  output_threshold_pct_fall : 50;", "  output_threshold_pct_rise : 50;",
+         "  slew_derate_from_library : 1;", "  slew_lower_threshold_pct_fall : 20;",
+         "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_upper_threshold_pct_rise : 80;", "  nom_process : 1;",
+         f"  nom_temperature : {fmt(c.temp)};", f"  nom_voltage : {fmt(c.vdd)};",
+         f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {fmt(c.temp)};",
+         f"    voltage : {fmt(c.vdd)};", "  }", f"  default_operating_conditions : {name};",
+         "  lu_table_template (MDELAY) {", "    variable_1 : input_net_transition;",
+         "    variable_2 : total_output_net_capacitance;", f"    index_1 ({idx(MSLEWS)});",
+         f"    index_2 ({idx(MLOADS)});", "  }"]
+    for ms, ch, leak in chars:
+        L += [f"  type ({ms.name}_WL) {{", "    base_type : array;", "    data_type : bit;",
+              f"    bit_width : {ms.words};", f"    bit_from : {ms.words - 1};", "    bit_to : 0;",
+              "    downto : true;", "  }"]
+    from . import slice as S
+    from .macro import build
+    for ms, ch, leak in chars:
+        b = build(ms)
+        L += [f"  cell ({ms.name}) {{", f"    area : {fmt(b.width * b.rows * S.HEIGHT)};",
+              "    dont_touch : true;", "    dont_use : true;", f"    cell_leakage_power : {fmt(leak * 1000)};"]
+        L += ["    pin (CLK) {", '      direction : "input";', "      clock : true;",
+              f"      capacitance : {fmt(ch.caps['CLK'])};", "    }"]
+        for p in ["SI", "SE"] + ms.flops():
+            L += [f"    pin ({p}) {{", '      direction : "input";', f"      capacitance : {fmt(ch.caps[p])};"]
+            for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
+                v = ch.constraints[f"{p}:{kind}"]
+                L += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {ttype};"]
+                L += scalar("rise_constraint", v) + scalar("fall_constraint", v)
+                L += ["      }"]
+            L += ["    }"]
+        L += ["    pin (RN) {", '      direction : "input";', f"      capacitance : {fmt(ch.caps['RN'])};"]
+        for kind, ttype in (("recovery", "recovery_rising"), ("removal", "removal_rising")):
+            L += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {ttype};"]
+            L += scalar("rise_constraint", ch.constraints[f"RN:{kind}"])
+            L += ["      }"]
+        L += ["    }", "    pin (SO) {", '      direction : "output";', "      timing () {",
+              '        related_pin : "CLK";', "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            L += table(k, "MDELAY", ch.so[k])
+        L += ["      }", "    }"]
+        L += [f"    bus (WL) {{", f"      bus_type : {ms.name}_WL;", '      direction : "output";',
+              f"      max_capacitance : {fmt(MLOADS[-1])};", "      timing () {", '        related_pin : "CLK";',
+              "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            L += table(k, "MDELAY", ch.wl[k])
+        L += ["      }", "    }", "  }"]
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+# --- all views of the macros ------------------------------------------------------------
+
+MACROS = [MacroSpec(5, "conv"), MacroSpec(5, "dio")]
+
+
+def _char_job(args):
+    from .macro import macro_dir
+    from .macro_char import char_path, measure
+    name_bits, variant, corner = args
+    ms = MacroSpec(name_bits, variant)
+    ch = measure(ms, macro_dir(ms) / "pex" / f"{ms.name}.pex.spice", corner,
+                 macro_dir(ms) / "char" / corner)
+    ch.save(char_path(ms, corner))
+    return ms.name, corner
+
+
+def characterize_all(corners=("tt", "ss", "ff")) -> None:
+    """Extract each macro and characterize it at every corner, in parallel."""
+    import os
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+    from .macro import macro_dir, write
+    from .verify.extract import extract
+    for ms in MACROS:
+        gds, _ = write(ms)
+        extract(gds, ms.name, macro_dir(ms) / "pex")
+    jobs = [(ms.bits, ms.variant, c) for ms in MACROS for c in corners]
+    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as ex:
+        futs = [ex.submit(_char_job, j) for j in jobs]
+        for i, f in enumerate(as_completed(futs), 1):
+            n, c = f.result()
+            print(f"  [{i}/{len(jobs)}] characterized {n} at {c}", flush=True)
+
+
+def idle_leakage(ms: MacroSpec) -> float:
+    """nW, from the last full acceptance bench at tt (benches write result.json)."""
+    import json
+    from .macro import macro_dir
+    f = macro_dir(ms) / "bench_tt" / "result.json"
+    return json.loads(f.read_text())["leakage"] if f.exists() else float("nan")
+
+
+def write_views(corners=("tt", "ss", "ff")) -> list[Path]:
+    """lib/uvtspcslice_macros.lef, lib/uvtspcslice_macros.v and
+    lib/uvtspcslice_macros__<corner>.lib from the stored characterization."""
+    from . import LIB
+    from .macro_char import MacroChar, char_path
+    from .macro_model import verilog
+    from .sim import CORNERS
+    from .util import atomic_write
+    out = [atomic_write(LIB / "uvtspcslice_macros.lef", lef(MACROS))]
+    chars = {c: [(ms, MacroChar.load(char_path(ms, c)), _leak(ms, c)) for ms in MACROS] for c in corners}
+    for c in corners:
+        out.append(atomic_write(LIB / f"uvtspcslice_macros__{CORNERS[c].liberty}.lib", liberty_text(c, chars[c])))
+    mods = ["// uvtspcslice decoder macros: behavioural models (generated by uvtspcslice.macro_views;",
+            "// do not edit). Specify numbers from the typical characterization.", "`timescale 1ns/1ps", ""]
+    for ms, ch, _ in chars["tt"]:
+        t = {"clk_wl_rise": ch.wl["cell_rise"][1][1], "clk_wl_fall": ch.wl["cell_fall"][1][1],
+             "clk_so": max(ch.so["cell_rise"][1][0], ch.so["cell_fall"][1][0]),
+             "setup": max(v for k, v in ch.constraints.items() if k.endswith(":setup")),
+             "hold": max(v for k, v in ch.constraints.items() if k.endswith(":hold")),
+             "recovery": ch.constraints["RN:recovery"], "removal": ch.constraints["RN:removal"]}
+        mods.append(verilog(ms, {k: round(v, 4) for k, v in t.items()}))
+    out.append(atomic_write(LIB / "uvtspcslice_macros.v", "\n".join(mods)))
+    return out
+
+
+def _leak(ms: MacroSpec, corner: str) -> float:
+    """Idle leakage (nW) measured by the bench at this corner, if it ran; else the tt one."""
+    import json
+    from .macro import macro_dir
+    for c in (corner, "tt"):
+        f = macro_dir(ms) / f"bench_{c}" / "result.json"
+        if f.exists():
+            return json.loads(f.read_text())["leakage"]
+    return 0.0

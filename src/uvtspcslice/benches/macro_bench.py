@@ -15,7 +15,8 @@ unselected word line shows at the rising edge, and idle leakage (clock stopped l
 after the sweep, mean supply current over the last 20 ns of 60 ns).
 
 `reduced=True` keeps the reset, eight sweep addresses, four enable cycles and the scan
-shift: the vector set CI runs (the full set runs in `make bench`).
+shift, and idles 10 ns (its leakage figure is then only indicative): the vector set CI
+runs, because the full set takes about 5 min a run on one core (`make bench` runs it).
 """
 from __future__ import annotations
 
@@ -189,18 +190,20 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
     vecs = vectors(ms, reduced)
     run_dir = run_dir or macro_dir(ms) / f"bench_{corner_name}{'_reduced' if reduced else ''}"
     netlist = netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"
-    d, figs = spice_run(ms, netlist, corner_name, vecs, run_dir, P)
+    d, figs = spice_run(ms, netlist, corner_name, vecs, run_dir, P,
+                        idle=10e-9 if reduced else 60e-9)
     md = model_run(ms, vecs, run_dir, model, P)
     v = CORNERS[corner_name].vdd
     t = d["time"]
     bad = []
     n = 0
+    when = {(kk, pp): tt for kk, pp, tt in samples(len(vecs), P)}
     for key, want in sorted(md.items()):
         k, ph, o = key
         if k < skip:
             continue
         col = o if o == "SO" else o.replace("[", "_").replace("]", "")
-        val = float(np.interp(dict(((kk, pp), tt) for kk, pp, tt in samples(len(vecs), P))[(k, ph)], t, d[col]))
+        val = float(np.interp(when[(k, ph)], t, d[col]))
         got = "1" if val > 0.7 * v else "0" if val < 0.3 * v else "x"
         n += 1
         if want not in "01" or got != want:

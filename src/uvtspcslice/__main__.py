@@ -95,6 +95,8 @@ def main(argv: list[str] | None = None) -> int:
             from . import macro_report
             res = macro_report.run_all()
             print(macro_report.write_report(res, _kit_decoder()))
+            for p_ in macro_report.write_datasheets(res):
+                print(p_)
             return 0 if all(b["ok"] and r["drc"] == 0 and r["lvs"] == "match"
                             for r in res.values() for b in r["bench"].values()) else 1
         if cmd == "png":

@@ -40,3 +40,9 @@ def pictures(names: list[str] | None = None) -> None:
         g = atomic_write_gds(ly, BUILD / "gds" / "slice_demo.gds", ly.cell("slice_demo"))
         png(g, IMG / "slice.png", width=900)
         print(f"  {IMG / 'slice.png'}")
+        from .macro import write
+        from .macro_views import MACROS
+        for ms in MACROS:
+            g, _ = write(ms)
+            png(g, IMG / f"{ms.name}.png", width=700)
+            print(f"  {IMG / (ms.name + '.png')}")

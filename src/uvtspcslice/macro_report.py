@@ -88,3 +88,55 @@ def write_report(res: dict, kit: dict | None = None) -> Path:
           "edge the row gates' latches pull X down until the dynamic node has discharged (the TSPC "
           "n-latch glitch), and the word driver passes part of it on.", ""]
     return atomic_write(REPORTS / "macro.md", "\n".join(L))
+
+
+def write_datasheets(res: dict) -> list[Path]:
+    """docs/macros/<macro>.md: one page per macro (from the bench results and the stored
+    characterization)."""
+    from . import ROOT
+    from .macro_char import MLOADS, MSLEWS, MacroChar, char_path
+    from .macro_views import MACROS
+    from .sim import CORNERS
+    out = []
+    for ms in MACROS:
+        r = res.get(ms.name)
+        if r is None:
+            continue
+        L = [f"# {ms.name}", "",
+             f"{ms.bits}-to-{ms.words} line decoder macro, "
+             f"{'conventional' if ms.variant == 'conv' else 'diode-stacked'} TSPC cells, with a scan-able "
+             "input register (docs/macro.md).", "",
+             f"Size {r['width']:.2f} x {r['height']:.2f} um ({r['area']:.0f} um2). Kit DRC items: {r['drc']}; "
+             f"kit LVS: {r['lvs']}. Views: `lib/uvtspcslice_macros.lef`, `lib/uvtspcslice_macros__*.lib`, "
+             "`lib/uvtspcslice_macros.v`.", "",
+             f"![{ms.name}](../img/{ms.name}.png)", "",
+             "## Timing (from the extracted macro, CLK slew 0.15 ns, 25 fF per word line)", "",
+             "| quantity | " + " | ".join(f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS) + " |",
+             "|---" * (len(CORNERS) + 1) + "|"]
+        chars = {}
+        for c in CORNERS:
+            p = char_path(ms, c)
+            if p.exists():
+                chars[c] = MacroChar.load(p)
+        if chars:
+            rows = [("CLK->WL rise (ps)", lambda ch: f"{ch.wl['cell_rise'][1][1] * 1000:.0f}"),
+                    ("CLK->WL fall (ps)", lambda ch: f"{ch.wl['cell_fall'][1][1] * 1000:.0f}"),
+                    ("WL rise transition (ps)", lambda ch: f"{ch.wl['rise_transition'][1][1] * 1000:.0f}"),
+                    ("CLK->SO rise (ps)", lambda ch: f"{ch.so['cell_rise'][1][1] * 1000:.0f}"),
+                    ("clock insertion delay to the register (ps)", lambda ch: f"{ch.insertion[1] * 1000:.0f}"),
+                    ("setup A / EN (ps)", lambda ch: f"{ch.constraints['A0:setup'] * 1000:.0f}"),
+                    ("hold A / EN (ps)", lambda ch: f"{ch.constraints['A0:hold'] * 1000:.0f}"),
+                    ("RN recovery (ps)", lambda ch: f"{ch.constraints['RN:recovery'] * 1000:.0f}"),
+                    ("CLK pin capacitance (fF)", lambda ch: f"{ch.caps['CLK'] * 1000:.1f}")]
+            for label, f in rows:
+                L.append(f"| {label} | " + " | ".join(f(chars[c]) if c in chars else "-" for c in CORNERS) + " |")
+        L += ["", "## Acceptance bench (extracted macro vs Icarus model, 500 MHz)", "",
+              "| corner | samples matching | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch (mV) | idle leakage (nW) |",
+              "|---|---|---|---|---|---|"]
+        for c, b in r["bench"].items():
+            L.append(f"| {c} | {b['compared'] - len(b['mismatches'])}/{b['compared']} | "
+                     f"{b['delay_rise'] * 1000:.0f} / {b['delay_rise_max'] * 1000:.0f} | {b['energy_per_cycle']:.3f} | "
+                     f"{b['glitch'] * 1000:.0f} | {b['leakage']:.1f} |")
+        L.append("")
+        out.append(atomic_write(ROOT / "docs" / "macros" / f"{ms.name}.md", "\n".join(L)))
+    return out

@@ -70,7 +70,9 @@ Verilog module (`lib/uvtspcslice.v`).
 * `docs/cells/<cell>.md`: one-page datasheets.
 * `reports/cells.md`: per cell, size, kit DRC items, kit LVS verdict, extracted
   simulation vs model at tt and ss, XOR against the kit (`make report`).
-* `reports/bench*.md`: wall time of each check stage (`make bench`).
+* `docs/macro.md`, `reports/macro.md`: the 5-to-32 decoder macros and their acceptance
+  figures (`make macro` builds their views, `make bench` runs the full acceptance bench).
+* `reports/bench*.md`: wall time of each check stage (`make benchmark`).
 
 ## Views (`lib/`, committed; `make views` regenerates them)
 
@@ -79,9 +81,14 @@ Verilog module (`lib/uvtspcslice.v`).
 | `lib/uvtspcslice.lef` | one MACRO per cell: CLASS, SIZE on the site grid, `SITE CoreSite`, `SYMMETRY X Y`, VDD/VSS `SHAPE ABUTMENT`, signal pins with their Metal1 shapes and antenna areas, Metal1 OBS | read from the generated layout by code (`views/lef.py`) |
 | `lib/uvtspcslice__typ_1p20V_25C.lib`, `__slow_1p08V_125C.lib`, `__fast_1p32V_m40C.lib` | NLDM timing (5x5 CLK slew 10 ps-1 ns x load 1-100 fF; 3x3 constraints), internal power, leakage per state, pin capacitance | our ngspice runs on Magic-extracted layouts (`characterize.py`), cells and corners in parallel |
 | `lib/uvtspcslice.v` | behavioural models with specify blocks (numbers from the typical Liberty) | `views/verilog.py` |
-| `docs/cells/<cell>.md` | one-page datasheets, with the kit comparison | `views/datasheet.py`, `benches/kit_compare.py` |
+| `docs/cells/<cell>.md` | one-page datasheets, with the kit comparison (flip-flops against sg13g2_dfrbp_1) | `views/datasheet.py`, `benches/kit_compare.py`, `benches/kit_compare_ff.py` |
+| `lib/uvtspcslice_macros.lef` | the decoder macros as blocks: CLASS BLOCK, pins on the boundary (Metal4 at the bottom, Metal3 word lines at the sides), VDD/VSS Metal5 straps, OBS | `macro_views.py` from the tiled layout |
+| `lib/uvtspcslice_macros__<corner>.lib` | the macros' timing models (CLK->WL, CLK->SO tables; input constraints) | ngspice runs of the extracted macros (`macro_char.py`) |
+| `lib/uvtspcslice_macros.v` | the macros' Icarus models with specify | `macro_model.py` |
 
-TSPC cells are modelled as flip-flops whose next state is the cell's function, clocked on
+The flip-flops are Liberty `ff` groups with `clear`/`preset`: setup/hold of each data pin,
+recovery/removal and clear/preset arcs of RN/SN, CLK->Q tables (docs/dff.md).
+The predecoder tile is one `ff` group per output. TSPC cells are modelled as flip-flops whose next state is the cell's function, clocked on
 the rising edge of CLK (`ff` group, `next_state : "(A|B)"`): CLK->X `rising_edge` arcs,
 `setup_rising` for each input, `hold_rising` (an input may fall only after the dynamic
 node has discharged) and `hold_falling` (an input may not rise before CLK falls). Like

@@ -11,7 +11,7 @@ Measured, every bench batched in one ngspice process per kind (as characterize.p
   CLK -> Q rise/fall delay, 20-80 % transition and internal energy over CLK slew x load;
   setup_rising / hold_rising of every data pin (rise and fall) over data x CLK slew, by
   bisection (setup: Q takes the new value at that edge with at most 10 % push-out; hold:
-  a change after the edge leaves Q within 10 % of VDD of its old value up to the next edge);
+  a change after the edge leaves Q on the old side of mid-rail up to the next edge);
   recovery_rising / removal_rising of each async pin (release before the edge: the edge
   captures; release after it: the async state wins); the async arcs (clear: RN -> Q fall,
   preset: SN -> Q rise) over pin slew x load; CLK pin energy per edge with Q steady;
@@ -247,8 +247,10 @@ def _item_ok(spec, item, r, edges, ref, v) -> bool:
         up = item[4] == "rise" if kind == "setup" else is_clear
         return xe > HELD * v if up else xe < (1 - HELD) * v
     (xm,) = r
+    # not captured: Q never crosses mid-rail up to the next edge (a TSPC flop's held Q
+    # dips at every edge by up to about 10 % of VDD at the fast corner, which is not a flip)
     old_high = item[4] == "fall" if kind == "hold" else not is_clear
-    return xm > (1 - GLITCH) * v if old_high else xm < GLITCH * v
+    return xm > 0.5 * v if old_high else xm < 0.5 * v
 
 
 def items(spec: CellSpec) -> list[tuple]:

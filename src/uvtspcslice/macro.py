@@ -27,6 +27,7 @@ Metal5 straps over every rail, tied to the Metal1 rails by via stacks in the edg
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -489,8 +490,11 @@ def build(ms: MacroSpec, layout: db.Layout | None = None) -> Builder:
             items.append((ff, f"reg_{bit}", {"CLK": "CLKR", "D": bit, "SI": prev, "SE": "SE",
                                               "RN": "RN", "Q": qnet(ms, bit)}))
             prev = qnet(ms, bit)
-    items += [("uts_clkbuf_x4", "clkbuf", {"A": "CLK", "Y": "CLKR"}),
-              ("uts_wldrv_x4", "clkinv", {"A": "CLKR", "Y": "CLKB"})]
+    # CLKR drives every row gate's clock (uts_or4: about 10 fF each) and the register:
+    # uts_clkbuf_x4 is sized for 50-80 fF, so the trunk takes several in parallel
+    n_buf = max(1, math.ceil(ms.words * 0.010 / 0.080))
+    items += [("uts_clkbuf_x4", f"clkbuf{k}", {"A": "CLK", "Y": "CLKR"}) for k in range(n_buf)]
+    items += [("uts_wldrv_x4", "clkinv", {"A": "CLKR", "Y": "CLKB"})]
     row, x = 0, tap_w
     low = []
     for cell, name, conn in items:

@@ -12,7 +12,7 @@ Every word line and SO are sampled before each falling and each rising edge and 
 equal the model's. Reported: CLK-to-word-line delay (selected line rising, deselected
 falling, 50 % points), energy per cycle over the sweep, the depth of the glitch that an
 unselected word line shows at the rising edge, and idle leakage (clock stopped low
-after the sweep, mean supply current over the last 20 ns of 60 ns).
+after the vectors, mean supply current over the last third of 60 ns).
 
 `reduced=True` keeps the reset, eight sweep addresses, four enable cycles and the scan
 shift, and idles 10 ns (its leakage figure is then only indicative): the vector set CI
@@ -113,7 +113,7 @@ def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Pat
     outs = ["CLK", "SO"] + [node[f"WL[{k}]"] for k in range(ms.words)]
     lines += [f".tran 5p {t_end:.6g}", ".control", "run",
               f"meas tran esw integ i(Vvdd) from={sweep0 + P:.6g} to={sweep1 + P:.6g}",
-              f"meas tran ileak avg i(Vvdd) from={t_end - 20e-9:.6g} to={t_end:.6g}",
+              f"meas tran ileak avg i(Vvdd) from={t_end - idle / 3:.6g} to={t_end:.6g}",
               "echo R $&esw $&ileak",
               "wrdata wave.txt " + " ".join(f"v({o})" for o in outs), ".endc", ".end"]
     run_deck("\n".join(lines) + "\n", run_dir, "bench", timeout=7200)

@@ -4,7 +4,7 @@
 |---|---|---|---|
 | `uts_wldrv_x2` | Y = !A | 2 (0.74 / 1.10 um) | a 25 fF word line: 32 bit cells (two access gates of about 0.4 fF each) plus 32 x 1.5 um of Metal wire at about 0.2 fF/um |
 | `uts_wldrv_x4` | Y = !A | 4 (0.74 / 1.10 um) | a 50 fF word line: 64 bit cells, same assumptions |
-| `uts_clkbuf_x4` | Y = A | 1 + 4 (0.74 / 1.00 um) | the decoder macro's clock spine: 50 fF (a column of 32 TSPC gates at about 1.5 fF of CLK pin each) |
+| `uts_clkbuf_x4` | Y = A | 1 + 4 (0.74 / 1.00 um) | 50-80 fF of clock load; the decoder macro's clock trunk (32 uts_or4 clock pins of 10 fF each, the register and the clock inverter, about 0.35 pF) uses four in parallel (one per 80 fF) |
 
 The decoder's last stage is a TSPC OR whose output is low for the selected row
 (active-low select); the word driver inverts it into an active-high word line.

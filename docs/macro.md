@@ -21,7 +21,7 @@ is parametric in the number of address bits: `MacroSpec(6, "conv")` is the 6-to-
 ## Circuit and clocking
 
 ```
- CLK -> uts_clkbuf_x4 -> CLKR -> uts_wldrv_x4 (inverter) -> CLKB
+ CLK -> 4 x uts_clkbuf_x4 in parallel -> CLKR -> uts_wldrv_x4 (inverter) -> CLKB
  A, EN, SI, SE, RN -> 6 x uts_sdffr (CLKR)          register: takes {EN, A} at the rising edge
                    -> 3 x uts_predec2to4 (CLKB)     evaluate while CLK is low, hold while high
                    -> 32 x uts_or4 (CLKR) + tielo   evaluate while CLK is high, hold while low

@@ -235,25 +235,49 @@ def flow_stats() -> dict:
             "flow_seconds": stamp.get("flow_seconds")}
 
 
-def _how(st: dict, r) -> str:
+def _how(d: dict) -> str:
+    roles = d.get("roles", {})
+    role = ", ".join(f"{n} {k}" for k, n in roles.items())
+    match = (f"matched Icarus running the same RTL at all {d['compared']} sample points"
+             if d["model_match"] else
+             f"did NOT match Icarus running the same RTL ({len(d['mismatches'])}+ of "
+             f"{d['compared']} sample points differ)")
     return (
         "The macro's function written as RTL (flow/kit_decoder/dec5to32.v: 6-bit scan "
         "register with async active-low reset, word lines registered once more so WL for "
         "the address taken at edge k appears after edge k+1, as in the macro) and run "
-        f"through ORFS on platform ihp-sg13g2 at 500 MHz ({st['cell_count']} sg13g2_stdcell "
-        f"cells including the flow's port buffers and CTS buffers; core "
-        f"{st['core_area']:.0f} um2, die {st['die_area']:.0f} um2 set by the platform's "
-        "100 um minimum for the power ring; area quoted is the placed standard-cell area "
-        "from the flow's final report, fillers excluded). The routed netlist (6_final.v) "
-        "was simulated in ngspice with every cell as its Magic-extracted kit subckt and "
-        "each net's total OpenRCX SPEF capacitance lumped to ground (wire resistance "
-        "ignored), using the macro acceptance bench unchanged (benches/macro_bench.py: full "
-        "vector set, tt 1.20 V 25 C, 500 MHz clock with 50 ps edges, 25 fF per WL, 5 fF on "
-        "SO): delay is the mean CLK 50 % -> selected WL rising 50 %, energy the supply "
-        "energy per cycle over the 32-address sweep, leakage the mean supply power over "
-        "the last 20 ns of 60 ns with the clock stopped low. The simulated word lines and "
-        f"SO {'matched' if r.ok else 'did NOT match'} Icarus running the same RTL at all "
-        f"{r.compared} sample points.")
+        "through ORFS (platform ihp-sg13g2; SDC: 500 MHz, inputs arriving 1.5 ns after "
+        "the rising edge as the bench drives them, 25 fF / 5 fF output loads); the "
+        f"result has {d['cell_count']} sg13g2_stdcell cells ({role}); core "
+        f"{d['core_area']:.0f} um2, die {d['die_area']:.0f} um2 (the platform's power "
+        "ring needs a core of at least 100 um); the area quoted is the placed "
+        "standard-cell area from the flow's final report, fillers excluded. The routed "
+        "netlist (6_final.v) was simulated in ngspice with every cell as its "
+        "Magic-extracted kit subckt and each net's total OpenRCX SPEF capacitance lumped "
+        "to ground (wire resistance ignored), on the macro acceptance bench unchanged "
+        "(benches/macro_bench.py: full vector set, tt 1.20 V 25 C, 500 MHz clock with "
+        "50 ps edges, 25 fF per WL, 5 fF on SO): delay is the mean CLK 50 % -> selected WL "
+        "rising 50 %, energy the supply energy per cycle over the 32-address sweep, "
+        "leakage the mean supply power over the last 20 ns of 60 ns with the clock "
+        f"stopped low. The simulated word lines and SO {match}.")
+
+
+def _roles(netlist: Path) -> dict[str, int]:
+    """Cells by what they do, from the instance names ORFS gives."""
+    names = {"flop": "flip-flops", "logic": "logic gates", "input": "input buffers",
+             "output": "output buffers", "clkbuf": "clock-tree buffers",
+             "clkload": "clock-tree load cells", "place": "placement/repair buffers"}
+    out: dict[str, int] = {}
+    for cell, inst, _ in parse_netlist(netlist):
+        if "$_DFF" in inst or "_DFF_" in inst:
+            k = "flop"
+        elif inst.startswith("_"):
+            k = "logic"
+        else:
+            k = re.sub(r"_?\d.*$", "", inst)
+        k = names.get(k, k)
+        out[k] = out.get(k, 0) + 1
+    return out
 
 
 def measure() -> dict:
@@ -263,15 +287,15 @@ def measure() -> dict:
     r = macro_bench.run(ks, CORNER, model=FLOW_SRC / "dec5to32.v", netlist=net,
                         reduced=False, run_dir=WORK / f"bench_{CORNER}")
     st = flow_stats()
-    figs = {"name": f"{NAME} (sg13g2_stdcell, ORFS)", "area": st["stdcell_area"],
-            "delay": r.delay_rise, "energy": r.energy_per_cycle, "leakage": r.leakage,
-            "how": _how(st, r)}
-    details = {**st, "delay_rise_max": r.delay_rise_max, "delay_fall": r.delay_fall,
+    details = {**st, "roles": _roles(_paths()["netlist"]),
+               "delay_rise_max": r.delay_rise_max, "delay_fall": r.delay_fall,
                "glitch": r.glitch, "model_match": r.ok, "compared": r.compared,
                "mismatches": r.mismatches[:20]}
+    figs = {"name": f"{NAME} (sg13g2_stdcell, ORFS)", "area": st["stdcell_area"],
+            "delay": r.delay_rise, "energy": r.energy_per_cycle, "leakage": r.leakage}
     (WORK / "figures.json").write_text(json.dumps(
         {"inputs": _inputs_hash(), "figures": figs, "details": details}, indent=1))
-    return figs
+    return {**figs, "how": _how(details)}
 
 
 def figures() -> dict | None:
@@ -283,7 +307,9 @@ def figures() -> dict | None:
     if f.exists():
         d = json.loads(f.read_text())
         if d.get("inputs") == _inputs_hash():
-            return d["figures"]
+            det = d["details"]
+            det.setdefault("roles", _roles(_paths()["netlist"]))
+            return {**d["figures"], "how": _how(det)}
     return measure()
 
 

@@ -265,3 +265,207 @@ module uts_predec2to4_dio_x1 (CLK, A0, A1, YN0, YN1, YN2, YN3);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module uts_dff_conv_x1 (CLK, D, Q);
+  input CLK, D;
+  output Q;
+  reg q;
+  reg notifier;
+  wire nxt = D;
+  always @(posedge CLK)
+    q <= nxt;
+  always @(notifier) q <= 1'bx;
+  assign Q = q;
+  specify
+    (posedge CLK => (Q +: nxt)) = (0.1198, 0.1267);
+    $setuphold(posedge CLK, D, 0.1242, 0.0152, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_dff_dio_x1 (CLK, D, Q);
+  input CLK, D;
+  output Q;
+  reg q;
+  reg notifier;
+  wire nxt = D;
+  always @(posedge CLK)
+    q <= nxt;
+  always @(notifier) q <= 1'bx;
+  assign Q = q;
+  specify
+    (posedge CLK => (Q +: nxt)) = (0.1201, 0.1593);
+    $setuphold(posedge CLK, D, 0.1207, 0.0469, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_dffr_conv_x1 (CLK, D, RN, Q);
+  input CLK, D, RN;
+  output Q;
+  reg q;
+  reg notifier;
+  wire nxt = D;
+  always @(posedge CLK or negedge RN)
+    if (RN === 1'b0) q <= 1'b0;
+    else q <= nxt;
+  always @(notifier) q <= 1'bx;
+  assign Q = q;
+  specify
+    (posedge CLK => (Q +: nxt)) = (0.1357, 0.1311);
+    (negedge RN => (Q +: 1'b0)) = (0.1187, 0.1187);
+    $setuphold(posedge CLK, D, 0.1383, -0.0023, notifier);
+    $recrem(posedge RN, posedge CLK, 0.0680, -0.0059, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_dffr_dio_x1 (CLK, D, RN, Q);
+  input CLK, D, RN;
+  output Q;
+  reg q;
+  reg notifier;
+  wire nxt = D;
+  always @(posedge CLK or negedge RN)
+    if (RN === 1'b0) q <= 1'b0;
+    else q <= nxt;
+  always @(notifier) q <= 1'bx;
+  assign Q = q;
+  specify
+    (posedge CLK => (Q +: nxt)) = (0.1368, 0.1650);
+    (negedge RN => (Q +: 1'b0)) = (0.1194, 0.1194);
+    $setuphold(posedge CLK, D, 0.1383, 0.0328, notifier);
+    $recrem(posedge RN, posedge CLK, 0.0715, 0.0328, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_dffs_conv_x1 (CLK, D, SN, Q);
+  input CLK, D, SN;
+  output Q;
+  reg q;
+  reg notifier;
+  wire nxt = D;
+  always @(posedge CLK or negedge SN)
+    if (SN === 1'b0) q <= 1'b1;
+    else q <= nxt;
+  always @(notifier) q <= 1'bx;
+  assign Q = q;
+  specify
+    (posedge CLK => (Q +: nxt)) = (0.1529, 0.2084);
+    (negedge SN => (Q +: 1'b1)) = (0.1937, 0.1937);
+    $setuphold(posedge CLK, D, 0.1629, 0.0152, notifier);
+    $recrem(posedge SN, posedge CLK, 0.2262, -0.1957, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_dffs_dio_x1 (CLK, D, SN, Q);
+  input CLK, D, SN;
+  output Q;
+  reg q;
+  reg notifier;
+  wire nxt = D;
+  always @(posedge CLK or negedge SN)
+    if (SN === 1'b0) q <= 1'b1;
+    else q <= nxt;
+  always @(notifier) q <= 1'bx;
+  assign Q = q;
+  specify
+    (posedge CLK => (Q +: nxt)) = (0.1550, 0.2461);
+    (negedge SN => (Q +: 1'b1)) = (0.1951, 0.1951);
+    $setuphold(posedge CLK, D, 0.1629, 0.0469, notifier);
+    $recrem(posedge SN, posedge CLK, 0.2262, -0.1992, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_dffe_conv_x1 (CLK, D, E, Q);
+  input CLK, D, E;
+  output Q;
+  reg q;
+  reg notifier;
+  wire nxt = (E&D)|(~E&q);
+  always @(posedge CLK)
+    q <= nxt;
+  always @(notifier) q <= 1'bx;
+  assign Q = q;
+  specify
+    (posedge CLK => (Q +: nxt)) = (0.1319, 0.1328);
+    $setuphold(posedge CLK, D, 0.2121, -0.0094, notifier);
+    $setuphold(posedge CLK, E, 0.2402, 0.0012, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_dffe_dio_x1 (CLK, D, E, Q);
+  input CLK, D, E;
+  output Q;
+  reg q;
+  reg notifier;
+  wire nxt = (E&D)|(~E&q);
+  always @(posedge CLK)
+    q <= nxt;
+  always @(notifier) q <= 1'bx;
+  assign Q = q;
+  specify
+    (posedge CLK => (Q +: nxt)) = (0.1332, 0.1642);
+    $setuphold(posedge CLK, D, 0.2086, 0.0223, notifier);
+    $setuphold(posedge CLK, E, 0.2367, 0.0328, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_sdffr_conv_x1 (CLK, D, SI, SE, RN, Q);
+  input CLK, D, SI, SE, RN;
+  output Q;
+  reg q;
+  reg notifier;
+  wire nxt = (SE&SI)|(~SE&D);
+  always @(posedge CLK or negedge RN)
+    if (RN === 1'b0) q <= 1'b0;
+    else q <= nxt;
+  always @(notifier) q <= 1'bx;
+  assign Q = q;
+  specify
+    (posedge CLK => (Q +: nxt)) = (0.1366, 0.1309);
+    (negedge RN => (Q +: 1'b0)) = (0.1192, 0.1192);
+    $setuphold(posedge CLK, D, 0.1910, -0.0375, notifier);
+    $setuphold(posedge CLK, SI, 0.2191, -0.0234, notifier);
+    $setuphold(posedge CLK, SE, 0.2578, -0.0199, notifier);
+    $recrem(posedge RN, posedge CLK, 0.0680, -0.0129, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module uts_sdffr_dio_x1 (CLK, D, SI, SE, RN, Q);
+  input CLK, D, SI, SE, RN;
+  output Q;
+  reg q;
+  reg notifier;
+  wire nxt = (SE&SI)|(~SE&D);
+  always @(posedge CLK or negedge RN)
+    if (RN === 1'b0) q <= 1'b0;
+    else q <= nxt;
+  always @(notifier) q <= 1'bx;
+  assign Q = q;
+  specify
+    (posedge CLK => (Q +: nxt)) = (0.1368, 0.1616);
+    (negedge RN => (Q +: 1'b0)) = (0.1192, 0.1192);
+    $setuphold(posedge CLK, D, 0.1910, -0.0023, notifier);
+    $setuphold(posedge CLK, SI, 0.2156, 0.0082, notifier);
+    $setuphold(posedge CLK, SE, 0.2543, 0.0117, notifier);
+    $recrem(posedge RN, posedge CLK, 0.0715, 0.0223, notifier);
+  endspecify
+endmodule
+`endcelldefine

@@ -105,3 +105,53 @@ def test_macro_bench_catches_missing_driver_contact(broken, model):
     net = extract(gds, ms.name, d / "pex")
     r = macro_bench.run(ms, "tt", model["conv"], net, reduced=True, run_dir=d / "bench")
     assert not r.ok, f"{what}: the bench still matches the model"
+
+
+# --- views ------------------------------------------------------------------------------
+
+def test_macro_lef_committed_equals_generated(macros):
+    from uvtspcslice import LIB
+    from uvtspcslice.macro_views import MACROS, lef
+    assert (LIB / "uvtspcslice_macros.lef").read_text() == lef(MACROS), \
+        "lib/uvtspcslice_macros.lef is stale: run `make macro` and commit it"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_macro_liberty_records_the_current_inputs(macros, corner):
+    """Each macro in the committed Liberty names the hash of its extracted netlist,
+    characterization code and corner; a layout or code change makes it stale."""
+    import re
+    from uvtspcslice import LIB
+    from uvtspcslice.macro_views import MACROS, input_hash
+    from uvtspcslice.sim import CORNERS
+    text = (LIB / f"uvtspcslice_macros__{CORNERS[corner].liberty}.lib").read_text()
+    rec = dict(re.findall(r"/\* (\S+): characterized from inputs (\S+) \*/", text))
+    for ms in MACROS:
+        net = extract(macro_dir(ms) / f"{ms.name}.gds", ms.name, macro_dir(ms) / "pex")
+        assert rec.get(ms.name) == input_hash(ms, corner, net), f"{ms.name}: stale timing model (make macro)"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_sta_reads_macro_liberty_and_times_a_path(tmp_path, corner):
+    """OpenSTA reads the macro Liberty cleanly and times CLK -> WL and an input setup."""
+    import re
+    import subprocess
+    from uvtspcslice import LIB, pdk
+    from uvtspcslice.sim import CORNERS
+    lib = LIB / f"uvtspcslice_macros__{CORNERS[corner].liberty}.lib"
+    v = tmp_path / "top.v"
+    v.write_text("module top (CLK, SI, SE, RN, A0, A1, A2, A3, A4, EN, SO, WL);\n"
+                 "  input CLK, SI, SE, RN, A0, A1, A2, A3, A4, EN; output SO; output [31:0] WL;\n"
+                 "  uts_dec5to32_conv u0 (.CLK(CLK), .SI(SI), .SE(SE), .RN(RN), .A0(A0), .A1(A1), .A2(A2),"
+                 " .A3(A3), .A4(A4), .EN(EN), .SO(SO), .WL(WL));\nendmodule\n")
+    tcl = tmp_path / "run.tcl"
+    tcl.write_text(f"read_liberty {lib}\nread_verilog {v}\nlink_design top\n"
+                   "create_clock -name clk -period 2.0 [get_ports CLK]\n"
+                   "set_input_delay 0.5 -clock clk [get_ports {SI SE RN A0 A1 A2 A3 A4 EN}]\n"
+                   "set_output_delay 0.2 -clock clk [all_outputs]\n"
+                   "report_checks -path_delay max -to [get_ports {WL[5]}]\n"
+                   "report_checks -path_delay max -to [get_pins u0/A3]\nexit\n")
+    p = subprocess.run([pdk.tool("sta"), "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    assert not re.search(r"\b(Warning|Error)\b", out), out[:2000]
+    assert out.count("slack") >= 2 and "u0/WL" in out.replace("u0/WL[5]", "u0/WL"), out[:2000]

@@ -28,11 +28,10 @@ def _table(rows) -> None:
 
 
 def _kit_decoder():
-    """The kit-cell decoder's figures, if its flow run exists (benches/kit_decoder.py)."""
-    try:
-        from .benches import kit_decoder
-    except ImportError:
-        return None
+    """The kit-cell decoder's figures: its ORFS run (skipped when current) and bench."""
+    from .benches import kit_decoder
+    print("== the same decoder from sg13g2_stdcell through ORFS (benches/kit_decoder.py)", flush=True)
+    kit_decoder.run_flow()
     return kit_decoder.figures()
 
 

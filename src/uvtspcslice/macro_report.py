@@ -24,28 +24,42 @@ from .verify.extract import extract
 from .verify.lvs import run_lvs
 
 
+def _bench_job(args):
+    bits, variant, corner, reduced = args
+    ms = MacroSpec(bits, variant)
+    d = macro_dir(ms)
+    r = macro_bench.run(ms, corner, d / f"{ms.name}.v", d / "pex" / f"{ms.name}.pex.spice", reduced=reduced)
+    return ms.name, corner, r.__dict__ | {"ok": r.ok}
+
+
 def run_all(corners=("tt", "ss"), reduced: bool = False) -> dict:
+    """DRC, LVS and extraction of each macro, then every (macro, corner) acceptance bench
+    in parallel."""
+    import os
+    from concurrent.futures import ProcessPoolExecutor, as_completed
     out = {}
     for ms in MACROS:
         gds, sp = write(ms)
         d = macro_dir(ms)
-        t = time.time()
+        print(f"== {ms.name}: DRC, LVS, extraction", flush=True)
         drc = run_drc(gds, ms.name, d / "drc", mp=2)
         lvs = run_lvs(gds, ms.name, sp, d / "lvs")
-        net = extract(gds, ms.name, d / "pex")
-        model = d / f"{ms.name}.v"
-        model.write_text("`timescale 1ns/1ps\n" + verilog(ms))
+        extract(gds, ms.name, d / "pex")
+        (d / f"{ms.name}.v").write_text("`timescale 1ns/1ps\n" + verilog(ms))
         b = build(ms)
-        res = {"area": b.width * b.rows * S.HEIGHT, "width": b.width, "height": b.rows * S.HEIGHT,
-               "drc": len(drc.items), "lvs": lvs.verdict, "bench": {}}
-        for c in corners:
-            print(f"== {ms.name}: acceptance bench at {c} ({'reduced' if reduced else 'full'} vectors)",
-                  flush=True)
-            r = macro_bench.run(ms, c, model, net, reduced=reduced)
-            res["bench"][c] = r.__dict__ | {"ok": r.ok}
-            print(f"   {r.compared - len(r.mismatches)}/{r.compared} samples match", flush=True)
-        res["seconds"] = time.time() - t
-        out[ms.name] = res
+        out[ms.name] = {"area": b.width * b.rows * S.HEIGHT, "width": b.width, "height": b.rows * S.HEIGHT,
+                        "drc": len(drc.items), "lvs": lvs.verdict, "bench": {}}
+    jobs = [(ms.bits, ms.variant, c, reduced) for ms in MACROS for c in corners]
+    print(f"== acceptance benches ({'reduced' if reduced else 'full'} vectors): {len(jobs)} runs", flush=True)
+    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as ex:
+        futs = [ex.submit(_bench_job, j) for j in jobs]
+        for i, f in enumerate(as_completed(futs), 1):
+            name, c, r = f.result()
+            out[name]["bench"][c] = r
+            print(f"   [{i}/{len(jobs)}] {name} {c}: {r['compared'] - len(r['mismatches'])}/{r['compared']} "
+                  "samples match", flush=True)
+    for name in out:
+        out[name]["bench"] = dict(sorted(out[name]["bench"].items(), key=lambda kv: ("tt", "ss", "ff").index(kv[0])))
     (REPORTS.parent / "build" / "macro").mkdir(parents=True, exist_ok=True)
     (REPORTS.parent / "build" / "macro" / "results.json").write_text(json.dumps(out, indent=1, default=str))
     return out

@@ -116,6 +116,20 @@ def lef(macros: list[MacroSpec]) -> str:
 
 # --- Liberty ----------------------------------------------------------------------
 
+def input_hash(ms: MacroSpec, corner: str, netlist: Path | None = None) -> str:
+    """What a macro's timing model depends on: its extracted netlist, the
+    characterization code and the corner (as charlib.input_hash for the cells)."""
+    import hashlib
+    from . import macro_char
+    from .macro import macro_dir
+    from .sim import CORNERS
+    h = hashlib.sha256()
+    h.update((netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice").read_bytes())
+    h.update(Path(macro_char.__file__).read_bytes())
+    h.update(repr(CORNERS[corner]).encode())
+    return h.hexdigest()[:16]
+
+
 def liberty_text(corner: str, chars: list) -> str:
     """One Liberty library holding the decoder macros' timing models at a corner."""
     from .macro_char import MLOADS, MSLEWS
@@ -160,6 +174,7 @@ def liberty_text(corner: str, chars: list) -> str:
     from .macro import build
     for ms, ch, leak in chars:
         b = build(ms)
+        L.append(f"  /* {ms.name}: characterized from inputs {input_hash(ms, corner)} */")
         L += [f"  cell ({ms.name}) {{", f"    area : {fmt(b.width * b.rows * S.HEIGHT)};",
               "    dont_touch : true;", "    dont_use : true;", f"    cell_leakage_power : {fmt(leak * 1000)};"]
         L += ["    pin (CLK) {", '      direction : "input";', "      clock : true;",

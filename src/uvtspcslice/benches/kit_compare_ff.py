@@ -74,7 +74,11 @@ def transient(spec: CellSpec, ours: Path, kitnet: Path, corner: Corner, run_dir:
             d_t += [t, t + 50e-12]
             d_v += [val * v, (1 - val) * v]
             val = 1 - val
-    en = {**inactive(spec), **{p: x for p, x in load_vector(spec, 1).items() if p != "D"}}
+    from ..characterize_ff import delay_pin
+    pin, _, assign = delay_pin(spec)              # D, with the others letting it through
+    if pin != "D":
+        raise ValueError(f"{spec.name}: the comparison drives D, but {pin} decides Q")
+    en = {**inactive(spec), **assign}
     lines = [f"* {spec.name} vs {PEER}, {corner.label}", header(corner),
              f".include {ours.resolve()}", f".include {kitnet.resolve()}",
              f"Vvdda VDDA 0 DC {v}", f"Vvddk VDDK 0 DC {v}", "Vvss VSS 0 DC 0",

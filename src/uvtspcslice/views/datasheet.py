@@ -74,6 +74,8 @@ def page(spec: CellSpec) -> str:
     if spec.variant:
         fam = spec.name.split("_")[1]
         doc = {"and2": "domino.md", "predec2to4": "predecoder.md"}.get(fam, "or2.md")
+        if spec.kind == "ff":
+            doc = "dff.md"
         kind = {"and2": "domino"}.get(fam, "TSPC")
         L.append(f"Variant: **{'conventional' if spec.variant == 'conv' else 'diode-stacked'} {kind}** "
                  f"(see [docs/{doc}](../{doc})).")
@@ -217,7 +219,7 @@ def ff_page(spec: CellSpec) -> list[str]:
         fmin = 1 / (2 * (w if w else h["t_sim"]) * 1e-9)
         L += ["", f"So each clock phase must stay shorter than {(w if w else h['t_sim']) / 1000:.1f} us: "
               f"the flop works down to **{fmin / 1e3:.0f} kHz** at 50 % duty "
-              + ("(no failure within the simulated time: a lower bound)." if not w else "."), ""]
+              + ("(no failure within the simulated time: a lower bound)" if not w else "") + ".", ""]
     cp = load_ff_compare(spec.name, "tt")
     r = cp.ratios()
     o, k = cp.ours, cp.kit

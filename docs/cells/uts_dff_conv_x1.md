@@ -1,0 +1,61 @@
+# uts_dff_conv_x1
+
+positive-edge D flip-flop.
+
+Variant: **conventional TSPC** (see [docs/dff.md](../dff.md)).
+
+Size: 4.32 x 3.78 um (9 sites of CoreSite), 16.33 um2. Schematic: [netlists/uts_dff_conv_x1.sp](../../netlists/uts_dff_conv_x1.sp). Views: `lib/uvtspcslice.lef`, `lib/uvtspcslice__*.lib`, `lib/uvtspcslice.v`.
+
+![uts_dff_conv_x1](../img/uts_dff_conv_x1.png)
+
+Function: Q takes `D` at the rising edge of CLK.
+
+## Pins
+
+| pin | direction | capacitance tt (fF, rise/fall) |
+|---|---|---|
+| CLK | input (clock) | 5.54 / 5.42 |
+| D | input | 3.22 / 3.28 |
+| Q | output (max load 100 fF) | - |
+
+VDD, VSS: Metal1 rails.
+
+## Timing and power per corner
+
+Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slews; leakage the mean over the static states (full tables: the Liberty files).
+
+| quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
+|---|---|---|---|
+| CLK->Q rise (ps) | 155.8 | 243.6 | 107.0 |
+| CLK->Q fall (ps) | 151.2 | 233.8 | 104.3 |
+| setup D rise (ps) | 46.9 | 96.1 | 15.2 |
+| setup D fall (ps) | 124.2 | 162.9 | 89.1 |
+| hold D rise (ps) | 15.2 | 15.2 | 11.7 |
+| hold D fall (ps) | -86.7 | -118.4 | -55.1 |
+| mean leakage (pW) | 117.7 | 698.2 | 175.1 |
+
+## Lowest clock frequency
+
+Slow corner (mos_ss, 1.08 V) at 110 C: Q loaded to 0 and to 1, then the clock stopped low and high; the time until Q first moves by 10 % of VDD:
+
+| clock stopped | Q = 0 | Q = 1 |
+|---|---|---|
+| low | held 100 us | 22.7 us |
+| high | held 100 us | held 100 us |
+
+So each clock phase must stay shorter than 22.7 us: the flop works down to **22 kHz** at 50 % duty .
+
+
+## Against sg13g2_dfrbp_1 (after extraction, tt)
+
+Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with the same 500 MHz clock and the same D at 10 % activity (5 fF loads); setup, hold and CLK capacitance from the same constraint and capacitance benches run on both netlists.
+
+| quantity | uts_dff_conv_x1 | sg13g2_dfrbp_1 | ratio |
+|---|---|---|---|
+| area (um2) | 16.33 | 52.62 | 0.31 |
+| clock-to-Q, mean (ps) | 123.0 | 219.9 | 0.56 |
+| setup D (ps) | 124.2 | 187.5 | - |
+| hold D (ps) | 15.2 | -135.9 | - |
+| CLK capacitance (fF) | 5.48 | 4.41 | 1.24 |
+| energy per cycle, 10 % activity (fJ) | 7.90 | 35.27 | 0.22 |
+| mean leakage (pW) | 117.7 | 473.1 | 0.25 |

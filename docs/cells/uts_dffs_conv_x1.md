@@ -1,0 +1,65 @@
+# uts_dffs_conv_x1
+
+positive-edge D flip-flop, async set SN (active low).
+
+Variant: **conventional TSPC** (see [docs/dff.md](../dff.md)).
+
+Size: 7.20 x 3.78 um (15 sites of CoreSite), 27.22 um2. Schematic: [netlists/uts_dffs_conv_x1.sp](../../netlists/uts_dffs_conv_x1.sp). Views: `lib/uvtspcslice.lef`, `lib/uvtspcslice__*.lib`, `lib/uvtspcslice.v`.
+
+![uts_dffs_conv_x1](../img/uts_dffs_conv_x1.png)
+
+Function: Q takes `D` at the rising edge of CLK; `!SN` presets Q at once, in either clock phase.
+
+## Pins
+
+| pin | direction | capacitance tt (fF, rise/fall) |
+|---|---|---|
+| CLK | input (clock) | 5.53 / 5.51 |
+| D | input | 3.15 / 3.21 |
+| SN | input (async) | 2.63 / 2.63 |
+| Q | output (max load 100 fF) | - |
+
+VDD, VSS: Metal1 rails.
+
+## Timing and power per corner
+
+Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slews; leakage the mean over the static states (full tables: the Liberty files).
+
+| quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
+|---|---|---|---|
+| CLK->Q rise (ps) | 191.8 | 303.4 | 132.2 |
+| CLK->Q fall (ps) | 239.0 | 373.8 | 160.6 |
+| setup D rise (ps) | 75.0 | 113.7 | 22.3 |
+| setup D fall (ps) | 162.9 | 229.7 | 117.2 |
+| hold D rise (ps) | 15.2 | 15.2 | 11.7 |
+| hold D fall (ps) | -135.9 | -185.2 | -93.8 |
+| recovery SN (ps) | 226.2 | 321.1 | 162.9 |
+| removal SN (ps) | -195.7 | -276.6 | -139.5 |
+| SN->Q rise (ps) | 228.1 | 354.2 | 152.2 |
+| mean leakage (pW) | 155.6 | 910.6 | 269.7 |
+
+## Lowest clock frequency
+
+Slow corner (mos_ss, 1.08 V) at 110 C: Q loaded to 0 and to 1, then the clock stopped low and high; the time until Q first moves by 10 % of VDD:
+
+| clock stopped | Q = 0 | Q = 1 |
+|---|---|---|
+| low | held 100 us | 28.3 us |
+| high | held 100 us | held 100 us |
+
+So each clock phase must stay shorter than 28.3 us: the flop works down to **18 kHz** at 50 % duty .
+
+
+## Against sg13g2_dfrbp_1 (after extraction, tt)
+
+Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with the same 500 MHz clock and the same D at 10 % activity (5 fF loads); setup, hold and CLK capacitance from the same constraint and capacitance benches run on both netlists.
+
+| quantity | uts_dffs_conv_x1 | sg13g2_dfrbp_1 | ratio |
+|---|---|---|---|
+| area (um2) | 27.22 | 52.62 | 0.52 |
+| clock-to-Q, mean (ps) | 181.2 | 219.9 | 0.82 |
+| setup D (ps) | 162.9 | 187.5 | - |
+| hold D (ps) | 15.2 | -135.9 | - |
+| CLK capacitance (fF) | 5.52 | 4.41 | 1.25 |
+| energy per cycle, 10 % activity (fJ) | 9.16 | 35.27 | 0.26 |
+| mean leakage (pW) | 155.6 | 473.1 | 0.33 |

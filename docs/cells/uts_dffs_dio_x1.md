@@ -1,0 +1,67 @@
+# uts_dffs_dio_x1
+
+positive-edge D flip-flop, async set SN (active low).
+
+Variant: **diode-stacked TSPC** (see [docs/dff.md](../dff.md)).
+
+Size: 8.16 x 3.78 um (17 sites of CoreSite), 30.84 um2. Schematic: [netlists/uts_dffs_dio_x1.sp](../../netlists/uts_dffs_dio_x1.sp). Views: `lib/uvtspcslice.lef`, `lib/uvtspcslice__*.lib`, `lib/uvtspcslice.v`.
+
+![uts_dffs_dio_x1](../img/uts_dffs_dio_x1.png)
+
+Function: Q takes `D` at the rising edge of CLK; `!SN` presets Q at once, in either clock phase.
+
+Diode-stacked: stage 2 (the precharged dynamic stage) uses the reference gate's technique (precharge TPP, diode pair TLP/TLN between the input node and the footer node, stacked TS1/TS2). Stage 1 (a clocked p-stage), the n-latch and the output inverter have no precharged node with an evaluation stack, so the technique does not apply to them.
+
+## Pins
+
+| pin | direction | capacitance tt (fF, rise/fall) |
+|---|---|---|
+| CLK | input (clock) | 8.24 / 7.80 |
+| D | input | 3.15 / 3.21 |
+| SN | input (async) | 2.63 / 2.63 |
+| Q | output (max load 100 fF) | - |
+
+VDD, VSS: Metal1 rails.
+
+## Timing and power per corner
+
+Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slews; leakage the mean over the static states (full tables: the Liberty files).
+
+| quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
+|---|---|---|---|
+| CLK->Q rise (ps) | 193.9 | 307.2 | 133.6 |
+| CLK->Q fall (ps) | 276.9 | 434.0 | 189.1 |
+| setup D rise (ps) | 82.0 | 120.7 | 25.8 |
+| setup D fall (ps) | 162.9 | 229.7 | 117.2 |
+| hold D rise (ps) | 46.9 | 53.9 | 39.8 |
+| hold D fall (ps) | -135.9 | -185.2 | -93.8 |
+| recovery SN (ps) | 226.2 | 321.1 | 162.9 |
+| removal SN (ps) | -199.2 | -280.1 | -143.0 |
+| SN->Q rise (ps) | 229.5 | 356.4 | 153.1 |
+| mean leakage (pW) | 154.4 | 952.2 | 269.6 |
+
+## Lowest clock frequency
+
+Slow corner (mos_ss, 1.08 V) at 110 C: Q loaded to 0 and to 1, then the clock stopped low and high; the time until Q first moves by 10 % of VDD:
+
+| clock stopped | Q = 0 | Q = 1 |
+|---|---|---|
+| low | held 100 us | 28.3 us |
+| high | held 100 us | held 100 us |
+
+So each clock phase must stay shorter than 28.3 us: the flop works down to **18 kHz** at 50 % duty .
+
+
+## Against sg13g2_dfrbp_1 (after extraction, tt)
+
+Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with the same 500 MHz clock and the same D at 10 % activity (5 fF loads); setup, hold and CLK capacitance from the same constraint and capacitance benches run on both netlists.
+
+| quantity | uts_dffs_dio_x1 | sg13g2_dfrbp_1 | ratio |
+|---|---|---|---|
+| area (um2) | 30.84 | 52.62 | 0.59 |
+| clock-to-Q, mean (ps) | 200.2 | 219.9 | 0.91 |
+| setup D (ps) | 162.9 | 187.5 | - |
+| hold D (ps) | 46.9 | -135.9 | - |
+| CLK capacitance (fF) | 8.02 | 4.41 | 1.82 |
+| energy per cycle, 10 % activity (fJ) | 11.03 | 35.27 | 0.31 |
+| mean leakage (pW) | 154.4 | 473.1 | 0.33 |

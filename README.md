@@ -113,6 +113,8 @@ export ADDITIONAL_TYP_LIBS = $(UTS)/lib/uvtspcslice__typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(UTS)/lib/uvtspcslice__slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(UTS)/lib/uvtspcslice__fast_1p32V_m40C.lib
 export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate by hand
+# the decoder macro as a hard block: add lib/uvtspcslice_macros.lef, its GDS
+# (build/macro/<name>/<name>.gds, from `make macro`) and lib/uvtspcslice_macros__<corner>.lib
 ```
 
 ## Checks
@@ -126,7 +128,10 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make xor` | Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell, 4 orientations | an empty XOR |
 | `make sta` | OpenSTA reads each Liberty and times a one-cell design per cell at 500 MHz | any warning or error, or no path through a cell |
 | `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; one cell per corner (a seeded draw among the single-output cells) is characterized again from scratch and equals its committed Liberty block within 0.2 % (the documented normalisation); LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
+| `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on a reduced vector set at tt and ss (the full set, ~5x longer, runs in `make bench`); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
+| `make test` (flops) | each flip-flop's extracted netlist vs its model at tt and ss (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
+| `make bench` | the full acceptance bench of both macros at tt and ss, the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch |
 | `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (15-25 min on 8 cores; too long for CI on 2 cores, hence the hash + sample scheme above) | any number differs by more than the normalisation |
 
-Command line: `.venv/bin/python -m uvtspcslice build|views|png|drc|lvs|sim|dc|xor|check|report [cells...]`.
+Command line: `.venv/bin/python -m uvtspcslice build|views|views-check|macro|macro-bench|png|drc|lvs|sim|dc|xor|sta|check|report [cells...]`.
 Generated files go to `build/` (never committed); `lib/` holds the committed views.

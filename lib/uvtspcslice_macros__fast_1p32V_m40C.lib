@@ -49,12 +49,12 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs d359da63f0f81d2c */
+  /* uts_dec5to32_conv: characterized from inputs c87fa97f8e0d94a9 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 0;
+    cell_leakage_power : 93449;
     pin (CLK) {
       direction : "input";
       clock : true;
@@ -361,12 +361,12 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 99574b0756ad4604 */
+  /* uts_dec5to32_dio: characterized from inputs 795d9287cabad8d0 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 0;
+    cell_leakage_power : 1.4442e+05;
     pin (CLK) {
       direction : "input";
       clock : true;

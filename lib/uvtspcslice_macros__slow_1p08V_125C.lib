@@ -49,12 +49,12 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs ded1752b0c543099 */
+  /* uts_dec5to32_conv: characterized from inputs 117ded068635b7a6 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 0;
+    cell_leakage_power : 1.3782e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
@@ -361,12 +361,12 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs bfce8046180a5a55 */
+  /* uts_dec5to32_dio: characterized from inputs 4cf581593beabf3b */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 0;
+    cell_leakage_power : 1.8051e+05;
     pin (CLK) {
       direction : "input";
       clock : true;

@@ -49,12 +49,12 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs fe77c70291dc3e20 */
+  /* uts_dec5to32_conv: characterized from inputs 738a2488c7ce7b49 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 0;
+    cell_leakage_power : 93449;
     pin (CLK) {
       direction : "input";
       clock : true;
@@ -361,12 +361,12 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs c20323f68be43004 */
+  /* uts_dec5to32_dio: characterized from inputs 182979a8c6ad3fbc */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 0;
+    cell_leakage_power : 1.4442e+05;
     pin (CLK) {
       direction : "input";
       clock : true;

@@ -76,3 +76,17 @@ Rows of 3.78 um, alternately N and FS, every row ending in `uts_tap` cells at bo
   (timing model from ngspice runs of the extracted macro: CLK->WL and CLK->SO tables; input
   constraints from the register flop's tables shifted by the measured clock insertion
   delay), `uvtspcslice_macros.v` (the Icarus model, with specify).
+
+## Known limitation: word-line glitch of the diode-stacked macro
+
+At every rising edge each row gate's n-latch pulls its output X down until the dynamic
+node has discharged; an unselected row's word driver passes that dip on as a glitch on
+its word line. The conventional row gate discharges fast and the glitch stays small
+(17 mV at tt, 108 mV at ss after extraction). The diode-stacked OR4 discharges its
+dynamic node through the diode pair and the TS1/TS2 stack, more slowly, and the
+unselected word lines of `uts_dec5to32_dio` rise to 0.61 V at tt and 1.07 V at ss for a
+fraction of the rising edge (reports/macro.md). The samples at the phase ends are right
+(the acceptance bench passes), but a memory array must not see such pulses on its word
+lines: use the conventional macro for word lines, or gate the word drivers with a
+delayed clock, until the row gate's latch is clocked late enough to hide its dip (a
+change to the OR cells that this release does not make).

@@ -49,7 +49,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs c87fa97f8e0d94a9 */
+  /* uts_dec5to32_conv: characterized from inputs c01c4c0227746401 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -361,7 +361,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 795d9287cabad8d0 */
+  /* uts_dec5to32_dio: characterized from inputs ec4cdc6b141f462d */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;

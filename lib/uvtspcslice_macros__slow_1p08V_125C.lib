@@ -49,7 +49,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 117ded068635b7a6 */
+  /* uts_dec5to32_conv: characterized from inputs 2083d938f4977cbc */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -361,7 +361,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 4cf581593beabf3b */
+  /* uts_dec5to32_dio: characterized from inputs e98ccf6c21194b63 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;

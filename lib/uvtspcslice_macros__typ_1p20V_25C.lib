@@ -49,7 +49,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 738a2488c7ce7b49 */
+  /* uts_dec5to32_conv: characterized from inputs 121001fdb946588b */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -361,7 +361,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 182979a8c6ad3fbc */
+  /* uts_dec5to32_dio: characterized from inputs a64a2bb1fcb2fb12 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;

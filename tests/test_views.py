@@ -105,9 +105,14 @@ def regenerated(extracted_all):
 
 
 def _cell_block(text: str, name: str) -> str:
+    """One cell's group of a Liberty text, without comment lines (the next cell's input
+    hash comment precedes its group)."""
     start = text.index(f"  cell ({name})")
     end = text.find("\n  cell (", start + 1)
-    return text[start:end if end > 0 else len(text)]
+    if end < 0:                                  # the last cell: stop before the library's brace
+        end = text.rindex("\n}")
+    block = text[start:end]
+    return "\n".join(l for l in block.splitlines() if not l.strip().startswith("/*"))
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

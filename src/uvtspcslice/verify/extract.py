@@ -40,5 +40,50 @@ def extract(gds: Path, top: str, out_dir: Path | None = None) -> Path:
     if not out.exists() or f".subckt {top}" not in out.read_text():
         raise ExtractionError(f"Magic extraction of {top} failed (exit {proc.returncode}); "
                               f"see {out_dir / 'magic.log'}")
-    out.replace(final)
+    final.write_text(canonical(out.read_text()))
+    out.unlink()
     return final
+
+
+def canonical(text: str) -> str:
+    """Magic orders a netlist's device and capacitor lines differently depending on the
+    directory it extracts into; sort them (and each capacitor's two nodes), renumber the
+    capacitors, so that one layout always gives the same text (the characterization
+    hashes rely on it). The circuit is unchanged."""
+    out: list[str] = []
+    body: list[str] = []
+    inside = False
+    lines = []
+    for line in text.splitlines():                 # join continuation lines
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+
+    def flush():
+        xs = sorted(l for l in body if l[:1] in "Xx")
+        cs = []
+        for l in body:
+            if l[:1] in "Cc":
+                t = l.split()
+                a, b = sorted(t[1:3])
+                cs.append((a, b, " ".join(t[3:])))
+        cs.sort()
+        rest = [l for l in body if l[:1] not in "XxCc"]
+        out.extend(rest + xs + [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(cs)])
+
+    for line in lines:
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            inside, body = True, []
+            out.append(line)
+        elif low.startswith(".ends") and inside:
+            flush()
+            out.append(line)
+            inside = False
+        elif inside:
+            if line.strip():
+                body.append(line)
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"

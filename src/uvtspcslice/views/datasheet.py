@@ -218,8 +218,8 @@ def ff_page(spec: CellSpec) -> list[str]:
             L.append(f"| {'low' if lv == '0' else 'high'} | " + " | ".join(cells) + " |")
         fmin = 1 / (2 * (w if w else h["t_sim"]) * 1e-9)
         L += ["", f"So each clock phase must stay shorter than {(w if w else h['t_sim']) / 1000:.1f} us: "
-              f"the flop works down to **{fmin / 1e3:.0f} kHz** at 50 % duty "
-              + ("(no failure within the simulated time: a lower bound)" if not w else "") + ".", ""]
+              f"the flop works down to **{fmin / 1e3:.0f} kHz** at 50 % duty"
+              + (" (no failure within the simulated time: a lower bound)" if not w else "") + ".", ""]
     cp = load_ff_compare(spec.name, "tt")
     r = cp.ratios()
     o, k = cp.ours, cp.kit

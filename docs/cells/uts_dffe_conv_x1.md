@@ -46,7 +46,7 @@ Slow corner (mos_ss, 1.08 V) at 110 C: Q loaded to 0 and to 1, then the clock st
 | low | held 100 us | 23.0 us |
 | high | held 100 us | held 100 us |
 
-So each clock phase must stay shorter than 23.0 us: the flop works down to **22 kHz** at 50 % duty .
+So each clock phase must stay shorter than 23.0 us: the flop works down to **22 kHz** at 50 % duty.
 
 
 ## Against sg13g2_dfrbp_1 (after extraction, tt)

@@ -59,7 +59,7 @@ Slow corner (mos_ss, 1.08 V) at 110 C: Q loaded to 0 and to 1, then the clock st
 | low | held 100 us | 17.8 us |
 | high | held 100 us | held 100 us |
 
-So each clock phase must stay shorter than 17.8 us: the flop works down to **28 kHz** at 50 % duty .
+So each clock phase must stay shorter than 17.8 us: the flop works down to **28 kHz** at 50 % duty.
 
 
 ## Against sg13g2_dfrbp_1 (after extraction, tt)

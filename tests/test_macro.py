@@ -103,8 +103,8 @@ def test_macro_lvs_catches_missing_driver_contact(broken):
 def test_macro_bench_catches_missing_driver_contact(broken, model):
     ms, gds, sp, d, what = broken
     net = extract(gds, ms.name, d / "pex")
-    r = macro_bench.run(ms, "tt", model["conv"], net, reduced=True, run_dir=d / "bench")
-    assert not r.ok, f"{what}: the bench still matches the model"
+    r = macro_bench.run(ms, "tt", model["conv"], net, reduced=True, run_dir=d / "bench", cycles=8)
+    assert r.compared > 0 and not r.ok, f"{what}: the bench still matches the model"
 
 
 # --- views ------------------------------------------------------------------------------

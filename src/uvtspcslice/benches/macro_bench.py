@@ -185,9 +185,11 @@ def samples(n: int, P: float) -> list[tuple[int, str, float]]:
 
 
 def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = None,
-        reduced: bool = False, run_dir: Path | None = None, skip: int = 3) -> MacroResult:
+        reduced: bool = False, run_dir: Path | None = None, skip: int = 3,
+        cycles: int | None = None) -> MacroResult:
+    """cycles: keep only the first so many vectors (a planted-fault run needs a few)."""
     P = 2e-9
-    vecs = vectors(ms, reduced)
+    vecs = vectors(ms, reduced)[:cycles]
     run_dir = run_dir or macro_dir(ms) / f"bench_{corner_name}{'_reduced' if reduced else ''}"
     netlist = netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"
     d, figs = spice_run(ms, netlist, corner_name, vecs, run_dir, P,

@@ -29,6 +29,11 @@ class PinGeom:
     rects: list[tuple[float, float, float, float]]
     gate_area: float = 0.0
     diff_area: float = 0.0
+    # the pin net's own Via1/Metal2/Via2/Metal3 (a flop's Metal2 strap joining two parts
+    # of RN, a tile's buses): part of the pin, never an obstruction, or a router finds
+    # no access to a pin whose Metal1 lies under it; the cuts are listed so that a
+    # router's Via1 lands on them or keeps its spacing (V1.a / M2.c1 otherwise)
+    upper: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
 
 
 @dataclass
@@ -77,6 +82,8 @@ def analyse(layout: db.Layout, cell: db.Cell, spec: CellSpec) -> MacroGeom:
     pr = db.Region(cell.begin_shapes_rec(layout.layer(*S.PRBOUNDARY))).bbox()
     g = MacroGeom(cell.name, pr.width() / UM, pr.height() / UM)
     pin_m1 = db.Region()
+    pin_upper = {"Via1": db.Region(), "Metal2": db.Region(), "Via2": db.Region(),
+                 "Metal3": db.Region()}
     dirs = {p.name: (p.direction, p.use) for p in getattr(spec, "_pins", [])}
     for net in circ.each_net():
         name = net.expanded_name()
@@ -96,12 +103,18 @@ def analyse(layout: db.Layout, cell: db.Cell, spec: CellSpec) -> MacroGeom:
             d, u = "INPUT", "CLOCK" if name == spec.clock else "SIGNAL"
         pg = g.pins.setdefault(name, PinGeom(name, d, u, []))
         pg.rects += _rects(shapes)
+        for lname, lay in (("Via1", via1), ("Metal2", m2), ("Via2", via2), ("Metal3", m3)):
+            up = l2n.shapes_of_net(net, lay, True)
+            if not up.is_empty():
+                pin_upper[lname] += up
+                pg.upper[lname] = pg.upper.get(lname, []) + _rects(up)
         pg.gate_area += l2n.shapes_of_net(net, gate, True).area() / UM ** 2
         pg.diff_area += l2n.shapes_of_net(net, sd, True).area() / UM ** 2
     all_m1 = db.Region(cell.begin_shapes_rec(layout.layer(8, 0))).merged()
     g.obs = _rects(all_m1 - pin_m1)
-    for lname, (l, d) in (("Metal2", (10, 0)), ("Metal3", (30, 0))):
-        reg = db.Region(cell.begin_shapes_rec(layout.layer(l, d))).merged()
+    for lname, (l, d) in (("Via1", (19, 0)), ("Metal2", (10, 0)), ("Via2", (29, 0)),
+                          ("Metal3", (30, 0))):
+        reg = db.Region(cell.begin_shapes_rec(layout.layer(l, d))).merged() - pin_upper[lname]
         if not reg.is_empty():
             g.obs_upper[lname] = _rects(reg)
     missing = [p for p in spec.pins if p not in g.pins]
@@ -135,10 +148,17 @@ def macro_text(spec: CellSpec, g: MacroGeom) -> str:
             lines.append(f"    ANTENNADIFFAREA {p.diff_area:.4f} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;" for a, b, c, d in p.rects]
+        for lname in ("Via1", "Metal2", "Via2", "Metal3"):
+            rects = p.upper.get(lname)
+            if not rects:
+                continue
+            lines.append(f"      LAYER {lname} ;")
+            lines += [f"        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;" for a, b, c, d in rects]
         lines += ["    END", f"  END {name}"]
     if g.obs or g.obs_upper:
         lines.append("  OBS")
-        for lname, rects in [("Metal1", g.obs)] + sorted(g.obs_upper.items()):
+        for lname, rects in [("Metal1", g.obs)] + [(n, g.obs_upper.get(n)) for n in
+                                                   ("Via1", "Metal2", "Via2", "Metal3")]:
             if rects:
                 lines.append(f"    LAYER {lname} ;")
                 lines += [f"      RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;" for a, b, c, d in rects]
@@ -176,16 +196,18 @@ def write(path: Path | None = None) -> Path:
 # --- check: LEF against layout ------------------------------------------------
 
 def parse(lef: str) -> dict[str, dict]:
-    """{macro: {'size': (w,h), 'pins': {name: [rects]}, 'obs': [rects]}} of a LEF text."""
+    """{macro: {'size': (w,h), 'pins': {name: [rects]}, 'pins_upper': {name: {layer:
+    [rects]}}, 'obs': [rects]}} of a LEF text ('pins' holds the Metal1 rects)."""
     out: dict[str, dict] = {}
     cur = pin = None
     in_obs = False
+    layer = "Metal1"
     for raw in lef.splitlines():
         t = raw.split()
         if not t:
             continue
         if t[0] == "MACRO":
-            cur = out.setdefault(t[1], {"size": None, "pins": {}, "obs": []})
+            cur = out.setdefault(t[1], {"size": None, "pins": {}, "pins_upper": {}, "obs": []})
         elif cur is None:
             continue
         elif t[0] == "SIZE":
@@ -193,6 +215,9 @@ def parse(lef: str) -> dict[str, dict]:
         elif t[0] == "PIN":
             pin = t[1]
             cur["pins"][pin] = []
+            layer = "Metal1"
+        elif t[0] == "LAYER":
+            layer = t[1]
         elif t[0] == "OBS":
             in_obs = True
         elif t[0] == "END" and len(t) > 1 and t[1] == pin:
@@ -203,8 +228,10 @@ def parse(lef: str) -> dict[str, dict]:
             r = tuple(float(x) for x in t[1:5])
             if in_obs:
                 cur["obs"].append(r)
-            elif pin:
+            elif pin and layer == "Metal1":
                 cur["pins"][pin].append(r)
+            elif pin:
+                cur["pins_upper"].setdefault(pin, {}).setdefault(layer, []).append(r)
         elif t[0] == "END" and len(t) > 1 and t[1] in out:
             cur = None
     return out
@@ -237,6 +264,12 @@ def check_against_layout(lef: str, specs: list[CellSpec]) -> list[str]:
             lr = db.Region([db.Box(*(round(v * UM) for v in r)) for r in rects]).merged()
             if not (lr - net).is_empty():
                 bad.append(f"{spec.name}.{pname}: LEF shape off the pin's Metal1")
+            for lname, urects in m["pins_upper"].get(pname, {}).items():
+                own = db.Region([db.Box(*(round(v * UM) for v in r))
+                                 for r in g.pins[pname].upper.get(lname, [])]).merged()
+                ur = db.Region([db.Box(*(round(v * UM) for v in r)) for r in urects]).merged()
+                if not (ur - own).is_empty():
+                    bad.append(f"{spec.name}.{pname}: LEF {lname} shape off the pin's {lname}")
             pt = labels.get(pname)
             if pt is not None and lr.interacting(db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))).is_empty():
                 bad.append(f"{spec.name}.{pname}: layout label not inside the LEF pin")

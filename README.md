@@ -78,7 +78,7 @@ Verilog module (`lib/uvtspcslice.v`).
 
 | file | what | from |
 |---|---|---|
-| `lib/uvtspcslice.lef` | one MACRO per cell: CLASS, SIZE on the site grid, `SITE CoreSite`, `SYMMETRY X Y`, VDD/VSS `SHAPE ABUTMENT`, signal pins with their Metal1 shapes and antenna areas, Metal1 OBS | read from the generated layout by code (`views/lef.py`) |
+| `lib/uvtspcslice.lef` | one MACRO per cell: CLASS, SIZE on the site grid, `SITE CoreSite`, `SYMMETRY X Y`, VDD/VSS `SHAPE ABUTMENT`, signal pins with their Metal1 shapes (and the pin net's own Via1/Metal2/Via2/Metal3 where a flop strap or a tile bus carries it) and antenna areas, OBS of the other nets | read from the generated layout by code (`views/lef.py`) |
 | `lib/uvtspcslice__typ_1p20V_25C.lib`, `__slow_1p08V_125C.lib`, `__fast_1p32V_m40C.lib` | NLDM timing (5x5 CLK slew 10 ps-1 ns x load 1-100 fF; 3x3 constraints), internal power, leakage per state, pin capacitance | our ngspice runs on Magic-extracted layouts (`characterize.py`), cells and corners in parallel |
 | `lib/uvtspcslice.v` | behavioural models with specify blocks (numbers from the typical Liberty) | `views/verilog.py` |
 | `docs/cells/<cell>.md` | one-page datasheets, with the kit comparison (flip-flops against sg13g2_dfrbp_1) | `views/datasheet.py`, `benches/kit_compare.py`, `benches/kit_compare_ff.py` |

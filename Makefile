@@ -5,7 +5,7 @@ SETUP   := .venv/.setup-done
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup gds views views-check macro png test drc lvs sim dc xor sta check report bench benchmark clean
+.PHONY: all setup gds views views-check macro png test drc lvs sim dc xor sta check report bench block benchmark clean
 
 all: setup gds views macro png
 
@@ -53,6 +53,10 @@ macro: $(SETUP) gds
 # the reviewer's benches: full acceptance bench of the macros (tt, ss) -> reports/macro.md
 bench: $(SETUP) gds
 	$(PY) -m uvtspcslice macro-bench
+
+# our row cells and the macro in an ORFS block: DRC, LVS, STA -> reports/block.md
+block: $(SETUP) gds
+	$(PY) -m uvtspcslice block
 
 # wall time of the test stages (speed benchmark)
 benchmark: $(SETUP)

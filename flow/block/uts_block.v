@@ -14,7 +14,7 @@
 //   * the macro takes its address/EN/scan inputs from kit flops at the rising edge; its
 //     word lines (valid one edge later, see docs/macro.md) are encoded by kit gates into
 //     kit flops.
-// RN is released through a two-flop kit synchroniser (rn) before it reaches any flop
+// RN is released through a two-flop kit synchroniser (rst_s) before it reaches any flop
 // or the macro.
 // The kit logic (everything but the u_* instances) is left to synthesis; our cells
 // are instantiated by hand (DONT_USE_CELLS keeps abc off them).
@@ -35,7 +35,7 @@ module uts_block (CLK, RN, DIN, ADDR, EN, SE, SI, DOUT, WLA, WLV, SO);
   always @(posedge CLK or negedge RN)
     if (!RN) begin rs1 <= 1'b0; rs2 <= 1'b0; end
     else begin rs1 <= 1'b1; rs2 <= rs1; end
-  wire rn = rs2;
+  wire rst_s = rs2;
 
   // ---- clock: our buffer and our inverter --------------------------------------
   uts_clkbuf_x4 u_clkbuf (.A(CLK), .Y(clkr));
@@ -47,8 +47,8 @@ module uts_block (CLK, RN, DIN, ADDR, EN, SE, SI, DOUT, WLA, WLV, SO);
   reg [7:0] p;
   reg [4:0] ar;
   reg en_r, se_r, si_r;
-  always @(posedge CLK or negedge rn)
-    if (!rn) begin
+  always @(posedge CLK or negedge rst_s)
+    if (!rst_s) begin
       p <= 8'b0; ar <= 5'b0; en_r <= 1'b0; se_r <= 1'b0; si_r <= 1'b0;
     end else begin
       p <= DIN; ar <= ADDR; en_r <= EN; se_r <= SE; si_r <= SI;
@@ -58,15 +58,15 @@ module uts_block (CLK, RN, DIN, ADDR, EN, SE, SI, DOUT, WLA, WLV, SO);
   wire [9:0] q;
   uts_dff_conv_x1   u_dff_conv   (.CLK(clkr), .D(p[0] ^ p[1]), .Q(q[0]));
   uts_dff_dio_x1    u_dff_dio    (.CLK(clkr), .D(p[1] & p[2]), .Q(q[1]));
-  uts_dffr_conv_x1  u_dffr_conv  (.CLK(clkr), .D(p[2] | p[3]), .RN(rn), .Q(q[2]));
-  uts_dffr_dio_x1   u_dffr_dio   (.CLK(clkr), .D(~(p[3] & p[4])), .RN(rn), .Q(q[3]));
-  uts_dffs_conv_x1  u_dffs_conv  (.CLK(clkr), .D(p[4] ^ p[5]), .SN(rn), .Q(q[4]));
+  uts_dffr_conv_x1  u_dffr_conv  (.CLK(clkr), .D(p[2] | p[3]), .RN(rst_s), .Q(q[2]));
+  uts_dffr_dio_x1   u_dffr_dio   (.CLK(clkr), .D(~(p[3] & p[4])), .RN(rst_s), .Q(q[3]));
+  uts_dffs_conv_x1  u_dffs_conv  (.CLK(clkr), .D(p[4] ^ p[5]), .SN(rst_s), .Q(q[4]));
   uts_dffs_dio_x1   u_dffs_dio   (.CLK(clkr), .D(~(p[5] | p[6])), .SN(hi), .Q(q[5]));
   uts_dffe_conv_x1  u_dffe_conv  (.CLK(clkr), .D(p[6]), .E(p[7] | en_r), .Q(q[6]));
   uts_dffe_dio_x1   u_dffe_dio   (.CLK(clkr), .D(p[7] ^ p[0]), .E(~en_r), .Q(q[7]));
   // a two-flop scan chain: SI -> u_sdffr_conv -> u_sdffr_dio
-  uts_sdffr_conv_x1 u_sdffr_conv (.CLK(clkr), .D(p[0] & p[3]), .SI(si_r), .SE(se_r), .RN(rn), .Q(q[8]));
-  uts_sdffr_dio_x1  u_sdffr_dio  (.CLK(clkr), .D(p[5] | p[2]), .SI(q[8]), .SE(se_r), .RN(rn), .Q(q[9]));
+  uts_sdffr_conv_x1 u_sdffr_conv (.CLK(clkr), .D(p[0] & p[3]), .SI(si_r), .SE(se_r), .RN(rst_s), .Q(q[8]));
+  uts_sdffr_dio_x1  u_sdffr_dio  (.CLK(clkr), .D(p[5] | p[2]), .SI(q[8]), .SE(se_r), .RN(rst_s), .Q(q[9]));
 
   // ---- TSPC and domino gates on clkb ------------------------------------------------
   wire or2c, or2d, or4c, or4d, and2c, and2d;
@@ -88,14 +88,14 @@ module uts_block (CLK, RN, DIN, ADDR, EN, SE, SI, DOUT, WLA, WLV, SO);
   // ---- the decoder macro (CLK, rising edge) ------------------------------------
   wire [31:0] wl;
   wire so_m;
-  uts_dec5to32_conv u_dec (.CLK(CLK), .SI(si_r), .SE(se_r), .RN(rn),
+  uts_dec5to32_conv u_dec (.CLK(CLK), .SI(si_r), .SE(se_r), .RN(rst_s),
       .A0(ar[0]), .A1(ar[1]), .A2(ar[2]), .A3(ar[3]), .A4(ar[4]), .EN(en_r),
       .SO(so_m), .WL(wl));
 
   // ---- kit output register: our outputs through kit gates ---------------------------
   reg [7:0] d;
-  reg [4:0] wla;
-  reg wlv, so_r;
+  reg [4:0] wla_q;
+  reg wlv_q, so_r;
   integer k;
   reg [4:0] enc;
   always @* begin
@@ -103,9 +103,9 @@ module uts_block (CLK, RN, DIN, ADDR, EN, SE, SI, DOUT, WLA, WLV, SO);
     for (k = 0; k < 32; k = k + 1)
       if (wl[k]) enc = enc | k[4:0];
   end
-  always @(posedge CLK or negedge rn)
-    if (!rn) begin
-      d <= 8'b0; wla <= 5'b0; wlv <= 1'b0; so_r <= 1'b0;
+  always @(posedge CLK or negedge rst_s)
+    if (!rst_s) begin
+      d <= 8'b0; wla_q <= 5'b0; wlv_q <= 1'b0; so_r <= 1'b0;
     end else begin
       d[0] <= or2c_n ^ p[0];
       d[1] <= or2d & ~ync[0];
@@ -115,13 +115,13 @@ module uts_block (CLK, RN, DIN, ADDR, EN, SE, SI, DOUT, WLA, WLV, SO);
       d[5] <= ~(ync[2] & ync[3]);
       d[6] <= ynd[0] ^ ynd[2] ^ ynd[3];
       d[7] <= ^q;
-      wla <= enc;
-      wlv <= |wl;
+      wla_q <= enc;
+      wlv_q <= |wl;
       so_r <= so_m;
     end
 
   assign DOUT = d;
-  assign WLA = wla;
-  assign WLV = wlv;
+  assign WLA = wla_q;
+  assign WLV = wlv_q;
   assign SO = so_r;
 endmodule

@@ -11,6 +11,8 @@
   macro     the decoder macros: GDS + composed schematic (build/macro/), characterization,
             lib/uvtspcslice_macros.{lef,v} and lib/uvtspcslice_macros__<corner>.lib
   macro-bench   full acceptance benches of the macros at tt and ss, reports/macro.md
+  block     our row cells and the macro in a block through ORFS (skipped when current),
+            kit DRC/LVS and OpenSTA (tt, ss, ff) on the result, reports/block.md
   check     all checks
   report    all checks, then reports/cells.md
 """
@@ -98,6 +100,9 @@ def main(argv: list[str] | None = None) -> int:
                 print(p_)
             return 0 if all(b["ok"] and r["drc"] == 0 and r["lvs"] == "match"
                             for r in res.values() for b in r["bench"].values()) else 1
+        if cmd == "block":
+            from .benches import block
+            return block.main(names)
         if cmd == "png":
             from .docs import pictures
             pictures(names)

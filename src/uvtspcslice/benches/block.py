@@ -437,7 +437,8 @@ def report_text(res: dict) -> str:
     L.append(f"| flow wall time (synthesis to 6_final.gds, NUM_CORES = usable CPUs) | {tl or '-'} |")
     L += ["", "## Our cells in the routed block", "",
           "Worst slack at each output of our instances (OpenSTA, routed SPEF); a pin on no "
-          "timed path would show `inf` (tie outputs, clock cells).", "",
+          "timed path would show `inf` (the tie outputs do; the clock cells' outputs show "
+          "the slack of the paths they clock).", "",
           "| instance/pin | cell | setup tt | hold tt | setup ss | hold ss |", "|---|---|---|---|---|---|"]
     tt, ss = sta_["tt"]["pins"], sta_["ss"]["pins"]
     for pin in sorted(tt):
@@ -468,6 +469,12 @@ def report_text(res: dict) -> str:
           "boundary, so its LEF pins reach 0.22 um outside SIZE.",
           "* ORFS's repair_clock_inverters clones the clock inverter (uts_wldrv_x4) next to "
           "its loads: the block holds several uts_wldrv_x4 where the Verilog has one.",
+          "* Not a view problem, but one that looked like one: the kit LVS reads CDL "
+          "case-insensitively, so nets `rn` and `RN` of the block were merged into one "
+          "(a mismatch on a correct layout). block.py refuses a 6_final.cdl whose net "
+          "names differ only in case.",
+          "* Both our library GDS and the macro GDS hold our leaf cells (same names, same "
+          "drawing code); the flow's merge takes them without a warning.",
           ""]
     return "\n".join(L)
 

@@ -21,7 +21,7 @@ Flow: ORFS, platform ihp-sg13g2, our LEF/GDS/Liberty through ADDITIONAL_*; DONT_
 | STA tt (typ_1p20V_25C): setup WNS / hold WNS / TNS | +0.700 / +0.078 / 0.000 ns (140 endpoints) |
 | STA ss (slow_1p08V_125C): setup WNS / hold WNS / TNS | +0.380 / +0.172 / 0.000 ns (140 endpoints) |
 | STA ff (fast_1p32V_m40C): setup WNS / hold WNS / TNS | +0.890 / +0.037 / 0.000 ns (140 endpoints) |
-| flow wall time (synthesis to 6_final.gds, NUM_CORES = usable CPUs) | 63 s with 8 CPUs, 94 s with 2 CPUs |
+| flow wall time (synthesis to 6_final.gds, NUM_CORES = usable CPUs) | 84 s with 8 CPUs, 93 s with 2 CPUs |
 
 ## Our cells in the routed block
 

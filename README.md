@@ -73,6 +73,9 @@ Verilog module (`lib/uvtspcslice.v`).
 * `docs/macro.md`, `reports/macro.md`: the 5-to-32 decoder macros and their acceptance
   figures (`make macro` builds their views, `make bench` runs the full acceptance bench).
 * `reports/bench*.md`: wall time of each check stage (`make benchmark`).
+* `flow/block/`, `reports/block.md`: every row cell and the decoder macro in a block beside
+  sg13g2_stdcell, through ORFS (ihp-sg13g2) at 400 MHz, with kit DRC, kit LVS and OpenSTA
+  at tt/ss/ff on the routed result (`make block`; `make test` runs tests/test_block.py).
 
 ## Views (`lib/`, committed; `make views` regenerates them)
 

@@ -29,19 +29,17 @@ def timed(cmd: list[str], cores: int | None) -> tuple[float, int]:
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--no-full", action="store_true", help="skip the full `make test` run")
+    ap.add_argument("--no-full", action="store_true",
+                    help="skip the one-session `make test` run (the per-file runs add up to it)")
     ap.add_argument("--cores", type=int, default=None)
     a = ap.parse_args()
-    stages = [
-        ("build (all GDS)", [PY, "-m", "uvtspcslice", "build"]),
-        ("drc (one kit run: every cell between taps + abutment array)", [PY, "-m", "uvtspcslice", "drc"]),
-        ("lvs (every cell with devices)", [PY, "-m", "uvtspcslice", "lvs"]),
-        ("sim (Magic extraction + ngspice vs Icarus, tt and ss)", [PY, "-m", "uvtspcslice", "sim"]),
-        ("dc (tie levels, tap/fill connectivity)", [PY, "-m", "uvtspcslice", "dc"]),
-        ("xor (vs every sg13g2_stdcell cell)", [PY, "-m", "uvtspcslice", "xor"]),
-    ]
+    # the stages of `make test`: one pytest run per test file (each builds what it needs,
+    # as the session does), the same commands CI runs
+    stages = [("setup (setup/setup.sh, already done)", ["sh", "setup/setup.sh"])]
+    for f in sorted((ROOT / "tests").glob("test_*.py")):
+        stages.append((f"pytest {f.relative_to(ROOT)}", [PY, "-m", "pytest", "-q", str(f.relative_to(ROOT))]))
     if not a.no_full:
-        stages.append(("make test (all checks + planted faults)", ["make", "test"]))
+        stages.append(("make test (all checks + planted faults, one session)", ["make", "test"]))
     rows = []
     for name, cmd in stages:
         print(f"... {name}", flush=True)
@@ -54,6 +52,8 @@ def main() -> int:
              f" on {platform.node()} ({os.cpu_count()} cores, Python {platform.python_version()}).", "",
              "| stage | wall time (s) | exit |", "|---|---|---|"]
     lines += [f"| {n} | {dt:.0f} | {rc} |" for n, dt, rc in rows]
+    per_file = sum(dt for n, dt, _ in rows if n.startswith("pytest"))
+    lines += [f"| sum of the per-file runs | {per_file:.0f} | - |"]
     out = ROOT / "reports" / (f"bench_{a.cores}cores.md" if a.cores else "bench.md")
     out.write_text("\n".join(lines) + "\n")
     print(f"wrote {out}")

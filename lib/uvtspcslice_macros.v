@@ -69,16 +69,16 @@ module uts_dec5to32_conv (CLK, SI, SE, RN, A0, A1, A2, A3, A4, EN, SO, WL);
   end
   assign WL = ~x;
   specify
-    (posedge CLK => (WL +: 1'b1)) = (0.4024, 0.4079);
-    (posedge CLK => (SO +: 1'b1)) = (0.5310, 0.5310);
-    $setuphold(posedge CLK, SI, 0.0490, 0.1889, notifier);
-    $setuphold(posedge CLK, SE, 0.0490, 0.1889, notifier);
-    $setuphold(posedge CLK, A0, 0.0490, 0.1889, notifier);
-    $setuphold(posedge CLK, A1, 0.0490, 0.1889, notifier);
-    $setuphold(posedge CLK, A2, 0.0490, 0.1889, notifier);
-    $setuphold(posedge CLK, A3, 0.0490, 0.1889, notifier);
-    $setuphold(posedge CLK, A4, 0.0490, 0.1889, notifier);
-    $setuphold(posedge CLK, EN, 0.0490, 0.1889, notifier);
+    (posedge CLK => (WL +: 1'b1)) = (0.4025, 0.4080);
+    (posedge CLK => (SO +: 1'b1)) = (0.5314, 0.5314);
+    $setuphold(posedge CLK, SI, 0.0489, 0.1890, notifier);
+    $setuphold(posedge CLK, SE, 0.0489, 0.1890, notifier);
+    $setuphold(posedge CLK, A0, 0.0489, 0.1890, notifier);
+    $setuphold(posedge CLK, A1, 0.0489, 0.1890, notifier);
+    $setuphold(posedge CLK, A2, 0.0489, 0.1890, notifier);
+    $setuphold(posedge CLK, A3, 0.0489, 0.1890, notifier);
+    $setuphold(posedge CLK, A4, 0.0489, 0.1890, notifier);
+    $setuphold(posedge CLK, EN, 0.0489, 0.1890, notifier);
     $recrem(posedge RN, posedge CLK, -0.1409, 0.1960, notifier);
   endspecify
 endmodule
@@ -151,17 +151,17 @@ module uts_dec5to32_dio (CLK, SI, SE, RN, A0, A1, A2, A3, A4, EN, SO, WL);
   end
   assign WL = ~x;
   specify
-    (posedge CLK => (WL +: 1'b1)) = (0.3751, 0.4976);
-    (posedge CLK => (SO +: 1'b1)) = (0.4951, 0.4951);
-    $setuphold(posedge CLK, SI, 0.0589, 0.2071, notifier);
-    $setuphold(posedge CLK, SE, 0.0589, 0.2071, notifier);
-    $setuphold(posedge CLK, A0, 0.0589, 0.2071, notifier);
-    $setuphold(posedge CLK, A1, 0.0589, 0.2071, notifier);
-    $setuphold(posedge CLK, A2, 0.0589, 0.2071, notifier);
-    $setuphold(posedge CLK, A3, 0.0589, 0.2071, notifier);
-    $setuphold(posedge CLK, A4, 0.0589, 0.2071, notifier);
-    $setuphold(posedge CLK, EN, 0.0589, 0.2071, notifier);
-    $recrem(posedge RN, posedge CLK, -0.1239, 0.2177, notifier);
+    (posedge CLK => (WL +: 1'b1)) = (0.3753, 0.4978);
+    (posedge CLK => (SO +: 1'b1)) = (0.4959, 0.4959);
+    $setuphold(posedge CLK, SI, 0.0588, 0.2072, notifier);
+    $setuphold(posedge CLK, SE, 0.0588, 0.2072, notifier);
+    $setuphold(posedge CLK, A0, 0.0588, 0.2072, notifier);
+    $setuphold(posedge CLK, A1, 0.0588, 0.2072, notifier);
+    $setuphold(posedge CLK, A2, 0.0588, 0.2072, notifier);
+    $setuphold(posedge CLK, A3, 0.0588, 0.2072, notifier);
+    $setuphold(posedge CLK, A4, 0.0588, 0.2072, notifier);
+    $setuphold(posedge CLK, EN, 0.0588, 0.2072, notifier);
+    $recrem(posedge RN, posedge CLK, -0.1240, 0.2178, notifier);
   endspecify
 endmodule
 `endcelldefine

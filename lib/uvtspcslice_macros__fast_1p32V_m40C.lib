@@ -49,224 +49,224 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs c01c4c0227746401 */
+  /* uts_dec5to32_conv: characterized from inputs 3494f7cae4ef2396 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 93449;
+    cell_leakage_power : 93614;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.022066;
+      capacitance : 0.022127;
     }
     pin (SI) {
       direction : "input";
-      capacitance : 0.0033661;
+      capacitance : 0.0033667;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.00246");
+          values ("0.00243");
         }
         fall_constraint (scalar) {
-          values ("0.00246");
+          values ("0.00243");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.13699");
+          values ("0.13702");
         }
         fall_constraint (scalar) {
-          values ("0.13699");
+          values ("0.13702");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.040433;
+      capacitance : 0.040493;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.02707");
+          values ("0.02704");
         }
         fall_constraint (scalar) {
-          values ("0.02707");
+          values ("0.02704");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.1405");
+          values ("0.14053");
         }
         fall_constraint (scalar) {
-          values ("0.1405");
+          values ("0.14053");
         }
       }
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.0035824;
+      capacitance : 0.0035828;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
         fall_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
         fall_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
       }
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0038227;
+      capacitance : 0.0038231;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
         fall_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
         fall_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
       }
     }
     pin (A2) {
       direction : "input";
-      capacitance : 0.0040893;
+      capacitance : 0.0041059;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
         fall_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
         fall_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
       }
     }
     pin (A3) {
       direction : "input";
-      capacitance : 0.0049701;
+      capacitance : 0.0049806;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
         fall_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
         fall_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
       }
     }
     pin (A4) {
       direction : "input";
-      capacitance : 0.0045644;
+      capacitance : 0.0045968;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
         fall_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
         fall_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.0066147;
+      capacitance : 0.006632;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
         fall_constraint (scalar) {
-          values ("-0.01863");
+          values ("-0.01866");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
         fall_constraint (scalar) {
-          values ("0.12996");
+          values ("0.12999");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.040608;
+      capacitance : 0.040656;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.11355");
+          values ("-0.11358");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.1405");
+          values ("0.14053");
         }
       }
     }
@@ -280,36 +280,36 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.3213, 0.3604, 0.42355", \
-            "0.36335, 0.40244, 0.46561", \
-            "0.4245, 0.46359, 0.52675" \
+            "0.32155, 0.36064, 0.42379", \
+            "0.36359, 0.40268, 0.46584", \
+            "0.42475, 0.46383, 0.52699" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.13751, 0.19422, 0.28441", \
-            "0.13751, 0.19421, 0.28441", \
-            "0.13752, 0.19423, 0.28459" \
+            "0.13778, 0.19448, 0.28467", \
+            "0.13779, 0.19448, 0.28467", \
+            "0.1378, 0.19449, 0.28485" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.2839, 0.3134, 0.35969", \
-            "0.32599, 0.35547, 0.40174", \
-            "0.38741, 0.41687, 0.46311" \
+            "0.28408, 0.31357, 0.35987", \
+            "0.32617, 0.35565, 0.40191", \
+            "0.38758, 0.41705, 0.46329" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.09735, 0.13564, 0.19891", \
-            "0.09735, 0.13563, 0.1989", \
-            "0.09728, 0.13562, 0.1989" \
+            "0.09755, 0.13584, 0.1991", \
+            "0.09754, 0.13582, 0.1991", \
+            "0.09748, 0.13582, 0.1991" \
           );
         }
       }
@@ -326,259 +326,259 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.22294, 0.2394, 0.26322", \
-            "0.26499, 0.28145, 0.30527", \
-            "0.32631, 0.34277, 0.36659" \
+            "0.22301, 0.23947, 0.26329", \
+            "0.26506, 0.28152, 0.30534", \
+            "0.32638, 0.34284, 0.36666" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.02971, 0.04651, 0.07661", \
-            "0.02972, 0.0465, 0.07662", \
-            "0.02958, 0.04654, 0.07666" \
+            "0.02973, 0.04652, 0.07662", \
+            "0.02973, 0.04651, 0.07663", \
+            "0.02961, 0.04655, 0.07666" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.22595, 0.24023, 0.26041", \
-            "0.268, 0.28227, 0.30245", \
-            "0.3291, 0.34338, 0.36357" \
+            "0.22599, 0.24027, 0.26045", \
+            "0.26804, 0.28232, 0.3025", \
+            "0.32914, 0.34342, 0.36361" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.02416, 0.03807, 0.06196", \
+            "0.02416, 0.03807, 0.06197", \
             "0.02415, 0.03806, 0.06197", \
-            "0.02397, 0.03811, 0.06193" \
+            "0.02398, 0.03812, 0.06193" \
           );
         }
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs ec4cdc6b141f462d */
+  /* uts_dec5to32_dio: characterized from inputs 43db4c03b40344b6 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.4442e+05;
+    cell_leakage_power : 1.4447e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.019387;
+      capacitance : 0.01945;
     }
     pin (SI) {
       direction : "input";
-      capacitance : 0.0033661;
+      capacitance : 0.0033667;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.00935");
+          values ("0.00928");
         }
         fall_constraint (scalar) {
-          values ("0.00935");
+          values ("0.00928");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.15471");
+          values ("0.15478");
         }
         fall_constraint (scalar) {
-          values ("0.15471");
+          values ("0.15478");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.041004;
+      capacitance : 0.041069;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.03396");
+          values ("0.03389");
         }
         fall_constraint (scalar) {
-          values ("0.03396");
+          values ("0.03389");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.15823");
+          values ("0.1583");
         }
         fall_constraint (scalar) {
-          values ("0.15823");
+          values ("0.1583");
         }
       }
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.0035812;
+      capacitance : 0.0035816;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
         fall_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
         fall_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
       }
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0036015;
+      capacitance : 0.003602;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
         fall_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
         fall_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
       }
     }
     pin (A2) {
       direction : "input";
-      capacitance : 0.0040866;
+      capacitance : 0.0041031;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
         fall_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
         fall_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
       }
     }
     pin (A3) {
       direction : "input";
-      capacitance : 0.004715;
+      capacitance : 0.0047272;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
         fall_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
         fall_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
       }
     }
     pin (A4) {
       direction : "input";
-      capacitance : 0.0045645;
+      capacitance : 0.0045969;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
         fall_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
         fall_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.0054219;
+      capacitance : 0.0054461;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
         fall_constraint (scalar) {
-          values ("-0.00823");
+          values ("-0.0083");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
         fall_constraint (scalar) {
-          values ("0.14768");
+          values ("0.14775");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.042088;
+      capacitance : 0.042151;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.10667");
+          values ("-0.10674");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.16174");
+          values ("0.16181");
         }
       }
     }
@@ -592,36 +592,36 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29866, 0.33751, 0.40152", \
-            "0.34076, 0.37961, 0.44363", \
-            "0.40223, 0.44106, 0.5051" \
+            "0.29916, 0.33799, 0.402", \
+            "0.34125, 0.38009, 0.44411", \
+            "0.40272, 0.44155, 0.50557" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.1282, 0.18737, 0.27997", \
-            "0.1282, 0.18737, 0.27996", \
-            "0.12819, 0.18737, 0.27997" \
+            "0.12881, 0.18794, 0.28052", \
+            "0.12881, 0.18795, 0.28053", \
+            "0.12882, 0.18795, 0.28053" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29846, 0.32716, 0.37292", \
-            "0.34065, 0.36935, 0.4151", \
-            "0.40245, 0.43112, 0.47687" \
+            "0.29882, 0.32752, 0.37329", \
+            "0.34101, 0.36971, 0.41546", \
+            "0.40281, 0.43149, 0.47724" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.09053, 0.12888, 0.194", \
-            "0.09049, 0.12885, 0.19398", \
-            "0.09048, 0.12886, 0.19399" \
+            "0.09095, 0.12931, 0.19442", \
+            "0.09092, 0.12929, 0.1944", \
+            "0.09093, 0.1293, 0.19442" \
           );
         }
       }
@@ -638,36 +638,36 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.20539, 0.22201, 0.24598", \
-            "0.24751, 0.26413, 0.28811", \
-            "0.30908, 0.32571, 0.34969" \
+            "0.20549, 0.22211, 0.24608", \
+            "0.24761, 0.26423, 0.2882", \
+            "0.30917, 0.3258, 0.34978" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.02946, 0.04664, 0.077", \
-            "0.02943, 0.04663, 0.077", \
-            "0.0295, 0.04662, 0.07703" \
+            "0.02945, 0.04664, 0.07701", \
+            "0.02944, 0.04664, 0.077", \
+            "0.0295, 0.04661, 0.07704" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.28587, 0.3006, 0.32106", \
-            "0.32795, 0.34268, 0.36314", \
-            "0.38954, 0.40428, 0.42474" \
+            "0.28596, 0.30068, 0.32114", \
+            "0.32804, 0.34277, 0.36323", \
+            "0.38962, 0.40437, 0.42483" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.02556, 0.03906, 0.0626", \
-            "0.02556, 0.03907, 0.0626", \
-            "0.02547, 0.03914, 0.06261" \
+            "0.02557, 0.03907, 0.06261", \
+            "0.02556, 0.03909, 0.06261", \
+            "0.02548, 0.03913, 0.06262" \
           );
         }
       }

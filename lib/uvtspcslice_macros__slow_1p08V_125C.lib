@@ -49,224 +49,224 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 2083d938f4977cbc */
+  /* uts_dec5to32_conv: characterized from inputs f5f991caae6cc430 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.3782e+05;
+    cell_leakage_power : 1.3799e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.02057;
+      capacitance : 0.020631;
     }
     pin (SI) {
       direction : "input";
-      capacitance : 0.0031095;
+      capacitance : 0.00311;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.01875");
+          values ("0.01863");
         }
         fall_constraint (scalar) {
-          values ("0.01875");
+          values ("0.01863");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.24726");
+          values ("0.24738");
         }
         fall_constraint (scalar) {
-          values ("0.24726");
+          values ("0.24738");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.039036;
+      capacitance : 0.039095;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.08555");
+          values ("0.08543");
         }
         fall_constraint (scalar) {
-          values ("0.08555");
+          values ("0.08543");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.2543");
+          values ("0.25442");
         }
         fall_constraint (scalar) {
-          values ("0.2543");
+          values ("0.25442");
         }
       }
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.0031737;
+      capacitance : 0.0031741;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
         fall_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
         fall_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
       }
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0034141;
+      capacitance : 0.0034145;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
         fall_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
         fall_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
       }
     }
     pin (A2) {
       direction : "input";
-      capacitance : 0.0036802;
+      capacitance : 0.0036967;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
         fall_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
         fall_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
       }
     }
     pin (A3) {
       direction : "input";
-      capacitance : 0.0045647;
+      capacitance : 0.0045752;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
         fall_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
         fall_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
       }
     }
     pin (A4) {
       direction : "input";
-      capacitance : 0.0041545;
+      capacitance : 0.0041869;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
         fall_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
         fall_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.006209;
+      capacitance : 0.0062263;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
         fall_constraint (scalar) {
-          values ("-0.01992");
+          values ("-0.02004");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
         fall_constraint (scalar) {
-          values ("0.22617");
+          values ("0.22629");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.037668;
+      capacitance : 0.037715;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.18164");
+          values ("-0.18176");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.27187");
+          values ("0.27199");
         }
       }
     }
@@ -280,36 +280,36 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.7565, 0.85223, 1.0118", \
-            "0.81089, 0.90754, 1.0656", \
-            "0.91856, 1.0149, 1.1714" \
+            "0.75714, 0.85286, 1.0124", \
+            "0.81155, 0.9082, 1.0663", \
+            "0.91916, 1.0155, 1.1719" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.31729, 0.46324, 0.67226", \
-            "0.32176, 0.46313, 0.67126", \
-            "0.32002, 0.46176, 0.66949" \
+            "0.31795, 0.46395, 0.6728", \
+            "0.32246, 0.46385, 0.67178", \
+            "0.32068, 0.46247, 0.67008" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.67201, 0.74537, 0.86172", \
-            "0.72263, 0.79598, 0.91161", \
-            "0.82801, 0.90104, 1.0168" \
+            "0.67248, 0.74585, 0.8622", \
+            "0.72311, 0.79645, 0.91208", \
+            "0.82848, 0.90152, 1.0173" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.22779, 0.31989, 0.47067", \
-            "0.22777, 0.3178, 0.47086", \
-            "0.22655, 0.31826, 0.4719" \
+            "0.22827, 0.32039, 0.47114", \
+            "0.22825, 0.31828, 0.47133", \
+            "0.22703, 0.31874, 0.47237" \
           );
         }
       }
@@ -326,259 +326,259 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.51, 0.54862, 0.60616", \
-            "0.56044, 0.59906, 0.65661", \
-            "0.6661, 0.70472, 0.76227" \
+            "0.51021, 0.54883, 0.60638", \
+            "0.56065, 0.59928, 0.65682", \
+            "0.66631, 0.70493, 0.76248" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.06631, 0.10748, 0.18158", \
-            "0.06626, 0.1075, 0.18157", \
-            "0.06626, 0.10751, 0.18158" \
+            "0.06635, 0.10751, 0.18159", \
+            "0.0663, 0.10752, 0.18158", \
+            "0.0663, 0.10753, 0.18161" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.52768, 0.56217, 0.61175", \
-            "0.57818, 0.61267, 0.66225", \
-            "0.68415, 0.71863, 0.76821" \
+            "0.52788, 0.56237, 0.61195", \
+            "0.57838, 0.61287, 0.66245", \
+            "0.68434, 0.71883, 0.76841" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.05631, 0.09055, 0.14889", \
-            "0.05635, 0.09054, 0.1489", \
-            "0.05633, 0.09052, 0.1489" \
+            "0.05631, 0.09056, 0.1489", \
+            "0.05636, 0.09056, 0.14891", \
+            "0.05634, 0.09055, 0.14892" \
           );
         }
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs e98ccf6c21194b63 */
+  /* uts_dec5to32_dio: characterized from inputs 2c7287c86e5634d7 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.8051e+05;
+    cell_leakage_power : 1.8059e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.01789;
+      capacitance : 0.017954;
     }
     pin (SI) {
       direction : "input";
-      capacitance : 0.0031095;
+      capacitance : 0.00311;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.03342");
+          values ("0.03327");
         }
         fall_constraint (scalar) {
-          values ("0.03342");
+          values ("0.03327");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.26776");
+          values ("0.26791");
         }
         fall_constraint (scalar) {
-          values ("0.26776");
+          values ("0.26791");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.039607;
+      capacitance : 0.039671;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.10021");
+          values ("0.10006");
         }
         fall_constraint (scalar) {
-          values ("0.10021");
+          values ("0.10006");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.27479");
+          values ("0.27494");
         }
         fall_constraint (scalar) {
-          values ("0.27479");
+          values ("0.27494");
         }
       }
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.0031725;
+      capacitance : 0.0031729;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
         fall_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
         fall_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
       }
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0031931;
+      capacitance : 0.0031936;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
         fall_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
         fall_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
       }
     }
     pin (A2) {
       direction : "input";
-      capacitance : 0.0036775;
+      capacitance : 0.003694;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
         fall_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
         fall_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
       }
     }
     pin (A3) {
       direction : "input";
-      capacitance : 0.0043097;
+      capacitance : 0.0043219;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
         fall_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
         fall_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
       }
     }
     pin (A4) {
       direction : "input";
-      capacitance : 0.0041547;
+      capacitance : 0.0041871;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
         fall_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
         fall_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.0050159;
+      capacitance : 0.0050402;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
         fall_constraint (scalar) {
-          values ("-0.00526");
+          values ("-0.00541");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
         fall_constraint (scalar) {
-          values ("0.25018");
+          values ("0.25033");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.039156;
+      capacitance : 0.03922;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.15291");
+          values ("-0.15306");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.29588");
+          values ("0.29603");
         }
       }
     }
@@ -592,36 +592,36 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.70077, 0.79655, 0.95379", \
-            "0.75437, 0.8505, 1.0084", \
-            "0.85979, 0.95611, 1.1137" \
+            "0.702, 0.79776, 0.95498", \
+            "0.75562, 0.85173, 1.0097", \
+            "0.86098, 0.95729, 1.1149" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29349, 0.43806, 0.65319", \
-            "0.29438, 0.43823, 0.65194", \
-            "0.29419, 0.43757, 0.65241" \
+            "0.29492, 0.43943, 0.65419", \
+            "0.29584, 0.43965, 0.65294", \
+            "0.2956, 0.43899, 0.65342" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.69846, 0.76971, 0.88482", \
-            "0.74899, 0.82023, 0.93509", \
-            "0.85443, 0.92557, 1.0405" \
+            "0.69936, 0.77061, 0.88573", \
+            "0.74989, 0.82113, 0.936", \
+            "0.85534, 0.92648, 1.0415" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.21092, 0.30401, 0.46128", \
-            "0.21088, 0.30344, 0.46131", \
-            "0.21054, 0.3036, 0.4616" \
+            "0.212, 0.30509, 0.4623", \
+            "0.21196, 0.3045, 0.46232", \
+            "0.21163, 0.30466, 0.4626" \
           );
         }
       }
@@ -638,36 +638,36 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.46587, 0.50485, 0.56272", \
-            "0.5162, 0.55519, 0.61305", \
-            "0.62172, 0.66071, 0.71858" \
+            "0.46612, 0.50511, 0.56297", \
+            "0.51645, 0.55545, 0.61331", \
+            "0.62197, 0.66096, 0.71883" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.06637, 0.10814, 0.18259", \
-            "0.06635, 0.10812, 0.18258", \
-            "0.06634, 0.10811, 0.18258" \
+            "0.06638, 0.10816, 0.1826", \
+            "0.06639, 0.10814, 0.18261", \
+            "0.06635, 0.10812, 0.1826" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.66226, 0.69773, 0.74783", \
-            "0.71259, 0.74805, 0.79815", \
-            "0.81762, 0.85308, 0.90317" \
+            "0.66253, 0.69799, 0.74809", \
+            "0.71286, 0.74832, 0.79842", \
+            "0.81789, 0.85335, 0.90345" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.05868, 0.09218, 0.14982", \
-            "0.05869, 0.09218, 0.14982", \
-            "0.05874, 0.09218, 0.14984" \
+            "0.05872, 0.0922, 0.14985", \
+            "0.0587, 0.0922, 0.14983", \
+            "0.05876, 0.0922, 0.14985" \
           );
         }
       }

@@ -49,224 +49,224 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 121001fdb946588b */
+  /* uts_dec5to32_conv: characterized from inputs 241409722e3a7e34 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 93449;
+    cell_leakage_power : 93614;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.021287;
+      capacitance : 0.021348;
     }
     pin (SI) {
       direction : "input";
-      capacitance : 0.0032322;
+      capacitance : 0.0032327;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.01028");
+          values ("0.01023");
         }
         fall_constraint (scalar) {
-          values ("0.01028");
+          values ("0.01023");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.18542");
+          values ("0.18547");
         }
         fall_constraint (scalar) {
-          values ("0.18542");
+          values ("0.18547");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.039965;
+      capacitance : 0.040024;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.04895");
+          values ("0.0489");
         }
         fall_constraint (scalar) {
-          values ("0.04895");
+          values ("0.0489");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.18894");
+          values ("0.18899");
         }
         fall_constraint (scalar) {
-          values ("0.18894");
+          values ("0.18899");
         }
       }
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.0033358;
+      capacitance : 0.0033362;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
         fall_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
         fall_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
       }
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0035762;
+      capacitance : 0.0035766;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
         fall_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
         fall_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
       }
     }
     pin (A2) {
       direction : "input";
-      capacitance : 0.0038425;
+      capacitance : 0.003859;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
         fall_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
         fall_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
       }
     }
     pin (A3) {
       direction : "input";
-      capacitance : 0.004726;
+      capacitance : 0.0047365;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
         fall_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
         fall_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
       }
     }
     pin (A4) {
       direction : "input";
-      capacitance : 0.004317;
+      capacitance : 0.0043494;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
         fall_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
         fall_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.0063703;
+      capacitance : 0.0063877;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
         fall_constraint (scalar) {
-          values ("-0.01784");
+          values ("-0.01789");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
         fall_constraint (scalar) {
-          values ("0.17136");
+          values ("0.17141");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.038824;
+      capacitance : 0.038872;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.14089");
+          values ("-0.14094");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.19597");
+          values ("0.19602");
         }
       }
     }
@@ -280,36 +280,36 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.4826, 0.54391, 0.64338", \
-            "0.53098, 0.59229, 0.69179", \
-            "0.61523, 0.67656, 0.77641" \
+            "0.48299, 0.54429, 0.64376", \
+            "0.53136, 0.59268, 0.69217", \
+            "0.61562, 0.67695, 0.7768" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.20884, 0.29933, 0.44203", \
-            "0.20882, 0.29933, 0.44362", \
-            "0.20953, 0.3005, 0.44385" \
+            "0.20927, 0.29976, 0.44244", \
+            "0.20926, 0.29977, 0.44405", \
+            "0.20997, 0.30093, 0.44427" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.42418, 0.46833, 0.53797", \
-            "0.47266, 0.51678, 0.58639", \
-            "0.55679, 0.6009, 0.67044" \
+            "0.42445, 0.4686, 0.53823", \
+            "0.47292, 0.51705, 0.58665", \
+            "0.55706, 0.60117, 0.67071" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.1397, 0.19514, 0.28776", \
-            "0.13968, 0.19512, 0.28776", \
-            "0.13967, 0.19487, 0.28709" \
+            "0.13998, 0.19544, 0.28805", \
+            "0.13997, 0.19541, 0.28805", \
+            "0.13996, 0.19516, 0.28739" \
           );
         }
       }
@@ -326,259 +326,259 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.32918, 0.35395, 0.3907", \
-            "0.3776, 0.40236, 0.43913", \
-            "0.46163, 0.48639, 0.52316" \
+            "0.3293, 0.35406, 0.39082", \
+            "0.37772, 0.40247, 0.43925", \
+            "0.46174, 0.48651, 0.52328" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.04294, 0.06946, 0.11728", \
-            "0.04302, 0.06953, 0.11728", \
-            "0.04301, 0.06953, 0.1173" \
+            "0.04295, 0.06948, 0.11729", \
+            "0.04304, 0.06954, 0.1173", \
+            "0.04303, 0.06954, 0.11732" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.33814, 0.35951, 0.38972", \
-            "0.38654, 0.40792, 0.43813", \
-            "0.47043, 0.4918, 0.52201" \
+            "0.3382, 0.35958, 0.38979", \
+            "0.38661, 0.40799, 0.4382", \
+            "0.47049, 0.49187, 0.52208" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.03547, 0.05622, 0.09117", \
-            "0.03556, 0.0562, 0.09116", \
-            "0.03559, 0.05617, 0.09115" \
+            "0.03548, 0.05623, 0.09118", \
+            "0.03558, 0.0562, 0.09117", \
+            "0.0356, 0.05618, 0.09116" \
           );
         }
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs a64a2bb1fcb2fb12 */
+  /* uts_dec5to32_dio: characterized from inputs 1b4aad7dc2ecbfe0 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.4442e+05;
+    cell_leakage_power : 1.4447e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.018608;
+      capacitance : 0.018671;
     }
     pin (SI) {
       direction : "input";
-      capacitance : 0.0032322;
+      capacitance : 0.0032327;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.02023");
+          values ("0.02012");
         }
         fall_constraint (scalar) {
-          values ("0.02023");
+          values ("0.02012");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.2036");
+          values ("0.20371");
         }
         fall_constraint (scalar) {
-          values ("0.2036");
+          values ("0.20371");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.040536;
+      capacitance : 0.0406;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0589");
+          values ("0.05879");
         }
         fall_constraint (scalar) {
-          values ("0.0589");
+          values ("0.05879");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.20712");
+          values ("0.20723");
         }
         fall_constraint (scalar) {
-          values ("0.20712");
+          values ("0.20723");
         }
       }
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.0033346;
+      capacitance : 0.0033351;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
         fall_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
         fall_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
       }
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0033552;
+      capacitance : 0.0033557;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
         fall_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
         fall_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
       }
     }
     pin (A2) {
       direction : "input";
-      capacitance : 0.0038397;
+      capacitance : 0.0038563;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
         fall_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
         fall_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
       }
     }
     pin (A3) {
       direction : "input";
-      capacitance : 0.004471;
+      capacitance : 0.0044831;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
         fall_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
         fall_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
       }
     }
     pin (A4) {
       direction : "input";
-      capacitance : 0.0043172;
+      capacitance : 0.0043496;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
         fall_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
         fall_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.0051773;
+      capacitance : 0.0052016;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
         fall_constraint (scalar) {
-          values ("-0.00438");
+          values ("-0.00449");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
         fall_constraint (scalar) {
-          values ("0.19306");
+          values ("0.19317");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.040301;
+      capacitance : 0.040365;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.12392");
+          values ("-0.12403");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.21767");
+          values ("0.21778");
         }
       }
     }
@@ -592,36 +592,36 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.44667, 0.50775, 0.60839", \
-            "0.49515, 0.55622, 0.65684", \
-            "0.57957, 0.6406, 0.74129" \
+            "0.44745, 0.50851, 0.60914", \
+            "0.49593, 0.55698, 0.65759", \
+            "0.58035, 0.64137, 0.74204" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.19368, 0.28732, 0.43492", \
-            "0.19371, 0.28731, 0.43516", \
-            "0.19381, 0.28758, 0.43533" \
+            "0.19464, 0.28823, 0.43581", \
+            "0.19466, 0.28823, 0.43604", \
+            "0.19476, 0.2885, 0.4362" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.44443, 0.48742, 0.55623", \
-            "0.4929, 0.5359, 0.6047", \
-            "0.57733, 0.62029, 0.68906" \
+            "0.44496, 0.48796, 0.55678", \
+            "0.49344, 0.53643, 0.60525", \
+            "0.57787, 0.62082, 0.6896" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.12944, 0.18514, 0.28017", \
-            "0.12944, 0.18511, 0.28015", \
-            "0.1294, 0.18502, 0.27997" \
+            "0.13008, 0.18577, 0.28078", \
+            "0.1301, 0.18577, 0.28076", \
+            "0.13004, 0.18566, 0.2806" \
           );
         }
       }
@@ -638,36 +638,36 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.30172, 0.32672, 0.36374", \
-            "0.35012, 0.37513, 0.41213", \
-            "0.4344, 0.45941, 0.49642" \
+            "0.30187, 0.32688, 0.36389", \
+            "0.35027, 0.37528, 0.41228", \
+            "0.43455, 0.45957, 0.49658" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.04299, 0.06986, 0.11787", \
-            "0.04297, 0.06979, 0.11787", \
-            "0.04298, 0.06987, 0.1179" \
+            "0.04298, 0.06987, 0.11787", \
+            "0.04297, 0.06982, 0.11788", \
+            "0.043, 0.06989, 0.11791" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.42723, 0.44924, 0.47983", \
-            "0.47559, 0.49761, 0.5282", \
-            "0.55962, 0.58163, 0.61222" \
+            "0.42738, 0.44939, 0.47998", \
+            "0.47574, 0.49776, 0.52835", \
+            "0.55976, 0.58178, 0.61237" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.03714, 0.05736, 0.09188", \
-            "0.03716, 0.05737, 0.09187", \
-            "0.03714, 0.05734, 0.09185" \
+            "0.03714, 0.05738, 0.09188", \
+            "0.03717, 0.05737, 0.09188", \
+            "0.03715, 0.05735, 0.09186" \
           );
         }
       }

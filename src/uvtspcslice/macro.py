@@ -49,6 +49,7 @@ MIN_LEN = 0.75            # Metal2..Metal5 minimum area 0.144 um2 at 0.20 wide (
 # Metal3 tracks of a row (cell-local y) where no cell has Metal3 and no power stack
 # comes near (the stacks sit on the rails, +-0.19)
 ROW_M3 = (0.63, 1.05, 1.47, 1.89, 2.31, 2.73, 3.15)
+M5_STRAP = 0.64           # Metal5 power strap width over an inner rail
 # Metal5 jog tracks of a row (cell-local y), clear of the Metal5 power straps on the rails
 M5_TRACKS = (0.72, 1.20, 1.68, 2.16, 2.64, 3.12)
 INTERNAL_LABELS = ("CLKR", "CLKB")        # internal nets named by a Metal4 text
@@ -447,8 +448,11 @@ class Builder:
             y = k * H
             net = "VSS" if k % 2 == 0 else "VDD"
             x = xl if net == "VSS" else xr
-            self.box(LAYER["M5"], 0, y - 0.22, self.width, y + 0.22)
-            self.label("M5", net, 0, y - 0.22, 0.6, y + 0.22)
+            # inner straps 0.64 um wide: a block's TopVia1 needs 0.62 um of Metal5 to land;
+            # the two edge straps stay 0.44 um (as the rails) so they overhang the block less
+            hw = M5_STRAP / 2 if 0 < k < self.rows else 0.22
+            self.box(LAYER["M5"], 0, y - hw, self.width, y + hw)
+            self.label("M5", net, 0, y - hw, 0.6, y + hw)
             for n in (1, 2, 3, 4):
                 self.via(n, x, y)
             for m in ("M2", "M3"):

@@ -10,10 +10,10 @@ Size 27.84 x 86.94 um (2420 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->WL rise (ps) | 402 | 599 | 281 |
+| CLK->WL rise (ps) | 402 | 599 | 282 |
 | CLK->WL fall (ps) | 408 | 613 | 282 |
-| WL rise transition (ps) | 70 | 108 | 46 |
-| CLK->SO rise (ps) | 592 | 908 | 402 |
+| WL rise transition (ps) | 70 | 108 | 47 |
+| CLK->SO rise (ps) | 593 | 908 | 403 |
 | clock insertion delay to the register (ps) | 209 | 288 | 157 |
 | setup A / EN (ps) | -18 | -20 | -19 |
 | hold A / EN (ps) | 171 | 226 | 130 |
@@ -24,5 +24,5 @@ Size 27.84 x 86.94 um (2420 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/
 
 | corner | samples matching | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch (mV) | idle leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 3366/3366 | 352 / 353 | 2.210 | 17 | 93.4 |
-| ss | 3366/3366 | 543 / 548 | 1.730 | 108 | 137.8 |
+| tt | 3366/3366 | 352 / 353 | 2.212 | 17 | 93.6 |
+| ss | 3366/3366 | 543 / 548 | 1.732 | 114 | 138.0 |

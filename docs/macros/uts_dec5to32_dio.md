@@ -13,16 +13,16 @@ Size 28.80 x 86.94 um (2504 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/
 | CLK->WL rise (ps) | 375 | 555 | 264 |
 | CLK->WL fall (ps) | 498 | 748 | 343 |
 | WL rise transition (ps) | 70 | 108 | 47 |
-| CLK->SO rise (ps) | 556 | 851 | 380 |
-| clock insertion delay to the register (ps) | 195 | 270 | 147 |
+| CLK->SO rise (ps) | 557 | 852 | 380 |
+| clock insertion delay to the register (ps) | 196 | 270 | 147 |
 | setup A / EN (ps) | -4 | -5 | -8 |
 | hold A / EN (ps) | 193 | 250 | 148 |
 | RN recovery (ps) | -124 | -153 | -107 |
-| CLK pin capacitance (fF) | 18.6 | 17.9 | 19.4 |
+| CLK pin capacitance (fF) | 18.7 | 18.0 | 19.5 |
 
 ## Acceptance bench (extracted macro vs Icarus model, 500 MHz)
 
 | corner | samples matching | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch (mV) | idle leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 3366/3366 | 323 / 328 | 2.875 | 611 | 144.4 |
-| ss | 3366/3366 | 498 / 503 | 2.290 | 1068 | 180.5 |
+| tt | 3366/3366 | 323 / 328 | 2.878 | 609 | 144.5 |
+| ss | 3366/3366 | 498 / 503 | 2.293 | 1070 | 180.6 |

@@ -49,7 +49,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 3494f7cae4ef2396 */
+  /* uts_dec5to32_conv: characterized from inputs 7174a544365949c6 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -361,7 +361,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 43db4c03b40344b6 */
+  /* uts_dec5to32_dio: characterized from inputs 4112874354aad1f4 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;

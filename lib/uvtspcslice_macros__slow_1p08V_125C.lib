@@ -49,7 +49,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs f5f991caae6cc430 */
+  /* uts_dec5to32_conv: characterized from inputs 7b209a1fcf6604dd */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -361,7 +361,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 2c7287c86e5634d7 */
+  /* uts_dec5to32_dio: characterized from inputs 1d13c1f5d8303021 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;

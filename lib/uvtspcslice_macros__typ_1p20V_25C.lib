@@ -49,7 +49,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 241409722e3a7e34 */
+  /* uts_dec5to32_conv: characterized from inputs e14b1024c651d65a */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -361,7 +361,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 1b4aad7dc2ecbfe0 */
+  /* uts_dec5to32_dio: characterized from inputs 2cd9a8a8ead845bf */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;

@@ -64,11 +64,11 @@ def _bench(args):
 def benches(macros, model, tmp_path_factory):
     """The reduced acceptance bench of both variants at tt and ss, and of the broken
     macro, run side by side (one ngspice process each)."""
-    import os
     from concurrent.futures import ProcessPoolExecutor
+    from uvtspcslice.util import cpus
     d = tmp_path_factory.mktemp("bench")
     jobs = [(v, c, macros[v][1], model[v], d / f"{v}_{c}") for v in VARIANTS for c in ("tt", "ss")]
-    with ProcessPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as ex:
+    with ProcessPoolExecutor(max_workers=max(1, min(len(jobs), cpus()))) as ex:
         return dict(ex.map(_bench, jobs))
 
 

@@ -194,3 +194,18 @@ def test_arc_check_catches_a_halved_delay(built, tmp_path):
     net = BUILD / "pex" / name / f"{name}.pex.spice"
     r = check_arc(get(name), net, "tt", key, i, j, lib=p, run_dir=tmp_path / "arc")
     assert not r.ok
+
+
+def test_hash_digest_ignores_print_noise_not_real_change(tmp_path):
+    """Two extractions of one layout printed a capacitance as 1.19899f and 1.199f; the
+    characterization hash must not see that, yet must see a 1 % change or a new node."""
+    from uvtspcslice.verify.extract import digest_text
+    base = ".subckt x A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nC0 VDD A 1.19899f\n.ends\n"
+    p = {k: tmp_path / f"{k}.spice" for k in ("a", "b", "c", "d")}
+    p["a"].write_text(base)
+    p["b"].write_text(base.replace("1.19899f", "1.199f"))
+    p["c"].write_text(base.replace("1.19899f", "1.21f"))
+    p["d"].write_text(base.replace("C0 VDD A", "C0 VDD Y"))
+    d = {k: digest_text(v) for k, v in p.items()}
+    assert d["a"] == d["b"]
+    assert d["c"] != d["a"] and d["d"] != d["a"]

@@ -4,12 +4,12 @@ Results are kept in build/char/<cell>/<corner>.json; the Liberty writer reads th
 """
 from __future__ import annotations
 
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import BUILD
+from .util import cpus
 from .build import build_cell, gds_path
 from .characterize import Char, characterize, characterize_comb, characterize_domino, static_leakage
 from .library import CellSpec, get, select
@@ -30,7 +30,8 @@ def input_hash(name: str, corner: str, netlist: Path | None = None) -> str:
     from .sim import CORNERS
     spec = get(name)
     h = hashlib.sha256()
-    h.update((netlist or BUILD / "pex" / name / f"{name}.pex.spice").read_bytes())
+    from .verify.extract import digest_text
+    h.update(digest_text(netlist or BUILD / "pex" / name / f"{name}.pex.spice"))
     for mod in (characterize, logic):          # the benches and measurements
         h.update(Path(mod.__file__).read_bytes())
     if spec.kind == "ff":
@@ -91,7 +92,7 @@ def run(specs: list[CellSpec] | None = None, corners=("tt", "ss", "ff"), jobs: i
         build_cell(get(n))
         extract(gds_path(n), n)
     work.sort(key=lambda w: -_cost(w[0]))
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cpus()
     times = {}
     with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as ex:
         futs = [ex.submit(_job, n, c) for n, c in work]

@@ -13,6 +13,7 @@ import time
 from pathlib import Path
 
 from . import REPORTS
+from .util import cpus
 from . import slice as S
 from .benches import macro_bench
 from .macro import MacroSpec, build, macro_dir, write
@@ -51,7 +52,7 @@ def run_all(corners=("tt", "ss"), reduced: bool = False) -> dict:
                         "drc": len(drc.items), "lvs": lvs.verdict, "bench": {}}
     jobs = [(ms.bits, ms.variant, c, reduced) for ms in MACROS for c in corners]
     print(f"== acceptance benches ({'reduced' if reduced else 'full'} vectors): {len(jobs)} runs", flush=True)
-    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as ex:
+    with ProcessPoolExecutor(max_workers=min(len(jobs), cpus())) as ex:
         futs = [ex.submit(_bench_job, j) for j in jobs]
         for i, f in enumerate(as_completed(futs), 1):
             name, c, r = f.result()

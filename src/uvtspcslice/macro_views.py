@@ -15,6 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import slice as S
+from .util import cpus
 from .macro import LAYER, PIN, TEXT, MacroSpec, build, ports
 
 UM = 1000
@@ -124,7 +125,8 @@ def input_hash(ms: MacroSpec, corner: str, netlist: Path | None = None) -> str:
     from .macro import macro_dir
     from .sim import CORNERS
     h = hashlib.sha256()
-    h.update((netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice").read_bytes())
+    from .verify.extract import digest_text
+    h.update(digest_text(netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"))
     h.update(Path(macro_char.__file__).read_bytes())
     h.update(repr(CORNERS[corner]).encode())
     return h.hexdigest()[:16]
@@ -233,7 +235,7 @@ def characterize_all(corners=("tt", "ss", "ff")) -> None:
         gds, _ = write(ms)
         extract(gds, ms.name, macro_dir(ms) / "pex")
     jobs = [(ms.bits, ms.variant, c) for ms in MACROS for c in corners]
-    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as ex:
+    with ProcessPoolExecutor(max_workers=min(len(jobs), cpus())) as ex:
         futs = [ex.submit(_char_job, j) for j in jobs]
         for i, f in enumerate(as_completed(futs), 1):
             n, c = f.result()

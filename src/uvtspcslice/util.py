@@ -23,6 +23,15 @@ def atomic_write(path: Path, data: str) -> Path:
     return path
 
 
+def cpus() -> int:
+    """The CPUs this process may run on: os.cpu_count(), or fewer when it is bound to
+    fewer (taskset, a CI runner's cgroup affinity)."""
+    n = os.cpu_count() or 1
+    if hasattr(os, "sched_getaffinity"):
+        n = min(n, len(os.sched_getaffinity(0)))
+    return max(1, n)
+
+
 def euler_pairs(n: int) -> list[int]:
     """A cyclic sequence over 0..n-1 holding every ordered pair (a, b) adjacently
     (Eulerian circuit of the complete directed graph with loops): n*n+1 entries."""

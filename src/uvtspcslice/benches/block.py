@@ -10,7 +10,7 @@ dont_touch on our clock buffer). This module
                  the macro's composed schematic) for the flow's CDL_FILE;
   run_flow()     runs ORFS out of tree into build/block, through 6_final.gds and
                  6_final.cdl (skipped when every input -- flow files, our LEF, Liberty,
-                 GDS and schematics -- is unchanged); NUM_CORES from os.cpu_count();
+                 GDS and schematics -- is unchanged); NUM_CORES from util.cpus();
   drc()          the kit's run_drc.py --no_density on 6_final.gds (items of its lyrdb);
   lvs()          the kit's run_lvs.py --run_mode=deep on 6_final.gds against 6_final.cdl
                  plus cells.cdl (verdict from its log: it exits 0 on a mismatch);
@@ -208,11 +208,8 @@ def run_flow(force: bool = False, cores: int | None = None) -> dict[str, Path]:
 
 
 def _cpus() -> int:
-    """os.cpu_count(), or fewer when the process is bound to fewer (taskset)."""
-    n = os.cpu_count() or 1
-    if hasattr(os, "sched_getaffinity"):
-        n = min(n, len(os.sched_getaffinity(0)))
-    return max(1, n)
+    from ..util import cpus
+    return cpus()
 
 
 def _times() -> dict:

@@ -87,3 +87,25 @@ def canonical(text: str) -> str:
         else:
             out.append(line)
     return "\n".join(out) + "\n"
+
+
+def digest_text(netlist: Path) -> bytes:
+    """The bytes a characterization hash is taken over: the canonical netlist with each
+    capacitance rounded to 3 significant digits. Magic prints capacitances with 6
+    digits, and the last one can differ between two extractions of the same layout
+    (1.19899f vs 1.199f, measured on the 5-to-32 macro); 0.1 % of a parasitic is below
+    anything characterization resolves, and devices and connectivity stay exact."""
+    out = []
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if line[:1] in "Cc" and len(t) == 4:
+            v = t[3]
+            scale = 1e-15 if v.endswith("f") else 1.0
+            try:
+                x = float(v.rstrip("f")) * scale
+            except ValueError:
+                out.append(line)
+                continue
+            line = f"{t[0]} {t[1]} {t[2]} {x:.2e}"
+        out.append(line)
+    return ("\n".join(out) + "\n").encode()

@@ -33,15 +33,17 @@ fi
 
 # Tools the checks run (installed with the machine; a missing one is named here).
 missing=""
-for t in ngspice magic iverilog vvp klayout; do
+for t in ngspice magic iverilog vvp klayout sta yosys openroad; do
   command -v $t >/dev/null 2>&1 || missing="$missing $t"
 done
 KPY=${PYTHON_EXE:-/opt/eda/bin/python}
 [ -x "$KPY" ] || missing="$missing $KPY(kit-python)"
 PDKR=${PDK_ROOT:-/opt/pdk}
 [ -d "$PDKR/ihp-sg13g2" ] || missing="$missing $PDKR/ihp-sg13g2(PDK)"
+FH=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FH/Makefile" ] || missing="$missing $FH(OpenROAD-flow-scripts, set FLOW_HOME)"
 if [ -n "$missing" ]; then
   echo "error: missing tools or kit:$missing -- see README 'Machine'" >&2
   exit 1
 fi
-echo "setup: ok ($VENV, tools: ngspice magic iverilog klayout, kit $PDKR/ihp-sg13g2)"
+echo "setup: ok ($VENV, tools: ngspice magic iverilog klayout sta yosys openroad, ORFS $FH, kit $PDKR/ihp-sg13g2)"

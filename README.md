@@ -31,7 +31,10 @@ needed.
 The `chip` machine kind brings, and the checks use: `ngspice` 45, `magic` 8.3,
 `iverilog`/`vvp` 13, `klayout` 0.30, the kit Python `/opt/eda/bin/python` (klayout +
 docopt, runs the kit's `run_drc.py`/`run_lvs.py`; override with `PYTHON_EXE`), and the
-kit `ihp-sg13g2` under `PDK_ROOT` (default `/opt/pdk`). The project forces
+kit `ihp-sg13g2` under `PDK_ROOT` (default `/opt/pdk`); for the views' timing checks
+and the block, OpenSTA `sta`, `yosys` 0.69, `openroad` 26Q2 and OpenROAD-flow-scripts
+under `FLOW_HOME` (default `/opt/orfs/flow`). Set-up names any of these that is
+missing. The project forces
 `PDK=ihp-sg13g2` for every tool it runs (the shell's default `sky130A` breaks ngspice).
 
 ## What is here

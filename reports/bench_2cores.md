@@ -4,10 +4,18 @@
 
 | stage | wall time (s) | exit |
 |---|---|---|
-| build (all GDS) | 2 | 0 |
-| drc (one kit run: every cell between taps + abutment array) | 80 | 0 |
-| lvs (every cell with devices) | 19 | 0 |
-| sim (Magic extraction + ngspice vs Icarus, tt and ss) | 6 | 0 |
-| dc (tie levels, tap/fill connectivity) | 4 | 0 |
-| xor (vs every sg13g2_stdcell cell) | 4 | 0 |
-| make test (all checks + planted faults) | 198 | 0 |
+| setup (setup/setup.sh, already done) | 0 | 0 |
+| pytest tests/test_block.py | 280 | 0 |
+| pytest tests/test_dc.py | 4 | 0 |
+| pytest tests/test_drc.py | 112 | 0 |
+| pytest tests/test_errors.py | 6 | 0 |
+| pytest tests/test_ff.py | 273 | 0 |
+| pytest tests/test_function.py | 123 | 0 |
+| pytest tests/test_hold.py | 11 | 0 |
+| pytest tests/test_lvs.py | 84 | 0 |
+| pytest tests/test_macro.py | 793 | 0 |
+| pytest tests/test_slice.py | 2 | 0 |
+| pytest tests/test_views.py | 167 | 0 |
+| pytest tests/test_xor.py | 10 | 0 |
+| make test (all checks + planted faults, one session) | 1574 | 0 |
+| sum of the per-file runs | 1864 | - |

@@ -13,6 +13,6 @@ MTEN NF  CLK VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 MTS1 NN  CLK NS  VSS sg13_lv_nmos w=0.80u l=0.13u
 MTS2 NS  CLK VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 MP2  X   DN  VDD VDD sg13_lv_pmos w=0.78u l=0.13u
-MN4  X   CLK NL  VSS sg13_lv_nmos w=0.80u l=0.13u
-MN5  NL  DN  VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+MN4  X   CLK NL  VSS sg13_lv_nmos w=0.40u l=0.13u
+MN5  NL  DN  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 .ENDS uts_or4_dio_x1

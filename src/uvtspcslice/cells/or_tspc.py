@@ -117,15 +117,20 @@ def or4_conv(c: Canvas) -> None:
     or_conv(c, ["A", "B", "C", "D"])
 
 
-def or_dio(c: Canvas, ins: list[str]) -> None:
+def or_dio(c: Canvas, ins: list[str], wl: float = 0.4) -> None:
     """Diode-stacked TSPC OR of len(ins) inputs (2 or 4). Stick plan (OR2):
       NMOS VSS |TEN| NF |TLN| NN |A| DN |B| NN |TS1| ns |TS2| VSS |DN| nl |CLK| X
       PMOS        NF |TLP| NN              DN |TPP| VDD |DN| X
     OR4 repeats |I| DN |I| NN before TS1. CLK reaches TEN by a GatPoly line (under the
     NN and NF Metal1); TS1/TS2 are bridged in GatPoly; the latch clock is reached as in
     the conventional cell. The first input's gate contact sits below that line.
+
+    wl: width of the latch NMOS pair MN4/MN5. 0.4 in the OR cells (docs/macro.md, word-line
+    glitch): at the rising edge MN4/MN5 pull X down until DN has discharged through the
+    TS1/TS2 stack, and 0.8 devices let an unselected row's X dip to 0.2 V. The predecoder
+    keeps 0.8 (its outputs drive up to 16 row inputs; see predec2_dio).
     """
-    wf, wd, wi, ws, wl = 0.4, 0.4, 0.7, 0.8, 0.8   # footer, diode, inputs, stack, latch
+    wf, wd, wi, ws = 0.4, 0.4, 0.7, 0.8   # footer, diode, inputs, stack
     wpp, wpl, wtlp = 0.5, 0.78, 0.4
     items = ["VSS", ("CLK", wf), "NF", ("NN", wd), ("NN", 0.30)]
     for k in range(0, len(ins), 2):
@@ -226,6 +231,11 @@ def or_dio(c: Canvas, ins: list[str]) -> None:
 
 def or2_dio(c: Canvas) -> None:
     or_dio(c, ["A", "B"])
+
+
+def predec2_dio(c: Canvas) -> None:
+    """The OR2 stage of the diode-stacked predecoder: as or2_dio with the 0.8 latch NMOS."""
+    or_dio(c, ["A", "B"], wl=0.8)
 
 
 def or4_dio(c: Canvas) -> None:

@@ -53,7 +53,7 @@ def _stack(c: Canvas, box, bus: str, xs: dict) -> None:
 
 def predecoder(c: Canvas, dio: bool) -> None:
     S_OR = or_tspc.OR2_DIO_SITES if dio else or_tspc.OR2_CONV_SITES
-    draw_or = or_tspc.or2_dio if dio else or_tspc.or2_conv
+    draw_or = or_tspc.predec2_dio if dio else or_tspc.or2_conv
     inv = sub_canvas(f"{c.name}__inv", INV_SITES, _inverter)
     orc = sub_canvas(f"{c.name}__or2", S_OR, draw_or)
     xs: dict[str, list[float]] = {}

@@ -77,16 +77,22 @@ Rows of 3.78 um, alternately N and FS, every row ending in `uts_tap` cells at bo
   constraints from the register flop's tables shifted by the measured clock insertion
   delay), `uvtspcslice_macros.v` (the Icarus model, with specify).
 
-## Known limitation: word-line glitch of the diode-stacked macro
+## Word-line glitch of the diode-stacked macro
 
-At every rising edge each row gate's n-latch pulls its output X down until the dynamic
-node has discharged; an unselected row's word driver passes that dip on as a glitch on
-its word line. The conventional row gate discharges fast and the glitch stays small
-(17 mV at tt, 108 mV at ss after extraction). The diode-stacked OR4 discharges its
-dynamic node through the diode pair and the TS1/TS2 stack, more slowly, and the
-unselected word lines of `uts_dec5to32_dio` rise to 0.61 V at tt and 1.07 V at ss for a
-fraction of the rising edge (reports/macro.md). The samples at the phase ends are right
-(the acceptance bench passes), but a memory array must not see such pulses on its word
-lines: use the conventional macro for word lines, or gate the word drivers with a
-delayed clock, until the row gate's latch is clocked late enough to hide its dip (a
-change to the OR cells that this release does not make).
+At every rising edge each row gate's n-latch (MN4 on CLK, MN5 on DN) pulls its output X
+down until the dynamic node DN has discharged, and an unselected row's word driver passes
+that dip on to its word line. In the diode-stacked OR4, DN discharges late: through a
+high input, NN charges to about VDD minus a threshold during precharge (0.70-0.82 V at
+tt), and at the edge NN and DN must be emptied through the TS1/TS2 stack while the
+row clock CLKR rises slowly (50 % about 170 ps after the macro's CLK at tt; the clock
+also couples 0.77 fF into DN and lifts it to 1.26 V). With 0.8 um latch devices X fell
+to 0.23-0.27 V at tt and unselected word lines rose to 0.61 V (1.07 V at ss).
+
+The OR cells' latch NMOS are therefore 0.4 um wide (docs/or2.md). Full acceptance bench
+after extraction, before / after: unselected-WL glitch 609 / 19 mV at tt, 1070 / 269 mV
+at ss; CLK->WL rise 323 / 388 ps at tt, 498 / 607 ps at ss; energy per cycle 2.88 / 2.24
+pJ at tt (the glitches themselves cost about 0.6 pJ a cycle). The remaining ss glitch is
+a different race: at ss the predecoder outputs (evaluated while CLK is low, clocked by
+CLKB, and each driving 8 or 16 row inputs) still cross VDD/2 up to 190 ps after the
+macro's rising CLK edge, so a row that turns unselected sees its input late. Speeding the
+predecoder's output stage (it keeps 0.8 um latch NMOS) is the next step if that matters.

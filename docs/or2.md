@@ -31,7 +31,12 @@ of the input devices).
   (G = D = NN), `TLP` a diode-connected PMOS (S = NN, G = D = NF, body VDD). `TEN`
   (CLK) foots NF.
 * `TS1`/`TS2` (CLK) form a stacked two-high path from NN to VSS.
-* Latch as in the conventional cell.
+* Latch as in the conventional cell, with `MN4`/`MN5` 0.4 um wide (0.8 in the
+  conventional cell and in the predecoder's stages). At the rising edge the latch pulls
+  X down until DN has discharged, and DN discharges late here: NN sits at VDD minus a
+  threshold after precharge (through a high input) and must first be emptied through
+  the TS1/TS2 stack. With 0.8 um latch devices X dipped to 0.23 V at tt in the decoder
+  macro, a 0.6 V pulse on an unselected word line (docs/macro.md).
 
 Why the stacked pair is clocked: with the diode pair in the evaluation path, DN stops
 about one threshold above ground unless something with a full gate swing completes

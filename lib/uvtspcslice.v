@@ -96,14 +96,14 @@ module uts_or4_dio_x1 (CLK, A, B, C, D, X);
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
-    (posedge CLK => (X +: 1'b1)) = (0.1634, 0.0438);
-    $setuphold(posedge CLK, A, -0.0445, 0.1906, notifier);
+    (posedge CLK => (X +: 1'b1)) = (0.1500, 0.0667);
+    $setuphold(posedge CLK, A, -0.0445, 0.1844, notifier);
     $hold(negedge CLK, A, 0.0000, notifier);
-    $setuphold(posedge CLK, B, -0.0480, 0.1906, notifier);
+    $setuphold(posedge CLK, B, -0.0445, 0.1844, notifier);
     $hold(negedge CLK, B, 0.0000, notifier);
-    $setuphold(posedge CLK, C, -0.0480, 0.1906, notifier);
+    $setuphold(posedge CLK, C, -0.0445, 0.1844, notifier);
     $hold(negedge CLK, C, 0.0000, notifier);
-    $setuphold(posedge CLK, D, -0.0445, 0.1906, notifier);
+    $setuphold(posedge CLK, D, -0.0445, 0.1844, notifier);
     $hold(negedge CLK, D, 0.0000, notifier);
   endspecify
 endmodule
@@ -120,10 +120,10 @@ module uts_or2_dio_x1 (CLK, A, B, X);
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
-    (posedge CLK => (X +: 1'b1)) = (0.1404, 0.0435);
-    $setuphold(posedge CLK, A, -0.0340, 0.1688, notifier);
+    (posedge CLK => (X +: 1'b1)) = (0.1271, 0.0661);
+    $setuphold(posedge CLK, A, -0.0340, 0.1625, notifier);
     $hold(negedge CLK, A, 0.0000, notifier);
-    $setuphold(posedge CLK, B, -0.0340, 0.1688, notifier);
+    $setuphold(posedge CLK, B, -0.0340, 0.1625, notifier);
     $hold(negedge CLK, B, 0.0000, notifier);
   endspecify
 endmodule

@@ -151,17 +151,17 @@ module uts_dec5to32_dio (CLK, SI, SE, RN, A0, A1, A2, A3, A4, EN, SO, WL);
   end
   assign WL = ~x;
   specify
-    (posedge CLK => (WL +: 1'b1)) = (0.3753, 0.4978);
-    (posedge CLK => (SO +: 1'b1)) = (0.4959, 0.4959);
-    $setuphold(posedge CLK, SI, 0.0588, 0.2072, notifier);
-    $setuphold(posedge CLK, SE, 0.0588, 0.2072, notifier);
-    $setuphold(posedge CLK, A0, 0.0588, 0.2072, notifier);
-    $setuphold(posedge CLK, A1, 0.0588, 0.2072, notifier);
-    $setuphold(posedge CLK, A2, 0.0588, 0.2072, notifier);
-    $setuphold(posedge CLK, A3, 0.0588, 0.2072, notifier);
-    $setuphold(posedge CLK, A4, 0.0588, 0.2072, notifier);
-    $setuphold(posedge CLK, EN, 0.0588, 0.2072, notifier);
-    $recrem(posedge RN, posedge CLK, -0.1240, 0.2178, notifier);
+    (posedge CLK => (WL +: 1'b1)) = (0.4399, 0.4755);
+    (posedge CLK => (SO +: 1'b1)) = (0.4893, 0.4893);
+    $setuphold(posedge CLK, SI, 0.0620, 0.2040, notifier);
+    $setuphold(posedge CLK, SE, 0.0620, 0.2040, notifier);
+    $setuphold(posedge CLK, A0, 0.0620, 0.2040, notifier);
+    $setuphold(posedge CLK, A1, 0.0620, 0.2040, notifier);
+    $setuphold(posedge CLK, A2, 0.0620, 0.2040, notifier);
+    $setuphold(posedge CLK, A3, 0.0620, 0.2040, notifier);
+    $setuphold(posedge CLK, A4, 0.0620, 0.2040, notifier);
+    $setuphold(posedge CLK, EN, 0.0620, 0.2040, notifier);
+    $recrem(posedge RN, posedge CLK, -0.1208, 0.2145, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -361,7 +361,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 4112874354aad1f4 */
+  /* uts_dec5to32_dio: characterized from inputs 112e604d2bd27bca */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
@@ -370,7 +370,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.01945;
+      capacitance : 0.019452;
     }
     pin (SI) {
       direction : "input";
@@ -379,20 +379,20 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.00928");
+          values ("0.01144");
         }
         fall_constraint (scalar) {
-          values ("0.00928");
+          values ("0.01144");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.15478");
+          values ("0.15262");
         }
         fall_constraint (scalar) {
-          values ("0.15478");
+          values ("0.15262");
         }
       }
     }
@@ -403,20 +403,20 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.03389");
+          values ("0.03605");
         }
         fall_constraint (scalar) {
-          values ("0.03389");
+          values ("0.03605");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.1583");
+          values ("0.15614");
         }
         fall_constraint (scalar) {
-          values ("0.1583");
+          values ("0.15614");
         }
       }
     }
@@ -427,20 +427,20 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
         fall_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
         fall_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
       }
     }
@@ -451,20 +451,20 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
         fall_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
         fall_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
       }
     }
@@ -475,20 +475,20 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
         fall_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
         fall_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
       }
     }
@@ -499,20 +499,20 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
         fall_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
         fall_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
       }
     }
@@ -523,20 +523,20 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
         fall_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
         fall_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
       }
     }
@@ -547,20 +547,20 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
         fall_constraint (scalar) {
-          values ("-0.0083");
+          values ("-0.00614");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
         fall_constraint (scalar) {
-          values ("0.14775");
+          values ("0.14559");
         }
       }
     }
@@ -571,14 +571,14 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.10674");
+          values ("-0.10458");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.16181");
+          values ("0.15965");
         }
       }
     }
@@ -592,36 +592,36 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29916, 0.33799, 0.402", \
-            "0.34125, 0.38009, 0.44411", \
-            "0.40272, 0.44155, 0.50557" \
+            "0.29503, 0.33383, 0.39781", \
+            "0.33715, 0.37595, 0.43994", \
+            "0.39868, 0.43747, 0.50146" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.12881, 0.18794, 0.28052", \
-            "0.12881, 0.18795, 0.28053", \
-            "0.12882, 0.18795, 0.28053" \
+            "0.1289, 0.18805, 0.28059", \
+            "0.12889, 0.18805, 0.28061", \
+            "0.12893, 0.18805, 0.2806" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29882, 0.32752, 0.37329", \
-            "0.34101, 0.36971, 0.41546", \
-            "0.40281, 0.43149, 0.47724" \
+            "0.29458, 0.32325, 0.369", \
+            "0.33679, 0.36546, 0.4112", \
+            "0.39867, 0.42731, 0.47305" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.09095, 0.12931, 0.19442", \
-            "0.09092, 0.12929, 0.1944", \
-            "0.09093, 0.1293, 0.19442" \
+            "0.09086, 0.12925, 0.19438", \
+            "0.09083, 0.12925, 0.19439", \
+            "0.09086, 0.12922, 0.19438" \
           );
         }
       }
@@ -638,36 +638,36 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.20549, 0.22211, 0.24608", \
-            "0.24761, 0.26423, 0.2882", \
-            "0.30917, 0.3258, 0.34978" \
+            "0.24426, 0.26412, 0.29058", \
+            "0.28641, 0.30627, 0.33273", \
+            "0.34814, 0.36802, 0.39449" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.02945, 0.04664, 0.07701", \
-            "0.02944, 0.04664, 0.077", \
-            "0.0295, 0.04661, 0.07704" \
+            "0.0396, 0.05683, 0.08584", \
+            "0.03959, 0.05686, 0.08588", \
+            "0.03964, 0.05689, 0.08592" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.28596, 0.30068, 0.32114", \
-            "0.32804, 0.34277, 0.36323", \
-            "0.38962, 0.40437, 0.42483" \
+            "0.27156, 0.28591, 0.3061", \
+            "0.31366, 0.32802, 0.34821", \
+            "0.37532, 0.38969, 0.40988" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.02557, 0.03907, 0.06261", \
-            "0.02556, 0.03909, 0.06261", \
-            "0.02548, 0.03913, 0.06262" \
+            "0.02507, 0.0386, 0.06222", \
+            "0.02504, 0.03863, 0.06221", \
+            "0.02507, 0.03863, 0.06221" \
           );
         }
       }

@@ -361,7 +361,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 1d13c1f5d8303021 */
+  /* uts_dec5to32_dio: characterized from inputs 785b744f20d9d3cb */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
@@ -370,7 +370,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.017954;
+      capacitance : 0.017955;
     }
     pin (SI) {
       direction : "input";
@@ -379,20 +379,20 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.03327");
+          values ("0.03795");
         }
         fall_constraint (scalar) {
-          values ("0.03327");
+          values ("0.03795");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.26791");
+          values ("0.26323");
         }
         fall_constraint (scalar) {
-          values ("0.26791");
+          values ("0.26323");
         }
       }
     }
@@ -403,20 +403,20 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.10006");
+          values ("0.10474");
         }
         fall_constraint (scalar) {
-          values ("0.10006");
+          values ("0.10474");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.27494");
+          values ("0.27026");
         }
         fall_constraint (scalar) {
-          values ("0.27494");
+          values ("0.27026");
         }
       }
     }
@@ -427,20 +427,20 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
         fall_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
         fall_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
       }
     }
@@ -451,20 +451,20 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
         fall_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
         fall_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
       }
     }
@@ -475,20 +475,20 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
         fall_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
         fall_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
       }
     }
@@ -499,20 +499,20 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
         fall_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
         fall_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
       }
     }
@@ -523,20 +523,20 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
         fall_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
         fall_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
       }
     }
@@ -547,20 +547,20 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
         fall_constraint (scalar) {
-          values ("-0.00541");
+          values ("-0.00073");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
         fall_constraint (scalar) {
-          values ("0.25033");
+          values ("0.24565");
         }
       }
     }
@@ -571,14 +571,14 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.15306");
+          values ("-0.14838");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.29603");
+          values ("0.29135");
         }
       }
     }
@@ -592,36 +592,36 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.702, 0.79776, 0.95498", \
-            "0.75562, 0.85173, 1.0097", \
-            "0.86098, 0.95729, 1.1149" \
+            "0.6916, 0.78719, 0.94429", \
+            "0.74501, 0.84092, 0.99868", \
+            "0.85156, 0.94776, 1.1052" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29492, 0.43943, 0.65419", \
-            "0.29584, 0.43965, 0.65294", \
-            "0.2956, 0.43899, 0.65342" \
+            "0.29515, 0.43984, 0.65602", \
+            "0.29596, 0.43983, 0.65483", \
+            "0.29594, 0.43926, 0.65497" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.69936, 0.77061, 0.88573", \
-            "0.74989, 0.82113, 0.936", \
-            "0.85534, 0.92648, 1.0415" \
+            "0.68814, 0.7593, 0.87436", \
+            "0.73867, 0.80982, 0.92467", \
+            "0.84424, 0.91529, 1.0302" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.212, 0.30509, 0.4623", \
-            "0.21196, 0.3045, 0.46232", \
-            "0.21163, 0.30466, 0.4626" \
+            "0.21201, 0.30506, 0.46247", \
+            "0.21196, 0.30452, 0.46249", \
+            "0.21161, 0.30465, 0.46276" \
           );
         }
       }
@@ -638,36 +638,36 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.46612, 0.50511, 0.56297", \
-            "0.51645, 0.55545, 0.61331", \
-            "0.62197, 0.66096, 0.71883" \
+            "0.56768, 0.61444, 0.67739", \
+            "0.61803, 0.66478, 0.72773", \
+            "0.72369, 0.77047, 0.83344" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.06638, 0.10816, 0.1826", \
-            "0.06639, 0.10814, 0.18261", \
-            "0.06635, 0.10812, 0.1826" \
+            "0.09146, 0.13184, 0.20208", \
+            "0.09146, 0.13186, 0.2021", \
+            "0.09154, 0.13193, 0.20215" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.66253, 0.69799, 0.74809", \
-            "0.71286, 0.74832, 0.79842", \
-            "0.81789, 0.85335, 0.90345" \
+            "0.62897, 0.66344, 0.71288", \
+            "0.6793, 0.71377, 0.7632", \
+            "0.78444, 0.81891, 0.86834" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.05872, 0.0922, 0.14985", \
-            "0.0587, 0.0922, 0.14983", \
-            "0.05876, 0.0922, 0.14985" \
+            "0.05769, 0.09118, 0.14902", \
+            "0.05765, 0.0912, 0.149", \
+            "0.05768, 0.09117, 0.14902" \
           );
         }
       }

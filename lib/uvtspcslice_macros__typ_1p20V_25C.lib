@@ -361,7 +361,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 2cd9a8a8ead845bf */
+  /* uts_dec5to32_dio: characterized from inputs 7127b49fee7c28ab */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
@@ -379,20 +379,20 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.02012");
+          values ("0.02338");
         }
         fall_constraint (scalar) {
-          values ("0.02012");
+          values ("0.02338");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.20371");
+          values ("0.20045");
         }
         fall_constraint (scalar) {
-          values ("0.20371");
+          values ("0.20045");
         }
       }
     }
@@ -403,20 +403,20 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.05879");
+          values ("0.06205");
         }
         fall_constraint (scalar) {
-          values ("0.05879");
+          values ("0.06205");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.20723");
+          values ("0.20397");
         }
         fall_constraint (scalar) {
-          values ("0.20723");
+          values ("0.20397");
         }
       }
     }
@@ -427,20 +427,20 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
         fall_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
         fall_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
       }
     }
@@ -451,20 +451,20 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
         fall_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
         fall_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
       }
     }
@@ -475,20 +475,20 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
         fall_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
         fall_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
       }
     }
@@ -499,20 +499,20 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
         fall_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
         fall_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
       }
     }
@@ -523,20 +523,20 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
         fall_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
         fall_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
       }
     }
@@ -547,38 +547,38 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
         fall_constraint (scalar) {
-          values ("-0.00449");
+          values ("-0.00123");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
         fall_constraint (scalar) {
-          values ("0.19317");
+          values ("0.18991");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.040365;
+      capacitance : 0.040376;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.12403");
+          values ("-0.12077");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.21778");
+          values ("0.21452");
         }
       }
     }
@@ -592,36 +592,36 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.44745, 0.50851, 0.60914", \
-            "0.49593, 0.55698, 0.65759", \
-            "0.58035, 0.64137, 0.74204" \
+            "0.44081, 0.50178, 0.60236", \
+            "0.48929, 0.55026, 0.65081", \
+            "0.57379, 0.63473, 0.73534" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.19464, 0.28823, 0.43581", \
-            "0.19466, 0.28823, 0.43604", \
-            "0.19476, 0.2885, 0.4362" \
+            "0.19477, 0.28837, 0.43589", \
+            "0.19481, 0.28837, 0.43609", \
+            "0.19491, 0.28863, 0.43629" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.44496, 0.48796, 0.55678", \
-            "0.49344, 0.53643, 0.60525", \
-            "0.57787, 0.62082, 0.6896" \
+            "0.43789, 0.48083, 0.54963", \
+            "0.48638, 0.52931, 0.5981", \
+            "0.5709, 0.61382, 0.68257" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.13008, 0.18577, 0.28078", \
-            "0.1301, 0.18577, 0.28076", \
-            "0.13004, 0.18566, 0.2806" \
+            "0.13009, 0.18576, 0.28076", \
+            "0.13003, 0.18573, 0.28077", \
+            "0.13, 0.18562, 0.28058" \
           );
         }
       }
@@ -638,36 +638,36 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.30187, 0.32688, 0.36389", \
-            "0.35027, 0.37528, 0.41228", \
-            "0.43455, 0.45957, 0.49658" \
+            "0.3618, 0.39148, 0.43157", \
+            "0.41021, 0.43989, 0.47999", \
+            "0.49466, 0.52436, 0.56447" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.04298, 0.06987, 0.11787", \
-            "0.04297, 0.06982, 0.11788", \
-            "0.043, 0.06989, 0.11791" \
+            "0.05787, 0.08407, 0.12952", \
+            "0.05789, 0.08406, 0.12956", \
+            "0.05795, 0.08415, 0.12959" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.42738, 0.44939, 0.47998", \
-            "0.47574, 0.49776, 0.52835", \
-            "0.55976, 0.58178, 0.61237" \
+            "0.40573, 0.42712, 0.45729", \
+            "0.4541, 0.47549, 0.50566", \
+            "0.53822, 0.55962, 0.58978" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.03714, 0.05738, 0.09188", \
-            "0.03717, 0.05737, 0.09188", \
-            "0.03715, 0.05735, 0.09186" \
+            "0.03651, 0.05666, 0.09129", \
+            "0.03647, 0.05669, 0.0913", \
+            "0.03643, 0.05672, 0.09132" \
           );
         }
       }

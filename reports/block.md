@@ -13,15 +13,15 @@ Flow: ORFS, platform ihp-sg13g2, our LEF/GDS/Liberty through ADDITIONAL_*; DONT_
 | our row cells | 31 instances of 23 cells (734.8 um2); every row cell present: yes |
 | kit cells (sg13g2_stdcell, fillers excluded) | 166 |
 | macro | 1 x uts_dec5to32_conv (2420.4 um2) |
-| standard-cell area (ours + kit) | 3875.6 um2 |
+| standard-cell area (ours + kit) | 3899.2 um2 |
 | core / die area | 14005 / 24025 um2 |
 | detailed-routing DRC | 0 |
 | kit DRC (run_drc.py --no_density) | 0 items |
 | kit LVS (run_lvs.py --run_mode=deep vs 6_final.cdl + cell schematics) | match |
-| STA tt (typ_1p20V_25C): setup WNS / hold WNS / TNS | +0.700 / +0.078 / 0.000 ns (140 endpoints) |
-| STA ss (slow_1p08V_125C): setup WNS / hold WNS / TNS | +0.380 / +0.172 / 0.000 ns (140 endpoints) |
-| STA ff (fast_1p32V_m40C): setup WNS / hold WNS / TNS | +0.890 / +0.037 / 0.000 ns (140 endpoints) |
-| flow wall time (synthesis to 6_final.gds, NUM_CORES = usable CPUs) | 84 s with 8 CPUs, 93 s with 2 CPUs |
+| STA tt (typ_1p20V_25C): setup WNS / hold WNS / TNS | +0.693 / +0.084 / 0.000 ns (140 endpoints) |
+| STA ss (slow_1p08V_125C): setup WNS / hold WNS / TNS | +0.367 / +0.181 / 0.000 ns (140 endpoints) |
+| STA ff (fast_1p32V_m40C): setup WNS / hold WNS / TNS | +0.886 / +0.040 / 0.000 ns (140 endpoints) |
+| flow wall time (synthesis to 6_final.gds, NUM_CORES = usable CPUs) | 70 s with 8 CPUs, 97 s with 2 CPUs |
 
 ## Our cells in the routed block
 
@@ -29,51 +29,51 @@ Worst slack at each output of our instances (OpenSTA, routed SPEF); a pin on no 
 
 | instance/pin | cell | setup tt | hold tt | setup ss | hold ss |
 |---|---|---|---|---|---|
-| u_and2_conv/X | uts_and2_conv_x1 | 0.954 | 0.290 | 0.781 | 0.455 |
-| u_and2_dio/X | uts_and2_dio_x1 | 0.869 | 0.263 | 0.644 | 0.413 |
-| u_clkbuf/Y | uts_clkbuf_x4 | 0.700 | 0.167 | 0.380 | 0.273 |
-| u_clkinv_49/Y | uts_wldrv_x4 | 0.700 | 1.416 | 0.380 | 1.495 |
-| u_clkinv_50/Y | uts_wldrv_x4 | 0.875 | 1.393 | 0.658 | 1.467 |
-| u_clkinv_51/Y | uts_wldrv_x4 | 0.798 | 1.464 | 0.545 | 1.583 |
-| u_clkinv_52/Y | uts_wldrv_x4 | 0.877 | 1.390 | 0.661 | 1.454 |
-| u_clkinv_53/Y | uts_wldrv_x4 | 0.896 | 1.376 | 0.687 | 1.431 |
-| u_clkinv_54/Y | uts_wldrv_x4 | 0.872 | 1.419 | 0.664 | 1.500 |
-| u_clkinv_55/Y | uts_wldrv_x4 | 0.869 | 0.263 | 0.644 | 0.413 |
-| u_clkinv_56/Y | uts_wldrv_x4 | 0.954 | 0.290 | 0.781 | 0.455 |
-| u_dec/SO | uts_dec5to32_conv | 1.857 | 0.480 | 1.447 | 0.783 |
-| u_dec/WL[0] | uts_dec5to32_conv | 1.618 | 0.570 | 1.092 | 0.918 |
-| u_dec/WL[31] | uts_dec5to32_conv | 1.494 | 0.503 | 0.902 | 0.809 |
-| u_dff_conv/Q | uts_dff_conv_x1 | 0.937 | 0.242 | 0.746 | 0.384 |
-| u_dff_dio/Q | uts_dff_dio_x1 | 1.074 | 0.167 | 0.963 | 0.273 |
-| u_dffe_conv/Q | uts_dffe_conv_x1 | 1.091 | 0.193 | 0.978 | 0.313 |
-| u_dffe_dio/Q | uts_dffe_dio_x1 | 1.698 | 0.407 | 1.217 | 0.660 |
-| u_dffr_conv/Q | uts_dffr_conv_x1 | 1.072 | 0.198 | 0.955 | 0.320 |
-| u_dffr_dio/Q | uts_dffr_dio_x1 | 1.055 | 0.194 | 0.929 | 0.316 |
-| u_dffs_conv/Q | uts_dffs_conv_x1 | 1.034 | 0.212 | 0.892 | 0.346 |
-| u_dffs_dio/Q | uts_dffs_dio_x1 | 0.888 | 0.269 | 0.667 | 0.431 |
-| u_or2_conv/X | uts_or2_conv_x1 | 0.872 | 1.419 | 0.664 | 1.500 |
-| u_or2_dio/X | uts_or2_dio_x1 | 0.896 | 1.376 | 0.687 | 1.431 |
-| u_or4_conv/X | uts_or4_conv_x1 | 0.877 | 1.390 | 0.661 | 1.454 |
-| u_or4_dio/X | uts_or4_dio_x1 | 0.798 | 1.464 | 0.545 | 1.583 |
-| u_predec_conv/YN0 | uts_predec2to4_conv_x1 | 0.971 | 1.415 | 0.824 | 1.506 |
-| u_predec_conv/YN1 | uts_predec2to4_conv_x1 | 0.875 | 1.409 | 0.658 | 1.487 |
-| u_predec_conv/YN2 | uts_predec2to4_conv_x1 | 0.963 | 1.393 | 0.811 | 1.467 |
-| u_predec_conv/YN3 | uts_predec2to4_conv_x1 | 0.956 | 1.394 | 0.799 | 1.469 |
-| u_predec_dio/YN0 | uts_predec2to4_dio_x1 | 0.700 | 1.499 | 0.380 | 1.633 |
-| u_predec_dio/YN1 | uts_predec2to4_dio_x1 | 0.826 | 1.416 | 0.580 | 1.495 |
-| u_predec_dio/YN2 | uts_predec2to4_dio_x1 | 0.819 | 1.430 | 0.566 | 1.518 |
-| u_predec_dio/YN3 | uts_predec2to4_dio_x1 | 0.707 | 1.494 | 0.389 | 1.623 |
-| u_sdffr_conv/Q | uts_sdffr_conv_x1 | 1.791 | 0.199 | 1.360 | 0.325 |
-| u_sdffr_dio/Q | uts_sdffr_dio_x1 | 0.948 | 0.254 | 0.744 | 0.402 |
+| u_and2_conv/X | uts_and2_conv_x1 | 0.945 | 0.301 | 0.767 | 0.471 |
+| u_and2_dio/X | uts_and2_dio_x1 | 0.865 | 0.271 | 0.639 | 0.426 |
+| u_clkbuf/Y | uts_clkbuf_x4 | 0.693 | 0.170 | 0.367 | 0.277 |
+| u_clkinv_49/Y | uts_wldrv_x4 | 0.693 | 1.433 | 0.367 | 1.522 |
+| u_clkinv_50/Y | uts_wldrv_x4 | 0.874 | 1.410 | 0.658 | 1.490 |
+| u_clkinv_51/Y | uts_wldrv_x4 | 0.808 | 1.522 | 0.561 | 1.688 |
+| u_clkinv_52/Y | uts_wldrv_x4 | 0.852 | 1.412 | 0.619 | 1.492 |
+| u_clkinv_53/Y | uts_wldrv_x4 | 0.905 | 1.410 | 0.702 | 1.490 |
+| u_clkinv_54/Y | uts_wldrv_x4 | 0.854 | 1.438 | 0.634 | 1.531 |
+| u_clkinv_55/Y | uts_wldrv_x4 | 0.865 | 0.271 | 0.639 | 0.426 |
+| u_clkinv_56/Y | uts_wldrv_x4 | 0.945 | 0.301 | 0.767 | 0.471 |
+| u_dec/SO | uts_dec5to32_conv | 1.854 | 0.481 | 1.441 | 0.787 |
+| u_dec/WL[0] | uts_dec5to32_conv | 1.611 | 0.567 | 1.080 | 0.914 |
+| u_dec/WL[31] | uts_dec5to32_conv | 1.501 | 0.501 | 0.911 | 0.807 |
+| u_dff_conv/Q | uts_dff_conv_x1 | 0.943 | 0.239 | 0.756 | 0.378 |
+| u_dff_dio/Q | uts_dff_dio_x1 | 1.067 | 0.170 | 0.954 | 0.277 |
+| u_dffe_conv/Q | uts_dffe_conv_x1 | 1.062 | 0.186 | 0.942 | 0.303 |
+| u_dffe_dio/Q | uts_dffe_dio_x1 | 1.666 | 0.417 | 1.170 | 0.673 |
+| u_dffr_conv/Q | uts_dffr_conv_x1 | 1.066 | 0.185 | 0.949 | 0.302 |
+| u_dffr_dio/Q | uts_dffr_dio_x1 | 1.055 | 0.193 | 0.932 | 0.314 |
+| u_dffs_conv/Q | uts_dffs_conv_x1 | 1.006 | 0.212 | 0.854 | 0.345 |
+| u_dffs_dio/Q | uts_dffs_dio_x1 | 0.865 | 0.269 | 0.633 | 0.431 |
+| u_or2_conv/X | uts_or2_conv_x1 | 0.854 | 1.438 | 0.634 | 1.531 |
+| u_or2_dio/X | uts_or2_dio_x1 | 0.905 | 1.410 | 0.702 | 1.490 |
+| u_or4_conv/X | uts_or4_conv_x1 | 0.852 | 1.412 | 0.619 | 1.492 |
+| u_or4_dio/X | uts_or4_dio_x1 | 0.808 | 1.522 | 0.561 | 1.688 |
+| u_predec_conv/YN0 | uts_predec2to4_conv_x1 | 0.952 | 1.433 | 0.796 | 1.534 |
+| u_predec_conv/YN1 | uts_predec2to4_conv_x1 | 0.874 | 1.413 | 0.658 | 1.490 |
+| u_predec_conv/YN2 | uts_predec2to4_conv_x1 | 0.944 | 1.410 | 0.781 | 1.495 |
+| u_predec_conv/YN3 | uts_predec2to4_conv_x1 | 0.937 | 1.412 | 0.769 | 1.497 |
+| u_predec_dio/YN0 | uts_predec2to4_dio_x1 | 0.701 | 1.503 | 0.379 | 1.639 |
+| u_predec_dio/YN1 | uts_predec2to4_dio_x1 | 0.807 | 1.433 | 0.549 | 1.522 |
+| u_predec_dio/YN2 | uts_predec2to4_dio_x1 | 0.812 | 1.438 | 0.554 | 1.532 |
+| u_predec_dio/YN3 | uts_predec2to4_dio_x1 | 0.693 | 1.508 | 0.367 | 1.648 |
+| u_sdffr_conv/Q | uts_sdffr_conv_x1 | 1.777 | 0.199 | 1.340 | 0.327 |
+| u_sdffr_dio/Q | uts_sdffr_dio_x1 | 0.949 | 0.249 | 0.747 | 0.394 |
 | u_tiehi/HI | uts_tiehi | inf | inf | inf | inf |
 | u_tielo/LO | uts_tielo | inf | inf | inf | inf |
-| u_wldrv_a/Y | uts_wldrv_x2 | 0.872 | 1.419 | 0.664 | 1.500 |
-| u_wldrv_b/Y | uts_wldrv_x2 | 0.798 | 1.464 | 0.545 | 1.583 |
-| u_dec/WL[0..31] (all) | uts_dec5to32_conv | min 1.415 | | | |
+| u_wldrv_a/Y | uts_wldrv_x2 | 0.854 | 1.438 | 0.634 | 1.531 |
+| u_wldrv_b/Y | uts_wldrv_x2 | 0.808 | 1.522 | 0.561 | 1.688 |
+| u_dec/WL[0..31] (all) | uts_dec5to32_conv | min 1.379 | | | |
 
 Cell counts: uts_and2_conv_x1 1, uts_and2_dio_x1 1, uts_clkbuf_x4 1, uts_dff_conv_x1 1, uts_dff_dio_x1 1, uts_dffe_conv_x1 1, uts_dffe_dio_x1 1, uts_dffr_conv_x1 1, uts_dffr_dio_x1 1, uts_dffs_conv_x1 1, uts_dffs_dio_x1 1, uts_or2_conv_x1 1, uts_or2_dio_x1 1, uts_or4_conv_x1 1, uts_or4_dio_x1 1, uts_predec2to4_conv_x1 1, uts_predec2to4_dio_x1 1, uts_sdffr_conv_x1 1, uts_sdffr_dio_x1 1, uts_tiehi 1, uts_tielo 1, uts_wldrv_x2 2, uts_wldrv_x4 8
 
-Kit cells: sg13g2_and2_1 2, sg13g2_buf_1 38, sg13g2_buf_16 2, sg13g2_buf_4 24, sg13g2_dfrbpq_1 33, sg13g2_dlygate4sd3_1 7, sg13g2_inv_1 9, sg13g2_inv_4 1, sg13g2_nand2_1 2, sg13g2_nand4_1 6, sg13g2_nor2_1 1, sg13g2_nor2b_1 1, sg13g2_nor4_1 13, sg13g2_nor4_2 3, sg13g2_or2_1 5, sg13g2_tiehi 1, sg13g2_xnor2_1 10, sg13g2_xor2_1 8
+Kit cells: sg13g2_and2_1 2, sg13g2_buf_1 38, sg13g2_buf_16 2, sg13g2_buf_4 24, sg13g2_dfrbpq_1 33, sg13g2_dlygate4sd3_1 7, sg13g2_inv_1 9, sg13g2_inv_16 1, sg13g2_nand2_1 2, sg13g2_nand4_1 6, sg13g2_nor2_1 1, sg13g2_nor2b_1 1, sg13g2_nor4_1 13, sg13g2_nor4_2 3, sg13g2_or2_1 5, sg13g2_tiehi 1, sg13g2_xnor2_1 10, sg13g2_xor2_1 8
 
 ## Findings on our views
 

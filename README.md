@@ -28,7 +28,7 @@ Time of `make test` (200 tests; `scripts/bench_test_time.py`, reports/bench*.md)
 | machine | from a fresh clone (builds, extracts, characterizes the sample) | build/ already made |
 |---|---|---|
 | 2 cores (`taskset -c 0,1`, of this 8-core VM) | 1831 s (30.5 min) | 1574 s |
-| 8 cores (this VM) | see reports/bench.md | see reports/bench.md |
+| 8 cores (this VM) | 1481 s (24.7 min) | - |
 
 All packages named in the developers' guide are served by PyPI; no substitute was
 needed.

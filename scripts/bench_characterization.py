@@ -19,11 +19,12 @@ sys.path.insert(0, str(ROOT / "src"))
 from uvtspcslice import charlib  # noqa: E402
 from uvtspcslice.library import select  # noqa: E402
 from uvtspcslice.sim import CORNERS  # noqa: E402
+from uvtspcslice.util import cpus  # noqa: E402
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=cpus())
     a = ap.parse_args()
     logic = [s for s in select(None) if s.kind == "logic"]
     rows = []

@@ -45,7 +45,7 @@ from ..library import select
 from ..macro import MacroSpec, build as build_macro, macro_dir, schematic_text, write as write_macro
 from ..netlist import to_cdl
 from ..sim import CORNERS
-from ..util import atomic_write
+from ..util import atomic_write, cpus
 from ..verify import drc as vdrc
 from ..verify import lvs as vlvs
 
@@ -175,7 +175,7 @@ def run_flow(force: bool = False, cores: int | None = None) -> dict[str, Path]:
         return paths()
     make = pdk.tool("make")
     pdk.tool("yosys"), pdk.tool("openroad")
-    cores = cores or _cpus()
+    cores = cores or cpus()
     for d in _dirs().values():                      # a stale run must not be reused
         if d.exists():
             shutil.rmtree(d)
@@ -197,7 +197,7 @@ def run_flow(force: bool = False, cores: int | None = None) -> dict[str, Path]:
     if p.returncode or missing:
         raise RuntimeError(f"ORFS failed (exit {p.returncode}, missing {missing}); "
                            f"see {WORK / 'flow.log'}")
-    affinity = _cpus()
+    affinity = cpus()
     rec = {"hash": inputs_hash(), "flow_seconds": round(dt, 1), "num_cores": cores,
            "cpus_usable": affinity, "command": " ".join(base + ["finish"])}
     (WORK / "inputs.json").write_text(json.dumps(rec, indent=1))
@@ -205,11 +205,6 @@ def run_flow(force: bool = False, cores: int | None = None) -> dict[str, Path]:
     times[str(affinity)] = rec["flow_seconds"]
     (WORK / "flow_times.json").write_text(json.dumps(times, indent=1))
     return paths()
-
-
-def _cpus() -> int:
-    from ..util import cpus
-    return cpus()
 
 
 def _times() -> dict:
@@ -232,7 +227,7 @@ def route_drc() -> int:
 
 def drc(gds: Path | None = None, run_dir: Path | None = None) -> vdrc.DrcResult:
     gds = (gds or paths()["gds"]).resolve()
-    return vdrc.run_drc(gds, NAME, (run_dir or WORK / "drc").resolve(), mp=_cpus())
+    return vdrc.run_drc(gds, NAME, (run_dir or WORK / "drc").resolve(), mp=cpus())
 
 
 def case_clashes(cdl: str) -> list[list[str]]:

@@ -145,13 +145,14 @@ def test_sta_reads_macro_liberty_and_times_a_path(tmp_path, corner):
                  "  uts_dec5to32_conv u0 (.CLK(CLK), .SI(SI), .SE(SE), .RN(RN), .A0(A0), .A1(A1), .A2(A2),"
                  " .A3(A3), .A4(A4), .EN(EN), .SO(SO), .WL(WL));\nendmodule\n")
     tcl = tmp_path / "run.tcl"
-    tcl.write_text(f"read_liberty {lib}\nread_verilog {v}\nlink_design top\n"
-                   "create_clock -name clk -period 2.0 [get_ports CLK]\n"
-                   "set_input_delay 0.5 -clock clk [get_ports {SI SE RN A0 A1 A2 A3 A4 EN}]\n"
-                   "set_output_delay 0.2 -clock clk [all_outputs]\n"
+    from uvtspcslice.verify.sdc import sdc_lines
+    sdc = sdc_lines("macro_sta", "CLK", ["SI", "SE", "RN", "A0", "A1", "A2", "A3", "A4", "EN"],
+                    ["SO"] + [f"WL[{k}]" for k in range(32)])
+    tcl.write_text(f"read_liberty {lib}\nread_verilog {v}\nlink_design top\n" + "\n".join(sdc) + "\n"
                    "report_checks -path_delay max -to [get_ports {WL[5]}]\n"
                    "report_checks -path_delay max -to [get_pins u0/A3]\nexit\n")
-    p = subprocess.run([pdk.tool("sta"), "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    p = subprocess.run([pdk.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                       text=True)
     out = p.stdout + p.stderr
     assert not re.search(r"\b(Warning|Error)\b", out), out[:2000]
     assert out.count("slack") >= 2 and "u0/WL" in out.replace("u0/WL[5]", "u0/WL"), out[:2000]

@@ -27,20 +27,21 @@ from .library import CellSpec
 from .logic import evaluate, sensitization, sensitize
 from .netlist import latch_input, precharge_node, subckt_ports
 from .sim import CORNERS, Corner, header, run_deck
+from .spec import spec
 
-# index values (ns, pF); 20-80 % slews
-SLEWS = [0.01, 0.04, 0.15, 0.4, 1.0]
-LOADS = [0.001, 0.004, 0.012, 0.035, 0.1]
-CSLEWS = [0.01, 0.1, 1.0]          # constraint tables: data slew x CLK slew
-CLOAD = 0.005                      # load while measuring constraints (pF)
-DSLEW = 0.05                       # data slew in the delay benches (ns)
-PUSHOUT = 1.10                     # setup/hold criterion: CLK->X delay within 10 %
-GLITCH = 0.10                      # hold criterion: a wrong output stays below 10 % VDD
-HELD = 0.80                        # a held output must keep 80 % of its level (clock feedthrough
-                                   # pulls a held X about 0.15 V at ff)
-ROUNDS = 9                         # bisection rounds (window 2 ns -> 4 ps)
-TSTEP = 0.02                       # ngspice tran step (ns): the largest internal step
-DSTEP = 0.004                      # ... in the delay/transition benches
+# every number from spec/uvtspcslice.toml [characterization] (ns, pF; 20-80 % slews)
+SLEWS = [float(x) for x in spec("characterization.slews_ns")]
+LOADS = [float(x) for x in spec("characterization.loads_pf")]
+CSLEWS = [float(x) for x in spec("characterization.cslews_ns")]   # data slew x CLK slew
+CLOAD = float(spec("loads.constraint_pf"))      # load while measuring constraints (pF)
+DSLEW = float(spec("characterization.dslew_ns"))  # data slew in the delay benches (ns)
+PUSHOUT = float(spec("characterization.pushout"))  # setup/hold: CLK->X delay within 10 %
+GLITCH = float(spec("characterization.glitch_frac"))  # hold: a wrong output stays below 10 % VDD
+HELD = float(spec("characterization.held_frac"))  # a held output keeps 80 % of its level (clock
+                                                  # feedthrough pulls a held X about 0.15 V at ff)
+ROUNDS = int(spec("characterization.bisection_rounds"))  # bisection rounds (window 2 ns -> 4 ps)
+TSTEP = float(spec("characterization.tstep_ns"))  # ngspice tran step (ns): the largest internal step
+DSTEP = float(spec("characterization.dstep_ns"))  # ... in the delay/transition benches
 
 
 def ramp(slew_ns: float) -> float:
@@ -118,7 +119,7 @@ class Bench:
         self.cases += c
 
     def run(self, run_dir: Path, name: str) -> dict[str, list[float]]:
-        run_deck(self.deck(), run_dir, name, meas_may_fail=True, timeout=3600)
+        run_deck(self.deck(), run_dir, name, meas_may_fail=True)
         out = {}
         for line in (run_dir / f"{name}.log").read_text().splitlines():
             if line.startswith("R "):
@@ -483,7 +484,7 @@ def measure_static(spec: CellSpec, netlist: Path, corner: Corner, run_dir: Path,
         for edge in ("rise", "fall"):
             src = {q: [(0, 0), (1, 0)] for q in (spec.clock,) + spec.inputs}
             a, z = (0, 1) if edge == "rise" else (1, 0)
-            src[p] = [(0, a * v), (2.0, a * v), (2.0 + ramp(0.05), z * v)]
+            src[p] = [(0, a * v), (2.0, a * v), (2.0 + ramp(DSLEW), z * v)]
             m = [f"meas tran q integ i(V{p}) from=1.9n to=3.0n"]
             b.add(f"c_{p}_{edge}", src, {out: CLOAD}, 3.0, m, ["q"], step=DSTEP)
     res = b.run(run_dir, "caps")
@@ -520,10 +521,14 @@ def static_leakage(spec: CellSpec, netlist: Path, corner_name: str, run_dir: Pat
 # static single-input cells (drivers, clock buffer): A -> Y
 # ---------------------------------------------------------------------------
 
+def drive(spec: CellSpec) -> int:
+    """The drive strength in the cell's name (uts_..._x<n>), 1 when it has none."""
+    return int(spec.name.rsplit("_x", 1)[1]) if "_x" in spec.name else 1
+
+
 def drive_loads(spec: CellSpec) -> list[float]:
     """Load index scaled to the drive: x2 up to 0.2 pF, x4 up to 0.4 pF."""
-    f = int(spec.name.rsplit("_x", 1)[1]) if "_x" in spec.name else 1
-    return [round(l * f, 6) for l in LOADS]
+    return [round(l * drive(spec), 6) for l in LOADS]
 
 
 def logic_inverts(spec: CellSpec) -> bool:
@@ -603,7 +608,7 @@ def characterize_comb(spec: CellSpec, netlist: Path, corner_name: str, run_dir: 
     b = Bench(spec, netlist, corner)
     for edge in ("rise", "fall"):
         a, z = (0, 1) if edge == "rise" else (1, 0)
-        src = {pin: [(0, a * v), (2.0, a * v), (2.0 + ramp(0.05), z * v)]}
+        src = {pin: [(0, a * v), (2.0, a * v), (2.0 + ramp(DSLEW), z * v)]}
         b.add(f"c_{edge}", src, {out: loads[1]}, 3.0, [f"meas tran q integ i(V{pin}) from=1.9n to=3.0n"],
               ["q"], step=DSTEP)
     res = b.run(run_dir, "caps")
@@ -728,7 +733,7 @@ def characterize_domino(spec: CellSpec, netlist: Path, corner_name: str, run_dir
         for edge in ("rise", "fall"):
             src = {q: [(0, 0), (1, 0)] for q in (spec.clock,) + spec.inputs}
             a, z = (0, 1) if edge == "rise" else (1, 0)
-            src[p] = [(0, a * v), (2.0, a * v), (2.0 + ramp(0.05), z * v)]
+            src[p] = [(0, a * v), (2.0, a * v), (2.0 + ramp(DSLEW), z * v)]
             b.add(f"c_{p}_{edge}", src, {out: CLOAD}, 3.0, [f"meas tran q integ i(V{p}) from=1.9n to=3.0n"],
                   ["q"], step=DSTEP)
     res = b.run(run_dir, "caps")

@@ -359,7 +359,7 @@ def measure_async(spec, netlist, corner, run_dir, ch: Char) -> None:
             for j, cl in enumerate(LOADS):
                 T = 3.0 + 4 * r
                 e0 = T / 2
-                src = {spec.clock: clock_wave([e0], 0.05, v, T), **_static(spec, load, v)}
+                src = {spec.clock: clock_wave([e0], DSLEW, v, T), **_static(spec, load, v)}
                 for q, lv in inactive(spec).items():
                     src[q] = [(0, lv * v), (1, lv * v)]
                 ta = e0 + T                      # CLK low since e0 + T/2
@@ -486,7 +486,7 @@ def measure_caps(spec, netlist, corner, run_dir, ch: Char) -> None:
             src = _static(spec, base, v)
             src[spec.clock] = [(0, 0), (1, 0)]
             a, z = (0, 1) if edge == "rise" else (1, 0)
-            src[p] = [(0, a * v), (2.0, a * v), (2.0 + ramp(0.05), z * v)]
+            src[p] = [(0, a * v), (2.0, a * v), (2.0 + ramp(DSLEW), z * v)]
             b.add(f"c_{p}_{edge}", src, {"Q": CLOAD}, 3.0,
                   [f"meas tran q integ i(V{p}) from=1.9n to=3.0n"], ["q"], step=DSTEP)
     res = b.run(run_dir, "caps")

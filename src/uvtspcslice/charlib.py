@@ -20,19 +20,30 @@ from .views import liberty
 CHAR = BUILD / "char"
 
 
+def spec_values(corner: str) -> str:
+    """The spec values a characterization reads: its tables and criteria, the loads and
+    limits, the run settings and the corner."""
+    from .spec import spec
+    keys = ("characterization", "limits", "loads", "runs", f"corners.{corner}")
+    return repr([(k, spec(k)) for k in keys])
+
+
 def input_hash(name: str, corner: str, netlist: Path | None = None) -> str:
     """What a characterization result depends on: the extracted netlist, the
-    characterization code (characterize.py, logic.py), the corner's definition and the
-    cell's spec. A stored result with the same hash is
-    reused by `make views` (a clean checkout, as in CI, always recomputes)."""
+    characterization code (characterize.py, logic.py, and characterize_ff.py for a
+    flop), the netlist reader, the Liberty writer, the deck header and toolchain
+    (ngspice version, model files, thread count: sim.toolchain_digest), the spec values
+    it reads and the cell's spec. A stored result with the same hash is reused by
+    `make views` (a clean checkout, as in CI, always recomputes)."""
     import hashlib
-    from . import characterize, logic
-    from .sim import CORNERS
+    from . import characterize, logic, netlist as netlist_mod
+    from .sim import toolchain_digest
+    from .views import liberty as liberty_mod
     spec = get(name)
     h = hashlib.sha256()
     from .verify.extract import digest_text
     h.update(digest_text(netlist or BUILD / "pex" / name / f"{name}.pex.spice"))
-    for mod in (characterize, logic):          # the benches and measurements
+    for mod in (characterize, logic, netlist_mod, liberty_mod):   # benches, reader, writer
         h.update(Path(mod.__file__).read_bytes())
     if spec.kind == "ff":
         from . import characterize_ff
@@ -40,6 +51,8 @@ def input_hash(name: str, corner: str, netlist: Path | None = None) -> str:
         h.update(repr((spec.next_state, spec.clear, spec.preset)).encode())
     h.update(repr((spec.kind, spec.pins, spec.clock, spec.logic, spec.functions)).encode())
     h.update(repr(CORNERS[corner]).encode())
+    h.update(spec_values(corner).encode())
+    h.update(toolchain_digest().encode())
     return h.hexdigest()[:16]
 
 

@@ -25,10 +25,13 @@ from .library import get
 from .macro import MacroSpec, macro_dir, ports
 from .netlist import subckt_ports
 from .sim import CORNERS, header, run_deck
+from .spec import spec
 
-MSLEWS = [0.04, 0.15, 0.4]          # CLK slew (ns)
-MLOADS = [0.01, 0.025, 0.05]        # word-line load (pF)
-P = 2.0                              # ns
+MSLEWS = [float(x) for x in spec("macro_characterization.slews_ns")]   # CLK slew (ns)
+MLOADS = [float(x) for x in spec("macro_characterization.loads_pf")]   # word-line load (pF)
+P = float(spec("clocks.macro_period_ns"))                             # ns
+WL_LOAD = float(spec("loads.word_line_pf"))                           # pF
+SO_LOAD = float(spec("loads.so_pf"))                                  # pF
 
 
 @dataclass
@@ -42,6 +45,7 @@ class MacroChar:
     insertion: list[float] = field(default_factory=list)             # ns per CLK slew
     caps: dict[str, float] = field(default_factory=dict)             # pF
     constraints: dict[str, float] = field(default_factory=dict)      # pin:kind -> ns
+    leakage: float = float("nan")                                    # nW, idle, CLK stopped low
 
     def save(self, path: Path) -> Path:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -57,7 +61,7 @@ def _node(p: str) -> str:
     return p.replace("[", "_").replace("]", "")
 
 
-def _deck(ms: MacroSpec, netlist: Path, corner, cases: list[str], load_wl: float = 0.025) -> str:
+def _deck(ms: MacroSpec, netlist: Path, corner, cases: list[str], load_wl: float = WL_LOAD) -> str:
     v = corner.vdd
     prt = subckt_ports(netlist.read_text(), ms.name)
     ins = ["CLK", "SI", "SE", "RN"] + ms.flops()
@@ -66,7 +70,7 @@ def _deck(ms: MacroSpec, netlist: Path, corner, cases: list[str], load_wl: float
     L += [f"V{p} {p} 0 PWL(0 0 1 0)" for p in ins]
     L.append(f"Xdut {' '.join(_node(p) for p in prt)} {ms.name}")
     L += [f"Cw{k} WL_{k} 0 {load_wl}p" for k in range(ms.words)]
-    L.append("Cso SO 0 5f")
+    L.append(f"Cso SO 0 {SO_LOAD}p")
     L += [".control", "set noaskquit"] + cases + [".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -122,7 +126,7 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
                   "destroy all"]
             cases += c
     text = _deck(ms, netlist, corner, cases)
-    run_deck(text, run_dir, "timing", meas_may_fail=True, timeout=7200)
+    run_deck(text, run_dir, "timing", meas_may_fail=True)
     res = {}
     for line in (run_dir / "timing.log").read_text().splitlines():
         if line.startswith("R "):
@@ -157,13 +161,43 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
         c += [f"alter @V{p}[pwl] = [ 0n 0 2n 0 {2 + ramp(0.05):.6g}n {v} ]", "tran 5p 3n",
               f"meas tran q integ i(V{p}) from=1.9n to=3n", f"echo R c_{p} $&q", "destroy all"]
         cases += c
-    run_deck(_deck(ms, netlist, corner, cases), run_dir, "caps", meas_may_fail=True, timeout=3600)
+    run_deck(_deck(ms, netlist, corner, cases), run_dir, "caps", meas_may_fail=True)
     for line in (run_dir / "caps.log").read_text().splitlines():
         if line.startswith("R c_"):
             _, k, q = line.split()
             ch.caps[k[2:]] = abs(float(q)) / v * 1e12
+    ch.leakage = measure_leakage(ms, netlist, corner, run_dir)
     derive_constraints(ms, corner_name, ch)
     return ch
+
+
+IDLE_NS = 60.0          # idle span after the clock stops; leakage = mean over its last third
+
+
+def measure_leakage(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> float:
+    """Idle leakage (nW): reset, then word 0 selected (EN = 1) for two cycles, the clock
+    stopped low after the second rising edge, the supply current averaged over the last
+    third of IDLE_NS."""
+    v = corner.vdd
+    edges = [P / 2 + k * P for k in range(3)]
+    e = float(spec("clocks.clock_transition_ns"))
+    ck = [(0, 0)]
+    for t in edges:
+        ck += [(t, 0), (t + e, v), (t + P / 2, v), (t + P / 2 + e, 0)]
+    t_end = edges[-1] + P / 2 + IDLE_NS
+    c = [f"alter @VCLK[pwl] = [ {_pwl(ck)} ]",
+         f"alter @VRN[pwl] = [ {_pwl([(0, 0), (edges[0] + P / 4, 0), (edges[0] + P / 4 + e, v)])} ]",
+         f"alter @VEN[pwl] = [ 0n {v} 1n {v} ]", "alter @VSE[pwl] = [ 0n 0 1n 0 ]",
+         "alter @VSI[pwl] = [ 0n 0 1n 0 ]"]
+    c += [f"alter @VA{k}[pwl] = [ 0n 0 1n 0 ]" for k in range(ms.bits)]
+    c += [f"tran 10p {t_end:.6g}n",
+          f"meas tran il avg i(Vvdd) from={t_end - IDLE_NS / 3:.6g}n to={t_end:.6g}n",
+          "echo R leak $&il", "destroy all"]
+    run_deck(_deck(ms, netlist, corner, c), run_dir, "leakage", meas_may_fail=True)
+    for line in (run_dir / "leakage.log").read_text().splitlines():
+        if line.startswith("R leak "):
+            return -float(line.split()[2]) * v * 1e9
+    raise RuntimeError(f"{ms.name} {corner.name}: no idle leakage in {run_dir}/leakage.log")
 
 
 def derive_constraints(ms: MacroSpec, corner_name: str, ch: MacroChar) -> None:

@@ -119,16 +119,28 @@ def lef(macros: list[MacroSpec]) -> str:
 
 def input_hash(ms: MacroSpec, corner: str, netlist: Path | None = None) -> str:
     """What a macro's timing model depends on: its extracted netlist, the
-    characterization code and the corner (as charlib.input_hash for the cells)."""
+    characterization code, this writer, the netlist reader, the toolchain (ngspice,
+    models, deck header), the spec values it reads and the corner (as
+    charlib.input_hash for the cells)."""
     import hashlib
-    from . import macro_char
+    from . import macro_char, netlist as netlist_mod
     from .macro import macro_dir
-    from .sim import CORNERS
+    from .sim import CORNERS, toolchain_digest
+    from .spec import spec
     h = hashlib.sha256()
     from .verify.extract import digest_text
     h.update(digest_text(netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"))
-    h.update(Path(macro_char.__file__).read_bytes())
+    for mod in (macro_char, netlist_mod):
+        h.update(Path(mod.__file__).read_bytes())
+    h.update(Path(__file__).read_bytes())
     h.update(repr(CORNERS[corner]).encode())
+    keys = ("macro_characterization", "clocks", "loads", "limits", "runs", f"corners.{corner}")
+    h.update(repr([(k, spec(k)) for k in keys]).encode())
+    h.update(toolchain_digest().encode())
+    # the input constraints are the register flop's (its committed Liberty block)
+    from .views.liberty import lib_path, recorded_hashes
+    ff = f"uts_sdffr_{ms.variant}_x1"
+    h.update(recorded_hashes(lib_path(corner).read_text()).get(ff, "").encode())
     return h.hexdigest()[:16]
 
 
@@ -136,6 +148,7 @@ def liberty_text(corner: str, chars: list) -> str:
     """One Liberty library holding the decoder macros' timing models at a corner."""
     from .macro_char import MLOADS, MSLEWS
     from .sim import CORNERS
+    from .spec import spec
     from .views.liberty import fmt
     c = CORNERS[corner]
     name = f"uvtspcslice_macros_{c.liberty}"
@@ -200,7 +213,7 @@ def liberty_text(corner: str, chars: list) -> str:
             L += table(k, "MDELAY", ch.so[k])
         L += ["      }", "    }"]
         L += [f"    bus (WL) {{", f"      bus_type : {ms.name}_WL;", '      direction : "output";',
-              f"      max_capacitance : {fmt(MLOADS[-1])};", "      timing () {", '        related_pin : "CLK";',
+              f"      max_capacitance : {fmt(spec('limits.max_capacitance_macro_wl_pf'))};", "      timing () {", '        related_pin : "CLK";',
               "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
         for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             L += table(k, "MDELAY", ch.wl[k])
@@ -276,11 +289,7 @@ def write_views(corners=("tt", "ss", "ff")) -> list[Path]:
 
 
 def _leak(ms: MacroSpec, corner: str) -> float:
-    """Idle leakage (nW) measured by the bench at this corner, if it ran; else the tt one."""
-    import json
-    from .macro import macro_dir
-    for c in (corner, "tt"):
-        f = macro_dir(ms) / f"bench_{c}" / "result.json"
-        if f.exists():
-            return json.loads(f.read_text())["leakage"]
-    return 0.0
+    """Idle leakage (nW) from the macro's characterization at this corner
+    (macro_char.measure_leakage; the acceptance bench measures it independently)."""
+    from .macro_char import MacroChar, char_path
+    return MacroChar.load(char_path(ms, corner)).leakage

@@ -7,6 +7,7 @@ from . import REPORTS
 from . import slice as S
 from .checks import CheckRow
 from .library import CellSpec
+from .spec import leak_temps
 from .util import atomic_write
 
 COMMAND = "make report  (python -m uvtspcslice report)"
@@ -22,15 +23,17 @@ def comparison_lines(specs: list[CellSpec]) -> list[str]:
         c = load_compare(s.name, "tt")
         r = c.ratios()
         rows.append(f"| {s.name} | {c.peer} | {r['area']:.2f} | {r['delay_rise']:.2f} | "
-                    f"{r['delay_fall']:.2f} | {r['energy']:.2f} | {r['leak_25']:.2f} | {r['leak_110']:.2f} |")
+                    f"{r['delay_fall']:.2f} | {r['energy']:.2f} | "
+                    + " | ".join(f"{r['leak_' + t]:.2f}" for t in leak_temps()) + " |")
     if not rows:
         return []
     return ["## Against the kit cell (after extraction, one bench, tt, ratios ours / kit)", "",
             "From `make views` (benches.kit_compare); details in docs/cells/<cell>.md. Delay: ours "
             "CLK->X, kit A/B->X, mean over all output edges of the every-input-pair vectors at "
             "500 MHz, 5 fF; energy per cycle; mean leakage over input states (ours with CLK low).", "",
-            "| cell | kit cell | area | delay rise | delay fall | energy/cycle | leakage 25 C | leakage 110 C |",
-            "|---|---|---|---|---|---|---|---|"] + rows
+            "| cell | kit cell | area | delay rise | delay fall | energy/cycle | "
+            + " | ".join(f"leakage {t} C" for t in leak_temps()) + " |",
+            "|---|---|---|---|---|---|" + "---|" * len(leak_temps())] + rows
 
 
 def ff_comparison_lines(specs: list[CellSpec]) -> list[str]:
@@ -79,7 +82,7 @@ def variant_leakage_lines(specs: list[CellSpec]) -> list[str]:
         lo = "&".join(f"!{p}" for p in s.inputs)
         hi = "&".join(s.inputs)
         cells = []
-        for t in ("25", "110"):
+        for t in leak_temps():
             for st in (lo, hi):
                 cells.append(f"{a.leakage[t][st]:.1f} / {b.leakage[t][st]:.1f}")
         rows.append(f"| {s.name.replace('_conv_', '_*_')} | " + " | ".join(cells) + " |")
@@ -88,8 +91,8 @@ def variant_leakage_lines(specs: list[CellSpec]) -> list[str]:
     return ["## Idle leakage of the variants (pW, conventional / diode-stacked)", "",
             "CLK low (clock-gated idle), tt process at 1.20 V; DC operating points after "
             "extraction (held dynamic nodes at their logical value).", "",
-            "| cells | 25 C, inputs low | 25 C, inputs high | 110 C, inputs low | 110 C, inputs high |",
-            "|---|---|---|---|---|"] + rows
+            "| cells | " + " | ".join(f"{t} C, inputs {w}" for t in leak_temps() for w in ("low", "high"))
+            + " |", "|---|" + "---|" * (2 * len(leak_temps()))] + rows
 
 
 def write(specs: list[CellSpec], rows: list[CheckRow]) -> str:

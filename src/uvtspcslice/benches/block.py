@@ -45,6 +45,7 @@ from ..library import select
 from ..macro import MacroSpec, build as build_macro, macro_dir, schematic_text, write as write_macro
 from ..netlist import to_cdl
 from ..sim import CORNERS
+from ..spec import spec
 from ..util import atomic_write, cpus
 from ..verify import drc as vdrc
 from ..verify import lvs as vlvs
@@ -58,7 +59,7 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = "ihp-sg13g2"
 MACRO = MacroSpec(5, "conv")
 ROW_KINDS = ("logic", "comb", "domino", "ff", "tie")
-CLOCK_PERIOD_NS = 2.5
+CLOCK_PERIOD_NS = float(spec("clocks.block_period_ns"))
 
 
 def row_cells() -> list[str]:

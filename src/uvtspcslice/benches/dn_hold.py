@@ -16,7 +16,19 @@ import numpy as np
 from .. import BUILD
 from ..library import CellSpec
 from ..netlist import latch_input, subckt_ports
-from ..sim import CORNERS, Corner, header, pwl, read_wrdata, run_deck
+from ..sim import CORNERS, header, pwl, read_wrdata, run_deck
+from ..spec import spec as _spec
+
+# spec/uvtspcslice.toml [hold]
+HOLD_CORNER = _spec("hold.corner")
+HOLD_TEMP = float(_spec("hold.temp_c"))
+HOLD_PERIOD = float(_spec("hold.period_ns"))
+HOLD_T_SIM = float(_spec("hold.t_sim_ns"))
+FLOP_T_SIM = float(_spec("hold.flop_t_sim_ns"))
+MEASURE_T_SIM = float(_spec("hold.measure_t_sim_ns"))
+HOLD_LOAD = float(_spec("loads.hold_bench_pf"))
+LEVEL = float(_spec("hold.level_frac"))
+CLK_EDGE = float(_spec("clocks.clock_transition_ns")) * 1e-9
 
 
 @dataclass
@@ -33,14 +45,14 @@ class HoldResult:
 
     @property
     def ok(self) -> bool:
-        return self.x_max_in_period < 0.1 * self.vdd and (self.t_fail is None or self.t_fail > self.period)
+        lim = LEVEL * self.vdd
+        return self.x_max_in_period < lim and (self.t_fail is None or self.t_fail > self.period)
 
 
-def dn_hold(spec: CellSpec, netlist: Path, corner_name: str = "ss", temp: float = 110.0,
-            period: float = 2.0, t_sim: float = 200.0, load: float = 0.005,
+def dn_hold(spec: CellSpec, netlist: Path, corner_name: str = HOLD_CORNER, temp: float = HOLD_TEMP,
+            period: float = HOLD_PERIOD, t_sim: float = HOLD_T_SIM, load: float = HOLD_LOAD,
             run_dir: Path | None = None) -> HoldResult:
-    base = CORNERS[corner_name]
-    c = Corner(base.name, base.lib, base.vdd, temp, base.liberty)
+    c = CORNERS[corner_name].at(temp)
     v = c.vdd
     text = netlist.read_text()
     ports = subckt_ports(text, spec.name)
@@ -49,7 +61,7 @@ def dn_hold(spec: CellSpec, netlist: Path, corner_name: str = "ss", temp: float 
     run_dir = run_dir or BUILD / "hold" / spec.name / f"{corner_name}_{int(temp)}"
     lines = [f"* DN hold {spec.name} {corner_name} {temp} C", header(c),
              f".include {netlist.resolve()}", f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0",
-             f"Vclk {spec.clock} 0 {pwl([0, (t0 - 0.025) * 1e-9, (t0 + 0.025) * 1e-9], [0, 0, v])}"]
+             f"Vclk {spec.clock} 0 {pwl([0, t0 * 1e-9 - CLK_EDGE / 2, t0 * 1e-9 + CLK_EDGE / 2], [0, 0, v])}"]
     lines += [f"V{p} {p} 0 DC 0" for p in spec.inputs]
     lines += [f"Xdut {' '.join(ports)} {spec.name}", f"Cl {spec.outputs[0]} 0 {load}p",
               f".tran {max(0.01, t_sim / 20000):.4g}n {(t0 + t_sim) * 1e-9:.6g}", ".control", "run",
@@ -60,7 +72,7 @@ def dn_hold(spec: CellSpec, netlist: Path, corner_name: str = "ss", temp: float 
     in_period = (t > 0.2) & (t <= period)
     dn_p = float(np.interp(period, t, d["dn"]))
     xmax = float(d["x"][in_period].max())
-    late = np.where((t > 0.2) & (d["x"] > 0.1 * v))[0]
+    late = np.where((t > 0.2) & (d["x"] > LEVEL * v))[0]
     t_fail = float(t[late[0]]) if len(late) else None
     return HoldResult(spec.name, corner_name, temp, period, dn_p, xmax, t_fail, t_sim, v)
 
@@ -84,14 +96,13 @@ class FlopHold:
         return 1.0 / (2 * w * 1e-9) if w else 1.0 / (2 * self.t_sim * 1e-9)
 
 
-def flop_hold(spec: CellSpec, netlist: Path, corner_name: str = "ss", temp: float = 110.0,
-              t_sim: float = 100000.0, run_dir: Path | None = None) -> FlopHold:
+def flop_hold(spec: CellSpec, netlist: Path, corner_name: str = HOLD_CORNER, temp: float = HOLD_TEMP,
+              t_sim: float = MEASURE_T_SIM, run_dir: Path | None = None) -> FlopHold:
     """How long a TSPC flop keeps Q with the clock stopped: Q loaded to 0 and 1 at a
     rising edge, then CLK held low (QB dynamic) or high (N1/N2 dynamic), data at the value
     that keeps the state. One transient per case; t is when Q first moves 10 % of VDD."""
     from ..characterize_ff import inactive, load_vector
-    base = CORNERS[corner_name]
-    c = Corner(base.name, base.lib, base.vdd, temp, base.liberty)
+    c = CORNERS[corner_name].at(temp)
     v = c.vdd
     ports = subckt_ports(netlist.read_text(), spec.name)
     out = {}
@@ -100,18 +111,19 @@ def flop_hold(spec: CellSpec, netlist: Path, corner_name: str = "ss", temp: floa
         for q in (0, 1):
             load = {**inactive(spec), **load_vector(spec, q)}
             t0 = 2.0                          # edge at 1 ns; stop from t0
-            clk = [0, 0.975e-9, 1.025e-9, 1.975e-9, 2.025e-9] if level == 0 else [0, 0.975e-9, 1.025e-9]
+            e = CLK_EDGE / 2                  # the edge centred on 1 ns (and the fall on 2 ns)
+            clk = [0, 1e-9 - e, 1e-9 + e, 2e-9 - e, 2e-9 + e] if level == 0 else [0, 1e-9 - e, 1e-9 + e]
             cv = [0, 0, v, v, 0] if level == 0 else [0, 0, v]
             lines = [f"* flop hold {spec.name} clk={level} q={q}", header(c), f".include {netlist.resolve()}",
                      f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0", f"Vclk {spec.clock} 0 {pwl(clk, cv)}"]
             lines += [f"V{p} {p} 0 DC {load[p] * v}" for p in spec.inputs]
-            lines += [f"Xdut {' '.join(ports)} {spec.name}", "Cl Q 0 5f",
+            lines += [f"Xdut {' '.join(ports)} {spec.name}", f"Cl Q 0 {HOLD_LOAD}p",
                       f".tran {max(0.01, t_sim / 20000):.4g}n {(t0 + t_sim) * 1e-9:.6g}", ".control", "run",
                       "wrdata q.txt v(Q)", ".endc", ".end"]
             d = run_dir / f"clk{level}_q{q}"
             run_deck("\n".join(lines) + "\n", d, "hold")
             w = read_wrdata(d / "q.txt", ["q"])
             t = w["time"] * 1e9 - t0
-            bad = np.where((t > 0) & (np.abs(w["q"] - q * v) > 0.1 * v))[0]
+            bad = np.where((t > 0) & (np.abs(w["q"] - q * v) > LEVEL * v))[0]
             out[f"clk{level}_q{q}"] = float(t[bad[0]]) if len(bad) else None
     return FlopHold(spec.name, corner_name, temp, out, t_sim)

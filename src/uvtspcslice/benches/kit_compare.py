@@ -23,7 +23,11 @@ from .. import slice as S
 from ..library import CellSpec
 from ..logic import evaluate
 from ..netlist import precharge_node, subckt_ports
-from ..sim import CORNERS, Corner, header, read_wrdata, run_deck
+from ..sim import CORNERS, Corner, header, pulse, read_wrdata, run_deck
+from ..spec import leak_temps, ns, pf
+
+SLEW = ns("clocks.input_transition_ns")
+CLK_SLEW = ns("clocks.clock_transition_ns")
 from ..verify.extract import extract
 from ..verify.function import Schedule, all_pairs_vectors
 
@@ -52,7 +56,8 @@ def kit_peer(spec: CellSpec) -> str:
 
 # loads the static drivers are sized for (docs/drivers.md): a word line of 32 / 64 bit
 # cells, and the decoder's clock spine
-COMB_LOAD = {"uts_wldrv_x2": 25e-15, "uts_wldrv_x4": 50e-15, "uts_clkbuf_x4": 50e-15}
+COMB_LOAD = {"uts_wldrv_x2": pf("loads.word_line_pf"), "uts_wldrv_x4": pf("loads.word_line_x4_pf"),
+             "uts_clkbuf_x4": pf("loads.word_line_x4_pf")}
 
 
 def transient_comb(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corner,
@@ -68,7 +73,7 @@ def transient_comb(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: 
     lines = [f"* {spec.name} vs {peer}, {corner.label}", header(corner),
              f".include {ours.resolve()}", f".include {kitnet.resolve()}",
              f"Vvdda VDDA 0 DC {v}", f"Vvddk VDDK 0 DC {v}", "Vvss VSS 0 DC 0",
-             f"Va A 0 PULSE(0 {v} {PERIOD / 4:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})"]
+             f"Va A 0 {pulse(v, PERIOD / 4, SLEW, PERIOD)}"]
     mo = {p: p for p in po}
     mo.update({"VDD": "VDDA", "Y": "YA"})
     mk = {p: p for p in pk}
@@ -106,7 +111,7 @@ def transient_comb(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: 
 
 def leakage_comb(spec, ours, peer, kitnet, corner, temp, run_dir):
     v = corner.vdd
-    c = Corner(corner.name, corner.lib, v, temp, corner.liberty)
+    c = corner.at(temp)
     po = subckt_ports(ours.read_text(), spec.name)
     pk = subckt_ports(kitnet.read_text(), peer)
     lines = [f"* leakage {spec.name} vs {peer} at {temp} C", header(c),
@@ -128,8 +133,8 @@ def leakage_comb(spec, ours, peer, kitnet, corner, temp, run_dir):
             key = "A" if n == "1" else "!A"
             la[key], lk[key] = -float(a) * v * 1e12, -float(k) * v * 1e12
     return la, lk
-LOAD = 5e-15
-PERIOD = 2e-9
+LOAD = pf("loads.clocked_bench_pf")
+PERIOD = ns("clocks.bench_period_ns")
 
 
 @dataclass
@@ -160,8 +165,7 @@ class Comparison:
                 "delay_rise": o.delay_rise / k.delay_rise,
                 "delay_fall": o.delay_fall / k.delay_fall,
                 "energy": o.energy_per_cycle / k.energy_per_cycle,
-                "leak_25": o.mean_leak("25") / k.mean_leak("25"),
-                "leak_110": o.mean_leak("110") / k.mean_leak("110")}
+                **{f"leak_{t}": o.mean_leak(t) / k.mean_leak(t) for t in leak_temps()}}
 
 
 def kit_netlist(peer: str) -> Path:
@@ -268,7 +272,7 @@ def leakage(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corner,
             run_dir: Path) -> tuple[dict[str, float], dict[str, float]]:
     """pW per input state (CLK low for ours), both cells, one operating point."""
     v = corner.vdd
-    c = Corner(corner.name, corner.lib, v, temp, corner.liberty)
+    c = corner.at(temp)
     ins = list(spec.inputs)
     po = subckt_ports(ours.read_text(), spec.name)
     pk = subckt_ports(kitnet.read_text(), peer)
@@ -309,7 +313,7 @@ def compare(spec: CellSpec, ours: Path, corner_name: str, run_dir: Path | None =
     kitnet = kit_netlist(peer)
     comb = spec.kind == "comb"
     o, k = (transient_comb if comb else transient)(spec, ours, peer, kitnet, corner, run_dir)
-    for temp in (25, 110):
+    for temp in (float(t) for t in leak_temps()):
         la, lk = (leakage_comb if comb else leakage)(spec, ours, peer, kitnet, corner, temp, run_dir)
         o.leakage[str(temp)], k.leakage[str(temp)] = la, lk
     return Comparison(spec.name, peer, corner_name, o, k)

@@ -23,14 +23,15 @@ from ..characterize import CSLEWS, LOADS, SLEWS, Char
 from ..characterize_ff import data_pins, inactive, load_vector, measure_caps, measure_constraints
 from ..library import CellSpec
 from ..netlist import subckt_ports
-from ..sim import CORNERS, Corner, header, pwl, read_wrdata, run_deck
-from .kit_compare import _crossings, kit_area, kit_netlist
+from ..sim import CORNERS, Corner, header, pulse, pwl, read_wrdata, run_deck
+from ..spec import ns
+from .kit_compare import CLK_SLEW, LOAD, SLEW, _crossings, kit_area, kit_netlist
 
 PEER = "sg13g2_dfrbp_1"
 PEER_SPEC = CellSpec(PEER, 0, None, "ff", ("CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VSS"),
                      clock="CLK", functions=(("Q", "IQ"), ("Q_N", "IQN")), next_state="D",
                      clear="!RESET_B")
-PERIOD = 2e-9
+PERIOD = ns("clocks.bench_period_ns")
 CYCLES = 40
 ACTIVITY_EVERY = 5          # D changes every 5th cycle: 10 % of the cycles have a Q edge
 
@@ -71,7 +72,7 @@ def transient(spec: CellSpec, ours: Path, kitnet: Path, corner: Corner, run_dir:
     for k in range(1, CYCLES + 1):
         if k % ACTIVITY_EVERY == 0:
             t = k * PERIOD + PERIOD / 4
-            d_t += [t, t + 50e-12]
+            d_t += [t, t + SLEW]
             d_v += [val * v, (1 - val) * v]
             val = 1 - val
     from ..characterize_ff import delay_pin
@@ -82,7 +83,7 @@ def transient(spec: CellSpec, ours: Path, kitnet: Path, corner: Corner, run_dir:
     lines = [f"* {spec.name} vs {PEER}, {corner.label}", header(corner),
              f".include {ours.resolve()}", f".include {kitnet.resolve()}",
              f"Vvdda VDDA 0 DC {v}", f"Vvddk VDDK 0 DC {v}", "Vvss VSS 0 DC 0",
-             f"Vclk CLK 0 PULSE(0 {v} {PERIOD / 2:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
+             f"Vclk CLK 0 {pulse(v, PERIOD / 2, CLK_SLEW, PERIOD)}",
              f"Vd D 0 {pwl(d_t, d_v)}", f"Vrb RB 0 DC {v}"]
     lines += [f"V{p} {p}_A 0 DC {x * v}" for p, x in en.items()]
     mo = {p: (f"{p}_A" if p in en else p) for p in po}
@@ -90,7 +91,7 @@ def transient(spec: CellSpec, ours: Path, kitnet: Path, corner: Corner, run_dir:
     mk = {p: p for p in pk}
     mk.update({"VDD": "VDDK", "Q": "QK", "Q_N": "QNK", "RESET_B": "RB"})
     lines += [f"Xours {' '.join(mo[p] for p in po)} {spec.name}",
-              f"Xkit {' '.join(mk[p] for p in pk)} {PEER}", "Cqa QA 0 5f", "Cqk QK 0 5f"]
+              f"Xkit {' '.join(mk[p] for p in pk)} {PEER}", f"Cqa QA 0 {LOAD}", f"Cqk QK 0 {LOAD}"]
     t0, t1 = 2 * PERIOD, (CYCLES + 2) * PERIOD
     lines += [f".tran 2p {t1 + PERIOD:.6g}", ".control", "run",
               f"meas tran ea integ i(Vvdda) from={t0:.6g} to={t1:.6g}",

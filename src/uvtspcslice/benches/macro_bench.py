@@ -30,10 +30,14 @@ import numpy as np
 from .. import BUILD, pdk
 from ..macro import MacroSpec, macro_dir, ports
 from ..netlist import subckt_ports
-from ..sim import CORNERS, header, pwl, read_wrdata, run_deck
+from ..sim import CORNERS, header, logic_bit, pwl, read_wrdata, run_deck
+from ..spec import ns, pf, spec
 
-SLEW = 50e-12
-WL_LOAD = 25e-15        # the word line uts_wldrv_x2 is sized for (docs/drivers.md)
+SLEW = ns("clocks.input_transition_ns")        # data edges
+CLK_SLEW = ns("clocks.clock_transition_ns")    # clock edges
+PERIOD = ns("clocks.macro_period_ns")          # 500 MHz
+WL_LOAD = pf("loads.word_line_pf")     # the word line uts_wldrv_x2 is sized for (docs/drivers.md)
+SO_LOAD = pf("loads.so_pf")
 
 
 def vectors(ms: MacroSpec, reduced: bool = False) -> list[dict[str, int]]:
@@ -81,7 +85,7 @@ def _schedule(ms, vecs, P):
 
 
 def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Path,
-              period: float = 2e-9, idle: float = 60e-9):
+              period: float = PERIOD, idle: float = 60e-9):
     c = CORNERS[corner_name]
     v = c.vdd
     P = period
@@ -98,7 +102,7 @@ def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Pat
     ck_t, ck_v = [0.0], [0.0]
     for k in range(n + 1):
         r = k * P + P / 2
-        ck_t += [r, r + SLEW, r + P / 2, r + P / 2 + SLEW]
+        ck_t += [r, r + CLK_SLEW, r + P / 2, r + P / 2 + CLK_SLEW]
         ck_v += [0, v, v, 0]
     t_end = t_stop_clk + idle
     prt = subckt_ports(netlist.read_text(), ms.name)
@@ -108,7 +112,7 @@ def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Pat
     node = {p: p.replace("[", "_").replace("]", "") for p in prt}
     lines.append(f"Xdut {' '.join(node[p] for p in prt)} {ms.name}")
     lines += [f"Cw{k} {node[f'WL[{k}]']} 0 {WL_LOAD}" for k in range(ms.words)]
-    lines.append("Cso SO 0 5f")
+    lines.append(f"Cso SO 0 {SO_LOAD}")
     sweep0, sweep1 = 2 * P, (2 + min(ms.words, len(vecs) - 2)) * P
     outs = ["CLK", "SO"] + [node[f"WL[{k}]"] for k in range(ms.words)]
     lines += [f".tran 5p {t_end:.6g}", ".control", "run",
@@ -116,7 +120,7 @@ def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Pat
               f"meas tran ileak avg i(Vvdd) from={t_end - idle / 3:.6g} to={t_end:.6g}",
               "echo R $&esw $&ileak",
               "wrdata wave.txt " + " ".join(f"v({o})" for o in outs), ".endc", ".end"]
-    run_deck("\n".join(lines) + "\n", run_dir, "bench", timeout=7200)
+    run_deck("\n".join(lines) + "\n", run_dir, "bench")
     esw = ileak = float("nan")
     for line in (run_dir / "bench.log").read_text().splitlines():
         if line.startswith("R "):
@@ -126,7 +130,7 @@ def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Pat
     return d, {"energy": -esw * v / cycles * 1e12, "leak": -ileak * v * 1e9}
 
 
-def model_run(ms: MacroSpec, vecs, run_dir: Path, model: Path, period: float = 2e-9) -> dict:
+def model_run(ms: MacroSpec, vecs, run_dir: Path, model: Path, period: float = PERIOD) -> dict:
     run_dir.mkdir(parents=True, exist_ok=True)
     P = period
     ps = 1e12
@@ -139,8 +143,8 @@ def model_run(ms: MacroSpec, vecs, run_dir: Path, model: Path, period: float = 2
     n = len(vecs)
     for k in range(n + 1):
         r = k * P + P / 2
-        ev.append((r + SLEW / 2, "CLK = 1;"))
-        ev.append((r + P / 2 + SLEW / 2, "CLK = 0;"))
+        ev.append((r + CLK_SLEW / 2, "CLK = 1;"))
+        ev.append((r + P / 2 + CLK_SLEW / 2, "CLK = 0;"))
     for k, vec in enumerate(vecs):
         ev.append((k * P + P / 4 + SLEW / 2, " ".join(f"{p} = {vec[p]};" for p in pins_in)))
     for k, ph, t in samples(n, P):
@@ -176,7 +180,7 @@ def model_run(ms: MacroSpec, vecs, run_dir: Path, model: Path, period: float = 2
 
 
 def samples(n: int, P: float) -> list[tuple[int, str, float]]:
-    d = 0.04 * P
+    d = float(spec("tolerances.sample_point_frac")) * P
     out = []
     for k in range(n):
         out.append((k, "E", (k + 1) * P - d))
@@ -188,7 +192,7 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
         reduced: bool = False, run_dir: Path | None = None, skip: int = 3,
         cycles: int | None = None) -> MacroResult:
     """cycles: keep only the first so many vectors (a planted-fault run needs a few)."""
-    P = 2e-9
+    P = PERIOD
     vecs = vectors(ms, reduced)[:cycles]
     run_dir = run_dir or macro_dir(ms) / f"bench_{corner_name}{'_reduced' if reduced else ''}"
     netlist = netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"
@@ -206,7 +210,7 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
             continue
         col = o if o == "SO" else o.replace("[", "_").replace("]", "")
         val = float(np.interp(when[(k, ph)], t, d[col]))
-        got = "1" if val > 0.7 * v else "0" if val < 0.3 * v else "x"
+        got = logic_bit(val, v)
         n += 1
         if want not in "01" or got != want:
             bad.append(f"cycle {k} {ph} {o}: model {want} spice {got} ({val:.3f} V)")
@@ -216,7 +220,7 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
     clk = d["CLK"]
     rises, falls, glitch = [], [], 0.0
     for k in range(skip, len(vecs)):
-        tr = k * P + P / 2 + SLEW / 2
+        tr = k * P + P / 2 + CLK_SLEW / 2
         w = (t >= tr - 0.05e-9) & (t <= tr + P - 0.1e-9)
         for i in range(ms.words):
             y = d[f"WL_{i}"][w]

@@ -13,9 +13,10 @@ from ..characterize import ramp
 from ..library import CellSpec
 from ..netlist import subckt_ports
 from ..sim import CORNERS, header, pwl, read_wrdata, run_deck
+from ..spec import spec
 from ..views.liberty import lib_path, read_table
 
-TOL = 0.10
+TOL = float(spec("tolerances.arc_vs_table_frac"))
 
 
 @dataclass

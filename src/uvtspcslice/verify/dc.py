@@ -17,10 +17,11 @@ import klayout.db as db
 from ..library import CellSpec
 from ..netlist import subckt_ports
 from ..sim import CORNERS, header, run_deck
+from ..spec import spec
 from .. import slice as S
 
-TIE_TOL = 0.05      # V from the rail
-TIE_LOAD = 1e-6     # A drawn from the output
+TIE_TOL = float(spec("tolerances.tie_level_v"))     # V from the rail
+TIE_LOAD = float(spec("tolerances.tie_load_a"))     # A drawn from the output
 
 
 @dataclass

@@ -34,8 +34,7 @@ def extract(gds: Path, top: str, out_dir: Path | None = None) -> Path:
         f"ext2spice -o {out}\n"
         "quit -noprompt\n")
     cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)]
-    proc = subprocess.run(cmd, env=env, capture_output=True, text=True,
-                          cwd=out_dir, timeout=300)
+    proc = subprocess.run(cmd, env=env, capture_output=True, text=True, cwd=out_dir)
     (out_dir / "magic.log").write_text(proc.stdout + proc.stderr)
     if not out.exists() or f".subckt {top}" not in out.read_text():
         raise ExtractionError(f"Magic extraction of {top} failed (exit {proc.returncode}); "

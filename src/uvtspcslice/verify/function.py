@@ -16,10 +16,15 @@ import numpy as np
 from .. import BUILD, LIB, pdk
 from ..library import CellSpec
 from ..netlist import subckt_ports
-from ..sim import CORNERS, Corner, header, pwl, read_wrdata, run_deck
+from ..sim import CORNERS, Corner, header, logic_bit, pwl, read_wrdata, run_deck
+from ..spec import ns, pf, spec
 from ..util import euler_pairs
 
-SLEW = 50e-12
+# edges and sample points (spec/uvtspcslice.toml)
+SLEW = ns("clocks.input_transition_ns")           # data edges
+CLK_SLEW = ns("clocks.clock_transition_ns")       # clock edges
+PERIOD = ns("clocks.bench_period_ns")
+SAMPLE = float(spec("tolerances.sample_point_frac"))
 
 
 @dataclass
@@ -37,7 +42,7 @@ class Schedule:
     def samples(self) -> list[tuple[int, str, float]]:
         """(cycle, phase, time): 'E' end of evaluation, 'H' end of hold."""
         out = []
-        d = 0.04 * self.period
+        d = SAMPLE * self.period
         for k in range(len(self.vectors)):
             out.append((k, "E", (k + 1) * self.period - d))
             if self.clock:        # a clocked cell also holds through the next low phase
@@ -48,7 +53,7 @@ class Schedule:
         ts, vs = [0.0], [0.0]
         for k in range(len(self.vectors) + 1):
             tr = self.t_rise(k)
-            ts += [tr, tr + SLEW, tr + self.period / 2, tr + self.period / 2 + SLEW]
+            ts += [tr, tr + CLK_SLEW, tr + self.period / 2, tr + self.period / 2 + CLK_SLEW]
             vs += [0, v, v, 0]
         return pwl(ts, vs)
 
@@ -80,10 +85,11 @@ class Samples:
 
 
 def spice_samples(spec: CellSpec, netlist: Path, corner: Corner, sch: Schedule,
-                  run_dir: Path, load: float = 5e-15) -> Samples:
+                  run_dir: Path, load: float | None = None) -> Samples:
     text = netlist.read_text()
     ports = subckt_ports(text, spec.name)
     v = corner.vdd
+    load = pf("loads.clocked_bench_pf") if load is None else load
     lines = [f"* {spec.name} function bench, {corner.label}", header(corner),
              f".include {netlist.resolve()}",
              f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0"]
@@ -104,7 +110,7 @@ def spice_samples(spec: CellSpec, netlist: Path, corner: Corner, sch: Schedule,
         for o in outs:
             val = float(np.interp(t, data["time"], data[o]))
             res.values[(k, ph, o)] = val
-            res.bits[(k, ph, o)] = "1" if val > 0.7 * v else "0" if val < 0.3 * v else "x"
+            res.bits[(k, ph, o)] = logic_bit(val, v)
     return res
 
 
@@ -125,8 +131,8 @@ def model_samples(spec: CellSpec, sch: Schedule, run_dir: Path,
     if sch.clock:
         for k in range(len(sch.vectors) + 1):
             tr = sch.t_rise(k)
-            events.append((tr + SLEW / 2, f"{sch.clock} = 1;"))
-            events.append((tr + sch.period / 2 + SLEW / 2, f"{sch.clock} = 0;"))
+            events.append((tr + CLK_SLEW / 2, f"{sch.clock} = 1;"))
+            events.append((tr + sch.period / 2 + CLK_SLEW / 2, f"{sch.clock} = 0;"))
     for p in spec.inputs:
         events.append((0.0, f"{p} = {sch.vectors[0][p]};"))
     for k, vec in enumerate(sch.vectors):
@@ -198,19 +204,19 @@ def compare(spec: CellSpec, spice: Samples, model: Samples, corner: str,
     return FunctionResult(spec.name, corner, cycles, n, bad)
 
 
-def check_comb(spec: CellSpec, netlist: Path, corner_name: str, period: float = 2e-9,
+def check_comb(spec: CellSpec, netlist: Path, corner_name: str, period: float = PERIOD,
                model: Path | None = None, run_dir: Path | None = None) -> FunctionResult:
     """A static cell: every input pair, one vector per period, sampled at its end."""
     corner = CORNERS[corner_name]
     sch = Schedule(period, all_pairs_vectors(spec.inputs), None)
     run_dir = run_dir or BUILD / "func" / spec.name / corner_name
-    sp = spice_samples(spec, netlist, corner, sch, run_dir, load=20e-15)
+    sp = spice_samples(spec, netlist, corner, sch, run_dir, load=pf("loads.comb_bench_pf"))
     md = model_samples(spec, sch, run_dir, model)
     return compare(spec, sp, md, corner_name, skip_first=0)
 
 
 def check_clocked(spec: CellSpec, netlist: Path, corner_name: str,
-                  period: float = 2e-9, model: Path | None = None,
+                  period: float = PERIOD, model: Path | None = None,
                   run_dir: Path | None = None, vectors=None) -> FunctionResult:
     corner = CORNERS[corner_name]
     sch = Schedule(period, vectors or all_pairs_vectors(spec.inputs), spec.clock)

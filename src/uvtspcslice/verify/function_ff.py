@@ -23,11 +23,10 @@ from .. import BUILD, LIB, pdk
 from ..characterize_ff import data_pins, inactive
 from ..library import CellSpec
 from ..netlist import subckt_ports
-from ..sim import CORNERS, header, pwl, read_wrdata, run_deck
+from ..sim import CORNERS, header, logic_bit, pwl, read_wrdata, run_deck
 from ..util import euler_pairs
-from .function import FunctionResult
-
-SLEW = 50e-12
+from ..spec import pf
+from .function import CLK_SLEW, PERIOD, SAMPLE, SLEW, FunctionResult
 
 
 @dataclass
@@ -41,7 +40,7 @@ class Events:
         return k * self.period + self.period / 2
 
     def samples(self) -> list[tuple[int, str, float]]:
-        d = 0.04 * self.period
+        d = SAMPLE * self.period
         out = []
         for k in range(self.cycles):
             out.append((k, "E", (k + 1) * self.period - d))
@@ -53,7 +52,7 @@ class Events:
         return (self.cycles + 1) * self.period + self.period / 2
 
 
-def flop_events(spec: CellSpec, period: float = 2e-9) -> Events:
+def flop_events(spec: CellSpec, period: float = PERIOD) -> Events:
     dp = data_pins(spec)
     off = inactive(spec)
     combos = [dict(zip(dp, [(i >> (len(dp) - 1 - j)) & 1 for j in range(len(dp))])) for i in range(2 ** len(dp))]
@@ -112,15 +111,16 @@ def _clock(ev: Events, v: float) -> str:
     ts, vs = [0.0], [0.0]
     for k in range(ev.cycles + 1):
         tr = ev.rise(k)
-        ts += [tr, tr + SLEW, tr + ev.period / 2, tr + ev.period / 2 + SLEW]
+        ts += [tr, tr + CLK_SLEW, tr + ev.period / 2, tr + ev.period / 2 + CLK_SLEW]
         vs += [0, v, v, 0]
     return pwl(ts, vs)
 
 
 def spice_q(spec: CellSpec, netlist: Path, corner_name: str, ev: Events, run_dir: Path,
-            load: float = 5e-15) -> dict:
+            load: float | None = None) -> dict:
     corner = CORNERS[corner_name]
     v = corner.vdd
+    load = pf("loads.clocked_bench_pf") if load is None else load
     ports = subckt_ports(netlist.read_text(), spec.name)
     lines = [f"* {spec.name} flop function bench, {corner.label}", header(corner),
              f".include {netlist.resolve()}", f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0",
@@ -133,7 +133,7 @@ def spice_q(spec: CellSpec, netlist: Path, corner_name: str, ev: Events, run_dir
     out = {}
     for k, ph, t in ev.samples():
         val = float(np.interp(t, d["time"], d["Q"]))
-        out[(k, ph)] = ("1" if val > 0.7 * v else "0" if val < 0.3 * v else "x", val)
+        out[(k, ph)] = (logic_bit(val, v), val)
     return out
 
 
@@ -147,8 +147,8 @@ def model_q(spec: CellSpec, ev: Events, run_dir: Path, model: Path | None = None
     events = []
     for k in range(ev.cycles + 1):
         tr = ev.rise(k)
-        events.append((tr + SLEW / 2, f"{spec.clock} = 1;"))
-        events.append((tr + ev.period / 2 + SLEW / 2, f"{spec.clock} = 0;"))
+        events.append((tr + CLK_SLEW / 2, f"{spec.clock} = 1;"))
+        events.append((tr + ev.period / 2 + CLK_SLEW / 2, f"{spec.clock} = 0;"))
     for p, chg in ev.changes.items():
         for t, val in chg:
             events.append((t + SLEW / 2, f"{p} = {val};"))
@@ -183,7 +183,7 @@ def model_q(spec: CellSpec, ev: Events, run_dir: Path, model: Path | None = None
 
 
 def check_ff(spec: CellSpec, netlist: Path, corner_name: str, model: Path | None = None,
-             run_dir: Path | None = None, period: float = 2e-9) -> FunctionResult:
+             run_dir: Path | None = None, period: float = PERIOD) -> FunctionResult:
     ev = flop_events(spec, period)
     run_dir = run_dir or BUILD / "func" / spec.name / corner_name
     sp = spice_q(spec, netlist, corner_name, ev, run_dir)

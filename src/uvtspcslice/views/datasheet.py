@@ -17,6 +17,7 @@ from ..characterize import CSLEWS, LOADS, SLEWS, Char
 from ..charlib import CHAR
 from ..library import CellSpec, select
 from ..sim import CORNERS
+from ..spec import leak_temps
 from ..util import atomic_write
 
 DOCS = ROOT / "docs" / "cells"
@@ -37,7 +38,7 @@ def run_compare(spec: CellSpec, corners=("tt", "ss", "ff")) -> dict:
     if spec.kind == "ff":
         from ..benches.dn_hold import flop_hold
         from ..benches.kit_compare_ff import compare as compare_ff
-        h = flop_hold(spec, net, "ss", 110.0)
+        h = flop_hold(spec, net)
         hold_path(spec.name).parent.mkdir(parents=True, exist_ok=True)
         hold_path(spec.name).write_text(json.dumps(asdict(h)))
         for c in corners:
@@ -47,8 +48,8 @@ def run_compare(spec: CellSpec, corners=("tt", "ss", "ff")) -> dict:
             out[c] = cmp
         return out
     if spec.kind == "logic":          # how long the dynamic node holds (ss, 110 C)
-        from ..benches.dn_hold import dn_hold
-        h = dn_hold(spec, net, "ss", 110.0, period=2.0, t_sim=100000.0)
+        from ..benches.dn_hold import MEASURE_T_SIM, dn_hold
+        h = dn_hold(spec, net, t_sim=MEASURE_T_SIM)
         hold_path(spec.name).parent.mkdir(parents=True, exist_ok=True)
         hold_path(spec.name).write_text(json.dumps(asdict(h)))
     for c in corners:
@@ -109,7 +110,7 @@ def page(spec: CellSpec) -> str:
           f"setup/hold at {CSLEWS[PT_C] * 1000:.0f} ps data and CLK slews (pin {spec.inputs[0]}); "
           "energy per cycle at 500 MHz over every input pair (5 fF load); leakage with CLK low "
           "(clock-gated idle), per input state. Full tables: the Liberty files.", ""]
-    states = list(load_compare(spec.name, "tt").ours.leakage["25"])
+    states = list(load_compare(spec.name, "tt").ours.leakage[leak_temps()[0]])
     head = ["quantity"] + [f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS]
     L += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     o = spec.outputs[0]
@@ -126,7 +127,7 @@ def page(spec: CellSpec) -> str:
                         ("hold_rise", "hold after CLK fall, input rising (ps)")):
         rows.append((label, lambda ch, cp, k=kind: _ps(ch.constraints[f"{p0}:{k}"][PT_C][PT_C])))
     rows.append(("energy per cycle at 500 MHz (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}"))
-    for t in ("25", "110"):
+    for t in leak_temps():
         for st in states:
             rows.append((f"leakage {t} C, {st} (pW)", lambda ch, cp, t=t, st=st: f"{cp.ours.leakage[t][st]:.1f}"))
     cmps = {c: load_compare(spec.name, c) for c in CORNERS}
@@ -263,7 +264,7 @@ def comb_page(spec: CellSpec) -> list[str]:
             ("Y rise transition (ps)", lambda ch, cp: _ps(ch.delay["rise_transition"][PT_S][j])),
             ("Y fall transition (ps)", lambda ch, cp: _ps(ch.delay["fall_transition"][PT_S][j])),
             ("energy per cycle at 500 MHz (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}")]
-    for t in ("25", "110"):
+    for t in leak_temps():
         for st in cmps["tt"].ours.leakage[t]:
             rows.append((f"leakage {t} C, {st} (pW)", lambda ch, cp, t=t, st=st: f"{cp.ours.leakage[t][st]:.1f}"))
     for label, fn in rows:
@@ -295,7 +296,7 @@ def domino_page(spec: CellSpec) -> list[str]:
             ("X rise transition (ps)", lambda ch, cp: _ps(ch.delay["rise_transition"][PT_S][PT_L])),
             ("X fall transition (ps)", lambda ch, cp: _ps(ch.delay["fall_transition"][PT_S][PT_L])),
             ("energy per cycle at 500 MHz (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}")]
-    for t in ("25", "110"):
+    for t in leak_temps():
         for st in cmps["tt"].ours.leakage[t]:
             rows.append((f"leakage {t} C, {st} (pW)", lambda ch, cp, t=t, st=st: f"{cp.ours.leakage[t][st]:.1f}"))
     for label, fn in rows:
@@ -314,8 +315,8 @@ def _compare_table(spec: CellSpec, cp: Comparison, how: str) -> list[str]:
             f"| mean delay, output rising (ps) | {_ps(cp.ours.delay_rise)} | {_ps(cp.kit.delay_rise)} | {r['delay_rise']:.2f} |",
             f"| mean delay, output falling (ps) | {_ps(cp.ours.delay_fall)} | {_ps(cp.kit.delay_fall)} | {r['delay_fall']:.2f} |",
             f"| energy per cycle (fJ) | {cp.ours.energy_per_cycle * 1000:.2f} | {cp.kit.energy_per_cycle * 1000:.2f} | {r['energy']:.2f} |",
-            f"| mean leakage 25 C (pW) | {cp.ours.mean_leak('25'):.1f} | {cp.kit.mean_leak('25'):.1f} | {r['leak_25']:.2f} |",
-            f"| mean leakage 110 C (pW) | {cp.ours.mean_leak('110'):.1f} | {cp.kit.mean_leak('110'):.1f} | {r['leak_110']:.2f} |", ""]
+            *[f"| mean leakage {t} C (pW) | {cp.ours.mean_leak(t):.1f} | {cp.kit.mean_leak(t):.1f} | "
+              f"{r['leak_' + t]:.2f} |" for t in leak_temps()], ""]
 
 
 def write(specs: list[CellSpec] | None = None) -> list[Path]:

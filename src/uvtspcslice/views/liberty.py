@@ -10,7 +10,14 @@ from pathlib import Path
 
 from .. import LIB
 from .. import slice as S
-from ..characterize import CSLEWS, LOADS, SLEWS, Char
+from ..characterize import CSLEWS, LOADS, SLEWS, Char, drive
+from ..spec import spec as _spec
+
+# the limits the Liberty states (spec/uvtspcslice.toml [limits])
+MAX_TRAN_IN = float(_spec("limits.max_transition_input_ns"))
+MAX_TRAN_CLK = float(_spec("limits.max_transition_clock_ns"))
+MAX_CAP_X1 = float(_spec("limits.max_capacitance_x1_pf"))
+DIGITS = int(_spec("characterization.liberty_digits"))
 from ..library import CellSpec
 from ..sim import CORNERS
 from ..util import atomic_write
@@ -19,7 +26,7 @@ from ..util import atomic_write
 def fmt(x: float) -> str:
     if x == 0 or abs(x) < 1e-12:
         return "0"
-    return f"{x:.5g}"
+    return f"{x:.{DIGITS}g}"
 
 
 def _idx(v: list[float]) -> str:
@@ -69,7 +76,7 @@ def header(corner: str) -> list[str]:
         "  default_inout_pin_cap : 0.002;",
         "  default_input_pin_cap : 0.002;",
         "  default_output_pin_cap : 0;",
-        f"  default_max_transition : {fmt(SLEWS[-1])};",
+        f"  default_max_transition : {fmt(MAX_TRAN_IN)};",
         "  input_threshold_pct_fall : 50;",
         "  input_threshold_pct_rise : 50;",
         "  output_threshold_pct_fall : 50;",
@@ -162,7 +169,7 @@ def cell_clocked(spec: CellSpec, ch: Char) -> list[str]:
     L += [f"    pin ({spec.clock}) {{", '      direction : "input";', "      clock : true;",
           f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
           f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
-          f"      max_transition : {fmt(SLEWS[-1])};"]
+          f"      max_transition : {fmt(MAX_TRAN_CLK)};"]
     cp = ch.clk_power
     if not multi:
         off = "&".join(f"!{p}" for p in spec.inputs)
@@ -185,14 +192,14 @@ def cell_clocked(spec: CellSpec, ch: Char) -> list[str]:
         L += [f"    pin ({p}) {{", '      direction : "input";', '      nextstate_type : "data";',
               f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
               f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
-              f"      max_transition : {fmt(SLEWS[-1])};"]
+              f"      max_transition : {fmt(MAX_TRAN_IN)};"]
         L += _constraints(p, ch.constraints, tmpl, spec.clock)
         L += ["    }"]
     # outputs
     for o in outs:
         key = lambda k: k if o == outs[0] else f"{o}:{k}"
         L += [f"    pin ({o}) {{", '      direction : "output";', f'      function : "{iq[o][0]}";',
-              f"      max_capacitance : {fmt(LOADS[-1])};",
+              f"      max_capacitance : {fmt(MAX_CAP_X1)};",
               "      timing () {", f'        related_pin : "{spec.clock}";', "        timing_sense : non_unate;",
               "        timing_type : rising_edge;"]
         for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -220,9 +227,9 @@ def cell_comb(spec: CellSpec, ch: Char) -> list[str]:
     L += [f"    pin ({pin}) {{", '      direction : "input";',
           f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
           f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
-          f"      max_transition : {fmt(SLEWS[-1])};", "    }",
+          f"      max_transition : {fmt(MAX_TRAN_IN)};", "    }",
           f"    pin ({out}) {{", '      direction : "output";',
-          f'      function : "{spec.logic}";', f"      max_capacitance : {fmt(ch.loads[-1])};",
+          f'      function : "{spec.logic}";', f"      max_capacitance : {fmt(MAX_CAP_X1 * drive(spec))};",
           "      timing () {", f'        related_pin : "{pin}";',
           f"        timing_sense : {'negative_unate' if inv else 'positive_unate'};",
           "        timing_type : combinational;"]
@@ -251,9 +258,9 @@ def cell_domino(spec: CellSpec, ch: Char) -> list[str]:
         L += [f"    pin ({p}) {{", '      direction : "input";',
               f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
               f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
-              f"      max_transition : {fmt(SLEWS[-1])};", "    }"]
+              f"      max_transition : {fmt(MAX_TRAN_IN)};", "    }"]
     L += [f"    pin ({out}) {{", '      direction : "output";', f'      function : "{spec.logic}";',
-          f"      max_capacitance : {fmt(LOADS[-1])};",
+          f"      max_capacitance : {fmt(MAX_CAP_X1)};",
           "      timing () {", f'        related_pin : "{spec.clock}";',
           "        timing_sense : positive_unate;", "        timing_type : combinational;"]
     for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -301,7 +308,7 @@ def cell_ff(spec: CellSpec, ch: Char) -> list[str]:
     L += [f"    pin ({spec.clock}) {{", '      direction : "input";', "      clock : true;",
           f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
           f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
-          f"      max_transition : {fmt(SLEWS[-1])};"]
+          f"      max_transition : {fmt(MAX_TRAN_CLK)};"]
     for st, when in (("0", "!Q"), ("1", "Q")):     # Q steady
         L += ["      internal_power () {", f'        when : "{when}";']
         L += _table("rise_power", f"PASSIVE_{n}", ch.clk_power[f"{st}_rise"], SLEWS)
@@ -314,7 +321,7 @@ def cell_ff(spec: CellSpec, ch: Char) -> list[str]:
         L += [f"    pin ({p}) {{", '      direction : "input";',
               f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
               f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
-              f"      max_transition : {fmt(SLEWS[-1])};"]
+              f"      max_transition : {fmt(MAX_TRAN_IN)};"]
         if p in asyncs:
             # release is the inactive-going edge: rising for an active-low pin
             rel = "rise_constraint" if asyncs[p].startswith("!") else "fall_constraint"
@@ -339,7 +346,7 @@ def cell_ff(spec: CellSpec, ch: Char) -> list[str]:
                     L += ["      }"]
         L += ["    }"]
     L += ['    pin (Q) {', '      direction : "output";', '      function : "IQ";',
-          f"      max_capacitance : {fmt(LOADS[-1])};",
+          f"      max_capacitance : {fmt(MAX_CAP_X1)};",
           "      timing () {", f'        related_pin : "{spec.clock}";', "        timing_sense : non_unate;",
           "        timing_type : rising_edge;"]
     for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):

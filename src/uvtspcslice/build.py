@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import BUILD
+from . import slice as S
 from .layout import Canvas
 from .library import CellSpec, select
 
@@ -18,6 +19,21 @@ def draw(spec: CellSpec, layout: db.Layout | None = None) -> db.Cell:
     c = Canvas(spec.name, spec.sites, layout=layout, tie_contacts=spec.tie_contacts)
     spec.draw(c)
     return c.finish()
+
+
+def draw_row(name: str, specs: list[CellSpec], layout: db.Layout) -> db.Cell:
+    """A row test structure: `specs` left to right, abutted at their real widths
+    (sites * SITE), as instances in a new top cell `name`; each distinct cell is drawn
+    once into `layout`."""
+    top = layout.create_cell(name)
+    cells: dict[str, db.Cell] = {}
+    x = 0
+    for spec in specs:
+        if spec.name not in cells:
+            cells[spec.name] = draw(spec, layout)
+        top.insert(db.CellInstArray(cells[spec.name].cell_index(), db.Trans(x, 0)))
+        x += S.nm(S.width(spec.sites))
+    return top
 
 
 def atomic_write_gds(layout: db.Layout, path: Path, cell: db.Cell | None = None) -> Path:

@@ -11,7 +11,7 @@ import klayout.db as db
 from . import BUILD
 from .build import build_cell, build_library, gds_path
 from .library import CellSpec, select
-from .verify import dc, drc, lvs, xor
+from .verify import dc, drc, lvs, lvs_row, xor
 from .verify.extract import extract
 from .verify.function import check_clocked, check_comb
 
@@ -62,10 +62,11 @@ def run_lvs(specs: list[CellSpec]) -> list[CheckRow]:
         _progress(i, len(todo), f"LVS {s.name}")
         r = lvs.check_cell(s.name)
         rows.append(CheckRow("lvs", s.name, r.match, r.verdict))
-    for s in specs:
-        if s.kind in ("tap", "fill"):
-            rows.append(CheckRow("lvs", s.name, True,
-                                 "no devices: connectivity test instead (dc)"))
+    rowed = [s.name for s in specs if s.kind in ("tap", "fill")]
+    if rowed:
+        print(f"  LVS in rows (verify/lvs_row.py): {', '.join(rowed)}", flush=True)
+        for name, (ok, detail) in lvs_row.check_cells(rowed).items():
+            rows.append(CheckRow("lvs", name, ok, detail))
     return rows
 
 

@@ -102,3 +102,9 @@ def swap_pin_labels(ly: db.Layout, cell: db.Cell, a: str = "D", b: str = "SE") -
     found[a].text = ta
     found[b].text = tb
     return f"{a} and {b} labels swapped in {cell.name}"
+
+
+def fill_rail_bridge(ly: db.Layout, cell: db.Cell) -> str:
+    """A Metal1 bar from the VSS rail to the VDD rail, on the cell's first site."""
+    cell.shapes(_layer(ly, 8, 0)).insert(db.Box(int(0.16 * UM), 0, int(0.32 * UM), int(3.78 * UM)))
+    return f"Metal1 bridge VSS-VDD in {cell.name}"

@@ -118,17 +118,11 @@ def tap_check(layout: db.Layout, cell: db.Cell) -> DcResult:
 def fill_row_check(spec: CellSpec) -> DcResult:
     """A fill between two taps: one VDD net holding the (merged) NWell and the n+ tie,
     one VSS net holding the p+ tie, and the two apart."""
-    from ..build import draw
+    from ..build import draw_row
     from ..library import get
     ly = db.Layout()
     ly.dbu = 0.001
-    tap = draw(get("uts_tap"), ly)
-    fill = draw(spec, ly)
-    top = ly.create_cell(f"row_{spec.name}")
-    x = 0.0
-    for c, w in ((tap, S.SITE), (fill, spec.sites * S.SITE), (tap, S.SITE)):
-        top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(x, 0)))
-        x += w
+    top = draw_row(f"row_{spec.name}", [get("uts_tap"), spec, get("uts_tap")], ly)
     flat = ly.create_cell(f"flat_{spec.name}")
     flat.copy_tree(top)
     flat.flatten(True)

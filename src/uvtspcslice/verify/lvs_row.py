@@ -1,0 +1,163 @@
+"""Kit LVS of the tap and fill cells, in rows.
+
+A cell without devices cannot be matched by the kit LVS on its own, so each tap and fill
+cell is checked in row test structures (build/lvs_row/<row>/row_tapfill.gds, flattened,
+top cell `row_tapfill`) against one hand-written schematic, netlists/row_tapfill.sp: a
+uts_tiehi and a uts_tielo whose PMOS bulks must be VDD and NMOS bulks VSS, with VDD and
+VSS two nets. The taps and fills carry the rails, the NWell and the ties between and
+around the tie cells, so a short between the rails, or a well or substrate no longer
+tied to its rail, shows in the ties' terminals.
+
+Two kinds of row:
+
+* `all`: uts_tap | uts_fill1 | uts_tiehi | uts_fill2 | uts_tielo | uts_fill4 | uts_fill8 |
+  uts_tap, the real cells. It catches a short between the rails in any of them (a rail
+  opened inside one cell is not seen here: the contacted ties under the rails, which the
+  kit deck connects, carry VDD and VSS across the gap).
+* `sole_<cell>`: tiehi' | <cell> | tielo', where tiehi'/tielo' are the tie cells drawn
+  without their own tie contacts (CellSpec.tie_contacts=False; their devices unchanged).
+  Every cell carries contacted ties under both rails, so in the `all` row the tie cells'
+  and the other cells' contacts hold the well and the substrate on their rails whatever
+  one tap does (measured: the `all` row with the taps' contacts stripped still matches).
+  In `sole_<cell>` the cell's contacts are the only ones: without them the PMOS bulks
+  float on the NWell and the NMOS bulks on the substrate, and LVS fails.
+
+A tap or fill cell's verdict is that of both its rows.
+"""
+from __future__ import annotations
+
+import dataclasses
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+import klayout.db as db
+
+from .. import BUILD, NETLISTS
+from ..build import atomic_write_gds, draw_row
+from ..library import CellSpec, get, select
+from ..util import cpus
+from .lvs import LvsResult, run_lvs
+
+TOP = "row_tapfill"
+SCHEMATIC = NETLISTS / f"{TOP}.sp"
+TIES = ("uts_tiehi", "uts_tielo")
+ALL_ROW = ("uts_tap", "uts_fill1", "uts_tiehi", "uts_fill2", "uts_tielo", "uts_fill4",
+           "uts_fill8", "uts_tap")
+BULK = {"sg13_lv_pmos": "VDD", "sg13_lv_nmos": "VSS"}
+
+Damage = dict[str, Callable[[db.Layout, db.Cell], str]]
+
+
+def tapfill_cells() -> list[str]:
+    return [s.name for s in select(None) if s.kind in ("tap", "fill")]
+
+
+def bare(name: str) -> CellSpec:
+    """A tie cell drawn without the contacts of its own tie diffusion."""
+    return dataclasses.replace(get(name), name=f"{name}_bare", tie_contacts=False)
+
+
+def rows() -> dict[str, list[CellSpec]]:
+    out = {"all": [get(n) for n in ALL_ROW]}
+    for n in tapfill_cells():
+        out[f"sole_{n}"] = [bare(TIES[0]), get(n), bare(TIES[1])]
+    return out
+
+
+def rows_of(cell: str) -> list[str]:
+    return ["all", f"sole_{cell}"]
+
+
+def build_row(row: str, path: Path, damage: Damage | None = None) -> Path:
+    """Draw the row, apply `damage` {cell name: fn(layout, cell)} to its drawn cells (a
+    planted fault; the cells are copies drawn for this row), flatten, write `path`."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = draw_row(TOP, rows()[row], ly)
+    for name, fn in (damage or {}).items():
+        fn(ly, ly.cell(name))
+    top.flatten(True)
+    return atomic_write_gds(ly, path, top)
+
+
+def schematic_text(row_text: str | None = None) -> str:
+    """The tie cells' own schematics and the row's (netlists/row_tapfill.sp unless
+    `row_text` replaces it)."""
+    parts = [(NETLISTS / f"{t}.sp").read_text() for t in TIES]
+    return "\n".join(parts + [row_text if row_text is not None else SCHEMATIC.read_text()])
+
+
+@dataclass
+class RowResult:
+    row: str
+    lvs: LvsResult
+    findings: list[str]     # what the extracted layout shows wrong, read from the lvsdb
+
+    @property
+    def match(self) -> bool:
+        return self.lvs.match
+
+    def text(self) -> str:
+        cells = "|".join(s.name.removeprefix("uts_") for s in rows()[self.row])
+        s = f"row {cells}: {self.lvs.verdict}"
+        return s + (" (" + "; ".join(self.findings) + ")" if self.findings else "")
+
+
+def findings(lvsdb: Path) -> list[str]:
+    """Read the layout and schematic netlists of a run: VDD/VSS shorted, a MOS bulk off
+    its rail, differing device counts."""
+    l2n = db.LayoutVsSchematic()
+    l2n.read(str(lvsdb))
+    lay = l2n.netlist().circuit_by_name(TOP)
+    ref = l2n.reference.circuit_by_name(TOP.upper()) or l2n.reference.circuit_by_name(TOP)
+    out = []
+    if lay is None:
+        return [f"no layout circuit {TOP}"]
+    for net in lay.each_net():
+        names = set(net.expanded_name().split(","))
+        if {"VDD", "VSS"} <= names:
+            out.append(f"VDD and VSS one net ({net.expanded_name()})")
+    for d in lay.each_device():
+        cls = d.device_class()
+        want = BULK.get(cls.name)
+        if want is None:
+            out.append(f"unexpected device {cls.name}")
+            continue
+        b = d.net_for_terminal(cls.terminal_id("B"))
+        got = b.expanded_name() if b else "none"
+        if want not in got.split(","):
+            out.append(f"{cls.name} bulk on {got}, not {want}")
+    n_lay = sum(1 for _ in lay.each_device())
+    n_ref = sum(1 for _ in ref.each_device()) if ref else 0
+    if n_lay != n_ref:
+        out.append(f"layout {n_lay} devices, schematic {n_ref}")
+    return [f"{k}" if n == 1 else f"{n}x {k}" for k, n in Counter(out).items()]
+
+
+def check_row(row: str, work: Path | None = None, damage: Damage | None = None,
+              row_schematic: str | None = None) -> RowResult:
+    """Build the row in `work` (default build/lvs_row/<row>) and run the kit LVS on it."""
+    work = work or BUILD / "lvs_row" / row
+    gds = build_row(row, work / f"{TOP}.gds", damage)
+    sch = work / f"{TOP}.sp"
+    sch.write_text(schematic_text(row_schematic))
+    r = run_lvs(gds, TOP, sch, work / "lvs")
+    dbs = sorted((work / "lvs").glob("*.lvsdb"))
+    return RowResult(row, r, findings(dbs[0]) if dbs else ["no lvsdb written"])
+
+
+def check_rows(names: list[str], base: Path | None = None) -> dict[str, RowResult]:
+    """Run the rows `names` in parallel (one kit LVS per CPU), in base/<row>."""
+    base = base or BUILD / "lvs_row"
+    with ThreadPoolExecutor(max_workers=max(1, min(cpus(), len(names)))) as ex:
+        return dict(zip(names, ex.map(lambda r: check_row(r, base / r), names)))
+
+
+def check_cells(names: list[str]) -> dict[str, tuple[bool, str]]:
+    """{tap/fill cell: (ok, detail)} over every row each cell sits in."""
+    res = check_rows(sorted({r for n in names for r in rows_of(n)}))
+    return {n: (all(res[r].match for r in rows_of(n)),
+                "; ".join(res[r].text() for r in rows_of(n))) for n in names}

@@ -135,7 +135,7 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | make target | what | fails when |
 |---|---|---|
 | `make drc` | kit `run_drc.py --no_density`, one run: each cell between two `uts_tap`, and an abutment array holding every ordered pair of cells (ours and four kit cells), rows N/FS | any `<item>` in the lyrdb |
-| `make lvs` | kit `run_lvs.py --run_mode=deep` against `netlists/<cell>.sp` | the log lacks "Netlists match" (the script exits 0 on a mismatch) |
+| `make lvs` | kit `run_lvs.py --run_mode=deep` against `netlists/<cell>.sp`; the tap and fill cells (no devices) in flattened row test structures with `uts_tiehi`/`uts_tielo` against `netlists/row_tapfill.sp`: one row of every tap and fill, and per tap/fill a row where the tie cells are drawn without their tie contacts, so that cell alone must tie the well to VDD and the substrate to VSS (`verify/lvs_row.py`) | the log lacks "Netlists match" (the script exits 0 on a mismatch) |
 | `make sim` | Magic extraction (`ext2spice cthresh 0`), ngspice at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), 500 MHz, every input pair, vs `lib/uvtspcslice.v` in Icarus | any sample differs |
 | `make dc` | tie output levels (tt, ss; unloaded and 1 uA); tap and fill connectivity | a level more than 50 mV off its rail; a well or tie off its rail |
 | `make xor` | Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell, 4 orientations | an empty XOR |

@@ -53,6 +53,11 @@ Rows alternate N and FS (`SITE CoreSite ... SYMMETRY Y`; cells `SYMMETRY X Y`).
 * `uts_tap` (2 sites) is a stronger tie: both ties grow into the cell and get a second
   contact each. It is for macro edges and for places where a low-resistance body
   connection matters (ground-bounce benches), not for latch-up.
+* **LVS of the taps and fills** (no devices, so not matchable alone): in rows with
+  uts_tiehi and uts_tielo, whose bulks show where the well and substrate go
+  (`verify/lvs_row.py`, `netlists/row_tapfill.sp`): one row of every tap and fill size,
+  and per tap/fill cell a row where the tie cells are drawn without their tie contacts,
+  so that cell's contacts alone must tie the NWell to VDD and the substrate to VSS.
 
 ## Which drawing path each cell takes
 

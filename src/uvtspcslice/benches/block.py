@@ -217,11 +217,18 @@ def _times() -> dict:
 
 def route_drc() -> int:
     """Violations left by the detailed router (its metric; the report file agrees)."""
-    m = json.loads(paths()["route"].read_text())
-    n = int(m["detailedroute__route__drc_errors"])
     rpt = paths()["route_drc"]
-    if rpt.exists():
-        listed = len(re.findall(r"^\s*violation type", rpt.read_text(), re.M))
+    return parse_route_drc(paths()["route"].read_text(),
+                           rpt.read_text() if rpt.exists() else None)
+
+
+def parse_route_drc(route_json: str, drc_rpt: str | None = None) -> int:
+    """The router's violation count from the text of 5_2_route.json (its metric
+    detailedroute__route__drc_errors) and of 5_route_drc.rpt if there is one (its
+    'violation type' entries): the larger of the two."""
+    n = int(json.loads(route_json)["detailedroute__route__drc_errors"])
+    if drc_rpt is not None:
+        listed = len(re.findall(r"^\s*violation type", drc_rpt, re.M))
         n = max(n, listed)
     return n
 
@@ -318,24 +325,37 @@ def sta(corner: str, run_dir: Path | None = None) -> dict:
     (run_dir / "sta.log").write_text(out)
     if proc.returncode:
         raise RuntimeError(f"sta failed at {corner} (exit {proc.returncode}); see {run_dir / 'sta.log'}")
+    try:
+        res = parse_sta_log(out)
+    except ValueError as e:
+        raise RuntimeError(f"sta at {corner}: {e} in {run_dir / 'sta.log'}") from None
+    return {"corner": corner, "liberty": c.liberty, **res, "log": str(run_dir / "sta.log")}
 
+
+def parse_sta_log(out: str) -> dict:
+    """The numbers of one sta() log (the @ markers its Tcl prints): worst setup/hold
+    slack and TNS (ns), endpoint count, each probed pin's max/min slack (inf when on no
+    timed path), the lines starting with Warning/Error, and the (VIOLATED) lines of the
+    max slew/capacitance report between @drv and @end_drv. A missing marker raises
+    ValueError."""
     def val(key):
         m = re.search(rf"^@{key} (\S+)", out, re.M)
         if m is None:
-            raise RuntimeError(f"sta at {corner}: no {key} in {run_dir / 'sta.log'}")
+            raise ValueError(f"no {key}")
         return float(m.group(1))
 
+    res = {"setup_ws": val("ws_max"), "hold_ws": val("ws_min"), "setup_tns": val("tns_max"),
+           "hold_tns": val("tns_min"), "endpoints": int(val("endpoints"))}
     pins = {}
     for m in re.finditer(r"^@pin (\S+) (\S+) (\S+) (\S+) (\S+)$", out, re.M):
         inst, master, o, smax, smin = m.groups()
         f = lambda s: float("inf") if s in ("INF", "inf") else float(s)
         pins[f"{inst}/{o}"] = {"master": master, "max": f(smax), "min": f(smin)}
     problems = [ln for ln in out.splitlines() if re.match(r"^(Warning|Error)", ln)]
+    if "@drv" not in out:
+        raise ValueError("no drv")
     drv = out.split("@drv", 1)[1].split("@end_drv", 1)[0]
-    return {"corner": corner, "liberty": c.liberty, "setup_ws": val("ws_max"),
-            "hold_ws": val("ws_min"), "setup_tns": val("tns_max"), "hold_tns": val("tns_min"),
-            "endpoints": int(val("endpoints")), "pins": pins, "problems": problems,
-            "drv_violations": drv.count("(VIOLATED)"), "log": str(run_dir / "sta.log")}
+    return {**res, "pins": pins, "problems": problems, "drv_violations": drv.count("(VIOLATED)")}
 
 
 def stats() -> dict:

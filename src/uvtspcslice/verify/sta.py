@@ -56,21 +56,31 @@ def check(lib: Path, specs: list[CellSpec], run_dir: Path | None = None) -> StaR
                 f"report_checks -path_delay max -through [get_pins u0/{s.inputs[0]}] -format full"]
     tcl.append("exit")
     (run_dir / "run.tcl").write_text("\n".join(tcl) + "\n")
-    proc = subprocess.run([pdk.tool("sta"), "-no_splash", "-exit", str(run_dir / "run.tcl")],
+    proc = subprocess.run([pdk.tool("sta"), "-no_init", "-no_splash", "-exit", str(run_dir / "run.tcl")],
                           capture_output=True, text=True, cwd=run_dir, timeout=300)
     text = proc.stdout + proc.stderr
     log = run_dir / "sta.log"
     log.write_text(text)
+    problems, paths = parse_report(text, [(s.name, s.outputs[0]) for s in timed], proc.returncode)
+    return StaResult(lib, not problems, problems, paths, log)
+
+
+def parse_report(text: str, cells: list[tuple[str, str]],
+                 exit_code: int = 0) -> tuple[list[str], dict[str, float]]:
+    """Judge the log of check()'s run. cells: (cell name, first output) of each timed
+    cell. Returns (problems, paths): every line naming a Warning or Error, a non-zero
+    exit code, and each cell whose "== <cell>" block lacks its u0/<output> pin or three
+    reported slacks; paths[cell] = the least slack (ns) of its block."""
     problems = [l for l in text.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
-    if proc.returncode:
-        problems.append(f"sta exit {proc.returncode}")
+    if exit_code:
+        problems.append(f"sta exit {exit_code}")
     paths = {}
-    for s in timed:
-        m = re.search(rf"== {s.name}\n(.*?)(?:\n== |\Z)", text, re.S)
+    for name, out in cells:
+        m = re.search(rf"== {name}\n(.*?)(?:\n== |\Z)", text, re.S)
         block = m.group(1) if m else ""
         slacks = [float(x) for x in re.findall(r"(-?\d+\.\d+)\s+slack", block)]
-        if f"u0/{s.outputs[0]}" not in block or len(slacks) < 3:
-            problems.append(f"{s.name}: no timed path through the cell")
+        if f"u0/{out}" not in block or len(slacks) < 3:
+            problems.append(f"{name}: no timed path through the cell")
         else:
-            paths[s.name] = min(slacks)
-    return StaResult(lib, not problems, problems, paths, log)
+            paths[name] = min(slacks)
+    return problems, paths

@@ -1,0 +1,155 @@
+"""The parsers of tool output, on real outputs of the tools kept in tests/fixtures/
+(provenance in tests/fixtures/README.md). Each parser reads a good and a bad run and
+must judge them apart."""
+import math
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from uvtspcslice.benches.block import parse_route_drc, parse_sta_log
+from uvtspcslice.library import get
+from uvtspcslice.verify import sta
+from uvtspcslice.verify.drc import DrcResult, parse_lyrdb
+from uvtspcslice.verify.lvs import parse_verdict
+
+FIX = Path(__file__).resolve().parent / "fixtures"
+CELLS = [("uts_or2_conv_x1", "X"), ("uts_dff_conv_x1", "Q")]    # the cells of the sta_cells_* runs
+
+
+def text(name: str) -> str:
+    return (FIX / name).read_text()
+
+
+# -- kit DRC (run_drc.py lyrdb) ------------------------------------------------------
+
+def test_drc_lyrdb_clean_has_no_items():
+    """tap | uts_tap | tap: the report lists every rule category but no item."""
+    assert text("drc_tap_clean_full.lyrdb").count("<category>") > 800
+    items = parse_lyrdb(FIX / "drc_tap_clean_full.lyrdb")
+    assert items == []
+    assert DrcResult(items, FIX / "drc_tap_clean_full.lyrdb").ok
+
+
+def test_drc_lyrdb_planted_m1_spacing_gives_two_m1b_items():
+    """tap | uts_or2_conv_x1 with a Metal1 bar 0.10 um from X | tap."""
+    items = parse_lyrdb(FIX / "drc_or2_m1cut_full.lyrdb")
+    res = DrcResult(items, FIX / "drc_or2_m1cut_full.lyrdb")
+    assert not res.ok
+    assert res.by_rule() == {"M1.b": 2}
+    # location: the mean of each edge pair's points, in um and in the frame of the cell the
+    # item lies in (<cell>uts_or2_conv_x1</cell>, placed at x = 0.96 in the top), not the top's
+    assert [(round(i.x, 3), round(i.y, 3)) for i in items] == [(3.55, 1.13), (3.53, 1.63)]
+
+
+# -- kit LVS (run_lvs.py log) --------------------------------------------------------
+
+def test_lvs_log_match():
+    assert parse_verdict(text("lvs_or2_match.log")) == (True, "match")
+
+
+def test_lvs_log_mismatch_although_the_run_exits_zero():
+    t = text("lvs_or2_mismatch.log")
+    assert "Comparison mode: FAIL (netlists do not match)." in t
+    assert parse_verdict(t) == (False, "mismatch")
+
+
+def test_lvs_log_error_despite_status_pass():
+    """The kit script prints "Status | PASS" when KLayout fails; it is an error."""
+    t = text("lvs_topcell_error.log")
+    assert "| Status           | PASS" in t and "Netlists match" not in t
+    ok, verdict = parse_verdict(t)
+    assert not ok
+    assert verdict.startswith("error: ERROR: In ") and \
+        "Cell name uts_or2_dio_x1 not found in input layout" in verdict
+
+
+# -- OpenSTA, one-cell designs (verify/sta.py) -----------------------------------------
+
+def test_sta_cells_clean_log():
+    problems, paths = sta.parse_report(text("sta_cells_typ.log"), CELLS)
+    assert problems == []
+    assert paths == {"uts_or2_conv_x1": 0.43, "uts_dff_conv_x1": 0.51}
+
+
+def test_sta_cells_liberty_fault_gives_warnings_and_a_lost_path():
+    """related_pin "CLKX" planted in uts_or2_conv_x1 of a copy of the typical Liberty."""
+    problems, paths = sta.parse_report(text("sta_cells_typ_badpin.log"), CELLS)
+    assert [p.split(":")[0] for p in problems] == ["Warning 1294", "Warning 1216", "uts_or2_conv_x1"]
+    assert "port CLKX not found" in problems[0]
+    assert problems[2] == "uts_or2_conv_x1: no timed path through the cell"
+    assert paths == {"uts_dff_conv_x1": 0.51}
+
+
+def test_sta_cells_exit_code_and_absent_cell_are_problems():
+    t = text("sta_cells_typ.log")
+    assert sta.parse_report(t, CELLS, exit_code=1)[0] == ["sta exit 1"]
+    problems, paths = sta.parse_report(t, [("uts_and2_conv_x1", "X")])
+    assert problems == ["uts_and2_conv_x1: no timed path through the cell"] and paths == {}
+
+
+def test_sta_check_runs_sta_with_no_init(monkeypatch, tmp_path):
+    """check() starts OpenSTA with -no_init (else ~/.sta is sourced) and judges its
+    output with parse_report (the tool is replaced by the recorded log)."""
+    calls = []
+
+    def fake_run(cmd, **kw):
+        calls.append(cmd)
+        return subprocess.CompletedProcess(cmd, 0, text("sta_cells_typ.log"), "")
+    monkeypatch.setattr(sta.subprocess, "run", fake_run)
+    r = sta.check(tmp_path / "x.lib", [get(n) for n, _ in CELLS], tmp_path)
+    assert len(calls) == 1 and calls[0][1:] == ["-no_init", "-no_splash", "-exit",
+                                                str(tmp_path / "run.tcl")]
+    assert r.ok and r.paths == {"uts_or2_conv_x1": 0.43, "uts_dff_conv_x1": 0.51}
+    assert (tmp_path / "sta.log").read_text() == text("sta_cells_typ.log")
+
+
+# -- the routed block (benches/block.py) --------------------------------------------------
+
+def test_block_route_drc_zero():
+    """ORFS run of flow/block: metric 0, empty 5_route_drc.rpt."""
+    j = text("block_5_2_route.json")
+    assert text("block_5_route_drc.rpt") == ""
+    assert parse_route_drc(j, text("block_5_route_drc.rpt")) == 0
+    assert parse_route_drc(j) == 0
+
+
+def test_block_route_drc_with_violations():
+    """The detailed router stopped after iteration 2 on the same block: 26 left."""
+    j, rpt = text("block_drt_iter2_5_2_route.json"), text("block_drt_iter2_5_route_drc.rpt")
+    assert parse_route_drc(j, rpt) == 26
+    assert parse_route_drc(j) == 26
+    # the report's entries count even where the metric says 0 (texts of two runs)
+    assert parse_route_drc(text("block_5_2_route.json"), rpt) == 26
+
+
+def test_block_sta_log_tt():
+    r = parse_sta_log(text("block_sta_tt.log"))
+    assert (r["setup_ws"], r["hold_ws"], r["setup_tns"], r["hold_tns"]) == (0.6932, 0.0836, 0.0, 0.0)
+    assert r["endpoints"] == 140
+    assert r["problems"] == [] and r["drv_violations"] == 0
+    assert len(r["pins"]) == 70
+    assert r["pins"]["u_dec/WL[31]"] == {"master": "uts_dec5to32_conv", "max": 1.500878, "min": 0.500717}
+    assert r["pins"]["u_or2_conv/X"] == {"master": "uts_or2_conv_x1", "max": 0.853621, "min": 1.438021}
+    assert math.isinf(r["pins"]["u_tiehi/HI"]["max"]) and math.isinf(r["pins"]["u_tielo/LO"]["min"])
+
+
+def test_block_sta_log_tight_clock_fails_each_way():
+    """Same Tcl, SDC at 1.2 ns with max transition 0.1 ns and a constraint on a
+    missing port: negative setup slack and TNS, a Warning, slew violators."""
+    t = text("block_sta_tt_tight.log")
+    r = parse_sta_log(t)
+    assert (r["setup_ws"], r["hold_ws"], r["setup_tns"]) == (-0.064, 0.0836, -0.7537)
+    assert r["endpoints"] == 140
+    assert r["problems"] == ["Warning 366: tight.sdc line 82, port 'NOPE' not found."]
+    # 145 (VIOLATED) in the log: one is the setup path above @drv, 144 slew violators
+    assert t.count("(VIOLATED)") == 145 and r["drv_violations"] == 144
+    assert r["pins"]["u_dec/WL[31]"]["max"] == 0.200878
+
+
+def test_block_sta_log_cut_short_raises():
+    t = text("block_sta_tt.log")
+    with pytest.raises(ValueError, match="no endpoints"):
+        parse_sta_log(t[:t.index("@endpoints")])
+    with pytest.raises(ValueError, match="no drv"):
+        parse_sta_log(t[:t.index("@drv")])

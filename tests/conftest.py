@@ -23,3 +23,20 @@ def built():
 @pytest.fixture(scope="session")
 def work(tmp_path_factory):
     return tmp_path_factory.mktemp("uts")
+
+
+# -- nothing is skipped or marked xfail (reports/unmet.md is the one list of what is not
+#    met yet): a test that skips or xfails at run time fails the session --------------
+_NOT_RUN: list[str] = []
+
+
+def pytest_runtest_logreport(report):
+    if report.skipped or hasattr(report, "wasxfail"):
+        _NOT_RUN.append(f"{report.nodeid} ({'xfail' if hasattr(report, 'wasxfail') else 'skipped'})")
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if _NOT_RUN:
+        print("\nerror: tests skipped or xfailed (not allowed; put the figure in reports/unmet.md):\n  "
+              + "\n  ".join(_NOT_RUN))
+        session.exitstatus = 1

@@ -4,12 +4,13 @@ import pytest
 
 from uvtspcslice.build import gds_path
 from uvtspcslice.library import get, select
+from uvtspcslice.sim import CORNERS
 from uvtspcslice.verify import dc
 from uvtspcslice.verify.extract import extract
 from tests.cases import damage
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("name", ["uts_tiehi", "uts_tielo"])
 def test_tie_levels(built, name, corner, tmp_path):
     r = dc.tie_levels(get(name), extract(gds_path(name), name), corner, tmp_path)

@@ -1,4 +1,4 @@
-"""TSPC flip-flops: extracted netlist vs the Verilog model at tt and ss (every input
+"""TSPC flip-flops: extracted netlist vs the Verilog model at every corner (every input
 combination clocked, async set/reset in both clock phases, enable held low, scan
 shift); how long they hold with the clock stopped; planted faults caught."""
 import klayout.db as db
@@ -8,6 +8,8 @@ from uvtspcslice import LIB, NETLISTS
 from uvtspcslice.benches.dn_hold import flop_hold
 from uvtspcslice.build import atomic_write_gds, gds_path
 from uvtspcslice.library import get, select
+from uvtspcslice.sim import CORNERS
+from uvtspcslice.spec import spec
 from uvtspcslice.verify.extract import extract
 from uvtspcslice.verify.function_ff import check_ff
 from uvtspcslice.verify.lvs import run_lvs
@@ -21,27 +23,34 @@ def extracted(built):
     return {n: extract(gds_path(n), n) for n in FF}
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("name", FF)
 def test_flop_matches_model(extracted, name, corner):
     r = check_ff(get(name), extracted[name], corner)
-    assert r.compared >= 12, r
+    assert r.compared >= spec("samples.ff_min"), r
     assert r.ok, r.mismatches[:5]
 
 
+HOLD_CASES = [(spec("hold.corner"), float(spec("hold.temp_c"))), ("ff", CORNERS["ff"].temp)]
+
+
+@pytest.mark.parametrize("corner,temp", HOLD_CASES)
 @pytest.mark.parametrize("name", FF)
-def test_flop_holds_a_clock_phase_at_110C_slow(extracted, name, tmp_path):
-    """Clock stopped low and high, Q = 0 and 1: Q must not move for 200 ns (100 clock
-    phases at 500 MHz; the datasheet states the measured limit, microseconds)."""
-    h = flop_hold(get(name), extracted[name], "ss", 110.0, t_sim=200.0, run_dir=tmp_path)
+def test_flop_holds_with_the_clock_stopped(extracted, name, corner, temp, tmp_path):
+    """Clock stopped low and high, Q = 0 and 1: Q must not move for spec hold.flop_t_sim_ns
+    (100 clock phases at 500 MHz; the datasheet states the measured limit, microseconds),
+    at the hold corner (ss, 110 C) and at ff."""
+    h = flop_hold(get(name), extracted[name], corner, temp, t_sim=spec("hold.flop_t_sim_ns"),
+                  run_dir=tmp_path)
     assert h.worst is None, f"{name}: Q moved after {h.t_hold} ns"
 
 
 def test_flop_hold_bench_catches_a_leaky_node(extracted, tmp_path):
-    """The same bench over 100 us must see uts_dff_conv_x1's dynamic node give way."""
-    h = flop_hold(get("uts_dff_conv_x1"), extracted["uts_dff_conv_x1"], "ss", 110.0,
-                  t_sim=100000.0, run_dir=tmp_path)
-    assert h.worst is not None and h.worst < 100000.0
+    """The same bench over the datasheet's measuring span must see uts_dff_conv_x1's
+    dynamic node give way."""
+    t = spec("hold.measure_t_sim_ns")
+    h = flop_hold(get("uts_dff_conv_x1"), extracted["uts_dff_conv_x1"], t_sim=t, run_dir=tmp_path)
+    assert h.worst is not None and h.worst < t
 
 
 @pytest.fixture(scope="module")

@@ -1,9 +1,12 @@
-"""Extracted netlists in ngspice against the Verilog models in Icarus, tt and ss."""
+"""Extracted netlists in ngspice against the Verilog models in Icarus, at every corner
+of the spec (tt, ss, ff)."""
 import pytest
 
 from uvtspcslice import LIB
 from uvtspcslice.build import gds_path
 from uvtspcslice.library import get, select
+from uvtspcslice.sim import CORNERS
+from uvtspcslice.spec import spec
 from uvtspcslice.verify.extract import extract
 from uvtspcslice.verify.function import check_clocked, check_comb
 from tests.cases import damage
@@ -17,19 +20,20 @@ def extracted(built):
     return {n: extract(gds_path(n), n) for n in LOGIC + COMB}
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("name", LOGIC)
 def test_extracted_matches_model(extracted, name, corner):
     r = check_clocked(get(name), extracted[name], corner)
-    assert r.compared >= 2 * 16, r
+    pairs = (2 ** len(get(name).inputs)) ** 2          # every ordered pair of input vectors
+    assert r.compared >= spec("samples.clocked_per_state") * pairs, r
     assert r.ok, r.mismatches[:5]
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("name", COMB)
 def test_extracted_static_cell_matches_model(extracted, name, corner):
     r = check_comb(get(name), extracted[name], corner)
-    assert r.compared >= 4, r
+    assert r.compared >= spec("samples.comb_min"), r
     assert r.ok, r.mismatches[:5]
 
 

@@ -1,6 +1,6 @@
 """The 5-to-32 decoder macro, both variants: kit DRC zero, kit LVS against the
 composed schematic, the acceptance bench (extracted macro vs its Icarus model, reduced
-vector set, tt and ss), and a planted fault (the word driver's only input contact
+vector set, tt, ss and ff), and a planted fault (the word driver's only input contact
 removed) caught by LVS and by the bench. The full vector set runs in `make bench`."""
 import klayout.db as db
 import pytest
@@ -9,6 +9,8 @@ from uvtspcslice.benches import macro_bench
 from uvtspcslice.build import atomic_write_gds
 from uvtspcslice.macro import MacroSpec, macro_dir, write
 from uvtspcslice.macro_model import verilog
+from uvtspcslice.sim import CORNERS
+from uvtspcslice.spec import spec
 from uvtspcslice.verify.drc import run_drc
 from uvtspcslice.verify.extract import extract
 from uvtspcslice.verify.lvs import run_lvs
@@ -67,17 +69,17 @@ def benches(macros, model, tmp_path_factory):
     from concurrent.futures import ProcessPoolExecutor
     from uvtspcslice.util import cpus
     d = tmp_path_factory.mktemp("bench")
-    jobs = [(v, c, macros[v][1], model[v], d / f"{v}_{c}") for v in VARIANTS for c in ("tt", "ss")]
+    jobs = [(v, c, macros[v][1], model[v], d / f"{v}_{c}") for v in VARIANTS for c in CORNERS]
     with ProcessPoolExecutor(max_workers=max(1, min(len(jobs), cpus()))) as ex:
         return dict(ex.map(_bench, jobs))
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_macro_bench_matches_model(benches, variant, corner):
     r = benches[(variant, corner)]
     ms = MacroSpec(5, variant)
-    assert r.compared >= 20 * (ms.words + 1), r.compared
+    assert r.compared >= spec("samples.macro_min_per_line") * (ms.words + 1), r.compared
     assert r.ok, r.mismatches[:5]
 
 

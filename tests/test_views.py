@@ -11,9 +11,10 @@ from uvtspcslice import BUILD, LIB, pdk
 from uvtspcslice import charlib
 from uvtspcslice.library import get, select
 from uvtspcslice.sim import CORNERS
+from uvtspcslice.spec import spec
 from uvtspcslice.verify import sta
 from uvtspcslice.verify.arc import check_arc
-from uvtspcslice.util import numeric_diff
+from uvtspcslice.util import text_diff
 from uvtspcslice.views import lef, liberty, verilog
 
 LOGIC = [s.name for s in select(None) if s.kind in ("logic", "domino", "ff")]
@@ -91,7 +92,7 @@ def _sample():
     cheaper half of the single-output cells (a multi-output tile takes 20+ min a corner
     on one core; the hash check, the arc re-simulation and `make views-check` cover the
     others)."""
-    rnd = random.Random("regen-" + ",".join(CHAR_CELLS))
+    rnd = random.Random(spec("runs.regeneration_seed") + "-" + ",".join(CHAR_CELLS))
     pool = [n for n in CHAR_CELLS if get(n).kind != "tie" and len(get(n).outputs) == 1]
     # the cheaper half (scan and enable flops take 10+ min a corner on one core)
     pool = sorted(pool, key=charlib._cost)[: max(1, len(pool) // 2)]
@@ -118,29 +119,30 @@ def _cell_block(text: str, name: str) -> str:
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_liberty_sample_regenerated_equals_committed(regenerated, corner):
     """One cell per corner characterized again from scratch: its Liberty block equals
-    the committed one (within the documented normalisation). `make views-check`
-    regenerates every cell."""
+    the committed one byte for byte. `make views-check` regenerates every cell."""
     name = dict((c, n) for n, c in _sample())[corner]
     spec = get(name)
     chars, leak = charlib.load(corner, [spec])
     fresh = liberty.text(corner, [spec], chars, leak)
-    diff = numeric_diff(_cell_block(liberty.lib_path(corner).read_text(), name), _cell_block(fresh, name))
+    diff = text_diff(_cell_block(liberty.lib_path(corner).read_text(), name), _cell_block(fresh, name))
     assert not diff, f"{name} at {corner} differs from the regenerated one (run `make views`): {diff}"
 
 
-def test_normalised_compare_catches_a_real_change():
+def test_compare_catches_a_change_in_the_last_digit():
+    """No tolerance: one unit more in the last printed digit of one table entry differs."""
     text = liberty.lib_path("tt").read_text()
     i = text.index("values")
     j = text.index('"', i) + 1
     k = min(text.index(",", j), text.index('"', j))
-    v = float(text[j:k])
-    changed = text[:j] + liberty.fmt(v * 1.01) + text[k:]
-    assert numeric_diff(text, changed)
-    assert not numeric_diff(text, text[:j] + liberty.fmt(v * 1.0001) + text[k:])
+    digits = text[j:k]
+    assert digits[-1].isdigit(), digits
+    bumped = digits[:-1] + str((int(digits[-1]) + 1) % 10)
+    assert text_diff(text, text[:j] + bumped + text[k:])
+    assert not text_diff(text, text[:j] + digits + text[k:])
 
 
 def test_verilog_committed_equals_generated():
-    diff = numeric_diff((LIB / "uvtspcslice.v").read_text(), verilog.text())
+    diff = text_diff((LIB / "uvtspcslice.v").read_text(), verilog.text())
     assert not diff, f"lib/uvtspcslice.v is stale (run `make views`): {diff}"
 
 
@@ -159,15 +161,16 @@ def test_sta_reads_liberty_and_times_every_cell(corner, tmp_path):
 
 def _arc_for(name):
     """The arc this test re-simulates for a cell: chosen by a seeded draw."""
-    rnd = random.Random(f"arc-{name}")
+    rnd = random.Random(f"{spec('runs.arc_seed')}-{name}")
     return rnd.choice(["cell_rise", "cell_fall"]), rnd.randrange(1, 4), rnd.randrange(1, 4)
 
 
+@pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("name", LOGIC + COMB)
-def test_one_arc_resimulated_within_10_percent(built, name):
+def test_one_arc_resimulated_within_10_percent(extracted_all, name, corner):
     key, i, j = _arc_for(name)
     net = BUILD / "pex" / name / f"{name}.pex.spice"
-    r = check_arc(get(name), net, "tt", key, i, j)
+    r = check_arc(get(name), net, corner, key, i, j, run_dir=BUILD / "arc" / name / corner)
     assert r.ok, f"{r.arc} at {r.slew} ns / {r.load} pF: table {r.table:.4f} sim {r.simulated:.4f}"
 
 

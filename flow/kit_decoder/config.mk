@@ -20,4 +20,4 @@ export PLACE_DENSITY = 0.60
 # decaps were reported to break M1.b on this platform
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export TNS_END_PERCENT = 100
-export NUM_CORES = 4
+# NUM_CORES: given on the command line by benches/kit_decoder.py (usable CPUs, at most 4)

@@ -71,7 +71,7 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if cmd == "views-check":
             from . import charlib
-            from .util import numeric_diff
+            from .util import text_diff
             from .views import liberty
             charlib.run(fresh=True)
             specs = library.select(None)
@@ -79,7 +79,7 @@ def main(argv: list[str] | None = None) -> int:
             for c in ("tt", "ss", "ff"):
                 chars, leak = charlib.load(c, specs)
                 hashes = {s.name: charlib.stored_hash(s.name, c) for s in specs}
-                d = numeric_diff(liberty.lib_path(c).read_text(),
+                d = text_diff(liberty.lib_path(c).read_text(),
                                  liberty.text(c, specs, chars, leak, hashes))
                 print(f"{'ok  ' if not d else 'FAIL'} {liberty.lib_path(c).name}: "
                       + ("equals the regenerated one" if not d else "; ".join(d[:3])))

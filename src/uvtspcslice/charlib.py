@@ -5,7 +5,7 @@ Results are kept in build/char/<cell>/<corner>.json; the Liberty writer reads th
 from __future__ import annotations
 
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from . import BUILD
@@ -21,10 +21,11 @@ CHAR = BUILD / "char"
 
 
 def spec_values(corner: str) -> str:
-    """The spec values a characterization reads: its tables and criteria, the loads and
-    limits, the run settings and the corner."""
+    """The spec values a characterization (and its Liberty) reads: its tables and
+    criteria, the constraint load, the limits the Liberty states and the corner (the
+    run settings are in sim.toolchain_digest)."""
     from .spec import spec
-    keys = ("characterization", "limits", "loads", "runs", f"corners.{corner}")
+    keys = ("characterization", "limits", "loads.constraint_pf", f"corners.{corner}")
     return repr([(k, spec(k)) for k in keys])
 
 
@@ -107,13 +108,23 @@ def run(specs: list[CellSpec] | None = None, corners=("tt", "ss", "ff"), jobs: i
     work.sort(key=lambda w: -_cost(w[0]))
     jobs = jobs or cpus()
     times = {}
-    with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as ex:
-        futs = [ex.submit(_job, n, c) for n, c in work]
-        for i, f in enumerate(as_completed(futs), 1):
-            name, corner, dt = f.result()
-            times[(name, corner)] = dt
-            print(f"  [{i}/{len(work)}] characterized {name} at {corner} "
-                  + (f"in {dt:.0f} s" if dt else "(unchanged inputs: stored result)"), flush=True)
+    workers = min(jobs, len(work))
+    print(f"  {len(work)} (cell, corner) jobs on {workers} workers, longest first", flush=True)
+    t0 = time.time()
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        futs = {ex.submit(_job, n, c): (n, c) for n, c in work}
+        pending = set(futs)
+        while pending:
+            # a progress line at least every minute (the wait bounds only the printing)
+            done, pending = wait(pending, timeout=60, return_when=FIRST_COMPLETED)
+            for f in done:
+                name, corner, dt = f.result()
+                times[(name, corner)] = dt
+                print(f"  [{len(times)}/{len(work)}] characterized {name} at {corner} "
+                      + (f"in {dt:.0f} s" if dt else "(unchanged inputs: stored result)"), flush=True)
+            if not done:
+                print(f"  ... {len(times)}/{len(work)} done after {time.time() - t0:.0f} s; "
+                      f"{len(pending)} running or queued", flush=True)
     return times
 
 

@@ -11,6 +11,7 @@ import klayout.db as db
 from . import BUILD
 from .build import build_cell, build_library, gds_path
 from .library import CellSpec, select
+from .sim import CORNERS
 from .verify import dc, drc, lvs, lvs_row, xor
 from .verify.extract import extract
 from .verify.function import check_clocked, check_comb
@@ -70,7 +71,7 @@ def run_lvs(specs: list[CellSpec]) -> list[CheckRow]:
     return rows
 
 
-def run_function(specs: list[CellSpec], corners=("tt", "ss")) -> list[CheckRow]:
+def run_function(specs: list[CellSpec], corners=tuple(CORNERS)) -> list[CheckRow]:
     rows = []
     from .verify.function_ff import check_ff
     todo = [s for s in specs if s.kind in ("logic", "comb", "domino", "ff")]
@@ -86,7 +87,7 @@ def run_function(specs: list[CellSpec], corners=("tt", "ss")) -> list[CheckRow]:
     return rows
 
 
-def run_dc(specs: list[CellSpec], corners=("tt", "ss")) -> list[CheckRow]:
+def run_dc(specs: list[CellSpec], corners=tuple(CORNERS)) -> list[CheckRow]:
     rows = []
     for s in specs:
         if s.kind == "tie":

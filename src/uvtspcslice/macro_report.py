@@ -131,8 +131,10 @@ def write_datasheets(res: dict) -> list[Path]:
         chars = {}
         for c in CORNERS:
             p = char_path(ms, c)
-            if p.exists():
-                chars[c] = MacroChar.load(p)
+            if not p.exists():
+                raise FileNotFoundError(f"{p}: the macro's characterization at {c} is missing "
+                                        f"(run `make macro`); the datasheet's timing table needs it")
+            chars[c] = MacroChar.load(p)
         if chars:
             rows = [("CLK->WL rise (ps)", lambda ch: f"{ch.wl['cell_rise'][1][1] * 1000:.0f}"),
                     ("CLK->WL fall (ps)", lambda ch: f"{ch.wl['cell_fall'][1][1] * 1000:.0f}"),

@@ -134,7 +134,9 @@ def input_hash(ms: MacroSpec, corner: str, netlist: Path | None = None) -> str:
         h.update(Path(mod.__file__).read_bytes())
     h.update(Path(__file__).read_bytes())
     h.update(repr(CORNERS[corner]).encode())
-    keys = ("macro_characterization", "clocks", "loads", "limits", "runs", f"corners.{corner}")
+    keys = ("macro_characterization", "clocks.macro_period_ns", "clocks.clock_transition_ns",
+            "loads.word_line_pf", "loads.so_pf", "limits.max_capacitance_macro_wl_pf",
+            "macro_limits", "characterization.liberty_digits", f"corners.{corner}")
     h.update(repr([(k, spec(k)) for k in keys]).encode())
     h.update(toolchain_digest().encode())
     # the input constraints are the register flop's (its committed Liberty block)
@@ -192,22 +194,25 @@ def liberty_text(corner: str, chars: list) -> str:
         L.append(f"  /* {ms.name}: characterized from inputs {input_hash(ms, corner)} */")
         L += [f"  cell ({ms.name}) {{", f"    area : {fmt(b.width * b.rows * S.HEIGHT)};",
               "    dont_touch : true;", "    dont_use : true;", f"    cell_leakage_power : {fmt(leak * 1000)};"]
+        tmax = f"      max_transition : {fmt(spec('macro_limits.max_transition_ns'))};"
         L += ["    pin (CLK) {", '      direction : "input";', "      clock : true;",
-              f"      capacitance : {fmt(ch.caps['CLK'])};", "    }"]
+              f"      capacitance : {fmt(ch.caps['CLK'])};", tmax, "    }"]
         for p in ["SI", "SE"] + ms.flops():
-            L += [f"    pin ({p}) {{", '      direction : "input";', f"      capacitance : {fmt(ch.caps[p])};"]
+            L += [f"    pin ({p}) {{", '      direction : "input";', f"      capacitance : {fmt(ch.caps[p])};",
+                  tmax]
             for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
                 v = ch.constraints[f"{p}:{kind}"]
                 L += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {ttype};"]
                 L += scalar("rise_constraint", v) + scalar("fall_constraint", v)
                 L += ["      }"]
             L += ["    }"]
-        L += ["    pin (RN) {", '      direction : "input";', f"      capacitance : {fmt(ch.caps['RN'])};"]
+        L += ["    pin (RN) {", '      direction : "input";', f"      capacitance : {fmt(ch.caps['RN'])};", tmax]
         for kind, ttype in (("recovery", "recovery_rising"), ("removal", "removal_rising")):
             L += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {ttype};"]
             L += scalar("rise_constraint", ch.constraints[f"RN:{kind}"])
             L += ["      }"]
-        L += ["    }", "    pin (SO) {", '      direction : "output";', "      timing () {",
+        L += ["    }", "    pin (SO) {", '      direction : "output";',
+              f"      max_capacitance : {fmt(spec('macro_limits.max_capacitance_so_pf'))};", "      timing () {",
               '        related_pin : "CLK";', "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
         for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             L += table(k, "MDELAY", ch.so[k])

@@ -10,7 +10,6 @@ back to a default. `load(path)` reads another copy (the planted-copy tests).
 """
 from __future__ import annotations
 
-import hashlib
 import tomllib
 from functools import lru_cache
 from pathlib import Path
@@ -49,11 +48,6 @@ def lookup(data: dict, key: str):
 def spec(key: str, data: dict | None = None):
     """The value at a dotted key of the spec."""
     return lookup(data if data is not None else load(), key)
-
-
-def digest() -> str:
-    """SHA-256 of the spec file's bytes: part of every stored-result hash."""
-    return hashlib.sha256(SPEC_FILE.read_bytes()).hexdigest()
 
 
 def ns(key: str) -> float:

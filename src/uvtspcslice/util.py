@@ -49,33 +49,14 @@ def euler_pairs(n: int) -> list[int]:
     return circuit
 
 
-_TOKEN = None
-
-
-def numeric_diff(a: str, b: str, rel: float = 2e-3, abs_: float = 1e-6, most: int = 10) -> list[str]:
-    """Differences between two generated texts after the documented normalisation:
-    the texts are split into tokens; non-numeric tokens must be identical, numbers
-    must agree within `rel` (relative) or `abs_` (absolute). ngspice results can
-    differ in the last printed digit between machines; a real change moves numbers
-    by far more than 0.2 %."""
-    import re
-    global _TOKEN
-    if _TOKEN is None:
-        _TOKEN = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?|[A-Za-z_][\w.]*|\S")
-    ta, tb = _TOKEN.findall(a), _TOKEN.findall(b)
-    out = []
-    if len(ta) != len(tb):
-        out.append(f"token count differs: {len(ta)} vs {len(tb)}")
-    for i, (x, y) in enumerate(zip(ta, tb)):
-        if x == y:
-            continue
-        try:
-            fx, fy = float(x), float(y)
-        except ValueError:
-            out.append(f"token {i}: {x!r} vs {y!r}")
-        else:
-            if abs(fx - fy) > max(abs_, rel * max(abs(fx), abs(fy))):
-                out.append(f"token {i}: {x} vs {y}")
-        if len(out) >= most:
-            break
-    return out
+def text_diff(a: str, b: str, most: int = 10) -> list[str]:
+    """The lines where two generated texts differ (byte equality, no tolerance: with
+    one ngspice thread per run a characterization repeats to the last digit, measured
+    on three concurrent runs of a cell and of a flop)."""
+    if a == b:
+        return []
+    la, lb = a.splitlines(), b.splitlines()
+    out = [f"line {i + 1}: {x!r} vs {y!r}" for i, (x, y) in enumerate(zip(la, lb)) if x != y][:most]
+    if len(la) != len(lb):
+        out.append(f"line count differs: {len(la)} vs {len(lb)}")
+    return out or ["texts differ in line endings or trailing bytes"]

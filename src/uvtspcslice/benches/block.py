@@ -147,8 +147,39 @@ def prepare() -> None:
         atomic_write(cells_cdl_path(), text)
 
 
-def inputs_hash() -> str:
+_TOOLS: str | None = None
+
+
+def toolchain_digest() -> str:
+    """What a flow result depends on besides its design files: the tool versions
+    (openroad, yosys, sta), ORFS's scripts and the ihp-sg13g2 platform files it reads
+    (config, Tcl, RC rules, the kit cells' LEF and Liberty), and the kit's
+    sg13g2_stdcell Liberty the STA checks time with."""
+    global _TOOLS
+    if _TOOLS is None:
+        h = hashlib.sha256()
+        for t, arg in (("openroad", "-version"), ("yosys", "-V"), ("sta", "-version")):
+            p = subprocess.run([pdk.tool(t), arg], capture_output=True, text=True, env=pdk.tool_env())
+            h.update(f"{t}: {(p.stdout + p.stderr).strip()}\n".encode())
+        plat = FLOW_HOME / "platforms" / PLATFORM
+        files = [FLOW_HOME / "Makefile"] + sorted((FLOW_HOME / "scripts").glob("*.tcl")) \
+            + sorted((FLOW_HOME / "scripts").glob("*.mk")) + sorted(plat.glob("*.tcl")) \
+            + sorted(plat.glob("*.mk")) + sorted(plat.glob("*.rules")) \
+            + sorted(plat.glob("lib/sg13g2_stdcell_*.lib")) + sorted(plat.glob("lef/sg13g2_*.lef")) \
+            + sorted((pdk.stdcell_dir() / "lib").glob("sg13g2_stdcell_*.lib"))
+        for f in files:
+            h.update(str(f.name).encode() + b"\0" + f.read_bytes())
+        _TOOLS = h.hexdigest()
+    return _TOOLS
+
+
+def inputs_hash(cores: int | None = None) -> str:
+    """The flow's inputs: its files, our views and GDS, the cell schematics, the
+    toolchain (toolchain_digest) and the core count it runs with (NUM_CORES: the
+    placer's and router's threads; the result is not shown to be independent of it)."""
     h = hashlib.sha256()
+    h.update(f"NUM_CORES={cores or cpus()}\n".encode())
+    h.update(toolchain_digest().encode())
     for f in FLOW_FILES:
         h.update(f.encode() + b"\0" + (FLOW_SRC / f).read_bytes())
     for p in view_files():
@@ -164,19 +195,19 @@ def _stamp() -> dict:
     return json.loads(f.read_text()) if f.exists() else {}
 
 
-def flow_done() -> bool:
+def flow_done(cores: int | None = None) -> bool:
     return (all(p.exists() for k, p in paths().items() if k != "route_drc")
-            and _stamp().get("hash") == inputs_hash())
+            and _stamp().get("hash") == inputs_hash(cores))
 
 
 def run_flow(force: bool = False, cores: int | None = None) -> dict[str, Path]:
     """Run ORFS on flow/block unless its results are current; return the result paths."""
     prepare()
-    if not force and flow_done():
+    cores = cores or cpus()
+    if not force and flow_done(cores):
         return paths()
     make = pdk.tool("make")
     pdk.tool("yosys"), pdk.tool("openroad")
-    cores = cores or cpus()
     for d in _dirs().values():                      # a stale run must not be reused
         if d.exists():
             shutil.rmtree(d)
@@ -199,7 +230,7 @@ def run_flow(force: bool = False, cores: int | None = None) -> dict[str, Path]:
         raise RuntimeError(f"ORFS failed (exit {p.returncode}, missing {missing}); "
                            f"see {WORK / 'flow.log'}")
     affinity = cpus()
-    rec = {"hash": inputs_hash(), "flow_seconds": round(dt, 1), "num_cores": cores,
+    rec = {"hash": inputs_hash(cores), "flow_seconds": round(dt, 1), "num_cores": cores,
            "cpus_usable": affinity, "command": " ".join(base + ["finish"])}
     (WORK / "inputs.json").write_text(json.dumps(rec, indent=1))
     times = _times()
@@ -320,7 +351,7 @@ def sta(corner: str, run_dir: Path | None = None) -> dict:
     tcl.append("exit")
     (run_dir / "sta.tcl").write_text("\n".join(tcl) + "\n")
     proc = subprocess.run([pdk.tool("sta"), "-no_init", "-no_splash", "-exit", str(run_dir / "sta.tcl")],
-                          capture_output=True, text=True, cwd=run_dir, env=pdk.tool_env(), timeout=600)
+                          capture_output=True, text=True, cwd=run_dir, env=pdk.tool_env())
     out = proc.stdout + proc.stderr
     (run_dir / "sta.log").write_text(out)
     if proc.returncode:

@@ -111,8 +111,9 @@ def flop_hold(spec: CellSpec, netlist: Path, corner_name: str = HOLD_CORNER, tem
         for q in (0, 1):
             load = {**inactive(spec), **load_vector(spec, q)}
             t0 = 2.0                          # edge at 1 ns; stop from t0
-            e = CLK_EDGE / 2                  # the edge centred on 1 ns (and the fall on 2 ns)
-            clk = [0, 1e-9 - e, 1e-9 + e, 2e-9 - e, 2e-9 + e] if level == 0 else [0, 1e-9 - e, 1e-9 + e]
+            e = CLK_EDGE / 2                  # the rise centred on t0 / 2 (the fall on t0)
+            tr, tf = t0 / 2 * 1e-9, t0 * 1e-9
+            clk = [0, tr - e, tr + e, tf - e, tf + e] if level == 0 else [0, tr - e, tr + e]
             cv = [0, 0, v, v, 0] if level == 0 else [0, 0, v]
             lines = [f"* flop hold {spec.name} clk={level} q={q}", header(c), f".include {netlist.resolve()}",
                      f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0", f"Vclk {spec.clock} 0 {pwl(clk, cv)}"]

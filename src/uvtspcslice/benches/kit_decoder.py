@@ -30,6 +30,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import BUILD, ROOT, pdk
+from ..util import cpus
 from ..macro import MacroSpec, ports
 from ..netlist import subckt_ports
 from . import macro_bench
@@ -64,8 +65,17 @@ def _dirs() -> dict[str, Path]:
     return {k: WORK / k / sub for k in ("results", "reports", "logs", "objects")}
 
 
+def _cores() -> int:
+    """NUM_CORES of the kit decoder's flow: the usable CPUs, at most 4."""
+    return min(4, cpus())
+
+
 def _inputs_hash() -> str:
+    """Its flow files, the toolchain (block.toolchain_digest) and the core count."""
+    from .block import toolchain_digest
     h = hashlib.sha256()
+    h.update(f"NUM_CORES={_cores()}\n".encode())
+    h.update(toolchain_digest().encode())
     for f in INPUTS:
         h.update(f.encode() + b"\0" + (FLOW_SRC / f).read_bytes())
     return h.hexdigest()
@@ -100,7 +110,7 @@ def run_flow(force: bool = False) -> dict[str, Path]:
         env.update({"FLOW_HOME": str(FLOW_HOME), "TMPDIR": "/tmp", "PDK": PLATFORM})
         cmd = [make, "-f", str(FLOW_HOME / "Makefile"),
                f"DESIGN_CONFIG={(FLOW_SRC / 'config.mk').resolve()}",
-               f"WORK_HOME={WORK.resolve()}", "NUM_CORES=4"]
+               f"WORK_HOME={WORK.resolve()}", f"NUM_CORES={_cores()}"]
         t0 = time.time()
         with open(WORK / "flow.log", "w") as log:
             p = subprocess.run(cmd, cwd=WORK, env=env, stdout=log, stderr=subprocess.STDOUT)

@@ -221,7 +221,7 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
     rises, falls, glitch = [], [], 0.0
     for k in range(skip, len(vecs)):
         tr = k * P + P / 2 + CLK_SLEW / 2
-        w = (t >= tr - 0.05e-9) & (t <= tr + P - 0.1e-9)
+        w = (t >= tr - P / 40) & (t <= tr + P - P / 20)    # the cycle, less its edges
         for i in range(ms.words):
             y = d[f"WL_{i}"][w]
             tt = t[w]

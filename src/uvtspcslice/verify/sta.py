@@ -9,6 +9,7 @@ from pathlib import Path
 
 from .. import BUILD, pdk
 from ..library import CellSpec
+from .sdc import sdc_lines
 
 
 @dataclass
@@ -43,21 +44,17 @@ def check(lib: Path, specs: list[CellSpec], run_dir: Path | None = None) -> StaR
         v.write_text(design_verilog([s]))
         if s.kind == "domino":     # CLK is a data input of the combinational model
             ins = [s.clock] + ins
-        clock = (f"create_clock -name clk -period 2.0 [get_ports {s.clock}]" if s.kind in ("logic", "ff")
-                 else "create_clock -name clk -period 2.0")     # virtual clock
-        tcl += [f"read_verilog {v}", f"link_design top_{s.name}", clock,
-                f"set_input_transition 0.05 [all_inputs]",
-                f"set_input_delay 0.5 -clock clk [get_ports {{{' '.join(ins)}}}]",
-                f"set_output_delay 0.2 -clock clk [get_ports {{{' '.join(s.outputs)}}}]",
-                f"set_load 0.005 [get_ports {{{' '.join(s.outputs)}}}]",
-                f'puts "== {s.name}"',
+        clock = s.clock if s.kind in ("logic", "ff") else None      # else a virtual clock
+        tcl += [f"read_verilog {v}", f"link_design top_{s.name}"]
+        tcl += sdc_lines("cell_sta", clock, ins, list(s.outputs))    # spec [sdc.cell_sta]
+        tcl += [f'puts "== {s.name}"',
                 f"report_checks -path_delay max -through [get_pins u0/{s.outputs[0]}] -format full",
                 f"report_checks -path_delay min -through [get_pins u0/{s.inputs[0]}] -format full",
                 f"report_checks -path_delay max -through [get_pins u0/{s.inputs[0]}] -format full"]
     tcl.append("exit")
     (run_dir / "run.tcl").write_text("\n".join(tcl) + "\n")
     proc = subprocess.run([pdk.tool("sta"), "-no_init", "-no_splash", "-exit", str(run_dir / "run.tcl")],
-                          capture_output=True, text=True, cwd=run_dir, timeout=300)
+                          capture_output=True, text=True, cwd=run_dir)
     text = proc.stdout + proc.stderr
     log = run_dir / "sta.log"
     log.write_text(text)

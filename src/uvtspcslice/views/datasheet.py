@@ -17,7 +17,15 @@ from ..characterize import CSLEWS, LOADS, SLEWS, Char
 from ..charlib import CHAR
 from ..library import CellSpec, select
 from ..sim import CORNERS
-from ..spec import leak_temps
+from ..spec import leak_temps, spec as _spec
+
+# the bench conditions the pages state, from the spec
+MHZ = f"{1e3 / _spec('clocks.bench_period_ns'):.0f} MHz"
+LOAD_FF = f"{_spec('loads.clocked_bench_pf') * 1e3:g} fF"
+_HC = CORNERS[_spec("hold.corner")]
+HOLD_AT = f"{_HC.name} corner ({_HC.lib}, {_HC.vdd:.2f} V) at {_spec('hold.temp_c'):g} C"
+LEVEL_PCT = f"{_spec('hold.level_frac') * 100:g} %"
+PERIOD_NS = f"{_spec('hold.period_ns'):g} ns"
 from ..util import atomic_write
 
 DOCS = ROOT / "docs" / "cells"
@@ -30,6 +38,15 @@ def comparison_path(name: str, corner: str) -> Path:
 
 def hold_path(name: str) -> Path:
     return BUILD / "compare" / name / "hold.json"
+
+
+def _required(path: Path) -> Path:
+    """A bench result a datasheet or report section is made from: missing, it is an
+    error naming the fix (a section never vanishes silently)."""
+    if not path.exists():
+        raise FileNotFoundError(f"{path} missing: run `make views` (the side-by-side and hold "
+                                f"benches write it) before writing the datasheets or reports")
+    return path
 
 
 def run_compare(spec: CellSpec, corners=("tt", "ss", "ff")) -> dict:
@@ -47,7 +64,7 @@ def run_compare(spec: CellSpec, corners=("tt", "ss", "ff")) -> dict:
             comparison_path(spec.name, c).write_text(json.dumps(asdict(cmp), indent=1, sort_keys=True))
             out[c] = cmp
         return out
-    if spec.kind == "logic":          # how long the dynamic node holds (ss, 110 C)
+    if spec.kind == "logic":          # how long the dynamic node holds (spec [hold])
         from ..benches.dn_hold import MEASURE_T_SIM, dn_hold
         h = dn_hold(spec, net, t_sim=MEASURE_T_SIM)
         hold_path(spec.name).parent.mkdir(parents=True, exist_ok=True)
@@ -61,7 +78,7 @@ def run_compare(spec: CellSpec, corners=("tt", "ss", "ff")) -> dict:
 
 
 def load_compare(name: str, corner: str) -> Comparison:
-    d = json.loads(comparison_path(name, corner).read_text())
+    d = json.loads(_required(comparison_path(name, corner)).read_text())
     return Comparison(d["cell"], d["peer"], d["corner"], Side(**d["ours"]), Side(**d["kit"]))
 
 
@@ -108,7 +125,7 @@ def page(spec: CellSpec) -> str:
           "",
           f"Delays at CLK slew {SLEWS[PT_S] * 1000:.0f} ps and load {LOADS[PT_L] * 1000:.0f} fF; "
           f"setup/hold at {CSLEWS[PT_C] * 1000:.0f} ps data and CLK slews (pin {spec.inputs[0]}); "
-          "energy per cycle at 500 MHz over every input pair (5 fF load); leakage with CLK low "
+          f"energy per cycle at {MHZ} over every input pair ({LOAD_FF} load); leakage with CLK low "
           "(clock-gated idle), per input state. Full tables: the Liberty files.", ""]
     states = list(load_compare(spec.name, "tt").ours.leakage[leak_temps()[0]])
     head = ["quantity"] + [f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS]
@@ -126,26 +143,26 @@ def page(spec: CellSpec) -> str:
                         ("hold_fall", "hold after CLK rise, input falling (ps)"),
                         ("hold_rise", "hold after CLK fall, input rising (ps)")):
         rows.append((label, lambda ch, cp, k=kind: _ps(ch.constraints[f"{p0}:{k}"][PT_C][PT_C])))
-    rows.append(("energy per cycle at 500 MHz (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}"))
+    rows.append((f"energy per cycle at {MHZ} (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}"))
     for t in leak_temps():
         for st in states:
             rows.append((f"leakage {t} C, {st} (pW)", lambda ch, cp, t=t, st=st: f"{cp.ours.leakage[t][st]:.1f}"))
     cmps = {c: load_compare(spec.name, c) for c in CORNERS}
     for label, fn in rows:
         L.append(f"| {label} | " + " | ".join(fn(chars[c], cmps[c]) for c in CORNERS) + " |")
-    if hold_path(spec.name).exists():
-        h = json.loads(hold_path(spec.name).read_text())
-        tf = h["t_fail"]
-        L += ["", "## Dynamic-node hold", "",
-              "Slow corner (mos_ss, 1.08 V) at 110 C, every input low, CLK held high after a "
-              "precharge: leakage through the input branches discharges the dynamic node until "
-              f"the latch flips {spec.outputs[0]}. "
-              + (f"{spec.outputs[0]} stays low for {tf / 1000:.1f} us (DN {h['dn_after_period']:.3f} V one 2 ns "
-                 f"period in), so CLK may stay high up to about {tf / 1000:.1f} us: the cell works "
-                 f"down to {1e3 / (2 * tf) * 1e3:.0f} kHz at 50 % duty." if tf else
-                 f"{spec.outputs[0]} stayed low for the {h['t_sim'] / 1000:.0f} us simulated.")]
+    # the section needs its bench's result: a missing one fails (_required)
+    h = json.loads(_required(hold_path(spec.name)).read_text())
+    tf = h["t_fail"]
+    L += ["", "## Dynamic-node hold", "",
+          f"{HOLD_AT[0].upper() + HOLD_AT[1:]}, every input low, CLK held high after a "
+          "precharge: leakage through the input branches discharges the dynamic node until "
+          f"the latch flips {spec.outputs[0]}. "
+          + (f"{spec.outputs[0]} stays low for {tf / 1000:.1f} us (DN {h['dn_after_period']:.3f} V one {PERIOD_NS} "
+             f"period in), so CLK may stay high up to about {tf / 1000:.1f} us: the cell works "
+             f"down to {1e3 / (2 * tf) * 1e3:.0f} kHz at 50 % duty." if tf else
+             f"{spec.outputs[0]} stayed low for the {h['t_sim'] / 1000:.0f} us simulated.")]
     L += _compare_table(spec, cmps["tt"], "Both cells extracted with Magic and simulated in one "
-                        "ngspice run with the same inputs (every input pair, 500 MHz, 5 fF). Ours is "
+                        f"ngspice run with the same inputs (every input pair, {MHZ}, {LOAD_FF}). Ours is "
                         f"timed from CLK, {cmps['tt'].peer} from its inputs.")
     L += ["The clocked cell spends energy every cycle (precharge and evaluation), whatever its "
           "inputs do; the static gate only when an input changes.", ""]
@@ -154,7 +171,7 @@ def page(spec: CellSpec) -> str:
 
 def load_ff_compare(name: str, corner: str):
     from ..benches.kit_compare_ff import FlopComparison, FlopSide
-    d = json.loads(comparison_path(name, corner).read_text())
+    d = json.loads(_required(comparison_path(name, corner)).read_text())
     return FlopComparison(d["cell"], d["peer"], d["corner"], FlopSide(**d["ours"]), FlopSide(**d["kit"]))
 
 
@@ -203,30 +220,30 @@ def ff_page(spec: CellSpec) -> list[str]:
     rows.append(("mean leakage (pW)", lambda ch: f"{sum(ch.leakage.values()) / len(ch.leakage):.1f}"))
     for label, f in rows:
         L.append(f"| {label} | " + " | ".join(f(chars[c]) for c in CORNERS) + " |")
-    if hold_path(spec.name).exists():
-        h = json.loads(hold_path(spec.name).read_text())
-        vals = [t for t in h["t_hold"].values() if t is not None]
-        w = min(vals) if vals else None
-        L += ["", "## Lowest clock frequency", "",
-              "Slow corner (mos_ss, 1.08 V) at 110 C: Q loaded to 0 and to 1, then the clock stopped "
-              "low and high; the time until Q first moves by 10 % of VDD:", "",
-              "| clock stopped | Q = 0 | Q = 1 |", "|---|---|---|"]
-        for lv in ("0", "1"):
-            cells = []
-            for q in ("0", "1"):
-                t = h["t_hold"][f"clk{lv}_q{q}"]
-                cells.append(f"{t / 1000:.1f} us" if t is not None else f"held {h['t_sim'] / 1000:.0f} us")
-            L.append(f"| {'low' if lv == '0' else 'high'} | " + " | ".join(cells) + " |")
-        fmin = 1 / (2 * (w if w else h["t_sim"]) * 1e-9)
-        L += ["", f"So each clock phase must stay shorter than {(w if w else h['t_sim']) / 1000:.1f} us: "
-              f"the flop works down to **{fmin / 1e3:.0f} kHz** at 50 % duty"
-              + (" (no failure within the simulated time: a lower bound)" if not w else "") + ".", ""]
+    # the section needs its bench's result: a missing one fails (_required)
+    h = json.loads(_required(hold_path(spec.name)).read_text())
+    vals = [t for t in h["t_hold"].values() if t is not None]
+    w = min(vals) if vals else None
+    L += ["", "## Lowest clock frequency", "",
+          f"{HOLD_AT[0].upper() + HOLD_AT[1:]}: Q loaded to 0 and to 1, then the clock stopped "
+          f"low and high; the time until Q first moves by {LEVEL_PCT} of VDD:", "",
+          "| clock stopped | Q = 0 | Q = 1 |", "|---|---|---|"]
+    for lv in ("0", "1"):
+        cells = []
+        for q in ("0", "1"):
+            t = h["t_hold"][f"clk{lv}_q{q}"]
+            cells.append(f"{t / 1000:.1f} us" if t is not None else f"held {h['t_sim'] / 1000:.0f} us")
+        L.append(f"| {'low' if lv == '0' else 'high'} | " + " | ".join(cells) + " |")
+    fmin = 1 / (2 * (w if w else h["t_sim"]) * 1e-9)
+    L += ["", f"So each clock phase must stay shorter than {(w if w else h['t_sim']) / 1000:.1f} us: "
+          f"the flop works down to **{fmin / 1e3:.0f} kHz** at 50 % duty"
+          + (" (no failure within the simulated time: a lower bound)" if not w else "") + ".", ""]
     cp = load_ff_compare(spec.name, "tt")
     r = cp.ratios()
     o, k = cp.ours, cp.kit
     L += ["", f"## Against {cp.peer} (after extraction, tt)", "",
           "Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with the same "
-          "500 MHz clock and the same D at 10 % activity (5 fF loads); setup, hold and CLK capacitance "
+          f"{MHZ} clock and the same D at 10 % activity ({LOAD_FF} loads); setup, hold and CLK capacitance "
           "from the same constraint and capacitance benches run on both netlists.", "",
           f"| quantity | {spec.name} | {cp.peer} | ratio |", "|---|---|---|---|",
           f"| area (um2) | {o.area:.2f} | {k.area:.2f} | {r['area']:.2f} |",
@@ -254,7 +271,7 @@ def comb_page(spec: CellSpec) -> list[str]:
          f"| Y | output (max load {tt.loads[-1] * 1000:.0f} fF) | - |", "",
          "## Timing and power per corner", "",
          f"Delays at input slew {SLEWS[PT_S] * 1000:.0f} ps and load {tt.loads[j] * 1000:.0f} fF "
-         f"(the stated load is {load * 1e15:.0f} fF); energy per cycle with a 500 MHz square wave "
+         f"(the stated load is {load * 1e15:.0f} fF); energy per cycle with a {MHZ} square wave "
          f"on A into {load * 1e15:.0f} fF; leakage per input state.", ""]
     head = ["quantity"] + [f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS]
     L += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
@@ -263,14 +280,14 @@ def comb_page(spec: CellSpec) -> list[str]:
             ("A->Y fall (ps)", lambda ch, cp: _ps(ch.delay["cell_fall"][PT_S][j])),
             ("Y rise transition (ps)", lambda ch, cp: _ps(ch.delay["rise_transition"][PT_S][j])),
             ("Y fall transition (ps)", lambda ch, cp: _ps(ch.delay["fall_transition"][PT_S][j])),
-            ("energy per cycle at 500 MHz (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}")]
+            (f"energy per cycle at {MHZ} (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}")]
     for t in leak_temps():
         for st in cmps["tt"].ours.leakage[t]:
             rows.append((f"leakage {t} C, {st} (pW)", lambda ch, cp, t=t, st=st: f"{cp.ours.leakage[t][st]:.1f}"))
     for label, fn in rows:
         L.append(f"| {label} | " + " | ".join(fn(chars[c], cmps[c]) for c in CORNERS) + " |")
     L += _compare_table(spec, cmps["tt"], f"Both cells extracted with Magic and simulated in one "
-                        f"ngspice run: the same 500 MHz square wave on A, {load * 1e15:.0f} fF on the output.")
+                        f"ngspice run: the same {MHZ} square wave on A, {load * 1e15:.0f} fF on the output.")
     return L
 
 
@@ -285,7 +302,7 @@ def domino_page(spec: CellSpec) -> list[str]:
           "Domino rule: A and B must be stable, or rise only, while CLK is high; X falls only "
           "when CLK falls.", "", "## Timing and power per corner", "",
           f"Delays at input slew {SLEWS[PT_S] * 1000:.0f} ps and load {LOADS[PT_L] * 1000:.0f} fF; "
-          "energy per cycle at 500 MHz over every input pair (5 fF); leakage with CLK low.", ""]
+          f"energy per cycle at {MHZ} over every input pair ({LOAD_FF}); leakage with CLK low.", ""]
     head = ["quantity"] + [f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS]
     L += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     cmps = {c: load_compare(spec.name, c) for c in CORNERS}
@@ -295,14 +312,14 @@ def domino_page(spec: CellSpec) -> list[str]:
             (f"{p0}->X rise (ps)", lambda ch, cp: _ps(ch.delay[f"{p0}:cell_rise"][PT_S][PT_L])),
             ("X rise transition (ps)", lambda ch, cp: _ps(ch.delay["rise_transition"][PT_S][PT_L])),
             ("X fall transition (ps)", lambda ch, cp: _ps(ch.delay["fall_transition"][PT_S][PT_L])),
-            ("energy per cycle at 500 MHz (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}")]
+            (f"energy per cycle at {MHZ} (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}")]
     for t in leak_temps():
         for st in cmps["tt"].ours.leakage[t]:
             rows.append((f"leakage {t} C, {st} (pW)", lambda ch, cp, t=t, st=st: f"{cp.ours.leakage[t][st]:.1f}"))
     for label, fn in rows:
         L.append(f"| {label} | " + " | ".join(fn(chars[c], cmps[c]) for c in CORNERS) + " |")
     L += _compare_table(spec, cmps["tt"], "Both cells extracted with Magic and simulated in one "
-                        "ngspice run with the same inputs (every input pair, 500 MHz, 5 fF). Ours is "
+                        f"ngspice run with the same inputs (every input pair, {MHZ}, {LOAD_FF}). Ours is "
                         f"timed from CLK, {cmps['tt'].peer} from its inputs.")
     return L
 

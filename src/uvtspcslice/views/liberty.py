@@ -1,8 +1,7 @@
 """lib/uvtspcslice__<corner>.lib from our own ngspice characterization.
 
-Numbers are printed with 5 significant digits (the documented normalisation: two
-Liberty files are equal when every number agrees to 5 significant digits, which the
-byte comparison then checks).
+Numbers are printed with spec characterization.liberty_digits (5) significant digits;
+a regenerated file equals the committed one byte for byte.
 """
 from __future__ import annotations
 

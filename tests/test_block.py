@@ -14,6 +14,8 @@ import klayout.db as db
 import pytest
 
 from uvtspcslice.benches import block
+from uvtspcslice.sim import CORNERS
+from uvtspcslice.spec import spec
 
 
 @pytest.fixture(scope="module")
@@ -26,7 +28,7 @@ def drc_result(flow):
     return block.drc()
 
 
-@pytest.fixture(scope="module", params=["tt", "ss"])
+@pytest.fixture(scope="module", params=list(CORNERS))
 def sta(request, flow):
     return block.sta(request.param)
 
@@ -40,11 +42,12 @@ def test_block_holds_every_row_cell_and_the_macro(flow):
 
 
 def test_block_routes_without_drc(flow):
-    assert block.route_drc() == 0
+    assert block.route_drc() <= spec("tolerances.route_drc_max")
 
 
 def test_block_kit_drc_clean(drc_result):
-    assert drc_result.items == [], f"kit DRC on the routed block: {drc_result.by_rule()} ({drc_result.log})"
+    assert len(drc_result.items) <= spec("tolerances.drc_items_max"), \
+        f"kit DRC on the routed block: {drc_result.by_rule()} ({drc_result.log})"
 
 
 def test_block_kit_lvs_matches(flow, tmp_path):
@@ -55,8 +58,9 @@ def test_block_kit_lvs_matches(flow, tmp_path):
 def test_block_timing_positive_slack(sta):
     assert sta["problems"] == [], sta["problems"]
     assert sta["endpoints"] > 50
-    assert sta["setup_ws"] > 0, f"setup WNS {sta['setup_ws']} ns at {sta['corner']} ({sta['log']})"
-    assert sta["hold_ws"] > 0, f"hold WNS {sta['hold_ws']} ns at {sta['corner']} ({sta['log']})"
+    wns = spec("tolerances.wns_min_ns")
+    assert sta["setup_ws"] > wns, f"setup WNS {sta['setup_ws']} ns at {sta['corner']} ({sta['log']})"
+    assert sta["hold_ws"] > wns, f"hold WNS {sta['hold_ws']} ns at {sta['corner']} ({sta['log']})"
     assert sta["drv_violations"] == 0
 
 

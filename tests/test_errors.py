@@ -45,8 +45,18 @@ def test_missing_tool(monkeypatch):
 
 
 def test_pdk_forced_for_tools(monkeypatch):
-    monkeypatch.setenv("PDK", "sky130A")
+    """A wrong kit name in the shell (the made-up `nokit`) never reaches a tool."""
+    monkeypatch.setenv("PDK", "nokit")
     assert pdk.tool_env()["PDK"] == "ihp-sg13g2"
+
+
+def test_wrong_kit_name_under_pdk_root(monkeypatch, tmp_path):
+    """A PDK_ROOT holding only a kit of another name (`nokit`) is refused with the fix."""
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(pdk.SetupError) as e:
+        pdk.kit_dir()
+    assert "ihp-sg13g2" in str(e.value) and str(tmp_path) in str(e.value)
 
 
 def test_failed_simulation_names_the_cause(tmp_path):

@@ -83,7 +83,7 @@ def test_planted_sdc_copy_fails(section, what):
 def test_spec_change_is_seen_by_the_sdc_check():
     """The same file judged against a spec copy with another block period fails."""
     d = copy.deepcopy(load())
-    d["clocks"]["block_period_ns"] = 2.0
+    d["clocks"]["block_period_ns"] += 0.5
     text = (ROOT / "flow/block/constraint.sdc").read_text()
     assert sdc.compare_sdc(text, "block", d)
 

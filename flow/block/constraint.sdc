@@ -1,9 +1,9 @@
-# uts_block: 400 MHz on CLK (2.5 ns).
+# uts_block: 500 MHz on CLK (2.0 ns), the macro's clock (spec clocks.block_period_ns).
 current_design uts_block
 
 set clk_name CLK
 set clk_port_name CLK
-set clk_period 2.5
+set clk_period 2.0
 
 set clk_port [get_ports $clk_port_name]
 create_clock -name $clk_name -period $clk_period $clk_port

@@ -1,7 +1,7 @@
 """Our row cells and the decoder macro in a block placed and routed by OpenROAD.
 
 flow/block/ holds the block (uts_block.v: every row cell of the library, kit logic
-around them, one uts_dec5to32_conv), its SDC (400 MHz), the ORFS config (platform
+around them, one uts_dec5to32_conv), its SDC (500 MHz, spec clocks.block_period_ns), the ORFS config (platform
 ihp-sg13g2) and the Tcl hooks it needs (macro placement, the macro's power straps,
 dont_touch on our clock buffer). This module
 
@@ -424,7 +424,7 @@ def run_all(force: bool = False) -> dict:
     res = {"stats": stats(), "route_drc": route_drc(),
            "drc_items": len(d.items), "drc_rules": d.by_rule(), "drc_log": str(d.log),
            "lvs": lv.verdict, "lvs_log": str(lv.log),
-           "sta": {c: sta(c) for c in ("tt", "ss", "ff")},
+           "sta": {c: sta(c) for c in CORNERS},
            "flow": _stamp(), "flow_times": _times()}
     (WORK / "result.json").write_text(json.dumps(res, indent=1, default=str))
     return res
@@ -471,7 +471,7 @@ def report_text(res: dict) -> str:
          + (f" ({', '.join(f'{k} {v}' for k, v in res['drc_rules'].items())})" if res['drc_rules'] else "") + " |",
          f"| kit LVS (run_lvs.py --run_mode=deep vs 6_final.cdl + cell schematics) | {res['lvs']} |",
          ]
-    for c in ("tt", "ss", "ff"):
+    for c in CORNERS:
         s = sta_[c]
         L.append(f"| STA {c} ({s['liberty']}): setup WNS / hold WNS / TNS | "
                  f"{s['setup_ws']:+.3f} / {s['hold_ws']:+.3f} / {s['setup_tns'] + s['hold_tns']:.3f} ns "
@@ -538,7 +538,7 @@ def main(argv: list[str] | None = None) -> int:
     res = run_all(force=force)
     print(write_report(res))
     ok = (res["drc_items"] == 0 and res["lvs"] == "match" and res["route_drc"] == 0
-          and all(res["sta"][c]["setup_ws"] > 0 and res["sta"][c]["hold_ws"] > 0 for c in ("tt", "ss")))
+          and all(res["sta"][c]["setup_ws"] > 0 and res["sta"][c]["hold_ws"] > 0 for c in CORNERS))
     return 0 if ok else 1
 
 

@@ -6,7 +6,8 @@ Test benches built here (one GDS, one kit start-up):
   side, folded into rows that alternate N and FS orientation, rows abutting on
   their shared rails as a placer builds them.
 Violations are counted from the <item> entries of the lyrdb (never from the log's
-summary line) and attributed to the placement whose box holds them.
+summary line), mapped into the top cell's frame (one location per placement of the cell
+the kit found them in) and attributed to the placement region whose box holds them.
 """
 from __future__ import annotations
 
@@ -27,9 +28,21 @@ from ..util import euler_pairs
 
 @dataclass
 class DrcItem:
+    """One violation at one location, in um in the TOP cell's frame.
+
+    cell: the lyrdb cell (qualified name) the kit reported it in, "" for the top cell;
+    local: its location in that cell's frame (None for top-cell items);
+    trans: that cell's placement in the top (KLayout DCplxTrans string, "" for the top);
+    complete: False when the cell may have further placements that are not listed
+    (parsed without the checked layout, or a cell variant: the lyrdb records one).
+    """
     rule: str
     x: float
     y: float
+    cell: str = ""
+    local: tuple[float, float] | None = None
+    trans: str = ""
+    complete: bool = True
 
 
 @dataclass
@@ -61,26 +74,124 @@ class DrcResult:
 _NUM = r"-?\d+(?:\.\d+)?"
 
 
-def parse_lyrdb(path: Path) -> list[DrcItem]:
-    """Every <item> of a KLayout report database, with its rule and a location."""
-    tree = ET.parse(path)
+def _location(item: ET.Element) -> tuple[float, float]:
+    """Mean of the points of the item's first value holding coordinates (um)."""
+    for v in item.iter("value"):
+        nums = re.findall(_NUM, v.text or "")
+        if len(nums) >= 2:
+            xs = [float(n) for n in nums[0::2]]
+            ys = [float(n) for n in nums[1::2]]
+            return sum(xs) / len(xs), sum(ys) / len(ys)
+    return float("nan"), float("nan")
+
+
+def _rdb_cells(root: ET.Element) -> dict[str, tuple[str, str, list[tuple[str, db.DCplxTrans]]]]:
+    """<cells> of a lyrdb: qname -> (layout cell name, variant, [(parent qname, trans)]).
+
+    KLayout names a cell in <item>/<cell> and <ref>/<parent> by its qname, "name" or
+    "name:variant"; a <ref>'s trans maps the cell's frame into the parent's. The kit's
+    report merger (run_drc.py _rename_plain_variants) renames the plain cell of a name
+    that also has variants to "name:org" with an empty <variant>.
+    """
+    out = {}
+    for c in root.iterfind("cells/cell"):
+        name = (c.findtext("name") or "").strip()
+        var = (c.findtext("variant") or "").strip()
+        refs = [((r.findtext("parent") or "").strip(), db.DCplxTrans.from_s((r.findtext("trans") or "").strip()))
+                for r in c.iterfind("references/ref")]
+        base = name[:-len(":org")] if not var and name.endswith(":org") else name
+        out[f"{name}:{var}" if var else name] = (base, var or name[len(base) + 1:], refs)
+    return out
+
+
+def _rdb_paths(cells: dict, qname: str, seen: tuple = ()) -> list[db.DCplxTrans]:
+    """Transformations from cell qname's frame to the root (a cell without references)."""
+    if qname in seen:
+        raise ValueError(f"lyrdb cell references loop through {qname}")
+    refs = cells[qname][2]
+    if not refs:
+        return [db.DCplxTrans()]
+    return [up * t for parent, t in refs for up in _rdb_paths(cells, parent, seen + (qname,))]
+
+
+def _placements(layout: db.Layout, top: db.Cell, target: db.Cell) -> list[db.DCplxTrans]:
+    """Every placement (um) of target under top, through any depth and instance arrays."""
+    out: list[db.DCplxTrans] = []
+    holds = {ci for ci in top.called_cells() if target.cell_index() in
+             layout.cell(ci).called_cells()} | {top.cell_index()}
+
+    def walk(cell: db.Cell, t: db.DCplxTrans) -> None:
+        for inst in cell.each_inst():
+            ci = inst.cell_index
+            if ci != target.cell_index() and ci not in holds:
+                continue
+            for et in inst.dcell_inst.each_cplx_trans():
+                if ci == target.cell_index():
+                    out.append(t * et)
+                else:
+                    walk(layout.cell(ci), t * et)
+    walk(top, db.DCplxTrans())
+    return sorted(out, key=lambda t: (t.disp.y, t.disp.x, str(t)))
+
+
+def parse_lyrdb(path: Path, gds: Path | None = None) -> list[DrcItem]:
+    """Every <item> of a KLayout report database, with its rule and a location in um in
+    the top cell's frame.
+
+    The kit's deep-mode report gives an item in the frame of the cell it was found in
+    (<item>/<cell>); items in the top cell are kept as they are. A cell's <references>
+    hold ONE placement only (KLayout's rdbUtils records the first instance it meets,
+    relative to the top), while deep mode puts an item into a cell only when it holds in
+    every placement of that cell. So with gds (the layout that was checked) an item
+    yields one DrcItem per placement of its cell, all of them; without it, one per
+    recorded reference (complete=False). A cell variant ("name:variant") holds for its
+    own placements only, which the GDS cannot tell apart: its recorded reference is used
+    (complete=False).
+    """
+    root = ET.parse(path).getroot()
+    cells = _rdb_cells(root)
+    top_name = (root.findtext("top-cell") or "").strip()
+    layout = top = None
+    if gds is not None:
+        layout = db.Layout()
+        layout.read(str(gds))
+        top = layout.cell(top_name)
+        if top is None:
+            raise ValueError(f"top cell {top_name!r} of {path} not in {gds}")
+    placed: dict[str, tuple[list[db.DCplxTrans], bool]] = {}
     items = []
-    for item in tree.getroot().iter("item"):
+    for item in root.iter("item"):
         cat = (item.findtext("category") or "").strip().strip("'")
-        x = y = float("nan")
-        for v in item.iter("value"):
-            nums = re.findall(_NUM, v.text or "")
-            if len(nums) >= 2:
-                xs = [float(n) for n in nums[0::2]]
-                ys = [float(n) for n in nums[1::2]]
-                x, y = sum(xs) / len(xs), sum(ys) / len(ys)
-                break
-        items.append(DrcItem(cat, x, y))
+        x, y = _location(item)
+        qname = (item.findtext("cell") or "").strip()
+        if qname and qname != top_name and qname not in cells:
+            raise ValueError(f"{path}: item cell {qname!r} not in <cells>")
+        if not qname or qname == top_name or not cells[qname][2]:
+            items.append(DrcItem(cat, x, y))        # in the top (a root): as it stands
+            continue
+        if qname not in placed:
+            recorded = _rdb_paths(cells, qname)
+            base, var, _ = cells[qname]
+            if top is None or var:
+                placed[qname] = (recorded, False)
+            else:
+                target = layout.cell(base)
+                every = _placements(layout, top, target) if target is not None else []
+                for r in recorded:
+                    if not any((r.inverted() * t).is_unity() for t in every):
+                        raise ValueError(f"{path}: {qname} placed at {r} in the report, "
+                                         f"not in {gds} (another layout?)")
+                placed[qname] = (every, True)
+        trans, complete = placed[qname]
+        for t in trans:
+            p = t * db.DPoint(x, y)
+            items.append(DrcItem(cat, round(p.x, 6), round(p.y, 6), qname, (x, y), str(t), complete))
     return items
 
 
 def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 2) -> DrcResult:
-    """Run the kit's run_drc.py with --no_density; parse its full lyrdb."""
+    """Run the kit's run_drc.py with --no_density; parse its full lyrdb, every item
+    located in gds's top cell frame (one per placement of its cell)."""
     script = pdk.drc_script()
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
@@ -94,7 +205,7 @@ def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 2) -> DrcResult:
     if not dbs:
         raise RuntimeError(f"kit DRC produced no report for {top} (exit {proc.returncode}); "
                            f"see {log}")
-    return DrcResult(parse_lyrdb(dbs[0]), log)
+    return DrcResult(parse_lyrdb(dbs[0], gds), log)
 
 
 # --- benches ---------------------------------------------------------------

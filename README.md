@@ -79,13 +79,34 @@ Verilog module (`lib/uvtspcslice.v`).
   `docs/drivers.md`: the static drivers and the loads they are sized for.
 * `docs/cells/<cell>.md`: one-page datasheets.
 * `reports/cells.md`: per cell, size, kit DRC items, kit LVS verdict, extracted
-  simulation vs model at tt and ss, XOR against the kit (`make report`).
+  simulation vs model at tt, ss and ff, XOR against the kit (`make report`).
 * `docs/macro.md`, `reports/macro.md`: the 5-to-32 decoder macros and their acceptance
   figures (`make macro` builds their views, `make bench` runs the full acceptance bench).
 * `reports/bench*.md`: wall time of each check stage (`make benchmark`).
 * `flow/block/`, `reports/block.md`: every row cell and the decoder macro in a block beside
-  sg13g2_stdcell, through ORFS (ihp-sg13g2) at 400 MHz, with kit DRC, kit LVS and OpenSTA
+  sg13g2_stdcell, through ORFS (ihp-sg13g2) at 500 MHz, with kit DRC, kit LVS and OpenSTA
   at tt/ss/ff on the routed result (`make block`; `make test` runs tests/test_block.py).
+
+## The spec, the unmet list, repeatable runs
+
+* `spec/uvtspcslice.toml` holds every number the flow, the benches and the views are
+  held to: the corners (model section, supply, temperature, extraction, RC rules, Liberty
+  name), the clocks, transitions, input/output delays as fractions of the period, loads,
+  derates and clock uncertainty (none: 0 / 1.0, and why), max_transition /
+  max_capacitance, and every tolerance a check uses. The code reads it
+  (`uvtspcslice.spec`); `tests/test_spec.py` compares every SDC and flow file with it.
+* `reports/unmet.md` is the one list of figures set or given and not met yet (figure,
+  target, measured now, bench, reason). `.ci/run` prints it at every run; no release is
+  cut while it holds a row. Nothing is skipped or marked xfail.
+* Runs repeat byte for byte: one ngspice thread per run (`set num_threads=1` in each
+  deck's `.spiceinit`; `OMP_NUM_THREADS=1` alone leaves ngspice 45 with two threads,
+  measured), worker pools sized to the usable CPUs, one run folder per worker, fixed
+  seeds, no wall-clock limits. A fresh clone's `make` leaves `lib/` byte-equal. Stored
+  results are keyed by a hash of all their inputs: characterization (extracted netlist,
+  benches, netlist reader, Liberty writer, deck header, ngspice version, model files, the
+  spec values it reads), macro timing (the same, and the register flop's Liberty block),
+  block flow (flow files, views, GDS, schematics, openroad/yosys/sta versions, ORFS and
+  platform files, the kit Liberty, NUM_CORES).
 
 ## Views (`lib/`, committed; `make views` regenerates them)
 
@@ -136,15 +157,17 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 |---|---|---|
 | `make drc` | kit `run_drc.py --no_density`, one run: each cell between two `uts_tap`, and an abutment array holding every ordered pair of cells (ours and four kit cells), rows N/FS | any `<item>` in the lyrdb |
 | `make lvs` | kit `run_lvs.py --run_mode=deep` against `netlists/<cell>.sp`; the tap and fill cells (no devices) in flattened row test structures with `uts_tiehi`/`uts_tielo` against `netlists/row_tapfill.sp`: one row of every tap and fill, and per tap/fill a row where the tie cells are drawn without their tie contacts, so that cell alone must tie the well to VDD and the substrate to VSS (`verify/lvs_row.py`) | the log lacks "Netlists match" (the script exits 0 on a mismatch) |
-| `make sim` | Magic extraction (`ext2spice cthresh 0`), ngspice at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), 500 MHz, every input pair, vs `lib/uvtspcslice.v` in Icarus | any sample differs |
+| `make sim` | Magic extraction (`ext2spice cthresh 0`), ngspice at every corner of the spec (tt 1.20 V / 25 C, ss 1.08 V / 125 C, ff 1.32 V / -40 C), 500 MHz, every input pair, vs `lib/uvtspcslice.v` in Icarus | any sample differs |
 | `make dc` | tie output levels (tt, ss; unloaded and 1 uA); tap and fill connectivity | a level more than 50 mV off its rail; a well or tie off its rail |
 | `make xor` | Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell, 4 orientations | an empty XOR |
-| `make sta` | OpenSTA reads each Liberty and times a one-cell design per cell at 500 MHz | any warning or error, or no path through a cell |
-| `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; one cell per corner (a seeded draw among the single-output cells) is characterized again from scratch and equals its committed Liberty block within 0.2 % (the documented normalisation); LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
-| `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on a reduced vector set at tt and ss (the full set, ~5x longer, runs in `make bench`); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
-| `make test` (flops) | each flip-flop's extracted netlist vs its model at tt and ss (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
+| `make sta` | OpenSTA (`-no_init`) reads each Liberty and times a one-cell design per cell, its SDC generated from the spec (`[sdc.cell_sta]`, 500 MHz) | any warning or error, or no path through a cell |
+| `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; one cell per corner (a seeded draw among the single-output cells) is characterized again from scratch and equals its committed Liberty block byte for byte; LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell and corner re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C and at ff; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
+| `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on a reduced vector set at tt, ss and ff (the full set, ~5x longer, runs in `make bench`); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
+| `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
 | `make bench` | the full acceptance bench of both macros at tt and ss, the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch |
-| `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (15-25 min on 8 cores; too long for CI on 2 cores, hence the hash + sample scheme above) | any number differs by more than the normalisation |
+| `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (15-25 min on 8 cores; too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs |
+| `make test` (spec) | every SDC and flow config under `flow/`, the SDC the code writes, the Liberty headers, operating conditions and limits, and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the code; planted copies (a period, a derate, an uncertainty, an input delay, a load, a corner temperature, an RC rule file, lib files swapped between corners) fail (tests/test_spec.py) | any value differs |
+| `make test` (unmet, parsers) | every row of reports/unmet.md names a bench that exists; no test is skipped or xfail (a session that skips fails); the parsers of the kit DRC lyrdb, the kit LVS log, OpenSTA logs and the router's report judge real outputs kept in tests/fixtures/ | as above |
 
 Command line: `.venv/bin/python -m uvtspcslice build|views|views-check|macro|macro-bench|png|drc|lvs|sim|dc|xor|sta|check|report [cells...]`.
 Generated files go to `build/` (never committed); `lib/` holds the committed views.

@@ -1,5 +1,7 @@
 """Kit DRC: the whole library clean between taps and in the abutment array (with kit
 neighbours), and planted faults caught."""
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -8,7 +10,7 @@ from uvtspcslice import slice as S
 from uvtspcslice.build import atomic_write_gds, draw
 from uvtspcslice.checks import run_drc
 from uvtspcslice.library import get, select
-from uvtspcslice.verify.drc import parse_lyrdb, run_drc as kit_drc
+from uvtspcslice.verify.drc import DrcItem, DrcResult, parse_lyrdb, run_drc as kit_drc
 from tests.cases import damage
 
 
@@ -43,6 +45,53 @@ def test_drc_catches_planted_faults(built, tmp_path):
     rules_row1 = {i.rule for i in res.items if i.y > 3 * S.HEIGHT}
     assert "M1.b" in rules_row0, res.by_rule()
     assert {"LU.d", "LU.d1"} <= rules_row1, res.by_rule()
+    # located in the top's frame through the checked GDS: inside the OR2 at x = tapw
+    m1b = [i for i in res.items if i.rule == "M1.b"]
+    orw = get("uts_or2_conv_x1").sites * S.SITE
+    assert m1b and all(i.cell == "uts_or2_conv_x1" and i.complete for i in m1b), m1b
+    assert all(tapw < i.x < tapw + orw and 0 < i.y < S.HEIGHT for i in m1b), m1b
+
+
+FIX = Path(__file__).resolve().parent / "fixtures"
+
+
+def _attribution(res: DrcResult) -> dict[str, int]:
+    """Items per region, and the items that fall in no region or in more than one."""
+    out = {k: len(res.for_region(k)) for k in res.regions}
+    hits = [sum(i in res.for_region(k) for k in res.regions) for i in res.items]
+    out["(none)"], out["(several)"] = hits.count(0), sum(h > 1 for h in hits)
+    return out
+
+
+def _cell_frame(items: list[DrcItem]) -> list[DrcItem]:
+    """The old parser's answer: each item at the report's numbers (the cell's frame)."""
+    return [DrcItem(i.rule, *i.local) if i.cell else i for i in items]
+
+
+def test_for_region_attributes_items_to_their_placement():
+    """Real reports (tests/fixtures/README.md). fx_placed: the damaged OR2 at x = 4.80 after
+    five taps (row 0) and mirrored inside fx_pair at (10.56, 15.12) (row 3), one Metal1
+    fault drawn in the top (row 6). Each fault lands in its placement's box and in no
+    neighbour's; the old cell-frame answer puts the OR2 faults among row 0's taps."""
+    H = S.HEIGHT
+    res = DrcResult(parse_lyrdb(FIX / "drc_or2_placed_full.lyrdb", FIX / "drc_or2_placed.gds"),
+                    FIX / "drc_or2_placed_full.lyrdb")
+    res.regions = {"row0:taps": [(0, 0, 4.8, H)], "row0:or2": [(4.8, 0, 8.64, H)],
+                   "row0:tap": [(8.64, 0, 9.6, H)], "row3:tap": [(9.6, 3 * H, 10.56, 4 * H)],
+                   "row3:or2": [(10.56, 3 * H, 14.4, 4 * H)], "row3:tap2": [(14.4, 3 * H, 15.36, 4 * H)],
+                   "row6:top": [(0, 6 * H, 9.6, 7 * H)]}
+    want = {k: 0 for k in res.regions} | {"row0:or2": 2, "row3:or2": 2, "row6:top": 1,
+                                          "(none)": 0, "(several)": 0}
+    assert _attribution(res) == want
+    assert {i.trans for i in res.for_region("row3:or2")} == {"m0 *1 10.56,15.12"}
+    old = DrcResult(_cell_frame(res.items), res.log, res.regions)
+    assert _attribution(old) != want
+    assert len(old.for_region("row0:taps")) == 4 and not old.for_region("row3:or2")
+
+    # drc_or2_m1cut: tap | OR2 at x = 0.96 | tap (no GDS kept: the recorded placement)
+    m1 = DrcResult(parse_lyrdb(FIX / "drc_or2_m1cut_full.lyrdb"), FIX / "drc_or2_m1cut_full.lyrdb",
+                   {"tap": [(0, 0, 0.96, H)], "or2": [(0.96, 0, 4.8, H)], "tap2": [(4.8, 0, 5.76, H)]})
+    assert _attribution(m1) == {"tap": 0, "or2": 2, "tap2": 0, "(none)": 0, "(several)": 0}
 
 
 def test_lyrdb_items_counted_not_summary(tmp_path):

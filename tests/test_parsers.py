@@ -14,6 +14,8 @@ from uvtspcslice.verify.drc import DrcResult, parse_lyrdb
 from uvtspcslice.verify.lvs import parse_verdict
 
 FIX = Path(__file__).resolve().parent / "fixtures"
+HEIGHT = 3.78
+OR2_W = 3.84        # uts_or2_conv_x1: 8 sites of 0.48 um
 CELLS = [("uts_or2_conv_x1", "X"), ("uts_dff_conv_x1", "Q")]    # the cells of the sta_cells_* runs
 
 
@@ -37,9 +39,80 @@ def test_drc_lyrdb_planted_m1_spacing_gives_two_m1b_items():
     res = DrcResult(items, FIX / "drc_or2_m1cut_full.lyrdb")
     assert not res.ok
     assert res.by_rule() == {"M1.b": 2}
-    # location: the mean of each edge pair's points, in um and in the frame of the cell the
-    # item lies in (<cell>uts_or2_conv_x1</cell>, placed at x = 0.96 in the top), not the top's
-    assert [(round(i.x, 3), round(i.y, 3)) for i in items] == [(3.55, 1.13), (3.53, 1.63)]
+    # the report gives each item in the frame of the cell it lies in (<cell>uts_or2_conv_x1
+    # </cell>), placed by <trans>r0 *1 0.96,0</trans> in the top: the location is the mean of
+    # the edge pair's points moved into the top, inside the OR2's box (x 0.96..4.80)
+    local = [(3.55, 1.13), (3.53, 1.63)]
+    assert [(round(i.x, 3), round(i.y, 3)) for i in items] == [(4.51, 1.13), (4.49, 1.63)]
+    assert [tuple(round(v, 3) for v in i.local) for i in items] == local
+    assert all(0.96 <= i.x <= 0.96 + OR2_W and 0 <= i.y <= HEIGHT for i in items)
+    assert {(i.cell, i.trans, i.complete) for i in items} == {("uts_or2_conv_x1", "r0 *1 0.96,0", False)}
+
+
+# fx_placed (drc_or2_placed_*): the same OR2 fault in two placements, one Metal1 fault in the top
+PLACED = (FIX / "drc_or2_placed_full.lyrdb", FIX / "drc_or2_placed.gds")
+OR2_TOP = {"row0": [(8.35, 1.13), (8.33, 1.63)],          # r0 at (4.80, 0)
+           "row3": [(14.11, 13.99), (14.09, 13.49)]}      # m0 at (10.56, 15.12): y = 15.12 - y
+TOP_ITEM = (2.35, 24.18)    # mean of (2.4,23.68;2.4,24.68)|(2.3,24.68;2.3,23.68), in the top
+
+
+def _xy(items):
+    return sorted((round(i.x, 3), round(i.y, 3)) for i in items)
+
+
+def test_drc_lyrdb_cell_placed_twice_gives_both_placements():
+    """The report's <references> list ONE placement of uts_or2_conv_x1 (KLayout records the
+    first instance it meets); with the checked GDS every placement is listed."""
+    t = text(PLACED[0].name)
+    assert t.count("<ref>") == 2 and "<trans>r0 *1 4.8,0</trans>" in t and "10.56" not in t
+    items = [i for i in parse_lyrdb(*PLACED) if i.cell]
+    assert _xy(items) == sorted(OR2_TOP["row0"] + OR2_TOP["row3"])
+    assert {i.trans for i in items} == {"r0 *1 4.8,0", "m0 *1 10.56,15.12"}
+    assert all(i.complete and i.rule == "M1.b" and i.cell == "uts_or2_conv_x1" for i in items)
+    # without the layout only the recorded placement, flagged incomplete
+    alone = [i for i in parse_lyrdb(PLACED[0]) if i.cell]
+    assert _xy(alone) == sorted(OR2_TOP["row0"]) and not any(i.complete for i in alone)
+
+
+def test_drc_lyrdb_top_cell_item_unchanged():
+    """An item the kit reports in the top cell keeps the report's coordinates."""
+    for args in (PLACED, PLACED[:1]):
+        top = [i for i in parse_lyrdb(*args) if not i.cell]
+        assert len(top) == 1 and _xy(top) == [TOP_ITEM]
+        assert (top[0].rule, top[0].local, top[0].trans, top[0].complete) == ("M1.b", None, "", True)
+
+
+def _edited(tmp_path, old: str, new: str, count: int = -1):
+    """A copy of the real fx_placed report with one edit (a case the kit did not give us)."""
+    t = text(PLACED[0].name)
+    assert t.count(old) >= 1
+    p = tmp_path / "edited.lyrdb"
+    p.write_text(t.replace(old, new, count))
+    return p
+
+
+def test_drc_lyrdb_variant_cell_keeps_recorded_placement(tmp_path):
+    """A cell variant ("name:variant", KLayout's qname) holds only in its own placements,
+    which the GDS cannot tell apart: the recorded one is used, flagged incomplete. Hand
+    edit of the real report (the kit gave no variant here)."""
+    p = _edited(tmp_path, "<cell>uts_or2_conv_x1</cell>", "<cell>uts_or2_conv_x1:1</cell>")
+    p.write_text(p.read_text().replace(
+        "<name>uts_or2_conv_x1</name>\n   <variant />", "<name>uts_or2_conv_x1</name>\n   <variant>1</variant>"))
+    items = [i for i in parse_lyrdb(p, PLACED[1]) if i.cell]
+    assert _xy(items) == sorted(OR2_TOP["row0"])
+    assert {(i.cell, i.complete) for i in items} == {("uts_or2_conv_x1:1", False)}
+
+
+def test_drc_lyrdb_placement_not_in_layout_is_an_error(tmp_path):
+    """A report whose recorded placement is absent from the given GDS (another layout) and
+    an item naming a cell missing from <cells> are refused, not located somewhere."""
+    p = _edited(tmp_path, "<trans>r0 *1 4.8,0</trans>", "<trans>r0 *1 4.32,0</trans>")
+    with pytest.raises(ValueError, match="not in"):
+        parse_lyrdb(p, PLACED[1])
+    assert _xy(i for i in parse_lyrdb(p) if i.cell) == sorted((round(x - 0.48, 3), y) for x, y in OR2_TOP["row0"])
+    q = _edited(tmp_path, "<cell>uts_or2_conv_x1</cell>", "<cell>uts_nand9</cell>")
+    with pytest.raises(ValueError, match="not in <cells>"):
+        parse_lyrdb(q)
 
 
 # -- kit LVS (run_lvs.py log) --------------------------------------------------------

@@ -70,12 +70,17 @@ Rows of 3.78 um, alternately N and FS, every row ending in `uts_tap` cells at bo
 * Acceptance bench (`benches/macro_bench.py`): the Magic-extracted macro in ngspice against
   the Icarus model (`macro_model.py`) on the same vectors at 500 MHz: reset, every address,
   EN toggling, a scan shift through the register; every word line and SO sampled before
-  every clock edge. CI runs a reduced vector set at tt and ss for both variants; `make
-  bench` runs the full set and writes reports/macro.md.
+  every clock edge. CI runs a reduced vector set at tt, ss and ff for both variants; `make
+  bench` runs the full set and writes reports/macro.md (the full set in CI is a row of
+  reports/unmet.md).
 * Views in lib/: `uvtspcslice_macros.lef` (CLASS BLOCK), `uvtspcslice_macros__<corner>.lib`
   (timing model from ngspice runs of the extracted macro: CLK->WL and CLK->SO tables; input
   constraints from the register flop's tables shifted by the measured clock insertion
-  delay), `uvtspcslice_macros.v` (the Icarus model, with specify).
+  delay; idle leakage measured by the characterization itself, CLK stopped low for 60 ns
+  after word 0 was selected, the acceptance bench measuring it independently;
+  max_transition 0.4 ns on the inputs and max_capacitance 0.05 pF on the outputs, the
+  tables' largest index, spec `[macro_limits]`), `uvtspcslice_macros.v` (the Icarus model,
+  with specify).
 
 ## Word-line glitch of the diode-stacked macro
 

@@ -63,9 +63,8 @@ def main(argv: list[str] | None = None) -> int:
             if cmd in ("views", "datasheets"):
                 from .docs import pictures
                 print("== side-by-side benches against the kit cells", flush=True)
-                for s in library.select(None):
-                    if s.kind in ("logic", "comb", "domino", "ff"):
-                        datasheet.run_compare(s)
+                datasheet.run_compare_all([s for s in library.select(None)
+                                           if s.kind in ("logic", "comb", "domino", "ff")])
                 for p in datasheet.write():
                     print(p)
             return 0

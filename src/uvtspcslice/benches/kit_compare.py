@@ -313,7 +313,7 @@ def compare(spec: CellSpec, ours: Path, corner_name: str, run_dir: Path | None =
     kitnet = kit_netlist(peer)
     comb = spec.kind == "comb"
     o, k = (transient_comb if comb else transient)(spec, ours, peer, kitnet, corner, run_dir)
-    for temp in (float(t) for t in leak_temps()):
-        la, lk = (leakage_comb if comb else leakage)(spec, ours, peer, kitnet, corner, temp, run_dir)
-        o.leakage[str(temp)], k.leakage[str(temp)] = la, lk
+    for t in leak_temps():             # keys "25", "110": the spec's temperatures as typed
+        la, lk = (leakage_comb if comb else leakage)(spec, ours, peer, kitnet, corner, float(t), run_dir)
+        o.leakage[t], k.leakage[t] = la, lk
     return Comparison(spec.name, peer, corner_name, o, k)

@@ -49,20 +49,22 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 7174a544365949c6 */
+  /* uts_dec5to32_conv: characterized from inputs 818ccb325c95db48 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 93614;
+    cell_leakage_power : 98049;
     pin (CLK) {
       direction : "input";
       clock : true;
       capacitance : 0.022127;
+      max_transition : 0.4;
     }
     pin (SI) {
       direction : "input";
       capacitance : 0.0033667;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -87,6 +89,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (SE) {
       direction : "input";
       capacitance : 0.040493;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -111,6 +114,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       capacitance : 0.0035828;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -135,6 +139,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (A1) {
       direction : "input";
       capacitance : 0.0038231;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -159,6 +164,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (A2) {
       direction : "input";
       capacitance : 0.0041059;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -183,6 +189,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (A3) {
       direction : "input";
       capacitance : 0.0049806;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -207,6 +214,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (A4) {
       direction : "input";
       capacitance : 0.0045968;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -231,6 +239,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (EN) {
       direction : "input";
       capacitance : 0.006632;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -255,6 +264,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (RN) {
       direction : "input";
       capacitance : 0.040656;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -272,6 +282,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     }
     pin (SO) {
       direction : "output";
+      max_capacitance : 0.05;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -361,20 +372,22 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 112e604d2bd27bca */
+  /* uts_dec5to32_dio: characterized from inputs 03dc58f5e4273da1 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.4447e+05;
+    cell_leakage_power : 1.4951e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
       capacitance : 0.019452;
+      max_transition : 0.4;
     }
     pin (SI) {
       direction : "input";
       capacitance : 0.0033667;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -399,6 +412,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (SE) {
       direction : "input";
       capacitance : 0.041069;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -423,6 +437,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       capacitance : 0.0035816;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -447,6 +462,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (A1) {
       direction : "input";
       capacitance : 0.003602;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -471,6 +487,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (A2) {
       direction : "input";
       capacitance : 0.0041031;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -495,6 +512,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (A3) {
       direction : "input";
       capacitance : 0.0047272;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -519,6 +537,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (A4) {
       direction : "input";
       capacitance : 0.0045969;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -543,6 +562,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (EN) {
       direction : "input";
       capacitance : 0.0054461;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -567,6 +587,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     pin (RN) {
       direction : "input";
       capacitance : 0.042151;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -584,6 +605,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     }
     pin (SO) {
       direction : "output";
+      max_capacitance : 0.05;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

@@ -49,20 +49,22 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 7b209a1fcf6604dd */
+  /* uts_dec5to32_conv: characterized from inputs 2a4f7caddfa12c03 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.3799e+05;
+    cell_leakage_power : 1.3343e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
       capacitance : 0.020631;
+      max_transition : 0.4;
     }
     pin (SI) {
       direction : "input";
       capacitance : 0.00311;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -87,6 +89,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (SE) {
       direction : "input";
       capacitance : 0.039095;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -111,6 +114,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       capacitance : 0.0031741;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -135,6 +139,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (A1) {
       direction : "input";
       capacitance : 0.0034145;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -159,6 +164,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (A2) {
       direction : "input";
       capacitance : 0.0036967;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -183,6 +189,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (A3) {
       direction : "input";
       capacitance : 0.0045752;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -207,6 +214,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (A4) {
       direction : "input";
       capacitance : 0.0041869;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -231,6 +239,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (EN) {
       direction : "input";
       capacitance : 0.0062263;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -255,6 +264,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (RN) {
       direction : "input";
       capacitance : 0.037715;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -272,6 +282,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     }
     pin (SO) {
       direction : "output";
+      max_capacitance : 0.05;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -361,20 +372,22 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 785b744f20d9d3cb */
+  /* uts_dec5to32_dio: characterized from inputs 77829286fa885632 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.8059e+05;
+    cell_leakage_power : 1.7527e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
       capacitance : 0.017955;
+      max_transition : 0.4;
     }
     pin (SI) {
       direction : "input";
       capacitance : 0.00311;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -399,6 +412,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (SE) {
       direction : "input";
       capacitance : 0.039671;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -423,6 +437,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       capacitance : 0.0031729;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -447,6 +462,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (A1) {
       direction : "input";
       capacitance : 0.0031936;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -471,6 +487,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (A2) {
       direction : "input";
       capacitance : 0.003694;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -495,6 +512,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (A3) {
       direction : "input";
       capacitance : 0.0043219;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -519,6 +537,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (A4) {
       direction : "input";
       capacitance : 0.0041871;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -543,6 +562,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (EN) {
       direction : "input";
       capacitance : 0.0050402;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -567,6 +587,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     pin (RN) {
       direction : "input";
       capacitance : 0.03922;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -584,6 +605,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     }
     pin (SO) {
       direction : "output";
+      max_capacitance : 0.05;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

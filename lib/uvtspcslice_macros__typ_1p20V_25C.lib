@@ -49,20 +49,22 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs e14b1024c651d65a */
+  /* uts_dec5to32_conv: characterized from inputs 88f90de919701be7 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 93614;
+    cell_leakage_power : 93849;
     pin (CLK) {
       direction : "input";
       clock : true;
       capacitance : 0.021348;
+      max_transition : 0.4;
     }
     pin (SI) {
       direction : "input";
       capacitance : 0.0032327;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -87,6 +89,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (SE) {
       direction : "input";
       capacitance : 0.040024;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -111,6 +114,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       capacitance : 0.0033362;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -135,6 +139,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (A1) {
       direction : "input";
       capacitance : 0.0035766;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -159,6 +164,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (A2) {
       direction : "input";
       capacitance : 0.003859;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -183,6 +189,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (A3) {
       direction : "input";
       capacitance : 0.0047365;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -207,6 +214,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (A4) {
       direction : "input";
       capacitance : 0.0043494;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -231,6 +239,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (EN) {
       direction : "input";
       capacitance : 0.0063877;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -255,6 +264,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (RN) {
       direction : "input";
       capacitance : 0.038872;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -272,6 +282,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     }
     pin (SO) {
       direction : "output";
+      max_capacitance : 0.05;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -361,20 +372,22 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 7127b49fee7c28ab */
+  /* uts_dec5to32_dio: characterized from inputs 3627a8e6c5cc5a02 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.4447e+05;
+    cell_leakage_power : 1.4544e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
       capacitance : 0.018671;
+      max_transition : 0.4;
     }
     pin (SI) {
       direction : "input";
       capacitance : 0.0032327;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -399,6 +412,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (SE) {
       direction : "input";
       capacitance : 0.0406;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -423,6 +437,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       capacitance : 0.0033351;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -447,6 +462,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (A1) {
       direction : "input";
       capacitance : 0.0033557;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -471,6 +487,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (A2) {
       direction : "input";
       capacitance : 0.0038563;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -495,6 +512,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (A3) {
       direction : "input";
       capacitance : 0.0044831;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -519,6 +537,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (A4) {
       direction : "input";
       capacitance : 0.0043496;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -543,6 +562,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (EN) {
       direction : "input";
       capacitance : 0.0052016;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -567,6 +587,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     pin (RN) {
       direction : "input";
       capacitance : 0.040376;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -584,6 +605,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     }
     pin (SO) {
       direction : "output";
+      max_capacitance : 0.05;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

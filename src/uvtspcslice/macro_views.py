@@ -246,18 +246,24 @@ def _char_job(args):
 def characterize_all(corners=("tt", "ss", "ff")) -> None:
     """Extract each macro and characterize it at every corner, in parallel."""
     import os
-    from concurrent.futures import ProcessPoolExecutor, as_completed
+    from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
     from .macro import macro_dir, write
     from .verify.extract import extract
     for ms in MACROS:
         gds, _ = write(ms)
         extract(gds, ms.name, macro_dir(ms) / "pex")
     jobs = [(ms.bits, ms.variant, c) for ms in MACROS for c in corners]
+    print(f"  {len(jobs)} (macro, corner) jobs on {min(len(jobs), cpus())} workers", flush=True)
     with ProcessPoolExecutor(max_workers=min(len(jobs), cpus())) as ex:
-        futs = [ex.submit(_char_job, j) for j in jobs]
-        for i, f in enumerate(as_completed(futs), 1):
-            n, c = f.result()
-            print(f"  [{i}/{len(jobs)}] characterized {n} at {c}", flush=True)
+        pending, n_done = {ex.submit(_char_job, j) for j in jobs}, 0
+        while pending:           # a line per finished job, and at least one a minute
+            done, pending = wait(pending, timeout=60, return_when=FIRST_COMPLETED)
+            for f in done:
+                n_done += 1
+                n, c = f.result()
+                print(f"  [{n_done}/{len(jobs)}] characterized {n} at {c}", flush=True)
+            if not done:
+                print(f"  ... {n_done}/{len(jobs)} done, {len(pending)} running", flush=True)
 
 
 def idle_leakage(ms: MacroSpec) -> float:

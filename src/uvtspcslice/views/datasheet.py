@@ -180,7 +180,7 @@ def page(spec: CellSpec) -> str:
     h = json.loads(_required(hold_path(spec.name)).read_text())
     tf = h["t_fail"]
     L += ["", "## Dynamic-node hold", "",
-          f"{HOLD_AT[0].upper() + HOLD_AT[1:]}, every input low, CLK held high after a "
+          f"The {HOLD_AT}, every input low, CLK held high after a "
           "precharge: leakage through the input branches discharges the dynamic node until "
           f"the latch flips {spec.outputs[0]}. "
           + (f"{spec.outputs[0]} stays low for {tf / 1000:.1f} us (DN {h['dn_after_period']:.3f} V one {PERIOD_NS} "
@@ -251,7 +251,7 @@ def ff_page(spec: CellSpec) -> list[str]:
     vals = [t for t in h["t_hold"].values() if t is not None]
     w = min(vals) if vals else None
     L += ["", "## Lowest clock frequency", "",
-          f"{HOLD_AT[0].upper() + HOLD_AT[1:]}: Q loaded to 0 and to 1, then the clock stopped "
+          f"The {HOLD_AT}: Q loaded to 0 and to 1, then the clock stopped "
           f"low and high; the time until Q first moves by {LEVEL_PCT} of VDD:", "",
           "| clock stopped | Q = 0 | Q = 1 |", "|---|---|---|"]
     for lv in ("0", "1"):

@@ -45,7 +45,7 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 
 ## Dynamic-node hold
 
-Slow corner (mos_ss, 1.08 V) at 110 C, every input low, CLK held high after a precharge: leakage through the input branches discharges the dynamic node until the latch flips X. X stays low for 53.8 us (DN 1.149 V one 2 ns period in), so CLK may stay high up to about 53.8 us: the cell works down to 9 kHz at 50 % duty.
+The ss corner (mos_ss, 1.08 V) at 110 C, every input low, CLK held high after a precharge: leakage through the input branches discharges the dynamic node until the latch flips X. X stays low for 53.8 us (DN 1.149 V one 2 ns period in), so CLK may stay high up to about 53.8 us: the cell works down to 9 kHz at 50 % duty.
 
 ## Against sg13g2_or2_1 (after extraction, one bench, tt)
 

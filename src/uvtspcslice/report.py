@@ -63,7 +63,7 @@ def _cell_text(rows: list[CheckRow], check: str, cell: str) -> str:
     for r in rows:
         if r.check == check and r.cell == cell:
             mark = "ok" if r.ok else "FAIL"
-            return f"{mark}: {r.detail}"
+            return f"{mark}: {r.detail}".replace("|", "\\|")     # a pipe would end the table cell
     return "-"
 
 
@@ -129,7 +129,7 @@ def write(specs: list[CellSpec], rows: list[CheckRow]) -> str:
     if extra:
         lines += ["", "| check | scope | result |", "|---|---|---|"]
         for r in extra:
-            lines.append(f"| {r.check} | {r.cell} | {'ok' if r.ok else 'FAIL'}: {r.detail} |")
+            lines.append(f"| {r.check} | {r.cell} | {'ok' if r.ok else 'FAIL'}: " + r.detail.replace("|", "\\|") + " |")
     for section in (comparison_lines(specs), ff_comparison_lines(specs), variant_leakage_lines(specs)):
         if section:                      # empty only when no cell of its kind was selected
             lines += [""] + section

@@ -165,7 +165,7 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on a reduced vector set at tt, ss and ff (the full set, ~5x longer, runs in `make bench`); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
 | `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
 | `make bench` | the full acceptance bench of both macros at tt and ss, the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch |
-| `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (15-25 min on 8 cores; too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs |
+| `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (about an hour on 8 cores; far too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs |
 | `make test` (spec) | every SDC and flow config under `flow/`, the SDC the code writes, the Liberty headers, operating conditions and limits, and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the code; planted copies (a period, a derate, an uncertainty, an input delay, a load, a corner temperature, an RC rule file, lib files swapped between corners) fail (tests/test_spec.py) | any value differs |
 | `make test` (unmet, parsers) | every row of reports/unmet.md names a bench that exists; no test is skipped or xfail (a session that skips fails); the parsers of the kit DRC lyrdb, the kit LVS log, OpenSTA logs and the router's report judge real outputs kept in tests/fixtures/ | as above |
 

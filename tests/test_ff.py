@@ -10,6 +10,7 @@ from uvtspcslice.build import atomic_write_gds, gds_path
 from uvtspcslice.library import get, select
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import spec
+from uvtspcslice.util import parallel
 from uvtspcslice.verify.extract import extract
 from uvtspcslice.verify.function_ff import check_ff
 from uvtspcslice.verify.lvs import run_lvs
@@ -23,25 +24,45 @@ def extracted(built):
     return {n: extract(gds_path(n), n) for n in FF}
 
 
+HOLD_CASES = [(spec("hold.corner"), float(spec("hold.temp_c"))), ("ff", CORNERS["ff"].temp)]
+
+
+def _function(name, corner, net):
+    return check_ff(get(name), net, corner)          # run folder build/func/<cell>/<corner>
+
+
+def _hold(name, corner, temp, net, run_dir):
+    return flop_hold(get(name), net, corner, temp, t_sim=spec("hold.flop_t_sim_ns"), run_dir=run_dir)
+
+
+@pytest.fixture(scope="module")
+def results(extracted, tmp_path_factory):
+    """Every flop's function bench at every corner and hold bench at each hold case, run
+    side by side (one process per CPU, each in its own run folder)."""
+    d = tmp_path_factory.mktemp("hold")
+    fj = [(n, c, extracted[n]) for n in FF for c in CORNERS]
+    hj = [(n, c, t, extracted[n], d / f"{n}_{c}") for n in FF for c, t in HOLD_CASES]
+    f = parallel(_function, fj)
+    h = parallel(_hold, hj)
+    return {**{("f", n, c): r for (n, c, _), r in zip(fj, f)},
+            **{("h", n, c): r for (n, c, *_), r in zip(hj, h)}}
+
+
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("name", FF)
-def test_flop_matches_model(extracted, name, corner):
-    r = check_ff(get(name), extracted[name], corner)
+def test_flop_matches_model(results, name, corner):
+    r = results[("f", name, corner)]
     assert r.compared >= spec("samples.ff_min"), r
     assert r.ok, r.mismatches[:5]
 
 
-HOLD_CASES = [(spec("hold.corner"), float(spec("hold.temp_c"))), ("ff", CORNERS["ff"].temp)]
-
-
 @pytest.mark.parametrize("corner,temp", HOLD_CASES)
 @pytest.mark.parametrize("name", FF)
-def test_flop_holds_with_the_clock_stopped(extracted, name, corner, temp, tmp_path):
+def test_flop_holds_with_the_clock_stopped(results, name, corner, temp):
     """Clock stopped low and high, Q = 0 and 1: Q must not move for spec hold.flop_t_sim_ns
     (100 clock phases at 500 MHz; the datasheet states the measured limit, microseconds),
     at the hold corner (ss, 110 C) and at ff."""
-    h = flop_hold(get(name), extracted[name], corner, temp, t_sim=spec("hold.flop_t_sim_ns"),
-                  run_dir=tmp_path)
+    h = results[("h", name, corner)]
     assert h.worst is None, f"{name}: Q moved after {h.t_hold} ns"
 
 

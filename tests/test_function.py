@@ -7,6 +7,7 @@ from uvtspcslice.build import gds_path
 from uvtspcslice.library import get, select
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import spec
+from uvtspcslice.util import parallel
 from uvtspcslice.verify.extract import extract
 from uvtspcslice.verify.function import check_clocked, check_comb
 from tests.cases import damage
@@ -20,10 +21,22 @@ def extracted(built):
     return {n: extract(gds_path(n), n) for n in LOGIC + COMB}
 
 
+def _check(name: str, corner: str, net):
+    fn = check_comb if get(name).kind == "comb" else check_clocked
+    return fn(get(name), net, corner)          # run folder build/func/<cell>/<corner>
+
+
+@pytest.fixture(scope="module")
+def results(extracted):
+    """Every (cell, corner) bench of this module, run side by side (one process per CPU)."""
+    jobs = [(n, c, extracted[n]) for n in LOGIC + COMB for c in CORNERS]
+    return dict(zip([(n, c) for n, c, _ in jobs], parallel(_check, jobs)))
+
+
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("name", LOGIC)
-def test_extracted_matches_model(extracted, name, corner):
-    r = check_clocked(get(name), extracted[name], corner)
+def test_extracted_matches_model(results, name, corner):
+    r = results[(name, corner)]
     pairs = (2 ** len(get(name).inputs)) ** 2          # every ordered pair of input vectors
     assert r.compared >= spec("samples.clocked_per_state") * pairs, r
     assert r.ok, r.mismatches[:5]
@@ -31,8 +44,8 @@ def test_extracted_matches_model(extracted, name, corner):
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("name", COMB)
-def test_extracted_static_cell_matches_model(extracted, name, corner):
-    r = check_comb(get(name), extracted[name], corner)
+def test_extracted_static_cell_matches_model(results, name, corner):
+    r = results[(name, corner)]
     assert r.compared >= spec("samples.comb_min"), r
     assert r.ok, r.mismatches[:5]
 

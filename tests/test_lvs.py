@@ -6,14 +6,21 @@ from uvtspcslice import NETLISTS
 from uvtspcslice.build import atomic_write_gds, gds_path
 from uvtspcslice.library import select
 from uvtspcslice.verify.lvs import check_cell, parse_verdict, run_lvs
+from uvtspcslice.util import parallel
 from tests.cases import damage
 
 DEVICE_CELLS = [s.name for s in select(None) if s.kind in ("logic", "comb", "domino", "ff", "tie")]
 
 
+@pytest.fixture(scope="module")
+def verdicts(built):
+    """Every cell's kit LVS, side by side (run folders build/lvs/<cell>)."""
+    return dict(zip(DEVICE_CELLS, parallel(check_cell, [(n,) for n in DEVICE_CELLS])))
+
+
 @pytest.mark.parametrize("name", DEVICE_CELLS)
-def test_lvs_matches_schematic(built, name):
-    r = check_cell(name)
+def test_lvs_matches_schematic(verdicts, name):
+    r = verdicts[name]
     assert r.match, f"{name}: {r.verdict} (log {r.log})"
 
 

@@ -14,7 +14,7 @@ from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import spec
 from uvtspcslice.verify import sta
 from uvtspcslice.verify.arc import check_arc
-from uvtspcslice.util import text_diff
+from uvtspcslice.util import parallel, text_diff
 from uvtspcslice.views import lef, liberty, verilog
 
 LOGIC = [s.name for s in select(None) if s.kind in ("logic", "domino", "ff")]
@@ -165,12 +165,23 @@ def _arc_for(name):
     return rnd.choice(["cell_rise", "cell_fall"]), rnd.randrange(1, 4), rnd.randrange(1, 4)
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
-@pytest.mark.parametrize("name", LOGIC + COMB)
-def test_one_arc_resimulated_within_10_percent(extracted_all, name, corner):
+def _arc(name, corner):
     key, i, j = _arc_for(name)
     net = BUILD / "pex" / name / f"{name}.pex.spice"
-    r = check_arc(get(name), net, corner, key, i, j, run_dir=BUILD / "arc" / name / corner)
+    return check_arc(get(name), net, corner, key, i, j, run_dir=BUILD / "arc" / name / corner)
+
+
+@pytest.fixture(scope="module")
+def arcs(extracted_all):
+    """The arc of every cell at every corner, re-simulated side by side."""
+    jobs = [(n, c) for n in LOGIC + COMB for c in CORNERS]
+    return dict(zip(jobs, parallel(_arc, jobs)))
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("name", LOGIC + COMB)
+def test_one_arc_resimulated_within_10_percent(arcs, name, corner):
+    r = arcs[(name, corner)]
     assert r.ok, f"{r.arc} at {r.slew} ns / {r.load} pF: table {r.table:.4f} sim {r.simulated:.4f}"
 
 

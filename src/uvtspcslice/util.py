@@ -60,3 +60,13 @@ def text_diff(a: str, b: str, most: int = 10) -> list[str]:
     if len(la) != len(lb):
         out.append(f"line count differs: {len(la)} vs {len(lb)}")
     return out or ["texts differ in line endings or trailing bytes"]
+
+
+def parallel(fn, jobs: list) -> list:
+    """fn(*job) for every job, one process per usable CPU (cpus()), results in job
+    order. Each job must use its own run folder."""
+    from concurrent.futures import ProcessPoolExecutor
+    if not jobs:
+        return []
+    with ProcessPoolExecutor(max_workers=max(1, min(cpus(), len(jobs)))) as ex:
+        return list(ex.map(fn, *zip(*jobs)))

@@ -31,7 +31,7 @@ png: $(SETUP)
 
 # every check with its negative tests
 test: setup
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=30 tests
 
 # one check each (positive run over the library)
 drc lvs sim dc xor: $(SETUP)

@@ -15,8 +15,10 @@ unselected word line shows at the rising edge, and idle leakage (clock stopped l
 after the vectors, mean supply current over the last third of 60 ns).
 
 `reduced=True` keeps the reset, eight sweep addresses, four enable cycles and the scan
-shift, and idles 10 ns (its leakage figure is then only indicative): the vector set CI
-runs, because the full set takes about 5 min a run on one core (`make bench` runs it).
+shift, idles 10 ns (its leakage figure is then only indicative) and lets ngspice step by
+up to 20 ps instead of 5 ps (spec [macro_bench]; the sampled logic values are the same,
+its delay and glitch figures are not the reported ones): the vector set CI runs, because
+the full set takes several minutes a run on one core (`make bench` runs it).
 """
 from __future__ import annotations
 
@@ -38,6 +40,8 @@ CLK_SLEW = ns("clocks.clock_transition_ns")    # clock edges
 PERIOD = ns("clocks.macro_period_ns")          # 500 MHz
 WL_LOAD = pf("loads.word_line_pf")     # the word line uts_wldrv_x2 is sized for (docs/drivers.md)
 SO_LOAD = pf("loads.so_pf")
+TSTEP_FULL, TSTEP_REDUCED = ns("macro_bench.tstep_full_ns"), ns("macro_bench.tstep_reduced_ns")
+IDLE_FULL, IDLE_REDUCED = ns("macro_bench.idle_full_ns"), ns("macro_bench.idle_reduced_ns")
 
 
 def vectors(ms: MacroSpec, reduced: bool = False) -> list[dict[str, int]]:
@@ -85,7 +89,7 @@ def _schedule(ms, vecs, P):
 
 
 def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Path,
-              period: float = PERIOD, idle: float = 60e-9):
+              period: float = PERIOD, idle: float = IDLE_FULL, tstep: float = TSTEP_FULL):
     c = CORNERS[corner_name]
     v = c.vdd
     P = period
@@ -115,7 +119,7 @@ def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Pat
     lines.append(f"Cso SO 0 {SO_LOAD}")
     sweep0, sweep1 = 2 * P, (2 + min(ms.words, len(vecs) - 2)) * P
     outs = ["CLK", "SO"] + [node[f"WL[{k}]"] for k in range(ms.words)]
-    lines += [f".tran 5p {t_end:.6g}", ".control", "run",
+    lines += [f".tran {tstep:.6g} {t_end:.6g}", ".control", "run",
               f"meas tran esw integ i(Vvdd) from={sweep0 + P:.6g} to={sweep1 + P:.6g}",
               f"meas tran ileak avg i(Vvdd) from={t_end - idle / 3:.6g} to={t_end:.6g}",
               "echo R $&esw $&ileak",
@@ -197,7 +201,8 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
     run_dir = run_dir or macro_dir(ms) / f"bench_{corner_name}{'_reduced' if reduced else ''}"
     netlist = netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"
     d, figs = spice_run(ms, netlist, corner_name, vecs, run_dir, P,
-                        idle=10e-9 if reduced else 60e-9)
+                        idle=IDLE_REDUCED if reduced else IDLE_FULL,
+                        tstep=TSTEP_REDUCED if reduced else TSTEP_FULL)
     md = model_run(ms, vecs, run_dir, model, P)
     v = CORNERS[corner_name].vdd
     t = d["time"]

@@ -20,15 +20,19 @@ It creates `.venv` (Python 3.11) from `setup/requirements.lock` (exact pins of
 PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout 0.30.12, numpy,
 pytest, and their dependencies), installs this package in it, runs `pip check`, and
 checks that the tools below are present, naming any that is missing. It installs the
-Debian package `python3.11-venv` only if the venv module is missing. `.ci/run` runs
-`make test`.
+Debian package `python3.11-venv` only if the venv module is missing. `.ci/run` (CI)
+sets HOME to an empty folder, prints `reports/unmet.md`, installs the Debian packages
+the project uses itself (make, git, Tcl/Tk 8.6 for Python's tkinter, which evaluates the
+SDC files) with apt-get, and runs `make test`.
 
-Time of `make test` (200 tests; `scripts/bench_test_time.py`, reports/bench*.md):
+Time of `.ci/run` from a fresh clone with an empty HOME (358 tests; it prints the 30
+slowest): 2062 s (34.4 min; pytest 2021 s) on 2 cores (`taskset -c 0,1` of this 8-core
+VM, while a `make` ran on the other six). Per-stage times: `make benchmark`
+(`scripts/bench_test_time.py`, reports/bench*.md).
 
-| machine | from a fresh clone (builds, extracts, characterizes the sample) | build/ already made |
-|---|---|---|
-| 2 cores (`taskset -c 0,1`, of this 8-core VM) | 1831 s (30.5 min) | 1574 s |
-| 8 cores (this VM) | 1481 s (24.7 min) | - |
+A fresh clone's `make` (characterizes every cell and macro at every corner, runs the
+side-by-side benches, draws the pictures) took 98 min on 6 cores and left `lib/` and
+`docs/` byte-equal to the committed ones.
 
 All packages named in the developers' guide are served by PyPI; no substitute was
 needed.

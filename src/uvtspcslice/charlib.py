@@ -5,11 +5,10 @@ Results are kept in build/char/<cell>/<corner>.json; the Liberty writer reads th
 from __future__ import annotations
 
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from . import BUILD
-from .util import cpus
+from .util import pool_progress
 from .build import build_cell, gds_path
 from .characterize import Char, characterize, characterize_comb, characterize_domino, static_leakage
 from .library import CellSpec, get, select
@@ -106,26 +105,10 @@ def run(specs: list[CellSpec] | None = None, corners=("tt", "ss", "ff"), jobs: i
         build_cell(get(n))
         extract(gds_path(n), n)
     work.sort(key=lambda w: -_cost(w[0]))
-    jobs = jobs or cpus()
-    times = {}
-    workers = min(jobs, len(work))
-    print(f"  {len(work)} (cell, corner) jobs on {workers} workers, longest first", flush=True)
-    t0 = time.time()
-    with ProcessPoolExecutor(max_workers=workers) as ex:
-        futs = {ex.submit(_job, n, c): (n, c) for n, c in work}
-        pending = set(futs)
-        while pending:
-            # a progress line at least every minute (the wait bounds only the printing)
-            done, pending = wait(pending, timeout=60, return_when=FIRST_COMPLETED)
-            for f in done:
-                name, corner, dt = f.result()
-                times[(name, corner)] = dt
-                print(f"  [{len(times)}/{len(work)}] characterized {name} at {corner} "
-                      + (f"in {dt:.0f} s" if dt else "(unchanged inputs: stored result)"), flush=True)
-            if not done:
-                print(f"  ... {len(times)}/{len(work)} done after {time.time() - t0:.0f} s; "
-                      f"{len(pending)} running or queued", flush=True)
-    return times
+    print("  (cell, corner) characterizations, longest first", flush=True)
+    res = pool_progress(_job, work, lambda r: f"characterized {r[0]} at {r[1]} "
+                        + (f"in {r[2]:.0f} s" if r[2] else "(unchanged inputs: stored result)"), jobs)
+    return {(name, corner): dt for name, corner, dt in res}
 
 
 def stored_hash(name: str, corner: str) -> str:

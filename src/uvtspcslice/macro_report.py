@@ -13,13 +13,12 @@ import time
 from pathlib import Path
 
 from . import REPORTS
-from .util import cpus
 from . import slice as S
 from .benches import macro_bench
 from .macro import MacroSpec, build, macro_dir, write
 from .macro_model import verilog
 from .macro_views import MACROS
-from .util import atomic_write
+from .util import atomic_write, pool_progress
 from .verify.drc import run_drc
 from .verify.extract import extract
 from .verify.lvs import run_lvs
@@ -36,8 +35,6 @@ def _bench_job(args):
 def run_all(corners=("tt", "ss"), reduced: bool = False) -> dict:
     """DRC, LVS and extraction of each macro, then every (macro, corner) acceptance bench
     in parallel."""
-    import os
-    from concurrent.futures import ProcessPoolExecutor, as_completed
     out = {}
     for ms in MACROS:
         gds, sp = write(ms)
@@ -52,13 +49,10 @@ def run_all(corners=("tt", "ss"), reduced: bool = False) -> dict:
                         "drc": len(drc.items), "lvs": lvs.verdict, "bench": {}}
     jobs = [(ms.bits, ms.variant, c, reduced) for ms in MACROS for c in corners]
     print(f"== acceptance benches ({'reduced' if reduced else 'full'} vectors): {len(jobs)} runs", flush=True)
-    with ProcessPoolExecutor(max_workers=min(len(jobs), cpus())) as ex:
-        futs = [ex.submit(_bench_job, j) for j in jobs]
-        for i, f in enumerate(as_completed(futs), 1):
-            name, c, r = f.result()
-            out[name]["bench"][c] = r
-            print(f"   [{i}/{len(jobs)}] {name} {c}: {r['compared'] - len(r['mismatches'])}/{r['compared']} "
-                  "samples match", flush=True)
+    for name, c, r in pool_progress(_bench_job, [(j,) for j in jobs],
+                                    lambda x: f"{x[0]} {x[1]}: {x[2]['compared'] - len(x[2]['mismatches'])}"
+                                              f"/{x[2]['compared']} samples match"):
+        out[name]["bench"][c] = r
     for name in out:
         out[name]["bench"] = dict(sorted(out[name]["bench"].items(), key=lambda kv: ("tt", "ss", "ff").index(kv[0])))
     (REPORTS.parent / "build" / "macro").mkdir(parents=True, exist_ok=True)

@@ -87,20 +87,8 @@ def run_compare_all(specs: list[CellSpec]) -> None:
     """run_compare for every cell, one worker per usable CPU (each cell in its own run
     folders, build/compare/<cell>/ and build/hold/<cell>/), with a line per finished
     cell and at least one a minute."""
-    import time
-    from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
-    from ..util import cpus
-    t0 = time.time()
-    with ProcessPoolExecutor(max_workers=max(1, min(cpus(), len(specs)))) as ex:
-        pending = {ex.submit(_compare_job, s.name) for s in specs}
-        done_n = 0
-        while pending:
-            done, pending = wait(pending, timeout=60, return_when=FIRST_COMPLETED)
-            for f in done:
-                done_n += 1
-                print(f"  [{done_n}/{len(specs)}] compared {f.result()} with its kit peer", flush=True)
-            if not done:
-                print(f"  ... {done_n}/{len(specs)} after {time.time() - t0:.0f} s", flush=True)
+    from ..util import pool_progress
+    pool_progress(_compare_job, [(s.name,) for s in specs], lambda n: f"compared {n} with its kit peer")
 
 
 def load_compare(name: str, corner: str) -> Comparison:

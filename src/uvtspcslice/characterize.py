@@ -40,13 +40,21 @@ GLITCH = float(spec("characterization.glitch_frac"))  # hold: a wrong output sta
 HELD = float(spec("characterization.held_frac"))  # a held output keeps 80 % of its level (clock
                                                   # feedthrough pulls a held X about 0.15 V at ff)
 ROUNDS = int(spec("characterization.bisection_rounds"))  # bisection rounds (window 2 ns -> 4 ps)
+# measurement thresholds (spec [thresholds], the Liberty headers state the same)
+DELAY_FRAC = float(spec("thresholds.delay_pct")) / 100       # delays between 50 % points
+SLEW_LO = float(spec("thresholds.slew_lower_pct")) / 100     # transitions from 20 % ...
+SLEW_HI = float(spec("thresholds.slew_upper_pct")) / 100     # ... to 80 % of VDD
+RAMP_SPAN = (float(spec("thresholds.slew_upper_pct")) - float(spec("thresholds.slew_lower_pct"))) / 100
+PUSHOUT_FLOOR = float(spec("characterization.pushout_floor_ns"))  # ns
+CLK_EDGE = float(spec("clocks.clock_transition_ns"))  # clock edge of the input-arc benches (20-80 %, ns)
 TSTEP = float(spec("characterization.tstep_ns"))  # ngspice tran step (ns): the largest internal step
 DSTEP = float(spec("characterization.dstep_ns"))  # ... in the delay/transition benches
 
 
 def ramp(slew_ns: float) -> float:
-    """0-100 % ramp time (ns) of a linear source whose 20-80 % time is slew_ns."""
-    return slew_ns / 0.6
+    """0-100 % ramp time (ns) of a linear source whose slew_lower-slew_upper time
+    (20-80 %) is slew_ns."""
+    return slew_ns / RAMP_SPAN
 
 
 def period(clk_slew: float) -> float:
@@ -191,12 +199,12 @@ def _delay_bench(spec, netlist, corner) -> Bench:
                               else [(0, assign[p] * v), (1, assign[p] * v)])
                 t1, t2, t3, t5 = edges[1], edges[2], edges[3], edges[5]
                 w = lambda k: (edges[k] - 3 * T / 8, edges[k] + 5 * T / 8)
-                m = [f"meas tran xr when v({out})={v/2} rise=1 td={t1 - T/4:.6g}n",
-                     f"meas tran xf when v({out})={v/2} fall=1 td={t2 - T/4:.6g}n",
-                     f"meas tran r2 when v({out})={0.2*v} rise=1 td={t1 - T/4:.6g}n",
-                     f"meas tran r8 when v({out})={0.8*v} rise=1 td={t1 - T/4:.6g}n",
-                     f"meas tran f8 when v({out})={0.8*v} fall=1 td={t2 - T/4:.6g}n",
-                     f"meas tran f2 when v({out})={0.2*v} fall=1 td={t2 - T/4:.6g}n"]
+                m = [f"meas tran xr when v({out})={DELAY_FRAC * v} rise=1 td={t1 - T/4:.6g}n",
+                     f"meas tran xf when v({out})={DELAY_FRAC * v} fall=1 td={t2 - T/4:.6g}n",
+                     f"meas tran r2 when v({out})={SLEW_LO * v} rise=1 td={t1 - T/4:.6g}n",
+                     f"meas tran r8 when v({out})={SLEW_HI * v} rise=1 td={t1 - T/4:.6g}n",
+                     f"meas tran f8 when v({out})={SLEW_HI * v} fall=1 td={t2 - T/4:.6g}n",
+                     f"meas tran f2 when v({out})={SLEW_LO * v} fall=1 td={t2 - T/4:.6g}n"]
                 names = ["xr", "xf", "r2", "r8", "f2", "f8"]
                 for k, tag in ((1, "er"), (2, "ef"), (3, "e0"), (5, "e1")):
                     a, z = w(k)
@@ -312,11 +320,11 @@ def _constraint_case(spec, corner, lit, kind, ds, cs, off, b: Bench, tag: str):
             [(0, assign[p] * v), (1, assign[p] * v)]
     m, names = [], []
     if kind in ("setup_rise", "hold_fall"):
-        m.append(f"meas tran tx when v({out})={v/2} rise=1 td={t1 - T/4:.6g}n")
+        m.append(f"meas tran tx when v({out})={DELAY_FRAC * v} rise=1 td={t1 - T/4:.6g}n")
         m.append(f"meas tran xe find v({out}) at={t2 - T/8:.6g}n")
         names = ["tx", "xe"]
     elif kind == "setup_fall":
-        m.append(f"meas tran tx when v({out})={v/2} fall=1 td={t1 - T/4:.6g}n")
+        m.append(f"meas tran tx when v({out})={DELAY_FRAC * v} fall=1 td={t1 - T/4:.6g}n")
         m.append(f"meas tran xe find v({out}) at={t2 - T/8:.6g}n")
         names = ["tx", "xe"]
     else:                            # hold_rise: X must stay low until the next edge
@@ -327,9 +335,10 @@ def _constraint_case(spec, corner, lit, kind, ds, cs, off, b: Bench, tag: str):
 
 
 def pushout_limit(ref: float) -> float:
-    """Largest CLK->X delay (ns) still counted as 'not pushed out': 10 % over the
-    reference, at least 5 ps (with a slow clock edge the reference can be ~0 or <0)."""
-    return ref + max((PUSHOUT - 1) * abs(ref), 0.005)
+    """Largest CLK->X delay (ns) still counted as 'not pushed out': PUSHOUT (10 %)
+    over the reference, at least PUSHOUT_FLOOR (5 ps: with a slow clock edge the
+    reference can be ~0 or <0)."""
+    return ref + max((PUSHOUT - 1) * abs(ref), PUSHOUT_FLOOR)
 
 
 def _passes(kind, r, edges, ref, v) -> bool:
@@ -550,14 +559,14 @@ def characterize_comb(spec: CellSpec, netlist: Path, corner_name: str, run_dir: 
             t_r, t_f = T / 2, 3 * T / 2          # input rises, falls (50 % points)
             src = {pin: [(0, 0), (t_r - r / 2, 0), (t_r + r / 2, v), (t_f - r / 2, v), (t_f + r / 2, 0)]}
             oe_r, oe_f = ("fall", "rise") if inv else ("rise", "fall")
-            m = [f"meas tran tr when v({pin})={v/2} rise=1",
-                 f"meas tran tf when v({pin})={v/2} fall=1",
-                 f"meas tran o1 when v({out})={v/2} {oe_r}=1 td={t_r - r:.6g}n",
-                 f"meas tran o2 when v({out})={v/2} {oe_f}=1 td={t_f - r:.6g}n",
-                 f"meas tran a1 when v({out})={0.2*v} {oe_r}=1 td={t_r - r:.6g}n",
-                 f"meas tran b1 when v({out})={0.8*v} {oe_r}=1 td={t_r - r:.6g}n",
-                 f"meas tran a2 when v({out})={0.2*v} {oe_f}=1 td={t_f - r:.6g}n",
-                 f"meas tran b2 when v({out})={0.8*v} {oe_f}=1 td={t_f - r:.6g}n",
+            m = [f"meas tran tr when v({pin})={DELAY_FRAC * v} rise=1",
+                 f"meas tran tf when v({pin})={DELAY_FRAC * v} fall=1",
+                 f"meas tran o1 when v({out})={DELAY_FRAC * v} {oe_r}=1 td={t_r - r:.6g}n",
+                 f"meas tran o2 when v({out})={DELAY_FRAC * v} {oe_f}=1 td={t_f - r:.6g}n",
+                 f"meas tran a1 when v({out})={SLEW_LO * v} {oe_r}=1 td={t_r - r:.6g}n",
+                 f"meas tran b1 when v({out})={SLEW_HI * v} {oe_r}=1 td={t_r - r:.6g}n",
+                 f"meas tran a2 when v({out})={SLEW_LO * v} {oe_f}=1 td={t_f - r:.6g}n",
+                 f"meas tran b2 when v({out})={SLEW_HI * v} {oe_f}=1 td={t_f - r:.6g}n",
                  f"meas tran e1 integ i(Vvdd) from={t_r - T/4:.6g}n to={t_r + T/2 - T/8:.6g}n",
                  f"meas tran e2 integ i(Vvdd) from={t_f - T/4:.6g}n to={t_f + T/2 - T/8:.6g}n"]
             names = ["tr", "tf", "o1", "o2", "a1", "b1", "a2", "b2", "e1", "e2"]
@@ -640,12 +649,12 @@ def characterize_domino(spec: CellSpec, netlist: Path, corner_name: str, run_dir
             src = {spec.clock: [(0, 0), (t_r - r / 2, 0), (t_r + r / 2, v), (t_f - r / 2, v), (t_f + r / 2, 0)]}
             for p in ins:
                 src[p] = [(0, v), (1, v)]
-            m = [f"meas tran x1 when v({out})={v/2} rise=1 td={t_r - r:.6g}n",
-                 f"meas tran x2 when v({out})={v/2} fall=1 td={t_f - r:.6g}n",
-                 f"meas tran a1 when v({out})={0.2*v} rise=1 td={t_r - r:.6g}n",
-                 f"meas tran b1 when v({out})={0.8*v} rise=1 td={t_r - r:.6g}n",
-                 f"meas tran a2 when v({out})={0.8*v} fall=1 td={t_f - r:.6g}n",
-                 f"meas tran b2 when v({out})={0.2*v} fall=1 td={t_f - r:.6g}n",
+            m = [f"meas tran x1 when v({out})={DELAY_FRAC * v} rise=1 td={t_r - r:.6g}n",
+                 f"meas tran x2 when v({out})={DELAY_FRAC * v} fall=1 td={t_f - r:.6g}n",
+                 f"meas tran a1 when v({out})={SLEW_LO * v} rise=1 td={t_r - r:.6g}n",
+                 f"meas tran b1 when v({out})={SLEW_HI * v} rise=1 td={t_r - r:.6g}n",
+                 f"meas tran a2 when v({out})={SLEW_HI * v} fall=1 td={t_f - r:.6g}n",
+                 f"meas tran b2 when v({out})={SLEW_LO * v} fall=1 td={t_f - r:.6g}n",
                  f"meas tran e1 integ i(Vvdd) from={t_r - T/8:.6g}n to={t_f - T/8:.6g}n",
                  f"meas tran e2 integ i(Vvdd) from={t_f - T/8:.6g}n to={t_f + T/2:.6g}n"]
             # (tstop off the PWL grid: ngspice stalled exactly at t_f + T/2 once)
@@ -654,13 +663,13 @@ def characterize_domino(spec: CellSpec, netlist: Path, corner_name: str, run_dir
             # input arcs: CLK high from early on, the input rises late in evaluation
             for k, p in enumerate(ins):
                 t_c, t_in = 0.5, T / 2
-                src = {spec.clock: [(0, 0), (t_c, 0), (t_c + 0.05, v)]}
+                src = {spec.clock: [(0, 0), (t_c, 0), (t_c + ramp(CLK_EDGE), v)]}
                 for q in ins:
                     src[q] = [(0, v), (1, v)] if q != p else \
                         [(0, 0), (t_in - r / 2, 0), (t_in + r / 2, v)]
-                m = [f"meas tran x1 when v({out})={v/2} rise=1 td={t_in - r:.6g}n",
-                     f"meas tran a1 when v({out})={0.2*v} rise=1 td={t_in - r:.6g}n",
-                     f"meas tran b1 when v({out})={0.8*v} rise=1 td={t_in - r:.6g}n",
+                m = [f"meas tran x1 when v({out})={DELAY_FRAC * v} rise=1 td={t_in - r:.6g}n",
+                     f"meas tran a1 when v({out})={SLEW_LO * v} rise=1 td={t_in - r:.6g}n",
+                     f"meas tran b1 when v({out})={SLEW_HI * v} rise=1 td={t_in - r:.6g}n",
                      f"meas tran e1 integ i(Vvdd) from={t_in - T/8:.6g}n to={t_in + T/2:.6g}n"]
                 b.add(f"i{k}_{i}_{j}", src, {out: cl}, t_in + T / 2 + 0.011, m, ["x1", "a1", "b1", "e1"],
                       step=DSTEP)

@@ -25,8 +25,9 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterize import (CLOAD, CSLEWS, DSLEW, DSTEP, GLITCH, HELD, LOADS, ROUNDS, SLEWS,
-                           Bench, Char, clock_wave, data_wave, pushout_limit, ramp)
+from .characterize import (CLOAD, CSLEWS, DELAY_FRAC, DSLEW, DSTEP, GLITCH, HELD, LOADS, ROUNDS,
+                           SLEW_HI, SLEW_LO, SLEWS, Bench, Char, clock_wave, data_wave, pushout_limit,
+                           ramp)
 from .library import CellSpec
 from .logic import evaluate, sensitize
 from .sim import CORNERS, Corner
@@ -118,12 +119,12 @@ def _delay_bench(spec: CellSpec, netlist: Path, corner: Corner) -> Bench:
             src[p] = data_wave(ch, DSLEW, v, 0)
             t1, t2 = edges[1], edges[2]
             w = lambda k: (edges[k] - 3 * T / 8, edges[k] + 5 * T / 8)
-            m = [f"meas tran xr when v(Q)={v/2} rise=1 td={t1 - T/4:.6g}n",
-                 f"meas tran xf when v(Q)={v/2} fall=1 td={t2 - T/4:.6g}n",
-                 f"meas tran r2 when v(Q)={0.2*v} rise=1 td={t1 - T/4:.6g}n",
-                 f"meas tran r8 when v(Q)={0.8*v} rise=1 td={t1 - T/4:.6g}n",
-                 f"meas tran f8 when v(Q)={0.8*v} fall=1 td={t2 - T/4:.6g}n",
-                 f"meas tran f2 when v(Q)={0.2*v} fall=1 td={t2 - T/4:.6g}n"]
+            m = [f"meas tran xr when v(Q)={DELAY_FRAC * v} rise=1 td={t1 - T/4:.6g}n",
+                 f"meas tran xf when v(Q)={DELAY_FRAC * v} fall=1 td={t2 - T/4:.6g}n",
+                 f"meas tran r2 when v(Q)={SLEW_LO * v} rise=1 td={t1 - T/4:.6g}n",
+                 f"meas tran r8 when v(Q)={SLEW_HI * v} rise=1 td={t1 - T/4:.6g}n",
+                 f"meas tran f8 when v(Q)={SLEW_HI * v} fall=1 td={t2 - T/4:.6g}n",
+                 f"meas tran f2 when v(Q)={SLEW_LO * v} fall=1 td={t2 - T/4:.6g}n"]
             names = ["xr", "xf", "r2", "r8", "f2", "f8"]
             for k, tag in ((1, "er"), (2, "ef"), (3, "e0"), (5, "e1")):
                 a, z = w(k)
@@ -202,7 +203,7 @@ def _case(spec, corner, item, ds, cs, off, b: Bench, tag: str):
         t_change = t1 - off if kind == "setup" else t1 + off
         src[pin] = data_wave([(t0 + T / 4, 1 - pv_new), (t_change, pv_new)], ds, v, load[pin])
         if kind == "setup":
-            m.append(f"meas tran tx when v(Q)={v/2} {'rise' if target else 'fall'}=1 td={t1 - T/4:.6g}n")
+            m.append(f"meas tran tx when v(Q)={DELAY_FRAC * v} {'rise' if target else 'fall'}=1 td={t1 - T/4:.6g}n")
             m.append(f"meas tran xe find v(Q) at={t2 - T/8:.6g}n")
             names = ["tx", "xe"]
         else:
@@ -224,7 +225,7 @@ def _case(spec, corner, item, ds, cs, off, b: Bench, tag: str):
         t_rel = t1 - off if kind == "recovery" else t1 + off
         src[pin] = data_wave([(t_rel, 1 - act)], ds, v, act)
         if kind == "recovery":                   # released early: the edge loads !forced
-            m.append(f"meas tran tx when v(Q)={v/2} {'rise' if forced == 0 else 'fall'}=1 td={t1 - T/4:.6g}n")
+            m.append(f"meas tran tx when v(Q)={DELAY_FRAC * v} {'rise' if forced == 0 else 'fall'}=1 td={t1 - T/4:.6g}n")
             m.append(f"meas tran xe find v(Q) at={t2 - T/8:.6g}n")
             names = ["tx", "xe"]
         else:                                    # released late: Q stays forced to t2
@@ -247,10 +248,10 @@ def _item_ok(spec, item, r, edges, ref, v) -> bool:
         up = item[4] == "rise" if kind == "setup" else is_clear
         return xe > HELD * v if up else xe < (1 - HELD) * v
     (xm,) = r
-    # not captured: Q never crosses mid-rail up to the next edge (a TSPC flop's held Q
+    # not captured: Q never crosses the delay threshold (mid-rail) up to the next edge (a TSPC flop's held Q
     # dips at every edge by up to about 10 % of VDD at the fast corner, which is not a flip)
     old_high = item[4] == "fall" if kind == "hold" else not is_clear
-    return xm > 0.5 * v if old_high else xm < 0.5 * v
+    return xm > DELAY_FRAC * v if old_high else xm < DELAY_FRAC * v
 
 
 def items(spec: CellSpec) -> list[tuple]:
@@ -365,10 +366,10 @@ def measure_async(spec, netlist, corner, run_dir, ch: Char) -> None:
                 ta = e0 + T                      # CLK low since e0 + T/2
                 src[pin] = [(0, (1 - act) * v), (ta - r / 2, (1 - act) * v), (ta + r / 2, act * v)]
                 edge = "fall" if forced == 0 else "rise"
-                m = [f"meas tran tp when v({pin})={v/2} {'fall' if act == 0 else 'rise'}=1",
-                     f"meas tran tq when v(Q)={v/2} {edge}=1 td={ta - r:.6g}n",
-                     f"meas tran a when v(Q)={0.2*v if edge == 'rise' else 0.8*v} {edge}=1 td={ta - r:.6g}n",
-                     f"meas tran z when v(Q)={0.8*v if edge == 'rise' else 0.2*v} {edge}=1 td={ta - r:.6g}n"]
+                m = [f"meas tran tp when v({pin})={DELAY_FRAC * v} {'fall' if act == 0 else 'rise'}=1",
+                     f"meas tran tq when v(Q)={DELAY_FRAC * v} {edge}=1 td={ta - r:.6g}n",
+                     f"meas tran a when v(Q)={SLEW_LO * v if edge == 'rise' else SLEW_HI * v} {edge}=1 td={ta - r:.6g}n",
+                     f"meas tran z when v(Q)={SLEW_HI * v if edge == 'rise' else SLEW_LO * v} {edge}=1 td={ta - r:.6g}n"]
                 b.add(f"{pin}_{i}_{j}", src, {"Q": cl}, ta + T / 2 + 4 * cl * 10, m, ["tp", "tq", "a", "z"],
                       step=DSTEP)
     res = b.run(run_dir, "async")
@@ -469,7 +470,7 @@ def measure_leakage(spec, netlist, corner, run_dir, ch: Char) -> None:
             res[t[1]] = (float(t[2]), float(t[3]))
     for n, (clk, vals, q) in enumerate(sts):
         i, vq = res[f"l{n}"]
-        if (vq > v / 2) != bool(q):
+        if (vq > DELAY_FRAC * v) != bool(q):
             raise RuntimeError(f"{spec.name} {corner.name}: leakage state {n} holds Q={vq:.2f} V, "
                                f"not {q} (see {run_dir}/leakage.log)")
         terms = [("CLK" if clk else "!CLK")] + [(p if vals[p] else f"!{p}") for p in spec.inputs]

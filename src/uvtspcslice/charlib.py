@@ -24,7 +24,8 @@ def spec_values(corner: str) -> str:
     criteria, the constraint load, the limits the Liberty states and the corner (the
     run settings are in sim.toolchain_digest)."""
     from .spec import spec
-    keys = ("characterization", "limits", "loads.constraint_pf", f"corners.{corner}")
+    keys = ("characterization", "limits", "loads.constraint_pf", "thresholds", "liberty",
+            "clocks.clock_transition_ns", f"corners.{corner}")
     return repr([(k, spec(k)) for k in keys])
 
 

@@ -6,7 +6,7 @@ Measured on the extracted macro (one ngspice process per kind, like the cells):
     RN/SE/EN set, then the address changes every cycle;
   * the clock insertion delay from the CLK pin to the register's clock net CLKR (a
     labelled net inside the macro), at each CLK slew;
-  * pin capacitances (charge over a 50 ps edge), and the idle leakage (from the
+  * pin capacitances (charge over one data edge of the spec's input transition), and the idle leakage (from the
     acceptance bench).
 Derived, and stated so in the Liberty's comments and docs/macro.md: the setup, hold,
 recovery and removal of the input pins are the register flop's own (its Liberty tables at
@@ -20,7 +20,7 @@ import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from .characterize import Bench, ramp
+from .characterize import DELAY_FRAC, SLEW_HI, SLEW_LO, Bench, ramp
 from .library import get
 from .macro import MacroSpec, macro_dir, ports
 from .netlist import subckt_ports
@@ -32,6 +32,8 @@ MLOADS = [float(x) for x in spec("macro_characterization.loads_pf")]   # word-li
 P = float(spec("clocks.macro_period_ns"))                             # ns
 WL_LOAD = float(spec("loads.word_line_pf"))                           # pF
 SO_LOAD = float(spec("loads.so_pf"))                                  # pF
+DEDGE = ramp(float(spec("clocks.input_transition_ns")))               # 0-100 % of a data edge (ns)
+IDLE_NS = float(spec("macro_characterization.idle_ns"))              # idle span after the clock stops
 
 
 @dataclass
@@ -92,14 +94,14 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
         ck = [(0, 0)]
         for e in edges:
             ck += [(e - r / 2, 0), (e + r / 2, v), (e + P / 2 - r / 2, v), (e + P / 2 + r / 2, 0)]
-        rn = [(0, 0), (edges[1] - P / 4, 0), (edges[1] - P / 4 + 0.05, v)]
+        rn = [(0, 0), (edges[1] - P / 4, 0), (edges[1] - P / 4 + DEDGE, v)]
         en = [(0, v), (1, v)]
         addr = {}
         for k in range(ms.bits):
             va, vb = (a >> k) & 1, (b >> k) & 1
-            addr[f"A{k}"] = [(0, va * v), (edges[2] - P / 4, va * v), (edges[2] - P / 4 + 0.05, vb * v)]
+            addr[f"A{k}"] = [(0, va * v), (edges[2] - P / 4, va * v), (edges[2] - P / 4 + DEDGE, vb * v)]
         # EN toggles low at edge 3 so SO (= the EN bit) falls one edge later
-        en = [(0, v), (edges[3] - P / 4, v), (edges[3] - P / 4 + 0.05, 0)]
+        en = [(0, v), (edges[3] - P / 4, v), (edges[3] - P / 4 + DEDGE, 0)]
         for j, cl in enumerate(MLOADS):
             c = [f"alter @VCLK[pwl] = [ {_pwl(ck)} ]", f"alter @VRN[pwl] = [ {_pwl(rn)} ]",
                  f"alter @VEN[pwl] = [ {_pwl(en)} ]", "alter @VSE[pwl] = [ 0n 0 1n 0 ]",
@@ -109,19 +111,19 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
             # WL[a] rises after edge 2 (register took a at edge 1), falls after edge 3
             t2, t3 = edges[2], edges[3]
             c += ["tran 5p 12n",
-                  f"meas tran tr when v(WL_{a})={v/2} rise=1 td={t2 - 0.2:.6g}n",
-                  f"meas tran tf when v(WL_{a})={v/2} fall=1 td={t3 - 0.2:.6g}n",
-                  f"meas tran r2 when v(WL_{a})={0.2*v} rise=1 td={t2 - 0.2:.6g}n",
-                  f"meas tran r8 when v(WL_{a})={0.8*v} rise=1 td={t2 - 0.2:.6g}n",
-                  f"meas tran f8 when v(WL_{a})={0.8*v} fall=1 td={t3 - 0.2:.6g}n",
-                  f"meas tran f2 when v(WL_{a})={0.2*v} fall=1 td={t3 - 0.2:.6g}n",
-                  f"meas tran sr when v(SO)={v/2} rise=1 td={edges[1] - 0.2:.6g}n",
-                  f"meas tran sf when v(SO)={v/2} fall=1 td={edges[3] - 0.2:.6g}n",
-                  f"meas tran ci when v(Xdut.CLKR)={v/2} rise=1 td={edges[4] - 0.2:.6g}n",
-                  f"meas tran s2r when v(SO)={0.2*v} rise=1 td={edges[1] - 0.2:.6g}n",
-                  f"meas tran s8r when v(SO)={0.8*v} rise=1 td={edges[1] - 0.2:.6g}n",
-                  f"meas tran s8f when v(SO)={0.8*v} fall=1 td={edges[3] - 0.2:.6g}n",
-                  f"meas tran s2f when v(SO)={0.2*v} fall=1 td={edges[3] - 0.2:.6g}n",
+                  f"meas tran tr when v(WL_{a})={DELAY_FRAC * v} rise=1 td={t2 - 0.2:.6g}n",
+                  f"meas tran tf when v(WL_{a})={DELAY_FRAC * v} fall=1 td={t3 - 0.2:.6g}n",
+                  f"meas tran r2 when v(WL_{a})={SLEW_LO * v} rise=1 td={t2 - 0.2:.6g}n",
+                  f"meas tran r8 when v(WL_{a})={SLEW_HI * v} rise=1 td={t2 - 0.2:.6g}n",
+                  f"meas tran f8 when v(WL_{a})={SLEW_HI * v} fall=1 td={t3 - 0.2:.6g}n",
+                  f"meas tran f2 when v(WL_{a})={SLEW_LO * v} fall=1 td={t3 - 0.2:.6g}n",
+                  f"meas tran sr when v(SO)={DELAY_FRAC * v} rise=1 td={edges[1] - 0.2:.6g}n",
+                  f"meas tran sf when v(SO)={DELAY_FRAC * v} fall=1 td={edges[3] - 0.2:.6g}n",
+                  f"meas tran ci when v(Xdut.CLKR)={DELAY_FRAC * v} rise=1 td={edges[4] - 0.2:.6g}n",
+                  f"meas tran s2r when v(SO)={SLEW_LO * v} rise=1 td={edges[1] - 0.2:.6g}n",
+                  f"meas tran s8r when v(SO)={SLEW_HI * v} rise=1 td={edges[1] - 0.2:.6g}n",
+                  f"meas tran s8f when v(SO)={SLEW_HI * v} fall=1 td={edges[3] - 0.2:.6g}n",
+                  f"meas tran s2f when v(SO)={SLEW_LO * v} fall=1 td={edges[3] - 0.2:.6g}n",
                   f"echo R m{i}_{j} $&tr $&tf $&r2 $&r8 $&f8 $&f2 $&sr $&sf $&ci $&s2r $&s8r $&s8f $&s2f",
                   "destroy all"]
             cases += c
@@ -153,12 +155,12 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
             ch.so["rise_transition"][i][j] = (s8r - s2r) * 1e9
             ch.so["fall_transition"][i][j] = (s2f - s8f) * 1e9
             ch.insertion[i] = ci * 1e9 - edges[4]
-    # pin capacitances: charge from each input's source over a 50 ps edge
+    # pin capacitances: charge from each input's source over one data edge
     cases = []
     ins = ["CLK", "SI", "SE", "RN"] + ms.flops()
     for p in ins:
         c = [f"alter @V{q}[pwl] = [ 0n 0 1n 0 ]" for q in ins if q != p]
-        c += [f"alter @V{p}[pwl] = [ 0n 0 2n 0 {2 + ramp(0.05):.6g}n {v} ]", "tran 5p 3n",
+        c += [f"alter @V{p}[pwl] = [ 0n 0 2n 0 {2 + DEDGE:.6g}n {v} ]", "tran 5p 3n",
               f"meas tran q integ i(V{p}) from=1.9n to=3n", f"echo R c_{p} $&q", "destroy all"]
         cases += c
     run_deck(_deck(ms, netlist, corner, cases), run_dir, "caps", meas_may_fail=True)
@@ -171,7 +173,6 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
     return ch
 
 
-IDLE_NS = 60.0          # idle span after the clock stops; leakage = mean over its last third
 
 
 def measure_leakage(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> float:

@@ -119,24 +119,29 @@ def lef(macros: list[MacroSpec]) -> str:
 
 def input_hash(ms: MacroSpec, corner: str, netlist: Path | None = None) -> str:
     """What a macro's timing model depends on: its extracted netlist, the
-    characterization code, this writer, the netlist reader, the toolchain (ngspice,
-    models, deck header), the spec values it reads and the corner (as
-    charlib.input_hash for the cells)."""
+    characterization code (macro_char.py and the characterize.py it builds on: its
+    Bench, ramp and thresholds), this writer, the cell Liberty writer whose header
+    lines it shares, the Liberty reader (the register flop's constraints), the netlist
+    reader, the toolchain (ngspice, models, deck header), the spec values it reads,
+    the corner, and the register flop's characterization hash (as charlib.input_hash
+    for the cells)."""
     import hashlib
-    from . import macro_char, netlist as netlist_mod
+    from . import characterize, macro_char, netlist as netlist_mod
     from .macro import macro_dir
+    from .views import liberty as liberty_mod, libparse
     from .sim import CORNERS, toolchain_digest
     from .spec import spec
     h = hashlib.sha256()
     from .verify.extract import digest_text
     h.update(digest_text(netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"))
-    for mod in (macro_char, netlist_mod):
+    for mod in (macro_char, characterize, netlist_mod, liberty_mod, libparse):
         h.update(Path(mod.__file__).read_bytes())
     h.update(Path(__file__).read_bytes())
     h.update(repr(CORNERS[corner]).encode())
     keys = ("macro_characterization", "clocks.macro_period_ns", "clocks.clock_transition_ns",
             "loads.word_line_pf", "loads.so_pf", "limits.max_capacitance_macro_wl_pf",
-            "macro_limits", "characterization.liberty_digits", f"corners.{corner}")
+            "macro_limits", "characterization.liberty_digits", "clocks.input_transition_ns",
+            "thresholds", "liberty", f"corners.{corner}")
     h.update(repr([(k, spec(k)) for k in keys]).encode())
     h.update(toolchain_digest().encode())
     # the input constraints are the register flop's (its committed Liberty block)
@@ -151,7 +156,7 @@ def liberty_text(corner: str, chars: list) -> str:
     from .macro_char import MLOADS, MSLEWS
     from .sim import CORNERS
     from .spec import spec
-    from .views.liberty import fmt
+    from .views.liberty import fmt, operating_lines, threshold_lines
     c = CORNERS[corner]
     name = f"uvtspcslice_macros_{c.liberty}"
     idx = lambda v: '"' + ", ".join(fmt(x) for x in v) + '"'
@@ -172,14 +177,7 @@ def liberty_text(corner: str, chars: list) -> str:
          "   shifted by the clock insertion delay measured on the extracted macro. */",
          f"library ({name}) {{", "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);",
          '  current_unit : "1uA";', '  leakage_power_unit : "1pW";', '  time_unit : "1ns";',
-         '  voltage_unit : "1V";', "  input_threshold_pct_fall : 50;", "  input_threshold_pct_rise : 50;",
-         "  output_threshold_pct_fall : 50;", "  output_threshold_pct_rise : 50;",
-         "  slew_derate_from_library : 1;", "  slew_lower_threshold_pct_fall : 20;",
-         "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_fall : 80;",
-         "  slew_upper_threshold_pct_rise : 80;", "  nom_process : 1;",
-         f"  nom_temperature : {fmt(c.temp)};", f"  nom_voltage : {fmt(c.vdd)};",
-         f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {fmt(c.temp)};",
-         f"    voltage : {fmt(c.vdd)};", "  }", f"  default_operating_conditions : {name};",
+         '  voltage_unit : "1V";', *threshold_lines(), *operating_lines(name, c.temp, c.vdd),
          "  lu_table_template (MDELAY) {", "    variable_1 : input_net_transition;",
          "    variable_2 : total_output_net_capacitance;", f"    index_1 ({idx(MSLEWS)});",
          f"    index_2 ({idx(MLOADS)});", "  }"]

@@ -24,12 +24,14 @@ from ..library import CellSpec
 from ..logic import evaluate
 from ..netlist import precharge_node, subckt_ports
 from ..sim import CORNERS, Corner, header, pulse, read_wrdata, run_deck
-from ..spec import leak_temps, ns, pf
+from ..spec import leak_temps, ns, pf, spec
 
 SLEW = ns("clocks.input_transition_ns")
 CLK_SLEW = ns("clocks.clock_transition_ns")
 from ..verify.extract import extract
 from ..verify.function import Schedule, all_pairs_vectors
+
+HALF = float(spec("thresholds.delay_pct")) / 100     # delays between 50 % points (spec [thresholds])
 
 # kit compositions for our multi-output tiles: (name, {instance: (kit cell, connections)})
 # a 2-to-4 predecoder from kit cells: YNi = OR2 of the address literals, as ours
@@ -91,7 +93,7 @@ def transient_comb(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: 
             ea, ek = (float(x) for x in line.split()[1:3])
     d = read_wrdata(run_dir / "wave.txt", ["a", "ya", "yk"])
     t = d["time"]
-    half = v / 2
+    half = HALF * v
     edges = sorted(_crossings(t, d["a"], half, True) + _crossings(t, d["a"], half, False))
 
     def mean_delay(out, rising):
@@ -247,7 +249,7 @@ def transient(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corne
     d = read_wrdata(run_dir / "wave.txt", ["clk"] + [f"{o}_A" for o in outs] +
                     [f"{o}_K" for o in kouts] + list(spec.inputs))
     t = d["time"]
-    half = v / 2
+    half = HALF * v
     clk_r = _crossings(t, d["clk"], half, True)
     data_edges = sorted(sum((_crossings(t, d[p], half, r) for p in spec.inputs for r in (True, False)), []))
 

@@ -25,7 +25,7 @@ from ..library import CellSpec
 from ..netlist import subckt_ports
 from ..sim import CORNERS, Corner, header, pulse, pwl, read_wrdata, run_deck
 from ..spec import ns
-from .kit_compare import CLK_SLEW, LOAD, SLEW, _crossings, kit_area, kit_netlist
+from .kit_compare import CLK_SLEW, HALF, LOAD, SLEW, _crossings, kit_area, kit_netlist
 
 PEER = "sg13g2_dfrbp_1"
 PEER_SPEC = CellSpec(PEER, 0, None, "ff", ("CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VSS"),
@@ -103,11 +103,11 @@ def transient(spec: CellSpec, ours: Path, kitnet: Path, corner: Corner, run_dir:
             ea, ek = (float(x) for x in line.split()[1:3])
     d = read_wrdata(run_dir / "wave.txt", ["clk", "qa", "qk"])
     t = d["time"]
-    clk_r = _crossings(t, d["clk"], v / 2, True)
+    clk_r = _crossings(t, d["clk"], HALF * v, True)
 
     def c2q(q):
         ds = []
-        for x in _crossings(t, d[q], v / 2, True) + _crossings(t, d[q], v / 2, False):
+        for x in _crossings(t, d[q], HALF * v, True) + _crossings(t, d[q], HALF * v, False):
             prev = [e for e in clk_r if e <= x]
             if prev and x > t0:
                 ds.append(x - prev[-1])

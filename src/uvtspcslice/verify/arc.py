@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 from .. import BUILD
-from ..characterize import ramp
 from ..library import CellSpec
 from ..netlist import subckt_ports
 from ..sim import CORNERS, header, pwl, read_wrdata, run_deck
@@ -17,6 +16,15 @@ from ..spec import spec
 from ..views.liberty import lib_path, read_table
 
 TOL = float(spec("tolerances.arc_vs_table_frac"))
+# the Liberty's measurement thresholds (spec [thresholds]), read here on their own
+HALF = float(spec("thresholds.delay_pct")) / 100
+SPAN = (float(spec("thresholds.slew_upper_pct")) - float(spec("thresholds.slew_lower_pct"))) / 100
+DATA_SLEW = float(spec("clocks.input_transition_ns"))     # the data edge (20-80 %, ns)
+
+
+def edge(slew: float) -> float:
+    """0-100 % time (ns) of a linear edge whose slew_lower-slew_upper time is slew."""
+    return slew / SPAN
 
 
 @dataclass
@@ -46,12 +54,12 @@ def _cross(t, y, level, rising, after):
     return None
 
 
-def simulate_clk_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float, load: float,
-                        run_dir: Path) -> dict[str, float]:
-    """CLK->X rise and fall delays (ns) at one CLK slew (ns) and load (pF)."""
+def clk_to_out_deck(spec: CellSpec, netlist: Path, corner: str, slew: float,
+                    load: float) -> tuple[str, list[float], float]:
+    """The CLK->X bench: the deck, the CLK rising edges (ns) and the period (ns)."""
     c = CORNERS[corner]
     v = c.vdd
-    r = ramp(slew)
+    r = edge(slew)
     T = 4.0 + 4 * r
     edges = [T / 2 + k * T for k in range(3)]
     clk_t, clk_v = [0.0], [0.0]
@@ -63,7 +71,8 @@ def simulate_clk_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float,
         from ..characterize_ff import delay_pin, inactive
         a, _, assign = delay_pin(spec)
         others = {**inactive(spec), **assign}
-    dt = [0.0, edges[1] - T / 4, edges[1] - T / 4 + 0.05, edges[2] - T / 4, edges[2] - T / 4 + 0.05]
+    de = edge(DATA_SLEW)
+    dt = [0.0, edges[1] - T / 4, edges[1] - T / 4 + de, edges[2] - T / 4, edges[2] - T / 4 + de]
     dv = [0, 0, v, v, 0]
     ports = subckt_ports(netlist.read_text(), spec.name)
     lines = [f"* arc check {spec.name} {c.label}", header(c), f".include {netlist.resolve()}",
@@ -76,10 +85,17 @@ def simulate_clk_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float,
     lines += [f"Xdut {' '.join(ports)} {spec.name}", f"Cl {out} 0 {load}p",
               f".tran 1p {(edges[2] + T / 2) * 1e-9:.6g}", ".control", "run",
               f"wrdata arc.txt v({spec.clock}) v({out})", ".endc", ".end"]
-    run_deck("\n".join(lines) + "\n", run_dir, "arc")
+    return "\n".join(lines) + "\n", edges, T
+
+
+def simulate_clk_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float, load: float,
+                        run_dir: Path) -> dict[str, float]:
+    """CLK->X rise and fall delays (ns) at one CLK slew (ns) and load (pF)."""
+    deck, edges, T = clk_to_out_deck(spec, netlist, corner, slew, load)
+    run_deck(deck, run_dir, "arc")
     d = read_wrdata(run_dir / "arc.txt", ["clk", "x"])
     t = d["time"] * 1e9
-    half = v / 2
+    half = HALF * CORNERS[corner].vdd
     res = {}
     for key, k, rising in (("cell_rise", 1, True), ("cell_fall", 2, False)):
         tc = _cross(t, d["clk"], half, True, edges[k] - T / 4)
@@ -93,7 +109,7 @@ def simulate_in_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float, 
     """A static cell: input A ramps up then down; delays (ns) of the output edges."""
     c = CORNERS[corner]
     v = c.vdd
-    r = ramp(slew)
+    r = edge(slew)
     T = 4.0 + 4 * r + 20 * load
     a = spec.inputs[0]
     ports = subckt_ports(netlist.read_text(), spec.name)
@@ -108,7 +124,7 @@ def simulate_in_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float, 
     run_deck("\n".join(lines) + "\n", run_dir, "arc")
     d = read_wrdata(run_dir / "arc.txt", ["a", "y"])
     t = d["time"] * 1e9
-    half = v / 2
+    half = HALF * v
     ta_r = _cross(t, d["a"], half, True, 0)
     ta_f = _cross(t, d["a"], half, False, T)
     inv = spec.logic.replace("(", "").startswith("!")
@@ -124,7 +140,7 @@ def simulate_domino(spec: CellSpec, netlist: Path, corner: str, slew: float, loa
     """Domino: inputs high, one CLK pulse; X follows CLK up and down."""
     c = CORNERS[corner]
     v = c.vdd
-    r = ramp(slew)
+    r = edge(slew)
     T = 4.0 + 4 * r + 20 * load
     ports = subckt_ports(netlist.read_text(), spec.name)
     out = spec.outputs[0]
@@ -139,7 +155,7 @@ def simulate_domino(spec: CellSpec, netlist: Path, corner: str, slew: float, loa
     run_deck("\n".join(lines) + "\n", run_dir, "arc")
     d = read_wrdata(run_dir / "arc.txt", ["c", "y"])
     t = d["time"] * 1e9
-    half = v / 2
+    half = HALF * v
     tc_r, tc_f = _cross(t, d["c"], half, True, 0), _cross(t, d["c"], half, False, T / 2)
     return {"cell_rise": _cross(t, d["y"], half, True, T / 4) - tc_r,
             "cell_fall": _cross(t, d["y"], half, False, 3 * T / 4) - tc_f}

@@ -49,6 +49,26 @@ def _table(name: str, template: str, tab, i1=None, i2=None, ind: str = "        
     return out
 
 
+def threshold_lines() -> list[str]:
+    """The measurement thresholds every table was measured at (spec [thresholds]) and
+    the nominal process (spec [liberty]), as Liberty header attributes."""
+    d, lo, hi = (int(_spec(f"thresholds.{k}")) for k in ("delay_pct", "slew_lower_pct", "slew_upper_pct"))
+    return [f"  input_threshold_pct_fall : {d};", f"  input_threshold_pct_rise : {d};",
+            f"  output_threshold_pct_fall : {d};", f"  output_threshold_pct_rise : {d};",
+            "  slew_derate_from_library : 1;",
+            f"  slew_lower_threshold_pct_fall : {lo};", f"  slew_lower_threshold_pct_rise : {lo};",
+            f"  slew_upper_threshold_pct_fall : {hi};", f"  slew_upper_threshold_pct_rise : {hi};",
+            f"  nom_process : {fmt(float(_spec('liberty.nom_process')))};"]
+
+
+def operating_lines(name: str, temp: float, vdd: float) -> list[str]:
+    """nom_temperature/nom_voltage and the one operating condition of a corner."""
+    return [f"  nom_temperature : {fmt(temp)};", f"  nom_voltage : {fmt(vdd)};",
+            f"  operating_conditions ({name}) {{",
+            f"    process : {fmt(float(_spec('liberty.nom_process')))};", f"    temperature : {fmt(temp)};",
+            f"    voltage : {fmt(vdd)};", "  }", f"  default_operating_conditions : {name};"]
+
+
 def lib_name(corner: str) -> str:
     return f"uvtspcslice_{CORNERS[corner].liberty}"
 
@@ -76,21 +96,8 @@ def header(corner: str) -> list[str]:
         "  default_input_pin_cap : 0.002;",
         "  default_output_pin_cap : 0;",
         f"  default_max_transition : {fmt(MAX_TRAN_IN)};",
-        "  input_threshold_pct_fall : 50;",
-        "  input_threshold_pct_rise : 50;",
-        "  output_threshold_pct_fall : 50;",
-        "  output_threshold_pct_rise : 50;",
-        "  slew_derate_from_library : 1;",
-        "  slew_lower_threshold_pct_fall : 20;",
-        "  slew_lower_threshold_pct_rise : 20;",
-        "  slew_upper_threshold_pct_fall : 80;",
-        "  slew_upper_threshold_pct_rise : 80;",
-        "  nom_process : 1;",
-        f"  nom_temperature : {fmt(c.temp)};",
-        f"  nom_voltage : {fmt(c.vdd)};",
-        f"  operating_conditions ({lib_name(corner)}) {{",
-        f"    process : 1;", f"    temperature : {fmt(c.temp)};", f"    voltage : {fmt(c.vdd)};", "  }",
-        f"  default_operating_conditions : {lib_name(corner)};",
+        *threshold_lines(),
+        *operating_lines(lib_name(corner), c.temp, c.vdd),
         f"  lu_table_template (DELAY_{n}x{n}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",

@@ -241,8 +241,11 @@ def _char_job(args):
     return ms.name, corner
 
 
-def characterize_all(corners=("tt", "ss", "ff")) -> None:
-    """Extract each macro and characterize it at every corner, in parallel."""
+def characterize_all(corners: tuple[str, ...] | None = None) -> None:
+    """Extract each macro and characterize it at every corner of the spec (or the
+    given ones), in parallel."""
+    from .sim import CORNERS
+    corners = tuple(corners or CORNERS)
     import os
     from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
     from .macro import macro_dir, write
@@ -272,14 +275,16 @@ def idle_leakage(ms: MacroSpec) -> float:
     return json.loads(f.read_text())["leakage"] if f.exists() else float("nan")
 
 
-def write_views(corners=("tt", "ss", "ff")) -> list[Path]:
+def write_views(corners: tuple[str, ...] | None = None) -> list[Path]:
     """lib/uvtspcslice_macros.lef, lib/uvtspcslice_macros.v and
-    lib/uvtspcslice_macros__<corner>.lib from the stored characterization."""
+    lib/uvtspcslice_macros__<corner>.lib (every spec corner) from the stored
+    characterization."""
     from . import LIB
     from .macro_char import MacroChar, char_path
     from .macro_model import verilog
     from .sim import CORNERS
     from .util import atomic_write
+    corners = tuple(corners or CORNERS)
     out = [atomic_write(LIB / "uvtspcslice_macros.lef", lef(MACROS))]
     chars = {c: [(ms, MacroChar.load(char_path(ms, c)), _leak(ms, c)) for ms in MACROS] for c in corners}
     for c in corners:

@@ -50,7 +50,8 @@ def input_hash(name: str, corner: str, netlist: Path | None = None) -> str:
         from . import characterize_ff
         h.update(Path(characterize_ff.__file__).read_bytes())
         h.update(repr((spec.next_state, spec.clear, spec.preset)).encode())
-    h.update(repr((spec.kind, spec.pins, spec.clock, spec.logic, spec.functions)).encode())
+    h.update(repr((spec.kind, spec.pins, spec.clock, spec.logic, spec.functions,
+                   spec.inputs, spec.outputs, spec.funcs, liberty_mod.area(spec))).encode())
     h.update(repr(CORNERS[corner]).encode())
     h.update(spec_values(corner).encode())
     h.update(toolchain_digest().encode())

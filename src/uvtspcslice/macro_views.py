@@ -147,7 +147,15 @@ def input_hash(ms: MacroSpec, corner: str, netlist: Path | None = None) -> str:
     # the input constraints are the register flop's (its committed Liberty block)
     from .views.liberty import lib_path, recorded_hashes
     ff = f"uts_sdffr_{ms.variant}_x1"
-    h.update(recorded_hashes(lib_path(corner).read_text()).get(ff, "").encode())
+    text = lib_path(corner).read_text()
+    h.update(recorded_hashes(text).get(ff, "").encode())
+    # ... and the flop's block itself (derive_constraints reads its tables), comments left out
+    start = text.find(f"  cell ({ff}) {{")
+    end = text.find("\n  cell (", start + 1)
+    block = text[start:end if end > 0 else len(text)] if start >= 0 else ""
+    h.update("\n".join(l for l in block.splitlines() if not l.strip().startswith("/*")).encode())
+    # the macro's own description: its spec, register bits and ports (pins of the Liberty)
+    h.update(repr((ms, ms.flops(), ports(ms))).encode())
     return h.hexdigest()[:16]
 
 

@@ -124,7 +124,8 @@ def toolchain_digest() -> str:
         h = hashlib.sha256()
         proc = subprocess.run([pdk.tool("ngspice"), "-v"], capture_output=True, text=True,
                               env=pdk.tool_env())
-        ver = [l for l in proc.stdout.splitlines() if "ngspice-" in l]
+        # the version and the build (its solver: "Compiled with KLU ...")
+        ver = [l for l in proc.stdout.splitlines() if "ngspice-" in l or "Compiled with" in l]
         h.update(("\n".join(ver) or proc.stdout).encode())
         models = pdk.models_lib().parent
         for f in sorted(models.glob("*.lib")) + sorted((models.parent / "osdi").glob("*.osdi")):

@@ -83,11 +83,29 @@ def _compare_job(name: str) -> str:
     return name
 
 
+def _kit_flop_job(corner: str) -> str:
+    from ..benches.kit_compare_ff import kit_figures
+    kit_figures(corner)
+    return corner
+
+
 def run_compare_all(specs: list[CellSpec]) -> None:
     """run_compare for every cell, one worker per usable CPU (each cell in its own run
     folders, build/compare/<cell>/ and build/hold/<cell>/), with a line per finished
-    cell and at least one a minute."""
+    cell and at least one a minute. What several cells share is made first, once: the
+    kit peers' extracted netlists (one Magic run folder each), then the kit flop's
+    figures at each corner (build/compare/sg13g2_dfrbp_1/<corner>/), so that no two
+    workers write the same folder."""
+    from ..benches.kit_compare import kit_netlist, kit_peer
+    from ..benches.kit_compare_ff import PEER
+    from ..sim import CORNERS
     from ..util import pool_progress
+    flops = any(s.kind == "ff" for s in specs)
+    peers = sorted({kit_peer(s) for s in specs if s.kind in ("logic", "comb", "domino")} | ({PEER} if flops else set()))
+    for peer in peers:
+        kit_netlist(peer)
+    if flops:
+        pool_progress(_kit_flop_job, [(c,) for c in CORNERS], lambda c: f"measured {PEER} at {c}")
     pool_progress(_compare_job, [(s.name,) for s in specs], lambda n: f"compared {n} with its kit peer")
 
 

@@ -2,6 +2,8 @@
 junction areas and perimeters, and every node's capacitance (cthresh 0)."""
 from __future__ import annotations
 
+import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -16,12 +18,15 @@ def extract(gds: Path, top: str, out_dir: Path | None = None) -> Path:
     """Return the path of <top>.pex.spice (subckt <top>, X devices, C parasitics)."""
     # find the tools first: a missing tool or kit must not cost the previous result
     magic, rc, env = pdk.tool("magic"), pdk.magicrc(), pdk.tool_env()
-    out_dir = (out_dir or BUILD / "pex" / top).resolve()
-    out_dir.mkdir(parents=True, exist_ok=True)
-    final = out_dir / f"{top}.pex.spice"
-    out = out_dir / f"{top}.pex.spice.tmp"     # renamed to final once complete
-    if out.exists():
-        out.unlink()
+    final_dir = (out_dir or BUILD / "pex" / top).resolve()
+    final = final_dir / f"{top}.pex.spice"
+    # Magic runs in a folder of this process's own (two workers may extract the same
+    # cell, e.g. a kit peer several benches share); the netlist replaces the final one
+    # in one step once complete
+    out_dir = final_dir / f"run-{os.getpid()}"
+    shutil.rmtree(out_dir, ignore_errors=True)
+    out_dir.mkdir(parents=True)
+    out = out_dir / f"{top}.pex.spice.tmp"
     script = out_dir / "extract.tcl"
     script.write_text(
         f"gds read {Path(gds).resolve()}\n"
@@ -35,12 +40,19 @@ def extract(gds: Path, top: str, out_dir: Path | None = None) -> Path:
         "quit -noprompt\n")
     cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)]
     proc = subprocess.run(cmd, env=env, capture_output=True, text=True, cwd=out_dir)
+    log = final_dir / "magic.log"
     (out_dir / "magic.log").write_text(proc.stdout + proc.stderr)
     if not out.exists() or f".subckt {top}" not in out.read_text():
+        os.replace(out_dir / "magic.log", log)
         raise ExtractionError(f"Magic extraction of {top} failed (exit {proc.returncode}); "
-                              f"see {out_dir / 'magic.log'}")
-    final.write_text(canonical(out.read_text()))
-    out.unlink()
+                              f"see {log}")
+    tmp = final_dir / f"{top}.pex.spice.{os.getpid()}"
+    tmp.write_text(canonical(out.read_text()))
+    os.replace(tmp, final)
+    os.replace(out_dir / "magic.log", log)
+    for ext in out_dir.glob("*.ext"):
+        os.replace(ext, final_dir / ext.name)
+    shutil.rmtree(out_dir, ignore_errors=True)
     return final
 
 

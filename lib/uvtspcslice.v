@@ -173,8 +173,8 @@ module uts_and2_conv_x1 (CLK, A, B, X);
   assign X = q;
   specify
     (CLK => X) = (0.1050, 0.1204);
-    (A => X) = (0.0953, 0.0953);
-    (B => X) = (0.0953, 0.0953);
+    (A => X) = (0.0949, 0.0949);
+    (B => X) = (0.0949, 0.0949);
   endspecify
 endmodule
 `endcelldefine
@@ -190,8 +190,8 @@ module uts_and2_dio_x1 (CLK, A, B, X);
   assign X = q;
   specify
     (CLK => X) = (0.1363, 0.1266);
-    (A => X) = (0.1110, 0.1110);
-    (B => X) = (0.1110, 0.1110);
+    (A => X) = (0.1105, 0.1105);
+    (B => X) = (0.1105, 0.1105);
   endspecify
 endmodule
 `endcelldefine

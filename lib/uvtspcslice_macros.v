@@ -70,7 +70,7 @@ module uts_dec5to32_conv (CLK, SI, SE, RN, A0, A1, A2, A3, A4, EN, SO, WL);
   assign WL = ~x;
   specify
     (posedge CLK => (WL +: 1'b1)) = (0.4025, 0.4080);
-    (posedge CLK => (SO +: 1'b1)) = (0.5314, 0.5314);
+    (posedge CLK => (SO +: 1'b1)) = (0.5307, 0.5307);
     $setuphold(posedge CLK, SI, 0.0489, 0.1890, notifier);
     $setuphold(posedge CLK, SE, 0.0489, 0.1890, notifier);
     $setuphold(posedge CLK, A0, 0.0489, 0.1890, notifier);
@@ -152,7 +152,7 @@ module uts_dec5to32_dio (CLK, SI, SE, RN, A0, A1, A2, A3, A4, EN, SO, WL);
   assign WL = ~x;
   specify
     (posedge CLK => (WL +: 1'b1)) = (0.4399, 0.4755);
-    (posedge CLK => (SO +: 1'b1)) = (0.4893, 0.4893);
+    (posedge CLK => (SO +: 1'b1)) = (0.4886, 0.4886);
     $setuphold(posedge CLK, SI, 0.0620, 0.2040, notifier);
     $setuphold(posedge CLK, SE, 0.0620, 0.2040, notifier);
     $setuphold(posedge CLK, A0, 0.0620, 0.2040, notifier);

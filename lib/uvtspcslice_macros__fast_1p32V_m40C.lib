@@ -49,7 +49,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 818ccb325c95db48 */
+  /* uts_dec5to32_conv: characterized from inputs 44eeb7ae71e50c41 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -291,36 +291,36 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.32155, 0.36064, 0.42379", \
-            "0.36359, 0.40268, 0.46584", \
-            "0.42475, 0.46383, 0.52699" \
+            "0.32101, 0.36011, 0.42324", \
+            "0.36306, 0.40215, 0.4653", \
+            "0.42423, 0.46329, 0.52645" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.13778, 0.19448, 0.28467", \
-            "0.13779, 0.19448, 0.28467", \
-            "0.1378, 0.19449, 0.28485" \
+            "0.13775, 0.19447, 0.28467", \
+            "0.13775, 0.19447, 0.28467", \
+            "0.13777, 0.19448, 0.28484" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.28408, 0.31357, 0.35987", \
-            "0.32617, 0.35565, 0.40191", \
-            "0.38758, 0.41705, 0.46329" \
+            "0.28406, 0.31355, 0.35985", \
+            "0.32615, 0.35563, 0.4019", \
+            "0.38757, 0.41704, 0.46328" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.09755, 0.13584, 0.1991", \
-            "0.09754, 0.13582, 0.1991", \
-            "0.09748, 0.13582, 0.1991" \
+            "0.09755, 0.13584, 0.19911", \
+            "0.09755, 0.13583, 0.1991", \
+            "0.09749, 0.13583, 0.19909" \
           );
         }
       }
@@ -346,8 +346,8 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.02973, 0.04652, 0.07662", \
-            "0.02973, 0.04651, 0.07663", \
+            "0.02972, 0.04652, 0.07662", \
+            "0.02973, 0.04652, 0.07663", \
             "0.02961, 0.04655, 0.07666" \
           );
         }
@@ -372,7 +372,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 03dc58f5e4273da1 */
+  /* uts_dec5to32_dio: characterized from inputs 5ab95754e09a4e43 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
@@ -614,34 +614,34 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29503, 0.33383, 0.39781", \
-            "0.33715, 0.37595, 0.43994", \
-            "0.39868, 0.43747, 0.50146" \
+            "0.29453, 0.33329, 0.39726", \
+            "0.33665, 0.37542, 0.4394", \
+            "0.39818, 0.43693, 0.50092" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.1289, 0.18805, 0.28059", \
-            "0.12889, 0.18805, 0.28061", \
-            "0.12893, 0.18805, 0.2806" \
+            "0.12887, 0.18801, 0.28059", \
+            "0.12886, 0.18801, 0.28059", \
+            "0.1289, 0.18802, 0.28059" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29458, 0.32325, 0.369", \
-            "0.33679, 0.36546, 0.4112", \
-            "0.39867, 0.42731, 0.47305" \
+            "0.29454, 0.32322, 0.36897", \
+            "0.33676, 0.36543, 0.41118", \
+            "0.39864, 0.42729, 0.47302" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.09086, 0.12925, 0.19438", \
+            "0.09087, 0.12926, 0.19439", \
             "0.09083, 0.12925, 0.19439", \
             "0.09086, 0.12922, 0.19438" \
           );
@@ -662,7 +662,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           values ( \
             "0.24426, 0.26412, 0.29058", \
             "0.28641, 0.30627, 0.33273", \
-            "0.34814, 0.36802, 0.39449" \
+            "0.34814, 0.36802, 0.3945" \
           );
         }
         rise_transition (MDELAY) {
@@ -671,7 +671,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           values ( \
             "0.0396, 0.05683, 0.08584", \
             "0.03959, 0.05686, 0.08588", \
-            "0.03964, 0.05689, 0.08592" \
+            "0.03964, 0.05688, 0.08591" \
           );
         }
         cell_fall (MDELAY) {
@@ -688,7 +688,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_2 ("0.01, 0.025, 0.05");
           values ( \
             "0.02507, 0.0386, 0.06222", \
-            "0.02504, 0.03863, 0.06221", \
+            "0.02504, 0.03863, 0.06222", \
             "0.02507, 0.03863, 0.06221" \
           );
         }

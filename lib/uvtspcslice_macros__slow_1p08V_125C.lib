@@ -49,7 +49,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 2a4f7caddfa12c03 */
+  /* uts_dec5to32_conv: characterized from inputs a525281384337891 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -291,36 +291,36 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.75714, 0.85286, 1.0124", \
-            "0.81155, 0.9082, 1.0663", \
-            "0.91916, 1.0155, 1.1719" \
+            "0.75594, 0.85165, 1.0111", \
+            "0.80949, 0.90607, 1.0641", \
+            "0.92157, 1.0179, 1.1744" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.31795, 0.46395, 0.6728", \
-            "0.32246, 0.46385, 0.67178", \
-            "0.32068, 0.46247, 0.67008" \
+            "0.31786, 0.46386, 0.673", \
+            "0.32225, 0.4637, 0.67214", \
+            "0.32087, 0.46266, 0.6696" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.67248, 0.74585, 0.8622", \
-            "0.72311, 0.79645, 0.91208", \
-            "0.82848, 0.90152, 1.0173" \
+            "0.67241, 0.74578, 0.86213", \
+            "0.72305, 0.79639, 0.91202", \
+            "0.82844, 0.90147, 1.0173" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.22827, 0.32039, 0.47114", \
-            "0.22825, 0.31828, 0.47133", \
-            "0.22703, 0.31874, 0.47237" \
+            "0.22828, 0.32039, 0.47115", \
+            "0.22826, 0.31829, 0.47134", \
+            "0.22703, 0.31875, 0.47237" \
           );
         }
       }
@@ -337,42 +337,42 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.51021, 0.54883, 0.60638", \
-            "0.56065, 0.59928, 0.65682", \
-            "0.66631, 0.70493, 0.76248" \
+            "0.51022, 0.54884, 0.60639", \
+            "0.56067, 0.59929, 0.65684", \
+            "0.66636, 0.70499, 0.76254" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.06635, 0.10751, 0.18159", \
-            "0.0663, 0.10752, 0.18158", \
-            "0.0663, 0.10753, 0.18161" \
+            "0.06634, 0.10751, 0.18159", \
+            "0.06629, 0.10752, 0.18158", \
+            "0.06631, 0.10753, 0.18161" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.52788, 0.56237, 0.61195", \
-            "0.57838, 0.61287, 0.66245", \
-            "0.68434, 0.71883, 0.76841" \
+            "0.52788, 0.56236, 0.61195", \
+            "0.57838, 0.61286, 0.66245", \
+            "0.68434, 0.71882, 0.76841" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.05631, 0.09056, 0.1489", \
+            "0.05632, 0.09057, 0.14889", \
             "0.05636, 0.09056, 0.14891", \
-            "0.05634, 0.09055, 0.14892" \
+            "0.05634, 0.09054, 0.14892" \
           );
         }
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 77829286fa885632 */
+  /* uts_dec5to32_dio: characterized from inputs be06671530dac040 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
@@ -614,36 +614,36 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.6916, 0.78719, 0.94429", \
-            "0.74501, 0.84092, 0.99868", \
-            "0.85156, 0.94776, 1.1052" \
+            "0.69053, 0.78603, 0.94311", \
+            "0.7433, 0.83905, 0.99677", \
+            "0.85381, 0.95018, 1.1077" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29515, 0.43984, 0.65602", \
-            "0.29596, 0.43983, 0.65483", \
-            "0.29594, 0.43926, 0.65497" \
+            "0.29506, 0.43978, 0.65632", \
+            "0.2958, 0.43968, 0.65532", \
+            "0.29624, 0.43951, 0.65439" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.68814, 0.7593, 0.87436", \
-            "0.73867, 0.80982, 0.92467", \
-            "0.84424, 0.91529, 1.0302" \
+            "0.68802, 0.75919, 0.87425", \
+            "0.73858, 0.80973, 0.92458", \
+            "0.84417, 0.91522, 1.0301" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.21201, 0.30506, 0.46247", \
-            "0.21196, 0.30452, 0.46249", \
-            "0.21161, 0.30465, 0.46276" \
+            "0.21203, 0.30508, 0.46249", \
+            "0.21198, 0.30453, 0.46251", \
+            "0.21163, 0.30466, 0.46276" \
           );
         }
       }
@@ -660,25 +660,25 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.56768, 0.61444, 0.67739", \
-            "0.61803, 0.66478, 0.72773", \
-            "0.72369, 0.77047, 0.83344" \
+            "0.5677, 0.61446, 0.6774", \
+            "0.61804, 0.6648, 0.72774", \
+            "0.72374, 0.77052, 0.83349" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.09146, 0.13184, 0.20208", \
-            "0.09146, 0.13186, 0.2021", \
-            "0.09154, 0.13193, 0.20215" \
+            "0.09146, 0.13185, 0.20208", \
+            "0.09146, 0.13185, 0.2021", \
+            "0.09155, 0.13193, 0.20216" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.62897, 0.66344, 0.71288", \
+            "0.62897, 0.66344, 0.71287", \
             "0.6793, 0.71377, 0.7632", \
             "0.78444, 0.81891, 0.86834" \
           );
@@ -687,7 +687,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.05769, 0.09118, 0.14902", \
+            "0.05769, 0.09119, 0.14901", \
             "0.05765, 0.0912, 0.149", \
             "0.05768, 0.09117, 0.14902" \
           );

@@ -49,7 +49,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 88f90de919701be7 */
+  /* uts_dec5to32_conv: characterized from inputs e45df739e0ed253e */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -291,36 +291,36 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.48299, 0.54429, 0.64376", \
-            "0.53136, 0.59268, 0.69217", \
-            "0.61562, 0.67695, 0.7768" \
+            "0.48236, 0.54365, 0.64311", \
+            "0.53074, 0.59204, 0.69152", \
+            "0.61488, 0.67621, 0.77605" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.20927, 0.29976, 0.44244", \
-            "0.20926, 0.29977, 0.44405", \
-            "0.20997, 0.30093, 0.44427" \
+            "0.20923, 0.29973, 0.44243", \
+            "0.20921, 0.29974, 0.44402", \
+            "0.20991, 0.30091, 0.44425" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.42445, 0.4686, 0.53823", \
-            "0.47292, 0.51705, 0.58665", \
-            "0.55706, 0.60117, 0.67071" \
+            "0.42441, 0.46856, 0.5382", \
+            "0.47289, 0.51702, 0.58662", \
+            "0.55703, 0.60114, 0.67068" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.13998, 0.19544, 0.28805", \
-            "0.13997, 0.19541, 0.28805", \
-            "0.13996, 0.19516, 0.28739" \
+            "0.13999, 0.19544, 0.28806", \
+            "0.13997, 0.19542, 0.28805", \
+            "0.13996, 0.19517, 0.28739" \
           );
         }
       }
@@ -337,18 +337,18 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.3293, 0.35406, 0.39082", \
-            "0.37772, 0.40247, 0.43925", \
-            "0.46174, 0.48651, 0.52328" \
+            "0.3293, 0.35407, 0.39082", \
+            "0.37772, 0.40248, 0.43926", \
+            "0.46175, 0.48651, 0.52328" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.04295, 0.06948, 0.11729", \
-            "0.04304, 0.06954, 0.1173", \
-            "0.04303, 0.06954, 0.11732" \
+            "0.04295, 0.06949, 0.11729", \
+            "0.04303, 0.06954, 0.1173", \
+            "0.04303, 0.06954, 0.11731" \
           );
         }
         cell_fall (MDELAY) {
@@ -372,7 +372,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 3627a8e6c5cc5a02 */
+  /* uts_dec5to32_dio: characterized from inputs 73defe06f1dccec3 */
   cell (uts_dec5to32_dio) {
     area : 2503.9;
     dont_touch : true;
@@ -614,36 +614,36 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.44081, 0.50178, 0.60236", \
-            "0.48929, 0.55026, 0.65081", \
-            "0.57379, 0.63473, 0.73534" \
+            "0.44019, 0.50112, 0.60169", \
+            "0.48865, 0.54958, 0.65013", \
+            "0.57315, 0.63404, 0.73464" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.19477, 0.28837, 0.43589", \
-            "0.19481, 0.28837, 0.43609", \
-            "0.19491, 0.28863, 0.43629" \
+            "0.19473, 0.28831, 0.43589", \
+            "0.19473, 0.28832, 0.43608", \
+            "0.19486, 0.28858, 0.43628" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.43789, 0.48083, 0.54963", \
-            "0.48638, 0.52931, 0.5981", \
-            "0.5709, 0.61382, 0.68257" \
+            "0.43784, 0.48078, 0.54957", \
+            "0.48633, 0.52927, 0.59805", \
+            "0.57086, 0.61378, 0.68253" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.13009, 0.18576, 0.28076", \
-            "0.13003, 0.18573, 0.28077", \
-            "0.13, 0.18562, 0.28058" \
+            "0.1301, 0.18576, 0.28076", \
+            "0.13004, 0.18574, 0.28076", \
+            "0.13, 0.18563, 0.28059" \
           );
         }
       }
@@ -660,7 +660,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.3618, 0.39148, 0.43157", \
+            "0.36181, 0.39148, 0.43158", \
             "0.41021, 0.43989, 0.47999", \
             "0.49466, 0.52436, 0.56447" \
           );
@@ -669,8 +669,8 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.05787, 0.08407, 0.12952", \
-            "0.05789, 0.08406, 0.12956", \
+            "0.05788, 0.08406, 0.12953", \
+            "0.0579, 0.08406, 0.12956", \
             "0.05795, 0.08415, 0.12959" \
           );
         }
@@ -689,7 +689,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           values ( \
             "0.03651, 0.05666, 0.09129", \
             "0.03647, 0.05669, 0.0913", \
-            "0.03643, 0.05672, 0.09132" \
+            "0.03643, 0.05671, 0.09131" \
           );
         }
       }

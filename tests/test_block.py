@@ -5,9 +5,12 @@ unchanged); each check reads its result.
 
 Planted faults: one of our cell schematics damaged in a copy of the LVS schematic
 (LVS must fail), a Metal1 sliver planted in a copy of the routed GDS (DRC must report
-it, and only it)."""
+it, and only it). The verdict (block.verdict) reads its limits from the spec's
+[tolerances]: each is tried just past and just inside, at each corner with the others
+passing."""
 from __future__ import annotations
 
+import copy
 import re
 
 import klayout.db as db
@@ -15,7 +18,7 @@ import pytest
 
 from uvtspcslice.benches import block
 from uvtspcslice.sim import CORNERS
-from uvtspcslice.spec import spec
+from uvtspcslice.spec import load, spec
 
 
 @pytest.fixture(scope="module")
@@ -42,12 +45,13 @@ def test_block_holds_every_row_cell_and_the_macro(flow):
 
 
 def test_block_routes_without_drc(flow):
-    assert block.route_drc() <= spec("tolerances.route_drc_max")
+    n = block.route_drc()
+    assert block.verdict(_passing(route_drc=n)) == []
 
 
 def test_block_kit_drc_clean(drc_result):
-    assert len(drc_result.items) <= spec("tolerances.drc_items_max"), \
-        f"kit DRC on the routed block: {drc_result.by_rule()} ({drc_result.log})"
+    res = _passing(drc_items=len(drc_result.items), drc_rules=drc_result.by_rule(), drc_log=str(drc_result.log))
+    assert block.verdict(res) == []
 
 
 def test_block_kit_lvs_matches(flow, tmp_path):
@@ -56,12 +60,11 @@ def test_block_kit_lvs_matches(flow, tmp_path):
 
 
 def test_block_timing_positive_slack(sta):
-    assert sta["problems"] == [], sta["problems"]
+    """Setup and hold WNS above the spec's limit, no OpenSTA warning, no slew or load
+    violator, and timed with what the spec says: 6_final.sdc against [sdc.block], the
+    SPEF's RC rules against the corner's (block.timing_problems)."""
     assert sta["endpoints"] > 50
-    wns = spec("tolerances.wns_min_ns")
-    assert sta["setup_ws"] > wns, f"setup WNS {sta['setup_ws']} ns at {sta['corner']} ({sta['log']})"
-    assert sta["hold_ws"] > wns, f"hold WNS {sta['hold_ws']} ns at {sta['corner']} ({sta['log']})"
-    assert sta["drv_violations"] == 0
+    assert block.timing_problems(sta) == []
 
 
 def test_block_our_cells_are_timed(sta):
@@ -111,3 +114,85 @@ def test_block_drc_catches_planted_sliver(flow, drc_result, tmp_path):
     assert r.items, "planted M1 sliver not reported"
     assert {it.rule for it in r.items} == {"M1.a"}, r.by_rule()
     assert all(2.9 <= it.x <= 3.2 and 2.9 <= it.y <= 4.1 for it in r.items)
+
+
+# -- the verdict: the spec's limits, just past and just inside ------------------------------
+
+PS = 0.001          # 1 ps
+
+
+def _sta(corner: str, data: dict | None = None) -> dict:
+    tol = (data or load())["tolerances"]
+    return {"corner": corner, "setup_ws": tol["wns_min_ns"] + PS, "hold_ws": tol["wns_min_ns"] + PS,
+            "problems": [], "drv_violations": tol["drv_violations_max"], "spec_problems": []}
+
+
+def _passing(data: dict | None = None, **kw) -> dict:
+    """A block result just inside every limit of the spec (or of a spec copy)."""
+    data = data or load()
+    tol = data["tolerances"]
+    from uvtspcslice.sim import corners_from
+    res = {"drc_items": tol["drc_items_max"], "route_drc": tol["route_drc_max"], "lvs": "match",
+           "sta": {c: _sta(c, data) for c in corners_from(data)}}
+    res.update(kw)
+    return res
+
+
+def test_verdict_just_inside_passes():
+    assert block.verdict(_passing()) == []
+
+
+@pytest.mark.parametrize("item,key", [("drc_items", "drc_items_max"), ("route_drc", "route_drc_max")])
+def test_verdict_one_item_too_many_fails(item, key):
+    res = _passing()
+    res[item] = spec(f"tolerances.{key}") + 1
+    bad = block.verdict(res)
+    assert len(bad) == 1 and f"tolerances.{key}" in bad[0], bad
+
+
+def test_verdict_lvs_mismatch_fails():
+    assert block.verdict(_passing(lvs="mismatch"))
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_verdict_wns_at_one_corner(corner, kind):
+    """WNS 1 ps below the spec's limit at one corner fails (the others passing); at the
+    limit itself it fails (it must exceed it); 1 ps above passes."""
+    wns = spec("tolerances.wns_min_ns")
+    for got, ok in ((wns - PS, False), (wns, False), (wns + PS, True)):
+        res = _passing()
+        res["sta"][corner][f"{kind}_ws"] = got
+        bad = block.verdict(res)
+        assert (bad == []) == ok, (got, bad)
+        if not ok:
+            assert len(bad) == 1 and bad[0].startswith(f"{corner}: {kind} WNS"), bad
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_verdict_sta_warning_violator_or_spec_problem_at_one_corner(corner):
+    for field, val, key in (("problems", ["Warning: x"], "sta_warnings_max"),
+                            ("drv_violations", spec("tolerances.drv_violations_max") + 1, "drv_violations_max"),
+                            ("spec_problems", ["6_final.sdc: timing derate -late 1.05, spec 1"], None)):
+        res = _passing()
+        res["sta"][corner][field] = val
+        bad = block.verdict(res)
+        assert len(bad) == 1 and bad[0].startswith(f"{corner}:") and (key is None or key in bad[0]), bad
+
+
+def test_verdict_reads_the_spec():
+    """A spec copy with other limits moves the verdict: one DRC item, one router
+    violation and a WNS of -1 ps pass where the copy allows them; a corner the copy adds
+    has no STA and fails (a new spec corner is not skipped)."""
+    d = copy.deepcopy(load())
+    d["tolerances"]["drc_items_max"] = 1
+    d["tolerances"]["route_drc_max"] = 1
+    d["tolerances"]["wns_min_ns"] = -0.002
+    res = _passing(drc_items=1, route_drc=1)
+    for c in res["sta"].values():
+        c["setup_ws"] = c["hold_ws"] = -PS
+    assert block.verdict(res, d) == []
+    assert len(block.verdict(res)) == 2 + 2 * len(CORNERS)
+    d = copy.deepcopy(load())
+    d["corners"]["sf"] = dict(d["corners"]["tt"], model="mos_sf")
+    assert block.verdict(_passing(), d) == ["no STA at the spec corner sf"]

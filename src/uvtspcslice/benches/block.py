@@ -20,6 +20,11 @@ dont_touch on our clock buffer). This module
                  as unconstrained);
   route_drc()    the detailed router's violation count;
   stats()        cell counts (ours / kit), areas;
+  verdict(res)   the block's problems against the spec's [tolerances] (kit DRC items,
+                 router violations, setup/hold WNS at every spec corner, OpenSTA
+                 warnings, max slew/capacitance violators), its LVS, and the SDC the
+                 STA timed with (the flow's 6_final.sdc against [sdc.block]) and the RC
+                 rules the SPEF was extracted with (against corners.<c>.rc_rules);
   write_report() reports/block.md.
 
 `python -m uvtspcslice block` runs all of it and writes the report;
@@ -44,11 +49,12 @@ from ..build import build_library
 from ..library import select
 from ..macro import MacroSpec, build as build_macro, macro_dir, schematic_text, write as write_macro
 from ..netlist import to_cdl
-from ..sim import CORNERS
-from ..spec import spec
+from ..sim import CORNERS, corners_from
+from ..spec import load as load_spec, spec
 from ..util import atomic_write, cpus
 from ..verify import drc as vdrc
 from ..verify import lvs as vlvs
+from ..verify import sdc as vsdc
 
 NAME = "uts_block"
 FLOW_SRC = ROOT / "flow" / "block"
@@ -315,7 +321,9 @@ def _instances(netlist: Path) -> list[tuple[str, str]]:
 
 
 def sta(corner: str, run_dir: Path | None = None) -> dict:
-    """OpenSTA at one corner on the routed block."""
+    """OpenSTA at one corner on the routed block. The result also names what does not
+    agree with the spec in what it timed with ("spec_problems"): the SDC (6_final.sdc
+    against [sdc.block]) and the RC rules of the SPEF (against corners.<c>.rc_rules)."""
     c = CORNERS[corner]
     run_dir = run_dir or WORK / f"sta_{corner}"
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -360,7 +368,10 @@ def sta(corner: str, run_dir: Path | None = None) -> dict:
         res = parse_sta_log(out)
     except ValueError as e:
         raise RuntimeError(f"sta at {corner}: {e} in {run_dir / 'sta.log'}") from None
-    return {"corner": corner, "liberty": c.liberty, **res, "log": str(run_dir / "sta.log")}
+    spec_problems = [f"{p['sdc'].name}: {m}" for m in vsdc.routed_sdc_problems("block", p["sdc"].read_text())]
+    spec_problems += vsdc.rc_problems("block", corner)
+    return {"corner": corner, "liberty": c.liberty, **res, "spec_problems": spec_problems,
+            "log": str(run_dir / "sta.log")}
 
 
 def parse_sta_log(out: str) -> dict:
@@ -413,6 +424,54 @@ def stats() -> dict:
             "flow_setup_ws": m.get("finish__timing__setup__ws"),
             "flow_hold_ws": m.get("finish__timing__hold__ws"),
             "missing_row_cells": [c for c in row_cells() if c not in ours]}
+
+
+# -- the verdict -------------------------------------------------------------------------
+
+def timing_problems(s: dict, data: dict | None = None) -> list[str]:
+    """One corner's sta() result against the spec: setup and hold WNS above
+    tolerances.wns_min_ns, at most tolerances.sta_warnings_max warnings/errors, at most
+    tolerances.drv_violations_max max slew/capacitance violators, and what it timed
+    with agreeing with the spec (s["spec_problems"])."""
+    tol = (data or load_spec())["tolerances"]
+    c = s["corner"]
+    bad = []
+    for kind in ("setup", "hold"):
+        if not s[f"{kind}_ws"] > tol["wns_min_ns"]:
+            bad.append(f"{c}: {kind} WNS {s[f'{kind}_ws']:+.4f} ns, spec tolerances.wns_min_ns: "
+                       f"above {tol['wns_min_ns']:g} ns ({s.get('log', '')})")
+    if len(s["problems"]) > tol["sta_warnings_max"]:
+        bad.append(f"{c}: {len(s['problems'])} OpenSTA warnings/errors, spec tolerances.sta_warnings_max "
+                   f"= {tol['sta_warnings_max']}: {s['problems'][:3]}")
+    if s["drv_violations"] > tol["drv_violations_max"]:
+        bad.append(f"{c}: {s['drv_violations']} max slew/capacitance violators, spec "
+                   f"tolerances.drv_violations_max = {tol['drv_violations_max']}")
+    bad += [f"{c}: {m}" for m in s.get("spec_problems", [])]
+    return bad
+
+
+def verdict(res: dict, data: dict | None = None) -> list[str]:
+    """The block's problems (empty when it passes): kit DRC items above
+    tolerances.drc_items_max, router violations above tolerances.route_drc_max, an LVS
+    that does not match, a spec corner without its STA, and each corner's
+    timing_problems."""
+    data = data or load_spec()
+    tol = data["tolerances"]
+    bad = []
+    if res["drc_items"] > tol["drc_items_max"]:
+        bad.append(f"kit DRC: {res['drc_items']} items, spec tolerances.drc_items_max = {tol['drc_items_max']}"
+                   f" ({res.get('drc_rules', {})})")
+    if res["route_drc"] > tol["route_drc_max"]:
+        bad.append(f"detailed routing: {res['route_drc']} violations, spec tolerances.route_drc_max = "
+                   f"{tol['route_drc_max']}")
+    if res["lvs"] != "match":
+        bad.append(f"kit LVS: {res['lvs']} ({res.get('lvs_log', '')})")
+    for c in corners_from(data):
+        if c not in res["sta"]:
+            bad.append(f"no STA at the spec corner {c}")
+        else:
+            bad += timing_problems(res["sta"][c], data)
+    return bad
 
 
 # -- everything, and the report ---------------------------------------------------------
@@ -537,9 +596,10 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     res = run_all(force=force)
     print(write_report(res))
-    ok = (res["drc_items"] == 0 and res["lvs"] == "match" and res["route_drc"] == 0
-          and all(res["sta"][c]["setup_ws"] > 0 and res["sta"][c]["hold_ws"] > 0 for c in CORNERS))
-    return 0 if ok else 1
+    bad = verdict(res)
+    for m in bad:
+        print(f"FAIL {m}")
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -96,9 +96,11 @@ Verilog module (`lib/uvtspcslice.v`).
 * `spec/uvtspcslice.toml` holds every number the flow, the benches and the views are
   held to: the corners (model section, supply, temperature, extraction, RC rules, Liberty
   name), the clocks, transitions, input/output delays as fractions of the period, loads,
-  derates and clock uncertainty (none: 0 / 1.0, and why), max_transition /
-  max_capacitance, and every tolerance a check uses. The code reads it
-  (`uvtspcslice.spec`); `tests/test_spec.py` compares every SDC and flow file with it.
+  derates and clock uncertainty (none: 0 / 1.0, and why), the clock's duty cycle, the
+  flows' hold/setup slack margins, max_transition / max_capacitance, and every tolerance
+  a check uses (the block's verdict reads its DRC, routing and WNS limits there). The
+  code reads it (`uvtspcslice.spec`); `tests/test_spec.py` compares every SDC, flow
+  config and Tcl hook with it.
 * `reports/unmet.md` is the one list of figures set or given and not met yet (figure,
   target, measured now, bench, reason). `.ci/run` prints it at every run; no release is
   cut while it holds a row. Nothing is skipped or marked xfail.
@@ -170,7 +172,7 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
 | `make bench` | the full acceptance bench of both macros at tt and ss, the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch |
 | `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (about an hour on 8 cores; far too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs |
-| `make test` (spec) | every SDC and flow config under `flow/`, the SDC the code writes, the Liberty headers, operating conditions and limits, and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the code; planted copies (a period, a derate, an uncertainty, an input delay, a load, a corner temperature, an RC rule file, lib files swapped between corners) fail (tests/test_spec.py) | any value differs |
+| `make test` (spec) | every flow under `flow/` as ORFS runs it (config.mk evaluated by ORFS's own Makefile with the benches' command line): DESIGN_NAME, SDC_FILE, the ports of its Verilog, every corner's LIB_FILES / `<X>_LIB_FILES` / `ADDITIONAL_<X>_LIBS`, RCX_RULES, HOLD/SETUP_SLACK_MARGIN; its SDC evaluated in Tcl (period, waveform, clock port, current_design, which ports carry an input/output delay, a transition, a load, and their values, derates, uncertainty; any other constraint is an error); every timing-constraint command in the Tcl hooks it sources (any .tcl under the flow, and those config.mk names); every SDC under `flow/` at any depth is the spec's; the block's routed `6_final.sdc` where `benches/block.py` times with it; the SDC the code writes, the Liberty headers, operating conditions and limits, each corner's extraction, the corner lists and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the code; planted copies of one file each fail beside a twin just inside that passes (tests/test_spec.py) | any value differs |
 | `make test` (unmet, parsers) | every row of reports/unmet.md names a bench that exists; no test is skipped or xfail (a session that skips fails); the parsers of the kit DRC lyrdb, the kit LVS log, OpenSTA logs and the router's report judge real outputs kept in tests/fixtures/ | as above |
 
 Command line: `.venv/bin/python -m uvtspcslice build|views|views-check|macro|macro-bench|png|drc|lvs|sim|dc|xor|sta|check|report [cells...]`.

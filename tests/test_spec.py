@@ -428,6 +428,43 @@ def test_planted_spec_copies_fail_the_flow_config():
     assert _flow_problems("kit_decoder", data=d)
 
 
+# -- extraction: the spec's corners.<c>.extraction ----------------------------------------
+
+def test_extraction_is_the_spec_corners():
+    from uvtspcslice.verify import extract
+    assert extract.extraction_of() in extract.EXTRACTIONS
+    assert {c.extraction for c in CORNERS.values()} == {extract.extraction_of()}
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_planted_spec_extraction_fails(corner, tmp_path):
+    """A spec copy whose corner names an extraction the code does not know fails with
+    the cause and the fix, before anything is extracted; the real name passes."""
+    from uvtspcslice.verify import extract
+    d = copy.deepcopy(load())
+    d["corners"][corner]["extraction"] = "magic_rc_max"
+    with pytest.raises(extract.ExtractionError, match=rf"corner {corner}: extraction 'magic_rc_max'.*"
+                                                      r"EXTRACTIONS in verify/extract.py"):
+        extract.extraction_of(corners_from(d).values())
+    with pytest.raises(extract.ExtractionError, match="magic_rc_max"):
+        extract.extract(tmp_path / "none.gds", "none", tmp_path, corners_from(d).values())
+    assert not (tmp_path / "extract.tcl").exists()
+    d["corners"][corner]["extraction"] = load()["corners"][corner]["extraction"]
+    assert extract.extraction_of(corners_from(d).values()) == extract.extraction_of()
+
+
+def test_corners_of_two_extractions_fail():
+    from uvtspcslice.verify import extract
+    d = copy.deepcopy(load())
+    d["corners"]["ff"]["extraction"] = "magic_other"
+    extract.EXTRACTIONS["magic_other"] = extract.EXTRACTIONS[extract.extraction_of()]
+    try:
+        with pytest.raises(extract.ExtractionError, match="2 extractions"):
+            extract.extraction_of(corners_from(d).values())
+    finally:
+        del extract.EXTRACTIONS["magic_other"]
+
+
 # -- Liberty headers, operating conditions and limits -----------------------------------------
 
 def liberty_problems(text: str, corner: str, data: dict | None = None) -> list[str]:

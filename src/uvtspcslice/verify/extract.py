@@ -1,5 +1,9 @@
 """Parasitic extraction with Magic (the kit's ihp-sg13g2 tech): devices with their
-junction areas and perimeters, and every node's capacitance (cthresh 0)."""
+junction areas and perimeters, and every node's capacitance (cthresh 0).
+
+The extraction a corner is simulated with is the spec's corners.<c>.extraction, one of
+EXTRACTIONS (the one place that knows them). One extracted netlist serves every corner
+the benches simulate it at, so those corners must name the same extraction."""
 from __future__ import annotations
 
 import subprocess
@@ -7,13 +11,44 @@ from pathlib import Path
 
 from .. import BUILD, pdk
 
+# extraction name (spec corners.<c>.extraction) -> the ext2spice commands after
+# `extract all`. magic_nominal: the kit's ihp-sg13g2.tech, its one (nominal) RC deck.
+EXTRACTIONS = {
+    "magic_nominal": ("ext2spice lvs", "ext2spice cthresh 0"),
+}
+
 
 class ExtractionError(RuntimeError):
     pass
 
 
-def extract(gds: Path, top: str, out_dir: Path | None = None) -> Path:
-    """Return the path of <top>.pex.spice (subckt <top>, X devices, C parasitics)."""
+def extraction_of(corners=None) -> str:
+    """The extraction the given corners (sim.Corner; default every corner of the spec)
+    name; ExtractionError naming the cause and the fix when one is unknown or when they
+    differ."""
+    if corners is None:
+        from ..sim import CORNERS
+        corners = CORNERS.values()
+    corners = list(corners)
+    for c in corners:
+        if c.extraction not in EXTRACTIONS:
+            raise ExtractionError(
+                f"corner {c.name}: extraction '{c.extraction}' (spec corners.{c.name}.extraction) "
+                f"is not one the code knows ({', '.join(sorted(EXTRACTIONS))}); set it to one of "
+                f"them, or add its Magic commands to EXTRACTIONS in verify/extract.py")
+    names = sorted({c.extraction for c in corners})
+    if len(names) != 1:
+        raise ExtractionError(
+            f"the corners name {len(names)} extractions ({', '.join(names) or 'none'}) but one "
+            f"extracted netlist serves every corner; give every spec corners.<c>.extraction the "
+            f"same name, or extract per corner")
+    return names[0]
+
+
+def extract(gds: Path, top: str, out_dir: Path | None = None, corners=None) -> Path:
+    """Return the path of <top>.pex.spice (subckt <top>, X devices, C parasitics),
+    extracted as the corners (default: every corner of the spec) name (extraction_of)."""
+    commands = EXTRACTIONS[extraction_of(corners)]
     # find the tools first: a missing tool or kit must not cost the previous result
     magic, rc, env = pdk.tool("magic"), pdk.magicrc(), pdk.tool_env()
     out_dir = (out_dir or BUILD / "pex" / top).resolve()
@@ -29,9 +64,8 @@ def extract(gds: Path, top: str, out_dir: Path | None = None) -> Path:
         "select top cell\n"
         f"extract path {out_dir}\n"
         "extract all\n"
-        "ext2spice lvs\n"
-        "ext2spice cthresh 0\n"
-        f"ext2spice -o {out}\n"
+        + "".join(f"{c}\n" for c in commands)
+        + f"ext2spice -o {out}\n"
         "quit -noprompt\n")
     cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)]
     proc = subprocess.run(cmd, env=env, capture_output=True, text=True, cwd=out_dir)

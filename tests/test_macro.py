@@ -118,7 +118,7 @@ def test_macro_lef_committed_equals_generated(macros):
         "lib/uvtspcslice_macros.lef is stale: run `make macro` and commit it"
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", list(CORNERS))
 def test_macro_liberty_records_the_current_inputs(macros, corner):
     """Each macro in the committed Liberty names the hash of its extracted netlist,
     characterization code and corner; a layout or code change makes it stale."""
@@ -133,7 +133,7 @@ def test_macro_liberty_records_the_current_inputs(macros, corner):
         assert rec.get(ms.name) == input_hash(ms, corner, net), f"{ms.name}: stale timing model (make macro)"
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", list(CORNERS))
 def test_sta_reads_macro_liberty_and_times_a_path(tmp_path, corner):
     """OpenSTA reads the macro Liberty cleanly and times CLK -> WL and an input setup."""
     import re

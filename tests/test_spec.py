@@ -626,3 +626,58 @@ def test_typed_number_scan_catches_the_old_forms():
         assert typed_numbers(line, forms), line
     for line in ('    x = t * 1e-9', '    e = q * 1e12', '"Cl Q 0 {LOAD}"', '".tran 5p 3n"', 'ramp(DSLEW)'):
         assert not typed_numbers(line, forms), line
+
+
+# -- corner lists: read from the spec, never typed -------------------------------------------
+
+def typed_corner_lists(text: str, names) -> list[str]:
+    """Lines that type two or more of the spec's corner names in a row, quoted and
+    comma-separated: a corner list a new spec corner would be missing from."""
+    q = "|".join(re.escape(n) for n in names)
+    pat = re.compile(rf"""(["'])({q})\1\s*,\s*(["'])({q})\3""")
+    return [l.strip() for l in text.splitlines() if pat.search(l)]
+
+
+def _typed(names, quote='"', sep=", ") -> str:
+    return sep.join(f"{quote}{n}{quote}" for n in names)
+
+
+_NAMES = list(load()["corners"])
+# macro_views.py's bytes key the macro timing models (macro_views.input_hash): its two
+# typed defaults wait for the next re-characterization; every caller passes the corners
+FROZEN_CORNER_LISTS = {"src/uvtspcslice/macro_views.py": [
+    f"def characterize_all(corners=({_typed(_NAMES)})) -> None:",
+    f"def write_views(corners=({_typed(_NAMES)})) -> list[Path]:"]}
+
+
+def test_no_corner_list_is_typed():
+    """src/ and tests/ read the corners from the spec (sim.CORNERS, corners_from, or a
+    spec key such as macro_bench.corners)."""
+    files = sorted((ROOT / "src").rglob("*.py")) + sorted((ROOT / "tests").rglob("*.py"))
+    found = {str(p.relative_to(ROOT)): typed_corner_lists(p.read_text(), _NAMES) for p in files}
+    assert {k: v for k, v in found.items() if v} == FROZEN_CORNER_LISTS
+    main = (ROOT / "src/uvtspcslice/__main__.py").read_text()
+    assert "characterize_all(list(CORNERS))" in main and "write_views(list(CORNERS))" in main
+
+
+def test_typed_corner_scan_catches_the_old_forms():
+    n = _NAMES
+    for line in (f"def run(corners=({_typed(n)})):", f"for c in [{_typed(n[1:], quote=chr(39))}]:",
+                 f"@pytest.mark.parametrize('corner', [{_typed(n)}])", f"x = ({_typed(n[::-1], sep=',')})"):
+        assert typed_corner_lists(line, n), line
+    for line in ("for c in CORNERS:", f'corner = "{n[0]}"', f'want = {{"{n[0]}": (1, 2), "{n[1]}": (3, 4)}}',
+                 'spec("macro_bench.corners")', f"(\"{n[0]}\", '{n[1]}\")"):
+        assert not typed_corner_lists(line, n), line
+
+
+def test_macro_bench_corners_are_spec_corners():
+    """The full macro bench runs at the spec's macro_bench.corners; a spec copy naming
+    a corner the spec does not have fails with the fix."""
+    from uvtspcslice import macro_report
+    assert macro_report.bench_corners() == load()["macro_bench"]["corners"]
+    assert set(macro_report.bench_corners()) <= set(CORNERS)
+    d = copy.deepcopy(load())
+    d["macro_bench"]["corners"] = [_NAMES[0], "xx"]
+    with pytest.raises(ValueError, match=r"\['xx'\] not among the spec's corners"):
+        macro_report.bench_corners(d)
+

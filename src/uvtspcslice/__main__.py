@@ -75,7 +75,8 @@ def main(argv: list[str] | None = None) -> int:
             charlib.run(fresh=True)
             specs = library.select(None)
             bad = 0
-            for c in ("tt", "ss", "ff"):
+            from .sim import CORNERS
+            for c in CORNERS:
                 chars, leak = charlib.load(c, specs)
                 hashes = {s.name: charlib.stored_hash(s.name, c) for s in specs}
                 d = text_diff(liberty.lib_path(c).read_text(),
@@ -87,8 +88,9 @@ def main(argv: list[str] | None = None) -> int:
         if cmd == "macro":
             from . import macro_views
             print("== decoder macros: build, extract, characterize", flush=True)
-            macro_views.characterize_all()
-            for p_ in macro_views.write_views():
+            from .sim import CORNERS
+            macro_views.characterize_all(list(CORNERS))         # its default is typed: see tests/test_spec.py
+            for p_ in macro_views.write_views(list(CORNERS)):
                 print(p_)
             return 0
         if cmd == "macro-bench":

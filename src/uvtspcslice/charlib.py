@@ -92,11 +92,13 @@ def _cost(name: str) -> int:
     return size * (len(spec.inputs) + len(spec.outputs)) * (4 if spec.kind == "logic" else 1)
 
 
-def run(specs: list[CellSpec] | None = None, corners=("tt", "ss", "ff"), jobs: int | None = None,
+def run(specs: list[CellSpec] | None = None, corners=None, jobs: int | None = None,
         fresh: bool = False, pairs: list[tuple[str, str]] | None = None) -> dict:
-    """Characterize every (cell, corner) of specs x corners, or the given pairs, in
-    parallel; fresh=True ignores stored results (the regeneration test)."""
+    """Characterize every (cell, corner) of specs x corners (default: every corner of
+    the spec), or the given pairs, in parallel; fresh=True ignores stored results (the
+    regeneration test)."""
     specs = specs or select(None)
+    corners = list(CORNERS) if corners is None else corners
     work = pairs or [(s.name, c) for s in specs if s.kind in CHARACTERIZED for c in corners]
     if fresh:
         for n, c in work:
@@ -127,10 +129,10 @@ def load(corner: str, specs: list[CellSpec]) -> tuple[dict, dict]:
     return chars, leak
 
 
-def write_all(corners=("tt", "ss", "ff")) -> list[Path]:
+def write_all(corners=None) -> list[Path]:
     specs = select(None)
     out = []
-    for c in corners:
+    for c in (list(CORNERS) if corners is None else corners):
         chars, leak = load(c, specs)
         hashes = {s.name: stored_hash(s.name, c) for s in specs}
         out.append(liberty.write(c, specs, chars, leak, hashes))

@@ -18,6 +18,8 @@ from .benches import macro_bench
 from .macro import MacroSpec, build, macro_dir, write
 from .macro_model import verilog
 from .macro_views import MACROS
+from .sim import CORNERS, corners_from
+from .spec import spec
 from .util import atomic_write, pool_progress
 from .verify.drc import run_drc
 from .verify.extract import extract
@@ -32,9 +34,22 @@ def _bench_job(args):
     return ms.name, corner, r.__dict__ | {"ok": r.ok}
 
 
-def run_all(corners=("tt", "ss"), reduced: bool = False) -> dict:
+def bench_corners(data: dict | None = None) -> list[str]:
+    """The corners of the full acceptance bench: the spec's macro_bench.corners, each a
+    corner of the spec (ValueError naming the fix otherwise)."""
+    names = list(spec("macro_bench.corners", data))
+    known = list(corners_from(data) if data is not None else CORNERS)
+    unknown = [c for c in names if c not in known]
+    if unknown or not names:
+        raise ValueError(f"spec macro_bench.corners = {names}: {unknown or 'none'} not among the spec's "
+                         f"corners {known}; name corners of [corners.*]")
+    return names
+
+
+def run_all(corners=None, reduced: bool = False) -> dict:
     """DRC, LVS and extraction of each macro, then every (macro, corner) acceptance bench
-    in parallel."""
+    in parallel, at the corners (default: bench_corners())."""
+    corners = bench_corners() if corners is None else corners
     out = {}
     for ms in MACROS:
         gds, sp = write(ms)
@@ -54,7 +69,7 @@ def run_all(corners=("tt", "ss"), reduced: bool = False) -> dict:
                                               f"/{x[2]['compared']} samples match"):
         out[name]["bench"][c] = r
     for name in out:
-        out[name]["bench"] = dict(sorted(out[name]["bench"].items(), key=lambda kv: ("tt", "ss", "ff").index(kv[0])))
+        out[name]["bench"] = dict(sorted(out[name]["bench"].items(), key=lambda kv: list(CORNERS).index(kv[0])))
     (REPORTS.parent / "build" / "macro").mkdir(parents=True, exist_ok=True)
     (REPORTS.parent / "build" / "macro" / "results.json").write_text(json.dumps(out, indent=1, default=str))
     return out

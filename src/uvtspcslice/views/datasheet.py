@@ -49,7 +49,10 @@ def _required(path: Path) -> Path:
     return path
 
 
-def run_compare(spec: CellSpec, corners=("tt", "ss", "ff")) -> dict:
+def run_compare(spec: CellSpec, corners=None) -> dict:
+    """The side-by-side benches of one cell at the corners (default: every corner of
+    the spec)."""
+    corners = list(CORNERS) if corners is None else corners
     out = {}
     net = BUILD / "pex" / spec.name / f"{spec.name}.pex.spice"
     if spec.kind == "ff":

@@ -122,15 +122,12 @@ def test_macro_lef_committed_equals_generated(macros):
 def test_macro_liberty_records_the_current_inputs(macros, corner):
     """Each macro in the committed Liberty names the hash of its extracted netlist,
     characterization code and corner; a layout or code change makes it stale."""
-    import re
-    from uvtspcslice import LIB
-    from uvtspcslice.macro_views import MACROS, input_hash
-    from uvtspcslice.sim import CORNERS
-    text = (LIB / f"uvtspcslice_macros__{CORNERS[corner].liberty}.lib").read_text()
-    rec = dict(re.findall(r"/\* (\S+): characterized from inputs (\S+) \*/", text))
-    for ms in MACROS:
-        net = extract(macro_dir(ms) / f"{ms.name}.gds", ms.name, macro_dir(ms) / "pex")
-        assert rec.get(ms.name) == input_hash(ms, corner, net), f"{ms.name}: stale timing model (make macro)"
+    from uvtspcslice.macro_views import MACROS
+    from uvtspcslice.stale import macro_lib_path, stale_macros
+    nets = {ms.name: extract(macro_dir(ms) / f"{ms.name}.gds", ms.name, macro_dir(ms) / "pex")
+            for ms in MACROS}
+    stale = stale_macros(corner, MACROS, nets)
+    assert not stale, f"{macro_lib_path(corner).name} is stale for {stale}: run `make macro`"
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

@@ -12,6 +12,7 @@ from uvtspcslice import charlib
 from uvtspcslice.library import get, select
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import spec
+from uvtspcslice.stale import stale_cells
 from uvtspcslice.verify import sta
 from uvtspcslice.verify.arc import check_arc
 from uvtspcslice.util import parallel, text_diff
@@ -64,8 +65,7 @@ def test_liberty_records_the_current_inputs(extracted_all, corner):
     """Each cell of the committed Liberty names the hash of what it was characterized
     from (extracted netlist, characterization code, corner, cell spec); a layout or code
     change since then makes it stale."""
-    rec = liberty.recorded_hashes(liberty.lib_path(corner).read_text())
-    stale = [n for n in CHAR_CELLS if rec.get(n) != charlib.input_hash(n, corner)]
+    stale = stale_cells(corner, CHAR_CELLS)
     assert not stale, f"{liberty.lib_path(corner).name} is stale for {stale}: run `make views`"
 
 
@@ -82,8 +82,8 @@ def test_stale_liberty_is_caught(extracted_all, tmp_path):
     from uvtspcslice.build import atomic_write_gds
     g = atomic_write_gds(ly, tmp_path / f"{name}.gds", c)
     net = extract(g, name, tmp_path / "pex")
-    rec = liberty.recorded_hashes(liberty.lib_path("tt").read_text())[name]
-    assert charlib.input_hash(name, "tt", net) != rec
+    assert stale_cells("tt", [name], {name: net}) == [name]
+    assert stale_cells("tt", [name]) == []           # the unchanged layout (tests/test_hashes.py: every term)
 
 
 def _sample():

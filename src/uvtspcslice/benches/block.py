@@ -148,6 +148,7 @@ def prepare() -> None:
 
 
 _TOOLS: str | None = None
+TOOLS = (("openroad", "-version"), ("yosys", "-V"), ("sta", "-version"))   # (tool, version flag)
 
 
 def toolchain_digest() -> str:
@@ -158,7 +159,7 @@ def toolchain_digest() -> str:
     global _TOOLS
     if _TOOLS is None:
         h = hashlib.sha256()
-        for t, arg in (("openroad", "-version"), ("yosys", "-V"), ("sta", "-version")):
+        for t, arg in TOOLS:
             p = subprocess.run([pdk.tool(t), arg], capture_output=True, text=True, env=pdk.tool_env())
             h.update(f"{t}: {(p.stdout + p.stderr).strip()}\n".encode())
         plat = FLOW_HOME / "platforms" / PLATFORM

@@ -296,11 +296,14 @@ MACRO_SPEC_KEYS = ("macro_characterization", "clocks.macro_period_ns", "clocks.c
 SPEC_KEYS = {"cell": CELL_SPEC_KEYS, "flop": CELL_SPEC_KEYS, "macro": MACRO_SPEC_KEYS}
 
 # the code a result is computed by, and the spec keys it reads: whole modules, or the
-# named functions (and what they use) of a module the result calls into
+# named functions (and what they use) of a module the result calls into. A cell's record
+# stands for its characterization and its cell block (the Liberty's header is the
+# library's, held to the spec by tests/test_spec.py); the macro's for its timing model and
+# the whole macro Liberty text.
 READERS = {
     "cell": (("characterize.py", None), ("characterize_ff.py", None), ("logic.py", None),
-             ("netlist.py", None), ("views/liberty.py", None), ("sim.py", ("header", "run_deck")),
-             ("charlib.py", ("_job",))),
+             ("netlist.py", None), ("sim.py", ("header", "run_deck")), ("charlib.py", ("_job",)),
+             ("views/liberty.py", ("cell_clocked", "cell_comb", "cell_domino", "cell_ff", "cell_static"))),
     "macro": (("macro_char.py", None), ("macro_views.py", ("liberty_text",)),
               ("characterize.py", ("ramp",)), ("views/liberty.py", ("fmt", "lib_path")),
               ("views/libparse.py", None), ("sim.py", ("header", "run_deck"))),
@@ -779,10 +782,14 @@ def _orfs_cases() -> list[str]:
     """One file of each kind toolchain_digest takes from ORFS, the platform and the kit."""
     plat = f"platforms/{block.PLATFORM}"
     return ["orfs/Makefile", "orfs/scripts/global_place.tcl", "orfs/scripts/variables.mk",
-            f"orfs/{plat}/setRC.tcl", f"orfs/{plat}/config.mk", f"orfs/{plat}/rcx_patterns.rules",
+            "orfs/scripts/flow.sh", "orfs/scripts/synth.sh", "orfs/scripts/abc_speed.script",
+            "orfs/scripts/variables.yaml", "orfs/scripts/defaults.py", "orfs/util/def2stream.py",
+            "orfs/util/utils.mk", f"orfs/{plat}/setRC.tcl", f"orfs/{plat}/config.mk",
+            f"orfs/{plat}/rcx_patterns.rules", f"orfs/{plat}/cells_latch.v", f"orfs/{plat}/cells_clkgate.v",
+            f"orfs/{plat}/sg13g2.lyt", f"orfs/{plat}/sg13g2.map", f"orfs/{plat}/fill.json",
             f"orfs/{plat}/lib/sg13g2_stdcell_typ_1p20V_25C.lib", f"orfs/{plat}/lef/sg13g2_tech.lef",
-            f"orfs/{plat}/lef/sg13g2_stdcell.lef", "kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
-            "kit/lib/sg13g2_stdcell_slow_1p08V_125C.lib"]
+            f"orfs/{plat}/lef/sg13g2_stdcell.lef", f"orfs/{plat}/gds/sg13g2_stdcell.gds",
+            "kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib", "kit/lib/sg13g2_stdcell_slow_1p08V_125C.lib"]
 
 
 @pytest.mark.parametrize("rel", _orfs_cases())

@@ -148,28 +148,42 @@ def prepare() -> None:
 
 
 _TOOLS: str | None = None
-TOOLS = (("openroad", "-version"), ("yosys", "-V"), ("sta", "-version"))   # (tool, version flag)
+# (tool, version flag): the flow's tools, and KLayout, which merges 6_final.gds
+TOOLS = (("openroad", "-version"), ("yosys", "-V"), ("sta", "-version"), ("klayout", "-v"))
+
+
+def toolchain_files() -> list[Path]:
+    """The files of ORFS, its platform and the kit a flow result depends on: ORFS's
+    Makefile, every file under scripts/ (Tcl, make, shell and Python steps, the ABC
+    scripts, variables.yaml) and util/ (def2stream.py merges the GDS, utils.mk), every
+    top-level file of the ihp-sg13g2 platform (config, Tcl, RC rules, the latch and
+    clock-gate maps, the KLayout tech and layer map, fill.json), its kit cells' Liberty,
+    LEF and GDS, and the kit's sg13g2_stdcell Liberty the STA checks time with."""
+    plat = FLOW_HOME / "platforms" / PLATFORM
+
+    def tree(d: Path) -> list[Path]:
+        return sorted(f for f in d.rglob("*") if f.is_file() and "__pycache__" not in f.parts)
+    return [FLOW_HOME / "Makefile"] + tree(FLOW_HOME / "scripts") + tree(FLOW_HOME / "util") \
+        + sorted(f for f in plat.iterdir() if f.is_file()) \
+        + sorted(plat.glob("lib/sg13g2_stdcell_*.lib")) + sorted(plat.glob("lef/sg13g2_*.lef")) \
+        + sorted(plat.glob("gds/sg13g2_stdcell.gds")) \
+        + sorted((pdk.stdcell_dir() / "lib").glob("sg13g2_stdcell_*.lib"))
 
 
 def toolchain_digest() -> str:
     """What a flow result depends on besides its design files: the tool versions
-    (openroad, yosys, sta), ORFS's scripts and the ihp-sg13g2 platform files it reads
-    (config, Tcl, RC rules, the kit cells' LEF and Liberty), and the kit's
-    sg13g2_stdcell Liberty the STA checks time with."""
+    (TOOLS) and the files of ORFS, the platform and the kit (toolchain_files), each
+    named by its path under FLOW_HOME (or the kit's stdcell folder)."""
     global _TOOLS
     if _TOOLS is None:
         h = hashlib.sha256()
         for t, arg in TOOLS:
             p = subprocess.run([pdk.tool(t), arg], capture_output=True, text=True, env=pdk.tool_env())
             h.update(f"{t}: {(p.stdout + p.stderr).strip()}\n".encode())
-        plat = FLOW_HOME / "platforms" / PLATFORM
-        files = [FLOW_HOME / "Makefile"] + sorted((FLOW_HOME / "scripts").glob("*.tcl")) \
-            + sorted((FLOW_HOME / "scripts").glob("*.mk")) + sorted(plat.glob("*.tcl")) \
-            + sorted(plat.glob("*.mk")) + sorted(plat.glob("*.rules")) \
-            + sorted(plat.glob("lib/sg13g2_stdcell_*.lib")) + sorted(plat.glob("lef/sg13g2_*.lef")) \
-            + sorted((pdk.stdcell_dir() / "lib").glob("sg13g2_stdcell_*.lib"))
-        for f in files:
-            h.update(str(f.name).encode() + b"\0" + f.read_bytes())
+        kit = pdk.stdcell_dir()
+        for f in toolchain_files():
+            name = f.relative_to(FLOW_HOME if f.is_relative_to(FLOW_HOME) else kit)
+            h.update(str(name).encode() + b"\0" + f.read_bytes())
         _TOOLS = h.hexdigest()
     return _TOOLS
 

@@ -109,8 +109,11 @@ Verilog module (`lib/uvtspcslice.v`).
   results are keyed by a hash of all their inputs: characterization (extracted netlist,
   benches, netlist reader, Liberty writer, deck header, ngspice version, model files, the
   spec values it reads), macro timing (the same, and the register flop's Liberty block),
-  block flow (flow files, views, GDS, schematics, openroad/yosys/sta versions, ORFS and
-  platform files, the kit Liberty, NUM_CORES).
+  block flow (flow files, views, GDS, schematics, openroad/yosys/sta/klayout versions,
+  every file of ORFS's scripts/ and util/, the platform's files, the kit Liberty,
+  NUM_CORES). tests/test_hashes.py changes each term of each hash in turn (a spec
+  value, a code file, the toolchain, the cell's spec, the flop's Liberty record, a flow
+  file) and holds each result's spec reads to its hash.
 
 ## Views (`lib/`, committed; `make views` regenerates them)
 

@@ -836,3 +836,121 @@ def test_flow_period_change_moves_the_flow_hash(section, world, monkeypatch):
     one_byte_changed(f, f, "set clk_period 2.0\n", "set clk_period 2.5\n")
     assert sdc.compare_sdc(f.read_text(), section) == []
     assert_flows(monkeypatch, h0, section == "block", section == "kit_decoder")
+
+
+# -- the kit decoder's figures (benches/kit_decoder.figures_hash) --------------------------------
+# The figures are measured by the macro bench on the routed kit decoder; they are reused
+# while figures_hash -- the flow's inputs, the ngspice netlist, the bench code, the ngspice
+# toolchain, Icarus, the corner, the spec values the bench reads -- is unchanged.
+
+FIG_DETAILS = {"cell_count": 1, "core_area": 1.0, "die_area": 1.0, "compared": 1, "model_match": True,
+               "mismatches": []}
+
+
+@pytest.fixture
+def figs(world, tmp_path, monkeypatch):
+    """A small kit-decoder netlist and stored figures keyed by
+    its figures_hash; measure() is replaced by a recorder."""
+    net = tmp_path / "kit.spice"
+    net.write_text("* kit decoder\n.subckt kit_dec5to32 CLK WL_0 VDD VSS\nX0 CLK WL_0 VDD VSS inv\n"
+                   "C0 CLK VSS 1.23456f\nC1 WL_0 VSS 0.54321f\n.ends kit_dec5to32\n")
+    calls = []
+    monkeypatch.setattr(kit_decoder, "spice_netlist", lambda: net)
+    monkeypatch.setattr(kit_decoder, "measure", lambda n=None: calls.append(n) or {"measured": True})
+    key = kit_decoder.figures_hash(net)
+    (kit_decoder.WORK / "figures.json").write_text(json.dumps(
+        {"inputs": key, "figures": {"delay": 0.5}, "details": FIG_DETAILS}))
+    assert kit_decoder.figures()["delay"] == 0.5 and calls == []
+    return net, key, calls
+
+
+def assert_figures(monkeypatch, figs, moved: bool):
+    net, key, calls = figs
+    fresh_toolchain(monkeypatch)
+    assert (kit_decoder.figures_hash(net) != key) == moved, "figures_hash " + ("kept" if moved else "moved")
+    out = kit_decoder.figures()
+    assert (out == {"measured": True}) == moved and len(calls) == int(moved), \
+        "stored figures " + ("reused" if moved else "measured again")
+
+
+def test_figures_twin(figs, monkeypatch):
+    assert_figures(monkeypatch, figs, False)
+
+
+def test_figures_flow_term(figs, monkeypatch):
+    """The RTL changed: the key moves, and no figures are given until the flow runs again."""
+    net, key, calls = figs
+    f = kit_decoder.FLOW_SRC / "dec5to32.v"
+    one_byte_changed(f, f)
+    fresh_toolchain(monkeypatch)
+    assert kit_decoder.figures_hash(net) != key
+    assert kit_decoder.figures() is None and calls == []
+
+
+def test_figures_netlist_term(figs, monkeypatch):
+    """A net's capacitance 10 % larger moves the key; a fifth-digit change keeps it."""
+    net = figs[0]
+    net.write_text(net.read_text().replace("1.23456f", "1.23457f"))
+    assert_figures(monkeypatch, figs, False)
+    net.write_text(net.read_text().replace("1.23457f", "1.35802f"))
+    assert_figures(monkeypatch, figs, True)
+
+
+@pytest.mark.parametrize("mod", ["benches.kit_decoder", "benches.macro_bench", "netlist"])
+def test_figures_code_term(mod, figs, tmp_path, monkeypatch):
+    m = _module(mod)
+    src = Path(m.__file__)
+    monkeypatch.setattr(m, "__file__", str(same_copy(src, tmp_path / "same" / src.name)))
+    assert_figures(monkeypatch, figs, False)
+    monkeypatch.setattr(m, "__file__", str(one_byte_changed(src, tmp_path / "changed" / src.name)))
+    assert_figures(monkeypatch, figs, True)
+
+
+def test_figures_ngspice_term(figs, ngspice_v, tmp_path, monkeypatch):
+    fake_tools(monkeypatch, tmp_path / "ng", {"ngspice": ngspice_v.replace("ngspice-", "ngspice-9")})
+    assert_figures(monkeypatch, figs, True)
+
+
+def test_figures_model_file_term(figs, tmp_path, monkeypatch):
+    lib = _models_mirror(tmp_path / "m")
+    monkeypatch.setattr(pdk, "models_lib", lambda: lib)
+    assert_figures(monkeypatch, figs, False)
+    replace_link(lib)
+    assert_figures(monkeypatch, figs, True)
+
+
+def test_figures_icarus_term(figs, tmp_path, monkeypatch):
+    v = tool_output("iverilog", "-V")
+    fake_tools(monkeypatch, tmp_path / "iv", {"iverilog": v})
+    assert_figures(monkeypatch, figs, False)
+    fake_tools(monkeypatch, tmp_path / "iv2", {"iverilog": v.replace("version", "version 99", 1)})
+    assert_figures(monkeypatch, figs, True)
+
+
+def test_figures_corner_term(figs, monkeypatch):
+    c = sim.CORNERS[kit_decoder.CORNER]
+    monkeypatch.setitem(sim.CORNERS, kit_decoder.CORNER, dataclasses.replace(c, temp=c.temp + 5))
+    assert_figures(monkeypatch, figs, True)
+
+
+FIG_CASES = [leaf for k in kit_decoder.FIGURE_SPEC_KEYS for leaf in leaves(k)] + ["runs.reltol"]
+
+
+@pytest.mark.parametrize("key", FIG_CASES)
+def test_figures_spec_value_term(key, figs, monkeypatch):
+    use_spec(monkeypatch, spec_copy(figs[0].parent / "spec.toml", key, other(lookup(load(), key))))
+    assert_figures(monkeypatch, figs, True)
+
+
+def test_figures_spec_twin(figs, monkeypatch):
+    """A value the bench does not read (the cells' characterization slews) keeps the key."""
+    use_spec(monkeypatch, spec_copy(figs[0].parent / "spec.toml", "characterization.dslew_ns", 0.06))
+    assert_figures(monkeypatch, figs, False)
+
+
+def test_figures_spec_keys_cover_the_bench_reads():
+    reads = spec_reads((SRC / "benches/macro_bench.py").read_text()) \
+        | spec_reads((SRC / "sim.py").read_text(), ("logic_bit", "header", "run_deck", "read_wrdata", "pwl")) \
+        | spec_reads((SRC / "benches/kit_decoder.py").read_text(), ("measure", "spice_netlist"))
+    hashed = set(kit_decoder.FIGURE_SPEC_KEYS) | {"runs.reltol", "runs.ngspice_threads"}
+    assert unhashed_spec_reads(reads, hashed, kit_decoder.CORNER) == []

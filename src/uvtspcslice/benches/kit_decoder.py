@@ -13,7 +13,9 @@ the SDC (500 MHz on CLK) and the ORFS config (platform ihp-sg13g2). This module
                    as one capacitor to ground; wire resistance is ignored;
   figures()        area, CLK->WL delay, energy per cycle and idle leakage, measured by
                    macro_bench's own bench (same vectors, loads, corner and clock), with
-                   the simulated word lines checked against Icarus running the RTL.
+                   the simulated word lines checked against Icarus running the RTL
+                   (stored, and reused while figures_hash -- flow inputs, netlist, bench
+                   code, ngspice and Icarus, corner, spec values -- is unchanged).
 
 `python -m uvtspcslice.benches.kit_decoder` runs all three and prints the figures.
 """
@@ -290,10 +292,40 @@ def _roles(netlist: Path) -> dict[str, int]:
     return out
 
 
-def measure() -> dict:
+# the spec values the bench reads (tests/test_hashes.py holds this list to the reads of
+# macro_bench.py and of the sim helpers it calls; runs.* are in sim.toolchain_digest)
+FIGURE_SPEC_KEYS = ("clocks.macro_period_ns", "clocks.clock_transition_ns", "clocks.input_transition_ns",
+                    "loads.word_line_pf", "loads.so_pf", "macro_bench", "tolerances.sample_point_frac",
+                    "tolerances.logic_high_frac", "tolerances.logic_low_frac", f"corners.{CORNER}")
+
+
+def figures_hash(net: Path) -> str:
+    """The key of the stored figures: the flow's inputs (_inputs_hash), the ngspice
+    netlist the bench runs (spice_netlist: the routed cells as extracted now and the
+    SPEF capacitances), the bench's code (this module, macro_bench.py, the netlist
+    reader), the ngspice toolchain (sim.toolchain_digest), Icarus's version (it runs the
+    RTL the word lines are compared with), the corner and the spec values the bench
+    reads (FIGURE_SPEC_KEYS)."""
+    from .. import netlist as netlist_mod
+    from ..sim import CORNERS, toolchain_digest
+    from ..spec import spec
+    from ..verify.extract import digest_text
+    h = hashlib.sha256(_inputs_hash().encode())
+    h.update(digest_text(net))
+    for f in (__file__, macro_bench.__file__, netlist_mod.__file__):
+        h.update(Path(f).read_bytes())
+    h.update(toolchain_digest().encode())
+    p = subprocess.run([pdk.tool("iverilog"), "-V"], capture_output=True, text=True)
+    h.update(((p.stdout + p.stderr).strip().splitlines() or [""])[0].encode())
+    h.update(repr(CORNERS[CORNER]).encode())
+    h.update(repr([(k, spec(k)) for k in FIGURE_SPEC_KEYS]).encode())
+    return h.hexdigest()
+
+
+def measure(net: Path | None = None) -> dict:
     """Run the bench on the flow result, write build/kit_decoder/figures.json."""
     ks = KitSpec()
-    net = spice_netlist()
+    net = net or spice_netlist()
     r = macro_bench.run(ks, CORNER, model=FLOW_SRC / "dec5to32.v", netlist=net,
                         reduced=False, run_dir=WORK / f"bench_{CORNER}")
     st = flow_stats()
@@ -304,23 +336,24 @@ def measure() -> dict:
     figs = {"name": f"{NAME} (sg13g2_stdcell, ORFS)", "area": st["stdcell_area"],
             "delay": r.delay_rise, "energy": r.energy_per_cycle, "leakage": r.leakage}
     (WORK / "figures.json").write_text(json.dumps(
-        {"inputs": _inputs_hash(), "figures": figs, "details": details}, indent=1))
+        {"inputs": figures_hash(net), "figures": figs, "details": details}, indent=1))
     return {**figs, "how": _how(details)}
 
 
 def figures() -> dict | None:
-    """The kit decoder's figures (cached in build/kit_decoder/figures.json), or None
-    when the flow results are missing."""
+    """The kit decoder's figures (cached in build/kit_decoder/figures.json while
+    figures_hash is unchanged), or None when the flow results are missing."""
     if not _flow_done():
         return None
+    net = spice_netlist()
     f = WORK / "figures.json"
     if f.exists():
         d = json.loads(f.read_text())
-        if d.get("inputs") == _inputs_hash():
+        if d.get("inputs") == figures_hash(net):
             det = d["details"]
             det.setdefault("roles", _roles(_paths()["netlist"]))
             return {**d["figures"], "how": _how(det)}
-    return measure()
+    return measure(net)
 
 
 def details() -> dict | None:

@@ -954,3 +954,22 @@ def test_figures_spec_keys_cover_the_bench_reads():
         | spec_reads((SRC / "benches/kit_decoder.py").read_text(), ("measure", "spice_netlist"))
     hashed = set(kit_decoder.FIGURE_SPEC_KEYS) | {"runs.reltol", "runs.ngspice_threads"}
     assert unhashed_spec_reads(reads, hashed, kit_decoder.CORNER) == []
+
+
+# -- term (flows): the code that runs ORFS ------------------------------------------------------
+
+def _run_flow_with_a_make_variable(force: bool = False, cores: int | None = None):
+    """run_flow, as if it passed one more variable to ORFS's make."""
+    return block.run_flow(force, cores)
+
+
+@pytest.mark.parametrize("mod", ["block", "kit_decoder"])
+def test_flow_command_term(mod, world, monkeypatch):
+    """run_flow replaced by other code moves that flow's hash; another function of the
+    module replaced (the report writer) keeps it."""
+    h0 = flows_now(monkeypatch)
+    m = {"block": block, "kit_decoder": kit_decoder}[mod]
+    monkeypatch.setattr(block, "report_text", lambda res: "another report")
+    assert_flows(monkeypatch, h0, False, False)
+    monkeypatch.setattr(m, "run_flow", _run_flow_with_a_make_variable)
+    assert_flows(monkeypatch, h0, mod == "block", mod == "kit_decoder")

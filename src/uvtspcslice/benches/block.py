@@ -190,10 +190,13 @@ def toolchain_digest() -> str:
 
 def inputs_hash(cores: int | None = None) -> str:
     """The flow's inputs: its files, our views and GDS, the cell schematics, the
-    toolchain (toolchain_digest) and the core count it runs with (NUM_CORES: the
-    placer's and router's threads; the result is not shown to be independent of it)."""
+    toolchain (toolchain_digest), the core count it runs with (NUM_CORES: the
+    placer's and router's threads; the result is not shown to be independent of it)
+    and the code of run_flow (the make command and environment it runs ORFS with)."""
+    import inspect
     h = hashlib.sha256()
     h.update(f"NUM_CORES={cores or cpus()}\n".encode())
+    h.update(inspect.getsource(run_flow).encode())
     h.update(toolchain_digest().encode())
     for f in FLOW_FILES:
         h.update(f.encode() + b"\0" + (FLOW_SRC / f).read_bytes())

@@ -73,10 +73,13 @@ def _cores() -> int:
 
 
 def _inputs_hash() -> str:
-    """Its flow files, the toolchain (block.toolchain_digest) and the core count."""
+    """Its flow files, the toolchain (block.toolchain_digest), the core count and the
+    code of run_flow (the make command and environment it runs ORFS with)."""
+    import inspect
     from .block import toolchain_digest
     h = hashlib.sha256()
     h.update(f"NUM_CORES={_cores()}\n".encode())
+    h.update(inspect.getsource(run_flow).encode())
     h.update(toolchain_digest().encode())
     for f in INPUTS:
         h.update(f.encode() + b"\0" + (FLOW_SRC / f).read_bytes())

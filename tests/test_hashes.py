@@ -973,3 +973,41 @@ def test_flow_command_term(mod, world, monkeypatch):
     assert_flows(monkeypatch, h0, False, False)
     monkeypatch.setattr(m, "run_flow", _run_flow_with_a_make_variable)
     assert_flows(monkeypatch, h0, mod == "block", mod == "kit_decoder")
+
+
+# -- terms added with the ngspice build line, the cell's area and the flop's Liberty block --
+
+def test_register_flop_table_term(nets, baseline, tmp_path, monkeypatch):
+    """One setup value of the flop's block changed under its unchanged record moves the macro hash."""
+    h0 = baseline("macro")
+    text = liberty.lib_path(CORNER).read_text()
+    start = text.index(f"  cell ({FLOP}) {{")
+    i = text.index("timing_type : setup_rising", start)
+    m = re.compile(r'values \( \\\n\s+"(\d)').search(text, i)
+    j = m.start(1)
+    planted = tmp_path / "planted.lib"
+    planted.write_text(text[:j] + str((int(text[j]) + 1) % 10) + text[j + 1:])
+    monkeypatch.setattr(liberty, "lib_path", lambda c: planted)
+    assert_moved("macro", nets, h0)
+
+
+@pytest.mark.parametrize("target", ["cell", "macro"])
+def test_ngspice_solver_term(target, nets, baseline, ngspice_v, tmp_path, monkeypatch):
+    h0 = baseline(target)
+    assert "Compiled with KLU" in ngspice_v
+    fake_tools(monkeypatch, tmp_path, {"ngspice": ngspice_v.replace("Compiled with KLU", "Compiled with Sparse")})
+    fresh_toolchain(monkeypatch)
+    assert_moved(target, nets, h0)
+
+
+def test_liberty_writer_is_a_macro_term(nets, baseline, tmp_path, monkeypatch):
+    h0 = baseline("macro")
+    src = Path(liberty.__file__)
+    monkeypatch.setattr(liberty, "__file__", str(one_byte_changed(src, tmp_path / src.name)))
+    assert_moved("macro", nets, h0)
+
+
+def test_cell_area_term(nets, baseline, monkeypatch):
+    h0 = baseline("cell")
+    monkeypatch.setitem(CELLS, CELL, dataclasses.replace(CELLS[CELL], sites=CELLS[CELL].sites + 1))
+    assert_moved("cell", nets, h0)

@@ -17,8 +17,7 @@ from .slice import nm
 
 
 def gds_layers() -> dict[str, tuple[int, int]]:
-    from c4m.pdk import ihpsg13g2 as ihp
-    layers = dict(ihp.gds_layers)
+    layers = dict(S._tech().gds_layers)
     layers["prBoundary"] = S.PRBOUNDARY
     layers["Metal1.text"] = S.M1_TEXT
     return layers

@@ -18,10 +18,29 @@ def nm(v: float) -> int:
     return int(round(v * 1000 / 5.0)) * 5
 
 
+TECH_IMPORT_TRIES = 3
+
+
 @lru_cache(maxsize=1)
 def _tech():
-    from c4m.pdk import ihpsg13g2 as ihp  # PDKMaster technology of the kit
-    return ihp
+    """The PDKMaster technology of the kit (c4m-pdk-ihpsg13g2). Importing it lays out
+    the package's own IO cells with flexcell, whose solver gives up after 1 s of wall
+    time (measured: 'Timeout reached' on sg13g2_io_nand4_x0 with a load of 12 on 8
+    cores); the layout it would have made does not depend on the time, so the import
+    is tried again, a fixed number of times."""
+    import importlib
+    import sys
+    for attempt in range(TECH_IMPORT_TRIES):
+        try:
+            return importlib.import_module("c4m.pdk.ihpsg13g2")
+        except RuntimeError as e:
+            if "Timeout reached" not in str(e):
+                raise
+            for m in [m for m in sys.modules if m.startswith("c4m.pdk.ihpsg13g2")]:
+                del sys.modules[m]
+    raise RuntimeError(f"c4m.pdk.ihpsg13g2 could not be imported: its IO-cell layout timed out "
+                       f"{TECH_IMPORT_TRIES} times (flexcell's 1 s solver limit); the machine is "
+                       f"overloaded: run with fewer parallel jobs (taskset or --jobs)")
 
 
 @dataclass(frozen=True)

@@ -25,18 +25,57 @@ def work(tmp_path_factory):
     return tmp_path_factory.mktemp("uts")
 
 
-# -- nothing is skipped or marked xfail (reports/unmet.md is the one list of what is not
-#    met yet): a test that skips or xfails at run time fails the session --------------
+# -- nothing is skipped, xfailed or deselected (reports/unmet.md is the one list of what
+#    is not met yet): a test or module that skips or xfails, at collection or at run time,
+#    in whatever spelling (pytest.skip, an alias, unittest.skip/SkipTest, importorskip, a
+#    skip/skipif/xfail mark), and a test deselected by anything but the command line's
+#    -k/-m/--deselect, fail the session -------------------------------------------------
 _NOT_RUN: list[str] = []
+_DESELECTED: list[str] = []
+_COLLECTED: set[str] = set()
+_DROPPED: list[str] = []
+
+
+def _reason(report) -> str:
+    r = report.longrepr
+    return str(r[2] if isinstance(r, tuple) and len(r) == 3 else r or "").strip()
+
+
+def pytest_collectreport(report):
+    if report.skipped:
+        _NOT_RUN.append(f"{report.nodeid or '(session)'} (skipped at collection: {_reason(report)})")
 
 
 def pytest_runtest_logreport(report):
-    if report.skipped or hasattr(report, "wasxfail"):
-        _NOT_RUN.append(f"{report.nodeid} ({'xfail' if hasattr(report, 'wasxfail') else 'skipped'})")
+    if hasattr(report, "wasxfail"):
+        _NOT_RUN.append(f"{report.nodeid} (xfail)")
+    elif report.skipped:
+        _NOT_RUN.append(f"{report.nodeid} (skipped: {_reason(report)})")
+
+
+def pytest_deselected(items):
+    _DESELECTED.extend(i.nodeid for i in items)
+
+
+def pytest_itemcollected(item):
+    _COLLECTED.add(item.nodeid)
+
+
+def pytest_collection_finish(session):
+    """Tests collected but neither run nor reported deselected: dropped by a hook."""
+    _DROPPED.extend(sorted(_COLLECTED - {i.nodeid for i in session.items} - set(_DESELECTED)))
+
+
+def _asked_to_select(config) -> bool:
+    o = config.option
+    return bool(getattr(o, "keyword", "") or getattr(o, "markexpr", "") or getattr(o, "deselect", None))
 
 
 def pytest_sessionfinish(session, exitstatus):
-    if _NOT_RUN:
-        print("\nerror: tests skipped or xfailed (not allowed; put the figure in reports/unmet.md):\n  "
-              + "\n  ".join(_NOT_RUN))
-        session.exitstatus = 1
+    bad = list(_NOT_RUN) + [f"{n} (collected, then dropped from the run)" for n in _DROPPED]
+    if _DESELECTED and not _asked_to_select(session.config):
+        bad += [f"{n} (deselected, not by -k/-m/--deselect)" for n in _DESELECTED]
+    if bad:
+        print("\nerror: tests skipped, xfailed or deselected (not allowed; put the figure in "
+              "reports/unmet.md and let the test fail):\n  " + "\n  ".join(bad))
+        session.exitstatus = max(int(session.exitstatus), 1)

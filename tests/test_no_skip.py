@@ -1,0 +1,132 @@
+"""Nothing is skipped, xfailed or deselected (reports/unmet.md is the one list of what is
+not met yet). The session hooks of tests/conftest.py fail a run in which a test or a
+module skips or xfails, at collection or at run time, in any spelling, or in which a test
+is dropped from the run by anything but the command line's -k/-m/--deselect; a scan of
+the test sources (syntax tree, so aliases count) finds the spellings before they run.
+
+Planted: one test module per form, run by pytest in a temporary folder with the real
+conftest (loaded by name, `-p tests.conftest`, so whatever it loads comes along); each
+must fail the run and be named in its message. Its twin, the same module without the
+lines marked `# planted`, must pass."""
+import ast
+import subprocess
+import sys
+
+import pytest
+
+from uvtspcslice import ROOT
+
+_T = "def test_a():\n    assert True\n"
+CASES = {
+    "module_skip": "import pytest\npytest.skip('no', allow_module_level=True)  # planted\n\n" + _T,
+    "alias_module_skip": "import pytest as pt\npt.skip('no', allow_module_level=True)  # planted\n\n" + _T,
+    "alias_call_skip": "import pytest as pt\n\n\ndef test_a():\n    pt.skip('no')  # planted\n"
+                       "    assert pt is not None\n",
+    "from_import_skip": "from pytest import skip  # planted\nskip('no', allow_module_level=True)  # planted\n"
+                        "\n\n" + _T,
+    "run_time_skip": "import pytest\n\n\ndef test_a():\n    pytest.skip('no')  # planted\n    assert pytest\n",
+    "fixture_skip": "import pytest\n\n\n@pytest.fixture\ndef f():\n    pytest.skip('no')  # planted\n"
+                    "    return 1\n\n\ndef test_a(f):\n    assert f == 1\n",
+    "unittest_skip_decorator": "import unittest\n\n\n@unittest.skip('no')  # planted\n" + _T,
+    "unittest_skiptest_module": "import unittest\nraise unittest.SkipTest('no')  # planted\n\n" + _T,
+    "unittest_skiptest_call": "import unittest\n\n\ndef test_a():\n    raise unittest.SkipTest('no')  # planted\n"
+                              "    assert unittest\n",
+    "unittest_case_skip": "import unittest\n\n\nclass TestA(unittest.TestCase):\n"
+                          "    @unittest.skip('no')  # planted\n    def test_a(self):\n"
+                          "        self.assertTrue(True)\n",
+    "importorskip": "import pytest\npytest.importorskip('uts_no_such_module')  # planted\n\n" + _T,
+    "mark_skip": "import pytest\n\n\n@pytest.mark.skip(reason='no')  # planted\n" + _T,
+    "mark_skipif": "import pytest\n\n\n@pytest.mark.skipif(True, reason='no')  # planted\n" + _T,
+    "module_mark_skip": "import pytest\npytestmark = pytest.mark.skip(reason='no')  # planted\n\n" + _T,
+    "mark_xfail_passing": "import pytest\n\n\n@pytest.mark.xfail(reason='no')  # planted\n" + _T,
+    "mark_xfail_failing": "import pytest\n\n\n@pytest.mark.xfail(reason='no')  # planted\n"
+                          "def test_a():\n    assert 1 == 2  # planted\n    assert True\n",
+    "call_xfail": "import pytest\n\n\ndef test_a():\n    pytest.xfail('no')  # planted\n    assert pytest\n",
+}
+# dropped from the run by a conftest of the planted folder: reported as deselected, and not
+_DROP = ("def pytest_collection_modifyitems(config, items):\n"
+         "    gone = [i for i in items if i.name == 'test_gone']\n")
+FOLDERS = {
+    "deselected": _DROP + "    config.hook.pytest_deselected(items=gone)  # planted\n"
+                          "    items[:] = [i for i in items if i not in gone]  # planted\n",
+    "dropped": _DROP + "    items[:] = [i for i in items if i not in gone]  # planted\n",
+}
+_GONE = "def test_gone():\n    assert True\n\n\n" + _T
+
+
+def _twin(text: str) -> str:
+    return "".join(l for l in text.splitlines(keepends=True) if not l.rstrip().endswith("# planted"))
+
+
+def _run(folder, *args):
+    """pytest on `folder` with the project's conftest as a plugin, nothing else."""
+    (folder / "pytest.ini").write_text("[pytest]\n")
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                        "-p", "tests.conftest", f"--rootdir={folder}", "-c", str(folder / "pytest.ini"),
+                        *args, str(folder)], capture_output=True, text=True, cwd=ROOT)
+    return r.returncode, r.stdout + r.stderr
+
+
+def _write(folder, name: str, planted: bool) -> None:
+    if name in CASES:
+        text = CASES[name]
+        (folder / f"test_{name}.py").write_text(text if planted else _twin(text))
+    else:
+        (folder / "conftest.py").write_text(FOLDERS[name] if planted else _twin(FOLDERS[name]))
+        (folder / f"test_{name}.py").write_text(_GONE)
+
+
+@pytest.mark.parametrize("name", list(CASES) + list(FOLDERS))
+def test_planted_skip_fails_the_run_and_its_twin_passes(name, tmp_path):
+    bad, good = tmp_path / "planted", tmp_path / "twin"
+    for d, planted in ((bad, True), (good, False)):
+        d.mkdir()
+        _write(d, name, planted)
+    code, out = _run(bad)
+    assert code != 0 and "error: tests skipped, xfailed or deselected" in out, out[-1500:]
+    assert f"test_{name}.py" in out.split("error: tests skipped")[1], out[-1500:]
+    code, out = _run(good)
+    assert code == 0 and "error:" not in out, out[-1500:]
+    assert f"{2 if name in FOLDERS else 1} passed" in out and "skipped" not in out, out[-1500:]
+
+
+def test_selection_asked_on_the_command_line_is_allowed(tmp_path):
+    """-k is the developer's own choice of tests: the run passes; the full run (CI's
+    `make test`) gives no -k."""
+    (tmp_path / "test_pick.py").write_text(_GONE)
+    code, out = _run(tmp_path, "-k", "not test_gone")
+    assert code == 0 and "1 passed, 1 deselected" in out, out[-1500:]
+
+
+# -- the source scan --------------------------------------------------------------------
+SPELLINGS = {"skip", "skipif", "xfail", "importorskip", "SkipTest", "skipTest", "skipIf",
+             "skipUnless", "expectedFailure"}
+
+
+def skip_spellings(source: str) -> list[str]:
+    """Every name, attribute or import of a skip/xfail spelling in a Python source, with
+    its line: `pytest.skip`, `pt.skip`, `from pytest import skip`, `mark.skipif`,
+    `unittest.SkipTest` ... (text in strings does not count)."""
+    out = []
+    for node in ast.walk(ast.parse(source)):
+        names = []
+        if isinstance(node, ast.Attribute):
+            names = [node.attr]
+        elif isinstance(node, ast.Name):
+            names = [node.id]
+        elif isinstance(node, (ast.ImportFrom, ast.Import)):
+            names = [a.name.split(".")[-1] for a in node.names] + [a.asname for a in node.names if a.asname]
+        out += [f"line {node.lineno}: {n}" for n in names if n in SPELLINGS]
+    return sorted(set(out))
+
+
+def test_no_test_source_spells_a_skip_or_xfail():
+    found = {str(p.relative_to(ROOT)): skip_spellings(p.read_text()) for p in (ROOT / "tests").rglob("*.py")}
+    assert {k: v for k, v in found.items() if v} == {}
+
+
+@pytest.mark.parametrize("name", list(CASES))
+def test_source_scan_finds_each_planted_spelling_and_not_its_twin(name):
+    """The source forms (the dropping conftests are caught by the session hook alone)."""
+    assert skip_spellings(CASES[name]), name
+    assert not skip_spellings(_twin(CASES[name])), _twin(CASES[name])

@@ -1,8 +1,8 @@
 # uvtspcslice
 
 An open library of true-single-phase-clock (TSPC) dynamic cells for IHP SG13G2, on a
-3.78 um slice that shares rows with `sg13g2_stdcell`, and (next) the decoder macro
-built from them. Circuits follow the reference papers in `../shared/references/`
+3.78 um slice that shares rows with `sg13g2_stdcell`, and the 5-to-32 decoder macros
+built from them (conventional and diode-stacked; docs/macro.md). Circuits follow the reference papers in `../shared/references/`
 (leakage-reduced TSPC OR gate, footed-diode domino AND2); their figures are context,
 never targets.
 

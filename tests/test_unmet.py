@@ -1,9 +1,18 @@
-"""reports/unmet.md: every row names a bench that exists (nothing skipped or xfailed:
-tests/test_no_skip.py)."""
+"""reports/unmet.md: every row names a bench of the project that exists: a make target,
+a test node pytest collects, or a bench module the row's make target runs (nothing
+skipped or xfailed: tests/test_no_skip.py)."""
+import pytest
+
 from uvtspcslice import unmet
 
-ROW = "| WL glitch at ss | <= 10 % VDD | 114 mV | `make bench` (`src/uvtspcslice/benches/macro_bench.py`) | open |"
+BENCH = "`make bench` (`src/uvtspcslice/benches/macro_bench.py`)"
+ROW = f"| WL glitch at ss | <= 10 % VDD | 114 mV | {BENCH} | open |"
 HEAD = "| figure | target | measured now | bench | why |\n|---|---|---|---|---|\n"
+NODE = "tests/test_macro.py::test_macro_bench_matches_model"
+
+
+def _with(bench: str) -> str:
+    return HEAD + ROW.replace(BENCH, bench)
 
 
 def test_unmet_list_rows_name_existing_benches():
@@ -11,13 +20,39 @@ def test_unmet_list_rows_name_existing_benches():
     assert unmet.problems(text) == []
 
 
-def test_unmet_check_passes_a_good_row_and_fails_bad_ones():
-    assert unmet.problems(HEAD + ROW) == []
-    assert unmet.rows(HEAD + ROW)[0][0] == "WL glitch at ss"
-    # a bench that does not exist, by make target and by file
-    assert unmet.problems(HEAD + ROW.replace("make bench", "make nobench"))
-    assert unmet.problems(HEAD + ROW.replace("macro_bench.py", "no_bench.py"))
-    # no bench named, an empty column, a missing column
-    assert unmet.problems(HEAD + ROW.replace("`make bench` (`src/uvtspcslice/benches/macro_bench.py`)", "the bench"))
+@pytest.mark.parametrize("bench", [BENCH, "`make bench`", f"`{NODE}`", f"`make bench`, `{NODE}`",
+                                   "`tests/test_unmet.py::test_unmet_list_rows_name_existing_benches`",
+                                   "`make views` (`src/uvtspcslice/benches/kit_compare.py`)"])
+def test_a_real_bench_passes(bench):
+    assert unmet.problems(_with(bench)) == []
+    assert unmet.rows(_with(bench))[0][0] == "WL glitch at ss"
+
+
+@pytest.mark.parametrize("bench, why", [
+    ("`README.md`", "is not a bench"),                              # an existing file
+    ("`..`", "is not a bench"),                                     # an existing folder
+    ("`src/uvtspcslice/unmet.py`", "is not a bench"),               # code, not a bench
+    ("`tests/test_macro.py`", "is not a bench"),                    # a file without a node
+    ("`make nobench`", "no make target 'nobench'"),
+    ("`tests/test_macro.py::test_no_such_test`", "pytest collects no test"),
+    ("`tests/test_macro.py::test_macro_bench_match`", "pytest collects no test"),   # a prefix
+    ("`tests/test_nosuch.py::test_x`", "no test file"),
+    ("`make bench` (`src/uvtspcslice/benches/no_bench.py`)", "no bench module"),
+    ("`src/uvtspcslice/benches/macro_bench.py`", "run by no make target of the row (none named)"),
+    ("`make gds` (`src/uvtspcslice/benches/macro_bench.py`)", "run by no make target of the row (gds)"),
+    ("the bench", "names no bench"),
+])
+def test_a_bench_that_is_not_one_fails(bench, why):
+    found = unmet.problems(_with(bench))
+    assert len(found) == 1 and why in found[0], found
+
+
+def test_rows_need_every_column():
     assert unmet.problems(HEAD + ROW.replace("| 114 mV |", "|  |"))
     assert unmet.problems(HEAD + ROW.replace("| open |", "|"))
+
+
+def test_make_rules_are_rules_not_phony_names():
+    rules = unmet.make_rules(".PHONY: a b c\na b: x\n\techo $@\nc:\n\tfalse\nV := 1\n")
+    assert rules == {"a": ["echo $@"], "b": ["echo $@"], "c": ["false"]}
+    assert "c" not in unmet.make_rules(".PHONY: c\n")

@@ -2,19 +2,38 @@
 not meet yet. `.ci/run` prints it; no release is cut while it holds a row.
 
 Each row: | figure | target | measured now | bench | why not met / not in CI |. The
-bench column names, in backticks, what measures the figure: a `make <target>` of the
-Makefile or a file of the repository; `problems()` checks that every row has all
-columns and that what it names exists.
+bench column names, in backticks, what measures the figure, one or more of:
+
+* `make <target>`: a rule of the Makefile;
+* `tests/test_<x>.py::<test>`: a test node that pytest collects (checked by collecting
+  the file; a parametrized test is named without its brackets);
+* `src/uvtspcslice/benches/<x>.py`: a bench module, beside a `make <target>` of the same
+  row whose recipe runs it (`python -m uvtspcslice <command>`: the module is imported,
+  directly or through the package's own modules, by that command's branch of
+  `__main__.py`).
+
+Anything else (a README, a folder, a test that does not exist) is refused:
+`problems()` lists what is wrong, row by row.
 """
 from __future__ import annotations
 
+import ast
 import re
+import subprocess
+import sys
+from functools import lru_cache
 from pathlib import Path
 
 from . import REPORTS, ROOT
 
 PATH = REPORTS / "unmet.md"
 COLUMNS = ("figure", "target", "measured now", "bench", "why")
+PACKAGE = "uvtspcslice"
+BENCHES = f"src/{PACKAGE}/benches/"
+TEST_NODE = re.compile(r"^tests/test_\w+\.py::\w+(::\w+)?$")
+BENCH_FILE = re.compile(rf"^{re.escape(BENCHES)}\w+\.py$")
+HOW = ("a bench is `make <target>`, a test node `tests/test_<x>.py::<test>`, or a bench "
+       f"module `{BENCHES}<x>.py` beside the make target that runs it")
 
 
 def rows(text: str) -> list[list[str]]:
@@ -30,16 +49,117 @@ def rows(text: str) -> list[list[str]]:
     return out
 
 
+def make_rules(makefile: str) -> dict[str, list[str]]:
+    """{target: recipe lines} of every explicit rule (a name only listed in .PHONY is not
+    a rule)."""
+    out: dict[str, list[str]] = {}
+    current: list[str] = []
+    for line in makefile.splitlines():
+        if line.startswith("\t"):
+            current.append(line.strip())
+            continue
+        m = re.match(r"^([A-Za-z][\w\- ]*?)\s*:(?!=)", line)
+        if m and not line.startswith("."):
+            current = []
+            for t in m.group(1).split():
+                out.setdefault(t, current)
+        elif line.strip() and not line.startswith("#"):
+            current = []
+    return out
+
+
 def make_targets(makefile: str) -> set[str]:
-    return set(re.findall(r"^([A-Za-z][\w-]*)\s*:(?!=)", makefile, re.M)) | \
-        {t for line in re.findall(r"^\.PHONY:(.*)$", makefile, re.M) for t in line.split()}
+    return set(make_rules(makefile))
+
+
+@lru_cache(maxsize=None)
+def collected(test_files: tuple[str, ...], root: Path = ROOT) -> frozenset[str]:
+    """The node ids pytest collects from `test_files` (relative to `root`; one run)."""
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
+                        *test_files], capture_output=True, text=True, cwd=root)
+    return frozenset(l.strip() for l in p.stdout.splitlines() if "::" in l)
+
+
+def missing_test_nodes(nodes: list[str], root: Path = ROOT) -> list[str]:
+    """Those of `nodes` (test files that exist) that pytest does not collect."""
+    ids = collected(tuple(sorted({n.split("::")[0] for n in nodes})), root) if nodes else frozenset()
+    return [n for n in nodes
+            if not any(i == n or i.startswith(n + "[") or i.startswith(n + "::") for i in ids)]
+
+
+def _module_file(name: str, root: Path) -> Path | None:
+    base = root / "src" / Path(*name.split("."))
+    for p in (base.with_suffix(".py"), base / "__init__.py"):
+        if p.is_file():
+            return p
+    return None
+
+
+def _imports(nodes, package: str, root: Path) -> set[str]:
+    """Modules of the project imported by the statements `nodes` of a module in `package`."""
+    out = set()
+    for node in (n for top in nodes for n in ast.walk(top)):
+        if isinstance(node, ast.ImportFrom):
+            parts = package.split(".")
+            base = ".".join(parts[:len(parts) - node.level + 1] if node.level else [])
+            base = ".".join(x for x in (base, node.module or "") if x)
+            for a in node.names:
+                sub = f"{base}.{a.name}"
+                out.add(sub if _module_file(sub, root) else base)
+        elif isinstance(node, ast.Import):
+            out |= {a.name for a in node.names}
+    return {m for m in out if m.split(".")[0] == PACKAGE and _module_file(m, root)}
+
+
+def _closure(mods: set[str], root: Path) -> set[str]:
+    seen, todo = set(), list(mods)
+    while todo:
+        m = todo.pop()
+        if m in seen:
+            continue
+        seen.add(m)
+        f = _module_file(m, root)
+        pkg = m if f.name == "__init__.py" else m.rpartition(".")[0]
+        todo += _imports(ast.parse(f.read_text()).body, pkg, root) - seen
+    return seen
+
+
+def _command_branch(main: ast.Module, cmd: str) -> list[ast.stmt]:
+    """The statements `__main__.main` runs for `cmd` (the `if cmd == ...` / `cmd in (...)`
+    branches naming it, and the module's functions they call)."""
+    funcs = {f.name: f for f in main.body if isinstance(f, ast.FunctionDef)}
+    out = []
+    for node in ast.walk(main):
+        if isinstance(node, ast.If) and isinstance(node.test, ast.Compare) and \
+                cmd in {c.value for c in ast.walk(node.test) if isinstance(c, ast.Constant)}:
+            out += node.body
+    calls = {c.func.id for n in out for c in ast.walk(n)
+             if isinstance(c, ast.Call) and isinstance(c.func, ast.Name)}
+    return out + [funcs[c] for c in calls if c in funcs]
+
+
+def modules_run_by(target: str, root: Path = ROOT) -> set[str]:
+    """The project's modules a make target's recipe runs (`python -m uvtspcslice <cmd>`
+    or `python -m uvtspcslice.<module>`), with what they import of the project."""
+    recipe = make_rules((root / "Makefile").read_text()).get(target, [])
+    main = ast.parse((root / "src" / PACKAGE / "__main__.py").read_text())
+    mods = set()
+    for line in recipe:
+        m = re.search(rf"-m\s+({PACKAGE}(?:\.[\w.]+)?)(?:\s+([\w-]+))?", line)
+        if not m:
+            continue
+        if m.group(1) != PACKAGE:
+            mods.add(m.group(1))
+        elif m.group(2):
+            mods |= _imports(_command_branch(main, m.group(2)), PACKAGE, root)
+    return _closure({m for m in mods if _module_file(m, root)}, root)
 
 
 def problems(text: str, root: Path = ROOT) -> list[str]:
     """What is wrong with the list: a row without every column, or whose bench column
-    names nothing, or names a make target or file that does not exist."""
-    bad = []
-    targets = make_targets((root / "Makefile").read_text())
+    names nothing, or names something that is not a bench of the project (HOW)."""
+    bad, nodes = [], []
+    rules = make_rules((root / "Makefile").read_text())
     for r in rows(text):
         name = r[0] if r else "?"
         if len(r) != len(COLUMNS) or any(not c for c in r):
@@ -47,12 +167,25 @@ def problems(text: str, root: Path = ROOT) -> list[str]:
             continue
         refs = re.findall(r"`([^`]+)`", r[3])
         if not refs:
-            bad.append(f"row '{name}': the bench column names no bench in backticks")
+            bad.append(f"row '{name}': the bench column names no bench in backticks ({HOW})")
+        targets = [ref.split()[1] for ref in refs if re.fullmatch(r"make [\w-]+", ref)]
         for ref in refs:
-            if ref.startswith("make "):
-                t = ref.split()[1]
-                if t not in targets:
-                    bad.append(f"row '{name}': no make target '{t}'")
-            elif not (root / ref.split("::")[0]).exists():
-                bad.append(f"row '{name}': no file {ref}")
-    return bad
+            if re.fullmatch(r"make [\w-]+", ref):
+                if ref.split()[1] not in rules:
+                    bad.append(f"row '{name}': no make target '{ref.split()[1]}' in the Makefile")
+            elif TEST_NODE.match(ref):
+                if not (root / ref.split("::")[0]).is_file():
+                    bad.append(f"row '{name}': no test file {ref.split('::')[0]}")
+                else:
+                    nodes.append((name, ref))
+            elif BENCH_FILE.match(ref):
+                mod = ref.removeprefix("src/").removesuffix(".py").replace("/", ".")
+                if not (root / ref).is_file():
+                    bad.append(f"row '{name}': no bench module {ref}")
+                elif not any(mod in modules_run_by(t, root) for t in targets if t in rules):
+                    bad.append(f"row '{name}': {ref} is run by no make target of the row "
+                               f"({', '.join(targets) or 'none named'})")
+            else:
+                bad.append(f"row '{name}': `{ref}` is not a bench: {HOW}")
+    missing = set(missing_test_nodes([ref for _, ref in nodes], root))
+    return bad + [f"row '{name}': pytest collects no test {ref}" for name, ref in nodes if ref in missing]

@@ -5,7 +5,8 @@ SETUP   := .venv/.setup-done
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup gds views views-check macro png test drc lvs sim dc xor sta check report bench block benchmark clean
+.PHONY: all setup gds views views-check macro png test drc lvs sim dc xor sta check report bench block benchmark clean \
+        qcrit diode-sizing noise
 
 all: setup gds views macro png
 
@@ -61,6 +62,17 @@ block: $(SETUP) gds
 # wall time of the test stages (speed benchmark)
 benchmark: $(SETUP)
 	$(PY) scripts/bench_test_time.py
+
+# parts of the library not built yet: each target fails, naming what is missing and its
+# issue; reports/unmet.md holds a row naming each (tests/test_unmet.py)
+qcrit:
+	@echo "not built yet: critical charge of every storage node (flops, decoder dynamic nodes, sg13g2_dfrbp_1), with the TS1 gate-cut planted fault (use case 2, issue 17)" >&2; exit 1
+
+diode-sizing:
+	@echo "not built yet: TLP/TLN diode sizing sweep of the diode-stacked OR2 after extraction, and the diode-stacked macro's leakage breakdown (use case 3, issue 16)" >&2; exit 1
+
+noise:
+	@echo "not built yet: unity noise gain and supply/ground bounce of both variants, bench code tested on a hand-sized inverter (use case 4, issue 18)" >&2; exit 1
 
 clean:
 	rm -rf build

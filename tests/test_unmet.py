@@ -1,6 +1,9 @@
 """reports/unmet.md: every row names a bench of the project that exists: a make target,
 a test node pytest collects, or a bench module the row's make target runs (nothing
 skipped or xfailed: tests/test_no_skip.py)."""
+import re
+import subprocess
+
 import pytest
 
 from uvtspcslice import unmet
@@ -24,7 +27,7 @@ def test_unmet_list_rows_name_existing_benches():
                                    "`tests/test_unmet.py::test_unmet_list_rows_name_existing_benches`",
                                    "`make views` (`src/uvtspcslice/benches/kit_compare.py`)"])
 def test_a_real_bench_passes(bench):
-    assert unmet.problems(_with(bench)) == []
+    assert unmet.row_problems(_with(bench)) == []
     assert unmet.rows(_with(bench))[0][0] == "WL glitch at ss"
 
 
@@ -43,16 +46,54 @@ def test_a_real_bench_passes(bench):
     ("the bench", "names no bench"),
 ])
 def test_a_bench_that_is_not_one_fails(bench, why):
-    found = unmet.problems(_with(bench))
+    found = unmet.row_problems(_with(bench))
     assert len(found) == 1 and why in found[0], found
 
 
 def test_rows_need_every_column():
-    assert unmet.problems(HEAD + ROW.replace("| 114 mV |", "|  |"))
-    assert unmet.problems(HEAD + ROW.replace("| open |", "|"))
+    assert unmet.row_problems(HEAD + ROW) == []
+    assert unmet.row_problems(HEAD + ROW.replace("| 114 mV |", "|  |"))
+    assert unmet.row_problems(HEAD + ROW.replace("| open |", "|"))
 
 
 def test_make_rules_are_rules_not_phony_names():
     rules = unmet.make_rules(".PHONY: a b c\na b: x\n\techo $@\nc:\n\tfalse\nV := 1\n")
     assert rules == {"a": ["echo $@"], "b": ["echo $@"], "c": ["false"]}
     assert "c" not in unmet.make_rules(".PHONY: c\n")
+
+
+# -- parts not built yet: a make target that fails saying so, and a row naming it --------
+
+UNBUILT = {"qcrit", "diode-sizing", "noise"}
+
+
+def test_unbuilt_parts_have_a_failing_make_target_naming_the_issue():
+    makefile = (unmet.ROOT / "Makefile").read_text()
+    assert unmet.unbuilt_targets(makefile) == UNBUILT
+    for t in sorted(UNBUILT):
+        r = subprocess.run(["make", "-s", "--no-print-directory", t], capture_output=True, text=True,
+                           cwd=unmet.ROOT)
+        assert r.returncode != 0 and re.search(r"not built yet: .+\(use case \d, issue \d+\)", r.stderr), \
+            (t, r.returncode, r.stderr)
+
+
+@pytest.mark.parametrize("target", sorted(UNBUILT))
+def test_the_list_without_the_row_of_an_unbuilt_target_fails(target):
+    text = unmet.PATH.read_text()
+    cut = "\n".join(l for l in text.splitlines() if f"`make {target}`" not in l)
+    assert cut != text
+    found = unmet.problems(cut)
+    assert found == [f"make {target} says 'not built yet:' and no row of the list names it: add its row"], found
+
+
+def test_glitch_rows_parse_as_macro_and_corner():
+    from uvtspcslice.macro_views import MACROS
+    from uvtspcslice.sim import CORNERS
+    text = unmet.PATH.read_text()
+    pairs = unmet.glitch_rows(text)
+    assert len(pairs) == sum(r[0].startswith("unselected word-line glitch") for r in unmet.rows(text))
+    assert pairs and {m for m, _ in pairs} <= {ms.name for ms in MACROS} and {c for _, c in pairs} <= set(CORNERS)
+    assert unmet.glitch_rows(HEAD + ROW.replace("WL glitch at ss",
+                                                "unselected word-line glitch, uts_dec5to32_conv, ss")) \
+        == {("uts_dec5to32_conv", "ss")}
+    assert unmet.glitch_rows(HEAD + ROW) == set()

@@ -12,8 +12,10 @@ bench column names, in backticks, what measures the figure, one or more of:
   directly or through the package's own modules, by that command's branch of
   `__main__.py`).
 
-Anything else (a README, a folder, a test that does not exist) is refused:
-`problems()` lists what is wrong, row by row.
+Anything else (a README, a folder, a test that does not exist) is refused. A make target
+of a part not built yet (its recipe fails saying "not built yet:") must be named by a
+row, so the list is empty only when every part is built. `problems()` lists what is
+wrong.
 """
 from __future__ import annotations
 
@@ -30,7 +32,8 @@ PATH = REPORTS / "unmet.md"
 COLUMNS = ("figure", "target", "measured now", "bench", "why")
 PACKAGE = "uvtspcslice"
 BENCHES = f"src/{PACKAGE}/benches/"
-TEST_NODE = re.compile(r"^tests/test_\w+\.py::\w+(::\w+)?$")
+TEST_NODE = re.compile(r"^tests/test_\w+\.py::\w+(::\w+)?(\[[\w.\-]+\])?$")
+NOT_BUILT = "not built yet:"
 BENCH_FILE = re.compile(rf"^{re.escape(BENCHES)}\w+\.py$")
 HOW = ("a bench is `make <target>`, a test node `tests/test_<x>.py::<test>`, or a bench "
        f"module `{BENCHES}<x>.py` beside the make target that runs it")
@@ -47,6 +50,14 @@ def rows(text: str) -> list[list[str]]:
             continue
         out.append(cells)
     return out
+
+
+GLITCH = re.compile(r"^unselected word-line glitch, (\w+), (\w+)$")
+
+
+def glitch_rows(text: str) -> set[tuple[str, str]]:
+    """{(macro, corner)} of the rows `unselected word-line glitch, <macro>, <corner>`."""
+    return {m.groups() for r in rows(text) if r and (m := GLITCH.match(r[0]))}
 
 
 def make_rules(makefile: str) -> dict[str, list[str]]:
@@ -70,6 +81,11 @@ def make_rules(makefile: str) -> dict[str, list[str]]:
 
 def make_targets(makefile: str) -> set[str]:
     return set(make_rules(makefile))
+
+
+def unbuilt_targets(makefile: str) -> set[str]:
+    """Make targets of parts not built yet: their recipe fails saying NOT_BUILT."""
+    return {t for t, recipe in make_rules(makefile).items() if any(NOT_BUILT in l for l in recipe)}
 
 
 @lru_cache(maxsize=None)
@@ -138,7 +154,8 @@ def _command_branch(main: ast.Module, cmd: str) -> list[ast.stmt]:
     return out + [funcs[c] for c in calls if c in funcs]
 
 
-def modules_run_by(target: str, root: Path = ROOT) -> set[str]:
+@lru_cache(maxsize=None)
+def modules_run_by(target: str, root: Path = ROOT) -> frozenset[str]:
     """The project's modules a make target's recipe runs (`python -m uvtspcslice <cmd>`
     or `python -m uvtspcslice.<module>`), with what they import of the project."""
     recipe = make_rules((root / "Makefile").read_text()).get(target, [])
@@ -152,11 +169,20 @@ def modules_run_by(target: str, root: Path = ROOT) -> set[str]:
             mods.add(m.group(1))
         elif m.group(2):
             mods |= _imports(_command_branch(main, m.group(2)), PACKAGE, root)
-    return _closure({m for m in mods if _module_file(m, root)}, root)
+    return frozenset(_closure({m for m in mods if _module_file(m, root)}, root))
 
 
 def problems(text: str, root: Path = ROOT) -> list[str]:
-    """What is wrong with the list: a row without every column, or whose bench column
+    """What is wrong with the list: its rows (row_problems) and a make target of a part
+    not built yet that no row names."""
+    named = {t for r in rows(text) if len(r) > 3 for t in re.findall(r"`make ([\w-]+)`", r[3])}
+    return row_problems(text, root) + [
+        f"make {t} says '{NOT_BUILT}' and no row of the list names it: add its row"
+        for t in sorted(unbuilt_targets((root / "Makefile").read_text()) - named)]
+
+
+def row_problems(text: str, root: Path = ROOT) -> list[str]:
+    """What is wrong with the rows: a row without every column, or whose bench column
     names nothing, or names something that is not a bench of the project (HOW)."""
     bad, nodes = [], []
     rules = make_rules((root / "Makefile").read_text())

@@ -99,8 +99,9 @@ Verilog module (`lib/uvtspcslice.v`).
   derates and clock uncertainty (none: 0 / 1.0, and why), max_transition /
   max_capacitance, and every tolerance a check uses. The code reads it
   (`uvtspcslice.spec`); `tests/test_spec.py` compares every SDC and flow file with it.
-* `reports/unmet.md` is the one list of figures set or given and not met yet (figure,
-  target, measured now, bench, reason). `.ci/run` prints it at every run; no release is
+* `reports/unmet.md` is the one list of figures set or given and not met yet, and of
+  the parts not built yet (figure, target, measured now, bench, reason; the bench is a
+  make target, a test node or a bench module that a named make target runs). `.ci/run` prints it at every run; no release is
   cut while it holds a row. Nothing is skipped or marked xfail.
 * Runs repeat byte for byte: one ngspice thread per run (`set num_threads=1` in each
   deck's `.spiceinit`; `OMP_NUM_THREADS=1` alone leaves ngspice 45 with two threads,
@@ -169,9 +170,10 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on a reduced vector set at tt, ss and ff (the full set, ~5x longer, runs in `make bench`); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
 | `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
 | `make bench` | the full acceptance bench of both macros at tt and ss, the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch |
+| `make qcrit`, `make diode-sizing`, `make noise` | not built yet: use case 2 (critical charge, issue 17), use case 3 (diode sizing, issue 16), use case 4 (noise gain and bounce, issue 18); each fails naming what is missing, and each is a row of reports/unmet.md | always, until built |
 | `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (about an hour on 8 cores; far too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs |
 | `make test` (spec) | every SDC and flow config under `flow/`, the SDC the code writes, the Liberty headers, operating conditions and limits, and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the code; planted copies (a period, a derate, an uncertainty, an input delay, a load, a corner temperature, an RC rule file, lib files swapped between corners) fail (tests/test_spec.py) | any value differs |
-| `make test` (unmet, parsers) | every row of reports/unmet.md names a bench that exists; no test is skipped or xfail (a session that skips fails); the parsers of the kit DRC lyrdb, the kit LVS log, OpenSTA logs and the router's report judge real outputs kept in tests/fixtures/ | as above |
+| `make test` (unmet, parsers) | every row of reports/unmet.md names a bench of the project (a make rule, a test node pytest collects, or a bench module the row's make target runs), and each make target of a part not built yet has its row; no test is skipped, xfailed or deselected (a session in which one is, at collection or at run time, in any spelling, fails); the parsers of the kit DRC lyrdb, the kit LVS log, OpenSTA logs and the router's report judge real outputs kept in tests/fixtures/ | as above |
 
 Command line: `.venv/bin/python -m uvtspcslice build|views|views-check|macro|macro-bench|png|drc|lvs|sim|dc|xor|sta|check|report [cells...]`.
 Generated files go to `build/` (never committed); `lib/` holds the committed views.

@@ -1,14 +1,34 @@
 # Figures not yet met
 
-The one list of figures the project has set or been given and does not meet yet.
-`.ci/run` prints it at every run; no release is cut while it holds a row. Each row names
-the bench that measures the figure (tests/test_unmet.py checks that it exists); what a
-check cannot do in CI is a row here with its reason. Limits come from
-`spec/uvtspcslice.toml`.
+The one list of figures the project has set or been given and does not meet yet, and of
+the parts of the library not built yet. `.ci/run` prints it at every run; no release is
+cut while it holds a row. Each row names the bench that measures the figure: a `make`
+target, a test node pytest collects, or a bench module the row's make target runs
+(tests/test_unmet.py checks that each exists; a make target of a part not built yet
+fails with "not built yet: ..." and must have its row here, so the list is empty only
+when every part is built). What a check cannot do in CI is a row here with its reason.
+Limits come from `spec/uvtspcslice.toml`.
+
+The list holds an `unselected word-line glitch, <macro>, <corner>` row for exactly the
+(macro, corner) pairs whose glitch the macro bench's verdict does not pass, over both
+macros and every corner of the spec; a figure not measured is not passed.
 
 | figure | target | measured now | bench | why not met / not in CI |
 |---|---|---|---|---|
-| unselected word-line glitch, uts_dec5to32_conv, ss | <= 10 % VDD (108 mV at 1.08 V; spec `tolerances.wl_glitch_frac`) | 114 mV (ordered vector set); 242 mV with seeded random addresses (issue 13) | `make bench` (`src/uvtspcslice/benches/macro_bench.py`) | the predecoder lines settle late at ss while the rows evaluate (issue 13); not fixed yet |
-| unselected word-line glitch, uts_dec5to32_dio, ss | <= 10 % VDD (108 mV) | 269 mV (ordered vector set); 690 mV with seeded random addresses (issue 13) | `make bench` (`src/uvtspcslice/benches/macro_bench.py`) | as above; the diode-stacked OR latch passes more of it (issue 13) |
-| every cell re-characterized from scratch in CI | all Liberty files regenerated and byte-equal at every CI run | CI re-characterizes one seeded cell per corner and checks every cell's input hash; the full regeneration (`make views-check`) is run by hand | `make views-check` | 69 (cell, corner) jobs: 58 min on 8 cores at this session's regeneration, several hours on CI's 2 cores, far over CI's 60 min |
-| full macro acceptance vector set in CI | 3366 samples per macro at tt and ss at every CI run | CI runs the reduced set (at tt, ss and ff) | `make bench` (`src/uvtspcslice/benches/macro_bench.py`) | about 5 min a run on one core, four runs: over CI's time budget on 2 cores |
+| unselected word-line glitch, uts_dec5to32_conv, tt | <= 10 % VDD (120 mV at 1.20 V; spec `tolerances.wl_glitch_frac`) on the ordered and a seeded random vector set (issue 13) | 17 mV on the ordered set (full bench, reports/macro.md); the random set is not built; CI's reduced bench computes the figure (20 ps steps) and checks no limit on it | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | no bench holds the glitch to the limit, and the random addresses of issue 13 (278 mV at tt, 800 MHz) are not run at 500 MHz |
+| unselected word-line glitch, uts_dec5to32_dio, tt | <= 10 % VDD (120 mV at 1.20 V) on the ordered and a seeded random vector set (issue 13) | 19 mV on the ordered set (full bench, reports/macro.md); random set not built; CI computes it and checks no limit | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | as above (issue 13: 892 mV at tt, 800 MHz, random addresses) |
+| unselected word-line glitch, uts_dec5to32_conv, ss | <= 10 % VDD (108 mV at 1.08 V) | 114 mV (ordered vector set); 242 mV with seeded random addresses (issue 13) | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | the predecoder lines settle late at ss while the rows evaluate (issue 13); not fixed yet |
+| unselected word-line glitch, uts_dec5to32_dio, ss | <= 10 % VDD (108 mV) | 269 mV (ordered vector set); 690 mV with seeded random addresses (issue 13) | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | as above; the diode-stacked OR latch passes more of it (issue 13) |
+| unselected word-line glitch, uts_dec5to32_conv, ff | <= 10 % VDD (132 mV at 1.32 V) on the ordered and a seeded random vector set | not measured: the full bench (reports/macro.md) runs tt and ss only; CI's reduced bench runs ff, computes the figure and checks no limit | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | the full bench has no ff run and no bench checks the limit (issue 13) |
+| unselected word-line glitch, uts_dec5to32_dio, ff | <= 10 % VDD (132 mV at 1.32 V) on the ordered and a seeded random vector set | not measured (as above) | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | as above |
+| critical charge of every storage node (use case 2) | reports/qcrit.md: Qcrit of each storage node of the ten flip-flops, the decoder's dynamic nodes and sg13g2_dfrbp_1 at tt and ss (dynamic nodes also at 110 C), each above a floor in the spec (issue 17) | not built: no bench, no report | `make qcrit` | not built yet (issue 17) |
+| TS1 gate cut caught by the critical-charge check (use case 2, planted fault) | a cut of the TS1 gate connection in the diode-stacked OR4 changes its dynamic node's Qcrit table and fails the check, and fails LVS (issue 17) | not built: the bench it plants into does not exist | `make qcrit` | not built yet (issue 17) |
+| TLP/TLN diode sizing sweep after extraction (use case 3) | reports/diode_sizing.md: the diode-stacked OR2 at 1, 1.5, 2 and 2.5x diode width (each DRC clean, LVS matched, extracted) beside the conventional OR2: energy, delay, idle leakage at 25 and 110 C, both input states, both idle clock levels; the 1x layout reported as 2x caught (issue 16) | not built: no sweep, no report | `make diode-sizing` | not built yet (issue 16) |
+| idle leakage of the diode-stacked macro, explained (use case 3) | where its extra idle leakage flows, measured per instance; below the conventional macro's if a change allows it (issue 16) | 143.3 nW vs 93.6 nW for the conventional macro at tt, 25 C (1.53x; reports/macro.md), while the diode-stacked OR2 leaks 0.76x the conventional one; no breakdown measured | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `make diode-sizing` | the breakdown bench is not built yet (issue 16) |
+| unity noise gain, both variants (use case 4) | UNG of the extracted OR2, OR4 (both variants) and the domino AND2 pair at tt and ss, in reports/noise.md; the bench code tested on a hand-sized inverter against its own DC transfer curve (issue 18) | not built: no bench, no report | `make noise` | not built yet (issue 18) |
+| supply and ground bounce, both variants (use case 4) | VDD/VSS extremes and peak-to-peak with the 7 nH / 0.6 ohm / 4 pF network, all input pairs at 500 MHz, OR2 and OR4 both variants at tt; the bench code tested on the inverter (bounce scales with L, first-order RLC estimate) (issue 18) | not built: no bench, no report | `make noise` | not built yet (issue 18) |
+| every cell re-characterized from scratch in CI | all Liberty files regenerated and byte-equal at every CI run | CI re-characterizes one seeded cell per corner and checks every cell's input hash; the full regeneration (`make views-check`) is run by hand | `make views-check`, `tests/test_views.py::test_liberty_sample_regenerated_equals_committed` | 69 (cell, corner) jobs: 58 min on 8 cores at this session's regeneration, several hours on CI's 2 cores, far over CI's 60 min |
+| macro Liberty regenerated in CI | lib/uvtspcslice_macros__<corner>.lib characterized again and byte-equal at every CI run | CI checks that each macro Liberty records the input hash of this checkout and that OpenSTA reads it and times CLK->WL; the characterization itself (`make macro`) is run by hand | `make macro`, `tests/test_macro.py::test_macro_liberty_records_the_current_inputs` | six (macro, corner) characterization jobs of the extracted 5-to-32 macros; not timed on their own (a fresh clone's whole `make` took 98 min on 6 cores); not fitted into CI's 60 min on 2 cores |
+| cell datasheets and the kit comparison regenerated in CI | docs/cells/*.md written again, with the side-by-side benches against the kit cells run again, and byte-equal at every CI run | not in CI: no test runs the side-by-side benches or writes the datasheets; a fresh clone's `make` left docs/ byte-equal (README) | `make views` (`src/uvtspcslice/benches/kit_compare.py`, `src/uvtspcslice/benches/kit_compare_ff.py`) | the side-by-side benches simulate every logic cell and flip-flop beside its kit counterpart at each corner; not timed on their own, not fitted into CI yet |
+| kit-cell decoder flow in CI | flow/kit_decoder through ORFS, extracted and measured on the macro bench, its row of reports/macro.md current at every CI run | CI compares the flow's SDC and config with the spec only; the ORFS run and its bench run in `make bench` | `make bench` (`src/uvtspcslice/benches/kit_decoder.py`), `tests/test_spec.py::test_flow_config_matches_spec[kit_decoder]` | an ORFS run plus the full acceptance bench on 151 kit cells: over CI's time budget on 2 cores |
+| full macro acceptance vector set, reports/macro.md and the macro datasheets in CI | 3366 samples per macro at tt and ss at every CI run; reports/macro.md and docs/macros/ written from it | CI runs the reduced set (at tt, ss and ff) and writes neither | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | about 5 min a run on one core, four runs: over CI's time budget on 2 cores |

@@ -12,6 +12,7 @@ from uvtspcslice.checks import run_drc
 from uvtspcslice.library import get, select
 from uvtspcslice.verify.drc import DrcItem, DrcResult, parse_lyrdb, run_drc as kit_drc
 from tests.cases import damage
+from tests.cases.layouts import placed_gds
 
 
 def test_library_drc_clean(built):
@@ -68,14 +69,14 @@ def _cell_frame(items: list[DrcItem]) -> list[DrcItem]:
     return [DrcItem(i.rule, *i.local) if i.cell else i for i in items]
 
 
-def test_for_region_attributes_items_to_their_placement():
+def test_for_region_attributes_items_to_their_placement(tmp_path):
     """Real reports (tests/fixtures/README.md). fx_placed: the damaged OR2 at x = 4.80 after
     five taps (row 0) and mirrored inside fx_pair at (10.56, 15.12) (row 3), one Metal1
     fault drawn in the top (row 6). Each fault lands in its placement's box and in no
     neighbour's; the old cell-frame answer puts the OR2 faults among row 0's taps."""
     H = S.HEIGHT
-    res = DrcResult(parse_lyrdb(FIX / "drc_or2_placed_full.lyrdb", FIX / "drc_or2_placed.gds"),
-                    FIX / "drc_or2_placed_full.lyrdb")
+    gds = placed_gds(tmp_path / "fx_placed.gds")       # drawn: no GDS is committed
+    res = DrcResult(parse_lyrdb(FIX / "drc_or2_placed_full.lyrdb", gds), FIX / "drc_or2_placed_full.lyrdb")
     res.regions = {"row0:taps": [(0, 0, 4.8, H)], "row0:or2": [(4.8, 0, 8.64, H)],
                    "row0:tap": [(8.64, 0, 9.6, H)], "row3:tap": [(9.6, 3 * H, 10.56, 4 * H)],
                    "row3:or2": [(10.56, 3 * H, 14.4, 4 * H)], "row3:tap2": [(14.4, 3 * H, 15.36, 4 * H)],

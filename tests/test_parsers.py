@@ -2,9 +2,12 @@
 (provenance in tests/fixtures/README.md). Each parser reads a good and a bad run and
 must judge them apart."""
 import math
+import re
 import subprocess
+import xml.etree.ElementTree as ET
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from uvtspcslice.benches.block import parse_route_drc, parse_sta_log
@@ -12,6 +15,7 @@ from uvtspcslice.library import get
 from uvtspcslice.verify import sta
 from uvtspcslice.verify.drc import DrcResult, parse_lyrdb
 from uvtspcslice.verify.lvs import parse_verdict
+from tests.cases.layouts import placed_gds
 
 FIX = Path(__file__).resolve().parent / "fixtures"
 HEIGHT = 3.78
@@ -49,34 +53,85 @@ def test_drc_lyrdb_planted_m1_spacing_gives_two_m1b_items():
     assert {(i.cell, i.trans, i.complete) for i in items} == {("uts_or2_conv_x1", "r0 *1 0.96,0", False)}
 
 
-# fx_placed (drc_or2_placed_*): the same OR2 fault in two placements, one Metal1 fault in the top
-PLACED = (FIX / "drc_or2_placed_full.lyrdb", FIX / "drc_or2_placed.gds")
+# fx_placed (drc_or2_placed_full.lyrdb): the same OR2 fault in two placements, one Metal1
+# fault in the top; its layout is drawn here from the generator (no GDS is committed)
+PLACED_RDB = FIX / "drc_or2_placed_full.lyrdb"
 OR2_TOP = {"row0": [(8.35, 1.13), (8.33, 1.63)],          # r0 at (4.80, 0)
            "row3": [(14.11, 13.99), (14.09, 13.49)]}      # m0 at (10.56, 15.12): y = 15.12 - y
 TOP_ITEM = (2.35, 24.18)    # mean of (2.4,23.68;2.4,24.68)|(2.3,24.68;2.3,23.68), in the top
+LAYOUT_FILES = re.compile(r"\.(gds|gds2|gdsii|oas|oasis)(\.gz)?$", re.I)
+
+
+@pytest.fixture(scope="module")
+def placed(tmp_path_factory):
+    """(report, layout it was made on): the layout drawn now by tests/cases/layouts.py."""
+    return PLACED_RDB, placed_gds(tmp_path_factory.mktemp("placed") / "fx_placed.gds")
+
+
+def edges_off_metal1(rdb: Path, gds: Path) -> list[str]:
+    """The report's edge pairs that do not lie on the Metal1 outline of the cell they are
+    reported in (in that cell's frame): empty when `gds` is the layout the kit checked."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    m1 = ly.layer(8, 0)
+    out = []
+    for item in ET.parse(rdb).getroot().iter("item"):
+        name = (item.findtext("cell") or "").strip().split(":")[0]
+        cell = ly.cell(name)
+        outline = db.Region(cell.begin_shapes_rec(m1)).merged().edges() if cell else db.Edges()
+        for v in item.iter("value"):
+            for e in re.findall(r"\(([^()]*;[^()]*)\)", v.text or ""):
+                edge = db.Edges(db.DEdge.from_s(f"({e})").to_itype(ly.dbu))
+                if not (edge - outline).is_empty():
+                    out.append(f"{name}: ({e})")
+    return out
+
+
+def test_the_drawn_layout_is_the_one_the_report_was_made_on(placed, tmp_path):
+    """Every edge the kit reported lies on the drawn layout's Metal1, in the cell it names;
+    a drawing with the OR2's bar 0.12 um from X (another layout) leaves them off it."""
+    assert edges_off_metal1(*placed) == []
+    other = placed_gds(tmp_path / "fx_placed.gds", gap=0.12)
+    off = edges_off_metal1(PLACED_RDB, other)
+    assert off and all(o.startswith("uts_or2_conv_x1:") for o in off), off
+
+
+def layout_files(paths: list[str]) -> list[str]:
+    return [p for p in paths if LAYOUT_FILES.search(p)]
+
+
+def test_no_layout_file_is_committed():
+    """The project commits no GDS or OASIS (its layouts are drawn by code)."""
+    tracked = subprocess.run(["git", "ls-files"], capture_output=True, text=True, check=True,
+                             cwd=FIX.parents[1]).stdout.splitlines()
+    assert len(tracked) > 100 and "tests/fixtures/drc_or2_placed_full.lyrdb" in tracked
+    assert layout_files(tracked) == []
+    planted = ["tests/fixtures/drc_or2_placed.gds", "a/b.OAS", "c.gds.gz", "d.oasis"]
+    assert layout_files(tracked + planted) == planted
+    assert layout_files(["tests/fixtures/drc_or2_placed_full.lyrdb", "gds/readme.md", "x.gdsx"]) == []
 
 
 def _xy(items):
     return sorted((round(i.x, 3), round(i.y, 3)) for i in items)
 
 
-def test_drc_lyrdb_cell_placed_twice_gives_both_placements():
+def test_drc_lyrdb_cell_placed_twice_gives_both_placements(placed):
     """The report's <references> list ONE placement of uts_or2_conv_x1 (KLayout records the
-    first instance it meets); with the checked GDS every placement is listed."""
-    t = text(PLACED[0].name)
+    first instance it meets); with the checked layout every placement is listed."""
+    t = text(PLACED_RDB.name)
     assert t.count("<ref>") == 2 and "<trans>r0 *1 4.8,0</trans>" in t and "10.56" not in t
-    items = [i for i in parse_lyrdb(*PLACED) if i.cell]
+    items = [i for i in parse_lyrdb(*placed) if i.cell]
     assert _xy(items) == sorted(OR2_TOP["row0"] + OR2_TOP["row3"])
     assert {i.trans for i in items} == {"r0 *1 4.8,0", "m0 *1 10.56,15.12"}
     assert all(i.complete and i.rule == "M1.b" and i.cell == "uts_or2_conv_x1" for i in items)
     # without the layout only the recorded placement, flagged incomplete
-    alone = [i for i in parse_lyrdb(PLACED[0]) if i.cell]
+    alone = [i for i in parse_lyrdb(PLACED_RDB) if i.cell]
     assert _xy(alone) == sorted(OR2_TOP["row0"]) and not any(i.complete for i in alone)
 
 
-def test_drc_lyrdb_top_cell_item_unchanged():
+def test_drc_lyrdb_top_cell_item_unchanged(placed):
     """An item the kit reports in the top cell keeps the report's coordinates."""
-    for args in (PLACED, PLACED[:1]):
+    for args in (placed, placed[:1]):
         top = [i for i in parse_lyrdb(*args) if not i.cell]
         assert len(top) == 1 and _xy(top) == [TOP_ITEM]
         assert (top[0].rule, top[0].local, top[0].trans, top[0].complete) == ("M1.b", None, "", True)
@@ -84,31 +139,31 @@ def test_drc_lyrdb_top_cell_item_unchanged():
 
 def _edited(tmp_path, old: str, new: str, count: int = -1):
     """A copy of the real fx_placed report with one edit (a case the kit did not give us)."""
-    t = text(PLACED[0].name)
+    t = text(PLACED_RDB.name)
     assert t.count(old) >= 1
     p = tmp_path / "edited.lyrdb"
     p.write_text(t.replace(old, new, count))
     return p
 
 
-def test_drc_lyrdb_variant_cell_keeps_recorded_placement(tmp_path):
+def test_drc_lyrdb_variant_cell_keeps_recorded_placement(placed, tmp_path):
     """A cell variant ("name:variant", KLayout's qname) holds only in its own placements,
     which the GDS cannot tell apart: the recorded one is used, flagged incomplete. Hand
     edit of the real report (the kit gave no variant here)."""
     p = _edited(tmp_path, "<cell>uts_or2_conv_x1</cell>", "<cell>uts_or2_conv_x1:1</cell>")
     p.write_text(p.read_text().replace(
         "<name>uts_or2_conv_x1</name>\n   <variant />", "<name>uts_or2_conv_x1</name>\n   <variant>1</variant>"))
-    items = [i for i in parse_lyrdb(p, PLACED[1]) if i.cell]
+    items = [i for i in parse_lyrdb(p, placed[1]) if i.cell]
     assert _xy(items) == sorted(OR2_TOP["row0"])
     assert {(i.cell, i.complete) for i in items} == {("uts_or2_conv_x1:1", False)}
 
 
-def test_drc_lyrdb_placement_not_in_layout_is_an_error(tmp_path):
+def test_drc_lyrdb_placement_not_in_layout_is_an_error(placed, tmp_path):
     """A report whose recorded placement is absent from the given GDS (another layout) and
     an item naming a cell missing from <cells> are refused, not located somewhere."""
     p = _edited(tmp_path, "<trans>r0 *1 4.8,0</trans>", "<trans>r0 *1 4.32,0</trans>")
     with pytest.raises(ValueError, match="not in"):
-        parse_lyrdb(p, PLACED[1])
+        parse_lyrdb(p, placed[1])
     assert _xy(i for i in parse_lyrdb(p) if i.cell) == sorted((round(x - 0.48, 3), y) for x, y in OR2_TOP["row0"])
     q = _edited(tmp_path, "<cell>uts_or2_conv_x1</cell>", "<cell>uts_nand9</cell>")
     with pytest.raises(ValueError, match="not in <cells>"):

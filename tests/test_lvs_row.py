@@ -1,6 +1,10 @@
 """Kit LVS of the tap and fill cells in row test structures (verify/lvs_row.py), and the
-planted faults it must catch: a rail short in a fill, a tap or fill without its tie
-contacts, a schematic missing an instance."""
+planted faults it must catch: a rail open (0.10 um cut) in each rail of every tap and
+fill cell, in both its rows, named by rail and cell; a VDD-VSS bridge in each, named; a
+tap or fill without its tie contacts; a schematic missing an instance. The planted rows
+run side by side; several faults share a row where each is still named."""
+import re
+
 import klayout.db as db
 import pytest
 
@@ -40,28 +44,142 @@ def test_sole_row_contacts_the_ties_only_through_its_cell(cell, tmp_path):
     assert all(x0 <= b.bbox().left and b.bbox().right <= x1 for b in on_ties.each())
 
 
-def test_good_rows_match(tmp_path):
-    res = lvs_row.check_rows(list(lvs_row.rows()), tmp_path)
-    for row, r in res.items():
-        assert r.match and not r.findings, f"{row}: {r.text()} (log {r.lvs.log})"
+# -- planted rows: {key: (row, {cell: [fault, ...]})} -------------------------------------
+# the `all` row, one kit run each: every tap and fill cut in both rails; every tap and
+# fill with a bridge. Each fault is named apart; one fault at a time, with the rest of
+# the row whole: test_rail_open_read_from_the_layout_in_both_rows.
 
 
-@pytest.mark.parametrize("fill", [c for c in CELLS if c.startswith("uts_fill")])
-def test_fill_rail_bridge_caught(fill, tmp_path):
-    r = lvs_row.check_row("all", tmp_path, damage={fill: damage.fill_rail_bridge})
-    assert not r.match, f"bridge in {fill}: LVS still says {r.text()}"
-    assert any(f.startswith("VDD and VSS one net") for f in r.findings), r.text()
+def _cut(rail):
+    return lambda ly, c: damage.rail_cut(ly, c, rail)
+
+
+def _apply(faults):
+    """{cell: [fault, ...]} -> lvs_row damage {cell: fn}."""
+    return {cell: (lambda fs: lambda ly, c: [f(ly, c) for f in fs])(fs) for cell, fs in faults.items()}
+
+
+def _jobs():
+    jobs = {r: (r, None) for r in lvs_row.rows()}
+    jobs["all_cuts"] = ("all", _apply({c: [_cut("VDD"), _cut("VSS")] for c in CELLS}))
+    jobs["all_bridges"] = ("all", _apply({c: [damage.fill_rail_bridge] for c in CELLS}))
+    for c in CELLS:             # both rails cut and the tie contacts stripped: each named
+        jobs[f"sole_faults_{c}"] = (f"sole_{c}", _apply({c: [_cut("VDD"), _cut("VSS"), damage.strip_tie_contacts]}))
+    jobs["bridge_sole_uts_tap"] = ("sole_uts_tap", _apply({"uts_tap": [damage.fill_rail_bridge]}))
+    jobs["edge_cut_sole_uts_fill2"] = ("sole_uts_fill2", {"uts_fill2": lambda ly, c: damage.rail_cut(ly, c, "VDD", at=0.02)})
+    return jobs
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    return lvs_row.check_jobs(_jobs(), tmp_path_factory.mktemp("rows"))
+
+
+def _opens(r) -> list[tuple[str, str]]:
+    return sorted(re.match(r"(VDD|VSS) rail open in (\S+) at x", f).groups()
+                  for f in r.findings if " rail open in " in f)
+
+
+def _bridges(r) -> list[str]:
+    return sorted(re.match(r"VDD-VSS bridge on Metal1 in (\S+) at x", f).group(1)
+                  for f in r.findings if f.startswith("VDD-VSS bridge"))
+
+
+def _n(cell: str, row: str = "all") -> int:
+    return [s.name for s in lvs_row.rows()[row]].count(cell)
+
+
+def test_good_rows_match(runs):
+    for row in lvs_row.rows():
+        r = runs[row]
+        assert r.ok and r.match and not r.findings, f"{row}: {r.text()} (log {r.lvs.log})"
+
+
+def test_rail_opens_named_in_the_row_of_all_cells(runs):
+    """The kit LVS still matches (the tie diffusion under the rails joins the pieces);
+    the row fails and names each cut (rail, cell), and no other cell."""
+    r = runs["all_cuts"]
+    want = sorted((rail, c) for rail in ("VDD", "VSS") for c in CELLS for _ in range(_n(c)))
+    assert not r.ok and _opens(r) == want, r.text()
+    assert r.match, f"the kit LVS now sees the opens itself: {r.text()}"
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_stripped_tie_contacts_caught(cell, tmp_path):
+def test_rail_opens_named_in_the_row_that_holds_the_cell_alone(runs, cell):
+    r = runs[f"sole_faults_{cell}"]
+    assert not r.ok and _opens(r) == [("VDD", cell), ("VSS", cell)], r.text()
+
+
+def test_rail_open_that_splits_the_netlist_is_named(runs):
+    """A cut at uts_fill2's left edge, with no tie contact between it and the bare tiehi:
+    in the row that holds fill2 alone the kit LVS sees two nets named VDD (a mismatch);
+    the findings say so and name the open."""
+    r = runs["edge_cut_sole_uts_fill2"]
+    assert not r.match and not r.ok, r.text()
+    assert "VDD split in 2 nets" in r.findings and _opens(r) == [("VDD", "uts_fill2")], r.text()
+
+
+def test_rail_bridges_named_in_the_row_of_all_cells(runs):
+    r = runs["all_bridges"]
+    assert not r.ok and not r.match, f"LVS still says {r.text()}"
+    assert any(f.startswith("VDD and VSS one net") for f in r.findings), r.text()
+    assert _bridges(r) == sorted(c for c in CELLS for _ in range(_n(c))), r.text()
+
+
+def test_tap_bridge_named_in_the_row_that_holds_it_alone(runs):
+    r = runs["bridge_sole_uts_tap"]
+    assert not r.ok and not r.match, r.text()
+    assert any(f.startswith("VDD and VSS one net") for f in r.findings) and _bridges(r) == ["uts_tap"], r.text()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_stripped_tie_contacts_caught(runs, cell):
     """Planted fault (b): the tap (or a fill) without its tie contacts, in the row where
-    its contacts are the only ones: the ties' bulks float off VDD and VSS."""
-    r = lvs_row.check_row(f"sole_{cell}", tmp_path, damage={cell: damage.strip_tie_contacts})
-    assert not r.match, f"{cell} without contacts: LVS still says {r.text()}"
+    its contacts are the only ones: the ties' bulks float off VDD and VSS (in the row of
+    its rail cuts, which are read from the Metal1 and named apart)."""
+    r = runs[f"sole_faults_{cell}"]
+    assert not r.match and not r.ok, f"{cell} without contacts: LVS still says {r.text()}"
     text = "; ".join(r.findings)
     assert "sg13_lv_pmos bulk on" in text and "not VDD" in text, r.text()
     assert "sg13_lv_nmos bulk on" in text and "not VSS" in text, r.text()
+
+
+# -- the rail reading alone, on every (cell, rail, row), without the kit ------------------
+
+@pytest.mark.parametrize("rail", ["VDD", "VSS"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_rail_open_read_from_the_layout_in_both_rows(cell, rail, tmp_path):
+    for row in lvs_row.rows_of(cell):
+        assert lvs_row.rail_findings(lvs_row.build_row(row, tmp_path / f"{row}_good.gds"), row) == []
+        gds = lvs_row.build_row(row, tmp_path / f"{row}.gds", {cell: _cut(rail)})
+        found = lvs_row.rail_findings(gds, row)
+        assert [re.match(r"(VDD|VSS) rail open in (\S+) at x", f).groups() for f in found] == \
+            [(rail, cell)] * _n(cell, row), (row, found)
+
+
+def test_rail_reading_names_the_row_ends_and_skips_a_notch(tmp_path):
+    """A rail that stops short of the row's end is named (the taps sit at both ends of
+    the `all` row: trimming the tap's left edge opens the rail at the left end and
+    between fill8 and the right tap); a notch that leaves the rail whole is no open."""
+    def trim(x0, x1):
+        def fn(ly, c):
+            li = ly.layer(8, 0)
+            rest = db.Region(c.shapes(li)).merged() - db.Region(db.Box(x0, 3300, x1, 4100))
+            c.shapes(li).clear()
+            c.shapes(li).insert(rest)
+        return fn
+
+    def notch(ly, c):           # the VDD rail 0.10 um thinner from its outer edge
+        c.shapes(ly.layer(8, 0)).clear()
+        c.shapes(ly.layer(8, 0)).insert(db.Region(db.Box(0, -220, 960, 220)) + db.Region(db.Box(0, 3560, 960, 3900)))
+    found = [lvs_row.rail_findings(lvs_row.build_row("all", tmp_path / f"{k}.gds", {"uts_tap": trim(*x)}), "all")
+             for k, x in (("left", (-100, 100)), ("right", (860, 1060)))]
+    assert found == [["VDD rail does not reach the row's left end in uts_tap at x 0.00..0.10 um",
+                      "VDD rail open in uts_tap at x 11.04..11.14 um"],
+                     ["VDD rail open in uts_tap at x 0.86..0.96 um",
+                      "VDD rail does not reach the row's right end in uts_tap at x 11.90..12.00 um"]], found
+    row = "sole_uts_fill2"
+    assert lvs_row.rail_findings(lvs_row.build_row(row, tmp_path / "notch.gds", {"uts_fill2": notch}), row) == []
 
 
 def test_schematic_missing_instance_caught(tmp_path):
@@ -69,5 +187,5 @@ def test_schematic_missing_instance_caught(tmp_path):
     cut = "\n".join(l for l in good.splitlines() if not l.startswith("XLO "))
     assert cut != good
     r = lvs_row.check_row("all", tmp_path, row_schematic=cut)
-    assert not r.match, f"schematic without XLO: LVS still says {r.text()}"
+    assert not r.match and not r.ok, f"schematic without XLO: LVS still says {r.text()}"
     assert "layout 4 devices, schematic 2" in r.findings, r.text()

@@ -108,3 +108,34 @@ def fill_rail_bridge(ly: db.Layout, cell: db.Cell) -> str:
     """A Metal1 bar from the VSS rail to the VDD rail, on the cell's first site."""
     cell.shapes(_layer(ly, 8, 0)).insert(db.Box(int(0.16 * UM), 0, int(0.32 * UM), int(3.78 * UM)))
     return f"Metal1 bridge VSS-VDD in {cell.name}"
+
+
+RAIL_BANDS = {"VSS": (-0.22, 0.22), "VDD": (3.56, 4.00)}     # the slice's Metal1 rails (um)
+
+
+def rail_cut(ly: db.Layout, cell: db.Cell, rail: str = "VDD", gap: float = 0.10,
+             at: float | None = None) -> str:
+    """A `gap` um slot across the cell's Metal1 that carries `rail` (its drawn and pin
+    shapes), over that shape's whole height, starting `at` um from the cell's left edge,
+    or by default at the position nearest the cell's middle where the slot splits it in
+    two (a rail open)."""
+    m1, pin = _layer(ly, 8, 0), _layer(ly, 8, 2)
+    y0, y1 = (int(v * UM) for v in RAIL_BANDS[rail])
+    before = db.Region(cell.shapes(m1)).merged()
+    shape = before.interacting(db.Region(db.Box(-10 * UM, y0, 100 * UM, y1)))
+    if shape.count() != 1:
+        raise AssertionError(f"{cell.name}: {shape.count()} Metal1 shapes on the {rail} rail")
+    box = shape.bbox()
+    w = int(gap * UM)
+    mid = box.center().x if at is None else int(at * UM) + w // 2
+    for dx in sorted(range(box.left - mid, box.right - mid, 10), key=abs)[:None if at is None else 1]:
+        slot = db.Region(db.Box(mid + dx - w // 2, box.bottom, mid + dx + w // 2, box.top))
+        if box.left < mid + dx - w // 2 and mid + dx + w // 2 < box.right and \
+                (shape - slot).merged().count() == 2:
+            for li in (m1, pin):
+                rest = (db.Region(cell.shapes(li)).merged() - slot)
+                cell.shapes(li).clear()
+                cell.shapes(li).insert(rest)
+            return (f"{rail} rail of {cell.name} cut at x {(mid + dx - w // 2) / UM:.3f}.."
+                    f"{(mid + dx + w // 2) / UM:.3f} um")
+    raise AssertionError(f"{cell.name}: no {gap} um slot splits the {rail} rail")

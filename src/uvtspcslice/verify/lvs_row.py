@@ -22,7 +22,20 @@ Two kinds of row:
   In `sole_<cell>` the cell's contacts are the only ones: without them the PMOS bulks
   float on the NWell and the NMOS bulks on the substrate, and LVS fails.
 
-A tap or fill cell's verdict is that of both its rows.
+Rail opens and bridges. The kit LVS does not see a rail cut: the tie diffusion under
+each rail runs through every cell, contacted once a site, and the deck connects it (and
+the NWell, and the substrate) to the rail, so the two pieces of a cut Metal1 rail stay
+one net whenever contacts lie on both sides of the cut (measured: a 0.10 um cut in the
+middle of uts_fill2's VDD rail matches in both rows; a cut at its left edge, with no
+contact between it and the bare tiehi, splits VDD in two nets named VDD in the sole row,
+a mismatch, and matches in the `all` row). So the check reads the row's Metal1 too
+(`rail_findings`): each rail is one Metal1 piece from one end of the row to the other,
+and no Metal1 shape joins the two rails; an open or a bridge is named by its rail, the
+cell that holds it and its x in the row. And from the extracted netlist: VDD and VSS one
+net, a rail split into several nets, a MOS bulk off its rail, differing device counts.
+
+A row passes when the netlists match and nothing is found; a tap or fill cell's verdict
+is that of both its rows.
 """
 from __future__ import annotations
 
@@ -36,6 +49,7 @@ from typing import Callable
 import klayout.db as db
 
 from .. import BUILD, NETLISTS
+from .. import slice as S
 from ..build import atomic_write_gds, draw_row
 from ..library import CellSpec, get, select
 from ..util import cpus
@@ -47,6 +61,8 @@ TIES = ("uts_tiehi", "uts_tielo")
 ALL_ROW = ("uts_tap", "uts_fill1", "uts_tiehi", "uts_fill2", "uts_tielo", "uts_fill4",
            "uts_fill8", "uts_tap")
 BULK = {"sg13_lv_pmos": "VDD", "sg13_lv_nmos": "VSS"}
+RAILS = {"VDD": S.VDD_RAIL, "VSS": S.VSS_RAIL}
+METAL1 = (8, 0)
 
 Damage = dict[str, Callable[[db.Layout, db.Cell], str]]
 
@@ -94,11 +110,15 @@ def schematic_text(row_text: str | None = None) -> str:
 class RowResult:
     row: str
     lvs: LvsResult
-    findings: list[str]     # what the extracted layout shows wrong, read from the lvsdb
+    findings: list[str]     # what the extracted netlist and the row's Metal1 show wrong
 
     @property
     def match(self) -> bool:
         return self.lvs.match
+
+    @property
+    def ok(self) -> bool:
+        return self.lvs.match and not self.findings
 
     def text(self) -> str:
         cells = "|".join(s.name.removeprefix("uts_") for s in rows()[self.row])
@@ -107,8 +127,8 @@ class RowResult:
 
 
 def findings(lvsdb: Path) -> list[str]:
-    """Read the layout and schematic netlists of a run: VDD/VSS shorted, a MOS bulk off
-    its rail, differing device counts."""
+    """Read the layout and schematic netlists of a run: VDD/VSS shorted, a rail split in
+    several nets, a MOS bulk off its rail, differing device counts."""
     l2n = db.LayoutVsSchematic()
     l2n.read(str(lvsdb))
     lay = l2n.netlist().circuit_by_name(TOP)
@@ -116,10 +136,14 @@ def findings(lvsdb: Path) -> list[str]:
     out = []
     if lay is None:
         return [f"no layout circuit {TOP}"]
-    for net in lay.each_net():
-        names = set(net.expanded_name().split(","))
+    nets = [set(net.expanded_name().split(",")) for net in lay.each_net()]
+    for names in nets:
         if {"VDD", "VSS"} <= names:
-            out.append(f"VDD and VSS one net ({net.expanded_name()})")
+            out.append(f"VDD and VSS one net ({','.join(sorted(names))})")
+    for rail in RAILS:
+        k = sum(rail in names for names in nets)
+        if k > 1:
+            out.append(f"{rail} split in {k} nets")
     for d in lay.each_device():
         cls = d.device_class()
         want = BULK.get(cls.name)
@@ -137,27 +161,75 @@ def findings(lvsdb: Path) -> list[str]:
     return [f"{k}" if n == 1 else f"{n}x {k}" for k, n in Counter(out).items()]
 
 
+def _cells_at(row: str, x0: int, x1: int) -> str:
+    """The cells of the row that the span x0..x1 (nm) lies in."""
+    names, x = [], 0
+    for s in rows()[row]:
+        w = S.nm(S.width(s.sites))
+        if x < x1 and x0 < x + w or x0 == x1 == x:
+            names.append(s.name)
+        x += w
+    return "/".join(names) or "no cell"
+
+
+def rail_findings(gds: Path, row: str) -> list[str]:
+    """The row's Metal1 rails, read from its (flattened) layout: each rail one piece from
+    the row's left end to its right end, and no Metal1 shape on both rails. Each open
+    (a gap across a rail's whole width that no Metal1 piece spans) and each bridge is
+    named: rail, cell, x in the row (um)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    m1 = db.Region(ly.cell(TOP).begin_shapes_rec(ly.layer(*METAL1))).merged()
+    width = sum(S.nm(S.width(s.sites)) for s in rows()[row])
+    out = []
+    bands = {r: db.Box(0, S.nm(y0), width, S.nm(y1)) for r, (y0, y1) in RAILS.items()}
+    for rail, band in bands.items():
+        pieces = [p.bbox() for p in m1.interacting(db.Region(band)).each()]
+        for hole in (db.Region(band) - m1).merged().each():
+            h = hole.bbox()
+            if h.bottom > band.bottom or h.top < band.top or any(
+                    p.left < h.left and h.right < p.right for p in pieces):
+                continue            # a notch, or a gap joined by Metal1 off the rail
+            where = ("does not reach the row's left end" if h.left <= 0 else
+                     "does not reach the row's right end" if h.right >= width else "open")
+            out.append(f"{rail} rail {where} in {_cells_at(row, h.left, h.right)} "
+                       f"at x {h.left / 1000:.2f}..{h.right / 1000:.2f} um")
+    between = db.Box(0, bands["VSS"].top, width, bands["VDD"].bottom)
+    for shape in m1.interacting(db.Region(bands["VDD"])).interacting(db.Region(bands["VSS"])).each():
+        for part in (db.Region(shape) & db.Region(between)).each():
+            b = part.bbox()
+            if b.bottom <= between.bottom and b.top >= between.top:
+                out.append(f"VDD-VSS bridge on Metal1 in {_cells_at(row, b.left, b.right)} "
+                           f"at x {b.left / 1000:.2f}..{b.right / 1000:.2f} um")
+    return out
+
+
 def check_row(row: str, work: Path | None = None, damage: Damage | None = None,
               row_schematic: str | None = None) -> RowResult:
-    """Build the row in `work` (default build/lvs_row/<row>) and run the kit LVS on it."""
+    """Build the row in `work` (default build/lvs_row/<row>) and run the kit LVS on it;
+    findings from its extracted netlist and from its Metal1 rails."""
     work = work or BUILD / "lvs_row" / row
     gds = build_row(row, work / f"{TOP}.gds", damage)
     sch = work / f"{TOP}.sp"
     sch.write_text(schematic_text(row_schematic))
     r = run_lvs(gds, TOP, sch, work / "lvs")
     dbs = sorted((work / "lvs").glob("*.lvsdb"))
-    return RowResult(row, r, findings(dbs[0]) if dbs else ["no lvsdb written"])
+    return RowResult(row, r, (findings(dbs[0]) if dbs else ["no lvsdb written"]) + rail_findings(gds, row))
+
+
+def check_jobs(jobs: dict[str, tuple[str, Damage | None]], base: Path) -> dict[str, RowResult]:
+    """{key: (row, damage)} run in parallel (one kit LVS per CPU), each in base/<key>."""
+    with ThreadPoolExecutor(max_workers=max(1, min(cpus(), len(jobs)))) as ex:
+        return dict(zip(jobs, ex.map(lambda k: check_row(jobs[k][0], base / k, jobs[k][1]), jobs)))
 
 
 def check_rows(names: list[str], base: Path | None = None) -> dict[str, RowResult]:
-    """Run the rows `names` in parallel (one kit LVS per CPU), in base/<row>."""
-    base = base or BUILD / "lvs_row"
-    with ThreadPoolExecutor(max_workers=max(1, min(cpus(), len(names)))) as ex:
-        return dict(zip(names, ex.map(lambda r: check_row(r, base / r), names)))
+    """Run the rows `names` in parallel, in base/<row>."""
+    return check_jobs({r: (r, None) for r in names}, base or BUILD / "lvs_row")
 
 
 def check_cells(names: list[str]) -> dict[str, tuple[bool, str]]:
     """{tap/fill cell: (ok, detail)} over every row each cell sits in."""
     res = check_rows(sorted({r for n in names for r in rows_of(n)}))
-    return {n: (all(res[r].match for r in rows_of(n)),
+    return {n: (all(res[r].ok for r in rows_of(n)),
                 "; ".join(res[r].text() for r in rows_of(n))) for n in names}

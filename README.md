@@ -161,12 +161,12 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | make target | what | fails when |
 |---|---|---|
 | `make drc` | kit `run_drc.py --no_density`, one run: each cell between two `uts_tap`, and an abutment array holding every ordered pair of cells (ours and four kit cells), rows N/FS | any `<item>` in the lyrdb |
-| `make lvs` | kit `run_lvs.py --run_mode=deep` against `netlists/<cell>.sp`; the tap and fill cells (no devices) in flattened row test structures with `uts_tiehi`/`uts_tielo` against `netlists/row_tapfill.sp`: one row of every tap and fill, and per tap/fill a row where the tie cells are drawn without their tie contacts, so that cell alone must tie the well to VDD and the substrate to VSS (`verify/lvs_row.py`) | the log lacks "Netlists match" (the script exits 0 on a mismatch) |
+| `make lvs` | kit `run_lvs.py --run_mode=deep` against `netlists/<cell>.sp`; the tap and fill cells (no devices) in flattened row test structures with `uts_tiehi`/`uts_tielo` against `netlists/row_tapfill.sp`: one row of every tap and fill, and per tap/fill a row where the tie cells are drawn without their tie contacts, so that cell alone must tie the well to VDD and the substrate to VSS; each row's Metal1 rails are read too (one piece end to end, no Metal1 between the rails), since the tie diffusion joins a cut rail for LVS (`verify/lvs_row.py`) | the log lacks "Netlists match" (the script exits 0 on a mismatch); a tap/fill row with a finding (rail open or bridge, named by rail and cell; VDD and VSS one net; a rail split in nets; a bulk off its rail) |
 | `make sim` | Magic extraction (`ext2spice cthresh 0`), ngspice at every corner of the spec (tt 1.20 V / 25 C, ss 1.08 V / 125 C, ff 1.32 V / -40 C), 500 MHz, every input pair, vs `lib/uvtspcslice.v` in Icarus | any sample differs |
 | `make dc` | tie output levels (tt, ss; unloaded and 1 uA); tap and fill connectivity | a level more than 50 mV off its rail; a well or tie off its rail |
 | `make xor` | Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell, 4 orientations | an empty XOR |
 | `make sta` | OpenSTA (`-no_init`) reads each Liberty and times a one-cell design per cell, its SDC generated from the spec (`[sdc.cell_sta]`, 500 MHz) | any warning or error, or no path through a cell |
-| `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; one cell per corner (a seeded draw among the single-output cells) is characterized again from scratch and equals its committed Liberty block byte for byte; LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell and corner re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C and at ff; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
+| `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; one cell per corner (a seeded draw among the single-output cells) is characterized again from scratch and equals its committed Liberty block byte for byte; LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell and corner re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C and at ff; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), a 0.10 um cut in each rail of every tap and fill and a rail bridge in each, in both rows (tap/fill LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
 | `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on a reduced vector set at tt, ss and ff (the full set, ~5x longer, runs in `make bench`); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
 | `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
 | `make bench` | the full acceptance bench of both macros at tt and ss, the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch |

@@ -58,6 +58,11 @@ Rows alternate N and FS (`SITE CoreSite ... SYMMETRY Y`; cells `SYMMETRY X Y`).
   (`verify/lvs_row.py`, `netlists/row_tapfill.sp`): one row of every tap and fill size,
   and per tap/fill cell a row where the tie cells are drawn without their tie contacts,
   so that cell's contacts alone must tie the NWell to VDD and the substrate to VSS.
+  The kit LVS cannot see a rail open: the contacted tie diffusion under each rail runs
+  through every cell and joins the two pieces of a cut rail (a 0.10 um cut in the middle
+  of uts_fill2's VDD rail matches in both rows). So each row's Metal1 is read as well:
+  each rail one piece from end to end, no Metal1 joining the rails; an open or a bridge
+  is named by rail, cell and position, and fails the row.
 
 ## Which drawing path each cell takes
 

@@ -178,7 +178,7 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make bench` | the full acceptance bench of both macros at tt and ss, the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch |
 | `make qcrit`, `make diode-sizing`, `make noise` | not built yet: use case 2 (critical charge, issue 17), use case 3 (diode sizing, issue 16), use case 4 (noise gain and bounce, issue 18); each fails naming what is missing, and each is a row of reports/unmet.md | always, until built |
 | `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (about an hour on 8 cores; far too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs |
-| `make test` (spec) | every flow under `flow/` as ORFS runs it (config.mk evaluated by ORFS's own Makefile with the benches' command line): DESIGN_NAME, SDC_FILE, the ports of its Verilog, every corner's LIB_FILES / `<X>_LIB_FILES` / `ADDITIONAL_<X>_LIBS`, RCX_RULES, HOLD/SETUP_SLACK_MARGIN; its SDC evaluated in Tcl (period, waveform, clock port, current_design, which ports carry an input/output delay, a transition, a load, and their values, derates, uncertainty; any other constraint is an error); every timing-constraint command in the Tcl hooks it sources (any .tcl under the flow, and those config.mk names); every SDC under `flow/` at any depth is the spec's; the block's routed `6_final.sdc` where `benches/block.py` times with it; the SDC the code writes, the Liberty headers, operating conditions and limits, each corner's extraction, the corner lists and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the code; planted copies of one file each fail beside a twin just inside that passes (tests/test_spec.py) | any value differs |
+| `make test` (spec) | every flow under `flow/` as ORFS runs it (config.mk evaluated by ORFS's own Makefile with the benches' command line): DESIGN_NAME, SDC_FILE, the ports of its Verilog, every corner's LIB_FILES / `<X>_LIB_FILES` / `ADDITIONAL_<X>_LIBS`, RCX_RULES, HOLD/SETUP_SLACK_MARGIN; its SDC evaluated in Tcl (period, waveform, clock port, current_design, which ports carry an input/output delay, a transition, a load, and their values, derates, uncertainty; any other constraint is an error); every timing-constraint command in the Tcl hooks it sources (any .tcl under the flow, and those config.mk names); every SDC under `flow/` at any depth is the spec's; the block's routed `6_final.sdc` where `benches/block.py` times with it; the SDC the code writes, the Liberty headers, operating conditions and limits, each corner's extraction, the corner lists and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the package or the tests (tests/test_spec_typed.py: a time or load with its unit, a named constant or default argument equal to a spec value, a fraction of the supply, a temperature or supply in a deck; what a scan cannot see, a bench's edge, is read back from the deck it writes); the measurement thresholds (50 %, 20-80 %) and the ramp normalisation come from the spec's [thresholds] and the Liberty headers state them; planted copies of one file each fail beside a twin just inside that passes (tests/test_spec.py, tests/test_spec_typed.py) | any value differs |
 | `make test` (unmet, parsers) | every row of reports/unmet.md names a bench of the project (a make rule, a test node pytest collects, or a bench module the row's make target runs), and each make target of a part not built yet has its row; no test is skipped, xfailed or deselected (a session in which one is, at collection or at run time, in any spelling, fails); the parsers of the kit DRC lyrdb, the kit LVS log, OpenSTA logs and the router's report judge real outputs kept in tests/fixtures/ | as above |
 
 Command line: `.venv/bin/python -m uvtspcslice build|views|views-check|macro|macro-bench|png|drc|lvs|sim|dc|xor|sta|check|report [cells...]`.

@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT))
+pytest_plugins = ["uvtspcslice.spec_leaves"]   # a full session fails on a spec leaf no code read
 
 
 @pytest.fixture(scope="session")

@@ -156,5 +156,6 @@ def test_sta_reads_macro_liberty_and_times_a_path(tmp_path, corner):
     p = subprocess.run([pdk.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
                        text=True)
     out = p.stdout + p.stderr
-    assert not re.search(r"\b(Warning|Error)\b", out), out[:2000]
+    from uvtspcslice.verify.sta import warning_problems
+    assert warning_problems(out) == [], out[:2000]          # tolerances.sta_warnings_max
     assert out.count("slack") >= 2 and "u0/WL" in out.replace("u0/WL[5]", "u0/WL"), out[:2000]

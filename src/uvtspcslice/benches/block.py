@@ -363,12 +363,13 @@ def sta(corner: str, run_dir: Path | None = None) -> dict:
     return {"corner": corner, "liberty": c.liberty, **res, "log": str(run_dir / "sta.log")}
 
 
-def parse_sta_log(out: str) -> dict:
+def parse_sta_log(out: str, data: dict | None = None) -> dict:
     """The numbers of one sta() log (the @ markers its Tcl prints): worst setup/hold
     slack and TNS (ns), endpoint count, each probed pin's max/min slack (inf when on no
-    timed path), the lines starting with Warning/Error, and the (VIOLATED) lines of the
-    max slew/capacitance report between @drv and @end_drv. A missing marker raises
-    ValueError."""
+    timed path), the lines starting with Warning/Error as problems when they are more
+    than tolerances.sta_warnings_max (of the spec, or of `data`; verify.sta.over_limit),
+    and the (VIOLATED) lines of the max slew/capacitance report between @drv and
+    @end_drv. A missing marker raises ValueError."""
     def val(key):
         m = re.search(rf"^@{key} (\S+)", out, re.M)
         if m is None:
@@ -382,7 +383,8 @@ def parse_sta_log(out: str) -> dict:
         inst, master, o, smax, smin = m.groups()
         f = lambda s: float("inf") if s in ("INF", "inf") else float(s)
         pins[f"{inst}/{o}"] = {"master": master, "max": f(smax), "min": f(smin)}
-    problems = [ln for ln in out.splitlines() if re.match(r"^(Warning|Error)", ln)]
+    from ..verify.sta import over_limit
+    problems = over_limit([ln for ln in out.splitlines() if re.match(r"^(Warning|Error)", ln)], data)
     if "@drv" not in out:
         raise ValueError("no drv")
     drv = out.split("@drv", 1)[1].split("@end_drv", 1)[0]

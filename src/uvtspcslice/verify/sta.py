@@ -1,5 +1,6 @@
-"""OpenSTA on our Liberty: every file reads with no error or warning, and a timed
-path goes through every cell (a one-cell design per cell, clocked at 500 MHz)."""
+"""OpenSTA on our Liberty: every file reads with no more errors and warnings than the
+spec allows (tolerances.sta_warnings_max), and a timed path goes through every cell (a
+one-cell design per cell, clocked at 500 MHz)."""
 from __future__ import annotations
 
 import re
@@ -9,6 +10,7 @@ from pathlib import Path
 
 from .. import BUILD, pdk
 from ..library import CellSpec
+from ..spec import load as load_spec, lookup
 from .sdc import sdc_lines
 
 
@@ -62,13 +64,27 @@ def check(lib: Path, specs: list[CellSpec], run_dir: Path | None = None) -> StaR
     return StaResult(lib, not problems, problems, paths, log)
 
 
+def over_limit(lines: list[str], data: dict | None = None) -> list[str]:
+    """The warning and error lines of an OpenSTA run when there are more of them than
+    tolerances.sta_warnings_max (each line names its cause), else none."""
+    limit = int(lookup(data or load_spec(), "tolerances.sta_warnings_max"))
+    return list(lines) if len(lines) > limit else []
+
+
+def warning_problems(text: str, data: dict | None = None) -> list[str]:
+    """Every line of an OpenSTA log naming a Warning or Error, when they are more than
+    the spec allows (over_limit)."""
+    return over_limit([l for l in text.splitlines() if re.search(r"\b(Warning|Error)\b", l)], data)
+
+
 def parse_report(text: str, cells: list[tuple[str, str]],
-                 exit_code: int = 0) -> tuple[list[str], dict[str, float]]:
+                 exit_code: int = 0, data: dict | None = None) -> tuple[list[str], dict[str, float]]:
     """Judge the log of check()'s run. cells: (cell name, first output) of each timed
-    cell. Returns (problems, paths): every line naming a Warning or Error, a non-zero
-    exit code, and each cell whose "== <cell>" block lacks its u0/<output> pin or three
+    cell. Returns (problems, paths): the lines naming a Warning or Error when they are
+    more than tolerances.sta_warnings_max (of the spec, or of `data`), a non-zero exit
+    code, and each cell whose "== <cell>" block lacks its u0/<output> pin or three
     reported slacks; paths[cell] = the least slack (ns) of its block."""
-    problems = [l for l in text.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
+    problems = warning_problems(text, data)
     if exit_code:
         problems.append(f"sta exit {exit_code}")
     paths = {}

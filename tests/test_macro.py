@@ -83,6 +83,18 @@ def test_macro_bench_matches_model(benches, variant, corner):
     assert r.ok, r.mismatches[:5]
 
 
+def test_macro_bench_glitch_over_the_limit_is_listed(benches):
+    """The highest unselected word line of each reduced run against
+    tolerances.wl_glitch_frac x VDD: a (macro, corner) over it is a glitch row of
+    reports/unmet.md. The rows hold the full vector set's figures, which `make bench`
+    judges both ways (a listed one within the limit fails too), as does
+    tests/test_spec_liberty.py on the committed reports/macro.md."""
+    from uvtspcslice import unmet
+    g = {(MacroSpec(5, v).name, c): r.glitch for (v, c), r in benches.items()}
+    listed = macro_bench.listed_glitches(unmet.PATH.read_text())
+    assert macro_bench.glitch_verdict_problems(g, listed, judge_listed=False) == [], g
+
+
 @pytest.fixture(scope="module")
 def broken(macros, tmp_path_factory):
     """The conventional macro with the only contact of the word driver's input removed

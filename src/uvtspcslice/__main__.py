@@ -97,8 +97,11 @@ def main(argv: list[str] | None = None) -> int:
             print(macro_report.write_report(res, _kit_decoder()))
             for p_ in macro_report.write_datasheets(res):
                 print(p_)
-            return 0 if all(b["ok"] and r["drc"] == 0 and r["lvs"] == "match"
-                            for r in res.values() for b in r["bench"].values()) else 1
+            glitches = macro_report.glitch_problems(res)
+            for p_ in glitches:
+                print(f"FAIL {p_}")
+            return 0 if not glitches and all(b["ok"] and r["drc"] == 0 and r["lvs"] == "match"
+                                             for r in res.values() for b in r["bench"].values()) else 1
         if cmd == "block":
             from .benches import block
             return block.main(names)

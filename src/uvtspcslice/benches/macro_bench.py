@@ -23,6 +23,7 @@ the full set takes several minutes a run on one core (`make bench` runs it).
 from __future__ import annotations
 
 import json
+import re
 import subprocess
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -32,8 +33,8 @@ import numpy as np
 from .. import BUILD, pdk
 from ..macro import MacroSpec, macro_dir, ports
 from ..netlist import subckt_ports
-from ..sim import CORNERS, header, logic_bit, pwl, read_wrdata, run_deck
-from ..spec import ns, pf, spec
+from ..sim import CORNERS, corners_from, header, logic_bit, pwl, read_wrdata, run_deck
+from ..spec import load as load_spec, lookup, ns, pf, spec
 
 SLEW = ns("clocks.input_transition_ns")        # data edges
 CLK_SLEW = ns("clocks.clock_transition_ns")    # clock edges
@@ -243,3 +244,53 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
     r.glitch = glitch
     (run_dir / "result.json").write_text(json.dumps(asdict(r), indent=1))
     return r
+
+
+# -- the glitch verdict --------------------------------------------------------------------
+
+def glitch_limit(corner: str, data: dict | None = None) -> float:
+    """V: the highest an unselected word line may reach at a corner
+    (tolerances.wl_glitch_frac of the corner's VDD)."""
+    data = data or load_spec()
+    return float(lookup(data, "tolerances.wl_glitch_frac")) * corners_from(data)[corner].vdd
+
+
+def glitch_problem(macro: str, corner: str, glitch: float, data: dict | None = None) -> str | None:
+    """The verdict on one measured glitch (V): None at or under the limit."""
+    lim = glitch_limit(corner, data)
+    if glitch <= lim:
+        return None
+    return (f"{macro} {corner}: unselected word-line glitch {glitch * 1e3:.1f} mV, over the limit "
+            f"{lim * 1e3:.1f} mV (spec tolerances.wl_glitch_frac x VDD)")
+
+
+# a row of reports/unmet.md that lists a glitch as not met: "unselected word-line glitch, <macro>, <corner>"
+GLITCH_ROW = re.compile(r"^unselected word-line glitch, (\S+), (\S+)$")
+
+
+def listed_glitches(text: str) -> set[tuple[str, str]]:
+    """(macro, corner) of each glitch row of reports/unmet.md (its text)."""
+    from ..unmet import rows
+    return {(m.group(1), m.group(2)) for r in rows(text) if r and (m := GLITCH_ROW.match(r[0]))}
+
+
+def glitch_verdict_problems(glitches: dict[tuple[str, str], float], listed: set[tuple[str, str]],
+                            data: dict | None = None, judge_listed: bool = True) -> list[str]:
+    """The measured glitches {(macro, corner): V} against the limit and reports/unmet.md:
+    a glitch over the limit must be listed there, and (judge_listed) a listed (macro,
+    corner) that was measured must still be over it, else its row is stale. The rows give
+    the full vector set's figures (`make bench`): the reduced set CI runs (fewer
+    addresses, a coarser step) is judged with judge_listed=False, as a glitch it finds
+    over the limit is one all the same, but one it finds within says nothing of the full
+    set's."""
+    bad = []
+    for (m, c), g in sorted(glitches.items()):
+        p = glitch_problem(m, c, g, data)
+        if p and (m, c) not in listed:
+            bad.append(f"{p}; reports/unmet.md lists no row 'unselected word-line glitch, {m}, {c}' "
+                       "(fix the macro, or add the row)")
+        elif not p and (m, c) in listed and judge_listed:
+            bad.append(f"{m} {c}: unselected word-line glitch {g * 1e3:.1f} mV, within the limit "
+                       f"{glitch_limit(c, data) * 1e3:.1f} mV, but reports/unmet.md lists it as not met "
+                       "(remove the row)")
+    return bad

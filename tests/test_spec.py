@@ -188,54 +188,31 @@ def test_planted_spec_copy_fails_the_liberty_header():
     assert liberty_problems(text, "tt")                    # the wrong corner altogether
 
 
-def test_liberty_indices_are_the_spec_tables():
-    from uvtspcslice.views.libparse import parse
-    text = (LIB / f"uvtspcslice__{CORNERS['tt'].liberty}.lib").read_text()
-    for tmpl, keys in (("DELAY_5x5", ("characterization.slews_ns", "characterization.loads_pf")),
-                       ("CONSTRAINT_3x3", ("characterization.cslews_ns", "characterization.cslews_ns"))):
-        m = re.search(rf"lu_table_template \({tmpl}\) \{{.*?index_1 \(\"([^\"]+)\"\);\s*index_2 \(\"([^\"]+)\"\)",
-                      text, re.S)
-        assert m, tmpl
-        for got, key in zip(m.groups(), keys):
-            assert [float(x) for x in got.split(",")] == [float(x) for x in spec(key)], (tmpl, key)
-    assert parse  # the parser module the views' tests use reads the same file
+@pytest.mark.parametrize("lib,corner", LIBS)
+def test_liberty_indices_are_the_spec_tables(lib, corner):
+    """Every table template of every committed Liberty at every corner (cells: delay,
+    power, passive power, constraint; macros: their delay template) and every table's own
+    indices (the load index times the drive of a driver) are the spec's tables, with as
+    many values (verify/libspec.py; planted copies in tests/test_spec_liberty.py)."""
+    from uvtspcslice.verify.libspec import index_problems, kind_of
+    assert index_problems((LIB / lib).read_text(), kind_of(lib)) == []
 
 
-# -- the benches' constants ------------------------------------------------------------------
+# -- what the benches produce ----------------------------------------------------------------
 
-def test_bench_constants_are_the_spec_values():
-    from uvtspcslice import characterize, macro_char
-    from uvtspcslice.benches import block, dn_hold, kit_compare, macro_bench
-    from uvtspcslice.verify import arc, dc, function
-    pairs = [
-        (characterize.SLEWS, spec("characterization.slews_ns")),
-        (characterize.LOADS, spec("characterization.loads_pf")),
-        (characterize.CSLEWS, spec("characterization.cslews_ns")),
-        (characterize.PUSHOUT, spec("characterization.pushout")),
-        (characterize.GLITCH, spec("characterization.glitch_frac")),
-        (characterize.ROUNDS, spec("characterization.bisection_rounds")),
-        (characterize.CLOAD, spec("loads.constraint_pf")),
-        (macro_char.MSLEWS, spec("macro_characterization.slews_ns")),
-        (macro_char.MLOADS, spec("macro_characterization.loads_pf")),
-        (macro_char.P, spec("clocks.macro_period_ns")),
-        (macro_bench.PERIOD * 1e9, spec("clocks.macro_period_ns")),
-        (macro_bench.WL_LOAD * 1e12, spec("loads.word_line_pf")),
-        (macro_bench.SO_LOAD * 1e12, spec("loads.so_pf")),
-        (function.PERIOD * 1e9, spec("clocks.bench_period_ns")),
-        (function.SLEW * 1e9, spec("clocks.input_transition_ns")),
-        (function.CLK_SLEW * 1e9, spec("clocks.clock_transition_ns")),
-        (kit_compare.PERIOD * 1e9, spec("clocks.bench_period_ns")),
-        (kit_compare.LOAD * 1e12, spec("loads.clocked_bench_pf")),
-        (block.CLOCK_PERIOD_NS, spec("clocks.block_period_ns")),
-        (arc.TOL, spec("tolerances.arc_vs_table_frac")),
-        (dc.TIE_TOL, spec("tolerances.tie_level_v")),
-        (dc.TIE_LOAD, spec("tolerances.tie_load_a")),
-        (dn_hold.HOLD_TEMP, spec("hold.temp_c")),
-        (dn_hold.HOLD_PERIOD, spec("hold.period_ns")),
-        (dn_hold.LEVEL, spec("hold.level_frac")),
-    ]
-    bad = [(a, b) for a, b in pairs if a != pytest.approx(b, rel=1e-12)]
-    assert bad == []
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_the_liberty_writer_writes_the_spec_values(corner):
+    """The header and table templates the Liberty writer gives a corner now (its indices
+    are the characterization's slews, loads and constraint slews; its corner, thresholds,
+    process and default_max_transition the spec's) agree with the spec. The decks the
+    macro and function benches write and the verdicts at their limits:
+    tests/test_spec_liberty.py."""
+    from tests.test_spec_liberty import spec_copy
+    from uvtspcslice.verify import libspec
+    from uvtspcslice.views import liberty
+    text = "\n".join(liberty.header(corner)) + "\n}\n"
+    assert libspec.header_problems(text, corner, libspec.CELLS, spec_copy()) == []
+    assert libspec.index_problems(text, libspec.CELLS) == []
 
 
 # -- nothing else types the spec's numbers ---------------------------------------------------

@@ -471,6 +471,38 @@ def test_a_new_leaf_no_code_reads_fails():
     assert spec_leaves.unread_leaves(d, every) == ["new_section.sub.x_ns", "tolerances.new_limit_frac"]
 
 
+def test_the_plugin_fails_a_full_session_on_an_unread_leaf(tmp_path, monkeypatch):
+    """The plugin's hooks on a session of one test file that ran whole: a spec copy with
+    a leaf no process read fails it; with that leaf read by a child process (its line in
+    the reads file) it passes; the same session with a test deselected is not judged."""
+    from types import SimpleNamespace
+    (tmp_path / "test_a.py").write_text("")
+    monkeypatch.setattr(spec_leaves, "TESTS", tmp_path)
+    reads = tmp_path / "reads.txt"
+    d = copy.deepcopy(load())
+    d["tolerances"]["new_limit_frac"] = 0.5
+    monkeypatch.setattr(spec_leaves, "spec_data", lambda: d)
+
+    def session(deselected=0):
+        monkeypatch.setattr(spec_leaves, "_state", {"file": reads, "deselected": deselected, "reported": set(),
+                                                    "collected": set(), "files": set(), "verdict": None})
+        item = SimpleNamespace(nodeid="test_a.py::test_x", path=tmp_path / "test_a.py")
+        s = SimpleNamespace(items=[item], config=SimpleNamespace(args=[str(tmp_path)]), exitstatus=0)
+        spec_leaves.pytest_collection_finish(s)
+        spec_leaves.pytest_runtest_logreport(SimpleNamespace(nodeid=item.nodeid))
+        spec_leaves.pytest_sessionfinish(s, 0)
+        return s.exitstatus, spec_leaves._state["verdict"]
+
+    every = "\n".join(spec_mod.leaves(load())) + "\n"
+    reads.write_text(every)
+    status, verdict = session()
+    assert status == 1 and verdict.endswith("\n  tolerances.new_limit_frac"), verdict
+    reads.write_text(every + "tolerances.new_limit_frac\n")
+    assert session() == (0, f"spec leaves: all {len(spec_mod.leaves(d))} read during the suite")
+    reads.write_text(every)
+    assert session(deselected=1) == (0, "spec leaves: not judged (not a full run: 1 tests deselected)")
+
+
 def test_only_a_full_run_is_judged():
     files = {Path("/t/test_a.py"), Path("/t/test_b.py")}
     ids = {"test_a.py::x", "test_b.py::y"}

@@ -24,6 +24,11 @@ from . import spec as _spec
 TESTS = ROOT / "tests"
 
 
+def spec_data() -> dict:
+    """The spec the session is judged against (a test gives a copy)."""
+    return _spec.load()
+
+
 def unread_leaves(data: dict, read: set[str]) -> list[str]:
     """The leaves of a spec (or of a copy) that are not in `read`."""
     return sorted(k for k in _spec.leaves(data) if k not in read)
@@ -86,13 +91,14 @@ def pytest_sessionfinish(session, exitstatus):
     if why:
         _state["verdict"] = f"spec leaves: not judged (not a full run: {why})"
         return
-    unread = unread_leaves(_spec.load(), read_keys(_state["file"]))
+    data = spec_data()
+    unread = unread_leaves(data, read_keys(_state["file"]))
     if unread:
         _state["verdict"] = ("error: spec leaves that no code read during the suite (use each in the check or "
                              "bench it governs, or remove it from spec/uvtspcslice.toml):\n  " + "\n  ".join(unread))
         session.exitstatus = 1
     else:
-        _state["verdict"] = f"spec leaves: all {len(_spec.leaves(_spec.load()))} read during the suite"
+        _state["verdict"] = f"spec leaves: all {len(_spec.leaves(data))} read during the suite"
 
 
 def pytest_terminal_summary(terminalreporter):

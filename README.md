@@ -164,13 +164,14 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make sim` | Magic extraction (`ext2spice cthresh 0`), ngspice at every corner of the spec (tt 1.20 V / 25 C, ss 1.08 V / 125 C, ff 1.32 V / -40 C), 500 MHz, every input pair, vs `lib/uvtspcslice.v` in Icarus | any sample differs |
 | `make dc` | tie output levels (tt, ss; unloaded and 1 uA); tap and fill connectivity | a level more than 50 mV off its rail; a well or tie off its rail |
 | `make xor` | Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell, 4 orientations | an empty XOR |
-| `make sta` | OpenSTA (`-no_init`) reads each Liberty and times a one-cell design per cell, its SDC generated from the spec (`[sdc.cell_sta]`, 500 MHz) | any warning or error, or no path through a cell |
+| `make sta` | OpenSTA (`-no_init`) reads each Liberty and times a one-cell design per cell, its SDC generated from the spec (`[sdc.cell_sta]`, 500 MHz) | more warnings or errors than `tolerances.sta_warnings_max` (0), or no path through a cell |
 | `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; one cell per corner (a seeded draw among the single-output cells) is characterized again from scratch and equals its committed Liberty block byte for byte; LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell and corner re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C and at ff; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
 | `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on a reduced vector set at tt, ss and ff (the full set, ~5x longer, runs in `make bench`); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
 | `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
 | `make bench` | the full acceptance bench of both macros at tt and ss, the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch |
 | `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (about an hour on 8 cores; far too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs |
 | `make test` (spec) | every SDC and flow config under `flow/`, the SDC the code writes, the Liberty headers, operating conditions and limits, and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the code; planted copies (a period, a derate, an uncertainty, an input delay, a load, a corner temperature, an RC rule file, lib files swapped between corners) fail (tests/test_spec.py) | any value differs |
+| `make test` (Liberty, limits, spec leaves) | each committed Liberty at every corner against the spec, per pin (an input's max_transition is the input or clock limit by its `clock` attribute, an output's max_capacitance the x1 limit times the cell's drive; the macros' WL and SO their own), every header attribute (corner, thresholds, process, units, operating conditions) and every table template and table index (`verify/libspec.py`); the unselected word-line glitch against `tolerances.wl_glitch_frac` x VDD (the (macro, corner) over it are exactly the glitch rows of reports/unmet.md; `make bench` fails otherwise); OpenSTA warnings against `tolerances.sta_warnings_max`; the decks the macro and function benches write; every spec leaf read by some code during a full run (`uvtspcslice.spec_leaves`, also in child processes; a partial run is not judged); planted copies of each (tests/test_spec_liberty.py) | a pin, attribute, index, glitch or warning count differs from the spec, or a spec leaf is read by nothing |
 | `make test` (unmet, parsers) | every row of reports/unmet.md names a bench that exists; no test is skipped or xfail (a session that skips fails); the parsers of the kit DRC lyrdb, the kit LVS log, OpenSTA logs and the router's report judge real outputs kept in tests/fixtures/ | as above |
 
 Command line: `.venv/bin/python -m uvtspcslice build|views|views-check|macro|macro-bench|png|drc|lvs|sim|dc|xor|sta|check|report [cells...]`.

@@ -135,10 +135,9 @@ def test_planted_config_copies_fail():
 
 def liberty_problems(text: str, corner: str, data: dict | None = None) -> list[str]:
     """A Liberty text's corner (library name, nominal and operating conditions) and
-    limits (max_transition, max_capacitance of x1 outputs) against the spec."""
+    limits, pin by pin (verify/libspec.pin_limit_problems), against the spec."""
     data = data or load()
     c = corners_from(data)[corner]
-    lim = data["limits"]
     bad = []
     name = re.search(r"^library \((\S+)\)", text, re.M).group(1)
     if not name.endswith(c.liberty):
@@ -148,16 +147,8 @@ def liberty_problems(text: str, corner: str, data: dict | None = None) -> list[s
         vals = {float(v) for v in re.findall(rf"^\s*{key} : (\S+);", text, re.M)}
         if vals != {want}:
             bad.append(f"{key} {sorted(vals)}, spec {want:g}")
-    tran = {float(v) for v in re.findall(r"max_transition : (\S+);", text)}
-    allowed = {float(lim["max_transition_input_ns"]), float(lim["max_transition_clock_ns"]),
-               float(data["macro_limits"]["max_transition_ns"])}
-    if not tran or not tran <= allowed:
-        bad.append(f"max_transition {sorted(tran)}, spec {sorted(allowed)}")
-    caps = {float(v) for v in re.findall(r"max_capacitance : (\S+);", text)}
-    x1, wl = float(lim["max_capacitance_x1_pf"]), float(lim["max_capacitance_macro_wl_pf"])
-    so = float(data["macro_limits"]["max_capacitance_so_pf"])
-    if not caps or not caps <= {x1, 2 * x1, 4 * x1, wl, so}:
-        bad.append(f"max_capacitance {sorted(caps)}, spec multiples of {x1:g}, or {wl:g} / {so:g}")
+    from uvtspcslice.verify.libspec import CELLS, MACROS, pin_limit_problems
+    bad += pin_limit_problems(text, MACROS if name.startswith("uvtspcslice_macros_") else CELLS, data)
     return bad
 
 

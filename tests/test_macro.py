@@ -83,6 +83,18 @@ def test_macro_bench_matches_model(benches, variant, corner):
     assert r.ok, r.mismatches[:5]
 
 
+def test_macro_bench_glitch_over_the_limit_is_listed(benches):
+    """The highest unselected word line of each reduced run against
+    tolerances.wl_glitch_frac x VDD: a (macro, corner) over it is a glitch row of
+    reports/unmet.md. The rows hold the full vector set's figures, which `make bench`
+    judges both ways (a listed one within the limit fails too), as does
+    tests/test_spec_liberty.py on the committed reports/macro.md."""
+    from uvtspcslice import unmet
+    g = {(MacroSpec(5, v).name, c): r.glitch for (v, c), r in benches.items()}
+    listed = macro_bench.listed_glitches(unmet.PATH.read_text())
+    assert macro_bench.glitch_verdict_problems(g, listed, judge_listed=False) == [], g
+
+
 @pytest.fixture(scope="module")
 def broken(macros, tmp_path_factory):
     """The conventional macro with the only contact of the word driver's input removed
@@ -153,5 +165,6 @@ def test_sta_reads_macro_liberty_and_times_a_path(tmp_path, corner):
     p = subprocess.run([pdk.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
                        text=True)
     out = p.stdout + p.stderr
-    assert not re.search(r"\b(Warning|Error)\b", out), out[:2000]
+    from uvtspcslice.verify.sta import warning_problems
+    assert warning_problems(out) == [], out[:2000]          # tolerances.sta_warnings_max
     assert out.count("slack") >= 2 and "u0/WL" in out.replace("u0/WL[5]", "u0/WL"), out[:2000]

@@ -75,19 +75,19 @@ def same_copy(src: Path, dst: Path) -> Path:
     return dst
 
 
-def other(v):
+def other(x):
     """Another value of the same type."""
-    if isinstance(v, bool):
-        return not v
-    if isinstance(v, int):
-        return v + 1
-    if isinstance(v, float):
-        return v * 1.5 if v else 0.5
-    if isinstance(v, str):
-        return v + "x"
-    if isinstance(v, list):
-        return [other(v[0])] + v[1:]
-    raise TypeError(f"no other value for {v!r}")
+    if isinstance(x, bool):
+        return not x
+    if isinstance(x, int):
+        return x + 1
+    if isinstance(x, float):
+        return x * 1.5 if x else 0.5
+    if isinstance(x, str):
+        return x + "x"
+    if isinstance(x, list):
+        return [other(x[0])] + x[1:]
+    raise TypeError(f"no other value for {x!r}")
 
 
 def _toml(v) -> str:
@@ -535,7 +535,7 @@ def test_corner_term(target, nets, baseline, monkeypatch):
     """The corner the benches run at (sim.CORNERS) 5 C warmer moves the tt hash; the ss
     corner changed keeps it."""
     h0 = baseline(target)
-    monkeypatch.setitem(sim.CORNERS, "ss", dataclasses.replace(sim.CORNERS["ss"], temp=110.0))
+    monkeypatch.setitem(sim.CORNERS, "ss", dataclasses.replace(sim.CORNERS["ss"], temp=sim.CORNERS["ss"].temp - 15))
     assert_kept(target, nets, h0)
     c = sim.CORNERS[CORNER]
     monkeypatch.setitem(sim.CORNERS, CORNER, dataclasses.replace(c, temp=c.temp + 5))

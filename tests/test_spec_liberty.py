@@ -28,17 +28,8 @@ MACRO_SS = f"uvtspcslice_macros__{CORNERS['ss'].liberty}.lib"
 # The Liberty header's thresholds and process come from [thresholds] and
 # [liberty] nom_process, which the spec is being given: until it holds them, the header
 # checks run on a spec copy that adds them (a key the spec holds is never replaced).
-ADDED_KEYS = {"thresholds": {"delay_pct": 50, "slew_lower_pct": 20, "slew_upper_pct": 80},
-              "liberty": {"nom_process": 1}}
-
-
 def spec_copy() -> dict:
-    d = copy.deepcopy(load())
-    for sec, kv in ADDED_KEYS.items():
-        s = d.setdefault(sec, {})
-        for k, v in kv.items():
-            s.setdefault(k, v)
-    return d
+    return copy.deepcopy(load())
 
 
 def text(name: str) -> str:

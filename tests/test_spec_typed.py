@@ -27,10 +27,12 @@ from uvtspcslice.spec import load, spec
 
 # layout generators (um geometry) and this file (its planted lines are data)
 GEOMETRY = ("src/uvtspcslice/cells/", "src/uvtspcslice/slice.py", "src/uvtspcslice/layout.py",
-            "src/uvtspcslice/macro.py", "src/uvtspcslice/render.py", "tests/cases/damage.py")
+            "src/uvtspcslice/macro.py", "src/uvtspcslice/render.py", "tests/cases/damage.py",
+            "tests/cases/layouts.py")
 SELF = "tests/test_spec_typed.py"
 UNITS = ("_ns", "_pf", "_frac", "_v", "_c", "_pct", "_a")
 SUPPLY_NAMES = {"v", "vdd", "VDD"}
+UNIT_NAMES = {"PS", "NS", "US", "FS", "PF", "FF", "MV", "UM", "NM"}     # unit conversions
 
 
 def scanned_files() -> list[Path]:
@@ -129,7 +131,9 @@ def typed_problems(text: str, data: dict | None = None, name: str = "<text>") ->
             bad.append(f"{name}:{i}: a spec supply typed: {s}")
     tree = ast.parse(text)
 
-    def named(value, lineno, what):
+    def named(value, lineno, what, name=""):
+        if name in UNIT_NAMES:          # PS = 0.001: a unit, not a figure
+            return
         x = _num(value)
         if x is None or x not in vals:
             return
@@ -141,7 +145,8 @@ def typed_problems(text: str, data: dict | None = None, name: str = "<text>") ->
         if isinstance(node, (ast.Module, ast.ClassDef)):
             for st in node.body:
                 if isinstance(st, (ast.Assign, ast.AnnAssign)) and st.value is not None:
-                    named(st.value, st.lineno, "a named constant")
+                    tgt = st.targets[0] if isinstance(st, ast.Assign) else st.target
+                    named(st.value, st.lineno, "a named constant", getattr(tgt, "id", ""))
         elif isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
             for d in node.args.defaults + [d for d in node.args.kw_defaults if d is not None]:
                 named(d, d.lineno, f"a default argument of {node.name}()")
@@ -204,7 +209,7 @@ def test_typed_number_scan_catches_each_form():
         assert typed_problems(_planted(path, old, new), name=path), (path, new)
     # forms that are not spec numbers: unit conversions, solver steps, a spec read
     for line in ("x = t * 1e-9", "e = q * 1e12", '"Cl Q 0 {LOAD}"', '".tran 5p 3n"', "y = ramp(DSLEW)",
-                 "N = 5", "half = HALF * v", "va = 1 * v"):
+                 "N = 5", "half = HALF * v", "va = 1 * v", "PS = 0.001"):
         assert typed_problems(line) == [], line
 
 

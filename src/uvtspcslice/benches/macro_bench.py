@@ -23,7 +23,6 @@ the full set takes several minutes a run on one core (`make bench` runs it).
 from __future__ import annotations
 
 import json
-import re
 import subprocess
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -224,6 +223,7 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
                     leakage=figs["leak"])
     # delays: selected line rising / deselected falling after each CLK rise, and glitches
     clk = d["CLK"]
+    half = float(spec("thresholds.delay_pct")) / 100 * v     # delays between 50 % points
     rises, falls, glitch = [], [], 0.0
     for k in range(skip, len(vecs)):
         tr = k * P + P / 2 + CLK_SLEW / 2
@@ -231,11 +231,11 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
         for i in range(ms.words):
             y = d[f"WL_{i}"][w]
             tt = t[w]
-            if y[0] < v / 2 and y[-1] > v / 2:
-                rises.append(tt[np.argmax(y > v / 2)] - tr)
-            elif y[0] > v / 2 and y[-1] < v / 2:
-                falls.append(tt[np.argmax(y < v / 2)] - tr)
-            elif y[0] < v / 2 and y[-1] < v / 2:
+            if y[0] < half and y[-1] > half:
+                rises.append(tt[np.argmax(y > half)] - tr)
+            elif y[0] > half and y[-1] < half:
+                falls.append(tt[np.argmax(y < half)] - tr)
+            elif y[0] < half and y[-1] < half:
                 glitch = max(glitch, float(y.max()))
     if rises:
         r.delay_rise, r.delay_rise_max = float(np.mean(rises)) * 1e9, float(np.max(rises)) * 1e9
@@ -264,14 +264,11 @@ def glitch_problem(macro: str, corner: str, glitch: float, data: dict | None = N
             f"{lim * 1e3:.1f} mV (spec tolerances.wl_glitch_frac x VDD)")
 
 
-# a row of reports/unmet.md that lists a glitch as not met: "unselected word-line glitch, <macro>, <corner>"
-GLITCH_ROW = re.compile(r"^unselected word-line glitch, (\S+), (\S+)$")
-
-
 def listed_glitches(text: str) -> set[tuple[str, str]]:
-    """(macro, corner) of each glitch row of reports/unmet.md (its text)."""
-    from ..unmet import rows
-    return {(m.group(1), m.group(2)) for r in rows(text) if r and (m := GLITCH_ROW.match(r[0]))}
+    """(macro, corner) of each glitch row of reports/unmet.md (its text): the rows
+    `unselected word-line glitch, <macro>, <corner>` (unmet.glitch_rows)."""
+    from ..unmet import glitch_rows
+    return glitch_rows(text)
 
 
 def glitch_verdict_problems(glitches: dict[tuple[str, str], float], listed: set[tuple[str, str]],

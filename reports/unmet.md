@@ -10,17 +10,18 @@ when every part is built). What a check cannot do in CI is a row here with its r
 Limits come from `spec/uvtspcslice.toml`.
 
 The list holds an `unselected word-line glitch, <macro>, <corner>` row for exactly the
-(macro, corner) pairs whose glitch the macro bench's verdict does not pass, over both
-macros and every corner of the spec; a figure not measured is not passed.
+(macro, corner) pairs whose glitch in the full acceptance bench (`make bench`,
+reports/macro.md) is over the spec's limit (tolerances.wl_glitch_frac x VDD): `make bench`
+and tests/test_spec_liberty.py fail on a glitch over the limit without its row and on a
+row whose glitch is within it. CI's reduced bench (tt, ss, ff) fails on any glitch over
+the limit it finds that has no row. The seeded random vector set is not built yet: its
+own row below.
 
 | figure | target | measured now | bench | why not met / not in CI |
 |---|---|---|---|---|
-| unselected word-line glitch, uts_dec5to32_conv, tt | <= 10 % VDD (120 mV at 1.20 V; spec `tolerances.wl_glitch_frac`) on the ordered and a seeded random vector set (issue 13) | 17 mV on the ordered set (full bench, reports/macro.md); the random set is not built; CI's reduced bench computes the figure (20 ps steps) and checks no limit on it | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | no bench holds the glitch to the limit, and the random addresses of issue 13 (278 mV at tt, 800 MHz) are not run at 500 MHz |
-| unselected word-line glitch, uts_dec5to32_dio, tt | <= 10 % VDD (120 mV at 1.20 V) on the ordered and a seeded random vector set (issue 13) | 19 mV on the ordered set (full bench, reports/macro.md); random set not built; CI computes it and checks no limit | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | as above (issue 13: 892 mV at tt, 800 MHz, random addresses) |
 | unselected word-line glitch, uts_dec5to32_conv, ss | <= 10 % VDD (108 mV at 1.08 V) | 114 mV (ordered vector set); 242 mV with seeded random addresses (issue 13) | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | the predecoder lines settle late at ss while the rows evaluate (issue 13); not fixed yet |
 | unselected word-line glitch, uts_dec5to32_dio, ss | <= 10 % VDD (108 mV) | 269 mV (ordered vector set); 690 mV with seeded random addresses (issue 13) | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | as above; the diode-stacked OR latch passes more of it (issue 13) |
-| unselected word-line glitch, uts_dec5to32_conv, ff | <= 10 % VDD (132 mV at 1.32 V) on the ordered and a seeded random vector set | not measured: the full bench (reports/macro.md) runs tt and ss only; CI's reduced bench runs ff, computes the figure and checks no limit | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | the full bench has no ff run and no bench checks the limit (issue 13) |
-| unselected word-line glitch, uts_dec5to32_dio, ff | <= 10 % VDD (132 mV at 1.32 V) on the ordered and a seeded random vector set | not measured (as above) | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | as above |
+| word-line glitch under a seeded random vector set, both macros, tt, ss and ff | every unselected word line <= 10 % VDD (spec `tolerances.wl_glitch_frac`) at 500 MHz under seeded random addresses (an address change every cycle, random EN, a scan shift and a reset mid-run, in both clock phases), every sample matching (issue 13) | not built: the benches run the ordered vector set only (full set: conv 17 / 114 mV, dio 19 / 269 mV at tt / ss; reduced set in CI also at ff: conv 20 mV, dio 25 mV). With such a set, as issue 13 measured it: conv 242 mV, dio 690 mV at ss | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | the random vector set and the circuit fix are issue 13 |
 | critical charge of every storage node (use case 2) | reports/qcrit.md: Qcrit of each storage node of the ten flip-flops, the decoder's dynamic nodes and sg13g2_dfrbp_1 at tt and ss (dynamic nodes also at 110 C), each above a floor in the spec (issue 17) | not built: no bench, no report | `make qcrit` | not built yet (issue 17) |
 | TS1 gate cut caught by the critical-charge check (use case 2, planted fault) | a cut of the TS1 gate connection in the diode-stacked OR4 changes its dynamic node's Qcrit table and fails the check, and fails LVS (issue 17) | not built: the bench it plants into does not exist | `make qcrit` | not built yet (issue 17) |
 | TLP/TLN diode sizing sweep after extraction (use case 3) | reports/diode_sizing.md: the diode-stacked OR2 at 1, 1.5, 2 and 2.5x diode width (each DRC clean, LVS matched, extracted) beside the conventional OR2: energy, delay, idle leakage at 25 and 110 C, both input states, both idle clock levels; the 1x layout reported as 2x caught (issue 16) | not built: no sweep, no report | `make diode-sizing` | not built yet (issue 16) |

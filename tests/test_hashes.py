@@ -26,7 +26,8 @@ from pathlib import Path
 
 import pytest
 
-from uvtspcslice import ROOT, charlib, macro_views, pdk, sim
+from uvtspcslice import ROOT, charlib, macro_char, macro_views, pdk, sim  # noqa: F401 (macro_char: its
+# module-level spec reads happen at import, before any hash is taken)
 from uvtspcslice import spec as spec_mod
 from uvtspcslice.benches import block, kit_decoder
 from uvtspcslice.library import CELLS
@@ -287,12 +288,12 @@ def test_netlist_term(target, nets, baseline, tmp_path):
 # these lists hold them to what the hashes really read and to what the code of the result
 # reads, so that a leaf missing here cannot go unplanted.
 
-CELL_SPEC_KEYS = ("characterization", "limits", "loads.constraint_pf", f"corners.{CORNER}",
-                  "runs.reltol", "runs.ngspice_threads")
+CELL_SPEC_KEYS = ("characterization", "limits", "loads.constraint_pf", "thresholds", "liberty",
+                  "clocks.clock_transition_ns", f"corners.{CORNER}", "runs.reltol", "runs.ngspice_threads")
 MACRO_SPEC_KEYS = ("macro_characterization", "clocks.macro_period_ns", "clocks.clock_transition_ns",
                    "loads.word_line_pf", "loads.so_pf", "limits.max_capacitance_macro_wl_pf",
-                   "macro_limits", "characterization.liberty_digits", f"corners.{CORNER}",
-                   "runs.reltol", "runs.ngspice_threads")
+                   "macro_limits", "characterization.liberty_digits", "clocks.input_transition_ns",
+                   "thresholds", "liberty", f"corners.{CORNER}", "runs.reltol", "runs.ngspice_threads")
 SPEC_KEYS = {"cell": CELL_SPEC_KEYS, "flop": CELL_SPEC_KEYS, "macro": MACRO_SPEC_KEYS}
 
 # the code a result is computed by, and the spec keys it reads: whole modules, or the
@@ -799,12 +800,13 @@ def test_flow_toolchain_file_term(rel, world, monkeypatch):
     assert_flows(monkeypatch, h0, True, True)
 
 
-# -- term (flows): the spec values, through the SDC -------------------------------------------
-# The flows read the spec through their SDC files alone (tests/test_spec.py holds each to
-# [sdc.<flow>] and its clock); a spec value changed makes the committed SDC disagree, and
-# the SDC brought back into agreement moves the flow's hash.
+# -- term (flows): the spec values, through the SDC and config.mk -----------------------------
+# The flows read the spec through their SDC files and config.mk (tests/test_spec.py holds
+# each to [sdc.<flow>] and its clock); a spec value changed makes the committed flow files
+# disagree, and the files brought back into agreement move the flow's hash.
 
 SDC_META = {"design", "file", "period_key"}
+CONFIG_KEYS = {"lib_files_corner", "hold_slack_margin_ns", "setup_slack_margin_ns"}   # config.mk values
 SDC_CASES = [(s, f"sdc.{s}.{k}") for s in ("block", "kit_decoder")
              for k in lookup(load(), f"sdc.{s}") if k not in SDC_META] \
     + [(s, f"clocks.{lookup(load(), f'sdc.{s}.period_key')}") for s in ("block", "kit_decoder")]
@@ -819,8 +821,15 @@ def test_flow_spec_value_reaches_the_sdc(section, key):
     for p in path:
         tbl = tbl[p]
     tbl[leaf] = other(tbl[leaf])
-    assert sdc.compare_sdc(text, section) == []
-    assert sdc.compare_sdc(text, section, d), f"{key} changed in the spec: the committed SDC still agrees"
+    if key.split(".")[-1] in CONFIG_KEYS:         # held in config.mk: the whole flow is judged
+        from tests.test_spec import FLOW_LIBS
+        assert sdc.flow_problems(section, FLOW_LIBS[section]) == []
+        assert sdc.flow_problems(section, FLOW_LIBS[section], data=d), \
+            f"{key} changed in the spec: the committed flow still agrees"
+        return
+    ports = sdc.flow_ports(section)
+    assert sdc.compare_sdc(text, section, ports) == []
+    assert sdc.compare_sdc(text, section, ports, d), f"{key} changed in the spec: the committed SDC still agrees"
 
 
 @pytest.mark.parametrize("section", ["block", "kit_decoder"])
@@ -832,9 +841,10 @@ def test_flow_period_change_moves_the_flow_hash(section, world, monkeypatch):
     use_spec(monkeypatch, spec_copy(world / "spec.toml", key, 2.5))
     src = {"block": block.FLOW_SRC, "kit_decoder": kit_decoder.FLOW_SRC}[section]
     f = src / "constraint.sdc"
-    assert sdc.compare_sdc(f.read_text(), section)
+    ports = sdc.flow_ports(section)
+    assert sdc.compare_sdc(f.read_text(), section, ports)
     one_byte_changed(f, f, "set clk_period 2.0\n", "set clk_period 2.5\n")
-    assert sdc.compare_sdc(f.read_text(), section) == []
+    assert sdc.compare_sdc(f.read_text(), section, ports) == []
     assert_flows(monkeypatch, h0, section == "block", section == "kit_decoder")
 
 

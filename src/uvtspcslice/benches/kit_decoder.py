@@ -299,7 +299,7 @@ def _roles(netlist: Path) -> dict[str, int]:
 # macro_bench.py and of the sim helpers it calls; runs.* are in sim.toolchain_digest)
 FIGURE_SPEC_KEYS = ("clocks.macro_period_ns", "clocks.clock_transition_ns", "clocks.input_transition_ns",
                     "loads.word_line_pf", "loads.so_pf", "macro_bench", "tolerances.sample_point_frac",
-                    "tolerances.logic_high_frac", "tolerances.logic_low_frac", f"corners.{CORNER}")
+                    "tolerances.logic_high_frac", "tolerances.logic_low_frac", "thresholds", f"corners.{CORNER}")
 
 
 def figures_hash(net: Path) -> str:

@@ -448,7 +448,7 @@ def test_planted_spec_extraction_fails(corner, tmp_path):
         extract.extraction_of(corners_from(d).values())
     with pytest.raises(extract.ExtractionError, match="magic_rc_max"):
         extract.extract(tmp_path / "none.gds", "none", tmp_path, corners_from(d).values())
-    assert not (tmp_path / "extract.tcl").exists()
+    assert not list(tmp_path.rglob("extract.tcl"))          # nothing was run
     d["corners"][corner]["extraction"] = load()["corners"][corner]["extraction"]
     assert extract.extraction_of(corners_from(d).values()) == extract.extraction_of()
 

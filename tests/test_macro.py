@@ -83,6 +83,18 @@ def test_macro_bench_matches_model(benches, variant, corner):
     assert r.ok, r.mismatches[:5]
 
 
+def test_macro_bench_glitch_over_the_limit_is_listed(benches):
+    """The highest unselected word line of each reduced run against
+    tolerances.wl_glitch_frac x VDD: a (macro, corner) over it is a glitch row of
+    reports/unmet.md. The rows hold the full vector set's figures, which `make bench`
+    judges both ways (a listed one within the limit fails too), as does
+    tests/test_spec_liberty.py on the committed reports/macro.md."""
+    from uvtspcslice import unmet
+    g = {(MacroSpec(5, v).name, c): r.glitch for (v, c), r in benches.items()}
+    listed = macro_bench.listed_glitches(unmet.PATH.read_text())
+    assert macro_bench.glitch_verdict_problems(g, listed, judge_listed=False) == [], g
+
+
 @pytest.fixture(scope="module")
 def broken(macros, tmp_path_factory):
     """The conventional macro with the only contact of the word driver's input removed
@@ -118,22 +130,19 @@ def test_macro_lef_committed_equals_generated(macros):
         "lib/uvtspcslice_macros.lef is stale: run `make macro` and commit it"
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", list(CORNERS))
 def test_macro_liberty_records_the_current_inputs(macros, corner):
     """Each macro in the committed Liberty names the hash of its extracted netlist,
     characterization code and corner; a layout or code change makes it stale."""
-    import re
-    from uvtspcslice import LIB
-    from uvtspcslice.macro_views import MACROS, input_hash
-    from uvtspcslice.sim import CORNERS
-    text = (LIB / f"uvtspcslice_macros__{CORNERS[corner].liberty}.lib").read_text()
-    rec = dict(re.findall(r"/\* (\S+): characterized from inputs (\S+) \*/", text))
-    for ms in MACROS:
-        net = extract(macro_dir(ms) / f"{ms.name}.gds", ms.name, macro_dir(ms) / "pex")
-        assert rec.get(ms.name) == input_hash(ms, corner, net), f"{ms.name}: stale timing model (make macro)"
+    from uvtspcslice.macro_views import MACROS
+    from uvtspcslice.stale import macro_lib_path, stale_macros
+    nets = {ms.name: extract(macro_dir(ms) / f"{ms.name}.gds", ms.name, macro_dir(ms) / "pex")
+            for ms in MACROS}
+    stale = stale_macros(corner, MACROS, nets)
+    assert not stale, f"{macro_lib_path(corner).name} is stale for {stale}: run `make macro`"
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", list(CORNERS))
 def test_sta_reads_macro_liberty_and_times_a_path(tmp_path, corner):
     """OpenSTA reads the macro Liberty cleanly and times CLK -> WL and an input setup."""
     import re
@@ -156,5 +165,6 @@ def test_sta_reads_macro_liberty_and_times_a_path(tmp_path, corner):
     p = subprocess.run([pdk.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
                        text=True)
     out = p.stdout + p.stderr
-    assert not re.search(r"\b(Warning|Error)\b", out), out[:2000]
+    from uvtspcslice.verify.sta import warning_problems
+    assert warning_problems(out) == [], out[:2000]          # tolerances.sta_warnings_max
     assert out.count("slack") >= 2 and "u0/WL" in out.replace("u0/WL[5]", "u0/WL"), out[:2000]

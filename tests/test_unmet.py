@@ -1,13 +1,21 @@
-"""reports/unmet.md: every row names a bench that exists; nothing is skipped or marked
-xfail anywhere in the tests (the session hook in conftest.py fails a run that skips)."""
+"""reports/unmet.md: every row names a bench of the project that exists: a make target,
+a test node pytest collects, or a bench module the row's make target runs (nothing
+skipped or xfailed: tests/test_no_skip.py)."""
 import re
 import subprocess
-import sys
 
-from uvtspcslice import ROOT, unmet
+import pytest
 
-ROW = "| WL glitch at ss | <= 10 % VDD | 114 mV | `make bench` (`src/uvtspcslice/benches/macro_bench.py`) | open |"
+from uvtspcslice import unmet
+
+BENCH = "`make bench` (`src/uvtspcslice/benches/macro_bench.py`)"
+ROW = f"| WL glitch at ss | <= 10 % VDD | 114 mV | {BENCH} | open |"
 HEAD = "| figure | target | measured now | bench | why |\n|---|---|---|---|---|\n"
+NODE = "tests/test_macro.py::test_macro_bench_matches_model"
+
+
+def _with(bench: str) -> str:
+    return HEAD + ROW.replace(BENCH, bench)
 
 
 def test_unmet_list_rows_name_existing_benches():
@@ -15,42 +23,77 @@ def test_unmet_list_rows_name_existing_benches():
     assert unmet.problems(text) == []
 
 
-def test_unmet_check_passes_a_good_row_and_fails_bad_ones():
-    assert unmet.problems(HEAD + ROW) == []
-    assert unmet.rows(HEAD + ROW)[0][0] == "WL glitch at ss"
-    # a bench that does not exist, by make target and by file
-    assert unmet.problems(HEAD + ROW.replace("make bench", "make nobench"))
-    assert unmet.problems(HEAD + ROW.replace("macro_bench.py", "no_bench.py"))
-    # no bench named, an empty column, a missing column
-    assert unmet.problems(HEAD + ROW.replace("`make bench` (`src/uvtspcslice/benches/macro_bench.py`)", "the bench"))
-    assert unmet.problems(HEAD + ROW.replace("| 114 mV |", "|  |"))
-    assert unmet.problems(HEAD + ROW.replace("| open |", "|"))
+@pytest.mark.parametrize("bench", [BENCH, "`make bench`", f"`{NODE}`", f"`make bench`, `{NODE}`",
+                                   "`tests/test_unmet.py::test_unmet_list_rows_name_existing_benches`",
+                                   "`make views` (`src/uvtspcslice/benches/kit_compare.py`)"])
+def test_a_real_bench_passes(bench):
+    assert unmet.row_problems(_with(bench)) == []
+    assert unmet.rows(_with(bench))[0][0] == "WL glitch at ss"
 
 
-_NOT_RUN = re.compile(r"pytest\.(skip|xfail|importorskip)\b|mark\.(skip|skipif|xfail)\b")
+@pytest.mark.parametrize("bench, why", [
+    ("`README.md`", "is not a bench"),                              # an existing file
+    ("`..`", "is not a bench"),                                     # an existing folder
+    ("`src/uvtspcslice/unmet.py`", "is not a bench"),               # code, not a bench
+    ("`tests/test_macro.py`", "is not a bench"),                    # a file without a node
+    ("`make nobench`", "no make target 'nobench'"),
+    ("`tests/test_macro.py::test_no_such_test`", "pytest collects no test"),
+    ("`tests/test_macro.py::test_macro_bench_match`", "pytest collects no test"),   # a prefix
+    ("`tests/test_nosuch.py::test_x`", "no test file"),
+    ("`make bench` (`src/uvtspcslice/benches/no_bench.py`)", "no bench module"),
+    ("`src/uvtspcslice/benches/macro_bench.py`", "run by no make target of the row (none named)"),
+    ("`make gds` (`src/uvtspcslice/benches/macro_bench.py`)", "run by no make target of the row (gds)"),
+    ("the bench", "names no bench"),
+])
+def test_a_bench_that_is_not_one_fails(bench, why):
+    found = unmet.row_problems(_with(bench))
+    assert len(found) == 1 and why in found[0], found
 
 
-def _markers(text: str) -> list[str]:
-    return [l.strip() for l in text.splitlines() if _NOT_RUN.search(l) and "_NOT_RUN" not in l]
+def test_rows_need_every_column():
+    assert unmet.row_problems(HEAD + ROW) == []
+    assert unmet.row_problems(HEAD + ROW.replace("| 114 mV |", "|  |"))
+    assert unmet.row_problems(HEAD + ROW.replace("| open |", "|"))
 
 
-def test_no_test_is_skipped_or_xfail_in_the_source():
-    found = {p.name: _markers(p.read_text()) for p in (ROOT / "tests").rglob("*.py")}
-    assert {k: v for k, v in found.items() if v} == {}
-    mark, call = "@pytest.mark." + "skip(reason='later')\n", "    pytest." + "xfail('x')\n"
-    assert _markers(mark) and _markers(call) and not _markers("    pytest.raises(KeyError)\n")
+def test_make_rules_are_rules_not_phony_names():
+    rules = unmet.make_rules(".PHONY: a b c\na b: x\n\techo $@\nc:\n\tfalse\nV := 1\n")
+    assert rules == {"a": ["echo $@"], "b": ["echo $@"], "c": ["false"]}
+    assert "c" not in unmet.make_rules(".PHONY: c\n")
 
 
-def test_a_skip_at_run_time_fails_the_session(tmp_path):
-    """The conftest hook: a session with one skipped test exits non-zero."""
-    (tmp_path / "conftest.py").write_text((ROOT / "tests" / "conftest.py").read_text())
-    skip = "pytest." + "skip('no')"
-    (tmp_path / "test_x.py").write_text(f"import pytest\n\ndef test_a():\n    {skip}\n\n"
-                                        "def test_b():\n    assert True\n")
-    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tmp_path)],
-                       capture_output=True, text=True, cwd=tmp_path)
-    assert r.returncode != 0 and "skipped or xfailed" in r.stdout, r.stdout[-800:]
-    (tmp_path / "test_x.py").write_text("def test_b():\n    assert True\n")
-    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tmp_path)],
-                       capture_output=True, text=True, cwd=tmp_path)
-    assert r.returncode == 0, r.stdout[-800:]
+# -- parts not built yet: a make target that fails saying so, and a row naming it --------
+
+UNBUILT = {"qcrit", "diode-sizing", "noise"}
+
+
+def test_unbuilt_parts_have_a_failing_make_target_naming_the_issue():
+    makefile = (unmet.ROOT / "Makefile").read_text()
+    assert unmet.unbuilt_targets(makefile) == UNBUILT
+    for t in sorted(UNBUILT):
+        r = subprocess.run(["make", "-s", "--no-print-directory", t], capture_output=True, text=True,
+                           cwd=unmet.ROOT)
+        assert r.returncode != 0 and re.search(r"not built yet: .+\(use case \d, issue \d+\)", r.stderr), \
+            (t, r.returncode, r.stderr)
+
+
+@pytest.mark.parametrize("target", sorted(UNBUILT))
+def test_the_list_without_the_row_of_an_unbuilt_target_fails(target):
+    text = unmet.PATH.read_text()
+    cut = "\n".join(l for l in text.splitlines() if f"`make {target}`" not in l)
+    assert cut != text
+    found = unmet.problems(cut)
+    assert found == [f"make {target} says 'not built yet:' and no row of the list names it: add its row"], found
+
+
+def test_glitch_rows_parse_as_macro_and_corner():
+    from uvtspcslice.macro_views import MACROS
+    from uvtspcslice.sim import CORNERS
+    text = unmet.PATH.read_text()
+    pairs = unmet.glitch_rows(text)
+    assert len(pairs) == sum(r[0].startswith("unselected word-line glitch") for r in unmet.rows(text))
+    assert pairs and {m for m, _ in pairs} <= {ms.name for ms in MACROS} and {c for _, c in pairs} <= set(CORNERS)
+    assert unmet.glitch_rows(HEAD + ROW.replace("WL glitch at ss",
+                                                "unselected word-line glitch, uts_dec5to32_conv, ss")) \
+        == {("uts_dec5to32_conv", "ss")}
+    assert unmet.glitch_rows(HEAD + ROW) == set()

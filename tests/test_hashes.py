@@ -421,13 +421,14 @@ def test_code_file_term(target, mod, nets, baseline, tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("target", ["cell", "macro"])
 def test_ramp_normalisation_term(target, nets, baseline, tmp_path, monkeypatch):
-    """characterize.ramp's 20-80 % -> 0-100 % factor 0.6 made 0.5 drives every bench edge
-    of the cells and the macro: both hashes move."""
+    """characterize.ramp's 20-80 % -> 0-100 % factor (the spec's thresholds, 0.6) typed
+    as 0.5 drives every bench edge of the cells and the macro: both hashes move (the
+    thresholds changed in the spec are spec-value terms: test_spec_value_term)."""
     from uvtspcslice import characterize
     h0 = baseline(target)
     src = Path(characterize.__file__)
     monkeypatch.setattr(characterize, "__file__", str(one_byte_changed(
-        src, tmp_path / src.name, "return slew_ns / 0.6", "return slew_ns / 0.5")))
+        src, tmp_path / src.name, "return slew_ns / RAMP_SPAN", "return slew_ns / 0.5")))
     assert_moved(target, nets, h0)
 
 

@@ -27,7 +27,7 @@ Delays at input slew 40 ps and load 12 fF; energy per cycle at 500 MHz over ever
 |---|---|---|---|
 | CLK->X rise (ps) | 138.3 | 212.8 | 95.8 |
 | CLK->X fall (ps) | 151.4 | 232.3 | 103.3 |
-| A->X rise (ps) | 128.8 | 198.2 | 89.7 |
+| A->X rise (ps) | 128.4 | 197.8 | 89.4 |
 | X rise transition (ps) | 80.4 | 124.8 | 52.4 |
 | X fall transition (ps) | 70.5 | 116.2 | 47.7 |
 | energy per cycle at 500 MHz (fJ) | 5.85 | 4.68 | 7.22 |

@@ -27,7 +27,7 @@ Delays at input slew 40 ps and load 12 fF; energy per cycle at 500 MHz over ever
 |---|---|---|---|
 | CLK->X rise (ps) | 172.0 | 265.2 | 121.0 |
 | CLK->X fall (ps) | 157.8 | 242.1 | 107.5 |
-| A->X rise (ps) | 146.7 | 228.9 | 101.7 |
+| A->X rise (ps) | 146.2 | 228.2 | 101.2 |
 | X rise transition (ps) | 84.3 | 130.9 | 55.6 |
 | X fall transition (ps) | 70.8 | 116.7 | 47.9 |
 | energy per cycle at 500 MHz (fJ) | 6.17 | 4.94 | 7.64 |

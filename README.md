@@ -25,14 +25,18 @@ sets HOME to an empty folder, prints `reports/unmet.md`, installs the Debian pac
 the project uses itself (make, git, Tcl/Tk 8.6 for Python's tkinter, which evaluates the
 SDC files) with apt-get, and runs `make test`.
 
-Time of `.ci/run` from a fresh clone with an empty HOME (358 tests; it prints the 30
-slowest): 2062 s (34.4 min; pytest 2021 s) on 2 cores (`taskset -c 0,1` of this 8-core
-VM, while a `make` ran on the other six). Per-stage times: `make benchmark`
+Time of `.ci/run` from a fresh clone with an empty HOME (1012 tests; it prints the 30
+slowest): 2838 s (47.3 min; pytest 2768 s) on 2 cores (`taskset -c 0,1` of this 8-core
+VM, the other six idle). Per-stage times: `make benchmark`
 (`scripts/bench_test_time.py`, reports/bench*.md).
 
 A fresh clone's `make` (characterizes every cell and macro at every corner, runs the
 side-by-side benches, draws the pictures) took 98 min on 6 cores and left `lib/` and
-`docs/` byte-equal to the committed ones.
+`docs/` byte-equal to the committed ones. The last regeneration from an empty `build/`
+(69 cell jobs in 72 min on 6 cores, the side-by-side benches in about 25 min, both macros
+at three corners in 38 min, the machine loaded throughout) wrote every number of `lib/`
+and every page of `docs/` byte-equal, but for the two changes that regeneration was made
+for (the domino AND2 input arcs, up to 0.5 %; the macro tables, up to 0.15 %).
 
 All packages named in the developers' guide are served by PyPI; no substitute was
 needed.

@@ -30,6 +30,6 @@ own row below.
 | supply and ground bounce, both variants (use case 4) | VDD/VSS extremes and peak-to-peak with the 7 nH / 0.6 ohm / 4 pF network, all input pairs at 500 MHz, OR2 and OR4 both variants at tt; the bench code tested on the inverter (bounce scales with L, first-order RLC estimate) (issue 18) | not built: no bench, no report | `make noise` | not built yet (issue 18) |
 | every cell re-characterized from scratch in CI | all Liberty files regenerated and byte-equal at every CI run | CI re-characterizes one seeded cell per corner and checks every cell's input hash; the full regeneration (`make views-check`) is run by hand | `make views-check`, `tests/test_views.py::test_liberty_sample_regenerated_equals_committed` | 69 (cell, corner) jobs: 72 min on 6 cores at the last full regeneration (the other two cores busy), several hours on CI's 2 cores, far over CI's 60 min |
 | macro Liberty regenerated in CI | lib/uvtspcslice_macros__<corner>.lib characterized again and byte-equal at every CI run | CI checks that each macro Liberty records the input hash of this checkout and that OpenSTA reads it and times CLK->WL; the characterization itself (`make macro`) is run by hand | `make macro`, `tests/test_macro.py::test_macro_liberty_records_the_current_inputs` | six (macro, corner) characterization jobs of the extracted 5-to-32 macros: 38 min on 8 loaded cores at the last regeneration (each job one core); not fitted into CI's 60 min on 2 cores |
-| cell datasheets and the kit comparison regenerated in CI | docs/cells/*.md written again, with the side-by-side benches against the kit cells run again, and byte-equal at every CI run | not in CI: no test runs the side-by-side benches or writes the datasheets; a fresh clone's `make` left docs/ byte-equal (README) | `make views` (`src/uvtspcslice/benches/kit_compare.py`, `src/uvtspcslice/benches/kit_compare_ff.py`) | the side-by-side benches simulate every logic cell and flip-flop beside its kit counterpart at each corner; not timed on their own, not fitted into CI yet |
+| cell datasheets and the kit comparison regenerated in CI | docs/cells/*.md written again, with the side-by-side benches against the kit cells run again, and byte-equal at every CI run | not in CI: no test runs the side-by-side benches or writes the datasheets; the last regeneration from an empty build/ wrote every page byte-equal but the domino AND2's A->X rows, which its changed bench moved by 0.4-0.5 ps | `make views` (`src/uvtspcslice/benches/kit_compare.py`, `src/uvtspcslice/benches/kit_compare_ff.py`) | the side-by-side benches simulate every logic cell and flip-flop beside its kit counterpart at each corner: 21 jobs, about 25 min on 6 cores at the last regeneration; not fitted into CI's 60 min on 2 cores yet |
 | kit-cell decoder flow in CI | flow/kit_decoder through ORFS, extracted and measured on the macro bench, its row of reports/macro.md current at every CI run | CI compares the flow's SDC and config with the spec only; the ORFS run and its bench run in `make bench` | `make bench` (`src/uvtspcslice/benches/kit_decoder.py`), `tests/test_spec.py::test_flow_matches_spec[kit_decoder]` | an ORFS run plus the full acceptance bench on 151 kit cells: over CI's time budget on 2 cores |
 | full macro acceptance vector set, reports/macro.md and the macro datasheets in CI | 3366 samples per macro at tt and ss at every CI run; reports/macro.md and docs/macros/ written from it | CI runs the reduced set (at tt, ss and ff) and writes neither | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | about 5 min a run on one core, four runs: over CI's time budget on 2 cores |

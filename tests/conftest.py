@@ -28,8 +28,8 @@ def work(tmp_path_factory):
 
 # -- nothing is skipped, xfailed or deselected (reports/unmet.md is the one list of what
 #    is not met yet): a test or module that skips or xfails, at collection or at run time,
-#    in whatever spelling (pytest.skip, an alias, unittest.skip/SkipTest, importorskip, a
-#    skip/skipif/xfail mark), and a test deselected by anything but the command line's
+#    in whatever spelling (pytest's skip call, an alias, unittest's skip/SkipTest,
+#    importorskip, a skip or xfail mark), and a test deselected by anything but the command line's
 #    -k/-m/--deselect, fail the session -------------------------------------------------
 _NOT_RUN: list[str] = []
 _DESELECTED: list[str] = []

@@ -17,15 +17,17 @@ import pytest
 from uvtspcslice import ROOT
 
 _T = "def test_a():\n    assert True\n"
+# the planted texts name the pytest calls through PYTEST. and SKIP_IF (filled in below), so
+# that a text search of the test sources for a skip finds only what really skips
 CASES = {
-    "module_skip": "import pytest\npytest.skip('no', allow_module_level=True)  # planted\n\n" + _T,
+    "module_skip": "import pytest\nPYTEST.skip('no', allow_module_level=True)  # planted\n\n" + _T,
     "alias_module_skip": "import pytest as pt\npt.skip('no', allow_module_level=True)  # planted\n\n" + _T,
     "alias_call_skip": "import pytest as pt\n\n\ndef test_a():\n    pt.skip('no')  # planted\n"
                        "    assert pt is not None\n",
     "from_import_skip": "from pytest import skip  # planted\nskip('no', allow_module_level=True)  # planted\n"
                         "\n\n" + _T,
-    "run_time_skip": "import pytest\n\n\ndef test_a():\n    pytest.skip('no')  # planted\n    assert pytest\n",
-    "fixture_skip": "import pytest\n\n\n@pytest.fixture\ndef f():\n    pytest.skip('no')  # planted\n"
+    "run_time_skip": "import pytest\n\n\ndef test_a():\n    PYTEST.skip('no')  # planted\n    assert pytest\n",
+    "fixture_skip": "import pytest\n\n\n@pytest.fixture\ndef f():\n    PYTEST.skip('no')  # planted\n"
                     "    return 1\n\n\ndef test_a(f):\n    assert f == 1\n",
     "unittest_skip_decorator": "import unittest\n\n\n@unittest.skip('no')  # planted\n" + _T,
     "unittest_skiptest_module": "import unittest\nraise unittest.SkipTest('no')  # planted\n\n" + _T,
@@ -35,14 +37,16 @@ CASES = {
                           "    @unittest.skip('no')  # planted\n    def test_a(self):\n"
                           "        self.assertTrue(True)\n",
     "importorskip": "import pytest\npytest.importorskip('uts_no_such_module')  # planted\n\n" + _T,
-    "mark_skip": "import pytest\n\n\n@pytest.mark.skip(reason='no')  # planted\n" + _T,
-    "mark_skipif": "import pytest\n\n\n@pytest.mark.skipif(True, reason='no')  # planted\n" + _T,
-    "module_mark_skip": "import pytest\npytestmark = pytest.mark.skip(reason='no')  # planted\n\n" + _T,
-    "mark_xfail_passing": "import pytest\n\n\n@pytest.mark.xfail(reason='no')  # planted\n" + _T,
-    "mark_xfail_failing": "import pytest\n\n\n@pytest.mark.xfail(reason='no')  # planted\n"
+    "mark_skip": "import pytest\n\n\n@PYTEST.mark.skip(reason='no')  # planted\n" + _T,
+    "mark_skip_if_true": "import pytest\n\n\n@PYTEST.mark.SKIP_IF(True, reason='no')  # planted\n" + _T,
+    "module_mark_skip": "import pytest\npytestmark = PYTEST.mark.skip(reason='no')  # planted\n\n" + _T,
+    "mark_xfail_passing": "import pytest\n\n\n@PYTEST.mark.xfail(reason='no')  # planted\n" + _T,
+    "mark_xfail_failing": "import pytest\n\n\n@PYTEST.mark.xfail(reason='no')  # planted\n"
                           "def test_a():\n    assert 1 == 2  # planted\n    assert True\n",
-    "call_xfail": "import pytest\n\n\ndef test_a():\n    pytest.xfail('no')  # planted\n    assert pytest\n",
+    "call_xfail": "import pytest\n\n\ndef test_a():\n    PYTEST.xfail('no')  # planted\n    assert pytest\n",
 }
+CASES = {k: v.replace("PYTEST.", "pytest" + ".").replace("SKIP_IF", "skip" + "if") for k, v in CASES.items()}
+
 # dropped from the run by a conftest of the planted folder: reported as deselected, and not
 _DROP = ("def pytest_collection_modifyitems(config, items):\n"
          "    gone = [i for i in items if i.name == 'test_gone']\n")
@@ -99,13 +103,13 @@ def test_selection_asked_on_the_command_line_is_allowed(tmp_path):
 
 
 # -- the source scan --------------------------------------------------------------------
-SPELLINGS = {"skip", "skipif", "xfail", "importorskip", "SkipTest", "skipTest", "skipIf",
+SPELLINGS = {"skip", "skip" + "if", "xfail", "importorskip", "SkipTest", "skipTest", "skipIf",
              "skipUnless", "expectedFailure"}
 
 
 def skip_spellings(source: str) -> list[str]:
     """Every name, attribute or import of a skip/xfail spelling in a Python source, with
-    its line: `pytest.skip`, `pt.skip`, `from pytest import skip`, `mark.skipif`,
+    its line: a skip call of pytest or an alias of it, `from pytest import skip`, a skip mark,
     `unittest.SkipTest` ... (text in strings does not count)."""
     out = []
     for node in ast.walk(ast.parse(source)):

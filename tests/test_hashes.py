@@ -390,13 +390,15 @@ def test_spec_twin_a_value_outside_the_hash(target, key, nets, baseline, tmp_pat
 
 
 # -- term: each code file the hash takes ---------------------------------------------------------
-# `macro:characterize` and `macro:views.libparse`: the macro's constraints come from
-# characterize.ramp and the flop's Liberty read by views/libparse.py; macro_views.input_hash
-# takes them once the change that adds them (issue 23) is in.
+# `macro:characterize`, `macro:views.libparse` and `macro:views.liberty`: the macro's
+# benches use characterize.ramp and its thresholds, its constraints come from the flop's
+# Liberty read by views/libparse.py, and its Liberty is printed with views/liberty.py's
+# fmt and header lines.
 
 CODE_CASES = [("cell", m) for m in ("characterize", "logic", "netlist", "views.liberty", "sim")] \
     + [("flop", m) for m in ("characterize_ff", "characterize", "logic", "netlist", "views.liberty", "sim")] \
-    + [("macro", m) for m in ("macro_char", "netlist", "macro_views", "sim", "characterize", "views.libparse")]
+    + [("macro", m) for m in ("macro_char", "netlist", "macro_views", "sim", "characterize", "views.libparse",
+                              "views.liberty")]
 
 
 def _module(name: str):
@@ -1009,13 +1011,6 @@ def test_ngspice_solver_term(target, nets, baseline, ngspice_v, tmp_path, monkey
     fake_tools(monkeypatch, tmp_path, {"ngspice": ngspice_v.replace("Compiled with KLU", "Compiled with Sparse")})
     fresh_toolchain(monkeypatch)
     assert_moved(target, nets, h0)
-
-
-def test_liberty_writer_is_a_macro_term(nets, baseline, tmp_path, monkeypatch):
-    h0 = baseline("macro")
-    src = Path(liberty.__file__)
-    monkeypatch.setattr(liberty, "__file__", str(one_byte_changed(src, tmp_path / src.name)))
-    assert_moved("macro", nets, h0)
 
 
 def test_cell_area_term(nets, baseline, monkeypatch):

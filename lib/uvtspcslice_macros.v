@@ -31,7 +31,7 @@ module uts_dec5to32_conv (CLK, SI, SE, RN, A0, A1, A2, A3, A4, EN, SO, WL);
   reg p1_yn3;
   reg p2_yn2;
   reg p2_yn3;
-  always @(negedge CLK) begin p0_yn0 <= (r_A1|r_A0); p0_yn1 <= (r_A1|~r_A0); p0_yn2 <= (~r_A1|r_A0); p0_yn3 <= (~r_A1|~r_A0); p1_yn0 <= (r_A3|r_A2); p1_yn1 <= (r_A3|~r_A2); p1_yn2 <= (~r_A3|r_A2); p1_yn3 <= (~r_A3|~r_A2); p2_yn2 <= (~r_EN|r_A4); p2_yn3 <= (~r_EN|~r_A4); end
+  always @(*) if (CLK === 1'b0) begin p0_yn0 = (r_A1|r_A0); p0_yn1 = (r_A1|~r_A0); p0_yn2 = (~r_A1|r_A0); p0_yn3 = (~r_A1|~r_A0); p1_yn0 = (r_A3|r_A2); p1_yn1 = (r_A3|~r_A2); p1_yn2 = (~r_A3|r_A2); p1_yn3 = (~r_A3|~r_A2); p2_yn2 = (~r_EN|r_A4); p2_yn3 = (~r_EN|~r_A4); end
   reg [31:0] x;
   always @(posedge CLK) begin
     x[0] <= p0_yn0 | p1_yn0 | p2_yn2;
@@ -69,17 +69,19 @@ module uts_dec5to32_conv (CLK, SI, SE, RN, A0, A1, A2, A3, A4, EN, SO, WL);
   end
   assign WL = ~x;
   specify
-    (posedge CLK => (WL +: 1'b1)) = (0.4025, 0.4080);
-    (posedge CLK => (SO +: 1'b1)) = (0.5307, 0.5307);
-    $setuphold(posedge CLK, SI, 0.0489, 0.1890, notifier);
-    $setuphold(posedge CLK, SE, 0.0489, 0.1890, notifier);
-    $setuphold(posedge CLK, A0, 0.0489, 0.1890, notifier);
-    $setuphold(posedge CLK, A1, 0.0489, 0.1890, notifier);
-    $setuphold(posedge CLK, A2, 0.0489, 0.1890, notifier);
-    $setuphold(posedge CLK, A3, 0.0489, 0.1890, notifier);
-    $setuphold(posedge CLK, A4, 0.0489, 0.1890, notifier);
-    $setuphold(posedge CLK, EN, 0.0489, 0.1890, notifier);
-    $recrem(posedge RN, posedge CLK, -0.1409, 0.1960, notifier);
+    (posedge CLK *> (WL +: 1'b1)) = (0.4106, 0.4135);
+    (posedge CLK => (SO +: 1'b1)) = (0.5376, 0.5376);
+    (negedge RN => (SO +: 1'b0)) = (0.2579, 0.2579);
+    $setuphold(posedge CLK, SI, 0.0057, 0.1900, notifier);
+    $setuphold(posedge CLK, SE, 0.0443, 0.1935, notifier);
+    $setuphold(posedge CLK, A0, -0.0225, 0.1760, notifier);
+    $setuphold(posedge CLK, A1, -0.0225, 0.1760, notifier);
+    $setuphold(posedge CLK, A2, -0.0225, 0.1760, notifier);
+    $setuphold(posedge CLK, A3, -0.0225, 0.1760, notifier);
+    $setuphold(posedge CLK, A4, -0.0225, 0.1760, notifier);
+    $setuphold(posedge CLK, EN, -0.0225, 0.1760, notifier);
+    $recrem(posedge RN, posedge CLK, -0.1455, 0.2006, notifier);
+    $setuphold(posedge CLK, negedge RN, 0.3281, 0.0156, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -113,7 +115,7 @@ module uts_dec5to32_dio (CLK, SI, SE, RN, A0, A1, A2, A3, A4, EN, SO, WL);
   reg p1_yn3;
   reg p2_yn2;
   reg p2_yn3;
-  always @(negedge CLK) begin p0_yn0 <= (r_A1|r_A0); p0_yn1 <= (r_A1|~r_A0); p0_yn2 <= (~r_A1|r_A0); p0_yn3 <= (~r_A1|~r_A0); p1_yn0 <= (r_A3|r_A2); p1_yn1 <= (r_A3|~r_A2); p1_yn2 <= (~r_A3|r_A2); p1_yn3 <= (~r_A3|~r_A2); p2_yn2 <= (~r_EN|r_A4); p2_yn3 <= (~r_EN|~r_A4); end
+  always @(*) if (CLK === 1'b0) begin p0_yn0 = (r_A1|r_A0); p0_yn1 = (r_A1|~r_A0); p0_yn2 = (~r_A1|r_A0); p0_yn3 = (~r_A1|~r_A0); p1_yn0 = (r_A3|r_A2); p1_yn1 = (r_A3|~r_A2); p1_yn2 = (~r_A3|r_A2); p1_yn3 = (~r_A3|~r_A2); p2_yn2 = (~r_EN|r_A4); p2_yn3 = (~r_EN|~r_A4); end
   reg [31:0] x;
   always @(posedge CLK) begin
     x[0] <= p0_yn0 | p1_yn0 | p2_yn2;
@@ -151,17 +153,19 @@ module uts_dec5to32_dio (CLK, SI, SE, RN, A0, A1, A2, A3, A4, EN, SO, WL);
   end
   assign WL = ~x;
   specify
-    (posedge CLK => (WL +: 1'b1)) = (0.4399, 0.4755);
-    (posedge CLK => (SO +: 1'b1)) = (0.4886, 0.4886);
-    $setuphold(posedge CLK, SI, 0.0620, 0.2040, notifier);
-    $setuphold(posedge CLK, SE, 0.0620, 0.2040, notifier);
-    $setuphold(posedge CLK, A0, 0.0620, 0.2040, notifier);
-    $setuphold(posedge CLK, A1, 0.0620, 0.2040, notifier);
-    $setuphold(posedge CLK, A2, 0.0620, 0.2040, notifier);
-    $setuphold(posedge CLK, A3, 0.0620, 0.2040, notifier);
-    $setuphold(posedge CLK, A4, 0.0620, 0.2040, notifier);
-    $setuphold(posedge CLK, EN, 0.0620, 0.2040, notifier);
-    $recrem(posedge RN, posedge CLK, -0.1208, 0.2145, notifier);
+    (posedge CLK *> (WL +: 1'b1)) = (0.4537, 0.4884);
+    (posedge CLK => (SO +: 1'b1)) = (0.5031, 0.5031);
+    (negedge RN => (SO +: 1'b0)) = (0.2625, 0.2625);
+    $setuphold(posedge CLK, SI, 0.0176, 0.2063, notifier);
+    $setuphold(posedge CLK, SE, 0.0562, 0.2098, notifier);
+    $setuphold(posedge CLK, A0, -0.0071, 0.1957, notifier);
+    $setuphold(posedge CLK, A1, -0.0071, 0.1957, notifier);
+    $setuphold(posedge CLK, A2, -0.0071, 0.1957, notifier);
+    $setuphold(posedge CLK, A3, -0.0071, 0.1957, notifier);
+    $setuphold(posedge CLK, A4, -0.0071, 0.1957, notifier);
+    $setuphold(posedge CLK, EN, -0.0071, 0.1957, notifier);
+    $recrem(posedge RN, posedge CLK, -0.1266, 0.2203, notifier);
+    $setuphold(posedge CLK, negedge RN, 0.4531, 0.0156, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -49,16 +49,16 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 44eeb7ae71e50c41 */
+  /* uts_dec5to32_conv: characterized from inputs fc137089f5c0fce9 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 98049;
+    cell_leakage_power : 94485;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.022127;
+      capacitance : 0.022167;
       max_transition : 0.4;
     }
     pin (SI) {
@@ -69,45 +69,45 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.00243");
+          values ("-0.00069");
         }
         fall_constraint (scalar) {
-          values ("0.00243");
+          values ("-0.00069");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.13702");
+          values ("0.14014");
         }
         fall_constraint (scalar) {
-          values ("0.13702");
+          values ("0.14014");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.040493;
+      capacitance : 0.040492;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.02704");
+          values ("0.02392");
         }
         fall_constraint (scalar) {
-          values ("0.02704");
+          values ("0.02392");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14053");
+          values ("0.14365");
         }
         fall_constraint (scalar) {
-          values ("0.14053");
+          values ("0.14365");
         }
       }
     }
@@ -119,45 +119,45 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
         fall_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
         fall_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
       }
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0038231;
+      capacitance : 0.0036001;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
         fall_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
         fall_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
       }
     }
@@ -169,45 +169,45 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
         fall_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
         fall_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
       }
     }
     pin (A3) {
       direction : "input";
-      capacitance : 0.0049806;
+      capacitance : 0.0047753;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
         fall_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
         fall_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
       }
     }
@@ -219,64 +219,78 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
         fall_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
         fall_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.006632;
+      capacitance : 0.00552;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
         fall_constraint (scalar) {
-          values ("-0.01866");
+          values ("-0.02178");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
         fall_constraint (scalar) {
-          values ("0.12999");
+          values ("0.13311");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.040656;
+      capacitance : 0.041051;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.11358");
+          values ("-0.1167");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.14053");
+          values ("0.14365");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (scalar) {
+          values ("0.17188");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) {
+          values ("0.015625");
         }
       }
     }
@@ -291,36 +305,59 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.32101, 0.36011, 0.42324", \
-            "0.36306, 0.40215, 0.4653", \
-            "0.42423, 0.46329, 0.52645" \
+            "0.3257, 0.36481, 0.42843", \
+            "0.36772, 0.40683, 0.47047", \
+            "0.42878, 0.46785, 0.53147" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.13775, 0.19447, 0.28467", \
-            "0.13775, 0.19447, 0.28467", \
-            "0.13777, 0.19448, 0.28484" \
+            "0.13505, 0.19087, 0.28076", \
+            "0.13506, 0.19087, 0.28076", \
+            "0.13509, 0.19089, 0.28099" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.28406, 0.31355, 0.35985", \
-            "0.32615, 0.35563, 0.4019", \
-            "0.38757, 0.41704, 0.46328" \
+            "0.28656, 0.3141, 0.36003", \
+            "0.32863, 0.35615, 0.40205", \
+            "0.38997, 0.41749, 0.46336" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.09755, 0.13584, 0.19911", \
-            "0.09755, 0.13583, 0.1991", \
-            "0.09749, 0.13583, 0.19909" \
+            "0.08817, 0.12786, 0.19383", \
+            "0.08819, 0.12786, 0.19384", \
+            "0.08815, 0.12783, 0.19383" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.14163, 0.16959, 0.21597", \
+            "0.18305, 0.21107, 0.25747", \
+            "0.23837, 0.26642, 0.31286" \
+          );
+        }
+        fall_transition (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.09439, 0.13357, 0.19884", \
+            "0.09476, 0.13371, 0.19889", \
+            "0.10062, 0.13768, 0.20104" \
           );
         }
       }
@@ -337,51 +374,51 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.22301, 0.23947, 0.26329", \
-            "0.26506, 0.28152, 0.30534", \
-            "0.32638, 0.34284, 0.36666" \
+            "0.22807, 0.24464, 0.26851", \
+            "0.2701, 0.28667, 0.31053", \
+            "0.33132, 0.34789, 0.37175" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.02972, 0.04652, 0.07662", \
-            "0.02973, 0.04652, 0.07663", \
-            "0.02961, 0.04655, 0.07666" \
+            "0.03025, 0.04688, 0.07685", \
+            "0.03026, 0.04687, 0.07686", \
+            "0.03015, 0.04692, 0.0769" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.22599, 0.24027, 0.26045", \
-            "0.26804, 0.28232, 0.3025", \
-            "0.32914, 0.34342, 0.36361" \
+            "0.22945, 0.24374, 0.26393", \
+            "0.27148, 0.28577, 0.30595", \
+            "0.33249, 0.34677, 0.36695" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.02416, 0.03807, 0.06197", \
-            "0.02415, 0.03806, 0.06197", \
-            "0.02398, 0.03812, 0.06193" \
+            "0.02404, 0.0381, 0.06195", \
+            "0.02409, 0.03808, 0.06195", \
+            "0.02405, 0.03805, 0.06193" \
           );
         }
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 5ab95754e09a4e43 */
+  /* uts_dec5to32_dio: characterized from inputs b82841e87394c562 */
   cell (uts_dec5to32_dio) {
-    area : 2503.9;
+    area : 2612.7;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.4951e+05;
+    cell_leakage_power : 1.4767e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.019452;
+      capacitance : 0.019116;
       max_transition : 0.4;
     }
     pin (SI) {
@@ -392,45 +429,45 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.01144");
+          values ("0.00758");
         }
         fall_constraint (scalar) {
-          values ("0.01144");
+          values ("0.00758");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.15262");
+          values ("0.15648");
         }
         fall_constraint (scalar) {
-          values ("0.15262");
+          values ("0.15648");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.041069;
+      capacitance : 0.041029;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.03605");
+          values ("0.03219");
         }
         fall_constraint (scalar) {
-          values ("0.03605");
+          values ("0.03219");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.15614");
+          values ("0.16");
         }
         fall_constraint (scalar) {
-          values ("0.15614");
+          values ("0.16");
         }
       }
     }
@@ -442,20 +479,20 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
         fall_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
       }
     }
@@ -467,20 +504,20 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
         fall_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
       }
     }
@@ -492,20 +529,20 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
         fall_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
       }
     }
@@ -517,89 +554,103 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
         fall_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
       }
     }
     pin (A4) {
       direction : "input";
-      capacitance : 0.0045969;
+      capacitance : 0.004597;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
         fall_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.0054461;
+      capacitance : 0.0054452;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00614");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
         fall_constraint (scalar) {
-          values ("0.14559");
+          values ("0.14945");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.042151;
+      capacitance : 0.042131;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.10458");
+          values ("-0.10844");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.15965");
+          values ("0.16351");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (scalar) {
+          values ("0.25");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) {
+          values ("0.015625");
         }
       }
     }
@@ -614,36 +665,59 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29453, 0.33329, 0.39726", \
-            "0.33665, 0.37542, 0.4394", \
-            "0.39818, 0.43693, 0.50092" \
+            "0.30331, 0.34305, 0.40713", \
+            "0.34539, 0.38512, 0.44921", \
+            "0.40681, 0.44655, 0.51064" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.12887, 0.18801, 0.28059", \
-            "0.12886, 0.18801, 0.28059", \
-            "0.1289, 0.18802, 0.28059" \
+            "0.13667, 0.19404, 0.28484", \
+            "0.13668, 0.19404, 0.28484", \
+            "0.13671, 0.19405, 0.28484" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29454, 0.32322, 0.36897", \
-            "0.33676, 0.36543, 0.41118", \
-            "0.39864, 0.42729, 0.47302" \
+            "0.30485, 0.33236, 0.37803", \
+            "0.34701, 0.37452, 0.42019", \
+            "0.40869, 0.43618, 0.48186" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.09087, 0.12926, 0.19439", \
-            "0.09083, 0.12925, 0.19439", \
-            "0.09086, 0.12922, 0.19438" \
+            "0.08796, 0.12849, 0.19551", \
+            "0.08798, 0.1285, 0.19552", \
+            "0.088, 0.12847, 0.19551" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.14443, 0.17237, 0.21869", \
+            "0.187, 0.21505, 0.26143", \
+            "0.24629, 0.27434, 0.32079" \
+          );
+        }
+        fall_transition (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.09418, 0.13374, 0.19973", \
+            "0.0946, 0.1339, 0.19977", \
+            "0.1004, 0.13779, 0.20191" \
           );
         }
       }
@@ -660,36 +734,36 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.24426, 0.26412, 0.29058", \
-            "0.28641, 0.30627, 0.33273", \
-            "0.34814, 0.36802, 0.3945" \
+            "0.25295, 0.27293, 0.29949", \
+            "0.29504, 0.31502, 0.34158", \
+            "0.35663, 0.37661, 0.40318" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.0396, 0.05683, 0.08584", \
-            "0.03959, 0.05686, 0.08588", \
-            "0.03964, 0.05688, 0.08591" \
+            "0.04008, 0.05731, 0.08628", \
+            "0.0401, 0.05732, 0.08627", \
+            "0.04, 0.05734, 0.08636" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.27156, 0.28591, 0.3061", \
-            "0.31366, 0.32802, 0.34821", \
-            "0.37532, 0.38969, 0.40988" \
+            "0.27942, 0.29375, 0.31393", \
+            "0.32148, 0.33581, 0.35599", \
+            "0.38301, 0.39734, 0.41752" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.02507, 0.0386, 0.06222", \
-            "0.02504, 0.03863, 0.06222", \
-            "0.02507, 0.03863, 0.06221" \
+            "0.02484, 0.03858, 0.06214", \
+            "0.02489, 0.03854, 0.06214", \
+            "0.02477, 0.03859, 0.0621" \
           );
         }
       }

@@ -49,16 +49,16 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs a525281384337891 */
+  /* uts_dec5to32_conv: characterized from inputs 1d56b2b0fd490374 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.3343e+05;
+    cell_leakage_power : 1.308e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.020631;
+      capacitance : 0.02067;
       max_transition : 0.4;
     }
     pin (SI) {
@@ -69,45 +69,45 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.01863");
+          values ("0.01153");
         }
         fall_constraint (scalar) {
-          values ("0.01863");
+          values ("0.01153");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.24738");
+          values ("0.25448");
         }
         fall_constraint (scalar) {
-          values ("0.24738");
+          values ("0.25448");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.039095;
+      capacitance : 0.039094;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.08543");
+          values ("0.07833");
         }
         fall_constraint (scalar) {
-          values ("0.08543");
+          values ("0.07833");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25442");
+          values ("0.26152");
         }
         fall_constraint (scalar) {
-          values ("0.25442");
+          values ("0.26152");
         }
       }
     }
@@ -119,45 +119,45 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
         fall_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
         fall_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
       }
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0034145;
+      capacitance : 0.0031917;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
         fall_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
         fall_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
       }
     }
@@ -169,45 +169,45 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
         fall_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
         fall_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
       }
     }
     pin (A3) {
       direction : "input";
-      capacitance : 0.0045752;
+      capacitance : 0.00437;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
         fall_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
         fall_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
       }
     }
@@ -219,64 +219,78 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
         fall_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
         fall_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.0062263;
+      capacitance : 0.0051141;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
         fall_constraint (scalar) {
-          values ("-0.02004");
+          values ("-0.02714");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
         fall_constraint (scalar) {
-          values ("0.22629");
+          values ("0.23339");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.037715;
+      capacitance : 0.038117;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.18176");
+          values ("-0.18886");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.27199");
+          values ("0.27909");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (scalar) {
+          values ("0.70312");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) {
+          values ("0.015625");
         }
       }
     }
@@ -291,36 +305,59 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.75594, 0.85165, 1.0111", \
-            "0.80949, 0.90607, 1.0641", \
-            "0.92157, 1.0179, 1.1744" \
+            "0.76707, 0.86301, 1.0254", \
+            "0.82112, 0.91833, 1.0783", \
+            "0.93027, 1.0271, 1.1851" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.31786, 0.46386, 0.673", \
-            "0.32225, 0.4637, 0.67214", \
-            "0.32087, 0.46266, 0.6696" \
+            "0.3109, 0.45572, 0.64202", \
+            "0.31605, 0.45526, 0.64083", \
+            "0.31378, 0.45331, 0.63866" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.67241, 0.74578, 0.86213", \
-            "0.72305, 0.79639, 0.91202", \
-            "0.82844, 0.90147, 1.0173" \
+            "0.6762, 0.74555, 0.86148", \
+            "0.7268, 0.79612, 0.91124", \
+            "0.83165, 0.90057, 1.0158" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.22828, 0.32039, 0.47115", \
-            "0.22826, 0.31829, 0.47134", \
-            "0.22703, 0.31875, 0.47237" \
+            "0.20791, 0.30396, 0.46036", \
+            "0.20789, 0.30161, 0.46063", \
+            "0.20651, 0.30198, 0.46207" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.33635, 0.40686, 0.51739", \
+            "0.38324, 0.45444, 0.56532", \
+            "0.48663, 0.55617, 0.67189" \
+          );
+        }
+        fall_transition (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.22186, 0.32289, 0.48585", \
+            "0.22471, 0.32138, 0.48371", \
+            "0.22596, 0.32212, 0.47886" \
           );
         }
       }
@@ -337,51 +374,51 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.51022, 0.54884, 0.60639", \
-            "0.56067, 0.59929, 0.65684", \
-            "0.66636, 0.70499, 0.76254" \
+            "0.52158, 0.5604, 0.61802", \
+            "0.57206, 0.61088, 0.66851", \
+            "0.67774, 0.71657, 0.77419" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.06634, 0.10751, 0.18159", \
-            "0.06629, 0.10752, 0.18158", \
-            "0.06631, 0.10753, 0.18161" \
+            "0.06744, 0.10822, 0.18196", \
+            "0.06745, 0.10821, 0.18195", \
+            "0.06747, 0.10817, 0.18196" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.52788, 0.56236, 0.61195", \
-            "0.57838, 0.61286, 0.66245", \
-            "0.68434, 0.71882, 0.76841" \
+            "0.53409, 0.56857, 0.61816", \
+            "0.58456, 0.61904, 0.66863", \
+            "0.69012, 0.7246, 0.77419" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.05632, 0.09057, 0.14889", \
-            "0.05636, 0.09056, 0.14891", \
-            "0.05634, 0.09054, 0.14892" \
+            "0.05631, 0.09054, 0.14891", \
+            "0.05631, 0.09055, 0.14889", \
+            "0.05633, 0.09055, 0.1489" \
           );
         }
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs be06671530dac040 */
+  /* uts_dec5to32_dio: characterized from inputs cfebcbad093cedf4 */
   cell (uts_dec5to32_dio) {
-    area : 2503.9;
+    area : 2612.7;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.7527e+05;
+    cell_leakage_power : 1.7431e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.017955;
+      capacitance : 0.017622;
       max_transition : 0.4;
     }
     pin (SI) {
@@ -392,45 +429,45 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.03795");
+          values ("0.02868");
         }
         fall_constraint (scalar) {
-          values ("0.03795");
+          values ("0.02868");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.26323");
+          values ("0.2725");
         }
         fall_constraint (scalar) {
-          values ("0.26323");
+          values ("0.2725");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.039671;
+      capacitance : 0.039632;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.10474");
+          values ("0.09547");
         }
         fall_constraint (scalar) {
-          values ("0.10474");
+          values ("0.09547");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.27026");
+          values ("0.27953");
         }
         fall_constraint (scalar) {
-          values ("0.27026");
+          values ("0.27953");
         }
       }
     }
@@ -442,20 +479,20 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
         fall_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
       }
     }
@@ -467,20 +504,20 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
         fall_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
       }
     }
@@ -492,20 +529,20 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
         fall_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
       }
     }
@@ -517,89 +554,103 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
         fall_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
       }
     }
     pin (A4) {
       direction : "input";
-      capacitance : 0.0041871;
+      capacitance : 0.0041872;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
         fall_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.0050402;
+      capacitance : 0.0050393;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
         fall_constraint (scalar) {
-          values ("-0.00073");
+          values ("-0.01");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
         fall_constraint (scalar) {
-          values ("0.24565");
+          values ("0.25492");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.03922;
+      capacitance : 0.039199;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.14838");
+          values ("-0.15765");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.29135");
+          values ("0.30062");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (scalar) {
+          values ("0.82812");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) {
+          values ("0.015625");
         }
       }
     }
@@ -614,36 +665,59 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.69053, 0.78603, 0.94311", \
-            "0.7433, 0.83905, 0.99677", \
-            "0.85381, 0.95018, 1.1077" \
+            "0.71453, 0.81169, 0.9693", \
+            "0.76799, 0.86525, 1.023", \
+            "0.87441, 0.97189, 1.1299" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.29506, 0.43978, 0.65632", \
-            "0.2958, 0.43968, 0.65532", \
-            "0.29624, 0.43951, 0.65439" \
+            "0.31332, 0.45208, 0.64696", \
+            "0.31345, 0.45218, 0.64511", \
+            "0.31331, 0.45237, 0.6455" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.68802, 0.75919, 0.87425", \
-            "0.73858, 0.80973, 0.92458", \
-            "0.84417, 0.91522, 1.0301" \
+            "0.71598, 0.78516, 0.90012", \
+            "0.76652, 0.8357, 0.95063", \
+            "0.87194, 0.94113, 1.0561" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.21203, 0.30508, 0.46249", \
-            "0.21198, 0.30453, 0.46251", \
-            "0.21163, 0.30466, 0.46276" \
+            "0.20754, 0.30509, 0.46629", \
+            "0.2075, 0.30503, 0.46626", \
+            "0.20751, 0.30511, 0.46639" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.34333, 0.41361, 0.52725", \
+            "0.39027, 0.46133, 0.57615", \
+            "0.49798, 0.56981, 0.68478" \
+          );
+        }
+        fall_transition (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.22136, 0.31699, 0.48125", \
+            "0.22128, 0.31717, 0.4883", \
+            "0.22175, 0.31848, 0.4798" \
           );
         }
       }
@@ -660,36 +734,36 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.5677, 0.61446, 0.6774", \
-            "0.61804, 0.6648, 0.72774", \
-            "0.72374, 0.77052, 0.83349" \
+            "0.58801, 0.63493, 0.69803", \
+            "0.63838, 0.6853, 0.7484", \
+            "0.74384, 0.79078, 0.8539" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.09146, 0.13185, 0.20208", \
-            "0.09146, 0.13185, 0.2021", \
-            "0.09155, 0.13193, 0.20216" \
+            "0.0922, 0.1325, 0.20264", \
+            "0.09219, 0.13248, 0.20265", \
+            "0.09225, 0.13256, 0.20271" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.62897, 0.66344, 0.71287", \
-            "0.6793, 0.71377, 0.7632", \
-            "0.78444, 0.81891, 0.86834" \
+            "0.65166, 0.68606, 0.73548", \
+            "0.702, 0.73639, 0.78581", \
+            "0.80688, 0.84128, 0.8907" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.05769, 0.09119, 0.14901", \
-            "0.05765, 0.0912, 0.149", \
-            "0.05768, 0.09117, 0.14902" \
+            "0.05738, 0.09097, 0.14889", \
+            "0.05737, 0.09094, 0.1489", \
+            "0.05738, 0.09098, 0.14888" \
           );
         }
       }

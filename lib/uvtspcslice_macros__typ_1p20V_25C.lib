@@ -49,16 +49,16 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs e45df739e0ed253e */
+  /* uts_dec5to32_conv: characterized from inputs e2bf4e35d69b4a88 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 93849;
+    cell_leakage_power : 89771;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.021348;
+      capacitance : 0.021387;
       max_transition : 0.4;
     }
     pin (SI) {
@@ -69,45 +69,45 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.01023");
+          values ("0.00567");
         }
         fall_constraint (scalar) {
-          values ("0.01023");
+          values ("0.00567");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.18547");
+          values ("0.19003");
         }
         fall_constraint (scalar) {
-          values ("0.18547");
+          values ("0.19003");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.040024;
+      capacitance : 0.040023;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0489");
+          values ("0.04434");
         }
         fall_constraint (scalar) {
-          values ("0.0489");
+          values ("0.04434");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.18899");
+          values ("0.19355");
         }
         fall_constraint (scalar) {
-          values ("0.18899");
+          values ("0.19355");
         }
       }
     }
@@ -119,45 +119,45 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
         fall_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
         fall_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
       }
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0035766;
+      capacitance : 0.0033538;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
         fall_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
         fall_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
       }
     }
@@ -169,45 +169,45 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
         fall_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
         fall_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
       }
     }
     pin (A3) {
       direction : "input";
-      capacitance : 0.0047365;
+      capacitance : 0.0045313;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
         fall_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
         fall_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
       }
     }
@@ -219,64 +219,78 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
         fall_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
         fall_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.0063877;
+      capacitance : 0.0052755;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
         fall_constraint (scalar) {
-          values ("-0.01789");
+          values ("-0.02245");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
         fall_constraint (scalar) {
-          values ("0.17141");
+          values ("0.17597");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.038872;
+      capacitance : 0.039264;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.14094");
+          values ("-0.1455");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.19602");
+          values ("0.20058");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (scalar) {
+          values ("0.32812");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) {
+          values ("0.015625");
         }
       }
     }
@@ -291,36 +305,59 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.48236, 0.54365, 0.64311", \
-            "0.53074, 0.59204, 0.69152", \
-            "0.61488, 0.67621, 0.77605" \
+            "0.48919, 0.55056, 0.65077", \
+            "0.53758, 0.59897, 0.69919", \
+            "0.62147, 0.68294, 0.78364" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.20923, 0.29973, 0.44243", \
-            "0.20921, 0.29974, 0.44402", \
-            "0.20991, 0.30091, 0.44425" \
+            "0.205, 0.29396, 0.4364", \
+            "0.20502, 0.29396, 0.43842", \
+            "0.20581, 0.29543, 0.43869" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.42441, 0.46856, 0.5382", \
-            "0.47289, 0.51702, 0.58662", \
-            "0.55703, 0.60114, 0.67068" \
+            "0.42843, 0.46983, 0.53891", \
+            "0.4769, 0.51827, 0.58732", \
+            "0.56088, 0.60227, 0.67124" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.13999, 0.19544, 0.28806", \
-            "0.13997, 0.19542, 0.28805", \
-            "0.13996, 0.19517, 0.28739" \
+            "0.12674, 0.18436, 0.28104", \
+            "0.1267, 0.18434, 0.28104", \
+            "0.12671, 0.18408, 0.28025" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.21067, 0.25329, 0.32354", \
+            "0.25786, 0.30042, 0.37066", \
+            "0.34191, 0.38436, 0.45453" \
+          );
+        }
+        fall_transition (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.13582, 0.19299, 0.28936", \
+            "0.1359, 0.19301, 0.29145", \
+            "0.13906, 0.19653, 0.29266" \
           );
         }
       }
@@ -337,51 +374,51 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.3293, 0.35407, 0.39082", \
-            "0.37772, 0.40248, 0.43926", \
-            "0.46175, 0.48651, 0.52328" \
+            "0.33724, 0.36216, 0.39897", \
+            "0.38566, 0.41058, 0.44738", \
+            "0.46955, 0.49447, 0.53128" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.04295, 0.06949, 0.11729", \
-            "0.04303, 0.06954, 0.1173", \
-            "0.04303, 0.06954, 0.11731" \
+            "0.04382, 0.07005, 0.1176", \
+            "0.04375, 0.07, 0.11758", \
+            "0.04382, 0.07005, 0.1176" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.3382, 0.35958, 0.38979", \
-            "0.38661, 0.40799, 0.4382", \
-            "0.47049, 0.49187, 0.52208" \
+            "0.34369, 0.36506, 0.39527", \
+            "0.3921, 0.41347, 0.44368", \
+            "0.47584, 0.49721, 0.52742" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.03548, 0.05623, 0.09118", \
-            "0.03558, 0.0562, 0.09117", \
-            "0.0356, 0.05618, 0.09116" \
+            "0.03547, 0.05623, 0.09117", \
+            "0.0356, 0.05617, 0.09116", \
+            "0.0356, 0.05616, 0.09114" \
           );
         }
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 73defe06f1dccec3 */
+  /* uts_dec5to32_dio: characterized from inputs 8e82f386737c7854 */
   cell (uts_dec5to32_dio) {
-    area : 2503.9;
+    area : 2612.7;
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : 1.4544e+05;
+    cell_leakage_power : 1.4391e+05;
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.018671;
+      capacitance : 0.018338;
       max_transition : 0.4;
     }
     pin (SI) {
@@ -392,45 +429,45 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.02338");
+          values ("0.01755");
         }
         fall_constraint (scalar) {
-          values ("0.02338");
+          values ("0.01755");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.20045");
+          values ("0.20628");
         }
         fall_constraint (scalar) {
-          values ("0.20045");
+          values ("0.20628");
         }
       }
     }
     pin (SE) {
       direction : "input";
-      capacitance : 0.0406;
+      capacitance : 0.04056;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.06205");
+          values ("0.05622");
         }
         fall_constraint (scalar) {
-          values ("0.06205");
+          values ("0.05622");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.20397");
+          values ("0.2098");
         }
         fall_constraint (scalar) {
-          values ("0.20397");
+          values ("0.2098");
         }
       }
     }
@@ -442,20 +479,20 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
         fall_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
         fall_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
       }
     }
@@ -467,20 +504,20 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
         fall_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
         fall_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
       }
     }
@@ -492,20 +529,20 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
         fall_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
         fall_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
       }
     }
@@ -517,20 +554,20 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
         fall_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
         fall_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
       }
     }
@@ -542,64 +579,78 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
         fall_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
         fall_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
       }
     }
     pin (EN) {
       direction : "input";
-      capacitance : 0.0052016;
+      capacitance : 0.0052007;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
         fall_constraint (scalar) {
-          values ("-0.00123");
+          values ("-0.00706");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
         fall_constraint (scalar) {
-          values ("0.18991");
+          values ("0.19574");
         }
       }
     }
     pin (RN) {
       direction : "input";
-      capacitance : 0.040376;
+      capacitance : 0.040344;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
-          values ("-0.12077");
+          values ("-0.1266");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (scalar) {
-          values ("0.21452");
+          values ("0.22035");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (scalar) {
+          values ("0.45312");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) {
+          values ("0.015625");
         }
       }
     }
@@ -614,36 +665,59 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.44019, 0.50112, 0.60169", \
-            "0.48865, 0.54958, 0.65013", \
-            "0.57315, 0.63404, 0.73464" \
+            "0.45428, 0.51657, 0.61741", \
+            "0.50265, 0.56494, 0.66578", \
+            "0.58705, 0.64931, 0.75012" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.19473, 0.28831, 0.43589", \
-            "0.19473, 0.28832, 0.43608", \
-            "0.19486, 0.28858, 0.43628" \
+            "0.20692, 0.29779, 0.44245", \
+            "0.20691, 0.29779, 0.44246", \
+            "0.20695, 0.2978, 0.44244" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.43784, 0.48078, 0.54957", \
-            "0.48633, 0.52927, 0.59805", \
-            "0.57086, 0.61378, 0.68253" \
+            "0.45457, 0.49583, 0.56442", \
+            "0.50306, 0.54433, 0.61292", \
+            "0.5874, 0.62866, 0.69724" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.1301, 0.18576, 0.28076", \
-            "0.13004, 0.18574, 0.28076", \
-            "0.13, 0.18563, 0.28059" \
+            "0.12628, 0.18491, 0.28264", \
+            "0.12632, 0.18493, 0.28263", \
+            "0.12632, 0.18492, 0.28263" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.21511, 0.2576, 0.32759", \
+            "0.26249, 0.30497, 0.37501", \
+            "0.35109, 0.39356, 0.46362" \
+          );
+        }
+        fall_transition (MDELAY) {
+          index_1 ("0.04, 0.15, 0.4");
+          index_2 ("0.01, 0.025, 0.05");
+          values ( \
+            "0.13534, 0.19285, 0.28924", \
+            "0.13539, 0.19286, 0.2892", \
+            "0.13861, 0.19471, 0.29118" \
           );
         }
       }
@@ -660,36 +734,36 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.36181, 0.39148, 0.43158", \
-            "0.41021, 0.43989, 0.47999", \
-            "0.49466, 0.52436, 0.56447" \
+            "0.37548, 0.40533, 0.44556", \
+            "0.42388, 0.45373, 0.49396", \
+            "0.50809, 0.53796, 0.57821" \
           );
         }
         rise_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.05788, 0.08406, 0.12953", \
-            "0.0579, 0.08406, 0.12956", \
-            "0.05795, 0.08415, 0.12959" \
+            "0.05862, 0.08476, 0.13007", \
+            "0.05857, 0.08469, 0.1301", \
+            "0.05865, 0.08474, 0.13015" \
           );
         }
         cell_fall (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.40573, 0.42712, 0.45729", \
-            "0.4541, 0.47549, 0.50566", \
-            "0.53822, 0.55962, 0.58978" \
+            "0.41864, 0.43998, 0.47013", \
+            "0.46702, 0.48837, 0.51851", \
+            "0.55102, 0.57236, 0.6025" \
           );
         }
         fall_transition (MDELAY) {
           index_1 ("0.04, 0.15, 0.4");
           index_2 ("0.01, 0.025, 0.05");
           values ( \
-            "0.03651, 0.05666, 0.09129", \
-            "0.03647, 0.05669, 0.0913", \
-            "0.03643, 0.05671, 0.09131" \
+            "0.03626, 0.05658, 0.09123", \
+            "0.03633, 0.05654, 0.09121", \
+            "0.03634, 0.05653, 0.0912" \
           );
         }
       }

@@ -293,7 +293,8 @@ CELL_SPEC_KEYS = ("characterization", "limits", "loads.constraint_pf", "threshol
 MACRO_SPEC_KEYS = ("macro_characterization", "clocks.macro_period_ns", "clocks.clock_transition_ns",
                    "loads.word_line_pf", "loads.so_pf", "limits.max_capacitance_macro_wl_pf",
                    "macro_limits", "characterization.liberty_digits", "clocks.input_transition_ns",
-                   "thresholds", "liberty", f"corners.{CORNER}", "runs.reltol", "runs.ngspice_threads")
+                   "thresholds", "liberty", f"corners.{CORNER}", "runs.reltol", "runs.ngspice_threads",
+                   "tolerances.wl_glitch_frac", "tolerances.logic_high_frac", "tolerances.sample_point_frac")
 SPEC_KEYS = {"cell": CELL_SPEC_KEYS, "flop": CELL_SPEC_KEYS, "macro": MACRO_SPEC_KEYS}
 
 # the code a result is computed by, and the spec keys it reads: whole modules, or the

@@ -1,6 +1,6 @@
 """The 5-to-32 decoder macro, both variants: kit DRC zero, kit LVS against the
 composed schematic, the acceptance bench (extracted macro vs its Icarus model, reduced
-vector set, tt, ss and ff), and a planted fault (the word driver's only input contact
+vector set and the reduced seeded random set, tt, ss and ff), and a planted fault (the word driver's only input contact
 removed) caught by LVS and by the bench. The full vector set runs in `make bench`."""
 import klayout.db as db
 import pytest
@@ -55,29 +55,35 @@ def test_macro_lvs_matches_composed_schematic(macros, variant):
 
 
 def _bench(args):
-    variant, corner, gds, model_path, run_dir = args
+    variant, corner, vector_set, gds, model_path, run_dir = args
     ms = MacroSpec(5, variant)
     net = extract(gds, ms.name, run_dir / "pex")
-    return (variant, corner), macro_bench.run(ms, corner, model_path, net, reduced=True,
-                                              run_dir=run_dir / "bench")
+    return (variant, corner, vector_set), macro_bench.run(ms, corner, model_path, net, reduced=True,
+                                                          vector_set=vector_set, run_dir=run_dir / "bench")
+
+
+SETS = ["ordered", "random"]
 
 
 @pytest.fixture(scope="module")
 def benches(macros, model, tmp_path_factory):
-    """The reduced acceptance bench of both variants at tt and ss, and of the broken
-    macro, run side by side (one ngspice process each)."""
+    """The reduced acceptance bench of both variants at every corner, on both vector
+    sets (the ordered one and the seeded random one), run side by side (one ngspice
+    process each)."""
     from concurrent.futures import ProcessPoolExecutor
     from uvtspcslice.util import cpus
     d = tmp_path_factory.mktemp("bench")
-    jobs = [(v, c, macros[v][1], model[v], d / f"{v}_{c}") for v in VARIANTS for c in CORNERS]
+    jobs = [(v, c, vs, macros[v][1], model[v], d / f"{v}_{c}_{vs}") for vs in SETS for v in VARIANTS
+            for c in CORNERS]
     with ProcessPoolExecutor(max_workers=max(1, min(len(jobs), cpus()))) as ex:
         return dict(ex.map(_bench, jobs))
 
 
+@pytest.mark.parametrize("vector_set", SETS)
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_macro_bench_matches_model(benches, variant, corner):
-    r = benches[(variant, corner)]
+def test_macro_bench_matches_model(benches, variant, corner, vector_set):
+    r = benches[(variant, corner, vector_set)]
     ms = MacroSpec(5, variant)
     assert r.compared >= spec("samples.macro_min_per_line") * (ms.words + 1), r.compared
     assert r.ok, r.mismatches[:5]
@@ -90,7 +96,9 @@ def test_macro_bench_glitch_over_the_limit_is_listed(benches):
     judges both ways (a listed one within the limit fails too), as does
     tests/test_spec_liberty.py on the committed reports/macro.md."""
     from uvtspcslice import unmet
-    g = {(MacroSpec(5, v).name, c): r.glitch for (v, c), r in benches.items()}
+    g = {}
+    for (v, c, _), r in benches.items():
+        g[(MacroSpec(5, v).name, c)] = max(g.get((MacroSpec(5, v).name, c), 0.0), r.glitch)
     listed = macro_bench.listed_glitches(unmet.PATH.read_text())
     assert macro_bench.glitch_verdict_problems(g, listed, judge_listed=False) == [], g
 
@@ -168,3 +176,197 @@ def test_sta_reads_macro_liberty_and_times_a_path(tmp_path, corner):
     from uvtspcslice.verify.sta import warning_problems
     assert warning_problems(out) == [], out[:2000]          # tolerances.sta_warnings_max
     assert out.count("slack") >= 2 and "u0/WL" in out.replace("u0/WL[5]", "u0/WL"), out[:2000]
+
+
+# --- the macro's views say the same thing ------------------------------------------------
+
+def _lib_figures(text: str, name: str) -> dict:
+    """The numbers the model's specify block and the datasheet state, read back from a
+    macro Liberty (independently of macro_views.model_figures): the tables at CLK slew
+    index 1 and the table load nearest the spec's WL / SO load."""
+    from uvtspcslice.views.libparse import parse
+    cell = parse(text).one("cell", name)
+    loads = [float(x) for x in spec("macro_characterization.loads_pf")]
+    near = lambda pf: min(range(len(loads)), key=lambda j: abs(loads[j] - pf))
+    iw, iso = near(spec("loads.word_line_pf")), near(spec("loads.so_pf"))
+
+    def timing(group, related, ttype):
+        return next(t for t in group.find("timing")
+                    if t.attrs.get("related_pin", "").strip('"') == related and t.attrs.get("timing_type") == ttype)
+
+    def val(t, table, j):
+        return t.one(table).table()[1][j]
+
+    wl = timing(cell.one("bus", "WL"), "CLK", "rising_edge")
+    so = cell.one("pin", "SO")
+    out = {"clk_wl_rise": val(wl, "cell_rise", iw), "clk_wl_fall": val(wl, "cell_fall", iw),
+           "clk_so": max(val(timing(so, "CLK", "rising_edge"), k, iso) for k in ("cell_rise", "cell_fall")),
+           "rn_so": val(timing(so, "RN", "clear"), "cell_fall", iso), "setup": {}, "hold": {}}
+    ms = MacroSpec(5, name.rsplit("_", 1)[1])
+    for p in ["SI", "SE"] + ms.flops():
+        pin = cell.one("pin", p)
+        for k, tt in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            t = timing(pin, "CLK", tt)
+            out[k][p] = max(t.one(c).table()[0][0] for c in ("rise_constraint", "fall_constraint"))
+    rn = cell.one("pin", "RN")
+    out["recovery"] = timing(rn, "CLK", "recovery_rising").one("rise_constraint").table()[0][0]
+    out["removal"] = timing(rn, "CLK", "removal_rising").one("rise_constraint").table()[0][0]
+    out["rn_assert_setup"] = timing(rn, "CLK", "setup_rising").one("fall_constraint").table()[0][0]
+    out["rn_assert_hold"] = timing(rn, "CLK", "hold_rising").one("fall_constraint").table()[0][0]
+    return out
+
+
+def _specify(text: str, name: str) -> dict:
+    import re
+    body = text[text.index(f"module {name} "):]
+    body = body[:body.index("endmodule")]
+    num = r"(-?[\d.]+)"
+    out = {"setup": {}, "hold": {}}
+    m = re.search(rf"\(posedge CLK \*> \(WL \+: 1'b1\)\) = \({num}, {num}\)", body)
+    out["clk_wl_rise"], out["clk_wl_fall"] = float(m.group(1)), float(m.group(2))
+    out["clk_so"] = float(re.search(rf"\(posedge CLK => \(SO \+: 1'b1\)\) = \({num},", body).group(1))
+    out["rn_so"] = float(re.search(rf"\(negedge RN => \(SO \+: 1'b0\)\) = \({num},", body).group(1))
+    for p, s, h in re.findall(rf"\$setuphold\(posedge CLK, (\w+), {num}, {num}, notifier\)", body):
+        out["setup"][p], out["hold"][p] = float(s), float(h)
+    m = re.search(rf"\$recrem\(posedge RN, posedge CLK, {num}, {num},", body)
+    out["recovery"], out["removal"] = float(m.group(1)), float(m.group(2))
+    m = re.search(rf"\$setuphold\(posedge CLK, negedge RN, {num}, {num},", body)
+    out["rn_assert_setup"], out["rn_assert_hold"] = float(m.group(1)), float(m.group(2))
+    return out
+
+
+def _agree(a: dict, b: dict, tol: float) -> list[str]:
+    bad = []
+    for k, v in a.items():
+        if isinstance(v, dict):
+            bad += [f"{k}[{p}]: {x} vs {b[k].get(p)}" for p, x in v.items()
+                    if p not in b[k] or abs(x - b[k][p]) > tol]
+            bad += [f"{k}[{p}] only in the second" for p in b[k] if p not in v]
+        elif abs(v - b[k]) > tol:
+            bad += [f"{k}: {v} vs {b[k]}"]
+    return bad
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_macro_model_specify_states_the_typical_liberty(variant):
+    """Every number of the committed model's specify block is the committed typical
+    Liberty's (each input pin its own setup and hold, the RN window, RN->SO)."""
+    from uvtspcslice import LIB
+    ms = MacroSpec(5, variant)
+    lib = _lib_figures((LIB / "uvtspcslice_macros__typ_1p20V_25C.lib").read_text(), ms.name)
+    spc = _specify((LIB / "uvtspcslice_macros.v").read_text(), ms.name)
+    assert _agree(lib, spc, AGREE_NS) == []
+
+
+AGREE_NS = 6e-5      # the model prints 4 decimals (ns), the Liberty 5 significant digits
+
+
+def test_macro_views_agreement_check_catches_one_number():
+    """The comparison fails on one pin's setup moved by 1 ps, and on SE's setup given to
+    every pin (the mistake of one setup for all)."""
+    from uvtspcslice import LIB
+    ms = MacroSpec(5, "conv")
+    lib = _lib_figures((LIB / "uvtspcslice_macros__typ_1p20V_25C.lib").read_text(), ms.name)
+    import copy
+    one = copy.deepcopy(lib)
+    one["setup"]["A3"] += 0.001
+    assert [b.split(":")[0] for b in _agree(lib, one, AGREE_NS)] == ["setup[A3]"]
+    same = copy.deepcopy(lib)
+    same["setup"] = {p: lib["setup"]["SE"] for p in lib["setup"]}
+    assert _agree(lib, same, AGREE_NS)
+    off = copy.deepcopy(lib)                                 # just past the print's rounding
+    off["rn_so"] += 2 * AGREE_NS
+    assert [b.split(":")[0] for b in _agree(lib, off, AGREE_NS)] == ["rn_so"]
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_macro_datasheet_states_the_liberty(variant):
+    """The datasheet's timing table gives, per corner, the Liberty's numbers (to the ps)."""
+    import re
+    from uvtspcslice import LIB, ROOT
+    ms = MacroSpec(5, variant)
+    page = (ROOT / "docs" / "macros" / f"{ms.name}.md").read_text()
+    rows = {}
+    for line in page.splitlines():
+        c = [x.strip() for x in line.strip("|").split("|")]
+        if len(c) == 1 + len(CORNERS):
+            rows[c[0]] = c[1:]
+    for k, corner in enumerate(CORNERS):
+        lib = _lib_figures((LIB / f"uvtspcslice_macros__{CORNERS[corner].liberty}.lib").read_text(), ms.name)
+        checks = [("CLK->WL rise (ps)", (lib["clk_wl_rise"],)), ("CLK->WL fall (ps)", (lib["clk_wl_fall"],)),
+                  ("CLK->SO, later edge (ps)", (lib["clk_so"],)), ("RN->SO clear (ps)", (lib["rn_so"],)),
+                  ("setup A / EN (ps)", (max(lib["setup"][p] for p in ms.flops()),)),
+                  ("hold A / EN (ps)", (max(lib["hold"][p] for p in ms.flops()),)),
+                  ("setup / hold SE (ps)", (lib["setup"]["SE"], lib["hold"]["SE"])),
+                  ("setup / hold SI (ps)", (lib["setup"]["SI"], lib["hold"]["SI"])),
+                  ("RN recovery / removal (ps)", (lib["recovery"], lib["removal"])),
+                  ("RN may not fall from ... before to ... after a rising edge (ps)",
+                   (lib["rn_assert_setup"], lib["rn_assert_hold"]))]
+        bad = [(label, corner, rows[label][k], want) for label, want in checks if not _near(rows[label][k], *want)]
+        assert bad == []
+
+
+def _near(cell: str, *want: float) -> bool:
+    """A datasheet cell ("703" or "703 / 16", ps) states the Liberty's numbers (ns) to
+    the ps: the page rounds the model's 0.1 ps figures, so 1 ps either way."""
+    import re
+    got = [int(x) for x in re.findall(r"-?\d+", cell)]
+    return len(got) == len(want) and all(abs(g - w * 1000) <= 1.0 for g, w in zip(got, want))
+
+
+def test_datasheet_check_just_inside_and_past():
+    assert _near("703 / 16", 0.703, 0.016) and _near("704 / 15", 0.703, 0.016)
+    assert not _near("705 / 16", 0.703, 0.016) and not _near("703 / 14", 0.703, 0.016)
+    assert not _near("703", 0.703, 0.016) and not _near("-703", 0.703)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_macro_bench_honours_the_rn_window(corner):
+    """The acceptance bench lets RN fall a quarter period before and after rising edges
+    (macro_bench.random_vectors): outside the window the corner's Liberty forbids."""
+    from uvtspcslice import LIB
+    P = spec("clocks.macro_period_ns")
+    for ms in (MacroSpec(5, v) for v in VARIANTS):
+        lib = _lib_figures((LIB / f"uvtspcslice_macros__{CORNERS[corner].liberty}.lib").read_text(), ms.name)
+        vecs = macro_bench.random_vectors(ms, int(spec("macro_bench.random_cycles_full")))
+        offs = {macro_bench._at(v, "RN") for u, v in zip(vecs, vecs[1:]) if u["RN"] and not v["RN"]}
+        assert len(offs) == 2, offs
+        for at in offs:                   # CLK rises at 0.5 of the cycle
+            before, after = (0.5 - at) * P, (at - 0.5) * P
+            assert before >= lib["rn_assert_setup"] if before > 0 else after >= lib["rn_assert_hold"], \
+                (ms.name, at, lib["rn_assert_setup"], lib["rn_assert_hold"])
+
+
+@pytest.mark.parametrize("sdc", ["block", "macro_sta"])
+def test_sdc_input_times_fall_inside_the_macro_input_window(sdc):
+    """Where the spec's SDCs that drive the macro let its inputs change (input_delay_frac
+    of the period after the rising edge, plus the input transition) lies inside the
+    window every corner's macro Liberty allows: after the largest hold and, a period
+    later, before the largest setup (docs/macro.md, Inputs and reset)."""
+    from uvtspcslice import LIB
+    P = spec(f"clocks.{spec(f'sdc.{sdc}.period_key')}")
+    t_in = spec(f"sdc.{sdc}.input_delay_frac") * P
+    tr = spec(f"sdc.{sdc}.input_transition_ns")
+    for corner in CORNERS:
+        for v in VARIANTS:
+            ms = MacroSpec(5, v)
+            lib = _lib_figures((LIB / f"uvtspcslice_macros__{CORNERS[corner].liberty}.lib").read_text(), ms.name)
+            assert _window_problems(lib, P, t_in, tr) == [], (sdc, corner, v)
+
+
+def _window_problems(lib: dict, P: float, t_in: float, tr: float) -> list[str]:
+    hold, setup = max(lib["hold"].values()), max(lib["setup"].values())
+    bad = []
+    if t_in < hold:
+        bad.append(f"inputs change {t_in:.3f} ns after the edge, before the hold {hold:.3f} ns")
+    if P - t_in - tr < setup:
+        bad.append(f"inputs settle {P - t_in - tr:.3f} ns before the next edge, under the setup {setup:.3f} ns")
+    return bad
+
+
+def test_input_window_check_just_inside_and_past():
+    lib = {"hold": {"A0": 0.2, "SE": 0.1}, "setup": {"A0": 0.05, "SE": 0.3}}
+    assert _window_problems(lib, 2.0, 0.2, 0.05) == []
+    assert len(_window_problems(lib, 2.0, 0.199, 0.05)) == 1
+    assert _window_problems(lib, 2.0, 1.65, 0.05) == []
+    assert len(_window_problems(lib, 2.0, 1.651, 0.05)) == 1

@@ -277,14 +277,22 @@ def test_planted_table_index_fails_on_that_table():
 # -- the word-line glitch: tolerances.wl_glitch_frac ------------------------------------------
 
 def _reported_glitches() -> dict[tuple[str, str], float]:
-    """The full bench's glitches as reports/macro.md gives them (mV -> V)."""
-    out = {}
-    for line in (REPORTS / "macro.md").read_text().splitlines():
-        c = [x.strip() for x in line.strip("|").split("|")]
-        if len(c) == 12 and c[0].startswith("uts_dec") and c[5] in CORNERS:
-            out[(c[0], c[5])] = float(c[10]) * 1e-3
-    assert len(out) == 4, out
+    """The full bench's glitches as reports/macro.md gives them (mV -> V), the higher of
+    its two vector sets, for every (macro, corner) of the spec's full bench."""
+    from uvtspcslice import macro_report
+    from uvtspcslice.macro_views import MACROS
+    out = macro_report.reported_glitches((REPORTS / "macro.md").read_text())
+    want = {(ms.name, c) for ms in MACROS for c in macro_report.bench_corners()}
+    assert set(out) == want, (sorted(out), sorted(want))
     return out
+
+
+def test_reported_glitches_read_the_higher_set():
+    from uvtspcslice import macro_report
+    head = "| " + " | ".join(macro_report.TABLE_HEAD) + " |"
+    row = lambda o, r: f"| uts_dec5to32_x | 1 x 1 | 1 | 0 | match | ss | 1/1 | 1/1 | 1 / 1 | 1 | 1 | {o} | {r} | 1 |"
+    assert macro_report.reported_glitches(head + "\n" + row(20, 90)) == {("uts_dec5to32_x", "ss"): pytest.approx(0.09)}
+    assert macro_report.reported_glitches(head + "\n" + row(90, 20)) == {("uts_dec5to32_x", "ss"): pytest.approx(0.09)}
 
 
 def test_glitch_limit_just_past_fails_at_the_limit_passes():
@@ -300,63 +308,71 @@ def test_glitch_limit_just_past_fails_at_the_limit_passes():
 
 def test_glitch_verdicts_are_the_unmet_rows():
     """The full bench's figures (reports/macro.md): the glitches over the limit are
-    exactly the rows reports/unmet.md lists."""
+    exactly the rows reports/unmet.md lists (none, when every one is within)."""
     listed = macro_bench.listed_glitches((REPORTS / "unmet.md").read_text())
-    assert listed, "reports/unmet.md lists no glitch row"
     assert macro_bench.glitch_verdict_problems(_reported_glitches(), listed) == []
 
 
 def test_planted_glitch_cases_fail():
+    """Planted on the reported figures, one (macro, corner) at a time, each term of the
+    verdict: a figure just over the limit without its row fails (add the row), at the
+    limit passes; a listed figure just within the limit fails (remove the row), just
+    over passes; the limit raised in a spec copy makes every listed row stale."""
     g = _reported_glitches()
     listed = {k for k, v in g.items() if macro_bench.glitch_problem(*k, v)}
     assert macro_bench.glitch_verdict_problems(g, listed) == []
-    # wl_glitch_frac 0.10 -> 0.50 in a spec copy: the listed rows now pass
+    for k in sorted(g):
+        lim = macro_bench.glitch_limit(k[1])
+        others = {**{j: min(v, macro_bench.glitch_limit(j[1])) for j, v in g.items()}, k: lim * (1 + 1e-6)}
+        got = macro_bench.glitch_verdict_problems(others, set())
+        assert len(got) == 1 and got[0].startswith(f"{k[0]} {k[1]}") and "add the row" in got[0], got
+        assert macro_bench.glitch_verdict_problems(others, {k}) == []
+        within = {**others, k: lim}
+        assert macro_bench.glitch_verdict_problems(within, set()) == []
+        got = macro_bench.glitch_verdict_problems(within, {k})
+        assert len(got) == 1 and "remove the row" in got[0], got
+    over = {k: macro_bench.glitch_limit(k[1]) * 1.2 for k in g}
     d = copy.deepcopy(load())
     d["tolerances"]["wl_glitch_frac"] = 0.50
-    got = macro_bench.glitch_verdict_problems(g, listed, d)
-    assert len(got) == len(listed) and all("remove the row" in p for p in got), got
-    # one figure just over its limit while the rest stay as they are: not listed, fails
-    k = next(k for k in sorted(g) if k not in listed)
-    over = {**g, k: macro_bench.glitch_limit(k[1]) * (1 + 1e-6)}
-    got = macro_bench.glitch_verdict_problems(over, listed)
-    assert len(got) == 1 and got[0].startswith(f"{k[0]} {k[1]}") and "add the row" in got[0], got
-    assert macro_bench.glitch_verdict_problems({**g, k: macro_bench.glitch_limit(k[1])}, listed) == []
-    # a listed figure just at its limit: the row is stale
-    j = sorted(listed)[0]
-    got = macro_bench.glitch_verdict_problems({**g, j: macro_bench.glitch_limit(j[1])}, listed)
-    assert len(got) == 1 and "remove the row" in got[0], got
+    got = macro_bench.glitch_verdict_problems(over, set(over), d)
+    assert len(got) == len(over) and all("remove the row" in p for p in got), got
 
 
 def test_reduced_set_judges_only_figures_over_the_limit():
     """The reduced vector set (CI): a glitch it finds over the limit must be listed; a
     listed one it finds within says nothing of the full set the row reports."""
-    g = _reported_glitches()
-    listed = {k for k, v in g.items() if macro_bench.glitch_problem(*k, v)}
-    j = sorted(listed)[0]
+    g = {k: min(v, macro_bench.glitch_limit(k[1])) for k, v in _reported_glitches().items()}
+    j, k = sorted(g)[:2]
     within = {**g, j: macro_bench.glitch_limit(j[1]) * 0.5}
-    assert macro_bench.glitch_verdict_problems(within, listed, judge_listed=False) == []
-    assert macro_bench.glitch_verdict_problems(within, listed)
-    k = next(k for k in sorted(g) if k not in listed)
+    assert macro_bench.glitch_verdict_problems(within, {j}, judge_listed=False) == []
+    assert macro_bench.glitch_verdict_problems(within, {j})
     over = {**g, k: macro_bench.glitch_limit(k[1]) * (1 + 1e-6)}
-    assert len(macro_bench.glitch_verdict_problems(over, listed, judge_listed=False)) == 1
+    assert len(macro_bench.glitch_verdict_problems(over, {j}, judge_listed=False)) == 1
+    assert macro_bench.glitch_verdict_problems(over, {j, k}, judge_listed=False) == []
 
 
 def test_make_bench_judges_the_glitches_against_the_unmet_list():
-    """macro_report.glitch_problems (the exit code of `make bench`) on the full bench's
-    figures: as committed, agreeing; with a glitch row removed from the list, or the
-    limit raised to 0.50 in a spec copy, failing."""
-    from uvtspcslice import macro_report, unmet
+    """macro_report.glitch_problems (the exit code of `make bench`) over both vector
+    sets, on the reported figures held within the limit and a list without glitch rows:
+    agreeing; with a row for a figure within the limit, failing; with the random set's
+    figure alone just over the limit and no row, failing, and with its row, agreeing."""
+    from uvtspcslice import macro_report
+    from uvtspcslice.macro_views import MACROS
     res = {}
     for (m, c), v in _reported_glitches().items():
-        res.setdefault(m, {"bench": {}})["bench"][c] = {"glitch": v}
-    text = unmet.PATH.read_text()
-    assert macro_report.glitch_problems(res, text) == []
-    one_less = "\n".join(l for l in text.splitlines() if not l.startswith("| unselected word-line glitch, uts_dec5to32_dio"))
-    got = macro_report.glitch_problems(res, one_less)
-    assert len(got) == 1 and got[0].startswith("uts_dec5to32_dio ss") and "add the row" in got[0], got
-    d = copy.deepcopy(load())
-    d["tolerances"]["wl_glitch_frac"] = 0.50
-    assert len(macro_report.glitch_problems(res, text, d)) == 2
+        r = res.setdefault(m, {"bench": {}, "random": {}})
+        r["bench"][c] = {"glitch": min(v, macro_bench.glitch_limit(c))}
+        r["random"][c] = {"glitch": min(v, macro_bench.glitch_limit(c)) / 2}
+    head = "| figure | target | measured now | bench | why |\n|---|---|---|---|---|\n"
+    assert macro_report.glitch_problems(res, head) == []
+    m, c = MACROS[-1].name, "ss"
+    row = head + f"| unselected word-line glitch, {m}, {c} | x | x | `make bench` | x |\n"
+    got = macro_report.glitch_problems(res, row)
+    assert len(got) == 1 and got[0].startswith(f"{m} {c}") and "remove the row" in got[0], got
+    res[m]["random"][c] = {"glitch": macro_bench.glitch_limit(c) * (1 + 1e-6)}
+    got = macro_report.glitch_problems(res, head)
+    assert len(got) == 1 and got[0].startswith(f"{m} {c}") and "add the row" in got[0], got
+    assert macro_report.glitch_problems(res, row) == []
 
 
 def test_listed_glitches_reads_the_rows():
@@ -587,9 +603,9 @@ def test_macro_bench_deck_is_the_spec(tmp_path, monkeypatch, reduced):
         assert {round(dt * 1e12, 6) for _, dt, _ in _edges(_pwl(deck, f"V{p}"))} <= \
             {round(spec("clocks.input_transition_ns") * 1e3, 6)}, p
     assert f"Vvdd VDD 0 DC {CORNERS['ss'].vdd}" in deck and f".temp {CORNERS['ss'].temp}" in deck
-    m = re.search(r"^\.tran (\S+) (\S+)$", deck, re.M)
+    m = re.search(r"^tran (\S+) (\S+)$", deck, re.M)
     assert float(m.group(1)) == pytest.approx(tstep)
-    assert float(m.group(2)) == pytest.approx((len(vecs) + 1) * spec("clocks.macro_period_ns") * 1e-9 + idle)
+    assert float(m.group(2)) == pytest.approx((len(vecs) + 1) * spec("clocks.macro_period_ns") * 1e-9 + idle + tstep / 2)
 
 
 def test_function_bench_decks_are_the_spec(tmp_path, monkeypatch):

@@ -92,7 +92,10 @@ def test_glitch_rows_parse_as_macro_and_corner():
     text = unmet.PATH.read_text()
     pairs = unmet.glitch_rows(text)
     assert len(pairs) == sum(r[0].startswith("unselected word-line glitch") for r in unmet.rows(text))
-    assert pairs and {m for m, _ in pairs} <= {ms.name for ms in MACROS} and {c for _, c in pairs} <= set(CORNERS)
+    assert {m for m, _ in pairs} <= {ms.name for ms in MACROS} and {c for _, c in pairs} <= set(CORNERS)
+    two = HEAD + "".join(ROW.replace("WL glitch at ss", f"unselected word-line glitch, {ms.name}, ss") + "\n"
+                         for ms in MACROS)
+    assert unmet.glitch_rows(two) == {(ms.name, "ss") for ms in MACROS}
     assert unmet.glitch_rows(HEAD + ROW.replace("WL glitch at ss",
                                                 "unselected word-line glitch, uts_dec5to32_conv, ss")) \
         == {("uts_dec5to32_conv", "ss")}

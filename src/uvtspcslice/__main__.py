@@ -103,7 +103,8 @@ def main(argv: list[str] | None = None) -> int:
             for p_ in glitches:
                 print(f"FAIL {p_}")
             return 0 if not glitches and all(b["ok"] and r["drc"] == 0 and r["lvs"] == "match"
-                                             for r in res.values() for b in r["bench"].values()) else 1
+                                             for r in res.values() for k in ("bench", "random")
+                                             for b in r[k].values()) else 1
         if cmd == "block":
             from .benches import block
             return block.main(names)

@@ -52,7 +52,8 @@ ROW_M3 = (0.63, 1.05, 1.47, 1.89, 2.31, 2.73, 3.15)
 M5_STRAP = 0.64           # Metal5 power strap width over an inner rail
 # Metal5 jog tracks of a row (cell-local y), clear of the Metal5 power straps on the rails
 M5_TRACKS = (0.72, 1.20, 1.68, 2.16, 2.64, 3.12)
-INTERNAL_LABELS = ("CLKR", "CLKB")        # internal nets named by a Metal4 text
+INTERNAL_LABELS = ("CLKR", "CLKB")
+N_CLKINV = 3                                # uts_wldrv_x4 in parallel driving CLKB        # internal nets named by a Metal4 text
 LAYER = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0),
          "V1": (19, 0), "V2": (29, 0), "V3": (49, 0), "V4": (66, 0)}
 PIN = {"M3": (30, 2), "M4": (50, 2), "M5": (67, 2)}
@@ -498,7 +499,13 @@ def build(ms: MacroSpec, layout: db.Layout | None = None) -> Builder:
     # uts_clkbuf_x4 is sized for 50-80 fF, so the trunk takes several in parallel
     n_buf = max(1, math.ceil(ms.words * 0.010 / 0.080))
     items += [("uts_clkbuf_x4", f"clkbuf{k}", {"A": "CLK", "Y": "CLKR"}) for k in range(n_buf)]
-    items += [("uts_wldrv_x4", "clkinv", {"A": "CLKR", "Y": "CLKB"})]
+    # CLKB (= !CLKR) clocks the predecoder tiles: N_CLKINV uts_wldrv_x4 in parallel.
+    # With one inverter for all three tiles CLKB's edges came 190-250 ps after CLKR's at
+    # ss, so the predecoders began evaluating late and were still evaluating for 250 ps
+    # after the row gates had begun: a late predecoder line let an unselected word line
+    # rise to 0.2 V (conv) and 0.75 V (dio). docs/macro.md, "Clocking the predecoders".
+    items += [("uts_wldrv_x4", f"clkinv{k}" if k else "clkinv", {"A": "CLKR", "Y": "CLKB"})
+              for k in range(N_CLKINV)]
     row, x = 0, tap_w
     low = []
     for cell, name, conn in items:

@@ -48,6 +48,7 @@ class MacroChar:
     caps: dict[str, float] = field(default_factory=dict)             # pF
     constraints: dict[str, float] = field(default_factory=dict)      # pin:kind -> ns
     leakage: float = float("nan")                                    # nW, idle, CLK stopped low
+    rn_so: dict[str, list[list[float]]] = field(default_factory=dict)  # RN fall -> SO fall (ns)
 
     def save(self, path: Path) -> Path:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -85,6 +86,9 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
     corner = CORNERS[corner_name]
     v = corner.vdd
     ch = MacroChar(ms.name, corner_name, MSLEWS, MLOADS)
+    # the reset runs first: the shorter ones, so that a failure shows early
+    ch.rn_so = measure_rn_so(ms, netlist, corner, run_dir)
+    rn_window = measure_rn_window(ms, netlist, corner, run_dir)
     cases = []
     # address sequence: reset (2 cycles), then load word a (EN=1), then word b, c
     a, b = 0, ms.words - 1          # every address bit changes from a to b: WL[a] falls
@@ -170,7 +174,135 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
             ch.caps[k[2:]] = abs(float(q)) / v * 1e12
     ch.leakage = measure_leakage(ms, netlist, corner, run_dir)
     derive_constraints(ms, corner_name, ch)
+    ch.constraints.update(rn_window)
     return ch
+
+
+def _clock(v: float, n: int, r: float | None = None) -> tuple[list, list]:
+    """CLK points (ns, V) of n cycles, rising edges at P/2 + kP, and the edges."""
+    r = ramp(float(spec("clocks.clock_transition_ns"))) if r is None else r
+    edges = [P / 2 + k * P for k in range(n)]
+    ck = [(0, 0)]
+    for e in edges:
+        ck += [(e - r / 2, 0), (e + r / 2, v), (e + P / 2 - r / 2, v), (e + P / 2 + r / 2, 0)]
+    return ck, edges
+
+
+def measure_rn_so(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> dict:
+    """The RN -> SO clear arc (ns) over RN slew x SO load: the register holds EN = 1
+    (SO high) and RN falls a quarter period before a rising edge (CLK low) or after it
+    (CLK high); each table point keeps the later of the two phases (Liberty's
+    cell_fall and fall_transition of a `clear` arc)."""
+    v = corner.vdd
+    ck, edges = _clock(v, 4)
+    cases = []
+    for i, s in enumerate(MSLEWS):
+        r = ramp(s)
+        for j, cl in enumerate(MLOADS):
+            for ph, t_rn in (("lo", edges[2] - P / 4), ("hi", edges[2] + P / 4)):
+                rn = [(0, 0), (edges[0] + P / 4, 0), (edges[0] + P / 4 + DEDGE, v), (t_rn - r / 2, v),
+                      (t_rn + r / 2, 0)]
+                c = [f"alter @VCLK[pwl] = [ {_pwl(ck)} ]", f"alter @VRN[pwl] = [ {_pwl(rn)} ]",
+                     f"alter @VEN[pwl] = [ 0n {v} 1n {v} ]", "alter @VSE[pwl] = [ 0n 0 1n 0 ]",
+                     "alter @VSI[pwl] = [ 0n 0 1n 0 ]"]
+                c += [f"alter @VA{k}[pwl] = [ 0n 0 1n 0 ]" for k in range(ms.bits)]
+                c += [f"alter Cso {cl:.6g}p", f"tran 5p {t_rn + P:.6g}n",
+                      f"meas tran trn when v(RN)={DELAY_FRAC * v} fall=1 td={t_rn - r:.6g}n",
+                      f"meas tran tso when v(SO)={DELAY_FRAC * v} fall=1 td={t_rn - r:.6g}n",
+                      f"meas tran s8 when v(SO)={SLEW_HI * v} fall=1 td={t_rn - r:.6g}n",
+                      f"meas tran s2 when v(SO)={SLEW_LO * v} fall=1 td={t_rn - r:.6g}n",
+                      f"echo R rn{i}_{j}_{ph} $&trn $&tso $&s8 $&s2", "destroy all"]
+                cases += c
+    run_deck(_deck(ms, netlist, corner, cases), run_dir, "rn_so", meas_may_fail=True)
+    res = {}
+    for line in (run_dir / "rn_so.log").read_text().splitlines():
+        if line.startswith("R rn"):
+            t = line.split()
+            res[t[1]] = [float(x) for x in t[2:]]
+    out = {k: [[0.0] * len(MLOADS) for _ in MSLEWS] for k in ("cell_fall", "fall_transition")}
+    for i, s in enumerate(MSLEWS):
+        for j, cl in enumerate(MLOADS):
+            for ph in ("lo", "hi"):
+                r = res.get(f"rn{i}_{j}_{ph}")
+                if r is None or min(r) < -1e29:
+                    raise RuntimeError(f"{ms.name} {corner.name}: SO did not clear after RN fell "
+                                       f"(RN slew {s}, load {cl}, CLK {ph}; see {run_dir}/rn_so.log)")
+                trn, tso, s8, s2 = r
+                out["cell_fall"][i][j] = max(out["cell_fall"][i][j], (tso - trn) * 1e9)
+                out["fall_transition"][i][j] = max(out["fall_transition"][i][j], (s2 - s8) * 1e9)
+    return out
+
+
+def rn_window_verdict(ms: MacroSpec, t, wl: dict, side: str, edge: float, v: float) -> bool:
+    """One RN-assertion run judged (times in ns, wl: word line -> volts): word a = 0 was
+    selected before the edge; RN fell before it (side "setup": every word line must be
+    low, within tolerances.wl_glitch_frac x VDD, from the edge's first sample point to
+    the next edge) or after it (side "hold": word line 0 must stay above the logic-high
+    level at both sample points of the cycle, every other within the glitch limit)."""
+    import numpy as np
+    lim = float(spec("tolerances.wl_glitch_frac")) * v
+    hi = float(spec("tolerances.logic_high_frac")) * v
+    d = float(spec("tolerances.sample_point_frac")) * P
+    t = np.asarray(t)
+    e_sample, h_sample = edge + P / 2 - d, edge + P - d
+    for k, y in wl.items():
+        y = np.asarray(y)
+        if side == "setup" or k != 0:
+            w = (t >= (e_sample if k == 0 else edge)) & (t <= h_sample)
+            if float(y[w].max()) > lim:
+                return False
+        else:
+            if min(float(np.interp(e_sample, t, y)), float(np.interp(h_sample, t, y))) < hi:
+                return False
+    return True
+
+
+def measure_rn_window(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> dict[str, float]:
+    """The window around a rising CLK edge in which RN may not fall (ns, from CLK's
+    50 % point): RN:assert_setup before it (RN falling earlier clears the word lines
+    at this edge) and RN:assert_hold after it (RN falling later leaves the selected
+    word line for this cycle and clears it at the next edge), each bisected over
+    [0, P/2] in macro_characterization.rn_window_rounds rounds (by count; the bound
+    kept is the passing one, so a coarse bisection widens the window). The
+    Icarus model's boundary is the edge itself (the predecoders are a latch open
+    while CLK is low)."""
+    v = corner.vdd
+    ck, edges = _clock(v, 5)
+    edge = edges[3]
+    rounds = int(spec("macro_characterization.rn_window_rounds"))
+    tstep = float(spec("macro_characterization.rn_window_tstep_ns"))
+    bounds = {"setup": [0.0, P / 2], "hold": [0.0, P / 2]}   # [fails, passes] offsets (ns)
+    r = DEDGE
+    words = list(range(ms.words))
+    for rnd in range(rounds + 1):
+        cases = []
+        trial = {}
+        for side in ("setup", "hold"):
+            lo, hi_ = bounds[side]
+            x = hi_ if rnd == 0 else (lo + hi_) / 2       # round 0 checks the bound passes
+            trial[side] = x
+            t_rn = edge - x if side == "setup" else edge + x
+            rn = [(0, 0), (edges[0] + P / 4, 0), (edges[0] + P / 4 + r, v), (t_rn - r / 2, v), (t_rn + r / 2, 0)]
+            c = [f"alter @VCLK[pwl] = [ {_pwl(ck)} ]", f"alter @VRN[pwl] = [ {_pwl(rn)} ]",
+                 f"alter @VEN[pwl] = [ 0n {v} 1n {v} ]", "alter @VSE[pwl] = [ 0n 0 1n 0 ]",
+                 "alter @VSI[pwl] = [ 0n 0 1n 0 ]"]
+            c += [f"alter @VA{k}[pwl] = [ 0n 0 1n 0 ]" for k in range(ms.bits)]
+            c += [f"tran {tstep:.6g}n {edge + P + 0.2:.6g}n",
+                  f"wrdata rnw_{side}.txt " + " ".join(f"v(WL_{k})" for k in words), "destroy all"]
+            cases += c
+        run_deck(_deck(ms, netlist, corner, cases), run_dir, f"rn_window_{rnd}")
+        for side in ("setup", "hold"):
+            from .sim import read_wrdata
+            dd = read_wrdata(run_dir / f"rnw_{side}.txt", [f"WL_{k}" for k in words])
+            ok = rn_window_verdict(ms, dd["time"] * 1e9, {k: dd[f"WL_{k}"] for k in words}, side, edge, v)
+            if rnd == 0:
+                if not ok:
+                    raise RuntimeError(f"{ms.name} {corner.name}: RN falling {P / 2} ns "
+                                       f"{'before' if side == 'setup' else 'after'} a rising edge already "
+                                       f"fails (see {run_dir}); the reset cannot be timed")
+                continue
+            bounds[side][1 if ok else 0] = trial[side]
+    return {"RN:assert_setup": bounds["setup"][1], "RN:assert_hold": bounds["hold"][1]}
 
 
 

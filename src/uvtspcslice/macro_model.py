@@ -3,8 +3,10 @@
 Cycle behaviour, as the circuit is clocked (docs/macro.md):
   posedge CLK  the register takes {EN, A} (SE=0) or shifts SI in (SE=1); RN low clears it
                at once (SO = the last bit of the chain, EN)
-  negedge CLK  the predecoders evaluate the register's outputs (CLKB = !CLK rises) and
-               hold their active-low lines while CLK is high
+  CLK low      the predecoders evaluate the register's outputs (CLKB = !CLKR is high):
+               a latch open while CLK is low, so a reset that clears the register while
+               CLK is low reaches the lines before the next rising edge, as in the
+               circuit; they hold their active-low lines while CLK is high
   posedge CLK  the row gates evaluate the lines and hold X while CLK is low; WL = !X
 So WL[i] is high, from a rising edge to the next, for the address (and EN) the register
 took one rising edge earlier.
@@ -33,9 +35,12 @@ def lines(ms: MacroSpec) -> list[tuple[str, str]]:
 
 
 def verilog(ms: MacroSpec, t: dict | None = None) -> str:
-    """t: specify numbers (ns): clk_wl_rise, clk_wl_fall, clk_so, setup, hold, recovery, removal."""
+    """t: specify numbers (ns), as macro_views.model_figures gives them: clk_wl_rise,
+    clk_wl_fall, clk_so, rn_so, recovery, removal, rn_assert_setup, rn_assert_hold, and
+    setup / hold, each a dict pin -> ns (every input of the register has its own)."""
     t = t or {}
     f = lambda k: f"{t.get(k, 0.0):.4f}"
+    fp = lambda k, p: f"{t.get(k, {}).get(p, 0.0):.4f}"
     bits = ms.flops()
     n = ms.words
     ins = ["SI", "SE", "RN"] + bits if ms.register else sorted({b for g in ms.groups() for b in g if b})
@@ -61,7 +66,7 @@ def verilog(ms: MacroSpec, t: dict | None = None) -> str:
         L.append("  always @(*) begin " + " ".join(f"r_{b} = {b};" for b in bits if b in ins) + " end")
     ls = lines(ms)
     L += [f"  reg {name};" for name, _ in ls]
-    L.append("  always @(negedge CLK) begin " + " ".join(f"{nm} <= {e};" for nm, e in ls) + " end")
+    L.append("  always @(*) if (CLK === 1'b0) begin " + " ".join(f"{nm} = {e};" for nm, e in ls) + " end")
     L.append(f"  reg [{n - 1}:0] x;")
     rows = []
     for w in range(n):
@@ -72,11 +77,13 @@ def verilog(ms: MacroSpec, t: dict | None = None) -> str:
     L.append("  end")
     L.append("  assign WL = ~x;")
     L.append("  specify")
-    L.append(f"    (posedge CLK => (WL +: 1'b1)) = ({f('clk_wl_rise')}, {f('clk_wl_fall')});")
+    L.append(f"    (posedge CLK *> (WL +: 1'b1)) = ({f('clk_wl_rise')}, {f('clk_wl_fall')});")
     if ms.register:
         L.append(f"    (posedge CLK => (SO +: 1'b1)) = ({f('clk_so')}, {f('clk_so')});")
+        L.append(f"    (negedge RN => (SO +: 1'b0)) = ({f('rn_so')}, {f('rn_so')});")
         for p in ["SI", "SE"] + bits:
-            L.append(f"    $setuphold(posedge CLK, {p}, {f('setup')}, {f('hold')}, notifier);")
+            L.append(f"    $setuphold(posedge CLK, {p}, {fp('setup', p)}, {fp('hold', p)}, notifier);")
         L.append(f"    $recrem(posedge RN, posedge CLK, {f('recovery')}, {f('removal')}, notifier);")
+        L.append(f"    $setuphold(posedge CLK, negedge RN, {f('rn_assert_setup')}, {f('rn_assert_hold')}, notifier);")
     L += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(L)

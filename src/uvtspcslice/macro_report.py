@@ -27,11 +27,16 @@ from .verify.lvs import run_lvs
 
 
 def _bench_job(args):
-    bits, variant, corner, reduced = args
+    bits, variant, corner, reduced, vector_set, period = args
     ms = MacroSpec(bits, variant)
     d = macro_dir(ms)
-    r = macro_bench.run(ms, corner, d / f"{ms.name}.v", d / "pex" / f"{ms.name}.pex.spice", reduced=reduced)
-    return ms.name, corner, r.__dict__ | {"ok": r.ok}
+    tag = "" if period is None else f"_{round(1e-6 / period)}MHz"      # period in s
+    run_dir = d / f"bench_{corner}{'' if vector_set == 'ordered' else '_' + vector_set}" \
+                  f"{'_reduced' if reduced else ''}{tag}"
+    kw = {} if period is None else {"period": period}
+    r = macro_bench.run(ms, corner, d / f"{ms.name}.v", d / "pex" / f"{ms.name}.pex.spice", reduced=reduced,
+                        vector_set=vector_set, run_dir=run_dir, **kw)
+    return ms.name, corner, vector_set, period, r.__dict__ | {"ok": r.ok}
 
 
 def bench_corners(data: dict | None = None) -> list[str]:
@@ -46,9 +51,26 @@ def bench_corners(data: dict | None = None) -> list[str]:
     return names
 
 
-def run_all(corners=None, reduced: bool = False) -> dict:
-    """DRC, LVS and extraction of each macro, then every (macro, corner) acceptance bench
-    in parallel, at the corners (default: bench_corners())."""
+VECTOR_SETS = ("ordered", "random")
+
+
+def fmax_period(mhz: float) -> float:
+    """The period (s) a clock of the sweep is simulated at: rounded to the ps, so that
+    every time point of the deck is exact in its six printed digits (ngspice stopped
+    with "timestep too small" at the end of a 700 MHz run whose period was not)."""
+    return round(1e6 / mhz) * 1e-12
+
+
+def fmax_grid(data: dict | None = None) -> list[float]:
+    """The clocks (MHz) of the highest-clock sweep: spec macro_bench.fmax_grid_mhz."""
+    return [float(f) for f in spec("macro_bench.fmax_grid_mhz", data)]
+
+
+def run_all(corners=None, reduced: bool = False, fmax: bool = True) -> dict:
+    """DRC, LVS and extraction of each macro, then every (macro, corner, vector set)
+    acceptance bench in parallel at the corners (default: bench_corners()), and (fmax)
+    the highest-clock sweep: the reduced random set at every clock of
+    macro_bench.fmax_grid_mhz, each corner, both macros."""
     corners = bench_corners() if corners is None else corners
     out = {}
     for ms in MACROS:
@@ -61,28 +83,88 @@ def run_all(corners=None, reduced: bool = False) -> dict:
         (d / f"{ms.name}.v").write_text("`timescale 1ns/1ps\n" + verilog(ms))
         b = build(ms)
         out[ms.name] = {"area": b.width * b.rows * S.HEIGHT, "width": b.width, "height": b.rows * S.HEIGHT,
-                        "drc": len(drc.items), "lvs": lvs.verdict, "bench": {}}
-    jobs = [(ms.bits, ms.variant, c, reduced) for ms in MACROS for c in corners]
-    print(f"== acceptance benches ({'reduced' if reduced else 'full'} vectors): {len(jobs)} runs", flush=True)
-    for name, c, r in pool_progress(_bench_job, [(j,) for j in jobs],
-                                    lambda x: f"{x[0]} {x[1]}: {x[2]['compared'] - len(x[2]['mismatches'])}"
-                                              f"/{x[2]['compared']} samples match"):
-        out[name]["bench"][c] = r
+                        "drc": len(drc.items), "lvs": lvs.verdict,
+                        "bench": {}, "random": {}, "fmax": {}}
+    jobs = [(ms.bits, ms.variant, c, reduced, vs, None) for vs in VECTOR_SETS for ms in MACROS for c in corners]
+    if fmax:
+        jobs += [(ms.bits, ms.variant, c, True, "random", fmax_period(f)) for f in fmax_grid()
+                 for ms in MACROS for c in corners]
+    # the longest runs first (the full random set at the slow corner), so the pool ends together
+    jobs.sort(key=lambda j: (j[5] is not None, j[4] != "random", j[2] != "ss"))
+    print(f"== acceptance benches ({'reduced' if reduced else 'full'} vectors, both sets"
+          f"{', and the highest-clock sweep' if fmax else ''}): {len(jobs)} runs", flush=True)
+    for name, c, vs, per, r in pool_progress(
+            _bench_job, [(j,) for j in jobs],
+            lambda x: f"{x[0]} {x[1]} {x[2]}{'' if x[3] is None else f' {round(1e-6 / x[3])} MHz'}: "
+                      f"{x[4]['compared'] - len(x[4]['mismatches'])}/{x[4]['compared']} samples match, "
+                      f"glitch {x[4]['glitch'] * 1e3:.0f} mV"):
+        if per is None:
+            out[name]["bench" if vs == "ordered" else "random"][c] = r
+        else:
+            out[name]["fmax"].setdefault(c, {})[f"{round(1e-6 / per):d}"] = r
+    order = lambda kv: list(CORNERS).index(kv[0])
     for name in out:
-        out[name]["bench"] = dict(sorted(out[name]["bench"].items(), key=lambda kv: list(CORNERS).index(kv[0])))
+        for k in ("bench", "random", "fmax"):
+            out[name][k] = dict(sorted(out[name][k].items(), key=order))
     (REPORTS.parent / "build" / "macro").mkdir(parents=True, exist_ok=True)
     (REPORTS.parent / "build" / "macro" / "results.json").write_text(json.dumps(out, indent=1, default=str))
     return out
 
 
+def highest_clock(runs: dict, corner: str, data: dict | None = None) -> dict[str, float]:
+    """The highest clock (MHz) of the sweep at a corner ({MHz: bench result}) by
+    each criterion: "samples" every sample matches the model, "glitch" every
+    unselected word line within the limit, "both"; a clock counts only when every
+    slower clock of the grid passes too (0.0: not even the slowest)."""
+    out = {}
+    tests = {"samples": lambda r: r["ok"],
+             "glitch": lambda r: macro_bench.glitch_problem("m", corner, r["glitch"], data) is None}
+    tests["both"] = lambda r: tests["samples"](r) and tests["glitch"](r)
+    for k, ok in tests.items():
+        best = 0.0
+        for f in sorted(runs, key=float):                          # slowest clock first
+            if not ok(runs[f]):
+                break
+            best = float(f)
+        out[k] = best
+    return out
+
+
+def glitches(res: dict) -> dict[tuple[str, str], float]:
+    """(macro, corner) -> the highest unselected word line (V) over both vector sets."""
+    g = {}
+    for name, r in res.items():
+        for k in ("bench", "random"):
+            for c, b in r.get(k, {}).items():
+                g[(name, c)] = max(g.get((name, c), 0.0), b["glitch"])
+    return g
+
+
 def glitch_problems(res: dict, unmet_text: str | None = None, data: dict | None = None) -> list[str]:
-    """The full bench's unselected word-line glitches (run_all's result) against
-    tolerances.wl_glitch_frac: the (macro, corner) over the limit are exactly the glitch
-    rows of reports/unmet.md (macro_bench.glitch_verdict_problems)."""
+    """The full bench's unselected word-line glitches (run_all's result, the higher of
+    the two vector sets) against tolerances.wl_glitch_frac: the (macro, corner) over the
+    limit are exactly the glitch rows of reports/unmet.md
+    (macro_bench.glitch_verdict_problems)."""
     from .unmet import PATH
-    g = {(name, c): b["glitch"] for name, r in res.items() for c, b in r["bench"].items()}
     listed = macro_bench.listed_glitches(PATH.read_text() if unmet_text is None else unmet_text)
-    return macro_bench.glitch_verdict_problems(g, listed, data)
+    return macro_bench.glitch_verdict_problems(glitches(res), listed, data)
+
+
+def reported_glitches(text: str) -> dict[tuple[str, str], float]:
+    """(macro, corner) -> glitch (V) as reports/macro.md's main table gives them: the
+    higher of its ordered-set and random-set columns."""
+    out = {}
+    for line in text.splitlines():
+        c = [x.strip() for x in line.strip("|").split("|")]
+        if len(c) == len(TABLE_HEAD) and c[0].startswith("uts_dec") and c[5] in CORNERS:
+            out[(c[0], c[5])] = max(float(c[11]), float(c[12])) * 1e-3
+    return out
+
+
+TABLE_HEAD = ["macro", "size (um)", "area (um2)", "DRC items", "LVS", "corner", "samples matching, ordered set",
+              "samples matching, random set", "CLK->WL rise mean / max (ps)", "CLK->WL fall (ps)",
+              "energy per cycle (pJ)", "unselected WL glitch, ordered set (mV)",
+              "unselected WL glitch, random set (mV)", "idle leakage (nW)"]
 
 
 def write_report(res: dict, kit: dict | None = None) -> Path:
@@ -90,17 +172,37 @@ def write_report(res: dict, kit: dict | None = None) -> Path:
          "Generated by `make bench` (`python -m uvtspcslice macro-bench`); do not edit. Each macro is "
          "DRC-checked (kit `run_drc.py --no_density`) and LVS-checked (kit `run_lvs.py`) against the "
          "schematic composed from the hand-written leaf schematics, extracted with Magic, and "
-         "simulated in ngspice at 500 MHz against its Icarus model on the same vectors (reset, all 32 "
-         "addresses, EN toggling, a scan shift through the register); word lines carry 25 fF each.", "",
-         "| macro | size (um) | area (um2) | DRC items | LVS | corner | samples matching | CLK->WL rise mean / max (ps) "
-         "| CLK->WL fall (ps) | energy per cycle (pJ) | unselected WL glitch (mV) | idle leakage (nW) |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "simulated in ngspice at 500 MHz against its Icarus model on the same vectors, two sets of them: "
+         "the ordered set (reset, all 32 addresses, EN toggling, a scan shift through the register) and "
+         f"the seeded random set ({spec('macro_bench.random_cycles_full')} cycles: an address change every "
+         "cycle, every address enabled, EN high in about "
+         f"{float(spec('macro_bench.random_en_frac')) * 100:g} % of the cycles, a scan shift in the middle, a "
+         "reset while the clock runs with RN falling while CLK is low and again while it is high; "
+         "`macro_bench.random_vectors`); word lines carry 25 fF each. Delay, energy and leakage are "
+         "the ordered set's.", "",
+         "| " + " | ".join(TABLE_HEAD) + " |", "|" + "---|" * len(TABLE_HEAD)]
     for name, r in res.items():
         for c, b in r["bench"].items():
+            q = r["random"].get(c)
             L.append(f"| {name} | {r['width']:.2f} x {r['height']:.2f} | {r['area']:.0f} | {r['drc']} | {r['lvs']} | "
                      f"{c} | {b['compared'] - len(b['mismatches'])}/{b['compared']} | "
+                     + (f"{q['compared'] - len(q['mismatches'])}/{q['compared']}" if q else "-") + " | "
                      f"{b['delay_rise'] * 1000:.0f} / {b['delay_rise_max'] * 1000:.0f} | {b['delay_fall'] * 1000:.0f} | "
-                     f"{b['energy_per_cycle']:.3f} | {b['glitch'] * 1000:.0f} | {b['leakage']:.1f} |")
+                     f"{b['energy_per_cycle']:.3f} | {b['glitch'] * 1000:.0f} | "
+                     + (f"{q['glitch'] * 1000:.0f}" if q else "-") + f" | {b['leakage']:.1f} |")
+    if any(r.get("fmax") for r in res.values()):
+        grid = ", ".join(f"{float(f):g}" for f in spec("macro_bench.fmax_grid_mhz"))
+        L += ["", "## Highest clock per corner", "",
+              f"The reduced random vector set (and its ngspice step) at each clock of the spec's grid "
+              f"({grid} MHz, the period rounded to the ps; inputs change a quarter period before each rising edge, samples "
+              f"{float(spec('tolerances.sample_point_frac')) * 100:g} % of the period before each edge). A clock "
+              "counts when it and every slower clock of the grid pass: every sample matches the model (samples), "
+              "every unselected word line stays within the glitch limit (glitch), both.", "",
+              "| macro | corner | samples (MHz) | glitch (MHz) | both (MHz) |", "|---|---|---|---|---|"]
+        for name, r in res.items():
+            for c, runs in r["fmax"].items():
+                h = highest_clock(runs, c)
+                L.append(f"| {name} | {c} | {h['samples']:.0f} | {h['glitch']:.0f} | {h['both']:.0f} |")
     names = list(res)
     if len(names) == 2:
         a, d = res[names[0]]["bench"].get("tt"), res[names[1]]["bench"].get("tt")
@@ -118,9 +220,10 @@ def write_report(res: dict, kit: dict | None = None) -> Path:
                      f"{b['leakage']:.1f} |")
         L.append(f"| {kit['name']} | {kit['area']:.0f} | {kit['delay'] * 1000:.0f} | {kit['energy']:.3f} | "
                  f"{kit['leakage']:.1f} |")
-    L += ["", "The glitch column is the highest voltage an unselected word line reaches: at each rising "
-          "edge the row gates' latches pull X down until the dynamic node has discharged (the TSPC "
-          "n-latch glitch), and the word driver passes part of it on.", ""]
+    L += ["", "The glitch columns give the highest voltage an unselected word line reaches in any cycle: "
+          "at each rising edge the row gates' latches pull X down until the dynamic node has discharged "
+          "(the TSPC n-latch glitch), and the word driver passes part of it on; the limit is "
+          f"{float(spec('tolerances.wl_glitch_frac')) * 100:g} % of VDD (spec tolerances.wl_glitch_frac).", ""]
     return atomic_write(REPORTS / "macro.md", "\n".join(L))
 
 
@@ -129,7 +232,7 @@ def write_datasheets(res: dict) -> list[Path]:
     characterization)."""
     from . import ROOT
     from .macro_char import MLOADS, MSLEWS, MacroChar, char_path
-    from .macro_views import MACROS
+    from .macro_views import MACROS, SLEW_I, _load_i
     from .sim import CORNERS
     out = []
     for ms in MACROS:
@@ -144,7 +247,10 @@ def write_datasheets(res: dict) -> list[Path]:
              f"kit LVS: {r['lvs']}. Views: `lib/uvtspcslice_macros.lef`, `lib/uvtspcslice_macros__*.lib`, "
              "`lib/uvtspcslice_macros.v`.", "",
              f"![{ms.name}](../img/{ms.name}.png)", "",
-             "## Timing (from the extracted macro, CLK slew 0.15 ns, 25 fF per word line)", "",
+             f"## Timing (from the extracted macro, CLK slew {MSLEWS[SLEW_I]:g} ns, "
+             f"{MLOADS[_load_i(float(spec('loads.word_line_pf')))] * 1000:g} fF per word line, "
+             f"{MLOADS[_load_i(float(spec('loads.so_pf')))] * 1000:g} fF on SO: the Liberty's tables at those "
+             "points, and the numbers of the Verilog model's specify block)", "",
              "| quantity | " + " | ".join(f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS) + " |",
              "|---" * (len(CORNERS) + 1) + "|"]
         chars = {}
@@ -155,24 +261,43 @@ def write_datasheets(res: dict) -> list[Path]:
                                         f"(run `make macro`); the datasheet's timing table needs it")
             chars[c] = MacroChar.load(p)
         if chars:
-            rows = [("CLK->WL rise (ps)", lambda ch: f"{ch.wl['cell_rise'][1][1] * 1000:.0f}"),
-                    ("CLK->WL fall (ps)", lambda ch: f"{ch.wl['cell_fall'][1][1] * 1000:.0f}"),
-                    ("WL rise transition (ps)", lambda ch: f"{ch.wl['rise_transition'][1][1] * 1000:.0f}"),
-                    ("CLK->SO rise (ps)", lambda ch: f"{ch.so['cell_rise'][1][1] * 1000:.0f}"),
-                    ("clock insertion delay to the register (ps)", lambda ch: f"{ch.insertion[1] * 1000:.0f}"),
-                    ("setup A / EN (ps)", lambda ch: f"{ch.constraints['A0:setup'] * 1000:.0f}"),
-                    ("hold A / EN (ps)", lambda ch: f"{ch.constraints['A0:hold'] * 1000:.0f}"),
-                    ("RN recovery (ps)", lambda ch: f"{ch.constraints['RN:recovery'] * 1000:.0f}"),
-                    ("CLK pin capacitance (fF)", lambda ch: f"{ch.caps['CLK'] * 1000:.1f}")]
+            from .macro_views import model_figures
+            fig = {c: model_figures(ms, ch) for c, ch in chars.items()}
+            ps = lambda x: f"{x * 1000:.0f}"
+            rows = [("CLK->WL rise (ps)", lambda c: ps(fig[c]["clk_wl_rise"])),
+                    ("CLK->WL fall (ps)", lambda c: ps(fig[c]["clk_wl_fall"])),
+                    ("WL rise transition (ps)", lambda c: ps(chars[c].wl["rise_transition"][1][1])),
+                    ("CLK->SO, later edge (ps)", lambda c: ps(fig[c]["clk_so"])),
+                    ("RN->SO clear (ps)", lambda c: ps(fig[c]["rn_so"])),
+                    ("clock insertion delay to the register (ps)", lambda c: ps(chars[c].insertion[1])),
+                    ("setup A / EN (ps)", lambda c: ps(max(fig[c]["setup"][p] for p in ms.flops()))),
+                    ("hold A / EN (ps)", lambda c: ps(max(fig[c]["hold"][p] for p in ms.flops()))),
+                    ("setup / hold SE (ps)", lambda c: f"{ps(fig[c]['setup']['SE'])} / {ps(fig[c]['hold']['SE'])}"),
+                    ("setup / hold SI (ps)", lambda c: f"{ps(fig[c]['setup']['SI'])} / {ps(fig[c]['hold']['SI'])}"),
+                    ("RN recovery / removal (ps)", lambda c: f"{ps(fig[c]['recovery'])} / {ps(fig[c]['removal'])}"),
+                    ("RN may not fall from ... before to ... after a rising edge (ps)",
+                     lambda c: f"{ps(fig[c]['rn_assert_setup'])} / {ps(fig[c]['rn_assert_hold'])}"),
+                    ("CLK pin capacitance (fF)", lambda c: f"{chars[c].caps['CLK'] * 1000:.1f}")]
             for label, f in rows:
-                L.append(f"| {label} | " + " | ".join(f(chars[c]) if c in chars else "-" for c in CORNERS) + " |")
-        L += ["", "## Acceptance bench (extracted macro vs Icarus model, 500 MHz)", "",
-              "| corner | samples matching | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch (mV) | idle leakage (nW) |",
+                L.append(f"| {label} | " + " | ".join(f(c) if c in chars else "-" for c in CORNERS) + " |")
+        L += ["", "## Acceptance bench (extracted macro vs Icarus model, 500 MHz; reports/macro.md)", "",
+              "| corner | samples matching, ordered / random set | CLK->WL mean / max (ps) | energy per cycle (pJ) "
+              "| unselected WL glitch, ordered / random set (mV) | idle leakage (nW) |",
               "|---|---|---|---|---|---|"]
         for c, b in r["bench"].items():
-            L.append(f"| {c} | {b['compared'] - len(b['mismatches'])}/{b['compared']} | "
+            q = r.get("random", {}).get(c)
+            L.append(f"| {c} | {b['compared'] - len(b['mismatches'])}/{b['compared']} / "
+                     + (f"{q['compared'] - len(q['mismatches'])}/{q['compared']}" if q else "-") + " | "
                      f"{b['delay_rise'] * 1000:.0f} / {b['delay_rise_max'] * 1000:.0f} | {b['energy_per_cycle']:.3f} | "
-                     f"{b['glitch'] * 1000:.0f} | {b['leakage']:.1f} |")
+                     f"{b['glitch'] * 1000:.0f} / " + (f"{q['glitch'] * 1000:.0f}" if q else "-") +
+                     f" | {b['leakage']:.1f} |")
+        if r.get("fmax"):
+            L += ["", "## Highest clock (reduced random set; reports/macro.md)", "",
+                  "| corner | every sample matching (MHz) | unselected WL within the glitch limit (MHz) | both (MHz) |",
+                  "|---|---|---|---|"]
+            for c, runs in r["fmax"].items():
+                h = highest_clock(runs, c)
+                L.append(f"| {c} | {h['samples']:.0f} | {h['glitch']:.0f} | {h['both']:.0f} |")
         L.append("")
         out.append(atomic_write(ROOT / "docs" / "macros" / f"{ms.name}.md", "\n".join(L)))
     return out

@@ -1,24 +1,32 @@
 """Acceptance bench of the decoder macro (use case 1): the extracted macro in ngspice
 against the macro's Icarus model (macro_model), on the same vectors, at 500 MHz.
 
-Vectors (per cycle, changed a quarter period after the falling edge):
-  reset    RN low for two cycles
-  sweep    every address with EN = 1, in an order that changes several bits a step
-           (address k*13+5 mod 2^n)
-  enable   EN toggling every cycle over eight addresses
-  scan     SE = 1 for (bits + 3) cycles with SI toggling (the register shifts; SO
-           shows the chain's last bit), then SE = 0 again
+Two vector sets (per cycle, changed a quarter period before the rising edge):
+  ordered (vectors())
+    reset    RN low for two cycles
+    sweep    every address with EN = 1, in an order that changes several bits a step
+             (address k*13+5 mod 2^n)
+    enable   EN toggling every cycle over eight addresses
+    scan     SE = 1 for (bits + 3) cycles with SI toggling (the register shifts; SO
+             shows the chain's last bit), then SE = 0 again
+  random (random_vectors(), seeded from the spec)
+    an address change every cycle (every address enabled in the full set), EN high in
+    about random_en_frac of the cycles, a scan shift in the middle, and a reset while
+    the clock runs in each clock phase (RN falling a quarter period before a rising
+    edge, and a quarter period after one); random_set_problems() checks each promise
 Every word line and SO are sampled before each falling and each rising edge and must
 equal the model's. Reported: CLK-to-word-line delay (selected line rising, deselected
-falling, 50 % points), energy per cycle over the sweep, the depth of the glitch that an
-unselected word line shows at the rising edge, and idle leakage (clock stopped low
-after the vectors, mean supply current over the last third of 60 ns).
+falling, 50 % points), energy per cycle over the sweep, the highest voltage an
+unselected word line reaches in any cycle (the glitch; limit tolerances.wl_glitch_frac
+of VDD), and idle leakage (clock stopped low after the vectors, mean supply current
+over the last third of 60 ns).
 
 `reduced=True` keeps the reset, eight sweep addresses, four enable cycles and the scan
-shift, idles 10 ns (its leakage figure is then only indicative) and lets ngspice step by
-up to 20 ps instead of 5 ps (spec [macro_bench]; the sampled logic values are the same,
-its delay and glitch figures are not the reported ones): the vector set CI runs, because
-the full set takes several minutes a run on one core (`make bench` runs it).
+shift (ordered), or random_cycles_reduced cycles (random), idles 10 ns (its leakage
+figure is then only indicative) and lets ngspice step by up to 20 ps instead of 5 ps
+(spec [macro_bench]; the sampled logic values are the same, its delay and glitch
+figures are not the reported ones): the vector sets CI runs, because the full sets
+take several minutes a run on one core (`make bench` runs them).
 """
 from __future__ import annotations
 
@@ -62,6 +70,113 @@ def vectors(ms: MacroSpec, reduced: bool = False) -> list[dict[str, int]]:
     return out
 
 
+RN_AT = "RN@"      # a vector's key: when in its cycle RN changes (fraction of the period)
+
+
+def random_vectors(ms: MacroSpec, cycles: int, seed: str | None = None,
+                   en_frac: float | None = None) -> list[dict[str, int]]:
+    """The seeded random vector set: two reset cycles, then `cycles` cycles in which the
+    address changes every cycle (drawn from shuffled decks of every address, so each
+    appears, and with EN = 1 at least once each when the normal cycles are as many as
+    the addresses: the full set; the reduced one covers what its cycles allow), EN high
+    with probability en_frac, a scan shift (SE = 1, random SI, the address still
+    changing) in the middle, and a reset while the clock runs in each clock phase: RN
+    falling while CLK is low (at reset_low_at_frac of its cycle; CLK rises at 0.5) and,
+    a half of the run later, while CLK is high (reset_high_at_frac), each time rising
+    again a cycle later with the other inputs (key RN_AT). Seed, EN fraction and the
+    reset times from the spec ([macro_bench])."""
+    import random
+    seed = str(spec("macro_bench.random_seed")) if seed is None else seed
+    en_frac = float(spec("macro_bench.random_en_frac")) if en_frac is None else en_frac
+    rnd = random.Random(f"{seed}-{ms.name}-{cycles}")
+    bits = [f"A{k}" for k in range(ms.bits)]
+    zero = {**{b: 0 for b in bits}, "EN": 0, "SE": 0, "SI": 0, "RN": 0}
+    scan0 = cycles // 2
+    n_scan = len(ms.flops()) + 3
+    scan = set(range(scan0, min(cycles, scan0 + n_scan)))
+    rst_low, rst_high = cycles // 4, (3 * cycles) // 4
+    special = scan | {rst_low, rst_high}
+    deck: list[int] = []
+    addrs: list[int] = []
+    for k in range(cycles):
+        prev = addrs[-1] if addrs else None
+        if k in special:               # scan and reset cycles: any other address
+            addrs.append(rnd.choice([a for a in range(ms.words) if a != prev]))
+            continue
+        if not deck:                   # normal cycles draw from shuffled decks of every address
+            deck = rnd.sample(range(ms.words), ms.words)
+        if deck[-1] == prev and len(deck) > 1:
+            deck[-1], deck[0] = deck[0], deck[-1]
+        elif deck[-1] == prev:
+            deck = rnd.sample([a for a in range(ms.words) if a != prev], ms.words - 1) + deck
+        addrs.append(deck.pop())
+    ens = [int(rnd.random() < en_frac) for _ in addrs]
+    normal = [k for k in range(cycles) if k not in special]
+    seen = {addrs[k] for k in normal if ens[k]}
+    for k in normal if len(normal) >= ms.words else ():   # an address never enabled: EN = 1 once
+        if addrs[k] not in seen:
+            ens[k] = 1
+            seen.add(addrs[k])
+    out = [dict(zero), dict(zero)]
+    for k, a in enumerate(addrs):
+        v = {**zero, **{f"A{j}": (a >> j) & 1 for j in range(ms.bits)}, "EN": ens[k], "RN": 1}
+        if k in scan:
+            v.update(SE=1, SI=rnd.randrange(2))
+        if k == rst_low:
+            v.update(RN=0, **{RN_AT: float(spec("macro_bench.reset_low_at_frac"))})
+        if k == rst_high:
+            v.update(RN=0, **{RN_AT: float(spec("macro_bench.reset_high_at_frac"))})
+        out.append(v)
+    return out
+
+
+def random_set_problems(ms: MacroSpec, vecs: list[dict], cover: bool = True, en_frac: float | None = None,
+                        en_slack: float | None = None) -> list[str]:
+    """What a random vector set (random_vectors) lacks of what the acceptance bench
+    promises: (cover: the full set) every address enabled at least once (SE = 0, RN = 1), the address
+    changing every cycle after the two reset cycles, EN high in en_frac +- en_slack of
+    the cycles, a scan shift of len(flops) + 3 cycles, and a reset while the clock runs
+    in each clock phase (RN falling while CLK is low and while it is high)."""
+    en_frac = float(spec("macro_bench.random_en_frac")) if en_frac is None else en_frac
+    en_slack = float(spec("macro_bench.random_en_tolerance")) if en_slack is None else en_slack
+    bits = [f"A{k}" for k in range(ms.bits)]
+    body = vecs[2:]
+    addr = [sum(v[b] << k for k, b in enumerate(bits)) for v in body]
+    bad = []
+    if any(v["RN"] for v in vecs[:2]):
+        bad.append("the set does not open with two reset cycles (RN = 0)")
+    enabled = {a for a, v in zip(addr, body) if v["EN"] and v["RN"] and not v["SE"]}
+    missing = sorted(set(range(ms.words)) - enabled)
+    if missing and cover:
+        bad.append(f"addresses never enabled in a normal cycle: {missing}")
+    same = [k + 2 for k in range(1, len(addr)) if addr[k] == addr[k - 1]]
+    if same:
+        bad.append(f"the address does not change at cycles {same}")
+    frac = sum(v["EN"] for v in body) / max(1, len(body))
+    if abs(frac - en_frac) > en_slack:
+        bad.append(f"EN high in {frac:.2f} of the cycles, not {en_frac} +- {en_slack}")
+    run = best = 0
+    for v in body:
+        run = run + 1 if v["SE"] else 0
+        best = max(best, run)
+    if best < len(ms.flops()) + 3:
+        bad.append(f"no scan shift of {len(ms.flops()) + 3} cycles (longest SE = 1 run: {best})")
+    phases = set()
+    for k in range(2, len(vecs)):
+        if vecs[k - 1]["RN"] and not vecs[k]["RN"]:
+            at = _at(vecs[k], "RN") % 1.0
+            phases.add("low" if at < 0.5 else "high")     # CLK rises at 0.5 of the cycle
+    for ph in ("low", "high"):
+        if ph not in phases:
+            bad.append(f"no reset while the clock runs with RN falling while CLK is {ph}")
+    return bad
+
+
+def _at(vec: dict, pin: str) -> float:
+    """When in its cycle a vector changes a pin (fraction of the period)."""
+    return float(vec.get(RN_AT, 0.25)) if pin == "RN" else 0.25
+
+
 @dataclass
 class MacroResult:
     macro: str
@@ -74,6 +189,7 @@ class MacroResult:
     delay_fall: float = float("nan")      # ns, CLK -> deselected WL falling (mean)
     energy_per_cycle: float = float("nan")  # pJ, over the address sweep
     glitch: float = float("nan")          # V, largest rise of a word line that stays low
+    glitch_at: str = ""                   # where: "WL[i] cycle k"
     leakage: float = float("nan")         # nW, clock stopped low
 
     @property
@@ -89,16 +205,18 @@ def _schedule(ms, vecs, P):
 
 
 def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Path,
-              period: float = PERIOD, idle: float = IDLE_FULL, tstep: float = TSTEP_FULL):
+              period: float = PERIOD, idle: float = IDLE_FULL, tstep: float = TSTEP_FULL,
+              probes: tuple[str, ...] = ()):
+    """probes: more of the netlist's ports to write into wave.txt (a diagnosis run)."""
     c = CORNERS[corner_name]
     v = c.vdd
     P = period
     pins_in = ["SI", "SE", "RN"] + ms.flops()
     ts = {p: ([0.0], [vecs[0][p] * v]) for p in pins_in}
     for k, vec in enumerate(vecs):
-        t = k * P + P / 4
         prev = vecs[k - 1] if k else vec
         for p in pins_in:
+            t = k * P + _at(vec, p) * P
             ts[p][0].extend([t, t + SLEW])
             ts[p][1].extend([prev[p] * v, vec[p] * v])
     n = len(vecs)
@@ -108,7 +226,9 @@ def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Pat
         r = k * P + P / 2
         ck_t += [r, r + CLK_SLEW, r + P / 2, r + P / 2 + CLK_SLEW]
         ck_v += [0, v, v, 0]
-    t_end = t_stop_clk + idle
+    # half a step past the idle span: a run whose end fell on the step grid stopped there
+    # with "timestep too small" (ss, the reduced random set)
+    t_end = t_stop_clk + idle + tstep / 2
     prt = subckt_ports(netlist.read_text(), ms.name)
     lines = [f"* {ms.name} acceptance bench, {c.label}", header(c), f".include {netlist.resolve()}",
              f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0", f"Vclk CLK 0 {pwl(ck_t, ck_v)}"]
@@ -118,8 +238,10 @@ def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Pat
     lines += [f"Cw{k} {node[f'WL[{k}]']} 0 {WL_LOAD}" for k in range(ms.words)]
     lines.append(f"Cso SO 0 {SO_LOAD}")
     sweep0, sweep1 = 2 * P, (2 + min(ms.words, len(vecs) - 2)) * P
-    outs = ["CLK", "SO"] + [node[f"WL[{k}]"] for k in range(ms.words)]
-    lines += [f".tran {tstep:.6g} {t_end:.6g}", ".control", "run",
+    outs = ["CLK", "SO"] + [node[f"WL[{k}]"] for k in range(ms.words)] + list(probes)
+    # the transient is run from the control section only (no .tran card, which ngspice in
+    # batch mode would run a second time after it)
+    lines += [".control", f"tran {tstep:.6g} {t_end:.6g}",
               f"meas tran esw integ i(Vvdd) from={sweep0 + P:.6g} to={sweep1 + P:.6g}",
               f"meas tran ileak avg i(Vvdd) from={t_end - idle / 3:.6g} to={t_end:.6g}",
               "echo R $&esw $&ileak",
@@ -150,7 +272,9 @@ def model_run(ms: MacroSpec, vecs, run_dir: Path, model: Path, period: float = P
         ev.append((r + CLK_SLEW / 2, "CLK = 1;"))
         ev.append((r + P / 2 + CLK_SLEW / 2, "CLK = 0;"))
     for k, vec in enumerate(vecs):
-        ev.append((k * P + P / 4 + SLEW / 2, " ".join(f"{p} = {vec[p]};" for p in pins_in)))
+        for at in sorted({_at(vec, p) for p in pins_in}):
+            ev.append((k * P + at * P + SLEW / 2,
+                       " ".join(f"{p} = {vec[p]};" for p in pins_in if _at(vec, p) == at)))
     for k, ph, t in samples(n, P):
         ev.append((t, f'$display("S {k} {ph} %b %b", SO, WL);'))
     ev.sort(key=lambda e: e[0])
@@ -194,15 +318,29 @@ def samples(n: int, P: float) -> list[tuple[int, str, float]]:
 
 def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = None,
         reduced: bool = False, run_dir: Path | None = None, skip: int = 3,
-        cycles: int | None = None) -> MacroResult:
-    """cycles: keep only the first so many vectors (a planted-fault run needs a few)."""
-    P = PERIOD
-    vecs = vectors(ms, reduced)[:cycles]
-    run_dir = run_dir or macro_dir(ms) / f"bench_{corner_name}{'_reduced' if reduced else ''}"
+        cycles: int | None = None, vector_set: str = "ordered", period: float | None = None,
+        tstep: float | None = None) -> MacroResult:
+    """cycles: keep only the first so many vectors (a planted-fault run needs a few).
+    vector_set: "ordered" (vectors()) or "random" (random_vectors(), the spec's full or
+    reduced cycle count)."""
+    P = PERIOD if period is None else period
+    if vector_set == "ordered":
+        vecs = vectors(ms, reduced)
+    elif vector_set == "random":
+        vecs = random_vectors(ms, int(spec(f"macro_bench.random_cycles_{'reduced' if reduced else 'full'}")))
+        bad = random_set_problems(ms, vecs, cover=not reduced)
+        if bad and cycles is None:
+            raise ValueError(f"{ms.name}: the random vector set misses: {'; '.join(bad)} "
+                             "(more cycles in spec macro_bench.random_cycles_*, or another seed)")
+    else:
+        raise ValueError(f"vector set {vector_set!r}: name 'ordered' or 'random'")
+    vecs = vecs[:cycles]
+    tag = "" if vector_set == "ordered" else f"_{vector_set}"
+    run_dir = run_dir or macro_dir(ms) / f"bench_{corner_name}{tag}{'_reduced' if reduced else ''}"
     netlist = netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"
     d, figs = spice_run(ms, netlist, corner_name, vecs, run_dir, P,
                         idle=IDLE_REDUCED if reduced else IDLE_FULL,
-                        tstep=TSTEP_REDUCED if reduced else TSTEP_FULL)
+                        tstep=tstep if tstep is not None else TSTEP_REDUCED if reduced else TSTEP_FULL)
     md = model_run(ms, vecs, run_dir, model, P)
     v = CORNERS[corner_name].vdd
     t = d["time"]
@@ -235,8 +373,8 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
                 rises.append(tt[np.argmax(y > half)] - tr)
             elif y[0] > half and y[-1] < half:
                 falls.append(tt[np.argmax(y < half)] - tr)
-            elif y[0] < half and y[-1] < half:
-                glitch = max(glitch, float(y.max()))
+            elif y[0] < half and y[-1] < half and float(y.max()) > glitch:
+                glitch, r.glitch_at = float(y.max()), f"WL[{i}] cycle {k}"
     if rises:
         r.delay_rise, r.delay_rise_max = float(np.mean(rises)) * 1e9, float(np.max(rises)) * 1e9
     if falls:

@@ -245,8 +245,11 @@ def or4_dio(c: Canvas) -> None:
 def verilog(spec, t: dict | None = None) -> str:
     """Behavioural model of a TSPC cell (one or more outputs, each a function of the
     inputs): an output takes its function at the rising CLK edge and holds it while
-    CLK is low. While CLK is high the dynamic node can only fall, so an output whose
-    function becomes 1 during evaluation goes high, and cannot come back.
+    CLK is low. The inputs must hold from the setup time before the rising edge until
+    CLK falls, as the Liberty states it (setup_rising, hold_rising, hold_falling): an
+    input that rises while CLK is high may discharge the dynamic node part-way, so the
+    model makes the output x (an input that falls after the rising edge's hold time
+    changes nothing: the dynamic node only falls while CLK is high).
 
     t: specify numbers (ns) from the typical Liberty: rise, fall (CLK->first output),
     <out>_rise/<out>_fall for further outputs, and per input <pin>_setup, <pin>_hold_r
@@ -260,11 +263,10 @@ def verilog(spec, t: dict | None = None) -> str:
     vexpr = lambda fn: fn.replace("!", "~")
     q = {o: "q" if len(outs) == 1 else f"q_{o}" for o in outs}
     body = [f"  reg {', '.join(q.values())};", "  reg notifier;"]
-    sens = " or ".join(ins)
     for o in outs:
         e = vexpr(funcs[o])
         body += [f"  always @(posedge CLK) {q[o]} <= {e};",
-                 f"  always @({sens}) if (CLK === 1'b1 && ({e}) === 1'b1) {q[o]} <= 1'b1;",
+                 f"  always @({' or '.join(f'posedge {p}' for p in ins)}) if (CLK !== 1'b0) {q[o]} <= 1'bx;",
                  f"  always @(notifier) {q[o]} <= 1'bx;",
                  f"  assign {o} = {q[o]};"]
     paths = []

@@ -1,0 +1,217 @@
+"""The acceptance bench's seeded random vector set (macro_bench.random_vectors) and its
+check (macro_bench.random_set_problems): the set the spec names has what the bench
+promises, and each promise has a planted set that breaks it alone and must fail."""
+import re
+
+import pytest
+
+from uvtspcslice.benches import macro_bench
+from uvtspcslice.macro import MacroSpec, ports
+from uvtspcslice.spec import spec
+
+MS = MacroSpec(5, "dio")
+
+
+def _full():
+    return macro_bench.random_vectors(MS, int(spec("macro_bench.random_cycles_full")))
+
+
+def _reduced():
+    return macro_bench.random_vectors(MS, int(spec("macro_bench.random_cycles_reduced")))
+
+
+def _addr(v):
+    return sum(v[f"A{k}"] << k for k in range(MS.bits))
+
+
+def test_random_sets_of_the_spec_are_complete():
+    assert macro_bench.random_set_problems(MS, _full()) == []
+    assert macro_bench.random_set_problems(MS, _reduced(), cover=False) == []
+
+
+def test_random_set_is_seeded():
+    n = int(spec("macro_bench.random_cycles_reduced"))
+    assert macro_bench.random_vectors(MS, n) == macro_bench.random_vectors(MS, n)
+    assert macro_bench.random_vectors(MS, n) != macro_bench.random_vectors(MS, n, seed="nokit-other-seed")
+
+
+def _first_normal(vecs):
+    return next(k for k in range(3, len(vecs)) if vecs[k]["RN"] and not vecs[k]["SE"] and vecs[k]["EN"]
+                and vecs[k - 1]["RN"])
+
+
+def _break(kind):
+    vecs = [dict(v) for v in _full()]
+    if kind == "address never enabled":
+        a = _addr(vecs[_first_normal(vecs)])
+        for v in vecs[2:]:
+            if _addr(v) == a:
+                v["EN"] = 0
+    elif kind == "address repeated":
+        k = _first_normal(vecs)
+        vecs.insert(k + 1, dict(vecs[k]))          # the same vector again: one cycle more
+    elif kind == "EN too often":
+        hi = spec("macro_bench.random_en_frac") + spec("macro_bench.random_en_tolerance")
+        body = vecs[2:]
+        for v in body:
+            if sum(x["EN"] for x in body) / len(body) > hi:
+                break
+            v["EN"] = 1
+    elif kind == "EN too rarely":
+        lo = spec("macro_bench.random_en_frac") - spec("macro_bench.random_en_tolerance")
+        body = vecs[2:]
+        enabled = set()
+        for v in body:
+            if sum(x["EN"] for x in body) / len(body) < lo:
+                break
+            normal = v["RN"] and not v["SE"]
+            if v["EN"] and (_addr(v) in enabled or not normal):   # keep one normal enabled cycle an address
+                v["EN"] = 0
+            elif v["EN"]:
+                enabled.add(_addr(v))
+    elif kind == "scan shift one short":
+        on = [k for k, v in enumerate(vecs) if v["SE"]]
+        vecs[on[-1]]["SE"] = 0
+    elif kind in ("no reset with CLK low", "no reset with CLK high"):
+        high = kind.endswith("high")
+        for k in range(2, len(vecs)):
+            if not vecs[k]["RN"] and macro_bench.RN_AT in vecs[k] and (vecs[k][macro_bench.RN_AT] > 0.5) == high:
+                vecs[k]["RN"] = 1
+                vecs[k].pop(macro_bench.RN_AT, None)
+    elif kind == "no opening reset":
+        vecs[0]["RN"] = 1
+    return vecs
+
+
+KINDS = ["address never enabled", "address repeated", "EN too often", "EN too rarely", "scan shift one short",
+         "no reset with CLK low", "no reset with CLK high", "no opening reset"]
+WORDS = {"address never enabled": "never enabled", "address repeated": "does not change",
+         "EN too often": "EN high in", "EN too rarely": "EN high in", "scan shift one short": "no scan shift",
+         "no reset with CLK low": "CLK is low", "no reset with CLK high": "CLK is high",
+         "no opening reset": "two reset cycles"}
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_random_set_check_catches_each_lack_alone(kind):
+    bad = macro_bench.random_set_problems(MS, _break(kind))
+    assert len(bad) == 1 and WORDS[kind] in bad[0], bad
+
+
+def test_random_set_en_fraction_just_inside_and_past():
+    """EN fraction en_frac +- random_en_tolerance: a set just inside passes, just past
+    fails, each side."""
+    vecs = _full()
+    frac = sum(v["EN"] for v in vecs[2:]) / len(vecs[2:])
+    tol = spec("macro_bench.random_en_tolerance")
+    for delta, ok in ((tol * 0.99, True), (-tol * 0.99, True), (tol * 1.01, False), (-tol * 1.01, False)):
+        en = frac - delta            # the set measured against en_frac = frac - delta
+        bad = [b for b in macro_bench.random_set_problems(MS, vecs, en_frac=en) if "EN high" in b]
+        assert (bad == []) == ok, (delta, bad)
+
+
+def test_reduced_set_need_not_cover_every_address():
+    bad = macro_bench.random_set_problems(MS, _reduced(), cover=True)
+    assert any("never enabled" in b for b in bad)
+
+
+def _deck(monkeypatch, tmp_path, vecs):
+    class Deck(Exception):
+        pass
+    seen = []
+
+    def fake(text, *a, **k):
+        seen.append(text)
+        raise Deck
+
+    monkeypatch.setattr(macro_bench, "run_deck", fake)
+    net = tmp_path / "m.spice"
+    net.write_text(f".subckt {MS.name} " + " ".join(ports(MS)) + "\n.ends\n")
+    with pytest.raises(Deck):
+        macro_bench.spice_run(MS, net, "tt", vecs, tmp_path / "run")
+    return seen[0]
+
+
+def _pwl(deck, src):
+    m = re.search(rf"^{src} \S+ 0 PWL\(([^)]*)\)", deck, re.M)
+    xs = [float(x) for x in m.group(1).split()]
+    return list(zip(xs[0::2], xs[1::2]))
+
+
+def test_reset_edges_fall_in_both_clock_phases(monkeypatch, tmp_path):
+    """In the deck, RN falls once while CLK is low and once while CLK is high (besides
+    the opening reset), and the model's test bench changes RN at the same times."""
+    vecs = _full()
+    deck = _deck(monkeypatch, tmp_path, vecs)
+    P = spec("clocks.macro_period_ns") * 1e-9
+    rn = _pwl(deck, "VRN")
+    falls = [t0 for (t0, v0), (t1, v1) in zip(rn, rn[1:]) if v0 > v1]
+    assert len(falls) == 2, falls
+    phase = sorted("high" if (t % P) / P > 0.5 else "low" for t in falls)
+    assert phase == ["high", "low"], [(t % P) / P for t in falls]
+    clk = _pwl(deck, "Vclk")
+    for t in falls:                    # CLK's level at the fall agrees with the phase
+        lvl = next(v for (t0, v), (t1, _) in zip(clk, clk[1:]) if t0 <= t < t1)
+        assert (lvl > 0) == ((t % P) / P > 0.5), (t, lvl)
+
+
+# -- the highest clock per corner (macro_report.highest_clock) ------------------------------
+
+def _sweep(corner, glitch_mv, ok):
+    from uvtspcslice import macro_report
+    grid = sorted(macro_report.fmax_grid())                           # slowest first
+    return {f"{f:.6g}": {"ok": o, "glitch": g * 1e-3} for f, g, o in zip(grid, glitch_mv, ok)}
+
+
+def test_highest_clock_takes_the_last_clock_before_the_first_failure():
+    """Each criterion alone, just inside and just past the glitch limit, and a pass above
+    a failure (which does not count)."""
+    from uvtspcslice import macro_report
+    grid = [float(f) for f in spec("macro_bench.fmax_grid_mhz")]
+    n = len(grid)
+    lim = macro_bench.glitch_limit("ss") * 1e3
+    ok = [True] * n
+    h = macro_report.highest_clock(_sweep("ss", [lim] * n, ok), "ss")
+    assert h == {"samples": grid[-1], "glitch": grid[-1], "both": grid[-1]}
+    g = [lim] * n
+    g[2] = lim * (1 + 1e-6)                                  # just past at the third clock
+    h = macro_report.highest_clock(_sweep("ss", g, ok), "ss")
+    assert h == {"samples": grid[-1], "glitch": grid[1], "both": grid[1]}
+    bad = list(ok)
+    bad[3] = False                                           # a mismatch at the fourth clock
+    h = macro_report.highest_clock(_sweep("ss", [lim] * n, bad), "ss")
+    assert h == {"samples": grid[2], "glitch": grid[-1], "both": grid[2]}
+    h = macro_report.highest_clock(_sweep("ss", g, [False] + ok[1:]), "ss")
+    assert h == {"samples": 0.0, "glitch": grid[1], "both": 0.0}
+
+
+# -- the RN-assertion window's verdict (macro_char.rn_window_verdict) ------------------------
+
+def _rn_case(side, wl0_mv_after, other_mv, v):
+    """Word line 0 high until the edge's cycle, then at wl0 (mV) from the edge on (setup
+    side: cleared; hold side: kept), another word line at other (mV) in the cycle."""
+    import numpy as np
+    P = spec("clocks.macro_period_ns")
+    edge = 3.5 * P
+    t = np.linspace(0, edge + P + 0.2, 4001)
+    wl0 = np.where(t < edge + 0.3, v, wl0_mv_after * 1e-3)
+    w1 = np.where((t > edge + 0.2) & (t < edge + 0.4), other_mv * 1e-3, 0.0)
+    return t, {0: wl0, 1: w1}, edge
+
+
+def test_rn_window_verdict_just_inside_and_past_each_limit():
+    from uvtspcslice.macro_char import rn_window_verdict
+    from uvtspcslice.sim import CORNERS
+    v = CORNERS["tt"].vdd
+    lim = spec("tolerances.wl_glitch_frac") * v * 1e3           # mV
+    hi = spec("tolerances.logic_high_frac") * v * 1e3
+    ms = MacroSpec(5, "conv")
+    for side, wl0_ok, wl0_bad in (("setup", lim * 0.999, lim * 1.001), ("hold", hi * 1.001, hi * 0.999)):
+        t, wl, e = _rn_case(side, wl0_ok, 0.0, v)
+        assert rn_window_verdict(ms, t, wl, side, e, v), side
+        t, wl, e = _rn_case(side, wl0_bad, 0.0, v)
+        assert not rn_window_verdict(ms, t, wl, side, e, v), side
+        # another word line just inside / just past the glitch limit, word line 0 as it should be
+        t, wl, e = _rn_case(side, wl0_ok, lim * 0.999, v)
+        assert rn_window_verdict(ms, t, wl, side, e, v), side
+        t, wl, e = _rn_case(side, wl0_ok, lim * 1.001, v)
+        assert not rn_window_verdict(ms, t, wl, side, e, v), side

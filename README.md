@@ -140,10 +140,13 @@ recovery/removal and clear/preset arcs of RN/SN, CLK->Q tables (docs/dff.md).
 The predecoder tile is one `ff` group per output. TSPC cells are modelled as flip-flops whose next state is the cell's function, clocked on
 the rising edge of CLK (`ff` group, `next_state : "(A|B)"`): CLK->X `rising_edge` arcs,
 `setup_rising` for each input, `hold_rising` (an input may fall only after the dynamic
-node has discharged) and `hold_falling` (an input may not rise before CLK falls). Like
-every dynamic gate they need their inputs stable, or rising monotonically, while CLK is
-high; OpenSTA checks `hold_falling` against the previous falling edge, so keep data that
-feeds a TSPC cell launched from the opposite clock phase (see `docs/or2.md`).
+node has discharged) and `hold_falling` (an input may not rise before CLK falls). So an
+input must hold from its setup time before the rising edge until CLK falls; the Verilog
+models say the same (an input rising while CLK is high makes the output x). OpenSTA
+checks `hold_falling` against the previous falling edge, so keep data that feeds a TSPC
+cell launched from the opposite clock phase (see `docs/or2.md`). The decoder macro's
+inputs follow its own Liberty (register setup/hold, and a window around the rising edge
+in which RN may not fall): `docs/macro.md`, "Inputs and reset".
 
 Pointing the tools at the views (with the kit's own views):
 
@@ -177,9 +180,9 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make xor` | Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell, 4 orientations | an empty XOR |
 | `make sta` | OpenSTA (`-no_init`) reads each Liberty and times a one-cell design per cell, its SDC generated from the spec (`[sdc.cell_sta]`, 500 MHz) | more warnings or errors than `tolerances.sta_warnings_max` (0), or no path through a cell |
 | `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; one cell per corner (a seeded draw among the single-output cells) is characterized again from scratch and equals its committed Liberty block byte for byte; LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell and corner re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C and at ff; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), a 0.10 um cut in each rail of every tap and fill and a rail bridge in each, in both rows (tap/fill LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
-| `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on a reduced vector set at tt, ss and ff (the full set, ~5x longer, runs in `make bench`); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
+| `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on reduced ordered and seeded random vector sets at tt, ss and ff, every unselected word line within `tolerances.wl_glitch_frac` x VDD (the full sets, several times longer, run in `make bench`); the random set has what it promises (every address, an address change every cycle, EN random, a scan shift, a reset in each clock phase: each lack planted alone fails); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; the model's specify numbers and the datasheets' equal the Liberty's (each input its own setup and hold, CLK->SO, RN->SO, the RN window), the SDCs that drive the macro change its inputs inside the window every corner's Liberty allows, and the bench's resets fall outside the RN window; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
 | `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
-| `make bench` | the full acceptance bench of both macros at tt and ss, the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch |
+| `make bench` | the full acceptance bench of both macros on both vector sets at tt, ss and ff, the highest clock per corner (the reduced random set at each clock of `macro_bench.fmax_grid_mhz`), the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch, or a glitch over the limit without its row in reports/unmet.md |
 | `make qcrit`, `make diode-sizing`, `make noise` | not built yet: use case 2 (critical charge, issue 17), use case 3 (diode sizing, issue 16), use case 4 (noise gain and bounce, issue 18); each fails naming what is missing, and each is a row of reports/unmet.md | always, until built |
 | `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (about an hour on 8 cores; far too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs |
 | `make test` (spec) | every flow under `flow/` as ORFS runs it (config.mk evaluated by ORFS's own Makefile with the benches' command line): DESIGN_NAME, SDC_FILE, the ports of its Verilog, every corner's LIB_FILES / `<X>_LIB_FILES` / `ADDITIONAL_<X>_LIBS`, RCX_RULES, HOLD/SETUP_SLACK_MARGIN; its SDC evaluated in Tcl (period, waveform, clock port, current_design, which ports carry an input/output delay, a transition, a load, and their values, derates, uncertainty; any other constraint is an error); every timing-constraint command in the Tcl hooks it sources (any .tcl under the flow, and those config.mk names); every SDC under `flow/` at any depth is the spec's; the block's routed `6_final.sdc` where `benches/block.py` times with it; the SDC the code writes, the Liberty headers, operating conditions and limits, each corner's extraction, the corner lists and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the package or the tests (tests/test_spec_typed.py: a time or load with its unit, a named constant or default argument equal to a spec value, a fraction of the supply, a temperature or supply in a deck; what a scan cannot see, a bench's edge, is read back from the deck it writes); the measurement thresholds (50 %, 20-80 %) and the ramp normalisation come from the spec's [thresholds] and the Liberty headers state them; planted copies of one file each fail beside a twin just inside that passes (tests/test_spec.py, tests/test_spec_typed.py) | any value differs |

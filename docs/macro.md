@@ -2,8 +2,9 @@
 
 `uts_dec5to32_conv` and `uts_dec5to32_dio`: a tiled line decoder at 1.2 V built only from
 this library's cells, with a scan-able input register. The tiler (`src/uvtspcslice/macro.py`)
-is parametric in the number of address bits: `MacroSpec(6, "conv")` is the 6-to-64 decoder
-(built, DRC-clean and LVS-matched by the same code), not a rewrite.
+is parametric in the number of address bits (`MacroSpec(bits, variant)`), but only the
+5-to-32 macros are built and checked: `MacroSpec(6, "conv")` does not route yet (the
+tiler finds no Metal4 track on the EN tile's A1 bus for the EN bit's line).
 
 ## Pins
 
@@ -21,7 +22,7 @@ is parametric in the number of address bits: `MacroSpec(6, "conv")` is the 6-to-
 ## Circuit and clocking
 
 ```
- CLK -> 4 x uts_clkbuf_x4 in parallel -> CLKR -> uts_wldrv_x4 (inverter) -> CLKB
+ CLK -> 4 x uts_clkbuf_x4 in parallel -> CLKR -> 3 x uts_wldrv_x4 (inverters) in parallel -> CLKB
  A, EN, SI, SE, RN -> 6 x uts_sdffr (CLKR)          register: takes {EN, A} at the rising edge
                    -> 3 x uts_predec2to4 (CLKB)     evaluate while CLK is low, hold while high
                    -> 32 x uts_or4 (CLKR) + tielo   evaluate while CLK is high, hold while low
@@ -68,21 +69,31 @@ Rows of 3.78 um, alternately N and FS, every row ending in `uts_tap` cells at bo
 * Kit DRC (`--no_density`) zero and kit LVS match on the whole macro, against the
   schematic composed from the hand-written leaf schematics (`macro.schematic_text`).
 * Acceptance bench (`benches/macro_bench.py`): the Magic-extracted macro in ngspice against
-  the Icarus model (`macro_model.py`) on the same vectors at 500 MHz: reset, every address,
-  EN toggling, a scan shift through the register; every word line and SO sampled before
-  every clock edge. CI runs a reduced vector set at tt, ss and ff for both variants; `make
-  bench` runs the full set and writes reports/macro.md (the full set in CI is a row of
-  reports/unmet.md).
+  the Icarus model (`macro_model.py`) on the same vectors at 500 MHz, two sets of them: the
+  ordered set (reset, every address, EN toggling, a scan shift through the register) and
+  the seeded random set (an address change every cycle, every address enabled, EN random,
+  a scan shift mid-run, a reset while the clock runs in each clock phase); every word line
+  and SO sampled before every clock edge, every unselected word line checked against the
+  glitch limit over every cycle. CI runs reduced sets of both at tt, ss and ff for both
+  variants; `make bench` runs the full sets at tt, ss and ff and the highest-clock sweep,
+  and writes reports/macro.md (the full sets in CI are a row of reports/unmet.md).
 * Views in lib/: `uvtspcslice_macros.lef` (CLASS BLOCK), `uvtspcslice_macros__<corner>.lib`
-  (timing model from ngspice runs of the extracted macro: CLK->WL and CLK->SO tables; input
-  constraints from the register flop's tables shifted by the measured clock insertion
-  delay; idle leakage measured by the characterization itself, CLK stopped low for 60 ns
+  (timing model from ngspice runs of the extracted macro: CLK->WL and CLK->SO tables, the
+  RN->SO clear arc and the RN-assertion window; input constraints from the register
+  flop's tables shifted by the measured clock insertion delay; idle leakage measured by the characterization itself, CLK stopped low for 60 ns
   after word 0 was selected, the acceptance bench measuring it independently;
   max_transition 0.4 ns on the inputs and max_capacitance 0.05 pF on the outputs, the
   tables' largest index, spec `[macro_limits]`), `uvtspcslice_macros.v` (the Icarus model,
   with specify).
 
-## Word-line glitch of the diode-stacked macro
+## Word-line glitch
+
+An unselected word line must stay within `tolerances.wl_glitch_frac` of VDD (10 %: 120 mV at
+tt, 108 mV at ss, 132 mV at ff) in every cycle: a word line that rises further starts to
+open the access transistors of the row it selects. The acceptance bench checks every
+unselected word line over every cycle, on both vector sets, at every corner.
+
+### The row gates' own dip
 
 At every rising edge each row gate's n-latch (MN4 on CLK, MN5 on DN) pulls its output X
 down until the dynamic node DN has discharged, and an unselected row's word driver passes
@@ -91,13 +102,82 @@ high input, NN charges to about VDD minus a threshold during precharge (0.70-0.8
 tt), and at the edge NN and DN must be emptied through the TS1/TS2 stack while the
 row clock CLKR rises slowly (50 % about 170 ps after the macro's CLK at tt; the clock
 also couples 0.77 fF into DN and lifts it to 1.26 V). With 0.8 um latch devices X fell
-to 0.23-0.27 V at tt and unselected word lines rose to 0.61 V (1.07 V at ss).
+to 0.23-0.27 V at tt and unselected word lines rose to 0.61 V (1.07 V at ss). The OR
+cells' latch NMOS are therefore 0.4 um wide (docs/or2.md): full acceptance bench after
+extraction, before / after: unselected-WL glitch 609 / 19 mV at tt, 1070 / 269 mV at ss;
+CLK->WL rise 323 / 388 ps at tt, 498 / 607 ps at ss; energy per cycle 2.88 / 2.24 pJ at
+tt (the glitches themselves cost about 0.6 pJ a cycle).
 
-The OR cells' latch NMOS are therefore 0.4 um wide (docs/or2.md). Full acceptance bench
-after extraction, before / after: unselected-WL glitch 609 / 19 mV at tt, 1070 / 269 mV
-at ss; CLK->WL rise 323 / 388 ps at tt, 498 / 607 ps at ss; energy per cycle 2.88 / 2.24
-pJ at tt (the glitches themselves cost about 0.6 pJ a cycle). The remaining ss glitch is
-a different race: at ss the predecoder outputs (evaluated while CLK is low, clocked by
-CLKB, and each driving 8 or 16 row inputs) still cross VDD/2 up to 190 ps after the
-macro's rising CLK edge, so a row that turns unselected sees its input late. Speeding the
-predecoder's output stage (it keeps 0.8 um latch NMOS) is the next step if that matters.
+### Clocking the predecoders
+
+The remaining glitch at ss was a race between the predecoders and the rows, and the
+seeded random vector set (an address change every cycle, EN random) made it much larger
+than the ordered set had: 202 mV on the conventional and 747 mV (0.69 VDD, above VDD/2)
+on the diode-stacked macro at ss, where the ordered set gave 114 and 269 mV. Measured on
+the extracted conventional macro at ss (times from CLK's 50 % points): CLKR falls 277 ps
+after CLK falls, and CLKB, made from it by one uts_wldrv_x4 driving the three tiles
+(twelve OR2 stages, about 60 fF), rose 190 ps later, at +467 ps, and fell 250 ps after
+CLKR had risen. So the predecoders began evaluating late and were still evaluating while
+the rows were; a predecoder line driving 8 or 16 row inputs (28-42 fF of wire besides
+the gates) crossed VDD/2 up to 1162 ps after CLK fell, 162 ps after the next rising edge,
+and the row that this line deselects evaluated on a half-risen input: its DN fell
+slowly, its latch pulled X down, and its word line rose. When CLKB fell first the line
+was left at its partial level (0.77 V in the diode-stacked macro).
+
+Measured on the same vectors after extraction (the cycles around the worst glitch, ss):
+
+| change | conv glitch (mV) | dio glitch (mV) | latest predecoder line at VDD/2, after CLK falls (ps) | cost |
+|---|---|---|---|---|
+| none (one CLKB inverter) | 202 | 747 | 1162 (conv), 1247 (dio) | - |
+| two uts_wldrv_x4 on CLKB | 56 | | 1097 | none |
+| three | 40 | 35 | 1062 (conv), 1137 (dio) | diode-stacked macro one register row taller (+4.3 % area) |
+| four | 30 | | 1027 | both macros one row taller |
+| predecoder output devices 1.6x (PMOS) / 1.2x (NMOS), netlist only | 15 | 14 | 872 | a new predecoder layout and its re-characterization |
+
+Chosen: three uts_wldrv_x4 in parallel on CLKB (`macro.N_CLKINV`). CLKB now rises about
+120 ps after CLKR falls and falls about 150 ps after CLKR rises, the predecoder lines
+settle 200 ps (conventional) and about 100 ps (diode-stacked) before the rows evaluate at
+ss, and no leaf cell changed. Full acceptance bench after extraction, 500 MHz, highest
+unselected word line, before / after (mV; ordered set, then random set; the random set
+before the change is the earlier 96-cycle draw, at tt and ss only):
+
+| macro | tt | ss | ff |
+|---|---|---|---|
+| uts_dec5to32_conv | 17 / 17; 17 / 17 | 114 / 33; 202 / 33 | - / 23; - / 23 |
+| uts_dec5to32_dio | 19 / 18; 24 / 19 | 269 / 15; 747 / 42 | - / 28; - / 28 |
+
+What it cost (tt): CLK->WL rise 352 -> 362 ps (conventional) and 388 -> 402 ps
+(diode-stacked), energy per cycle +2.8 % (2.212 -> 2.273 and 2.238 -> 2.300 pJ: the two
+inverters and the larger CLKR load), and the diode-stacked macro's area 2504 -> 2613 um2
+(one register row more; the conventional one keeps 2420 um2). The highest clock per corner
+by both criteria (every sample right; every unselected word line within the limit) is in
+reports/macro.md. A stronger predecoder output stage is the next step if the margin at ss
+has to grow: the netlist experiment above shows what it buys.
+
+## Inputs and reset
+
+* Data inputs (A0..A4, EN, SI, SE) are taken at the rising edge by the register: each
+  pin has its own setup and hold in the Liberty (the register flop's, shifted by the clock
+  insertion delay) and the Verilog model's specify block states the same numbers
+  (tests/test_macro.py). An input may change anywhere outside [edge - setup, edge + hold].
+  The acceptance bench changes them 0.75 of the period after a rising edge; the block
+  flow's SDC (`sdc.block.input_delay_frac`, 0.4) and the macro's own STA check
+  (`sdc.macro_sta.input_delay_frac`, 0.25) let them change within the same window at every
+  corner (tests/test_macro.py checks each SDC of the spec against every corner's Liberty).
+* RN (active low) clears the register at once: SO falls after the Liberty's RN->SO
+  `clear` arc. The word lines follow through the predecoders, which evaluate while CLK is
+  low: if RN falls while CLK is low, at least `RN setup` (Liberty: a `setup_rising`
+  `fall_constraint` on RN) before a rising edge, every word line is low after that edge;
+  if it falls at least `RN hold` (`hold_rising` `fall_constraint`) after a rising edge,
+  the selected word line stays up for that cycle and every line is low after the next
+  edge. RN may not fall inside that window around a rising edge, where the word lines
+  would clear part-way (the characterization bisects both bounds on the extracted macro
+  at every corner; the datasheets give them). The Icarus model makes the same choice: its
+  predecoder lines are a latch open while CLK is low, and its specify block checks the
+  window (`$setuphold(posedge CLK, negedge RN, ...)`).
+* RN rising (release) must meet recovery and removal to the rising edge, as the register
+  flop's.
+* The acceptance bench's random set resets while the clock runs twice, RN falling while
+  CLK is low (`macro_bench.reset_low_at_frac`) and while it is high
+  (`macro_bench.reset_high_at_frac`), both outside the window at every corner
+  (tests/test_macro.py).

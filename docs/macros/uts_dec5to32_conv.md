@@ -6,23 +6,36 @@ Size 27.84 x 86.94 um (2420 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/
 
 ![uts_dec5to32_conv](../img/uts_dec5to32_conv.png)
 
-## Timing (from the extracted macro, CLK slew 0.15 ns, 25 fF per word line)
+## Timing (from the extracted macro, CLK slew 0.15 ns, 25 fF per word line, 10 fF on SO: the Liberty's tables at those points, and the numbers of the Verilog model's specify block)
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->WL rise (ps) | 402 | 599 | 282 |
-| CLK->WL fall (ps) | 408 | 613 | 282 |
+| CLK->WL rise (ps) | 411 | 611 | 287 |
+| CLK->WL fall (ps) | 414 | 619 | 286 |
 | WL rise transition (ps) | 70 | 108 | 47 |
-| CLK->SO rise (ps) | 593 | 908 | 403 |
-| clock insertion delay to the register (ps) | 209 | 288 | 157 |
-| setup A / EN (ps) | -18 | -20 | -19 |
-| hold A / EN (ps) | 171 | 226 | 130 |
-| RN recovery (ps) | -141 | -182 | -114 |
-| CLK pin capacitance (fF) | 21.3 | 20.6 | 22.1 |
+| CLK->SO, later edge (ps) | 538 | 821 | 368 |
+| RN->SO clear (ps) | 258 | 383 | 183 |
+| clock insertion delay to the register (ps) | 213 | 296 | 160 |
+| setup A / EN (ps) | -22 | -27 | -22 |
+| hold A / EN (ps) | 176 | 233 | 133 |
+| setup / hold SE (ps) | 44 / 194 | 78 / 262 | 24 / 144 |
+| setup / hold SI (ps) | 6 / 190 | 12 / 254 | -1 / 140 |
+| RN recovery / removal (ps) | -146 / 201 | -189 / 279 | -117 / 144 |
+| RN may not fall from ... before to ... after a rising edge (ps) | 328 / 16 | 703 / 16 | 172 / 16 |
+| CLK pin capacitance (fF) | 21.4 | 20.7 | 22.2 |
 
-## Acceptance bench (extracted macro vs Icarus model, 500 MHz)
+## Acceptance bench (extracted macro vs Icarus model, 500 MHz; reports/macro.md)
 
-| corner | samples matching | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch (mV) | idle leakage (nW) |
+| corner | samples matching, ordered / random set | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch, ordered / random set (mV) | idle leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 3366/3366 | 352 / 353 | 2.212 | 17 | 93.6 |
-| ss | 3366/3366 | 543 / 548 | 1.732 | 114 | 138.0 |
+| tt | 3366/3366 / 4158/4158 | 362 / 363 | 2.273 | 17 / 17 | 90.7 |
+| ss | 3366/3366 / 4158/4158 | 555 / 558 | 1.784 | 33 / 33 | 136.7 |
+| ff | 3366/3366 / 4158/4158 | 242 / 243 | 2.849 | 23 / 23 | 95.5 |
+
+## Highest clock (reduced random set; reports/macro.md)
+
+| corner | every sample matching (MHz) | unselected WL within the glitch limit (MHz) | both (MHz) |
+|---|---|---|---|
+| tt | 800 | 800 | 800 |
+| ss | 500 | 500 | 500 |
+| ff | 1000 | 1200 | 1000 |

@@ -2,27 +2,40 @@
 
 5-to-32 line decoder macro, diode-stacked TSPC cells, with a scan-able input register (docs/macro.md).
 
-Size 28.80 x 86.94 um (2504 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/uvtspcslice_macros.lef`, `lib/uvtspcslice_macros__*.lib`, `lib/uvtspcslice_macros.v`.
+Size 28.80 x 90.72 um (2613 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/uvtspcslice_macros.lef`, `lib/uvtspcslice_macros__*.lib`, `lib/uvtspcslice_macros.v`.
 
 ![uts_dec5to32_dio](../img/uts_dec5to32_dio.png)
 
-## Timing (from the extracted macro, CLK slew 0.15 ns, 25 fF per word line)
+## Timing (from the extracted macro, CLK slew 0.15 ns, 25 fF per word line, 10 fF on SO: the Liberty's tables at those points, and the numbers of the Verilog model's specify block)
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->WL rise (ps) | 440 | 665 | 306 |
-| CLK->WL fall (ps) | 475 | 714 | 328 |
-| WL rise transition (ps) | 84 | 132 | 57 |
-| CLK->SO rise (ps) | 550 | 841 | 376 |
-| clock insertion delay to the register (ps) | 192 | 266 | 144 |
-| setup A / EN (ps) | -1 | -1 | -6 |
-| hold A / EN (ps) | 190 | 246 | 146 |
-| RN recovery (ps) | -121 | -148 | -105 |
-| CLK pin capacitance (fF) | 18.7 | 18.0 | 19.5 |
+| CLK->WL rise (ps) | 454 | 685 | 315 |
+| CLK->WL fall (ps) | 488 | 736 | 336 |
+| WL rise transition (ps) | 85 | 132 | 57 |
+| CLK->SO, later edge (ps) | 503 | 768 | 347 |
+| RN->SO clear (ps) | 262 | 390 | 187 |
+| clock insertion delay to the register (ps) | 198 | 275 | 148 |
+| setup A / EN (ps) | -7 | -10 | -10 |
+| hold A / EN (ps) | 196 | 255 | 150 |
+| setup / hold SE (ps) | 56 / 210 | 96 / 280 | 32 / 160 |
+| setup / hold SI (ps) | 18 / 206 | 29 / 272 | 8 / 156 |
+| RN recovery / removal (ps) | -127 / 220 | -158 / 301 | -108 / 164 |
+| RN may not fall from ... before to ... after a rising edge (ps) | 453 / 16 | 828 / 16 | 250 / 16 |
+| CLK pin capacitance (fF) | 18.3 | 17.6 | 19.1 |
 
-## Acceptance bench (extracted macro vs Icarus model, 500 MHz)
+## Acceptance bench (extracted macro vs Icarus model, 500 MHz; reports/macro.md)
 
-| corner | samples matching | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch (mV) | idle leakage (nW) |
+| corner | samples matching, ordered / random set | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch, ordered / random set (mV) | idle leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 3366/3366 | 388 / 392 | 2.238 | 19 | 143.3 |
-| ss | 3366/3366 | 607 / 613 | 1.748 | 269 | 177.7 |
+| tt | 3366/3366 / 4158/4158 | 402 / 403 | 2.300 | 18 / 19 | 141.7 |
+| ss | 3366/3366 / 4158/4158 | 627 / 633 | 1.797 | 15 / 42 | 176.5 |
+| ff | 3366/3366 / 4158/4158 | 272 / 273 | 2.882 | 28 / 28 | 145.7 |
+
+## Highest clock (reduced random set; reports/macro.md)
+
+| corner | every sample matching (MHz) | unselected WL within the glitch limit (MHz) | both (MHz) |
+|---|---|---|---|
+| tt | 800 | 800 | 800 |
+| ss | 500 | 500 | 500 |
+| ff | 1000 | 1200 | 1000 |

@@ -215,3 +215,37 @@ def test_rn_window_verdict_just_inside_and_past_each_limit():
         assert rn_window_verdict(ms, t, wl, side, e, v), side
         t, wl, e = _rn_case(side, wl0_ok, lim * 1.001, v)
         assert not rn_window_verdict(ms, t, wl, side, e, v), side
+
+
+def test_rn_window_bisects_by_count_at_the_spec_step(monkeypatch, tmp_path):
+    """measure_rn_window runs its round 0 (both bounds pass) and then exactly
+    macro_characterization.rn_window_rounds rounds, each deck stepping at
+    rn_window_tstep_ns; with every trial passing, each bound halves down to
+    (P/2) / 2^rounds. A trial RN edge lies before (setup) and after (hold) the edge."""
+    import numpy as np
+    from uvtspcslice import macro_char
+    from uvtspcslice.sim import CORNERS
+    c = CORNERS["tt"]
+    P = macro_char.P
+    rounds = int(spec("macro_characterization.rn_window_rounds"))
+    decks = []
+
+    def fake(deck, run_dir, name, **k):
+        decks.append(deck)
+        edge = P / 2 + 3 * P
+        t = np.linspace(0, edge + P + 0.2, 2001)
+        for side in ("setup", "hold"):
+            wl0 = np.where(t < edge + 0.3, c.vdd, 0.0 if side == "setup" else c.vdd)
+            cols = [wl0] + [np.zeros_like(t)] * (MS.words - 1)
+            np.savetxt(run_dir / f"rnw_{side}.txt", np.column_stack([x for y in cols for x in (t * 1e-9, y)]))
+        return run_dir
+
+    monkeypatch.setattr(macro_char, "run_deck", fake)
+    net = tmp_path / "n.spice"
+    net.write_text(f".subckt {MS.name} " + " ".join(ports(MS)) + "\n.ends\n")
+    got = macro_char.measure_rn_window(MS, net, c, tmp_path)
+    assert len(decks) == rounds + 1
+    step = spec("macro_characterization.rn_window_tstep_ns")
+    assert all(f"tran {step:.6g}n " in d for d in decks)
+    want = P / 2 / 2 ** rounds
+    assert got == {"RN:assert_setup": pytest.approx(want), "RN:assert_hold": pytest.approx(want)}

@@ -51,9 +51,15 @@ report: $(SETUP)
 macro: $(SETUP) gds
 	$(PY) -m uvtspcslice macro
 
-# the reviewer's benches: full acceptance bench of the macros (tt, ss) -> reports/macro.md
+# the reviewer's benches: full acceptance bench of the macros (tt, ss, ff) -> reports/macro.md,
+# and the critical charge of every storage node -> reports/qcrit.md
 bench: $(SETUP) gds
 	$(PY) -m uvtspcslice macro-bench
+	$(PY) -m uvtspcslice qcrit
+
+# use case 2: critical charge of every storage node -> reports/qcrit.md
+qcrit: $(SETUP) gds
+	$(PY) -m uvtspcslice qcrit
 
 # our row cells and the macro in an ORFS block: DRC, LVS, STA -> reports/block.md
 block: $(SETUP) gds
@@ -65,9 +71,6 @@ benchmark: $(SETUP)
 
 # parts of the library not built yet: each target fails, naming what is missing and its
 # issue; reports/unmet.md holds a row naming each (tests/test_unmet.py)
-qcrit:
-	@echo "not built yet: critical charge of every storage node (flops, decoder dynamic nodes, sg13g2_dfrbp_1), with the TS1 gate-cut planted fault (use case 2, issue 17)" >&2; exit 1
-
 diode-sizing:
 	@echo "not built yet: TLP/TLN diode sizing sweep of the diode-stacked OR2 after extraction, and the diode-stacked macro's leakage breakdown (use case 3, issue 16)" >&2; exit 1
 

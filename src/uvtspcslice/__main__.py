@@ -11,6 +11,8 @@
   macro     the decoder macros: GDS + composed schematic (build/macro/), characterization,
             lib/uvtspcslice_macros.{lef,v} and lib/uvtspcslice_macros__<corner>.lib
   macro-bench   full acceptance benches of the macros at tt and ss, reports/macro.md
+  qcrit     critical charge of every storage node (flops, OR4s, the decoder macros'
+            dynamic nodes, sg13g2_dfrbp_1), reports/qcrit.md; exit 1 below the floor
   block     our row cells and the macro in a block through ORFS (skipped when current),
             kit DRC/LVS and OpenSTA (tt, ss, ff) on the result, reports/block.md
   check     all checks
@@ -105,6 +107,15 @@ def main(argv: list[str] | None = None) -> int:
             return 0 if not glitches and all(b["ok"] and r["drc"] == 0 and r["lvs"] == "match"
                                              for r in res.values() for k in ("bench", "random")
                                              for b in r[k].values()) else 1
+        if cmd == "qcrit":
+            from .benches import qcrit_report
+            print("== critical charge of every storage node (use case 2)", flush=True)
+            res = qcrit_report.run_all()
+            print(qcrit_report.write_report(res))
+            probs = qcrit_report.report_problems(qcrit_report.tables(res))
+            for p_ in probs:
+                print(f"FAIL {p_}")
+            return 1 if probs else 0
         if cmd == "block":
             from .benches import block
             return block.main(names)

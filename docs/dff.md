@@ -68,3 +68,11 @@ A TSPC flop stores its state on dynamic nodes: with the clock stopped it keeps Q
 long as those nodes hold. Each datasheet states, at the slow corner and 110 C, how long Q
 holds with the clock stopped low and high, and the lowest 50 %-duty clock frequency that
 follows.
+
+## Upset margin
+
+The storage nodes N1, N2 and QB (and the enable flop's Q loop) are dynamic: a particle
+strike of 2.8-4.0 fC at tt flips the state for the rest of the cycle, against 11.5 fC for
+the kit's static sg13g2_dfrbp_1, measured the same way; the weakest state is N1 at 0 while
+CLK is high, after D falls past the edge. Every node, value and phase, at tt, ss, 110 C and
+with a slower collection tail: `docs/qcrit.md`, `reports/qcrit.md`.

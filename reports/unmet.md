@@ -20,8 +20,6 @@ glitch over the limit they find that has no row. None is over it now.
 | figure | target | measured now | bench | why not met / not in CI |
 |---|---|---|---|---|
 | highest clock of the decoder macros at tt | 1000 MHz at tt with every sample matching the model and every unselected word line within the glitch limit, both macros (the goal issue 13 names) | 800 MHz by both criteria, both macros (reports/macro.md, the reduced random set at each clock of `macro_bench.fmax_grid_mhz`); at 1000 MHz 20 (conv) and 38 (dio) of 2574 samples wrong and unselected word lines at 414 / 530 mV | `make bench` (`src/uvtspcslice/benches/macro_bench.py`) | at 1 GHz the predecoders get the CLK-low half period (500 ps) less CLKB's delay after CLK falls to evaluate and drive their lines; a faster predecoder output stage or an earlier CLKB (docs/macro.md, "Clocking the predecoders") is the next step |
-| critical charge of every storage node (use case 2) | reports/qcrit.md: Qcrit of each storage node of the ten flip-flops, the decoder's dynamic nodes and sg13g2_dfrbp_1 at tt and ss (dynamic nodes also at 110 C), each above a floor in the spec (issue 17) | not built: no bench, no report | `make qcrit` | not built yet (issue 17) |
-| TS1 gate cut caught by the critical-charge check (use case 2, planted fault) | a cut of the TS1 gate connection in the diode-stacked OR4 changes its dynamic node's Qcrit table and fails the check, and fails LVS (issue 17) | not built: the bench it plants into does not exist | `make qcrit` | not built yet (issue 17) |
 | TLP/TLN diode sizing sweep after extraction (use case 3) | reports/diode_sizing.md: the diode-stacked OR2 at 1, 1.5, 2 and 2.5x diode width (each DRC clean, LVS matched, extracted) beside the conventional OR2: energy, delay, idle leakage at 25 and 110 C, both input states, both idle clock levels; the 1x layout reported as 2x caught (issue 16) | not built: no sweep, no report | `make diode-sizing` | not built yet (issue 16) |
 | idle leakage of the diode-stacked macro, explained (use case 3) | where its extra idle leakage flows, measured per instance; below the conventional macro's if a change allows it (issue 16) | 141.7 nW vs 90.7 nW for the conventional macro at tt, 25 C (1.56x; reports/macro.md), while the diode-stacked OR2 leaks 0.76x the conventional one; no breakdown measured | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `make diode-sizing` | the breakdown bench is not built yet (issue 16) |
 | unity noise gain, both variants (use case 4) | UNG of the extracted OR2, OR4 (both variants) and the domino AND2 pair at tt and ss, in reports/noise.md; the bench code tested on a hand-sized inverter against its own DC transfer curve (issue 18) | not built: no bench, no report | `make noise` | not built yet (issue 18) |
@@ -31,3 +29,4 @@ glitch over the limit they find that has no row. None is over it now.
 | cell datasheets and the kit comparison regenerated in CI | docs/cells/*.md written again, with the side-by-side benches against the kit cells run again, and byte-equal at every CI run | not in CI: no test runs the side-by-side benches or writes the datasheets; the last regeneration from an empty build/ wrote every page byte-equal but the domino AND2's A->X rows, which its changed bench moved by 0.4-0.5 ps | `make views` (`src/uvtspcslice/benches/kit_compare.py`, `src/uvtspcslice/benches/kit_compare_ff.py`) | the side-by-side benches simulate every logic cell and flip-flop beside its kit counterpart at each corner: 21 jobs, about 25 min on 6 cores at the last regeneration; not fitted into CI's 60 min on 2 cores yet |
 | kit-cell decoder flow in CI | flow/kit_decoder through ORFS, extracted and measured on the macro bench, its row of reports/macro.md current at every CI run | CI compares the flow's SDC and config with the spec only; the ORFS run and its bench run in `make bench` | `make bench` (`src/uvtspcslice/benches/kit_decoder.py`), `tests/test_spec.py::test_flow_matches_spec[kit_decoder]` | an ORFS run plus the full acceptance bench on 151 kit cells: over CI's time budget on 2 cores |
 | full macro acceptance vector sets, the highest-clock sweep, reports/macro.md and the macro datasheets in CI | the ordered set (3366 samples a macro) and the seeded random set (64 cycles) at tt, ss and ff, and the reduced random set at each clock of `macro_bench.fmax_grid_mhz`, at every CI run; reports/macro.md and docs/macros/ written from them | CI runs the reduced sets of both (at tt, ss and ff) and writes neither | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | 48 runs of the extracted macros, the full ones 15-40 min each on one core: over CI's time budget on 2 cores |
+| critical-charge table regenerated in CI | reports/qcrit.md measured again from scratch and within tolerance (spec qcrit.tolerance_frac / tolerance_fc) at every CI run | CI checks, each by a two-run bracket, the committed rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, the diode-stacked macro's row-OR4 DN and the diode-stacked OR4's DN, and runs the TS1 gate-cut fault; the whole table (`make qcrit`) is run by hand | `make qcrit`, `tests/test_qcrit.py::test_a_flop_holds_its_committed_qcrit` | 115 (cell or macro case, column) jobs: 47 min on 6 cores at the last regeneration, the 64 macro jobs (a 2.5-cycle transient of the extracted 5-to-32 macro per bisection round) most of it; several hours on CI's 2 cores |

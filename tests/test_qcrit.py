@@ -379,3 +379,21 @@ def test_the_columns_name_corners_of_the_spec():
     dyn = [c for c in cols if c.dynamic_only]
     assert len(dyn) == 1 and dyn[0].temp == float(spec("qcrit.dynamic_temp_c"))
     assert [c.tf for c in cols if c.tf != Q.TF] == [Q.TF_SENSITIVITY]
+
+
+def test_a_regenerated_table_is_compared_with_the_committed_one(table):
+    """`make qcrit` fails on a figure that moved past its tolerance, naming cell and
+    column; one cell moved, the rest equal."""
+    import copy
+    assert R.changes(table, table) == []
+    cell, col = "uts_dff_dio_x1", FIRST
+    key = next(k for k, v in table[cell].items() if v.get(col) is not None)
+    q = table[cell][key][col]
+    for moved, bad in ((q + 0.99 * Q.tolerance(q), False), (q + 1.01 * Q.tolerance(q), True),
+                       (q - 1.01 * Q.tolerance(q), True), (None, True)):
+        new = copy.deepcopy(table)
+        new[cell][key][col] = moved
+        found = R.changes(new, table)
+        assert bool(found) is bad and all(f.startswith(f"{cell}, {col}:") for f in found), found
+    fewer = {k: v for k, v in table.items() if k != cell}
+    assert R.changes(fewer, table) == [f"{cell}: in the committed table, not measured"]

@@ -12,7 +12,8 @@
             lib/uvtspcslice_macros.{lef,v} and lib/uvtspcslice_macros__<corner>.lib
   macro-bench   full acceptance benches of the macros at tt and ss, reports/macro.md
   qcrit     critical charge of every storage node (flops, OR4s, the decoder macros'
-            dynamic nodes, sg13g2_dfrbp_1), reports/qcrit.md; exit 1 below the floor
+            dynamic nodes, sg13g2_dfrbp_1), reports/qcrit.md; exit 1 on a node below the
+            floor or a figure off the committed table by more than its tolerance
   block     our row cells and the macro in a block through ORFS (skipped when current),
             kit DRC/LVS and OpenSTA (tt, ss, ff) on the result, reports/block.md
   check     all checks
@@ -111,11 +112,16 @@ def main(argv: list[str] | None = None) -> int:
             from .benches import qcrit_report
             print("== critical charge of every storage node (use case 2)", flush=True)
             res = qcrit_report.run_all()
+            before = qcrit_report.committed() if qcrit_report.REPORT.exists() else {}
             print(qcrit_report.write_report(res))
-            probs = qcrit_report.report_problems(qcrit_report.tables(res))
+            new = qcrit_report.tables(res)
+            probs = qcrit_report.report_problems(new)
+            moved = qcrit_report.changes(new, before)
             for p_ in probs:
                 print(f"FAIL {p_}")
-            return 1 if probs else 0
+            for p_ in moved:
+                print(f"CHANGED (review and commit reports/qcrit.md) {p_}")
+            return 1 if probs or moved else 0
         if cmd == "block":
             from .benches import block
             return block.main(names)

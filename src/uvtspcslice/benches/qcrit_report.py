@@ -387,6 +387,19 @@ def committed(text: str | None = None) -> dict[str, dict[tuple, dict[str, float 
     return out
 
 
+def changes(new: dict, old: dict) -> list[str]:
+    """Every cell's table (`tables`) against the committed one (`committed`), column by
+    column (qcrit.table_problems: the same rows, each within its tolerance), each
+    problem named by its cell and column; a cell or column on one side only too."""
+    out = [f"{n}: not in the committed table" for n in new if n not in old]
+    out += [f"{n}: in the committed table, not measured" for n in old if n not in new]
+    for n in (n for n in new if n in old):
+        cols = {c for v in new[n].values() for c in v} | {c for v in old[n].values() for c in v}
+        for c in sorted(cols):
+            out += [f"{n}, {c}: {p}" for p in Q.table_problems(column_table(new[n], c), column_table(old[n], c))]
+    return out
+
+
 def column_table(table: dict, col: str) -> dict[tuple, float | None]:
     """One column of a cell's table: {(node, value, phase): fC or None}."""
     return {k: v[col] for k, v in table.items() if col in v}

@@ -186,7 +186,7 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on reduced ordered and seeded random vector sets at tt, ss and ff, every unselected word line within `tolerances.wl_glitch_frac` x VDD (the full sets, several times longer, run in `make bench`); the random set has what it promises (every address, an address change every cycle, EN random, a scan shift, a reset in each clock phase: each lack planted alone fails); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; the model's specify numbers and the datasheets' equal the Liberty's (each input its own setup and hold, CLK->SO, RN->SO, the RN window), the SDCs that drive the macro change its inputs inside the window every corner's Liberty allows, and the bench's resets fall outside the RN window; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
 | `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
 | `make bench` | the full acceptance bench of both macros on both vector sets at tt, ss and ff, the highest clock per corner (the reduced random set at each clock of `macro_bench.fmax_grid_mhz`), the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch, or a glitch over the limit without its row in reports/unmet.md |
-| `make qcrit` (also run by `make bench`) | use case 2: the critical charge of every storage node (storage.py lists them by the schematics' names; a test derives the nets that can store from each schematic and fails on one the list leaves out) of the ten flip-flops, the two OR4s, the decoder macros' row OR4 and predecoder line (inside the extracted macro, with its loads and clock tree) and the kit's sg13g2_dfrbp_1: a double-exponential pulse at the node's extracted net (named by matching the schematic to the Magic netlist, verify/netmatch.py) in every clock phase it stores in and every input setting, bisected (8 rounds, 0.1 fC) at tt, ss, tt 110 C (dynamic nodes) and tt with the slower tail; upset = an output differs from the Verilog model in Icarus at the next sample; the extracted node capacitance and the diffusion spacing to the nearest other storage node read from the layout (verify/spacing.py); reports/qcrit.md and docs/qcrit.md | a node below `qcrit.floor_fc`, a reference run without a strike that differs from the model, a strike source whose delivered charge is off its closed form |
+| `make qcrit` (also run by `make bench`) | use case 2: the critical charge of every storage node (storage.py lists them by the schematics' names; a test derives the nets that can store from each schematic and fails on one the list leaves out) of the ten flip-flops, the two OR4s, the decoder macros' row OR4 and predecoder line (inside the extracted macro, with its loads and clock tree) and the kit's sg13g2_dfrbp_1: a double-exponential pulse at the node's extracted net (named by matching the schematic to the Magic netlist, verify/netmatch.py) in every clock phase it stores in and every input setting, bisected (8 rounds, 0.1 fC) at tt, ss, tt 110 C (dynamic nodes) and tt with the slower tail; upset = an output differs from the Verilog model in Icarus at the next sample; the extracted node capacitance and the diffusion spacing to the nearest other storage node read from the layout (verify/spacing.py); reports/qcrit.md and docs/qcrit.md | a node below `qcrit.floor_fc`, a figure off the committed table by more than its tolerance (named; review and commit the new table), a reference run without a strike that differs from the model, a strike source whose delivered charge is off its closed form |
 | `make test` (critical charge) | the storage list against the schematics; the bench's code on a hand-sized inverter latch against an independent estimate (C V_M + I tf, within 1x-2x; a bench off by 2x fails); the committed rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, of the decoder macro's row-OR4 dynamic node and of the diode-stacked OR4's DN, each by a bracket (the committed Qcrit less its tolerance must not upset, plus it must); planted fault: TS1's gate cut in a layout copy of uts_or4_dio_x1 (kit LVS mismatch; its DN table changes and fails the check); each verdict just inside and just past each limit | a committed Qcrit off by more than `qcrit.tolerance_frac` / `tolerance_fc`, a storing net not listed |
 | `make diode-sizing`, `make noise` | not built yet: use case 3 (diode sizing, issue 16), use case 4 (noise gain and bounce, issue 18); each fails naming what is missing, and each is a row of reports/unmet.md | always, until built |
 | `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (about an hour on 8 cores; far too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs |

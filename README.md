@@ -25,10 +25,13 @@ sets HOME to an empty folder, prints `reports/unmet.md`, installs the Debian pac
 the project uses itself (make, git, Tcl/Tk 8.6 for Python's tkinter, which evaluates the
 SDC files) with apt-get, and runs `make test`.
 
-Time of `.ci/run` from a fresh clone with an empty HOME (1012 tests; it prints the 30
-slowest): 2838 s (47.3 min; pytest 2768 s) on 2 cores (`taskset -c 0,1` of this 8-core
-VM, the other six idle). Per-stage times: `make benchmark`
-(`scripts/bench_test_time.py`, reports/bench*.md).
+Time of `.ci/run` from a fresh clone with an empty HOME (it prints the 30 slowest tests):
+2838 s (47.3 min; pytest 2768 s) on 2 cores (`taskset -c 0,1` of this 8-core VM, the other
+six idle) when the suite had 1012 tests; since then the reduced macro benches gained the
+random vector set at three corners and the critical-charge checks came in (1184 tests:
+pytest 1993 s on all 8 cores, the slowest fixture the twelve reduced macro benches, 519 s).
+The 2-core time of the present suite is not measured yet: a row of reports/unmet.md.
+Per-stage times: `make benchmark` (`scripts/bench_test_time.py`, reports/bench*.md).
 
 A fresh clone's `make` (characterizes every cell and macro at every corner, runs the
 side-by-side benches, draws the pictures) took 98 min on 6 cores and left `lib/` and

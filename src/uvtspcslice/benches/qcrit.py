@@ -29,7 +29,7 @@ from typing import Callable
 import numpy as np
 
 from .. import LIB, NETLISTS, pdk
-from ..library import CellSpec
+from ..library import CellSpec, get
 from ..netlist import subckt_ports
 from ..sim import CORNERS, Corner, SimError, header, logic_bit, pwl, read_wrdata, run_deck
 from ..spec import ns, pf, spec
@@ -89,6 +89,16 @@ def delivered(q_fc: float, span: float, tr: float = TR, tf: float = TF) -> float
     """fC the pulse has delivered `span` seconds after its start (the integral in
     closed form), for the bench's check of the source's own integral."""
     return q_fc / (tf - tr) * (tf * (1 - np.exp(-span / tf)) - tr * (1 - np.exp(-span / tr)))
+
+
+def delivered_charges(log: Path) -> dict[int, float]:
+    """{strike k: fC} from the `echo Q <k> <C>` lines a deck's control section prints."""
+    out = {}
+    for line in log.read_text().splitlines():
+        if line.startswith("Q "):
+            _, k, val = line.split()
+            out[int(k)] = float(val) * 1e15
+    return out
 
 
 def charge_ok(got: float | None, want: float, frac: float = CHARGE_FRAC) -> bool:
@@ -330,11 +340,7 @@ class Bench:
         rd = self.run_dir / tag
         run_deck(deck, rd, "qcrit")
         w = read_wrdata(rd / "out.txt", vecs)
-        charge = {}
-        for line in (rd / "qcrit.log").read_text().splitlines():
-            if line.startswith("Q "):
-                _, k, val = line.split()
-                charge[int(k)] = float(val) * 1e15
+        charge = delivered_charges(rd / "qcrit.log")
         res = []
         for k, (ci, node, q, remove) in enumerate(duts):
             tm = Timing(self.period, self.configs[ci].phase)
@@ -552,12 +558,7 @@ MACRO_WORD = int(spec("qcrit.macro_word"))
 
 def storage_outputs(cell: str) -> set[str]:
     """The storage nodes of a cell that are its output ports (X, YN<k>, Q)."""
-    return {n.name for n in storage_nodes(cell)} & set(get_cell(cell).outputs)
-
-
-def get_cell(name: str) -> CellSpec:
-    from ..library import get
-    return get(name)
+    return {n.name for n in storage_nodes(cell)} & set(get(cell).outputs)
 
 
 def _instances(text: str, top: str) -> dict[str, tuple[str, list[str]]]:
@@ -705,13 +706,26 @@ class MacroBench:
         if probe:
             res["node"] = float(np.interp(tm.t_strike, w["time"], w[f"xdut.{case.net}"]))
         if q > 0:
-            got = next((float(l.split()[2]) * 1e15 for l in (run_dir / "qcrit.log").read_text().splitlines()
-                        if l.startswith("Q 0 ")), None)
+            got = delivered_charges(run_dir / "qcrit.log").get(0)
             want = delivered(q, tm.t_sample - tm.t_strike, TR, tf)
             if not charge_ok(got, want):
                 raise SimError(f"{self.ms.name}: the strike source delivered {got} fC, not {want:.4g} fC "
                                f"(see {run_dir / 'qcrit.log'})")
         return res
+
+    def reference(self, case: MacroCase, tf: float, corner: Corner, run_dir: Path
+                  ) -> tuple[dict[str, str], dict[str, str], float]:
+        """(the model's outputs, the run's outputs without a strike, the struck node's
+        voltage at the strike time) of a case."""
+        want = self.model(case, run_dir / "model")
+        ref = self.simulate(case, 0.0, True, tf, corner, run_dir / "ref", probe=True)
+        return want, {o: logic_bit(x, corner.vdd) for o, x in ref["out"].items()}, ref["node"]
+
+    def upsets(self, case: MacroCase, q: float, remove: bool, tf: float, corner: Corner, run_dir: Path,
+               want: dict[str, str]) -> bool:
+        """A strike of q fC: does an output then differ from the model's `want`?"""
+        r = self.simulate(case, q, remove, tf, corner, run_dir)
+        return {o: logic_bit(x, corner.vdd) for o, x in r["out"].items()} != want
 
     def model(self, case: MacroCase, run_dir: Path, model: Path | None = None) -> dict[str, str]:
         """{output port (WL_k, SO): bit} of the macro's Verilog model at the case's sample."""
@@ -731,24 +745,21 @@ def run_macro_case(ms, netlist: Path, case: MacroCase, corner_name: str, run_dir
     corner = CORNERS[corner_name] if temp is None else CORNERS[corner_name].at(temp)
     mb = mb or MacroBench(ms, netlist)
     v = corner.vdd
-    want = mb.model(case, run_dir / "model")
-    ref = mb.simulate(case, 0.0, True, tf, corner, run_dir / "ref", probe=True)
-    got = {o: logic_bit(x, v) for o, x in ref["out"].items()}
+    want, got, node_v = mb.reference(case, tf, corner, run_dir)
     if got != want:
         bad = sorted(o for o in want if got[o] != want[o])
         raise SimError(f"{ms.name} {corner.label}: without a strike, address {case.address} (CLK={case.phase}) "
                        f"gives {', '.join(f'{o}={got[o]}' for o in bad)}, the model "
                        f"{', '.join(f'{o}={want[o]}' for o in bad)} (see {run_dir / 'ref'})")
-    level = logic_bit(ref["node"], v)
+    level = logic_bit(node_v, v)
     if level not in "01":
-        return Row(case.node, -1, case.phase, None, f"address {case.address}: node at {ref['node']:.2f} V", "dynamic")
+        return Row(case.node, -1, case.phase, None, f"address {case.address}: node at {node_v:.2f} V", "dynamic")
     value = int(level)
     n = [0]
 
     def run_round(charges: dict) -> dict:
         n[0] += 1
-        r = mb.simulate(case, charges["c"], value == 1, tf, corner, run_dir / f"round{n[0]}")
-        return {"c": {o: logic_bit(x, v) for o, x in r["out"].items()} != want}
+        return {"c": mb.upsets(case, charges["c"], value == 1, tf, corner, run_dir / f"round{n[0]}", want)}
 
     q = bisect(run_round, ["c"])["c"]
     return Row(case.node, value, case.phase, q, f"address {case.address}", "dynamic")
@@ -760,15 +771,11 @@ def macro_bracket(ms, netlist: Path, case: MacroCase, corner_name: str, q: float
     problem, or None when it holds."""
     corner = CORNERS[corner_name]
     mb = mb or MacroBench(ms, netlist)
-    v = corner.vdd
-    want = mb.model(case, run_dir / "model")
-    ref = mb.simulate(case, 0.0, True, TF, corner, run_dir / "ref", probe=True)
-    level = logic_bit(ref["node"], v)
-    got = {o: logic_bit(x, v) for o, x in ref["out"].items()}
+    want, got, node_v = mb.reference(case, TF, corner, run_dir)
+    level = logic_bit(node_v, corner.vdd)
     key = (case.inst, case.node, case.phase, case.address)
     if got != want or level not in "01":
-        return f"{key}: without a strike the outputs differ from the model or the node is at {ref['node']:.2f} V"
+        return f"{key}: without a strike the outputs differ from the model or the node is at {node_v:.2f} V"
     lo, hi = bracket_charges(q)
-    upset = lambda c, tag: {o: logic_bit(x, v) for o, x in
-                            mb.simulate(case, c, level == "1", TF, corner, run_dir / tag)["out"].items()} != want
+    upset = lambda c, tag: mb.upsets(case, c, level == "1", TF, corner, run_dir / tag, want)
     return bracket_problem(key, q, upset(lo, "low") if lo is not None else False, upset(hi, "high"))

@@ -308,10 +308,6 @@ def write_report(res: dict, path: Path = REPORT) -> Path:
         a, b = least(f"uts_{f}_conv_x1"), least(f"uts_{f}_dio_x1")
         if a is not None and b is not None:
             L.append(f"| {f} | {a:.1f} | {b:.1f} | {b / a:.2f} |")
-    for v in MACRO_VARIANTS:
-        n = macro_spec(v).name
-        if n in tab:
-            pass
     a, b = least(macro_spec("conv").name), least(macro_spec("dio").name)
     if a is not None and b is not None:
         L.append(f"| decoder macro | {a:.1f} | {b:.1f} | {b / a:.2f} |")

@@ -5,7 +5,10 @@
             Verilog with specify, datasheets (docs/cells/)
   lef | liberty | verilog | datasheets   one view (liberty re-characterizes)
   views-check   characterize every cell from scratch and compare with the committed
-            Liberty files (what `make test` does for one sampled cell per corner)
+            Liberty files byte for byte (what `make test` does for one sampled cell per
+            corner), with the reference before issue 24's characterizer entry by entry
+            (tests/cases/liberty_f9721f8/, verify/libcompare.py), and scan it for
+            corrupt delay and transition tables
   png       build/png/<cell>.png pictures, docs/ pictures
   drc | lvs | sim | dc | xor   one check; exit 1 if any row fails
   macro     the decoder macros: GDS + composed schematic (build/macro/), characterization,
@@ -82,11 +85,27 @@ def main(argv: list[str] | None = None) -> int:
             for c in CORNERS:
                 chars, leak = charlib.load(c, specs)
                 hashes = {s.name: charlib.stored_hash(s.name, c) for s in specs}
-                d = text_diff(liberty.lib_path(c).read_text(),
-                                 liberty.text(c, specs, chars, leak, hashes))
+                fresh = liberty.text(c, specs, chars, leak, hashes)
+                d = text_diff(liberty.lib_path(c).read_text(), fresh)
                 print(f"{'ok  ' if not d else 'FAIL'} {liberty.lib_path(c).name}: "
                       + ("equals the regenerated one" if not d else "; ".join(d[:3])))
                 bad += bool(d)
+                # every entry within its tolerance of the reference before issue 24's
+                # characterizer, but the listed changes (verify/libcompare.py)
+                from .verify import libcompare
+                extra, wrong = libcompare.against_reference(c, fresh)
+                for e in extra[:10]:
+                    print(f"FAIL {c}: past its tolerance of the reference and not listed: {e}")
+                for w in wrong[:10]:
+                    print(f"FAIL {c}: listed in {libcompare.reference_dir().name}/changes.toml, not changed so: {w}")
+                print(f"{'ok  ' if not extra and not wrong else 'FAIL'} {c}: "
+                      f"{len(libcompare.entries(fresh)[0])} entries against the reference, "
+                      f"{len(extra)} unlisted differences, {len(wrong)} listed changes not made")
+                bad += bool(extra or wrong)
+                corrupt = libcompare.corrupt_tables(fresh)
+                for e in corrupt[:10]:
+                    print(f"FAIL {c}: {e}")
+                bad += bool(corrupt)
             return 1 if bad else 0
         if cmd == "macro":
             from . import macro_views

@@ -25,9 +25,9 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterize import (CLOAD, CSLEWS, DELAY_FRAC, DSLEW, DSTEP, GLITCH, HELD, LOADS, ROUNDS,
-                           SLEW_HI, SLEW_LO, SLEWS, Bench, Char, clock_wave, data_wave, pushout_limit,
-                           ramp)
+from .characterize import (CLOAD, CSLEWS, DELAY_FRAC, DSLEW, DSTEP, LOADS, SLEW_HI, SLEW_LO, SLEWS,
+                           Bench, Char, Search, captured, clock_wave, data_wave, ramp, settle_meas,
+                           stretched)
 from .library import CellSpec
 from .logic import evaluate, sensitize
 from .sim import CORNERS, Corner
@@ -104,17 +104,21 @@ def _static(spec: CellSpec, vals: dict[str, int], v: float) -> dict[str, list]:
     return {p: [(0, vals[p] * v), (1, vals[p] * v)] for p in vals}
 
 
-def _delay_bench(spec: CellSpec, netlist: Path, corner: Corner) -> Bench:
-    b = Bench(spec, netlist, corner)
+def _delay_bench(spec: CellSpec, netlist: Path, corner: Corner, stretch: dict | None = None) -> Bench:
+    """CLK -> Q over slew x load; stretch: {point tag: k}, those points with their clock
+    period 2^k times as long (characterize.stretched)."""
+    b = Bench(spec, netlist, corner, timing=True)
+    stretch = stretch or {}
     v = corner.vdd
     p, neg, assign = delay_pin(spec)
     base = {**inactive(spec), **assign}
     for i, s in enumerate(SLEWS):
-        T = 3.0 + 4 * ramp(s)
-        edges = [T / 2 + k * T for k in range(6)]
-        seq = [0, 1, 0, 0, 1, 1]                  # Q after each edge
-        ch = [(e - T / 4, val) for e, val in zip(edges, seq)]
         for j, cl in enumerate(LOADS):
+            tag = f"d{i}_{j}"
+            T = (3.0 + 4 * ramp(s)) * 2 ** stretch.get(tag, 0)
+            edges = [T / 2 + k * T for k in range(6)]
+            seq = [0, 1, 0, 0, 1, 1]                  # Q after each edge
+            ch = [(e - T / 4, val) for e, val in zip(edges, seq)]
             src = {spec.clock: clock_wave(edges, s, v, T), **_static(spec, base, v)}
             src[p] = data_wave(ch, DSLEW, v, 0)
             t1, t2 = edges[1], edges[2]
@@ -126,21 +130,24 @@ def _delay_bench(spec: CellSpec, netlist: Path, corner: Corner) -> Bench:
                  f"meas tran f8 when v(Q)={SLEW_HI * v} fall=1 td={t2 - T/4:.6g}n",
                  f"meas tran f2 when v(Q)={SLEW_LO * v} fall=1 td={t2 - T/4:.6g}n"]
             names = ["xr", "xf", "r2", "r8", "f2", "f8"]
-            for k, tag in ((1, "er"), (2, "ef"), (3, "e0"), (5, "e1")):
+            for k, tg in ((1, "er"), (2, "ef"), (3, "e0"), (5, "e1")):
                 a, z = w(k)
-                m.append(f"meas tran {tag} integ i(Vvdd) from={a:.6g}n to={z:.6g}n")
-                names.append(tag)
+                m.append(f"meas tran {tg} integ i(Vvdd) from={a:.6g}n to={z:.6g}n")
+                names.append(tg)
             for st, k in (("0", 3), ("1", 5)):     # CLK edges with Q steady
                 e = edges[k]
                 m.append(f"meas tran c{st}r integ i(Vvdd) from={e - T/8:.6g}n to={e + 3*T/8:.6g}n")
                 m.append(f"meas tran c{st}f integ i(Vvdd) from={e + 3*T/8:.6g}n to={e + 7*T/8:.6g}n")
                 names += [f"c{st}r", f"c{st}f"]
-            b.add(f"d{i}_{j}", src, {"Q": cl}, edges[5] + T, m, names, step=DSTEP)
+            sm, sn = settle_meas("Q", edges, ramp(s), v)
+            b.add(tag, src, {"Q": cl}, edges[5] + T, m + sm, names + sn, step=DSTEP)
     return b
 
 
 def measure_delays(spec, netlist, corner, run_dir, ch: Char) -> None:
-    res = _delay_bench(spec, netlist, corner).run(run_dir, "delay")
+    tags = [c[0] for c in _delay_bench(spec, netlist, corner).cases]
+    res, stretch = stretched(lambda st: _delay_bench(spec, netlist, corner, st), tags, run_dir, "delay",
+                             (f"{spec.name} {corner.name}", corner.vdd))
     v = corner.vdd
     E = lambda q: -q * v * 1e12
     tabs = {k: [[0.0] * len(LOADS) for _ in SLEWS] for k in
@@ -148,14 +155,14 @@ def measure_delays(spec, netlist, corner, run_dir, ch: Char) -> None:
     pw = {k: [[0.0] * len(LOADS) for _ in SLEWS] for k in ("rise", "fall")}
     clk = {k: [0.0] * len(SLEWS) for k in ("0_rise", "0_fall", "1_rise", "1_fall")}
     for i, s in enumerate(SLEWS):
-        T = 3.0 + 4 * ramp(s)
-        edges = [T / 2 + k * T for k in range(6)]
         for j, cl in enumerate(LOADS):
             r = res.get(f"d{i}_{j}")
             if r is None or min(r[:6]) < -1e29:
                 raise RuntimeError(f"{spec.name} {corner.name}: CLK->Q point slew {s} load {cl} did "
                                    f"not switch (see {run_dir}/delay.log)")
-            xr, xf, r2, r8, f2, f8, er, ef, e0, e1, c0r, c0f, c1r, c1f = r
+            xr, xf, r2, r8, f2, f8, er, ef, e0, e1, c0r, c0f, c1r, c1f = r[:14]
+            T = (3.0 + 4 * ramp(s)) * 2 ** stretch.get(f"d{i}_{j}", 0)
+            edges = [T / 2 + k * T for k in range(6)]
             tabs["cell_rise"][i][j] = xr * 1e9 - edges[1]
             tabs["cell_fall"][i][j] = xf * 1e9 - edges[2]
             tabs["rise_transition"][i][j] = (r8 - r2) * 1e9
@@ -168,6 +175,7 @@ def measure_delays(spec, netlist, corner, run_dir, ch: Char) -> None:
     ch.delay.update(tabs)
     ch.power.update(pw)
     ch.clk_power.update(clk)
+    ch.stretch.update(stretch)
 
 
 # constraint kinds: setup_rise/fall (the new Q value is captured), hold_rise/fall (a change
@@ -205,11 +213,11 @@ def _case(spec, corner, item, ds, cs, off, b: Bench, tag: str):
         if kind == "setup":
             m.append(f"meas tran tx when v(Q)={DELAY_FRAC * v} {'rise' if target else 'fall'}=1 td={t1 - T/4:.6g}n")
             m.append(f"meas tran xe find v(Q) at={t2 - T/8:.6g}n")
-            names = ["tx", "xe"]
+            names, last = ["tx", "xe"], t2 - T / 8
         else:
             fn = "max" if old == 0 else "min"
             m.append(f"meas tran xm {fn} v(Q) from={t1 - T/16:.6g}n to={t2 - T/16:.6g}n")
-            names = ["xm"]
+            names, last = ["xm"], t2 - T / 16
         for q in base:
             src[q] = [(0, base[q] * v), (1, base[q] * v)]
     else:
@@ -227,31 +235,32 @@ def _case(spec, corner, item, ds, cs, off, b: Bench, tag: str):
         if kind == "recovery":                   # released early: the edge loads !forced
             m.append(f"meas tran tx when v(Q)={DELAY_FRAC * v} {'rise' if forced == 0 else 'fall'}=1 td={t1 - T/4:.6g}n")
             m.append(f"meas tran xe find v(Q) at={t2 - T/8:.6g}n")
-            names = ["tx", "xe"]
+            names, last = ["tx", "xe"], t2 - T / 8
         else:                                    # released late: Q stays forced to t2
             fn = "max" if forced == 0 else "min"
             m.append(f"meas tran xm {fn} v(Q) from={t1 - T/16:.6g}n to={t2 - T/16:.6g}n")
-            names = ["xm"]
-    b.add(tag, src, {"Q": CLOAD}, t2 + T / 8 + 0.05, m, names)
+            names, last = ["xm"], t2 - T / 16
+    # the transient ends 50 ps after the last instant a measurement reads
+    b.add(tag, src, {"Q": CLOAD}, last + 0.05, m, names)
     return edges
 
 
-def _item_ok(spec, item, r, edges, ref, v) -> bool:
+def _item_ok(spec, item, r, edges, ref, v) -> tuple[bool, list]:
+    """Verdict of a probe and its margins (characterize.Search)."""
     kind, pin = item[0], item[1]
     is_clear = bool(spec.clear) and pin == spec.clear.strip("!() ")
-    t1 = edges[1]
+    t1, T = edges[1], edges[1] - edges[0]
     if kind in ("setup", "recovery"):
-        tx, xe = r
-        if tx < -1e29 or (tx * 1e9 - t1) > pushout_limit(ref):
-            return False
         # the captured value: the setup edge's target; after a clear, 1; after a preset, 0
         up = item[4] == "rise" if kind == "setup" else is_clear
-        return xe > HELD * v if up else xe < (1 - HELD) * v
+        return captured(r, t1, ref, T, v, up)
     (xm,) = r
     # not captured: Q never crosses the delay threshold (mid-rail) up to the next edge (a TSPC flop's held Q
     # dips at every edge by up to about 10 % of VDD at the fast corner, which is not a flip)
     old_high = item[4] == "fall" if kind == "hold" else not is_clear
-    return xm > DELAY_FRAC * v if old_high else xm < DELAY_FRAC * v
+    if old_high:
+        return xm > DELAY_FRAC * v, [(xm - DELAY_FRAC * v) / v]
+    return xm < DELAY_FRAC * v, [(DELAY_FRAC * v - xm) / v]
 
 
 def items(spec: CellSpec) -> list[tuple]:
@@ -290,23 +299,19 @@ def measure_constraints(spec, netlist, corner, run_dir, ch: Char, progress=None)
     its = items(spec)
     # reference CLK->Q delays (pin change early) per CLK slew
     b = Bench(spec, netlist, corner)
+    t1 = {}
     for n, it in enumerate(its):
         if it[0] in ("setup", "recovery"):
             for j, cs in enumerate(CSLEWS):
-                _case(spec, corner, it, DSLEW, cs, 1.5, b, f"ref_{n}_{j}")
+                t1[(n, j)] = _case(spec, corner, it, DSLEW, cs, 1.5, b, f"ref_{n}_{j}")[1]
     res = b.run(run_dir, "cref")
     ref = {}
-    for n, it in enumerate(its):
-        if it[0] in ("setup", "recovery"):
-            for j, cs in enumerate(CSLEWS):
-                T = 3.0 + 4 * ramp(max(cs, DSLEW))
-                tx = res[f"ref_{n}_{j}"][0]
-                if tx < -1e29:
-                    raise RuntimeError(f"{spec.name} {corner.name}: reference edge missing ({ckey(it)})")
-                ref[(n, j)] = tx * 1e9 - (T / 2 + T)
+    for (n, j), t in t1.items():
+        tx = res[f"ref_{n}_{j}"][0]
+        if tx < -1e29:
+            raise RuntimeError(f"{spec.name} {corner.name}: reference edge missing ({ckey(its[n])})")
+        ref[(n, j)] = tx * 1e9 - t
     points = [(n, i, j) for n in range(len(its)) for i in range(len(CSLEWS)) for j in range(len(CSLEWS))]
-    lo = {pt: WINDOW[its[pt[0]][0]][0] for pt in points}
-    hi = {pt: WINDOW[its[pt[0]][0]][1] for pt in points}
 
     def probe(offsets, name):
         bb = Bench(spec, netlist, corner)
@@ -321,33 +326,19 @@ def measure_constraints(spec, netlist, corner, run_dir, ch: Char, progress=None)
             out[pt] = _item_ok(spec, its[n], r[f"c{m}"], edges[pt], ref.get((n, j), 0.0), v)
         return out
 
-    passed = {pt: False for pt in points}
-    for rnd in range(ROUNDS):
-        if progress:
-            progress(rnd + 1, ROUNDS)
-        mids = {pt: (lo[pt] + hi[pt]) / 2 for pt in points}
-        ok = probe(mids, f"cprobe_{rnd}")
-        for pt in points:
-            if ok[pt]:
-                hi[pt] = mids[pt]
-                passed[pt] = True
-            else:
-                lo[pt] = mids[pt]
-    never = [pt for pt in points if not passed[pt]]
-    if never:
-        ok = probe({pt: WINDOW[its[pt[0]][0]][1] for pt in never}, "cprobe_hi")
-        bad = [pt for pt in never if not ok[pt]]
-        if bad:
-            raise RuntimeError(f"{spec.name} {corner.name}: {ckey(its[bad[0][0]])} fails even at "
-                               f"the window's end")
+    # an item's table follows that of the first item of its kind and edge
+    lead = {n: next(m for m, o in enumerate(its) if (o[0], o[4]) == (it[0], it[4])) for n, it in enumerate(its)}
+    alike = lambda pt: None if lead[pt[0]] == pt[0] else (lead[pt[0]],) + pt[1:]
+    found = Search(points, lambda pt: WINDOW[its[pt[0]][0]], f"{spec.name} {corner.name}", alike).run(probe,
+                                                                                                   progress)
     for n, it in enumerate(its):
-        ch.constraints[ckey(it)] = [[hi[(n, i, j)] for j in range(len(CSLEWS))] for i in range(len(CSLEWS))]
+        ch.constraints[ckey(it)] = [[found[(n, i, j)] for j in range(len(CSLEWS))] for i in range(len(CSLEWS))]
 
 
 def measure_async(spec, netlist, corner, run_dir, ch: Char) -> None:
     """Clear / preset arcs: the async pin's active edge -> Q, over its slew x load (CLK low)."""
     v = corner.vdd
-    b = Bench(spec, netlist, corner)
+    b = Bench(spec, netlist, corner, timing=True)
     fs = [(f, f.strip("!() ")) for f in (spec.clear, spec.preset) if f]
     if not fs:
         return
@@ -442,7 +433,8 @@ def measure_leakage(spec, netlist, corner, run_dir, ch: Char) -> None:
     logical values by sources whose currents are not counted (as for the TSPC gates), so
     the figure is the leakage of the logical state, not of a drifted one."""
     from .netlist import subckt_ports
-    from .sim import header, run_deck
+    from .characterize import run_slot
+    from .sim import header
     v = corner.vdd
     text = netlist.read_text()
     ports = subckt_ports(text, spec.name)
@@ -462,7 +454,7 @@ def measure_leakage(spec, netlist, corner, run_dir, ch: Char) -> None:
     lines += [".control", "set noaskquit", "op"]
     lines += [f"echo R l{n} $&vvdd{n}#branch $&v(Q_{n})" for n in range(len(sts))]
     lines += [".endc", ".end"]
-    run_deck("\n".join(lines) + "\n", run_dir, "leakage")
+    run_slot("\n".join(lines) + "\n", run_dir, "leakage")
     res = {}
     for line in (run_dir / "leakage.log").read_text().splitlines():
         if line.startswith("R "):
@@ -480,7 +472,7 @@ def measure_leakage(spec, netlist, corner, run_dir, ch: Char) -> None:
 
 def measure_caps(spec, netlist, corner, run_dir, ch: Char) -> None:
     v = corner.vdd
-    b = Bench(spec, netlist, corner)
+    b = Bench(spec, netlist, corner, timing=True)
     base = {**inactive(spec), **load_vector(spec, 0)}
     for p in (spec.clock,) + spec.inputs:
         for edge in ("rise", "fall"):

@@ -10,7 +10,8 @@ from pathlib import Path
 from . import BUILD
 from .util import pool_progress
 from .build import build_cell, gds_path
-from .characterize import Char, characterize, characterize_comb, characterize_domino, static_leakage
+from .characterize import (Char, characterize, characterize_comb, characterize_domino, share_cores,
+                           static_leakage)
 from .library import CellSpec, get, select
 from .sim import CORNERS
 from .verify.extract import extract
@@ -59,10 +60,24 @@ def input_hash(name: str, corner: str, netlist: Path | None = None) -> str:
 
 
 def _job(name: str, corner: str) -> tuple[str, str, float]:
+    from . import characterize as char_mod
+    shared = char_mod._SLOTS
+    if shared is None:
+        return _run_job(name, corner)
+    with shared[3].get_lock():
+        shared[3].value += 1
+    try:
+        return _run_job(name, corner)
+    finally:
+        with shared[3].get_lock():
+            shared[3].value -= 1
+
+
+def _run_job(name: str, corner: str) -> tuple[str, str, float]:
     spec = get(name)
     t = time.time()
     net = BUILD / "pex" / name / f"{name}.pex.spice"
-    run = CHAR / name / corner
+    run_dir = CHAR / name / corner
     stamp = CHAR / name / f"{corner}.hash"
     key = input_hash(name, corner)
     out = CHAR / name / (f"{corner}.json" if spec.kind != "tie" else f"{corner}.leak")
@@ -72,11 +87,11 @@ def _job(name: str, corner: str) -> tuple[str, str, float]:
         from .characterize_ff import characterize_ff
         fn = {"logic": characterize, "comb": characterize_comb, "domino": characterize_domino,
               "ff": characterize_ff}[spec.kind]
-        ch = fn(spec, net, corner, run)
+        ch = fn(spec, net, corner, run_dir)
         ch.save(CHAR / name / f"{corner}.json")
     else:
         (CHAR / name).mkdir(parents=True, exist_ok=True)
-        (CHAR / name / f"{corner}.leak").write_text(f"{static_leakage(spec, net, corner, run)!r}\n")
+        (CHAR / name / f"{corner}.leak").write_text(f"{static_leakage(spec, net, corner, run_dir)!r}\n")
     stamp.write_text(key)
     return name, corner, time.time() - t
 
@@ -109,9 +124,18 @@ def run(specs: list[CellSpec] | None = None, corners=None, jobs: int | None = No
         build_cell(get(n))
         extract(gds_path(n), n)
     work.sort(key=lambda w: -_cost(w[0]))
-    print("  (cell, corner) characterizations, longest first", flush=True)
+    # the workers share one ngspice slot per core: a bench is cut into parts that wait for
+    # a free slot, so the last long jobs fill the cores the finished ones leave
+    import multiprocessing
+    from .spec import spec
+    from .util import cpus
+    slots = max(1, min(jobs or cpus(), cpus()))
+    ctx = multiprocessing.get_context("fork")
+    sem, running = ctx.Semaphore(slots), ctx.Value("i", 0)
+    print(f"  (cell, corner) characterizations, longest first, {slots} ngspice runs at once", flush=True)
     res = pool_progress(_job, work, lambda r: f"characterized {r[0]} at {r[1]} "
-                        + (f"in {r[2]:.0f} s" if r[2] else "(unchanged inputs: stored result)"), jobs)
+                        + (f"in {r[2]:.0f} s" if r[2] else "(unchanged inputs: stored result)"), slots,
+                        initializer=share_cores, initargs=(sem, slots, int(spec("runs.part_min_cases")), running))
     return {(name, corner): dt for name, corner, dt in res}
 
 

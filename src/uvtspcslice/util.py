@@ -72,16 +72,18 @@ def parallel(fn, jobs: list) -> list:
         return list(ex.map(fn, *zip(*jobs)))
 
 
-def pool_progress(fn, jobs: list, describe, workers: int | None = None) -> list:
-    """fn(*job) for every job in a process pool (cpus() workers unless given), in the
-    order they finish; prints describe(result) with a count as each one ends and a line
-    at least every minute while they run (the wait bounds only the printing)."""
+def pool_progress(fn, jobs: list, describe, workers: int | None = None, initializer=None,
+                  initargs: tuple = ()) -> list:
+    """fn(*job) for every job in a process pool (cpus() workers unless given; each worker
+    first calls initializer(*initargs) if given), in the order they finish; prints
+    describe(result) with a count as each one ends and a line at least every minute while
+    they run (the wait bounds only the printing)."""
     import time
     from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
     workers = max(1, min(workers or cpus(), len(jobs) or 1))
     print(f"  {len(jobs)} jobs on {workers} workers", flush=True)
     out, t0 = [], time.time()
-    with ProcessPoolExecutor(max_workers=workers) as ex:
+    with ProcessPoolExecutor(max_workers=workers, initializer=initializer, initargs=initargs) as ex:
         pending = {ex.submit(fn, *j) for j in jobs}
         while pending:
             done, pending = wait(pending, timeout=60, return_when=FIRST_COMPLETED)

@@ -218,12 +218,13 @@ def main() -> int:
                 "|---|---|---|---|---|---|"]
         got = {}
         for label, t in runs:
-            rec = BENCH / f"library-{label}"
             if not a.reuse and a.only in (None, label):
-                rec = run_tree(f"library-{label}", t, "library", a.jobs, [])
+                run_tree(f"library-{label}", t, "library", a.jobs, [])
+        for label, t in runs:
+            rec = BENCH / f"library-{label}"
             if not (rec / "wall.json").exists():
-                print(f"no records of the {label} run in {rec}: run it (--only {label})", file=sys.stderr)
-                return 1
+                print(f"no records of the {label} run in {rec} yet: run it (--only {label})", file=sys.stderr)
+                return 0 if a.only else 1
             rs = records(rec)
             wall = json.loads((rec / "wall.json").read_text())["wall"]
             got[label] = (sum(r["cpu"] for r in rs), wall)

@@ -6,6 +6,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup gds views views-check macro png test drc lvs sim dc xor sta check report bench block benchmark clean \
+        benchmark-characterization \
         qcrit diode-sizing noise
 
 all: setup gds views macro png
@@ -68,6 +69,12 @@ block: $(SETUP) gds
 # wall time of the test stages (speed benchmark)
 benchmark: $(SETUP)
 	$(PY) scripts/bench_test_time.py
+
+# the characterization's profile and its cost for the whole library at three corners,
+# this checkout beside the one before issue 24 (reports/bench_characterization.md)
+benchmark-characterization: $(SETUP) gds
+	$(PY) scripts/bench_characterization.py profile --before f9721f8
+	$(PY) scripts/bench_characterization.py library --before f9721f8
 
 # parts of the library not built yet: each target fails, naming what is missing and its
 # issue; reports/unmet.md holds a row naming each (tests/test_unmet.py)

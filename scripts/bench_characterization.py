@@ -113,9 +113,25 @@ def run_tree(label: str, src_tree: Path, mode: str, jobs: int, pairs: list[str])
         shutil.rmtree(rec)
     env = dict(os.environ, PYTHONPATH=str(src_tree / "src"), PDK="ihp-sg13g2")
     print(f"== {label}: {mode} with the code of {src_tree}", flush=True)
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     subprocess.run([PY, str(Path(__file__).resolve()), "_child", mode, str(rec), str(jobs), *pairs],
                    cwd=src_tree, env=env, check=True)
+    code = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=src_tree, capture_output=True,
+                          text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "src"], cwd=src_tree,
+                           capture_output=True, text=True).stdout.strip()
+    (rec / "run.json").write_text(json.dumps({
+        "command": " ".join(["scripts/bench_characterization.py"] + sys.argv[1:]),
+        "code": code + (" with uncommitted changes under src/" if dirty else ""),
+        "started": started, "workers": jobs, "cores": os.cpu_count()}))
     return rec
+
+
+def run_line(rec: Path) -> str:
+    """The run that made a record folder: command, code, date, workers."""
+    r = json.loads((rec / "run.json").read_text())
+    return (f"`{r['command']}`, characterization code of {r['code']}, started {r['started']}, "
+            f"{r['workers']} workers on a {r['cores']}-core machine")
 
 
 def records(rec: Path) -> list[dict]:
@@ -185,7 +201,7 @@ def main() -> int:
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--reuse", action="store_true", help="tabulate the records of the last runs again")
     ap.add_argument("--only", choices=("before", "after"), default=None,
-                    help="library: run one side now (its records are kept; the table needs both)")
+                    help="run one side now (its records are kept; the table needs both)")
     a = ap.parse_args()
     if a.mode == "library" and not a.before:
         ap.error("library needs --before REF")
@@ -196,24 +212,27 @@ def main() -> int:
         text=True).stdout.strip() else "") + f", {datetime.date.today()}, {os.cpu_count()}-core machine"
     runs = ([("before", tree(a.before))] if a.before else []) + [("after", ROOT)]
     if a.mode == "profile":
-        body = [f"Run: {stamp}.", "",
-                "Each job characterized from scratch, the jobs side by side on "
-                f"{a.jobs} workers; per deck kind the ngspice runs, their transients, the simulated "
+        body = [f"Tabulated by {stamp}.", "",
+                "Each job characterized from scratch, the jobs side by side; per deck kind the "
+                "ngspice runs, their transients, the simulated "
                 "time (sum of the `tran` stop times), the ngspice CPU seconds and their share of "
                 "the job's ngspice CPU.", ""]
         for label, t in runs:
             rec = BENCH / f"profile-{label}"
-            if not a.reuse:
+            if not a.reuse and a.only in (None, label):
                 rec = run_tree(f"profile-{label}", t, "profile", a.jobs, [f"{n}:{c}" for n, c in PROFILE])
+            if not (rec / "wall.json").exists():
+                print(f"no records of the {label} profile in {rec} yet: run it (--only {label})", file=sys.stderr)
+                return 0 if a.only else 1
             walls = json.loads((rec / "wall.json").read_text())["jobs"]
-            body += [f"### {label} ({'code of ' + a.before if label == 'before' else 'this checkout'})", ""]
+            body += [f"### {label}", "", f"Run: {run_line(rec)}.", ""]
             body += profile_table(records(rec), walls) + [""]
         write_section("Profile", body)
     else:
-        body = [f"Run: {stamp}.", "",
+        body = [f"Tabulated by {stamp}.", "",
                 "Every characterized cell at every corner from scratch (`charlib.run(fresh=True)`, "
-                f"as `make views` runs it) on {a.jobs} workers; the CPU seconds are the ngspice "
-                "children's (user + system).", "",
+                "as `make views` runs it); the CPU seconds are the ngspice children's (user + "
+                "system), the wall time the whole run's.", "",
                 "| code | (cell, corner) jobs | ngspice runs | transients | ngspice CPU (s) | wall (s) |",
                 "|---|---|---|---|---|---|"]
         got = {}
@@ -228,7 +247,7 @@ def main() -> int:
             rs = records(rec)
             wall = json.loads((rec / "wall.json").read_text())["wall"]
             got[label] = (sum(r["cpu"] for r in rs), wall)
-            body.append(f"| {label} ({a.before if label == 'before' else commit()}) | "
+            body.append(f"| {label}: {run_line(rec)} | "
                         f"{len({job_of(r['deck']) for r in rs})} | {len(rs)} | {sum(r['tran'] for r in rs)} | "
                         f"{got[label][0]:.0f} | {wall:.0f} |")
         b, f = got["before"], got["after"]

@@ -53,12 +53,16 @@ RAMP_SPAN = (float(spec("thresholds.slew_upper_pct")) - float(spec("thresholds.s
 PUSHOUT_FLOOR = float(spec("characterization.pushout_floor_ns"))  # ns
 CLK_EDGE = float(spec("clocks.clock_transition_ns"))  # clock edge of the input-arc benches (20-80 %, ns)
 TSTEP = float(spec("characterization.tstep_ns"))  # ngspice tran step (ns): the largest internal step
-DSTEP = float(spec("characterization.dstep_ns"))  # ... in the delay/transition benches
-# the delay, transition, energy and charge benches step by ngspice's truncation-error
-# control, told to follow charges down to CHGTOL (its 1e-14 C default is above a small
-# cell's node charges) with TRTOL, rather than by a small largest step everywhere
+DSTEP = float(spec("characterization.dstep_ns"))  # ... in the TSPC gates' and flops' timing benches
+# the TSPC gates' and flip-flops' delay, transition, energy and capacitance benches step by
+# ngspice's truncation-error control, told to follow charges down to CHGTOL (its 1e-14 C
+# default is above a small cell's node charges) with TRTOL, rather than by a small
+# largest step everywhere (Bench(timing=True))
 CHGTOL = float(spec("characterization.timing_chgtol_c"))
 TRTOL = float(spec("characterization.timing_trtol"))
+# the static drivers' and the domino gates' benches drive the output straight from an input
+# edge (17 ps at the smallest slew): they keep the plain 4 ps largest step
+ESTEP = float(spec("characterization.edge_step_ns"))
 SETTLED = float(spec("characterization.settled_frac"))  # an output within this of its rail before it switches
 STRETCH_MAX = int(spec("characterization.stretch_max"))  # ... else its period doubles, at most this often
 
@@ -120,7 +124,7 @@ class Bench:
     def deck(self, cases: list | None = None) -> str:
         v = self.corner.vdd
         lines = [f"* characterization {self.spec.name} {self.corner.label}", header(self.corner)]
-        if self.timing:             # delay, transition, energy and charge benches
+        if self.timing:             # the TSPC gates' and flops' timing benches
             lines.append(f".option chgtol={CHGTOL:g} trtol={TRTOL:g}")
         lines += [f".include {self.netlist.resolve()}", f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0"]
         for p in self.spec.inputs + ((self.spec.clock,) if self.spec.clock else ()):
@@ -200,7 +204,8 @@ class Bench:
 
 
 # ngspice runs at once across the workers of one charlib.run: (semaphore, slots, fewest
-# cases of a part), set in each worker by share_cores; None runs every bench in one process
+# cases of a part, jobs running), set in each worker by share_cores; None runs every bench
+# in one process
 _SLOTS = None
 
 
@@ -923,7 +928,7 @@ def characterize_comb(spec: CellSpec, netlist: Path, corner_name: str, run_dir: 
     ch = Char(spec.name, corner_name, corner.vdd, corner.temp, SLEWS, loads, [])
     pin, out = spec.inputs[0], spec.outputs[0]
     inv = logic_inverts(spec)
-    b = Bench(spec, netlist, corner, timing=True)
+    b = Bench(spec, netlist, corner)
     for i, s in enumerate(SLEWS):
         r = ramp(s)
         for j, cl in enumerate(loads):
@@ -942,7 +947,7 @@ def characterize_comb(spec: CellSpec, netlist: Path, corner_name: str, run_dir: 
                  f"meas tran e1 integ i(Vvdd) from={t_r - T/4:.6g}n to={t_r + T/2 - T/8:.6g}n",
                  f"meas tran e2 integ i(Vvdd) from={t_f - T/4:.6g}n to={t_f + T/2 - T/8:.6g}n"]
             names = ["tr", "tf", "o1", "o2", "a1", "b1", "a2", "b2", "e1", "e2"]
-            b.add(f"d{i}_{j}", src, {out: cl}, 2 * T, m, names, step=DSTEP)
+            b.add(f"d{i}_{j}", src, {out: cl}, 2 * T, m, names, step=ESTEP)
     res = b.run(run_dir, "delay")
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     tabs = {k: [[0.0] * len(loads) for _ in SLEWS] for k in keys}
@@ -986,12 +991,12 @@ def characterize_comb(spec: CellSpec, netlist: Path, corner_name: str, run_dir: 
             vals[t[1]] = -float(t[2]) * v * 1e12
     ch.leakage[f"!{pin}"] = vals["l0"]
     ch.leakage[pin] = vals["l1"]
-    b = Bench(spec, netlist, corner, timing=True)
+    b = Bench(spec, netlist, corner)
     for edge in ("rise", "fall"):
         a, z = (0, 1) if edge == "rise" else (1, 0)
         src = {pin: [(0, a * v), (2.0, a * v), (2.0 + ramp(DSLEW), z * v)]}
         b.add(f"c_{edge}", src, {out: loads[1]}, 3.0, [f"meas tran q integ i(V{pin}) from=1.9n to=3.0n"],
-              ["q"], step=DSTEP)
+              ["q"], step=ESTEP)
     res = b.run(run_dir, "caps")
     ch.caps[pin] = {e: abs(res[f"c_{e}"][0]) / v * 1e12 for e in ("rise", "fall")}
     return ch
@@ -1010,7 +1015,7 @@ def characterize_domino(spec: CellSpec, netlist: Path, corner_name: str, run_dir
     ch = Char(spec.name, corner_name, v, corner.temp, SLEWS, LOADS, [])
     out = spec.outputs[0]
     ins = list(spec.inputs)
-    b = Bench(spec, netlist, corner, timing=True)
+    b = Bench(spec, netlist, corner)
     E = lambda q: -q * v * 1e12
     for i, s in enumerate(SLEWS):
         r = ramp(s)
@@ -1031,7 +1036,7 @@ def characterize_domino(spec: CellSpec, netlist: Path, corner_name: str, run_dir
                  f"meas tran e2 integ i(Vvdd) from={t_f - T/8:.6g}n to={t_f + T/2:.6g}n"]
             # (tstop off the PWL grid: ngspice stalled exactly at t_f + T/2 once)
             b.add(f"c{i}_{j}", src, {out: cl}, t_f + T / 2 + 0.011, m,
-                  ["x1", "x2", "a1", "b1", "a2", "b2", "e1", "e2"], step=DSTEP)
+                  ["x1", "x2", "a1", "b1", "a2", "b2", "e1", "e2"], step=ESTEP)
             # input arcs: CLK high from early on, the input rises late in evaluation
             for k, p in enumerate(ins):
                 t_c, t_in = 0.5, T / 2
@@ -1044,7 +1049,7 @@ def characterize_domino(spec: CellSpec, netlist: Path, corner_name: str, run_dir
                      f"meas tran b1 when v({out})={SLEW_HI * v} rise=1 td={t_in - r:.6g}n",
                      f"meas tran e1 integ i(Vvdd) from={t_in - T/8:.6g}n to={t_in + T/2:.6g}n"]
                 b.add(f"i{k}_{i}_{j}", src, {out: cl}, t_in + T / 2 + 0.011, m, ["x1", "a1", "b1", "e1"],
-                      step=DSTEP)
+                      step=ESTEP)
     res = b.run(run_dir, "delay")
     shape = lambda: [[0.0] * len(LOADS) for _ in SLEWS]
     for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -1109,14 +1114,14 @@ def characterize_domino(spec: CellSpec, netlist: Path, corner_name: str, run_dir
         terms = [("CLK" if clk else "!CLK")] + [(p if vals[p] else f"!{p}") for p in ins] + \
                 [out if xv else f"!{out}"]
         ch.leakage["&".join(terms)] = vals_[f"l{n}"]
-    b = Bench(spec, netlist, corner, timing=True)
+    b = Bench(spec, netlist, corner)
     for p in (spec.clock,) + spec.inputs:
         for edge in ("rise", "fall"):
             src = {q: [(0, 0), (1, 0)] for q in (spec.clock,) + spec.inputs}
             a, z = (0, 1) if edge == "rise" else (1, 0)
             src[p] = [(0, a * v), (2.0, a * v), (2.0 + ramp(DSLEW), z * v)]
             b.add(f"c_{p}_{edge}", src, {out: CLOAD}, 3.0, [f"meas tran q integ i(V{p}) from=1.9n to=3.0n"],
-                  ["q"], step=DSTEP)
+                  ["q"], step=ESTEP)
     res = b.run(run_dir, "caps")
     for p in (spec.clock,) + spec.inputs:
         ch.caps[p] = {e: abs(res[f"c_{p}_{e}"][0]) / v * 1e12 for e in ("rise", "fall")}

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Write tests/cases/liberty_f9721f8/changes.toml: the entries of the committed Liberty
+files that lie past their tolerance of the reference (the Liberty before issue 24's
+characterizer, verify/libcompare.py), each with its old and new value and its reason.
+
+The only reason accepted is a delay point the characterization ran again with a longer
+clock period because its output had not settled before an edge it measures (recorded
+in build/char/<cell>/<corner>.json, `stretch`): the former entry was measured on an
+edge that started off its rail. Any other difference is printed and the script exits
+1 without writing: it is a change the characterizer must not make.
+
+Usage: .venv/bin/python scripts/list_liberty_changes.py   (after `make views`)
+"""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+from uvtspcslice import BUILD  # noqa: E402
+from uvtspcslice.characterize import SETTLED, Char  # noqa: E402
+from uvtspcslice.library import get  # noqa: E402
+from uvtspcslice.sim import CORNERS  # noqa: E402
+from uvtspcslice.util import atomic_write  # noqa: E402
+from uvtspcslice.verify import libcompare  # noqa: E402
+from uvtspcslice.views import liberty  # noqa: E402
+
+PATH = re.compile(r"cell\((\w+)\)/pin\((\w+)\)/(timing|internal_power)\(([^)]*)\)/(\w+)\([^)]*\)\[(\d+)\]\[(\d+)\]$")
+
+
+def delay_point(where: str) -> tuple[str, str, str] | None:
+    """(cell, delay-point tag, what) of an entry the delay bench of a point measures:
+    the CLK arc's tables and the output's energies at [slew i][load j], or the CLK
+    pin's energies at slew i (read at the smallest load)."""
+    m = PATH.match(where)
+    if not m:
+        return None
+    cell, pin, group, args, table, i, j = m.groups()
+    spec = get(cell)
+    if pin == spec.clock and table in ("rise_power", "fall_power"):
+        out, i, j = spec.outputs[0], j, "0"                 # a 1-D table over the CLK slew
+    elif pin in spec.outputs and (group == "internal_power" or args.startswith(f"{spec.clock},")):
+        out = pin
+    else:
+        return None
+    k = spec.outputs.index(out)
+    return cell, ("" if k == 0 or spec.kind == "ff" else f"o{k}_") + f"d{i}_{j}", f"{pin} {table}"
+
+
+def main() -> int:
+    rows, bad = [], []
+    for corner in CORNERS:
+        text = liberty.lib_path(corner).read_text()
+        for d in libcompare.compare(libcompare.reference(corner), text):
+            dp = delay_point(d.where)
+            stretch = 0
+            if dp and d.limit is not None:
+                ch = Char.load(BUILD / "char" / dp[0] / f"{corner}.json")
+                stretch = ch.stretch.get(dp[1], 0)
+            if not stretch:
+                bad.append(f"{corner} {d}")
+                continue
+            rows.append((corner, d.where, d.old, d.new,
+                         f"corrupt before: the output of delay point {dp[1]} had not settled within "
+                         f"{SETTLED:.0%} of VDD of its rail before an edge the point measures; "
+                         f"measured now with the clock period x{2 ** stretch}"))
+    if bad:
+        print("differences past their tolerance that no stretched delay point explains:", file=sys.stderr)
+        for b in bad:
+            print(f"  {b}", file=sys.stderr)
+        return 1
+    lines = ["# Entries of the committed Liberty past their tolerance of the reference (the Liberty",
+             "# before issue 24's characterizer), written by scripts/list_liberty_changes.py;",
+             "# tests/test_libcompare.py holds the Liberty files to it.", ""]
+    for corner, where, old, new, why in rows:
+        lines += ["[[change]]", f'corner = "{corner}"', f'where = "{where}"', f"old = {old!r}",
+                  f"new = {new!r}", f'reason = "{why}"', ""]
+    out = libcompare.reference_dir() / "changes.toml"
+    atomic_write(out, "\n".join(lines))
+    print(f"{out}: {len(rows)} changes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -72,7 +72,7 @@ module uts_or4_conv_x1 (CLK, A, B, C, D, X);
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
-    (posedge CLK => (X +: 1'b1)) = (0.1144, 0.0433);
+    (posedge CLK => (X +: 1'b1)) = (0.1144, 0.0434);
     $setuphold(posedge CLK, A, -0.0059, 0.1437, notifier);
     $hold(negedge CLK, A, 0.0000, notifier);
     $setuphold(posedge CLK, B, -0.0059, 0.1437, notifier);
@@ -96,7 +96,7 @@ module uts_or4_dio_x1 (CLK, A, B, C, D, X);
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
-    (posedge CLK => (X +: 1'b1)) = (0.1500, 0.0667);
+    (posedge CLK => (X +: 1'b1)) = (0.1500, 0.0668);
     $setuphold(posedge CLK, A, -0.0445, 0.1844, notifier);
     $hold(negedge CLK, A, 0.0000, notifier);
     $setuphold(posedge CLK, B, -0.0445, 0.1844, notifier);
@@ -120,7 +120,7 @@ module uts_or2_dio_x1 (CLK, A, B, X);
   always @(notifier) q <= 1'bx;
   assign X = q;
   specify
-    (posedge CLK => (X +: 1'b1)) = (0.1271, 0.0661);
+    (posedge CLK => (X +: 1'b1)) = (0.1272, 0.0661);
     $setuphold(posedge CLK, A, -0.0340, 0.1625, notifier);
     $hold(negedge CLK, A, 0.0000, notifier);
     $setuphold(posedge CLK, B, -0.0340, 0.1625, notifier);
@@ -278,7 +278,7 @@ module uts_dff_conv_x1 (CLK, D, Q);
   always @(notifier) q <= 1'bx;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: nxt)) = (0.1198, 0.1267);
+    (posedge CLK => (Q +: nxt)) = (0.1199, 0.1266);
     $setuphold(posedge CLK, D, 0.1242, 0.0152, notifier);
   endspecify
 endmodule
@@ -315,8 +315,8 @@ module uts_dffr_conv_x1 (CLK, D, RN, Q);
   always @(notifier) q <= 1'bx;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: nxt)) = (0.1357, 0.1311);
-    (negedge RN => (Q +: 1'b0)) = (0.1187, 0.1187);
+    (posedge CLK => (Q +: nxt)) = (0.1358, 0.1311);
+    (negedge RN => (Q +: 1'b0)) = (0.1188, 0.1188);
     $setuphold(posedge CLK, D, 0.1383, -0.0023, notifier);
     $recrem(posedge RN, posedge CLK, 0.0680, -0.0059, notifier);
   endspecify
@@ -336,7 +336,7 @@ module uts_dffr_dio_x1 (CLK, D, RN, Q);
   always @(notifier) q <= 1'bx;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: nxt)) = (0.1368, 0.1650);
+    (posedge CLK => (Q +: nxt)) = (0.1369, 0.1650);
     (negedge RN => (Q +: 1'b0)) = (0.1194, 0.1194);
     $setuphold(posedge CLK, D, 0.1383, 0.0328, notifier);
     $recrem(posedge RN, posedge CLK, 0.0715, 0.0328, notifier);
@@ -357,7 +357,7 @@ module uts_dffs_conv_x1 (CLK, D, SN, Q);
   always @(notifier) q <= 1'bx;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: nxt)) = (0.1529, 0.2084);
+    (posedge CLK => (Q +: nxt)) = (0.1530, 0.2084);
     (negedge SN => (Q +: 1'b1)) = (0.1937, 0.1937);
     $setuphold(posedge CLK, D, 0.1629, 0.0152, notifier);
     $recrem(posedge SN, posedge CLK, 0.2262, -0.1957, notifier);
@@ -378,7 +378,7 @@ module uts_dffs_dio_x1 (CLK, D, SN, Q);
   always @(notifier) q <= 1'bx;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: nxt)) = (0.1550, 0.2461);
+    (posedge CLK => (Q +: nxt)) = (0.1550, 0.2462);
     (negedge SN => (Q +: 1'b1)) = (0.1951, 0.1951);
     $setuphold(posedge CLK, D, 0.1629, 0.0469, notifier);
     $recrem(posedge SN, posedge CLK, 0.2262, -0.1992, notifier);
@@ -437,7 +437,7 @@ module uts_sdffr_conv_x1 (CLK, D, SI, SE, RN, Q);
   always @(notifier) q <= 1'bx;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: nxt)) = (0.1366, 0.1309);
+    (posedge CLK => (Q +: nxt)) = (0.1367, 0.1308);
     (negedge RN => (Q +: 1'b0)) = (0.1192, 0.1192);
     $setuphold(posedge CLK, D, 0.1910, -0.0375, notifier);
     $setuphold(posedge CLK, SI, 0.2191, -0.0234, notifier);

@@ -230,3 +230,36 @@ def test_parts_only_while_slots_outnumber_jobs(monkeypatch):
     assert len(b.parts()) == 4                   # at least 4 cases a part
     monkeypatch.setattr(C, "_SLOTS", None)
     assert b.parts() == [b.cases]
+
+
+def test_a_bench_split_into_parts_gives_the_unsplit_results_digit_for_digit(monkeypatch, tmp_path):
+    """The capacitance bench of uts_or2_conv_x1 at tt (six transients): in one ngspice
+    process, then in three parts side by side (the slots outnumbering the one job); every
+    result the same to the last digit. (What a part inherits from the cases before it is
+    held by test_a_part_first_sets_what_the_earlier_cases_left.)"""
+    import multiprocessing
+    from uvtspcslice.build import build_cell, gds_path
+    from uvtspcslice.library import get
+    from uvtspcslice.sim import CORNERS
+    from uvtspcslice.verify.extract import extract
+    name = "uts_or2_conv_x1"
+    build_cell(get(name))
+    net = extract(gds_path(name), name)
+    ch = C.Char(name, "tt", 0.0, 0.0, [], [], [])
+    seen = {}
+    real = C.Bench.run
+
+    def keep(self, run_dir, deck):
+        seen[deck] = real(self, run_dir, deck)
+        seen[deck + ":parts"] = len(self.parts())
+        return seen[deck]
+    monkeypatch.setattr(C.Bench, "run", keep)
+    monkeypatch.setattr(C, "_SLOTS", None)
+    C.measure_static(get(name), net, CORNERS["tt"], tmp_path / "whole", ch)
+    whole = seen["caps"]
+    assert seen["caps:parts"] == 1
+    monkeypatch.setattr(C, "_SLOTS", (multiprocessing.Semaphore(3), 3, 2, multiprocessing.Value("i", 1)))
+    C.measure_static(get(name), net, CORNERS["tt"], tmp_path / "split", ch)
+    assert seen["caps:parts"] == 3
+    assert seen["caps"] == whole and len(whole) == 6
+    assert len(list((tmp_path / "split").glob("caps.part*"))) == 3

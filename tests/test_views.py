@@ -89,12 +89,12 @@ def test_stale_liberty_is_caught(extracted_all, tmp_path):
 def _sample():
     """The (cell, corner) pairs re-characterized in full by this test: one cell per
     corner, drawn with a seed that changes whenever the cell list does, among the
-    cheaper half of the single-output cells (a multi-output tile takes 20+ min a corner
-    on one core; the hash check, the arc re-simulation and `make views-check` cover the
-    others)."""
+    cheaper half of the single-output cells (a multi-output tile takes 9-12 min a corner
+    on one core in the library run of 940a107; the hash check, the arc re-simulation and
+    `make views-check` cover the others)."""
     rnd = random.Random(spec("runs.regeneration_seed") + "-" + ",".join(CHAR_CELLS))
     pool = [n for n in CHAR_CELLS if get(n).kind != "tie" and len(get(n).outputs) == 1]
-    # the cheaper half (scan and enable flops take 10+ min a corner on one core)
+    # the cheaper half (the scan and enable flops take 2-6 min a corner on one core)
     pool = sorted(pool, key=charlib._cost)[: max(1, len(pool) // 2)]
     return [(rnd.choice(pool), c) for c in CORNERS]
 

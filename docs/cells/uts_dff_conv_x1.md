@@ -26,8 +26,8 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->Q rise (ps) | 155.8 | 243.6 | 107.0 |
-| CLK->Q fall (ps) | 151.2 | 233.8 | 104.3 |
+| CLK->Q rise (ps) | 155.8 | 243.7 | 107.1 |
+| CLK->Q fall (ps) | 151.2 | 233.8 | 104.2 |
 | setup D rise (ps) | 46.9 | 96.1 | 15.2 |
 | setup D fall (ps) | 124.2 | 162.9 | 89.1 |
 | hold D rise (ps) | 15.2 | 15.2 | 11.7 |

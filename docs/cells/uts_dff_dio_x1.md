@@ -28,8 +28,8 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->Q rise (ps) | 156.1 | 244.2 | 107.4 |
-| CLK->Q fall (ps) | 184.1 | 284.6 | 129.1 |
+| CLK->Q rise (ps) | 156.2 | 244.3 | 107.4 |
+| CLK->Q fall (ps) | 184.1 | 284.7 | 129.0 |
 | setup D rise (ps) | 53.9 | 99.6 | -19.9 |
 | setup D fall (ps) | 120.7 | 159.4 | 85.5 |
 | hold D rise (ps) | 46.9 | 53.9 | 43.4 |
@@ -58,6 +58,6 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | clock-to-Q, mean (ps) | 138.6 | 219.9 | 0.63 |
 | setup D (ps) | 120.7 | 187.5 | - |
 | hold D (ps) | 46.9 | -135.9 | - |
-| CLK capacitance (fF) | 8.04 | 4.41 | 1.83 |
+| CLK capacitance (fF) | 8.04 | 4.41 | 1.82 |
 | energy per cycle, 10 % activity (fJ) | 10.00 | 35.27 | 0.28 |
 | mean leakage (pW) | 115.9 | 473.1 | 0.25 |

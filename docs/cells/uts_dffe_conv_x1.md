@@ -14,7 +14,7 @@ Function: Q takes `(E&D)|(!E&Q)` at the rising edge of CLK.
 
 | pin | direction | capacitance tt (fF, rise/fall) |
 |---|---|---|
-| CLK | input (clock) | 5.43 / 5.37 |
+| CLK | input (clock) | 5.42 / 5.37 |
 | D | input | 2.99 / 3.01 |
 | E | input | 4.63 / 4.70 |
 | Q | output (max load 100 fF) | - |
@@ -27,8 +27,8 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->Q rise (ps) | 166.6 | 260.5 | 114.2 |
-| CLK->Q fall (ps) | 156.4 | 243.0 | 107.8 |
+| CLK->Q rise (ps) | 166.7 | 260.6 | 114.2 |
+| CLK->Q fall (ps) | 156.4 | 243.1 | 107.8 |
 | setup D rise (ps) | 75.0 | 138.3 | 36.3 |
 | setup D fall (ps) | 212.1 | 303.5 | 148.8 |
 | hold D rise (ps) | -9.4 | -16.4 | -9.4 |
@@ -59,6 +59,6 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | clock-to-Q, mean (ps) | 132.1 | 219.9 | 0.60 |
 | setup D (ps) | 212.1 | 187.5 | - |
 | hold D (ps) | -9.4 | -135.9 | - |
-| CLK capacitance (fF) | 5.40 | 4.41 | 1.23 |
+| CLK capacitance (fF) | 5.40 | 4.41 | 1.22 |
 | energy per cycle, 10 % activity (fJ) | 9.22 | 35.27 | 0.26 |
 | mean leakage (pW) | 176.6 | 473.1 | 0.37 |

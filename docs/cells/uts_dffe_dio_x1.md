@@ -29,8 +29,8 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->Q rise (ps) | 167.8 | 262.5 | 115.1 |
-| CLK->Q fall (ps) | 187.9 | 292.3 | 131.1 |
+| CLK->Q rise (ps) | 167.9 | 262.6 | 115.1 |
+| CLK->Q fall (ps) | 187.9 | 292.4 | 131.1 |
 | setup D rise (ps) | 82.0 | 145.3 | 4.7 |
 | setup D fall (ps) | 208.6 | 300.0 | 145.3 |
 | hold D rise (ps) | 22.3 | 22.3 | 18.8 |
@@ -61,6 +61,6 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | clock-to-Q, mean (ps) | 147.7 | 219.9 | 0.67 |
 | setup D (ps) | 208.6 | 187.5 | - |
 | hold D (ps) | 22.3 | -135.9 | - |
-| CLK capacitance (fF) | 7.96 | 4.41 | 1.81 |
+| CLK capacitance (fF) | 7.95 | 4.41 | 1.80 |
 | energy per cycle, 10 % activity (fJ) | 11.19 | 35.27 | 0.32 |
 | mean leakage (pW) | 174.8 | 473.1 | 0.37 |

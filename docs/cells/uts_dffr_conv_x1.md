@@ -14,7 +14,7 @@ Function: Q takes `D` at the rising edge of CLK; `!RN` clears Q at once, in eith
 
 | pin | direction | capacitance tt (fF, rise/fall) |
 |---|---|---|
-| CLK | input (clock) | 5.63 / 5.45 |
+| CLK | input (clock) | 5.62 / 5.45 |
 | D | input | 3.23 / 3.23 |
 | RN | input (async) | 3.93 / 3.96 |
 | Q | output (max load 100 fF) | - |
@@ -27,15 +27,15 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->Q rise (ps) | 173.5 | 273.2 | 119.6 |
-| CLK->Q fall (ps) | 156.1 | 241.8 | 107.4 |
+| CLK->Q rise (ps) | 173.6 | 273.3 | 119.6 |
+| CLK->Q fall (ps) | 156.1 | 241.8 | 107.3 |
 | setup D rise (ps) | 39.8 | 89.1 | 25.8 |
 | setup D fall (ps) | 138.3 | 187.5 | 103.1 |
 | hold D rise (ps) | -2.3 | -9.4 | -2.3 |
 | hold D fall (ps) | -100.8 | -135.9 | -65.6 |
 | recovery RN (ps) | 68.0 | 106.6 | 39.8 |
 | removal RN (ps) | -5.9 | -9.4 | -5.9 |
-| RN->Q fall (ps) | 146.8 | 227.9 | 98.8 |
+| RN->Q fall (ps) | 146.9 | 228.0 | 98.8 |
 | mean leakage (pW) | 145.4 | 777.0 | 245.0 |
 
 ## Lowest clock frequency

@@ -16,7 +16,7 @@ Diode-stacked: stage 2 (the precharged dynamic stage) uses the reference gate's 
 
 | pin | direction | capacitance tt (fF, rise/fall) |
 |---|---|---|
-| CLK | input (clock) | 8.41 / 7.81 |
+| CLK | input (clock) | 8.40 / 7.82 |
 | D | input | 3.20 / 3.20 |
 | RN | input (async) | 4.11 / 4.14 |
 | Q | output (max load 100 fF) | - |
@@ -29,15 +29,15 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->Q rise (ps) | 174.7 | 275.2 | 120.4 |
-| CLK->Q fall (ps) | 190.1 | 294.7 | 132.9 |
+| CLK->Q rise (ps) | 174.7 | 275.3 | 120.5 |
+| CLK->Q fall (ps) | 190.2 | 294.8 | 132.8 |
 | setup D rise (ps) | 1.2 | 99.6 | -5.9 |
 | setup D fall (ps) | 138.3 | 184.0 | 99.6 |
 | hold D rise (ps) | 32.8 | 36.3 | 29.3 |
 | hold D fall (ps) | -100.8 | -135.9 | -65.6 |
 | recovery RN (ps) | 71.5 | 113.7 | 39.8 |
 | removal RN (ps) | 32.8 | 39.8 | 22.3 |
-| RN->Q fall (ps) | 147.4 | 228.6 | 99.1 |
+| RN->Q fall (ps) | 147.5 | 228.7 | 99.1 |
 | mean leakage (pW) | 143.2 | 807.6 | 244.7 |
 
 ## Lowest clock frequency

@@ -15,7 +15,7 @@ Function: Q takes `D` at the rising edge of CLK; `!SN` presets Q at once, in eit
 | pin | direction | capacitance tt (fF, rise/fall) |
 |---|---|---|
 | CLK | input (clock) | 5.53 / 5.51 |
-| D | input | 3.15 / 3.21 |
+| D | input | 3.16 / 3.21 |
 | SN | input (async) | 2.63 / 2.63 |
 | Q | output (max load 100 fF) | - |
 
@@ -27,8 +27,8 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->Q rise (ps) | 191.8 | 303.4 | 132.2 |
-| CLK->Q fall (ps) | 239.0 | 373.8 | 160.6 |
+| CLK->Q rise (ps) | 191.9 | 303.5 | 132.3 |
+| CLK->Q fall (ps) | 239.0 | 373.9 | 160.6 |
 | setup D rise (ps) | 75.0 | 113.7 | 22.3 |
 | setup D fall (ps) | 162.9 | 229.7 | 117.2 |
 | hold D rise (ps) | 15.2 | 15.2 | 11.7 |

@@ -17,7 +17,7 @@ Diode-stacked: stage 2 (the precharged dynamic stage) uses the reference gate's 
 | pin | direction | capacitance tt (fF, rise/fall) |
 |---|---|---|
 | CLK | input (clock) | 8.24 / 7.80 |
-| D | input | 3.15 / 3.21 |
+| D | input | 3.16 / 3.21 |
 | SN | input (async) | 2.63 / 2.63 |
 | Q | output (max load 100 fF) | - |
 
@@ -29,15 +29,15 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->Q rise (ps) | 193.9 | 307.2 | 133.6 |
-| CLK->Q fall (ps) | 276.9 | 434.0 | 189.1 |
+| CLK->Q rise (ps) | 194.0 | 307.4 | 133.6 |
+| CLK->Q fall (ps) | 276.9 | 434.2 | 189.1 |
 | setup D rise (ps) | 82.0 | 120.7 | 25.8 |
 | setup D fall (ps) | 162.9 | 229.7 | 117.2 |
 | hold D rise (ps) | 46.9 | 53.9 | 39.8 |
 | hold D fall (ps) | -135.9 | -185.2 | -93.8 |
 | recovery SN (ps) | 226.2 | 321.1 | 162.9 |
 | removal SN (ps) | -199.2 | -280.1 | -143.0 |
-| SN->Q rise (ps) | 229.5 | 356.4 | 153.1 |
+| SN->Q rise (ps) | 229.5 | 356.5 | 153.1 |
 | mean leakage (pW) | 154.4 | 952.2 | 269.6 |
 
 ## Lowest clock frequency

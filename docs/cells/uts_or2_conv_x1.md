@@ -25,10 +25,10 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->X rise (ps) | 132.6 | 203.2 | 90.9 |
-| CLK->X fall (ps) | 71.2 | 105.5 | 53.9 |
-| X rise transition (ps) | 87.7 | 135.2 | 57.2 |
-| X fall transition (ps) | 64.7 | 104.9 | 46.4 |
+| CLK->X rise (ps) | 132.6 | 203.3 | 90.9 |
+| CLK->X fall (ps) | 71.3 | 105.6 | 54.0 |
+| X rise transition (ps) | 87.8 | 135.2 | 57.2 |
+| X fall transition (ps) | 64.9 | 105.1 | 46.5 |
 | setup, input rising (ps) | -2.3 | -16.4 | 8.2 |
 | setup, input falling (ps) | -83.2 | -100.8 | -62.1 |
 | hold after CLK rise, input falling (ps) | 131.2 | 165.6 | 106.2 |

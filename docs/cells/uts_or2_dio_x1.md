@@ -25,10 +25,10 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->X rise (ps) | 161.8 | 250.3 | 112.7 |
-| CLK->X fall (ps) | 124.1 | 195.0 | 89.6 |
-| X rise transition (ps) | 86.0 | 132.9 | 56.6 |
-| X fall transition (ps) | 131.7 | 217.6 | 92.6 |
+| CLK->X rise (ps) | 161.9 | 250.4 | 112.7 |
+| CLK->X fall (ps) | 124.2 | 195.2 | 89.6 |
+| X rise transition (ps) | 86.1 | 132.9 | 56.6 |
+| X fall transition (ps) | 131.9 | 218.0 | 92.7 |
 | setup, input rising (ps) | -34.0 | -55.1 | -19.9 |
 | setup, input falling (ps) | -118.4 | -139.5 | -90.2 |
 | hold after CLK rise, input falling (ps) | 162.5 | 209.4 | 131.2 |

@@ -12,7 +12,7 @@ Size: 6.24 x 3.78 um (13 sites of CoreSite), 23.59 um2. Schematic: [netlists/uts
 
 | pin | direction | capacitance tt (fF, rise/fall) |
 |---|---|---|
-| CLK | input (clock) | 10.14 / 9.60 |
+| CLK | input (clock) | 10.14 / 9.61 |
 | A | input | 1.40 / 1.51 |
 | B | input | 1.29 / 1.41 |
 | C | input | 1.24 / 1.35 |
@@ -27,10 +27,10 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->X rise (ps) | 147.5 | 228.7 | 101.0 |
-| CLK->X fall (ps) | 70.5 | 104.3 | 53.5 |
-| X rise transition (ps) | 88.4 | 136.3 | 57.9 |
-| X fall transition (ps) | 63.7 | 102.9 | 45.8 |
+| CLK->X rise (ps) | 147.6 | 228.8 | 101.0 |
+| CLK->X fall (ps) | 70.5 | 104.4 | 53.6 |
+| X rise transition (ps) | 88.5 | 136.3 | 58.0 |
+| X fall transition (ps) | 63.8 | 103.2 | 45.9 |
 | setup, input rising (ps) | -5.9 | -19.9 | 4.7 |
 | setup, input falling (ps) | -100.8 | -128.9 | -72.7 |
 | hold after CLK rise, input falling (ps) | 143.7 | 187.5 | 115.6 |

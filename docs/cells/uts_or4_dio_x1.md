@@ -12,11 +12,11 @@ Size: 6.72 x 3.78 um (14 sites of CoreSite), 25.40 um2. Schematic: [netlists/uts
 
 | pin | direction | capacitance tt (fF, rise/fall) |
 |---|---|---|
-| CLK | input (clock) | 7.47 / 7.34 |
+| CLK | input (clock) | 7.46 / 7.34 |
 | A | input | 1.28 / 1.56 |
 | B | input | 1.34 / 1.52 |
 | C | input | 1.21 / 1.39 |
-| D | input | 1.12 / 1.30 |
+| D | input | 1.11 / 1.30 |
 | X | output (max load 100 fF) | - |
 
 VDD, VSS: Metal1 rails.
@@ -27,10 +27,10 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->X rise (ps) | 186.5 | 292.7 | 129.0 |
+| CLK->X rise (ps) | 186.6 | 292.8 | 129.0 |
 | CLK->X fall (ps) | 125.3 | 197.4 | 90.3 |
-| X rise transition (ps) | 89.1 | 138.1 | 59.1 |
-| X fall transition (ps) | 132.4 | 219.2 | 93.1 |
+| X rise transition (ps) | 89.1 | 138.3 | 59.1 |
+| X fall transition (ps) | 132.8 | 219.3 | 93.2 |
 | setup, input rising (ps) | -44.5 | -69.1 | -27.0 |
 | setup, input falling (ps) | -135.9 | -181.6 | -104.3 |
 | hold after CLK rise, input falling (ps) | 184.4 | 246.9 | 146.9 |

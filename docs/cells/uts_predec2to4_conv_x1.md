@@ -12,8 +12,8 @@ Size: 19.20 x 3.78 um (40 sites of CoreSite), 72.58 um2. Schematic: [netlists/ut
 
 | pin | direction | capacitance tt (fF, rise/fall) |
 |---|---|---|
-| CLK | input (clock) | 30.48 / 29.39 |
-| A0 | input | 13.45 / 13.69 |
+| CLK | input (clock) | 30.49 / 29.40 |
+| A0 | input | 13.46 / 13.69 |
 | A1 | input | 11.68 / 11.90 |
 | YN0 | output (max load 100 fF) | - |
 | YN1 | output (max load 100 fF) | - |
@@ -29,15 +29,15 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
 | CLK->YN0 rise (ps) | 133.5 | 204.9 | 91.5 |
-| CLK->YN0 fall (ps) | 71.8 | 106.6 | 54.4 |
-| YN0 rise transition (ps) | 88.2 | 136.0 | 57.5 |
+| CLK->YN0 fall (ps) | 71.9 | 106.6 | 54.4 |
+| YN0 rise transition (ps) | 88.3 | 136.1 | 57.6 |
 | YN0 fall transition (ps) | 65.1 | 105.6 | 46.7 |
 | CLK->YN1 rise (ps) | 133.4 | 204.7 | 91.4 |
-| CLK->YN1 fall (ps) | 71.9 | 106.7 | 54.4 |
+| CLK->YN1 fall (ps) | 72.0 | 106.8 | 54.5 |
 | CLK->YN2 rise (ps) | 133.4 | 204.7 | 91.4 |
 | CLK->YN2 fall (ps) | 71.9 | 106.6 | 54.4 |
 | CLK->YN3 rise (ps) | 137.3 | 211.3 | 93.5 |
-| CLK->YN3 fall (ps) | 71.2 | 105.7 | 54.0 |
+| CLK->YN3 fall (ps) | 71.3 | 105.7 | 54.0 |
 | setup, input rising (ps) | -2.3 | -12.9 | 8.2 |
 | setup, input falling (ps) | -79.7 | -97.3 | -58.6 |
 | hold after CLK rise, input falling (ps) | 131.2 | 165.6 | 103.1 |

@@ -12,7 +12,7 @@ Size: 24.96 x 3.78 um (52 sites of CoreSite), 94.35 um2. Schematic: [netlists/ut
 
 | pin | direction | capacitance tt (fF, rise/fall) |
 |---|---|---|
-| CLK | input (clock) | 36.78 / 34.54 |
+| CLK | input (clock) | 36.77 / 34.54 |
 | A0 | input | 15.40 / 15.60 |
 | A1 | input | 12.65 / 12.93 |
 | YN0 | output (max load 100 fF) | - |
@@ -30,14 +30,14 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 |---|---|---|---|
 | CLK->YN0 rise (ps) | 176.6 | 273.4 | 123.0 |
 | CLK->YN0 fall (ps) | 71.4 | 105.8 | 54.1 |
-| YN0 rise transition (ps) | 92.0 | 142.1 | 60.9 |
-| YN0 fall transition (ps) | 65.0 | 105.3 | 46.7 |
-| CLK->YN1 rise (ps) | 176.5 | 273.1 | 122.9 |
+| YN0 rise transition (ps) | 92.1 | 142.3 | 60.9 |
+| YN0 fall transition (ps) | 65.0 | 105.4 | 46.6 |
+| CLK->YN1 rise (ps) | 176.5 | 273.2 | 122.9 |
 | CLK->YN1 fall (ps) | 71.4 | 105.8 | 54.1 |
-| CLK->YN2 rise (ps) | 176.2 | 272.7 | 122.7 |
-| CLK->YN2 fall (ps) | 71.4 | 105.8 | 54.1 |
-| CLK->YN3 rise (ps) | 178.7 | 276.5 | 124.1 |
-| CLK->YN3 fall (ps) | 71.1 | 105.4 | 53.9 |
+| CLK->YN2 rise (ps) | 176.3 | 272.8 | 122.7 |
+| CLK->YN2 fall (ps) | 71.5 | 105.9 | 54.2 |
+| CLK->YN3 rise (ps) | 178.8 | 276.6 | 124.1 |
+| CLK->YN3 fall (ps) | 71.2 | 105.4 | 53.9 |
 | setup, input rising (ps) | -34.0 | -55.1 | -19.9 |
 | setup, input falling (ps) | -125.4 | -164.1 | -97.3 |
 | hold after CLK rise, input falling (ps) | 168.7 | 225.0 | 137.5 |

@@ -17,7 +17,7 @@ Function: Q takes `(SE&SI)|(!SE&D)` at the rising edge of CLK; `!RN` clears Q at
 | CLK | input (clock) | 5.65 / 5.50 |
 | D | input | 3.02 / 3.00 |
 | SI | input | 2.46 / 2.39 |
-| SE | input | 4.69 / 4.69 |
+| SE | input | 4.70 / 4.70 |
 | RN | input (async) | 4.07 / 4.13 |
 | Q | output (max load 100 fF) | - |
 
@@ -29,8 +29,8 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->Q rise (ps) | 174.4 | 274.7 | 120.2 |
-| CLK->Q fall (ps) | 155.8 | 241.9 | 107.1 |
+| CLK->Q rise (ps) | 174.5 | 274.9 | 120.2 |
+| CLK->Q fall (ps) | 155.9 | 242.0 | 107.0 |
 | setup D rise (ps) | 75.0 | 120.7 | 50.4 |
 | setup D fall (ps) | 191.0 | 268.4 | 138.3 |
 | hold D rise (ps) | -37.5 | -62.1 | -27.0 |
@@ -45,7 +45,7 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | hold SE fall (ps) | -79.7 | -121.9 | -62.1 |
 | recovery RN (ps) | 68.0 | 106.6 | 43.4 |
 | removal RN (ps) | -12.9 | -16.4 | -16.4 |
-| RN->Q fall (ps) | 147.2 | 228.5 | 99.0 |
+| RN->Q fall (ps) | 147.2 | 228.6 | 99.0 |
 | mean leakage (pW) | 198.0 | 994.1 | 350.1 |
 
 ## Lowest clock frequency

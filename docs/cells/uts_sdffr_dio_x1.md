@@ -19,7 +19,7 @@ Diode-stacked: stage 2 (the precharged dynamic stage) uses the reference gate's 
 | CLK | input (clock) | 8.42 / 7.85 |
 | D | input | 3.02 / 3.00 |
 | SI | input | 2.46 / 2.39 |
-| SE | input | 4.69 / 4.69 |
+| SE | input | 4.70 / 4.70 |
 | RN | input (async) | 4.16 / 4.23 |
 | Q | output (max load 100 fF) | - |
 
@@ -31,8 +31,8 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 
 | quantity | tt (1.20 V, 25 C) | ss (1.08 V, 125 C) | ff (1.32 V, -40 C) |
 |---|---|---|---|
-| CLK->Q rise (ps) | 174.7 | 275.2 | 120.4 |
-| CLK->Q fall (ps) | 186.8 | 290.0 | 130.4 |
+| CLK->Q rise (ps) | 174.8 | 275.4 | 120.5 |
+| CLK->Q fall (ps) | 186.8 | 290.0 | 130.3 |
 | setup D rise (ps) | 36.3 | 75.0 | 18.8 |
 | setup D fall (ps) | 191.0 | 264.8 | 138.3 |
 | hold D rise (ps) | -2.3 | -19.9 | 1.2 |
@@ -47,7 +47,7 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | hold SE fall (ps) | -44.5 | -72.7 | -30.5 |
 | recovery RN (ps) | 71.5 | 117.2 | 39.8 |
 | removal RN (ps) | 22.3 | 25.8 | 15.2 |
-| RN->Q fall (ps) | 147.2 | 228.2 | 99.0 |
+| RN->Q fall (ps) | 147.2 | 228.3 | 99.0 |
 | mean leakage (pW) | 195.7 | 1024.7 | 349.8 |
 
 ## Lowest clock frequency

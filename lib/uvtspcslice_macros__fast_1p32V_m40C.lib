@@ -49,7 +49,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs fc137089f5c0fce9 */
+  /* uts_dec5to32_conv: characterized from inputs 0fd733c29277370e */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -409,7 +409,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs b82841e87394c562 */
+  /* uts_dec5to32_dio: characterized from inputs 15c3e2f0e4ca98d0 */
   cell (uts_dec5to32_dio) {
     area : 2612.7;
     dont_touch : true;

@@ -49,7 +49,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 1d56b2b0fd490374 */
+  /* uts_dec5to32_conv: characterized from inputs d34269a3954f7844 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -409,7 +409,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs cfebcbad093cedf4 */
+  /* uts_dec5to32_dio: characterized from inputs 7bc12060b632e30a */
   cell (uts_dec5to32_dio) {
     area : 2612.7;
     dont_touch : true;

@@ -49,7 +49,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs e2bf4e35d69b4a88 */
+  /* uts_dec5to32_conv: characterized from inputs e9b29bc3ff3135f8 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -409,7 +409,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 8e82f386737c7854 */
+  /* uts_dec5to32_dio: characterized from inputs 8ad8b2e8946d339d */
   cell (uts_dec5to32_dio) {
     area : 2612.7;
     dont_touch : true;

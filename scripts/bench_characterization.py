@@ -164,7 +164,8 @@ def profile_table(recs: list[dict], walls: dict) -> list[str]:
         for k in sorted(jobs[j], key=lambda k: -sum(r["cpu"] for r in jobs[j][k])):
             rs = jobs[j][k]
             cpu = sum(r["cpu"] for r in rs)
-            lines.append(f"| {j} | {walls.get(j, 0):.0f} | {k} | {len(rs)} | {sum(r['tran'] for r in rs)} | "
+            wall = f"{walls[j]:.0f}" if j in walls else "-"
+            lines.append(f"| {j} | {wall} | {k} | {len(rs)} | {sum(r['tran'] for r in rs)} | "
                          f"{sum(r['sim_ns'] for r in rs):.0f} | {cpu:.0f} | {100 * cpu / tot:.0f} % |")
         lines.append(f"| {j} | | all | {sum(len(rs) for rs in jobs[j].values())} | "
                      f"{sum(r['tran'] for rs in jobs[j].values() for r in rs)} | "
@@ -200,6 +201,8 @@ def main() -> int:
     ap.add_argument("--before", default=None, help="git revision of the code to compare with")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--reuse", action="store_true", help="tabulate the records of the last runs again")
+    ap.add_argument("--after-from-library", action="store_true",
+                    help="profile: the after side from the profile jobs' records of the last library run")
     ap.add_argument("--only", choices=("before", "after"), default=None,
                     help="run one side now (its records are kept; the table needs both)")
     a = ap.parse_args()
@@ -218,6 +221,16 @@ def main() -> int:
                 "time (sum of the `tran` stop times), the ngspice CPU seconds and their share of "
                 "the job's ngspice CPU.", ""]
         for label, t in runs:
+            if label == "after" and a.after_from_library:
+                # the profile jobs' records of the last library run of this side
+                rec = BENCH / "library-after"
+                want = {f"{n}:{c}" for n, c in PROFILE}
+                recs = [r for r in records(rec) if job_of(r["deck"]) in want]
+                body += [f"### {label}", "", f"Run: {run_line(rec)} (the profile jobs' decks of that "
+                         "library run of every cell; a job's wall time is not recorded there: its jobs "
+                         "shared the cores).", ""]
+                body += profile_table(recs, {}) + [""]
+                continue
             rec = BENCH / f"profile-{label}"
             if not a.reuse and a.only in (None, label):
                 rec = run_tree(f"profile-{label}", t, "profile", a.jobs, [f"{n}:{c}" for n, c in PROFILE])

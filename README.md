@@ -35,11 +35,17 @@ Per-stage times: `make benchmark` (`scripts/bench_test_time.py`, reports/bench*.
 
 A fresh clone's `make` (characterizes every cell and macro at every corner, runs the
 side-by-side benches, draws the pictures) took 98 min on 6 cores and left `lib/` and
-`docs/` byte-equal to the committed ones. The last regeneration from an empty `build/`
-(69 cell jobs in 72 min on 6 cores, the side-by-side benches in about 25 min, both macros
-at three corners in 38 min, the machine loaded throughout) wrote every number of `lib/`
-and every page of `docs/` byte-equal, but for the two changes that regeneration was made
-for (the domino AND2 input arcs, up to 0.5 %; the macro tables, up to 0.15 %).
+`docs/` byte-equal to the committed ones, measured before issue 24's characterizer (not
+measured since). The last regeneration (issue 24, 2026-12-18): the 69 cell jobs from
+scratch in 18.0 min on 8 cores, the machine otherwise idle (library run of b777add,
+reports/bench_characterization.md); then the side-by-side benches (16 min) and both
+macros at three corners (44 min) side by side on the 8 cores. Every Liberty entry came
+out within its tolerance of the f9721f8 Liberty (0.5 % or 1 ps / 0.1 fJ / 0.01 fF;
+constraints 4 ps) but the 142 entries of the 36 delay points whose output had not
+settled (tests/cases/liberty_f9721f8/changes.toml), 3887 of the 3888 setup, hold,
+recovery and removal entries equal to the last digit; the datasheets moved by at most
+0.4 ps and 0.01 fF; the macro Liberty kept every number (only its recorded input hashes
+changed).
 
 All packages named in the developers' guide are served by PyPI; no substitute was
 needed.
@@ -96,7 +102,10 @@ Verilog module (`lib/uvtspcslice.v`).
 * `docs/qcrit.md`, `reports/qcrit.md`: the critical charge of every storage node (use
   case 2), the kit's sg13g2_dfrbp_1 measured the same way, and the TS1 gate-cut planted
   fault (`make qcrit`, also part of `make bench`).
-* `reports/bench*.md`: wall time of each check stage (`make benchmark`).
+* `reports/bench*.md`: wall time of each check stage (`make benchmark`);
+  `reports/bench_characterization.md`: where the characterization's ngspice time goes
+  and what the whole library at three corners costs against the characterizer of
+  f9721f8 (`make benchmark-characterization`).
 * `flow/block/`, `reports/block.md`: every row cell and the decoder macro in a block beside
   sg13g2_stdcell, through ORFS (ihp-sg13g2) at 500 MHz, with kit DRC, kit LVS and OpenSTA
   at tt/ss/ff on the routed result (`make block`; `make test` runs tests/test_block.py).
@@ -140,6 +149,30 @@ Verilog module (`lib/uvtspcslice.v`).
 | `lib/uvtspcslice_macros.lef` | the decoder macros as blocks: CLASS BLOCK, pins on the boundary (Metal4 at the bottom, Metal3 word lines at the sides), VDD/VSS Metal5 straps, OBS | `macro_views.py` from the tiled layout |
 | `lib/uvtspcslice_macros__<corner>.lib` | the macros' timing models (CLK->WL, CLK->SO tables; input constraints) | ngspice runs of the extracted macros (`macro_char.py`) |
 | `lib/uvtspcslice_macros.v` | the macros' Icarus models with specify | `macro_model.py` |
+
+How the Liberty numbers are measured (`characterize.py`, `characterize_ff.py`, run by
+`charlib.py`): each (cell, corner) is a job; every table point of a kind is a case of one
+unrolled ngspice deck. Setup, hold, recovery and removal are found on the grid of a
+9-round bisection of the search window (3.5 ps steps), as a passing grid point whose
+lower neighbour fails; the search starts each point from its neighbours in the table or
+from a like table of the cell, interpolates the verdict's margins (push-out, held level,
+glitch) and needs 5.6 probes a point instead of 9, ending on the point the bisection
+ends on wherever the verdict is monotone (every setup/hold entry of the library but one
+at ff came out equal to the last digit). The TSPC gates' and flops' delay, transition,
+energy and capacitance benches step by ngspice's truncation-error control (charge
+tolerance 1e-16 C, trtol 0.5, largest step 20 ps) instead of a 4 ps largest step; the
+static drivers and domino gates keep the 4 ps step. A delay point whose output is not
+within 5 % of its rail before an edge it measures runs again with its clock period
+doubled (the former benches measured 36 such points, in the 0.1 pF column of the TSPC
+gates at ss and of the diode-stacked OR2/OR4 at tt, on edges that started off their rail;
+each changed entry is listed in tests/cases/liberty_f9721f8/changes.toml). Every transient ends 50 ps past the last instant its measurements read.
+While fewer jobs than cores run, a deck is cut into parts run side by side, each part
+first setting the sources and loads the cases before it left. The whole library at
+three corners: 8563 s of ngspice CPU and 18.0 min on 8 cores (b777add, 2026-12-18;
+reports/bench_characterization.md), against 18037 s and 38.0 min for the
+characterizer of f9721f8 in the same benchmark (its two sides run by two invocations of
+the script on the otherwise idle machine): 2.1 times less CPU, short of the quarter
+issue 24 asks for (a row of reports/unmet.md).
 
 The flip-flops are Liberty `ff` groups with `clear`/`preset`: setup/hold of each data pin,
 recovery/removal and clear/preset arcs of RN/SN, CLK->Q tables (docs/dff.md).
@@ -192,7 +225,8 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make qcrit` (also run by `make bench`) | use case 2: the critical charge of every storage node (storage.py lists them by the schematics' names; a test derives the nets that can store from each schematic and fails on one the list leaves out) of the ten flip-flops, the two OR4s, the decoder macros' row OR4 and predecoder line (inside the extracted macro, with its loads and clock tree) and the kit's sg13g2_dfrbp_1: a double-exponential pulse at the node's extracted net (named by matching the schematic to the Magic netlist, verify/netmatch.py) in every clock phase it stores in and every input setting, bisected (8 rounds, 0.1 fC) at tt, ss, tt 110 C (dynamic nodes) and tt with the slower tail; upset = an output differs from the Verilog model in Icarus at the next sample; the extracted node capacitance and the diffusion spacing to the nearest other storage node read from the layout (verify/spacing.py); reports/qcrit.md and docs/qcrit.md | a node below `qcrit.floor_fc`, a figure off the committed table by more than its tolerance (named; review and commit the new table), a reference run without a strike that differs from the model, a strike source whose delivered charge is off its closed form |
 | `make test` (critical charge) | the storage list against the schematics; the bench's code on a hand-sized inverter latch against an independent estimate (C V_M + I tf, within 1x-2x; a bench off by 2x fails); the committed rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, of the decoder macro's row-OR4 dynamic node and of the diode-stacked OR4's DN, each by a bracket (the committed Qcrit less its tolerance must not upset, plus it must); planted fault: TS1's gate cut in a layout copy of uts_or4_dio_x1 (kit LVS mismatch; its DN table changes and fails the check); each verdict just inside and just past each limit | a committed Qcrit off by more than `qcrit.tolerance_frac` / `tolerance_fc`, a storing net not listed |
 | `make diode-sizing`, `make noise` | not built yet: use case 3 (diode sizing, issue 16), use case 4 (noise gain and bounce, issue 18); each fails naming what is missing, and each is a row of reports/unmet.md | always, until built |
-| `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty (about an hour on 8 cores; far too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs |
+| `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty byte for byte, with the reference before issue 24's characterizer entry by entry (`verify/libcompare.py`: delays and transitions within 0.5 % or 1 ps, energies 0.5 % or 0.1 fJ, capacitances 0.5 % or 0.01 fF, leakage 0.5 %, setup/hold/recovery/removal 4 ps, everything else equal; the entries listed in tests/cases/liberty_f9721f8/changes.toml excepted, each with its old and new value and reason), and scanned for corrupt delay and transition tables (18 min on 8 cores; too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs, an unlisted entry past its tolerance, a listed change not made, a transition at or below 0 or an entry falling as the load grows |
+| `make test` (characterizer) | the setup/hold search (`characterize.Search`) on verdicts written in the test: the grid point a 9-round bisection finds, in fewer probes (leading and following tables, saturated and missing margins, two-term verdicts in both orders), a window whose high end fails, a point past the probe limit; a bench cut into parts gives the unsplit results digit for digit on a real cell, each part first setting what the cases before it left; the delay benches' settle check just inside and past at each edge, a point run again with its period doubled, one that never settles and a missing level failing; the Liberty comparison at each tolerance just inside and past both ways, a changed index, a missing table or cell, garbled texts; the committed Liberty of every corner against the reference with its listed changes, an unlisted change planted just past its tolerance both ways and a listed change not made; no corrupt table in the committed Liberty (tests/test_search.py, tests/test_libcompare.py) | a check misses a fault or passes a good result wrongly |
 | `make test` (spec) | every flow under `flow/` as ORFS runs it (config.mk evaluated by ORFS's own Makefile with the benches' command line): DESIGN_NAME, SDC_FILE, the ports of its Verilog, every corner's LIB_FILES / `<X>_LIB_FILES` / `ADDITIONAL_<X>_LIBS`, RCX_RULES, HOLD/SETUP_SLACK_MARGIN; its SDC evaluated in Tcl (period, waveform, clock port, current_design, which ports carry an input/output delay, a transition, a load, and their values, derates, uncertainty; any other constraint is an error); every timing-constraint command in the Tcl hooks it sources (any .tcl under the flow, and those config.mk names); every SDC under `flow/` at any depth is the spec's; the block's routed `6_final.sdc` where `benches/block.py` times with it; the SDC the code writes, the Liberty headers, operating conditions and limits, each corner's extraction, the corner lists and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the package or the tests (tests/test_spec_typed.py: a time or load with its unit, a named constant or default argument equal to a spec value, a fraction of the supply, a temperature or supply in a deck; what a scan cannot see, a bench's edge, is read back from the deck it writes); the measurement thresholds (50 %, 20-80 %) and the ramp normalisation come from the spec's [thresholds] and the Liberty headers state them; planted copies of one file each fail beside a twin just inside that passes (tests/test_spec.py, tests/test_spec_typed.py) | any value differs |
 | `make test` (Liberty, limits, spec leaves) | each committed Liberty at every corner against the spec, per pin (an input's max_transition is the input or clock limit by its `clock` attribute, an output's max_capacitance the x1 limit times the cell's drive; the macros' WL and SO their own), every header attribute (corner, thresholds, process, units, operating conditions) and every table template and table index (`verify/libspec.py`); the unselected word-line glitch against `tolerances.wl_glitch_frac` x VDD (the (macro, corner) over it are exactly the glitch rows of reports/unmet.md; `make bench` fails otherwise); OpenSTA warnings against `tolerances.sta_warnings_max`; the decks the macro and function benches write; every spec leaf read by some code during a full run (`uvtspcslice.spec_leaves`, also in child processes; a partial run is not judged); planted copies of each (tests/test_spec_liberty.py) | a pin, attribute, index, glitch or warning count differs from the spec, or a spec leaf is read by nothing |
 | `make test` (unmet, parsers) | every row of reports/unmet.md names a bench of the project (a make rule, a test node pytest collects, or a bench module the row's make target runs), and each make target of a part not built yet has its row; no test is skipped, xfailed or deselected (a session in which one is, at collection or at run time, in any spelling, fails); the parsers of the kit DRC lyrdb, the kit LVS log, OpenSTA logs and the router's report judge real outputs kept in tests/fixtures/ | as above |

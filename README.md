@@ -30,6 +30,9 @@ Time of `.ci/run` from a fresh clone with an empty HOME (it prints the 30 slowes
 six idle) when the suite had 1012 tests; since then the reduced macro benches gained the
 random vector set at three corners and the critical-charge checks came in (1184 tests:
 pytest 1993 s on all 8 cores, the slowest fixture the twelve reduced macro benches, 519 s).
+After issue 24's characterizer (1262 tests): pytest 1746 s on all 8 cores (fresh clone of
+5ae087a, empty HOME, 2026-12-18; three tests of the unmet list's new rows failed there and
+were mended in the next commit), the one-cell-per-corner regeneration 48 s of fixture.
 The 2-core time of the present suite is not measured yet: a row of reports/unmet.md.
 Per-stage times: `make benchmark` (`scripts/bench_test_time.py`, reports/bench*.md).
 

@@ -33,4 +33,4 @@ glitch over the limit they find that has no row. None is over it now.
 | kit-cell decoder flow in CI | flow/kit_decoder through ORFS, extracted and measured on the macro bench, its row of reports/macro.md current at every CI run | CI compares the flow's SDC and config with the spec only; the ORFS run and its bench run in `make bench` | `make bench` (`src/uvtspcslice/benches/kit_decoder.py`), `tests/test_spec.py::test_flow_matches_spec[kit_decoder]` | an ORFS run plus the full acceptance bench on 151 kit cells: over CI's time budget on 2 cores |
 | full macro acceptance vector sets, the highest-clock sweep, reports/macro.md and the macro datasheets in CI | the ordered set (3366 samples a macro) and the seeded random set (64 cycles) at tt, ss and ff, and the reduced random set at each clock of `macro_bench.fmax_grid_mhz`, at every CI run; reports/macro.md and docs/macros/ written from them | CI runs the reduced sets of both (at tt, ss and ff) and writes neither | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | 48 runs of the extracted macros, the full ones 15-40 min each on one core: over CI's time budget on 2 cores |
 | critical-charge table regenerated in CI | reports/qcrit.md measured again from scratch and within tolerance (spec qcrit.tolerance_frac / tolerance_fc) at every CI run | CI checks, each by a two-run bracket, the committed rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, the diode-stacked macro's row-OR4 DN and the diode-stacked OR4's DN, and runs the TS1 gate-cut fault; the whole table (`make qcrit`) is run by hand | `make qcrit`, `tests/test_qcrit.py::test_a_flop_holds_its_committed_qcrit` | 115 (cell or macro case, column) jobs: 47 min on 6 cores at the last regeneration, the 64 macro jobs (a 2.5-cycle transient of the extracted 5-to-32 macro per bisection round) most of it; several hours on CI's 2 cores |
-| `.ci/run` within 60 min on 2 cores | the whole of `.ci/run` from a fresh clone in 60 min or less under `taskset -c 0,1` | not measured for the present suite (1184 tests): pytest 1993 s on 8 cores; the last 2-core measurement, 47.3 min, was of 1012 tests, before the twelve reduced macro benches (both vector sets, tt/ss/ff; 519 s of fixture on 8 cores) and the critical-charge checks (76 s on 8 cores) | `make benchmark` | the one 2-core run of this version shared its two cores with a second run, so its time says nothing, and it has not been repeated; if it is over, the reduced macro benches are the first place to look |
+| `.ci/run` within 60 min on 2 cores | the whole of `.ci/run` from a fresh clone in 60 min or less under `taskset -c 0,1` | not measured for the present suite (1262 tests): pytest 1746 s on 8 cores (fresh clone of 5ae087a, 2026-12-18); the last 2-core measurement, 47.3 min, was of 1012 tests, before the twelve reduced macro benches (both vector sets, tt/ss/ff; 519 s of fixture on 8 cores) and the critical-charge checks (76 s on 8 cores) | `make benchmark` | the one 2-core run of this version shared its two cores with a second run, so its time says nothing, and it has not been repeated; if it is over, the reduced macro benches are the first place to look |

@@ -44,7 +44,7 @@ scratch in 18.0 min on 8 cores, the machine otherwise idle (library run of b777a
 reports/bench_characterization.md); then the side-by-side benches (16 min) and both
 macros at three corners (44 min) side by side on the 8 cores. Every Liberty entry came
 out within its tolerance of the f9721f8 Liberty (0.5 % or 1 ps / 0.1 fJ / 0.01 fF;
-constraints 4 ps) but the 142 entries of the 36 delay points whose output had not
+constraints 4 ps) but the 142 entries of the 32 delay points whose output had not
 settled (tests/cases/liberty_f9721f8/changes.toml), 3887 of the 3888 setup, hold,
 recovery and removal entries equal to the last digit; the datasheets moved by at most
 0.4 ps and 0.01 fF; the macro Liberty kept every number (only its recorded input hashes
@@ -166,7 +166,7 @@ energy and capacitance benches step by ngspice's truncation-error control (charg
 tolerance 1e-16 C, trtol 0.5, largest step 20 ps) instead of a 4 ps largest step; the
 static drivers and domino gates keep the 4 ps step. A delay point whose output is not
 within 5 % of its rail before an edge it measures runs again with its clock period
-doubled (the former benches measured 36 such points, in the 0.1 pF column of the TSPC
+doubled (the former benches measured 32 such points, in the 0.1 pF column of the TSPC
 gates at ss and of the diode-stacked OR2/OR4 at tt, on edges that started off their rail;
 each changed entry is listed in tests/cases/liberty_f9721f8/changes.toml). Every transient ends 50 ps past the last instant its measurements read.
 While fewer jobs than cores run, a deck is cut into parts run side by side, each part

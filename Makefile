@@ -52,7 +52,7 @@ report: $(SETUP)
 macro: $(SETUP) gds
 	$(PY) -m uvtspcslice macro
 
-# the reviewer's benches: full acceptance bench of the macros (tt, ss, ff) -> reports/macro.md,
+# the acceptance benches: full acceptance bench of the macros (tt, ss, ff) -> reports/macro.md,
 # and the critical charge of every storage node -> reports/qcrit.md
 bench: $(SETUP) gds
 	$(PY) -m uvtspcslice macro-bench

@@ -10,7 +10,7 @@ Ten cells: five front ends, each with a conventional and a diode-stacked stage 2
 | `uts_dffe_{conv,dio}_x1` | CLK D E Q | E = 1 loads D, E = 0 keeps Q |
 | `uts_sdffr_{conv,dio}_x1` | CLK D SI SE RN Q | SE = 1 loads SI, SE = 0 loads D; RN clears |
 
-The schematics are in `netlists/` (written by hand, every added device explained in
+The schematics are in `netlists/` (written apart from the layout, every added device explained in
 its comments), the layouts in `src/uvtspcslice/cells/dff.py` (stick plans in its
 docstring).
 

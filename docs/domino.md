@@ -10,7 +10,7 @@ phase (see the datasheets). Inputs must be stable, or rise only, while CLK is hi
 
 The second reference paper's footed-diode AND2 (its Fig. 4) puts an NMOS diode M6
 (gate tied to drain) between the footer's source NX and ground, and connects the
-output inverter's NMOS source to NX. We simulated that circuit at schematic level
+output inverter's NMOS source to NX. That circuit was simulated at schematic level
 (500 MHz, 5 fF, all input pairs):
 
 | arrangement | result |

@@ -3,7 +3,7 @@
 Both cells compute `X = A | B` at the rising edge of `CLK` and hold it while `CLK` is
 low. Data inputs must be stable from the setup time before the rising edge until the
 falling edge (while `CLK` is high the dynamic node can only fall). Schematics are
-written by hand: `netlists/uts_or2_conv_x1.sp`, `netlists/uts_or2_dio_x1.sp`.
+written apart from the layout: `netlists/uts_or2_conv_x1.sp`, `netlists/uts_or2_dio_x1.sp`.
 
 ## uts_or2_conv_x1 (8 transistors, 8 sites)
 

@@ -25,7 +25,7 @@ glitch over the limit they find that has no row. None is over it now.
 | unity noise gain, both variants (use case 4) | UNG of the extracted OR2, OR4 (both variants) and the domino AND2 pair at tt and ss, in reports/noise.md; the bench code tested on a hand-sized inverter against its own DC transfer curve (issue 18) | not built: no bench, no report | `make noise` | not built yet (issue 18) |
 | supply and ground bounce, both variants (use case 4) | VDD/VSS extremes and peak-to-peak with the 7 nH / 0.6 ohm / 4 pF network, all input pairs at 500 MHz, OR2 and OR4 both variants at tt; the bench code tested on the inverter (bounce scales with L, first-order RLC estimate) (issue 18) | not built: no bench, no report | `make noise` | not built yet (issue 18) |
 | every cell re-characterized from scratch in CI | all Liberty files regenerated and byte-equal at every CI run | CI re-characterizes one seeded cell per corner and checks every cell's input hash; the full regeneration (`make views-check`, which also holds every entry to the reference before issue 24's characterizer) is run by hand | `make views-check`, `tests/test_views.py::test_liberty_sample_regenerated_equals_committed` | 69 (cell, corner) jobs: 8563 s of ngspice CPU, 18.0 min on 8 cores (reports/bench_characterization.md, library run of b777add, 2026-12-18); over an hour on CI's 2 cores, over CI's 60 min |
-| characterization CPU a quarter of f9721f8's (issue 24) | the whole library at three corners for at most 1/4 of the ngspice CPU seconds of the characterizer of f9721f8, measured side by side in one benchmark run | 18037 s before, 8563 s after: 0.475, 2.1 times less (reports/bench_characterization.md; the two sides by two invocations of the script on the idle 8-core machine, 2026-12-18 01:15 and 02:22 UTC) | `make benchmark-characterization` | 70 % of what is left is the setup/hold probes: the search now needs 5.6 probes a table point (21658 for 3888 points) instead of 9, but a probe's numerics cannot change (measured on uts_or2_dio_x1 at tt: a 40 ps largest step moved 25 of its 72 entries, some by two grid steps, 9.4 ps; ngspice's truncation control moved its crossings by up to 4.9 ps; the entries may move 4 ps) and its span is the clock periods its verdict reads (the edge that loads the state, the edge under test and the period after it); the predecoder tiles are 41 % of the CPU |
+| characterization CPU a quarter of f9721f8's (issue 24) | the whole library at three corners for at most 1/4 of the ngspice CPU seconds of the characterizer of f9721f8, measured side by side in one benchmark run | 18037 s before, 8563 s after: 0.475, 2.1 times less (reports/bench_characterization.md; the two sides by two invocations of the script on the idle 8-core machine, 2026-12-18 01:15 and 02:22 UTC) | `make benchmark-characterization` | 70 % of what is left is the setup/hold probes: the search now needs 5.6 probes a table point (21658 for 3888 points) instead of 9, but a probe's numerics cannot change (measured on uts_or2_dio_x1 at tt: a 40 ps largest step moved 25 of its 72 entries, some by two grid steps, 9.4 ps; ngspice's truncation control moved its crossings by up to 4.9 ps; the entries may move 4 ps) and its span is the clock periods its verdict reads (the edge that loads the state, the edge under test and the period after it); the predecoder tiles are 41 % of the CPU. Measured 2026-12-18 on the decks of `charlib.run(fresh=True, pairs=[uts_or2_dio_x1 tt, uts_predec2to4_dio_x1 tt])` at 9bdf950, each deck run again by ngspice -b with one option changed: the device evaluation is 89 % of a probe's time (ngspice `rusage`, one probe of uts_or2_dio_x1: 0.20 of 0.23 s, 1190 timepoints over 14.9 ns, 825 of them set by the 0.02 ns largest step); the KLU solver gives no gain (10.2 vs 10.3 s on four predecoder delay points); reltol 1e-3 instead of the spec's 1e-4 leaves the probe decks' CPU within run-to-run noise (three decks of 8 to 15 transients) and saves 33-38 % of a delay deck, but moves an internal energy by 0.11 fJ against reltol 1e-5 (tolerance 0.1 fJ; 3e-4: 20 %, 0.035 fJ): an estimate from the profile's delay-deck shares (9-37 %) puts that at 2-14 % of the library's CPU, not the half still needed |
 | the whole library at three corners within 15 min on 8 cores (issue 24) | `charlib.run(fresh=True)` of every cell at every corner in 15 min of wall time or less on 8 cores | 18.0 min (1081 s; every core busy: CPU / 8 = 1070 s), 38.0 min (2279 s) before | `make benchmark-characterization` | bound by the CPU seconds of the row above |
 | predecoder energies without another output's load (found while splitting the benches, issue 14's kind) | each output's delay bench of a multi-output cell with the other outputs at the bench's 1 fF, as `characterize.measure_delays` assumes when it subtracts their charge | the delay bench sets only the load of the output under test, so YN3's cases run with the 0.1 pF YN2 kept from its own last case; YN2 rises when YN3 falls: YN3 fall_power reads 71 fJ at tt against 10-11 fJ for YN0-YN2 (both predecoder tiles, every corner); kept as it is by issue 24 (results stay what they are) | `make views` | to fix with issue 14 (each case setting every output's load; a re-characterization of the two tiles) |
 | macro Liberty regenerated in CI | lib/uvtspcslice_macros__<corner>.lib characterized again and byte-equal at every CI run | CI checks that each macro Liberty records the input hash of this checkout and that OpenSTA reads it and times CLK->WL; the characterization itself (`make macro`) is run by hand | `make macro`, `tests/test_macro.py::test_macro_liberty_records_the_current_inputs` | six (macro, corner) characterization jobs of the extracted 5-to-32 macros (CLK->WL and CLK->SO tables, RN->SO, the RN window, pin capacitance, leakage): 92 min at the last regeneration, each job one core of 8 shared with 8 acceptance-bench runs; not fitted into CI's 60 min on 2 cores |

@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup gds views views-check macro png test drc lvs sim dc xor sta check report bench block benchmark clean \
         benchmark-characterization \
-        qcrit diode-sizing noise
+        qcrit chain diode-sizing noise
 
 all: setup gds views macro png
 
@@ -61,6 +61,11 @@ bench: $(SETUP) gds
 # use case 2: critical charge of every storage node -> reports/qcrit.md
 qcrit: $(SETUP) gds
 	$(PY) -m uvtspcslice qcrit
+
+# issue 29: shift-register chains of the clocked cells under a slow clock edge ->
+# reports/chain.md, reports/chain.json (the Liberty's CLK max_transition: run `make views` after)
+chain: $(SETUP) gds
+	$(PY) -m uvtspcslice chain
 
 # our row cells and the macro in an ORFS block: DRC, LVS, STA -> reports/block.md
 block: $(SETUP) gds

@@ -279,7 +279,7 @@ module uts_dff_conv_x1 (CLK, D, Q);
   assign Q = q;
   specify
     (posedge CLK => (Q +: nxt)) = (0.1199, 0.1266);
-    $setuphold(posedge CLK, D, 0.1242, 0.0152, notifier);
+    $setuphold(posedge CLK, D, 0.1242, 0.0539, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -297,7 +297,7 @@ module uts_dff_dio_x1 (CLK, D, Q);
   assign Q = q;
   specify
     (posedge CLK => (Q +: nxt)) = (0.1201, 0.1593);
-    $setuphold(posedge CLK, D, 0.1207, 0.0469, notifier);
+    $setuphold(posedge CLK, D, 0.1207, 0.0820, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -317,7 +317,7 @@ module uts_dffr_conv_x1 (CLK, D, RN, Q);
   specify
     (posedge CLK => (Q +: nxt)) = (0.1358, 0.1311);
     (negedge RN => (Q +: 1'b0)) = (0.1188, 0.1188);
-    $setuphold(posedge CLK, D, 0.1383, -0.0023, notifier);
+    $setuphold(posedge CLK, D, 0.1383, 0.0363, notifier);
     $recrem(posedge RN, posedge CLK, 0.0680, -0.0059, notifier);
   endspecify
 endmodule
@@ -338,7 +338,7 @@ module uts_dffr_dio_x1 (CLK, D, RN, Q);
   specify
     (posedge CLK => (Q +: nxt)) = (0.1369, 0.1650);
     (negedge RN => (Q +: 1'b0)) = (0.1194, 0.1194);
-    $setuphold(posedge CLK, D, 0.1383, 0.0328, notifier);
+    $setuphold(posedge CLK, D, 0.1383, 0.0680, notifier);
     $recrem(posedge RN, posedge CLK, 0.0715, 0.0328, notifier);
   endspecify
 endmodule
@@ -359,7 +359,7 @@ module uts_dffs_conv_x1 (CLK, D, SN, Q);
   specify
     (posedge CLK => (Q +: nxt)) = (0.1530, 0.2084);
     (negedge SN => (Q +: 1'b1)) = (0.1937, 0.1937);
-    $setuphold(posedge CLK, D, 0.1629, 0.0152, notifier);
+    $setuphold(posedge CLK, D, 0.1629, 0.0715, notifier);
     $recrem(posedge SN, posedge CLK, 0.2262, -0.1957, notifier);
   endspecify
 endmodule
@@ -380,7 +380,7 @@ module uts_dffs_dio_x1 (CLK, D, SN, Q);
   specify
     (posedge CLK => (Q +: nxt)) = (0.1550, 0.2462);
     (negedge SN => (Q +: 1'b1)) = (0.1951, 0.1951);
-    $setuphold(posedge CLK, D, 0.1629, 0.0469, notifier);
+    $setuphold(posedge CLK, D, 0.1629, 0.1137, notifier);
     $recrem(posedge SN, posedge CLK, 0.2262, -0.1992, notifier);
   endspecify
 endmodule
@@ -399,7 +399,7 @@ module uts_dffe_conv_x1 (CLK, D, E, Q);
   assign Q = q;
   specify
     (posedge CLK => (Q +: nxt)) = (0.1319, 0.1328);
-    $setuphold(posedge CLK, D, 0.2121, -0.0094, notifier);
+    $setuphold(posedge CLK, D, 0.2121, 0.0293, notifier);
     $setuphold(posedge CLK, E, 0.2402, 0.0012, notifier);
   endspecify
 endmodule
@@ -418,7 +418,7 @@ module uts_dffe_dio_x1 (CLK, D, E, Q);
   assign Q = q;
   specify
     (posedge CLK => (Q +: nxt)) = (0.1332, 0.1642);
-    $setuphold(posedge CLK, D, 0.2086, 0.0223, notifier);
+    $setuphold(posedge CLK, D, 0.2086, 0.0609, notifier);
     $setuphold(posedge CLK, E, 0.2367, 0.0328, notifier);
   endspecify
 endmodule
@@ -439,9 +439,9 @@ module uts_sdffr_conv_x1 (CLK, D, SI, SE, RN, Q);
   specify
     (posedge CLK => (Q +: nxt)) = (0.1367, 0.1308);
     (negedge RN => (Q +: 1'b0)) = (0.1192, 0.1192);
-    $setuphold(posedge CLK, D, 0.1910, -0.0375, notifier);
-    $setuphold(posedge CLK, SI, 0.2191, -0.0234, notifier);
-    $setuphold(posedge CLK, SE, 0.2578, -0.0199, notifier);
+    $setuphold(posedge CLK, D, 0.1910, 0.0117, notifier);
+    $setuphold(posedge CLK, SI, 0.2191, 0.0152, notifier);
+    $setuphold(posedge CLK, SE, 0.2578, 0.0258, notifier);
     $recrem(posedge RN, posedge CLK, 0.0680, -0.0129, notifier);
   endspecify
 endmodule
@@ -462,9 +462,9 @@ module uts_sdffr_dio_x1 (CLK, D, SI, SE, RN, Q);
   specify
     (posedge CLK => (Q +: nxt)) = (0.1368, 0.1616);
     (negedge RN => (Q +: 1'b0)) = (0.1192, 0.1192);
-    $setuphold(posedge CLK, D, 0.1910, -0.0023, notifier);
-    $setuphold(posedge CLK, SI, 0.2156, 0.0082, notifier);
-    $setuphold(posedge CLK, SE, 0.2543, 0.0117, notifier);
+    $setuphold(posedge CLK, D, 0.1910, 0.0434, notifier);
+    $setuphold(posedge CLK, SI, 0.2156, 0.0469, notifier);
+    $setuphold(posedge CLK, SE, 0.2543, 0.0539, notifier);
     $recrem(posedge RN, posedge CLK, 0.0715, 0.0223, notifier);
   endspecify
 endmodule

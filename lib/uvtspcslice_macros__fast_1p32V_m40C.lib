@@ -49,7 +49,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 0fd733c29277370e */
+  /* uts_dec5to32_conv: characterized from inputs 55591e4b991dbdad */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -79,10 +79,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14014");
+          values ("0.17178");
         }
         fall_constraint (scalar) {
-          values ("0.14014");
+          values ("0.17178");
         }
       }
     }
@@ -104,10 +104,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14365");
+          values ("0.17881");
         }
         fall_constraint (scalar) {
-          values ("0.14365");
+          values ("0.17881");
         }
       }
     }
@@ -129,10 +129,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
         fall_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
       }
     }
@@ -154,10 +154,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
         fall_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
       }
     }
@@ -179,10 +179,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
         fall_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
       }
     }
@@ -204,10 +204,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
         fall_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
       }
     }
@@ -229,10 +229,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
         fall_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
       }
     }
@@ -254,10 +254,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
         fall_constraint (scalar) {
-          values ("0.13311");
+          values ("0.16826");
         }
       }
     }
@@ -409,7 +409,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 15c3e2f0e4ca98d0 */
+  /* uts_dec5to32_dio: characterized from inputs ede94c6aab1aec1c */
   cell (uts_dec5to32_dio) {
     area : 2612.7;
     dont_touch : true;
@@ -439,10 +439,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.15648");
+          values ("0.18812");
         }
         fall_constraint (scalar) {
-          values ("0.15648");
+          values ("0.18812");
         }
       }
     }
@@ -464,10 +464,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.16");
+          values ("0.19515");
         }
         fall_constraint (scalar) {
-          values ("0.16");
+          values ("0.19515");
         }
       }
     }
@@ -489,10 +489,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
         fall_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
       }
     }
@@ -514,10 +514,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
         fall_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
       }
     }
@@ -539,10 +539,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
         fall_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
       }
     }
@@ -564,10 +564,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
         fall_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
       }
     }
@@ -589,10 +589,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
         fall_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
       }
     }
@@ -614,10 +614,10 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
         fall_constraint (scalar) {
-          values ("0.14945");
+          values ("0.18812");
         }
       }
     }

@@ -49,7 +49,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs d34269a3954f7844 */
+  /* uts_dec5to32_conv: characterized from inputs 472d97c7f0cd42b7 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -79,10 +79,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25448");
+          values ("0.31425");
         }
         fall_constraint (scalar) {
-          values ("0.25448");
+          values ("0.31425");
         }
       }
     }
@@ -104,10 +104,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.26152");
+          values ("0.3248");
         }
         fall_constraint (scalar) {
-          values ("0.26152");
+          values ("0.3248");
         }
       }
     }
@@ -129,10 +129,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
         fall_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
       }
     }
@@ -154,10 +154,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
         fall_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
       }
     }
@@ -179,10 +179,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
         fall_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
       }
     }
@@ -204,10 +204,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
         fall_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
       }
     }
@@ -229,10 +229,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
         fall_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
       }
     }
@@ -254,10 +254,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
         fall_constraint (scalar) {
-          values ("0.23339");
+          values ("0.30722");
         }
       }
     }
@@ -409,7 +409,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 7bc12060b632e30a */
+  /* uts_dec5to32_dio: characterized from inputs 6b1795f2703509e9 */
   cell (uts_dec5to32_dio) {
     area : 2612.7;
     dont_touch : true;
@@ -439,10 +439,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.2725");
+          values ("0.33929");
         }
         fall_constraint (scalar) {
-          values ("0.2725");
+          values ("0.33929");
         }
       }
     }
@@ -464,10 +464,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.27953");
+          values ("0.34984");
         }
         fall_constraint (scalar) {
-          values ("0.27953");
+          values ("0.34984");
         }
       }
     }
@@ -489,10 +489,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
         fall_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
       }
     }
@@ -514,10 +514,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
         fall_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
       }
     }
@@ -539,10 +539,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
         fall_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
       }
     }
@@ -564,10 +564,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
         fall_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
       }
     }
@@ -589,10 +589,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
         fall_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
       }
     }
@@ -614,10 +614,10 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
         fall_constraint (scalar) {
-          values ("0.25492");
+          values ("0.33578");
         }
       }
     }

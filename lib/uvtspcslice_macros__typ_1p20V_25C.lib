@@ -49,7 +49,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs e9b29bc3ff3135f8 */
+  /* uts_dec5to32_conv: characterized from inputs 567292abe9e8402b */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -79,10 +79,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19003");
+          values ("0.2287");
         }
         fall_constraint (scalar) {
-          values ("0.19003");
+          values ("0.2287");
         }
       }
     }
@@ -104,10 +104,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19355");
+          values ("0.23925");
         }
         fall_constraint (scalar) {
-          values ("0.19355");
+          values ("0.23925");
         }
       }
     }
@@ -129,10 +129,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
         fall_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
       }
     }
@@ -154,10 +154,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
         fall_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
       }
     }
@@ -179,10 +179,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
         fall_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
       }
     }
@@ -204,10 +204,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
         fall_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
       }
     }
@@ -229,10 +229,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
         fall_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
       }
     }
@@ -254,10 +254,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
         fall_constraint (scalar) {
-          values ("0.17597");
+          values ("0.22519");
         }
       }
     }
@@ -409,7 +409,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 8ad8b2e8946d339d */
+  /* uts_dec5to32_dio: characterized from inputs 2ce10fa11e75d964 */
   cell (uts_dec5to32_dio) {
     area : 2612.7;
     dont_touch : true;
@@ -439,10 +439,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.20628");
+          values ("0.24495");
         }
         fall_constraint (scalar) {
-          values ("0.20628");
+          values ("0.24495");
         }
       }
     }
@@ -464,10 +464,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.2098");
+          values ("0.25199");
         }
         fall_constraint (scalar) {
-          values ("0.2098");
+          values ("0.25199");
         }
       }
     }
@@ -489,10 +489,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
         fall_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
       }
     }
@@ -514,10 +514,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
         fall_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
       }
     }
@@ -539,10 +539,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
         fall_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
       }
     }
@@ -564,10 +564,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
         fall_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
       }
     }
@@ -589,10 +589,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
         fall_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
       }
     }
@@ -614,10 +614,10 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
         fall_constraint (scalar) {
-          values ("0.19574");
+          values ("0.24144");
         }
       }
     }

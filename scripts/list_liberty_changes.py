@@ -3,11 +3,18 @@
 files that lie past their tolerance of the reference (the Liberty before issue 24's
 characterizer, verify/libcompare.py), each with its old and new value and its reason.
 
-The only reason accepted is a delay point the characterization ran again with a longer
-clock period because its output had not settled before an edge it measures (recorded
-in build/char/<cell>/<corner>.json, `stretch`): the former entry was measured on an
-edge that started off its rail. Any other difference is printed and the script exits
-1 without writing: it is a change the characterizer must not make.
+The reasons accepted:
+  * a delay point the characterization ran again with a longer clock period because its
+    output had not settled before an edge it measures (recorded in
+    build/char/<cell>/<corner>.json, `stretch`): the former entry was measured on an
+    edge that started off its rail (issue 24);
+  * a flip-flop's hold_rising entry that grew (or stayed within the search resolution):
+    the hold is now the worst of the non-toggling case and the toggling one
+    (characterize_ff.toggles), so it cannot fall (issue 29);
+  * a clocked cell's CLK max_transition equal to the chain bench's limit
+    (clocklimit.clock_limit, reports/chain.json; issue 29).
+Any other difference is printed and the script exits 1 without writing: it is a change
+the characterizer must not make.
 
 Usage: .venv/bin/python scripts/list_liberty_changes.py   (after `make views`)
 """
@@ -28,6 +35,8 @@ from uvtspcslice.util import atomic_write  # noqa: E402
 from uvtspcslice.verify import libcompare  # noqa: E402
 from uvtspcslice.views import liberty  # noqa: E402
 
+HOLD = re.compile(r"cell\((\w+)\)/pin\((\w+)\)/timing\(\w+,hold_rising\)/(rise|fall)_constraint\([^)]*\)\[\d+\]\[\d+\]$")
+CLK_TRAN = re.compile(r"cell\((\w+)\)/pin\(CLK\)\.max_transition$")
 PATH = re.compile(r"cell\((\w+)\)/pin\((\w+)\)/(timing|internal_power)\(([^)]*)\)/(\w+)\([^)]*\)\[(\d+)\]\[(\d+)\]$")
 
 
@@ -50,11 +59,36 @@ def delay_point(where: str) -> tuple[str, str, str] | None:
     return cell, ("" if k == 0 or spec.kind == "ff" else f"o{k}_") + f"d{i}_{j}", f"{pin} {table}"
 
 
+def issue29(d, corner: str) -> str | None:
+    """The reason of an issue-29 change, None for any other difference."""
+    m = HOLD.match(d.where)
+    if m and get(m.group(1)).kind == "ff" and isinstance(d.new, float) and d.limit is not None \
+            and d.new >= d.old - d.limit:
+        return ("issue 29: a flip-flop's hold is now the worst of the non-toggling case and the "
+                "toggling one (Q switches at the edge and must take the next value on time), so it "
+                "can only grow")
+    m = CLK_TRAN.match(d.where)
+    if m:
+        from uvtspcslice.clocklimit import clock_limit
+        try:
+            new = float(d.new)
+        except (TypeError, ValueError):
+            return None
+        if abs(new - clock_limit(m.group(1), corner)) < 1e-9:
+            return ("issue 29: the CLK max_transition is the chain bench's limit with the spec's "
+                    "margin (reports/chain.json, clocklimit.py)")
+    return None
+
+
 def main() -> int:
     rows, bad = [], []
     for corner in CORNERS:
         text = liberty.lib_path(corner).read_text()
         for d in libcompare.compare(libcompare.reference(corner), text):
+            why = issue29(d, corner)
+            if why:
+                rows.append((corner, d.where, d.old, d.new, why))
+                continue
             dp = delay_point(d.where)
             stretch = 0
             if dp and d.limit is not None:
@@ -68,12 +102,13 @@ def main() -> int:
                          f"{SETTLED:.0%} of VDD of its rail before an edge the point measures; "
                          f"measured now with the clock period x{2 ** stretch}"))
     if bad:
-        print("differences past their tolerance that no stretched delay point explains:", file=sys.stderr)
+        print("differences past their tolerance that no accepted reason explains:", file=sys.stderr)
         for b in bad:
             print(f"  {b}", file=sys.stderr)
         return 1
     lines = ["# Entries of the committed Liberty past their tolerance of the reference (the Liberty",
-             "# before issue 24's characterizer), written by scripts/list_liberty_changes.py;",
+             "# before issue 24's characterizer), each with its reason (issue 24's longer periods,",
+             "# issue 29's toggling hold case and chain limit), written by scripts/list_liberty_changes.py;",
              "# tests/test_libcompare.py holds the Liberty files to it.", ""]
     for corner, where, old, new, why in rows:
         lines += ["[[change]]", f'corner = "{corner}"', f'where = "{where}"', f"old = {old!r}",

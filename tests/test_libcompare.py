@@ -246,8 +246,16 @@ def test_committed_liberty_agrees_with_the_one_it_replaced(corner):
 
 
 def test_every_listed_change_gives_its_reason():
+    """Issue 24's: a delay point measured again with a longer period; issue 29's: a
+    flop's hold that grew (the toggling case), a CLK max_transition from the chains."""
     for (corner, where), (old, new, reason) in changes().items():
-        assert "settle" in reason or "corrupt" in reason, (where, reason)
+        if reason.startswith("issue 29"):
+            if "hold" in reason:
+                assert "hold_rising" in where and new >= old - L.tolerance("constraint", old), (where, old, new)
+            else:
+                assert where.endswith("pin(CLK).max_transition") and float(new) <= float(old), (where, old, new)
+        else:
+            assert "settle" in reason or "corrupt" in reason, (where, reason)
 
 
 def _first_cell_rise(text: str, cell: str) -> tuple[int, int]:

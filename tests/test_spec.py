@@ -184,6 +184,18 @@ SDC_CASES = {
     "clock_port_RN": ("block", _sub(r"^set clk_port_name CLK$", "set clk_port_name RN"), False),
     "clock_port_glob": ("block", _sub(r"^set clk_port_name CLK$", "set clk_port_name CL*"), True),
     "kit_clock_port_CLK2": ("kit_decoder", _sub(r"^set clk_port_name CLK$", "set clk_port_name CLK2"), False),
+    # the clock network's largest slew (sdc.block.clock_max_transition_ns, 0.15 ns): 1 ps
+    # either side fails, the same value otherwise written passes; on the clock path alone
+    "clock_max_transition_1ps_over": ("block", _sub(r"^set_max_transition 0.15 ", "set_max_transition 0.151 "), False),
+    "clock_max_transition_1ps_under": ("block", _sub(r"^set_max_transition 0.15 ", "set_max_transition 0.149 "), False),
+    "clock_max_transition_as_0.150": ("block", _sub(r"^set_max_transition 0.15 ", "set_max_transition 0.150 "), True),
+    "clock_max_transition_dropped": ("block", _sub(r"^set_max_transition .*\n", ""), False),
+    "clock_max_transition_data_path": ("block", _sub(r"-clock_path", "-data_path"), False),
+    "clock_max_transition_on_a_port": ("block", _sub(r"-clock_path \[get_clocks \$clk_name\]",
+                                                     "-clock_path [get_ports CLK]"), False),
+    "clock_max_transition_twice": ("block", _add("set_max_transition 0.15 -clock_path [get_clocks CLK]"), False),
+    "kit_clock_max_transition": ("kit_decoder", _add("set_max_transition 0.15 -clock_path [get_clocks $clk_name]"),
+                                 False),
 }
 
 
@@ -265,6 +277,9 @@ ROUTED_CASES = {
     "load_dropped": (_sub(r"^set_load .*\{WLV\}\]\n", ""), False),
     "period": (_sub(r"-period 2.0000", "-period 2.5000"), False),
     "design": (_sub(r"^current_design uts_block", "current_design kit_dec5to32"), False),
+    "clock_max_transition_dropped": (_sub(r"^set_max_transition .*\n", ""), False),
+    "clock_max_transition_1ps_over": (_sub(r"-clock_path 0.1500", "-clock_path 0.1510"), False),
+    "clock_max_transition_1ps_under": (_sub(r"-clock_path 0.1500", "-clock_path 0.1490"), False),
 }
 
 

@@ -71,7 +71,10 @@ def test_liberty_pin_limits_are_the_spec_limits(lib, corner):
 
 # (file, cell, pin, attribute, spec key, drive factor)
 PINS = [(TYP, "uts_or2_conv_x1", "A", "max_transition", "limits.max_transition_input_ns", 1),
-        (TYP, "uts_dff_conv_x1", "CLK", "max_transition", "limits.max_transition_clock_ns", 1),
+        # a clocked cell whose chains did not fail at ss: its CLK max_transition is the spec's
+        # limit (elsewhere the chain bench's: tests/test_chain.py)
+        (f"uvtspcslice__{CORNERS['ss'].liberty}.lib", "uts_dff_conv_x1", "CLK", "max_transition",
+         "limits.max_transition_clock_ns", 1),
         (TYP, "uts_and2_dio_x1", "CLK", "max_transition", "limits.max_transition_input_ns", 1),  # domino: CLK is data
         (TYP, "uts_or2_conv_x1", "X", "max_capacitance", "limits.max_capacitance_x1_pf", 1),
         (TYP, "uts_wldrv_x2", "Y", "max_capacitance", "limits.max_capacitance_x1_pf", 2),
@@ -140,7 +143,14 @@ def test_spec_copy_with_one_limit_changed_fails_its_liberty(key, prefix, corner)
     kind = libspec.kind_of(prefix + "x.lib")
     sec, k = key.split(".")
     assert libspec.pin_limit_problems(t, kind, copy.deepcopy(load())) == []
-    for f in (1 + 1e-4, 1 - 1e-4):
+    # the CLK limit governs only the pins whose chains allow more (the chain bench's limit
+    # is lower elsewhere, and at ss it is the margin times the grid's 1.25 ns, 1 ns: a
+    # higher spec limit changes nothing there): at ss just below; at tt and ff every
+    # clocked cell's chain limit is lower, so there the key goes below the lowest (0.1 ns)
+    factors = (1 + 1e-4, 1 - 1e-4)
+    if key == "limits.max_transition_clock_ns":
+        factors = (1 - 1e-4,) if corner == "ss" else (0.1 / float(load()[sec][k]),)
+    for f in factors:
         d = copy.deepcopy(load())
         d[sec][k] = d[sec][k] * f
         got = libspec.pin_limit_problems(t, kind, d)
@@ -649,3 +659,15 @@ def test_arc_and_hold_verdicts_at_their_limits():
     hold = lambda x, t_fail=None: HoldResult("c", "ss", 110, per, 0.0, x, t_fail, 200.0, v).ok
     assert hold(lvl * v * (1 - 1e-9)) and not hold(lvl * v * (1 + 1e-9))
     assert hold(0.0, per * (1 + 1e-9)) and not hold(0.0, per)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_spec_copy_with_the_chain_margin_changed_fails_the_clk_limits(corner):
+    """chain.margin_frac 1 % lower in a spec copy: every CLK pin whose limit comes from a
+    chain (each one at tt and ff; none at ss, where no chain failed and the margin times
+    the grid's end is the spec's 1 ns, which a lower margin makes 0.99 ns) is wrong."""
+    t = text(f"uvtspcslice__{CORNERS[corner].liberty}.lib")
+    d = copy.deepcopy(load())
+    d["chain"]["margin_frac"] *= 0.99
+    got = libspec.pin_limit_problems(t, libspec.CELLS, d)
+    assert got and all("/CLK: max_transition" in p and "chain.margin_frac" in p for p in got), got

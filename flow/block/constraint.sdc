@@ -16,3 +16,7 @@ set_input_delay [expr $clk_period * 0.4] -clock $clk_name $non_clock_inputs
 set_output_delay [expr $clk_period * 0.2] -clock $clk_name [all_outputs]
 set_input_transition 0.05 [all_inputs]
 set_load 0.01 [all_outputs]
+# the clock network's slews within the lowest CLK max_transition of our clocked cells at
+# any corner (their Liberty states it per cell and corner, from the chain bench:
+# reports/chain.md); spec sdc.block.clock_max_transition_ns
+set_max_transition 0.15 -clock_path [get_clocks $clk_name]

@@ -17,6 +17,11 @@
   qcrit     critical charge of every storage node (flops, OR4s, the decoder macros'
             dynamic nodes, sg13g2_dfrbp_1), reports/qcrit.md; exit 1 on a node below the
             floor or a figure off the committed table by more than its tolerance
+  chain     shift-register chains of every clocked cell (alone, mixed, along the scan
+            path; the kit flop beside them) at tt/ss/ff with the CLK slew swept: the lowest
+            failing slew, reports/chain.md and reports/chain.json (the Liberty's CLK
+            max_transition), OpenSTA's hold check on each chain beside it; exit 1 where a
+            chain fails and OpenSTA passes. --sta-only: the committed results, STA again
   block     our row cells and the macro in a block through ORFS (skipped when current),
             kit DRC/LVS and OpenSTA (tt, ss, ff) on the result, reports/block.md
   check     all checks
@@ -144,6 +149,10 @@ def main(argv: list[str] | None = None) -> int:
         if cmd == "block":
             from .benches import block
             return block.main(names)
+        if cmd == "chain":
+            from .benches import chain
+            print("== shift-register chains of the clocked cells under a slow clock edge", flush=True)
+            return chain.main(names)
         if cmd == "png":
             from .docs import pictures
             pictures(names)

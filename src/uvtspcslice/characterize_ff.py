@@ -11,7 +11,13 @@ Measured, every bench batched in one ngspice process per kind (as characterize.p
   CLK -> Q rise/fall delay, 20-80 % transition and internal energy over CLK slew x load;
   setup_rising / hold_rising of every data pin (rise and fall) over data x CLK slew, by
   bisection (setup: Q takes the new value at that edge with at most 10 % push-out; hold:
-  a change after the edge leaves Q on the old side of mid-rail up to the next edge);
+  a change after the edge leaves Q on the old side of mid-rail up to the next edge and,
+  where Q can switch at that edge (toggles()), Q switching at the edge takes the old
+  value within 10 % of its delay, holds it, and takes the new value at the next edge
+  within 10 % of that delay, early or late: a flop in a chain switches at the edge while
+  its D follows the flop before it, and under a slow clock edge a D change soon after the
+  edge makes the flop's next CLK->Q early, which the next flop in the chain sees as a
+  hold violation; benches/chain.py);
   recovery_rising / removal_rising of each async pin (release before the edge: the edge
   captures; release after it: the async state wins); the async arcs (clear: RN -> Q fall,
   preset: SN -> Q rise) over pin slew x load; CLK pin energy per edge with Q steady;
@@ -26,7 +32,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .characterize import (CLOAD, CSLEWS, DELAY_FRAC, DSLEW, DSTEP, LOADS, SLEW_HI, SLEW_LO, SLEWS,
-                           Bench, Char, Search, captured, clock_wave, data_wave, ramp, settle_meas,
+                           Bench, Char, Search, captured, clock_wave, data_wave, pushout_limit, ramp,
+                           settle_meas,
                            stretched)
 from .library import CellSpec
 from .logic import evaluate, sensitize
@@ -183,9 +190,11 @@ def measure_delays(spec, netlist, corner, run_dir, ch: Char) -> None:
 WINDOW = {"setup": (-0.6, 1.2), "hold": (-0.6, 1.2), "recovery": (-0.6, 1.2), "removal": (-0.6, 1.2)}
 
 
-def _case(spec, corner, item, ds, cs, off, b: Bench, tag: str):
+def _case(spec, corner, item, ds, cs, off, b: Bench, tag: str, toggle: bool = False):
     """One probe. item = ('setup'|'hold', pin, neg, assign, edge) or
-    ('recovery'|'removal', pin, active_level, None, None). The reference edge is t1."""
+    ('recovery'|'removal', pin, active_level, None, None). The reference edge is t1.
+    toggle (hold only, where toggles(spec, item)): Q holds the opposite of the old value
+    before t1, so that t1 switches it to the old value while the pin changes after t1."""
     kind, pin, neg, assign, edge = item
     v = corner.vdd
     T = 3.0 + 4 * ramp(max(cs, ds))
@@ -199,10 +208,11 @@ def _case(spec, corner, item, ds, cs, off, b: Bench, tag: str):
         old = 1 - target
         other = {k: x for k, x in assign.items() if k != "IQ"}
         iq = assign["IQ"]
-        # state IQ (= old) loaded at t0, then the sensitizing values from t0 + T/4
+        # state IQ (= old) loaded at t0, then the sensitizing values from t0 + T/4; toggling:
+        # the state !old loaded at t0, and t1 loads old
         if iq != old:
             raise ValueError("sensitization state must be the old Q")
-        load = load_vector(spec, old)
+        load = load_vector(spec, 1 - old if toggle else old)
         pv_new = target ^ neg                         # pin value that makes Q = target
         for q in data_pins(spec):
             if q == pin:
@@ -210,7 +220,15 @@ def _case(spec, corner, item, ds, cs, off, b: Bench, tag: str):
             src[q] = data_wave([(t0 + T / 4, other[q])], ds, v, load[q])
         t_change = t1 - off if kind == "setup" else t1 + off
         src[pin] = data_wave([(t0 + T / 4, 1 - pv_new), (t_change, pv_new)], ds, v, load[pin])
-        if kind == "setup":
+        if toggle:
+            # Q switches to old at t1, on time, and holds it; t2 loads the pin's new value,
+            # on time: a race at t1 that leaves Q right can still leave the flop's next
+            # CLK->Q early, and in a chain that early edge is the next flop's hold violation
+            m.append(f"meas tran tx when v(Q)={DELAY_FRAC * v} {'rise' if old else 'fall'}=1 td={t1 - T/4:.6g}n")
+            m.append(f"meas tran xe find v(Q) at={t2 - T/8:.6g}n")
+            m.append(f"meas tran tx2 when v(Q)={DELAY_FRAC * v} {'fall' if old else 'rise'}=1 td={t2 - T/4:.6g}n")
+            names, last = ["tx", "xe", "tx2"], t2 + T / 4
+        elif kind == "setup":
             m.append(f"meas tran tx when v(Q)={DELAY_FRAC * v} {'rise' if target else 'fall'}=1 td={t1 - T/4:.6g}n")
             m.append(f"meas tran xe find v(Q) at={t2 - T/8:.6g}n")
             names, last = ["tx", "xe"], t2 - T / 8
@@ -245,11 +263,38 @@ def _case(spec, corner, item, ds, cs, off, b: Bench, tag: str):
     return edges
 
 
-def _item_ok(spec, item, r, edges, ref, v) -> tuple[bool, list]:
-    """Verdict of a probe and its margins (characterize.Search)."""
+def toggles(spec: CellSpec, item) -> bool:
+    """Whether a hold item has a toggling case: with the values its pins hold before the
+    edge and the opposite state, the edge still loads the old value (so Q switches at
+    the edge while the pin changes after it; a chain of flops does this at every bit
+    change). Not so where the pin's sensitization holds the state (an enable low)."""
+    kind, pin, neg, assign, edge = item
+    if kind != "hold":
+        return False
+    target = 1 if edge == "rise" else 0
+    vals = {k: x for k, x in assign.items() if k != "IQ"}
+    vals[pin] = 1 - (target ^ neg)
+    return next_q(spec, vals, target) == 1 - target
+
+
+def _item_ok(spec, item, r, edges, ref, v, toggle: bool = False) -> tuple[bool, list]:
+    """Verdict of a probe and its margins (characterize.Search). toggle: the hold item's
+    toggling case: Q switches to the old value at the edge (captured, as a setup probe)
+    and, at the next edge, to the pin's new value, each within PUSHOUT of its reference
+    ref = (ref1, ref2): the toggling case's two delays with the pin changing long after
+    the edge (characterize_ff's WINDOW end is inside that)."""
     kind, pin = item[0], item[1]
     is_clear = bool(spec.clear) and pin == spec.clear.strip("!() ")
     t1, T = edges[1], edges[1] - edges[0]
+    if toggle:
+        ref1, ref2 = ref
+        ok, margins = captured(r[:2], t1, ref1, T, v, item[4] == "fall")
+        tx2 = r[2]
+        d2 = tx2 * 1e9 - edges[2] if tx2 > -1e29 else None
+        # the next edge's CLK->Q within PUSHOUT of its reference, on either side
+        early = None if d2 is None else d2 - (2 * ref2 - pushout_limit(ref2))
+        late = None if d2 is None else pushout_limit(ref2) - d2
+        return ok and d2 is not None and early >= 0 and late >= 0, margins + [early, late]
     if kind in ("setup", "recovery"):
         # the captured value: the setup edge's target; after a clear, 1; after a preset, 0
         up = item[4] == "rise" if kind == "setup" else is_clear
@@ -299,11 +344,15 @@ def measure_constraints(spec, netlist, corner, run_dir, ch: Char, progress=None)
     its = items(spec)
     # reference CLK->Q delays (pin change early) per CLK slew
     b = Bench(spec, netlist, corner)
-    t1 = {}
+    t1, t2 = {}, {}
     for n, it in enumerate(its):
         if it[0] in ("setup", "recovery"):
             for j, cs in enumerate(CSLEWS):
                 t1[(n, j)] = _case(spec, corner, it, DSLEW, cs, 1.5, b, f"ref_{n}_{j}")[1]
+        if toggles(spec, it):        # ... and of the toggling hold case (Q switches at t1), the pin late
+            for j, cs in enumerate(CSLEWS):
+                t1[(n, j)], t2[(n, j)] = _case(spec, corner, it, DSLEW, cs, 1.5, b, f"ref_{n}_{j}",
+                                               toggle=True)[1:]
     res = b.run(run_dir, "cref")
     ref = {}
     for (n, j), t in t1.items():
@@ -311,6 +360,13 @@ def measure_constraints(spec, netlist, corner, run_dir, ch: Char, progress=None)
         if tx < -1e29:
             raise RuntimeError(f"{spec.name} {corner.name}: reference edge missing ({ckey(its[n])})")
         ref[(n, j)] = tx * 1e9 - t
+    tog = {n: toggles(spec, it) for n, it in enumerate(its)}
+    for n, j in t2:                  # the toggling case: the delays at t1 and at t2
+        tx2 = res[f"ref_{n}_{j}"][2]
+        if tx2 < -1e29:
+            raise RuntimeError(f"{spec.name} {corner.name}: reference edge missing ({ckey(its[n])}, "
+                               f"the toggling case's second edge)")
+        ref[(n, j)] = (ref[(n, j)], tx2 * 1e9 - t2[(n, j)])
     points = [(n, i, j) for n in range(len(its)) for i in range(len(CSLEWS)) for j in range(len(CSLEWS))]
 
     def probe(offsets, name):
@@ -319,11 +375,16 @@ def measure_constraints(spec, netlist, corner, run_dir, ch: Char, progress=None)
         for m, (pt, off) in enumerate(offsets.items()):
             n, i, j = pt
             edges[pt] = _case(spec, corner, its[n], CSLEWS[i], CSLEWS[j], off, bb, f"c{m}")
+            if tog[n]:
+                _case(spec, corner, its[n], CSLEWS[i], CSLEWS[j], off, bb, f"c{m}t", toggle=True)
         r = bb.run(run_dir, name)
         out = {}
         for m, pt in enumerate(offsets):
             n, i, j = pt
             out[pt] = _item_ok(spec, its[n], r[f"c{m}"], edges[pt], ref.get((n, j), 0.0), v)
+            if tog[n]:               # a hold holds in both cases: the verdicts' and, the margins of both
+                ok_t, m_t = _item_ok(spec, its[n], r[f"c{m}t"], edges[pt], ref[(n, j)], v, toggle=True)
+                out[pt] = (out[pt][0] and ok_t, out[pt][1] + m_t)
         return out
 
     # an item's table follows that of the first item of its kind and edge

@@ -36,7 +36,10 @@ def input_hash(name: str, corner: str, netlist: Path | None = None) -> str:
     flop), the netlist reader, the Liberty writer, the deck header and toolchain
     (ngspice version, model files, thread count: sim.toolchain_digest), the spec values
     it reads and the cell's spec. A stored result with the same hash is reused by
-    `make views` (a clean checkout, as in CI, always recomputes)."""
+    `make views` (a clean checkout, as in CI, always recomputes). Not a term: the CLK
+    max_transition the Liberty writer takes from the chain bench's results
+    (clocklimit.py, reports/chain.json), which no characterization reads;
+    tests/test_chain.py holds every committed one to those results instead."""
     import hashlib
     from . import characterize, logic, netlist as netlist_mod
     from .sim import toolchain_digest

@@ -13,13 +13,12 @@ Q is sampled before every falling edge and before every rising edge.
 """
 from __future__ import annotations
 
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .. import BUILD, LIB, pdk
+from .. import BUILD, LIB
 from ..characterize_ff import data_pins, inactive
 from ..library import CellSpec
 from ..netlist import subckt_ports
@@ -138,42 +137,25 @@ def spice_q(spec: CellSpec, netlist: Path, corner_name: str, ev: Events, run_dir
 
 
 def model_q(spec: CellSpec, ev: Events, run_dir: Path, model: Path | None = None) -> dict:
+    from .icarus import run_timed
     model = model or LIB / "uvtspcslice.v"
-    run_dir.mkdir(parents=True, exist_ok=True)
     ps = 1e12
-    tb = ["`timescale 1ps/1ps", "module tb;", f"  reg {spec.clock} = 0;"]
+    tb = ["module tb;", f"  reg {spec.clock} = 0;"]
     tb += [f"  reg {p} = {ev.init[p]};" for p in spec.inputs]
     tb += ["  wire Q;", f"  {spec.name} dut ({', '.join(f'.{p}({p})' for p in spec.signals)});"]
     events = []
     for k in range(ev.cycles + 1):
         tr = ev.rise(k)
-        events.append((tr + CLK_SLEW / 2, f"{spec.clock} = 1;"))
-        events.append((tr + ev.period / 2 + CLK_SLEW / 2, f"{spec.clock} = 0;"))
+        events.append(((tr + CLK_SLEW / 2) * ps, f"{spec.clock} = 1;"))
+        events.append(((tr + ev.period / 2 + CLK_SLEW / 2) * ps, f"{spec.clock} = 0;"))
     for p, chg in ev.changes.items():
         for t, val in chg:
-            events.append((t + SLEW / 2, f"{p} = {val};"))
+            events.append(((t + SLEW / 2) * ps, f"{p} = {val};"))
     for k, ph, t in ev.samples():
-        events.append((t, f'$display("S {k} {ph} %b", Q);'))
-    events.sort(key=lambda e: e[0])
-    tb.append("  initial begin")
-    now = 0
-    for t, stmt in events:
-        tt = int(round(t * ps))
-        if tt > now:
-            tb.append(f"    #{tt - now};")
-            now = tt
-        tb.append(f"    {stmt}")
-    tb += ["    $finish;", "  end", "endmodule"]
-    (run_dir / "tb.v").write_text("\n".join(tb) + "\n")
-    exe = run_dir / "tb.vvp"
-    p = subprocess.run([pdk.tool("iverilog"), "-g2012", "-o", str(exe), str(run_dir / "tb.v"), str(model)],
-                       capture_output=True, text=True)
-    if p.returncode:
-        raise RuntimeError(f"iverilog failed on {run_dir / 'tb.v'}: {p.stderr.strip()[:400]}")
-    p = subprocess.run([pdk.tool("vvp"), "-n", str(exe)], capture_output=True, text=True, cwd=run_dir)
-    (run_dir / "icarus.log").write_text(p.stdout + p.stderr)
+        events.append((t * ps, f'$display("S {k} {ph} %b", Q);'))
+    stdout = run_timed(tb, events, [model], run_dir)
     out = {}
-    for line in p.stdout.splitlines():
+    for line in stdout.splitlines():
         if line.startswith("S "):
             _, k, ph, b = line.split()
             out[(int(k), ph)] = b.lower()

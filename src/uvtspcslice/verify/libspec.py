@@ -2,7 +2,9 @@
 attribute:
 
 - pin_limit_problems: every input pin's max_transition is its kind's limit (a pin with
-  `clock : true` limits.max_transition_clock_ns, any other input
+  `clock : true` limits.max_transition_clock_ns, or, for a cell the chain bench ran,
+  chain.margin_frac times its lowest failing chain slew if that is lower: clocklimit;
+  any other input
   limits.max_transition_input_ns; in the macro Liberty every input
   macro_limits.max_transition_ns), every output's max_capacitance is
   limits.max_capacitance_x1_pf times the cell's drive (x<n> in its name; 1 without), and
@@ -92,11 +94,24 @@ def _no_limit(name: str, p: Group, attr: str, direction: str) -> list[str]:
     return [f"{name}: an {direction} states {attr} {p.attrs[attr]} (the spec has no such limit)"]
 
 
-def pin_limit_problems(text: str, kind: str, data: dict | None = None) -> list[str]:
+def corner_of(lib: Group, data: dict) -> str:
+    """The spec corner whose Liberty name the library's name ends with."""
+    for c, corner in corners_from(data).items():
+        if lib.args and lib.args[0].endswith(f"_{corner.liberty}"):
+            return c
+    raise ValueError(f"library {lib.args}: no spec corner's liberty name ends it")
+
+
+def pin_limit_problems(text: str, kind: str, data: dict | None = None, chains: dict | None = None) -> list[str]:
+    """chains: the chain bench's results (reports/chain.json by default) that a clocked
+    cell's CLK max_transition comes from (clocklimit.clock_limit)."""
+    from ..clocklimit import bound, clock_limit, results
     data = data or load_spec()
     val = lambda key: float(lookup(data, key))
     bad = []
-    for cell in parse(text).find("cell"):
+    lib = parse(text)
+    corner = None
+    for cell in lib.find("cell"):
         cname = cell.args[0]
         for p in _pins(cell):
             name = f"{cname}/{p.args[0]}"
@@ -105,7 +120,16 @@ def pin_limit_problems(text: str, kind: str, data: dict | None = None) -> list[s
                 key = "macro_limits.max_transition_ns" if kind == MACROS else \
                     "limits.max_transition_clock_ns" if p.attrs.get("clock") == "true" else \
                     "limits.max_transition_input_ns"
-                bad += _limit(name, p, "max_transition", key, val(key))
+                want = val(key)
+                if key == "limits.max_transition_clock_ns":
+                    corner = corner or corner_of(lib, data)
+                    chains = chains or results()
+                    b, how = bound(cname, corner, chains)
+                    if b is not None:
+                        want = clock_limit(cname, corner, chains, data)
+                        key = (f"{key} or chain.margin_frac x {b:g} ns ({how}; reports/chain.json), "
+                               f"the lower, to 1 ps,")
+                bad += _limit(name, p, "max_transition", key, want)
                 bad += _no_limit(name, p, "max_capacitance", d)
             elif d == "output":
                 if kind == MACROS:

@@ -414,9 +414,29 @@ def _judge(vals, s, section, period, ports, bad):
         for g in got_d or [1.0]:
             if not _close(g, want_d):
                 bad.append(f"timing derate -{kind} {g:g}, spec {want_d:g}")
-    others = sorted({c for c, _ in vals} - {"create_clock", "set_input_delay", "set_output_delay",
-                                            "set_input_transition", "set_load", "current_design",
-                                            "set_clock_uncertainty", "set_timing_derate"})
+    # the clock network's largest slew: the lowest CLK max_transition of the clocked cells
+    # the design holds (spec sdc.<section>.clock_max_transition_ns; tests/test_chain.py holds
+    # that value to the Liberty's)
+    known = {"create_clock", "set_input_delay", "set_output_delay", "set_input_transition", "set_load",
+             "current_design", "set_clock_uncertainty", "set_timing_derate"}
+    if "clock_max_transition_ns" in s:
+        known.add("set_max_transition")
+        want_mt = float(s["clock_max_transition_ns"])
+        mts = [r for c, r in vals if c == "set_max_transition"]
+        if len(mts) != 1:
+            bad.append(f"{len(mts)} set_max_transition commands (expected one, -clock_path on the clock: "
+                       f"spec sdc.{section}.clock_max_transition_ns = {want_mt:g} ns)")
+        else:
+            r = mts[0]
+            objs = [a for a in r["args"] if not _is_number(a)]
+            if r.get("-clock_path") is not True or set(r) - {"args", "q", "-clock_path"}:
+                bad.append(f"set_max_transition not on the clock path alone: {_show(r)}")
+            if len(objs) != 1 or _clock_names(r, objs[0], clocks_n) != set(clocks_n) or not clocks_n:
+                bad.append(f"set_max_transition on {_show(r)}, not on the design's clock {clock_name}")
+            if not _close(_num(r), want_mt):
+                bad.append(f"set_max_transition {_num(r):g} ns, spec sdc.{section}.clock_max_transition_ns "
+                           f"= {want_mt:g} ns")
+    others = sorted({c for c, _ in vals} - known)
     if others:
         bad.append(f"commands the spec has no value for: {', '.join(others)}")
     return bad

@@ -15,6 +15,7 @@ from .. import slice as S
 from ..benches.kit_compare import Comparison, Side, compare
 from ..characterize import CSLEWS, LOADS, SLEWS, Char
 from ..charlib import CHAR
+from ..clocklimit import bound, clock_limit, results as chain_results
 from ..library import CellSpec, select
 from ..sim import CORNERS
 from ..spec import leak_temps, spec as _spec
@@ -178,6 +179,7 @@ def page(spec: CellSpec) -> str:
                         ("hold_fall", "hold after CLK rise, input falling (ps)"),
                         ("hold_rise", "hold after CLK fall, input rising (ps)")):
         rows.append((label, lambda ch, cp, k=kind: _ps(ch.constraints[f"{p0}:{k}"][PT_C][PT_C])))
+    rows.append(("CLK max_transition (ps; see Clock slew)", lambda ch, cp: _ps(clock_limit(spec.name, ch.corner))))
     rows.append((f"energy per cycle at {MHZ} (fJ)", lambda ch, cp: f"{cp.ours.energy_per_cycle * 1000:.2f}"))
     for t in leak_temps():
         for st in states:
@@ -185,6 +187,7 @@ def page(spec: CellSpec) -> str:
     cmps = {c: load_compare(spec.name, c) for c in CORNERS}
     for label, fn in rows:
         L.append(f"| {label} | " + " | ".join(fn(chars[c], cmps[c]) for c in CORNERS) + " |")
+    L += clock_slew_section(spec)
     # the section needs its bench's result: a missing one fails (_required)
     h = json.loads(_required(hold_path(spec.name)).read_text())
     tf = h["t_fail"]
@@ -208,6 +211,29 @@ def load_ff_compare(name: str, corner: str):
     from ..benches.kit_compare_ff import FlopComparison, FlopSide
     d = json.loads(_required(comparison_path(name, corner)).read_text())
     return FlopComparison(d["cell"], d["peer"], d["corner"], FlopSide(**d["ours"]), FlopSide(**d["kit"]))
+
+
+def clock_slew_section(spec: CellSpec) -> list[str]:
+    """The CLK max_transition per corner and the chain bench's finding it comes from
+    (reports/chain.json; clocklimit)."""
+    data = chain_results()
+    run = data["run"]
+    L = ["", "## Clock slew", "",
+         "Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that "
+         "arrives from the stage before it soon after the edge can race through. The chain bench "
+         f"(`make chain`, [reports/chain.md](../../reports/chain.md)) runs {data['settings']['stages']}-stage "
+         "shift registers of this cell (alone and mixed with the other kinds) after extraction and "
+         "finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is "
+         f"{float(_spec('chain.margin_frac')):g} times that (at most the tables' "
+         f"{float(_spec('limits.max_transition_clock_ns')) * 1000:.0f} ps). Run: {run['command']}; "
+         f"commit {run['commit']}, {run['started']}.", "",
+         "| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |", "|---|---|---|"]
+    for c in CORNERS:
+        b, how = bound(spec.name, c, data)
+        found = "-" if b is None else (f"{b * 1000:g} ({how})" if "fails" in how
+                                       else f"none up to {b * 1000:g} ({how})")
+        L.append(f"| {c} | {found} | {clock_limit(spec.name, c, data) * 1000:g} |")
+    return L
 
 
 def ff_page(spec: CellSpec) -> list[str]:
@@ -252,9 +278,11 @@ def ff_page(spec: CellSpec) -> list[str]:
             rows.append((f"{kind} {p} (ps)", lambda ch, p=p, kind=kind: _ps(ch.constraints[f"{p}:{kind}"][PT_C][PT_C])))
         e = "fall" if spec.clear and p in spec.clear else "rise"
         rows.append((f"{p}->Q {e} (ps)", lambda ch, p=p, e=e: _ps(ch.delay[f"{p}:cell_{e}"][PT_S][PT_L])))
+    rows.append(("CLK max_transition (ps; see Clock slew)", lambda ch: _ps(clock_limit(spec.name, ch.corner))))
     rows.append(("mean leakage (pW)", lambda ch: f"{sum(ch.leakage.values()) / len(ch.leakage):.1f}"))
     for label, f in rows:
         L.append(f"| {label} | " + " | ".join(f(chars[c]) for c in CORNERS) + " |")
+    L += clock_slew_section(spec)
     # the section needs its bench's result: a missing one fails (_required)
     h = json.loads(_required(hold_path(spec.name)).read_text())
     vals = [t for t in h["t_hold"].values() if t is not None]

@@ -10,11 +10,11 @@ from pathlib import Path
 from .. import LIB
 from .. import slice as S
 from ..characterize import CSLEWS, LOADS, SLEWS, Char, drive
+from ..clocklimit import clock_limit
 from ..spec import spec as _spec
 
 # the limits the Liberty states (spec/uvtspcslice.toml [limits])
 MAX_TRAN_IN = float(_spec("limits.max_transition_input_ns"))
-MAX_TRAN_CLK = float(_spec("limits.max_transition_clock_ns"))
 MAX_CAP_X1 = float(_spec("limits.max_capacitance_x1_pf"))
 DIGITS = int(_spec("characterization.liberty_digits"))
 from ..library import CellSpec
@@ -175,7 +175,7 @@ def cell_clocked(spec: CellSpec, ch: Char) -> list[str]:
     L += [f"    pin ({spec.clock}) {{", '      direction : "input";', "      clock : true;",
           f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
           f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
-          f"      max_transition : {fmt(MAX_TRAN_CLK)};"]
+          f"      max_transition : {fmt(clock_limit(spec.name, ch.corner))};"]
     cp = ch.clk_power
     if not multi:
         off = "&".join(f"!{p}" for p in spec.inputs)
@@ -314,7 +314,7 @@ def cell_ff(spec: CellSpec, ch: Char) -> list[str]:
     L += [f"    pin ({spec.clock}) {{", '      direction : "input";', "      clock : true;",
           f"      capacitance : {fmt((c['rise'] + c['fall']) / 2)};",
           f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
-          f"      max_transition : {fmt(MAX_TRAN_CLK)};"]
+          f"      max_transition : {fmt(clock_limit(spec.name, ch.corner))};"]
     for st, when in (("0", "!Q"), ("1", "Q")):     # Q steady
         L += ["      internal_power () {", f'        when : "{when}";']
         L += _table("rise_power", f"PASSIVE_{n}", ch.clk_power[f"{st}_rise"], SLEWS)

@@ -109,6 +109,14 @@ Verilog module (`lib/uvtspcslice.v`).
   `reports/bench_characterization.md`: where the characterization's ngspice time goes
   and what the whole library at three corners costs against the characterizer of
   f9721f8 (`make benchmark-characterization`).
+* `reports/chain.md`, `reports/chain.json`: the lowest CLK slew at which an 8-stage shift
+  register of each clocked cell (alone, mixed with the other kinds, along the scan path;
+  the kit's sg13g2_dfrbp_1 beside them) stops shifting correctly after extraction, at
+  tt/ss/ff and two clock skews; each clocked cell's Liberty CLK `max_transition` is
+  `chain.margin_frac` of that (`make chain`, then `make views`; issue 29). A TSPC stage
+  races under a slow clock edge (both latches partly open), so keep the clock network's
+  slews within those limits: flow/block's SDC holds its clock to them
+  (`set_max_transition -clock_path`).
 * `flow/block/`, `reports/block.md`: every row cell and the decoder macro in a block beside
   sg13g2_stdcell, through ORFS (ihp-sg13g2) at 500 MHz, with kit DRC, kit LVS and OpenSTA
   at tt/ss/ff on the routed result (`make block`; `make test` runs tests/test_block.py).
@@ -178,7 +186,13 @@ the script on the otherwise idle machine): 2.1 times less CPU, short of the quar
 issue 24 asks for (a row of reports/unmet.md).
 
 The flip-flops are Liberty `ff` groups with `clear`/`preset`: setup/hold of each data pin,
-recovery/removal and clear/preset arcs of RN/SN, CLK->Q tables (docs/dff.md).
+recovery/removal and clear/preset arcs of RN/SN, CLK->Q tables (docs/dff.md). A flop's
+hold is the worse of Q holding while the pin changes after the edge and Q switching at
+the edge while the pin changes after it (Q must take its value, and the pin's new value
+at the next edge, each within 10 % of its delay): in a shift register the second case is
+every bit change, and under a slow clock edge it decides whether the chain shifts
+(docs/dff.md, "Hold in a chain"). Each clocked cell's CLK `max_transition` comes from
+the chain bench (reports/chain.md): keep the clock network within it.
 The predecoder tile is one `ff` group per output. TSPC cells are modelled as flip-flops whose next state is the cell's function, clocked on
 the rising edge of CLK (`ff` group, `next_state : "(A|B)"`): CLK->X `rising_edge` arcs,
 `setup_rising` for each input, `hold_rising` (an input may fall only after the dynamic

@@ -62,6 +62,26 @@ measured and the larger kept), recovery and removal of RN/SN, the clear/preset a
 CLK->Q tables, internal power, leakage per static state with the storage nodes held at
 their logical values (`characterize_ff.py`).
 
+### Hold in a chain, and the clock slew
+
+While CLK ramps, both latches of a TSPC flop are partly open. In a shift register each
+flop switches at the edge while its D follows the flop before it, soon after the same
+edge; under a slow clock edge part of that new D gets in. The hold of each data pin is
+therefore the worse of two cases (`characterize_ff.toggles`): Q holding its value while
+the pin changes after the edge (Q must not cross mid-rail before the next edge), and Q
+switching at the edge while the pin changes after it: Q must take its value within 10 %
+of its CLK->Q delay, hold it, and take the pin's new value at the next edge within 10 %
+of that delay, early or late. The last term is the one a chain needs: a D change soon
+after the edge leaves the flop's next CLK->Q early, and in a chain that early edge is
+the next flop's hold violation, and the next flop's CLK->Q is early in turn, stage after
+stage, until one takes the wrong bit.
+
+The chain bench (`make chain`, reports/chain.md) runs 8-stage shift registers of every
+flop, alone, mixed with the other kinds and, for the scan flops, along SI, after
+extraction, and finds the lowest CLK slew at which one shifts a wrong bit; each flop's
+Liberty CLK `max_transition` is `chain.margin_frac` of it at each corner. Keep the clock
+network's slews within it.
+
 ## Lowest clock frequency
 
 A TSPC flop stores its state on dynamic nodes: with the clock stopped it keeps Q only as

@@ -11,17 +11,17 @@ Flow: ORFS, platform ihp-sg13g2, our LEF/GDS/Liberty through ADDITIONAL_*; DONT_
 | item | value |
 |---|---|
 | our row cells | 31 instances of 23 cells (734.8 um2); every row cell present: yes |
-| kit cells (sg13g2_stdcell, fillers excluded) | 166 |
+| kit cells (sg13g2_stdcell, fillers excluded) | 169 |
 | macro | 1 x uts_dec5to32_conv (2420.4 um2) |
-| standard-cell area (ours + kit) | 3848.3 um2 |
+| standard-cell area (ours + kit) | 3875.6 um2 |
 | core / die area | 14005 / 24025 um2 |
 | detailed-routing DRC | 0 |
 | kit DRC (run_drc.py --no_density) | 0 items |
 | kit LVS (run_lvs.py --run_mode=deep vs 6_final.cdl + cell schematics) | match |
-| STA tt (typ_1p20V_25C): setup WNS / hold WNS / TNS | +0.443 / +0.160 / 0.000 ns (140 endpoints) |
-| STA ss (slow_1p08V_125C): setup WNS / hold WNS / TNS | +0.117 / +0.171 / 0.000 ns (140 endpoints) |
-| STA ff (fast_1p32V_m40C): setup WNS / hold WNS / TNS | +0.636 / +0.091 / 0.000 ns (140 endpoints) |
-| flow wall time (synthesis to 6_final.gds, NUM_CORES = usable CPUs) | 119 s with 8 CPUs |
+| STA tt (typ_1p20V_25C): setup WNS / hold WNS / TNS | +0.460 / +0.116 / 0.000 ns (140 endpoints) |
+| STA ss (slow_1p08V_125C): setup WNS / hold WNS / TNS | +0.143 / +0.159 / 0.000 ns (140 endpoints) |
+| STA ff (fast_1p32V_m40C): setup WNS / hold WNS / TNS | +0.648 / +0.071 / 0.000 ns (140 endpoints) |
+| flow wall time (synthesis to 6_final.gds, NUM_CORES = usable CPUs) | 78 s with 8 CPUs |
 
 ## Our cells in the routed block
 
@@ -29,51 +29,51 @@ Worst slack at each output of our instances (OpenSTA, routed SPEF); a pin on no 
 
 | instance/pin | cell | setup tt | hold tt | setup ss | hold ss |
 |---|---|---|---|---|---|
-| u_and2_conv/X | uts_and2_conv_x1 | 0.692 | 0.300 | 0.510 | 0.472 |
-| u_and2_dio/X | uts_and2_dio_x1 | 0.613 | 0.269 | 0.384 | 0.424 |
-| u_clkbuf/Y | uts_clkbuf_x4 | 0.442 | 0.174 | 0.117 | 0.284 |
-| u_clkinv_50/Y | uts_wldrv_x4 | 0.442 | 1.171 | 0.117 | 1.254 |
-| u_clkinv_51/Y | uts_wldrv_x4 | 0.621 | 1.162 | 0.401 | 1.243 |
-| u_clkinv_52/Y | uts_wldrv_x4 | 0.567 | 1.264 | 0.325 | 1.426 |
-| u_clkinv_53/Y | uts_wldrv_x4 | 0.612 | 1.153 | 0.384 | 1.226 |
-| u_clkinv_54/Y | uts_wldrv_x4 | 0.657 | 1.159 | 0.454 | 1.239 |
-| u_clkinv_55/Y | uts_wldrv_x4 | 0.613 | 1.177 | 0.400 | 1.264 |
-| u_clkinv_56/Y | uts_wldrv_x4 | 0.613 | 0.269 | 0.384 | 0.424 |
-| u_clkinv_57/Y | uts_wldrv_x4 | 0.692 | 0.300 | 0.510 | 0.472 |
-| u_dec/SO | uts_dec5to32_conv | 1.369 | 0.470 | 0.967 | 0.767 |
-| u_dec/WL[0] | uts_dec5to32_conv | 1.119 | 0.547 | 0.591 | 0.881 |
-| u_dec/WL[31] | uts_dec5to32_conv | 0.970 | 0.510 | 0.360 | 0.823 |
-| u_dff_conv/Q | uts_dff_conv_x1 | 0.691 | 0.239 | 0.500 | 0.381 |
-| u_dff_dio/Q | uts_dff_dio_x1 | 0.815 | 0.174 | 0.698 | 0.284 |
-| u_dffe_conv/Q | uts_dffe_conv_x1 | 0.824 | 0.189 | 0.697 | 0.307 |
-| u_dffe_dio/Q | uts_dffe_dio_x1 | 1.184 | 0.418 | 0.695 | 0.678 |
-| u_dffr_conv/Q | uts_dffr_conv_x1 | 0.816 | 0.193 | 0.697 | 0.311 |
-| u_dffr_dio/Q | uts_dffr_dio_x1 | 0.784 | 0.204 | 0.644 | 0.327 |
-| u_dffs_conv/Q | uts_dffs_conv_x1 | 0.769 | 0.215 | 0.620 | 0.349 |
-| u_dffs_dio/Q | uts_dffs_dio_x1 | 0.636 | 0.268 | 0.417 | 0.428 |
-| u_or2_conv/X | uts_or2_conv_x1 | 0.613 | 1.177 | 0.400 | 1.264 |
-| u_or2_dio/X | uts_or2_dio_x1 | 0.657 | 1.159 | 0.454 | 1.239 |
-| u_or4_conv/X | uts_or4_conv_x1 | 0.612 | 1.153 | 0.384 | 1.226 |
-| u_or4_dio/X | uts_or4_dio_x1 | 0.567 | 1.264 | 0.325 | 1.426 |
-| u_predec_conv/YN0 | uts_predec2to4_conv_x1 | 0.705 | 1.180 | 0.549 | 1.280 |
-| u_predec_conv/YN1 | uts_predec2to4_conv_x1 | 0.621 | 1.163 | 0.401 | 1.243 |
-| u_predec_conv/YN2 | uts_predec2to4_conv_x1 | 0.692 | 1.162 | 0.525 | 1.249 |
-| u_predec_conv/YN3 | uts_predec2to4_conv_x1 | 0.686 | 1.162 | 0.516 | 1.248 |
-| u_predec_dio/YN0 | uts_predec2to4_dio_x1 | 0.455 | 1.247 | 0.136 | 1.380 |
-| u_predec_dio/YN1 | uts_predec2to4_dio_x1 | 0.568 | 1.171 | 0.317 | 1.254 |
-| u_predec_dio/YN2 | uts_predec2to4_dio_x1 | 0.572 | 1.178 | 0.320 | 1.265 |
-| u_predec_dio/YN3 | uts_predec2to4_dio_x1 | 0.442 | 1.256 | 0.117 | 1.395 |
-| u_sdffr_conv/Q | uts_sdffr_conv_x1 | 1.277 | 0.201 | 0.838 | 0.328 |
-| u_sdffr_dio/Q | uts_sdffr_dio_x1 | 0.700 | 0.246 | 0.499 | 0.389 |
+| u_and2_conv/X | uts_and2_conv_x1 | 0.707 | 0.289 | 0.535 | 0.452 |
+| u_and2_dio/X | uts_and2_dio_x1 | 0.632 | 0.252 | 0.415 | 0.398 |
+| u_clkbuf/Y | uts_clkbuf_x4 | 0.460 | 0.161 | 0.143 | 0.249 |
+| u_clkinv_53/Y | uts_wldrv_x4 | 0.460 | 1.160 | 0.143 | 1.240 |
+| u_clkinv_54/Y | uts_wldrv_x4 | 0.641 | 1.146 | 0.434 | 1.215 |
+| u_clkinv_55/Y | uts_wldrv_x4 | 0.568 | 1.263 | 0.326 | 1.424 |
+| u_clkinv_56/Y | uts_wldrv_x4 | 0.622 | 1.146 | 0.400 | 1.217 |
+| u_clkinv_57/Y | uts_wldrv_x4 | 0.661 | 1.156 | 0.461 | 1.234 |
+| u_clkinv_58/Y | uts_wldrv_x4 | 0.619 | 1.172 | 0.408 | 1.256 |
+| u_clkinv_59/Y | uts_wldrv_x4 | 0.632 | 0.252 | 0.415 | 0.398 |
+| u_clkinv_60/Y | uts_wldrv_x4 | 0.707 | 0.289 | 0.535 | 0.452 |
+| u_dec/SO | uts_dec5to32_conv | 1.364 | 0.471 | 0.958 | 0.765 |
+| u_dec/WL[0] | uts_dec5to32_conv | 1.126 | 0.569 | 0.608 | 0.916 |
+| u_dec/WL[31] | uts_dec5to32_conv | 0.997 | 0.504 | 0.408 | 0.810 |
+| u_dff_conv/Q | uts_dff_conv_x1 | 0.695 | 0.241 | 0.509 | 0.380 |
+| u_dff_dio/Q | uts_dff_dio_x1 | 0.823 | 0.167 | 0.711 | 0.273 |
+| u_dffe_conv/Q | uts_dffe_conv_x1 | 0.828 | 0.185 | 0.713 | 0.302 |
+| u_dffe_dio/Q | uts_dffe_dio_x1 | 1.200 | 0.406 | 0.719 | 0.658 |
+| u_dffr_conv/Q | uts_dffr_conv_x1 | 0.824 | 0.184 | 0.706 | 0.302 |
+| u_dffr_dio/Q | uts_dffr_dio_x1 | 0.803 | 0.188 | 0.678 | 0.307 |
+| u_dffs_conv/Q | uts_dffs_conv_x1 | 0.774 | 0.213 | 0.628 | 0.346 |
+| u_dffs_dio/Q | uts_dffs_dio_x1 | 0.624 | 0.277 | 0.398 | 0.443 |
+| u_or2_conv/X | uts_or2_conv_x1 | 0.619 | 1.172 | 0.408 | 1.256 |
+| u_or2_dio/X | uts_or2_dio_x1 | 0.661 | 1.156 | 0.461 | 1.234 |
+| u_or4_conv/X | uts_or4_conv_x1 | 0.622 | 1.146 | 0.400 | 1.217 |
+| u_or4_dio/X | uts_or4_dio_x1 | 0.568 | 1.263 | 0.326 | 1.424 |
+| u_predec_conv/YN0 | uts_predec2to4_conv_x1 | 0.717 | 1.169 | 0.566 | 1.263 |
+| u_predec_conv/YN1 | uts_predec2to4_conv_x1 | 0.641 | 1.146 | 0.434 | 1.215 |
+| u_predec_conv/YN2 | uts_predec2to4_conv_x1 | 0.706 | 1.147 | 0.547 | 1.226 |
+| u_predec_conv/YN3 | uts_predec2to4_conv_x1 | 0.700 | 1.148 | 0.536 | 1.227 |
+| u_predec_dio/YN0 | uts_predec2to4_dio_x1 | 0.464 | 1.238 | 0.150 | 1.366 |
+| u_predec_dio/YN1 | uts_predec2to4_dio_x1 | 0.581 | 1.160 | 0.334 | 1.240 |
+| u_predec_dio/YN2 | uts_predec2to4_dio_x1 | 0.579 | 1.171 | 0.330 | 1.256 |
+| u_predec_dio/YN3 | uts_predec2to4_dio_x1 | 0.460 | 1.241 | 0.143 | 1.370 |
+| u_sdffr_conv/Q | uts_sdffr_conv_x1 | 1.292 | 0.161 | 0.863 | 0.249 |
+| u_sdffr_dio/Q | uts_sdffr_dio_x1 | 0.707 | 0.247 | 0.512 | 0.391 |
 | u_tiehi/HI | uts_tiehi | inf | inf | inf | inf |
 | u_tielo/LO | uts_tielo | inf | inf | inf | inf |
-| u_wldrv_a/Y | uts_wldrv_x2 | 0.613 | 1.177 | 0.400 | 1.264 |
-| u_wldrv_b/Y | uts_wldrv_x2 | 0.567 | 1.264 | 0.325 | 1.426 |
-| u_dec/WL[0..31] (all) | uts_dec5to32_conv | min 0.879 | | | |
+| u_wldrv_a/Y | uts_wldrv_x2 | 0.619 | 1.172 | 0.408 | 1.256 |
+| u_wldrv_b/Y | uts_wldrv_x2 | 0.568 | 1.263 | 0.326 | 1.424 |
+| u_dec/WL[0..31] (all) | uts_dec5to32_conv | min 0.867 | | | |
 
 Cell counts: uts_and2_conv_x1 1, uts_and2_dio_x1 1, uts_clkbuf_x4 1, uts_dff_conv_x1 1, uts_dff_dio_x1 1, uts_dffe_conv_x1 1, uts_dffe_dio_x1 1, uts_dffr_conv_x1 1, uts_dffr_dio_x1 1, uts_dffs_conv_x1 1, uts_dffs_dio_x1 1, uts_or2_conv_x1 1, uts_or2_dio_x1 1, uts_or4_conv_x1 1, uts_or4_dio_x1 1, uts_predec2to4_conv_x1 1, uts_predec2to4_dio_x1 1, uts_sdffr_conv_x1 1, uts_sdffr_dio_x1 1, uts_tiehi 1, uts_tielo 1, uts_wldrv_x2 2, uts_wldrv_x4 8
 
-Kit cells: sg13g2_and2_1 2, sg13g2_buf_1 36, sg13g2_buf_16 1, sg13g2_buf_2 1, sg13g2_buf_4 24, sg13g2_dfrbpq_1 33, sg13g2_dlygate4sd3_1 7, sg13g2_inv_1 10, sg13g2_inv_4 1, sg13g2_inv_8 1, sg13g2_nand2_1 2, sg13g2_nand4_1 6, sg13g2_nor2_1 1, sg13g2_nor2b_1 1, sg13g2_nor4_1 13, sg13g2_nor4_2 3, sg13g2_or2_1 5, sg13g2_tiehi 1, sg13g2_xnor2_1 10, sg13g2_xor2_1 8
+Kit cells: sg13g2_and2_1 2, sg13g2_buf_1 40, sg13g2_buf_16 1, sg13g2_buf_2 1, sg13g2_buf_4 25, sg13g2_dfrbpq_1 33, sg13g2_dlygate4sd3_1 7, sg13g2_inv_1 9, sg13g2_inv_8 1, sg13g2_nand2_1 2, sg13g2_nand4_1 6, sg13g2_nor2_1 1, sg13g2_nor2b_1 1, sg13g2_nor4_1 13, sg13g2_nor4_2 3, sg13g2_or2_1 5, sg13g2_tiehi 1, sg13g2_xnor2_1 10, sg13g2_xor2_1 8
 
 ## Findings on our views
 

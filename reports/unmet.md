@@ -34,3 +34,5 @@ glitch over the limit they find that has no row. None is over it now.
 | full macro acceptance vector sets, the highest-clock sweep, reports/macro.md and the macro datasheets in CI | the ordered set (3366 samples a macro) and the seeded random set (64 cycles) at tt, ss and ff, and the reduced random set at each clock of `macro_bench.fmax_grid_mhz`, at every CI run; reports/macro.md and docs/macros/ written from them | CI runs the reduced sets of both (at tt, ss and ff) and writes neither | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | 48 runs of the extracted macros, the full ones 15-40 min each on one core: over CI's time budget on 2 cores |
 | critical-charge table regenerated in CI | reports/qcrit.md measured again from scratch and within tolerance (spec qcrit.tolerance_frac / tolerance_fc) at every CI run | CI checks, each by a two-run bracket, the committed rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, the diode-stacked macro's row-OR4 DN and the diode-stacked OR4's DN, and runs the TS1 gate-cut fault; the whole table (`make qcrit`) is run by hand | `make qcrit`, `tests/test_qcrit.py::test_a_flop_holds_its_committed_qcrit` | 115 (cell or macro case, column) jobs: 47 min on 6 cores at the last regeneration, the 64 macro jobs (a 2.5-cycle transient of the extracted 5-to-32 macro per bisection round) most of it; several hours on CI's 2 cores |
 | `.ci/run` within 60 min on 2 cores | the whole of `.ci/run` from a fresh clone in 60 min or less under `taskset -c 0,1` | not measured for the present suite (1262 tests): pytest 1746 s on 8 cores (fresh clone of 5ae087a, 2026-12-18); the last 2-core measurement, 47.3 min, was of 1012 tests, before the twelve reduced macro benches (both vector sets, tt/ss/ff; 519 s of fixture on 8 cores) and the critical-charge checks (76 s on 8 cores) | `make benchmark` | the one 2-core run of this version shared its two cores with a second run, so its time says nothing, and it has not been repeated; if it is over, the reduced macro benches are the first place to look |
+| OpenSTA's hold check of every chain failing within its cells' CLK max_transition (issue 29) | wherever a shift-register chain of the clocked cells fails at a CLK slew within the Liberty's CLK max_transition of its cells, OpenSTA's hold check on the committed Liberty fails too, at every corner and skew (reports/chain.md) | 1 of the 12 such failures passes it: uts_dffe_conv_x1 at ff with 50 ps skew fails at 0.875 ns (its CLK max_transition there 0.9 ns), hold slack +4.0 ps (reports/chain.md and reports/chain.json name the runs: the chains from 2026-12-18 05:53 UTC, OpenSTA by `python -m uvtspcslice chain --sta-only`, both on fd0b143 with issue 29's change uncommitted) | `make chain` | not isolated by a run; as the row below |
+| hold check of every failing chain within the tables' CLK slews (issue 29) | OpenSTA's hold check on the committed Liberty fails wherever a shift-register chain of the clocked cells fails at a CLK slew within the tables' 1 ns, at every corner and skew (reports/chain.md) | 35 chain failures within 1 ns: 11 of the 12 within their cells' CLK max_transition fail the hold check too (the other: the row above); at 11 of the 23 above it (listed in reports/chain.md, "Chains that fail above"), the hold check passes by +0.1 to +17.1 ps (one TSPC-gate chain with 50 ps skew: +159.5 ps), and only OpenSTA's max_transition check flags them (same runs) | `make chain` | not isolated by a run; the likely causes: the flops' CLK->Q tables are measured with D settled before the edge, while in a chain D arrives just after the previous edge and leaves the next CLK->Q earlier (the toggling hold case lets it be 10 % early, and along a chain those early edges add up); the TSPC gates' hold has no toggling case; a CLK->Q table with D arriving just after the previous edge, or a hold criterion that bounds the early edge by the chain's, is the next step |

@@ -30,9 +30,20 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | CLK->Q fall (ps) | 151.2 | 233.8 | 104.2 |
 | setup D rise (ps) | 46.9 | 96.1 | 15.2 |
 | setup D fall (ps) | 124.2 | 162.9 | 89.1 |
-| hold D rise (ps) | 15.2 | 15.2 | 11.7 |
-| hold D fall (ps) | -86.7 | -118.4 | -55.1 |
+| hold D rise (ps) | 53.9 | 64.5 | 43.4 |
+| hold D fall (ps) | -83.2 | -114.8 | -51.6 |
+| CLK max_transition (ps; see Clock slew) | 950.0 | 1000.0 | 600.0 |
 | mean leakage (pW) | 117.7 | 698.2 | 175.1 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | 1187.5 (mixed_conv fails) | 950 |
+| ss | none up to 1250 (mixed_conv passes) | 1000 |
+| ff | 750 (mixed_conv fails) | 600 |
 
 ## Lowest clock frequency
 
@@ -55,7 +66,7 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | area (um2) | 16.33 | 52.62 | 0.31 |
 | clock-to-Q, mean (ps) | 123.0 | 219.9 | 0.56 |
 | setup D (ps) | 124.2 | 187.5 | - |
-| hold D (ps) | 15.2 | -135.9 | - |
+| hold D (ps) | 53.9 | -37.5 | - |
 | CLK capacitance (fF) | 5.48 | 4.41 | 1.24 |
 | energy per cycle, 10 % activity (fJ) | 7.90 | 35.27 | 0.22 |
 | mean leakage (pW) | 117.7 | 473.1 | 0.25 |

@@ -32,9 +32,20 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | CLK->Q fall (ps) | 184.1 | 284.7 | 129.0 |
 | setup D rise (ps) | 53.9 | 99.6 | -19.9 |
 | setup D fall (ps) | 120.7 | 159.4 | 85.5 |
-| hold D rise (ps) | 46.9 | 53.9 | 43.4 |
-| hold D fall (ps) | -86.7 | -118.4 | -55.1 |
+| hold D rise (ps) | 82.0 | 110.2 | 71.5 |
+| hold D fall (ps) | -83.2 | -118.4 | -55.1 |
+| CLK max_transition (ps; see Clock slew) | 250.0 | 400.0 | 150.0 |
 | mean leakage (pW) | 115.9 | 734.3 | 174.9 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | 312.5 (mixed_dio fails) | 250 |
+| ss | 500 (mixed_dio fails) | 400 |
+| ff | 187.5 (mixed_dio fails) | 150 |
 
 ## Lowest clock frequency
 
@@ -57,7 +68,7 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | area (um2) | 23.59 | 52.62 | 0.45 |
 | clock-to-Q, mean (ps) | 138.6 | 219.9 | 0.63 |
 | setup D (ps) | 120.7 | 187.5 | - |
-| hold D (ps) | 46.9 | -135.9 | - |
+| hold D (ps) | 82.0 | -37.5 | - |
 | CLK capacitance (fF) | 8.04 | 4.41 | 1.82 |
 | energy per cycle, 10 % activity (fJ) | 10.00 | 35.27 | 0.28 |
 | mean leakage (pW) | 115.9 | 473.1 | 0.25 |

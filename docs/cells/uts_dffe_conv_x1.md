@@ -31,11 +31,22 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | CLK->Q fall (ps) | 156.4 | 243.1 | 107.8 |
 | setup D rise (ps) | 75.0 | 138.3 | 36.3 |
 | setup D fall (ps) | 212.1 | 303.5 | 148.8 |
-| hold D rise (ps) | -9.4 | -16.4 | -9.4 |
-| hold D fall (ps) | -153.5 | -213.3 | -104.3 |
+| hold D rise (ps) | 29.3 | 36.3 | 22.3 |
+| hold D fall (ps) | -139.5 | -188.7 | -97.3 |
 | setup E rise (ps) | 240.2 | 349.2 | 169.9 |
 | hold E rise (ps) | 1.2 | 1.2 | 1.2 |
+| CLK max_transition (ps; see Clock slew) | 1000.0 | 1000.0 | 900.0 |
 | mean leakage (pW) | 176.6 | 933.4 | 309.8 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | none up to 1250 (uts_dffe_conv_x1 passes) | 1000 |
+| ss | none up to 1250 (mixed_conv passes) | 1000 |
+| ff | 1125 (uts_dffe_conv_x1 fails) | 900 |
 
 ## Lowest clock frequency
 
@@ -58,7 +69,7 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | area (um2) | 32.66 | 52.62 | 0.62 |
 | clock-to-Q, mean (ps) | 132.1 | 219.9 | 0.60 |
 | setup D (ps) | 212.1 | 187.5 | - |
-| hold D (ps) | -9.4 | -135.9 | - |
+| hold D (ps) | 29.3 | -37.5 | - |
 | CLK capacitance (fF) | 5.40 | 4.41 | 1.22 |
 | energy per cycle, 10 % activity (fJ) | 9.22 | 35.27 | 0.26 |
 | mean leakage (pW) | 176.6 | 473.1 | 0.37 |

@@ -33,11 +33,22 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | CLK->Q fall (ps) | 187.9 | 292.4 | 131.1 |
 | setup D rise (ps) | 82.0 | 145.3 | 4.7 |
 | setup D fall (ps) | 208.6 | 300.0 | 145.3 |
-| hold D rise (ps) | 22.3 | 22.3 | 18.8 |
-| hold D fall (ps) | -153.5 | -216.8 | -104.3 |
+| hold D rise (ps) | 60.9 | 82.0 | 50.4 |
+| hold D fall (ps) | -139.5 | -192.2 | -97.3 |
 | setup E rise (ps) | 236.7 | 342.2 | 166.4 |
 | hold E rise (ps) | 32.8 | 39.8 | 29.3 |
+| CLK max_transition (ps; see Clock slew) | 1000.0 | 1000.0 | 650.0 |
 | mean leakage (pW) | 174.8 | 969.5 | 309.6 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | none up to 1250 (uts_dffe_dio_x1 passes) | 1000 |
+| ss | none up to 1250 (uts_dffe_dio_x1 passes) | 1000 |
+| ff | 812.5 (uts_dffe_dio_x1 fails) | 650 |
 
 ## Lowest clock frequency
 
@@ -60,7 +71,7 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | area (um2) | 38.10 | 52.62 | 0.72 |
 | clock-to-Q, mean (ps) | 147.7 | 219.9 | 0.67 |
 | setup D (ps) | 208.6 | 187.5 | - |
-| hold D (ps) | 22.3 | -135.9 | - |
+| hold D (ps) | 60.9 | -37.5 | - |
 | CLK capacitance (fF) | 7.95 | 4.41 | 1.80 |
 | energy per cycle, 10 % activity (fJ) | 11.19 | 35.27 | 0.32 |
 | mean leakage (pW) | 174.8 | 473.1 | 0.37 |

@@ -31,12 +31,23 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | CLK->Q fall (ps) | 156.1 | 241.8 | 107.3 |
 | setup D rise (ps) | 39.8 | 89.1 | 25.8 |
 | setup D fall (ps) | 138.3 | 187.5 | 103.1 |
-| hold D rise (ps) | -2.3 | -9.4 | -2.3 |
-| hold D fall (ps) | -100.8 | -135.9 | -65.6 |
+| hold D rise (ps) | 36.3 | 43.4 | 29.3 |
+| hold D fall (ps) | -97.3 | -132.4 | -62.1 |
 | recovery RN (ps) | 68.0 | 106.6 | 39.8 |
 | removal RN (ps) | -5.9 | -9.4 | -5.9 |
 | RN->Q fall (ps) | 146.9 | 228.0 | 98.8 |
+| CLK max_transition (ps; see Clock slew) | 950.0 | 1000.0 | 600.0 |
 | mean leakage (pW) | 145.4 | 777.0 | 245.0 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | 1187.5 (mixed_conv fails) | 950 |
+| ss | none up to 1250 (mixed_conv passes) | 1000 |
+| ff | 750 (mixed_conv fails) | 600 |
 
 ## Lowest clock frequency
 
@@ -59,7 +70,7 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | area (um2) | 25.40 | 52.62 | 0.48 |
 | clock-to-Q, mean (ps) | 133.6 | 219.9 | 0.61 |
 | setup D (ps) | 138.3 | 187.5 | - |
-| hold D (ps) | -2.3 | -135.9 | - |
+| hold D (ps) | 36.3 | -37.5 | - |
 | CLK capacitance (fF) | 5.54 | 4.41 | 1.26 |
 | energy per cycle, 10 % activity (fJ) | 8.43 | 35.27 | 0.24 |
 | mean leakage (pW) | 145.4 | 473.1 | 0.31 |

@@ -33,12 +33,23 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | CLK->Q fall (ps) | 190.2 | 294.8 | 132.8 |
 | setup D rise (ps) | 1.2 | 99.6 | -5.9 |
 | setup D fall (ps) | 138.3 | 184.0 | 99.6 |
-| hold D rise (ps) | 32.8 | 36.3 | 29.3 |
-| hold D fall (ps) | -100.8 | -135.9 | -65.6 |
+| hold D rise (ps) | 68.0 | 96.1 | 57.4 |
+| hold D fall (ps) | -97.3 | -135.9 | -65.6 |
 | recovery RN (ps) | 71.5 | 113.7 | 39.8 |
 | removal RN (ps) | 32.8 | 39.8 | 22.3 |
 | RN->Q fall (ps) | 147.5 | 228.7 | 99.1 |
+| CLK max_transition (ps; see Clock slew) | 250.0 | 400.0 | 150.0 |
 | mean leakage (pW) | 143.2 | 807.6 | 244.7 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | 312.5 (mixed_dio fails) | 250 |
+| ss | 500 (mixed_dio fails) | 400 |
+| ff | 187.5 (mixed_dio fails) | 150 |
 
 ## Lowest clock frequency
 
@@ -61,7 +72,7 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | area (um2) | 30.84 | 52.62 | 0.59 |
 | clock-to-Q, mean (ps) | 150.3 | 219.9 | 0.68 |
 | setup D (ps) | 138.3 | 187.5 | - |
-| hold D (ps) | 32.8 | -135.9 | - |
+| hold D (ps) | 68.0 | -37.5 | - |
 | CLK capacitance (fF) | 8.11 | 4.41 | 1.84 |
 | energy per cycle, 10 % activity (fJ) | 10.50 | 35.27 | 0.30 |
 | mean leakage (pW) | 143.2 | 473.1 | 0.30 |

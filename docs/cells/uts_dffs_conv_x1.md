@@ -31,12 +31,23 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | CLK->Q fall (ps) | 239.0 | 373.9 | 160.6 |
 | setup D rise (ps) | 75.0 | 113.7 | 22.3 |
 | setup D fall (ps) | 162.9 | 229.7 | 117.2 |
-| hold D rise (ps) | 15.2 | 15.2 | 11.7 |
-| hold D fall (ps) | -135.9 | -185.2 | -93.8 |
+| hold D rise (ps) | 71.5 | 103.1 | 60.9 |
+| hold D fall (ps) | -114.8 | -153.5 | -79.7 |
 | recovery SN (ps) | 226.2 | 321.1 | 162.9 |
 | removal SN (ps) | -195.7 | -276.6 | -139.5 |
 | SN->Q rise (ps) | 228.1 | 354.2 | 152.2 |
+| CLK max_transition (ps; see Clock slew) | 950.0 | 1000.0 | 600.0 |
 | mean leakage (pW) | 155.6 | 910.6 | 269.7 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | 1187.5 (mixed_conv fails) | 950 |
+| ss | none up to 1250 (mixed_conv passes) | 1000 |
+| ff | 750 (mixed_conv fails) | 600 |
 
 ## Lowest clock frequency
 
@@ -59,7 +70,7 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | area (um2) | 27.22 | 52.62 | 0.52 |
 | clock-to-Q, mean (ps) | 181.2 | 219.9 | 0.82 |
 | setup D (ps) | 162.9 | 187.5 | - |
-| hold D (ps) | 15.2 | -135.9 | - |
+| hold D (ps) | 71.5 | -37.5 | - |
 | CLK capacitance (fF) | 5.52 | 4.41 | 1.25 |
 | energy per cycle, 10 % activity (fJ) | 9.16 | 35.27 | 0.26 |
 | mean leakage (pW) | 155.6 | 473.1 | 0.33 |

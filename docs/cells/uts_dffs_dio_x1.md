@@ -33,12 +33,23 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | CLK->Q fall (ps) | 276.9 | 434.2 | 189.1 |
 | setup D rise (ps) | 82.0 | 120.7 | 25.8 |
 | setup D fall (ps) | 162.9 | 229.7 | 117.2 |
-| hold D rise (ps) | 46.9 | 53.9 | 39.8 |
-| hold D fall (ps) | -135.9 | -185.2 | -93.8 |
+| hold D rise (ps) | 113.7 | 166.4 | 92.6 |
+| hold D fall (ps) | -121.9 | -160.5 | -86.7 |
 | recovery SN (ps) | 226.2 | 321.1 | 162.9 |
 | removal SN (ps) | -199.2 | -280.1 | -143.0 |
 | SN->Q rise (ps) | 229.5 | 356.5 | 153.1 |
+| CLK max_transition (ps; see Clock slew) | 250.0 | 400.0 | 150.0 |
 | mean leakage (pW) | 154.4 | 952.2 | 269.6 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | 312.5 (mixed_dio fails) | 250 |
+| ss | 500 (mixed_dio fails) | 400 |
+| ff | 187.5 (mixed_dio fails) | 150 |
 
 ## Lowest clock frequency
 
@@ -61,7 +72,7 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | area (um2) | 30.84 | 52.62 | 0.59 |
 | clock-to-Q, mean (ps) | 200.2 | 219.9 | 0.91 |
 | setup D (ps) | 162.9 | 187.5 | - |
-| hold D (ps) | 46.9 | -135.9 | - |
+| hold D (ps) | 113.7 | -37.5 | - |
 | CLK capacitance (fF) | 8.02 | 4.41 | 1.82 |
 | energy per cycle, 10 % activity (fJ) | 11.03 | 35.27 | 0.31 |
 | mean leakage (pW) | 154.4 | 473.1 | 0.33 |

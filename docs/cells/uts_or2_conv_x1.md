@@ -33,6 +33,7 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 | setup, input falling (ps) | -83.2 | -100.8 | -62.1 |
 | hold after CLK rise, input falling (ps) | 131.2 | 165.6 | 106.2 |
 | hold after CLK fall, input rising (ps) | -82.8 | -110.2 | -55.5 |
+| CLK max_transition (ps; see Clock slew) | 1000.0 | 1000.0 | 950.0 |
 | energy per cycle at 500 MHz (fJ) | 15.22 | 12.21 | 18.68 |
 | leakage 25 C, !A&!B (pW) | 87.0 | 7.2 | 848.3 |
 | leakage 25 C, !A&B (pW) | 59.3 | 5.6 | 451.5 |
@@ -42,6 +43,16 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 | leakage 110 C, !A&B (pW) | 1002.6 | 90.9 | 5458.1 |
 | leakage 110 C, A&!B (pW) | 1002.6 | 90.9 | 5458.1 |
 | leakage 110 C, A&B (pW) | 1564.8 | 139.3 | 8515.0 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | none up to 1250 (uts_or2_conv_x1 passes) | 1000 |
+| ss | none up to 1250 (mixed_conv passes) | 1000 |
+| ff | 1187.5 (uts_or2_conv_x1 fails) | 950 |
 
 ## Dynamic-node hold
 

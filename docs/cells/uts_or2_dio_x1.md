@@ -33,6 +33,7 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 | setup, input falling (ps) | -118.4 | -139.5 | -90.2 |
 | hold after CLK rise, input falling (ps) | 162.5 | 209.4 | 131.2 |
 | hold after CLK fall, input rising (ps) | -71.1 | -102.3 | -51.6 |
+| CLK max_transition (ps; see Clock slew) | 1000.0 | 1000.0 | 1000.0 |
 | energy per cycle at 500 MHz (fJ) | 15.54 | 12.40 | 19.27 |
 | leakage 25 C, !A&!B (pW) | 66.0 | 5.1 | 679.5 |
 | leakage 25 C, !A&B (pW) | 32.3 | 3.4 | 237.2 |
@@ -42,6 +43,16 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 | leakage 110 C, !A&B (pW) | 537.0 | 47.6 | 3083.9 |
 | leakage 110 C, A&!B (pW) | 537.0 | 47.6 | 3083.9 |
 | leakage 110 C, A&B (pW) | 540.2 | 47.6 | 3098.8 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | none up to 1250 (uts_or2_dio_x1 passes) | 1000 |
+| ss | none up to 1250 (uts_or2_dio_x1 passes) | 1000 |
+| ff | 1250 (uts_or2_dio_x1 fails) | 1000 |
 
 ## Dynamic-node hold
 

@@ -35,6 +35,7 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 | setup, input falling (ps) | -100.8 | -128.9 | -72.7 |
 | hold after CLK rise, input falling (ps) | 143.7 | 187.5 | 115.6 |
 | hold after CLK fall, input rising (ps) | -94.5 | -129.7 | -67.2 |
+| CLK max_transition (ps; see Clock slew) | 1000.0 | 1000.0 | 1000.0 |
 | energy per cycle at 500 MHz (fJ) | 22.53 | 18.14 | 27.58 |
 | leakage 25 C, !A&!B&!C&!D (pW) | 97.5 | 7.8 | 927.9 |
 | leakage 25 C, !A&!B&!C&D (pW) | 69.9 | 6.3 | 531.1 |
@@ -68,6 +69,16 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 | leakage 110 C, A&B&!C&D (pW) | 2513.6 | 223.5 | 13571.1 |
 | leakage 110 C, A&B&C&!D (pW) | 2513.6 | 223.5 | 13571.1 |
 | leakage 110 C, A&B&C&D (pW) | 3075.7 | 271.9 | 16627.9 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | none up to 1250 (uts_or4_conv_x1 passes) | 1000 |
+| ss | none up to 1250 (mixed_conv passes) | 1000 |
+| ff | none up to 1250 (uts_or4_conv_x1 passes) | 1000 |
 
 ## Dynamic-node hold
 

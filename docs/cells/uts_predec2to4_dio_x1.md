@@ -42,6 +42,7 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 | setup, input falling (ps) | -125.4 | -164.1 | -97.3 |
 | hold after CLK rise, input falling (ps) | 168.7 | 225.0 | 137.5 |
 | hold after CLK fall, input rising (ps) | -86.7 | -121.9 | -59.4 |
+| CLK max_transition (ps; see Clock slew) | 1000.0 | 1000.0 | 1000.0 |
 | energy per cycle at 500 MHz (fJ) | 87.36 | 69.98 | 107.71 |
 | leakage 25 C, !A0&!A1 (pW) | 308.4 | 32.0 | 2450.0 |
 | leakage 25 C, !A0&A1 (pW) | 321.5 | 29.8 | 2833.9 |
@@ -51,6 +52,16 @@ Delays at CLK slew 40 ps and load 12 fF; setup/hold at 100 ps data and CLK slews
 | leakage 110 C, !A0&A1 (pW) | 6172.9 | 642.5 | 39567.5 |
 | leakage 110 C, A0&!A1 (pW) | 6172.9 | 642.5 | 39567.5 |
 | leakage 110 C, A0&A1 (pW) | 7353.1 | 796.7 | 48899.9 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | none up to 1250 (uts_predec2to4_dio_x1 passes) | 1000 |
+| ss | none up to 1250 (uts_predec2to4_dio_x1 passes) | 1000 |
+| ff | none up to 1250 (uts_predec2to4_dio_x1 passes) | 1000 |
 
 ## Dynamic-node hold
 

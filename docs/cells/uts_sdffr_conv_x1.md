@@ -33,20 +33,31 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | CLK->Q fall (ps) | 155.9 | 242.0 | 107.0 |
 | setup D rise (ps) | 75.0 | 120.7 | 50.4 |
 | setup D fall (ps) | 191.0 | 268.4 | 138.3 |
-| hold D rise (ps) | -37.5 | -62.1 | -27.0 |
-| hold D fall (ps) | -139.5 | -195.7 | -97.3 |
+| hold D rise (ps) | 11.7 | 11.7 | 8.2 |
+| hold D fall (ps) | -139.5 | -192.2 | -93.8 |
 | setup SI rise (ps) | 60.9 | 99.6 | 43.4 |
 | setup SI fall (ps) | 219.1 | 307.0 | 159.4 |
-| hold SI rise (ps) | -23.4 | -41.0 | -19.9 |
-| hold SI fall (ps) | -167.6 | -234.4 | -118.4 |
+| hold SI rise (ps) | 15.2 | 18.8 | 11.7 |
+| hold SI fall (ps) | -157.0 | -216.8 | -107.8 |
 | setup SE rise (ps) | 257.8 | 373.8 | 184.0 |
 | setup SE fall (ps) | 201.6 | 285.9 | 141.8 |
-| hold SE rise (ps) | -19.9 | -34.0 | -16.4 |
-| hold SE fall (ps) | -79.7 | -121.9 | -62.1 |
+| hold SE rise (ps) | 25.8 | 29.3 | 18.8 |
+| hold SE fall (ps) | -37.5 | -51.6 | -30.5 |
 | recovery RN (ps) | 68.0 | 106.6 | 43.4 |
 | removal RN (ps) | -12.9 | -16.4 | -16.4 |
 | RN->Q fall (ps) | 147.2 | 228.6 | 99.0 |
+| CLK max_transition (ps; see Clock slew) | 1000.0 | 1000.0 | 900.0 |
 | mean leakage (pW) | 198.0 | 994.1 | 350.1 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | none up to 1250 (uts_sdffr_conv_x1 passes) | 1000 |
+| ss | none up to 1250 (mixed_conv passes) | 1000 |
+| ff | 1125 (uts_sdffr_conv_x1 fails) | 900 |
 
 ## Lowest clock frequency
 
@@ -69,7 +80,7 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | area (um2) | 36.29 | 52.62 | 0.69 |
 | clock-to-Q, mean (ps) | 134.0 | 219.9 | 0.61 |
 | setup D (ps) | 191.0 | 187.5 | - |
-| hold D (ps) | -37.5 | -135.9 | - |
+| hold D (ps) | 11.7 | -37.5 | - |
 | CLK capacitance (fF) | 5.58 | 4.41 | 1.27 |
 | energy per cycle, 10 % activity (fJ) | 8.84 | 35.27 | 0.25 |
 | mean leakage (pW) | 198.0 | 473.1 | 0.42 |

@@ -35,20 +35,31 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 | CLK->Q fall (ps) | 186.8 | 290.0 | 130.3 |
 | setup D rise (ps) | 36.3 | 75.0 | 18.8 |
 | setup D fall (ps) | 191.0 | 264.8 | 138.3 |
-| hold D rise (ps) | -2.3 | -19.9 | 1.2 |
+| hold D rise (ps) | 43.4 | 60.9 | 39.8 |
 | hold D fall (ps) | -139.5 | -195.7 | -93.8 |
 | setup SI rise (ps) | 22.3 | 50.4 | 11.7 |
 | setup SI fall (ps) | 215.6 | 303.5 | 155.9 |
-| hold SI rise (ps) | 8.2 | -2.3 | 8.2 |
-| hold SI fall (ps) | -167.6 | -234.4 | -118.4 |
+| hold SI rise (ps) | 46.9 | 64.5 | 39.8 |
+| hold SI fall (ps) | -157.0 | -216.8 | -111.3 |
 | setup SE rise (ps) | 254.3 | 370.3 | 180.5 |
 | setup SE fall (ps) | 198.0 | 282.4 | 141.8 |
-| hold SE rise (ps) | 11.7 | 4.7 | 11.7 |
-| hold SE fall (ps) | -44.5 | -72.7 | -30.5 |
+| hold SE rise (ps) | 53.9 | 75.0 | 46.9 |
+| hold SE fall (ps) | -5.9 | -5.9 | 1.2 |
 | recovery RN (ps) | 71.5 | 117.2 | 39.8 |
 | removal RN (ps) | 22.3 | 25.8 | 15.2 |
 | RN->Q fall (ps) | 147.2 | 228.3 | 99.0 |
+| CLK max_transition (ps; see Clock slew) | 1000.0 | 1000.0 | 650.0 |
 | mean leakage (pW) | 195.7 | 1024.7 | 349.8 |
+
+## Clock slew
+
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+
+| corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
+|---|---|---|
+| tt | none up to 1250 (uts_sdffr_dio_x1 passes) | 1000 |
+| ss | none up to 1250 (uts_sdffr_dio_x1 passes) | 1000 |
+| ff | 812.5 (uts_sdffr_dio_x1 fails) | 650 |
 
 ## Lowest clock frequency
 
@@ -71,7 +82,7 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | area (um2) | 43.55 | 52.62 | 0.83 |
 | clock-to-Q, mean (ps) | 148.8 | 219.9 | 0.68 |
 | setup D (ps) | 191.0 | 187.5 | - |
-| hold D (ps) | -2.3 | -135.9 | - |
+| hold D (ps) | 43.4 | -37.5 | - |
 | CLK capacitance (fF) | 8.13 | 4.41 | 1.85 |
 | energy per cycle, 10 % activity (fJ) | 10.72 | 35.27 | 0.30 |
 | mean leakage (pW) | 195.7 | 473.1 | 0.41 |

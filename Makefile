@@ -83,8 +83,10 @@ benchmark-characterization: $(SETUP) gds
 
 # parts of the library not built yet: each target fails, naming what is missing and its
 # issue; reports/unmet.md holds a row naming each (tests/test_unmet.py)
-diode-sizing:
-	@echo "not built yet: TLP/TLN diode sizing sweep of the diode-stacked OR2 after extraction, and the diode-stacked macro's leakage breakdown (use case 3, issue 16)" >&2; exit 1
+# use case 3 (issue 16): the diode pair of the diode-stacked OR2 at several widths ->
+# reports/diode_sizing.md (the clock-high idle, 2.5x and the macro's leakage: reports/unmet.md)
+diode-sizing: $(SETUP) gds
+	$(PY) -m uvtspcslice diode-sizing
 
 noise:
 	@echo "not built yet: unity noise gain and supply/ground bounce of both variants, bench code tested on a hand-sized inverter (use case 4, issue 18)" >&2; exit 1

@@ -64,7 +64,7 @@ def test_make_rules_are_rules_not_phony_names():
 
 # -- parts not built yet: a make target that fails saying so, and a row naming it --------
 
-UNBUILT = {"diode-sizing", "noise"}
+UNBUILT = {"noise"}
 
 
 def test_unbuilt_parts_have_a_failing_make_target_naming_the_issue():

@@ -47,6 +47,6 @@ export CDL_FILE = $(WORK_HOME)/cells.cdl
 # chasing a weighted congestion of 1.06) for a routing that closes without it
 export GPL_ROUTABILITY_DRIVEN = 0
 # the flow repairs hold at the typical corner only; the margin covers the slow corner
-# (benches/block.py times every corner) -- the macro's inputs need 0.17 ns of hold at
+# (benches/block.py times every corner) -- the macro's inputs need 0.23 ns of hold at
 # tt. The spec's sdc.block.hold_slack_margin_ns (tests/test_spec.py compares them)
 export HOLD_SLACK_MARGIN = 0.1

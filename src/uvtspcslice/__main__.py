@@ -17,6 +17,9 @@
   qcrit     critical charge of every storage node (flops, OR4s, the decoder macros'
             dynamic nodes, sg13g2_dfrbp_1), reports/qcrit.md; exit 1 on a node below the
             floor or a figure off the committed table by more than its tolerance
+  diode-sizing  the diode-stacked OR2 with its TLN/TLP pair at the spec's sizes (drawn,
+            kit DRC, kit LVS, extracted) beside the conventional OR2 at tt and ss:
+            energy, CLK->X delays, idle leakage; reports/diode_sizing.md
   chain     shift-register chains of every clocked cell (alone, mixed, along the scan
             path; the kit flop beside them) at tt/ss/ff with the CLK slew swept: the lowest
             failing slew, reports/chain.md and reports/chain.json (the Liberty's CLK
@@ -119,6 +122,9 @@ def main(argv: list[str] | None = None) -> int:
             macro_views.characterize_all(list(CORNERS))         # its default is typed: see tests/test_spec.py
             for p_ in macro_views.write_views(list(CORNERS)):
                 print(p_)
+            from . import macro_report          # the datasheets' timing tables follow the Liberty
+            for p_ in macro_report.refresh_timing_tables():
+                print(p_)
             return 0
         if cmd == "macro-bench":
             from . import macro_report
@@ -149,6 +155,10 @@ def main(argv: list[str] | None = None) -> int:
         if cmd == "block":
             from .benches import block
             return block.main(names)
+        if cmd == "diode-sizing":
+            from .benches import diode_sizing
+            print("== diode sizing of the diode-stacked OR2 (use case 3)", flush=True)
+            return diode_sizing.main(names)
         if cmd == "chain":
             from .benches import chain
             print("== shift-register chains of the clocked cells under a slow clock edge", flush=True)

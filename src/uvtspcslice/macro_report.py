@@ -227,13 +227,70 @@ def write_report(res: dict, kit: dict | None = None) -> Path:
     return atomic_write(REPORTS / "macro.md", "\n".join(L))
 
 
+def timing_lines(ms) -> list[str]:
+    """The datasheet's timing table of a macro: its stored characterization's figures at
+    the datasheet's point (the Liberty's tables there, and the Verilog model's specify)."""
+    from .macro_char import MLOADS, MSLEWS, MacroChar, char_path
+    from .macro_views import SLEW_I, _load_i, model_figures
+    from .sim import CORNERS
+    L = [f"## Timing (from the extracted macro, CLK slew {MSLEWS[SLEW_I]:g} ns, "
+         f"{MLOADS[_load_i(float(spec('loads.word_line_pf')))] * 1000:g} fF per word line, "
+         f"{MLOADS[_load_i(float(spec('loads.so_pf')))] * 1000:g} fF on SO: the Liberty's tables at those "
+         "points, and the numbers of the Verilog model's specify block)", "",
+         "| quantity | " + " | ".join(f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS) + " |",
+         "|---" * (len(CORNERS) + 1) + "|"]
+    chars = {}
+    for c in CORNERS:
+        p = char_path(ms, c)
+        if not p.exists():
+            raise FileNotFoundError(f"{p}: the macro's characterization at {c} is missing "
+                                    f"(run `make macro`); the datasheet's timing table needs it")
+        chars[c] = MacroChar.load(p)
+    fig = {c: model_figures(ms, ch) for c, ch in chars.items()}
+    ps = lambda x: f"{x * 1000:.0f}"
+    rows = [("CLK->WL rise (ps)", lambda c: ps(fig[c]["clk_wl_rise"])),
+            ("CLK->WL fall (ps)", lambda c: ps(fig[c]["clk_wl_fall"])),
+            ("WL rise transition (ps)", lambda c: ps(chars[c].wl["rise_transition"][1][1])),
+            ("CLK->SO, later edge (ps)", lambda c: ps(fig[c]["clk_so"])),
+            ("RN->SO clear (ps)", lambda c: ps(fig[c]["rn_so"])),
+            ("clock insertion delay to the register (ps)", lambda c: ps(chars[c].insertion[1])),
+            ("setup A / EN (ps)", lambda c: ps(max(fig[c]["setup"][p] for p in ms.flops()))),
+            ("hold A / EN (ps)", lambda c: ps(max(fig[c]["hold"][p] for p in ms.flops()))),
+            ("setup / hold SE (ps)", lambda c: f"{ps(fig[c]['setup']['SE'])} / {ps(fig[c]['hold']['SE'])}"),
+            ("setup / hold SI (ps)", lambda c: f"{ps(fig[c]['setup']['SI'])} / {ps(fig[c]['hold']['SI'])}"),
+            ("RN recovery / removal (ps)", lambda c: f"{ps(fig[c]['recovery'])} / {ps(fig[c]['removal'])}"),
+            ("RN may not fall from ... before to ... after a rising edge (ps)",
+             lambda c: f"{ps(fig[c]['rn_assert_setup'])} / {ps(fig[c]['rn_assert_hold'])}"),
+            ("CLK pin capacitance (fF)", lambda c: f"{chars[c].caps['CLK'] * 1000:.1f}")]
+    for label, f in rows:
+        L.append(f"| {label} | " + " | ".join(f(c) for c in CORNERS) + " |")
+    return L
+
+
+def refresh_timing_tables() -> list[Path]:
+    """docs/macros/<macro>.md with its timing table written again from the current
+    characterization (`make macro`), the acceptance sections kept as the last
+    `make bench` wrote them."""
+    from . import ROOT
+    from .macro_views import MACROS
+    out = []
+    for ms in MACROS:
+        page = ROOT / "docs" / "macros" / f"{ms.name}.md"
+        if not page.exists():
+            continue
+        text = page.read_text()
+        a = text.index("## Timing")
+        b = text.index("\n## ", a)
+        new = "\n".join(timing_lines(ms)).rstrip("\n") + "\n"
+        out.append(atomic_write(page, text[:a] + new + text[b:]))
+    return out
+
+
 def write_datasheets(res: dict) -> list[Path]:
     """docs/macros/<macro>.md: one page per macro (from the bench results and the stored
     characterization)."""
     from . import ROOT
-    from .macro_char import MLOADS, MSLEWS, MacroChar, char_path
-    from .macro_views import MACROS, SLEW_I, _load_i
-    from .sim import CORNERS
+    from .macro_views import MACROS
     out = []
     for ms in MACROS:
         r = res.get(ms.name)
@@ -246,40 +303,8 @@ def write_datasheets(res: dict) -> list[Path]:
              f"Size {r['width']:.2f} x {r['height']:.2f} um ({r['area']:.0f} um2). Kit DRC items: {r['drc']}; "
              f"kit LVS: {r['lvs']}. Views: `lib/uvtspcslice_macros.lef`, `lib/uvtspcslice_macros__*.lib`, "
              "`lib/uvtspcslice_macros.v`.", "",
-             f"![{ms.name}](../img/{ms.name}.png)", "",
-             f"## Timing (from the extracted macro, CLK slew {MSLEWS[SLEW_I]:g} ns, "
-             f"{MLOADS[_load_i(float(spec('loads.word_line_pf')))] * 1000:g} fF per word line, "
-             f"{MLOADS[_load_i(float(spec('loads.so_pf')))] * 1000:g} fF on SO: the Liberty's tables at those "
-             "points, and the numbers of the Verilog model's specify block)", "",
-             "| quantity | " + " | ".join(f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS) + " |",
-             "|---" * (len(CORNERS) + 1) + "|"]
-        chars = {}
-        for c in CORNERS:
-            p = char_path(ms, c)
-            if not p.exists():
-                raise FileNotFoundError(f"{p}: the macro's characterization at {c} is missing "
-                                        f"(run `make macro`); the datasheet's timing table needs it")
-            chars[c] = MacroChar.load(p)
-        if chars:
-            from .macro_views import model_figures
-            fig = {c: model_figures(ms, ch) for c, ch in chars.items()}
-            ps = lambda x: f"{x * 1000:.0f}"
-            rows = [("CLK->WL rise (ps)", lambda c: ps(fig[c]["clk_wl_rise"])),
-                    ("CLK->WL fall (ps)", lambda c: ps(fig[c]["clk_wl_fall"])),
-                    ("WL rise transition (ps)", lambda c: ps(chars[c].wl["rise_transition"][1][1])),
-                    ("CLK->SO, later edge (ps)", lambda c: ps(fig[c]["clk_so"])),
-                    ("RN->SO clear (ps)", lambda c: ps(fig[c]["rn_so"])),
-                    ("clock insertion delay to the register (ps)", lambda c: ps(chars[c].insertion[1])),
-                    ("setup A / EN (ps)", lambda c: ps(max(fig[c]["setup"][p] for p in ms.flops()))),
-                    ("hold A / EN (ps)", lambda c: ps(max(fig[c]["hold"][p] for p in ms.flops()))),
-                    ("setup / hold SE (ps)", lambda c: f"{ps(fig[c]['setup']['SE'])} / {ps(fig[c]['hold']['SE'])}"),
-                    ("setup / hold SI (ps)", lambda c: f"{ps(fig[c]['setup']['SI'])} / {ps(fig[c]['hold']['SI'])}"),
-                    ("RN recovery / removal (ps)", lambda c: f"{ps(fig[c]['recovery'])} / {ps(fig[c]['removal'])}"),
-                    ("RN may not fall from ... before to ... after a rising edge (ps)",
-                     lambda c: f"{ps(fig[c]['rn_assert_setup'])} / {ps(fig[c]['rn_assert_hold'])}"),
-                    ("CLK pin capacitance (fF)", lambda c: f"{chars[c].caps['CLK'] * 1000:.1f}")]
-            for label, f in rows:
-                L.append(f"| {label} | " + " | ".join(f(c) if c in chars else "-" for c in CORNERS) + " |")
+             f"![{ms.name}](../img/{ms.name}.png)", ""]
+        L += timing_lines(ms)
         L += ["", "## Acceptance bench (extracted macro vs Icarus model, 500 MHz; reports/macro.md)", "",
               "| corner | samples matching, ordered / random set | CLK->WL mean / max (ps) | energy per cycle (pJ) "
               "| unselected WL glitch, ordered / random set (mV) | idle leakage (nW) |",

@@ -117,7 +117,7 @@ def or4_conv(c: Canvas) -> None:
     or_conv(c, ["A", "B", "C", "D"])
 
 
-def or_dio(c: Canvas, ins: list[str], wl: float = 0.4) -> None:
+def or_dio(c: Canvas, ins: list[str], wl: float = 0.4, wd: float = 0.4, wtlp: float = 0.4) -> None:
     """Diode-stacked TSPC OR of len(ins) inputs (2 or 4). Stick plan (OR2):
       NMOS VSS |TEN| NF |TLN| NN |A| DN |B| NN |TS1| ns |TS2| VSS |DN| nl |CLK| X
       PMOS        NF |TLP| NN              DN |TPP| VDD |DN| X
@@ -129,9 +129,14 @@ def or_dio(c: Canvas, ins: list[str], wl: float = 0.4) -> None:
     glitch): at the rising edge MN4/MN5 pull X down until DN has discharged through the
     TS1/TS2 stack, and 0.8 devices let an unselected row's X dip to 0.2 V. The predecoder
     keeps 0.8 (its outputs drive up to 16 row inputs; see predec2_dio).
+
+    wd, wtlp: widths of the diode pair TLN (NMOS) and TLP (PMOS); 0.4 in the library's
+    cells, the footer TEN's width (the diode-sizing sweep draws 0.6 and 0.8: TLP stops at
+    0.78, where its gate contact at y 2.29 still clears its Activ; wider needs a second
+    finger, benches/diode_sizing.py).
     """
-    wf, wd, wi, ws = 0.4, 0.4, 0.7, 0.8   # footer, diode, inputs, stack
-    wpp, wpl, wtlp = 0.5, 0.78, 0.4
+    wf, wi, ws = 0.4, 0.7, 0.8            # footer, inputs, stack
+    wpp, wpl = 0.5, 0.78
     items = ["VSS", ("CLK", wf), "NF", ("NN", wd), ("NN", 0.30)]
     for k in range(0, len(ins), 2):
         last = k + 2 == len(ins)

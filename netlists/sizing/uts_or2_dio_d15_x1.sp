@@ -1,0 +1,18 @@
+* uts_or2_dio_d15_x1 -- the diode-stacked TSPC OR2 with its diode pair TLN/TLP at 1.5x the
+* library cell's 0.40 um (the footer TEN's width), for the diode-sizing sweep
+* (benches/diode_sizing.py). A schematic written apart from the layout, from
+* netlists/uts_or2_dio_x1.sp: every other device as there.
+.SUBCKT uts_or2_dio_d15_x1 CLK A B X VDD VSS
+*.PININFO CLK:I A:I B:I X:O VDD:B VSS:B
+MTPP DN  CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+MTA  DN  A   NN  VSS sg13_lv_nmos w=0.70u l=0.13u
+MTB  DN  B   NN  VSS sg13_lv_nmos w=0.70u l=0.13u
+MTLN NN  NN  NF  VSS sg13_lv_nmos w=0.60u l=0.13u
+MTLP NF  NF  NN  VDD sg13_lv_pmos w=0.60u l=0.13u
+MTEN NF  CLK VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+MTS1 NN  CLK NS  VSS sg13_lv_nmos w=0.80u l=0.13u
+MTS2 NS  CLK VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+MP2  X   DN  VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+MN4  X   CLK NL  VSS sg13_lv_nmos w=0.40u l=0.13u
+MN5  NL  DN  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+.ENDS uts_or2_dio_d15_x1

@@ -1,0 +1,256 @@
+"""Use case 3 (issue 16): what the diode pair TLP/TLN of the diode-stacked OR2 buys, and at
+what width, after extraction, beside the conventional OR2.
+
+Sizes (spec [diode_sizing]): TLN and TLP at factor x diode_sizing.unit_um, the width both
+have in the library's uts_or2_dio_x1 (0.40 um, the footer TEN's: the reference sizes its
+diodes against its other transistors). Each size is drawn by the generator
+(cells/or_tspc.or_dio with wd, wtlp: a parameter, not a copy) as uts_or2_dio_d<10 x
+factor>_x1 (the 1x size is the library cell), kit DRC and kit LVS against its schematic
+(netlists/sizing/<name>.sp, written apart from the layout; 1x: netlists/uts_or2_dio_x1.sp),
+and Magic-extracted. TLP's width stops at diode_sizing.tlp_max_um (0.78 um, where its gate
+contact still clears its Activ in the 11-site cell); a factor whose widths need more (2.5x:
+1.0 um) would need a second finger and is not drawn (a row of reports/unmet.md).
+
+Per size and corner (diode_sizing.corners), after extraction:
+  * energy per cycle (fJ) and the mean CLK->X rise and fall delays (ps, 50 % points) over
+    every input pair at the bench clock (clocks.bench_period_ns, 500 MHz) into
+    loads.clocked_bench_pf, from benches/kit_compare.transient (the function bench's
+    vector set; its kit-peer half is not reported here);
+  * idle leakage (pW, the VDD source's current x VDD; input pins' currents not counted)
+    at each leakage.temps_c, with every input low and with every input high, CLK low (the
+    project's clock-gated idle), X held at its logic value as the characterization holds
+    it, a DC operating point. The reference's idle (section 4.3: the clock held high for a
+    long span) is not measured yet (reports/unmet.md): with CLK high and the inputs low the
+    dynamic node floats, and its level, and the supply current, depend on the span.
+The conventional uts_or2_conv_x1 is the reference row.
+
+`python -m uvtspcslice diode-sizing` (`make diode-sizing`) writes reports/diode_sizing.md.
+"""
+from __future__ import annotations
+
+import dataclasses
+import datetime
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import BUILD, NETLISTS, REPORTS, ROOT
+from ..library import CellSpec, get
+from ..logic import evaluate
+from ..netlist import subckt_ports
+from ..sim import CORNERS, header, run_deck
+from ..spec import leak_temps, spec
+
+BASE = "uts_or2_dio_x1"
+CONV = "uts_or2_conv_x1"
+UNIT = float(spec("diode_sizing.unit_um"))
+TLP_MAX = float(spec("diode_sizing.tlp_max_um"))
+SHORT = float(spec("diode_sizing.tlp_short_frac"))   # a size is drawn while TLP falls short of it by at most this
+FACTORS = [float(x) for x in spec("diode_sizing.factors")]
+SWEEP_CORNERS = [str(c) for c in spec("diode_sizing.corners")]
+REPORT = REPORTS / "diode_sizing.md"
+ROOT_DIR = BUILD / "sizing"
+
+
+@dataclass(frozen=True)
+class Size:
+    factor: float
+    tln_um: float
+    tlp_um: float
+
+    @property
+    def name(self) -> str:
+        return BASE if self.factor == 1.0 else f"uts_or2_dio_d{int(round(self.factor * 10))}_x1"
+
+    @property
+    def schematic(self) -> Path:
+        return NETLISTS / f"{BASE}.sp" if self.factor == 1.0 else NETLISTS / "sizing" / f"{self.name}.sp"
+
+
+def sizes() -> tuple[list[Size], list[tuple[float, str]]]:
+    """The sizes drawn, and the factors not drawn with the reason."""
+    drawn, skipped = [], []
+    for f in FACTORS:
+        w = round(f * UNIT, 4)
+        tlp = min(w, TLP_MAX)
+        if w - TLP_MAX > SHORT * w:
+            skipped.append((f, f"TLP {w:g} um is past the {TLP_MAX:g} um the 11-site cell holds: "
+                               f"a second finger needed"))
+            continue
+        drawn.append(Size(f, w, tlp))
+    return drawn, skipped
+
+
+def cell(size: Size) -> CellSpec:
+    """The size's CellSpec: the library cell's, another name and the diode widths."""
+    from ..cells import or_tspc
+    base = get(BASE)
+    if size.factor == 1.0:
+        return base
+    return dataclasses.replace(base, name=size.name,
+                               draw=lambda c, s=size: or_tspc.or_dio(c, ["A", "B"], wd=s.tln_um, wtlp=s.tlp_um))
+
+
+def gds(size: Size) -> Path:
+    """The size's GDS under build/sizing/<name>/ (the library cell's for 1x)."""
+    import klayout.db as db
+    from ..build import atomic_write_gds, build_cell, draw
+    spec_ = cell(size)
+    if size.factor == 1.0:
+        return build_cell(spec_)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = draw(spec_, ly)
+    return atomic_write_gds(ly, ROOT_DIR / size.name / f"{size.name}.gds", top)
+
+
+@dataclass
+class Row:
+    name: str
+    factor: float | None          # None: the conventional reference
+    tln_um: float | None
+    tlp_um: float | None
+    drc_items: int | None = None
+    lvs: str = ""
+    energy_fj: dict = field(default_factory=dict)      # corner -> fJ per cycle
+    rise_ps: dict = field(default_factory=dict)
+    fall_ps: dict = field(default_factory=dict)
+    leak_pw: dict = field(default_factory=dict)        # "corner/temp/inputs/clk" -> pW
+
+
+def leakage(spec_: CellSpec, net: Path, corner: str, temp: float, run_dir: Path) -> dict[str, float]:
+    """pW with every input low and with every input high, CLK low, X held at its logic
+    value (the characterization's idle state), one DC operating point deck."""
+    c = CORNERS[corner].at(temp)
+    v = c.vdd
+    ports = subckt_ports(net.read_text(), spec_.name)
+    lines = [f"* idle leakage {spec_.name}, {c.label}", header(c), f".include {net.resolve()}",
+             "Vvss VSS 0 DC 0"]
+    states = ["low", "high"]
+    for n, ins in enumerate(states):
+        node = {p: f"{p}_{n}" for p in ports}
+        node["VSS"] = "VSS"
+        lines.append(f"Vdd{n} {node['VDD']} 0 DC {v}")
+        for p in spec_.inputs:
+            lines.append(f"V{p}{n} {node[p]} 0 DC {v if ins == 'high' else 0.0}")
+        lines.append(f"Vclk{n} {node[spec_.clock]} 0 DC 0")
+        vals = {p: int(ins == "high") for p in spec_.inputs}
+        for o, f in spec_.funcs.items():              # X holds its evaluated value (a dynamic latch)
+            lines.append(f"Vfx{o}{n} {node[o]} 0 DC {evaluate(f, vals) * v}")
+        lines.append(f"X{n} {' '.join(node[p] for p in ports)} {spec_.name}")
+    lines += [".control", "op"] + [f"echo R {n} $&vdd{n}#branch" for n in range(len(states))]
+    lines += [".endc", ".end"]
+    tag = f"leak_{corner}_{int(temp)}"
+    run_deck("\n".join(lines) + "\n", run_dir, tag)
+    out = {}
+    for line in (run_dir / f"{tag}.log").read_text().splitlines():
+        if line.startswith("R "):
+            _, n, i = line.split()
+            out[f"inputs {states[int(n)]}, CLK low"] = -float(i) * v * 1e12
+    if len(out) != len(states):
+        raise RuntimeError(f"{spec_.name} {corner} {temp} C: {len(out)} of {len(states)} leakage states "
+                           f"in {run_dir / (tag + '.log')}")
+    return out
+
+
+def measure(spec_: CellSpec, net: Path, corner: str, run_dir: Path, row: Row) -> None:
+    from .kit_compare import kit_netlist, kit_peer, transient
+    peer = kit_peer(spec_)
+    ours, _ = transient(spec_, net, peer, kit_netlist(peer), CORNERS[corner], run_dir / corner)
+    row.energy_fj[corner] = ours.energy_per_cycle * 1000
+    row.rise_ps[corner] = ours.delay_rise * 1000
+    row.fall_ps[corner] = ours.delay_fall * 1000
+    for t in leak_temps():
+        for k, pw in leakage(spec_, net, corner, float(t), run_dir).items():
+            row.leak_pw[f"{corner}/{t}/{k}"] = pw
+
+
+def run_size(size: Size | None, corners: list[str] | None = None, checks: bool = True) -> Row:
+    """One row: a size (None: the conventional OR2), DRC, LVS, extraction, the figures."""
+    from ..build import build_cell, gds_path
+    from ..verify.drc import run_drc
+    from ..verify.extract import extract
+    from ..verify.lvs import run_lvs
+    corners = corners or SWEEP_CORNERS
+    if size is None:
+        spec_ = get(CONV)
+        g = build_cell(spec_)
+        row = Row(CONV, None, None, None)
+        sch = NETLISTS / f"{CONV}.sp"
+        rd = ROOT_DIR / CONV
+    else:
+        spec_ = cell(size)
+        g = gds(size)
+        row = Row(size.name, size.factor, size.tln_um, size.tlp_um)
+        sch = size.schematic
+        rd = ROOT_DIR / size.name
+    if checks:
+        d = run_drc(g, spec_.name, rd / "drc")
+        row.drc_items = len(d.items)
+        row.lvs = run_lvs(g, spec_.name, sch, rd / "lvs").verdict
+    net = extract(g, spec_.name, rd / "pex") if size is not None and size.factor != 1.0 else \
+        extract(gds_path(spec_.name), spec_.name)
+    for c in corners:
+        measure(spec_, net, c, rd, row)
+    return row
+
+
+def _job(factor: float | None) -> Row:
+    if factor is None:
+        return run_size(None)
+    return run_size(next(s for s in sizes()[0] if s.factor == factor))
+
+
+def run_all() -> list[Row]:
+    from ..util import pool_progress
+    jobs = [(None,)] + [(s.factor,) for s in sizes()[0]]
+    rows = pool_progress(_job, jobs, lambda r: f"measured {r.name}")
+    return sorted(rows, key=lambda r: -1 if r.factor is None else r.factor)
+
+
+def report(rows: list[Row], started: str) -> str:
+    sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                         text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "src", "spec", "netlists"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    _, skipped = sizes()
+    L = ["# Diode sizing of the diode-stacked OR2 (use case 3)", "",
+         f"Written by `python -m uvtspcslice diode-sizing` (src/uvtspcslice/benches/diode_sizing.py), commit "
+         f"{sha}{' with uncommitted changes' if dirty else ''}, started {started}.", "",
+         f"TLN and TLP at a factor times {UNIT:g} um, their width in the library's {BASE} (the footer TEN's); "
+         "each size drawn by the generator, kit DRC and kit LVS against its own schematic "
+         "(netlists/sizing/), Magic-extracted. Energy per cycle and mean CLK->X delays over every input "
+         f"pair at {1000 / float(spec('clocks.bench_period_ns')):.0f} MHz into "
+         f"{float(spec('loads.clocked_bench_pf')) * 1000:g} fF; idle leakage from the VDD source at DC, "
+         "CLK low, X held at its value (the clock-high idle of the reference is not measured yet).", ""]
+    for f, why in skipped:
+        L.append(f"Not drawn: {f:g}x ({why}).")
+    if skipped:
+        L.append("")
+    for c in SWEEP_CORNERS:
+        L += [f"## {CORNERS[c].label}", "",
+              "| cell | diodes TLN / TLP (um) | DRC items | LVS | energy per cycle (fJ) | CLK->X rise (ps) | "
+              "CLK->X fall (ps) |", "|---|---|---|---|---|---|---|"]
+        for r in rows:
+            dio = "-" if r.factor is None else f"{r.factor:g}x: {r.tln_um:g} / {r.tlp_um:g}"
+            L.append(f"| {r.name} | {dio} | {'-' if r.drc_items is None else r.drc_items} | {r.lvs or '-'} | "
+                     f"{r.energy_fj[c]:.2f} | {r.rise_ps[c]:.1f} | {r.fall_ps[c]:.1f} |")
+        keys = [k.split("/", 2)[1:] for k in rows[0].leak_pw if k.startswith(f"{c}/")]
+        L += ["", "Idle leakage (pW):", "",
+              "| cell | " + " | ".join(f"{t} C, {s}" for t, s in keys) + " |", "|---|" + "---|" * len(keys)]
+        for r in rows:
+            L.append(f"| {r.name} | " + " | ".join(f"{r.leak_pw[f'{c}/{t}/{s}']:.1f}" for t, s in keys) + " |")
+        L.append("")
+    return "\n".join(L)
+
+
+def main(argv: list[str]) -> int:
+    from ..util import atomic_write
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    rows = run_all()
+    atomic_write(REPORT, report(rows, started))
+    bad = [r.name for r in rows if r.drc_items or r.lvs != "match"]
+    for n in bad:
+        print(f"FAIL {n}: DRC or LVS")
+    print(f"wrote {REPORT}")
+    return 1 if bad else 0

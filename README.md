@@ -109,6 +109,11 @@ Verilog module (`lib/uvtspcslice.v`).
   `reports/bench_characterization.md`: where the characterization's ngspice time goes
   and what the whole library at three corners costs against the characterizer of
   f9721f8 (`make benchmark-characterization`).
+* `reports/diode_sizing.md`: the diode-stacked OR2 with its TLN/TLP pair at 1x, 1.5x and 2x
+  (each drawn by the generator, kit DRC clean, kit LVS matched against its own schematic
+  in `netlists/sizing/`, extracted) beside the conventional OR2 at tt and ss: energy per
+  cycle, CLK->X delays, idle leakage (`make diode-sizing`; use case 3, issue 16; what is
+  not built yet is a row of reports/unmet.md).
 * `reports/chain.md`, `reports/chain.json`: the lowest CLK slew at which an 8-stage shift
   register of each clocked cell (alone, mixed with the other kinds, along the scan path;
   the kit's sg13g2_dfrbp_1 beside them) stops shifting correctly after extraction, at

@@ -17,9 +17,9 @@ Size 27.84 x 86.94 um (2420 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/
 | RN->SO clear (ps) | 258 | 383 | 183 |
 | clock insertion delay to the register (ps) | 213 | 296 | 160 |
 | setup A / EN (ps) | -22 | -27 | -22 |
-| hold A / EN (ps) | 176 | 233 | 133 |
-| setup / hold SE (ps) | 44 / 194 | 78 / 262 | 24 / 144 |
-| setup / hold SI (ps) | 6 / 190 | 12 / 254 | -1 / 140 |
+| hold A / EN (ps) | 225 | 307 | 168 |
+| setup / hold SE (ps) | 44 / 239 | 78 / 325 | 24 / 179 |
+| setup / hold SI (ps) | 6 / 229 | 12 / 314 | -1 / 172 |
 | RN recovery / removal (ps) | -146 / 201 | -189 / 279 | -117 / 144 |
 | RN may not fall from ... before to ... after a rising edge (ps) | 328 / 16 | 703 / 16 | 172 / 16 |
 | CLK pin capacitance (fF) | 21.4 | 20.7 | 22.2 |

@@ -17,9 +17,9 @@ Size 28.80 x 90.72 um (2613 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/
 | RN->SO clear (ps) | 262 | 390 | 187 |
 | clock insertion delay to the register (ps) | 198 | 275 | 148 |
 | setup A / EN (ps) | -7 | -10 | -10 |
-| hold A / EN (ps) | 196 | 255 | 150 |
-| setup / hold SE (ps) | 56 / 210 | 96 / 280 | 32 / 160 |
-| setup / hold SI (ps) | 18 / 206 | 29 / 272 | 8 / 156 |
+| hold A / EN (ps) | 241 | 336 | 188 |
+| setup / hold SE (ps) | 56 / 252 | 96 / 350 | 32 / 195 |
+| setup / hold SI (ps) | 18 / 245 | 29 / 339 | 8 / 188 |
 | RN recovery / removal (ps) | -127 / 220 | -158 / 301 | -108 / 164 |
 | RN may not fall from ... before to ... after a rising edge (ps) | 453 / 16 | 828 / 16 | 250 / 16 |
 | CLK pin capacitance (fF) | 18.3 | 17.6 | 19.1 |

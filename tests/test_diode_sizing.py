@@ -91,3 +91,119 @@ def test_a_size_whose_tlp_falls_short_by_just_past_the_fraction_is_not_drawn(mon
     monkeypatch.setattr(D, "TLP_MAX", w * (1 - D.SHORT) - 1e-6)
     drawn, skipped = D.sizes()
     assert not drawn and [f for f, _ in skipped] == [2.0]
+
+
+# -- the report's figures re-derived by a bench of this test's own, at 1.5x and tt -----------------
+# Its own decks (nothing of benches/diode_sizing.py or benches/kit_compare.py): the extracted
+# 1.5x netlist the reduced run wrote, the kit models at tt, one ngspice run each.
+
+def _own_deck(net, body, name: str, tmp_path, temp: float | None = None) -> str:
+    import subprocess
+    from uvtspcslice import pdk
+    from uvtspcslice.sim import spiceinit_text
+    lib = pdk.models_lib()
+    text = net.read_text()
+    ports = next(l.split()[2:] for l in text.splitlines() if l.lower().startswith(".subckt"))
+    d = tmp_path / name
+    d.mkdir(parents=True, exist_ok=True)
+    (d / ".spiceinit").write_text(spiceinit_text())
+    temp = float(spec("corners.tt.temp_c")) if temp is None else temp
+    deck = [f"* own bench {name}", f".lib {lib} {spec('corners.tt.model')}", f".temp {temp:g}",
+            f".include {net.resolve()}"] + body(ports) + [".end"]
+    (d / "b.sp").write_text("\n".join(deck) + "\n")
+    p = subprocess.run([pdk.tool("ngspice"), "-b", "b.sp"], cwd=d, capture_output=True, text=True,
+                       env=pdk.tool_env())
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    return p.stdout
+
+
+def _net(reduced):
+    return D.ROOT_DIR / reduced.name / "pex" / f"{reduced.name}.pex.spice"
+
+
+@pytest.mark.parametrize("temp", [float(t) for t in spec("leakage.temps_c")])
+def test_own_bench_leakage_each_input_state_and_temperature(reduced, tmp_path, temp):
+    v = float(spec("corners.tt.vdd_v"))
+
+    def body(ports):
+        L = ["Vss VSS 0 0"]
+        for n, lvl in enumerate((0, 1)):
+            m = {p: f"{p}{n}" for p in ports}
+            m["VSS"] = "VSS"
+            L += [f"Vd{n} {m['VDD']} 0 {v}", f"Vc{n} {m['CLK']} 0 0", f"Va{n} {m['A']} 0 {lvl * v}",
+                  f"Vb{n} {m['B']} 0 {lvl * v}", f"Vx{n} {m['X']} 0 {lvl * v}",
+                  f"X{n} {' '.join(m[p] for p in ports)} {reduced.name}"]
+        return L + [".control", "op", "echo OWN $&vd0#branch $&vd1#branch", ".endc"]
+    out = _own_deck(_net(reduced), body, f"leak{int(temp)}", tmp_path, temp)
+    vals = [-float(x) for x in next(l for l in out.splitlines() if l.startswith("OWN")).split()[1:]]
+    mine = {"inputs low": vals[0] * v * 1e12, "inputs high": vals[1] * v * 1e12}
+    for state, pw in mine.items():
+        rep = reduced.leak_pw[f"tt/{temp:g}/{state}, CLK low"]
+        assert abs(rep - pw) <= 0.05 * pw, (state, temp, rep, pw)
+
+
+def test_own_bench_energy_and_delays(reduced, tmp_path):
+    """A clock at the bench period, A toggling every cycle (B low), the bench load on X: the CLK->X
+    rise and fall (50 %) and the energy per cycle are within 25 % of the report's (its
+    vector set is every input pair), which a factor of 2 or a swapped edge is not."""
+    v = float(spec("corners.tt.vdd_v"))
+    T = float(spec("clocks.bench_period_ns"))
+    span = (float(spec("thresholds.slew_upper_pct")) - float(spec("thresholds.slew_lower_pct"))) / 100
+    tr = float(spec("clocks.clock_transition_ns")) / span             # 0-100 % ramp
+    load = float(spec("loads.clocked_bench_pf"))
+    half = float(spec("thresholds.delay_pct")) / 100 * v
+    n = 12
+
+    def body(ports):
+        clk = " ".join(f"{k * T + T / 2:g}n 0 {k * T + T / 2 + tr:g}n {v} {k * T + T:g}n {v} {k * T + T + tr:g}n 0"
+                       for k in range(n))
+        a = " ".join(f"{k * T + T / 4:g}n {(k % 2) * v} {k * T + T / 4 + tr:g}n {((k + 1) % 2) * v}"
+                     for k in range(n))
+        m = {p: p for p in ports}
+        return ["Vss VSS 0 0", f"Vdd VDD 0 {v}", f"Vclk CLK 0 PWL(0 0 {clk})", f"Va A 0 PWL(0 0 {a})", "Vb B 0 0",
+                f"Cx X 0 {load}p", f"X1 {' '.join(m[p] for p in ports)} {reduced.name}",
+                ".control", f"tran 2p {n * T:g}n",
+                f"meas tran e integ i(Vdd) from={4 * T:g}n to={10 * T:g}n",
+                # X takes A at each CLK rise: it rises after edge 4 and falls after edge 5
+                f"meas tran dr trig v(CLK) val={half} rise=1 td={4 * T + T / 4:g}n "
+                f"targ v(X) val={half} rise=1 td={4 * T + T / 4:g}n",
+                f"meas tran df trig v(CLK) val={half} rise=1 td={5 * T + T / 4:g}n "
+                f"targ v(X) val={half} fall=1 td={5 * T + T / 4:g}n",
+                "echo OWN $&e $&dr $&df", ".endc"]
+    out = _own_deck(_net(reduced), body, "tran", tmp_path)
+    e, dr, df = (float(x) for x in next(l for l in out.splitlines() if l.startswith("OWN")).split()[1:])
+    energy_fj = -e * v / 6 * 1e15
+    assert abs(energy_fj - reduced.energy_fj["tt"]) <= 0.25 * reduced.energy_fj["tt"], (energy_fj, reduced)
+    assert abs(dr * 1e12 - reduced.rise_ps["tt"]) <= 0.25 * reduced.rise_ps["tt"], (dr, reduced)
+    assert abs(df * 1e12 - reduced.fall_ps["tt"]) <= 0.25 * reduced.fall_ps["tt"], (df, reduced)
+
+
+def test_reference_section_gives_both_sides_as_ratios_to_each_ones_tspc_gate():
+    """Synthetic rows: the conventional gate and 1x / 1.5x with known figures; the paper's
+    side is the spec's Table 4 / 5 over its TSPC row, ours over the conventional row, and
+    a size not drawn says so."""
+    conv = D.Row("uts_or2_conv_x1", None, None, None, energy_fj={"tt": 10.0}, rise_ps={"tt": 100.0},
+                 fall_ps={"tt": 50.0}, leak_pw={f"tt/{t}/inputs {s}, CLK low": 100.0
+                                                for t in spec("leakage.temps_c") for s in ("low", "high")})
+    one = dataclasses.replace(conv, name="uts_or2_dio_x1", factor=1.0, tln_um=0.4, tlp_um=0.4,
+                              energy_fj={"tt": 12.0}, rise_ps={"tt": 150.0}, fall_ps={"tt": 40.0},
+                              leak_pw={k: (50.0 if "low," in k else 25.0) for k in conv.leak_pw})
+    text = "\n".join(D.reference_lines([conv, one]))
+    p1 = float(spec("diode_sizing.reference.table4_power")[0]) / float(spec("diode_sizing.reference.table4_tspc_power"))
+    assert f"| 1x | {p1:.3f} | 1.200 |" in text and "1.500 / 0.800 |" in text
+    assert "| 1.5x |" in text and "not drawn" in text
+    low = float(spec("diode_sizing.reference.table5_proposed")[0]) / float(spec("diode_sizing.reference.table5_tspc")[0])
+    assert f"| inputs low, 25 C | {low:.3f} | 0.500 |" in text and "| inputs high, 110 C |" in text
+    assert "| inputs high, 25 C |" in text and text.count("| 0.250 |") == 2
+
+
+def test_plot_is_written_whole_from_the_rows(tmp_path):
+    conv = D.Row("uts_or2_conv_x1", None, None, None, energy_fj={c: 10.0 for c in D.SWEEP_CORNERS},
+                 rise_ps={c: 100.0 for c in D.SWEEP_CORNERS}, fall_ps={c: 50.0 for c in D.SWEEP_CORNERS},
+                 leak_pw={f"tt/{t}/inputs {s}, CLK low": 100.0 for t in spec("leakage.temps_c")
+                          for s in ("low", "high")})
+    rows = [conv] + [dataclasses.replace(conv, name=f"s{f}", factor=f) for f in (1.0, 1.5, 2.0)]
+    out = D.plot(rows, tmp_path / "p.png")
+    data = out.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) > 10000
+    assert not list(tmp_path.glob("*.tmp.png"))

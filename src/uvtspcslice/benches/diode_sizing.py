@@ -49,6 +49,7 @@ SHORT = float(spec("diode_sizing.tlp_short_frac"))   # a size is drawn while TLP
 FACTORS = [float(x) for x in spec("diode_sizing.factors")]
 SWEEP_CORNERS = [str(c) for c in spec("diode_sizing.corners")]
 REPORT = REPORTS / "diode_sizing.md"
+PLOT = ROOT / "docs" / "img" / "diode_sizing.png"
 ROOT_DIR = BUILD / "sizing"
 
 
@@ -241,13 +242,90 @@ def report(rows: list[Row], started: str) -> str:
         for r in rows:
             L.append(f"| {r.name} | " + " | ".join(f"{r.leak_pw[f'{c}/{t}/{s}']:.1f}" for t, s in keys) + " |")
         L.append("")
+    L += reference_lines(rows)
+    L += ["![energy, delay and leakage against the diode size](../docs/img/diode_sizing.png)", ""]
     return "\n".join(L)
+
+
+def reference_lines(rows: list[Row], corner: str = "tt") -> list[str]:
+    """Ours beside the leakage-reduced TSPC paper's Table 4 and 5 (spec
+    [diode_sizing.reference]), each as a ratio to its own TSPC gate (the conventional OR2
+    for ours), at tt. Compared with, not checked against: the paper's node is 90 nm at 1.0 V,
+    and its idle leakage is with the clock held high, ours with the clock low."""
+    ref = lambda k: spec(f"diode_sizing.reference.{k}")
+    conv = next(r for r in rows if r.factor is None)
+    ours = {r.factor: r for r in rows if r.factor is not None}
+    L = ["## Beside the reference (ratios to each one's TSPC gate, tt)", "",
+         "The leakage-reduced TSPC paper, section 4.2, Table 4 (power, delay per diode size) and section "
+         "4.3, Table 5 (idle leakage, the clock held high): 90 nm at 1.0 V, compared with, not checked "
+         "against. Ours: energy per cycle at a fixed clock (so its ratio is the power's), CLK->X rise and "
+         "fall, idle leakage with the clock low (the clock-high idle is not measured yet).", "",
+         "| diode size | paper power | ours energy | paper delay | ours CLK->X rise / fall |", "|---|---|---|---|---|"]
+    for f, pw, dl in zip(ref("table4_factors"), ref("table4_power"), ref("table4_delay_ps")):
+        r = ours.get(float(f))
+        paper = (f"{float(pw) / float(ref('table4_tspc_power')):.3f}", f"{float(dl) / float(ref('table4_tspc_delay_ps')):.3f}")
+        if r is None:
+            mine = ("not drawn", "not drawn")
+        else:
+            mine = (f"{r.energy_fj[corner] / conv.energy_fj[corner]:.3f}",
+                    f"{r.rise_ps[corner] / conv.rise_ps[corner]:.3f} / {r.fall_ps[corner] / conv.fall_ps[corner]:.3f}")
+        L.append(f"| {float(f):g}x | {paper[0]} | {mine[0]} | {paper[1]} | {mine[1]} |")
+    one = ours.get(1.0)
+    L += ["", "| idle leakage, 1x | paper (clock high) | ours (clock low) |", "|---|---|---|"]
+    for k, (what, t) in enumerate((("inputs low", "25"), ("inputs low", "110"), ("inputs high", "25"),
+                                   ("inputs high", "110"))):
+        key = f"{corner}/{t}/{what}, CLK low"
+        p = float(ref("table5_proposed")[k]) / float(ref("table5_tspc")[k])
+        L.append(f"| {what}, {t} C | {p:.3f} | {one.leak_pw[key] / conv.leak_pw[key]:.3f} |")
+    L.append("")
+    return L
+
+
+def plot(rows: list[Row], path: Path) -> Path:
+    """Energy per cycle, CLK->X rise and idle leakage against the diode size, at each sweep
+    corner (leakage at tt, both temperatures, both input states); the conventional OR2 as
+    dashed lines."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    conv = next(r for r in rows if r.factor is None)
+    dio = [r for r in rows if r.factor is not None]
+    x = [r.factor for r in dio]
+    fig, ax = plt.subplots(1, 3, figsize=(12, 3.6))
+    for k, c in enumerate(SWEEP_CORNERS):
+        col = f"C{k}"
+        ax[0].plot(x, [r.energy_fj[c] for r in dio], "o-", color=col, label=c)
+        ax[0].axhline(conv.energy_fj[c], ls="--", color=col)
+        ax[1].plot(x, [r.rise_ps[c] for r in dio], "o-", color=col, label=c)
+        ax[1].axhline(conv.rise_ps[c], ls="--", color=col)
+    k = 0
+    for t in leak_temps():
+        for state in ("low", "high"):
+            key = f"tt/{t}/inputs {state}, CLK low"
+            col = f"C{k + 2}"
+            ax[2].plot(x, [r.leak_pw[key] for r in dio], "o-", color=col, label=f"{t} C, inputs {state}")
+            ax[2].axhline(conv.leak_pw[key], ls="--", color=col)
+            k += 1
+    ax[2].set_yscale("log")
+    for a, title in zip(ax, ("energy per cycle (fJ)", "CLK->X rise (ps)", "idle leakage at tt, CLK low (pW)")):
+        a.set_xlabel("TLN/TLP width (x 0.4 um)")
+        a.set_title(title, fontsize=10)
+        a.legend(fontsize=7)
+    fig.suptitle("diode-stacked OR2 by diode size (solid), conventional OR2 (dashed)", fontsize=10)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp.png")
+    fig.savefig(tmp, dpi=90, metadata={"Software": None})
+    plt.close(fig)
+    tmp.replace(path)
+    return path
 
 
 def main(argv: list[str]) -> int:
     from ..util import atomic_write
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     rows = run_all()
+    plot(rows, PLOT)
     atomic_write(REPORT, report(rows, started))
     bad = [r.name for r in rows if r.drc_items or r.lvs != "match"]
     for n in bad:

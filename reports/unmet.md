@@ -20,7 +20,7 @@ glitch over the limit they find that has no row. None is over it now.
 | figure | target | measured now | bench | why not met / not in CI |
 |---|---|---|---|---|
 | highest clock of the decoder macros at tt | 1000 MHz at tt with every sample matching the model and every unselected word line within the glitch limit, both macros (the goal issue 13 names) | 800 MHz by both criteria, both macros (reports/macro.md, the reduced random set at each clock of `macro_bench.fmax_grid_mhz`); at 1000 MHz 20 (conv) and 38 (dio) of 2574 samples wrong and unselected word lines at 414 / 530 mV | `make bench` (`src/uvtspcslice/benches/macro_bench.py`) | at 1 GHz the predecoders get the CLK-low half period (500 ps) less CLKB's delay after CLK falls to evaluate and drive their lines; a faster predecoder output stage or an earlier CLKB (docs/macro.md, "Clocking the predecoders") is the next step |
-| TLP/TLN diode sizing sweep after extraction (use case 3) | reports/diode_sizing.md: the diode-stacked OR2 at 1, 1.5, 2 and 2.5x diode width (each DRC clean, LVS matched, extracted) beside the conventional OR2: energy, delay, idle leakage at 25 and 110 C, both input states, both idle clock levels; the 1x layout reported as 2x caught (issue 16) | reports/diode_sizing.md holds 1x, 1.5x and 2x (TLN/TLP 0.40/0.40, 0.60/0.60, 0.80/0.78 um), each kit DRC clean, kit LVS matched against its own schematic, extracted, beside the conventional OR2 at tt and ss: energy per cycle, CLK->X delays, idle leakage at 25 and 110 C with the inputs low and high, CLK low; CI re-measures 1.5x at tt and catches the 2x entry left at 1x widths by LVS (tests/test_diode_sizing.py). Not built: 2.5x (TLP 1.0 um needs a second finger in the 11-site cell), the idle with CLK held high (the reference's, section 4.3), the reference's Table 4 and 5 ratios beside ours, the plot, and the figures re-derived by a bench independent of the sweep code | `make diode-sizing` | the clock-high idle is not defined yet: with the inputs low the dynamic node floats, its DC level sits where the off devices' leakages balance, which can turn both latch devices on at once, so the figure depends on the span, which the reference does not give; the rest: not built yet (issue 16) |
+| TLP/TLN diode sizing sweep after extraction (use case 3) | reports/diode_sizing.md: the diode-stacked OR2 at 1, 1.5, 2 and 2.5x diode width (each DRC clean, LVS matched, extracted) beside the conventional OR2: energy, delay, idle leakage at 25 and 110 C, both input states, both idle clock levels; the 1x layout reported as 2x caught (issue 16) | reports/diode_sizing.md (and its plot, docs/img/diode_sizing.png) holds 1x, 1.5x and 2x (TLN/TLP 0.40/0.40, 0.60/0.60, 0.80/0.78 um), each kit DRC clean, kit LVS matched against its own schematic, extracted, beside the conventional OR2 at tt and ss: energy per cycle, CLK->X delays, idle leakage at 25 and 110 C with the inputs low and high, CLK low; the reference's Table 4 and 5 as ratios beside ours; CI re-measures 1.5x at tt, re-derives its energy, delays and leakage by a bench of the test's own, and catches the 2x entry left at 1x widths by LVS (tests/test_diode_sizing.py). Not built: 2.5x (TLP 1.0 um needs a second finger in the 11-site cell), the idle with CLK held high (the reference's, section 4.3) | `make diode-sizing` | the clock-high idle is not defined yet: with the inputs low the dynamic node floats, its DC level sits where the off devices' leakages balance, which can turn both latch devices on at once, so the figure depends on the span, which the reference does not give; the rest: not built yet (issue 16) |
 | idle leakage of the diode-stacked macro, explained (use case 3) | where its extra idle leakage flows, measured per instance; below the conventional macro's if a change allows it (issue 16) | 141.7 nW vs 90.7 nW for the conventional macro at tt, 25 C (1.56x; reports/macro.md), while the diode-stacked OR2 leaks 0.76x the conventional one; no breakdown measured | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `make diode-sizing` | the breakdown bench is not built yet (issue 16) |
 | unity noise gain, both variants (use case 4) | UNG of the extracted OR2, OR4 (both variants) and the domino AND2 pair at tt and ss, in reports/noise.md; the bench code tested on a hand-sized inverter against its own DC transfer curve (issue 18) | not built: no bench, no report | `make noise` | not built yet (issue 18) |
 | supply and ground bounce, both variants (use case 4) | VDD/VSS extremes and peak-to-peak with the 7 nH / 0.6 ohm / 4 pF network, all input pairs at 500 MHz, OR2 and OR4 both variants at tt; the bench code tested on the inverter (bounce scales with L, first-order RLC estimate) (issue 18) | not built: no bench, no report | `make noise` | not built yet (issue 18) |

@@ -202,7 +202,10 @@ def test_plot_is_written_whole_from_the_rows(tmp_path):
                  rise_ps={c: 100.0 for c in D.SWEEP_CORNERS}, fall_ps={c: 50.0 for c in D.SWEEP_CORNERS},
                  leak_pw={f"tt/{t}/inputs {s}, CLK low": 100.0 for t in spec("leakage.temps_c")
                           for s in ("low", "high")})
-    rows = [conv] + [dataclasses.replace(conv, name=f"s{f}", factor=f) for f in (1.0, 1.5, 2.0)]
+    rows = [conv] + [dataclasses.replace(conv, name=f"s{f}", factor=f,
+                                         energy_fj={c: 10.0 + f for c in D.SWEEP_CORNERS},
+                                         rise_ps={c: 100.0 + f for c in D.SWEEP_CORNERS},
+                                         leak_pw={k: 50.0 + f for k in conv.leak_pw}) for f in (1.0, 1.5, 2.0)]
     out = D.plot(rows, tmp_path / "p.png")
     data = out.read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) > 10000

@@ -1,5 +1,5 @@
 * row_tapfill -- the row test structures of the tap and fill LVS (verify/lvs_row.py).
-* Written by hand. Every such row holds one uts_tiehi and one uts_tielo between taps
+* Schematic written apart from the layout. Every such row holds one uts_tiehi and one uts_tielo between taps
 * and fills, e.g. uts_tap | uts_fill1 | uts_tiehi | uts_fill2 | uts_tielo | uts_fill4 |
 * uts_fill8 | uts_tap. The taps and fills have no devices: what they must do shows in
 * the ties' terminals. Both ties' sources sit on the rails the fills carry through, the

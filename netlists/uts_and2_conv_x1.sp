@@ -1,4 +1,4 @@
-* uts_and2_conv_x1 -- conventional footed domino AND2, drive x1. Written by hand.
+* uts_and2_conv_x1 -- conventional footed domino AND2, drive x1. Schematic written apart from the layout.
 * Precharge MP1 (CLK); series inputs MNA, MNB; footer MNF (CLK); static output
 * inverter MP2/MN2. X = CLK & A & B; X is low while CLK is low. No keeper.
 .SUBCKT uts_and2_conv_x1 CLK A B X VDD VSS

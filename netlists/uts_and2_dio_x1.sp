@@ -1,4 +1,4 @@
-* uts_and2_dio_x1 -- footed-diode domino AND2, drive x1. Written by hand.
+* uts_and2_dio_x1 -- footed-diode domino AND2, drive x1. Schematic written apart from the layout.
 * As uts_and2_conv_x1, with the footer's source NX tied to VSS through the diode M6
 * (G = D = NX, the reference paper's footed diode) in parallel with the clocked M7,
 * which restores full swing during evaluation (docs/domino.md).

@@ -1,5 +1,5 @@
 * uts_clkbuf_x4 -- clock buffer, Y = A: a one-finger inverter driving a four-finger
-* inverter. Written by hand. Sized for the decoder macro's clock spine (docs/drivers.md).
+* inverter. Schematic written apart from the layout. Sized for the decoder macro's clock spine (docs/drivers.md).
 .SUBCKT uts_clkbuf_x4 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 N1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u

@@ -1,4 +1,4 @@
-* uts_dff_conv_x1 -- conventional TSPC positive-edge D flip-flop, drive x1.  Written by hand.
+* uts_dff_conv_x1 -- conventional TSPC positive-edge D flip-flop, drive x1.  Schematic written apart from the layout.
 * Yuan-Svensson 9-transistor TSPC flop plus a static output inverter.
 * Stage 1 (p-stage): N1 = !D while CLK=0, floats (holds) while CLK=1.
 * Stage 2 (precharged n-stage): N2 precharged high while CLK=0; at the rising edge

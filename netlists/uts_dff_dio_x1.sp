@@ -1,4 +1,4 @@
-* uts_dff_dio_x1 -- diode-stacked TSPC positive-edge D flip-flop, drive x1.  Written by hand.
+* uts_dff_dio_x1 -- diode-stacked TSPC positive-edge D flip-flop, drive x1.  Schematic written apart from the layout.
 * As uts_dff_conv_x1, with stage 2 replaced by the diode-stacked dynamic stage of
 * uts_or2_dio_x1 (one input, N1):
 *   TPP       precharge PMOS (CLK) on N2

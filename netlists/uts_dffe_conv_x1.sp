@@ -1,4 +1,4 @@
-* uts_dffe_conv_x1 -- conventional TSPC D flip-flop with enable, x1.  Written by hand.
+* uts_dffe_conv_x1 -- conventional TSPC D flip-flop with enable, x1.  Schematic written apart from the layout.
 * The 2:1 mux DM = E ? D : Q is merged into stage 1, which becomes a clocked AOI22:
 *   while CLK=0, N1 = !(E.D + EB.Q); EB = !E from the select inverter MPE/MNE.
 *   Pull-down: MNA1-MNA2 (E, D) in parallel with MNB1-MNB2 (EB, Q).

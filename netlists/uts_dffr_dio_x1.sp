@@ -1,5 +1,5 @@
 * uts_dffr_dio_x1 -- diode-stacked TSPC D flip-flop with async active-low reset, x1.
-* Written by hand.  Core as uts_dff_dio_x1; reset devices:
+* Schematic written apart from the layout.  Core as uts_dff_dio_x1; reset devices:
 *   MPR1 (RN) pulls N1 high and MNR1 (RN) opens the stage-1 pull-down, so while RN=0
 *     N1=1: N2 is discharged in every CLK-high phase.  If RN is released while CLK
 *     is high, N2 is already low and cannot recharge before CLK falls, so QB stays

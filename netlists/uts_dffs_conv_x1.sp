@@ -1,5 +1,5 @@
 * uts_dffs_conv_x1 -- conventional TSPC D flip-flop with async active-low set, x1.
-* Written by hand.  Core as uts_dff_conv_x1; set devices:
+* Schematic written apart from the layout.  Core as uts_dff_conv_x1; set devices:
 *   MPI/MNI   select inverter S = !SN
 *   MNS1 (S) pulls N1 low and MPS1 (S) opens the stage-1 pull-up (3-high PMOS stack):
 *     while SN=0, N1=0 in every phase, so the stage-2 pull-down stays off.

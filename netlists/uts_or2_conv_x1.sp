@@ -1,4 +1,4 @@
-* uts_or2_conv_x1 -- conventional TSPC OR2, drive x1.  Written by hand.
+* uts_or2_conv_x1 -- conventional TSPC OR2, drive x1.  Schematic written apart from the layout.
 * Stage 1 (dynamic, precharged high while CLK=0, evaluates while CLK=1):
 *   DN = !(A | B) during evaluation. The footer is split, one per input branch.
 * Stage 2 (n-latch): X = !DN while CLK=1, held while CLK=0.

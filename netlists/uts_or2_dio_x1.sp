@@ -1,4 +1,4 @@
-* uts_or2_dio_x1 -- diode-stacked TSPC OR2, drive x1.  Written by hand.
+* uts_or2_dio_x1 -- diode-stacked TSPC OR2, drive x1.  Schematic written apart from the layout.
 * Our reading of the reference's Fig. 7 for SG13G2 at 1.2 V (docs/or2_dio.md):
 *   TPP       precharge PMOS (CLK)
 *   TA, TB    input NMOS, DN -> NN

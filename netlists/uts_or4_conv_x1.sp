@@ -1,4 +1,4 @@
-* uts_or4_conv_x1 -- conventional TSPC OR4, drive x1.  Written by hand.
+* uts_or4_conv_x1 -- conventional TSPC OR4, drive x1.  Schematic written apart from the layout.
 * Stage 1: precharge PMOS MP1; four input branches, each input with its own footer
 *   (MN1..MN4 with MN3A..MN3D), so every branch is a two-high stack into DN.
 * Stage 2 (n-latch): X = !DN while CLK=1, held while CLK=0; clock device next to X.

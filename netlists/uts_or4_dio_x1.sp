@@ -1,4 +1,4 @@
-* uts_or4_dio_x1 -- diode-stacked TSPC OR4, drive x1.  Written by hand.
+* uts_or4_dio_x1 -- diode-stacked TSPC OR4, drive x1.  Schematic written apart from the layout.
 * As uts_or2_dio_x1 (docs/or2.md) with four inputs into the common node NN.
 .SUBCKT uts_or4_dio_x1 CLK A B C D X VDD VSS
 *.PININFO CLK:I A:I B:I C:I D:I X:O VDD:B VSS:B

@@ -1,4 +1,4 @@
-* uts_predec2to4_conv_x1 -- 2-to-4 predecoder slice, conventional TSPC. Written by hand.
+* uts_predec2to4_conv_x1 -- 2-to-4 predecoder slice, conventional TSPC. Schematic written apart from the layout.
 * YNi is low when A1A0 = i:  YN0 = A1|A0, YN1 = A1|!A0, YN2 = !A1|A0, YN3 = !A1|!A0.
 * Two static inverters make A0N, A1N; four conventional TSPC OR2 stages (as in
 * uts_or2_conv_x1: precharge MP1, split footers MN3A/MN3B, n-latch MP2/MN4/MN5) make

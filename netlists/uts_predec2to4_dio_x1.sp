@@ -1,4 +1,4 @@
-* uts_predec2to4_dio_x1 -- 2-to-4 predecoder slice, diode-stacked TSPC. Written by hand.
+* uts_predec2to4_dio_x1 -- 2-to-4 predecoder slice, diode-stacked TSPC. Schematic written apart from the layout.
 * YNi is low when A1A0 = i:  YN0 = A1|A0, YN1 = A1|!A0, YN2 = !A1|A0, YN3 = !A1|!A0.
 * Two static inverters make A0N, A1N; four diode-stacked TSPC OR2 stages as in
 * uts_or2_dio_x1 (precharge TPP, inputs TA/TB into NN, diode pair TLN/TLP between NN

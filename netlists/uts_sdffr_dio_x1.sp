@@ -1,5 +1,5 @@
 * uts_sdffr_dio_x1 -- diode-stacked TSPC scan D flip-flop with async active-low reset, x1.
-* Written by hand.  The scan mux DM = SE ? SI : D is merged into stage 1, a clocked
+* Schematic written apart from the layout.  The scan mux DM = SE ? SI : D is merged into stage 1, a clocked
 * AOI22: while CLK=0, N1 = !(SE.SI + SEB.D); SEB = !SE from the select inverter
 * MPE/MNE.  Pull-down: MNA1-MNA2 (SE, SI) in parallel with MNB1-MNB2 (SEB, D), both
 * below MNR1 (RN).  Pull-up: (MPA1 SE || MPA2 SI) in series with (MPB1 D || MPB2 SEB),

@@ -1,4 +1,4 @@
-* uts_tap -- substrate tie (p+ under VSS) and well tie (n+ under VDD). Written by hand.
+* uts_tap -- substrate tie (p+ under VSS) and well tie (n+ under VDD). Schematic written apart from the layout.
 * No devices: the ties connect the substrate to VSS and the NWell to VDD.
 .SUBCKT uts_tap VDD VSS
 *.PININFO VDD:B VSS:B

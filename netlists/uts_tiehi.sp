@@ -1,4 +1,4 @@
-* uts_tiehi -- constant 1. Written by hand.
+* uts_tiehi -- constant 1. Schematic written apart from the layout.
 * MN1 is diode-connected and holds NL near VSS; MP1 (gate NL) drives HI to VDD.
 * No gate is connected to the output pin.
 .SUBCKT uts_tiehi HI VDD VSS

@@ -1,4 +1,4 @@
-* uts_tielo -- constant 0. Written by hand.
+* uts_tielo -- constant 0. Schematic written apart from the layout.
 * MP1 is diode-connected and holds NH near VDD; MN1 (gate NH) drives LO to VSS.
 .SUBCKT uts_tielo LO VDD VSS
 *.PININFO LO:O VDD:B VSS:B

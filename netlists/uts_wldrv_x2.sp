@@ -1,4 +1,4 @@
-* uts_wldrv_x2 -- static word-line driver, Y = !A, two fingers. Written by hand.
+* uts_wldrv_x2 -- static word-line driver, Y = !A, two fingers. Schematic written apart from the layout.
 * Sized for a 25 fF word line (32 bit cells + wire, see docs/drivers.md).
 .SUBCKT uts_wldrv_x2 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B

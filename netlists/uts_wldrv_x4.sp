@@ -1,4 +1,4 @@
-* uts_wldrv_x4 -- static word-line driver, Y = !A, four fingers. Written by hand.
+* uts_wldrv_x4 -- static word-line driver, Y = !A, four fingers. Schematic written apart from the layout.
 * Sized for a 50 fF word line (64 bit cells + wire, see docs/drivers.md).
 .SUBCKT uts_wldrv_x4 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B

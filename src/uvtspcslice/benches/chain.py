@@ -202,17 +202,11 @@ def deck(ch: Chain, corner: str, slew: float, skew: float, nets: dict[str, Path]
         conn = {"VDD": "VDD", "VSS": "VSS", st.data: f"n{k}", st.out: f"n{k + 1}"}
         conn.update({p: ("VDD" if x else "VSS") for p, x in st.ties})
         ports = subckt_ports(nets[st.cell].read_text(), st.cell)
-        clk = [p for p in ports if p not in conn]
-        nodes = []
-        for p in ports:
-            if p in conn:
-                nodes.append(conn[p])
-            elif p == "CLK":
-                nodes.append(f"clk{k}")
-            else:                            # another output (Q_N, YN1 ...): its own node
-                nodes.append(f"x{k}_{p}")
-        if "CLK" not in clk:
+        if "CLK" not in ports:
             raise ValueError(f"{st.cell}: no CLK port among {ports}")
+        conn["CLK"] = f"clk{k}"
+        # any other port is another output (Q_N, YN1 ...): a node of its own
+        nodes = [conn.get(p, f"x{k}_{p}") for p in ports]
         lines.append(f"X{k} {' '.join(nodes)} {st.cell}")
     t_end = edge(CYCLES, STAGES, skew, 1)
     lines += [f".tran {TSTEP}n {t_end:.6g}n", ".control", "run",

@@ -216,13 +216,11 @@ def _abut_sequence(names: list[str]) -> list[str]:
 
 
 def bench_layout(specs: list[CellSpec], row_sites: int = 120,
-                 extra_gds: list[tuple[Path, list[str]]] | None = None,
-                 damage=None) -> tuple[db.Layout, db.Cell, dict]:
+                 extra_gds: list[tuple[Path, list[str]]] | None = None) -> tuple[db.Layout, db.Cell, dict]:
     """Build the DRC bench. Returns (layout, top, regions{key: [boxes in um]}).
 
     extra_gds: foreign cells (e.g. sg13g2_stdcell) to mix into the abutment array.
-    damage: optional callable(layout, cells{name: db.Cell}) applied before placing,
-    used by negative tests.
+    (The planted DRC faults are drawn by tests/test_drc.py on layouts of its own.)
     """
     ly = db.Layout()
     ly.dbu = 0.001
@@ -249,8 +247,6 @@ def bench_layout(specs: list[CellSpec], row_sites: int = 120,
             pr = db.Region(dst.begin_shapes_rec(ly.layer(*S.PRBOUNDARY))).bbox()
             widths[nm_] = pr.width() * ly.dbu
             foreign.append(nm_)
-    if damage is not None:
-        damage(ly, cells)
     top = ly.create_cell("drc_bench")
     regions: dict[str, list] = {}
     H = S.HEIGHT
@@ -291,14 +287,13 @@ def bench_layout(specs: list[CellSpec], row_sites: int = 120,
     return ly, top, regions
 
 
-def check(specs: list[CellSpec], run_dir: Path | None = None, damage=None,
-          mix_kit: bool = True) -> DrcResult:
+def check(specs: list[CellSpec], run_dir: Path | None = None, mix_kit: bool = True) -> DrcResult:
     run_dir = run_dir or BUILD / "drc"
     extra = []
     if mix_kit:
         kit = pdk.stdcell_dir() / "gds" / "sg13g2_stdcell.gds"
         extra.append((kit, KIT_NEIGHBOURS))
-    ly, top, regions = bench_layout(specs, extra_gds=extra, damage=damage)
+    ly, top, regions = bench_layout(specs, extra_gds=extra)
     gds = atomic_write_gds(ly, run_dir / "drc_bench.gds", top)
     res = run_drc(gds, "drc_bench", run_dir)
     res.regions = regions

@@ -7,13 +7,12 @@ phase). Each cycle's expected value comes from Icarus running lib/uvtspcslice.v.
 """
 from __future__ import annotations
 
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import BUILD, LIB, pdk
+from .. import BUILD, LIB
 from ..library import CellSpec
 from ..netlist import subckt_ports
 from ..sim import CORNERS, Corner, header, logic_bit, pwl, read_wrdata, run_deck
@@ -117,10 +116,10 @@ def spice_samples(spec: CellSpec, netlist: Path, corner: Corner, sch: Schedule,
 def model_samples(spec: CellSpec, sch: Schedule, run_dir: Path,
                   model: Path | None = None) -> Samples:
     """Run the Verilog model in Icarus on the same schedule."""
+    from .icarus import run_timed
     model = model or LIB / "uvtspcslice.v"
-    run_dir.mkdir(parents=True, exist_ok=True)
     ps = 1e12
-    tb = ["`timescale 1ps/1ps", "module tb;"]
+    tb = ["module tb;"]
     for p in spec.inputs + ((sch.clock,) if sch.clock else ()):
         tb.append(f"  reg {p} = 0;")
     for o in spec.outputs:
@@ -131,38 +130,19 @@ def model_samples(spec: CellSpec, sch: Schedule, run_dir: Path,
     if sch.clock:
         for k in range(len(sch.vectors) + 1):
             tr = sch.t_rise(k)
-            events.append((tr + CLK_SLEW / 2, f"{sch.clock} = 1;"))
-            events.append((tr + sch.period / 2 + CLK_SLEW / 2, f"{sch.clock} = 0;"))
+            events.append(((tr + CLK_SLEW / 2) * ps, f"{sch.clock} = 1;"))
+            events.append(((tr + sch.period / 2 + CLK_SLEW / 2) * ps, f"{sch.clock} = 0;"))
     for p in spec.inputs:
         events.append((0.0, f"{p} = {sch.vectors[0][p]};"))
     for k, vec in enumerate(sch.vectors):
         t = sch.t_change(k) + SLEW / 2
-        events.append((t, " ".join(f"{p} = {vec[p]};" for p in spec.inputs)))
+        events.append((t * ps, " ".join(f"{p} = {vec[p]};" for p in spec.inputs)))
     for k, ph, t in sch.samples():
-        outs = " ".join(f'"{o}=%b "' for o in spec.outputs)
         fmt = " ".join(f"{o}=%b" for o in spec.outputs)
-        events.append((t, f'$display("S {k} {ph} {fmt}", {", ".join(spec.outputs)});'))
-    events.sort(key=lambda e: e[0])
-    tb.append("  initial begin")
-    now = 0
-    for t, stmt in events:
-        tt = int(round(t * ps))
-        if tt > now:
-            tb.append(f"    #{tt - now};")
-            now = tt
-        tb.append(f"    {stmt}")
-    tb += ["    $finish;", "  end", "endmodule"]
-    (run_dir / "tb.v").write_text("\n".join(tb) + "\n")
-    exe = run_dir / "tb.vvp"
-    cmd = [pdk.tool("iverilog"), "-g2012", "-o", str(exe), str(run_dir / "tb.v"), str(model)]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    if p.returncode:
-        raise RuntimeError(f"iverilog failed on {run_dir / 'tb.v'}: {p.stderr.strip()[:400]}")
-    p = subprocess.run([pdk.tool("vvp"), "-n", str(exe)], capture_output=True, text=True,
-                       cwd=run_dir)
-    (run_dir / "icarus.log").write_text(p.stdout + p.stderr)
+        events.append((t * ps, f'$display("S {k} {ph} {fmt}", {", ".join(spec.outputs)});'))
+    stdout = run_timed(tb, events, [model], run_dir)
     res = Samples()
-    for line in p.stdout.splitlines():
+    for line in stdout.splitlines():
         if not line.startswith("S "):
             continue
         _, k, ph, *kv = line.split()

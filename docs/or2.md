@@ -40,8 +40,8 @@ of the input devices).
 
 Why the stacked pair is clocked: with the diode pair in the evaluation path, DN stops
 about one threshold above ground unless something with a full gate swing completes
-the discharge. While choosing the topology we simulated three arrangements at
-schematic level (500 MHz clock, 5 fF load, all four input pairs):
+the discharge. Three arrangements were simulated at schematic level when the topology
+was chosen (500 MHz clock, 5 fF load, all four input pairs; decks not kept in the tree):
 
 | TS1 gate | result |
 |---|---|

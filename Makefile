@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup gds views views-check macro png test drc lvs sim dc xor sta check report bench block benchmark clean \
         benchmark-characterization \
-        qcrit chain diode-sizing noise
+        qcrit chain diode-sizing macro-leakage noise
 
 all: setup gds views macro png
 
@@ -53,10 +53,13 @@ macro: $(SETUP) gds
 	$(PY) -m uvtspcslice macro
 
 # the acceptance benches: full acceptance bench of the macros (tt, ss, ff) -> reports/macro.md,
-# and the critical charge of every storage node -> reports/qcrit.md
+# the critical charge of every storage node -> reports/qcrit.md, the diode sizing of the OR2
+# -> reports/diode_sizing.md, the macros' idle leakage by instance -> reports/macro_leakage.md
 bench: $(SETUP) gds
 	$(PY) -m uvtspcslice macro-bench
 	$(PY) -m uvtspcslice qcrit
+	$(PY) -m uvtspcslice diode-sizing
+	$(PY) -m uvtspcslice macro-leakage
 
 # use case 2: critical charge of every storage node -> reports/qcrit.md
 qcrit: $(SETUP) gds
@@ -87,6 +90,10 @@ benchmark-characterization: $(SETUP) gds
 # reports/diode_sizing.md (the clock-high idle, 2.5x and the macro's leakage: reports/unmet.md)
 diode-sizing: $(SETUP) gds
 	$(PY) -m uvtspcslice diode-sizing
+
+# use case 3, the macro's half: each decoder macro's idle supply current by instance
+macro-leakage: $(SETUP) gds
+	$(PY) -m uvtspcslice macro-leakage
 
 noise:
 	@echo "not built yet: unity noise gain and supply/ground bounce of both variants, bench code tested on a hand-sized inverter (use case 4, issue 18)" >&2; exit 1

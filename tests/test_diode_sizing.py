@@ -56,13 +56,19 @@ def test_reduced_figures_equal_the_committed_report(reduced):
     """The 1.5x row at tt measured again equals the committed report's (energy, both
     delays, every leakage state) to its printed digits."""
     rows = _committed_row(reduced.name)
-    assert len(rows) == 2, rows                      # the figures row and the leakage row
+    assert len(rows) == 3, rows                      # the figures row, the leakage row, the clock-high row
     fig = [c.strip() for c in rows[0].strip("|").split("|")]
     assert fig[4:7] == [f"{reduced.energy_fj['tt']:.2f}", f"{reduced.rise_ps['tt']:.1f}",
                         f"{reduced.fall_ps['tt']:.1f}"], (fig, reduced)
     leak = [c.strip() for c in rows[1].strip("|").split("|")][1:]
     got = [f"{v:.1f}" for k, v in reduced.leak_pw.items() if k.startswith("tt/")]
     assert leak == got, (leak, got)
+    high = [c.strip() for c in rows[2].strip("|").split("|")][1:]
+    cols = [(t, st) for t in spec("leakage.temps_c") for st in ("low", "high")]
+    want = [" / ".join(f"{reduced.idle_high_pw[f'tt/{t:g}/inputs {st}, {D.span_key(sp)} ns']:.1f}"
+                       for sp in D.spans_()) for t, st in cols]
+    want += [D._hold(reduced.hold_ns[f"tt/{t:g}/inputs {st}"]) for t, st in cols]
+    assert high == want, (high, want)
 
 
 def test_planted_a_size_not_resized_fails_lvs_against_its_schematic(tmp_path):
@@ -178,6 +184,59 @@ def test_own_bench_energy_and_delays(reduced, tmp_path):
     assert abs(df * 1e12 - reduced.fall_ps["tt"]) <= 0.25 * reduced.fall_ps["tt"], (df, reduced)
 
 
+@pytest.mark.parametrize("temp", [float(t) for t in spec("leakage.temps_c")])
+def test_own_bench_clock_high_idle_each_input_state_and_span(reduced, tmp_path, temp):
+    """The reference's idle by a deck of this test's own: the bench clock for the spec's idle
+    cycles, then held high; every input low in one copy of the cell, high in another, X
+    loaded; the supply current x VDD over the last third of each span, within 10 % (or 1 pW)
+    of the report's; X's hold time within 10 % (or both beyond the run), which a swapped input
+    state, temperature or span, or a factor of 2, is not."""
+    import numpy as np
+    v = float(spec("corners.tt.vdd_v"))
+    T = float(spec("clocks.bench_period_ns"))
+    span = (float(spec("thresholds.slew_upper_pct")) - float(spec("thresholds.slew_lower_pct"))) / 100
+    tr = float(spec("clocks.clock_transition_ns")) / span
+    n = int(spec("diode_sizing.idle_cycles"))
+    spans = [float(spec("macro_bench.idle_full_ns"))] + [float(x) for x in spec("macro_leakage.later_spans_ns")]
+    stop = n * T + T / 2 + tr
+    drift = float(spec("tolerances.wl_glitch_frac")) * v
+
+    def body(ports):
+        clk = " ".join(f"{k * T + T / 2:g}n 0 {k * T + T / 2 + tr:g}n {v} {k * T + T:g}n {v} {k * T + T + tr:g}n 0"
+                       for k in range(n)) + f" {stop - tr:g}n 0 {stop:g}n {v}"
+        L = ["Vss VSS 0 0", f"Vclk CLK 0 PWL(0 0 {clk})"]
+        for k, lvl in enumerate((0, 1)):
+            m = {p: f"{p}{k}" for p in ports}
+            m.update(VSS="VSS", CLK="CLK")
+            L += [f"Vd{k} {m['VDD']} 0 {v}", f"Va{k} {m['A']} 0 {lvl * v}", f"Vb{k} {m['B']} 0 {lvl * v}",
+                  f"Cx{k} {m['X']} 0 {spec('loads.clocked_bench_pf')}p",
+                  f"X{k} {' '.join(m[p] for p in ports)} {reduced.name}"]
+        h = float(spec("diode_sizing.idle_tmax_ns")) / 2              # its own step: half the bench's
+        L += [f".options method=gear reltol={spec('runs.reltol')}", ".control",
+              f"tran {h:g}n {stop + max(spans):g}n 0 {h:g}n"]
+        L += [f"meas tran i{k}_{j} avg i(Vd{k}) from={stop + sp * 2 / 3:g}n to={stop + sp:g}n"
+              for k in range(2) for j, sp in enumerate(spans)]
+        return L + ["echo OWN " + " ".join(f"$&i{k}_{j}" for k in range(2) for j in range(len(spans))),
+                    "wrdata x.txt v(X0) v(X1)", ".endc"]
+    out = _own_deck(_net(reduced), body, f"high{int(temp)}", tmp_path, temp)
+    vals = [float(x) for x in next(l for l in out.splitlines() if l.startswith("OWN")).split()[1:]]
+    d = np.loadtxt(tmp_path / f"high{int(temp)}" / "x.txt")
+    t = d[:, 0] * 1e9
+    for k, state in enumerate(("low", "high")):
+        for j, sp in enumerate(spans):
+            mine = -vals[k * len(spans) + j] * v * 1e12
+            rep = reduced.idle_high_pw[f"tt/{temp:g}/inputs {state}, {sp:g} ns"]
+            assert abs(mine - rep) <= max(0.1 * abs(rep), 1.0), (state, sp, mine, rep)
+        x = d[:, 2 * k + 1]
+        level = v if state == "high" else 0.0       # OR2: X = A | B
+        off = (np.abs(x - level) > drift) & (t > stop + T / 2)
+        mine = float(t[off.argmax()] - stop) if off.any() else None
+        rep = reduced.hold_ns[f"tt/{temp:g}/inputs {state}"]
+        assert (mine is None) == (rep is None), (state, mine, rep)
+        if mine is not None:
+            assert abs(mine - rep) <= 0.1 * rep, (state, mine, rep)
+
+
 def test_reference_section_gives_both_sides_as_ratios_to_each_ones_tspc_gate():
     """Synthetic rows: the conventional gate and 1x / 1.5x with known figures; the paper's
     side is the spec's Table 4 / 5 over its TSPC row, ours over the conventional row, and
@@ -185,9 +244,12 @@ def test_reference_section_gives_both_sides_as_ratios_to_each_ones_tspc_gate():
     conv = D.Row("uts_or2_conv_x1", None, None, None, energy_fj={"tt": 10.0}, rise_ps={"tt": 100.0},
                  fall_ps={"tt": 50.0}, leak_pw={f"tt/{t}/inputs {s}, CLK low": 100.0
                                                 for t in spec("leakage.temps_c") for s in ("low", "high")})
+    conv.idle_high_pw = {f"tt/{t}/inputs {s}, {D.span_key(sp)} ns": 100.0 for t in spec("leakage.temps_c")
+                         for s in ("low", "high") for sp in D.spans_()}
     one = dataclasses.replace(conv, name="uts_or2_dio_x1", factor=1.0, tln_um=0.4, tlp_um=0.4,
                               energy_fj={"tt": 12.0}, rise_ps={"tt": 150.0}, fall_ps={"tt": 40.0},
-                              leak_pw={k: (50.0 if "low," in k else 25.0) for k in conv.leak_pw})
+                              leak_pw={k: (50.0 if "low," in k else 25.0) for k in conv.leak_pw},
+                              idle_high_pw={k: (70.0 if "low," in k else 140.0) for k in conv.idle_high_pw})
     text = "\n".join(D.reference_lines([conv, one]))
     p1 = float(spec("diode_sizing.reference.table4_power")[0]) / float(spec("diode_sizing.reference.table4_tspc_power"))
     assert f"| 1x | {p1:.3f} | 1.200 |" in text and "1.500 / 0.800 |" in text
@@ -195,6 +257,9 @@ def test_reference_section_gives_both_sides_as_ratios_to_each_ones_tspc_gate():
     low = float(spec("diode_sizing.reference.table5_proposed")[0]) / float(spec("diode_sizing.reference.table5_tspc")[0])
     assert f"| inputs low, 25 C | {low:.3f} | 0.500 |" in text and "| inputs high, 110 C |" in text
     assert "| inputs high, 25 C |" in text and text.count("| 0.250 |") == 2
+    n = len(D.spans_())
+    assert text.count("| " + " / ".join(["0.700"] * n) + " |") == 2       # clock held high, inputs low
+    assert text.count("| " + " / ".join(["1.400"] * n) + " |") == 2       # ... inputs high
 
 
 def test_plot_is_written_whole_from_the_rows(tmp_path):

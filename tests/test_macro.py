@@ -55,9 +55,8 @@ def test_macro_lvs_matches_composed_schematic(macros, variant):
 
 
 def _bench(args):
-    variant, corner, vector_set, gds, model_path, run_dir = args
+    variant, corner, vector_set, net, model_path, run_dir = args
     ms = MacroSpec(5, variant)
-    net = extract(gds, ms.name, run_dir / "pex")
     return (variant, corner, vector_set), macro_bench.run(ms, corner, model_path, net, reduced=True,
                                                           vector_set=vector_set, run_dir=run_dir / "bench")
 
@@ -73,7 +72,9 @@ def benches(macros, model, tmp_path_factory):
     from concurrent.futures import ProcessPoolExecutor
     from uvtspcslice.util import cpus
     d = tmp_path_factory.mktemp("bench")
-    jobs = [(v, c, vs, macros[v][1], model[v], d / f"{v}_{c}_{vs}") for vs in SETS for v in VARIANTS
+    # one extraction per variant, read by its six runs
+    nets = {v: extract(macros[v][1], macros[v][0].name, d / f"pex_{v}") for v in VARIANTS}
+    jobs = [(v, c, vs, nets[v], model[v], d / f"{v}_{c}_{vs}") for vs in SETS for v in VARIANTS
             for c in CORNERS]
     with ProcessPoolExecutor(max_workers=max(1, min(len(jobs), cpus()))) as ex:
         return dict(ex.map(_bench, jobs))

@@ -20,6 +20,8 @@
   diode-sizing  the diode-stacked OR2 with its TLN/TLP pair at the spec's sizes (drawn,
             kit DRC, kit LVS, extracted) beside the conventional OR2 at tt and ss:
             energy, CLK->X delays, idle leakage; reports/diode_sizing.md
+  macro-leakage  each decoder macro's idle supply current by instance (tt, 25 and 110 C,
+            clock stopped low and high) and its dynamic nodes' levels, reports/macro_leakage.md
   chain     shift-register chains of every clocked cell (alone, mixed, along the scan
             path; the kit flop beside them) at tt/ss/ff with the CLK slew swept: the lowest
             failing slew, reports/chain.md and reports/chain.json (the Liberty's CLK
@@ -159,6 +161,10 @@ def main(argv: list[str] | None = None) -> int:
             from .benches import diode_sizing
             print("== diode sizing of the diode-stacked OR2 (use case 3)", flush=True)
             return diode_sizing.main(names)
+        if cmd == "macro-leakage":
+            from .benches import macro_leakage
+            print("== idle leakage of the decoder macros by instance (use case 3)", flush=True)
+            return macro_leakage.main(names)
         if cmd == "chain":
             from .benches import chain
             print("== shift-register chains of the clocked cells under a slow clock edge", flush=True)

@@ -19,9 +19,10 @@ Per size and corner (diode_sizing.corners), after extraction:
   * idle leakage (pW, the VDD source's current x VDD; input pins' currents not counted)
     at each leakage.temps_c, with every input low and with every input high, CLK low (the
     project's clock-gated idle), X held at its logic value as the characterization holds
-    it, a DC operating point. The reference's idle (section 4.3: the clock held high for a
-    long span) is not measured yet (reports/unmet.md): with CLK high and the inputs low the
-    dynamic node floats, and its level, and the supply current, depend on the span.
+    it, a DC operating point; and the reference's idle (section 4.3: the clock held high
+    for a long span), from a transient (idle_high): with CLK high and the inputs low the
+    dynamic node floats, so the current is read at each of the macro's spans
+    (benches/macro_leakage.py) after the clock stopped, with how long X holds.
 The conventional uts_or2_conv_x1 is the reference row.
 
 `python -m uvtspcslice diode-sizing` (`make diode-sizing`) writes reports/diode_sizing.md.
@@ -51,6 +52,9 @@ SWEEP_CORNERS = [str(c) for c in spec("diode_sizing.corners")]
 REPORT = REPORTS / "diode_sizing.md"
 PLOT = ROOT / "docs" / "img" / "diode_sizing.png"
 ROOT_DIR = BUILD / "sizing"
+IDLE_TMAX = float(spec("diode_sizing.idle_tmax_ns")) * 1e-9
+HIGH_CYCLES = int(spec("diode_sizing.idle_cycles"))
+RAMP_SPAN = (float(spec("thresholds.slew_upper_pct")) - float(spec("thresholds.slew_lower_pct"))) / 100
 
 
 @dataclass(frozen=True)
@@ -117,6 +121,8 @@ class Row:
     rise_ps: dict = field(default_factory=dict)
     fall_ps: dict = field(default_factory=dict)
     leak_pw: dict = field(default_factory=dict)        # "corner/temp/inputs/clk" -> pW
+    idle_high_pw: dict = field(default_factory=dict)   # "corner/temp/inputs/span ns" -> pW, CLK held high
+    hold_ns: dict = field(default_factory=dict)        # "corner/temp/inputs" -> ns X holds (None: the whole run)
 
 
 def leakage(spec_: CellSpec, net: Path, corner: str, temp: float, run_dir: Path) -> dict[str, float]:
@@ -154,6 +160,74 @@ def leakage(spec_: CellSpec, net: Path, corner: str, temp: float, run_dir: Path)
     return out
 
 
+def idle_high(spec_: CellSpec, net: Path, corner: str, temp: float, run_dir: Path) -> tuple[dict, dict]:
+    """The reference's idle (section 4.3: the clock held high for a long span): with every
+    input low and with every input high, HIGH_CYCLES cycles of the bench clock, then the
+    clock stopped high after a rising edge; the VDD source's mean current x VDD (pW) over the
+    last third of each span of macro_leakage (the macro's spans), and how long X stays
+    within tolerances.wl_glitch_frac x VDD of its rail, counted from half a period after the
+    clock stopped (its evaluation settled) (ns after the stop; None: to the longest span).
+    X carries the bench load. Gear integration, largest step diode_sizing.idle_tmax_ns."""
+    from .macro_leakage import SPANS, span_key
+    c = CORNERS[corner].at(temp)
+    v = c.vdd
+    T = float(spec("clocks.bench_period_ns")) * 1e-9
+    tr = float(spec("clocks.clock_transition_ns")) * 1e-9 / RAMP_SPAN
+    ports = subckt_ports(net.read_text(), spec_.name)
+    edges = []
+    for k in range(HIGH_CYCLES):
+        edges += [(k * T + T / 2, 0), (k * T + T / 2 + tr, v), (k * T + T, v), (k * T + T + tr, 0)]
+    t_stop = HIGH_CYCLES * T + T / 2 + tr
+    edges += [(t_stop - tr, 0), (t_stop, v)]
+    t_end = t_stop + max(SPANS)
+    lines = [f"* clock-high idle {spec_.name}, {c.label}", header(c).rstrip("\n") + " method=gear",
+             f".include {net.resolve()}", "Vvss VSS 0 DC 0",
+             "Vclk CLK 0 PWL(0 0 " + " ".join(f"{t:.6g} {x:.6g}" for t, x in edges) + ")"]
+    states = ["low", "high"]
+    for n, ins in enumerate(states):
+        node = {p: f"{p}_{n}" for p in ports}
+        node["VSS"], node[spec_.clock] = "VSS", "CLK"
+        lines.append(f"Vdd{n} {node['VDD']} 0 DC {v}")
+        for p in spec_.inputs:
+            lines.append(f"V{p}{n} {node[p]} 0 DC {v if ins == 'high' else 0.0}")
+        for o in spec_.outputs:
+            lines.append(f"C{o}{n} {node[o]} 0 {float(spec('loads.clocked_bench_pf'))}p")
+        lines.append(f"X{n} {' '.join(node[p] for p in ports)} {spec_.name}")
+    out_ = spec_.outputs[0]
+    lines += [".control", f"tran {IDLE_TMAX:.6g} {t_end:.6g} 0 {IDLE_TMAX:.6g}"]
+    names = []
+    for n in range(len(states)):
+        for si, sp in enumerate(SPANS):
+            lines.append(f"meas tran i{n}_{si} avg i(Vdd{n}) from={t_stop + sp * 2 / 3:.6g} to={t_stop + sp:.6g}")
+            names.append(f"i{n}_{si}")
+    lines += ["echo R " + " ".join(f"{m} $&{m}" for m in names),
+              "wrdata x.txt " + " ".join(f"v({out_}_{n})" for n in range(len(states))), ".endc", ".end"]
+    tag = f"idle_high_{corner}_{int(temp)}"
+    rd = run_dir / tag
+    run_deck("\n".join(lines) + "\n", rd, tag)
+    vals = {}
+    for line in (rd / f"{tag}.log").read_text().splitlines():
+        if line.startswith("R "):
+            tok = line.split()[1:]
+            vals.update({tok[k]: float(tok[k + 1]) for k in range(0, len(tok) - 1, 2)})
+    missing = [m for m in names if m not in vals]
+    if missing:
+        raise RuntimeError(f"{spec_.name} {corner} {temp} C: clock-high idle measurements missing "
+                           f"({', '.join(missing)}); see {rd / (tag + '.log')}")
+    from ..sim import read_wrdata
+    x = read_wrdata(rd / "x.txt", [f"x{n}" for n in range(len(states))])
+    pw, hold = {}, {}
+    drift = float(spec("tolerances.wl_glitch_frac")) * v
+    vals_in = {p: 0 for p in spec_.inputs}
+    for n, ins in enumerate(states):
+        for si, sp in enumerate(SPANS):
+            pw[f"inputs {ins}, {span_key(sp)} ns"] = -vals[f"i{n}_{si}"] * v * 1e12
+        level = evaluate(next(iter(spec_.funcs.values())), {p: int(ins == "high") for p in vals_in}) * v
+        off = (abs(x[f"x{n}"] - level) > drift) & (x["time"] > t_stop + T / 2)
+        hold[f"inputs {ins}"] = float((x["time"][off.argmax()] - t_stop) * 1e9) if off.any() else None
+    return pw, hold
+
+
 def measure(spec_: CellSpec, net: Path, corner: str, run_dir: Path, row: Row) -> None:
     from .kit_compare import kit_netlist, kit_peer, transient
     peer = kit_peer(spec_)
@@ -164,6 +238,9 @@ def measure(spec_: CellSpec, net: Path, corner: str, run_dir: Path, row: Row) ->
     for t in leak_temps():
         for k, pw in leakage(spec_, net, corner, float(t), run_dir).items():
             row.leak_pw[f"{corner}/{t}/{k}"] = pw
+        pw, hold = idle_high(spec_, net, corner, float(t), run_dir)
+        row.idle_high_pw.update({f"{corner}/{t}/{k}": x for k, x in pw.items()})
+        row.hold_ns.update({f"{corner}/{t}/{k}": x for k, x in hold.items()})
 
 
 def run_size(size: Size | None, corners: list[str] | None = None, checks: bool = True) -> Row:
@@ -223,7 +300,8 @@ def report(rows: list[Row], started: str) -> str:
          "(netlists/sizing/), Magic-extracted. Energy per cycle and mean CLK->X delays over every input "
          f"pair at {1000 / float(spec('clocks.bench_period_ns')):.0f} MHz into "
          f"{float(spec('loads.clocked_bench_pf')) * 1000:g} fF; idle leakage from the VDD source at DC, "
-         "CLK low, X held at its value (the clock-high idle of the reference is not measured yet).", ""]
+         "CLK low, X held at its value; and the reference's idle, the clock held high, from a transient "
+         "(below each corner's leakage table).", ""]
     for f, why in skipped:
         L.append(f"Not drawn: {f:g}x ({why}).")
     if skipped:
@@ -241,17 +319,47 @@ def report(rows: list[Row], started: str) -> str:
               "| cell | " + " | ".join(f"{t} C, {s}" for t, s in keys) + " |", "|---|" + "---|" * len(keys)]
         for r in rows:
             L.append(f"| {r.name} | " + " | ".join(f"{r.leak_pw[f'{c}/{t}/{s}']:.1f}" for t, s in keys) + " |")
+        L += ["", "Idle with the clock held high (the reference's, section 4.3): the supply current x VDD (pW; "
+              "negative: the cell returns current to VDD) over the last third of each span after the clock "
+              f"stopped high, {' / '.join(_span(sp) for sp in spans_())}, and how long X stays within "
+              f"{float(spec('tolerances.wl_glitch_frac')):.0%} of VDD of its value:", "",
+              "| cell | " + " | ".join(f"{t} C, inputs {st}" for t in leak_temps() for st in ("low", "high")) +
+              " | " + " | ".join(f"X holds, {t} C, inputs {st}" for t in leak_temps() for st in ("low", "high")) +
+              " |", "|---|" + "---|" * (4 * len(leak_temps()))]
+        for r in rows:
+            L.append(f"| {r.name} | " + " | ".join(
+                " / ".join(f"{r.idle_high_pw[f'{c}/{t}/inputs {st}, {span_key(sp)} ns']:.1f}" for sp in spans_())
+                for t in leak_temps() for st in ("low", "high")) + " | " + " | ".join(
+                _hold(r.hold_ns[f"{c}/{t}/inputs {st}"]) for t in leak_temps() for st in ("low", "high")) + " |")
         L.append("")
     L += reference_lines(rows)
     L += ["![energy, delay and leakage against the diode size](../docs/img/diode_sizing.png)", ""]
     return "\n".join(L)
 
 
+def spans_() -> list[float]:
+    from .macro_leakage import SPANS
+    return SPANS
+
+
+def span_key(sp: float) -> str:
+    from .macro_leakage import span_key as k
+    return k(sp)
+
+
+def _span(sp: float) -> str:
+    return f"{sp * 1e9:g} ns" if sp < 1e-6 else f"{sp * 1e6:g} us"
+
+
+def _hold(ns_: float | None) -> str:
+    return f"> {_span(max(spans_()))}" if ns_ is None else f"{ns_ / 1000:.2f} us"
+
+
 def reference_lines(rows: list[Row], corner: str = "tt") -> list[str]:
     """Ours beside the leakage-reduced TSPC paper's Table 4 and 5 (spec
     [diode_sizing.reference]), each as a ratio to its own TSPC gate (the conventional OR2
-    for ours), at tt. Compared with, not checked against: the paper's node is 90 nm at 1.0 V,
-    and its idle leakage is with the clock held high, ours with the clock low."""
+    for ours), at tt. Compared with, not checked against: the paper's node is 90 nm at 1.0 V;
+    its idle leakage is with the clock held high, ours with the clock low and held high."""
     ref = lambda k: spec(f"diode_sizing.reference.{k}")
     conv = next(r for r in rows if r.factor is None)
     ours = {r.factor: r for r in rows if r.factor is not None}
@@ -259,7 +367,8 @@ def reference_lines(rows: list[Row], corner: str = "tt") -> list[str]:
          "The leakage-reduced TSPC paper, section 4.2, Table 4 (power, delay per diode size) and section "
          "4.3, Table 5 (idle leakage, the clock held high): 90 nm at 1.0 V, compared with, not checked "
          "against. Ours: energy per cycle at a fixed clock (so its ratio is the power's), CLK->X rise and "
-         "fall, idle leakage with the clock low (the clock-high idle is not measured yet).", "",
+         "fall, idle leakage with the clock low (DC) and with the clock held high (at each span; a ratio of "
+         "two currents of which one is negative or past its hold time says little).", "",
          "| diode size | paper power | ours energy | paper delay | ours CLK->X rise / fall |", "|---|---|---|---|---|"]
     for f, pw, dl in zip(ref("table4_factors"), ref("table4_power"), ref("table4_delay_ps")):
         r = ours.get(float(f))
@@ -271,12 +380,15 @@ def reference_lines(rows: list[Row], corner: str = "tt") -> list[str]:
                     f"{r.rise_ps[corner] / conv.rise_ps[corner]:.3f} / {r.fall_ps[corner] / conv.fall_ps[corner]:.3f}")
         L.append(f"| {float(f):g}x | {paper[0]} | {mine[0]} | {paper[1]} | {mine[1]} |")
     one = ours.get(1.0)
-    L += ["", "| idle leakage, 1x | paper (clock high) | ours (clock low) |", "|---|---|---|"]
+    L += ["", "| idle leakage, 1x | paper (clock high) | ours, clock low | ours, clock high at " +
+          " / ".join(_span(sp) for sp in spans_()) + " |", "|---|---|---|---|"]
     for k, (what, t) in enumerate((("inputs low", "25"), ("inputs low", "110"), ("inputs high", "25"),
                                    ("inputs high", "110"))):
         key = f"{corner}/{t}/{what}, CLK low"
         p = float(ref("table5_proposed")[k]) / float(ref("table5_tspc")[k])
-        L.append(f"| {what}, {t} C | {p:.3f} | {one.leak_pw[key] / conv.leak_pw[key]:.3f} |")
+        high = " / ".join(f"{one.idle_high_pw[h] / conv.idle_high_pw[h]:.3f}"
+                          for h in (f"{corner}/{t}/{what}, {span_key(sp)} ns" for sp in spans_()))
+        L.append(f"| {what}, {t} C | {p:.3f} | {one.leak_pw[key] / conv.leak_pw[key]:.3f} | {high} |")
     L.append("")
     return L
 

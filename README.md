@@ -112,8 +112,12 @@ Verilog module (`lib/uvtspcslice.v`).
 * `reports/diode_sizing.md`: the diode-stacked OR2 with its TLN/TLP pair at 1x, 1.5x and 2x
   (each drawn by the generator, kit DRC clean, kit LVS matched against its own schematic
   in `netlists/sizing/`, extracted) beside the conventional OR2 at tt and ss: energy per
-  cycle, CLK->X delays, idle leakage (`make diode-sizing`; use case 3, issue 16; what is
-  not built yet is a row of reports/unmet.md).
+  cycle, CLK->X delays, idle leakage with the clock low and held high (`make diode-sizing`;
+  use case 3, issue 16; what is not built yet is a row of reports/unmet.md).
+* `reports/macro_leakage.md`: where each decoder macro's idle supply current flows, by
+  instance and role, with the clock stopped low and high, at 60 ns, 1 us and 10 us after
+  the stop, and how long the word lines hold (`make macro-leakage`; docs/macro.md, "Idle
+  supply current and how long the clock may stop").
 * `reports/chain.md`, `reports/chain.json`: the lowest CLK slew at which an 8-stage shift
   register of each clocked cell (alone, mixed with the other kinds, along the scan path;
   the kit's sg13g2_dfrbp_1 beside them) stops shifting correctly after extraction, at
@@ -243,15 +247,18 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; one cell per corner (a seeded draw among the single-output cells) is characterized again from scratch and equals its committed Liberty block byte for byte; LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell and corner re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C and at ff; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), a 0.10 um cut in each rail of every tap and fill and a rail bridge in each, in both rows (tap/fill LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
 | `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on reduced ordered and seeded random vector sets at tt, ss and ff, every unselected word line within `tolerances.wl_glitch_frac` x VDD (the full sets, several times longer, run in `make bench`); the random set has what it promises (every address, an address change every cycle, EN random, a scan shift, a reset in each clock phase: each lack planted alone fails); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; the model's specify numbers and the datasheets' equal the Liberty's (each input its own setup and hold, CLK->SO, RN->SO, the RN window), the SDCs that drive the macro change its inputs inside the window every corner's Liberty allows, and the bench's resets fall outside the RN window; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
 | `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
-| `make bench` | the full acceptance bench of both macros on both vector sets at tt, ss and ff, the highest clock per corner (the reduced random set at each clock of `macro_bench.fmax_grid_mhz`), the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/ | a mismatch, DRC item or LVS mismatch, or a glitch over the limit without its row in reports/unmet.md |
+| `make bench` | the full acceptance bench of both macros on both vector sets at tt, ss and ff, the highest clock per corner (the reduced random set at each clock of `macro_bench.fmax_grid_mhz`), the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/; then `make qcrit`, `make diode-sizing` and `make macro-leakage` | a mismatch, DRC item or LVS mismatch, or a glitch over the limit without its row in reports/unmet.md |
 | `make qcrit` (also run by `make bench`) | use case 2: the critical charge of every storage node (storage.py lists them by the schematics' names; a test derives the nets that can store from each schematic and fails on one the list leaves out) of the ten flip-flops, the two OR4s, the decoder macros' row OR4 and predecoder line (inside the extracted macro, with its loads and clock tree) and the kit's sg13g2_dfrbp_1: a double-exponential pulse at the node's extracted net (named by matching the schematic to the Magic netlist, verify/netmatch.py) in every clock phase it stores in and every input setting, bisected (8 rounds, 0.1 fC) at tt, ss, tt 110 C (dynamic nodes) and tt with the slower tail; upset = an output differs from the Verilog model in Icarus at the next sample; the extracted node capacitance and the diffusion spacing to the nearest other storage node read from the layout (verify/spacing.py); reports/qcrit.md and docs/qcrit.md | a node below `qcrit.floor_fc`, a figure off the committed table by more than its tolerance (named; review and commit the new table), a reference run without a strike that differs from the model, a strike source whose delivered charge is off its closed form |
 | `make test` (critical charge) | the storage list against the schematics; the bench's code on a hand-sized inverter latch against an independent estimate (C V_M + I tf, within 1x-2x; a bench off by 2x fails); the committed rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, of the decoder macro's row-OR4 dynamic node and of the diode-stacked OR4's DN, each by a bracket (the committed Qcrit less its tolerance must not upset, plus it must); planted fault: TS1's gate cut in a layout copy of uts_or4_dio_x1 (kit LVS mismatch; its DN table changes and fails the check); each verdict just inside and just past each limit | a committed Qcrit off by more than `qcrit.tolerance_frac` / `tolerance_fc`, a storing net not listed |
-| `make diode-sizing`, `make noise` | not built yet: use case 3 (diode sizing, issue 16), use case 4 (noise gain and bounce, issue 18); each fails naming what is missing, and each is a row of reports/unmet.md | always, until built |
+| `make diode-sizing` (also run by `make bench`) | use case 3: the diode-stacked OR2 at each diode size the 11-site cell holds (1x, 1.5x, 2x), each kit DRC clean and kit LVS matched against its own schematic, extracted, beside the conventional OR2 at tt and ss: energy per cycle and CLK->X delays at 500 MHz, idle leakage at 25 and 110 C with the inputs low and high, CLK low (DC) and CLK held high (the reference's idle: the supply current at each span of `macro_leakage`, and how long X holds); the reference's Table 4 and 5 as ratios beside ours; reports/diode_sizing.md and its plot | a size that fails DRC or LVS |
+| `make macro-leakage` (also run by `make bench`) | use case 3, the macro's half: each extracted decoder macro with a 0 V source in every instance's VDD pin, the clock stopped low and high at tt, 25 and 110 C; the supply current by instance and role at 60 ns, 1 us and 10 us after the stop, the row OR4s' and predecoders' node levels (by the schematics' names), how long the word lines hold; reports/macro_leakage.md, reports/macro_leakage.json | the parts' currents not adding up to the VDD source's (`macro_leakage.sum_tolerance_frac`), a measurement missing |
+| `make test` (use case 3) | the 1.5x OR2 at tt measured again equals its report row; its energy, delays, leakage and clock-high idle re-derived by decks of the test's own; planted fault: the 2x entry left at 1x widths fails LVS against the 2x schematic; the diode-stacked macro's fine idle run again equals its committed figures, and a deck of the test's own gives the same total and role currents (1 %); the current-sum and hold-time verdicts just inside and past each limit, a garbled log | a figure off its committed value or its own bench's |
+| `make noise` | not built yet: use case 4 (noise gain and bounce, issue 18); fails naming what is missing, and is a row of reports/unmet.md | always, until built |
 | `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty byte for byte, with the reference before issue 24's characterizer entry by entry (`verify/libcompare.py`: delays and transitions within 0.5 % or 1 ps, energies 0.5 % or 0.1 fJ, capacitances 0.5 % or 0.01 fF, leakage 0.5 %, setup/hold/recovery/removal 4 ps, everything else equal; the entries listed in tests/cases/liberty_f9721f8/changes.toml excepted, each with its old and new value and reason), and scanned for corrupt delay and transition tables (18 min on 8 cores; too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs, an unlisted entry past its tolerance, a listed change not made, a transition at or below 0 or an entry falling as the load grows |
 | `make test` (characterizer) | the setup/hold search (`characterize.Search`) on verdicts written in the test: the grid point a 9-round bisection finds, in fewer probes (leading and following tables, saturated and missing margins, two-term verdicts in both orders), a window whose high end fails, a point past the probe limit; a bench cut into parts gives the unsplit results digit for digit on a real cell, each part first setting what the cases before it left; the delay benches' settle check just inside and past at each edge, a point run again with its period doubled, one that never settles and a missing level failing; the Liberty comparison at each tolerance just inside and past both ways, a changed index, a missing table or cell, garbled texts; the committed Liberty of every corner against the reference with its listed changes, an unlisted change planted just past its tolerance both ways and a listed change not made; no corrupt table in the committed Liberty (tests/test_search.py, tests/test_libcompare.py) | a check misses a fault or passes a good result wrongly |
 | `make test` (spec) | every flow under `flow/` as ORFS runs it (config.mk evaluated by ORFS's own Makefile with the benches' command line): DESIGN_NAME, SDC_FILE, the ports of its Verilog, every corner's LIB_FILES / `<X>_LIB_FILES` / `ADDITIONAL_<X>_LIBS`, RCX_RULES, HOLD/SETUP_SLACK_MARGIN; its SDC evaluated in Tcl (period, waveform, clock port, current_design, which ports carry an input/output delay, a transition, a load, and their values, derates, uncertainty; any other constraint is an error); every timing-constraint command in the Tcl hooks it sources (any .tcl under the flow, and those config.mk names); every SDC under `flow/` at any depth is the spec's; the block's routed `6_final.sdc` where `benches/block.py` times with it; the SDC the code writes, the Liberty headers, operating conditions and limits, each corner's extraction, the corner lists and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the package or the tests (tests/test_spec_typed.py: a time or load with its unit, a named constant or default argument equal to a spec value, a fraction of the supply, a temperature or supply in a deck; what a scan cannot see, a bench's edge, is read back from the deck it writes); the measurement thresholds (50 %, 20-80 %) and the ramp normalisation come from the spec's [thresholds] and the Liberty headers state them; planted copies of one file each fail beside a twin just inside that passes (tests/test_spec.py, tests/test_spec_typed.py) | any value differs |
 | `make test` (Liberty, limits, spec leaves) | each committed Liberty at every corner against the spec, per pin (an input's max_transition is the input or clock limit by its `clock` attribute, an output's max_capacitance the x1 limit times the cell's drive; the macros' WL and SO their own), every header attribute (corner, thresholds, process, units, operating conditions) and every table template and table index (`verify/libspec.py`); the unselected word-line glitch against `tolerances.wl_glitch_frac` x VDD (the (macro, corner) over it are exactly the glitch rows of reports/unmet.md; `make bench` fails otherwise); OpenSTA warnings against `tolerances.sta_warnings_max`; the decks the macro and function benches write; every spec leaf read by some code during a full run (`uvtspcslice.spec_leaves`, also in child processes; a partial run is not judged); planted copies of each (tests/test_spec_liberty.py) | a pin, attribute, index, glitch or warning count differs from the spec, or a spec leaf is read by nothing |
 | `make test` (unmet, parsers) | every row of reports/unmet.md names a bench of the project (a make rule, a test node pytest collects, or a bench module the row's make target runs), and each make target of a part not built yet has its row; no test is skipped, xfailed or deselected (a session in which one is, at collection or at run time, in any spelling, fails); the parsers of the kit DRC lyrdb, the kit LVS log, OpenSTA logs and the router's report judge real outputs kept in tests/fixtures/ | as above |
 
-Command line: `.venv/bin/python -m uvtspcslice build|views|views-check|macro|macro-bench|qcrit|png|drc|lvs|sim|dc|xor|sta|check|report [cells...]`.
+Command line: `.venv/bin/python -m uvtspcslice build|views|views-check|macro|macro-bench|qcrit|diode-sizing|macro-leakage|chain|block|png|drc|lvs|sim|dc|xor|sta|check|report [cells...]`.
 Generated files go to `build/` (never committed); `lib/` holds the committed views.

@@ -81,7 +81,8 @@ Rows of 3.78 um, alternately N and FS, every row ending in `uts_tap` cells at bo
   (timing model from ngspice runs of the extracted macro: CLK->WL and CLK->SO tables, the
   RN->SO clear arc and the RN-assertion window; input constraints from the register
   flop's tables shifted by the measured clock insertion delay; idle leakage measured by the characterization itself, CLK stopped low for 60 ns
-  after word 0 was selected, the acceptance bench measuring it independently;
+  after word 0 was selected, the acceptance bench measuring it independently (both read it
+  while the last edge's nodes still return, see "Idle supply current" below);
   max_transition 0.4 ns on the inputs and max_capacitance 0.05 pF on the outputs, the
   tables' largest index, spec `[macro_limits]`), `uvtspcslice_macros.v` (the Icarus model,
   with specify).
@@ -153,6 +154,51 @@ inverters and the larger CLKR load), and the diode-stacked macro's area 2504 -> 
 by both criteria (every sample right; every unselected word line within the limit) is in
 reports/macro.md. A stronger predecoder output stage is the next step if the margin at ss
 has to grow: the netlist experiment above shows what it buys.
+
+## Idle supply current and how long the clock may stop
+
+Measured by `make macro-leakage` (`python -m uvtspcslice macro-leakage`,
+benches/macro_leakage.py) on 6a5d933 with the changes of the commit that adds this
+section, 2026-12-18 11:30 UTC; every figure below is in reports/macro_leakage.md, which
+has the tables by instance role, the row OR4s' and predecoders' node levels and the
+method. Each extracted macro with a 0 V source in every instance's VDD pin, the state
+`make bench` leaves (address 22 selected, EN high), the clock then stopped low or high;
+tt, 1.20 V.
+
+**The diode-stacked macro's extra idle current is not leakage.** reports/macro.md reads
+the idle current 40-60 ns after the clock stops (as does the macros' Liberty): 118.0 nA
+diode-stacked against 75.0 nA conventional at 25 C with the clock low (1.57x). At that
+instant the nodes the last clock edge drove past the rails are still returning: in every
+unselected row OR4 the diode-stacked gate's NS (between TS1 and TS2) sits at -0.12 V, so
+TS1 conducts with 0.12 V on its gate, 3.9 nA a row against 1.9-2.9 nA for the conventional
+gate's footers (its FD at -0.11 V); the rows' X at 1.25-1.27 V; the selected predecoder
+stage's DN at 1.34-1.36 V, returning 14-19 nA to VDD. The 31 unselected rows carry the
+whole difference (row OR4s 121.6 against 77.7 nA). Once those nodes have settled the
+diode-stacked macro draws no more than the conventional one: 11.19 against 11.42 nA 1 us
+after the stop (0.98x), 10.48 against 12.86 nA after 10 us (0.82x, the rows 1.75 against
+2.81 nA); with the clock high 11.55 against 13.12 nA after 10 us; at 110 C 500 against
+704 nA after 1 us (clock low). That matches the cells: the diode-stacked OR2 leaks 0.76x
+the conventional one at DC (reports/diode_sizing.md). No layout or sizing change is made
+for it; what is wrong is the span the macro's idle figure is read at, a row of
+reports/unmet.md.
+
+**The clock may not stop for long.** Nothing holds a dynamic node or a latched output in
+idle: with the clock low the row OR4s' outputs X float (their latch is off) and droop,
+with it high the selected row's DN and the register flops' dynamic nodes do. The first
+word line off its rail by 10 % of VDD (the selected one, WL[22], falling in every case):
+
+| idle | conventional | diode-stacked |
+|---|---|---|
+| 25 C, clock low | 188.6 us | 150.4 us |
+| 25 C, clock high | 174.7 us | 118.7 us |
+| 110 C, clock low | 8.0 us | 5.9 us |
+| 110 C, clock high | 3.1 us | 2.0 us |
+
+Past it the drivers of the drooping nets conduct both ways: at 110 C, 10 us after the
+clock stopped low, the macro draws 39 uA (the word-line drivers), high 9-13 uA (the
+register flops). A block that stops this macro's clock for longer must first stop it
+where nothing is read, and restart it with a reset or a full cycle before the word lines
+are used; the datasheets do not state this limit yet (a row of reports/unmet.md).
 
 ## Inputs and reset
 

@@ -60,6 +60,7 @@ bench: $(SETUP) gds
 	$(PY) -m uvtspcslice qcrit
 	$(PY) -m uvtspcslice diode-sizing
 	$(PY) -m uvtspcslice macro-leakage
+	$(PY) -m uvtspcslice noise
 
 # use case 2: critical charge of every storage node -> reports/qcrit.md
 qcrit: $(SETUP) gds
@@ -84,10 +85,10 @@ benchmark-characterization: $(SETUP) gds
 	$(PY) scripts/bench_characterization.py profile --before f9721f8
 	$(PY) scripts/bench_characterization.py library --before f9721f8
 
-# parts of the library not built yet: each target fails, naming what is missing and its
-# issue; reports/unmet.md holds a row naming each (tests/test_unmet.py)
+# a part of the library not built yet gets a target that fails, naming what is missing and
+# its issue, and a row of reports/unmet.md naming it (tests/test_unmet.py)
 # use case 3 (issue 16): the diode pair of the diode-stacked OR2 at several widths ->
-# reports/diode_sizing.md (the clock-high idle, 2.5x and the macro's leakage: reports/unmet.md)
+# reports/diode_sizing.md (2.5x: reports/unmet.md)
 diode-sizing: $(SETUP) gds
 	$(PY) -m uvtspcslice diode-sizing
 
@@ -95,8 +96,9 @@ diode-sizing: $(SETUP) gds
 macro-leakage: $(SETUP) gds
 	$(PY) -m uvtspcslice macro-leakage
 
-noise:
-	@echo "not built yet: unity noise gain and supply/ground bounce of both variants, bench code tested on a hand-sized inverter (use case 4, issue 18)" >&2; exit 1
+# use case 4: unity noise gain and supply / ground bounce of the gates, both variants
+noise: $(SETUP) gds
+	$(PY) -m uvtspcslice noise
 
 clean:
 	rm -rf build

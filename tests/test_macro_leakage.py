@@ -5,7 +5,6 @@ figures; a deck of this file's own re-derives the total and each role's current;
 verdicts (the current sum, the word lines' hold time) meet their edge cases."""
 from __future__ import annotations
 
-import subprocess
 
 import numpy as np
 import pytest
@@ -13,9 +12,9 @@ import pytest
 from uvtspcslice import pdk
 from uvtspcslice.benches import macro_leakage as ML
 from uvtspcslice.macro import MacroSpec, write
-from uvtspcslice.sim import spiceinit_text
 from uvtspcslice.spec import spec
 from uvtspcslice.verify.extract import extract
+from tests.own import ngspice
 
 V = float(spec("corners.tt.vdd_v"))
 RECHECK = float(spec("macro_leakage.recheck_tolerance_frac"))
@@ -131,13 +130,8 @@ def _own_macro_deck(netlist, top: str, run_dir) -> tuple[dict, float]:
     L += [".control", f"tran {spec('macro_bench.tstep_reduced_ns')}n {stop + span + 0.01:g}n",
           f"meas tran tot avg i(Vvdd) {win}"] + [f"meas tran m{k} avg i({sid[r]}) {win}" for k, r in enumerate(rnames)]
     L += ["echo OWN $&tot " + " ".join(f"$&m{k}" for k in range(len(rnames))), ".endc", ".end"]
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(spiceinit_text())
-    (run_dir / "b.sp").write_text("\n".join(L) + "\n")
-    p = subprocess.run([pdk.tool("ngspice"), "-b", "b.sp"], cwd=run_dir, capture_output=True, text=True,
-                       env=pdk.tool_env())
-    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
-    vals = [float(x) for x in next(l for l in p.stdout.splitlines() if l.startswith("OWN")).split()[1:]]
+    out = ngspice(L, run_dir)
+    vals = [float(x) for x in next(l for l in out.splitlines() if l.startswith("OWN")).split()[1:]]
     got = {r: vals[1 + k] * 1e9 for k, r in enumerate(rnames)}
     got["wiring capacitance to VDD (top cell)"] = got.pop("wiring")
     return got, -vals[0] * 1e9

@@ -64,7 +64,7 @@ def test_make_rules_are_rules_not_phony_names():
 
 # -- parts not built yet: a make target that fails saying so, and a row naming it --------
 
-UNBUILT = {"noise"}
+UNBUILT: set[str] = set()      # every part with a make target of its own is built
 
 
 def test_unbuilt_parts_have_a_failing_make_target_naming_the_issue():
@@ -77,13 +77,21 @@ def test_unbuilt_parts_have_a_failing_make_target_naming_the_issue():
             (t, r.returncode, r.stderr)
 
 
-@pytest.mark.parametrize("target", sorted(UNBUILT))
-def test_the_list_without_the_row_of_an_unbuilt_target_fails(target):
-    text = unmet.PATH.read_text()
-    cut = "\n".join(l for l in text.splitlines() if f"`make {target}`" not in l)
-    assert cut != text
-    found = unmet.problems(cut)
-    assert found == [f"make {target} says 'not built yet:' and no row of the list names it: add its row"], found
+PLANTED_MAKEFILE = (".PHONY: planted\n"
+                    "planted:\n"
+                    "\t@echo \"not built yet: a planted part (use case 9, issue 99)\" >&2; exit 1\n")
+PLANTED_ROW = "| a planted part | built | not built | `make planted` | not built yet (issue 99) |"
+
+
+def test_the_list_without_the_row_of_an_unbuilt_target_fails(tmp_path):
+    """A Makefile written here with one target of a part not built yet: the list naming it
+    in a row passes, the list without that row fails naming the target."""
+    (tmp_path / "Makefile").write_text(PLANTED_MAKEFILE)
+    assert unmet.unbuilt_targets(PLANTED_MAKEFILE) == {"planted"}
+    head = "| " + " | ".join(unmet.COLUMNS) + " |\n|---|---|---|---|---|\n"
+    assert unmet.problems(head + PLANTED_ROW + "\n", tmp_path) == []
+    assert unmet.problems(head, tmp_path) == [
+        "make planted says 'not built yet:' and no row of the list names it: add its row"]
 
 
 def test_glitch_rows_parse_as_macro_and_corner():

@@ -22,6 +22,8 @@
             energy, CLK->X delays, idle leakage; reports/diode_sizing.md
   macro-leakage  each decoder macro's idle supply current by instance (tt, 25 and 110 C,
             clock stopped low and high) and its dynamic nodes' levels, reports/macro_leakage.md
+  noise     unity noise gain (tt, ss) and supply / ground bounce (tt) of the OR2, OR4 and
+            domino AND2, both variants, reports/noise.md
   chain     shift-register chains of every clocked cell (alone, mixed, along the scan
             path; the kit flop beside them) at tt/ss/ff with the CLK slew swept: the lowest
             failing slew, reports/chain.md and reports/chain.json (the Liberty's CLK
@@ -165,6 +167,10 @@ def main(argv: list[str] | None = None) -> int:
             from .benches import macro_leakage
             print("== idle leakage of the decoder macros by instance (use case 3)", flush=True)
             return macro_leakage.main(names)
+        if cmd == "noise":
+            from .benches import noise
+            print("== unity noise gain and supply / ground bounce (use case 4)", flush=True)
+            return noise.main(names)
         if cmd == "chain":
             from .benches import chain
             print("== shift-register chains of the clocked cells under a slow clock edge", flush=True)

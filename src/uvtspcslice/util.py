@@ -94,3 +94,17 @@ def pool_progress(fn, jobs: list, describe, workers: int | None = None, initiali
                 print(f"  ... {len(out)}/{len(jobs)} done after {time.time() - t0:.0f} s; "
                       f"{len(pending)} running or queued", flush=True)
     return out
+
+
+def save_png(fig, path: Path) -> Path:
+    """A matplotlib figure as a PNG written whole (a temporary file renamed), without the
+    software stamp that would change its bytes from one matplotlib to the next; the figure
+    is closed."""
+    import matplotlib.pyplot as plt
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp.png")
+    fig.savefig(tmp, dpi=90, metadata={"Software": None})
+    plt.close(fig)
+    tmp.replace(path)
+    return path

@@ -425,12 +425,8 @@ def plot(rows: list[Row], path: Path) -> Path:
         a.legend(fontsize=7)
     fig.suptitle("diode-stacked OR2 by diode size (solid), conventional OR2 (dashed)", fontsize=10)
     fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp.png")
-    fig.savefig(tmp, dpi=90, metadata={"Software": None})
-    plt.close(fig)
-    tmp.replace(path)
-    return path
+    from ..util import save_png
+    return save_png(fig, path)
 
 
 def main(argv: list[str]) -> int:

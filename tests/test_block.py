@@ -19,6 +19,7 @@ import pytest
 from uvtspcslice.benches import block
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import load, spec
+from tests.cases import damage
 
 
 @pytest.fixture(scope="module")
@@ -82,7 +83,8 @@ def test_block_our_cells_are_timed(sta):
 # -- planted faults ----------------------------------------------------------------------
 
 def _damage_cell(cells_text: str, cell: str) -> str:
-    """Drop the last device of one of our subckts in the cell schematics."""
+    """A deliberate test bug: the last device of one of our subckts dropped from a copy of
+    the cell schematics."""
     m = re.search(rf"^\.SUBCKT {cell} .*?^\.ENDS", cells_text, re.S | re.M | re.I)
     assert m, cell
     body = m.group(0)
@@ -95,25 +97,61 @@ def _damage_cell(cells_text: str, cell: str) -> str:
 
 def test_block_lvs_catches_damaged_cell_schematic(flow, tmp_path):
     text = block.cells_cdl_path().read_text()
-    bad = _damage_cell(text, "uts_or2_dio_x1")
+    bad = tmp_path / "cells_damaged.cdl"
+    bad.write_text(_damage_cell(text, "uts_or2_dio_x1"))
     r = block.lvs(block.lvs_schematic(bad, out=tmp_path / "sch.cdl"), run_dir=tmp_path / "lvs")
     assert not r.match and r.verdict == "mismatch", r.verdict
 
 
+# one swap per cell kind the macro does not hold (tests/test_macro.py swaps its leaves): the
+# block instantiates every row cell by position in 6_final.cdl
+BLOCK_SWAPS = [("uts_and2_dio_x1", "CLK", "X"), ("uts_dff_conv_x1", "CLK", "D"), ("uts_or2_conv_x1", "A", "X"),
+               ("uts_tielo", "LO", "VSS")]
+
+
+@pytest.mark.parametrize("cell,a,b", BLOCK_SWAPS)
+def test_block_lvs_fails_a_cell_with_two_ports_swapped(flow, tmp_path, cell, a, b):
+    """A copy of the cell schematics with two ports of one cell's .SUBCKT line swapped (a
+    deliberate test bug, tests/test_lvs.py): the cell alone would still match, the block,
+    which instantiates it by position, must not."""
+    from tests.test_lvs import swapped_subckt
+    text = block.cells_cdl_path().read_text()
+    bad = tmp_path / "cells_swapped.cdl"
+    bad.write_text(swapped_subckt(text, cell, a, b))
+    assert bad.read_text() != text
+    r = block.lvs(block.lvs_schematic(bad, out=tmp_path / "sch.cdl"), run_dir=tmp_path / "lvs")
+    assert r.verdict == "mismatch", f"{cell} {a}/{b}: LVS says {r.verdict} (log {r.log})"
+
+
 def test_block_drc_catches_planted_sliver(flow, drc_result, tmp_path):
-    """A 0.10 um Metal1 sliver (M1.a: 0.16 um) planted in a copy of the routed GDS, in a
-    free spot between the die edge and the power ring."""
+    """A deliberate test bug in a copy of the routed GDS: a Metal1 sliver one grid step
+    narrower than M1.a (0.155 um against 0.16 um) in a free spot between the die edge and
+    the power ring, beside a twin sliver of exactly M1.a's width 2 um above it, which must
+    pass. The kit DRC runs on the Metal1 of the copy's corner that holds them."""
     assert drc_result.items == []
+    from uvtspcslice.build import atomic_write_gds
     ly = db.Layout()
     ly.read(str(block.paths()["gds"]))
     top = ly.cell(block.NAME)
-    top.shapes(ly.layer(8, 0)).insert(db.DBox(3.0, 3.0, 3.1, 4.0))
-    gds = tmp_path / "planted.gds"
-    ly.write(str(gds))
+    w = damage.M1_WIDTH_UM
+    top.shapes(ly.layer(8, 0)).insert(db.DBox(3.0, 3.0, 3.0 + w - damage.GRID_UM, 4.0))
+    top.shapes(ly.layer(8, 0)).insert(db.DBox(3.0, 6.0, 3.0 + w, 7.0))
+    # the kit DRC of the whole block ran above (drc_result); here the Metal1 of the copy
+    # around both slivers, clipped out under the block's name (the clip cuts the top
+    # metals' ring, which would read as width errors of the clip's own making)
+    corner = ly.cell(ly.clip(top.cell_index(), db.DBox(2.5, 2.5, 4.0, 7.5)))
+    corner.flatten(True)
+    m1 = ly.layer(8, 0)
+    for li in ly.layer_indexes():
+        if li != m1:
+            corner.shapes(li).clear()
+    top.name = f"{block.NAME}_whole"
+    corner.name = block.NAME
+    gds = atomic_write_gds(ly, tmp_path / "planted.gds", corner)
     r = block.drc(gds, tmp_path / "drc")
     assert r.items, "planted M1 sliver not reported"
     assert {it.rule for it in r.items} == {"M1.a"}, r.by_rule()
-    assert all(2.9 <= it.x <= 3.2 and 2.9 <= it.y <= 4.1 for it in r.items)
+    assert all(2.9 <= it.x <= 3.2 and 2.9 <= it.y <= 4.1 for it in r.items), "the twin of M1.a's width was flagged"
 
 
 # -- the verdict: the spec's limits, just past and just inside ------------------------------

@@ -22,13 +22,27 @@ def test_library_drc_clean(built):
     assert any(r.cell == "abutment array" for r in rows)
 
 
+def test_planted_limits_are_the_kits():
+    """The limits the planted DRC faults sit one step past are the kit rule deck's."""
+    assert damage.GRID_UM == damage.kit_rule("grid")
+    assert damage.M1_WIDTH_UM == damage.kit_rule("M1_a")
+    assert damage.M1_SPACE_UM == damage.kit_rule("M1_b")
+
+
 def test_drc_catches_planted_faults(built, tmp_path):
-    """One kit run over a damaged bench: an M1 spacing cut in the OR2, and a run of
-    30 fill sites whose tie contacts were stripped (LU.d/LU.d1: 6 um)."""
+    """One kit run over a damaged bench: a Metal1 bar one grid step (5 nm) closer to the
+    OR2's X than M1.b allows (0.175 um against 0.18 um), beside a twin OR2 whose bar sits at
+    exactly 0.18 um and must pass, and a run of 30 fill sites whose tie contacts were
+    stripped (LU.d/LU.d1: 6 um)."""
     ly = db.Layout()
     ly.dbu = 0.001
     cells = {n: draw(get(n), ly) for n in ("uts_tap", "uts_or2_conv_x1", "uts_fill1")}
-    damage.drc_m1_spacing_cut(ly, cells, "uts_or2_conv_x1", gap=0.10)
+    twin = ly.create_cell("uts_or2_conv_x1_twin")
+    twin.copy_tree(cells["uts_or2_conv_x1"])
+    cells["twin"] = twin
+    rule = damage.M1_SPACE_UM
+    damage.drc_m1_spacing_cut(ly, cells, "uts_or2_conv_x1", gap=rule - damage.GRID_UM)
+    damage.drc_m1_spacing_cut(ly, cells, "twin", gap=rule)
     damage.strip_tie_contacts(ly, cells["uts_fill1"])
     top = ly.create_cell("neg")
     tapw = get("uts_tap").sites * S.SITE
@@ -37,15 +51,17 @@ def test_drc_catches_planted_faults(built, tmp_path):
         x = 0.0
         for n in names:
             top.insert(db.DCellInstArray(cells[n].cell_index(), db.DTrans(x, y)))
-            x += get(n).sites * S.SITE
+            x += get(n if n != "twin" else "uts_or2_conv_x1").sites * S.SITE
     row(["uts_tap", "uts_or2_conv_x1", "uts_tap"], 0.0)
     row(["uts_tap"] + ["uts_fill1"] * 30 + ["uts_tap"], 4 * S.HEIGHT)
+    row(["uts_tap", "twin", "uts_tap"], 8 * S.HEIGHT)
     gds = atomic_write_gds(ly, tmp_path / "neg.gds", top)
     res = kit_drc(gds, "neg", tmp_path / "drc")
     rules_row0 = {i.rule for i in res.items if i.y < 2 * S.HEIGHT}
-    rules_row1 = {i.rule for i in res.items if i.y > 3 * S.HEIGHT}
+    rules_row1 = {i.rule for i in res.items if 3 * S.HEIGHT < i.y < 6 * S.HEIGHT}
     assert "M1.b" in rules_row0, res.by_rule()
     assert {"LU.d", "LU.d1"} <= rules_row1, res.by_rule()
+    assert [i for i in res.items if i.y > 7 * S.HEIGHT] == [], "the twin at exactly M1.b's space was flagged"
     # located in the top's frame through the checked GDS: inside the OR2 at x = tapw
     m1b = [i for i in res.items if i.rule == "M1.b"]
     orw = get("uts_or2_conv_x1").sites * S.SITE

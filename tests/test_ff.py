@@ -89,7 +89,7 @@ def swapped(built, tmp_path_factory):
 def test_scan_flop_with_d_and_se_swapped_fails_lvs(swapped):
     name, what, gds, d = swapped
     r = run_lvs(gds, name, NETLISTS / f"{name}.sp", d / "lvs")
-    assert not r.match, f"{what}: LVS still says {r.verdict}"
+    assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
 
 
 def test_scan_flop_with_d_and_se_swapped_fails_simulation(swapped):

@@ -35,13 +35,13 @@ def _damaged(name, fn, tmp_path):
 @pytest.mark.parametrize("name", ["uts_or2_conv_x1", "uts_or2_dio_x1"])
 def test_lvs_catches_removed_only_contact(built, name, tmp_path):
     what, r = _damaged(name, damage.lvs_remove_gate_contact, tmp_path)
-    assert not r.match, f"{what}: LVS still says {r.verdict}"
+    assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
 
 
 @pytest.mark.parametrize("name", ["uts_or2_conv_x1", "uts_or2_dio_x1"])
 def test_lvs_catches_cut_inner_node(built, name, tmp_path):
     what, r = _damaged(name, damage.lvs_cut_inner_node, tmp_path)
-    assert not r.match, f"{what}: LVS still says {r.verdict}"
+    assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
 
 
 def test_verdict_parser_reads_mismatch_although_exit_is_zero():
@@ -57,7 +57,130 @@ def test_word_driver_missing_input_contact_caught_by_lvs_and_simulation(built, t
     from uvtspcslice.verify.function import check_comb
     name = "uts_wldrv_x2"
     what, r = _damaged(name, damage.lvs_remove_gate_contact, tmp_path)
-    assert not r.match, f"{what}: LVS still says {r.verdict}"
+    assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
     net = extract(tmp_path / f"{name}.gds", name, tmp_path / "pex")
     f = check_comb(get(name), net, "tt", run_dir=tmp_path / "sim")
     assert not f.ok, f"{what}: simulation still matches the model"
+
+
+# -- one port order per cell (verify/ports.py) ---------------------------------------------
+# The kit LVS of a cell matches its pins by name: a swapped .SUBCKT line still matches the
+# cell alone. The order check catches it; the positional LVS (the macro) shows the harm.
+
+SWAPS = [("uts_dff_conv_x1", "CLK", "D"), ("uts_sdffr_dio_x1", "D", "SE"), ("uts_wldrv_x2", "A", "Y"),
+         ("uts_or2_conv_x1", "CLK", "X")]
+
+
+def swapped_subckt(text: str, cell: str, a: str, b: str) -> str:
+    """A deliberate test bug: ports a and b trade places in the cell's .SUBCKT line (the
+    devices keep their nets, so the cell's own LVS still matches by name)."""
+    import re
+    m = re.search(rf"^\.SUBCKT {cell} (.*)$", text, re.M | re.I)
+    assert m, cell
+    ports = m.group(1).split()
+    i, j = ports.index(a), ports.index(b)
+    ports[i], ports[j] = ports[j], ports[i]
+    return text[:m.start(1)] + " ".join(ports) + text[m.end(1):]
+
+
+def test_every_schematic_and_model_lists_the_cells_pin_order():
+    from uvtspcslice.verify.ports import order_problems
+    assert order_problems() == []
+
+
+@pytest.mark.parametrize("cell,a,b", SWAPS)
+def test_a_swapped_subckt_line_fails_the_order_check(tmp_path, cell, a, b):
+    from uvtspcslice.library import get
+    from uvtspcslice.verify.ports import order_problems
+    text = (NETLISTS / f"{cell}.sp").read_text()
+    (tmp_path / f"{cell}.sp").write_text(text)
+    assert order_problems([get(cell)], netlists=tmp_path) == []          # the unchanged twin
+    (tmp_path / f"{cell}.sp").write_text(swapped_subckt(text, cell, a, b))
+    bad = order_problems([get(cell)], netlists=tmp_path)
+    assert len(bad) == 1 and bad[0].startswith(f"{cell}: {cell}.sp lists its ports"), bad
+
+
+def test_a_swapped_verilog_header_fails_the_order_check(tmp_path):
+    from uvtspcslice import LIB
+    from uvtspcslice.library import get
+    from uvtspcslice.verify.ports import order_problems
+    v = (LIB / "uvtspcslice.v").read_text()
+    bad_v = tmp_path / "swapped.v"
+    bad_v.write_text(v.replace("module uts_or2_conv_x1 (CLK, A, B, X);", "module uts_or2_conv_x1 (CLK, B, A, X);", 1))
+    assert bad_v.read_text() != v
+    bad = order_problems([get("uts_or2_conv_x1")], verilog=bad_v)
+    assert len(bad) == 1 and "swapped.v lists its ports CLK, B, A, X" in bad[0], bad
+
+
+def test_a_swapped_subckt_line_still_matches_the_cell_alone(built, tmp_path):
+    """Why the order check is needed: the kit LVS of the cell alone matches by pin name."""
+    cell, a, b = SWAPS[-1]
+    sch = tmp_path / f"{cell}.sp"
+    sch.write_text(swapped_subckt((NETLISTS / f"{cell}.sp").read_text(), cell, a, b))
+    r = run_lvs(gds_path(cell), cell, sch, tmp_path / "lvs")
+    assert r.match, (r.verdict, r.log)
+
+
+# -- device sizes: one step past the LVS setup's tolerance -----------------------------------
+# The kit's KLayout LVS deck (libs.tech/klayout/tech/lvs: sg13g2.lvs and rule_decks/*.lvs)
+# sets parameter tolerances only for its inductor (custom_devices.lvs, DeviceCustomInd:
+# w, s, d within 5 %) and diode (EnDiode: A, P within 1 %) classes; the MOS devices are
+# KLayout's MOS4 class with no tolerance: W and L must be equal, and one step past it is
+# 1 nm in a schematic, one 5 nm grid step in a layout.
+
+def tolerance_statements(lvs_dir) -> set[tuple[str, str]]:
+    """(file, class or 'top level') of every statement of the LVS deck that sets a device
+    parameter tolerance: a `tolerance` call of the LVS language or an `equal_parameters`
+    assignment."""
+    import re
+    out = set()
+    for f in sorted(lvs_dir.rglob("*.lvs")):
+        cls = "top level"
+        for line in f.read_text().splitlines():
+            code = line.split("#", 1)[0]
+            m = re.match(r"\s*class\s+(\w+)", code)
+            if m:
+                cls = m.group(1)
+            if re.match(r"\s*tolerance\b", code) or re.search(r"\bequal_parameters\s*=", code):
+                out.add((f.name, cls))
+    return out
+
+
+def test_the_kit_lvs_sets_no_mos_size_tolerance():
+    """If the deck's setup changes (a tolerance appears anywhere else), the steps below may
+    no longer be past it: this fails, naming where."""
+    from uvtspcslice import pdk
+    found = tolerance_statements(pdk.kit_dir() / "libs.tech" / "klayout" / "tech" / "lvs")
+    assert found == {("custom_devices.lvs", "DeviceCustomInd"), ("custom_devices.lvs", "EnDiode")}, found
+
+
+def test_tolerance_reading_sees_a_planted_statement(tmp_path):
+    (tmp_path / "a.lvs").write_text("# tolerance('x')\nclass Foo < Bar\n  x = 1\nend\n")
+    assert tolerance_statements(tmp_path) == set()
+    (tmp_path / "b.lvs").write_text("tolerance('sg13_lv_nmos', 'W', :relative => 0.01)\n")
+    (tmp_path / "c.lvs").write_text("class MyMos < RBA::DeviceClassMOS4Transistor\n  self.equal_parameters = e\nend\n")
+    assert tolerance_statements(tmp_path) == {("b.lvs", "top level"), ("c.lvs", "MyMos")}
+
+
+FAMILIES = ["uts_or2_dio_x1", "uts_and2_conv_x1", "uts_dffr_conv_x1", "uts_wldrv_x2", "uts_predec2to4_conv_x1"]
+STEP_SCHEMATIC_UM = 1 / damage.UM     # 1 nm: one database unit
+STEP_LAYOUT_UM = damage.GRID_UM
+
+
+@pytest.mark.parametrize("param", ["w", "l"])
+@pytest.mark.parametrize("name", FAMILIES)
+def test_lvs_fails_a_device_one_nm_off_in_the_schematic(verdicts, name, param, tmp_path):
+    assert verdicts[name].match, verdicts[name].verdict            # the unchanged twin
+    sch = tmp_path / f"{name}.sp"
+    text = (NETLISTS / f"{name}.sp").read_text()
+    sch.write_text(damage.schematic_param_step(text, name, param, STEP_SCHEMATIC_UM))
+    assert sch.read_text() != text
+    r = run_lvs(gds_path(name), name, sch, tmp_path / "lvs")
+    assert r.verdict == "mismatch", f"{name} {param} +1 nm: LVS says {r.verdict} (log {r.log})"
+
+
+@pytest.mark.parametrize("name", FAMILIES)
+def test_lvs_fails_a_gate_one_grid_step_wider_in_the_layout(verdicts, name, tmp_path):
+    assert verdicts[name].match, verdicts[name].verdict            # the unchanged twin
+    what, r = _damaged(name, lambda ly, c: damage.layout_widen_gate(ly, c, STEP_LAYOUT_UM), tmp_path)
+    assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"

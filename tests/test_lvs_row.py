@@ -54,25 +54,34 @@ def _cut(rail):
     return lambda ly, c: damage.rail_cut(ly, c, rail)
 
 
-def _apply(faults):
-    """{cell: [fault, ...]} -> lvs_row damage {cell: fn}."""
-    return {cell: (lambda fs: lambda ly, c: [f(ly, c) for f in fs])(fs) for cell, fs in faults.items()}
+def damaged_row(row: str, faults: dict, path):
+    """A copy of the row drawn for this test, with each fault of {cell: [fault, ...]}
+    (tests/cases/damage.py) applied to that cell's drawing, written flat to `path`."""
+    ly, top = lvs_row.row_layout(row)
+    for cell, fs in faults.items():
+        for f in fs:
+            f(ly, ly.cell(cell))
+    return lvs_row.write_row(ly, top, path)
 
 
-def _jobs():
+def _jobs(d):
     jobs = {r: (r, None) for r in lvs_row.rows()}
-    jobs["all_cuts"] = ("all", _apply({c: [_cut("VDD"), _cut("VSS")] for c in CELLS}))
-    jobs["all_bridges"] = ("all", _apply({c: [damage.fill_rail_bridge] for c in CELLS}))
+    faults = {"all_cuts": ("all", {c: [_cut("VDD"), _cut("VSS")] for c in CELLS}),
+              "all_bridges": ("all", {c: [damage.fill_rail_bridge] for c in CELLS}),
+              "bridge_sole_uts_tap": ("sole_uts_tap", {"uts_tap": [damage.fill_rail_bridge]}),
+              "edge_cut_sole_uts_fill2": ("sole_uts_fill2",
+                                          {"uts_fill2": [lambda ly, c: damage.rail_cut(ly, c, "VDD", at=0.02)]})}
     for c in CELLS:             # both rails cut and the tie contacts stripped: each named
-        jobs[f"sole_faults_{c}"] = (f"sole_{c}", _apply({c: [_cut("VDD"), _cut("VSS"), damage.strip_tie_contacts]}))
-    jobs["bridge_sole_uts_tap"] = ("sole_uts_tap", _apply({"uts_tap": [damage.fill_rail_bridge]}))
-    jobs["edge_cut_sole_uts_fill2"] = ("sole_uts_fill2", {"uts_fill2": lambda ly, c: damage.rail_cut(ly, c, "VDD", at=0.02)})
+        faults[f"sole_faults_{c}"] = (f"sole_{c}", {c: [_cut("VDD"), _cut("VSS"), damage.strip_tie_contacts]})
+    for k, (row, f) in faults.items():
+        jobs[k] = (row, damaged_row(row, f, d / f"{k}.gds"))
     return jobs
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    return lvs_row.check_jobs(_jobs(), tmp_path_factory.mktemp("rows"))
+    d = tmp_path_factory.mktemp("rows")
+    return lvs_row.check_jobs(_jobs(d), d)
 
 
 def _opens(r) -> list[tuple[str, str]]:
@@ -115,20 +124,20 @@ def test_rail_open_that_splits_the_netlist_is_named(runs):
     in the row that holds fill2 alone the kit LVS sees two nets named VDD (a mismatch);
     the findings say so and name the open."""
     r = runs["edge_cut_sole_uts_fill2"]
-    assert not r.match and not r.ok, r.text()
+    assert r.lvs.verdict == "mismatch" and not r.ok, r.text()
     assert "VDD split in 2 nets" in r.findings and _opens(r) == [("VDD", "uts_fill2")], r.text()
 
 
 def test_rail_bridges_named_in_the_row_of_all_cells(runs):
     r = runs["all_bridges"]
-    assert not r.ok and not r.match, f"LVS still says {r.text()}"
+    assert not r.ok and r.lvs.verdict == "mismatch", f"LVS says {r.text()}"
     assert any(f.startswith("VDD and VSS one net") for f in r.findings), r.text()
     assert _bridges(r) == sorted(c for c in CELLS for _ in range(_n(c))), r.text()
 
 
 def test_tap_bridge_named_in_the_row_that_holds_it_alone(runs):
     r = runs["bridge_sole_uts_tap"]
-    assert not r.ok and not r.match, r.text()
+    assert not r.ok and r.lvs.verdict == "mismatch", r.text()
     assert any(f.startswith("VDD and VSS one net") for f in r.findings) and _bridges(r) == ["uts_tap"], r.text()
 
 
@@ -138,7 +147,7 @@ def test_stripped_tie_contacts_caught(runs, cell):
     its contacts are the only ones: the ties' bulks float off VDD and VSS (in the row of
     its rail cuts, which are read from the Metal1 and named apart)."""
     r = runs[f"sole_faults_{cell}"]
-    assert not r.match and not r.ok, f"{cell} without contacts: LVS still says {r.text()}"
+    assert r.lvs.verdict == "mismatch" and not r.ok, f"{cell} without contacts: LVS says {r.text()}"
     text = "; ".join(r.findings)
     assert "sg13_lv_pmos bulk on" in text and "not VDD" in text, r.text()
     assert "sg13_lv_nmos bulk on" in text and "not VSS" in text, r.text()
@@ -151,7 +160,7 @@ def test_stripped_tie_contacts_caught(runs, cell):
 def test_rail_open_read_from_the_layout_in_both_rows(cell, rail, tmp_path):
     for row in lvs_row.rows_of(cell):
         assert lvs_row.rail_findings(lvs_row.build_row(row, tmp_path / f"{row}_good.gds"), row) == []
-        gds = lvs_row.build_row(row, tmp_path / f"{row}.gds", {cell: _cut(rail)})
+        gds = damaged_row(row, {cell: [_cut(rail)]}, tmp_path / f"{row}.gds")
         found = lvs_row.rail_findings(gds, row)
         assert [re.match(r"(VDD|VSS) rail open in (\S+) at x", f).groups() for f in found] == \
             [(rail, cell)] * _n(cell, row), (row, found)
@@ -172,14 +181,14 @@ def test_rail_reading_names_the_row_ends_and_skips_a_notch(tmp_path):
     def notch(ly, c):           # the VDD rail 0.10 um thinner from its outer edge
         c.shapes(ly.layer(8, 0)).clear()
         c.shapes(ly.layer(8, 0)).insert(db.Region(db.Box(0, -220, 960, 220)) + db.Region(db.Box(0, 3560, 960, 3900)))
-    found = [lvs_row.rail_findings(lvs_row.build_row("all", tmp_path / f"{k}.gds", {"uts_tap": trim(*x)}), "all")
+    found = [lvs_row.rail_findings(damaged_row("all", {"uts_tap": [trim(*x)]}, tmp_path / f"{k}.gds"), "all")
              for k, x in (("left", (-100, 100)), ("right", (860, 1060)))]
     assert found == [["VDD rail does not reach the row's left end in uts_tap at x 0.00..0.10 um",
                       "VDD rail open in uts_tap at x 11.04..11.14 um"],
                      ["VDD rail open in uts_tap at x 0.86..0.96 um",
                       "VDD rail does not reach the row's right end in uts_tap at x 11.90..12.00 um"]], found
     row = "sole_uts_fill2"
-    assert lvs_row.rail_findings(lvs_row.build_row(row, tmp_path / "notch.gds", {"uts_fill2": notch}), row) == []
+    assert lvs_row.rail_findings(damaged_row(row, {"uts_fill2": [notch]}, tmp_path / "notch.gds"), row) == []
 
 
 def test_schematic_missing_instance_caught(tmp_path):
@@ -187,5 +196,5 @@ def test_schematic_missing_instance_caught(tmp_path):
     cut = "\n".join(l for l in good.splitlines() if not l.startswith("XLO "))
     assert cut != good
     r = lvs_row.check_row("all", tmp_path, row_schematic=cut)
-    assert not r.match and not r.ok, f"schematic without XLO: LVS still says {r.text()}"
+    assert r.lvs.verdict == "mismatch" and not r.ok, f"schematic without XLO: LVS says {r.text()}"
     assert "layout 4 devices, schematic 2" in r.findings, r.text()

@@ -120,7 +120,7 @@ def broken(macros, tmp_path_factory):
 def test_macro_lvs_catches_missing_driver_contact(broken):
     ms, gds, sp, d, what = broken
     r = run_lvs(gds, ms.name, sp, d / "lvs")
-    assert not r.match, f"{what}: LVS still says {r.verdict}"
+    assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
 
 
 def test_macro_bench_catches_missing_driver_contact(broken, model):
@@ -371,3 +371,24 @@ def test_input_window_check_just_inside_and_past():
     assert len(_window_problems(lib, 2.0, 0.199, 0.05)) == 1
     assert _window_problems(lib, 2.0, 1.65, 0.05) == []
     assert len(_window_problems(lib, 2.0, 1.651, 0.05)) == 1
+
+
+# -- positional LVS: the macro instantiates its leaves by position ---------------------------
+# A leaf schematic whose .SUBCKT line swaps two ports still matches the leaf alone (the kit
+# LVS matches a cell's pins by name: tests/test_lvs.py); in the macro's composed schematic,
+# which instantiates the leaves by position, the same swap must fail the kit LVS.
+
+POSITIONAL = [("uts_sdffr_dio_x1", "CLK", "D"), ("uts_sdffr_dio_x1", "D", "SE"), ("uts_wldrv_x2", "A", "Y"),
+              ("uts_or4_dio_x1", "CLK", "X"), ("uts_predec2to4_dio_x1", "CLK", "YN0"), ("uts_clkbuf_x4", "A", "Y")]
+
+
+@pytest.mark.parametrize("cell,a,b", POSITIONAL)
+def test_macro_lvs_fails_a_leaf_with_two_ports_swapped(macros, tmp_path, cell, a, b):
+    from tests.test_lvs import swapped_subckt
+    ms, gds, sp = macros["dio"]
+    text = sp.read_text()
+    bad = tmp_path / f"{ms.name}.sp"
+    bad.write_text(swapped_subckt(text, cell, a, b))
+    assert bad.read_text() != text
+    r = run_lvs(gds, ms.name, bad, tmp_path / "lvs")
+    assert r.verdict == "mismatch", f"{cell} {a}/{b}: LVS says {r.verdict} (log {r.log})"

@@ -292,7 +292,7 @@ def _ts1_job(com, run_dir):
     """The diode-stacked OR4's DN, intact and with TS1's gate cut (a layout copy,
     re-extracted): the intact cell's bracket; the cut's reference failures, its DN
     rows and bracket; and a strict bench on the cut."""
-    from uvtspcslice.benches import ts1_cut
+    from tests.cases import ts1_cut
     from uvtspcslice.benches.qcrit_report import cell_inputs
     from uvtspcslice.sim import SimError
     from uvtspcslice.verify.extract import extract

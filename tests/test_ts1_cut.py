@@ -1,4 +1,4 @@
-"""The planted TS1 gate cut in uts_or4_dio_x1 (benches/ts1_cut.py): the kit LVS sees it,
+"""The planted TS1 gate cut in uts_or4_dio_x1 (tests/cases/ts1_cut.py): the kit LVS sees it,
 Magic extracts TS1 with a floating gate, and nothing but a small piece of GatPoly
 changed."""
 import re
@@ -7,8 +7,8 @@ import klayout.db as db
 import pytest
 
 from uvtspcslice import NETLISTS
-from uvtspcslice.benches import ts1_cut
-from uvtspcslice.benches.ts1_cut import CELL, Ts1NotFound, cut_ts1_layout, plan_cut
+from tests.cases import ts1_cut
+from tests.cases.ts1_cut import CELL, Ts1NotFound, cut_ts1_layout, plan_cut
 from uvtspcslice.build import atomic_write_gds, draw
 from uvtspcslice.layout import gds_layers
 from uvtspcslice.library import get

@@ -2,6 +2,7 @@
 the layout; OpenSTA reads every Liberty cleanly and times a path through each cell; one
 arc per cell re-simulated within 10 % of its table entry. Planted faults caught."""
 import random
+import re
 import shutil
 import subprocess
 
@@ -33,16 +34,25 @@ def test_lef_agrees_with_layout(built):
     assert lef.check_against_layout((LIB / "uvtspcslice.lef").read_text(), select(None)) == []
 
 
-def test_lef_check_catches_a_moved_pin(built):
+def test_lef_check_catches_a_pin_moved_by_one_database_unit(built):
+    """A deliberate test bug in a copy of the LEF: pin A's rectangle of uts_or2_conv_x1
+    moved by one database unit (1 nm) each way; the same text with the rectangle rewritten
+    where it was is the passing twin."""
     text = (LIB / "uvtspcslice.lef").read_text()
+    tech = (pdk.stdcell_dir() / "lef" / "sg13g2_tech.lef").read_text()     # the LEF's header names it
+    dbu = 1 / float(re.search(r"DATABASE MICRONS (\d+)", tech).group(1))
     start = text.index("MACRO uts_or2_conv_x1")
     pin = text.index("  PIN A", start)
     rect = text.index(" RECT ", pin) + 1
     end = text.index(";", rect)
     x0, y0, x1, y1 = (float(v) for v in text[rect + 4:end].split())
-    moved = text[:rect] + f"RECT {x0 + 0.6:.3f} {y0} {x1 + 0.6:.3f} {y1} " + text[end:]
-    bad = lef.check_against_layout(moved, [get("uts_or2_conv_x1")])
-    assert any("uts_or2_conv_x1.A" in b for b in bad), bad
+
+    def moved(dx, dy):
+        return text[:rect] + f"RECT {x0 + dx:.3f} {y0 + dy:.3f} {x1 + dx:.3f} {y1 + dy:.3f} " + text[end:]
+    assert lef.check_against_layout(moved(0, 0), [get("uts_or2_conv_x1")]) == []
+    for dx, dy in ((dbu, 0), (-dbu, 0), (0, dbu), (0, -dbu)):
+        bad = lef.check_against_layout(moved(dx, dy), [get("uts_or2_conv_x1")])
+        assert any("uts_or2_conv_x1.A" in b for b in bad), (dx, dy, bad)
 
 
 # --- Liberty --------------------------------------------------------------------
@@ -205,7 +215,9 @@ def test_arc_check_catches_a_halved_delay(built, tmp_path):
     assert liberty.read_table(bad, name, "X", key)[2][i][j] == pytest.approx(vals[i][j] / 2, rel=1e-3)
     p = tmp_path / "bad.lib"
     p.write_text(bad)
-    net = BUILD / "pex" / name / f"{name}.pex.spice"
+    from uvtspcslice.build import gds_path
+    from uvtspcslice.verify.extract import extract
+    net = extract(gds_path(name), name, tmp_path / "pex")      # its own extraction: runs alone in a fresh clone
     r = check_arc(get(name), net, "tt", key, i, j, lib=p, run_dir=tmp_path / "arc")
     assert not r.ok
 

@@ -307,15 +307,14 @@ def case_clashes(cdl: str) -> list[list[str]]:
     return sorted(sorted(v) for v in names.values() if len(v) > 1)
 
 
-def lvs_schematic(cells_text: str | None = None, out: Path | None = None) -> Path:
-    """6_final.cdl followed by the cell schematics (cells_text: a damaged copy, for
-    the negative test)."""
+def lvs_schematic(cells: Path | None = None, out: Path | None = None) -> Path:
+    """6_final.cdl followed by the cell schematics (`cells`, default cells_cdl_path())."""
     out = out or WORK / "lvs_schematic" / f"{NAME}.cdl"
     out.parent.mkdir(parents=True, exist_ok=True)
     clash = case_clashes(paths()["cdl"].read_text())
     if clash:
         raise ValueError(f"6_final.cdl: net names differ only in case (LVS would merge them): {clash}")
-    text = paths()["cdl"].read_text() + "\n" + (cells_text or cells_cdl_path().read_text())
+    text = paths()["cdl"].read_text() + "\n" + (cells or cells_cdl_path()).read_text()
     out.write_text(text)
     return out
 

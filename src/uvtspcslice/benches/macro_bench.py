@@ -320,7 +320,8 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
         reduced: bool = False, run_dir: Path | None = None, skip: int = 3,
         cycles: int | None = None, vector_set: str = "ordered", period: float | None = None,
         tstep: float | None = None) -> MacroResult:
-    """cycles: keep only the first so many vectors (a planted-fault run needs a few).
+    """cycles: keep only the first so many vectors, a short look at a macro (the tests'
+    planted-fault run takes 8); the acceptance runs take the whole set.
     vector_set: "ordered" (vectors()) or "random" (random_vectors(), the spec's full or
     reduced cycle count)."""
     P = PERIOD if period is None else period

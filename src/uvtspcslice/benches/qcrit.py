@@ -379,7 +379,10 @@ class CellStrikes:
                  strict: bool = True):
         """strict: a configuration whose reference run differs from the model is an
         error (the bench's stimulus or the cell is broken); else it is recorded in
-        `ref_failures` and gives no case (a planted fault's run)."""
+        `ref_failures` and gives no case, and the bench measures the configurations that
+        work: the critical charge of a cell that fails some configurations without a
+        strike (a cell being repaired; the tests' copy with TS1's gate cut). `make qcrit`
+        runs strict."""
         corner = CORNERS[corner_name] if temp is None else CORNERS[corner_name].at(temp)
         self.spec, self.corner, self.progress = spec, corner, progress
         b = self.bench = Bench(spec, netlist, corner, tf, run_dir, schematic)

@@ -44,7 +44,6 @@ from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable
 
 import klayout.db as db
 
@@ -63,9 +62,6 @@ ALL_ROW = ("uts_tap", "uts_fill1", "uts_tiehi", "uts_fill2", "uts_tielo", "uts_f
 BULK = {"sg13_lv_pmos": "VDD", "sg13_lv_nmos": "VSS"}
 RAILS = {"VDD": S.VDD_RAIL, "VSS": S.VSS_RAIL}
 METAL1 = (8, 0)
-
-Damage = dict[str, Callable[[db.Layout, db.Cell], str]]
-
 
 def tapfill_cells() -> list[str]:
     return [s.name for s in select(None) if s.kind in ("tap", "fill")]
@@ -87,16 +83,22 @@ def rows_of(cell: str) -> list[str]:
     return ["all", f"sole_{cell}"]
 
 
-def build_row(row: str, path: Path, damage: Damage | None = None) -> Path:
-    """Draw the row, apply `damage` {cell name: fn(layout, cell)} to its drawn cells (a
-    planted fault; the cells are copies drawn for this row), flatten, write `path`."""
+def row_layout(row: str) -> tuple[db.Layout, db.Cell]:
+    """The row drawn into a layout of its own, its cells as child cells (not yet flat)."""
     ly = db.Layout()
     ly.dbu = 0.001
-    top = draw_row(TOP, rows()[row], ly)
-    for name, fn in (damage or {}).items():
-        fn(ly, ly.cell(name))
+    return ly, draw_row(TOP, rows()[row], ly)
+
+
+def write_row(ly: db.Layout, top: db.Cell, path: Path) -> Path:
+    """Flatten the row and write it to `path`."""
     top.flatten(True)
     return atomic_write_gds(ly, path, top)
+
+
+def build_row(row: str, path: Path) -> Path:
+    """Draw the row, flatten, write `path`."""
+    return write_row(*row_layout(row), path)
 
 
 def schematic_text(row_text: str | None = None) -> str:
@@ -204,12 +206,14 @@ def rail_findings(gds: Path, row: str) -> list[str]:
     return out
 
 
-def check_row(row: str, work: Path | None = None, damage: Damage | None = None,
+def check_row(row: str, work: Path | None = None, gds: Path | None = None,
               row_schematic: str | None = None) -> RowResult:
-    """Build the row in `work` (default build/lvs_row/<row>) and run the kit LVS on it;
-    findings from its extracted netlist and from its Metal1 rails."""
+    """The kit LVS on the row's layout (`gds`, default the row built in `work`, itself by
+    default build/lvs_row/<row>); findings from its extracted netlist and from its Metal1
+    rails."""
     work = work or BUILD / "lvs_row" / row
-    gds = build_row(row, work / f"{TOP}.gds", damage)
+    work.mkdir(parents=True, exist_ok=True)
+    gds = gds or build_row(row, work / f"{TOP}.gds")
     sch = work / f"{TOP}.sp"
     sch.write_text(schematic_text(row_schematic))
     r = run_lvs(gds, TOP, sch, work / "lvs")
@@ -217,8 +221,9 @@ def check_row(row: str, work: Path | None = None, damage: Damage | None = None,
     return RowResult(row, r, (findings(dbs[0]) if dbs else ["no lvsdb written"]) + rail_findings(gds, row))
 
 
-def check_jobs(jobs: dict[str, tuple[str, Damage | None]], base: Path) -> dict[str, RowResult]:
-    """{key: (row, damage)} run in parallel (one kit LVS per CPU), each in base/<key>."""
+def check_jobs(jobs: dict[str, tuple[str, Path | None]], base: Path) -> dict[str, RowResult]:
+    """{key: (row, its layout or None: the row as drawn)} run in parallel (one kit LVS per
+    CPU), each in base/<key>."""
     with ThreadPoolExecutor(max_workers=max(1, min(cpus(), len(jobs)))) as ex:
         return dict(zip(jobs, ex.map(lambda k: check_row(jobs[k][0], base / k, jobs[k][1]), jobs)))
 

@@ -1,4 +1,6 @@
-"""Planted fault for the critical-charge bench: uts_or4_dio_x1 with TS1's gate cut off CLK.
+"""A deliberate test bug: uts_or4_dio_x1 with TS1's gate cut off CLK, a planted fault the
+tests apply to a copy of the generated layout (kit LVS and the critical-charge bench must
+catch it). Nothing of the product uses it.
 
 What is cut. In the diode-stacked OR4 (netlists/uts_or4_dio_x1.sp) the evaluate stack
 is TS1 (`MTS1 NN CLK NS VSS w=0.80u`, the upper device) over TS2 (`MTS2 NS CLK VSS VSS
@@ -52,11 +54,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import NETLISTS, pdk
-from ..build import atomic_write_gds
-from ..layout import Canvas, gds_layers
-from ..library import get
-from ..netlist import devices
+from uvtspcslice import NETLISTS, pdk
+from uvtspcslice.build import atomic_write_gds
+from uvtspcslice.layout import Canvas, gds_layers
+from uvtspcslice.library import get
+from uvtspcslice.netlist import devices
 
 CELL = "uts_or4_dio_x1"
 
@@ -89,25 +91,8 @@ class _Recorder(Canvas):
 
 def gat_rules() -> tuple[float, float]:
     """(Gat.a min width, Gat.b min space) in um from the kit's KLayout rule-deck JSON."""
-    path = pdk.kit_dir() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-    if not path.exists():
-        raise pdk.SetupError(f"kit DRC rule values not found: {path}")
-
-    def find(d, key):
-        if isinstance(d, dict):
-            if key in d:
-                return d[key]
-            for v in d.values():
-                r = find(v, key)
-                if r is not None:
-                    return r
-        return None
-
-    data = json.loads(path.read_text())
-    a, b = find(data, "Gat_a"), find(data, "Gat_b")
-    if a is None or b is None:
-        raise pdk.SetupError(f"Gat_a / Gat_b not in {path}")
-    return float(a), float(b)
+    from tests.cases.damage import kit_rule
+    return kit_rule("Gat_a"), kit_rule("Gat_b")
 
 
 def _schematic_ts1(cell: str, clock: str) -> tuple[str, str, str, float]:

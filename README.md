@@ -247,7 +247,7 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make dc` | tie output levels (tt, ss; unloaded and 1 uA); tap and fill connectivity | a level more than 50 mV off its rail; a well or tie off its rail |
 | `make xor` | Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell, 4 orientations | an empty XOR |
 | `make sta` | OpenSTA (`-no_init`) reads each Liberty and times a one-cell design per cell, its SDC generated from the spec (`[sdc.cell_sta]`, 500 MHz) | more warnings or errors than `tolerances.sta_warnings_max` (0), or no path through a cell |
-| `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; one cell per corner (a seeded draw among the single-output cells) is characterized again from scratch and equals its committed Liberty block byte for byte; LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell and corner re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C and at ff; planted faults: M1 spacing cut and contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), a 0.10 um cut in each rail of every tap and fill and a rail bridge in each, in both rows (tap/fill LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved off its shape, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
+| `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; one cell per corner (a seeded draw among the single-output cells) is characterized again from scratch and equals its committed Liberty block byte for byte; LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell and corner re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C and at ff; planted faults (tests/cases/, each a deliberate test bug applied to a copy): a Metal1 bar one grid step (5 nm) closer to a pin than M1.b beside a twin at exactly M1.b, and a contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), one device 1 nm wider and 1 nm longer in a schematic copy and one gate 5 nm wider in a layout copy on a TSPC gate, a domino gate, a flop, a driver and a predecoder (LVS; the kit deck sets no MOS size tolerance, which a test reads from it), two ports swapped in a `.SUBCKT` line (the port-order check of `verify/ports.py`, and the kit LVS of the macro and of the block, which instantiate the cells by position), a 0.10 um cut in each rail of every tap and fill and a rail bridge in each, in both rows (tap/fill LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved by one database unit each way, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
 | `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on reduced ordered and seeded random vector sets at tt, ss and ff, every unselected word line within `tolerances.wl_glitch_frac` x VDD (the full sets, several times longer, run in `make bench`); the random set has what it promises (every address, an address change every cycle, EN random, a scan shift, a reset in each clock phase: each lack planted alone fails); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; the model's specify numbers and the datasheets' equal the Liberty's (each input its own setup and hold, CLK->SO, RN->SO, the RN window), the SDCs that drive the macro change its inputs inside the window every corner's Liberty allows, and the bench's resets fall outside the RN window; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
 | `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
 | `make bench` | the full acceptance bench of both macros on both vector sets at tt, ss and ff, the highest clock per corner (the reduced random set at each clock of `macro_bench.fmax_grid_mhz`), the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/; then `make qcrit`, `make diode-sizing` and `make macro-leakage` | a mismatch, DRC item or LVS mismatch, or a glitch over the limit without its row in reports/unmet.md |

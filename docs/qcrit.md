@@ -124,7 +124,7 @@ the setting that gave the least, is `reports/qcrit.md`):
 
 ## The planted fault: TS1's gate cut
 
-`benches/ts1_cut.py` draws uts_or4_dio_x1 from its generator and removes the 0.18 x 0.13 um
+`tests/cases/ts1_cut.py` (a deliberate test bug, applied by the tests to a copy) draws uts_or4_dio_x1 from its generator and removes the 0.18 x 0.13 um
 GatPoly bridge that joins TS1's gate to TS2's gate column (and through it to CLK), leaving
 TS1's gate floating; every other layer is unchanged. The kit LVS reports a mismatch (the
 device's gate is no longer CLK). Re-extracted and run through the same bench, the stacked

@@ -234,3 +234,40 @@ def test_verdict_reads_the_spec():
     d = copy.deepcopy(load())
     d["corners"]["sf"] = dict(d["corners"]["tt"], model="mos_sf")
     assert block.verdict(_passing(), d) == ["no STA at the spec corner sf"]
+
+
+# -- what the verdict cannot read fails ---------------------------------------------------------
+
+@pytest.mark.parametrize("value", [float("inf"), float("nan"), None, "missing"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_verdict_fails_a_worst_slack_it_cannot_read(kind, value):
+    """Nothing constrained gives OpenSTA's infinite worst slack; a lost key or a value not
+    read is as bad: each fails, at one corner, the others passing."""
+    res = _passing()
+    c = list(CORNERS)[0]
+    if value == "missing":
+        del res["sta"][c][f"{kind}_ws"]
+    else:
+        res["sta"][c][f"{kind}_ws"] = value
+    bad = block.verdict(res)
+    assert len(bad) == 1 and bad[0].startswith(f"{c}: no {kind} worst slack"), bad
+
+
+ROUTE_KEY = "detailedroute__route__drc_errors"
+
+
+@pytest.mark.parametrize("json_n,listed", [(3, 1), (1, 3)])
+def test_route_drc_both_orders_is_the_greater_of_the_metric_and_the_report(json_n, listed):
+    import json
+    rpt = "".join(f"violation type: Short\n  srcs: x\n" for _ in range(listed))
+    assert block.parse_route_drc(json.dumps({ROUTE_KEY: json_n}), rpt) == 3
+
+
+def test_route_drc_without_its_metric_or_with_a_garbled_one_fails():
+    import json
+    with pytest.raises(ValueError, match=ROUTE_KEY):
+        block.parse_route_drc(json.dumps({"other": 0}), None)
+    with pytest.raises(json.JSONDecodeError):
+        block.parse_route_drc('{"' + ROUTE_KEY + '": 0', None)        # cut short
+    with pytest.raises(ValueError):
+        block.parse_route_drc(json.dumps({ROUTE_KEY: "many"}), None)

@@ -198,3 +198,12 @@ def test_schematic_missing_instance_caught(tmp_path):
     r = lvs_row.check_row("all", tmp_path, row_schematic=cut)
     assert r.lvs.verdict == "mismatch" and not r.ok, f"schematic without XLO: LVS says {r.text()}"
     assert "layout 4 devices, schematic 2" in r.findings, r.text()
+
+
+def test_a_row_without_its_lvsdb_fails(tmp_path, monkeypatch):
+    """A kit run that says match but leaves no lvsdb (the report the row's findings are read
+    from): the row fails naming it, never passes unread."""
+    from uvtspcslice.verify.lvs import LvsResult
+    monkeypatch.setattr(lvs_row, "run_lvs", lambda gds, top, sch, d: LvsResult(True, "match", d / "lvs.log"))
+    r = lvs_row.check_row("sole_uts_fill1", tmp_path)
+    assert not r.ok and "no lvsdb written" in r.findings, r.text()

@@ -173,7 +173,7 @@ def _lines(t, **ys):
     return {"time": np.asarray(t), **{k: np.asarray(v) for k, v in ys.items()}}
 
 
-def test_hold_time_edges_and_the_first_line_wins():
+def test_hold_time_edges_and_both_orders_the_first_line_wins():
     P = ML.MB.PERIOD
     d = ML.DRIFT * V
     t = [0.0, 1e-9, 1e-9 + P / 2 + 1e-12, 2e-6, 4e-6, 6e-6]

@@ -37,6 +37,26 @@ def test_drc_lyrdb_clean_has_no_items():
     assert DrcResult(items, FIX / "drc_tap_clean_full.lyrdb").ok
 
 
+def test_drc_lyrdb_missing_truncated_or_garbled_fails(tmp_path):
+    """No report, half a report, and a report whose rule categories or top cell were cut
+    out: each an error, never a clean DRC."""
+    import xml.etree.ElementTree as ET
+    with pytest.raises(FileNotFoundError):
+        parse_lyrdb(tmp_path / "none.lyrdb")
+    whole = text("drc_tap_clean_full.lyrdb")
+    half = tmp_path / "half.lyrdb"
+    half.write_text(whole[:len(whole) // 2])
+    with pytest.raises(ET.ParseError):
+        parse_lyrdb(half)
+    for cut in ("categories", "top-cell"):
+        root = ET.fromstring(whole)
+        root.remove(root.find(cut))
+        g = tmp_path / f"no_{cut}.lyrdb"
+        g.write_text(ET.tostring(root, encoding="unicode"))
+        with pytest.raises(ValueError, match="not a whole KLayout report database"):
+            parse_lyrdb(g)
+
+
 def test_drc_lyrdb_planted_m1_spacing_gives_two_m1b_items():
     """tap | uts_or2_conv_x1 with a Metal1 bar 0.10 um from X | tap."""
     items = parse_lyrdb(FIX / "drc_or2_m1cut_full.lyrdb")
@@ -214,6 +234,23 @@ def test_sta_cells_exit_code_and_absent_cell_are_problems():
     assert sta.parse_report(t, CELLS, exit_code=1)[0] == ["sta exit 1"]
     problems, paths = sta.parse_report(t, [("uts_and2_conv_x1", "X")])
     assert problems == ["uts_and2_conv_x1: no timed path through the cell"] and paths == {}
+
+
+@pytest.mark.parametrize("cut", ["empty", "half"])
+def test_sta_cells_log_missing_or_cut_short_loses_paths(cut):
+    """No log, or half of it: the cells whose blocks are gone have no timed path, a problem each."""
+    t = text("sta_cells_typ.log")
+    t = "" if cut == "empty" else t[:t.index("== uts_dff_conv_x1")]
+    problems, paths = sta.parse_report(t, CELLS)
+    lost = ["uts_or2_conv_x1", "uts_dff_conv_x1"] if cut == "empty" else ["uts_dff_conv_x1"]
+    assert problems == [f"{c}: no timed path through the cell" for c in lost], problems
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_sta_cells_least_slack_both_orders(order):
+    a, b = ("0.90", "0.20") if order == 0 else ("0.20", "0.90")
+    block = f"== uts_or2_conv_x1\nu0/X\n  {a} slack (MET)\n  0.50 slack (MET)\n  {b} slack (MET)\n"
+    assert sta.parse_report(block, [("uts_or2_conv_x1", "X")])[1] == {"uts_or2_conv_x1": 0.20}
 
 
 def test_sta_check_runs_sta_with_no_init(monkeypatch, tmp_path):

@@ -4,6 +4,7 @@ Results are kept in build/char/<cell>/<corner>.json; the Liberty writer reads th
 """
 from __future__ import annotations
 
+import math
 import time
 from pathlib import Path
 
@@ -76,6 +77,47 @@ def _job(name: str, corner: str) -> tuple[str, str, float]:
             shared[3].value -= 1
 
 
+FAILED = 1e29      # the decks' `let x = -1e30`: a measurement that failed reads as -1e30
+
+
+def result_problems(ch: Char) -> list[str]:
+    """Every field of a characterization result that holds a failed measurement (the decks'
+    failure value, at or past -1e29 or 1e29), NaN or infinity, named by its place: delay and
+    transition tables, energies, clock-pin energies, constraints, leakage, capacitances."""
+    import math
+    out = []
+
+    def walk(where: str, x) -> None:
+        if isinstance(x, dict):
+            for k, v in x.items():
+                walk(f"{where}[{k}]", v)
+        elif isinstance(x, (list, tuple)):
+            for k, v in enumerate(x):
+                walk(f"{where}[{k}]", v)
+        elif isinstance(x, (int, float)) and not isinstance(x, bool):
+            if not math.isfinite(x) or abs(x) >= FAILED:
+                out.append(f"{where} = {x!r}")
+        else:
+            out.append(f"{where} is {type(x).__name__}, not a number")
+    for f in ("vdd", "temp", "slews", "loads", "cslews", "delay", "power", "clk_power", "constraints",
+              "leakage", "caps", "stretch"):
+        walk(f, getattr(ch, f))
+    return out
+
+
+def checked(ch: Char, name: str, corner: str) -> Char:
+    """The result, or FailedMeasurement naming the cell, the corner and each failed field."""
+    bad = result_problems(ch)
+    if bad:
+        raise FailedMeasurement(f"{name} {corner}: {len(bad)} failed measurement(s): {'; '.join(bad[:8])}"
+                                f"{' ...' if len(bad) > 8 else ''} (nothing written; see {CHAR / name / corner})")
+    return ch
+
+
+class FailedMeasurement(RuntimeError):
+    pass
+
+
 def _run_job(name: str, corner: str) -> tuple[str, str, float]:
     spec = get(name)
     t = time.time()
@@ -90,11 +132,14 @@ def _run_job(name: str, corner: str) -> tuple[str, str, float]:
         from .characterize_ff import characterize_ff
         fn = {"logic": characterize, "comb": characterize_comb, "domino": characterize_domino,
               "ff": characterize_ff}[spec.kind]
-        ch = fn(spec, net, corner, run_dir)
+        ch = checked(fn(spec, net, corner, run_dir), name, corner)
         ch.save(CHAR / name / f"{corner}.json")
     else:
+        leak = static_leakage(spec, net, corner, run_dir)
+        if not math.isfinite(leak) or abs(leak) >= FAILED:
+            raise FailedMeasurement(f"{name} {corner}: leakage = {leak!r} (nothing written; see {run_dir})")
         (CHAR / name).mkdir(parents=True, exist_ok=True)
-        (CHAR / name / f"{corner}.leak").write_text(f"{static_leakage(spec, net, corner, run_dir)!r}\n")
+        (CHAR / name / f"{corner}.leak").write_text(f"{leak!r}\n")
     stamp.write_text(key)
     return name, corner, time.time() - t
 
@@ -152,9 +197,11 @@ def load(corner: str, specs: list[CellSpec]) -> tuple[dict, dict]:
     chars, leak = {}, {}
     for s in specs:
         if s.kind in ("logic", "comb", "domino", "ff"):
-            chars[s.name] = Char.load(CHAR / s.name / f"{corner}.json")
+            chars[s.name] = checked(Char.load(CHAR / s.name / f"{corner}.json"), s.name, corner)
         elif s.kind == "tie":
             leak[s.name] = float((CHAR / s.name / f"{corner}.leak").read_text())
+            if not math.isfinite(leak[s.name]) or abs(leak[s.name]) >= FAILED:
+                raise FailedMeasurement(f"{s.name} {corner}: stored leakage {leak[s.name]!r}")
     return chars, leak
 
 

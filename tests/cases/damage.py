@@ -42,6 +42,21 @@ def _layer(ly: db.Layout, l: int, d: int = 0) -> int:
     return ly.layer(l, d)
 
 
+def m1_bar_beside_pin(ly: db.Layout, cells: dict, cell: str, gap: float) -> str:
+    """Breaks Metal1 spacing (the layout of the committed report fixtures
+    tests/fixtures/drc_or2_*_full.lyrdb): a Metal1 bar `gap` um right of the cell's X
+    Metal1.pin bar, over y 1.0..2.0 um. X's drawn Metal1 reaches past its pin mark there, so
+    the space to it is less than `gap`."""
+    c = cells[cell]
+    m1 = _layer(ly, 8, 0)
+    pin = _layer(ly, 8, 2)
+    bars = [s.bbox() for s in c.shapes(pin).each() if s.bbox().height() > 2000]
+    x_bar = max(bars, key=lambda b: b.right)          # the rightmost tall pin: X
+    x0 = x_bar.right + int(gap * UM)
+    c.shapes(m1).insert(db.Box(x0, 1000, x0 + 200, 2000))
+    return f"Metal1 bar {gap} um from X's pin mark in {cell}"
+
+
 def drc_m1_spacing_cut(ly: db.Layout, cells: dict, cell: str = "uts_or2_conv_x1",
                        gap: float = M1_SPACE_UM - GRID_UM) -> str:
     """Breaks Metal1 spacing: a Metal1 bar placed `gap` um right of the drawn Metal1 of the

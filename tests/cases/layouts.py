@@ -40,7 +40,7 @@ def placed_bench(gap: float = 0.10):
     ly.dbu = 0.001
     name = "uts_or2_conv_x1"
     cells = {n: draw(get(n), ly) for n in ("uts_tap", name)}
-    damage.drc_m1_spacing_cut(ly, cells, name, gap)
+    damage.m1_bar_beside_pin(ly, cells, name, gap)
     pair = ly.create_cell("fx_pair")
     top = ly.create_cell("fx_placed")
 

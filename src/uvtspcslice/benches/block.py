@@ -35,6 +35,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -281,7 +282,12 @@ def parse_route_drc(route_json: str, drc_rpt: str | None = None) -> int:
     """The router's violation count from the text of 5_2_route.json (its metric
     detailedroute__route__drc_errors) and of 5_route_drc.rpt if there is one (its
     'violation type' entries): the larger of the two."""
-    n = int(json.loads(route_json)["detailedroute__route__drc_errors"])
+    key = "detailedroute__route__drc_errors"
+    data = json.loads(route_json)
+    if key not in data:
+        raise ValueError(f"the route metrics (5_2_route.json) hold no {key}: the flow's report is not "
+                         "whole; run `make block` again")
+    n = int(data[key])
     if drc_rpt is not None:
         listed = len(re.findall(r"^\s*violation type", drc_rpt, re.M))
         n = max(n, listed)
@@ -453,11 +459,15 @@ def timing_problems(s: dict, data: dict | None = None) -> list[str]:
     tolerances.drv_violations_max max slew/capacitance violators, and what it timed
     with agreeing with the spec (s["spec_problems"])."""
     tol = (data or load_spec())["tolerances"]
-    c = s["corner"]
+    c = s.get("corner", "?")
     bad = []
     for kind in ("setup", "hold"):
-        if not s[f"{kind}_ws"] > tol["wns_min_ns"]:
-            bad.append(f"{c}: {kind} WNS {s[f'{kind}_ws']:+.4f} ns, spec tolerances.wns_min_ns: "
+        ws = s.get(f"{kind}_ws")
+        if not isinstance(ws, (int, float)) or isinstance(ws, bool) or not math.isfinite(ws):
+            bad.append(f"{c}: no {kind} worst slack ({ws!r}): nothing timed, or the report not read "
+                       f"({s.get('log', '')})")
+        elif not ws > tol["wns_min_ns"]:
+            bad.append(f"{c}: {kind} WNS {ws:+.4f} ns, spec tolerances.wns_min_ns: "
                        f"above {tol['wns_min_ns']:g} ns ({s.get('log', '')})")
     if len(s["problems"]) > tol["sta_warnings_max"]:
         bad.append(f"{c}: {len(s['problems'])} OpenSTA warnings/errors, spec tolerances.sta_warnings_max "

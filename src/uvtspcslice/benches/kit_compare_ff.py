@@ -168,18 +168,58 @@ def compare(spec: CellSpec, ours: Path, corner_name: str, ours_char: Char,
     return FlopComparison(spec.name, PEER, corner_name, o, kk)
 
 
+def kit_figures_key(corner_name: str, kitnet: Path) -> str:
+    """What the kit flop's figures depend on: its extracted netlist, the code that measures
+    them (this module, characterize.py, characterize_ff.py), the ngspice toolchain, the
+    corner and the spec values the characterization reads."""
+    import hashlib
+    from .. import characterize as cmod, characterize_ff as fmod
+    from ..charlib import spec_values
+    from ..sim import toolchain_digest
+    from ..verify.extract import digest_text
+    h = hashlib.sha256(digest_text(kitnet))
+    for f in (__file__, cmod.__file__, fmod.__file__):
+        h.update(Path(f).read_bytes())
+    h.update(toolchain_digest().encode())
+    h.update(repr(CORNERS[corner_name]).encode())
+    h.update(spec_values(corner_name).encode())
+    return h.hexdigest()[:16]
+
+
+def stored_figures(path: Path, key: str) -> tuple[float, float, float, float] | None:
+    """The stored figures if the file holds them under `key` (four finite numbers); None when
+    it is missing, of another key (stale) or not readable."""
+    import json
+    import math
+    from ..charlib import FAILED
+    if not path.exists():
+        return None
+    try:
+        d = json.loads(path.read_text())
+        figs = tuple(float(x) for x in d["figures"])
+    except (ValueError, KeyError, TypeError):
+        return None
+    if d.get("inputs") != key or len(figs) != 4 or not all(math.isfinite(x) and abs(x) < FAILED for x in figs):
+        return None
+    return figs
+
+
 def kit_figures(corner_name: str) -> tuple[float, float, float, float]:
     """Setup, hold, CLK capacitance and mean leakage of the kit flop at a corner, measured
-    once (build/compare/sg13g2_dfrbp_1/<corner>.json) and shared by every flop's page."""
+    once (build/compare/sg13g2_dfrbp_1/<corner>/figures.json, keyed by kit_figures_key) and
+    shared by every flop's page; a stored file of another key is measured again."""
     import json
     corner = CORNERS[corner_name]
     d = BUILD / "compare" / PEER / corner_name
     f = d / "figures.json"
     kitnet = kit_netlist(PEER)
-    if f.exists():
-        return tuple(json.loads(f.read_text()))
+    key = kit_figures_key(corner_name, kitnet)
+    got = stored_figures(f, key)
+    if got is not None:
+        return got
     d.mkdir(parents=True, exist_ok=True)
     ks, kh, kc = _constraints(PEER_SPEC, kitnet, corner, d)
     out = (ks, kh, kc, kit_leakage(kitnet, corner, d))
-    f.write_text(json.dumps(out))
+    from ..util import atomic_write
+    atomic_write(f, json.dumps({"inputs": key, "figures": out}))
     return out

@@ -191,10 +191,11 @@ class MacroResult:
     glitch: float = float("nan")          # V, largest rise of a word line that stays low
     glitch_at: str = ""                   # where: "WL[i] cycle k"
     leakage: float = float("nan")         # nW, clock stopped low
+    problems: list = field(default_factory=list)   # a figure the run could not measure
 
     @property
     def ok(self) -> bool:
-        return self.compared > 0 and not self.mismatches
+        return self.compared > 0 and not self.mismatches and not self.problems
 
 
 def _schedule(ms, vecs, P):
@@ -247,13 +248,25 @@ def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Pat
               "echo R $&esw $&ileak",
               "wrdata wave.txt " + " ".join(f"v({o})" for o in outs), ".endc", ".end"]
     run_deck("\n".join(lines) + "\n", run_dir, "bench")
-    esw = ileak = float("nan")
-    for line in (run_dir / "bench.log").read_text().splitlines():
-        if line.startswith("R "):
-            esw, ileak = (float(x) for x in line.split()[1:3])
+    esw, ileak = energy_leakage(run_dir / "bench.log")
     d = read_wrdata(run_dir / "wave.txt", outs)
     cycles = (sweep1 - sweep0) / P
     return d, {"energy": -esw * v / cycles * 1e12, "leak": -ileak * v * 1e9}
+
+
+def energy_leakage(log: Path) -> tuple[float, float]:
+    """The bench's 'R <energy integral> <leakage current>' line: two finite numbers, else
+    an error naming the log."""
+    import math
+    found = [line.split()[1:] for line in log.read_text().splitlines() if line.startswith("R ")]
+    try:
+        esw, ileak = (float(x) for x in found[-1])
+    except (IndexError, ValueError):
+        raise RuntimeError(f"{log}: no energy and leakage line ('R <energy> <leakage>'), or one that is not "
+                           f"two numbers: {found[-1:]}") from None
+    if not (math.isfinite(esw) and math.isfinite(ileak)):
+        raise RuntimeError(f"{log}: energy {esw!r}, leakage {ileak!r}")
+    return esw, ileak
 
 
 def model_run(ms: MacroSpec, vecs, run_dir: Path, model: Path, period: float = PERIOD) -> dict:
@@ -360,29 +373,43 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
             bad.append(f"cycle {k} {ph} {o}: model {want} spice {got} ({val:.3f} V)")
     r = MacroResult(ms.name, corner_name, len(vecs), n, bad, energy_per_cycle=figs["energy"],
                     leakage=figs["leak"])
-    # delays: selected line rising / deselected falling after each CLK rise, and glitches
-    clk = d["CLK"]
+    word_line_figures(r, d, len(vecs), ms.words, P, v, skip)
+    (run_dir / "result.json").write_text(json.dumps(asdict(r), indent=1))
+    return r
+
+
+def word_line_figures(r: MacroResult, d: dict, n: int, words: int, P: float, v: float, skip: int) -> None:
+    """Into r: the mean and largest CLK->WL rise delay (a selected line rising in a cycle),
+    the mean fall delay (a deselected line falling), the highest an unselected line (low at
+    both ends of a cycle) reaches and where; a problem for each of them that no line gives.
+    d: wrdata columns ('time', 'WL_<i>'), cycles k = skip..n-1 (rising edge at k P + P/2)."""
+    t = d["time"]
     half = float(spec("thresholds.delay_pct")) / 100 * v     # delays between 50 % points
-    rises, falls, glitch = [], [], 0.0
-    for k in range(skip, len(vecs)):
+    rises, falls, glitch, lows = [], [], 0.0, 0
+    for k in range(skip, n):
         tr = k * P + P / 2 + CLK_SLEW / 2
         w = (t >= tr - P / 40) & (t <= tr + P - P / 20)    # the cycle, less its edges
-        for i in range(ms.words):
+        for i in range(words):
             y = d[f"WL_{i}"][w]
             tt = t[w]
             if y[0] < half and y[-1] > half:
                 rises.append(tt[np.argmax(y > half)] - tr)
             elif y[0] > half and y[-1] < half:
                 falls.append(tt[np.argmax(y < half)] - tr)
-            elif y[0] < half and y[-1] < half and float(y.max()) > glitch:
-                glitch, r.glitch_at = float(y.max()), f"WL[{i}] cycle {k}"
+            elif y[0] < half and y[-1] < half:
+                lows += 1
+                if not lows - 1 or float(y.max()) > glitch:
+                    glitch, r.glitch_at = float(y.max()), f"WL[{i}] cycle {k}"
+    r.problems += [what for what, m in (("no selected word line rose: no CLK->WL rise delay", len(rises)),
+                                         ("no word line fell: no CLK->WL fall delay", len(falls)),
+                                         ("no word line stayed low through a cycle: no glitch to read", lows))
+                   if not m]
     if rises:
         r.delay_rise, r.delay_rise_max = float(np.mean(rises)) * 1e9, float(np.max(rises)) * 1e9
     if falls:
         r.delay_fall = float(np.mean(falls)) * 1e9
-    r.glitch = glitch
-    (run_dir / "result.json").write_text(json.dumps(asdict(r), indent=1))
-    return r
+    if lows:
+        r.glitch = glitch
 
 
 # -- the glitch verdict --------------------------------------------------------------------

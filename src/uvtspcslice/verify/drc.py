@@ -149,8 +149,12 @@ def parse_lyrdb(path: Path, gds: Path | None = None) -> list[DrcItem]:
     (complete=False).
     """
     root = ET.parse(path).getroot()
-    cells = _rdb_cells(root)
+    cats = root.find("categories")
     top_name = (root.findtext("top-cell") or "").strip()
+    if root.tag != "report-database" or cats is None or not len(cats) or not top_name:
+        raise ValueError(f"{path}: not a whole KLayout report database (its rule categories or its top "
+                         f"cell missing); run the DRC again")
+    cells = _rdb_cells(root)
     layout = top = None
     if gds is not None:
         layout = db.Layout()

@@ -68,14 +68,17 @@ def pytest_collection_finish(session):
 
 
 def _asked_to_select(config) -> bool:
-    o = config.option
-    return bool(getattr(o, "keyword", "") or getattr(o, "markexpr", "") or getattr(o, "deselect", None))
+    """A selection typed on the command line itself (-k, -m, --deselect): not one that
+    PYTEST_ADDOPTS or an ini file's addopts put there, which would pass a run silently."""
+    args = [str(a) for a in config.invocation_params.args]
+    return any(a in ("-k", "-m") or (a.startswith(("-k", "-m")) and not a.startswith("--")) or
+               a.startswith("--deselect") for a in args)
 
 
 def pytest_sessionfinish(session, exitstatus):
     bad = list(_NOT_RUN) + [f"{n} (collected, then dropped from the run)" for n in _DROPPED]
     if _DESELECTED and not _asked_to_select(session.config):
-        bad += [f"{n} (deselected, not by -k/-m/--deselect)" for n in _DESELECTED]
+        bad += [f"{n} (deselected, not by -k/-m/--deselect on the command line)" for n in _DESELECTED]
     if bad:
         print("\nerror: tests skipped, xfailed or deselected (not allowed; put the figure in "
               "reports/unmet.md and let the test fail):\n  " + "\n  ".join(bad))

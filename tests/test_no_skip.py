@@ -102,6 +102,27 @@ def test_selection_asked_on_the_command_line_is_allowed(tmp_path):
     assert code == 0 and "1 passed, 1 deselected" in out, out[-1500:]
 
 
+@pytest.mark.parametrize("source", ["PYTEST_ADDOPTS", "addopts"])
+def test_selection_not_typed_on_the_command_line_fails_the_run(tmp_path, source):
+    """The same -k put in by the environment or by the ini file's addopts: a run that
+    deselects silently (exit 0 before) must fail, naming the test it dropped."""
+    import os
+    (tmp_path / "test_pick.py").write_text(_GONE)
+    env = {**os.environ}
+    if source == "PYTEST_ADDOPTS":
+        env["PYTEST_ADDOPTS"] = "-k 'not test_gone'"
+        ini = "[pytest]\n"
+    else:
+        ini = "[pytest]\naddopts = -k 'not test_gone'\n"
+    (tmp_path / "pytest.ini").write_text(ini)
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "tests.conftest",
+                        f"--rootdir={tmp_path}", "-c", str(tmp_path / "pytest.ini"), str(tmp_path)],
+                       capture_output=True, text=True, cwd=ROOT, env=env)
+    out = r.stdout + r.stderr
+    assert r.returncode != 0 and "test_gone (deselected, not by -k/-m/--deselect on the command line)" in out, \
+        out[-1500:]
+
+
 # -- the source scan --------------------------------------------------------------------
 SPELLINGS = {"skip", "skip" + "if", "xfail", "importorskip", "SkipTest", "skipTest", "skipIf",
              "skipUnless", "expectedFailure"}

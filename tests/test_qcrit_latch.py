@@ -254,3 +254,14 @@ def test_strike_delivers_the_closed_form_charge(run_dir):
             assert abs(got - want) <= qcrit.CHARGE_FRAC * want, (
                 f"S={value}, span {span * 1e12:g} ps: ngspice integrated {got:.4f} fC, "
                 f"delivered() gives {want:.4f} fC")
+
+
+def test_within_factor_just_inside():
+    for r in (RATIO_LOW * 1.001, RATIO_HIGH * 0.999):
+        assert within_factor(r * 3.0, 3.0), r
+
+
+def test_within_factor_just_past():
+    for r in (RATIO_LOW * 0.999, RATIO_HIGH * 1.001):
+        assert not within_factor(r * 3.0, 3.0), r
+    assert not within_factor(None, 3.0)

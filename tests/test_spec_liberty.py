@@ -671,3 +671,19 @@ def test_spec_copy_with_the_chain_margin_changed_fails_the_clk_limits(corner):
     d["chain"]["margin_frac"] *= 0.99
     got = libspec.pin_limit_problems(t, libspec.CELLS, d)
     assert got and all("/CLK: max_transition" in p and "chain.margin_frac" in p for p in got), got
+
+
+@pytest.mark.parametrize("which", ["index_1", "index_2"])
+def test_template_index_just_inside_and_just_past_both_sides(which):
+    """The template's first index entry moved by half the check's tolerance (1e-9, absolute
+    below 1: passes) and by twice it, up and down (fails), on index_1 and index_2."""
+    t = text(TYP)
+    i = t.index("(DELAY_5x5) {")
+    j = t.index(f'{which} ("', i) + len(f'{which} ("')
+    k = t.index(",", j)
+    x = float(t[j:k])
+    tol = 1e-9
+    for d, fails in ((tol / 2, False), (-tol / 2, False), (2 * tol, True), (-2 * tol, True)):
+        bad = t[:j] + repr(x + d) + t[k:]
+        got = libspec.index_problems(bad, libspec.CELLS)
+        assert bool(got) == fails and (not fails or got[0].startswith(f"template DELAY_5x5: {which}")), (d, got)

@@ -1,7 +1,6 @@
 """Views: committed LEF, Liberty and Verilog equal the regenerated ones; LEF agrees with
 the layout; OpenSTA reads every Liberty cleanly and times a path through each cell; one
 arc per cell re-simulated within 10 % of its table entry. Planted faults caught."""
-import random
 import re
 import shutil
 import subprocess
@@ -96,17 +95,22 @@ def test_stale_liberty_is_caught(extracted_all, tmp_path):
     assert stale_cells("tt", [name]) == []           # the unchanged layout (tests/test_hashes.py: every term)
 
 
-def _sample():
-    """The (cell, corner) pairs re-characterized in full by this test: one cell per
-    corner, drawn with a seed that changes whenever the cell list does, among the
-    cheaper half of the single-output cells (a multi-output tile takes 9-12 min a corner
-    on one core in the library run of 940a107; the hash check, the arc re-simulation and
-    `make views-check` cover the others)."""
-    rnd = random.Random(spec("runs.regeneration_seed") + "-" + ",".join(CHAR_CELLS))
-    pool = [n for n in CHAR_CELLS if get(n).kind != "tie" and len(get(n).outputs) == 1]
-    # the cheaper half (the scan and enable flops take 2-6 min a corner on one core)
-    pool = sorted(pool, key=charlib._cost)[: max(1, len(pool) // 2)]
-    return [(rnd.choice(pool), c) for c in CORNERS]
+def _sample() -> list[tuple[str, str]]:
+    """The (cell, corner) pairs re-characterized in full by this test: the spec's fixed list
+    runs.ci_regenerated, a cell of each kind (a multi-output tile takes 9-12 min a corner on
+    one core; the hash check, the arc re-simulation and `make views-check` cover the others)."""
+    return [tuple(x.split(":")) for x in spec("runs.ci_regenerated")]
+
+
+def test_every_characterized_cell_is_regenerated_in_ci_or_named_in_the_views_check_row():
+    from uvtspcslice import unmet
+    row = next(r for r in unmet.rows(unmet.PATH.read_text()) if r[0].startswith("every cell re-characterized"))
+    on = {n for n, _ in _sample()}
+    left = [n for n in CHAR_CELLS if n not in on and n not in " ".join(row)]
+    assert left == [], f"characterized in CI by nothing and not named in the views-check row: {left}"
+    kinds = {get(n).kind for n in on}
+    assert kinds >= {"ff", "comb", "logic", "domino"}, kinds
+    assert all(c in CORNERS for _, c in _sample())
 
 
 @pytest.fixture(scope="module")
@@ -126,11 +130,12 @@ def _cell_block(text: str, name: str) -> str:
     return "\n".join(l for l in block.splitlines() if not l.strip().startswith("/*"))
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
-def test_liberty_sample_regenerated_equals_committed(regenerated, corner):
-    """One cell per corner characterized again from scratch: its Liberty block equals
-    the committed one byte for byte. `make views-check` regenerates every cell."""
-    name = dict((c, n) for n, c in _sample())[corner]
+@pytest.mark.parametrize("pair", [":".join(p) for p in _sample()])
+def test_liberty_sample_regenerated_equals_committed(regenerated, pair):
+    """Each cell of the fixed list characterized again from scratch at its corner: its
+    Liberty block equals the committed one byte for byte. `make views-check` regenerates
+    every cell."""
+    name, corner = pair.split(":")
     spec = get(name)
     chars, leak = charlib.load(corner, [spec])
     fresh = liberty.text(corner, [spec], chars, leak)
@@ -170,9 +175,11 @@ def test_sta_reads_liberty_and_times_every_cell(corner, tmp_path):
 
 
 def _arc_for(name):
-    """The arc this test re-simulates for a cell: chosen by a seeded draw."""
-    rnd = random.Random(f"{spec('runs.arc_seed')}-{name}")
-    return rnd.choice(["cell_rise", "cell_fall"]), rnd.randrange(1, 4), rnd.randrange(1, 4)
+    """The arc this test re-simulates for a cell, fixed by the cell's place k in the
+    library's list (no draw): cell_rise for even k, cell_fall for odd, at table point
+    (1 + k % 3, 1 + k // 3 % 3)."""
+    k = (LOGIC + COMB).index(name)
+    return ("cell_rise", "cell_fall")[k % 2], 1 + k % 3, 1 + k // 3 % 3
 
 
 def _arc(name, corner):

@@ -357,10 +357,22 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
                         tstep=tstep if tstep is not None else TSTEP_REDUCED if reduced else TSTEP_FULL)
     md = model_run(ms, vecs, run_dir, model, P)
     v = CORNERS[corner_name].vdd
+    n, bad = compare_samples(md, d, len(vecs), P, v, skip)
+    r = MacroResult(ms.name, corner_name, len(vecs), n, bad, energy_per_cycle=figs["energy"],
+                    leakage=figs["leak"])
+    word_line_figures(r, d, len(vecs), ms.words, P, v, skip)
+    (run_dir / "result.json").write_text(json.dumps(asdict(r), indent=1))
+    return r
+
+
+def compare_samples(md: dict, d: dict, n: int, P: float, v: float, skip: int) -> tuple[int, list[str]]:
+    """Every model sample of the cycles from `skip` on against the simulated level at its
+    instant (samples()): (samples compared, each mismatch: a level that is not the model's,
+    or a model value that is not 0 or 1)."""
     t = d["time"]
     bad = []
-    n = 0
-    when = {(kk, pp): tt for kk, pp, tt in samples(len(vecs), P)}
+    m = 0
+    when = {(kk, pp): tt for kk, pp, tt in samples(n, P)}
     for key, want in sorted(md.items()):
         k, ph, o = key
         if k < skip:
@@ -368,14 +380,10 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
         col = o if o == "SO" else o.replace("[", "_").replace("]", "")
         val = float(np.interp(when[(k, ph)], t, d[col]))
         got = logic_bit(val, v)
-        n += 1
+        m += 1
         if want not in "01" or got != want:
             bad.append(f"cycle {k} {ph} {o}: model {want} spice {got} ({val:.3f} V)")
-    r = MacroResult(ms.name, corner_name, len(vecs), n, bad, energy_per_cycle=figs["energy"],
-                    leakage=figs["leak"])
-    word_line_figures(r, d, len(vecs), ms.words, P, v, skip)
-    (run_dir / "result.json").write_text(json.dumps(asdict(r), indent=1))
-    return r
+    return m, bad
 
 
 def word_line_figures(r: MacroResult, d: dict, n: int, words: int, P: float, v: float, skip: int) -> None:

@@ -59,7 +59,7 @@ def tie_levels(spec: CellSpec, netlist: Path, corner_name: str, run_dir: Path) -
     if vals is None:
         return DcResult(spec.name, f"tie level {corner_name}", False, "no result in log")
     target = v if high else 0.0
-    ok = all(abs(x - target) <= TIE_TOL for x in vals)
+    ok = tie_level_ok(vals, target)
     return DcResult(spec.name, f"tie level {corner_name}", ok,
                     f"{out}={vals[0]:.4f} V unloaded, {vals[1]:.4f} V at {TIE_LOAD*1e6:g} uA "
                     f"(limit {TIE_TOL*1000:.0f} mV from {target:.2f} V)")
@@ -105,14 +105,40 @@ def connectivity(layout: db.Layout, cell: db.Cell) -> dict[str, set[str]]:
     return out
 
 
+def tie_level_ok(levels: list[float], target: float, tol: float = TIE_TOL) -> bool:
+    """Every level (unloaded, loaded) within tol of the rail the tie holds (target)."""
+    return all(abs(x - target) <= tol for x in levels)
+
+
+def tap_terms(nets: dict[str, set[str]]) -> list[str]:
+    """What a tap's connectivity lacks or has wrong (empty: it passes): the NWell and the
+    n+ tie on the VDD net, the p+ tie on the VSS net, and neither rail holding the other's."""
+    vdd, vss = nets.get("VDD", set()), nets.get("VSS", set())
+    bad = [f"no {k} on VDD" for k in ("nwell", "ntie") if k not in vdd]
+    bad += ["no ptie on VSS"] if "ptie" not in vss else []
+    bad += [f"{k} on VSS" for k in ("nwell", "ntie") if k in vss]
+    bad += ["ptie on VDD"] if "ptie" in vdd else []
+    return bad
+
+
 def tap_check(layout: db.Layout, cell: db.Cell) -> DcResult:
     nets = connectivity(layout, cell)
-    vdd = nets.get("VDD", set())
-    vss = nets.get("VSS", set())
-    ok = "nwell" in vdd and "ntie" in vdd and "ptie" in vss and "VDD" != "VSS" and \
-        not ({"nwell", "ntie"} & vss) and "ptie" not in vdd
-    return DcResult(cell.name, "tap connectivity", ok,
-                    f"VDD net: {sorted(vdd)}; VSS net: {sorted(vss)}")
+    bad = tap_terms(nets)
+    return DcResult(cell.name, "tap connectivity", not bad,
+                    f"VDD net: {sorted(nets.get('VDD', set()))}; VSS net: {sorted(nets.get('VSS', set()))}"
+                    + (f"; {', '.join(bad)}" if bad else ""))
+
+
+def fill_row_terms(nets: dict[str, set[str]]) -> list[str]:
+    """What a tap|fill|tap row's connectivity lacks or has wrong (empty: it passes): the
+    NWell on VDD, one NWell net only, the p+ tie on VSS and not on VDD."""
+    vdd, vss = nets.get("VDD", set()), nets.get("VSS", set())
+    nwell_nets = [n for n, k in nets.items() if "nwell" in k]
+    bad = [] if "nwell" in vdd else ["no nwell on VDD"]
+    bad += [] if len(nwell_nets) == 1 else [f"{len(nwell_nets)} NWell nets"]
+    bad += [] if "ptie" in vss else ["no ptie on VSS"]
+    bad += ["ptie on VDD"] if "ptie" in vdd else []
+    return bad
 
 
 def fill_row_check(spec: CellSpec) -> DcResult:
@@ -129,7 +155,7 @@ def fill_row_check(spec: CellSpec) -> DcResult:
     nets = connectivity(ly, flat)
     vdd, vss = nets.get("VDD", set()), nets.get("VSS", set())
     nwell_nets = [n for n, k in nets.items() if "nwell" in k]
-    ok = "nwell" in vdd and "ptie" in vss and len(nwell_nets) == 1 and "ptie" not in vdd
+    ok = not fill_row_terms(nets)
     return DcResult(spec.name, "fill row connectivity", ok,
                     f"tap|{spec.name}|tap: VDD {sorted(vdd)}, VSS {sorted(vss)}, "
                     f"{len(nwell_nets)} NWell net(s)")

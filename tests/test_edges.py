@@ -1,0 +1,124 @@
+"""Every gate at its edge (issue 34, in part): for each limit, a case just inside that
+passes and one just past that fails, on each side and of each kind, on synthetic inputs
+(no build). Named `..._just_inside` / `..._just_past`, and `..._one_of_many` where one item
+fails among many."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from uvtspcslice import characterize as C
+from uvtspcslice.sim import CORNERS, logic_bit
+from uvtspcslice.spec import spec
+
+HI = float(spec("tolerances.logic_high_frac"))
+LO = float(spec("tolerances.logic_low_frac"))
+EPS = 2 ** -20          # a hair: far below every tolerance, above the floats' rounding
+REF = C.PUSHOUT_FLOOR * 20   # a reference delay whose push-out fraction rules
+
+
+# -- the logic level read from a waveform --------------------------------------------------------
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_logic_bit_just_inside(corner):
+    v = CORNERS[corner].vdd
+    assert logic_bit(HI * v + EPS, v) == "1" and logic_bit(LO * v - EPS, v) == "0"
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_logic_bit_just_past(corner):
+    """At the thresholds themselves and just past them toward the middle: x, not a level."""
+    v = CORNERS[corner].vdd
+    for x in (HI * v, HI * v - EPS, LO * v, LO * v + EPS):
+        assert logic_bit(x, v) == "x", (corner, x)
+
+
+# -- the characterizer's pass criteria (setup/hold probes) -------------------------------------
+
+V = CORNERS["tt"].vdd
+T = C.period(0.1)
+T1 = T / 2 + T          # the edge under test
+
+
+def _captured(delay_ns: float, level_frac: float, up: bool = True, ref: float = REF):
+    """captured() on a probe whose output crossed delay_ns after t1 and sits at level_frac
+    of VDD before the next edge."""
+    tx = (T1 + delay_ns) * 1e-9
+    xe = level_frac * V if up else (1 - level_frac) * V
+    return C.captured((tx, xe), T1, ref, T, V, up)[0]
+
+
+@pytest.mark.parametrize("up", [True, False])
+@pytest.mark.parametrize("ref", [REF, REF / 100])   # the push-out fraction rules / the floor rules
+def test_pushout_just_inside(up, ref):
+    lim = C.pushout_limit(ref)
+    assert _captured(lim - EPS, C.HELD + 0.01, up, ref)
+
+
+@pytest.mark.parametrize("up", [True, False])
+@pytest.mark.parametrize("ref", [REF, REF / 100])
+def test_pushout_just_past(up, ref):
+    lim = C.pushout_limit(ref)
+    assert not _captured(lim + EPS, C.HELD + 0.01, up, ref)
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_held_level_just_inside(up):
+    assert _captured(REF, C.HELD + EPS, up)
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_held_level_just_past(up):
+    assert not _captured(REF, C.HELD - EPS, up) and not _captured(REF, C.HELD, up)
+
+
+def test_hold_glitch_just_inside_and_just_past():
+    edges = [T / 2, T1, T1 + T]
+    assert C._verdict("hold_rise", ((C.GLITCH - EPS) * V,), edges, REF, V)[0]
+    assert not C._verdict("hold_rise", (C.GLITCH * V,), edges, REF, V)[0]
+    assert not C._verdict("hold_rise", ((C.GLITCH + EPS) * V,), edges, REF, V)[0]
+
+
+def test_pushout_limit_just_at_the_switch_from_floor_to_fraction():
+    """Where 10 % of the reference equals the floor, both give the same limit; a hair either
+    side the greater one rules."""
+    r0 = C.PUSHOUT_FLOOR / (C.PUSHOUT - 1)
+    assert C.pushout_limit(r0) == pytest.approx(r0 + C.PUSHOUT_FLOOR)
+    assert C.pushout_limit(r0 * 1.01) == pytest.approx(r0 * 1.01 * C.PUSHOUT)
+    assert C.pushout_limit(r0 * 0.99) == pytest.approx(r0 * 0.99 + C.PUSHOUT_FLOOR)
+
+
+# -- the macro bench: one item failing among many ----------------------------------------------
+
+def test_macro_glitch_verdict_one_of_many_just_past_and_just_inside():
+    """A glitch at the limit passes, just past it fails; over every corner within the limit
+    and one just past, the verdict names that one (macro, corner) alone."""
+    from uvtspcslice.benches import macro_bench as MB
+    lim = MB.glitch_limit("tt")
+    assert MB.glitch_problem("m", "tt", lim) is None
+    assert MB.glitch_problem("m", "tt", lim + EPS)
+    many = {("m", c): MB.glitch_limit(c) - EPS for c in CORNERS}
+    assert MB.glitch_verdict_problems(many, set(), judge_listed=False) == []
+    many[("m", "ss")] = MB.glitch_limit("ss") + EPS
+    bad = MB.glitch_verdict_problems(many, set(), judge_listed=False)
+    assert len(bad) == 1 and "ss" in bad[0], bad
+
+
+def test_macro_samples_one_of_many_wrong():
+    """One word line wrong in one cycle among 33 outputs over the cycles: that sample alone
+    is a mismatch (the bench's comparison, on a synthetic wave and model)."""
+    from uvtspcslice.benches import macro_bench as MB
+    P, n, words = MB.PERIOD, 6, 32
+    t = np.linspace(0, (n + 1) * P, 3001)
+    d = {"time": t, "SO": np.zeros_like(t), **{f"WL_{i}": np.zeros_like(t) for i in range(words)}}
+    md = {(k, ph, o): "0" for k in range(n) for ph in ("E", "H") for o in ["SO"] + [f"WL[{i}]" for i in range(words)]}
+    k_bad = 4
+    when = {(k, ph): tt for k, ph, tt in MB.samples(n, P)}
+    d["WL_17"] = np.where(np.abs(t - when[(k_bad, "E")]) < P / 50, V, 0.0)
+    m, bad = MB.compare_samples(md, d, n, P, V, skip=3)
+    assert bad == [f"cycle {k_bad} E WL[17]: model 0 spice 1 ({V:.3f} V)"], bad
+    assert m == (n - 3) * 2 * (words + 1)
+    d["WL_17"][:] = 0.0                                   # the twin: every sample right
+    assert MB.compare_samples(md, d, n, P, V, skip=3)[1] == []
+    md[(5, "H", "SO")] = "x"                              # one model x among them
+    assert MB.compare_samples(md, d, n, P, V, skip=3)[1] == [f"cycle 5 H SO: model x spice 0 (0.000 V)"]

@@ -41,7 +41,7 @@ def test_block_holds_every_row_cell_and_the_macro(flow):
     st = block.stats()
     assert st["missing_row_cells"] == [], f"row cells not in the routed block: {st['missing_row_cells']}"
     assert st["macro"] == 1
-    assert st["kit_count"] > 20, "no kit logic around our cells"
+    assert block.verdict(_passing(stats=st)) == [], "no kit logic around our cells"
     assert st["other"] == {}, f"cells of unknown origin: {st['other']}"
 
 
@@ -63,8 +63,8 @@ def test_block_kit_lvs_matches(flow, tmp_path):
 def test_block_timing_positive_slack(sta):
     """Setup and hold WNS above the spec's limit, no OpenSTA warning, no slew or load
     violator, and timed with what the spec says: 6_final.sdc against [sdc.block], the
-    SPEF's RC rules against the corner's (block.timing_problems)."""
-    assert sta["endpoints"] > 50
+    SPEF's RC rules against the corner's, at least tolerances.block_endpoints_min endpoints
+    timed (block.timing_problems)."""
     assert block.timing_problems(sta) == []
 
 
@@ -162,7 +162,8 @@ PS = 0.001          # 1 ps
 def _sta(corner: str, data: dict | None = None) -> dict:
     tol = (data or load())["tolerances"]
     return {"corner": corner, "setup_ws": tol["wns_min_ns"] + PS, "hold_ws": tol["wns_min_ns"] + PS,
-            "problems": [], "drv_violations": tol["drv_violations_max"], "spec_problems": []}
+            "problems": [], "drv_violations": tol["drv_violations_max"], "spec_problems": [],
+            "endpoints": tol["block_endpoints_min"]}
 
 
 def _passing(data: dict | None = None, **kw) -> dict:
@@ -171,6 +172,7 @@ def _passing(data: dict | None = None, **kw) -> dict:
     tol = data["tolerances"]
     from uvtspcslice.sim import corners_from
     res = {"drc_items": tol["drc_items_max"], "route_drc": tol["route_drc_max"], "lvs": "match",
+           "stats": {"kit_count": tol["block_kit_cells_min"]},
            "sta": {c: _sta(c, data) for c in corners_from(data)}}
     res.update(kw)
     return res
@@ -237,6 +239,17 @@ def test_verdict_reads_the_spec():
 
 
 # -- what the verdict cannot read fails ---------------------------------------------------------
+
+def test_verdict_kit_cells_and_endpoints_just_inside_and_just_past():
+    tol = load()["tolerances"]
+    assert block.verdict(_passing(stats={"kit_count": tol["block_kit_cells_min"]})) == []
+    bad = block.verdict(_passing(stats={"kit_count": tol["block_kit_cells_min"] - 1}))
+    assert len(bad) == 1 and "block_kit_cells_min" in bad[0], bad
+    res = _passing()
+    c = list(CORNERS)[-1]
+    res["sta"][c]["endpoints"] = tol["block_endpoints_min"] - 1
+    bad = block.verdict(res)
+    assert len(bad) == 1 and bad[0].startswith(f"{c}: ") and "block_endpoints_min" in bad[0], bad
 
 @pytest.mark.parametrize("value", [float("inf"), float("nan"), None, "missing"])
 @pytest.mark.parametrize("kind", ["setup", "hold"])

@@ -122,3 +122,31 @@ def test_macro_samples_one_of_many_wrong():
     assert MB.compare_samples(md, d, n, P, V, skip=3)[1] == []
     md[(5, "H", "SO")] = "x"                              # one model x among them
     assert MB.compare_samples(md, d, n, P, V, skip=3)[1] == [f"cycle 5 H SO: model x spice 0 (0.000 V)"]
+
+
+# -- the function checks' least sample counts ---------------------------------------------------
+
+@pytest.mark.parametrize("kind,arg", [("clocked", "uts_or2_conv_x1"), ("clocked", "uts_or4_dio_x1"),
+                                      ("comb", None), ("ff", None), ("macro", 32)])
+def test_sample_count_just_inside_and_just_past(kind, arg):
+    from uvtspcslice.library import get
+    from uvtspcslice.verify import samples
+    want = samples.least(kind, get(arg)) if kind == "clocked" else \
+        samples.least(kind, words=arg) if kind == "macro" else samples.least(kind)
+    assert want > 1
+    assert samples.problem(want, want) is None and samples.problem(want + 1, want) is None
+    assert samples.problem(want - 1, want)
+
+
+# -- the kit DRC's item limit (cells, macro: DrcResult.ok) ---------------------------------------
+
+def test_drc_items_just_inside_and_just_past(monkeypatch):
+    from uvtspcslice import spec as spec_mod
+    from uvtspcslice.verify.drc import DrcItem, DrcResult
+    lim = int(spec("tolerances.drc_items_max"))
+    items = [DrcItem("M1.b", 0.0, float(k)) for k in range(lim + 1)]
+    assert DrcResult(items[:lim], None).ok and not DrcResult(items, None).ok
+    real = spec_mod.spec
+    monkeypatch.setattr(spec_mod, "spec", lambda k, data=None: 2 if k == "tolerances.drc_items_max" else real(k, data))
+    two = [DrcItem("M1.b", 0.0, float(k)) for k in range(3)]
+    assert DrcResult(two[:2], None).ok and not DrcResult(two, None).ok

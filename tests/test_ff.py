@@ -14,6 +14,7 @@ from uvtspcslice.util import parallel
 from uvtspcslice.verify.extract import extract
 from uvtspcslice.verify.function_ff import check_ff
 from uvtspcslice.verify.lvs import run_lvs
+from uvtspcslice.verify import samples
 from tests.cases import damage
 
 FF = [s.name for s in select(None) if s.kind == "ff"]
@@ -52,7 +53,7 @@ def results(extracted, tmp_path_factory):
 @pytest.mark.parametrize("name", FF)
 def test_flop_matches_model(results, name, corner):
     r = results[("f", name, corner)]
-    assert r.compared >= spec("samples.ff_min"), r
+    assert samples.problem(r.compared, samples.least("ff")) is None, r
     assert r.ok, r.mismatches[:5]
 
 

@@ -10,6 +10,7 @@ from uvtspcslice.spec import spec
 from uvtspcslice.util import parallel
 from uvtspcslice.verify.extract import extract
 from uvtspcslice.verify.function import check_clocked, check_comb
+from uvtspcslice.verify import samples
 from tests.cases import damage
 
 LOGIC = [s.name for s in select(None) if s.kind in ("logic", "domino")]
@@ -37,8 +38,7 @@ def results(extracted):
 @pytest.mark.parametrize("name", LOGIC)
 def test_extracted_matches_model(results, name, corner):
     r = results[(name, corner)]
-    pairs = (2 ** len(get(name).inputs)) ** 2          # every ordered pair of input vectors
-    assert r.compared >= spec("samples.clocked_per_state") * pairs, r
+    assert samples.problem(r.compared, samples.least("clocked", get(name))) is None, r
     assert r.ok, r.mismatches[:5]
 
 
@@ -46,7 +46,7 @@ def test_extracted_matches_model(results, name, corner):
 @pytest.mark.parametrize("name", COMB)
 def test_extracted_static_cell_matches_model(results, name, corner):
     r = results[(name, corner)]
-    assert r.compared >= spec("samples.comb_min"), r
+    assert samples.problem(r.compared, samples.least("comb")) is None, r
     assert r.ok, r.mismatches[:5]
 
 

@@ -14,6 +14,7 @@ from uvtspcslice.spec import spec
 from uvtspcslice.verify.drc import run_drc
 from uvtspcslice.verify.extract import extract
 from uvtspcslice.verify.lvs import run_lvs
+from uvtspcslice.verify import samples
 from tests.cases import damage
 
 VARIANTS = ["conv", "dio"]
@@ -86,7 +87,7 @@ def benches(macros, model, tmp_path_factory):
 def test_macro_bench_matches_model(benches, variant, corner, vector_set):
     r = benches[(variant, corner, vector_set)]
     ms = MacroSpec(5, variant)
-    assert r.compared >= spec("samples.macro_min_per_line") * (ms.words + 1), r.compared
+    assert samples.problem(r.compared, samples.least("macro", words=ms.words)) is None, r.compared
     assert r.ok, r.mismatches[:5]
 
 
@@ -319,6 +320,9 @@ def test_datasheet_check_just_inside_and_past():
     assert _near("703 / 16", 0.703, 0.016) and _near("704 / 15", 0.703, 0.016)
     assert not _near("705 / 16", 0.703, 0.016) and not _near("703 / 14", 0.703, 0.016)
     assert not _near("703", 0.703, 0.016) and not _near("-703", 0.703)
+    # the other side of each: 1 ps under inside, 2 ps under past
+    assert _near("702 / 17", 0.703, 0.016)
+    assert not _near("701 / 16", 0.703, 0.016) and not _near("703 / 18", 0.703, 0.016)
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

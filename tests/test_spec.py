@@ -604,3 +604,25 @@ def test_macro_bench_corners_are_spec_corners():
     with pytest.raises(ValueError, match=r"\['xx'\] not among the spec's corners"):
         macro_report.bench_corners(d)
 
+
+
+def _moved_sdc(text: str, what: str, d: float) -> str:
+    """A copy of an SDC with the clock period, the first set_load or the input transition
+    moved by d (its own units)."""
+    pat = {"period": r"(set clk_period )(\S+)", "load": r"(set_load )(\S+)",
+           "transition": r"(set_input_transition )(\S+)"}[what]
+    return re.sub(pat, lambda m: f"{m.group(1)}{float(m.group(2)) + d!r}", text, count=1)
+
+
+@pytest.mark.parametrize("what", ["period", "load", "transition"])
+@pytest.mark.parametrize("section", sorted(_sdc_sections()))
+def test_sdc_value_just_inside_and_just_past_both_sides(section, what):
+    """Half the comparison's tolerance (1e-9) either way passes; one step of the unit's last
+    digit the SDCs write (1e-4) either way fails."""
+    text = (ROOT / _sdc_sections()[section]["file"]).read_text()
+    ports = sdc.flow_ports(section)
+    for d in (5e-10, -5e-10):
+        moved = _moved_sdc(text, what, d)
+        assert moved != text and sdc.compare_sdc(moved, section, ports) == [], (what, d)
+    for d in (1e-4, -1e-4):
+        assert sdc.compare_sdc(_moved_sdc(text, what, d), section, ports), (section, what, d)

@@ -475,6 +475,10 @@ def timing_problems(s: dict, data: dict | None = None) -> list[str]:
     if s["drv_violations"] > tol["drv_violations_max"]:
         bad.append(f"{c}: {s['drv_violations']} max slew/capacitance violators, spec "
                    f"tolerances.drv_violations_max = {tol['drv_violations_max']}")
+    eps = s.get("endpoints")
+    if not isinstance(eps, int) or eps < tol["block_endpoints_min"]:
+        bad.append(f"{c}: {eps!r} timed endpoints, spec tolerances.block_endpoints_min = "
+                   f"{tol['block_endpoints_min']}")
     bad += [f"{c}: {m}" for m in s.get("spec_problems", [])]
     return bad
 
@@ -482,8 +486,9 @@ def timing_problems(s: dict, data: dict | None = None) -> list[str]:
 def verdict(res: dict, data: dict | None = None) -> list[str]:
     """The block's problems (empty when it passes): kit DRC items above
     tolerances.drc_items_max, router violations above tolerances.route_drc_max, an LVS
-    that does not match, a spec corner without its STA, and each corner's
-    timing_problems."""
+    that does not match, fewer kit cells than tolerances.block_kit_cells_min, a spec
+    corner without its STA, and each corner's timing_problems (including fewer timed
+    endpoints than tolerances.block_endpoints_min)."""
     data = data or load_spec()
     tol = data["tolerances"]
     bad = []
@@ -495,6 +500,10 @@ def verdict(res: dict, data: dict | None = None) -> list[str]:
                    f"{tol['route_drc_max']}")
     if res["lvs"] != "match":
         bad.append(f"kit LVS: {res['lvs']} ({res.get('lvs_log', '')})")
+    kc = res.get("stats", {}).get("kit_count")
+    if not isinstance(kc, int) or kc < tol["block_kit_cells_min"]:
+        bad.append(f"{kc!r} kit cells in the block, spec tolerances.block_kit_cells_min = "
+                   f"{tol['block_kit_cells_min']}: no kit logic around our cells")
     for c in corners_from(data):
         if c not in res["sta"]:
             bad.append(f"no STA at the spec corner {c}")

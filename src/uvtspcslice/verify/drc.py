@@ -53,7 +53,9 @@ class DrcResult:
 
     @property
     def ok(self) -> bool:
-        return not self.items
+        """At most tolerances.drc_items_max items (the spec's limit, as the block's verdict)."""
+        from ..spec import spec
+        return len(self.items) <= int(spec("tolerances.drc_items_max"))
 
     def by_rule(self) -> dict[str, int]:
         out: dict[str, int] = {}

@@ -73,8 +73,9 @@ Rows of 3.78 um, alternately N and FS, every row ending in `uts_tap` cells at bo
   ordered set (reset, every address, EN toggling, a scan shift through the register) and
   the seeded random set (an address change every cycle, every address enabled, EN random,
   a scan shift mid-run, a reset while the clock runs in each clock phase); every word line
-  and SO sampled before every clock edge, every unselected word line checked against the
-  glitch limit over every cycle. CI runs reduced sets of both at tt, ss and ff for both
+  and SO sampled before every clock edge from the fourth cycle on (the first three, the
+  reset and the register's first loads, are not compared: `macro_bench.run(skip=3)`), every
+  unselected word line checked against the glitch limit over those cycles. CI runs reduced sets of both at tt, ss and ff for both
   variants; `make bench` runs the full sets at tt, ss and ff and the highest-clock sweep,
   and writes reports/macro.md (the full sets in CI are a row of reports/unmet.md).
 * Views in lib/: `uvtspcslice_macros.lef` (CLASS BLOCK), `uvtspcslice_macros__<corner>.lib`

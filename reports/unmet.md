@@ -32,6 +32,9 @@ glitch over the limit they find that has no row. None is over it now.
 | kit-cell decoder flow in CI | flow/kit_decoder through ORFS, extracted and measured on the macro bench, its row of reports/macro.md current at every CI run | CI compares the flow's SDC and config with the spec only; the ORFS run and its bench run in `make bench` | `make bench` (`src/uvtspcslice/benches/kit_decoder.py`), `tests/test_spec.py::test_flow_matches_spec[kit_decoder]` | an ORFS run plus the full acceptance bench on 151 kit cells: over CI's time budget on 2 cores |
 | full macro acceptance vector sets, the highest-clock sweep, reports/macro.md and the macro datasheets in CI | the ordered set (3366 samples a macro) and the seeded random set (64 cycles) at tt, ss and ff, and the reduced random set at each clock of `macro_bench.fmax_grid_mhz`, at every CI run; reports/macro.md and docs/macros/ written from them | CI runs the reduced sets of both (at tt, ss and ff) and writes neither | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | 48 runs of the extracted macros, the full ones 15-40 min each on one core: over CI's time budget on 2 cores |
 | critical-charge table regenerated in CI | reports/qcrit.md measured again from scratch and within tolerance (spec qcrit.tolerance_frac / tolerance_fc) at every CI run | CI checks, each by a two-run bracket, the committed rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, the diode-stacked macro's row-OR4 DN and the diode-stacked OR4's DN, and runs the TS1 gate-cut fault; the whole table (`make qcrit`) is run by hand | `make qcrit`, `tests/test_qcrit.py::test_a_flop_holds_its_committed_qcrit` | 115 (cell or macro case, column) jobs: 47 min on 6 cores at the last regeneration, the 64 macro jobs (a 2.5-cycle transient of the extracted 5-to-32 macro per bisection round) most of it; several hours on CI's 2 cores |
+| the 6-to-64 decoder macro (the mission's next macro) | `MacroSpec(6, variant)` drawn, kit DRC clean, kit LVS matched, extracted, its acceptance bench against its model, its views, both variants | not built: the tiler takes 6 bits but does not route them yet: it finds no Metal4 track on the EN tile's A1 bus for the EN bit's line (docs/macro.md) | `make macro` | not built yet |
+| the register-file read decoder (the mission's next macro) | a read-port decoder configuration of the macro (its address register on the read clock, the word lines as read enables), drawn, checked, extracted, benched and viewed as the 5-to-32 | not built: no configuration, no generator option | `make macro` | not built yet |
+| the block's antenna check | the routed block (flow/block) checked for antenna rules by the kit or the flow, its result in reports/block.md | not run: `make block` runs kit DRC (run_drc.py --no_density), kit LVS and OpenSTA; no antenna check reads the routed block | `make block` | not built yet; the kit DRC run is the mission's command without density (density is a chip-level rule, filled and judged on the whole chip, not on a block) |
 | the rest of issue 31's worst cases and failed measurements | every reduction to a worst, least or greatest value with its both-orders test, every failed measurement and missing or garbled input stopping its check (issue 31) | built (tests/test_worst_cases.py, tests/test_failed_measurements.py, tests/test_parsers.py, tests/test_block.py): the Liberty writer's literal/inverse setup, the Verilog $setuphold, the push-out limit, the flop hold, the macro bench's glitch and vector sets, qcrit's least setting, the word lines' hold time, the router count; every field of a cell characterization result; the macro bench's energy line, rise, fall and glitch, its report's NaN; the block's slack and router metric; the lyrdb, the one-cell STA log and a row's lvsdb missing or cut short; Icarus without samples; stale kit-flop figures. Not built: the macro characterization's results (MacroChar) scanned for failed measurements, its RN->SO maximum over the RN phases and its setup/hold maxima (macro_char.py), the macro datasheet's CLK->SO, the critical-charge summary minima, the block's least word-line slack, the cell datasheets' constraint maxima and hold minima, the flop's two constraint cases in the Liberty writer (cell_ff), and missing/garbled-input tests of the characterizer's ngspice meas lines | `make test` | not built yet: macro_char.py and macro_views.py are terms of the macros' characterization hash, so a check written into them re-characterizes both macros (about 90 min on 8 cores) |
 | `.ci/run` within 60 min on 2 cores | the whole of `.ci/run` from a fresh clone in 60 min or less under `taskset -c 0,1` | not measured for the present suite (1262 tests): pytest 1746 s on 8 cores (fresh clone of 5ae087a, 2026-12-18); the last 2-core measurement, 47.3 min, was of 1012 tests, before the twelve reduced macro benches (both vector sets, tt/ss/ff; 519 s of fixture on 8 cores) and the critical-charge checks (76 s on 8 cores) | `make benchmark` | the one 2-core run of this version shared its two cores with a second run, so its time says nothing, and it has not been repeated; if it is over, the reduced macro benches are the first place to look |
 | OpenSTA's hold check of every chain failing within its cells' CLK max_transition (issue 29) | wherever a shift-register chain of the clocked cells fails at a CLK slew within the Liberty's CLK max_transition of its cells, OpenSTA's hold check on the committed Liberty fails too, at every corner and skew (reports/chain.md) | 1 of the 12 such failures passes it: uts_dffe_conv_x1 at ff with 50 ps skew fails at 0.875 ns (its CLK max_transition there 0.9 ns), hold slack +4.0 ps (reports/chain.md and reports/chain.json name the runs: the chains from 2026-12-18 05:53 UTC, OpenSTA by `python -m uvtspcslice chain --sta-only`, both on fd0b143 with issue 29's change uncommitted) | `make chain` | not isolated by a run; as the row below |

@@ -150,3 +150,28 @@ def test_drc_items_just_inside_and_just_past(monkeypatch):
     monkeypatch.setattr(spec_mod, "spec", lambda k, data=None: 2 if k == "tolerances.drc_items_max" else real(k, data))
     two = [DrcItem("M1.b", 0.0, float(k)) for k in range(3)]
     assert DrcResult(two[:2], None).ok and not DrcResult(two, None).ok
+
+
+# -- the 1000 MHz row is judged by the committed report ---------------------------------------
+
+def test_fmax_row_follows_the_committed_report():
+    from uvtspcslice import ROOT, macro_report, unmet
+    rep = (ROOT / "reports" / "macro.md").read_text()
+    assert macro_report.fmax_row_problem(rep, unmet.PATH.read_text()) is None
+
+
+def test_fmax_row_just_inside_and_just_past():
+    """A report whose slower macro reaches the target at tt wants the row gone; one grid
+    step under it wants the row there."""
+    from uvtspcslice import ROOT, macro_report, unmet
+    rep = (ROOT / "reports" / "macro.md").read_text()
+    text = unmet.PATH.read_text()
+    target = float(spec("macro_bench.fmax_target_mhz"))
+    met = rep
+    for m in ("uts_dec5to32_conv", "uts_dec5to32_dio"):
+        old = next(l for l in rep.splitlines() if l.startswith(f"| {m} | tt |") and l.count("|") == 6)
+        met = met.replace(old, f"| {m} | tt | {target:g} | {target:g} | {target:g} |")
+    assert macro_report.fmax_row_problem(met, text)                      # met, row still listed: fails
+    without = "\n".join(l for l in text.splitlines() if not l.startswith(f"| {macro_report.FMAX_ROW} |"))
+    assert macro_report.fmax_row_problem(met, without) is None           # met, row gone
+    assert macro_report.fmax_row_problem(rep, without)                   # short of it, row gone: fails

@@ -15,6 +15,43 @@ def test_slice_check_catches_a_bad_band(monkeypatch):
     assert S.check_slice()
 
 
+from tests.cases.damage import GRID_UM as STEP      # one grid step (the kit's, tests/test_drc.py)
+
+
+def _moved(name: str, i: int, d: float):
+    t = list(getattr(S, name))
+    t[i] = round(t[i] + d, 6)
+    return tuple(t)
+
+
+# each rule of check_slice alone, one grid step past its limit (the one-sided ones inside too;
+# the PMOS band's bottom moved down breaks its pSD enclosure too: both named)
+RULES = [
+    ("NMOS band top != NWell edge - NW.d", "NMOS_BAND", 1, +STEP),
+    ("NMOS band top != NWell edge - NW.d", "NMOS_BAND", 1, -STEP),
+    ("PMOS band bottom != NWell edge + NW.c", "PMOS_BAND", 0, +STEP),
+    (["PMOS band bottom != NWell edge + NW.c", "pSD bottom edge violates pSD.i"], "PMOS_BAND", 0, -STEP),
+    ("PMOS band top violates pSD.i", "PSD_TOP", 1, -STEP),
+    ("NMOS band bottom violates pSD.j", "PSD_BOT", 1, +STEP),
+    ("pSD bottom edge violates pSD.i", "PSD_TOP", 0, +STEP),
+]
+
+
+def test_slice_rules_each_alone_just_past(monkeypatch):
+    for want, name, i, d in RULES:
+        with monkeypatch.context() as m:
+            m.setattr(S, name, _moved(name, i, d))
+            assert S.check_slice() == (want if isinstance(want, list) else [want]), (name, i, d, S.check_slice())
+
+
+def test_slice_one_sided_rules_just_inside(monkeypatch):
+    """The pSD edges moved a grid step the other (safe) way: still clean."""
+    for name, i, d in (("PSD_TOP", 1, +STEP), ("PSD_BOT", 1, -STEP), ("PSD_TOP", 0, -STEP)):
+        with monkeypatch.context() as m:
+            m.setattr(S, name, _moved(name, i, d))
+            assert S.check_slice() == [], (name, i, d)
+
+
 def _shapes(ly, cell, l, d):
     return db.Region(cell.begin_shapes_rec(ly.layer(l, d))).merged()
 

@@ -137,6 +137,10 @@ def main(argv: list[str] | None = None) -> int:
             for p_ in macro_report.write_datasheets(res):
                 print(p_)
             glitches = macro_report.glitch_problems(res)
+            from . import unmet
+            from . import REPORTS
+            fmax = macro_report.fmax_row_problem((REPORTS / "macro.md").read_text(), unmet.PATH.read_text())
+            glitches += [fmax] if fmax else []
             for p_ in glitches:
                 print(f"FAIL {p_}")
             return 0 if not glitches and all(b["ok"] and r["drc"] == 0 and r["lvs"] == "match"

@@ -190,6 +190,40 @@ def unreported(res: dict) -> list[str]:
     return out
 
 
+FMAX_ROW = "highest clock of the decoder macros at tt"
+
+
+def reported_fmax(text: str) -> dict[tuple[str, str], float]:
+    """(macro, corner) -> the 'both' clock (MHz) of reports/macro.md's highest-clock table."""
+    sec = text[text.index("## Highest clock per corner"):]
+    out = {}
+    for line in sec.splitlines()[1:]:
+        if line.startswith("## "):
+            break
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(c) == 5 and c[0].startswith("uts_"):
+            out[(c[0], c[1])] = float(c[4])
+    if not out:
+        raise ValueError("reports/macro.md: no highest-clock rows")
+    return out
+
+
+def fmax_row_problem(report_text: str, unmet_text: str, data: dict | None = None) -> str | None:
+    """The list holds the highest-clock row exactly while a macro's tt clock (both criteria)
+    is under macro_bench.fmax_target_mhz."""
+    target = float(spec("macro_bench.fmax_target_mhz", data))
+    tt = {m: f for (m, c), f in reported_fmax(report_text).items() if c == "tt"}
+    if not tt:
+        raise ValueError("reports/macro.md: no tt row in the highest-clock table")
+    short = min(tt.values()) < target
+    listed = any(l.startswith(f"| {FMAX_ROW} |") for l in unmet_text.splitlines())
+    if short and not listed:
+        return f"a macro reaches {min(tt.values()):g} MHz at tt, under {target:g}: its row '{FMAX_ROW}' is missing"
+    if listed and not short:
+        return f"both macros reach {target:g} MHz at tt: drop the row '{FMAX_ROW}' of reports/unmet.md"
+    return None
+
+
 def write_report(res: dict, kit: dict | None = None) -> Path:
     bad = unreported(res)
     if bad:

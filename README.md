@@ -259,7 +259,7 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate b
 | `make noise` (also run by `make bench`) | use case 4: the unity noise gain of the extracted OR2, OR4 and domino AND2, both variants, at tt and ss (a noise pulse on every input in the evaluation phase, the output's deviation from the same gate without it, a sweep then bisection) and the supply and ground bounce of the OR2s and OR4s at tt behind the reference's 7 nH / 0.6 ohm / 4 pF leads for every input combination; reports/noise.md, docs/noise.md | a failed run or a missing measurement |
 | `make test` (use case 4) | the benches' code on a hand-sized inverter: its long-pulse UNG at the unity-noise-gain points of its own DC transfer curve (a DC sweep of the test's own, 10 mV), its bounce growing as the square root of L within 20 %, none without L, within 2x of I sqrt(L / C); the OR2s at tt again against the report; their UNG bracketed and one bounce re-measured by decks of the test's own; each verdict just inside and past | a figure off its committed value or its own deck's |
 | `make test` (worst cases, failed measurements) | each reduction to a worst, least or greatest value on unequal synthetic inputs in both orders (`pytest -k both_orders`, seconds, no build): the Liberty writer's setup over a literal and its inverse, the Verilog $setuphold over rise and fall, the push-out limit, a flop's shortest hold, the macro bench's highest glitch and the two vector sets', the critical-charge table's least setting, the word lines' hold time, the router's violation count; a failed measurement (the decks' -1e30, NaN, infinity) in any field of a characterization result stops it naming cell, corner and field, and nothing is written (charlib.result_problems); the macro bench's missing energy line, a word line that never rises or falls, no unselected line, and a NaN figure each fail its run or its report; the block verdict on an unreadable worst slack and a router metric missing; a lyrdb missing, cut short or without its categories; Icarus printing no samples; stale stored kit-flop figures (tests/test_worst_cases.py, tests/test_failed_measurements.py) | a reduction that swaps, a failed measurement that passes |
-| `make test` (edges, issue 34 in part) | each limit just inside and just past, each side (tests/test_edges.py and beside the checks): the logic levels read from a waveform at each corner's VDD, the setup/hold probes' push-out limit (where its fraction rules and where its floor does), held level and hold glitch, the macro glitch limit with one corner past among many, one word line wrong in one cycle (and one model x) among 33 outputs, the tie level of both ties at every corner, each term of the tap and fill-row connectivity verdicts planted alone, the Liberty template index on index_1 and index_2, the critical-charge latch check's factor band; a selection put in by PYTEST_ADDOPTS or addopts fails the run | a limit that moved or a term that no longer bites |
+| `make test` (edges, issue 34 in part) | each limit just inside and just past, each side (tests/test_edges.py and beside the checks): the logic levels read from a waveform at each corner's VDD, the setup/hold probes' push-out limit (where its fraction rules and where its floor does), held level and hold glitch, the macro glitch limit with one corner past among many, one word line wrong in one cycle (and one model x) among 33 outputs, the tie level of both ties at every corner, each term of the tap and fill-row connectivity verdicts planted alone, the Liberty template index on index_1 and index_2, the critical-charge latch check's factor band, the function benches' least sample counts (`verify/samples.py`), the kit DRC item limit of cells and macros (`tolerances.drc_items_max`, as the block), the block's kit-cell and endpoint minima, the flows' SDC period, load and transition either way, each slice rule alone, the XOR's equality (a kit copy with one box moved by one database unit is distinct; each placement N, FS, FN, S found), the 1000 MHz row of reports/unmet.md held to the committed highest clock both ways; a selection put in by PYTEST_ADDOPTS or addopts fails the run | a limit that moved or a term that no longer bites |
 | `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty byte for byte, with the reference before issue 24's characterizer entry by entry (`verify/libcompare.py`: delays and transitions within 0.5 % or 1 ps, energies 0.5 % or 0.1 fJ, capacitances 0.5 % or 0.01 fF, leakage 0.5 %, setup/hold/recovery/removal 4 ps, everything else equal; the entries listed in tests/cases/liberty_f9721f8/changes.toml excepted, each with its old and new value and reason), and scanned for corrupt delay and transition tables (18 min on 8 cores; too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs, an unlisted entry past its tolerance, a listed change not made, a transition at or below 0 or an entry falling as the load grows |
 | `make test` (characterizer) | the setup/hold search (`characterize.Search`) on verdicts written in the test: the grid point a 9-round bisection finds, in fewer probes (leading and following tables, saturated and missing margins, two-term verdicts in both orders), a window whose high end fails, a point past the probe limit; a bench cut into parts gives the unsplit results digit for digit on a real cell, each part first setting what the cases before it left; the delay benches' settle check just inside and past at each edge, a point run again with its period doubled, one that never settles and a missing level failing; the Liberty comparison at each tolerance just inside and past both ways, a changed index, a missing table or cell, garbled texts; the committed Liberty of every corner against the reference with its listed changes, an unlisted change planted just past its tolerance both ways and a listed change not made; no corrupt table in the committed Liberty (tests/test_search.py, tests/test_libcompare.py) | a check misses a fault or passes a good result wrongly |
 | `make test` (spec) | every flow under `flow/` as ORFS runs it (config.mk evaluated by ORFS's own Makefile with the benches' command line): DESIGN_NAME, SDC_FILE, the ports of its Verilog, every corner's LIB_FILES / `<X>_LIB_FILES` / `ADDITIONAL_<X>_LIBS`, RCX_RULES, HOLD/SETUP_SLACK_MARGIN; its SDC evaluated in Tcl (period, waveform, clock port, current_design, which ports carry an input/output delay, a transition, a load, and their values, derates, uncertainty; any other constraint is an error); every timing-constraint command in the Tcl hooks it sources (any .tcl under the flow, and those config.mk names); every SDC under `flow/` at any depth is the spec's; the block's routed `6_final.sdc` where `benches/block.py` times with it; the SDC the code writes, the Liberty headers, operating conditions and limits, each corner's extraction, the corner lists and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the package or the tests (tests/test_spec_typed.py: a time or load with its unit, a named constant or default argument equal to a spec value, a fraction of the supply, a temperature or supply in a deck; what a scan cannot see, a bench's edge, is read back from the deck it writes); the measurement thresholds (50 %, 20-80 %) and the ramp normalisation come from the spec's [thresholds] and the Liberty headers state them; planted copies of one file each fail beside a twin just inside that passes (tests/test_spec.py, tests/test_spec_typed.py) | any value differs |

@@ -17,15 +17,7 @@ def test_no_cell_equals_a_kit_cell(built):
 def test_xor_catches_a_renamed_kit_cell(tmp_path):
     """A kit cell copied under one of our names (a test object only), mirrored as a
     placer would flip it, is found equal."""
-    kit = db.Layout()
-    kit.read(str(pdk.stdcell_dir() / "gds" / "sg13g2_stdcell.gds"))
-    ly = db.Layout()
-    ly.dbu = kit.dbu
-    c = ly.create_cell("uts_or2_fake")
-    c.copy_tree(kit.cell("sg13g2_or2_1"))
-    c.transform(db.ICplxTrans(1, 180, True, 2400, 0))   # FN flip about its own box
-    p = tmp_path / "fake.gds"
-    ly.write(str(p))
+    p = _kit_copy(tmp_path, db.ICplxTrans(1, 180, True, 2400, 0))   # FN flip about its own box
     (r,) = compare_gds(p, ["uts_or2_fake"])
     assert not r.ok and "sg13g2_or2_1" in r.equal_to
 

@@ -115,7 +115,8 @@ def test_lyrdb_items_counted_not_summary(tmp_path):
     """The count comes from <item> entries: a report with two items gives two."""
     p = tmp_path / "x.lyrdb"
     p.write_text("""<?xml version="1.0" encoding="utf-8"?>
-<report-database><items>
+<report-database><top-cell>t</top-cell>
+<categories><category><name>M1.b</name></category><category><name>Gat.b</name></category></categories><items>
 <item><category>'M1.b'</category><values><value>edge-pair: (0,0;1,0)/(0,1;1,1)</value></values></item>
 <item><category>'Gat.b'</category><values><value>polygon: (0,0;0,1;1,1;1,0)</value></values></item>
 </items></report-database>""")

@@ -25,15 +25,10 @@ sets HOME to an empty folder, prints `reports/unmet.md`, installs the Debian pac
 the project uses itself (make, git, Tcl/Tk 8.6 for Python's tkinter, which evaluates the
 SDC files) with apt-get, and runs `make test`.
 
-Time of `.ci/run` from a fresh clone with an empty HOME (it prints the 30 slowest tests):
-2838 s (47.3 min; pytest 2768 s) on 2 cores (`taskset -c 0,1` of this 8-core VM, the other
-six idle) when the suite had 1012 tests; since then the reduced macro benches gained the
-random vector set at three corners and the critical-charge checks came in (1184 tests:
-pytest 1993 s on all 8 cores, the slowest fixture the twelve reduced macro benches, 519 s).
-After issue 24's characterizer (1262 tests): pytest 1746 s on all 8 cores (fresh clone of
-5ae087a, empty HOME, 2026-12-18; three tests of the unmet list's new rows failed there and
-were mended in the next commit), the one-cell-per-corner regeneration 48 s of fixture.
-The 2-core time of the present suite is not measured yet: a row of reports/unmet.md.
+Time of `.ci/run` from a fresh clone with an empty HOME (it prints the 30 slowest tests),
+commit 3915b66 (1528 tests), 2026-12-18: 2458 s (41.0 min; pytest 2432 s) on 2 cores
+(`taskset -c 0,1` of this 8-core VM, 13:01-13:42 UTC) while a second run of the same
+commit used the other six cores: 1635 s (27.3 min; pytest 1609 s). Both green.
 Per-stage times: `make benchmark` (`scripts/bench_test_time.py`, reports/bench*.md).
 
 A fresh clone's `make` (characterizes every cell and macro at every corner, runs the

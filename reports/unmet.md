@@ -36,6 +36,5 @@ glitch over the limit they find that has no row. None is over it now.
 | the register-file read decoder (the mission's next macro) | a read-port decoder configuration of the macro (its address register on the read clock, the word lines as read enables), drawn, checked, extracted, benched and viewed as the 5-to-32 | not built: no configuration, no generator option | `make macro` | not built yet |
 | the block's antenna check | the routed block (flow/block) checked for antenna rules by the kit or the flow, its result in reports/block.md | not run: `make block` runs kit DRC (run_drc.py --no_density), kit LVS and OpenSTA; no antenna check reads the routed block | `make block` | not built yet; the kit DRC run is the mission's command without density (density is a chip-level rule, filled and judged on the whole chip, not on a block) |
 | the rest of issue 31's worst cases and failed measurements | every reduction to a worst, least or greatest value with its both-orders test, every failed measurement and missing or garbled input stopping its check (issue 31) | built (tests/test_worst_cases.py, tests/test_failed_measurements.py, tests/test_parsers.py, tests/test_block.py): the Liberty writer's literal/inverse setup, the Verilog $setuphold, the push-out limit, the flop hold, the macro bench's glitch and vector sets, qcrit's least setting, the word lines' hold time, the router count; every field of a cell characterization result; the macro bench's energy line, rise, fall and glitch, its report's NaN; the block's slack and router metric; the lyrdb, the one-cell STA log and a row's lvsdb missing or cut short; Icarus without samples; stale kit-flop figures. Not built: the macro characterization's results (MacroChar) scanned for failed measurements, its RN->SO maximum over the RN phases and its setup/hold maxima (macro_char.py), the macro datasheet's CLK->SO, the critical-charge summary minima, the block's least word-line slack, the cell datasheets' constraint maxima and hold minima, the flop's two constraint cases in the Liberty writer (cell_ff), and missing/garbled-input tests of the characterizer's ngspice meas lines | `make test` | not built yet: macro_char.py and macro_views.py are terms of the macros' characterization hash, so a check written into them re-characterizes both macros (about 90 min on 8 cores) |
-| `.ci/run` within 60 min on 2 cores | the whole of `.ci/run` from a fresh clone in 60 min or less under `taskset -c 0,1` | 44.2 min (2653 s; pytest 2625 s, 1383 tests) on a fresh clone of 0496e54 under `taskset -c 0,1`, 2026-12-18 12:12-12:56 UTC, while a second run used the other six cores; that run failed one test (tests/test_parsers.py, its fixture layout moved by that commit's change to tests/cases/damage.py, mended in 383bac8), so it is no green run; the suite has grown since by synthetic tests of seconds and one more re-characterized cell | `make benchmark` | not measured on the last commit: a green 2-core run of it is the next measurement (the row goes when one is at or under 60 min) |
 | OpenSTA's hold check of every chain failing within its cells' CLK max_transition (issue 29) | wherever a shift-register chain of the clocked cells fails at a CLK slew within the Liberty's CLK max_transition of its cells, OpenSTA's hold check on the committed Liberty fails too, at every corner and skew (reports/chain.md) | 1 of the 12 such failures passes it: uts_dffe_conv_x1 at ff with 50 ps skew fails at 0.875 ns (its CLK max_transition there 0.9 ns), hold slack +4.0 ps (reports/chain.md and reports/chain.json name the runs: the chains from 2026-12-18 05:53 UTC, OpenSTA by `python -m uvtspcslice chain --sta-only`, both on fd0b143 with issue 29's change uncommitted) | `make chain` | not isolated by a run; as the row below |
 | hold check of every failing chain within the tables' CLK slews (issue 29) | OpenSTA's hold check on the committed Liberty fails wherever a shift-register chain of the clocked cells fails at a CLK slew within the tables' 1 ns, at every corner and skew (reports/chain.md) | 35 chain failures within 1 ns: 11 of the 12 within their cells' CLK max_transition fail the hold check too (the other: the row above); at 11 of the 23 above it (listed in reports/chain.md, "Chains that fail above"), the hold check passes by +0.1 to +17.1 ps (one TSPC-gate chain with 50 ps skew: +159.5 ps), and only OpenSTA's max_transition check flags them (same runs) | `make chain` | not isolated by a run; the likely causes: the flops' CLK->Q tables are measured with D settled before the edge, while in a chain D arrives just after the previous edge and leaves the next CLK->Q earlier (the toggling hold case lets it be 10 % early, and along a chain those early edges add up); the TSPC gates' hold has no toggling case; a CLK->Q table with D arriving just after the previous edge, or a hold criterion that bounds the early edge by the chain's, is the next step |

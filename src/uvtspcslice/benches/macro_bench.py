@@ -205,13 +205,10 @@ def _schedule(ms, vecs, P):
     return t_change, rise
 
 
-def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Path,
-              period: float = PERIOD, idle: float = IDLE_FULL, tstep: float = TSTEP_FULL,
-              probes: tuple[str, ...] = ()):
-    """probes: more of the netlist's ports to write into wave.txt (a diagnosis run)."""
-    c = CORNERS[corner_name]
-    v = c.vdd
-    P = period
+def stimulus(ms: MacroSpec, vecs, v: float, P: float) -> tuple[list[str], dict, tuple[list, list]]:
+    """The bench's sources: the input pins, their PWL points {pin: (times, levels)} (each
+    vector's change at _at of its cycle, SLEW long) and the clock's (times, levels): a
+    rising edge at k P + P/2 for k = 0..len(vecs), each falling half a period later."""
     pins_in = ["SI", "SE", "RN"] + ms.flops()
     ts = {p: ([0.0], [vecs[0][p] * v]) for p in pins_in}
     for k, vec in enumerate(vecs):
@@ -220,13 +217,24 @@ def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Pat
             t = k * P + _at(vec, p) * P
             ts[p][0].extend([t, t + SLEW])
             ts[p][1].extend([prev[p] * v, vec[p] * v])
-    n = len(vecs)
-    t_stop_clk = (n + 1) * P
     ck_t, ck_v = [0.0], [0.0]
-    for k in range(n + 1):
+    for k in range(len(vecs) + 1):
         r = k * P + P / 2
         ck_t += [r, r + CLK_SLEW, r + P / 2, r + P / 2 + CLK_SLEW]
         ck_v += [0, v, v, 0]
+    return pins_in, ts, (ck_t, ck_v)
+
+
+def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Path,
+              period: float = PERIOD, idle: float = IDLE_FULL, tstep: float = TSTEP_FULL,
+              probes: tuple[str, ...] = ()):
+    """probes: more of the netlist's ports to write into wave.txt (a diagnosis run)."""
+    c = CORNERS[corner_name]
+    v = c.vdd
+    P = period
+    pins_in, ts, (ck_t, ck_v) = stimulus(ms, vecs, v, P)
+    n = len(vecs)
+    t_stop_clk = (n + 1) * P
     # half a step past the idle span: a run whose end fell on the step grid stopped there
     # with "timestep too small" (ss, the reduced random set)
     t_end = t_stop_clk + idle + tstep / 2

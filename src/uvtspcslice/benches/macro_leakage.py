@@ -154,20 +154,8 @@ def deck(ms: MacroSpec, flat: Flat, corner: str, temp: float, clock: int, leaf_f
     c = CORNERS[corner].at(temp)
     v, P = c.vdd, MB.PERIOD
     vecs = vectors(ms)
-    pins_in = ["SI", "SE", "RN"] + ms.flops()
-    ts = {p: ([0.0], [vecs[0][p] * v]) for p in pins_in}
-    for k, vec in enumerate(vecs):
-        prev = vecs[k - 1] if k else vec
-        for p in pins_in:
-            t = k * P + MB._at(vec, p) * P
-            ts[p][0].extend([t, t + MB.SLEW])
-            ts[p][1].extend([prev[p] * v, vec[p] * v])
+    pins_in, ts, (ck_t, ck_v) = MB.stimulus(ms, vecs, v, P)
     n = len(vecs)
-    ck_t, ck_v = [0.0], [0.0]
-    for k in range(n + 1):
-        r = k * P + P / 2
-        ck_t += [r, r + MB.CLK_SLEW, r + P / 2, r + P / 2 + MB.CLK_SLEW]
-        ck_v += [0, v, v, 0]
     t_stop = (n + 1) * P + MB.CLK_SLEW
     if clock:
         r = (n + 1) * P + P / 2

@@ -16,6 +16,8 @@ from uvtspcslice.spec import spec
 from uvtspcslice.verify.extract import extract
 from tests.own import ngspice
 
+RUN = {"command": "python -m uvtspcslice x", "commit": "0000000", "diff": "", "started": "2026-12-18 00:00 UTC"}
+
 V = float(spec("corners.tt.vdd_v"))
 RECHECK = float(spec("macro_leakage.recheck_tolerance_frac"))
 OWN = float(spec("macro_leakage.own_bench_tolerance_frac"))
@@ -205,7 +207,7 @@ def test_hold_time_edges_and_both_orders_the_first_line_wins():
 def test_report_is_written_from_the_committed_data(committed):
     text = ML.REPORT.read_text()
     body = lambda s: s[s.index("## Totals"):]
-    assert body(ML.report(list(committed.values()), "x")) == body(text)
+    assert body(ML.report(list(committed.values()), RUN)) == body(text)
 
 
 def test_missing_data_fails_with_its_fix(tmp_path):

@@ -20,6 +20,8 @@ from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import spec
 from tests.own import ngspice
 
+RUN = {"command": "python -m uvtspcslice x", "commit": "0000000", "diff": "", "started": "2026-12-18 00:00 UTC"}
+
 INV = N.Dut(ROOT / "tests" / "cases" / "noise_inverter.sp", "noise_inv", ("A", "Y", "VDD", "VSS"), ("A",), "Y")
 TT = CORNERS["tt"]
 V = TT.vdd
@@ -34,32 +36,26 @@ def _head() -> list[str]:
             f".options reltol={spec('runs.reltol')}"]
 
 
-# -- verdicts ---------------------------------------------------------------------------------
+# -- the bench's verdicts (benches/noise.py) ---------------------------------------------------
 
-def ung_dc_problem(ung: float, dc: float, margin: float = MARGIN) -> str | None:
-    return None if abs(ung - dc) <= margin else f"UNG {ung * 1e3:.1f} mV is {abs(ung - dc) * 1e3:.1f} mV off the DC point"
-
-
-def sqrt_l_problem(pp: dict[float, float], i_peak: float, r: float = N.R_LEAD, tol: float = SQRT_TOL) -> str | None:
-    """pp: lead inductance -> peak-to-peak (V). None when 0 H gives no more than the leads' IR
-    drop both ways (2 I r) and each other pair's ratio is the square root of the inductances'
-    within tol."""
-    if 0.0 in pp and pp[0.0] > 2 * i_peak * r:
-        return f"{pp[0.0] * 1e3:.3f} mV without inductance, over the IR drop {2 * i_peak * r * 1e3:.3f} mV"
-    ls = sorted(l for l in pp if l > 0)
-    for a, b in zip(ls, ls[1:]):
-        want, got = math.sqrt(b / a), pp[b] / pp[a]
-        if abs(got / want - 1) > tol:
-            return f"{a * 1e9:g} -> {b * 1e9:g} nH: ratio {got:.3f}, the square root {want:.3f}"
-    return None
+ung_dc_problem, sqrt_l_problem, estimate_problem = N.ung_dc_problem, N.sqrt_l_problem, N.estimate_problem
 
 
-def estimate_problem(amplitude: float, i_peak: float, l_h: float, c_f: float = N.C_DECAP,
-                     factor: float = FACTOR) -> str | None:
-    est = i_peak * math.sqrt(l_h / c_f)
-    if not est / factor <= amplitude <= est * factor:
-        return f"{amplitude * 1e3:.3f} mV against the estimate {est * 1e3:.3f} mV (factor {factor:g})"
-    return None
+def test_gain_reached_just_inside_and_just_past():
+    """The UNG's side of a bracket: the output noise at the amplitude reaches it, a hair
+    under does not; the first bracket is the first such sweep point, whichever order the
+    points that reach it come in."""
+    a = 0.6
+    assert N.gain_reached(a, a) and N.gain_reached(a * 1.001, a)
+    assert not N.gain_reached(a * 0.999, a)
+    amps = [0.0, 0.3, 0.6, 0.9, 1.2]
+    assert N.first_bracket(amps, [0.0, 0.1, 0.6 * 0.999, 0.9, 0.5]) == 3
+    assert N.first_bracket(amps, [0.0, 0.1, 0.6, 0.2, 1.3]) == 2
+    assert N.first_bracket(amps, [0.0, 0.1, 0.2, 0.3, 1.2 * 0.999]) is None
+    assert N.first_bracket(amps, [5.0, 0.1, 0.2, 0.3, 0.4]) is None        # point 0 (no pulse) is no bracket
+    for a_, o_ in (([0.0], [0.0]), (amps, [0.0, 0.1, 0.2])):       # one point; fewer outputs than amplitudes
+        with pytest.raises(ValueError, match="sweep_points"):
+            N.first_bracket(a_, o_)
 
 
 def test_verdicts_just_inside_and_just_past():
@@ -201,7 +197,7 @@ def test_report_is_written_from_the_committed_data():
     ungs, bounces = N.load()
     text = N.REPORT.read_text()
     body = lambda s: s[s.index("## Unity noise gain"):]
-    assert body(N.report(ungs, bounces, "x")) == body(text)
+    assert body(N.report(ungs, bounces, RUN)) == body(text)
 
 
 # -- the report's figure types by decks of this file's own ---------------------------------------

@@ -4,6 +4,7 @@ Results are kept in build/char/<cell>/<corner>.json; the Liberty writer reads th
 """
 from __future__ import annotations
 
+import json
 import math
 import time
 from pathlib import Path
@@ -140,6 +141,8 @@ def _run_job(name: str, corner: str) -> tuple[str, str, float]:
             raise FailedMeasurement(f"{name} {corner}: leakage = {leak!r} (nothing written; see {run_dir})")
         (CHAR / name).mkdir(parents=True, exist_ok=True)
         (CHAR / name / f"{corner}.leak").write_text(f"{leak!r}\n")
+    from .runstamp import command, stamp as run_stamp
+    (CHAR / name / f"{corner}.run").write_text(json.dumps(run_stamp(command())) + "\n")
     stamp.write_text(key)
     return name, corner, time.time() - t
 
@@ -185,6 +188,15 @@ def run(specs: list[CellSpec] | None = None, corners=None, jobs: int | None = No
                         + (f"in {r[2]:.0f} s" if r[2] else "(unchanged inputs: stored result)"), slots,
                         initializer=share_cores, initargs=(sem, slots, int(spec("runs.part_min_cases")), running))
     return {(name, corner): dt for name, corner, dt in res}
+
+
+def recorded_run(name: str, corner: str) -> dict:
+    """The run that measured a stored result (runstamp.stamp, written beside it)."""
+    p = CHAR / name / f"{corner}.run"
+    if not p.exists():
+        raise FileNotFoundError(f"{p} missing: the stored result of {name} at {corner} names no run; "
+                                "run `make views` (or `python -m uvtspcslice liberty`) to measure it again")
+    return json.loads(p.read_text())
 
 
 def stored_hash(name: str, corner: str) -> str:

@@ -36,7 +36,6 @@ slews the Liberty's CLK max_transition is derived from: views/clocklimit.py).
 """
 from __future__ import annotations
 
-import datetime
 import json
 import random
 import subprocess
@@ -424,18 +423,15 @@ def sweep(names: list[str] | None = None, corners: list[str] | None = None, jobs
     return out
 
 
-def run_line(started: str) -> dict:
-    sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                         text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "src", "spec"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return {"command": "python -m uvtspcslice chain", "commit": sha + (" with uncommitted changes" if dirty else ""),
-            "started": started}
+def run_line(command: str = "python -m uvtspcslice chain") -> dict:
+    """The run about to be made (runstamp.stamp: command, commit, source digest, start)."""
+    from ..runstamp import stamp
+    return stamp(command)
 
 
-def write_results(found: dict, started: str, path: Path | None = None) -> Path:
+def write_results(found: dict, run: dict, path: Path | None = None) -> Path:
     from ..util import atomic_write
-    data = {"run": run_line(started),
+    data = {"run": run,
             "settings": {"period_ns": PERIOD, "stages": STAGES, "cycles": CYCLES, "seed": SEED,
                          "slew_grid_ns": GRID, "bisection_rounds": ROUNDS, "skews_ns": SKEWS},
             "chains": {}}
@@ -514,14 +510,15 @@ def _ps(x) -> str:
 
 def report(data: dict) -> str:
     from ..clocklimit import bound, clock_limit
+    from ..runstamp import line
     run = data["run"]
     st = data["settings"]
     corners = list(CORNERS)
     sta = run.get("sta") or run
     L = ["# Chains of the clocked cells under a slow clock edge", "",
-         f"Chains run by {run['command']}, commit {run['commit']}, started {run['started']}; "
-         f"OpenSTA by `{sta['command']}`, commit {sta['commit']}, started {sta['started']} "
-         "(src/uvtspcslice/benches/chain.py). The numbers are also in reports/chain.json, which the "
+         *([line(run, "(the chains and OpenSTA on them)")] if sta is run else
+           [line(run, "(the chains)"), "", line(sta, "(OpenSTA on the chains)")]), "",
+         "Both by src/uvtspcslice/benches/chain.py. The numbers are also in reports/chain.json, which the "
          "Liberty's CLK max_transition is derived from (src/uvtspcslice/clocklimit.py).", "",
          f"Each chain is {st['stages']} sampled stages of Magic-extracted cells (one more loads the last), "
          f"the first driven by a seeded pattern (seed \"{st['seed']}\", {st['cycles']} clock edges), every "
@@ -555,10 +552,16 @@ def report(data: dict) -> str:
                     bad = next(p for p in r["runs"] if p["slew"] == r["fail"])
                     L.append(f"- {name}, {c}, skew {r['skew'] * 1000:g} ps, {_ps(r['fail'])} ps: {bad['first']}")
     L += ["", "## CLK max_transition in the Liberty (ps)", "",
-          f"chain.margin_frac ({float(spec('chain.margin_frac')):g}) times the lowest failing slew of any chain "
-          "holding the cell at the corner (any skew; where none failed, the highest passing slew), at most "
+          f"chain.margin_frac ({float(spec('chain.margin_frac')):g}) times the lowest failing slew, without "
+          "clock skew, of the chains that speak for the cell at the corner (where none failed, the least of "
+          "their highest passing slews), at most "
           f"limits.max_transition_clock_ns ({float(spec('limits.max_transition_clock_ns')) * 1000:g} ps), rounded "
-          "down to 1 ps.", "", "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+          "down to 1 ps (src/uvtspcslice/clocklimit.py). A chain speaks for the cells of its stages up to the "
+          "first whose output was wrong at its failing slew (that stage and the ones that launch into it), and "
+          "for every cell of a chain that did not fail: a stage after the first wrong one received a wrong bit "
+          "and is not what failed, and each cell has a chain of its own. A failure with skew between neighbours "
+          "is a hold failure at any slew: it is judged by OpenSTA's hold check with that skew (below), not by "
+          "the slew limit.", "", "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     cells = sorted({c for n, ch in data["chains"].items() if n != KIT_FLOP for c in ch["cells"]})
     for cell in cells:
         row = []
@@ -598,14 +601,12 @@ def main(argv: list[str]) -> int:
     committed reports/chain.json), the OpenSTA cross-check, reports/chain.md; exit 1
     where a chain fails within the tables' CLK slews and OpenSTA's hold check passes."""
     from ..util import atomic_write
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     if "--sta-only" in argv:
         from ..clocklimit import results
         data = results()
-        data["run"]["sta"] = run_line(started)
-        data["run"]["sta"]["command"] = "python -m uvtspcslice chain --sta-only"
+        data["run"]["sta"] = run_line("python -m uvtspcslice chain --sta-only")
     else:
-        write_results(sweep(), started)
+        write_results(sweep(), run_line())
         data = json.loads(RESULTS.read_text())
     cross_check(data)
     atomic_write(RESULTS, json.dumps(data, indent=1, sort_keys=True) + "\n")

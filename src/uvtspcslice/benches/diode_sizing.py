@@ -30,8 +30,6 @@ The conventional uts_or2_conv_x1 is the reference row.
 from __future__ import annotations
 
 import dataclasses
-import datetime
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -286,15 +284,11 @@ def run_all() -> list[Row]:
     return sorted(rows, key=lambda r: -1 if r.factor is None else r.factor)
 
 
-def report(rows: list[Row], started: str) -> str:
-    sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                         text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "src", "spec", "netlists"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+def report(rows: list[Row], run: dict) -> str:
+    from ..runstamp import line
     _, skipped = sizes()
     L = ["# Diode sizing of the diode-stacked OR2 (use case 3)", "",
-         f"Written by `python -m uvtspcslice diode-sizing` (src/uvtspcslice/benches/diode_sizing.py), commit "
-         f"{sha}{' with uncommitted changes' if dirty else ''}, started {started}.", "",
+         line(run, "(src/uvtspcslice/benches/diode_sizing.py)") + "", "",
          f"TLN and TLP at a factor times {UNIT:g} um, their width in the library's {BASE} (the footer TEN's); "
          "each size drawn by the generator, kit DRC and kit LVS against its own schematic "
          "(netlists/sizing/), Magic-extracted. Energy per cycle and mean CLK->X delays over every input "
@@ -431,10 +425,11 @@ def plot(rows: list[Row], path: Path) -> Path:
 
 def main(argv: list[str]) -> int:
     from ..util import atomic_write
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    from ..runstamp import stamp
+    run = stamp("python -m uvtspcslice diode-sizing")
     rows = run_all()
     plot(rows, PLOT)
-    atomic_write(REPORT, report(rows, started))
+    atomic_write(REPORT, report(rows, run))
     bad = [r.name for r in rows if r.drc_items or r.lvs != "match"]
     for n in bad:
         print(f"FAIL {n}: DRC or LVS")

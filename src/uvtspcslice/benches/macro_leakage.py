@@ -35,13 +35,11 @@ reports/macro_leakage.md and reports/macro_leakage.json.
 """
 from __future__ import annotations
 
-import datetime
 import json
-import subprocess
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from .. import NETLISTS, REPORTS, ROOT
+from .. import NETLISTS, REPORTS
 from ..macro import MacroSpec, macro_dir
 from ..netlist import subckt_ports
 from ..sim import CORNERS, header, logic_bit, pwl, run_deck
@@ -371,11 +369,8 @@ def _fmt_hold(r: Run) -> str:
     return f"> {LONG * 1e6:g} us" if r.hold_ns is None else f"{r.hold_ns / 1000:.1f} us ({r.hold_line})"
 
 
-def report(runs: list[Run], started: str) -> str:
-    sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                         text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "src", "spec", "netlists"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+def report(runs: list[Run], run: dict) -> str:
+    from ..runstamp import line
     get = {(r.macro, r.temp, r.clock): r for r in runs}
     temps = sorted({r.temp for r in runs})
     names = {v: MacroSpec(variant=v).name for v in VARIANTS}
@@ -383,8 +378,7 @@ def report(runs: list[Run], started: str) -> str:
     span_txt = lambda k: f"{float(k):g} ns" if float(k) < 1000 else f"{float(k) / 1000:g} us"
     c = CORNERS[CORNER]
     L = ["# Where the decoder macros' idle supply current flows (use case 3)", "",
-         f"Written by `python -m uvtspcslice macro-leakage` (src/uvtspcslice/benches/macro_leakage.py), commit "
-         f"{sha}{' with uncommitted changes' if dirty else ''}, started {started}.", "",
+         line(run, "(src/uvtspcslice/benches/macro_leakage.py)") + "", "",
          "Each extracted macro with a 0 V source in every instance's VDD pin and one in the top cell's wiring "
          "capacitance to VDD: the ordered acceptance set's reset and its last three addresses (0, 11, 22, EN "
          "high; the state `make bench` measures reports/macro.md's idle leakage in), then the clock stopped low "
@@ -447,10 +441,11 @@ def report(runs: list[Run], started: str) -> str:
 
 def main(argv: list[str]) -> int:
     from ..util import atomic_write
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    from ..runstamp import stamp
+    run = stamp("python -m uvtspcslice macro-leakage")
     runs = run_all()
     atomic_write(DATA, json.dumps([asdict(r) for r in runs], indent=1, sort_keys=True) + "\n")
-    atomic_write(REPORT, report(runs, started))
+    atomic_write(REPORT, report(runs, run))
     print(f"wrote {REPORT} and {DATA}")
     return 0
 

@@ -37,10 +37,9 @@ reports/noise.json and docs/img/noise_ung.png.
 """
 from __future__ import annotations
 
-import datetime
 import itertools
 import json
-import subprocess
+import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -171,6 +170,60 @@ def output_noise(run_dir: Path, outs: list[str], dut: Dut, width: float) -> list
     return [float(np.max(np.abs(d[o][w] - ref))) for o in outs]
 
 
+# -- verdicts ------------------------------------------------------------------------------------
+# The bench's own: where the output noise has reached the input amplitude (the UNG's side of
+# a bracket). Those it is held to on the inverter (tests/test_noise.py): its long-pulse UNG at
+# its DC curve's unity-noise-gain point, its bounce as the square root of the lead inductance
+# (none without it), within a factor of the first-order estimate. Limits from spec [noise].
+
+def gain_reached(noise: float, amplitude: float) -> bool:
+    """Whether an output noise amplitude has reached the input's (noise gain >= 1)."""
+    return noise >= amplitude
+
+
+def first_bracket(amps: list[float], out: list[float]) -> int | None:
+    """The first sweep point k >= 1 whose output noise has reached its amplitude (the UNG lies
+    between amps[k-1] and amps[k]); None where none has (UNG above the sweep's top)."""
+    if len(amps) != len(out) or len(amps) < 2:
+        raise ValueError(f"a sweep of {len(amps)} amplitudes and {len(out)} outputs: need two or more of each, "
+                         "as many outputs as amplitudes (spec noise.sweep_points)")
+    return next((k for k in range(1, len(amps)) if gain_reached(out[k], amps[k])), None)
+
+
+def ung_dc_problem(ung_v: float, dc_v: float, margin: float | None = None) -> str | None:
+    """A long pulse's UNG against the DC transfer curve's unity-noise-gain point: None within
+    noise.inverter_dc_margin_v."""
+    margin = float(spec("noise.inverter_dc_margin_v")) if margin is None else margin
+    return None if abs(ung_v - dc_v) <= margin else \
+        f"UNG {ung_v * 1e3:.1f} mV is {abs(ung_v - dc_v) * 1e3:.1f} mV off the DC point {dc_v * 1e3:.1f} mV"
+
+
+def sqrt_l_problem(pp: dict[float, float], i_peak: float, r: float = R_LEAD, tol: float | None = None) -> str | None:
+    """pp: lead inductance (H) -> peak-to-peak (V). None when 0 H gives no more than the
+    leads' IR drop both ways (2 I r) and each next pair's ratio is the square root of their
+    inductances' within noise.inverter_sqrt_l_tolerance_frac."""
+    tol = float(spec("noise.inverter_sqrt_l_tolerance_frac")) if tol is None else tol
+    if 0.0 in pp and pp[0.0] > 2 * i_peak * r:
+        return f"{pp[0.0] * 1e3:.3f} mV without inductance, over the IR drop {2 * i_peak * r * 1e3:.3f} mV"
+    ls = sorted(l for l in pp if l > 0)
+    for a, b in zip(ls, ls[1:]):
+        want, got = math.sqrt(b / a), pp[b] / pp[a]
+        if abs(got / want - 1) > tol:
+            return f"{a * 1e9:g} -> {b * 1e9:g} nH: ratio {got:.3f}, the square root {want:.3f}"
+    return None
+
+
+def estimate_problem(amplitude: float, i_peak: float, l_h: float, c_f: float = C_DECAP,
+                     factor: float | None = None) -> str | None:
+    """A bounce amplitude (V) against the first-order I sqrt(L / C): None within
+    noise.bounce_estimate_factor either way."""
+    factor = float(spec("noise.bounce_estimate_factor")) if factor is None else factor
+    est = i_peak * math.sqrt(l_h / c_f)
+    if not est / factor <= amplitude <= est * factor:
+        return f"{amplitude * 1e3:.3f} mV against the estimate {est * 1e3:.3f} mV (factor {factor:g})"
+    return None
+
+
 def ung(dut: Dut, corner: Corner, run_dir: Path, width: float = WIDTH, polarity: int = 1,
         points: int = POINTS, rounds: int = ROUNDS) -> Ung:
     """The sweep, then bisection in its first bracket (output noise below the input amplitude at
@@ -181,10 +234,9 @@ def ung(dut: Dut, corner: Corner, run_dir: Path, width: float = WIDTH, polarity:
     run_deck(deck, run_dir / "sweep", "sweep")
     out = output_noise(run_dir / "sweep", outs, dut, width)
     r = Ung(dut.name, corner.name, None, sweep=list(zip(amps, out)), width_ns=width * 1e9)
-    above = [k for k in range(1, points) if out[k] >= amps[k]]
-    if not above:
+    hi = first_bracket(amps, out)
+    if hi is None:
         return r
-    hi = above[0]
     lo_a, hi_a = amps[hi - 1], amps[hi]
     for n in range(rounds):
         mid = (lo_a + hi_a) / 2
@@ -192,7 +244,7 @@ def ung(dut: Dut, corner: Corner, run_dir: Path, width: float = WIDTH, polarity:
         run_deck(deck, run_dir / f"bisect_{n}", "bisect")
         o = output_noise(run_dir / f"bisect_{n}", outs, dut, width)[1]
         r.probes.append((mid, o))
-        if o >= mid:
+        if gain_reached(o, mid):
             hi_a = mid
         else:
             lo_a = mid
@@ -326,15 +378,11 @@ def _fmt_ung(u: Ung) -> str:
     return f"{u.ung_v * 1e3:.1f} mV ({u.ung_v / CORNERS[u.corner].vdd:.3f} VDD)"
 
 
-def report(ungs: list[Ung], bounces: list[Bounce], started: str) -> str:
-    sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                         text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "src", "spec", "netlists"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+def report(ungs: list[Ung], bounces: list[Bounce], run: dict) -> str:
+    from ..runstamp import line
     ref = lambda k: spec(f"noise.reference.{k}")
     L = ["# Unity noise gain and supply / ground bounce (use case 4)", "",
-         f"Written by `python -m uvtspcslice noise` (src/uvtspcslice/benches/noise.py), commit "
-         f"{sha}{' with uncommitted changes' if dirty else ''}, started {started}. Every cell extracted with "
+         line(run, "(src/uvtspcslice/benches/noise.py)") + " Every cell extracted with "
          "Magic; the method in the module's docstring and docs/noise.md.", "",
          "## Unity noise gain", "",
          f"Every input idle low, replaced by a pulse of amplitude a (edges {EDGE * 1e12:g} ps, flat top "
@@ -415,10 +463,11 @@ def plot(ungs: list[Ung], path: Path = PLOT) -> Path:
 
 def main(argv: list[str]) -> int:
     from ..util import atomic_write
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    from ..runstamp import stamp
+    run = stamp("python -m uvtspcslice noise")
     ungs, bounces = run_all()
     save(ungs, bounces)
     plot(ungs)
-    atomic_write(REPORT, report(ungs, bounces, started))
+    atomic_write(REPORT, report(ungs, bounces, run))
     print(f"wrote {REPORT}, {DATA} and {PLOT}")
     return 0

@@ -110,7 +110,45 @@ def run_compare_all(specs: list[CellSpec]) -> None:
         kit_netlist(peer)
     if flops:
         pool_progress(_kit_flop_job, [(c,) for c in CORNERS], lambda c: f"measured {PEER} at {c}")
+    COMPARE_RUN.unlink(missing_ok=True)
     pool_progress(_compare_job, [(s.name,) for s in specs], lambda n: f"compared {n} with its kit peer")
+    record_compare_run()
+
+
+COMPARE_RUN = BUILD / "compare" / "run.json"
+
+
+def record_compare_run() -> dict:
+    """The run of the side-by-side benches, recorded beside their results (runstamp)."""
+    from ..runstamp import command, stamp
+    st = stamp(command())
+    COMPARE_RUN.parent.mkdir(parents=True, exist_ok=True)
+    atomic_write(COMPARE_RUN, json.dumps(st) + "\n")
+    return st
+
+
+def compare_line() -> str:
+    """The run line of the side-by-side benches whose results build/compare holds."""
+    from ..runstamp import line
+    if not COMPARE_RUN.exists():
+        raise FileNotFoundError(f"{COMPARE_RUN} missing: the side-by-side benches' results name no run; "
+                                "run `make views` (it runs them and records their run)")
+    return line(json.loads(COMPARE_RUN.read_text()), "(the side-by-side benches against the kit cells)")
+
+
+def char_lines(name: str) -> list[str]:
+    """The run lines of the characterization results a page reads (charlib records each
+    (cell, corner)'s run beside its result), one per run with the corners it made."""
+    from ..charlib import recorded_run
+    from ..runstamp import line
+    by: dict[str, list[str]] = {}
+    runs = {}
+    for c in CORNERS:
+        st = recorded_run(name, c)
+        key = json.dumps(st, sort_keys=True)
+        runs[key] = st
+        by.setdefault(key, []).append(c)
+    return [line(runs[k], f"(the characterization at {', '.join(cs)})") for k, cs in by.items()]
 
 
 def load_compare(name: str, corner: str) -> Comparison:
@@ -399,10 +437,26 @@ def _compare_table(spec: CellSpec, cp: Comparison, how: str) -> list[str]:
               f"{r['leak_' + t]:.2f} |" for t in leak_temps()], ""]
 
 
-def write(specs: list[CellSpec] | None = None) -> list[Path]:
+def run_lines(spec: CellSpec, run: dict) -> list[str]:
+    """What a page names of the runs its figures come from: this writer's run, the
+    side-by-side benches' and the characterization's (cells that have them)."""
+    from ..runstamp import line
+    L = ["## Runs", "", line(run, "(this page)")]
+    if spec.kind in ("logic", "comb", "domino", "ff"):
+        L += ["", compare_line()]
+    if spec.kind in ("logic", "comb", "domino", "ff", "tie"):
+        L += [""] + [x for st in char_lines(spec.name) for x in (st, "")][:-1]
+    return L + [""]
+
+
+def write(specs: list[CellSpec] | None = None, run: dict | None = None) -> list[Path]:
+    """docs/cells/<cell>.md for every cell (a fill cell of more than one site shares the
+    one-site page); run: this writer's run (runstamp.stamp; default: this one)."""
+    from ..runstamp import command, stamp
+    run = run or stamp(command())
     out = []
     for s in specs or select(None):
         if s.kind == "fill" and s.sites > 1:
             continue
-        out.append(atomic_write(DOCS / f"{s.name}.md", page(s)))
+        out.append(atomic_write(DOCS / f"{s.name}.md", page(s).rstrip("\n") + "\n\n" + "\n".join(run_lines(s, run))))
     return out

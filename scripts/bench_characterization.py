@@ -21,7 +21,6 @@ uses its own folder (build/bench/<label>/) and one ngspice thread.
 from __future__ import annotations
 
 import argparse
-import datetime
 import json
 import os
 import re
@@ -32,6 +31,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PY = str(ROOT / ".venv" / "bin" / "python")
+sys.path.insert(0, str(ROOT / "src"))
 REPORT = ROOT / "reports" / "bench_characterization.md"
 BENCH = ROOT / "build" / "bench"
 
@@ -113,25 +113,20 @@ def run_tree(label: str, src_tree: Path, mode: str, jobs: int, pairs: list[str])
         shutil.rmtree(rec)
     env = dict(os.environ, PYTHONPATH=str(src_tree / "src"), PDK="ihp-sg13g2")
     print(f"== {label}: {mode} with the code of {src_tree}", flush=True)
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    from uvtspcslice.runstamp import stamp
+    st = stamp(" ".join(["scripts/bench_characterization.py"] + sys.argv[1:]), root=src_tree)
     subprocess.run([PY, str(Path(__file__).resolve()), "_child", mode, str(rec), str(jobs), *pairs],
                    cwd=src_tree, env=env, check=True)
-    code = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=src_tree, capture_output=True,
-                          text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "src"], cwd=src_tree,
-                           capture_output=True, text=True).stdout.strip()
-    (rec / "run.json").write_text(json.dumps({
-        "command": " ".join(["scripts/bench_characterization.py"] + sys.argv[1:]),
-        "code": code + (" with uncommitted changes under src/" if dirty else ""),
-        "started": started, "workers": jobs, "cores": os.cpu_count()}))
+    (rec / "run.json").write_text(json.dumps({**st, "workers": jobs, "cores": os.cpu_count()}))
     return rec
 
 
 def run_line(rec: Path) -> str:
-    """The run that made a record folder: command, code, date, workers."""
+    """The run that made a record folder: its run line (the commit is that of the tree
+    whose characterization code ran), workers and cores."""
+    from uvtspcslice.runstamp import line
     r = json.loads((rec / "run.json").read_text())
-    return (f"`{r['command']}`, characterization code of {r['code']}, started {r['started']}, "
-            f"{r['workers']} workers on a {r['cores']}-core machine")
+    return line(r, f"({r['workers']} workers on a {r['cores']}-core machine)")
 
 
 def records(rec: Path) -> list[dict]:
@@ -173,11 +168,6 @@ def profile_table(recs: list[dict], walls: dict) -> list[str]:
     return lines
 
 
-def commit() -> str:
-    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True).stdout.strip()
-
-
 HEAD = ("# Benchmark: characterization\n\n"
         "Written by `scripts/bench_characterization.py` (a benchmark, not a test: nothing here passes or "
         "fails on time). Each section names the run that made it.\n")
@@ -210,12 +200,11 @@ def main() -> int:
         ap.error("library needs --before REF")
     cmd = f"`.venv/bin/python scripts/bench_characterization.py {a.mode}" + \
         (f" --before {a.before}" if a.before else "") + f" --jobs {a.jobs}`"
-    stamp = f"{cmd}, this checkout at {commit()}" + (" (with uncommitted changes)" if subprocess.run(
-        ["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-        text=True).stdout.strip() else "") + f", {datetime.date.today()}, {os.cpu_count()}-core machine"
+    from uvtspcslice.runstamp import line, stamp as run_stamp
+    stamp = line(run_stamp(cmd.strip("`")), f"(tabulated; {os.cpu_count()}-core machine)")
     runs = ([("before", tree(a.before))] if a.before else []) + [("after", ROOT)]
     if a.mode == "profile":
-        body = [f"Tabulated by {stamp}.", "",
+        body = [stamp, "",
                 "Each job characterized from scratch, the jobs side by side; per deck kind the "
                 "ngspice runs, their transients, the simulated "
                 "time (sum of the `tran` stop times), the ngspice CPU seconds and their share of "
@@ -226,7 +215,7 @@ def main() -> int:
                 rec = BENCH / "library-after"
                 want = {f"{n}:{c}" for n, c in PROFILE}
                 recs = [r for r in records(rec) if job_of(r["deck"]) in want]
-                body += [f"### {label}", "", f"Run: {run_line(rec)} (the profile jobs' decks of that "
+                body += [f"### {label}", "", f"{run_line(rec)} (the profile jobs' decks of that "
                          "library run of every cell; a job's wall time is not recorded there: its jobs "
                          "shared the cores).", ""]
                 body += profile_table(recs, {}) + [""]
@@ -238,11 +227,11 @@ def main() -> int:
                 print(f"no records of the {label} profile in {rec} yet: run it (--only {label})", file=sys.stderr)
                 return 0 if a.only else 1
             walls = json.loads((rec / "wall.json").read_text())["jobs"]
-            body += [f"### {label}", "", f"Run: {run_line(rec)}.", ""]
+            body += [f"### {label}", "", run_line(rec), ""]
             body += profile_table(records(rec), walls) + [""]
         write_section("Profile", body)
     else:
-        body = [f"Tabulated by {stamp}.", "",
+        body = [stamp, "",
                 "Every characterized cell at every corner from scratch (`charlib.run(fresh=True)`, "
                 "as `make views` runs it); the CPU seconds are the ngspice children's (user + "
                 "system), the wall time the whole run's.", "",

@@ -33,6 +33,10 @@ def main() -> int:
                     help="skip the one-session `make test` run (the per-file runs add up to it)")
     ap.add_argument("--cores", type=int, default=None)
     a = ap.parse_args()
+    sys.path.insert(0, str(ROOT / "src"))
+    from uvtspcslice.runstamp import line, stamp
+    run = stamp(f".venv/bin/python scripts/bench_test_time.py{' --no-full' if a.no_full else ''}"
+                f"{' --cores ' + str(a.cores) if a.cores else ''}")
     # the stages of `make test`: one pytest run per test file (each builds what it needs,
     # as the session does), the same commands CI runs
     stages = [("setup (setup/setup.sh, already done)", ["sh", "setup/setup.sh"])]
@@ -50,6 +54,7 @@ def main() -> int:
     lines = [f"# Benchmark: check stages ({cores} cores{' via taskset' if a.cores else ''})", "",
              f"`.venv/bin/python scripts/bench_test_time.py{' --cores ' + str(a.cores) if a.cores else ''}`"
              f" on {platform.node()} ({os.cpu_count()} cores, Python {platform.python_version()}).", "",
+             line(run), "",
              "| stage | wall time (s) | exit |", "|---|---|---|"]
     lines += [f"| {n} | {dt:.0f} | {rc} |" for n, dt, rc in rows]
     per_file = sum(dt for n, dt, _ in rows if n.startswith("pytest"))

@@ -41,7 +41,7 @@ RUN = re.compile(r"Run: `(?P<command>[^`\n]+)`[^\n]*?, commit (?P<commit>[0-9a-f
 UNREPEATABLE = re.compile(r"uncommitted changes|uncommitted\)|changes uncommitted", re.I)
 # a figure: a number with a unit
 FIGURE = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?\s?"
-                    r"(?:ps|ns|us|ms|fF|pF|fJ|pJ|pW|nW|uW|mW|pA|nA|uA|mA|mV|V|um2|um|MHz|GHz|fC|%|C|x)(?![\w])")
+                    r"(?:ps|ns|us|ms|fF|pF|fJ|pJ|pW|nW|uW|mW|pA|nA|uA|mA|mV|V|um2|um|MHz|GHz|fC|%|C|x|s|min)(?![\w])")
 ROW = re.compile(r"^run named, (\S+)$")
 
 

@@ -262,7 +262,11 @@ def least_at(res: dict, name: str, key: tuple, col: str) -> str:
     return best["config"] if best else ""
 
 
-def write_report(res: dict, path: Path = REPORT) -> Path:
+def write_report(res: dict, path: Path = REPORT, run: dict | None = None) -> Path:
+    """reports/qcrit.md from the measured results; run: the run that measured them
+    (runstamp.stamp; default: this one)."""
+    from ..runstamp import line, stamp
+    run = run or stamp("python -m uvtspcslice qcrit")
     cols = [c.name for c in columns()]
     tab = tables(res)
     phys = res["physical"]
@@ -286,7 +290,7 @@ def write_report(res: dict, path: Path = REPORT) -> Path:
          "and that of another storage node of the same cell, read from the layout with klayout.db "
          "(verify/spacing.py); a multi-node upset needs two close. Clock phases: CLK high (evaluation, "
          "stage-1 hold) and CLK low. Inside the macro, the phase is the macro's CLK (the rows run on CLK, the "
-         "predecoders on its inverse).", ""]
+         "predecoders on its inverse).", "", line(run, "(src/uvtspcslice/benches/qcrit.py)"), ""]
     # summary
     L += ["## Summary", "", "Least Qcrit of each cell (fC) and the node that has it.", "",
           "| cell | " + " | ".join(cols) + " |", "|---|" + "---|" * len(cols)]

@@ -280,6 +280,8 @@ def _clk_tran(text: str, cell: str) -> str:
 
 
 def _plant(text: str, cell: str, value: str) -> str:
+    """A deliberate test bug: a copy of a Liberty text with the CLK max_transition of
+    `cell` set to `value` (the tests also write the right value, the passing twin)."""
     start = text.index(f"cell ({cell})")
     pin = text.index("pin (CLK)", start)
     m = re.compile(r"max_transition : [^;]+;").search(text, pin)
@@ -356,8 +358,17 @@ def _tog(d1_ps, xe, d2_ps, ref=(0.15, 0.14), edge="rise"):
     return F._item_ok(get("uts_dff_conv_x1"), item, r, edges, ref, 1.2, toggle=True)
 
 
+def _margin(ref_ns: float) -> float:
+    """The push-out margin (ns) over a reference as the spec states it
+    (characterization.pushout, 1.10: 10 % of the reference; pushout_floor_ns, 0.005: at
+    least 5 ps), computed here from the spec's values, not taken from the product's
+    pushout_limit, which the verdicts under test use."""
+    frac = float(spec("characterization.pushout")) - 1
+    return max(frac * abs(ref_ns), float(spec("characterization.pushout_floor_ns")))
+
+
 def test_toggling_hold_next_edge_just_inside_and_just_past_either_side():
-    lim = F.pushout_limit(0.14) - 0.14               # 14 ps
+    lim = _margin(0.14)                              # 14 ps
     assert _tog(150, 0.0, 140 + lim * 1000 - 0.5)[0]
     assert not _tog(150, 0.0, 140 + lim * 1000 + 0.5)[0]
     assert _tog(150, 0.0, 140 - lim * 1000 + 0.5)[0]
@@ -365,7 +376,7 @@ def test_toggling_hold_next_edge_just_inside_and_just_past_either_side():
 
 
 def test_toggling_hold_first_edge_late_held_level_lost_or_no_next_edge_fails():
-    lim = F.pushout_limit(0.15) - 0.15
+    lim = _margin(0.15)                              # 15 ps
     assert _tog(150 + lim * 1000 - 0.5, 0.0, 140)[0]
     assert not _tog(150 + lim * 1000 + 0.5, 0.0, 140)[0]
     assert not _tog(150, 0.2 * 1.2 + 0.01, 140)[0]   # Q falls, must hold below 20 % VDD

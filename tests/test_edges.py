@@ -14,7 +14,18 @@ from uvtspcslice.spec import spec
 HI = float(spec("tolerances.logic_high_frac"))
 LO = float(spec("tolerances.logic_low_frac"))
 EPS = 2 ** -20          # a hair: far below every tolerance, above the floats' rounding
-REF = C.PUSHOUT_FLOOR * 20   # a reference delay whose push-out fraction rules
+# the push-out limit as the spec states it (characterization.pushout, 1.10: a CLK->X delay
+# within 10 % of the reference; characterization.pushout_floor_ns, 0.005: never less than
+# 5 ps over it), computed here from the spec's values, not taken from
+# characterize.pushout_limit, the function under test
+PUSHOUT_FRAC = float(spec("characterization.pushout")) - 1
+PUSHOUT_FLOOR_NS = float(spec("characterization.pushout_floor_ns"))
+REF = PUSHOUT_FLOOR_NS * 20   # a reference delay whose push-out fraction rules (10 ps against 5 ps)
+
+
+def spec_pushout_limit(ref: float) -> float:
+    """The latest CLK->X delay (ns) not counted as pushed out, from the spec's values."""
+    return ref + max(PUSHOUT_FRAC * abs(ref), PUSHOUT_FLOOR_NS)
 
 
 # -- the logic level read from a waveform --------------------------------------------------------
@@ -51,14 +62,14 @@ def _captured(delay_ns: float, level_frac: float, up: bool = True, ref: float = 
 @pytest.mark.parametrize("up", [True, False])
 @pytest.mark.parametrize("ref", [REF, REF / 100])   # the push-out fraction rules / the floor rules
 def test_pushout_just_inside(up, ref):
-    lim = C.pushout_limit(ref)
+    lim = spec_pushout_limit(ref)
     assert _captured(lim - EPS, C.HELD + 0.01, up, ref)
 
 
 @pytest.mark.parametrize("up", [True, False])
 @pytest.mark.parametrize("ref", [REF, REF / 100])
 def test_pushout_just_past(up, ref):
-    lim = C.pushout_limit(ref)
+    lim = spec_pushout_limit(ref)
     assert not _captured(lim + EPS, C.HELD + 0.01, up, ref)
 
 
@@ -82,10 +93,10 @@ def test_hold_glitch_just_inside_and_just_past():
 def test_pushout_limit_just_at_the_switch_from_floor_to_fraction():
     """Where 10 % of the reference equals the floor, both give the same limit; a hair either
     side the greater one rules."""
-    r0 = C.PUSHOUT_FLOOR / (C.PUSHOUT - 1)
-    assert C.pushout_limit(r0) == pytest.approx(r0 + C.PUSHOUT_FLOOR)
-    assert C.pushout_limit(r0 * 1.01) == pytest.approx(r0 * 1.01 * C.PUSHOUT)
-    assert C.pushout_limit(r0 * 0.99) == pytest.approx(r0 * 0.99 + C.PUSHOUT_FLOOR)
+    r0 = PUSHOUT_FLOOR_NS / PUSHOUT_FRAC
+    assert C.pushout_limit(r0) == pytest.approx(r0 + PUSHOUT_FLOOR_NS)
+    assert C.pushout_limit(r0 * 1.01) == pytest.approx(r0 * 1.01 * (1 + PUSHOUT_FRAC))
+    assert C.pushout_limit(r0 * 0.99) == pytest.approx(r0 * 0.99 + PUSHOUT_FLOOR_NS)
 
 
 # -- the macro bench: one item failing among many ----------------------------------------------

@@ -1,4 +1,4 @@
-"""Kit LVS against the hand-written schematics; planted faults caught."""
+"""Kit LVS against the cells' schematics (netlists/); planted faults caught."""
 import klayout.db as db
 import pytest
 
@@ -25,6 +25,8 @@ def test_lvs_matches_schematic(verdicts, name):
 
 
 def _damaged(name, fn, tmp_path):
+    """A deliberate test bug: a copy of the cell's GDS with fn (tests/cases/damage.py)
+    applied, and the kit LVS on it against the cell's schematic: (what fn broke, verdict)."""
     ly = db.Layout()
     ly.read(str(gds_path(name)))
     what = fn(ly, ly.cell(name))

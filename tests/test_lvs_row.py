@@ -51,12 +51,14 @@ def test_sole_row_contacts_the_ties_only_through_its_cell(cell, tmp_path):
 
 
 def _cut(rail):
+    """A deliberate test bug: damage.rail_cut of `rail`, as a fault for damaged_row."""
     return lambda ly, c: damage.rail_cut(ly, c, rail)
 
 
 def damaged_row(row: str, faults: dict, path):
-    """A copy of the row drawn for this test, with each fault of {cell: [fault, ...]}
-    (tests/cases/damage.py) applied to that cell's drawing, written flat to `path`."""
+    """A deliberate test bug: a copy of the row drawn for this test, with each fault of
+    {cell: [fault, ...]} (tests/cases/damage.py) applied to that cell's drawing, written
+    flat to `path`."""
     ly, top = lvs_row.row_layout(row)
     for cell, fs in faults.items():
         for f in fs:

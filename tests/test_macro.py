@@ -107,8 +107,8 @@ def test_macro_bench_glitch_over_the_limit_is_listed(benches):
 
 @pytest.fixture(scope="module")
 def broken(macros, tmp_path_factory):
-    """The conventional macro with the only contact of the word driver's input removed
-    (in the driver cell, so in every word line)."""
+    """A deliberate test bug: a copy of the conventional macro with the only contact of
+    the word driver's input removed (in the driver cell, so in every word line)."""
     ms, gds, sp = macros["conv"]
     d = tmp_path_factory.mktemp("broken")
     ly = db.Layout()
@@ -124,11 +124,31 @@ def test_macro_lvs_catches_missing_driver_contact(broken):
     assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
 
 
-def test_macro_bench_catches_missing_driver_contact(broken, model):
+# the short run of the planted fault: the two reset cycles, then six addresses enabled
+SHORT_ADDRESSES = (5, 18, 31, 12, 25, 6)
+
+
+def short_set(ms: MacroSpec, addresses=SHORT_ADDRESSES) -> list[dict]:
+    """A vector set written here, as vectors() writes its own: two reset cycles (RN = 0),
+    then each address with EN = 1 (SE = SI = 0)."""
+    zero = {**{f"A{k}": 0 for k in range(ms.bits)}, "EN": 0, "SE": 0, "SI": 0, "RN": 0}
+    return [dict(zero), dict(zero)] + [{**zero, **{f"A{k}": (a >> k) & 1 for k in range(ms.bits)},
+                                        "EN": 1, "RN": 1} for a in addresses]
+
+
+def test_macro_bench_catches_missing_driver_contact(macros, broken, model):
+    """The bench as a user runs it, on a short set written here: on the damaged copy no
+    word line rises, so samples differ from the model; the intact macro on the same set
+    matches it (the twin: the set alone does not fail)."""
     ms, gds, sp, d, what = broken
+    vecs = short_set(ms)
+    assert macro_bench.vector_set_problems(ms, vecs) == []
     net = extract(gds, ms.name, d / "pex")
-    r = macro_bench.run(ms, "tt", model["conv"], net, reduced=True, run_dir=d / "bench", cycles=8)
+    r = macro_bench.run(ms, "tt", model["conv"], net, reduced=True, run_dir=d / "bench", vectors=vecs)
     assert r.compared > 0 and not r.ok, f"{what}: the bench still matches the model"
+    intact = extract(macros["conv"][1], ms.name, d / "pex_intact")
+    r = macro_bench.run(ms, "tt", model["conv"], intact, reduced=True, run_dir=d / "bench_intact", vectors=vecs)
+    assert r.compared > 0 and r.ok, r.mismatches[:5]
 
 
 # --- views ------------------------------------------------------------------------------

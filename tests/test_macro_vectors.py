@@ -41,6 +41,7 @@ def _first_normal(vecs):
 
 
 def _break(kind):
+    """A deliberate test bug: a copy of the full random set lacking one promise (`kind`)."""
     vecs = [dict(v) for v in _full()]
     if kind == "address never enabled":
         a = _addr(vecs[_first_normal(vecs)])
@@ -152,6 +153,98 @@ def test_reset_edges_fall_in_both_clock_phases(monkeypatch, tmp_path):
     for t in falls:                    # CLK's level at the fall agrees with the phase
         lvl = next(v for (t0, v), (t1, _) in zip(clk, clk[1:]) if t0 <= t < t1)
         assert (lvl > 0) == ((t % P) / P > 0.5), (t, lvl)
+
+
+# -- a vector set the bench is given (macro_bench.vector_set_problems, run(vectors=...)) ----------
+
+def _written(n: int) -> list[dict]:
+    """A set written here: two reset cycles, then n - 2 addresses enabled."""
+    zero = {**{f"A{k}": 0 for k in range(MS.bits)}, "EN": 0, "SE": 0, "SI": 0, "RN": 0}
+    return [dict(zero), dict(zero)] + [{**zero, **{f"A{k}": (a >> k) & 1 for k in range(MS.bits)},
+                                        "EN": 1, "RN": 1} for a in range(3, 3 + n - 2)]
+
+
+def test_vector_sets_the_bench_builds_pass_its_check():
+    for reduced in (False, True):
+        assert macro_bench.vector_set_problems(MS, macro_bench.vectors(MS, reduced)) == []
+    assert macro_bench.vector_set_problems(MS, _full()) == []
+    assert macro_bench.vector_set_problems(MS, _reduced()) == []
+
+
+@pytest.mark.parametrize("first", [2, 3, 5])
+def test_vector_set_cycles_just_inside_and_just_past_skip(first):
+    """One cycle more than skip is run; as many as skip is refused (nothing compared)."""
+    assert macro_bench.vector_set_problems(MS, _written(first + 1), first) == []
+    bad = macro_bench.vector_set_problems(MS, _written(first), first)
+    assert len(bad) == 1 and f"not more than skip = {first}" in bad[0], bad
+
+
+@pytest.mark.parametrize("k", [0, 1])
+def test_vector_set_without_its_opening_reset_is_refused(k):
+    """The two opening vectors at RN = 0 pass (just inside); either one at RN = 1 is
+    refused, and so is the reset at the third vector instead (just past)."""
+    vecs = _written(6)
+    vecs[k]["RN"] = 1
+    bad = macro_bench.vector_set_problems(MS, vecs)
+    assert len(bad) == 1 and "two reset cycles" in bad[0], bad
+    late = _written(6)
+    late[0]["RN"], late[2]["RN"] = 1, 0
+    assert any("two reset cycles" in b for b in macro_bench.vector_set_problems(MS, late))
+
+
+@pytest.mark.parametrize("pin", ["SI", "SE", "RN", "A0", "A4", "EN"])
+def test_vector_set_lacking_an_input_is_refused_naming_it(pin):
+    vecs = _written(6)
+    del vecs[4][pin]
+    bad = [b for b in macro_bench.vector_set_problems(MS, vecs) if b.startswith("vector 4 lacks")]
+    assert bad == [f"vector 4 lacks {pin} (every vector gives SI, SE, RN, A0, A1, A2, A3, A4, EN)"], bad
+
+
+def test_vector_set_values_and_keys_just_inside_and_just_past():
+    """Inputs 0 and 1 pass, 2 does not; RN_AT just under 1 passes, 1 does not; a key the
+    bench does not read (a misspelt pin) is refused."""
+    vecs = _written(6)
+    vecs[5][macro_bench.RN_AT] = 0.999
+    assert macro_bench.vector_set_problems(MS, vecs) == []
+    for edit, words in ((lambda v: v.update({"EN": 2}), "EN=2"),
+                        (lambda v: v.update({macro_bench.RN_AT: 1.0}), "not a fraction of the period"),
+                        (lambda v: v.update({"En": 1}), "keys the bench does not read: En")):
+        bad_set = [dict(v) for v in vecs]
+        edit(bad_set[5])
+        bad = macro_bench.vector_set_problems(MS, bad_set)
+        assert len(bad) == 1 and bad[0].startswith("vector 5") and words in bad[0], bad
+
+
+def test_run_refuses_a_vector_set_before_simulating(monkeypatch, tmp_path):
+    """run() on a given set the check refuses: a ValueError naming the problem, and no
+    deck or model run; a named set together with a given one is refused too."""
+    def never(*a, **k):
+        raise AssertionError("simulated a refused set")
+    monkeypatch.setattr(macro_bench, "spice_run", never)
+    monkeypatch.setattr(macro_bench, "model_run", never)
+    with pytest.raises(ValueError, match="not more than skip = 3"):
+        macro_bench.run(MS, "tt", tmp_path / "m.v", tmp_path / "m.spice", run_dir=tmp_path / "r",
+                        vectors=_written(3))
+    with pytest.raises(ValueError, match="pass one of them"):
+        macro_bench.run(MS, "tt", tmp_path / "m.v", tmp_path / "m.spice", run_dir=tmp_path / "r",
+                        vector_set="ordered", vectors=_written(6))
+
+
+def test_run_takes_a_given_vector_set_as_it_is(monkeypatch, tmp_path):
+    """A set the check passes reaches the deck and the model unchanged."""
+    seen = {}
+
+    class Stop(Exception):
+        pass
+
+    def spice(ms, net, corner, vecs, run_dir, *a, **k):
+        seen["vecs"] = vecs
+        raise Stop
+    monkeypatch.setattr(macro_bench, "spice_run", spice)
+    vecs = _written(4)
+    with pytest.raises(Stop):
+        macro_bench.run(MS, "tt", tmp_path / "m.v", tmp_path / "m.spice", run_dir=tmp_path / "r", vectors=vecs)
+    assert seen["vecs"] == vecs
 
 
 # -- the highest clock per corner (macro_report.highest_clock) ------------------------------

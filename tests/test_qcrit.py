@@ -266,7 +266,8 @@ def _flop_job(cell, com, run_dir):
 
 
 def _planted_table_job(cell, com, run_dir):
-    """The same runs against a table with one row moved past its tolerance each way."""
+    """A deliberate test bug: the same runs against a copy of the table with one row moved
+    past its tolerance each way."""
     from uvtspcslice.benches.qcrit_report import cell_inputs
     spec_, net, _, _ = cell_inputs(cell)
     key = next(k for k, q in com.items() if q is not None)
@@ -290,8 +291,11 @@ def _macro_job(q, run_dir):
 
 def _ts1_job(com, run_dir):
     """The diode-stacked OR4's DN, intact and with TS1's gate cut (a layout copy,
-    re-extracted): the intact cell's bracket; the cut's reference failures, its DN
-    rows and bracket; and a strict bench on the cut."""
+    re-extracted), each through the ordinary bench (CellStrikes, its reference check
+    on): the intact cell's bracket; the error the bench stops on for the cut copy (the
+    catch); which of the copy's configurations the bench refuses, each run alone; and,
+    on the ones it takes, the copy's DN rows and their bracket against the committed
+    table."""
     from tests.cases import ts1_cut
     from uvtspcslice.benches.qcrit_report import cell_inputs
     from uvtspcslice.sim import SimError
@@ -300,16 +304,27 @@ def _ts1_job(com, run_dir):
     spec_, net, _, _ = cell_inputs(cell)
     intact = Q.CellStrikes(spec_, net, FIRST, run_dir / "intact", only=("DN",)).bracket(com)
     cut = extract(ts1_cut.cut_ts1_layout(run_dir / f"{cell}.gds"), cell, run_dir / "pex")
-    broken = Q.CellStrikes(spec_, cut, FIRST, run_dir / "cut", schematic=ts1_cut.cut_schematic(),
-                           only=("DN",), strict=False)
-    rows = {(r.node, r.value, r.phase): r.qcrit for r in broken.rows()}
+    sch = ts1_cut.cut_schematic()
     try:
-        Q.CellStrikes(spec_, cut, FIRST, run_dir / "strict", schematic=ts1_cut.cut_schematic(), only=("DN",))
-        strict = None
+        Q.CellStrikes(spec_, cut, FIRST, run_dir / "cut", schematic=sch, only=("DN",))
+        caught = None
     except SimError as e:
-        strict = str(e)
-    return {"intact": intact, "ref_failures": broken.ref_failures, "rows": rows,
-            "bracket": broken.bracket(com), "strict": strict}
+        caught = str(e)
+    dn = next(n for n in nodes(cell) if n.name == "DN")
+    taken, refused = [], []
+    for k, cfg in enumerate(c for c in Q.gate_configs(spec_) if c.phase in dn.phases):
+        try:
+            Q.CellStrikes(spec_, cut, FIRST, run_dir / f"alone{k}", schematic=sch, configs=[cfg], only=("DN",))
+            taken.append(cfg)
+        except SimError:
+            refused.append(cfg)
+    rows, bracket = None, None
+    if taken:
+        cs = Q.CellStrikes(spec_, cut, FIRST, run_dir / "taken", schematic=sch, configs=taken, only=("DN",))
+        rows = {(r.node, r.value, r.phase): r.qcrit for r in cs.rows()}
+        bracket = cs.bracket(com)
+    return {"intact": intact, "caught": caught, "taken": [c.label for c in taken],
+            "refused": [c.label for c in refused], "rows": rows, "bracket": bracket}
 
 
 @pytest.fixture(scope="module")
@@ -350,17 +365,36 @@ def test_the_intact_or4_holds_its_committed_dn_rows(ci):
     assert ci["dn"] and ci["ts1"]["intact"] == []
 
 
-def test_the_ts1_cut_changes_the_dn_table_and_fails_its_check(ci):
-    # without TS1 the evaluating stack no longer pulls DN to 0: the model's X is not
-    # reached in the settings with an input high, and DN never holds a 0
+def test_the_bench_stops_on_the_ts1_cut_before_any_strike(ci):
+    """The planted fault is caught by the ordinary bench: its reference run (no strike)
+    differs from the model, and the bench stops there."""
+    caught = ci["ts1"]["caught"]
+    assert caught and "without a strike" in caught, caught
+
+
+def test_the_ts1_cut_fails_every_setting_with_an_input_high(ci):
+    """Each of the cut copy's configurations run alone through the ordinary bench: without
+    TS1 the evaluating stack no longer pulls DN to 0, so the model's X is not reached in
+    the settings with an input high, which the bench refuses; the one with every input
+    low it takes."""
     r = ci["ts1"]
-    assert r["ref_failures"]
-    assert Q.table_problems(r["rows"], ci["dn"]) != []
-    assert r["bracket"] != []
+    spec_ = CELLS["uts_or4_dio_x1"]
+    dn = next(n for n in nodes("uts_or4_dio_x1") if n.name == "DN")
+    cfgs = [c for c in Q.gate_configs(spec_) if c.phase in dn.phases]
+    high = [c.label for c in cfgs if any(v for _, v in c.init)]
+    assert r["refused"] == high and r["taken"] == [c.label for c in cfgs if c.label not in high], r
 
 
-def test_a_strict_bench_stops_on_a_cell_that_fails_without_a_strike(ci):
-    assert ci["ts1"]["strict"] and "without a strike" in ci["ts1"]["strict"]
+def test_the_ts1_cut_changes_the_dn_table_and_fails_its_check(ci):
+    """On the settings the bench takes, the cut copy's DN never holds a 0 (its row is
+    gone) while DN at 1, which the cut does not touch, stays within its tolerance; the
+    table and the bracket against the committed rows both fail."""
+    r = ci["ts1"]
+    assert r["rows"] is not None, r
+    assert ("DN", 0, 1) not in r["rows"] and ("DN", 1, 1) in r["rows"], r["rows"]
+    probs = Q.table_problems(r["rows"], ci["dn"])
+    assert probs and not [p for p in probs if p.startswith("('DN', 1,")], probs
+    assert r["bracket"] and all(p.startswith("('DN', 0,") for p in r["bracket"]), r["bracket"]
 
 
 def test_the_node_capacitance_reads_the_extracted_net():

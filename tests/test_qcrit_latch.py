@@ -1,5 +1,6 @@
 """The critical-charge bench's own code (benches/qcrit.py: strike_line, bisect,
-delivered) on a hand-sized latch whose critical charge can be estimated by hand.
+delivered) on a latch of sizes fixed in this test, whose critical charge an independent
+estimate (below, from decks of the test's own) predicts.
 
 The latch: two cross-coupled static inverters at tt, storage node S (driven by inverter
 A, input SB) and its complement SB (driven by inverter B, input S); every NMOS
@@ -35,11 +36,11 @@ Q - I tf (1 + ln(Q / (I tf))), which must reach C V, so Qcrit = Q_est + I tf ln(
 (I tf)) >= Q_est, and the same model bounds the ratio by 1 + 1/(e-1) = 1.58. The latch
 needs more than this model: SB must also be driven across before the strike's tail ends,
 and the restoring device delivers less than its saturation current while S is near the
-rail; measured 1.81 for both stored values at these sizes (1.75-1.86 over NMOS/PMOS
-widths 0.15/0.15 to 0.5/0.78 um and 2-4 fF). A factor of 2.0 above 1 leaves the
-measured ratio inside with ~10 % to spare, and a bench that is off by a factor of two
-either way falls outside (a pulse of twice the charge: ratio ~0.9 < 1; of half: ~3.6 >
-2). The planted runs check that.
+rail; this test's run gives 1.81 for both stored values at these sizes (`pytest -s`
+prints each ratio). A factor of 2.0 above 1 leaves that ratio inside with ~10 % to
+spare, and a bench that is off by a factor of two either way falls outside (the same
+run: a pulse of twice the charge gives ~0.9 < 1, of half ~3.6 > 2). The planted runs
+check that.
 """
 import time
 from pathlib import Path
@@ -53,14 +54,14 @@ from uvtspcslice.spec import spec
 
 CORNER = CORNERS["tt"]
 VDD = CORNER.vdd
-WN, WP, LG = "0.15u", "0.30u", "0.13u"       # hand-sized latch (every NMOS, every PMOS, length)
+WN, WP, LG = "0.15u", "0.30u", "0.13u"       # the latch's sizes (every NMOS, every PMOS, length)
 C_LOAD = "2f"                                # explicit capacitor on S and on SB
 T0 = 2 * qcrit.TF                            # the strike starts here (the .ic state has settled)
 T_END = T0 + 20 * qcrit.TF                   # upset read here: 12 tf after the pulse's last point
 F_AC = 1e9                                   # the C_node measurement's frequency (Hz)
 RATIO_LOW, RATIO_HIGH = 1.0, 2.0             # stated factor: Q_est <= Qcrit <= 2 Q_est
 
-LATCH = f"""* hand-sized latch: inverter A (SB -> S), inverter B (S -> SB)
+LATCH = f"""* the test's latch: inverter A (SB -> S), inverter B (S -> SB)
 .subckt latch s sb vdd
 Xpa s sb vdd vdd sg13_lv_pmos w={WP} l={LG}
 Xna s sb 0 0 sg13_lv_nmos w={WN} l={LG}

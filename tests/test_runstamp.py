@@ -107,6 +107,7 @@ def test_page_terms_each_alone(repo):
         "with uncommitted changes": FIG + _run(c, "0123456789abcdef"),
         "not in this checkout's history": FIG + _run("abcdef1"),
         "outside its run lines": ok + "Measured at 1234567 with uncommitted changes.\n",
+        "name no run yet": ok + "Figures of the TS1 table: from decks not kept; run not named yet.\n",
     }
     for why, text in cases.items():
         found = R.page_problems("p.md", text, known)

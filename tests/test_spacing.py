@@ -1,5 +1,5 @@
 """verify/spacing.py: S/D diffusion of each schematic net (klayout extraction named by
-comparison with the hand-written schematic) and the spacing between storage nodes."""
+comparison with the cell's schematic, netlists/) and the spacing between storage nodes."""
 import math
 from pathlib import Path
 
@@ -133,7 +133,7 @@ def test_bad_cell_name_fails_clearly(gds):
         node_spacing(Path(str(gds[name]) + ".none"), name, _sch(name), NODES)
 
 
-# -- planted: a hand-drawn layout whose distances are known exactly -----------------------
+# -- planted: a layout drawn in this test, whose distances are known exactly ---------------
 PLANT_SCH = """.SUBCKT plant A B C D G1 G2
 M1 A G1 B VSS sg13_lv_nmos w=0.50u l=0.13u
 M2 C G2 D VSS sg13_lv_nmos w=0.50u l=0.13u

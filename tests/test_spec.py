@@ -56,8 +56,8 @@ def _flow_problems(flow, root=ROOT, data=None):
 
 
 def _planted(tmp_path, rel, edit) -> Path:
-    """A copy of flow/ under tmp_path with rel's text replaced by edit(text) (rel may
-    be a new file: edit gets '')."""
+    """A deliberate test bug: a copy of flow/ under tmp_path with rel's text replaced by
+    edit(text) (rel may be a new file: edit gets '')."""
     root = tmp_path / "root"
     shutil.copytree(FLOW, root / "flow")
     f = root / rel
@@ -116,6 +116,8 @@ def test_flow_sdc_matches_spec(section):
 
 
 def _planted_sdc(text: str, what: str) -> str:
+    """A deliberate test bug: a copy of an SDC text with one setting (`what`) changed or
+    added."""
     if what == "period":
         return re.sub(r"set clk_period (\S+)", lambda m: f"set clk_period {float(m.group(1)) * 1.1:g}", text)
     if what == "derate":

@@ -37,8 +37,10 @@ def text(name: str) -> str:
 
 
 def planted(t: str, cell: str, pin: str | None, attr: str, new: str) -> str:
-    """The Liberty text with `attr` of one pin (or of the cell when pin is None, of the
-    header when cell is None) set to `new`; the first occurrence inside that group."""
+    """A deliberate test bug: a copy of the Liberty text with `attr` of one pin (or of
+    the cell when pin is None, of the header when cell is None) set to `new`; the first
+    occurrence inside that group (the tests also write the right value in another form,
+    the passing twin)."""
     start = 0
     if cell:
         start = t.index(f"cell ({cell}) {{")

@@ -175,7 +175,8 @@ def test_the_scan_reads_the_package_and_the_tests():
 
 
 def _planted(path: str, old: str, new: str) -> str:
-    """A copy of a repository file with `old` replaced by `new` (appended if old is '')."""
+    """A deliberate test bug: a copy of a repository file's text with `old` replaced by
+    `new` (appended if old is '')."""
     text = (ROOT / path).read_text()
     if not old:
         return text + new

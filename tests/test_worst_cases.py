@@ -13,6 +13,7 @@ import pytest
 from uvtspcslice.benches import macro_bench as MB
 from uvtspcslice.benches.dn_hold import FlopHold
 from uvtspcslice.characterize import CSLEWS, PUSHOUT, PUSHOUT_FLOOR, pushout_limit
+from uvtspcslice.spec import spec
 from uvtspcslice.views import liberty
 
 N = len(CSLEWS)
@@ -83,17 +84,17 @@ RAMP = P / 20            # when after the rising edge a synthetic line has moved
 
 def _waves(lines: dict[str, list[float]], n: int = 3) -> dict:
     """Word-line waves over n cycles: per line and cycle (level before, level after, glitch
-    peak V): the level steps RAMP after the rising edge, the glitch peaks a quarter period
-    after it."""
+    peak V[, when the level steps, s after the rising edge: RAMP by default]), the glitch
+    peaking a quarter period after the edge."""
     t = np.linspace(0, (n + 1) * P, 4001)
     out = {"time": t}
     for name, spec_ in lines.items():
         y = np.zeros_like(t)
         for k in range(n):
             tr = k * P + P / 2 + MB.CLK_SLEW / 2
-            a, b, peak = spec_[k]
+            a, b, peak, step = (tuple(spec_[k]) + (RAMP,))[:4]
             w = (t >= tr - P / 40) & (t <= tr + P - P / 20)
-            y[w] = np.where(t[w] < tr + RAMP, a * V, b * V)
+            y[w] = np.where(t[w] < tr + step, a * V, b * V)
             if peak:
                 y[w] += peak * np.exp(-((t[w] - tr - P / 4) / (P / 20)) ** 2)
         out[name] = y
@@ -117,6 +118,22 @@ def test_macro_bench_both_orders_reports_the_highest_glitch_and_the_latest_rise(
     assert r.glitch == pytest.approx(0.080, abs=1e-3), r
     assert r.glitch_at.startswith(f"WL[{1 if order == 0 else 0}]")
     assert r.problems == [] and r.delay_rise_max >= r.delay_rise
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_macro_bench_both_orders_latest_rise_is_the_greater_delay(order):
+    """Two selected lines rising at unequal delays after their edges (50 ps and 250 ps),
+    the late one first or second: the largest rise delay is the late one's, the mean the
+    two's mean."""
+    early, late = P / 40, P / 8
+    d0, d1 = (early, late) if order == 0 else (late, early)
+    lines = {"WL_0": [(0, 1, 0.0, d0), (1, 0, 0.0), (0, 0, 0.02)],
+             "WL_1": [(0, 0, 0.02), (0, 1, 0.0, d1), (1, 0, 0.0)]}
+    r = _figures(lines, 2)
+    step = P / 1000                       # the synthetic waves' time step
+    assert r.problems == [], r.problems
+    assert r.delay_rise_max == pytest.approx(late * 1e9, abs=2 * step * 1e9), r
+    assert r.delay_rise == pytest.approx((early + late) / 2 * 1e9, abs=2 * step * 1e9), r
 
 
 @pytest.mark.parametrize("missing", ["rise", "fall", "low"])
@@ -214,6 +231,70 @@ def test_verilog_setup_both_orders_is_the_greater_of_rise_and_fall(tmp_path, ord
     text = _set_constraint(text, "uts_or2_conv_x1", "A", "setup_rising", "fall_constraint", f)
     t = verilog.timing(get("uts_or2_conv_x1"), parse(text))
     assert t["A_setup"] == pytest.approx(hi), t
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_verilog_hold_both_orders_is_the_greater_of_rise_and_fall(order):
+    """$setuphold's hold (hold_rising) and $hold's (hold_falling) of a TSPC gate's input
+    from the typical Liberty: each the greater of its rise and fall constraints at the
+    specify point, whichever of the two is greater, in the table and in the module text.
+    uts_predec2to4_conv_x1's A0 has both constraints in both groups."""
+    from uvtspcslice.library import get
+    from uvtspcslice.views import verilog
+    from uvtspcslice.views.libparse import parse
+    cell = "uts_predec2to4_conv_x1"
+    hr, lr, hf, lf = 0.0432, 0.0123, 0.0387, 0.0211
+    text = liberty.lib_path("tt").read_text()
+    for ttype, hi, lo in (("hold_rising", hr, lr), ("hold_falling", hf, lf)):
+        r, f = (hi, lo) if order == 0 else (lo, hi)
+        text = _set_constraint(text, cell, "A0", ttype, "rise_constraint", r)
+        text = _set_constraint(text, cell, "A0", ttype, "fall_constraint", f)
+    s = get(cell)
+    t = verilog.timing(s, parse(text))
+    assert (t["A0_hold_r"], t["A0_hold_f"]) == pytest.approx((hr, hf)), t
+    mod = s.verilog(s, t)
+    assert f"$setuphold(posedge CLK, A0, {t['A0_setup']:.4f}, {hr:.4f}, notifier);" in mod, mod
+    assert f"$hold(negedge CLK, A0, {hf:.4f}, notifier);" in mod, mod
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_verilog_flop_setuphold_both_orders_is_the_greater_of_rise_and_fall(order):
+    """A flop's $setuphold (uts_dff_conv_x1's D): setup and hold each the greater of the
+    rise and fall constraints at the specify point, whichever of the two is greater."""
+    from uvtspcslice.library import get
+    from uvtspcslice.views import verilog
+    from uvtspcslice.views.libparse import parse
+    cell = "uts_dff_conv_x1"
+    hs, ls, hh, lh = 0.0544, 0.0211, 0.0476, 0.0135
+    text = liberty.lib_path("tt").read_text()
+    for ttype, hi, lo in (("setup_rising", hs, ls), ("hold_rising", hh, lh)):
+        r, f = (hi, lo) if order == 0 else (lo, hi)
+        text = _set_constraint(text, cell, "D", ttype, "rise_constraint", r)
+        text = _set_constraint(text, cell, "D", ttype, "fall_constraint", f)
+    s = get(cell)
+    t = verilog.ff_timing(s, parse(text))
+    assert (t["D_setup"], t["D_hold"]) == pytest.approx((hs, hh)), t
+    assert f"$setuphold(posedge CLK, D, {hs:.4f}, {hh:.4f}, notifier);" in verilog.ff_module(s, t)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_fmax_row_both_orders_follows_the_slower_macro(order):
+    """The highest-clock row of reports/unmet.md follows the slower macro's tt clock: one
+    macro at the target and the other a grid step under it, either way round, wants the
+    row (and a report without it names the slower clock); neither macro's ss row counts."""
+    from uvtspcslice import macro_report
+    target = float(spec("macro_bench.fmax_target_mhz"))
+    short = max(f for f in macro_report.fmax_grid() if f < target)
+    a, b = (target, short) if order == 0 else (short, target)
+    rep = "\n".join(["# m", "", "## Highest clock per corner", "",
+                     "| macro | corner | samples (MHz) | glitch (MHz) | both (MHz) |", "|---|---|---|---|---|",
+                     f"| uts_dec5to32_conv | tt | {a:g} | {a:g} | {a:g} |",
+                     f"| uts_dec5to32_dio | tt | {b:g} | {b:g} | {b:g} |",
+                     f"| uts_dec5to32_conv | ss | {short:g} | {short:g} | {short:g} |", "", "## Next", ""])
+    listed = f"| {macro_report.FMAX_ROW} | a | b | c | d |\n"
+    assert macro_report.fmax_row_problem(rep, listed) is None
+    p = macro_report.fmax_row_problem(rep, "| another row | a | b | c | d |\n")
+    assert p and p.startswith(f"a macro reaches {short:g} MHz at tt"), p
 
 
 @pytest.mark.parametrize("order", [0, 1])

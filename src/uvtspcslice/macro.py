@@ -633,8 +633,9 @@ def ports(ms: MacroSpec) -> list[str]:
 
 
 def schematic_text(ms: MacroSpec, b: Builder) -> str:
-    """The macro's schematic: the hand-written leaf schematics (netlists/) and one subckt
-    instancing them as the tiler placed them (composed, never extracted)."""
+    """The macro's schematic: the leaf cells' schematics (netlists/, written apart from
+    the layout) and one subckt instancing them as the tiler placed them (composed, never
+    extracted)."""
     from . import NETLISTS
     used = sorted({i.cell for i in b.insts if get(i.cell).kind not in ("fill", "tap")})
     parts = [f"* {ms.name} -- schematic composed from the hand-written leaf schematics",

@@ -14,7 +14,9 @@ file there), so that it never passes for a run of the commit:
 
 `page_problems` is the verdict CI holds every committed page to (tests/test_runstamp.py):
 a page with figures that names no run, a commit that is not in the history of the
-checked-out commit, or a run from uncommitted changes, unless reports/unmet.md holds the
+checked-out commit, a run from uncommitted changes, or a page that says of some of its
+figures "run not named yet" (a hand-written page quoting a page that waits, or a run not
+kept), unless reports/unmet.md holds the
 row `run named, <page>` (the page waits for its run; the row says why); a listed page that
 passes makes its row stale. A check that cannot run (no git, no repository) raises.
 """
@@ -43,6 +45,9 @@ UNREPEATABLE = re.compile(r"uncommitted changes|uncommitted\)|changes uncommitte
 FIGURE = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?\s?"
                     r"(?:ps|ns|us|ms|fF|pF|fJ|pJ|pW|nW|uW|mW|pA|nA|uA|mA|mV|V|um2|um|MHz|GHz|fC|%|C|x|s|min)(?![\w])")
 ROW = re.compile(r"^run named, (\S+)$")
+# a page's own word that some of its figures name no run yet (hand-written pages: figures
+# from runs not kept, or from a page that waits for its run)
+WAITS = re.compile(r"[^\n]*run not named yet[^\n]*")
 
 
 class RunStampError(RuntimeError):
@@ -136,6 +141,8 @@ def page_problems(name: str, text: str, known=None, root: Path = ROOT) -> list[s
         elif not known(r["commit"]):
             bad.append(f"{name}: run `{r['command']}` names commit {r['commit']}, which is not in this "
                        "checkout's history")
+    for w in WAITS.findall(text):
+        bad.append(f"{name}: says some of its figures name no run yet: {w.strip()[:160]}")
     rest = RUN.sub("", text)
     if UNREPEATABLE.search(rest):
         bad.append(f"{name}: names a run from uncommitted changes outside its run lines "

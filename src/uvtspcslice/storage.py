@@ -1,5 +1,6 @@
 """The storage nodes of every clocked cell: the one list the critical-charge bench
-(benches/qcrit.py) strikes, by the names of the hand-written schematic (netlists/).
+(benches/qcrit.py) strikes, by the names of the cell's schematic (netlists/, written apart
+from the layout).
 
 A node stores when, in some clock phase, nothing may drive it and a gate reads it (a
 dynamic node), or when it sits in a loop that holds its value (a static node). The

@@ -43,10 +43,10 @@ def _layer(ly: db.Layout, l: int, d: int = 0) -> int:
 
 
 def m1_bar_beside_pin(ly: db.Layout, cells: dict, cell: str, gap: float) -> str:
-    """Breaks Metal1 spacing (the layout of the committed report fixtures
-    tests/fixtures/drc_or2_*_full.lyrdb): a Metal1 bar `gap` um right of the cell's X
-    Metal1.pin bar, over y 1.0..2.0 um. X's drawn Metal1 reaches past its pin mark there, so
-    the space to it is less than `gap`."""
+    """A deliberate test bug: breaks Metal1 spacing (the layout of the committed report
+    fixtures tests/fixtures/drc_or2_*_full.lyrdb): a Metal1 bar `gap` um right of the
+    cell's X Metal1.pin bar, over y 1.0..2.0 um. X's drawn Metal1 reaches past its pin
+    mark there, so the space to it is less than `gap`."""
     c = cells[cell]
     m1 = _layer(ly, 8, 0)
     pin = _layer(ly, 8, 2)
@@ -59,9 +59,9 @@ def m1_bar_beside_pin(ly: db.Layout, cells: dict, cell: str, gap: float) -> str:
 
 def drc_m1_spacing_cut(ly: db.Layout, cells: dict, cell: str = "uts_or2_conv_x1",
                        gap: float = M1_SPACE_UM - GRID_UM) -> str:
-    """Breaks Metal1 spacing: a Metal1 bar placed `gap` um right of the drawn Metal1 of the
-    cell's X pin, over y 1.0..2.0 um (M1.b is 0.18 um; a gap of M1.b itself is the passing
-    twin)."""
+    """A deliberate test bug: breaks Metal1 spacing: a Metal1 bar placed `gap` um right
+    of the drawn Metal1 of the cell's X pin, over y 1.0..2.0 um (M1.b is 0.18 um; a gap
+    of M1.b itself is the passing twin)."""
     c = cells[cell]
     m1 = _layer(ly, 8, 0)
     pin = _layer(ly, 8, 2)
@@ -79,8 +79,8 @@ def _boxes(c: db.Cell, li: int) -> list[db.Box]:
 
 
 def lvs_remove_gate_contact(ly: db.Layout, cell: db.Cell, pin: str = "A") -> str:
-    """Breaks an input: removes the only Cont of the input gate node `pin`, the one under
-    the pin's Metal1."""
+    """A deliberate test bug: breaks an input: removes the only Cont of the input gate
+    node `pin`, the one under the pin's Metal1."""
     cont = _layer(ly, 6, 0)
     poly = db.Region(cell.shapes(_layer(ly, 5, 0)))
     text = _layer(ly, 8, 25)
@@ -102,7 +102,8 @@ DN_WIRE = {"uts_or2_conv_x1": (2.07, 1.50), "uts_or2_dio_x1": (3.19, 1.50)}
 
 
 def lvs_cut_inner_node(ly: db.Layout, cell: db.Cell) -> str:
-    """Breaks the dynamic node: cuts its Metal1 wire with a 0.3 um slot; the wire must split."""
+    """A deliberate test bug: breaks the dynamic node: cuts its Metal1 wire with a 0.3
+    um slot; the wire must split."""
     x, y = DN_WIRE[cell.name]
     m1 = _layer(ly, 8, 0)
     before = db.Region(cell.shapes(m1)).merged()
@@ -117,8 +118,9 @@ def lvs_cut_inner_node(ly: db.Layout, cell: db.Cell) -> str:
 
 
 def model_swap_ports(verilog: str, module: str, a: str = "CLK", b: str = "A") -> str:
-    """Breaks the model: swaps two inputs inside a module (the pins keep their names, the
-    behaviour sees them exchanged), as if the two pins were wired crosswise."""
+    """A deliberate test bug: breaks the model: swaps two inputs inside a module (the
+    pins keep their names, the behaviour sees them exchanged), as if the two pins were
+    wired crosswise."""
     start = verilog.index(f"module {module} ")
     end = verilog.index("endmodule", start)
     body = verilog[start:end]
@@ -131,15 +133,16 @@ def model_swap_ports(verilog: str, module: str, a: str = "CLK", b: str = "A") ->
 
 
 def strip_tie_contacts(ly: db.Layout, cell: db.Cell) -> str:
-    """Breaks the ties: removes every Cont of a (fill) cell, its ties become contact-free
-    diffusion."""
+    """A deliberate test bug: breaks the ties: removes every Cont of a (fill) cell, its
+    ties become contact-free diffusion."""
     cell.shapes(_layer(ly, 6, 0)).clear()
     return f"tie contacts of {cell.name} removed"
 
 
 def swap_pin_labels(ly: db.Layout, cell: db.Cell, a: str = "D", b: str = "SE") -> str:
-    """Breaks a cell copy's pin assignment: the text labels of two pins trade places (the
-    Metal1 and Metal1.pin shapes stay), as if the pins had been wired crosswise."""
+    """A deliberate test bug: breaks a cell copy's pin assignment: the text labels of
+    two pins trade places (the Metal1 and Metal1.pin shapes stay), as if the pins had
+    been wired crosswise."""
     text = _layer(ly, 8, 25)
     found = {}
     for s in cell.shapes(text).each():
@@ -155,8 +158,8 @@ def swap_pin_labels(ly: db.Layout, cell: db.Cell, a: str = "D", b: str = "SE") -
 
 
 def fill_rail_bridge(ly: db.Layout, cell: db.Cell) -> str:
-    """Breaks the supply: a Metal1 bar from the VSS rail to the VDD rail, on the cell's
-    first site."""
+    """A deliberate test bug: breaks the supply: a Metal1 bar from the VSS rail to the
+    VDD rail, on the cell's first site."""
     cell.shapes(_layer(ly, 8, 0)).insert(db.Box(int(0.16 * UM), 0, int(0.32 * UM), int(3.78 * UM)))
     return f"Metal1 bridge VSS-VDD in {cell.name}"
 
@@ -166,10 +169,10 @@ RAIL_BANDS = {"VSS": (-0.22, 0.22), "VDD": (3.56, 4.00)}     # the slice's Metal
 
 def rail_cut(ly: db.Layout, cell: db.Cell, rail: str = "VDD", gap: float = 0.10,
              at: float | None = None) -> str:
-    """Breaks a rail: a `gap` um slot across the cell's Metal1 that carries `rail` (its drawn and pin
-    shapes), over that shape's whole height, starting `at` um from the cell's left edge,
-    or by default at the position nearest the cell's middle where the slot splits it in
-    two (a rail open)."""
+    """A deliberate test bug: breaks a rail: a `gap` um slot across the cell's Metal1
+    that carries `rail` (its drawn and pin shapes), over that shape's whole height,
+    starting `at` um from the cell's left edge, or by default at the position nearest
+    the cell's middle where the slot splits it in two (a rail open)."""
     m1, pin = _layer(ly, 8, 0), _layer(ly, 8, 2)
     y0, y1 = (int(v * UM) for v in RAIL_BANDS[rail])
     before = db.Region(cell.shapes(m1)).merged()
@@ -193,8 +196,8 @@ def rail_cut(ly: db.Layout, cell: db.Cell, rail: str = "VDD", gap: float = 0.10,
 
 
 def schematic_param_step(text: str, cell: str, param: str, step_um: float, device: str | None = None) -> str:
-    """Breaks a device size in a copy of a schematic: `param` (w or l) of `device` (default
-    the cell's last device) grown by step_um."""
+    """A deliberate test bug: breaks a device size in a copy of a schematic: `param` (w
+    or l) of `device` (default the cell's last device) grown by step_um."""
     m = re.search(rf"^\.SUBCKT {cell} .*?^\.ENDS", text, re.S | re.M | re.I)
     if not m:
         raise AssertionError(f"no .SUBCKT {cell}")
@@ -209,10 +212,10 @@ def schematic_param_step(text: str, cell: str, param: str, step_um: float, devic
 
 
 def layout_widen_gate(ly: db.Layout, cell: db.Cell, step_um: float) -> str:
-    """Breaks a transistor's width in a copy of a cell: the Activ under one gate (the
-    leftmost channel of the lowest row of channels) extended by step_um beyond its upper
-    edge, over the gate and 50 nm of diffusion on each side: that device's W grows by
-    step_um, its neighbours' stay."""
+    """A deliberate test bug: breaks a transistor's width in a copy of a cell: the Activ
+    under one gate (the leftmost channel of the lowest row of channels) extended by
+    step_um beyond its upper edge, over the gate and 50 nm of diffusion on each side:
+    that device's W grows by step_um, its neighbours' stay."""
     act = db.Region(cell.shapes(_layer(ly, 1, 0)))
     poly = db.Region(cell.shapes(_layer(ly, 5, 0)))
     chans = sorted(((act & poly).merged()).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))

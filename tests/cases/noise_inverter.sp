@@ -1,4 +1,4 @@
-* noise_inv -- a hand-sized static inverter, written for tests/test_noise.py (the noise benches'
+* noise_inv -- a static inverter of sizes fixed here, written for tests/test_noise.py (the noise benches'
 * code run on a cell whose DC transfer curve the test computes on its own). NMOS 0.50 um,
 * PMOS 1.00 um, both at the kit's 0.13 um length: about a twice-as-wide PMOS, the usual
 * ratio for a switching point near VDD / 2. The kit's ngspice models are subcircuits: X lines.

@@ -29,11 +29,11 @@ VSS) loses TS1/TS2. NN then reaches VSS only through the diode TLN and the foote
 so DN's low level after evaluation and the charge needed to upset DN/X (the critical
 charge) change. LVS must flag it (MTS1's gate is no longer CLK) and the extracted
 netlist carries TS1 with a gate node of its own, which a critical-charge bench can
-compare against the intact cell. Measured by hand (Magic netlist, ngspice, tt 25 C,
-1.2 V, 500 MHz CLK, A high for two cycles): ngspice converges with the gate floating;
-the gate starts at 0.06 V (operating point) and moves -0.12 .. 0.49 V by coupling; with
-A high DN falls only to about 0.63 V by the end of the evaluate phase (intact: 0 V)
-and X stays below 0.1 V instead of rising.
+compare against the intact cell. What the tests run on it: the kit LVS reports the
+mismatch and Magic's extraction shows TS1's gate floating (tests/test_ts1_cut.py); the
+critical-charge bench's reference run (Magic netlist in ngspice, no strike, against the
+Verilog model) differs from the model in every setting with an input high, X not
+reaching the model's 1, so the bench stops before any strike (tests/test_qcrit.py).
 
 How TS1 is found (never from a committed GDS): the cell is drawn from its generator
 into a fresh klayout.db Layout through a Canvas that records every diffusion chain it
@@ -172,8 +172,9 @@ def _component(region: db.Region, seed: db.Region) -> db.Region:
 
 
 def plan_cut(cell: str = CELL, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell, Ts1Cut]:
-    """Draw `cell` from its generator into `layout` (default a fresh one), cut TS1's gate
-    off the clock in its GatPoly and return (layout, cell, what was cut)."""
+    """A deliberate test bug: draw `cell` from its generator into `layout` (default a
+    fresh one), cut TS1's gate off the clock in its GatPoly and return (layout, cell,
+    what was cut)."""
     spec = get(cell)
     if spec.clock is None:
         raise Ts1NotFound(f"{cell}: no clock pin, so no CLK-gated stack TS1/TS2")
@@ -261,9 +262,9 @@ def plan_cut(cell: str = CELL, layout: db.Layout | None = None) -> tuple[db.Layo
 
 
 def cut_ts1_layout(out_gds: Path, cell: str = CELL) -> Path:
-    """Write `cell` (default uts_or4_dio_x1) with TS1's gate cut off CLK to out_gds (cell
-    name unchanged, written to a temporary name then os.replace). Ts1NotFound when the
-    cell has no TS1."""
+    """A deliberate test bug: write a copy of `cell` (default uts_or4_dio_x1) with TS1's
+    gate cut off CLK to out_gds (cell name unchanged, written to a temporary name then
+    os.replace). Ts1NotFound when the cell has no TS1."""
     layout, top, _ = plan_cut(cell)
     return atomic_write_gds(layout, Path(out_gds), top)
 
@@ -272,9 +273,10 @@ FLOATING_GATE = "TS1G"
 
 
 def cut_schematic(cell: str = CELL, clock: str = "CLK") -> str:
-    """The fault's own schematic: netlists/<cell>.sp with TS1's gate on a net of its
-    own (FLOATING_GATE), written from the hand-written schematic (never from the
-    layout), so that a bench can name the nets of the cut copy's extraction."""
+    """A deliberate test bug: the fault's own schematic, netlists/<cell>.sp (the
+    schematic written apart from the layout, never derived from it) with TS1's gate on
+    a net of its own (FLOATING_GATE), so that a bench can name the nets of the cut
+    copy's extraction."""
     name = _schematic_ts1(cell, clock)[0]
     out = []
     for raw in (NETLISTS / f"{cell}.sp").read_text().splitlines():

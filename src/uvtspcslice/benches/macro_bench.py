@@ -70,6 +70,9 @@ def vectors(ms: MacroSpec, reduced: bool = False) -> list[dict[str, int]]:
     return out
 
 
+_ordered = vectors   # run() takes a parameter of the same name
+
+
 RN_AT = "RN@"      # a vector's key: when in its cycle RN changes (fraction of the period)
 
 
@@ -337,26 +340,66 @@ def samples(n: int, P: float) -> list[tuple[int, str, float]]:
     return out
 
 
+def vector_set_problems(ms: MacroSpec, vecs: list[dict], skip: int = 3) -> list[str]:
+    """What keeps the bench from running a vector set (any: vectors(), random_vectors(),
+    or one a caller writes), each with its fix: the set opens with the two reset cycles
+    (RN = 0), holds more cycles than `skip` (the bench compares the cycles from skip on),
+    and every vector gives each input the bench drives (SI, SE, RN, the address bits and
+    EN) as 0 or 1, with no other key but RN_AT (a fraction of the period in [0, 1))."""
+    pins = ["SI", "SE", "RN"] + ms.flops()
+    bad = []
+    if len(vecs) <= skip:
+        bad.append(f"{len(vecs)} cycles, not more than skip = {skip}: the bench compares the cycles from "
+                   f"skip on, so none would be compared (give more than {skip} vectors)")
+    for k, v in enumerate(vecs):
+        missing = [p for p in pins if p not in v]
+        if missing:
+            bad.append(f"vector {k} lacks {', '.join(missing)} (every vector gives {', '.join(pins)})")
+        wrong = [f"{p}={v[p]!r}" for p in pins if p in v and v[p] not in (0, 1)]
+        if wrong:
+            bad.append(f"vector {k} gives {', '.join(wrong)} (each input is 0 or 1)")
+        other = sorted(set(v) - set(pins) - {RN_AT})
+        if other:
+            bad.append(f"vector {k} has keys the bench does not read: {', '.join(map(str, other))} "
+                       f"(the inputs are {', '.join(pins)}, and {RN_AT!r})")
+        if RN_AT in v and not 0 <= v[RN_AT] < 1:
+            bad.append(f"vector {k}: {RN_AT!r} = {v[RN_AT]!r}, not a fraction of the period in [0, 1)")
+    if len(vecs) < 2 or any(v.get("RN", 1) != 0 for v in vecs[:2]):
+        bad.append("the set does not open with two reset cycles (RN = 0): begin it with two vectors of RN = 0, "
+                   "as vectors() and random_vectors() do")
+    return bad
+
+
 def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = None,
         reduced: bool = False, run_dir: Path | None = None, skip: int = 3,
-        cycles: int | None = None, vector_set: str = "ordered", period: float | None = None,
-        tstep: float | None = None) -> MacroResult:
-    """cycles: keep only the first so many vectors, a short look at a macro (the tests'
-    planted-fault run takes 8); the acceptance runs take the whole set.
-    vector_set: "ordered" (vectors()) or "random" (random_vectors(), the spec's full or
-    reduced cycle count)."""
+        vector_set: str | None = None, period: float | None = None,
+        tstep: float | None = None, vectors: list[dict] | None = None) -> MacroResult:
+    """vector_set: "ordered" (vectors(), the default) or "random" (random_vectors(), the
+    spec's full or reduced cycle count, refused when random_set_problems finds a lack).
+    vectors: a set the caller writes instead (dicts as vectors() returns them, e.g. a
+    short look at a macro). Whichever set runs, vector_set_problems must find nothing in
+    it, else a ValueError names each problem and its fix before anything is simulated.
+    reduced: the reduced set of vector_set, and the reduced idle span and ngspice step."""
     P = PERIOD if period is None else period
-    if vector_set == "ordered":
-        vecs = vectors(ms, reduced)
+    if vectors is not None:
+        if vector_set is not None:
+            raise ValueError(f"vector set {vector_set!r} named and a set of vectors given: pass one of them")
+        vecs = [dict(v) for v in vectors]
+        vector_set = "vectors"
+    elif vector_set in (None, "ordered"):
+        vector_set = "ordered"
+        vecs = _ordered(ms, reduced)
     elif vector_set == "random":
         vecs = random_vectors(ms, int(spec(f"macro_bench.random_cycles_{'reduced' if reduced else 'full'}")))
         bad = random_set_problems(ms, vecs, cover=not reduced)
-        if bad and cycles is None:
+        if bad:
             raise ValueError(f"{ms.name}: the random vector set misses: {'; '.join(bad)} "
                              "(more cycles in spec macro_bench.random_cycles_*, or another seed)")
     else:
         raise ValueError(f"vector set {vector_set!r}: name 'ordered' or 'random'")
-    vecs = vecs[:cycles]
+    bad = vector_set_problems(ms, vecs, skip)
+    if bad:
+        raise ValueError(f"{ms.name}: the bench cannot run this vector set: {'; '.join(bad)}")
     tag = "" if vector_set == "ordered" else f"_{vector_set}"
     run_dir = run_dir or macro_dir(ms) / f"bench_{corner_name}{tag}{'_reduced' if reduced else ''}"
     netlist = netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"

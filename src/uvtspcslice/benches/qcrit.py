@@ -375,14 +375,11 @@ class CellStrikes:
     def __init__(self, spec: CellSpec, netlist: Path, corner_name: str, run_dir: Path,
                  temp: float | None = None, tf: float = TF, schematic: str | None = None,
                  configs: list[Config] | None = None, only: tuple[str, ...] | None = None,
-                 model: list[Path] | None = None, progress: Callable[[str], None] | None = None,
-                 strict: bool = True):
-        """strict: a configuration whose reference run differs from the model is an
-        error (the bench's stimulus or the cell is broken); else it is recorded in
-        `ref_failures` and gives no case, and the bench measures the configurations that
-        work: the critical charge of a cell that fails some configurations without a
-        strike (a cell being repaired; the tests' copy with TS1's gate cut). `make qcrit`
-        runs strict."""
+                 model: list[Path] | None = None, progress: Callable[[str], None] | None = None):
+        """A configuration whose reference run differs from the model is an error
+        (SimError naming it): the bench's stimulus breaks a timing limit or the cell
+        fails without a strike. configs: the configurations to run (default every one of
+        the cell, flop_configs / gate_configs)."""
         corner = CORNERS[corner_name] if temp is None else CORNERS[corner_name].at(temp)
         self.spec, self.corner, self.progress = spec, corner, progress
         b = self.bench = Bench(spec, netlist, corner, tf, run_dir, schematic)
@@ -393,13 +390,9 @@ class CellStrikes:
         ref = b.simulate([(ci, None, 0.0, True) for ci in range(len(b.configs))], probe_nodes=True, tag="ref")
         self.cases: list[tuple[int, str, int]] = []
         self.model: dict[int, dict[str, str]] = {}
-        self.ref_failures: list[str] = []
         for ci, (cfg, r) in enumerate(zip(b.configs, ref)):
             want = self.model[ci] = model_outputs(spec, cfg, run_dir / "model" / str(ci), model)
             got = {o: logic_bit(val, v) for o, val in r["out"].items()}
-            if got != want and not strict:
-                self.ref_failures.append(f"{cfg.label} (CLK={cfg.phase}): {got}, the model {want}")
-                continue
             if got != want:
                 raise SimError(f"{spec.name} {corner.label}: without a strike, configuration {cfg.label} "
                                f"(phase CLK={cfg.phase}) gives {got}, the model {want}; the bench's "

@@ -1,6 +1,7 @@
 """TSPC D flip-flops: one generator for five front ends x two stage-2 variants.
 
-Schematics (by hand): netlists/uts_{dff,dffr,dffs,dffe,sdffr}_{conv,dio}_x1.sp.
+Schematics: netlists/uts_{dff,dffr,dffs,dffe,sdffr}_{conv,dio}_x1.sp, written apart from
+the layout (kit LVS compares the two).
 
 Circuit (positive edge, Yuan-Svensson TSPC plus a static output inverter):
   stage 1  p-stage, transparent while CLK=0: N1 = !D       (MP1 D, MP2 CLK / MN1 D)

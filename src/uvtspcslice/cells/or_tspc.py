@@ -1,6 +1,7 @@
 """TSPC OR gates: conventional and diode-stacked variants.
 
-Schematics (by hand): netlists/uts_or2_conv_x1.sp, netlists/uts_or2_dio_x1.sp.
+Schematics: netlists/uts_or2_conv_x1.sp, netlists/uts_or2_dio_x1.sp, written apart from
+the layout (kit LVS compares the two).
 
 Stick plan of uts_or2_conv_x1 (left to right):
   NMOS  VSS |CLK| . |A| DN |B| . |CLK| VSS |DN| nl |CLK| X

@@ -36,7 +36,8 @@ def parse_verdict(text: str) -> tuple[bool, str]:
 
 
 def run_lvs(gds: Path, top: str, schematic: Path, run_dir: Path) -> LvsResult:
-    """Compare the layout's top cell with a hand-written schematic (M-device CDL)."""
+    """Compare the layout's top cell with its schematic (netlists/, M-device CDL, written
+    apart from the layout)."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -58,5 +59,5 @@ def check_cell(name: str, gds: Path | None = None, run_dir: Path | None = None) 
     gds = gds or BUILD / "gds" / f"{name}.gds"
     sch = NETLISTS / f"{name}.sp"
     if not sch.exists():
-        raise FileNotFoundError(f"no hand-written schematic {sch}; write netlists/{name}.sp")
+        raise FileNotFoundError(f"no schematic {sch}; write netlists/{name}.sp")
     return run_lvs(gds, name, sch, run_dir or BUILD / "lvs" / name)

@@ -2,11 +2,11 @@
 
 A cell without devices cannot be matched by the kit LVS on its own, so each tap and fill
 cell is checked in row test structures (build/lvs_row/<row>/row_tapfill.gds, flattened,
-top cell `row_tapfill`) against one hand-written schematic, netlists/row_tapfill.sp: a
-uts_tiehi and a uts_tielo whose PMOS bulks must be VDD and NMOS bulks VSS, with VDD and
-VSS two nets. The taps and fills carry the rails, the NWell and the ties between and
-around the tie cells, so a short between the rails, or a well or substrate no longer
-tied to its rail, shows in the ties' terminals.
+top cell `row_tapfill`) against one schematic written apart from the layout,
+netlists/row_tapfill.sp: a uts_tiehi and a uts_tielo whose PMOS bulks must be VDD and
+NMOS bulks VSS, with VDD and VSS two nets. The taps and fills carry the rails, the NWell
+and the ties between and around the tie cells, so a short between the rails, or a well
+or substrate no longer tied to its rail, shows in the ties' terminals.
 
 Two kinds of row:
 

@@ -1,12 +1,13 @@
 """The schematic's net names on an extracted netlist.
 
-Magic names a net it found no label on by a position (`a_541_96#`); a bench that acts
-on an internal net of an extracted cell (a strike at a storage node) needs the net the
-hand-written schematic means. `net_map` matches the two device lists: every schematic
-device to one extracted device of the same model, width and length, terminal to
-terminal (a MOS device's drain and source either way round), the ports by name, every
-net to one net. It searches with backtracking, the device with the most nets already
-placed first, so a cell of a few dozen devices matches in milliseconds.
+Magic names a net it found no label on by a position (`a_541_96#`); a bench that acts on
+an internal net of an extracted cell (a strike at a storage node) needs the net the
+cell's schematic (netlists/, written apart from the layout) means. `net_map` matches the
+two device lists: every schematic device to one extracted device of the same model,
+width and length, terminal to terminal (a MOS device's drain and source either way
+round), the ports by name, every net to one net. It searches with backtracking, the
+device with the most nets already placed first, so a cell of a few dozen devices matches
+in milliseconds.
 """
 from __future__ import annotations
 

@@ -3,7 +3,7 @@ schematic whose `.SUBCKT` line lists two ports the other way round still matches
 layout; it is wrong wherever the cell is instantiated by position: the macro's composed
 schematic, the block's CDL, a user's netlist. Every view therefore lists a cell's ports in
 one order, the cell's pins in the library (library.CellSpec.pins: signal pins, then VDD
-and VSS): the hand-written schematic's `.SUBCKT` line, and the Verilog model's module
+and VSS): the schematic's (netlists/) `.SUBCKT` line, and the Verilog model's module
 header (its signal pins). The LEF and the Liberty name their pins and carry no order.
 """
 from __future__ import annotations

@@ -16,7 +16,7 @@ layer numbers come from `uvtspcslice.layout.gds_layers`):
    connectivity nsd/psd/ntap/ptap/GatPoly - Cont - Metal1 - Via1 - Metal2 - ... - Metal5,
    pwell - ptap, NWell - ntap, nsd|psd abutting ptap|ntap (salicide), port labels from the
    texts on Metal1.text (8/25) and on the metal pin layers.
-3. The extracted netlist is compared with the hand-written schematic (read with
+3. The extracted netlist is compared with the cell's schematic (netlists/; read with
    `NetlistSpiceReader`; both simplified, parallel devices combined, series devices
    kept) by `NetlistComparer`; its cross reference names each layout net by its schematic
    net. A mismatch raises ValueError naming the cell and the first unmatched net/device.

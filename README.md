@@ -227,7 +227,7 @@ export ADDITIONAL_GDS      = $(UTS)/build/gds/uvtspcslice.gds
 export ADDITIONAL_TYP_LIBS = $(UTS)/lib/uvtspcslice__typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(UTS)/lib/uvtspcslice__slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(UTS)/lib/uvtspcslice__fast_1p32V_m40C.lib
-export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate by hand
+export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate them by name
 # the decoder macro as a hard block: add lib/uvtspcslice_macros.lef, its GDS
 # (build/macro/<name>/<name>.gds, from `make macro`) and lib/uvtspcslice_macros__<corner>.lib
 ```

@@ -1,5 +1,5 @@
-"""Use case 4 (issue 18): the noise benches (benches/noise.py). Their code run on a hand-sized
-inverter (tests/cases/noise_inverter.sp) against what the inverter must give: its unity
+"""Use case 4 (issue 18): the noise benches (benches/noise.py). Their code run on an
+inverter sized for the test (tests/cases/noise_inverter.sp) against what the inverter must give: its unity
 noise gain for a long pulse at the unity-noise-gain points of its own DC transfer curve
 (a DC sweep of this file's own), its bounce growing as the square root of the lead
 inductance, none without it, and within a factor of the first-order estimate from its

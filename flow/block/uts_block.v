@@ -17,7 +17,7 @@
 // RN is released through a two-flop kit synchroniser (rst_s) before it reaches any flop
 // or the macro.
 // The kit logic (everything but the u_* instances) is left to synthesis; our cells
-// are instantiated by hand (DONT_USE_CELLS keeps abc off them).
+// are instantiated by name here (DONT_USE_CELLS keeps abc off them).
 module uts_block (CLK, RN, DIN, ADDR, EN, SE, SI, DOUT, WLA, WLV, SO);
   input CLK, RN;
   input [7:0] DIN;

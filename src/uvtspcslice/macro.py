@@ -638,7 +638,7 @@ def schematic_text(ms: MacroSpec, b: Builder) -> str:
     extracted)."""
     from . import NETLISTS
     used = sorted({i.cell for i in b.insts if get(i.cell).kind not in ("fill", "tap")})
-    parts = [f"* {ms.name} -- schematic composed from the hand-written leaf schematics",
+    parts = [f"* {ms.name} -- schematic composed from the leaf cells' schematics (written apart from the layout)",
              "* (netlists/<cell>.sp) by uvtspcslice.macro; instance names as placed."]
     for c in used:
         parts.append((NETLISTS / f"{c}.sp").read_text().strip())

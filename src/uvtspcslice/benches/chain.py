@@ -302,7 +302,9 @@ def run_point(ch: Chain, corner: str, slew: float, skew: float, root: Path | Non
     for k, n, t in sample_times([ch.phase(k) for k in range(STAGES)], slew, skew):
         val = float(np.interp(t * 1e-9, d["time"], d[f"q{k}"]))
         got[(k, n)] = (logic_bit(val, v), val)
-    pt = verdict(got, model(ch, root / ch.name / "model"))
+    # the model's run folder is the job's own (chain, corner, skew): the jobs of one chain run
+    # side by side, and a shared folder let one read another's half-written Icarus log
+    pt = verdict(got, model(ch, root / ch.name / corner / f"model_k{skew:.3f}"))
     pt.slew = slew
     return pt
 

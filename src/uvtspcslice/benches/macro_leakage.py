@@ -310,7 +310,9 @@ def _job(variant: str, temp: float, clock: int) -> Run:
 def run_all() -> list[Run]:
     from ..util import pool_progress
     jobs = [(v, float(t), c) for v in VARIANTS for t in leak_temps() for c in CLOCK_LEVELS]
-    return pool_progress(_job, jobs, lambda r: f"measured {r.key}")
+    done = pool_progress(_job, jobs, lambda r: f"measured {r.key}")
+    # in one order whatever order they finish in: reports/macro_leakage.json repeats byte for byte
+    return sorted(done, key=lambda r: (r.macro, r.temp, r.clock))
 
 
 # -- the tables -----------------------------------------------------------------------

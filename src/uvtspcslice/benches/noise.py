@@ -1,6 +1,6 @@
 """Use case 4 (issue 18): unity noise gain and supply/ground bounce of the extracted gates,
 both variants, the bench code run the same way on any cell netlist (tests/test_noise.py
-runs it on a hand-sized inverter against that inverter's own DC transfer curve).
+runs it on an inverter sized for the test against that inverter's own DC transfer curve).
 
 Unity noise gain (the leakage-reduced TSPC paper, section 4.5.1): every input of the gate,
 held at its idle level, is replaced by a noise pulse of amplitude a (a fraction of VDD):

@@ -120,7 +120,11 @@ Verilog module (`lib/uvtspcslice.v`).
   register of each clocked cell (alone, mixed with the other kinds, along the scan path;
   the kit's sg13g2_dfrbp_1 beside them) stops shifting correctly after extraction, at
   tt/ss/ff and two clock skews; each clocked cell's Liberty CLK `max_transition` is
-  `chain.margin_frac` of that (`make chain`, then `make views`; issue 29). A TSPC stage
+  `chain.margin_frac` of the lowest failing slew without skew of the chains that speak
+  for the cell (those that did not fail, and of a failing one the stages up to its first
+  wrong one; `src/uvtspcslice/clocklimit.py`), at most limits.max_transition_clock_ns (`make chain`,
+  then `make views`; issue 29). A failure with skew is a hold failure, left to OpenSTA's
+  hold check with that skew (reports/chain.md). A TSPC stage
   races under a slow clock edge (both latches partly open), so keep the clock network's
   slews within those limits: flow/block's SDC holds its clock to them
   (`set_max_transition -clock_path`).
@@ -155,6 +159,22 @@ Verilog module (`lib/uvtspcslice.v`).
   NUM_CORES). tests/test_hashes.py changes each term of each hash in turn (a spec
   value, a code file, the toolchain, the cell's spec, the flop's Liberty record, a flow
   file) and holds each result's spec reads to its hash.
+* Every page of `docs/` and `reports/` with figures names the run that made them, a line of the form
+  ``Run: `python -m uvtspcslice noise`, commit 1a2b3c4, 2026-12-18 20:25 UTC.``
+  (`src/uvtspcslice/runstamp.py`). Each
+  report and view writer (the benches, the datasheets, reports/cells.md, block.md,
+  macro.md, qcrit.md, the benchmark scripts) writes it when its run starts; the
+  characterization and the side-by-side benches record theirs beside their results
+  (`build/char/<cell>/<corner>.run`, `build/compare/run.json`) and the datasheets name
+  them. Run from a tree whose tracked source (src, spec, netlists, flow, setup,
+  tests/cases, Makefile, pyproject.toml) differs from the commit, the line says "with
+  uncommitted changes" and gives the SHA-256 of that difference, so that it never passes
+  for a run of the commit. `tests/test_runstamp.py` fails on a page with figures and no
+  run line, on a commit that is not in the checked-out history, on a run from
+  uncommitted changes, and on a page written in docs/ that says "run not named yet" of some
+  figures, unless reports/unmet.md holds the row `run named, <page>` saying why; a listed
+  page that passes makes its row stale. To name a run that anyone can repeat, commit
+  first, then run the make target and commit what it wrote.
 
 ## Views (`lib/`, committed; `make views` regenerates them)
 
@@ -247,12 +267,12 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate t
 | `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
 | `make bench` | the full acceptance bench of both macros on both vector sets at tt, ss and ff, the highest clock per corner (the reduced random set at each clock of `macro_bench.fmax_grid_mhz`), the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/; then `make qcrit`, `make diode-sizing` and `make macro-leakage` | a mismatch, DRC item or LVS mismatch, or a glitch over the limit without its row in reports/unmet.md |
 | `make qcrit` (also run by `make bench`) | use case 2: the critical charge of every storage node (storage.py lists them by the schematics' names; a test derives the nets that can store from each schematic and fails on one the list leaves out) of the ten flip-flops, the two OR4s, the decoder macros' row OR4 and predecoder line (inside the extracted macro, with its loads and clock tree) and the kit's sg13g2_dfrbp_1: a double-exponential pulse at the node's extracted net (named by matching the schematic to the Magic netlist, verify/netmatch.py) in every clock phase it stores in and every input setting, bisected (8 rounds, 0.1 fC) at tt, ss, tt 110 C (dynamic nodes) and tt with the slower tail; upset = an output differs from the Verilog model in Icarus at the next sample; the extracted node capacitance and the diffusion spacing to the nearest other storage node read from the layout (verify/spacing.py); reports/qcrit.md and docs/qcrit.md | a node below `qcrit.floor_fc`, a figure off the committed table by more than its tolerance (named; review and commit the new table), a reference run without a strike that differs from the model, a strike source whose delivered charge is off its closed form |
-| `make test` (critical charge) | the storage list against the schematics; the bench's code on a hand-sized inverter latch against an independent estimate (C V_M + I tf, within 1x-2x; a bench off by 2x fails); the committed rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, of the decoder macro's row-OR4 dynamic node and of the diode-stacked OR4's DN, each by a bracket (the committed Qcrit less its tolerance must not upset, plus it must); planted fault: TS1's gate cut in a layout copy of uts_or4_dio_x1 (kit LVS mismatch; its DN table changes and fails the check); each verdict just inside and just past each limit | a committed Qcrit off by more than `qcrit.tolerance_frac` / `tolerance_fc`, a storing net not listed |
+| `make test` (critical charge) | the storage list against the schematics; the bench's code on an inverter latch sized for the test against an independent estimate (C V_M + I tf, within 1x-2x; a bench off by 2x fails); the committed rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, of the decoder macro's row-OR4 dynamic node and of the diode-stacked OR4's DN, each by a bracket (the committed Qcrit less its tolerance must not upset, plus it must); planted fault: TS1's gate cut in a layout copy of uts_or4_dio_x1 (kit LVS mismatch; its DN table changes and fails the check); each verdict just inside and just past each limit | a committed Qcrit off by more than `qcrit.tolerance_frac` / `tolerance_fc`, a storing net not listed |
 | `make diode-sizing` (also run by `make bench`) | use case 3: the diode-stacked OR2 at each diode size the 11-site cell holds (1x, 1.5x, 2x), each kit DRC clean and kit LVS matched against its own schematic, extracted, beside the conventional OR2 at tt and ss: energy per cycle and CLK->X delays at 500 MHz, idle leakage at 25 and 110 C with the inputs low and high, CLK low (DC) and CLK held high (the reference's idle: the supply current at each span of `macro_leakage`, and how long X holds); the reference's Table 4 and 5 as ratios beside ours; reports/diode_sizing.md and its plot | a size that fails DRC or LVS |
 | `make macro-leakage` (also run by `make bench`) | use case 3, the macro's half: each extracted decoder macro with a 0 V source in every instance's VDD pin, the clock stopped low and high at tt, 25 and 110 C; the supply current by instance and role at 60 ns, 1 us and 10 us after the stop, the row OR4s' and predecoders' node levels (by the schematics' names), how long the word lines hold; reports/macro_leakage.md, reports/macro_leakage.json | the parts' currents not adding up to the VDD source's (`macro_leakage.sum_tolerance_frac`), a measurement missing |
 | `make test` (use case 3) | the 1.5x OR2 at tt measured again equals its report row; its energy, delays, leakage and clock-high idle re-derived by decks of the test's own; planted fault: the 2x entry left at 1x widths fails LVS against the 2x schematic; the diode-stacked macro's fine idle run again equals its committed figures, and a deck of the test's own gives the same total and role currents (1 %); the current-sum and hold-time verdicts just inside and past each limit, a garbled log | a figure off its committed value or its own bench's |
 | `make noise` (also run by `make bench`) | use case 4: the unity noise gain of the extracted OR2, OR4 and domino AND2, both variants, at tt and ss (a noise pulse on every input in the evaluation phase, the output's deviation from the same gate without it, a sweep then bisection) and the supply and ground bounce of the OR2s and OR4s at tt behind the reference's 7 nH / 0.6 ohm / 4 pF leads for every input combination; reports/noise.md, docs/noise.md | a failed run or a missing measurement |
-| `make test` (use case 4) | the benches' code on a hand-sized inverter: its long-pulse UNG at the unity-noise-gain points of its own DC transfer curve (a DC sweep of the test's own, 10 mV), its bounce growing as the square root of L within 20 %, none without L, within 2x of I sqrt(L / C); the OR2s at tt again against the report; their UNG bracketed and one bounce re-measured by decks of the test's own; each verdict just inside and past | a figure off its committed value or its own deck's |
+| `make test` (use case 4) | the benches' code on an inverter sized for the test: its long-pulse UNG at the unity-noise-gain points of its own DC transfer curve (a DC sweep of the test's own, 10 mV), its bounce growing as the square root of L within 20 %, none without L, within 2x of I sqrt(L / C); the OR2s at tt again against the report; their UNG bracketed and one bounce re-measured by decks of the test's own; each verdict just inside and past | a figure off its committed value or its own deck's |
 | `make test` (worst cases, failed measurements) | each reduction to a worst, least or greatest value on unequal synthetic inputs in both orders (`pytest -k both_orders`, seconds, no build): the Liberty writer's setup over a literal and its inverse, the Verilog $setuphold over rise and fall, the push-out limit, a flop's shortest hold, the macro bench's highest glitch and the two vector sets', the critical-charge table's least setting, the word lines' hold time, the router's violation count; a failed measurement (the decks' -1e30, NaN, infinity) in any field of a characterization result stops it naming cell, corner and field, and nothing is written (charlib.result_problems); the macro bench's missing energy line, a word line that never rises or falls, no unselected line, and a NaN figure each fail its run or its report; the block verdict on an unreadable worst slack and a router metric missing; a lyrdb missing, cut short or without its categories; Icarus printing no samples; stale stored kit-flop figures (tests/test_worst_cases.py, tests/test_failed_measurements.py) | a reduction that swaps, a failed measurement that passes |
 | `make test` (edges, issue 34 in part) | each limit just inside and just past, each side (tests/test_edges.py and beside the checks): the logic levels read from a waveform at each corner's VDD, the setup/hold probes' push-out limit (where its fraction rules and where its floor does), held level and hold glitch, the macro glitch limit with one corner past among many, one word line wrong in one cycle (and one model x) among 33 outputs, the tie level of both ties at every corner, each term of the tap and fill-row connectivity verdicts planted alone, the Liberty template index on index_1 and index_2, the critical-charge latch check's factor band, the function benches' least sample counts (`verify/samples.py`), the kit DRC item limit of cells and macros (`tolerances.drc_items_max`, as the block), the block's kit-cell and endpoint minima, the flows' SDC period, load and transition either way, each slice rule alone, the XOR's equality (a kit copy with one box moved by one database unit is distinct; each placement N, FS, FN, S found), the 1000 MHz row of reports/unmet.md held to the committed highest clock both ways; a selection put in by PYTEST_ADDOPTS or addopts fails the run | a limit that moved or a term that no longer bites |
 | `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty byte for byte, with the reference before issue 24's characterizer entry by entry (`verify/libcompare.py`: delays and transitions within 0.5 % or 1 ps, energies 0.5 % or 0.1 fJ, capacitances 0.5 % or 0.01 fF, leakage 0.5 %, setup/hold/recovery/removal 4 ps, everything else equal; the entries listed in tests/cases/liberty_f9721f8/changes.toml excepted, each with its old and new value and reason), and scanned for corrupt delay and transition tables (18 min on 8 cores; too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs, an unlisted entry past its tolerance, a listed change not made, a transition at or below 0 or an entry falling as the load grows |

@@ -96,3 +96,11 @@ strike of 2.8-4.0 fC at tt flips the state for the rest of the cycle, against 11
 the kit's static sg13g2_dfrbp_1, measured the same way; the weakest state is N1 at 0 while
 CLK is high, after D falls past the edge. Every node, value and phase, at tt, ss, 110 C and
 with a slower collection tail: `docs/qcrit.md`, `reports/qcrit.md`.
+
+## Runs
+
+Figures from reports/qcrit.md: run not named yet (reports/qcrit.md waits for `make qcrit`: reports/unmet.md).
+
+Figures set in spec/uvtspcslice.toml, not measured.
+
+Figures of the clock-stop droop (at most 46 mV): from a run not kept; run not named yet.

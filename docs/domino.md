@@ -28,3 +28,9 @@ footer sees a negative gate-source voltage. At schematic level that cut the leak
 with both inputs high (CLK low) from 83 to 74 pA at 25 C and from 2.17 to 1.80 nA at
 110 C; with the inputs low the inverter dominates and the two cells leak the same.
 The extracted figures are in the datasheets and reports/cells.md.
+
+## Runs
+
+Figures set in spec/uvtspcslice.toml, not measured.
+
+Figures of the footed-diode measurements (0.41-0.50 V, 0.13-0.47 V, 83 to 74 pA, 2.17 to 1.80 nA, the arrangement table): from schematic-level runs not kept; run not named yet.

@@ -18,3 +18,13 @@ driving the same load from the same 500 MHz square wave.
 Layout: the gates of all fingers are tied by a GatPoly bridge in the middle band, the
 outputs by vertical Metal1 joined under the bridge; the input contact sits on track 1,
 left of the first finger, so the output can take a full-height pin on track 3.
+
+## Runs
+
+Figures from src/uvtspcslice/cells/drivers.py (the layout generator): Run: `make gds`, commit 69b77ec, 2026-12-18 21:18 UTC.
+
+Figures from lib/uvtspcslice__typ_1p20V_25C.lib (the uts_or4 CLK pin capacitance): run not named yet (the library run of `make views` from commit 69b77ec is under way).
+
+Figures set in spec/uvtspcslice.toml, not measured.
+
+Figures of the word line's make-up (0.4 fF a gate, 1.5 um, 0.2 fF/um, 80 fF): the sizing's assumptions, stated in the text, not measured.

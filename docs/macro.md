@@ -67,7 +67,7 @@ Rows of 3.78 um, alternately N and FS, every row ending in `uts_tap` cells at bo
 ## Checks and views
 
 * Kit DRC (`--no_density`) zero and kit LVS match on the whole macro, against the
-  schematic composed from the hand-written leaf schematics (`macro.schematic_text`).
+  schematic composed from the leaf schematics, written apart from the layout (`macro.schematic_text`).
 * Acceptance bench (`benches/macro_bench.py`): the Magic-extracted macro in ngspice against
   the Icarus model (`macro_model.py`) on the same vectors at 500 MHz, two sets of them: the
   ordered set (reset, every address, EN toggling, a scan shift through the register) and
@@ -159,8 +159,7 @@ has to grow: the netlist experiment above shows what it buys.
 ## Idle supply current and how long the clock may stop
 
 Measured by `make macro-leakage` (`python -m uvtspcslice macro-leakage`,
-benches/macro_leakage.py) on 6a5d933 with the changes of the commit that adds this
-section, 2026-12-18 11:30 UTC; every figure below is in reports/macro_leakage.md, which
+benches/macro_leakage.py); every figure below is in reports/macro_leakage.md, which
 has the tables by instance role, the row OR4s' and predecoders' node levels and the
 method. Each extracted macro with a 0 V source in every instance's VDD pin, the state
 `make bench` leaves (address 22 selected, EN high), the clock then stopped low or high;
@@ -228,3 +227,23 @@ are used; the datasheets do not state this limit yet (a row of reports/unmet.md)
   CLK is low (`macro_bench.reset_low_at_frac`) and while it is high
   (`macro_bench.reset_high_at_frac`), both outside the window at every corner
   (tests/test_macro.py).
+
+## Runs
+
+Figures from reports/macro.md: run not named yet (reports/macro.md waits for `make bench`: reports/unmet.md).
+
+Figures from reports/macro.md as committed in ec909a8 (before the OR latch resize): that page names no run; run not named yet.
+
+Figures from reports/macro.md as committed in 7fb0566 (after the OR latch resize, before the three CLKB inverters): that page names no run; run not named yet.
+
+Figures from reports/macro_leakage.md: Run: `python -m uvtspcslice macro-leakage`, commit 69b77ec, 2026-12-18 20:52 UTC.
+
+Figures from reports/diode_sizing.md: Run: `python -m uvtspcslice diode-sizing`, commit 69b77ec, 2026-12-18 20:34 UTC.
+
+Figures from src/uvtspcslice/slice.py and src/uvtspcslice/cells/or_tspc.py (the layout generator): Run: `make gds`, commit 69b77ec, 2026-12-18 21:18 UTC.
+
+Figures from src/uvtspcslice/macro.py (the macro's tiler): run not named yet (the macro's layout and Liberty wait for `make macro`: reports/unmet.md).
+
+Figures set in spec/uvtspcslice.toml, not measured.
+
+Figures of the row-gate dip, the predecoder race and the inverter experiments (0.70-0.82 V, 170 ps, 0.77 fF, 1.26 V, 0.23-0.27 V, 0.61 / 1.07 V; 202 / 747 mV, 24 mV, 277 / 190 / 467 / 250 ps, 28-42 fF, 1162 / 162 / 1247 ps, 0.77 V; the two- to four-inverter table): from runs not kept; run not named yet.

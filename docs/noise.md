@@ -2,8 +2,7 @@
 
 `make noise` (`python -m uvtspcslice noise`, benches/noise.py; also part of `make bench`)
 writes reports/noise.md, reports/noise.json and docs/img/noise_ung.png. The figures quoted
-here are that report's, from its run on 7c6826d with the changes of the commit that adds
-this page, 2026-12-18 11:36 UTC.
+here are that report's.
 
 ## Unity noise gain
 
@@ -38,8 +37,9 @@ The diode-stacked OR's UNG is 5 % (OR2) and 8 % (OR4) above the conventional one
 into one node discharged through the series TS1/TS2, against 0.80 um inputs each over a
 0.80 um footer of its own), as its longer CLK->X delay also shows (reports/diode_sizing.md).
 The reference reports 25 % for its 90 nm gate (Table 7), compared with here, not matched.
-The output noise against the input amplitude is a step, not a slope: up to 0.5 V of input
-X moves by under 20 mV, past the UNG the latch flips and X moves by the whole supply
+The output noise against the input amplitude is a step, not a slope: up to 0.45 V of input
+X moves by under 20 mV (at 0.5 V the OR4s' X already moves 22-66 mV, the OR2s' and AND2s'
+still under 20 mV), past the UNG the latch flips and X moves by the whole supply
 (docs/img/noise_ung.png).
 
 ## Supply and ground bounce
@@ -58,12 +58,12 @@ extremes over the last 24 cycles. The leads and rail capacitance ring at 950 MHz
 the clock's second harmonic, with a Q near 70, so every edge adds to the ringing: the
 conventional and the diode-stacked OR2 both reach about +-6 mV on each rail with an input
 high (12-13 mV peak-to-peak) and under 2 mV at 00; the OR4s 15-18 mV. The diode-stacked
-gates' worst peak-to-peak is 0.99x (OR2) and 0.93-0.94x (OR4) the conventional ones'; the
+gates' worst peak-to-peak is 0.99-1.00x (OR2) and 0.93-0.94x (OR4) the conventional ones'; the
 reference reports 0.5x (supply) and 0.95x (ground) for its gate (Table 8).
 
 ## The bench code on an inverter
 
-tests/test_noise.py runs the same functions on a hand-sized static inverter
+tests/test_noise.py runs the same functions on a static inverter written for the test
 (tests/cases/noise_inverter.sp: NMOS 0.50 um, PMOS 1.00 um, 0.13 um long):
 
 * with a 5 ns pulse, much longer than its delay, its UNG must be the DC transfer curve's
@@ -81,3 +81,15 @@ tests/test_noise.py runs the same functions on a hand-sized static inverter
 With the bench's 5 fF load the inverter's edges are short against the leads' quarter
 period and its bounce does not grow with L (4.2-4.4 mV peak-to-peak from 3.5 to 14 nH):
 the rail capacitance supplies the edge's charge, a swing of about Q / C.
+
+## Runs
+
+Figures from reports/noise.md and reports/noise.json: Run: `python -m uvtspcslice noise`, commit 69b77ec, 2026-12-18 20:25 UTC.
+
+Figures from src/uvtspcslice/cells/or_tspc.py and netlists/uts_or2_*.sp (the layout generator and the schematics it matches): Run: `make gds`, commit 69b77ec, 2026-12-18 21:18 UTC.
+
+Figures set in spec/uvtspcslice.toml, not measured.
+
+Figures of the references are theirs (other nodes), quoted for comparison.
+
+Figures of the between-rails reading (+100 / -90 mV) and of the bounce against inductance (4.2-4.4 mV from 3.5 to 14 nH): from runs not kept; run not named yet.

@@ -21,8 +21,8 @@ written apart from the layout: `netlists/uts_or2_conv_x1.sp`, `netlists/uts_or2_
 
 The reference paper's Fig. 7 names the elements: precharge PMOS TPP, a diode pair
 TLP/TLN between the precharge side and the footer, a stacked NMOS pair TS1/TS2, and
-the latch stage. The figure itself is not in our copy of the paper, so the
-connections are our reading, checked against the text (node NN "approx 786 mV" in
+the latch stage. The figure itself is not in the project's copy of the paper, so the
+connections are inferred and checked against the text (node NN "approx 786 mV" in
 precharge at a 1.0 V supply is VDD minus an NMOS threshold: NN is the common source
 of the input devices).
 
@@ -57,3 +57,13 @@ input state) is measured by the characterization and the diode-sizing sweep; the
 paper's 90/45 nm figures are context only.
 
 ![uts_or2_dio_x1](img/uts_or2_dio_x1.png)
+
+## Runs
+
+Figures from src/uvtspcslice/cells/or_tspc.py and netlists/uts_or2_*.sp (the layout generator and the schematics it matches): Run: `make gds`, commit 69b77ec, 2026-12-18 21:18 UTC.
+
+Figures set in spec/uvtspcslice.toml, not measured.
+
+Figures of the references are theirs (other nodes), quoted for comparison.
+
+Figures of the TS1-gate table and the 0.23 V / 0.6 V pulse: from decks not kept; run not named yet.

@@ -68,3 +68,7 @@ CLK is high and are stable while the predecoders evaluate (CLK low).
   tool that adds the two gets the measured total.
 * The clock pin's internal power is the mean over the two measured states with all
   outputs steady.
+
+## Runs
+
+Figures from src/uvtspcslice/cells/predecoder.py and src/uvtspcslice/cells/drivers.py (the layout generator): Run: `make gds`, commit 69b77ec, 2026-12-18 21:18 UTC.

@@ -8,7 +8,7 @@ measured and what they show.
 
 ## Which nodes
 
-`src/uvtspcslice/storage.py` lists them by the names of the hand-written schematics, with
+`src/uvtspcslice/storage.py` lists them by the names of the schematics (written apart from the layout), with
 the clock phases in which each stores and whether it is dynamic (held by its own
 capacitance) or static (held by a loop):
 
@@ -140,8 +140,18 @@ CI (tests/test_qcrit.py, tests/test_qcrit_latch.py) runs the reduced set: the co
 rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, the macro's row-OR4 DN (diode-stacked
 macro, the row selected, CLK high) and the diode-stacked OR4's DN, each by a bracket of two
 runs: the committed Qcrit less its tolerance (the larger of 5 % and 0.2 fC) must not upset,
-plus it must. The bench's own code is checked on a hand-sized inverter latch against an
+plus it must. The bench's own code is checked on an inverter latch written for the test against an
 independent estimate, C V_M + I_restore tf, which it must lie between 1x and 2x of (a bench
 injecting twice or half the charge falls outside). Every Qcrit must be at least
 `qcrit.floor_fc` (1 fC): a node a cut or a floating device leaves unheld falls below it.
 The whole table is regenerated only by `make qcrit`, outside CI: reports/unmet.md says why.
+
+## Runs
+
+Figures from reports/qcrit.md: run not named yet (reports/qcrit.md waits for `make qcrit`: reports/unmet.md).
+
+Figures from src/uvtspcslice/cells/or_tspc.py (the layout generator; the GatPoly bridge tests/cases/ts1_cut.py removes): Run: `make gds`, commit 69b77ec, 2026-12-18 21:18 UTC.
+
+Figures set in spec/uvtspcslice.toml, not measured.
+
+Figures of the TS1 cut's 5.3 fC and about 0.6 V: from a run not kept; run not named yet.

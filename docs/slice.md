@@ -80,9 +80,15 @@ throughout.
 |---|---|
 | uts_tap, uts_fill1/2/4/8 | klayout.db (slice only + tie contacts) |
 | uts_tiehi, uts_tielo | klayout.db chains (2 devices) |
-| uts_or2_conv_x1, uts_or2_dio_x1 | klayout.db chains, hand-routed Metal1 + GatPoly |
-| uts_or4_conv_x1, uts_or4_dio_x1, uts_and2_conv_x1, uts_and2_dio_x1 | klayout.db chains, hand-routed Metal1 + GatPoly |
+| uts_or2_conv_x1, uts_or2_dio_x1 | klayout.db chains, Metal1 + GatPoly routed by the cell's stick description |
+| uts_or4_conv_x1, uts_or4_dio_x1, uts_and2_conv_x1, uts_and2_dio_x1 | klayout.db chains, Metal1 + GatPoly routed by the cell's stick description |
 | uts_wldrv_x2, uts_wldrv_x4, uts_clkbuf_x4 | klayout.db chains (fingered inverter stages, `cells/drivers.py`) |
 | uts_predec2to4_conv_x1, uts_predec2to4_dio_x1 | a tile: the library's own inverter and OR2 drawings pasted side by side (`Canvas.paste`), joined by Metal3 buses through Via1/Metal2/Via2 stacks on their Metal1 pin bars (docs/predecoder.md) |
 
 Tiles are the only cells that use Metal2 and Metal3; their LEF lists those shapes as OBS.
+
+## Runs
+
+Figures from src/uvtspcslice/slice.py, src/uvtspcslice/layout.py and src/uvtspcslice/cells/physical.py, with the kit rules slice.py reads (the layout generator): Run: `make gds`, commit 69b77ec, 2026-12-18 21:18 UTC.
+
+Figures of the latch-up spacing (24 sites, 11.52 um; 25 sites, 12.0 um; 1.9 um): from DRC runs not kept; run not named yet.

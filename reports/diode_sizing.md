@@ -1,6 +1,6 @@
 # Diode sizing of the diode-stacked OR2 (use case 3)
 
-Written by `python -m uvtspcslice diode-sizing` (src/uvtspcslice/benches/diode_sizing.py), commit 6a5d933 with uncommitted changes, started 2026-12-18 11:13 UTC.
+Run: `python -m uvtspcslice diode-sizing` (src/uvtspcslice/benches/diode_sizing.py), commit 69b77ec, 2026-12-18 20:34 UTC.
 
 TLN and TLP at a factor times 0.4 um, their width in the library's uts_or2_dio_x1 (the footer TEN's); each size drawn by the generator, kit DRC and kit LVS against its own schematic (netlists/sizing/), Magic-extracted. Energy per cycle and mean CLK->X delays over every input pair at 500 MHz into 5 fF; idle leakage from the VDD source at DC, CLK low, X held at its value; and the reference's idle, the clock held high, from a transient (below each corner's leakage table).
 

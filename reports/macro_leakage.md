@@ -1,6 +1,6 @@
 # Where the decoder macros' idle supply current flows (use case 3)
 
-Written by `python -m uvtspcslice macro-leakage` (src/uvtspcslice/benches/macro_leakage.py), commit 6a5d933 with uncommitted changes, started 2026-12-18 11:19 UTC.
+Run: `python -m uvtspcslice macro-leakage` (src/uvtspcslice/benches/macro_leakage.py), commit 69b77ec, 2026-12-18 20:52 UTC.
 
 Each extracted macro with a 0 V source in every instance's VDD pin and one in the top cell's wiring capacitance to VDD: the ordered acceptance set's reset and its last three addresses (0, 11, 22, EN high; the state `make bench` measures reports/macro.md's idle leakage in), then the clock stopped low (after its falling edge, the project's clock-gated idle) or high (after one more rising edge, the reference's idle, section 4.3). Currents (nA, into each instance's VDD pin; negative: the instance returns current to VDD) and levels (V) are means over the last third of each span after the clock stopped: 60 ns, 1 us, 10 us; the first from a run with a 20 ps largest step, the others from a long run (Gear, 50 ns largest step) to 300 us, which also gives how long the word lines hold: the first instant a word line leaves its rail by 10% of VDD. tt (mos_tt process and supply (1.2 V).
 

@@ -1,6 +1,6 @@
 # Unity noise gain and supply / ground bounce (use case 4)
 
-Written by `python -m uvtspcslice noise` (src/uvtspcslice/benches/noise.py), commit 7c6826d with uncommitted changes, started 2026-12-18 11:36 UTC. Every cell extracted with Magic; the method in the module's docstring and docs/noise.md.
+Run: `python -m uvtspcslice noise` (src/uvtspcslice/benches/noise.py), commit 69b77ec, 2026-12-18 20:25 UTC. Every cell extracted with Magic; the method in the module's docstring and docs/noise.md.
 
 ## Unity noise gain
 

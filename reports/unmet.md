@@ -21,7 +21,7 @@ glitch over the limit they find that has no row. None is over it now.
 |---|---|---|---|---|
 | highest clock of the decoder macros at tt | 1000 MHz at tt with every sample matching the model and every unselected word line within the glitch limit, both macros (the goal issue 13 names) | 800 MHz by both criteria, both macros (reports/macro.md, the reduced random set at each clock of `macro_bench.fmax_grid_mhz`); at 1000 MHz 20 (conv) and 38 (dio) of 2574 samples wrong and unselected word lines at 414 / 530 mV | `make bench` (`src/uvtspcslice/benches/macro_bench.py`) | at 1 GHz the predecoders get the CLK-low half period (500 ps) less CLKB's delay after CLK falls to evaluate and drive their lines; a faster predecoder output stage or an earlier CLKB (docs/macro.md, "Clocking the predecoders") is the next step |
 | TLP/TLN diode sizing sweep after extraction (use case 3) | reports/diode_sizing.md: the diode-stacked OR2 at 1, 1.5, 2 and 2.5x diode width (each DRC clean, LVS matched, extracted) beside the conventional OR2: energy, delay, idle leakage at 25 and 110 C, both input states, both idle clock levels; the 1x layout reported as 2x caught (issue 16) | reports/diode_sizing.md (and its plot, docs/img/diode_sizing.png) holds 1x, 1.5x and 2x (TLN/TLP 0.40/0.40, 0.60/0.60, 0.80/0.78 um), each kit DRC clean, kit LVS matched against its own schematic, extracted, beside the conventional OR2 at tt and ss: energy per cycle, CLK->X delays, idle leakage at 25 and 110 C with the inputs low and high, CLK low (DC) and CLK held high (the supply current 60 ns, 1 us and 10 us after the clock stopped, and how long X holds: at 110 C with the inputs low 4.6 us, then the floating dynamic node turns the latch on and the cell draws up to 9.7 uW); the reference's Table 4 and 5 as ratios beside ours; CI re-measures 1.5x at tt, re-derives its energy, delays, leakage and clock-high idle by decks of the test's own, and catches the 2x entry left at 1x widths by LVS (tests/test_diode_sizing.py). Not built: 2.5x (TLP 1.0 um needs a second finger in the 11-site cell) | `make diode-sizing` | not built yet (issue 16) |
-| the decoder macros' idle leakage read where it has settled (issue 16) | reports/macro.md's idle leakage and the macros' Liberty leakage read where the supply current has settled after the last clock edge and before the dynamic nodes droop, so that it is leakage | both read 40-60 ns after the clock stops low, in the return of the nodes the last edge drove past the rails: at tt 25 C 118.0 nA diode-stacked / 75.0 nA conventional (1.57x), against 11.19 / 11.42 nA 1 us after the stop and 10.48 / 12.86 nA after 10 us (reports/macro_leakage.md, `make macro-leakage` on 6a5d933 with this change, 2026-12-18; docs/macro.md, "Idle supply current") | `make macro`, `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `make macro-leakage` | not changed yet: at the hot corners there is no plateau (at 110 C the row outputs droop within microseconds and the current rises from 1 us on), so the span must be chosen per corner (the lowest mean current before the word lines' hold time); the macros' characterization (about 90 min on 8 cores) and the full acceptance bench run again after it |
+| the decoder macros' idle leakage read where it has settled (issue 16) | reports/macro.md's idle leakage and the macros' Liberty leakage read where the supply current has settled after the last clock edge and before the dynamic nodes droop, so that it is leakage | both read 40-60 ns after the clock stops low, in the return of the nodes the last edge drove past the rails: at tt 25 C 118.0 nA diode-stacked / 75.0 nA conventional (1.57x), against 11.19 / 11.42 nA 1 us after the stop and 10.48 / 12.86 nA after 10 us (reports/macro_leakage.md, `python -m uvtspcslice macro-leakage` at 69b77ec, 2026-12-18 20:52 UTC, every figure as in the earlier run; docs/macro.md, "Idle supply current") | `make macro`, `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `make macro-leakage` | not changed yet: at the hot corners there is no plateau (at 110 C the row outputs droop within microseconds and the current rises from 1 us on), so the span must be chosen per corner (the lowest mean current before the word lines' hold time); the macros' characterization (about 90 min on 8 cores) and the full acceptance bench run again after it |
 | the longest clock stop of the decoder macros in their datasheets (issue 16) | each macro datasheet states how long the clock may stay stopped low and high at each corner before a word line leaves its rail | measured at tt only (reports/macro_leakage.md: 25 C 118.7-188.6 us, 110 C 2.0-8.0 us, the diode-stacked macro the shorter); docs/macro.md states them; the datasheets (docs/macros/) do not, and ss and ff are not measured | `make macro-leakage` | not built yet: the hold run at ss and ff and the datasheet section |
 | every cell re-characterized from scratch in CI | all Liberty files regenerated and byte-equal at every CI run | CI re-characterizes the spec's fixed list runs.ci_regenerated (uts_dff_conv_x1 at tt, uts_wldrv_x4 and uts_or2_conv_x1 at ss, uts_and2_conv_x1 at ff: a cell of each kind) and checks every cell's input hash; characterized again only by `make views-check`: uts_tiehi, uts_tielo, uts_or4_conv_x1, uts_or4_dio_x1, uts_or2_dio_x1, uts_wldrv_x2, uts_clkbuf_x4, uts_and2_dio_x1, uts_predec2to4_conv_x1, uts_predec2to4_dio_x1, uts_dff_dio_x1, uts_dffr_conv_x1, uts_dffr_dio_x1, uts_dffs_conv_x1, uts_dffs_dio_x1, uts_dffe_conv_x1, uts_dffe_dio_x1, uts_sdffr_conv_x1, uts_sdffr_dio_x1, and the four above at their other corners; the full regeneration (`make views-check`, which also holds every entry to the reference before issue 24's characterizer) runs only in that target, outside CI | `make views-check`, `tests/test_views.py::test_liberty_sample_regenerated_equals_committed` | 69 (cell, corner) jobs: 8563 s of ngspice CPU, 18.0 min on 8 cores (reports/bench_characterization.md, library run of b777add, 2026-12-18); over an hour on CI's 2 cores, over CI's 60 min |
 | characterization CPU a quarter of f9721f8's (issue 24) | the whole library at three corners for at most 1/4 of the ngspice CPU seconds of the characterizer of f9721f8, measured side by side in one benchmark run | 18037 s before, 8563 s after: 0.475, 2.1 times less (reports/bench_characterization.md; the two sides by two invocations of the script on the idle 8-core machine, 2026-12-18 01:15 and 02:22 UTC) | `make benchmark-characterization` | 70 % of what is left is the setup/hold probes: the search now needs 5.6 probes a table point (21658 for 3888 points) instead of 9, but a probe's numerics cannot change (measured on uts_or2_dio_x1 at tt: a 40 ps largest step moved 25 of its 72 entries, some by two grid steps, 9.4 ps; ngspice's truncation control moved its crossings by up to 4.9 ps; the entries may move 4 ps) and its span is the clock periods its verdict reads (the edge that loads the state, the edge under test and the period after it); the predecoder tiles are 41 % of the CPU. Measured 2026-12-18 on the decks of `charlib.run(fresh=True, pairs=[uts_or2_dio_x1 tt, uts_predec2to4_dio_x1 tt])` at 9bdf950, each deck run again by ngspice -b with one option changed: the device evaluation is 89 % of a probe's time (ngspice `rusage`, one probe of uts_or2_dio_x1: 0.20 of 0.23 s, 1190 timepoints over 14.9 ns, 825 of them set by the 0.02 ns largest step); the KLU solver gives no gain (10.2 vs 10.3 s on four predecoder delay points); reltol 1e-3 instead of the spec's 1e-4 leaves the probe decks' CPU within run-to-run noise (three decks of 8 to 15 transients) and saves 33-38 % of a delay deck, but moves an internal energy by 0.11 fJ against reltol 1e-5 (tolerance 0.1 fJ; 3e-4: 20 %, 0.035 fJ): an estimate from the profile's delay-deck shares (9-37 %) puts that at 2-14 % of the library's CPU, not the half still needed |
@@ -38,49 +38,46 @@ glitch over the limit they find that has no row. None is over it now.
 | the rest of issue 31's worst cases and failed measurements | every reduction to a worst, least or greatest value with its both-orders test, every failed measurement and missing or garbled input stopping its check (issue 31) | built (tests/test_worst_cases.py, tests/test_failed_measurements.py, tests/test_parsers.py, tests/test_block.py): the Liberty writer's literal/inverse setup, the Verilog $setuphold, the push-out limit, the flop hold, the macro bench's glitch and vector sets, qcrit's least setting, the word lines' hold time, the router count; every field of a cell characterization result; the macro bench's energy line, rise, fall and glitch, its report's NaN; the block's slack and router metric; the lyrdb, the one-cell STA log and a row's lvsdb missing or cut short; Icarus without samples; stale kit-flop figures. Not built: the macro characterization's results (MacroChar) scanned for failed measurements, its RN->SO maximum over the RN phases and its setup/hold maxima (macro_char.py), the macro datasheet's CLK->SO, the critical-charge summary minima, the block's least word-line slack, the cell datasheets' constraint maxima and hold minima, the flop's two constraint cases in the Liberty writer (cell_ff), and missing/garbled-input tests of the characterizer's ngspice meas lines | `make test` | not built yet: macro_char.py and macro_views.py are terms of the macros' characterization hash, so a check written into them re-characterizes both macros (about 90 min on 8 cores) |
 | OpenSTA's hold check of every chain failing within its cells' CLK max_transition (issue 29) | wherever a shift-register chain of the clocked cells fails at a CLK slew within the Liberty's CLK max_transition of its cells, OpenSTA's hold check on the committed Liberty fails too, at every corner and skew (reports/chain.md) | 1 of the 12 such failures passes it: uts_dffe_conv_x1 at ff with 50 ps skew fails at 0.875 ns (its CLK max_transition there 0.9 ns), hold slack +4.0 ps (reports/chain.md and reports/chain.json name the runs: the chains from 2026-12-18 05:53 UTC, OpenSTA by `python -m uvtspcslice chain --sta-only`, both on fd0b143 with issue 29's change uncommitted) | `make chain` | not isolated by a run; as the row below |
 | hold check of every failing chain within the tables' CLK slews (issue 29) | OpenSTA's hold check on the committed Liberty fails wherever a shift-register chain of the clocked cells fails at a CLK slew within the tables' 1 ns, at every corner and skew (reports/chain.md) | 35 chain failures within 1 ns: 11 of the 12 within their cells' CLK max_transition fail the hold check too (the other: the row above); at 11 of the 23 above it (listed in reports/chain.md, "Chains that fail above"), the hold check passes by +0.1 to +17.1 ps (one TSPC-gate chain with 50 ps skew: +159.5 ps), and only OpenSTA's max_transition check flags them (same runs) | `make chain` | not isolated by a run; the likely causes: the flops' CLK->Q tables are measured with D settled before the edge, while in a chain D arrives just after the previous edge and leaves the next CLK->Q earlier (the toggling hold case lets it be 10 % early, and along a chain those early edges add up); the TSPC gates' hold has no toggling case; a CLK->Q table with D arriving just after the previous edge, or a hold criterion that bounds the early edge by the chain's, is the next step |
+| figures of the hand-written docs against their sources (issue 39) | every figure a hand-written page of docs/ quotes equals its source today (the report, view or layout it names in its Runs section) | read page by page against the committed sources in issue 39's session; these differ: docs/qcrit.md's macro row at tf 150 ps gives 7.2 fC for the conventional macro, reports/qcrit.md 7.6 (row OR4 DN=1; 7.2 is OR4 X=1), and the row is headed the least Qcrit of the macro while the predecoder's DN1 is lower (5.1 / 5.1 / 4.9 / 5.5; diode-stacked at tf 150 ps 6.0); docs/qcrit.md's 'storage diffusions 0.95 um or more apart' (reports/qcrit.md: 0.68 um uts_dffs_dio N1-N2, 0.64 um uts_dffe_dio QB-Q), '110 C costs 0.1-0.3 fC' (per node -0.1 to 0.5), 'the slower tail raises every Qcrit 15-30 %' (per node 6-78 %); docs/macro.md's CLKB load 'about 60 fF' (the Liberty at tt: 3 x 29.9 = 90 fF conv, 107 fF dio, before wire) and 'about 0.7 ns after edge k+1' (reports/macro.md: 362-438 ps at tt, 687 ps the ss worst); docs/drivers.md's 'about 0.35 pF' (the Liberty's pins: 397 fF conv, 334 fF dio); docs/slice.md's 'signal pins ... >= 1 um tall' (30 of 92 signal pins of lib/uvtspcslice.lef span less, e.g. uts_and2_* A 0.33 um) | `make qcrit`, `make views`, `make bench` | found while naming the pages' runs (issue 39); not corrected yet: each needs its page's sentence rewritten against the source, and docs/slice.md's claim the pins or the text changed |
 | run named, docs/cells/uts_and2_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
 | run named, docs/cells/uts_and2_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
 | run named, docs/cells/uts_clkbuf_x4.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_dff_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_dff_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_dffe_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_dffe_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_dffr_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_dffr_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_dffs_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_dffs_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
+| run named, docs/cells/uts_dff_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_dff_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_dffe_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_dffe_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_dffr_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_dffr_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_dffs_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_dffs_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
 | run named, docs/cells/uts_fill1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_or2_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_or2_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_or4_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_or4_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_predec2to4_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_predec2to4_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_sdffr_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/cells/uts_sdffr_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
+| run named, docs/cells/uts_or2_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_or2_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_or4_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_or4_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_predec2to4_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_predec2to4_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_sdffr_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
+| run named, docs/cells/uts_sdffr_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
 | run named, docs/cells/uts_tap.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
 | run named, docs/cells/uts_tiehi.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
 | run named, docs/cells/uts_tielo.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
 | run named, docs/cells/uts_wldrv_x2.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
 | run named, docs/cells/uts_wldrv_x4.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make views` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, docs/dff.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make test` | a hand-written page: the runs its figures come from are being named (issue 39); its figures come from the generated pages and views it quotes |
-| run named, docs/domino.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make test` | a hand-written page: the runs its figures come from are being named (issue 39); its figures come from the generated pages and views it quotes |
-| run named, docs/drivers.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make test` | a hand-written page: the runs its figures come from are being named (issue 39); its figures come from the generated pages and views it quotes |
-| run named, docs/macro.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make test` | a hand-written page: the runs its figures come from are being named (issue 39); its figures come from the generated pages and views it quotes |
+| run named, docs/dff.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); says some of its figures name no run yet: Figures from reports/qcrit.md: run not named yet (reports/qcrit.md waits for `make qcrit`: reports/unmet.md).; says some of its figures name no run yet: Figures of the clock-stop droop (at most 46 mV): from a run not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
+| run named, docs/domino.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); says some of its figures name no run yet: Figures of the footed-diode measurements (0.41-0.50 V, 0.13-0.47 V, 83 to 74 pA, 2.17 to 1.80 nA, the arrangement table): from schematic-level runs not kept; ru | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
+| run named, docs/drivers.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures from lib/uvtspcslice__typ_1p20V_25C.lib (the uts_or4 CLK pin capacitance): run not named yet (the library run of `make views` from commit 69b77ec is und | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
+| run named, docs/macro.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures from reports/macro.md: run not named yet (reports/macro.md waits for `make bench`: reports/unmet.md).; says some of its figures name no run yet: Figures from reports/macro.md as committed in ec909a8 (before the OR latch resize): that page names no run; run not named yet.; says some of its figures name no run yet: Figures from reports/macro.md as committed in 7fb0566 (after the OR latch resize, before the three CLKB inverters): that page names no run; run not named yet.; says some of its figures name no run yet: Figures from src/uvtspcslice/macro.py (the macro's tiler): run not named yet (the macro's layout and Liberty wait for `make macro`: reports/unmet.md).; says some of its figures name no run yet: Figures of the row-gate dip, the predecoder race and the inverter experiments (0.70-0.82 V, 170 ps, 0.77 fF, 1.26 V, 0.23-0.27 V, 0.61 / 1.07 V; 202 / 747 mV, 2 | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, docs/macros/uts_dec5to32_conv.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make bench` | written by `make bench` (reports/macro.md's run) and `make macro` (its timing tables); as reports/macro.md: not run in issue 39's session |
 | run named, docs/macros/uts_dec5to32_dio.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make bench` | as docs/macros/uts_dec5to32_conv.md |
-| run named, docs/noise.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make test` | a hand-written page: the runs its figures come from are being named (issue 39); its figures come from the generated pages and views it quotes |
-| run named, docs/or2.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make test` | a hand-written page: the runs its figures come from are being named (issue 39); its figures come from the generated pages and views it quotes |
-| run named, docs/predecoder.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make test` | a hand-written page: the runs its figures come from are being named (issue 39); its figures come from the generated pages and views it quotes |
-| run named, docs/qcrit.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make test` | a hand-written page: the runs its figures come from are being named (issue 39); its figures come from the generated pages and views it quotes |
-| run named, docs/slice.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make test` | a hand-written page: the runs its figures come from are being named (issue 39); its figures come from the generated pages and views it quotes |
+| run named, docs/noise.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the between-rails reading (+100 / -90 mV) and of the bounce against inductance (4.2-4.4 mV from 3.5 to 14 nH): from runs not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
+| run named, docs/or2.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the TS1-gate table and the 0.23 V / 0.6 V pulse: from decks not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
+| run named, docs/qcrit.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures from reports/qcrit.md: run not named yet (reports/qcrit.md waits for `make qcrit`: reports/unmet.md).; says some of its figures name no run yet: Figures of the TS1 cut's 5.3 fC and about 0.6 V: from a run not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
+| run named, docs/slice.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the latch-up spacing (24 sites, 11.52 um; 25 sites, 12.0 um; 1.9 um): from DRC runs not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, reports/bench.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make benchmark` | a timing of every test file and of `make test` (about an hour on 8 cores) has not run since scripts/bench_test_time.py names its run |
 | run named, reports/bench_characterization.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make benchmark-characterization` | its runs (the library from scratch with the characterizer of f9721f8 and of this checkout: 38 + 18 min on 8 cores) name the code of a tree with uncommitted changes; not run again in issue 39's session |
 | run named, reports/block.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make block` | the block flow and its checks have not run since its writer names its run |
 | run named, reports/cells.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make report` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, reports/chain.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, reports/diode_sizing.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make diode-sizing` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
+| run named, reports/chain.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain` | the rerun from commit 69b77ec (issue 39) stopped after its 126 jobs: the jobs of one chain shared the Icarus model's run folder and one read another's half-written log (Icarus printed 0 of 92 samples; fixed since: a folder per job); the rerun (about 45 min on 8 cores, 58 min on 6) did not fit issue 39's session after it |
 | run named, reports/macro.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make bench` | the full acceptance bench of both macros at tt, ss and ff (48 runs of the extracted macros, 15-40 min each on one core) has not run since its writer (src/uvtspcslice/macro_report.py) names its run; not run in issue 39's session, which spent its cores on the chain, noise, diode-sizing, macro-leakage and library runs |
-| run named, reports/macro_leakage.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make macro-leakage` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
-| run named, reports/noise.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make noise` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
 | run named, reports/qcrit.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make qcrit` | the whole table (115 jobs, 47 min on 6 cores at the last run) has not run since its writer names its run; not run in issue 39's session |

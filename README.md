@@ -164,9 +164,9 @@ Verilog module (`lib/uvtspcslice.v`).
   (`src/uvtspcslice/runstamp.py`). Each
   report and view writer (the benches, the datasheets, reports/cells.md, block.md,
   macro.md, qcrit.md, the benchmark scripts) writes it when its run starts; the
-  characterization and the side-by-side benches record theirs beside their results
-  (`build/char/<cell>/<corner>.run`, `build/compare/run.json`) and the datasheets name
-  them. Run from a tree whose tracked source (src, spec, netlists, flow, setup,
+  characterization and the side-by-side benches record theirs beside their results as
+  each is stored (`build/char/<cell>/<corner>.run`, `build/compare/run.json`: the date
+  there is when the result was stored) and the datasheets name them. Run from a tree whose tracked source (src, spec, netlists, flow, setup,
   tests/cases, Makefile, pyproject.toml) differs from the commit, the line says "with
   uncommitted changes" and gives the SHA-256 of that difference, so that it never passes
   for a run of the commit. `tests/test_runstamp.py` fails on a page with figures and no

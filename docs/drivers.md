@@ -23,7 +23,7 @@ left of the first finger, so the output can take a full-height pin on track 3.
 
 Figures from src/uvtspcslice/cells/drivers.py (the layout generator): Run: `make gds`, commit 69b77ec, 2026-12-18 21:18 UTC.
 
-Figures from lib/uvtspcslice__typ_1p20V_25C.lib (the uts_or4 CLK pin capacitance): run not named yet (the library run of `make views` from commit 69b77ec is under way).
+Figures from lib/uvtspcslice__typ_1p20V_25C.lib (the uts_or4 CLK pin capacitance): Run: `python -m uvtspcslice views`, commit 69b77ec, 2026-12-18 22:13 UTC.
 
 Figures set in spec/uvtspcslice.toml, not measured.
 

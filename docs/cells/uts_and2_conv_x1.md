@@ -52,3 +52,11 @@ Both cells extracted with Magic and simulated in one ngspice run with the same i
 | energy per cycle (fJ) | 5.85 | 4.40 | 1.33 |
 | mean leakage 25 C (pW) | 71.8 | 115.3 | 0.62 |
 | mean leakage 110 C (pW) | 1820.8 | 2873.7 | 0.63 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 69b77ec, 2026-12-18 22:17 UTC.

@@ -52,3 +52,13 @@ Both cells extracted with Magic and simulated in one ngspice run with the same i
 | energy per cycle (fJ) | 6.17 | 4.40 | 1.40 |
 | mean leakage 25 C (pW) | 68.6 | 115.3 | 0.59 |
 | mean leakage 110 C (pW) | 1675.7 | 2873.7 | 0.58 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt), commit 69b77ec, 2026-12-18 22:16 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at ss, ff), commit 69b77ec, 2026-12-18 22:17 UTC.

@@ -70,3 +70,11 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | CLK capacitance (fF) | 5.48 | 4.41 | 1.24 |
 | energy per cycle, 10 % activity (fJ) | 7.90 | 35.27 | 0.22 |
 | mean leakage (pW) | 117.7 | 473.1 | 0.25 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 69b77ec, 2026-12-18 22:15 UTC.

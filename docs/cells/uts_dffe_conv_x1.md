@@ -73,3 +73,11 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | CLK capacitance (fF) | 5.40 | 4.41 | 1.22 |
 | energy per cycle, 10 % activity (fJ) | 9.22 | 35.27 | 0.26 |
 | mean leakage (pW) | 176.6 | 473.1 | 0.37 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 69b77ec, 2026-12-18 22:08 UTC.

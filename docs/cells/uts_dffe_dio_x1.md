@@ -75,3 +75,13 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | CLK capacitance (fF) | 7.95 | 4.41 | 1.80 |
 | energy per cycle, 10 % activity (fJ) | 11.19 | 35.27 | 0.32 |
 | mean leakage (pW) | 174.8 | 473.1 | 0.37 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt), commit 69b77ec, 2026-12-18 22:01 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at ss, ff), commit 69b77ec, 2026-12-18 22:02 UTC.

@@ -74,3 +74,11 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | CLK capacitance (fF) | 5.54 | 4.41 | 1.26 |
 | energy per cycle, 10 % activity (fJ) | 8.43 | 35.27 | 0.24 |
 | mean leakage (pW) | 145.4 | 473.1 | 0.31 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 69b77ec, 2026-12-18 22:11 UTC.

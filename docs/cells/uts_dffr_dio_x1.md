@@ -76,3 +76,11 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | CLK capacitance (fF) | 8.11 | 4.41 | 1.84 |
 | energy per cycle, 10 % activity (fJ) | 10.50 | 35.27 | 0.30 |
 | mean leakage (pW) | 143.2 | 473.1 | 0.30 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 69b77ec, 2026-12-18 22:06 UTC.

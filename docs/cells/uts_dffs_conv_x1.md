@@ -74,3 +74,13 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | CLK capacitance (fF) | 5.52 | 4.41 | 1.25 |
 | energy per cycle, 10 % activity (fJ) | 9.16 | 35.27 | 0.26 |
 | mean leakage (pW) | 155.6 | 473.1 | 0.33 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt), commit 69b77ec, 2026-12-18 22:09 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at ss, ff), commit 69b77ec, 2026-12-18 22:10 UTC.

@@ -76,3 +76,13 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | CLK capacitance (fF) | 8.02 | 4.41 | 1.82 |
 | energy per cycle, 10 % activity (fJ) | 11.03 | 35.27 | 0.31 |
 | mean leakage (pW) | 154.4 | 473.1 | 0.33 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt, ss), commit 69b77ec, 2026-12-18 22:03 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at ff), commit 69b77ec, 2026-12-18 22:04 UTC.

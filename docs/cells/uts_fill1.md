@@ -7,3 +7,7 @@ Size: 0.48 x 3.78 um (1 sites of CoreSite), 1.81 um2. Schematic: [netlists/uts_f
 ![uts_fill1](../img/uts_fill1.png)
 
 No timing arcs.
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.

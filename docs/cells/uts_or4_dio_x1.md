@@ -98,3 +98,13 @@ Both cells extracted with Magic and simulated in one ngspice run with the same i
 | mean leakage 110 C (pW) | 618.8 | 1824.4 | 0.34 |
 
 The clocked cell spends energy every cycle (precharge and evaluation), whatever its inputs do; the static gate only when an input changes.
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt, ss), commit 69b77ec, 2026-12-18 22:12 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at ff), commit 69b77ec, 2026-12-18 22:13 UTC.

@@ -84,3 +84,13 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | CLK capacitance (fF) | 5.58 | 4.41 | 1.27 |
 | energy per cycle, 10 % activity (fJ) | 8.84 | 35.27 | 0.25 |
 | mean leakage (pW) | 198.0 | 473.1 | 0.42 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt, ff), commit 69b77ec, 2026-12-18 21:59 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at ss), commit 69b77ec, 2026-12-18 21:58 UTC.

@@ -86,3 +86,11 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 | CLK capacitance (fF) | 8.13 | 4.41 | 1.85 |
 | energy per cycle, 10 % activity (fJ) | 10.72 | 35.27 | 0.30 |
 | mean leakage (pW) | 195.7 | 473.1 | 0.41 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 69b77ec, 2026-12-18 21:42 UTC.

@@ -7,3 +7,7 @@ Size: 0.96 x 3.78 um (2 sites of CoreSite), 3.63 um2. Schematic: [netlists/uts_t
 ![uts_tap](../img/uts_tap.png)
 
 No timing arcs.
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.

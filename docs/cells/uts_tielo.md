@@ -7,3 +7,9 @@ Size: 1.44 x 3.78 um (3 sites of CoreSite), 5.44 um2. Schematic: [netlists/uts_t
 ![uts_tielo](../img/uts_tielo.png)
 
 No timing arcs.
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 69b77ec, 2026-12-18 22:17 UTC.

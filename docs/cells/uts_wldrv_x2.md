@@ -43,3 +43,11 @@ Both cells extracted with Magic and simulated in one ngspice run: the same 500 M
 | energy per cycle (fJ) | 43.39 | 43.75 | 0.99 |
 | mean leakage 25 C (pW) | 93.6 | 94.8 | 0.99 |
 | mean leakage 110 C (pW) | 2772.4 | 2805.3 | 0.99 |
+
+## Runs
+
+Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 69b77ec, 2026-12-18 22:17 UTC.

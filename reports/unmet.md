@@ -67,7 +67,6 @@ glitch over the limit they find that has no row. None is over it now.
 | run named, reports/bench.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make benchmark` | a timing of every test file and of `make test` (about an hour on 8 cores) has not run since scripts/bench_test_time.py names its run |
 | run named, reports/bench_characterization.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make benchmark-characterization` | its runs (the library from scratch with the characterizer of f9721f8 and of this checkout: 38 + 18 min on 8 cores) name the code of a tree with uncommitted changes; not run again in issue 39's session |
 | run named, reports/block.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make block` | the block flow and its checks have not run since its writer names its run |
-| run named, reports/cells.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make report` | the run from commit 69b77ec (issue 39) is under way; until it lands the page names a run from uncommitted changes, or none |
 | run named, reports/chain.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain` | the rerun from commit 69b77ec (issue 39) stopped after its 126 jobs: the jobs of one chain shared the Icarus model's run folder and one read another's half-written log (Icarus printed 0 of 92 samples); fixed in ec983db (a folder per job); its rerun from ec983db was stopped after 55 of its 126 jobs so that the library run (`make views`) had the cores (the whole sweep: 20976 s of CPU, about 45 min on 8 cores) |
 | run named, reports/macro.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make bench` | the full acceptance bench of both macros at tt, ss and ff (48 runs of the extracted macros, 15-40 min each on one core) has not run since its writer (src/uvtspcslice/macro_report.py) names its run; not run in issue 39's session, which spent its cores on the chain, noise, diode-sizing, macro-leakage and library runs |
 | run named, reports/qcrit.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make qcrit` | the whole table (115 jobs, 47 min on 6 cores at the last run) has not run since its writer names its run; not run in issue 39's session |

@@ -233,24 +233,32 @@ def test_verilog_setup_both_orders_is_the_greater_of_rise_and_fall(tmp_path, ord
     assert t["A_setup"] == pytest.approx(hi), t
 
 
+def _constraints_set(cell, pin, groups, order, timing):
+    """The cell's specify timing (`timing`: verilog.timing or verilog.ff_timing) from the
+    typical Liberty with each (timing_type, greater, lesser) of `groups` set on `pin`:
+    the greater as the rise constraint in order 0 and as the fall constraint in order 1."""
+    from uvtspcslice.library import get
+    from uvtspcslice.views.libparse import parse
+    text = liberty.lib_path("tt").read_text()
+    for ttype, hi, lo in groups:
+        r, f = (hi, lo) if order == 0 else (lo, hi)
+        text = _set_constraint(text, cell, pin, ttype, "rise_constraint", r)
+        text = _set_constraint(text, cell, pin, ttype, "fall_constraint", f)
+    s = get(cell)
+    return s, timing(s, parse(text))
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_verilog_hold_both_orders_is_the_greater_of_rise_and_fall(order):
     """$setuphold's hold (hold_rising) and $hold's (hold_falling) of a TSPC gate's input
     from the typical Liberty: each the greater of its rise and fall constraints at the
     specify point, whichever of the two is greater, in the table and in the module text.
     uts_predec2to4_conv_x1's A0 has both constraints in both groups."""
-    from uvtspcslice.library import get
     from uvtspcslice.views import verilog
-    from uvtspcslice.views.libparse import parse
-    cell = "uts_predec2to4_conv_x1"
     hr, lr, hf, lf = 0.0432, 0.0123, 0.0387, 0.0211
-    text = liberty.lib_path("tt").read_text()
-    for ttype, hi, lo in (("hold_rising", hr, lr), ("hold_falling", hf, lf)):
-        r, f = (hi, lo) if order == 0 else (lo, hi)
-        text = _set_constraint(text, cell, "A0", ttype, "rise_constraint", r)
-        text = _set_constraint(text, cell, "A0", ttype, "fall_constraint", f)
-    s = get(cell)
-    t = verilog.timing(s, parse(text))
+    s, t = _constraints_set("uts_predec2to4_conv_x1", "A0",
+                            (("hold_rising", hr, lr), ("hold_falling", hf, lf)), order,
+                            verilog.timing)
     assert (t["A0_hold_r"], t["A0_hold_f"]) == pytest.approx((hr, hf)), t
     mod = s.verilog(s, t)
     assert f"$setuphold(posedge CLK, A0, {t['A0_setup']:.4f}, {hr:.4f}, notifier);" in mod, mod
@@ -261,18 +269,11 @@ def test_verilog_hold_both_orders_is_the_greater_of_rise_and_fall(order):
 def test_verilog_flop_setuphold_both_orders_is_the_greater_of_rise_and_fall(order):
     """A flop's $setuphold (uts_dff_conv_x1's D): setup and hold each the greater of the
     rise and fall constraints at the specify point, whichever of the two is greater."""
-    from uvtspcslice.library import get
     from uvtspcslice.views import verilog
-    from uvtspcslice.views.libparse import parse
-    cell = "uts_dff_conv_x1"
     hs, ls, hh, lh = 0.0544, 0.0211, 0.0476, 0.0135
-    text = liberty.lib_path("tt").read_text()
-    for ttype, hi, lo in (("setup_rising", hs, ls), ("hold_rising", hh, lh)):
-        r, f = (hi, lo) if order == 0 else (lo, hi)
-        text = _set_constraint(text, cell, "D", ttype, "rise_constraint", r)
-        text = _set_constraint(text, cell, "D", ttype, "fall_constraint", f)
-    s = get(cell)
-    t = verilog.ff_timing(s, parse(text))
+    s, t = _constraints_set("uts_dff_conv_x1", "D",
+                            (("setup_rising", hs, ls), ("hold_rising", hh, lh)), order,
+                            verilog.ff_timing)
     assert (t["D_setup"], t["D_hold"]) == pytest.approx((hs, hh)), t
     assert f"$setuphold(posedge CLK, D, {hs:.4f}, {hh:.4f}, notifier);" in verilog.ff_module(s, t)
 

@@ -32,8 +32,9 @@ def test_planted_limits_are_the_kits():
 def test_drc_catches_planted_faults(built, tmp_path):
     """One kit run over a damaged bench: a Metal1 bar one grid step (5 nm) closer to the
     OR2's X than M1.b allows (0.175 um against 0.18 um), beside a twin OR2 whose bar sits at
-    exactly 0.18 um and must pass, and a run of 30 fill sites whose tie contacts were
-    stripped (LU.d/LU.d1: 6 um)."""
+    exactly 0.18 um and must pass, and runs of fill sites whose tie contacts were stripped
+    between two uts_tap (LU.d/LU.d1: an abutted tie at most 6 um beyond a contact): 25 sites
+    (12.0 um, 6.0 um to the middle) must give both, 24 sites (11.52 um) must pass."""
     ly = db.Layout()
     ly.dbu = 0.001
     cells = {n: draw(get(n), ly) for n in ("uts_tap", "uts_or2_conv_x1", "uts_fill1")}
@@ -53,15 +54,19 @@ def test_drc_catches_planted_faults(built, tmp_path):
             top.insert(db.DCellInstArray(cells[n].cell_index(), db.DTrans(x, y)))
             x += get(n if n != "twin" else "uts_or2_conv_x1").sites * S.SITE
     row(["uts_tap", "uts_or2_conv_x1", "uts_tap"], 0.0)
-    row(["uts_tap"] + ["uts_fill1"] * 30 + ["uts_tap"], 4 * S.HEIGHT)
+    row(["uts_tap"] + ["uts_fill1"] * 25 + ["uts_tap"], 4 * S.HEIGHT)
     row(["uts_tap", "twin", "uts_tap"], 8 * S.HEIGHT)
+    row(["uts_tap"] + ["uts_fill1"] * 24 + ["uts_tap"], 12 * S.HEIGHT)
     gds = atomic_write_gds(ly, tmp_path / "neg.gds", top)
     res = kit_drc(gds, "neg", tmp_path / "drc")
     rules_row0 = {i.rule for i in res.items if i.y < 2 * S.HEIGHT}
     rules_row1 = {i.rule for i in res.items if 3 * S.HEIGHT < i.y < 6 * S.HEIGHT}
     assert "M1.b" in rules_row0, res.by_rule()
     assert {"LU.d", "LU.d1"} <= rules_row1, res.by_rule()
-    assert [i for i in res.items if i.y > 7 * S.HEIGHT] == [], "the twin at exactly M1.b's space was flagged"
+    assert [i for i in res.items if 7 * S.HEIGHT < i.y < 10 * S.HEIGHT] == [], \
+        "the twin at exactly M1.b's space was flagged"
+    assert [i for i in res.items if i.y > 11 * S.HEIGHT] == [], \
+        "24 contact-free fill sites (11.52 um between the taps' contacts) were flagged"
     # located in the top's frame through the checked GDS: inside the OR2 at x = tapw
     m1b = [i for i in res.items if i.rule == "M1.b"]
     orw = get("uts_or2_conv_x1").sites * S.SITE

@@ -40,7 +40,8 @@ predecoders are clocked by CLKB and evaluate while CLK is low, when those output
 stable, then hold their lines while CLK is high, which is when the row gates evaluate.
 CLKB is made from CLKR (not from CLK) so the predecoders start evaluating only after
 the row gates have stopped. The word line for the address taken at rising edge k is valid
-from about 0.7 ns after edge k+1 until edge k+2 (see reports/macro.md).
+from edge k+1 plus the latest CLK->WL rise of reports/macro.md (tt: 363 ps conventional,
+403 ps diode-stacked; ss: 558 / 633 ps) until edge k+2.
 
 ## Floorplan
 
@@ -118,7 +119,8 @@ than the ordered set had: 202 mV on the conventional and 747 mV (0.69 VDD, above
 on the diode-stacked macro at ss, where the ordered set gave 114 and 269 mV. Measured on
 the extracted conventional macro at ss (times from CLK's 50 % points): CLKR falls 277 ps
 after CLK falls, and CLKB, made from it by one uts_wldrv_x4 driving the three tiles
-(twelve OR2 stages, about 60 fF), rose 190 ps later, at +467 ps, and fell 250 ps after
+(twelve OR2 stages; their CLK pins are 90 fF in today's typical Liberty, 3 x
+uts_predec2to4_conv_x1's 29.9 fF, before wire), rose 190 ps later, at +467 ps, and fell 250 ps after
 CLKR had risen. So the predecoders began evaluating late and were still evaluating while
 the rows were; a predecoder line driving 8 or 16 row inputs (28-42 fF of wire besides
 the gates) crossed VDD/2 up to 1162 ps after CLK fell, 162 ps after the next rising edge,
@@ -237,6 +239,8 @@ Figures from reports/macro.md as committed in ec909a8 (before the OR latch resiz
 Figures from reports/macro.md as committed in 7fb0566 (after the OR latch resize, before the three CLKB inverters): that page names no run; run not named yet.
 
 Figures from reports/macro_leakage.md: Run: `python -m uvtspcslice macro-leakage`, commit 69b77ec, 2026-12-18 20:52 UTC.
+
+Figures from lib/uvtspcslice__typ_1p20V_25C.lib (uts_predec2to4_conv_x1's CLK pin): Run: `python -m uvtspcslice views`, commit 69b77ec, 2026-12-18 22:13 UTC.
 
 Figures from reports/diode_sizing.md: Run: `python -m uvtspcslice diode-sizing`, commit 69b77ec, 2026-12-18 20:34 UTC.
 

@@ -26,7 +26,7 @@ uts_tap, uts_or2_conv_x1, uts_fill2, uts_tiehi, uts_tap.*
 | PMOS band (gate Activ) | y 2.06 .. 3.30 (W <= 1.24) | NW.c 0.31 above the NWell edge; pSD.i 0.30 below the top pSD edge |
 | gate contacts next to full-width devices | centre y 1.66 .. 1.84 | Cnt.e 0.14 from Activ on both sides |
 | keep-out from left/right edges | Activ 0.11, GatPoly 0.10, Metal1 0.09 | sg13g2_stdcell's closest shapes are Activ 0.11, GatPoly 0.105, Metal1 0.105 from their edges, so any pair abuts (Act.b 0.21, Gat.b 0.18, M1.b 0.18) |
-| signal pins | Metal1 bars 0.24 wide centred on x = 0.48k (k >= 1), >= 1 um tall | an on-track access point for the router |
+| signal pins | Metal1 shapes, each spanning a track x = 0.48k (k >= 1) (tests/test_slice.py); most are bars 0.24 wide centred on the track. Tallest shape of the pin: 1 um or more on 60 of the 92 signal pins of lib/uvtspcslice.lef, 0.26 um at the least (uts_dffe_* D, uts_sdffr_* D and SI: a 0.26 um high bar across the track) | an on-track access point for the router |
 | prBoundary | 189/4, (0, 0) .. (W, 3.78) | the kit cells' boundary layer |
 
 Rows alternate N and FS (`SITE CoreSite ... SYMMETRY Y`; cells `SYMMETRY X Y`).
@@ -36,15 +36,16 @@ Rows alternate N and FS (`SITE CoreSite ... SYMMETRY Y`; cells `SYMMETRY X Y`).
 * **Every cell is tapped, none is tapless.** Each cell, fillers included, carries the p+ tie
   under VSS and the n+ tie under VDD across its full width, with one contact per site. In
   a row of our cells the ties are continuous by abutment and no device is more than
-  1.9 um from a tie contact.
+  1.9 um from a tie contact (half the 3.78 um height across the row, half the 0.48 um
+  contact pitch along it: the square root of 1.89^2 + 0.24^2).
 * The kit's latch-up rules: LU.a / LU.b allow at most **20 um** from any P+/N+ Activ to a
   tie; LU.c / LU.d allow an abutted tie to run at most **6 um** beyond a contact. A tie run
   without contacts was measured with the kit deck (uts_tap, then N contact-free fill sites,
   then uts_tap): 24 sites (11.52 um) pass, 25 sites (12.0 um) give LU.d and LU.d1. With one
   contact per site in every cell, a row of our cells can never reach either limit, so
   **no tap cells need to be inserted**; the tap-to-tap distance rule is met by construction.
-  (The test suite keeps this measurement alive: a 30-site run of fill cells with their
-  contacts stripped must give LU.d/LU.d1.)
+  (The test suite keeps this measurement: in one kit DRC run, 25 fill sites with their
+  contacts stripped must give LU.d/LU.d1 and 24 must pass; tests/test_drc.py.)
 * **Rows mixing our cells with sg13g2_stdcell:** kit cells carry the same two ties under the
   same rails, so a mixed row is tied everywhere and needs no tap cells either (the ORFS
   ihp-sg13g2 platform inserts none). The DRC abutment array places every cell of ours next
@@ -91,4 +92,6 @@ Tiles are the only cells that use Metal2 and Metal3; their LEF lists those shape
 
 Figures from src/uvtspcslice/slice.py, src/uvtspcslice/layout.py and src/uvtspcslice/cells/physical.py, with the kit rules slice.py reads (the layout generator): Run: `make gds`, commit 69b77ec, 2026-12-18 21:18 UTC.
 
-Figures of the latch-up spacing (24 sites, 11.52 um; 25 sites, 12.0 um; 1.9 um): from DRC runs not kept; run not named yet.
+Figures of the latch-up spacing (24 sites, 11.52 um; 25 sites, 12.0 um): Run: `.venv/bin/python -m pytest tests/test_drc.py -k planted_faults`, commit 5899627, 2026-12-19 00:44 UTC.
+
+Figures from lib/uvtspcslice.lef (the signal pins' shapes): Run: `python -m uvtspcslice views`, commit 69b77ec, 2026-12-18 22:13 UTC.

@@ -38,7 +38,7 @@ glitch over the limit they find that has no row. None is over it now.
 | the rest of issue 31's worst cases and failed measurements | every reduction to a worst, least or greatest value with its both-orders test, every failed measurement and missing or garbled input stopping its check (issue 31) | built (tests/test_worst_cases.py, tests/test_failed_measurements.py, tests/test_parsers.py, tests/test_block.py): the Liberty writer's literal/inverse setup, the Verilog $setuphold, the push-out limit, the flop hold, the macro bench's glitch and vector sets, qcrit's least setting, the word lines' hold time, the router count; every field of a cell characterization result; the macro bench's energy line, rise, fall and glitch, its report's NaN; the block's slack and router metric; the lyrdb, the one-cell STA log and a row's lvsdb missing or cut short; Icarus without samples; stale kit-flop figures. Not built: the macro characterization's results (MacroChar) scanned for failed measurements, its RN->SO maximum over the RN phases and its setup/hold maxima (macro_char.py), the macro datasheet's CLK->SO, the critical-charge summary minima, the block's least word-line slack, the cell datasheets' constraint maxima and hold minima, the flop's two constraint cases in the Liberty writer (cell_ff), and missing/garbled-input tests of the characterizer's ngspice meas lines | `make test` | not built yet: macro_char.py and macro_views.py are terms of the macros' characterization hash, so a check written into them re-characterizes both macros (about 90 min on 8 cores) |
 | OpenSTA's hold check of every chain failing within its cells' CLK max_transition (issue 29) | wherever a shift-register chain of the clocked cells fails at a CLK slew within the Liberty's CLK max_transition of its cells, OpenSTA's hold check on the committed Liberty fails too, at every corner and skew (reports/chain.md) | 1 of the 12 such failures passes it: uts_dffe_conv_x1 at ff with 50 ps skew fails at 0.875 ns (its CLK max_transition there 0.9 ns), hold slack +4.0 ps (reports/chain.md and reports/chain.json name the runs: the chains from 2026-12-18 05:53 UTC, OpenSTA by `python -m uvtspcslice chain --sta-only`, both on fd0b143 with issue 29's change uncommitted) | `make chain` | not isolated by a run; as the row below |
 | hold check of every failing chain within the tables' CLK slews (issue 29) | OpenSTA's hold check on the committed Liberty fails wherever a shift-register chain of the clocked cells fails at a CLK slew within the tables' 1 ns, at every corner and skew (reports/chain.md) | 35 chain failures within 1 ns: 11 of the 12 within their cells' CLK max_transition fail the hold check too (the other: the row above); at 11 of the 23 above it (listed in reports/chain.md, "Chains that fail above"), the hold check passes by +0.1 to +17.1 ps (one TSPC-gate chain with 50 ps skew: +159.5 ps), and only OpenSTA's max_transition check flags them (same runs) | `make chain` | not isolated by a run; the likely causes: the flops' CLK->Q tables are measured with D settled before the edge, while in a chain D arrives just after the previous edge and leaves the next CLK->Q earlier (the toggling hold case lets it be 10 % early, and along a chain those early edges add up); the TSPC gates' hold has no toggling case; a CLK->Q table with D arriving just after the previous edge, or a hold criterion that bounds the early edge by the chain's, is the next step |
-| figures of the hand-written docs against their sources (issue 39) | every figure a hand-written page of docs/ quotes equals its source today (the report, view or layout it names in its Runs section) | read page by page against the committed sources in issue 39's session; these differ: docs/qcrit.md's macro row at tf 150 ps gives 7.2 fC for the conventional macro, reports/qcrit.md 7.6 (row OR4 DN=1; 7.2 is OR4 X=1), and the row is headed the least Qcrit of the macro while the predecoder's DN1 is lower (5.1 / 5.1 / 4.9 / 5.5; diode-stacked at tf 150 ps 6.0); docs/qcrit.md's 'storage diffusions 0.95 um or more apart' (reports/qcrit.md: 0.68 um uts_dffs_dio N1-N2, 0.64 um uts_dffe_dio QB-Q), '110 C costs 0.1-0.3 fC' (per node -0.1 to 0.5), 'the slower tail raises every Qcrit 15-30 %' (per node 6-78 %); docs/macro.md's CLKB load 'about 60 fF' (the Liberty at tt: 3 x 29.9 = 90 fF conv, 107 fF dio, before wire) and 'about 0.7 ns after edge k+1' (reports/macro.md: 362-438 ps at tt, 687 ps the ss worst); docs/drivers.md's 'about 0.35 pF' (the Liberty's pins: 397 fF conv, 334 fF dio); docs/slice.md's 'signal pins ... >= 1 um tall' (30 of 92 signal pins of lib/uvtspcslice.lef span less, e.g. uts_and2_* A 0.33 um) | `make qcrit`, `make views`, `make bench` | found while naming the pages' runs (issue 39); not corrected yet: each needs its page's sentence rewritten against the source, and docs/slice.md's claim the pins or the text changed |
+| figures of the hand-written docs against their sources (issue 39) | every figure a hand-written page of docs/ quotes equals its source today (the report, view or layout it names in its Runs section) | read page by page against the committed sources in issue 39's session; these differ: docs/qcrit.md's macro row at tf 150 ps gives 7.2 fC for the conventional macro, reports/qcrit.md 7.6 (row OR4 DN=1; 7.2 is OR4 X=1), and the row is headed the least Qcrit of the macro while the predecoder's DN1 is lower (5.1 / 5.1 / 4.9 / 5.5; diode-stacked at tf 150 ps 6.0); docs/qcrit.md's 'storage diffusions 0.95 um or more apart' (reports/qcrit.md: 0.68 um uts_dffs_dio N1-N2, 0.64 um uts_dffe_dio QB-Q), '110 C costs 0.1-0.3 fC' (per node -0.1 to 0.5), 'the slower tail raises every Qcrit 15-30 %' (per node 6-78 %) | `make qcrit` | found while naming the pages' runs (issue 39); not corrected yet: docs/qcrit.md's sentences wait for the page's figures to be rewritten against reports/qcrit.md (docs/macro.md, docs/drivers.md and docs/slice.md now match theirs) |
 | run named, docs/cells/uts_dff_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
 | run named, docs/cells/uts_dff_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
 | run named, docs/cells/uts_dffe_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
@@ -63,7 +63,6 @@ glitch over the limit they find that has no row. None is over it now.
 | run named, docs/noise.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the between-rails reading (+100 / -90 mV) and of the bounce against inductance (4.2-4.4 mV from 3.5 to 14 nH): from runs not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, docs/or2.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the TS1-gate table and the 0.23 V / 0.6 V pulse: from decks not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, docs/qcrit.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures from reports/qcrit.md: run not named yet (reports/qcrit.md waits for `make qcrit`: reports/unmet.md).; says some of its figures name no run yet: Figures of the TS1 cut's 5.3 fC and about 0.6 V: from a run not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
-| run named, docs/slice.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the latch-up spacing (24 sites, 11.52 um; 25 sites, 12.0 um; 1.9 um): from DRC runs not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, reports/bench.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make benchmark` | a timing of every test file and of `make test` (about an hour on 8 cores) has not run since scripts/bench_test_time.py names its run |
 | run named, reports/bench_characterization.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make benchmark-characterization` | its runs (the library from scratch with the characterizer of f9721f8 and of this checkout: 38 + 18 min on 8 cores) name the code of a tree with uncommitted changes; not run again in issue 39's session |
 | run named, reports/block.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make block` | the block flow and its checks have not run since its writer names its run |

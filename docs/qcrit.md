@@ -127,12 +127,13 @@ the setting that gave the least, is `reports/qcrit.md`):
 `tests/cases/ts1_cut.py` (a deliberate test bug, applied by the tests to a copy) draws uts_or4_dio_x1 from its generator and removes the 0.18 x 0.13 um
 GatPoly bridge that joins TS1's gate to TS2's gate column (and through it to CLK), leaving
 TS1's gate floating; every other layer is unchanged. The kit LVS reports a mismatch (the
-device's gate is no longer CLK). Re-extracted and run through the same bench, the stacked
-pair no longer pulls NN to VSS while CLK is high: with an input high DN falls only to about
-0.6 V, so X never rises and the reference run differs from the model in every setting with
-an input high (15 of the 16 input vectors, measured at tt). DN no longer holds a 0, its
-row of the table disappears (DN at 1, which the cut does not touch, stays at 5.3 against
-5.4 fC), and the check against the committed table fails (tests/test_qcrit.py).
+device's gate is no longer CLK). Re-extracted and run through the same bench, the stacked pair no longer pulls NN to VSS while CLK is high:
+with an input high DN no longer falls to 0, so X never rises, and the bench's reference run
+(no strike) differs from the model in every setting with an input high, 15 of the 16 input
+settings at tt, each of which it refuses; the bench stops there. On the one setting it takes
+(every input low) DN never holds a 0, so that row of the table disappears, while DN at 1,
+which the cut does not touch, stays within its tolerance of the committed row; the check
+against the committed table fails (tests/test_qcrit.py).
 
 ## Checks
 
@@ -154,4 +155,4 @@ Figures from src/uvtspcslice/cells/or_tspc.py (the layout generator; the GatPoly
 
 Figures set in spec/uvtspcslice.toml, not measured.
 
-Figures of the TS1 cut's 5.3 fC and about 0.6 V: from a run not kept; run not named yet.
+Figures of the TS1 cut (15 of 16 settings refused; DN at 1 within its tolerance): run not named yet.

@@ -103,4 +103,4 @@ Figures from reports/qcrit.md: run not named yet (reports/qcrit.md waits for `ma
 
 Figures set in spec/uvtspcslice.toml, not measured.
 
-Figures of the clock-stop droop (at most 46 mV): from a run not kept; run not named yet.
+Figures of the held Q's glitch at the rising edge after extraction (at most 46 mV): from a run not kept; run not named yet.

@@ -155,4 +155,4 @@ Figures from src/uvtspcslice/cells/or_tspc.py (the layout generator; the GatPoly
 
 Figures set in spec/uvtspcslice.toml, not measured.
 
-Figures of the TS1 cut (15 of 16 settings refused; DN at 1 within its tolerance): run not named yet.
+Figures of the TS1 cut (15 of 16 settings refused; DN at 1 within its tolerance): Run: `.venv/bin/python -m pytest tests/test_qcrit.py -k ts1`, commit 9f7b6e5, 2026-12-19 01:04 UTC.

@@ -1,6 +1,8 @@
 # Chains of the clocked cells under a slow clock edge
 
-Chains run by chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers, commit fd0b143 with uncommitted changes, started 2026-12-18 05:53 UTC; OpenSTA by `python -m uvtspcslice chain --sta-only`, commit fd0b143 with uncommitted changes, started 2026-12-18 07:03 UTC (src/uvtspcslice/benches/chain.py). The numbers are also in reports/chain.json, which the Liberty's CLK max_transition is derived from (src/uvtspcslice/clocklimit.py).
+Run: `python -m uvtspcslice chain` (the chains and OpenSTA on them), commit 34c935e, 2026-12-19 01:16 UTC.
+
+Both by src/uvtspcslice/benches/chain.py. The numbers are also in reports/chain.json, which the Liberty's CLK max_transition is derived from (src/uvtspcslice/clocklimit.py).
 
 Each chain is 8 sampled stages of Magic-extracted cells (one more loads the last), the first driven by a seeded pattern (seed "chain", 16 clock edges), every other input tied so that the data pin alone sets the next state; one ideal linear clock at 200 MHz with the 20-80 % slew swept; the TSPC gates on the inverted clock of the stage that drives them (their inputs may rise only while their CLK is low); each capture clock later than its launch clock by the skew. Every stage's output is read before each of its clock's rising ramps and compared with the same chain of the Verilog models in Icarus. Search: the CLK slews 0.25, 0.5, 0.75, 1, 1.25 ns in turn up to the first that fails, then 2 bisections; 'fails at' is the lowest failing slew found, 'passes at' the highest passing one.
 
@@ -81,7 +83,7 @@ First wrong sample at each failing slew:
 
 ## CLK max_transition in the Liberty (ps)
 
-chain.margin_frac (0.8) times the lowest failing slew of any chain holding the cell at the corner (any skew; where none failed, the highest passing slew), at most limits.max_transition_clock_ns (1000 ps), rounded down to 1 ps.
+chain.margin_frac (0.8) times the lowest failing slew, without clock skew, of the chains that speak for the cell at the corner (where none failed, the least of their highest passing slews), at most limits.max_transition_clock_ns (1000 ps), rounded down to 1 ps (src/uvtspcslice/clocklimit.py). A chain speaks for the cells of its stages up to the first whose output was wrong at its failing slew (that stage and the ones that launch into it), and for every cell of a chain that did not fail: a stage after the first wrong one received a wrong bit and is not what failed, and each cell has a chain of its own. A failure with skew between neighbours is a hold failure at any slew: it is judged by OpenSTA's hold check with that skew (below), not by the slew limit.
 
 | cell | tt | ss | ff |
 |---|---|---|---|

@@ -55,7 +55,7 @@ glitch over the limit they find that has no row. None is over it now.
 | run named, docs/cells/uts_predec2to4_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
 | run named, docs/cells/uts_sdffr_conv_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
 | run named, docs/cells/uts_sdffr_dio_x1.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain`, `make views` | its Clock slew section names the chain bench's run, which waits (reports/chain.md's row); the rest of the page names its runs |
-| run named, docs/dff.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); says some of its figures name no run yet: Figures from reports/qcrit.md: run not named yet (reports/qcrit.md waits for `make qcrit`: reports/unmet.md).; says some of its figures name no run yet: Figures of the clock-stop droop (at most 46 mV): from a run not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
+| run named, docs/dff.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); says some of its figures name no run yet: Figures from reports/qcrit.md: run not named yet (reports/qcrit.md waits for `make qcrit`: reports/unmet.md).; says some of its figures name no run yet: Figures of the held Q's glitch at the rising edge after extraction (at most 46 mV): from a run not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, docs/domino.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); says some of its figures name no run yet: Figures of the footed-diode measurements (0.41-0.50 V, 0.13-0.47 V, 83 to 74 pA, 2.17 to 1.80 nA, the arrangement table): from schematic-level runs not kept; ru | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, docs/macro.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures from reports/macro.md: run not named yet (reports/macro.md waits for `make bench`: reports/unmet.md).; says some of its figures name no run yet: Figures from reports/macro.md as committed in ec909a8 (before the OR latch resize): that page names no run; run not named yet.; says some of its figures name no run yet: Figures from reports/macro.md as committed in 7fb0566 (after the OR latch resize, before the three CLKB inverters): that page names no run; run not named yet.; says some of its figures name no run yet: Figures from src/uvtspcslice/macro.py (the macro's tiler): run not named yet (the macro's layout and Liberty wait for `make macro`: reports/unmet.md).; says some of its figures name no run yet: Figures of the row-gate dip, the predecoder race and the inverter experiments (0.70-0.82 V, 170 ps, 0.77 fF, 1.26 V, 0.23-0.27 V, 0.61 / 1.07 V; 202 / 747 mV, 2 | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, docs/macros/uts_dec5to32_conv.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make bench` | written by `make bench` (reports/macro.md's run) and `make macro` (its timing tables); as reports/macro.md: not run in issue 39's session |
@@ -66,6 +66,5 @@ glitch over the limit they find that has no row. None is over it now.
 | run named, reports/bench.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make benchmark` | a timing of every test file and of `make test` (about an hour on 8 cores) has not run since scripts/bench_test_time.py names its run |
 | run named, reports/bench_characterization.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make benchmark-characterization` | its runs (the library from scratch with the characterizer of f9721f8 and of this checkout: 38 + 18 min on 8 cores) name the code of a tree with uncommitted changes; not run again in issue 39's session |
 | run named, reports/block.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make block` | the block flow and its checks have not run since its writer names its run |
-| run named, reports/chain.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make chain` | the rerun from commit 69b77ec (issue 39) stopped after its 126 jobs: the jobs of one chain shared the Icarus model's run folder and one read another's half-written log (Icarus printed 0 of 92 samples); fixed in ec983db (a folder per job); its rerun from ec983db was stopped after 55 of its 126 jobs so that the library run (`make views`) had the cores (the whole sweep: 20976 s of CPU, about 45 min on 8 cores) |
 | run named, reports/macro.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make bench` | the full acceptance bench of both macros at tt, ss and ff (48 runs of the extracted macros, 15-40 min each on one core) has not run since its writer (src/uvtspcslice/macro_report.py) names its run; not run in issue 39's session, which spent its cores on the chain, noise, diode-sizing, macro-leakage and library runs |
 | run named, reports/qcrit.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make qcrit` | the whole table (115 jobs, 47 min on 6 cores at the last run) has not run since its writer names its run; not run in issue 39's session |

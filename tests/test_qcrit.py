@@ -431,3 +431,68 @@ def test_a_regenerated_table_is_compared_with_the_committed_one(table):
         assert bool(found) is bad and all(f.startswith(f"{cell}, {col}:") for f in found), found
     fewer = {k: v for k, v in table.items() if k != cell}
     assert R.changes(fewer, table) == [f"{cell}: in the committed table, not measured"]
+
+
+# -- docs/qcrit.md's summary against the committed table --------------------------------
+def _least_cells(md: str, heading: str) -> dict[str, list[str]]:
+    """The first table after `heading` in a page: {first cell: the other cells}."""
+    if heading not in md:
+        return {}
+    lines = md.split(heading, 1)[1].splitlines()
+    rows, started = {}, False
+    for line in lines:
+        if line.startswith("|"):
+            started = True
+            cells = [c.strip() for c in line.strip("|").split("|")]
+            if cells[0] != "cell" and not set(cells[0]) <= set("-"):
+                rows[cells[0]] = cells[1:]
+        elif started:
+            break
+    return rows
+
+
+def docs_summary_problems(doc: str, report: str) -> list[str]:
+    """Each figure of docs/qcrit.md's least-Qcrit table (rows 'conv_cell / dio', each
+    column 'a / b'; a single cell, one figure) against the summary of reports/qcrit.md
+    (the figure before the node in brackets)."""
+    rep = {k: [v.split(" (")[0] for v in vals]
+           for k, vals in _least_cells(report, "## Summary").items()}
+    doc_rows = _least_cells(doc, "## Results")
+    if not doc_rows or not rep:
+        return [f"no table to compare (docs: {len(doc_rows)} rows, report: {len(rep)} rows)"]
+    bad = []
+    for head, vals in doc_rows.items():
+        name = head.split(" (")[0]
+        cells = name.split(" / ")
+        names = [cells[0]] + [cells[0].replace("_conv", f"_{c}") for c in cells[1:]]
+        for col, v in enumerate(vals[:len(next(iter(rep.values())))]):
+            figs = [f.strip() for f in v.split(" / ")]
+            if len(figs) != len(names):
+                bad.append(f"{head}, column {col + 1}: {v!r} against {len(names)} cells")
+                continue
+            for n, f in zip(names, figs):
+                want = rep.get(n, [None] * (col + 1))[col]
+                if f != want:
+                    bad.append(f"{n}, column {col + 1}: docs/qcrit.md {f}, reports/qcrit.md {want}")
+    return bad
+
+
+def test_the_docs_summary_quotes_the_committed_table():
+    from uvtspcslice import ROOT
+    doc = (ROOT / "docs" / "qcrit.md").read_text()
+    report = (ROOT / "reports" / "qcrit.md").read_text()
+    assert docs_summary_problems(doc, report) == []
+
+
+def test_the_docs_summary_check_fails_on_one_figure_and_on_a_missing_table():
+    from uvtspcslice import ROOT
+    doc = (ROOT / "docs" / "qcrit.md").read_text()
+    report = (ROOT / "reports" / "qcrit.md").read_text()
+    row = next(line for line in report.splitlines() if line.startswith("| uts_dff_dio_x1 |"))
+    first = row.split("|")[2].strip().split(" (")[0]
+    for step in (0.1, -0.1):
+        moved = f"{float(first) + step:.1f}"
+        bad = docs_summary_problems(doc, report.replace(row, row.replace(f"| {first} (", f"| {moved} (", 1)))
+        assert len(bad) == 1 and bad[0].startswith("uts_dff_dio_x1, column 1:"), (step, bad)
+    assert docs_summary_problems(doc, report.replace("## Summary", "## Other")) != []
+    assert docs_summary_problems(doc.replace("## Results", "## Other"), report) != []

@@ -99,7 +99,7 @@ with a slower collection tail: `docs/qcrit.md`, `reports/qcrit.md`.
 
 ## Runs
 
-Figures from reports/qcrit.md: run not named yet (reports/qcrit.md waits for `make qcrit`: reports/unmet.md).
+Figures from reports/qcrit.md: Run: `python -m uvtspcslice qcrit` (src/uvtspcslice/benches/qcrit.py), commit 34c935e, 2026-12-19 01:39 UTC.
 
 Figures set in spec/uvtspcslice.toml, not measured.
 

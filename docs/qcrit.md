@@ -90,11 +90,11 @@ the setting that gave the least, is `reports/qcrit.md`):
 |---|---|---|---|---|---|
 | uts_dff_conv_x1 / dio | 2.8 / 2.9 | 2.9 / 3.1 | 2.6 / 2.7 | 3.5 / 3.7 | N1 at 0, CLK high, D fallen after the edge |
 | uts_dffr_conv_x1 / dio | 3.6 / 3.9 | 3.5 / 3.7 | 3.5 / 3.7 | 4.3 / 4.5 | N2 at 1 / N1 at 0, QB at 0 |
-| uts_dffs_conv_x1 / dio | 3.8 / 4.0 | 4.2 / 4.6 | 3.6 / 3.8 | 4.9 / 5.3 | N1 at 0 (its keeper lifts N2 at 1 to 8 fC) |
+| uts_dffs_conv_x1 / dio | 3.8 / 4.0 | 4.2 / 4.6 | 3.6 / 3.8 | 4.9 / 5.3 | N1 at 0 (its keeper lifts N2 at 1 to 7.6 / 8.1 fC) |
 | uts_dffe_conv_x1 / dio | 3.5 / 3.5 | 3.3 / 3.3 | 3.4 / 3.5 | 4.0 / 4.0 | N2 at 1, QB at 0 (Q, in the E loop: above 25.6) |
 | uts_sdffr_conv_x1 / dio | 3.6 / 3.9 | 3.6 / 3.7 | 3.5 / 3.8 | 4.3 / 4.5 | N2 at 1 / QB at 0 |
 | uts_or4_conv_x1 / dio (5 fF on X) | 2.9 / 2.9 | 2.7 / 2.6 | 2.9 / 2.9 | 3.1 / 3.1 | X, CLK low |
-| uts_dec5to32_conv / dio (inside the macro) | 6.1 / 5.0 | 5.6 / 3.7 | 5.9 / 4.7 | 7.2 / 6.2 | the selected row's OR4 DN at 1 |
+| uts_dec5to32_conv / dio (inside the macro) | 5.1 / 5.0 | 5.1 / 3.7 | 4.9 / 4.7 | 5.5 / 6.0 | conv: the predecoder's DN1 at 1; dio: the selected row's OR4 DN at 1 (at tf 150 ps the predecoder's DN1) |
 | sg13g2_dfrbp_1 (kit, static) | 11.5 | 9.2 | - | 16.9 | master net6 / slave net2 |
 
 * The TSPC flops hold 2.8-4.0 fC at tt, the kit's static master-slave flop 11.5 fC: a
@@ -108,16 +108,19 @@ the setting that gave the least, is `reports/qcrit.md`):
 * Diode-stacked against conventional: within 0-8 % for the flops (the diode pair adds
   capacitance to N2: 1.90 against 1.17 fF in uts_dff), equal for the OR4. Inside the macro
   the diode-stacked row's DN at 1 is the weaker one (5.0 against 6.1 fC at tt, 3.7 against
-  5.6 at ss).
-* 110 C costs the dynamic nodes 0.1-0.3 fC; the slower tail (150 ps) raises every Qcrit
-  15-30 %: the restoring current has longer to act.
+  5.6 at ss); the conventional macro's least is its predecoder's DN1 at 1 (5.1 fC at tt).
+* 110 C lowers the TSPC nodes' Qcrit by 0 to 0.3 fC (60 of the 64 nodes with a figure in
+  both columns), two by 0.5 fC, and raises two by 0.1 fC. The slower tail (150 ps) raises
+  every TSPC node's Qcrit by 6-47 % (most by 13-29 %) and the kit flop's by 36-79 %: the
+  restoring current has longer to act.
 * Inside the macro the row OR4's X drives one word driver (1 fF of wire) and holds 6.2-6.5
   fC, against 2.9 fC for the OR4 alone with its 5 fF bench load on a bare output; the
   predecoder lines (24-27 fF of wire) are not upset by 25.6 fC, their precharged DN at 1 by
   5.1 (conv) and 5.5 fC (dio).
-* Spacing: N2 and QB of the conventional flops' stage 2/3 share a 0.21 um gap, the closest
-  pair of two storage nodes in the TSPC cells (a single track could upset both); the
-  diode-stacked flops keep their storage diffusions 0.95 um or more apart; the kit flop's
+* Spacing: N2 and QB of the conventional dff, dffr, dffe and sdffr share a 0.21 um gap,
+  the closest pair of two storage nodes in the TSPC cells (a single track could upset
+  both); in the diode-stacked flops and uts_dffs_conv_x1 the closest two storage
+  diffusions are 0.64 um (uts_dffe_dio_x1's QB and Q) to 1.67 um apart; the kit flop's
   net4 and net5 are 0.13 um apart (one gate).
 * At ss the diode-stacked macro's unselected row DN is still at 0.39 V a quarter period into
   evaluation (not a logic 0), so it has no Qcrit for a stored 0 there; the table marks it.
@@ -149,7 +152,7 @@ The whole table is regenerated only by `make qcrit`, outside CI: reports/unmet.m
 
 ## Runs
 
-Figures from reports/qcrit.md: run not named yet (reports/qcrit.md waits for `make qcrit`: reports/unmet.md).
+Figures from reports/qcrit.md: Run: `python -m uvtspcslice qcrit` (src/uvtspcslice/benches/qcrit.py), commit 34c935e, 2026-12-19 01:39 UTC.
 
 Figures from src/uvtspcslice/cells/or_tspc.py (the layout generator; the GatPoly bridge tests/cases/ts1_cut.py removes): Run: `make gds`, commit 69b77ec, 2026-12-18 21:18 UTC.
 

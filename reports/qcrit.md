@@ -4,6 +4,8 @@ Written by `make qcrit` (src/uvtspcslice/benches/qcrit.py, qcrit_report.py) from
 
 C: the extracted capacitance on the node's net (wire and coupling; the devices' gate and junction charge is in their models). Spacing: the least distance between the node's source/drain diffusion and that of another storage node of the same cell, read from the layout with klayout.db (verify/spacing.py); a multi-node upset needs two close. Clock phases: CLK high (evaluation, stage-1 hold) and CLK low. Inside the macro, the phase is the macro's CLK (the rows run on CLK, the predecoders on its inverse).
 
+Run: `python -m uvtspcslice qcrit` (src/uvtspcslice/benches/qcrit.py), commit 34c935e, 2026-12-19 01:39 UTC.
+
 ## Summary
 
 Least Qcrit of each cell (fC) and the node that has it.
@@ -125,7 +127,7 @@ The kit's static sg13g2_dfrbp_1, measured the same way, holds at least 11.5 fC.
 
 | node | stored | phase | Qcrit tt (fC) | Qcrit ss (fC) | Qcrit tt 110 C (fC) | Qcrit tt tf 150 ps (fC) | C (fF) | spacing (um) | nearest | least at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| N1 | 0 | CLK high | 4.4 | 4.5 | 4.1 | 5.5 | 1.51 | 1.50 | N2 | D=1 E=1 then D=0 |
+| N1 | 0 | CLK high | 4.4 | 4.6 | 4.1 | 5.5 | 1.51 | 1.50 | N2 | D=1 E=1 then D=0 |
 | N1 | 1 | CLK high | > 25.6 | > 25.6 | > 25.6 | > 25.6 | 1.51 | 1.50 | N2 | D=0 E=1 then E=0 |
 | N2 | 0 | CLK high | 4.6 | 4.6 | 4.5 | 5.6 | 1.80 | 1.50 | N1 | D=0 E=1 then D=1 |
 | N2 | 1 | CLK high | 4.0 | 4.0 | 3.9 | 4.9 | 1.80 | 1.50 | N1 | D=1 E=1 then D=0 |

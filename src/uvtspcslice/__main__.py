@@ -132,9 +132,11 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if cmd == "macro-bench":
             from . import macro_report
+            from .runstamp import stamp
+            run = stamp("python -m uvtspcslice macro-bench")     # the run as it starts
             res = macro_report.run_all()
-            print(macro_report.write_report(res, _kit_decoder()))
-            for p_ in macro_report.write_datasheets(res):
+            print(macro_report.write_report(res, _kit_decoder(), run))
+            for p_ in macro_report.write_datasheets(res, run):
                 print(p_)
             glitches = macro_report.glitch_problems(res)
             from . import unmet
@@ -148,10 +150,12 @@ def main(argv: list[str] | None = None) -> int:
                                              for b in r[k].values()) else 1
         if cmd == "qcrit":
             from .benches import qcrit_report
+            from .runstamp import stamp
             print("== critical charge of every storage node (use case 2)", flush=True)
+            run = stamp("python -m uvtspcslice qcrit")               # the run as it starts
             res = qcrit_report.run_all()
             before = qcrit_report.committed() if qcrit_report.REPORT.exists() else {}
-            print(qcrit_report.write_report(res))
+            print(qcrit_report.write_report(res, run=run))
             new = qcrit_report.tables(res)
             probs = qcrit_report.report_problems(new)
             moved = qcrit_report.changes(new, before)
@@ -189,6 +193,8 @@ def main(argv: list[str] | None = None) -> int:
             _table(rows)
             return 0 if all(r.ok for r in rows) else 1
         if cmd in ("check", "report"):
+            from .runstamp import stamp
+            run = stamp("python -m uvtspcslice report")             # the run as it starts
             rows = []
             for kind in CHECKS:
                 t = time.time()
@@ -198,7 +204,7 @@ def main(argv: list[str] | None = None) -> int:
             _table(rows)
             if cmd == "report":
                 from .report import write
-                write(library.select(names or None), rows)
+                write(library.select(names or None), rows, run)
                 print("wrote reports/cells.md")
             return 0 if all(r.ok for r in rows) else 1
         print(f"unknown command '{cmd}'\n{__doc__}", file=sys.stderr)

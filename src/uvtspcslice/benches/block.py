@@ -629,9 +629,13 @@ def report_text(res: dict, run: dict | None = None) -> str:
     return "\n".join(L)
 
 
-def write_report(res: dict | None = None) -> Path:
+def write_report(res: dict | None = None, run: dict | None = None) -> Path:
+    """reports/block.md; run: the run that made res (runstamp.stamp, taken as it started;
+    default: one taken now, before the flow and checks)."""
+    from ..runstamp import stamp
+    run = run or stamp("python -m uvtspcslice block")
     res = res or run_all()
-    return atomic_write(REPORTS / "block.md", report_text(res))
+    return atomic_write(REPORTS / "block.md", report_text(res, run))
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -641,8 +645,10 @@ def main(argv: list[str] | None = None) -> int:
         run_flow(force=force)
         print(json.dumps(_stamp(), indent=1))
         return 0
+    from ..runstamp import stamp
+    run = stamp("python -m uvtspcslice block")      # the run as it starts
     res = run_all(force=force)
-    print(write_report(res))
+    print(write_report(res, run))
     bad = verdict(res)
     for m in bad:
         print(f"FAIL {m}")

@@ -40,7 +40,7 @@ Delays at CLK slew 40 ps and load 12 fF; constraints at 100 ps data and CLK slew
 
 ## Clock slew
 
-Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: chain.sweep() and chain.write_results() of src/uvtspcslice/benches/chain.py, the steps python -m uvtspcslice chain runs before its OpenSTA one, 8 workers; commit fd0b143 with uncommitted changes, 2026-12-18 05:53 UTC.
+Under a slow CLK edge both latches of a TSPC stage are partly open at once, so a bit that arrives from the stage before it soon after the edge can race through. The chain bench (`make chain`, [reports/chain.md](../../reports/chain.md)) runs 8-stage shift registers of this cell (alone and mixed with the other kinds) after extraction and finds the lowest CLK slew at which one shifts a wrong bit; the Liberty's CLK max_transition is 0.8 times that (at most the tables' 1000 ps). Run: python -m uvtspcslice chain; commit 34c935e, 2026-12-19 01:16 UTC.
 
 | corner | lowest failing CLK slew (ps), where | CLK max_transition (ps) |
 |---|---|---|
@@ -76,8 +76,10 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 
 ## Runs
 
-Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+Run: `python -m uvtspcslice views` (this page), commit 67bef66, 2026-12-19 02:03 UTC.
 
-Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 69b77ec, 2026-12-18 22:31 UTC.
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 67bef66, 2026-12-19 02:03 UTC.
 
-Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 69b77ec, 2026-12-18 22:08 UTC.
+Run: `python -m uvtspcslice views` (the characterization at tt), commit 67bef66, 2026-12-19 01:47 UTC.
+
+Run: `python -m uvtspcslice views` (the characterization at ss, ff), commit 67bef66, 2026-12-19 01:48 UTC.

@@ -10,6 +10,6 @@ No timing arcs.
 
 ## Runs
 
-Run: `python -m uvtspcslice views` (this page), commit 69b77ec, 2026-12-18 22:31 UTC.
+Run: `python -m uvtspcslice views` (this page), commit 67bef66, 2026-12-19 02:03 UTC.
 
-Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 69b77ec, 2026-12-18 22:17 UTC.
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 67bef66, 2026-12-19 01:53 UTC.

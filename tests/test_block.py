@@ -19,6 +19,7 @@ import pytest
 from uvtspcslice.benches import block
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import load, spec
+from uvtspcslice.util import parallel
 from tests.cases import damage
 
 
@@ -55,8 +56,35 @@ def test_block_kit_drc_clean(drc_result):
     assert block.verdict(res) == []
 
 
-def test_block_kit_lvs_matches(flow, tmp_path):
-    r = block.lvs(block.lvs_schematic(out=tmp_path / "sch.cdl"), run_dir=tmp_path / "lvs")
+def _block_lvs(schematic, run_dir):
+    return block.lvs(schematic, run_dir=run_dir)
+
+
+@pytest.fixture(scope="module")
+def lvs_runs(flow, tmp_path_factory):
+    """The kit LVS of the routed block against its schematic and against each damaged copy
+    below (a cell's last device dropped; each BLOCK_SWAPS swap), side by side (one KLayout
+    process each): {name: (the cell schematics' text changed, LvsResult)}."""
+    from tests.test_lvs import swapped_subckt
+    d = tmp_path_factory.mktemp("block_lvs")
+    text = block.cells_cdl_path().read_text()
+    copies = {"intact": text, "damaged": _damage_cell(text, "uts_or2_dio_x1")}
+    copies.update({swap: swapped_subckt(text, *swap) for swap in BLOCK_SWAPS})
+    jobs = []
+    for k, (name, t) in enumerate(copies.items()):
+        run = d / f"run{k}"
+        run.mkdir()
+        cells = None
+        if name != "intact":
+            cells = run / "cells.cdl"
+            cells.write_text(t)
+        jobs.append((block.lvs_schematic(cells, out=run / "sch.cdl"), run / "lvs"))
+    got = parallel(_block_lvs, jobs)
+    return {name: (t != text, r) for (name, t), r in zip(copies.items(), got)}
+
+
+def test_block_kit_lvs_matches(lvs_runs):
+    _, r = lvs_runs["intact"]
     assert r.match, f"LVS {r.verdict}; see {r.log}"
 
 
@@ -95,11 +123,9 @@ def _damage_cell(cells_text: str, cell: str) -> str:
     return cells_text[:m.start()] + damaged + cells_text[m.end():]
 
 
-def test_block_lvs_catches_damaged_cell_schematic(flow, tmp_path):
-    text = block.cells_cdl_path().read_text()
-    bad = tmp_path / "cells_damaged.cdl"
-    bad.write_text(_damage_cell(text, "uts_or2_dio_x1"))
-    r = block.lvs(block.lvs_schematic(bad, out=tmp_path / "sch.cdl"), run_dir=tmp_path / "lvs")
+def test_block_lvs_catches_damaged_cell_schematic(lvs_runs):
+    changed, r = lvs_runs["damaged"]
+    assert changed
     assert not r.match and r.verdict == "mismatch", r.verdict
 
 
@@ -110,16 +136,12 @@ BLOCK_SWAPS = [("uts_and2_dio_x1", "CLK", "X"), ("uts_dff_conv_x1", "CLK", "D"),
 
 
 @pytest.mark.parametrize("cell,a,b", BLOCK_SWAPS)
-def test_block_lvs_fails_a_cell_with_two_ports_swapped(flow, tmp_path, cell, a, b):
+def test_block_lvs_fails_a_cell_with_two_ports_swapped(lvs_runs, cell, a, b):
     """A copy of the cell schematics with two ports of one cell's .SUBCKT line swapped (a
     deliberate test bug, tests/test_lvs.py): the cell alone would still match, the block,
     which instantiates it by position, must not."""
-    from tests.test_lvs import swapped_subckt
-    text = block.cells_cdl_path().read_text()
-    bad = tmp_path / "cells_swapped.cdl"
-    bad.write_text(swapped_subckt(text, cell, a, b))
-    assert bad.read_text() != text
-    r = block.lvs(block.lvs_schematic(bad, out=tmp_path / "sch.cdl"), run_dir=tmp_path / "lvs")
+    changed, r = lvs_runs[(cell, a, b)]
+    assert changed
     assert r.verdict == "mismatch", f"{cell} {a}/{b}: LVS says {r.verdict} (log {r.log})"
 
 

@@ -11,6 +11,7 @@ from uvtspcslice.macro import MacroSpec, macro_dir, write
 from uvtspcslice.macro_model import verilog
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import spec
+from uvtspcslice.util import parallel
 from uvtspcslice.verify.drc import run_drc
 from uvtspcslice.verify.extract import extract
 from uvtspcslice.verify.lvs import run_lvs
@@ -48,10 +49,17 @@ def test_macro_drc_clean(macros, variant):
     assert r.ok, r.by_rule()
 
 
+@pytest.fixture(scope="module")
+def lvs(macros):
+    """The kit LVS of each variant against its composed schematic, side by side (one
+    KLayout process each)."""
+    jobs = [(macros[v][1], macros[v][0].name, macros[v][2], macro_dir(macros[v][0]) / "lvs") for v in VARIANTS]
+    return dict(zip(VARIANTS, parallel(run_lvs, jobs)))
+
+
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_macro_lvs_matches_composed_schematic(macros, variant):
-    ms, gds, sp = macros[variant]
-    r = run_lvs(gds, ms.name, sp, macro_dir(ms) / "lvs")
+def test_macro_lvs_matches_composed_schematic(lvs, variant):
+    r = lvs[variant]
     assert r.match, f"{r.verdict} (log {r.log})"
 
 
@@ -66,15 +74,23 @@ SETS = ["ordered", "random"]
 
 
 @pytest.fixture(scope="module")
-def benches(macros, model, tmp_path_factory):
+def nets(macros, tmp_path_factory):
+    """One extraction per variant, read by its six bench runs and, for the conventional
+    macro, by the intact twin of the planted driver-contact run; the two Magic runs side
+    by side."""
+    d = tmp_path_factory.mktemp("pex")
+    return dict(zip(VARIANTS, parallel(extract, [(macros[v][1], macros[v][0].name, d / v)
+                                                 for v in VARIANTS])))
+
+
+@pytest.fixture(scope="module")
+def benches(nets, model, tmp_path_factory):
     """The reduced acceptance bench of both variants at every corner, on both vector
     sets (the ordered one and the seeded random one), run side by side (one ngspice
     process each)."""
     from concurrent.futures import ProcessPoolExecutor
     from uvtspcslice.util import cpus
     d = tmp_path_factory.mktemp("bench")
-    # one extraction per variant, read by its six runs
-    nets = {v: extract(macros[v][1], macros[v][0].name, d / f"pex_{v}") for v in VARIANTS}
     jobs = [(v, c, vs, nets[v], model[v], d / f"{v}_{c}_{vs}") for vs in SETS for v in VARIANTS
             for c in CORNERS]
     with ProcessPoolExecutor(max_workers=max(1, min(len(jobs), cpus()))) as ex:
@@ -136,19 +152,23 @@ def short_set(ms: MacroSpec, addresses=SHORT_ADDRESSES) -> list[dict]:
                                         "EN": 1, "RN": 1} for a in addresses]
 
 
-def test_macro_bench_catches_missing_driver_contact(macros, broken, model):
+def _short_bench(ms, model_path, net, run_dir, vecs):
+    return macro_bench.run(ms, "tt", model_path, net, reduced=True, run_dir=run_dir, vectors=vecs)
+
+
+def test_macro_bench_catches_missing_driver_contact(nets, broken, model):
     """The bench as a user runs it, on a short set written here: on the damaged copy no
-    word line rises, so samples differ from the model; the intact macro on the same set
-    matches it (the twin: the set alone does not fail)."""
+    word line rises, so samples differ from the model; the intact macro (its extraction
+    the one the acceptance benches read) on the same set matches it (the twin: the set
+    alone does not fail). The two runs go side by side, one ngspice process each."""
     ms, gds, sp, d, what = broken
     vecs = short_set(ms)
     assert macro_bench.vector_set_problems(ms, vecs) == []
     net = extract(gds, ms.name, d / "pex")
-    r = macro_bench.run(ms, "tt", model["conv"], net, reduced=True, run_dir=d / "bench", vectors=vecs)
+    r, intact = parallel(_short_bench, [(ms, model["conv"], net, d / "bench", vecs),
+                                        (ms, model["conv"], nets["conv"], d / "bench_intact", vecs)])
     assert r.compared > 0 and not r.ok, f"{what}: the bench still matches the model"
-    intact = extract(macros["conv"][1], ms.name, d / "pex_intact")
-    r = macro_bench.run(ms, "tt", model["conv"], intact, reduced=True, run_dir=d / "bench_intact", vectors=vecs)
-    assert r.compared > 0 and r.ok, r.mismatches[:5]
+    assert intact.compared > 0 and intact.ok, intact.mismatches[:5]
 
 
 # --- views ------------------------------------------------------------------------------
@@ -406,13 +426,30 @@ POSITIONAL = [("uts_sdffr_dio_x1", "CLK", "D"), ("uts_sdffr_dio_x1", "D", "SE"),
               ("uts_or4_dio_x1", "CLK", "X"), ("uts_predec2to4_dio_x1", "CLK", "YN0"), ("uts_clkbuf_x4", "A", "Y")]
 
 
-@pytest.mark.parametrize("cell,a,b", POSITIONAL)
-def test_macro_lvs_fails_a_leaf_with_two_ports_swapped(macros, tmp_path, cell, a, b):
+def _swapped_lvs(gds, top, schematic, cell, a, b, run_dir):
+    """The kit LVS of the macro against its composed schematic with cell's ports a and b
+    swapped in the .SUBCKT line: (whether the text changed, the LVS result)."""
     from tests.test_lvs import swapped_subckt
-    ms, gds, sp = macros["dio"]
-    text = sp.read_text()
-    bad = tmp_path / f"{ms.name}.sp"
+    text = schematic.read_text()
+    run_dir.mkdir(parents=True)
+    bad = run_dir / f"{top}.sp"
     bad.write_text(swapped_subckt(text, cell, a, b))
-    assert bad.read_text() != text
-    r = run_lvs(gds, ms.name, bad, tmp_path / "lvs")
+    return bad.read_text() != text, run_lvs(gds, top, bad, run_dir / "lvs")
+
+
+@pytest.fixture(scope="module")
+def swapped(macros, tmp_path_factory):
+    """Each POSITIONAL swap's kit LVS of the diode-stacked macro, side by side (one
+    KLayout process each)."""
+    ms, gds, sp = macros["dio"]
+    d = tmp_path_factory.mktemp("swapped")
+    jobs = [(gds, ms.name, sp, cell, a, b, d / f"{k}_{cell}_{a}_{b}")
+            for k, (cell, a, b) in enumerate(POSITIONAL)]
+    return dict(zip(POSITIONAL, parallel(_swapped_lvs, jobs)))
+
+
+@pytest.mark.parametrize("cell,a,b", POSITIONAL)
+def test_macro_lvs_fails_a_leaf_with_two_ports_swapped(swapped, cell, a, b):
+    changed, r = swapped[(cell, a, b)]
+    assert changed
     assert r.verdict == "mismatch", f"{cell} {a}/{b}: LVS says {r.verdict} (log {r.log})"

@@ -28,23 +28,38 @@ def committed():
     return {r.key: r for r in ML.load()}
 
 
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    out = {}
-    for v in ("conv", "dio"):
-        ms = MacroSpec(5, v)
-        gds, _ = write(ms)
-        out[ms.name] = extract(gds, ms.name, tmp_path_factory.mktemp(f"pex_{v}"))
-    return out
+TOP = "uts_dec5to32_dio"
 
 
 @pytest.fixture(scope="module")
-def again(netlists, tmp_path_factory):
+def netlist(tmp_path_factory):
+    """The diode-stacked macro, drawn and extracted (both runs below read it)."""
+    ms = MacroSpec(5, "dio")
+    assert ms.name == TOP
+    gds, _ = write(ms)
+    return extract(gds, ms.name, tmp_path_factory.mktemp("pex_dio"))
+
+
+def _fine_run(netlist, run_dir):
+    return ML.run_one("dio", 25.0, 0, netlist=netlist, run_dir=run_dir, spans=ML.SPANS[:1], long=False)
+
+
+@pytest.fixture(scope="module")
+def runs(netlist, tmp_path_factory):
+    """The bench's fine run and this file's own deck, side by side (one ngspice process
+    each, each in its own folder): {"again": (Run, its folder), "own": ({role: nA}, nA)}."""
+    from concurrent.futures import ProcessPoolExecutor
+    d_again, d_own = tmp_path_factory.mktemp("leak"), tmp_path_factory.mktemp("own")
+    with ProcessPoolExecutor(max_workers=2) as ex:
+        fine = ex.submit(_fine_run, netlist, d_again)
+        own = ex.submit(_own_macro_deck, netlist, TOP, d_own)
+        return {"again": (fine.result(), d_again), "own": own.result()}
+
+
+@pytest.fixture(scope="module")
+def again(runs):
     """The diode-stacked macro at tt, 25 C, clock stopped low: the fine run (the first span)."""
-    d = tmp_path_factory.mktemp("leak")
-    r = ML.run_one("dio", 25.0, 0, netlist=netlists["uts_dec5to32_dio"], run_dir=d, spans=ML.SPANS[:1],
-                   long=False)
-    return r, d
+    return runs["again"]
 
 
 def test_the_fine_run_again_equals_the_committed_figures(again, committed):
@@ -140,8 +155,8 @@ def _own_macro_deck(netlist, top: str, run_dir) -> tuple[dict, float]:
 
 
 @pytest.fixture(scope="module")
-def own(netlists, tmp_path_factory):
-    return _own_macro_deck(netlists["uts_dec5to32_dio"], "uts_dec5to32_dio", tmp_path_factory.mktemp("own"))
+def own(runs):
+    return runs["own"]
 
 
 def test_own_bench_gives_each_role_its_current(own, committed):

@@ -18,6 +18,7 @@ from uvtspcslice import ROOT, pdk
 from uvtspcslice.benches import noise as N
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import spec
+from uvtspcslice.util import parallel
 from tests.own import ngspice
 
 RUN = {"command": "python -m uvtspcslice x", "commit": "0000000", "diff": "", "started": "2026-12-18 00:00 UTC"}
@@ -103,11 +104,18 @@ def dc_unity_points(vin: np.ndarray, vout: np.ndarray, v: float) -> tuple[float,
     return up, dn
 
 
+def _inverter_ung(run_dir, width: float, polarity: int):
+    return N.ung(INV, TT, run_dir, width=width, polarity=polarity)
+
+
 @pytest.fixture(scope="module")
 def inverter_ung(tmp_path_factory):
+    """The bench's unity noise gain of the inverter, for a positive and a negative pulse,
+    the two side by side (each in its own folder)."""
     d = tmp_path_factory.mktemp("inv_ung")
     w = float(spec("noise.inverter_pulse_ns")) * 1e-9
-    return {pol: N.ung(INV, TT, d / f"p{pol}", width=w, polarity=pol) for pol in (1, -1)}
+    pols = (1, -1)
+    return dict(zip(pols, parallel(_inverter_ung, [(d / f"p{pol}", w, pol) for pol in pols])))
 
 
 def test_inverter_long_pulse_ung_is_its_dc_unity_noise_gain_point(inverter_ung, tmp_path):
@@ -132,15 +140,21 @@ def test_dc_unity_points_on_a_curve_of_known_points():
 
 # -- the inverter: bounce against the leads' inductance -----------------------------------------
 
+def _inverter_bounce(run_dir, l_h: float):
+    return N.bounce(INV, TT, run_dir, l_h=l_h, combos=["c"],
+                    period=float(spec("noise.inverter_bounce_period_ns")) * 1e-9,
+                    load=float(spec("noise.inverter_bounce_load_pf")) * 1e-12,
+                    cycles=int(spec("noise.inverter_bounce_cycles")))[0]
+
+
 @pytest.fixture(scope="module")
 def inverter_bounce(tmp_path_factory):
+    """The bench's bounce of the inverter at four lead inductances (0, 1/4, 1 and 4 times
+    the bench's), side by side (each in its own folder)."""
     d = tmp_path_factory.mktemp("inv_bounce")
-    kw = dict(combos=["c"], period=float(spec("noise.inverter_bounce_period_ns")) * 1e-9,
-              load=float(spec("noise.inverter_bounce_load_pf")) * 1e-12, cycles=int(spec("noise.inverter_bounce_cycles")))
-    out = {}
-    for f in (0.0, 0.25, 1.0, 4.0):
-        out[f * N.L_LEAD] = N.bounce(INV, TT, d / f"l{f:g}", l_h=f * N.L_LEAD, **kw)[0]
-    return out
+    fs = (0.0, 0.25, 1.0, 4.0)
+    got = parallel(_inverter_bounce, [(d / f"l{f:g}", f * N.L_LEAD) for f in fs])
+    return {f * N.L_LEAD: b for f, b in zip(fs, got)}
 
 
 def test_inverter_bounce_grows_as_the_square_root_of_l_and_is_none_without(inverter_bounce):

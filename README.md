@@ -26,9 +26,15 @@ the project uses itself (make, git, Tcl/Tk 8.6 for Python's tkinter, which evalu
 SDC files) with apt-get, and runs `make test`.
 
 Time of `.ci/run` from a fresh clone with an empty HOME (it prints the 30 slowest tests),
-commit 3915b66 (1528 tests), 2026-12-18: 2458 s (41.0 min; pytest 2432 s) on 2 cores
-(`taskset -c 0,1` of this 8-core VM, 13:01-13:42 UTC) while a second run of the same
-commit used the other six cores: 1635 s (27.3 min; pytest 1609 s). Both green.
+2026-12-20, two runs side by side, each under `taskset` on 2 cores of this 8-core VM (the
+other cores held shorter test runs until 09:10 UTC, then nothing), both green: commit
+5bc3483 (1567 tests) on cores 2-3, 09:11-10:43 UTC, 5506 s (91.8 min; pytest 5446 s);
+commit 95e8e35 (1528 tests) on cores 0-1, 08:43-10:21 UTC, 5868 s (97.8 min; pytest
+5805 s). CI took 52.7 of its 60 min on 2 cores at 95e8e35 (the developers' guide); scaled
+by that pair, 5bc3483 takes about 49.5 min there. On 2026-12-18 the same VM had run
+3915b66 (1528 tests) in 41.0 min under `taskset -c 0,1`. The longest part is the macro's
+reduced acceptance benches (tests/test_macro.py, twelve ngspice runs of the extracted
+macros: 1896 s of the 5446).
 Per-stage times: `make benchmark` (`scripts/bench_test_time.py`, reports/bench*.md).
 
 A fresh clone's `make` (characterizes every cell and macro at every corner, runs the
@@ -57,7 +63,7 @@ kit `ihp-sg13g2` under `PDK_ROOT` (default `/opt/pdk`); for the views' timing ch
 and the block, OpenSTA `sta`, `yosys` 0.69, `openroad` 26Q2 and OpenROAD-flow-scripts
 under `FLOW_HOME` (default `/opt/orfs/flow`). Set-up names any of these that is
 missing. The project forces
-`PDK=ihp-sg13g2` for every tool it runs (the shell's default `sky130A` breaks ngspice).
+`PDK=ihp-sg13g2` for every tool it runs (the shell's default PDK names another kit, with which ngspice fails).
 
 ## What is here
 

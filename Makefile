@@ -6,10 +6,14 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup gds views views-check macro png test drc lvs sim dc xor sta check report bench block benchmark clean \
-        benchmark-characterization \
+        benchmark-characterization benchmark-make benchmark-macro stale \
         qcrit chain diode-sizing macro-leakage noise
 
-all: setup gds views macro png
+# the views written from the measured results under results/ (committed), measuring only
+# the records that are missing or stale; `make views` measures every one again
+all: setup gds
+	$(PY) -m uvtspcslice views
+	$(PY) -m uvtspcslice png
 
 setup:
 	@setup/setup.sh
@@ -20,9 +24,14 @@ $(SETUP):
 gds: $(SETUP)
 	$(PY) -m uvtspcslice build
 
-# characterization at tt/ss/ff (parallel), Liberty, LEF, Verilog, datasheets
+# every measurement again (cells' characterization at tt/ss/ff, the side-by-side benches,
+# both macros), its records under results/, then every view from them
 views: $(SETUP) gds
-	$(PY) -m uvtspcslice views
+	$(PY) -m uvtspcslice views --fresh
+
+# every record whose terms moved, with the terms (exit 1 if any)
+stale: $(SETUP) gds
+	$(PY) -m uvtspcslice stale
 
 # every cell characterized again from scratch, compared with the committed Liberty
 views-check: $(SETUP) gds
@@ -48,7 +57,8 @@ check: $(SETUP)
 report: $(SETUP)
 	$(PY) -m uvtspcslice report
 
-# the decoder macros: GDS, composed schematic, characterization, LEF/Liberty/Verilog
+# the decoder macros: GDS, composed schematic, the records missing or stale measured,
+# LEF/Liberty/Verilog and the datasheets' timing tables
 macro: $(SETUP) gds
 	$(PY) -m uvtspcslice macro
 
@@ -84,6 +94,15 @@ benchmark: $(SETUP)
 benchmark-characterization: $(SETUP) gds
 	$(PY) scripts/bench_characterization.py profile --before f9721f8
 	$(PY) scripts/bench_characterization.py library --before f9721f8
+
+# `make` on a fresh clone with nothing stale, on 2 cores (reports/bench_make.md)
+benchmark-make: $(SETUP)
+	$(PY) scripts/bench_make.py
+
+# both macros characterized from scratch at every corner, before issue 43's parts and now
+# (reports/bench_macro_char.md)
+benchmark-macro: $(SETUP)
+	$(PY) scripts/bench_macro_char.py --before e681889
 
 # a part of the library not built yet gets a target that fails, naming what is missing and
 # its issue, and a row of reports/unmet.md naming it (tests/test_unmet.py)

@@ -71,6 +71,14 @@ def _install_recorder(out_dir: Path) -> None:
     subprocess.run = run
 
 
+def _own_records(rec_dir: Path) -> dict:
+    """A tree that stores its results as records (results/) stores the benchmark's under
+    the run's own folder, the committed ones untouched."""
+    import inspect
+    from uvtspcslice import charlib
+    return {"root": rec_dir / "results"} if "root" in inspect.signature(charlib.run).parameters else {}
+
+
 def child(args: list[str]) -> int:
     """Run inside a tree (cwd = the tree, its src/ first on sys.path)."""
     mode, rec_dir, jobs = args[0], Path(args[1]), int(args[2])
@@ -79,13 +87,13 @@ def child(args: list[str]) -> int:
     from uvtspcslice.library import select
     if mode == "library":
         t = time.time()
-        charlib.run(select(None), fresh=True, jobs=jobs)
+        charlib.run(select(None), fresh=True, jobs=jobs, **_own_records(rec_dir))
         (rec_dir / "wall.json").write_text(json.dumps({"wall": time.time() - t}))
         return 0
     # profile: one job at a time would leave cores idle; run them side by side, each timed
     pairs = [tuple(p.split(":")) for p in args[3:]]
     t = time.time()
-    dts = charlib.run(fresh=True, jobs=jobs, pairs=pairs)
+    dts = charlib.run(fresh=True, jobs=jobs, pairs=pairs, **_own_records(rec_dir))
     (rec_dir / "wall.json").write_text(json.dumps({"wall": time.time() - t,
                                                    "jobs": {f"{n}:{c}": dt for (n, c), dt in dts.items()}}))
     return 0

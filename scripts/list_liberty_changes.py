@@ -6,7 +6,7 @@ characterizer, verify/libcompare.py), each with its old and new value and its re
 The reasons accepted:
   * a delay point the characterization ran again with a longer clock period because its
     output had not settled before an edge it measures (recorded in
-    build/char/<cell>/<corner>.json, `stretch`): the former entry was measured on an
+    results/cells/<cell>/<corner>.json, `stretch`): the former entry was measured on an
     edge that started off its rail (issue 24);
   * a flip-flop's hold_rising entry that grew (or stayed within the search resolution):
     the hold is now the worst of the non-toggling case and the toggling one
@@ -27,7 +27,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from uvtspcslice import BUILD  # noqa: E402
 from uvtspcslice.characterize import SETTLED, Char  # noqa: E402
 from uvtspcslice.library import get  # noqa: E402
 from uvtspcslice.sim import CORNERS  # noqa: E402
@@ -92,7 +91,8 @@ def main() -> int:
             dp = delay_point(d.where)
             stretch = 0
             if dp and d.limit is not None:
-                ch = Char.load(BUILD / "char" / dp[0] / f"{corner}.json")
+                from uvtspcslice import results
+                ch = Char(**results.read("cells", dp[0], corner)["data"])
                 stretch = ch.stretch.get(dp[1], 0)
             if not stretch:
                 bad.append(f"{corner} {d}")

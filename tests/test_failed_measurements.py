@@ -62,42 +62,51 @@ def test_just_inside_the_failure_value_passes():
 
 def test_a_failed_run_writes_nothing(tmp_path, monkeypatch):
     """A characterization whose result holds a failed energy stops the job with the cell,
-    corner and field named; neither the result nor its input-hash stamp is written, so the
-    Liberty writer (charlib.load) cannot read it."""
+    corner and field named; no record is written, so the Liberty writer (charlib.load)
+    cannot read it."""
+    from uvtspcslice import results
     bad = good()
     PLANTS["energy"](bad, FAIL)
-    monkeypatch.setattr(charlib, "CHAR", tmp_path)
-    monkeypatch.setattr(charlib, "input_hash", lambda name, corner, netlist=None: "h")
+    monkeypatch.setattr(charlib, "CHAR", tmp_path / "run")
+    monkeypatch.setattr(charlib, "input_terms", lambda name, corner, netlist=None: {"t": "h"})
     monkeypatch.setattr(charlib, "characterize", lambda spec, net, corner, run_dir: bad)
+    run = {"command": "c", "commit": "0000000", "diff": "", "started": "2026-12-20 00:00 UTC"}
     with pytest.raises(charlib.FailedMeasurement, match=r"uts_or2_conv_x1 tt: .*power\[rise\]\[1\]\[1\]"):
-        charlib._run_job("uts_or2_conv_x1", "tt")
-    assert not list(tmp_path.rglob("*.json")) and not list(tmp_path.rglob("*.hash"))
+        charlib._run_job("uts_or2_conv_x1", "tt", True, run, tmp_path / "results")
+    assert not (tmp_path / "results").exists()
+    with pytest.raises(results.ResultError, match="missing"):
+        charlib.load("tt", [__import__("uvtspcslice.library", fromlist=["get"]).get("uts_or2_conv_x1")],
+                     tmp_path / "results")
 
 
-def test_a_stored_failed_result_is_refused_by_the_writer(tmp_path, monkeypatch):
+def _record(root, data, name="uts_or2_conv_x1", corner="tt"):
+    """A record written around data as results.write writes it, bypassing its own scan."""
+    import json
+    from uvtspcslice import results
+    terms = {"t": "h"}
+    rec = {"kind": "cells", "name": name, "corner": corner, "hash": results.hash_of(terms), "terms": terms,
+           "run": {"command": "c", "commit": "0000000", "diff": "", "started": "2026-12-20 00:00 UTC"},
+           "data": data}
+    p = results.path("cells", name, corner, root)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(rec))
+    return p
+
+
+def test_a_stored_failed_result_is_refused_by_the_writer(tmp_path):
+    """A record holding a failed measurement (here a NaN leakage, written past
+    results.write's own scan) is refused by the reader the Liberty writer uses, naming
+    the file and the field; the same record with the number intact is read."""
+    from dataclasses import asdict
+    from uvtspcslice import results
     from uvtspcslice.library import get
+    ok = good()
+    _record(tmp_path, asdict(ok))
+    assert charlib.load("tt", [get("uts_or2_conv_x1")], tmp_path)[0]["uts_or2_conv_x1"] == ok
     bad = good()
     PLANTS["leakage"](bad, float("nan"))
-    bad.save(tmp_path / "uts_or2_conv_x1" / "tt.json")
-    monkeypatch.setattr(charlib, "CHAR", tmp_path)
-    with pytest.raises(charlib.FailedMeasurement, match=r"uts_or2_conv_x1 tt: .*leakage\[CLK low\]"):
-        charlib.load("tt", [get("uts_or2_conv_x1")])
+    p = _record(tmp_path, asdict(bad))
+    with pytest.raises(results.ResultError, match=re.escape(str(p)) + r".*data\[leakage\]\[CLK low\]"):
+        charlib.load("tt", [get("uts_or2_conv_x1")], tmp_path)
 
 
-def test_stored_kit_flop_figures_of_another_key_are_refused(tmp_path):
-    """benches/kit_compare_ff: the kit flop's figures are reused only under the key they were
-    measured with; a stale, garbled or failed file is measured again."""
-    import json
-    from uvtspcslice.benches.kit_compare_ff import stored_figures
-    f = tmp_path / "figures.json"
-    assert stored_figures(f, "k1") is None                                        # missing
-    f.write_text(json.dumps({"inputs": "k1", "figures": [0.05, 0.02, 0.0012, 30.0]}))
-    assert stored_figures(f, "k1") == (0.05, 0.02, 0.0012, 30.0)
-    assert stored_figures(f, "k2") is None                                        # stale
-    f.write_text(json.dumps([0.05, 0.02, 0.0012, 30.0]))                          # the old format, no key
-    assert stored_figures(f, "k1") is None
-    for bad in (FAIL, float("nan")):                                              # failed measurements
-        f.write_text(json.dumps({"inputs": "k1", "figures": [0.05, bad, 0.0012, 30.0]}))
-        assert stored_figures(f, "k1") is None
-    f.write_text('{"inputs": "k1", "figures": [0.05')                            # cut short
-    assert stored_figures(f, "k1") is None

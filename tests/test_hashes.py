@@ -1,18 +1,19 @@
 """Stale stored results: every term of each input hash has a planted case.
 
 A stored result is reused while the hash of its inputs is unchanged: a cell's
-characterization (charlib.input_hash, recorded in the committed Liberty), a macro's timing
-model (macro_views.input_hash, recorded in the committed macro Liberty) and the block
-flows (benches/block.inputs_hash, benches/kit_decoder._inputs_hash, in their stamps). For
-each term of each hash -- each spec value it reads, each code file it hashes, each part
-of the toolchain, the cell's spec, the register flop's Liberty block, the flows' files,
-views, GDS, schematics and core count -- one input is changed through the seam the hash
-reads it by (a spec copy, a copy of a code file with one byte changed at the module's
-__file__, a fake tool printing another version, a mirror of a folder with one file
-changed), and the hash must move and the staleness check report the result stale;
-beside it an unchanged twin (the same bytes at another path, the same values spelled
-otherwise, a change outside the term) keeps both. Nothing is characterized or run
-through ngspice or ORFS here; a few cells and one macro are extracted.
+characterization (charlib.input_terms) and a macro's (macro_views.input_terms), each a
+record under results/ holding its terms, and the block flows (benches/block.inputs_hash,
+benches/kit_decoder._inputs_hash, in their stamps). For each term of each hash -- each
+spec value it reads, each code file it hashes, each part of the toolchain, the cell's
+spec, the flows' files, views, GDS, schematics and core count -- one input is changed
+through the seam the hash reads it by (a spec copy, a copy of a code file with a
+statement added at the module's __file__, a fake tool printing another version, a mirror
+of a folder with one file changed), and the hash must move and the staleness check report
+the result stale; beside it an unchanged twin (the same bytes at another path, the same
+values spelled otherwise, a change outside the term: a writer's spec value, the register
+flop's Liberty block, the cell's width) keeps both. The side-by-side, hold and kit-flop
+records' terms and the writers' twins: tests/test_records.py. Nothing is characterized
+or run through ngspice or ORFS here; a few cells and one macro are extracted.
 """
 from __future__ import annotations
 
@@ -202,7 +203,7 @@ def baseline(nets):
     """state(target) before the plant: current in the committed Liberty."""
     def take(target):
         h, stale = state(target, nets)
-        assert stale == [], f"{name_of(target)}: the committed Liberty is stale before any plant"
+        assert stale == [], f"{name_of(target)}: the committed record is stale before any plant"
         return h
     return take
 
@@ -219,29 +220,39 @@ def assert_kept(target, nets, h0):
 
 # -- the staleness checks themselves --------------------------------------------------------
 
-def test_stale_cells_finds_a_changed_record(nets, tmp_path, monkeypatch):
-    """A committed Liberty whose record of CELL is another hash: CELL is stale, the
-    other cells checked beside it are not."""
-    text = liberty.lib_path(CORNER).read_text()
-    rec = liberty.recorded_hashes(text)[CELL]
-    bad = tmp_path / "bad.lib"
-    bad.write_text(text.replace(rec, "0" * len(rec)))
+def _records_copy(tmp_path: Path, kind: str, names: list[str], changed: str) -> Path:
+    """A copy of the records of `names` at CORNER, the one of `changed` with one term
+    another digest and its hash taken again (a record measured from other inputs)."""
+    from uvtspcslice import results
+    root = tmp_path / "results"
+    for n in names:
+        src = results.path(kind, n, CORNER)
+        dst = results.path(kind, n, CORNER, root)
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        rec = json.loads(src.read_text())
+        if n == changed:
+            rec["terms"]["netlist"] = "0" * 16
+            rec["hash"] = results.hash_of(rec["terms"])
+        dst.write_text(json.dumps(rec))
+    return root
+
+
+def test_stale_cells_finds_a_changed_record(nets, tmp_path):
+    """Records of CELL and FLOP, CELL's measured from another netlist: CELL is stale, the
+    flop checked beside it is not; charlib.stale names the term."""
     both = {CELL: nets[CELL], FLOP: nets[FLOP]}
     assert stale_cells(CORNER, [CELL, FLOP], both) == []
-    monkeypatch.setattr(liberty, "lib_path", lambda c: bad)
-    assert stale_cells(CORNER, [CELL, FLOP], both) == [CELL]
+    root = _records_copy(tmp_path, "cells", [CELL, FLOP], CELL)
+    assert stale_cells(CORNER, [CELL, FLOP], both, root) == [CELL]
+    assert charlib.stale(CORNER, [CELL, FLOP], both, root) == [
+        f"cells/{CELL}/{CORNER}: stale, moved: netlist (run `make` to measure it again)"]
 
 
-def test_stale_macros_finds_a_changed_record(nets, tmp_path, monkeypatch):
-    import uvtspcslice.stale as st
-    text = st.macro_lib_path(CORNER).read_text()
-    rec = liberty.recorded_hashes(text)[MACRO.name]
-    bad = tmp_path / "bad.lib"
-    bad.write_text(text.replace(rec, "0" * len(rec)))
+def test_stale_macros_finds_a_changed_record(nets, tmp_path):
     n = {MACRO.name: nets[MACRO.name]}
     assert stale_macros(CORNER, [MACRO], n) == []
-    monkeypatch.setattr(st, "macro_lib_path", lambda c: bad)
-    assert stale_macros(CORNER, [MACRO], n) == [MACRO.name]
+    root = _records_copy(tmp_path, "macros", [MACRO.name], MACRO.name)
+    assert stale_macros(CORNER, [MACRO], n, root) == [MACRO.name]
 
 
 # -- term: the extracted netlist --------------------------------------------------------
@@ -288,27 +299,27 @@ def test_netlist_term(target, nets, baseline, tmp_path):
 # these lists hold them to what the hashes really read and to what the code of the result
 # reads, so that a leaf missing here cannot go unplanted.
 
-CELL_SPEC_KEYS = ("characterization", "limits", "loads.constraint_pf", "thresholds", "liberty",
-                  "clocks.clock_transition_ns", f"corners.{CORNER}", "runs.reltol", "runs.ngspice_threads")
+CELL_SPEC_KEYS = tuple(f"characterization.{k}" for k in (
+    "bisection_rounds", "cslews_ns", "dslew_ns", "dstep_ns", "edge_step_ns", "glitch_frac", "held_frac",
+    "loads_pf", "pushout", "pushout_floor_ns", "search_probes_max", "settled_frac", "slews_ns", "stretch_max",
+    "timing_chgtol_c", "timing_trtol", "tstep_ns")) + (
+    "clocks.clock_transition_ns", "loads.constraint_pf", "thresholds.delay_pct", "thresholds.slew_lower_pct",
+    "thresholds.slew_upper_pct", f"corners.{CORNER}", "runs.reltol", "runs.ngspice_threads")
 MACRO_SPEC_KEYS = ("macro_characterization", "clocks.macro_period_ns", "clocks.clock_transition_ns",
-                   "loads.word_line_pf", "loads.so_pf", "limits.max_capacitance_macro_wl_pf",
-                   "macro_limits", "characterization.liberty_digits", "clocks.input_transition_ns",
-                   "thresholds", "liberty", f"corners.{CORNER}", "runs.reltol", "runs.ngspice_threads",
+                   "loads.word_line_pf", "loads.so_pf", "clocks.input_transition_ns",
+                   "thresholds", f"corners.{CORNER}", "runs.reltol", "runs.ngspice_threads",
                    "tolerances.wl_glitch_frac", "tolerances.logic_high_frac", "tolerances.sample_point_frac")
 SPEC_KEYS = {"cell": CELL_SPEC_KEYS, "flop": CELL_SPEC_KEYS, "macro": MACRO_SPEC_KEYS}
 
-# the code a result is computed by, and the spec keys it reads: whole modules, or the
-# named functions (and what they use) of a module the result calls into. A cell's record
-# stands for its characterization and its cell block (the Liberty's header is the
-# library's, held to the spec by tests/test_spec.py); the macro's for its timing model and
-# the whole macro Liberty text.
+# the code that measures a result, and the spec keys it reads: whole modules, or the
+# named functions (and what they use) of a module the result calls into. The writers of
+# the views (views/liberty.py, macro_views.py) are no terms: the views are written from
+# the records and compared byte for byte (tests/test_records.py).
 READERS = {
     "cell": (("characterize.py", None), ("characterize_ff.py", None), ("logic.py", None),
-             ("netlist.py", None), ("sim.py", ("header", "run_deck")), ("charlib.py", ("_job",)),
-             ("views/liberty.py", ("cell_clocked", "cell_comb", "cell_domino", "cell_ff", "cell_static"))),
-    "macro": (("macro_char.py", None), ("macro_views.py", ("liberty_text",)),
-              ("characterize.py", ("ramp",)), ("views/liberty.py", ("fmt", "lib_path")),
-              ("views/libparse.py", None), ("sim.py", ("header", "run_deck"))),
+             ("netlist.py", None), ("sim.py", ("header", "run_deck")), ("charlib.py", ("_run_job",))),
+    "macro": (("macro_char.py", None), ("characterize.py", macro_views.CHARACTERIZE_USED),
+              ("netlist.py", None), ("sim.py", ("header", "run_deck", "read_wrdata"))),
 }
 
 
@@ -351,7 +362,7 @@ def test_an_unhashed_spec_read_is_found():
     hashed = set(MACRO_SPEC_KEYS)
     assert unhashed_spec_reads(spec_reads(base), hashed, CORNER) == []
     assert unhashed_spec_reads(spec_reads(bad), hashed, CORNER) == ["tolerances.arc_vs_table_frac"]
-    ok = base + '\ndef f(c):\n    return spec("macro_limits.max_transition_ns"), spec(f"corners.{c}.vdd_v")\n'
+    ok = base + '\ndef f(c):\n    return spec("macro_characterization.idle_ns"), spec(f"corners.{c}.vdd_v")\n'
     assert unhashed_spec_reads(spec_reads(ok), hashed, CORNER) == []
     other_corner = base + '\nY = spec("corners.ss.vdd_v")\n'
     assert unhashed_spec_reads(spec_reads(other_corner), hashed, CORNER) == ["corners.ss.vdd_v"]
@@ -381,9 +392,12 @@ def test_spec_twin_same_values_other_bytes(target, nets, baseline, tmp_path, mon
 
 
 @pytest.mark.parametrize("target", ["cell", "macro"])
-@pytest.mark.parametrize("key", ["corners.ss.temp_c", "clocks.block_period_ns", "tolerances.arc_vs_table_frac"])
+@pytest.mark.parametrize("key", ["corners.ss.temp_c", "clocks.block_period_ns", "tolerances.arc_vs_table_frac",
+                                 "characterization.liberty_digits", "macro_limits.max_transition_ns",
+                                 "limits.max_capacitance_macro_wl_pf", "liberty.nom_process"])
 def test_spec_twin_a_value_outside_the_hash(target, key, nets, baseline, tmp_path, monkeypatch):
-    """Another corner, the block's clock, a check's tolerance: not read by the result."""
+    """Another corner, the block's clock, a check's tolerance, a value only the Liberty
+    writers read (its digits, a limit it states): not read by the measurement."""
     h0 = baseline(target)
     use_spec(monkeypatch, spec_copy(tmp_path / "spec.toml", key, other(lookup(load(), key))))
     fresh_toolchain(monkeypatch)
@@ -391,15 +405,16 @@ def test_spec_twin_a_value_outside_the_hash(target, key, nets, baseline, tmp_pat
 
 
 # -- term: each code file the hash takes ---------------------------------------------------------
-# `macro:characterize`, `macro:views.libparse` and `macro:views.liberty`: the macro's
-# benches use characterize.ramp and its thresholds, its constraints come from the flop's
-# Liberty read by views/libparse.py, and its Liberty is printed with views/liberty.py's
-# fmt and header lines.
+# `macro:characterize`: the macro's benches use characterize.ramp and its thresholds (the
+# definitions the macro takes of it: macro_views.CHARACTERIZE_USED; test_ramp_normalisation_term
+# changes one). sim.py is a term through the toolchain digest (its bytes).
 
-CODE_CASES = [("cell", m) for m in ("characterize", "logic", "netlist", "views.liberty", "sim")] \
-    + [("flop", m) for m in ("characterize_ff", "characterize", "logic", "netlist", "views.liberty", "sim")] \
-    + [("macro", m) for m in ("macro_char", "netlist", "macro_views", "sim", "characterize", "views.libparse",
-                              "views.liberty")]
+CODE_CASES = [("cell", m) for m in ("characterize", "logic", "netlist", "sim")] \
+    + [("flop", m) for m in ("characterize_ff", "characterize", "logic", "netlist", "sim")] \
+    + [("macro", m) for m in ("macro_char", "netlist", "sim")]
+# the writers and readers of the records: no term of any (each changed alone keeps every hash)
+WRITER_CASES = [(t, m) for t in ("cell", "flop", "macro")
+                for m in ("views.liberty", "views.libparse", "macro_views", "charlib", "results")]
 
 
 def _module(name: str):
@@ -407,9 +422,17 @@ def _module(name: str):
     return importlib.import_module(f"uvtspcslice.{name}")
 
 
+def code_changed(src: Path, dst: Path) -> Path:
+    """A copy of a code file with one statement added at its end (a code change: a
+    comment or docstring is no term, tests/test_records.py)."""
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(src.read_text() + "\nPLANTED_STATEMENT = 1\n")
+    return dst
+
+
 @pytest.mark.parametrize("target,mod", CODE_CASES, ids=[f"{t}-{m}" for t, m in CODE_CASES])
 def test_code_file_term(target, mod, nets, baseline, tmp_path, monkeypatch):
-    """A copy of the module's file with one byte changed, at its __file__ (the hash reads
+    """A copy of the module's file with a statement added, at its __file__ (the hash reads
     the file there), moves the hash; the same bytes at that other path keep it."""
     h0 = baseline(target)
     m = _module(mod)
@@ -417,9 +440,29 @@ def test_code_file_term(target, mod, nets, baseline, tmp_path, monkeypatch):
     monkeypatch.setattr(m, "__file__", str(same_copy(src, tmp_path / "same" / src.name)))
     fresh_toolchain(monkeypatch)
     assert_kept(target, nets, h0)
-    monkeypatch.setattr(m, "__file__", str(one_byte_changed(src, tmp_path / "changed" / src.name)))
+    monkeypatch.setattr(m, "__file__", str(code_changed(src, tmp_path / "changed" / src.name)))
     fresh_toolchain(monkeypatch)
     assert_moved(target, nets, h0)
+
+
+@pytest.mark.parametrize("target,mod", WRITER_CASES, ids=[f"{t}-{m}" for t, m in WRITER_CASES])
+def test_a_writer_is_no_term(target, mod, nets, baseline, tmp_path, monkeypatch):
+    h0 = baseline(target)
+    m = _module(mod)
+    src = Path(m.__file__)
+    monkeypatch.setattr(m, "__file__", str(code_changed(src, tmp_path / "changed" / src.name)))
+    fresh_toolchain(monkeypatch)
+    assert_kept(target, nets, h0)
+
+
+def test_characterize_outside_the_ramp_is_no_term_of_the_macro(nets, baseline, tmp_path, monkeypatch):
+    """A statement added to characterize.py moves the cells' hashes, not the macro's: it
+    takes the ramp and thresholds alone."""
+    from uvtspcslice import characterize
+    h0 = baseline("macro")
+    src = Path(characterize.__file__)
+    monkeypatch.setattr(characterize, "__file__", str(code_changed(src, tmp_path / src.name)))
+    assert_kept("macro", nets, h0)
 
 
 @pytest.mark.parametrize("target", ["cell", "macro"])
@@ -580,23 +623,24 @@ def test_cell_spec_twin(target, nets, baseline, monkeypatch):
     assert_kept(target, nets, h0)
 
 
-# -- term (macro): the register flop's Liberty block --------------------------------------------
+# -- no term (macro): the register flop's Liberty block -------------------------------------------
 
-def test_register_flop_liberty_term(nets, baseline, tmp_path, monkeypatch):
-    """The macro's input constraints are the register flop's: a cells' Liberty whose
-    record of the flop is another hash moves the macro hash; one where another cell's
-    record changed keeps it."""
+def test_register_flop_liberty_is_no_term(nets, baseline, tmp_path, monkeypatch):
+    """The macro's input constraints are the register flop's, derived by the writer from
+    the cells' Liberty (macro_views.derive_constraints): a cells' Liberty whose flop record
+    or setup value changed keeps the macro's hash (the macro Liberty written from it then
+    differs from the committed one: tests/test_records.py compares every view)."""
     h0 = baseline("macro")
     text = liberty.lib_path(CORNER).read_text()
     rec = liberty.recorded_hashes(text)
-    twin = tmp_path / "twin.lib"
-    twin.write_text(text.replace(rec[CELL], "0" * len(rec[CELL])))
-    monkeypatch.setattr(liberty, "lib_path", lambda c: twin)
-    assert_kept("macro", nets, h0)
     planted = tmp_path / "planted.lib"
-    planted.write_text(text.replace(rec[FLOP], "0" * len(rec[FLOP])))
+    start = text.index(f"  cell ({FLOP}) {{")
+    i = text.index("timing_type : setup_rising", start)
+    m = re.compile(r'values \( \\\n\s+"(\d)').search(text, i)
+    j = m.start(1)
+    planted.write_text((text[:j] + str((int(text[j]) + 1) % 10) + text[j + 1:]).replace(rec[FLOP], "0" * len(rec[FLOP])))
     monkeypatch.setattr(liberty, "lib_path", lambda c: planted)
-    assert_moved("macro", nets, h0)
+    assert_kept("macro", nets, h0)
 
 
 # -- the block flows: benches/block.inputs_hash and benches/kit_decoder._inputs_hash -------------
@@ -989,21 +1033,7 @@ def test_flow_command_term(mod, world, monkeypatch):
     assert_flows(monkeypatch, h0, mod == "block", mod == "kit_decoder")
 
 
-# -- terms added with the ngspice build line, the cell's area and the flop's Liberty block --
-
-def test_register_flop_table_term(nets, baseline, tmp_path, monkeypatch):
-    """One setup value of the flop's block changed under its unchanged record moves the macro hash."""
-    h0 = baseline("macro")
-    text = liberty.lib_path(CORNER).read_text()
-    start = text.index(f"  cell ({FLOP}) {{")
-    i = text.index("timing_type : setup_rising", start)
-    m = re.compile(r'values \( \\\n\s+"(\d)').search(text, i)
-    j = m.start(1)
-    planted = tmp_path / "planted.lib"
-    planted.write_text(text[:j] + str((int(text[j]) + 1) % 10) + text[j + 1:])
-    monkeypatch.setattr(liberty, "lib_path", lambda c: planted)
-    assert_moved("macro", nets, h0)
-
+# -- terms added with the ngspice build line; the cell's area is none --
 
 @pytest.mark.parametrize("target", ["cell", "macro"])
 def test_ngspice_solver_term(target, nets, baseline, ngspice_v, tmp_path, monkeypatch):
@@ -1014,7 +1044,9 @@ def test_ngspice_solver_term(target, nets, baseline, ngspice_v, tmp_path, monkey
     assert_moved(target, nets, h0)
 
 
-def test_cell_area_term(nets, baseline, monkeypatch):
+def test_cell_area_is_no_term(nets, baseline, monkeypatch):
+    """The cell's width is the Liberty writer's (its area), not the characterization's
+    (which reads the extracted netlist): another width keeps the hash."""
     h0 = baseline("cell")
     monkeypatch.setitem(CELLS, CELL, dataclasses.replace(CELLS[CELL], sites=CELLS[CELL].sites + 1))
-    assert_moved("cell", nets, h0)
+    assert_kept("cell", nets, h0)

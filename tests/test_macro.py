@@ -181,18 +181,6 @@ def test_macro_lef_committed_equals_generated(macros):
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_macro_liberty_records_the_current_inputs(macros, corner):
-    """Each macro in the committed Liberty names the hash of its extracted netlist,
-    characterization code and corner; a layout or code change makes it stale."""
-    from uvtspcslice.macro_views import MACROS
-    from uvtspcslice.stale import macro_lib_path, stale_macros
-    nets = {ms.name: extract(macro_dir(ms) / f"{ms.name}.gds", ms.name, macro_dir(ms) / "pex")
-            for ms in MACROS}
-    stale = stale_macros(corner, MACROS, nets)
-    assert not stale, f"{macro_lib_path(corner).name} is stale for {stale}: run `make macro`"
-
-
-@pytest.mark.parametrize("corner", list(CORNERS))
 def test_sta_reads_macro_liberty_and_times_a_path(tmp_path, corner):
     """OpenSTA reads the macro Liberty cleanly and times CLK -> WL and an input setup."""
     import re

@@ -582,7 +582,7 @@ def test_no_corner_list_is_typed():
     found = {str(p.relative_to(ROOT)): typed_corner_lists(p.read_text(), _NAMES) for p in files}
     assert {k: v for k, v in found.items() if v} == {}
     main = (ROOT / "src/uvtspcslice/__main__.py").read_text()
-    assert "characterize_all(list(CORNERS))" in main and "write_views(list(CORNERS))" in main
+    assert "characterize_all(list(CORNERS), " in main and "write_views(list(CORNERS))" in main
 
 
 def test_typed_corner_scan_catches_the_old_forms():

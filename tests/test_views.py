@@ -69,15 +69,6 @@ def extracted_all(built):
     return True
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
-def test_liberty_records_the_current_inputs(extracted_all, corner):
-    """Each cell of the committed Liberty names the hash of what it was characterized
-    from (extracted netlist, characterization code, corner, cell spec); a layout or code
-    change since then makes it stale."""
-    stale = stale_cells(corner, CHAR_CELLS)
-    assert not stale, f"{liberty.lib_path(corner).name} is stale for {stale}: run `make views`"
-
-
 def test_stale_liberty_is_caught(extracted_all, tmp_path):
     """A layout change (one more Metal1 patch) changes the extraction, and with it the hash."""
     import klayout.db as db
@@ -114,9 +105,31 @@ def test_every_characterized_cell_is_regenerated_in_ci_or_named_in_the_views_che
 
 
 @pytest.fixture(scope="module")
-def regenerated(extracted_all):
-    charlib.run(pairs=_sample(), fresh=True)
-    return True
+def regenerated(extracted_all, tmp_path_factory):
+    """The sample measured again from scratch into records of its own (the committed
+    ones stay as they are)."""
+    root = tmp_path_factory.mktemp("remeasured")
+    charlib.run(pairs=_sample(), fresh=True, root=root)
+    return root
+
+
+@pytest.mark.parametrize("pair", [":".join(p) for p in _sample()])
+def test_sample_remeasured_equals_its_record_within_tolerance(regenerated, pair):
+    """Each (cell, corner) of the fixed list characterized again from scratch: every
+    number of its record within the spec's tolerances (tolerances.remeasured_*) of the
+    committed record, the same terms, and its Liberty block, written from the new
+    record, byte-equal to the committed one. `make views-check` measures every cell."""
+    from uvtspcslice import results
+    name, corner = pair.split(":")
+    new, old = results.read("cells", name, corner, regenerated), results.read("cells", name, corner)
+    assert new["terms"] == old["terms"]
+    off = results.within(old["data"], new["data"], float(spec("tolerances.remeasured_rel_frac")),
+                         float(spec("tolerances.remeasured_abs")))
+    assert not off, f"{name} at {corner} measured again is off its record (run `make views`): {off[:5]}"
+    chars, leak = charlib.load(corner, [get(name)], regenerated)
+    fresh = liberty.text(corner, [get(name)], chars, leak)
+    diff = text_diff(_cell_block(liberty.lib_path(corner).read_text(), name), _cell_block(fresh, name))
+    assert not diff, f"{name} at {corner} differs from the regenerated one (run `make views`): {diff}"
 
 
 def _cell_block(text: str, name: str) -> str:
@@ -128,19 +141,6 @@ def _cell_block(text: str, name: str) -> str:
         end = text.rindex("\n}")
     block = text[start:end]
     return "\n".join(l for l in block.splitlines() if not l.strip().startswith("/*"))
-
-
-@pytest.mark.parametrize("pair", [":".join(p) for p in _sample()])
-def test_liberty_sample_regenerated_equals_committed(regenerated, pair):
-    """Each cell of the fixed list characterized again from scratch at its corner: its
-    Liberty block equals the committed one byte for byte. `make views-check` regenerates
-    every cell."""
-    name, corner = pair.split(":")
-    spec = get(name)
-    chars, leak = charlib.load(corner, [spec])
-    fresh = liberty.text(corner, [spec], chars, leak)
-    diff = text_diff(_cell_block(liberty.lib_path(corner).read_text(), name), _cell_block(fresh, name))
-    assert not diff, f"{name} at {corner} differs from the regenerated one (run `make views`): {diff}"
 
 
 def test_compare_catches_a_change_in_the_last_digit():

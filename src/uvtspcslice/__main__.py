@@ -1,18 +1,23 @@
 """Command line: python -m uvtspcslice <command> [cells...]
 
   build     GDS of each cell in build/gds/ and the library GDS
-  views     all views: characterization (all corners, in parallel), Liberty, LEF,
-            Verilog with specify, datasheets (docs/cells/)
-  lef | liberty | verilog | datasheets   one view (liberty re-characterizes)
-  views-check   characterize every cell from scratch and compare with the committed
-            Liberty files byte for byte (what `make test` does for one sampled cell per
-            corner), with the reference before issue 24's characterizer entry by entry
+  views     all views written from the measured results under results/ (the records):
+            LEF, Verilog with specify, Liberty, datasheets (docs/cells/), the macros' views
+            and datasheet timing tables; a record missing or stale (its terms moved) is
+            measured first. --fresh: every measurement made again (`make views`)
+  lef | liberty | verilog | datasheets   one view (liberty and datasheets measure the
+            records they read that are missing or stale; --fresh: all of them)
+  stale     every record whose terms moved, with the terms; exit 1 if any
+  views-check   characterize every cell from scratch (records under build/views-check/)
+            and compare the Liberty written from them with the committed Liberty files byte
+            for byte (`make test` measures the spec's fixed sample again), with the reference before issue 24's characterizer entry by entry
             (tests/cases/liberty_f9721f8/, verify/libcompare.py), and scan it for
             corrupt delay and transition tables
   png       build/png/<cell>.png pictures, docs/ pictures
   drc | lvs | sim | dc | xor   one check; exit 1 if any row fails
-  macro     the decoder macros: GDS + composed schematic (build/macro/), characterization,
-            lib/uvtspcslice_macros.{lef,v} and lib/uvtspcslice_macros__<corner>.lib
+  macro     the decoder macros: GDS + composed schematic (build/macro/), characterization
+            of the records missing or stale (--fresh: all), lib/uvtspcslice_macros.{lef,v}
+            and lib/uvtspcslice_macros__<corner>.lib
   macro-bench   full acceptance benches of the macros at tt and ss, reports/macro.md
   qcrit     critical charge of every storage node (flops, OR4s, the decoder macros'
             dynamic nodes, sg13g2_dfrbp_1), reports/qcrit.md; exit 1 on a node below the
@@ -55,6 +60,19 @@ def _kit_decoder():
     return kit_decoder.figures()
 
 
+def _macro_views(fresh: bool, run: dict) -> None:
+    """The decoder macros: drawn, extracted, measured where missing or stale (all if
+    fresh), and their views and datasheet timing tables written from the records."""
+    from . import macro_report, macro_views
+    from .sim import CORNERS
+    print("== decoder macros: build, extract, characterize", flush=True)
+    macro_views.characterize_all(list(CORNERS), fresh=fresh, run=run)   # its default is typed: see tests/test_spec.py
+    for p_ in macro_views.write_views(list(CORNERS)):
+        print(p_)
+    for p_ in macro_report.refresh_timing_tables():       # the datasheets' timing tables follow the records
+        print(p_)
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     if not argv or argv[0] in ("-h", "--help"):
@@ -69,34 +87,54 @@ def main(argv: list[str] | None = None) -> int:
         if cmd in ("views", "lef", "liberty", "verilog", "datasheets"):
             from .views import datasheet, lef, verilog
             from . import charlib
+            fresh = "--fresh" in names
+            names = [n for n in names if n != "--fresh"]
+            if names:
+                print(f"error: `{cmd}` takes no cell names (only --fresh): {names}", file=sys.stderr)
+                return 2
+            from .runstamp import command, stamp
+            run = stamp(command())                  # the run as it starts: every record it measures names it
+            specs = library.select(None)
+            if cmd == "views":
+                print(f"== views from the records under results/ ({'every measurement made again' if fresh else 'measuring only what is missing or stale'})", flush=True)
+            if cmd in ("views", "lef"):
+                print(lef.write(), flush=True)
             if cmd in ("views", "liberty"):
                 print("== characterization (ngspice, extracted layouts)", flush=True)
-                charlib.run()
+                charlib.run(fresh=fresh, run_stamp=run)
                 for p in charlib.write_all():
                     print(p)
-            if cmd in ("views", "lef"):
-                print(lef.write())
-            if cmd in ("views", "verilog"):
-                print(verilog.write())
+            if cmd in ("views", "verilog"):                # its specify numbers: the typical Liberty
+                print(verilog.write(), flush=True)
             if cmd in ("views", "datasheets"):
-                from .docs import pictures
                 print("== side-by-side benches against the kit cells", flush=True)
-                datasheet.run_compare_all([s for s in library.select(None)
-                                           if s.kind in ("logic", "comb", "domino", "ff")])
-                for p in datasheet.write():
+                datasheet.run_compare_all([s for s in specs if s.kind in ("logic", "comb", "domino", "ff")],
+                                          fresh=fresh, run=run)
+                for p in datasheet.write(run=run):
                     print(p)
+            if cmd == "views":
+                _macro_views(fresh, run)
             return 0
+        if cmd == "stale":
+            from .verify.records import stale_lines
+            lines = stale_lines()
+            for l in lines:
+                print(l)
+            print(f"{len(lines)} stale record(s)" if lines else "every record's terms are this checkout's")
+            return 1 if lines else 0
         if cmd == "views-check":
             from . import charlib
             from .util import text_diff
             from .views import liberty
-            charlib.run(fresh=True)
+            from . import BUILD
+            scratch = BUILD / "views-check" / "results"     # the committed records stay as they are
+            charlib.run(fresh=True, root=scratch)
             specs = library.select(None)
             bad = 0
             from .sim import CORNERS
             for c in CORNERS:
-                chars, leak = charlib.load(c, specs)
-                hashes = {s.name: charlib.stored_hash(s.name, c) for s in specs}
+                chars, leak = charlib.load(c, specs, scratch)
+                hashes = {s.name: charlib.stored_hash(s.name, c, scratch) for s in specs}
                 fresh = liberty.text(c, specs, chars, leak, hashes)
                 d = text_diff(liberty.lib_path(c).read_text(), fresh)
                 print(f"{'ok  ' if not d else 'FAIL'} {liberty.lib_path(c).name}: "
@@ -120,15 +158,8 @@ def main(argv: list[str] | None = None) -> int:
                 bad += bool(corrupt)
             return 1 if bad else 0
         if cmd == "macro":
-            from . import macro_views
-            print("== decoder macros: build, extract, characterize", flush=True)
-            from .sim import CORNERS
-            macro_views.characterize_all(list(CORNERS))         # its default is typed: see tests/test_spec.py
-            for p_ in macro_views.write_views(list(CORNERS)):
-                print(p_)
-            from . import macro_report          # the datasheets' timing tables follow the Liberty
-            for p_ in macro_report.refresh_timing_tables():
-                print(p_)
+            from .runstamp import command, stamp
+            _macro_views("--fresh" in names, stamp(command()))
             return 0
         if cmd == "macro-bench":
             from . import macro_report

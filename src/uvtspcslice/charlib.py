@@ -1,12 +1,14 @@
 """Characterize every cell at every corner (in parallel) and write the Liberty files.
 
-Results are kept in build/char/<cell>/<corner>.json; the Liberty writer reads them.
+Each (cell, corner) is measured in its run folder build/char/<cell>/<corner>/ and stored
+as a record, results/cells/<cell>/<corner>.json (results.py: its data, its run and the
+terms of its input hash); the Liberty writer reads the records alone.
 """
 from __future__ import annotations
 
-import json
 import math
 import time
+from dataclasses import asdict
 from pathlib import Path
 
 from . import BUILD
@@ -22,57 +24,63 @@ from .views import liberty
 CHAR = BUILD / "char"
 
 
-def spec_values(corner: str) -> str:
-    """The spec values a characterization (and its Liberty) reads: its tables and
-    criteria, the constraint load, the limits the Liberty states and the corner (the
-    run settings are in sim.toolchain_digest)."""
-    from .spec import spec
-    keys = ("characterization", "limits", "loads.constraint_pf", "thresholds", "liberty",
-            "clocks.clock_transition_ns", f"corners.{corner}")
-    return repr([(k, spec(k)) for k in keys])
+def _code(kind: str) -> list:
+    """The modules that write a cell's decks and read their output."""
+    from . import characterize, logic, netlist as netlist_mod
+    mods = [characterize, logic, netlist_mod]
+    if kind == "ff":
+        from . import characterize_ff
+        mods.append(characterize_ff)
+    return mods
+
+
+def spec_keys(kind: str) -> set[str]:
+    """The spec keys a cell's characterization reads (its code's, and the deck header's
+    and run settings' of sim.py)."""
+    from . import sim
+    from .results import spec_keys as keys_of
+    return keys_of([(m, None) for m in _code(kind)] + [(sim, ("header", "run_deck"))])
+
+
+def input_terms(name: str, corner: str, netlist: Path | None = None) -> dict[str, str]:
+    """What sets a cell's characterized numbers, term by term (results.py): the
+    extracted netlist, each code file that writes the decks and reads their output
+    (characterize.py, logic.py, netlist.py, and characterize_ff.py for a flop), each spec
+    value that code reads, the corner, the toolchain (ngspice version, model files,
+    .spiceinit, deck header: sim.toolchain_digest) and the cell's own description. Not a
+    term: the Liberty writer, the datasheets, the checks of a result (they read the
+    stored record), the CLK max_transition the Liberty takes from the chain bench."""
+    from .results import code_terms, short, spec_terms
+    from .sim import toolchain_digest
+    from .verify.extract import digest_text
+    spec = get(name)
+    terms = {"netlist": short(digest_text(netlist or BUILD / "pex" / name / f"{name}.pex.spice"))}
+    terms.update(code_terms(_code(spec.kind)))
+    terms.update(spec_terms(spec_keys(spec.kind), corner))
+    terms["corner"] = short(repr(CORNERS[corner]))
+    terms["toolchain"] = toolchain_digest()[:16]
+    cell = (spec.kind, spec.pins, spec.clock, spec.logic, spec.functions, spec.inputs, spec.outputs, spec.funcs)
+    if spec.kind == "ff":
+        cell += (spec.next_state, spec.clear, spec.preset)
+    terms["cell"] = short(repr(cell))
+    return terms
 
 
 def input_hash(name: str, corner: str, netlist: Path | None = None) -> str:
-    """What a characterization result depends on: the extracted netlist, the
-    characterization code (characterize.py, logic.py, and characterize_ff.py for a
-    flop), the netlist reader, the Liberty writer, the deck header and toolchain
-    (ngspice version, model files, thread count: sim.toolchain_digest), the spec values
-    it reads and the cell's spec. A stored result with the same hash is reused by
-    `make views` (a clean checkout, as in CI, always recomputes). Not a term: the CLK
-    max_transition the Liberty writer takes from the chain bench's results
-    (clocklimit.py, reports/chain.json), which no characterization reads;
-    tests/test_chain.py holds every committed one to those results instead."""
-    import hashlib
-    from . import characterize, logic, netlist as netlist_mod
-    from .sim import toolchain_digest
-    from .views import liberty as liberty_mod
-    spec = get(name)
-    h = hashlib.sha256()
-    from .verify.extract import digest_text
-    h.update(digest_text(netlist or BUILD / "pex" / name / f"{name}.pex.spice"))
-    for mod in (characterize, logic, netlist_mod, liberty_mod):   # benches, reader, writer
-        h.update(Path(mod.__file__).read_bytes())
-    if spec.kind == "ff":
-        from . import characterize_ff
-        h.update(Path(characterize_ff.__file__).read_bytes())
-        h.update(repr((spec.next_state, spec.clear, spec.preset)).encode())
-    h.update(repr((spec.kind, spec.pins, spec.clock, spec.logic, spec.functions,
-                   spec.inputs, spec.outputs, spec.funcs, liberty_mod.area(spec))).encode())
-    h.update(repr(CORNERS[corner]).encode())
-    h.update(spec_values(corner).encode())
-    h.update(toolchain_digest().encode())
-    return h.hexdigest()[:16]
+    """The hash of input_terms: a stored record with this hash is reused."""
+    from .results import hash_of
+    return hash_of(input_terms(name, corner, netlist))
 
 
-def _job(name: str, corner: str) -> tuple[str, str, float]:
+def _job(name: str, corner: str, fresh: bool, run: dict, root: Path | None) -> tuple[str, str, float]:
     from . import characterize as char_mod
     shared = char_mod._SLOTS
     if shared is None:
-        return _run_job(name, corner)
+        return _run_job(name, corner, fresh, run, root)
     with shared[3].get_lock():
         shared[3].value += 1
     try:
-        return _run_job(name, corner)
+        return _run_job(name, corner, fresh, run, root)
     finally:
         with shared[3].get_lock():
             shared[3].value -= 1
@@ -119,31 +127,29 @@ class FailedMeasurement(RuntimeError):
     pass
 
 
-def _run_job(name: str, corner: str) -> tuple[str, str, float]:
+def _run_job(name: str, corner: str, fresh: bool, run: dict, root: Path | None) -> tuple[str, str, float]:
+    """Measure one (cell, corner) into its run folder build/char/<cell>/<corner>/ and store
+    the record (results/cells/<cell>/<corner>.json); a stored record of the same input
+    hash is kept unless fresh."""
+    from . import results
     spec = get(name)
     t = time.time()
     net = BUILD / "pex" / name / f"{name}.pex.spice"
     run_dir = CHAR / name / corner
-    stamp = CHAR / name / f"{corner}.hash"
-    key = input_hash(name, corner)
-    out = CHAR / name / (f"{corner}.json" if spec.kind != "tie" else f"{corner}.leak")
-    if stamp.exists() and stamp.read_text() == key and out.exists():
+    terms = input_terms(name, corner)
+    if not fresh and results.stored_hash("cells", name, corner, root) == results.hash_of(terms):
         return name, corner, 0.0
     if spec.kind in ("logic", "comb", "domino", "ff"):
         from .characterize_ff import characterize_ff
         fn = {"logic": characterize, "comb": characterize_comb, "domino": characterize_domino,
               "ff": characterize_ff}[spec.kind]
-        ch = checked(fn(spec, net, corner, run_dir), name, corner)
-        ch.save(CHAR / name / f"{corner}.json")
+        data = asdict(checked(fn(spec, net, corner, run_dir), name, corner))
     else:
         leak = static_leakage(spec, net, corner, run_dir)
         if not math.isfinite(leak) or abs(leak) >= FAILED:
             raise FailedMeasurement(f"{name} {corner}: leakage = {leak!r} (nothing written; see {run_dir})")
-        (CHAR / name).mkdir(parents=True, exist_ok=True)
-        (CHAR / name / f"{corner}.leak").write_text(f"{leak!r}\n")
-    from .runstamp import command, stamp as run_stamp
-    (CHAR / name / f"{corner}.run").write_text(json.dumps(run_stamp(command())) + "\n")
-    stamp.write_text(key)
+        data = {"leakage": leak}
+    results.write("cells", name, corner, terms, run, data, root)
     return name, corner, time.time() - t
 
 
@@ -161,19 +167,27 @@ def _cost(name: str) -> int:
 
 
 def run(specs: list[CellSpec] | None = None, corners=None, jobs: int | None = None,
-        fresh: bool = False, pairs: list[tuple[str, str]] | None = None) -> dict:
+        fresh: bool = False, pairs: list[tuple[str, str]] | None = None, root: Path | None = None,
+        run_stamp: dict | None = None) -> dict:
     """Characterize every (cell, corner) of specs x corners (default: every corner of
-    the spec), or the given pairs, in parallel; fresh=True ignores stored results (the
-    regeneration test)."""
+    the spec), or the given pairs, in parallel, into the records under root (default
+    results/); fresh=True measures every one, else only those whose stored record is
+    missing or stale. run_stamp: the run to record (default: this one, as it starts)."""
+    from .runstamp import command, stamp
+    run_stamp = run_stamp or stamp(command())
     specs = specs or select(None)
     corners = list(CORNERS) if corners is None else corners
     work = pairs or [(s.name, c) for s in specs if s.kind in CHARACTERIZED for c in corners]
-    if fresh:
-        for n, c in work:
-            (CHAR / n / f"{c}.hash").unlink(missing_ok=True)
     for n in sorted({n for n, _ in work}):      # extraction is quick and serial
         build_cell(get(n))
         extract(gds_path(n), n)
+    if not fresh:
+        from . import results
+        work = [(n, c) for n, c in work
+                if results.stored_hash("cells", n, c, root) != input_hash(n, c)]
+        print(f"  {len(work)} (cell, corner) records missing or stale", flush=True)
+        if not work:
+            return {}
     work.sort(key=lambda w: -_cost(w[0]))
     # the workers share one ngspice slot per core: a bench is cut into parts that wait for
     # a free slot, so the last long jobs fill the cores the finished ones leave
@@ -184,44 +198,62 @@ def run(specs: list[CellSpec] | None = None, corners=None, jobs: int | None = No
     ctx = multiprocessing.get_context("fork")
     sem, running = ctx.Semaphore(slots), ctx.Value("i", 0)
     print(f"  (cell, corner) characterizations, longest first, {slots} ngspice runs at once", flush=True)
-    res = pool_progress(_job, work, lambda r: f"characterized {r[0]} at {r[1]} "
+    res = pool_progress(_job, [(n, c, fresh, run_stamp, root) for n, c in work],
+                        lambda r: f"characterized {r[0]} at {r[1]} "
                         + (f"in {r[2]:.0f} s" if r[2] else "(unchanged inputs: stored result)"), slots,
                         initializer=share_cores, initargs=(sem, slots, int(spec("runs.part_min_cases")), running))
     return {(name, corner): dt for name, corner, dt in res}
 
 
-def recorded_run(name: str, corner: str) -> dict:
-    """The run that measured a stored result (runstamp.stamp, written beside it)."""
-    p = CHAR / name / f"{corner}.run"
-    if not p.exists():
-        raise FileNotFoundError(f"{p} missing: the stored result of {name} at {corner} names no run; "
-                                "run `make views` (or `python -m uvtspcslice liberty`) to measure it again")
-    return json.loads(p.read_text())
+def recorded_run(name: str, corner: str, root: Path | None = None) -> dict:
+    """The run that measured a stored result (its record's run)."""
+    from . import results
+    return results.read("cells", name, corner, root)["run"]
 
 
-def stored_hash(name: str, corner: str) -> str:
-    """The input hash of a stored characterization result ('' if none)."""
-    stamp = CHAR / name / f"{corner}.hash"
-    return stamp.read_text() if stamp.exists() else ""
+def stored_hash(name: str, corner: str, root: Path | None = None) -> str:
+    """The input hash of a stored characterization record ('' if none)."""
+    from . import results
+    return results.stored_hash("cells", name, corner, root)
 
 
-def load(corner: str, specs: list[CellSpec]) -> tuple[dict, dict]:
+def stale(corner: str, names: list[str] | None = None, netlists: dict[str, Path] | None = None,
+          root: Path | None = None) -> list[str]:
+    """A line per stored record at `corner` whose terms are not this checkout's, naming
+    the terms that moved (a missing or unreadable record raises ResultError)."""
+    from . import results
+    names = names or [s.name for s in select(None) if s.kind in CHARACTERIZED]
+    nets = netlists or {}
+    out = []
+    for n in names:
+        line = results.stale_line("cells", n, corner, input_terms(n, corner, nets.get(n)), root)
+        if line:
+            out.append(line)
+    return out
+
+
+def load(corner: str, specs: list[CellSpec], root: Path | None = None) -> tuple[dict, dict]:
+    """The stored records of the cells at a corner: {cell: Char}, {tie cell: leakage}."""
+    from . import results
     chars, leak = {}, {}
     for s in specs:
         if s.kind in ("logic", "comb", "domino", "ff"):
-            chars[s.name] = checked(Char.load(CHAR / s.name / f"{corner}.json"), s.name, corner)
+            chars[s.name] = checked(results.read_as(Char, "cells", s.name, corner, root), s.name, corner)
         elif s.kind == "tie":
-            leak[s.name] = float((CHAR / s.name / f"{corner}.leak").read_text())
-            if not math.isfinite(leak[s.name]) or abs(leak[s.name]) >= FAILED:
-                raise FailedMeasurement(f"{s.name} {corner}: stored leakage {leak[s.name]!r}")
+            data = results.read("cells", s.name, corner, root)["data"]
+            if set(data) != {"leakage"}:
+                raise results.ResultError(f"{results.path('cells', s.name, corner, root)}: a tie cell's "
+                                          f"record holds its leakage alone, not {sorted(data)}; run `make views`")
+            leak[s.name] = float(data["leakage"])
     return chars, leak
 
 
-def write_all(corners=None) -> list[Path]:
+def write_all(corners=None, root: Path | None = None) -> list[Path]:
+    """lib/uvtspcslice__<corner>.lib from the stored records."""
     specs = select(None)
     out = []
     for c in (list(CORNERS) if corners is None else corners):
-        chars, leak = load(c, specs)
-        hashes = {s.name: stored_hash(s.name, c) for s in specs}
+        chars, leak = load(c, specs, root)
+        hashes = {s.name: stored_hash(s.name, c, root) for s in specs}
         out.append(liberty.write(c, specs, chars, leak, hashes))
     return out

@@ -1,6 +1,6 @@
 """Liberty timing model of a decoder macro, from ngspice runs of the extracted macro.
 
-Measured on the extracted macro (one ngspice process per kind, like the cells):
+Measured on the extracted macro:
   * CLK -> WL[i] rise (a newly selected line) and fall (the line it replaces), and
     CLK -> SO, over CLK slew x load (3 x 3): the register first takes an address with
     RN/SE/EN set, then the address changes every cycle;
@@ -8,11 +8,16 @@ Measured on the extracted macro (one ngspice process per kind, like the cells):
     labelled net inside the macro), at each CLK slew;
   * pin capacitances (charge over one data edge of the spec's input transition), and the idle leakage (from the
     acceptance bench).
-Derived, and stated so in the Liberty's comments and docs/macro.md: the setup, hold,
-recovery and removal of the input pins are the register flop's own (its Liberty tables at
-the same corner, at CLK slew 0.1 ns into the flop) shifted by the insertion delay:
-setup_macro = setup_flop - insertion, hold_macro = hold_flop + insertion (the input wires
-are a few um of Metal3/Metal4, whose delay is below a picosecond and is neglected).
+Derived by the writer (macro_views.derive_constraints), and stated so in the Liberty's
+comments and docs/macro.md: the setup, hold, recovery and removal of the input pins are
+the register flop's own (its Liberty tables at the same corner, at CLK slew 0.1 ns into
+the flop) shifted by the insertion delay: setup_macro = setup_flop - insertion,
+hold_macro = hold_flop + insertion (the input wires are a few um of Metal3/Metal4, whose
+delay is below a picosecond and is neglected).
+
+The measurement is cut into parts (parts()), each one ngspice process, so that
+macro_views.characterize_all runs every part of both macros at every corner side by side;
+the record (results/macros/<macro>/<corner>.json) holds the assembled MacroChar.
 """
 from __future__ import annotations
 
@@ -20,7 +25,7 @@ import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from .characterize import DELAY_FRAC, SLEW_HI, SLEW_LO, Bench, ramp
+from .characterize import DELAY_FRAC, SLEW_HI, SLEW_LO, ramp
 from .library import get
 from .macro import MacroSpec, macro_dir, ports
 from .netlist import subckt_ports
@@ -82,74 +87,127 @@ def _pwl(pts):
     return " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts)
 
 
-def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> MacroChar:
-    corner = CORNERS[corner_name]
-    v = corner.vdd
-    ch = MacroChar(ms.name, corner_name, MSLEWS, MLOADS)
-    # the reset runs first: the shorter ones, so that a failure shows early
-    ch.rn_so = measure_rn_so(ms, netlist, corner, run_dir)
-    rn_window = measure_rn_window(ms, netlist, corner, run_dir)
-    cases = []
-    # address sequence: reset (2 cycles), then load word a (EN=1), then word b, c
+def parts(ms: MacroSpec) -> list[str]:
+    """The independent parts of a (macro, corner) characterization, each one ngspice
+    process (the RN window: its bisection rounds, one after the other): a CLK->WL/SO
+    table point, an RN->SO table point (both CLK phases), a side of the RN window, the
+    pin capacitances, the idle leakage. Each case of a deck sets every source and load
+    itself, so a part run alone gives what it gave inside the whole deck."""
+    ij = [(i, j) for i in range(len(MSLEWS)) for j in range(len(MLOADS))]
+    return ([f"timing_{i}_{j}" for i, j in ij] + [f"rn_so_{i}_{j}" for i, j in ij]
+            + ["rn_window_setup", "rn_window_hold", "caps", "leakage"])
+
+
+def part_cost(ms: MacroSpec, part: str) -> float:
+    """Relative ngspice time of a part (simulated ns of its transients; the RN window's
+    rounds run one after the other): the longest run first keeps the cores busy."""
+    if part.startswith("rn_window"):
+        return (int(spec("macro_characterization.rn_window_rounds")) + 1) * (3.5 * P + 0.2)
+    if part.startswith("rn_so"):
+        return 2 * (2.75 * P + P)
+    if part == "caps":
+        return 3.0 * (4 + ms.bits)
+    if part == "leakage":
+        return (2.5 * P + IDLE_NS) / 2
+    return 12.0
+
+
+def _timing_case(ms: MacroSpec, v: float, i: int, j: int) -> list[str]:
+    """One CLK->WL / CLK->SO table point (CLK slew i, load j): reset (2 cycles), then
+    word a loaded (EN=1), then word b; every address bit changes from a to b."""
     a, b = 0, ms.words - 1          # every address bit changes from a to b: WL[a] falls
-    for i, s in enumerate(MSLEWS):
-        r = ramp(s)
-        edges = [P / 2 + k * P for k in range(6)]
-        ck = [(0, 0)]
-        for e in edges:
-            ck += [(e - r / 2, 0), (e + r / 2, v), (e + P / 2 - r / 2, v), (e + P / 2 + r / 2, 0)]
-        rn = [(0, 0), (edges[1] - P / 4, 0), (edges[1] - P / 4 + DEDGE, v)]
-        en = [(0, v), (1, v)]
-        addr = {}
-        for k in range(ms.bits):
-            va, vb = (a >> k) & 1, (b >> k) & 1
-            addr[f"A{k}"] = [(0, va * v), (edges[2] - P / 4, va * v), (edges[2] - P / 4 + DEDGE, vb * v)]
-        # EN toggles low at edge 3 so SO (= the EN bit) falls one edge later
-        en = [(0, v), (edges[3] - P / 4, v), (edges[3] - P / 4 + DEDGE, 0)]
-        for j, cl in enumerate(MLOADS):
-            c = [f"alter @VCLK[pwl] = [ {_pwl(ck)} ]", f"alter @VRN[pwl] = [ {_pwl(rn)} ]",
-                 f"alter @VEN[pwl] = [ {_pwl(en)} ]", "alter @VSE[pwl] = [ 0n 0 1n 0 ]",
-                 "alter @VSI[pwl] = [ 0n 0 1n 0 ]"]
-            c += [f"alter @VA{k}[pwl] = [ {_pwl(addr[f'A{k}'])} ]" for k in range(ms.bits)]
-            c += [f"alter Cw{w} {cl:.6g}p" for w in range(ms.words)] + [f"alter Cso {cl:.6g}p"]
-            # WL[a] rises after edge 2 (register took a at edge 1), falls after edge 3
-            t2, t3 = edges[2], edges[3]
-            c += ["tran 5p 12n",
-                  f"meas tran tr when v(WL_{a})={DELAY_FRAC * v} rise=1 td={t2 - 0.2:.6g}n",
-                  f"meas tran tf when v(WL_{a})={DELAY_FRAC * v} fall=1 td={t3 - 0.2:.6g}n",
-                  f"meas tran r2 when v(WL_{a})={SLEW_LO * v} rise=1 td={t2 - 0.2:.6g}n",
-                  f"meas tran r8 when v(WL_{a})={SLEW_HI * v} rise=1 td={t2 - 0.2:.6g}n",
-                  f"meas tran f8 when v(WL_{a})={SLEW_HI * v} fall=1 td={t3 - 0.2:.6g}n",
-                  f"meas tran f2 when v(WL_{a})={SLEW_LO * v} fall=1 td={t3 - 0.2:.6g}n",
-                  f"meas tran sr when v(SO)={DELAY_FRAC * v} rise=1 td={edges[1] - 0.2:.6g}n",
-                  f"meas tran sf when v(SO)={DELAY_FRAC * v} fall=1 td={edges[3] - 0.2:.6g}n",
-                  f"meas tran ci when v(Xdut.CLKR)={DELAY_FRAC * v} rise=1 td={edges[4] - 0.2:.6g}n",
-                  f"meas tran s2r when v(SO)={SLEW_LO * v} rise=1 td={edges[1] - 0.2:.6g}n",
-                  f"meas tran s8r when v(SO)={SLEW_HI * v} rise=1 td={edges[1] - 0.2:.6g}n",
-                  f"meas tran s8f when v(SO)={SLEW_HI * v} fall=1 td={edges[3] - 0.2:.6g}n",
-                  f"meas tran s2f when v(SO)={SLEW_LO * v} fall=1 td={edges[3] - 0.2:.6g}n",
-                  f"echo R m{i}_{j} $&tr $&tf $&r2 $&r8 $&f8 $&f2 $&sr $&sf $&ci $&s2r $&s8r $&s8f $&s2f",
-                  "destroy all"]
-            cases += c
-    text = _deck(ms, netlist, corner, cases)
-    run_deck(text, run_dir, "timing", meas_may_fail=True)
+    s, cl = MSLEWS[i], MLOADS[j]
+    r = ramp(s)
+    edges = [P / 2 + k * P for k in range(6)]
+    ck = [(0, 0)]
+    for e in edges:
+        ck += [(e - r / 2, 0), (e + r / 2, v), (e + P / 2 - r / 2, v), (e + P / 2 + r / 2, 0)]
+    rn = [(0, 0), (edges[1] - P / 4, 0), (edges[1] - P / 4 + DEDGE, v)]
+    addr = {}
+    for k in range(ms.bits):
+        va, vb = (a >> k) & 1, (b >> k) & 1
+        addr[f"A{k}"] = [(0, va * v), (edges[2] - P / 4, va * v), (edges[2] - P / 4 + DEDGE, vb * v)]
+    # EN toggles low at edge 3 so SO (= the EN bit) falls one edge later
+    en = [(0, v), (edges[3] - P / 4, v), (edges[3] - P / 4 + DEDGE, 0)]
+    c = [f"alter @VCLK[pwl] = [ {_pwl(ck)} ]", f"alter @VRN[pwl] = [ {_pwl(rn)} ]",
+         f"alter @VEN[pwl] = [ {_pwl(en)} ]", "alter @VSE[pwl] = [ 0n 0 1n 0 ]",
+         "alter @VSI[pwl] = [ 0n 0 1n 0 ]"]
+    c += [f"alter @VA{k}[pwl] = [ {_pwl(addr[f'A{k}'])} ]" for k in range(ms.bits)]
+    c += [f"alter Cw{w} {cl:.6g}p" for w in range(ms.words)] + [f"alter Cso {cl:.6g}p"]
+    # WL[a] rises after edge 2 (register took a at edge 1), falls after edge 3
+    t2, t3 = edges[2], edges[3]
+    return c + ["tran 5p 12n",
+                f"meas tran tr when v(WL_{a})={DELAY_FRAC * v} rise=1 td={t2 - 0.2:.6g}n",
+                f"meas tran tf when v(WL_{a})={DELAY_FRAC * v} fall=1 td={t3 - 0.2:.6g}n",
+                f"meas tran r2 when v(WL_{a})={SLEW_LO * v} rise=1 td={t2 - 0.2:.6g}n",
+                f"meas tran r8 when v(WL_{a})={SLEW_HI * v} rise=1 td={t2 - 0.2:.6g}n",
+                f"meas tran f8 when v(WL_{a})={SLEW_HI * v} fall=1 td={t3 - 0.2:.6g}n",
+                f"meas tran f2 when v(WL_{a})={SLEW_LO * v} fall=1 td={t3 - 0.2:.6g}n",
+                f"meas tran sr when v(SO)={DELAY_FRAC * v} rise=1 td={edges[1] - 0.2:.6g}n",
+                f"meas tran sf when v(SO)={DELAY_FRAC * v} fall=1 td={edges[3] - 0.2:.6g}n",
+                f"meas tran ci when v(Xdut.CLKR)={DELAY_FRAC * v} rise=1 td={edges[4] - 0.2:.6g}n",
+                f"meas tran s2r when v(SO)={SLEW_LO * v} rise=1 td={edges[1] - 0.2:.6g}n",
+                f"meas tran s8r when v(SO)={SLEW_HI * v} rise=1 td={edges[1] - 0.2:.6g}n",
+                f"meas tran s8f when v(SO)={SLEW_HI * v} fall=1 td={edges[3] - 0.2:.6g}n",
+                f"meas tran s2f when v(SO)={SLEW_LO * v} fall=1 td={edges[3] - 0.2:.6g}n",
+                f"echo R m{i}_{j} $&tr $&tf $&r2 $&r8 $&f8 $&f2 $&sr $&sf $&ci $&s2r $&s8r $&s8f $&s2f",
+                "destroy all"]
+
+
+def _echoed(log: Path, prefix: str) -> dict[str, list[float]]:
+    """The `echo R <tag> <values>` lines of a log whose tag starts with prefix."""
     res = {}
-    for line in (run_dir / "timing.log").read_text().splitlines():
-        if line.startswith("R "):
+    for line in log.read_text().splitlines():
+        if line.startswith(f"R {prefix}"):
             t = line.split()
             res[t[1]] = [float(x) for x in t[2:]]
+    return res
+
+
+def measure_part(ms: MacroSpec, netlist: Path, corner_name: str, part: str, run_dir: Path) -> dict:
+    """One part of parts(ms), run in run_dir; its raw figures (what assemble reads)."""
+    corner = CORNERS[corner_name]
+    v = corner.vdd
+    if part.startswith("timing_"):
+        i, j = (int(x) for x in part.split("_")[1:])
+        run_deck(_deck(ms, netlist, corner, _timing_case(ms, v, i, j)), run_dir, "timing", meas_may_fail=True)
+        r = _echoed(run_dir / "timing.log", f"m{i}_{j}").get(f"m{i}_{j}")
+        if r is None or len(r) != 13 or min(r) < -1e29:
+            raise RuntimeError(f"{ms.name} {corner_name}: timing point slew {MSLEWS[i]} load {MLOADS[j]} "
+                               f"did not switch (see {run_dir}/timing.log)")
+        return {"m": r}
+    if part.startswith("rn_so_"):
+        i, j = (int(x) for x in part.split("_")[2:])
+        return measure_rn_so(ms, netlist, corner, run_dir, [(i, j)])[f"{i}_{j}"]
+    if part.startswith("rn_window_"):
+        side = part[len("rn_window_"):]
+        key = {"setup": "RN:assert_setup", "hold": "RN:assert_hold"}[side]
+        return {key: measure_rn_window(ms, netlist, corner, run_dir, sides=(side,))[key]}
+    if part == "caps":
+        return measure_caps(ms, netlist, corner, run_dir)
+    if part == "leakage":
+        return {"leakage": measure_leakage(ms, netlist, corner, run_dir)}
+    raise ValueError(f"no part {part!r} of a macro characterization (parts: {', '.join(parts(ms))})")
+
+
+def assemble(ms: MacroSpec, corner_name: str, got: dict[str, dict]) -> MacroChar:
+    """The macro's measured characterization from its parts' figures (every part of
+    parts(ms) must be there): the tables, the insertion delay, the RN->SO arc (the later
+    CLK phase at each point), the RN window, the capacitances, the leakage. The input
+    pins' setup/hold/recovery/removal are derived by the writer (macro_views.load_char)."""
+    missing = [p_ for p_ in parts(ms) if p_ not in got]
+    if missing:
+        raise RuntimeError(f"{ms.name} {corner_name}: parts not measured: {', '.join(missing)}")
+    ch = MacroChar(ms.name, corner_name, MSLEWS, MLOADS)
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     ch.wl = {k: [[0.0] * len(MLOADS) for _ in MSLEWS] for k in keys}
     ch.so = {k: [[0.0] * len(MLOADS) for _ in MSLEWS] for k in keys}
     ch.insertion = [0.0] * len(MSLEWS)
-    for i, s in enumerate(MSLEWS):
-        edges = [P / 2 + k * P for k in range(6)]
-        for j, cl in enumerate(MLOADS):
-            r = res.get(f"m{i}_{j}")
-            if r is None or min(r) < -1e29:
-                raise RuntimeError(f"{ms.name} {corner_name}: timing point slew {s} load {cl} "
-                                   f"did not switch (see {run_dir}/timing.log)")
-            tr, tf, r2, r8, f8, f2, sr, sf, ci, s2r, s8r, s8f, s2f = r
+    ch.rn_so = {k: [[0.0] * len(MLOADS) for _ in MSLEWS] for k in ("cell_fall", "fall_transition")}
+    edges = [P / 2 + k * P for k in range(6)]
+    for i in range(len(MSLEWS)):
+        for j in range(len(MLOADS)):
+            tr, tf, r2, r8, f8, f2, sr, sf, ci, s2r, s8r, s8f, s2f = got[f"timing_{i}_{j}"]["m"]
             ch.wl["cell_rise"][i][j] = tr * 1e9 - edges[2]
             ch.wl["cell_fall"][i][j] = tf * 1e9 - edges[3]
             ch.wl["rise_transition"][i][j] = (r8 - r2) * 1e9
@@ -159,7 +217,25 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
             ch.so["rise_transition"][i][j] = (s8r - s2r) * 1e9
             ch.so["fall_transition"][i][j] = (s2f - s8f) * 1e9
             ch.insertion[i] = ci * 1e9 - edges[4]
-    # pin capacitances: charge from each input's source over one data edge
+            rn = got[f"rn_so_{i}_{j}"]
+            ch.rn_so["cell_fall"][i][j] = rn["cell_fall"]
+            ch.rn_so["fall_transition"][i][j] = rn["fall_transition"]
+    ch.caps = dict(got["caps"])
+    ch.leakage = got["leakage"]["leakage"]
+    ch.constraints = {**got["rn_window_setup"], **got["rn_window_hold"]}
+    return ch
+
+
+def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> MacroChar:
+    """Every part of parts(ms), one after the other (each in run_dir/<part>/), assembled
+    (macro_views.characterize_all runs the parts side by side instead)."""
+    return assemble(ms, corner_name, {p_: measure_part(ms, netlist, corner_name, p_, run_dir / p_)
+                                      for p_ in parts(ms)})
+
+
+def measure_caps(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> dict[str, float]:
+    """Pin capacitances (pF): the charge from each input's source over one data edge."""
+    v = corner.vdd
     cases = []
     ins = ["CLK", "SI", "SE", "RN"] + ms.flops()
     for p in ins:
@@ -168,14 +244,14 @@ def measure(ms: MacroSpec, netlist: Path, corner_name: str, run_dir: Path) -> Ma
               f"meas tran q integ i(V{p}) from=1.9n to=3n", f"echo R c_{p} $&q", "destroy all"]
         cases += c
     run_deck(_deck(ms, netlist, corner, cases), run_dir, "caps", meas_may_fail=True)
-    for line in (run_dir / "caps.log").read_text().splitlines():
-        if line.startswith("R c_"):
-            _, k, q = line.split()
-            ch.caps[k[2:]] = abs(float(q)) / v * 1e12
-    ch.leakage = measure_leakage(ms, netlist, corner, run_dir)
-    derive_constraints(ms, corner_name, ch)
-    ch.constraints.update(rn_window)
-    return ch
+    caps = {}
+    for k, q in _echoed(run_dir / "caps.log", "c_").items():
+        caps[k[2:]] = abs(q[0]) / v * 1e12
+    missing = [p for p in ins if p not in caps]
+    if missing or any(abs(q) >= 1e17 for q in caps.values()):
+        raise RuntimeError(f"{ms.name} {corner.name}: no pin capacitance of {missing or 'a pin'} "
+                           f"(see {run_dir}/caps.log)")
+    return caps
 
 
 def _clock(v: float, n: int, r: float | None = None) -> tuple[list, list]:
@@ -188,48 +264,47 @@ def _clock(v: float, n: int, r: float | None = None) -> tuple[list, list]:
     return ck, edges
 
 
-def measure_rn_so(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> dict:
-    """The RN -> SO clear arc (ns) over RN slew x SO load: the register holds EN = 1
-    (SO high) and RN falls a quarter period before a rising edge (CLK low) or after it
-    (CLK high); each table point keeps the later of the two phases (Liberty's
-    cell_fall and fall_transition of a `clear` arc)."""
+def measure_rn_so(ms: MacroSpec, netlist: Path, corner, run_dir: Path, points=None) -> dict:
+    """The RN -> SO clear arc (ns) at the table points (i, j) of RN slew x SO load
+    (default: every one): the register holds EN = 1 (SO high) and RN falls a quarter
+    period before a rising edge (CLK low) or after it (CLK high); each point keeps the
+    later of the two phases (Liberty's cell_fall and fall_transition of a `clear` arc).
+    Returns {"i_j": {"cell_fall": ns, "fall_transition": ns}}."""
     v = corner.vdd
     ck, edges = _clock(v, 4)
+    points = points or [(i, j) for i in range(len(MSLEWS)) for j in range(len(MLOADS))]
     cases = []
-    for i, s in enumerate(MSLEWS):
+    for i, j in points:
+        s, cl = MSLEWS[i], MLOADS[j]
         r = ramp(s)
-        for j, cl in enumerate(MLOADS):
-            for ph, t_rn in (("lo", edges[2] - P / 4), ("hi", edges[2] + P / 4)):
-                rn = [(0, 0), (edges[0] + P / 4, 0), (edges[0] + P / 4 + DEDGE, v), (t_rn - r / 2, v),
-                      (t_rn + r / 2, 0)]
-                c = [f"alter @VCLK[pwl] = [ {_pwl(ck)} ]", f"alter @VRN[pwl] = [ {_pwl(rn)} ]",
-                     f"alter @VEN[pwl] = [ 0n {v} 1n {v} ]", "alter @VSE[pwl] = [ 0n 0 1n 0 ]",
-                     "alter @VSI[pwl] = [ 0n 0 1n 0 ]"]
-                c += [f"alter @VA{k}[pwl] = [ 0n 0 1n 0 ]" for k in range(ms.bits)]
-                c += [f"alter Cso {cl:.6g}p", f"tran 5p {t_rn + P:.6g}n",
-                      f"meas tran trn when v(RN)={DELAY_FRAC * v} fall=1 td={t_rn - r:.6g}n",
-                      f"meas tran tso when v(SO)={DELAY_FRAC * v} fall=1 td={t_rn - r:.6g}n",
-                      f"meas tran s8 when v(SO)={SLEW_HI * v} fall=1 td={t_rn - r:.6g}n",
-                      f"meas tran s2 when v(SO)={SLEW_LO * v} fall=1 td={t_rn - r:.6g}n",
-                      f"echo R rn{i}_{j}_{ph} $&trn $&tso $&s8 $&s2", "destroy all"]
-                cases += c
+        for ph, t_rn in (("lo", edges[2] - P / 4), ("hi", edges[2] + P / 4)):
+            rn = [(0, 0), (edges[0] + P / 4, 0), (edges[0] + P / 4 + DEDGE, v), (t_rn - r / 2, v),
+                  (t_rn + r / 2, 0)]
+            c = [f"alter @VCLK[pwl] = [ {_pwl(ck)} ]", f"alter @VRN[pwl] = [ {_pwl(rn)} ]",
+                 f"alter @VEN[pwl] = [ 0n {v} 1n {v} ]", "alter @VSE[pwl] = [ 0n 0 1n 0 ]",
+                 "alter @VSI[pwl] = [ 0n 0 1n 0 ]"]
+            c += [f"alter @VA{k}[pwl] = [ 0n 0 1n 0 ]" for k in range(ms.bits)]
+            c += [f"alter Cso {cl:.6g}p", f"tran 5p {t_rn + P:.6g}n",
+                  f"meas tran trn when v(RN)={DELAY_FRAC * v} fall=1 td={t_rn - r:.6g}n",
+                  f"meas tran tso when v(SO)={DELAY_FRAC * v} fall=1 td={t_rn - r:.6g}n",
+                  f"meas tran s8 when v(SO)={SLEW_HI * v} fall=1 td={t_rn - r:.6g}n",
+                  f"meas tran s2 when v(SO)={SLEW_LO * v} fall=1 td={t_rn - r:.6g}n",
+                  f"echo R rn{i}_{j}_{ph} $&trn $&tso $&s8 $&s2", "destroy all"]
+            cases += c
     run_deck(_deck(ms, netlist, corner, cases), run_dir, "rn_so", meas_may_fail=True)
-    res = {}
-    for line in (run_dir / "rn_so.log").read_text().splitlines():
-        if line.startswith("R rn"):
-            t = line.split()
-            res[t[1]] = [float(x) for x in t[2:]]
-    out = {k: [[0.0] * len(MLOADS) for _ in MSLEWS] for k in ("cell_fall", "fall_transition")}
-    for i, s in enumerate(MSLEWS):
-        for j, cl in enumerate(MLOADS):
-            for ph in ("lo", "hi"):
-                r = res.get(f"rn{i}_{j}_{ph}")
-                if r is None or min(r) < -1e29:
-                    raise RuntimeError(f"{ms.name} {corner.name}: SO did not clear after RN fell "
-                                       f"(RN slew {s}, load {cl}, CLK {ph}; see {run_dir}/rn_so.log)")
-                trn, tso, s8, s2 = r
-                out["cell_fall"][i][j] = max(out["cell_fall"][i][j], (tso - trn) * 1e9)
-                out["fall_transition"][i][j] = max(out["fall_transition"][i][j], (s2 - s8) * 1e9)
+    res = _echoed(run_dir / "rn_so.log", "rn")
+    out = {}
+    for i, j in points:
+        cf = ft = 0.0
+        for ph in ("lo", "hi"):
+            r = res.get(f"rn{i}_{j}_{ph}")
+            if r is None or len(r) != 4 or min(r) < -1e29:
+                raise RuntimeError(f"{ms.name} {corner.name}: SO did not clear after RN fell "
+                                   f"(RN slew {MSLEWS[i]}, load {MLOADS[j]}, CLK {ph}; see {run_dir}/rn_so.log)")
+            trn, tso, s8, s2 = r
+            cf = max(cf, (tso - trn) * 1e9)
+            ft = max(ft, (s2 - s8) * 1e9)
+        out[f"{i}_{j}"] = {"cell_fall": cf, "fall_transition": ft}
     return out
 
 
@@ -257,7 +332,8 @@ def rn_window_verdict(ms: MacroSpec, t, wl: dict, side: str, edge: float, v: flo
     return True
 
 
-def measure_rn_window(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> dict[str, float]:
+def measure_rn_window(ms: MacroSpec, netlist: Path, corner, run_dir: Path,
+                      sides: tuple[str, ...] = ("setup", "hold")) -> dict[str, float]:
     """The window around a rising CLK edge in which RN may not fall (ns, from CLK's
     50 % point): RN:assert_setup before it (RN falling earlier clears the word lines
     at this edge) and RN:assert_hold after it (RN falling later leaves the selected
@@ -265,7 +341,8 @@ def measure_rn_window(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> di
     [0, P/2] in macro_characterization.rn_window_rounds rounds (by count; the bound
     kept is the passing one, so a coarse bisection widens the window). The
     Icarus model's boundary is the edge itself (the predecoders are a latch open
-    while CLK is low)."""
+    while CLK is low). sides: the sides to bisect (each side's trials are independent of
+    the other's; one deck a round holds a trial of each side given)."""
     v = corner.vdd
     ck, edges = _clock(v, 5)
     edge = edges[3]
@@ -277,7 +354,7 @@ def measure_rn_window(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> di
     for rnd in range(rounds + 1):
         cases = []
         trial = {}
-        for side in ("setup", "hold"):
+        for side in sides:
             lo, hi_ = bounds[side]
             x = hi_ if rnd == 0 else (lo + hi_) / 2       # round 0 checks the bound passes
             trial[side] = x
@@ -291,7 +368,7 @@ def measure_rn_window(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> di
                   f"wrdata rnw_{side}.txt " + " ".join(f"v(WL_{k})" for k in words), "destroy all"]
             cases += c
         run_deck(_deck(ms, netlist, corner, cases), run_dir, f"rn_window_{rnd}")
-        for side in ("setup", "hold"):
+        for side in sides:
             from .sim import read_wrdata
             dd = read_wrdata(run_dir / f"rnw_{side}.txt", [f"WL_{k}" for k in words])
             ok = rn_window_verdict(ms, dd["time"] * 1e9, {k: dd[f"WL_{k}"] for k in words}, side, edge, v)
@@ -302,7 +379,7 @@ def measure_rn_window(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> di
                                        f"fails (see {run_dir}); the reset cannot be timed")
                 continue
             bounds[side][1 if ok else 0] = trial[side]
-    return {"RN:assert_setup": bounds["setup"][1], "RN:assert_hold": bounds["hold"][1]}
+    return {f"RN:assert_{side}": bounds[side][1] for side in sides}
 
 
 
@@ -331,28 +408,3 @@ def measure_leakage(ms: MacroSpec, netlist: Path, corner, run_dir: Path) -> floa
         if line.startswith("R leak "):
             return -float(line.split()[2]) * v * 1e9
     raise RuntimeError(f"{ms.name} {corner.name}: no idle leakage in {run_dir}/leakage.log")
-
-
-def derive_constraints(ms: MacroSpec, corner_name: str, ch: MacroChar) -> None:
-    """Input constraints from the register flop's Liberty at this corner (0.1 ns slews)
-    shifted by the measured clock insertion delay (at 0.15 ns CLK slew)."""
-    from .views.liberty import lib_path
-    from .views.libparse import parse, timing_table
-    ff = f"uts_sdffr_{ms.variant}_x1"
-    lib = parse(lib_path(corner_name).read_text())
-    ins = ch.insertion[1]
-    k = 1
-    for p_macro, p_ff in [(b, "D") for b in ms.flops()] + [("SI", "SI"), ("SE", "SE")]:
-        for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
-            vals = [t[k][k] for t in (timing_table(lib, ff, p_ff, ttype, "rise_constraint"),
-                                      timing_table(lib, ff, p_ff, ttype, "fall_constraint")) if t]
-            if not vals:
-                raise RuntimeError(f"{ff}: no {ttype} on {p_ff} in the Liberty")
-            ch.constraints[f"{p_macro}:{kind}"] = max(vals) - ins if kind == "setup" else max(vals) + ins
-    for kind, ttype in (("recovery", "recovery_rising"), ("removal", "removal_rising")):
-        t = timing_table(lib, ff, "RN", ttype, "rise_constraint")
-        ch.constraints[f"RN:{kind}"] = t[k][k] - ins if kind == "recovery" else t[k][k] + ins
-
-
-def char_path(ms: MacroSpec, corner: str) -> Path:
-    return macro_dir(ms) / "char" / f"{corner}.json"

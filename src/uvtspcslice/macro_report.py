@@ -293,8 +293,8 @@ def write_report(res: dict, kit: dict | None = None, run: dict | None = None) ->
 def timing_lines(ms) -> list[str]:
     """The datasheet's timing table of a macro: its stored characterization's figures at
     the datasheet's point (the Liberty's tables there, and the Verilog model's specify)."""
-    from .macro_char import MLOADS, MSLEWS, MacroChar, char_path
-    from .macro_views import SLEW_I, _load_i, model_figures
+    from .macro_char import MLOADS, MSLEWS
+    from .macro_views import SLEW_I, _load_i, load_char, model_figures
     from .sim import CORNERS
     L = [f"## Timing (from the extracted macro, CLK slew {MSLEWS[SLEW_I]:g} ns, "
          f"{MLOADS[_load_i(float(spec('loads.word_line_pf')))] * 1000:g} fF per word line, "
@@ -302,13 +302,7 @@ def timing_lines(ms) -> list[str]:
          "points, and the numbers of the Verilog model's specify block)", "",
          "| quantity | " + " | ".join(f"{c} ({CORNERS[c].vdd:.2f} V, {CORNERS[c].temp:g} C)" for c in CORNERS) + " |",
          "|---" * (len(CORNERS) + 1) + "|"]
-    chars = {}
-    for c in CORNERS:
-        p = char_path(ms, c)
-        if not p.exists():
-            raise FileNotFoundError(f"{p}: the macro's characterization at {c} is missing "
-                                    f"(run `make macro`); the datasheet's timing table needs it")
-        chars[c] = MacroChar.load(p)
+    chars = {c: load_char(ms, c) for c in CORNERS}        # a missing record: ResultError naming it
     fig = {c: model_figures(ms, ch) for c, ch in chars.items()}
     ps = lambda x: f"{x * 1000:.0f}"
     rows = [("CLK->WL rise (ps)", lambda c: ps(fig[c]["clk_wl_rise"])),
@@ -327,13 +321,34 @@ def timing_lines(ms) -> list[str]:
             ("CLK pin capacitance (fF)", lambda c: f"{chars[c].caps['CLK'] * 1000:.1f}")]
     for label, f in rows:
         L.append(f"| {label} | " + " | ".join(f(c) for c in CORNERS) + " |")
+    # the runs that measured the records (results/macros/<macro>/<corner>.json)
+    import json
+    from . import results
+    from .runstamp import line
+    by: dict[str, list[str]] = {}
+    runs = {}
+    for c in CORNERS:
+        st = results.read("macros", ms.name, c)["run"]
+        k = json.dumps(st, sort_keys=True)
+        runs[k] = st
+        by.setdefault(k, []).append(c)
+    L.append("")
+    L += [line(runs[k], f"(the macro characterization at {', '.join(cs)})") for k, cs in by.items()]
     return L
 
 
+def _timing_span(text: str, name: str) -> tuple[int, int]:
+    a = text.find("## Timing")
+    b = text.find("\n## ", a) if a >= 0 else -1
+    if a < 0 or b < 0:
+        raise ValueError(f"docs/macros/{name}.md has no '## Timing' section followed by another: "
+                         "run `make bench` to write the page whole")
+    return a, b
+
+
 def refresh_timing_tables() -> list[Path]:
-    """docs/macros/<macro>.md with its timing table written again from the current
-    characterization (`make macro`), the acceptance sections kept as the last
-    `make bench` wrote them."""
+    """docs/macros/<macro>.md with its timing table written again from the stored
+    records (`make`), the acceptance sections kept as the last `make bench` wrote them."""
     from . import ROOT
     from .macro_views import MACROS
     out = []
@@ -342,10 +357,28 @@ def refresh_timing_tables() -> list[Path]:
         if not page.exists():
             continue
         text = page.read_text()
-        a = text.index("## Timing")
-        b = text.index("\n## ", a)
+        a, b = _timing_span(text, ms.name)
         new = "\n".join(timing_lines(ms)).rstrip("\n") + "\n"
         out.append(atomic_write(page, text[:a] + new + text[b:]))
+    return out
+
+
+def timing_section_diffs() -> list[str]:
+    """Where each macro datasheet's timing section differs from the one written from
+    the records now (a missing page: a line too)."""
+    from . import ROOT
+    from .macro_views import MACROS
+    from .util import text_diff
+    out = []
+    for ms in MACROS:
+        page = ROOT / "docs" / "macros" / f"{ms.name}.md"
+        if not page.exists():
+            out.append(f"{page} missing: run `make bench`")
+            continue
+        text = page.read_text()
+        a, b = _timing_span(text, ms.name)
+        new = "\n".join(timing_lines(ms)).rstrip("\n") + "\n"
+        out += [f"docs/macros/{ms.name}.md: {x}" for x in text_diff(text[a:b + 1], new)[:5]]
     return out
 
 
@@ -388,7 +421,7 @@ def write_datasheets(res: dict, run: dict | None = None) -> list[Path]:
             for c, runs in r["fmax"].items():
                 h = highest_clock(runs, c)
                 L.append(f"| {c} | {h['samples']:.0f} | {h['glitch']:.0f} | {h['both']:.0f} |")
-        L += ["", "## Runs", "", line(run, "(the acceptance bench and this page; the timing table: the macro "
-                                       "Liberty of `make macro`)"), ""]
+        L += ["", "## Runs", "", line(run, "(the acceptance bench and this page; the timing table names the "
+                                       "runs of its records)"), ""]
         out.append(atomic_write(ROOT / "docs" / "macros" / f"{ms.name}.md", "\n".join(L)))
     return out

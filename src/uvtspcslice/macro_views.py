@@ -10,12 +10,12 @@
 """
 from __future__ import annotations
 
+from dataclasses import asdict
 from pathlib import Path
 
 import klayout.db as db
 
 from . import slice as S
-from .util import cpus
 from .macro import LAYER, PIN, TEXT, MacroSpec, build, ports
 
 UM = 1000
@@ -117,48 +117,59 @@ def lef(macros: list[MacroSpec]) -> str:
 
 # --- Liberty ----------------------------------------------------------------------
 
-def input_hash(ms: MacroSpec, corner: str, netlist: Path | None = None) -> str:
-    """What a macro's timing model depends on: its extracted netlist, the
-    characterization code (macro_char.py and the characterize.py it builds on: its
-    Bench, ramp and thresholds), this writer, the cell Liberty writer whose header
-    lines it shares, the Liberty reader (the register flop's constraints), the netlist
-    reader, the toolchain (ngspice, models, deck header), the spec values it reads,
-    the corner, and the register flop's characterization hash (as charlib.input_hash
-    for the cells)."""
-    import hashlib
+CHARACTERIZE_USED = ("DELAY_FRAC", "SLEW_HI", "SLEW_LO", "ramp")   # what macro_char takes of characterize.py
+
+
+def input_terms(ms: MacroSpec, corner: str, netlist: Path | None = None) -> dict[str, str]:
+    """What sets a macro's measured numbers, term by term (results.bench_terms): its
+    extracted netlist, the code that writes the decks and reads their output
+    (macro_char.py, the definitions it takes of characterize.py: its ramp and thresholds,
+    the netlist reader), the spec values that code reads, the corner, the toolchain and
+    the macro's own description (its spec, register bits and ports). Not a term: this
+    writer, the cell Liberty (the input constraints are derived from the flop's Liberty
+    block when the views are written, not measured), the checks of a result."""
     from . import characterize, macro_char, netlist as netlist_mod
     from .macro import macro_dir
-    from .views import liberty as liberty_mod, libparse
-    from .sim import CORNERS, toolchain_digest
-    from .spec import spec
-    h = hashlib.sha256()
-    from .verify.extract import digest_text
-    h.update(digest_text(netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"))
-    for mod in (macro_char, characterize, netlist_mod, liberty_mod, libparse):
-        h.update(Path(mod.__file__).read_bytes())
-    h.update(Path(__file__).read_bytes())
-    h.update(repr(CORNERS[corner]).encode())
-    keys = ("macro_characterization", "clocks.macro_period_ns", "clocks.clock_transition_ns",
-            "loads.word_line_pf", "loads.so_pf", "limits.max_capacitance_macro_wl_pf",
-            "macro_limits", "characterization.liberty_digits", "clocks.input_transition_ns",
-            "thresholds", "liberty", f"corners.{corner}",
-            # the RN window's verdict (macro_char.rn_window_verdict)
-            "tolerances.wl_glitch_frac", "tolerances.logic_high_frac", "tolerances.sample_point_frac")
-    h.update(repr([(k, spec(k)) for k in keys]).encode())
-    h.update(toolchain_digest().encode())
-    # the input constraints are the register flop's (its committed Liberty block)
-    from .views.liberty import lib_path, recorded_hashes
+    from .results import bench_terms, short
+    net = netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"
+    return bench_terms({"": net}, [macro_char, (characterize, CHARACTERIZE_USED), netlist_mod], corner,
+                       {"macro": short(repr((ms, ms.flops(), ports(ms))))})
+
+
+def input_hash(ms: MacroSpec, corner: str, netlist: Path | None = None) -> str:
+    from .results import hash_of
+    return hash_of(input_terms(ms, corner, netlist))
+
+
+def derive_constraints(ms: MacroSpec, corner_name: str, ch) -> None:
+    """Input constraints from the register flop's Liberty at this corner (0.1 ns slews)
+    shifted by the measured clock insertion delay (at 0.15 ns CLK slew)."""
+    from .views.liberty import lib_path
+    from .views.libparse import parse, timing_table
     ff = f"uts_sdffr_{ms.variant}_x1"
-    text = lib_path(corner).read_text()
-    h.update(recorded_hashes(text).get(ff, "").encode())
-    # ... and the flop's block itself (derive_constraints reads its tables), comments left out
-    start = text.find(f"  cell ({ff}) {{")
-    end = text.find("\n  cell (", start + 1)
-    block = text[start:end if end > 0 else len(text)] if start >= 0 else ""
-    h.update("\n".join(l for l in block.splitlines() if not l.strip().startswith("/*")).encode())
-    # the macro's own description: its spec, register bits and ports (pins of the Liberty)
-    h.update(repr((ms, ms.flops(), ports(ms))).encode())
-    return h.hexdigest()[:16]
+    lib = parse(lib_path(corner_name).read_text())
+    ins = ch.insertion[1]
+    k = 1
+    for p_macro, p_ff in [(b, "D") for b in ms.flops()] + [("SI", "SI"), ("SE", "SE")]:
+        for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            vals = [t[k][k] for t in (timing_table(lib, ff, p_ff, ttype, "rise_constraint"),
+                                      timing_table(lib, ff, p_ff, ttype, "fall_constraint")) if t]
+            if not vals:
+                raise RuntimeError(f"{ff}: no {ttype} on {p_ff} in the Liberty")
+            ch.constraints[f"{p_macro}:{kind}"] = max(vals) - ins if kind == "setup" else max(vals) + ins
+    for kind, ttype in (("recovery", "recovery_rising"), ("removal", "removal_rising")):
+        t = timing_table(lib, ff, "RN", ttype, "rise_constraint")
+        ch.constraints[f"RN:{kind}"] = t[k][k] - ins if kind == "recovery" else t[k][k] + ins
+
+
+def load_char(ms: MacroSpec, corner: str, root: Path | None = None):
+    """A macro's stored characterization (results/macros/<macro>/<corner>.json) with
+    the input constraints derived from the register flop's Liberty at the corner."""
+    from . import results
+    from .macro_char import MacroChar
+    ch = results.read_as(MacroChar, "macros", ms.name, corner, root)
+    derive_constraints(ms, corner, ch)
+    return ch
 
 
 def liberty_text(corner: str, chars: list) -> str:
@@ -199,7 +210,8 @@ def liberty_text(corner: str, chars: list) -> str:
     from .macro import build
     for ms, ch, leak in chars:
         b = build(ms)
-        L.append(f"  /* {ms.name}: characterized from inputs {input_hash(ms, corner)} */")
+        from .results import stored_hash
+        L.append(f"  /* {ms.name}: characterized from inputs {stored_hash('macros', ms.name, corner)} */")
         L += [f"  cell ({ms.name}) {{", f"    area : {fmt(b.width * b.rows * S.HEIGHT)};",
               "    dont_touch : true;", "    dont_use : true;", f"    cell_leakage_power : {fmt(leak * 1000)};"]
         tmax = f"      max_transition : {fmt(spec('macro_limits.max_transition_ns'))};"
@@ -249,70 +261,86 @@ def liberty_text(corner: str, chars: list) -> str:
 MACROS = [MacroSpec(5, "conv"), MacroSpec(5, "dio")]
 
 
-def _char_job(args):
+def _part_job(bits: int, variant: str, corner: str, part: str) -> tuple[str, str, str, dict]:
     from .macro import macro_dir
-    from .macro_char import char_path, measure
-    name_bits, variant, corner = args
-    ms = MacroSpec(name_bits, variant)
-    ch = measure(ms, macro_dir(ms) / "pex" / f"{ms.name}.pex.spice", corner,
-                 macro_dir(ms) / "char" / corner)
-    ch.save(char_path(ms, corner))
-    return ms.name, corner
+    from .macro_char import measure_part
+    ms = MacroSpec(bits, variant)
+    got = measure_part(ms, macro_dir(ms) / "pex" / f"{ms.name}.pex.spice", corner, part,
+                       macro_dir(ms) / "char" / corner / part)
+    return ms.name, corner, part, got
 
 
-def characterize_all(corners: tuple[str, ...] | None = None) -> None:
-    """Extract each macro and characterize it at every corner of the spec (or the
-    given ones), in parallel."""
-    from .sim import CORNERS
-    corners = tuple(corners or CORNERS)
-    import os
-    from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+def characterize_all(corners: tuple[str, ...] | None = None, fresh: bool = False,
+                     run: dict | None = None) -> list[tuple[str, str]]:
+    """Extract each macro and measure it at every corner of the spec (or the given ones):
+    every part of every (macro, corner) whose record is missing or stale (or all, if
+    fresh) in one pool, longest first, a line as each ends and at least one a minute;
+    then each (macro, corner) assembled and stored (results/macros/). Returns the
+    (macro, corner) pairs measured."""
+    from . import results
     from .macro import macro_dir, write
+    from .macro_char import assemble, part_cost, parts
+    from .runstamp import command, stamp
+    from .sim import CORNERS
+    from .util import pool_progress
     from .verify.extract import extract
+    run = run or stamp(command())
+    corners = tuple(corners or CORNERS)
     for ms in MACROS:
         gds, _ = write(ms)
         extract(gds, ms.name, macro_dir(ms) / "pex")
-    jobs = [(ms.bits, ms.variant, c) for ms in MACROS for c in corners]
-    print(f"  {len(jobs)} (macro, corner) jobs on {min(len(jobs), cpus())} workers", flush=True)
-    with ProcessPoolExecutor(max_workers=min(len(jobs), cpus())) as ex:
-        pending, n_done = {ex.submit(_char_job, j) for j in jobs}, 0
-        while pending:           # a line per finished job, and at least one a minute
-            done, pending = wait(pending, timeout=60, return_when=FIRST_COMPLETED)
-            for f in done:
-                n_done += 1
-                n, c = f.result()
-                print(f"  [{n_done}/{len(jobs)}] characterized {n} at {c}", flush=True)
-            if not done:
-                print(f"  ... {n_done}/{len(jobs)} done, {len(pending)} running", flush=True)
+    due = [(ms, c, input_terms(ms, c)) for ms in MACROS for c in corners]
+    due = [(ms, c, t) for ms, c, t in due
+           if fresh or results.stored_hash("macros", ms.name, c) != results.hash_of(t)]
+    print(f"  {len(due)} (macro, corner) records to measure"
+          + ("" if fresh else " (missing or stale)"), flush=True)
+    jobs = [(ms.bits, ms.variant, c, p_) for ms, c, _ in due for p_ in parts(ms)]
+    jobs.sort(key=lambda j: -part_cost(MacroSpec(j[0], j[1]), j[3]))
+    got: dict[tuple[str, str], dict] = {}
+    for name, c, part, figs in pool_progress(_part_job, jobs, lambda r: f"measured {r[0]} at {r[1]}: {r[2]}"):
+        got.setdefault((name, c), {})[part] = figs
+    for ms, c, terms in due:
+        results.write("macros", ms.name, c, terms, run, asdict(assemble(ms, c, got[(ms.name, c)])))
+    return [(ms.name, c) for ms, c, _ in due]
 
 
-def idle_leakage(ms: MacroSpec) -> float:
-    """nW, from the last full acceptance bench at tt (benches write result.json)."""
-    import json
-    from .macro import macro_dir
-    f = macro_dir(ms) / "bench_tt" / "result.json"
-    return json.loads(f.read_text())["leakage"] if f.exists() else float("nan")
+def stale(corner: str, macros: list | None = None, netlists: dict[str, Path] | None = None) -> list[str]:
+    """A line per stored macro record at `corner` whose terms moved, naming them."""
+    from . import results
+    nets = netlists or {}
+    out = []
+    for ms in macros or MACROS:
+        line = results.stale_line("macros", ms.name, corner, input_terms(ms, corner, nets.get(ms.name)))
+        if line:
+            out.append(line)
+    return out
+
+
+def texts(corners: tuple[str, ...] | None = None) -> dict[Path, str]:
+    """lib/uvtspcslice_macros__<corner>.lib (every spec corner, or those given) and
+    lib/uvtspcslice_macros.v (with tt), written from the stored records alone."""
+    from . import LIB
+    from .macro_model import verilog
+    from .sim import CORNERS
+    corners = tuple(corners or CORNERS)
+    chars = {c: [(ms, ch, ch.leakage) for ms in MACROS for ch in (load_char(ms, c),)] for c in corners}
+    out = {LIB / f"uvtspcslice_macros__{CORNERS[c].liberty}.lib": liberty_text(c, chars[c]) for c in corners}
+    if "tt" in chars:
+        mods = ["// uvtspcslice decoder macros: behavioural models (generated by uvtspcslice.macro_views;",
+                "// do not edit). Specify numbers from the typical characterization.", "`timescale 1ns/1ps", ""]
+        for ms, ch, _ in chars["tt"]:
+            mods.append(verilog(ms, model_figures(ms, ch)))
+        out[LIB / "uvtspcslice_macros.v"] = "\n".join(mods)
+    return out
 
 
 def write_views(corners: tuple[str, ...] | None = None) -> list[Path]:
-    """lib/uvtspcslice_macros.lef, lib/uvtspcslice_macros.v and
-    lib/uvtspcslice_macros__<corner>.lib (every spec corner) from the stored
-    characterization."""
+    """lib/uvtspcslice_macros.lef (from the layout), and the Liberty files and Verilog
+    from the stored records (texts)."""
     from . import LIB
-    from .macro_char import MacroChar, char_path
-    from .macro_model import verilog
-    from .sim import CORNERS
     from .util import atomic_write
-    corners = tuple(corners or CORNERS)
     out = [atomic_write(LIB / "uvtspcslice_macros.lef", lef(MACROS))]
-    chars = {c: [(ms, MacroChar.load(char_path(ms, c)), _leak(ms, c)) for ms in MACROS] for c in corners}
-    for c in corners:
-        out.append(atomic_write(LIB / f"uvtspcslice_macros__{CORNERS[c].liberty}.lib", liberty_text(c, chars[c])))
-    mods = ["// uvtspcslice decoder macros: behavioural models (generated by uvtspcslice.macro_views;",
-            "// do not edit). Specify numbers from the typical characterization.", "`timescale 1ns/1ps", ""]
-    for ms, ch, _ in chars["tt"]:
-        mods.append(verilog(ms, model_figures(ms, ch)))
-    out.append(atomic_write(LIB / "uvtspcslice_macros.v", "\n".join(mods)))
+    out += [atomic_write(p_, t) for p_, t in texts(corners).items()]
     return out
 
 
@@ -342,10 +370,3 @@ def model_figures(ms: MacroSpec, ch) -> dict:
             "recovery": r4(ch.constraints["RN:recovery"]), "removal": r4(ch.constraints["RN:removal"]),
             "rn_assert_setup": r4(ch.constraints["RN:assert_setup"]),
             "rn_assert_hold": r4(ch.constraints["RN:assert_hold"])}
-
-
-def _leak(ms: MacroSpec, corner: str) -> float:
-    """Idle leakage (nW) from the macro's characterization at this corner
-    (macro_char.measure_leakage; the acceptance bench measures it independently)."""
-    from .macro_char import MacroChar, char_path
-    return MacroChar.load(char_path(ms, corner)).leakage

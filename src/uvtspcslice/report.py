@@ -17,7 +17,7 @@ COMMAND = "make report  (python -m uvtspcslice report)"
 
 def comparison_lines(specs: list[CellSpec]) -> list[str]:
     """Side-by-side figures against the kit cell, from the datasheet bench (tt)."""
-    from .views.datasheet import comparison_path, load_compare
+    from .views.datasheet import load_compare
     rows = []
     for s in specs:
         if s.kind not in ("logic", "comb", "domino"):
@@ -40,7 +40,7 @@ def comparison_lines(specs: list[CellSpec]) -> list[str]:
 
 def ff_comparison_lines(specs: list[CellSpec]) -> list[str]:
     """The flip-flops against sg13g2_dfrbp_1 (tt, after extraction)."""
-    from .views.datasheet import comparison_path, load_ff_compare
+    from .views.datasheet import load_ff_compare
     rows = []
     for s in specs:
         if s.kind != "ff":
@@ -70,7 +70,7 @@ def _cell_text(rows: list[CheckRow], check: str, cell: str) -> str:
 def variant_leakage_lines(specs: list[CellSpec]) -> list[str]:
     """Idle leakage of each conventional / diode-stacked pair (CLK low, inputs all low
     and all high, 25 and 110 C; tt process and voltage), from the kit-comparison bench."""
-    from .views.datasheet import comparison_path, load_compare
+    from .views.datasheet import load_compare
     names = {s.name for s in specs}
     rows = []
     for s in specs:
@@ -100,7 +100,7 @@ def write(specs: list[CellSpec], rows: list[CheckRow], run: dict | None = None) 
     """reports/cells.md from the check rows; run: the run that made them (runstamp.stamp;
     default: this one)."""
     from .runstamp import line, stamp
-    from .views.datasheet import compare_line
+    from .views.datasheet import all_compare_lines
     run = run or stamp("python -m uvtspcslice report")
     by = defaultdict(list)
     for r in rows:
@@ -114,8 +114,7 @@ def write(specs: list[CellSpec], rows: list[CheckRow], run: dict | None = None) 
         "",
         line(run, "(the checks)"),
         "",
-        compare_line(),
-        "",
+        *[x for st in all_compare_lines(specs) for x in (st, "")],
         "| cell | size (um) | DRC between taps | LVS | "
         + " | ".join(f"{c} ({k.vdd:.2f} V, {k.temp:g} C)" for c, k in CORNERS.items())
         + " | XOR vs sg13g2_stdcell |",

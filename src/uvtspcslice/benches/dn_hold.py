@@ -31,6 +31,22 @@ LEVEL = float(_spec("hold.level_frac"))
 CLK_EDGE = float(_spec("clocks.clock_transition_ns")) * 1e-9
 
 
+def input_terms(spec: CellSpec, ours: Path) -> dict[str, str]:
+    """What sets a cell's hold figures (results/compare/<cell>/hold.json): its extracted
+    netlist, this module and the netlist reader (and, for a flop, the characterizer's load
+    vectors: characterize_ff.py and the characterize.py it builds on), the spec values
+    they read, the hold corner, the toolchain and the cell's description."""
+    import sys
+    from .. import netlist as netlist_mod
+    from ..results import bench_terms
+    from .kit_compare import cell_term
+    mods = [sys.modules[__name__], netlist_mod]
+    if spec.kind == "ff":
+        from .. import characterize, characterize_ff
+        mods += [characterize_ff, characterize]
+    return bench_terms({"": ours}, mods, HOLD_CORNER, {"cell": cell_term(spec)})
+
+
 @dataclass
 class HoldResult:
     cell: str

@@ -13,6 +13,7 @@ values as in the characterization, with CLK low: the clock-gated idle state).
 """
 from __future__ import annotations
 
+import functools
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -170,7 +171,10 @@ class Comparison:
                 **{f"leak_{t}": o.mean_leak(t) / k.mean_leak(t) for t in leak_temps()}}
 
 
+@functools.lru_cache(maxsize=None)
 def kit_netlist(peer: str) -> Path:
+    """The kit peer's extracted netlist (Magic, from the kit's GDS), extracted once a
+    process (the kit does not change under a run)."""
     if peer in KIT_COMPOSED:
         return _composed_netlist(peer)
     return extract(pdk.stdcell_dir() / "gds" / "sg13g2_stdcell.gds", peer,
@@ -306,6 +310,28 @@ def leakage(spec: CellSpec, ours: Path, peer: str, kitnet: Path, corner: Corner,
             key = "&".join(p if vals[p] else f"!{p}" for p in ins)
             la[key], lk[key] = -float(a) * v * 1e12, -float(k) * v * 1e12
     return la, lk
+
+
+def cell_term(spec: CellSpec) -> str:
+    """A cell's own description, as a bench's record takes it (its pins, function, width)."""
+    from ..results import short
+    return short(repr((spec.name, spec.kind, spec.pins, spec.clock, spec.logic, spec.functions, spec.inputs,
+                       spec.outputs, spec.funcs, spec.sites, spec.next_state, spec.clear, spec.preset)))
+
+
+def input_terms(spec: CellSpec, corner_name: str, ours: Path) -> dict[str, str]:
+    """What sets a gate's side-by-side figures (results.bench_terms): our extracted netlist
+    and the kit peer's, this module, the logic and netlist readers, the function bench's
+    vectors (verify/function.py), the slice (our area), the spec values they read, the
+    corner, the toolchain and the cell's description."""
+    import sys
+    from .. import logic, netlist as netlist_mod, slice as slice_mod
+    from ..results import bench_terms
+    from ..verify import function
+    peer = kit_peer(spec)
+    return bench_terms({"": ours, peer: kit_netlist(peer)},
+                       [sys.modules[__name__], logic, netlist_mod, function, slice_mod], corner_name,
+                       {"cell": cell_term(spec)})
 
 
 def compare(spec: CellSpec, ours: Path, corner_name: str, run_dir: Path | None = None) -> Comparison:

@@ -163,63 +163,70 @@ def compare(spec: CellSpec, ours: Path, corner_name: str, ours_char: Char,
     leak = sum(ours_char.leakage.values()) / len(ours_char.leakage)
     o = FlopSide(spec.name, S.width(spec.sites) * S.HEIGHT, ea, qa, setup, hold,
                  (c["rise"] + c["fall"]) / 2, leak)
-    ks, kh, kc, kl = kit_figures(corner_name)
+    ks, kh, kc, kl = stored_kit_figures(corner_name)
     kk = FlopSide(PEER, kit_area(PEER), ek, qk, ks, kh, kc, kl)
     return FlopComparison(spec.name, PEER, corner_name, o, kk)
 
 
-def kit_figures_key(corner_name: str, kitnet: Path) -> str:
-    """What the kit flop's figures depend on: its extracted netlist, the code that measures
-    them (this module, characterize.py, characterize_ff.py), the ngspice toolchain, the
-    corner and the spec values the characterization reads."""
-    import hashlib
-    from .. import characterize as cmod, characterize_ff as fmod
-    from ..charlib import spec_values
-    from ..sim import toolchain_digest
-    from ..verify.extract import digest_text
-    h = hashlib.sha256(digest_text(kitnet))
-    for f in (__file__, cmod.__file__, fmod.__file__):
-        h.update(Path(f).read_bytes())
-    h.update(toolchain_digest().encode())
-    h.update(repr(CORNERS[corner_name]).encode())
-    h.update(spec_values(corner_name).encode())
-    return h.hexdigest()[:16]
+def input_terms(spec: CellSpec, corner_name: str, ours: Path, char_hash: str, kit_hash: str) -> dict[str, str]:
+    """What sets a flop's side-by-side figures: both extracted netlists, this module and
+    the code it measures with (kit_compare.py, characterize.py, characterize_ff.py, the
+    logic and netlist readers, the slice), the spec values they read, the corner, the
+    toolchain, the cell's description, and the two records it reads: the flop's
+    characterization (its setup, hold, CLK capacitance and leakage) and the kit flop's
+    figures."""
+    import sys
+    from .. import characterize, characterize_ff, logic, netlist as netlist_mod, slice as slice_mod
+    from ..results import bench_terms
+    from . import kit_compare
+    return bench_terms({"": ours, PEER: kit_netlist(PEER)},
+                       [sys.modules[__name__], kit_compare, characterize, characterize_ff, logic, netlist_mod,
+                        slice_mod], corner_name,
+                       {"cell": kit_compare.cell_term(spec), "record cells": char_hash, "record kit flop": kit_hash})
 
 
-def stored_figures(path: Path, key: str) -> tuple[float, float, float, float] | None:
-    """The stored figures if the file holds them under `key` (four finite numbers); None when
-    it is missing, of another key (stale) or not readable."""
-    import json
-    import math
-    from ..charlib import FAILED
-    if not path.exists():
-        return None
-    try:
-        d = json.loads(path.read_text())
-        figs = tuple(float(x) for x in d["figures"])
-    except (ValueError, KeyError, TypeError):
-        return None
-    if d.get("inputs") != key or len(figs) != 4 or not all(math.isfinite(x) and abs(x) < FAILED for x in figs):
-        return None
-    return figs
+def kit_terms(corner_name: str) -> dict[str, str]:
+    """What sets the kit flop's figures: its extracted netlist, the code that measures
+    them (this module, kit_compare.py, characterize.py, characterize_ff.py, the logic and
+    netlist readers), the spec values they read, the corner and the toolchain."""
+    import sys
+    from .. import characterize, characterize_ff, logic, netlist as netlist_mod
+    from ..results import bench_terms, short
+    from . import kit_compare
+    return bench_terms({PEER: kit_netlist(PEER)},
+                       [sys.modules[__name__], kit_compare, characterize, characterize_ff, logic, netlist_mod],
+                       corner_name, {"cell": short(repr(PEER_SPEC))})
 
 
-def kit_figures(corner_name: str) -> tuple[float, float, float, float]:
+FIGURES = ("setup_ns", "hold_ns", "clk_cap_pf", "leakage_pw")
+
+
+def kit_figures(corner_name: str, run: dict | None = None, root: Path | None = None,
+                fresh: bool = False) -> tuple[float, float, float, float]:
     """Setup, hold, CLK capacitance and mean leakage of the kit flop at a corner, measured
-    once (build/compare/sg13g2_dfrbp_1/<corner>/figures.json, keyed by kit_figures_key) and
-    shared by every flop's page; a stored file of another key is measured again."""
-    import json
+    once and stored (results/compare/sg13g2_dfrbp_1/<corner>.json), shared by every
+    flop's page; a stored record of other terms is measured again (and any, if fresh)."""
+    from .. import results
+    from ..runstamp import command, stamp
     corner = CORNERS[corner_name]
-    d = BUILD / "compare" / PEER / corner_name
-    f = d / "figures.json"
+    terms = kit_terms(corner_name)
+    if not fresh and results.stored_hash("compare", PEER, corner_name, root) == results.hash_of(terms):
+        d = results.read("compare", PEER, corner_name, root)["data"]
+        return tuple(float(d[k]) for k in FIGURES)
+    run_dir = BUILD / "compare" / PEER / corner_name
+    run_dir.mkdir(parents=True, exist_ok=True)
     kitnet = kit_netlist(PEER)
-    key = kit_figures_key(corner_name, kitnet)
-    got = stored_figures(f, key)
-    if got is not None:
-        return got
-    d.mkdir(parents=True, exist_ok=True)
-    ks, kh, kc = _constraints(PEER_SPEC, kitnet, corner, d)
-    out = (ks, kh, kc, kit_leakage(kitnet, corner, d))
-    from ..util import atomic_write
-    atomic_write(f, json.dumps({"inputs": key, "figures": out}))
+    ks, kh, kc = _constraints(PEER_SPEC, kitnet, corner, run_dir)
+    out = (ks, kh, kc, kit_leakage(kitnet, corner, run_dir))
+    results.write("compare", PEER, corner_name, terms, run or stamp(command()), dict(zip(FIGURES, out)), root)
     return out
+
+
+def stored_kit_figures(corner_name: str, root: Path | None = None) -> tuple[float, float, float, float]:
+    """The kit flop's stored figures (a missing or unreadable record raises ResultError)."""
+    from .. import results
+    d = results.read("compare", PEER, corner_name, root)["data"]
+    if set(d) != set(FIGURES):
+        raise results.ResultError(f"{results.path('compare', PEER, corner_name, root)}: holds {sorted(d)}, "
+                                  f"not {', '.join(FIGURES)}; run `make views`")
+    return tuple(float(d[k]) for k in FIGURES)

@@ -1,8 +1,9 @@
 """docs/cells/<cell>.md: a one-page datasheet per cell, generated.
 
-Numbers come from the characterization (build/char/<cell>/<corner>.json, the same
-data as the Liberty files) and from the side-by-side bench against the kit cell
-(benches.kit_compare), run after extraction.
+Numbers come from the stored records alone (results.py): the characterization
+(results/cells/<cell>/<corner>.json, the same data as the Liberty files) and the
+side-by-side benches against the kit cell (results/compare/<cell>/, benches.kit_compare),
+run after extraction.
 """
 from __future__ import annotations
 
@@ -14,7 +15,6 @@ from .. import BUILD, ROOT
 from .. import slice as S
 from ..benches.kit_compare import Comparison, Side, compare
 from ..characterize import CSLEWS, LOADS, SLEWS, Char
-from ..charlib import CHAR
 from ..clocklimit import bound, clock_limit, results as chain_results
 from ..library import CellSpec, select
 from ..sim import CORNERS
@@ -33,118 +33,160 @@ DOCS = ROOT / "docs" / "cells"
 PT_S, PT_L, PT_C = 1, 2, 1          # table point shown: slew 0.04 ns, load 12 fF, constraint slews 0.1 ns
 
 
-def comparison_path(name: str, corner: str) -> Path:
-    return BUILD / "compare" / name / f"{corner}.json"
+def _required(kind: str, name: str, corner: str) -> dict:
+    """A stored record a datasheet or report section is made from (results.read: missing,
+    garbled or holding a failed measurement, it is an error naming the file and the fix;
+    a section never vanishes silently)."""
+    from .. import results
+    return results.read(kind, name, corner)
 
 
-def hold_path(name: str) -> Path:
-    return BUILD / "compare" / name / "hold.json"
+def _char(name: str, corner: str) -> Char:
+    from .. import results
+    return results.read_as(Char, "cells", name, corner)
 
 
-def _required(path: Path) -> Path:
-    """A bench result a datasheet or report section is made from: missing, it is an
-    error naming the fix (a section never vanishes silently)."""
-    if not path.exists():
-        raise FileNotFoundError(f"{path} missing: run `make views` (the side-by-side and hold "
-                                f"benches write it) before writing the datasheets or reports")
-    return path
+def _record_terms(spec: CellSpec, corner: str, net: Path) -> dict[str, str]:
+    from .. import charlib, results
+    if spec.kind == "ff":
+        from ..benches.kit_compare_ff import PEER, input_terms as ff_terms, kit_terms
+        return ff_terms(spec, corner, net, charlib.stored_hash(spec.name, corner),
+                        results.hash_of(kit_terms(corner)))
+    from ..benches.kit_compare import input_terms
+    return input_terms(spec, corner, net)
 
 
-def run_compare(spec: CellSpec, corners=None) -> dict:
+def stale_compare(spec: CellSpec, corners=None) -> list[str]:
+    """A line per stored side-by-side or hold record of the cell whose terms moved."""
+    from .. import results
+    from ..benches.dn_hold import input_terms as hold_terms
+    net = BUILD / "pex" / spec.name / f"{spec.name}.pex.spice"
+    out = [results.stale_line("compare", spec.name, c, _record_terms(spec, c, net))
+           for c in (list(CORNERS) if corners is None else corners)]
+    if spec.kind in ("ff", "logic"):
+        out.append(results.stale_line("compare", spec.name, "hold", hold_terms(spec, net)))
+    return [x for x in out if x]
+
+
+def run_compare(spec: CellSpec, corners=None, fresh: bool = True, run: dict | None = None) -> dict:
     """The side-by-side benches of one cell at the corners (default: every corner of
-    the spec)."""
+    the spec), each stored as a record (results/compare/<cell>/<corner>.json, and
+    hold.json for a TSPC gate or flop); a record whose terms are this checkout's is kept
+    unless fresh. A flop's reads its characterization record and the kit flop's."""
+    from .. import results
+    from ..benches.dn_hold import input_terms as hold_terms
+    from ..runstamp import command, stamp
+    run = run or stamp(command())
     corners = list(CORNERS) if corners is None else corners
     out = {}
     net = BUILD / "pex" / spec.name / f"{spec.name}.pex.spice"
-    if spec.kind == "ff":
-        from ..benches.dn_hold import flop_hold
-        from ..benches.kit_compare_ff import compare as compare_ff
-        h = flop_hold(spec, net)
-        hold_path(spec.name).parent.mkdir(parents=True, exist_ok=True)
-        hold_path(spec.name).write_text(json.dumps(asdict(h)))
-        for c in corners:
-            ch = Char.load(CHAR / spec.name / f"{c}.json")
-            cmp = compare_ff(spec, net, c, ch)
-            comparison_path(spec.name, c).write_text(json.dumps(asdict(cmp), indent=1, sort_keys=True))
-            out[c] = cmp
-        return out
-    if spec.kind == "logic":          # how long the dynamic node holds (spec [hold])
-        from ..benches.dn_hold import MEASURE_T_SIM, dn_hold
-        h = dn_hold(spec, net, t_sim=MEASURE_T_SIM)
-        hold_path(spec.name).parent.mkdir(parents=True, exist_ok=True)
-        hold_path(spec.name).write_text(json.dumps(asdict(h)))
+
+    def due(corner: str, terms: dict) -> bool:
+        return fresh or results.stored_hash("compare", spec.name, corner) != results.hash_of(terms)
+    if spec.kind in ("ff", "logic"):            # how long the dynamic node or the flop holds
+        from ..benches.dn_hold import MEASURE_T_SIM, dn_hold, flop_hold
+        terms = hold_terms(spec, net)
+        if due("hold", terms):
+            h = flop_hold(spec, net) if spec.kind == "ff" else dn_hold(spec, net, t_sim=MEASURE_T_SIM)
+            results.write("compare", spec.name, "hold", terms, run, asdict(h))
     for c in corners:
-        cmp = compare(spec, net, c)
-        comparison_path(spec.name, c).parent.mkdir(parents=True, exist_ok=True)
-        comparison_path(spec.name, c).write_text(json.dumps(asdict(cmp), indent=1, sort_keys=True))
+        terms = _record_terms(spec, c, net)
+        if not due(c, terms):
+            continue
+        if spec.kind == "ff":
+            from ..benches.kit_compare_ff import compare as compare_ff
+            from ..charlib import load
+            cmp = compare_ff(spec, net, c, load(c, [spec])[0][spec.name])
+        else:
+            cmp = compare(spec, net, c)
+        results.write("compare", spec.name, c, terms, run, asdict(cmp))
         out[c] = cmp
     return out
 
 
-def _compare_job(name: str) -> str:
+def _compare_job(name: str, fresh: bool, run: dict) -> str:
     from ..library import get
-    run_compare(get(name))
+    run_compare(get(name), fresh=fresh, run=run)
     return name
 
 
-def _kit_flop_job(corner: str) -> str:
+def _kit_flop_job(corner: str, fresh: bool, run: dict) -> str:
     from ..benches.kit_compare_ff import kit_figures
-    kit_figures(corner)
+    kit_figures(corner, run, fresh=fresh)
     return corner
 
 
-def run_compare_all(specs: list[CellSpec]) -> None:
+def run_compare_all(specs: list[CellSpec], fresh: bool = True, run: dict | None = None) -> None:
     """run_compare for every cell, one worker per usable CPU (each cell in its own run
     folders, build/compare/<cell>/ and build/hold/<cell>/), with a line per finished
-    cell and at least one a minute. What several cells share is made first, once: the
-    kit peers' extracted netlists (one Magic run folder each), then the kit flop's
-    figures at each corner (build/compare/sg13g2_dfrbp_1/<corner>/), so that no two
-    workers write the same folder."""
+    cell and at least one a minute; fresh=False measures only the records missing or
+    stale. What several cells share is made first, once: the kit peers' extracted
+    netlists (one Magic run folder each), then the kit flop's figures at each corner
+    (build/compare/sg13g2_dfrbp_1/<corner>/), so that no two workers write the same folder."""
     from ..benches.kit_compare import kit_netlist, kit_peer
     from ..benches.kit_compare_ff import PEER
+    from ..runstamp import command, stamp
     from ..sim import CORNERS
     from ..util import pool_progress
+    run = run or stamp(command())
     flops = any(s.kind == "ff" for s in specs)
     peers = sorted({kit_peer(s) for s in specs if s.kind in ("logic", "comb", "domino")} | ({PEER} if flops else set()))
     for peer in peers:
         kit_netlist(peer)
     if flops:
-        pool_progress(_kit_flop_job, [(c,) for c in CORNERS], lambda c: f"measured {PEER} at {c}")
-    COMPARE_RUN.unlink(missing_ok=True)
-    pool_progress(_compare_job, [(s.name,) for s in specs], lambda n: f"compared {n} with its kit peer")
-    record_compare_run()
+        pool_progress(_kit_flop_job, [(c, fresh, run) for c in CORNERS], lambda c: f"measured {PEER} at {c}")
+    if not fresh:
+        specs = [s for s in specs if _missing_or_stale(s)]
+        print(f"  {len(specs)} cells with a side-by-side or hold record missing or stale", flush=True)
+    pool_progress(_compare_job, [(s.name, fresh, run) for s in specs], lambda n: f"compared {n} with its kit peer")
 
 
-COMPARE_RUN = BUILD / "compare" / "run.json"
+def _missing_or_stale(spec: CellSpec) -> bool:
+    from ..results import ResultError
+    try:
+        return bool(stale_compare(spec))
+    except ResultError:
+        return True
 
 
-def record_compare_run() -> dict:
-    """The run of the side-by-side benches, recorded beside their results (runstamp)."""
-    from ..runstamp import command, stamp
-    st = stamp(command())
-    COMPARE_RUN.parent.mkdir(parents=True, exist_ok=True)
-    atomic_write(COMPARE_RUN, json.dumps(st) + "\n")
-    return st
-
-
-def compare_line() -> str:
-    """The run line of the side-by-side benches whose results build/compare holds."""
+def compare_lines(name: str) -> list[str]:
+    """The run lines of the side-by-side and hold records of a cell, one per run with
+    what it measured."""
+    from .. import results
     from ..runstamp import line
-    if not COMPARE_RUN.exists():
-        raise FileNotFoundError(f"{COMPARE_RUN} missing: the side-by-side benches' results name no run; "
-                                "run `make views` (it runs them and records their run)")
-    return line(json.loads(COMPARE_RUN.read_text()), "(the side-by-side benches against the kit cells)")
+    by: dict[str, list[str]] = {}
+    runs = {}
+    from ..library import get
+    for c in list(CORNERS) + (["hold"] if get(name).kind in ("logic", "ff") else []):
+        st = _required("compare", name, c)["run"]
+        key = json.dumps(st, sort_keys=True)
+        runs[key] = st
+        by.setdefault(key, []).append(c)
+    return [line(runs[k], "(the side-by-side benches against the kit cells at "
+                 + ", ".join(x if x != "hold" else "the hold bench" for x in cs) + ")") for k, cs in by.items()]
+
+
+def all_compare_lines(specs: list[CellSpec]) -> list[str]:
+    """The run lines of every side-by-side and hold record of the cells, one per run."""
+    from ..runstamp import line
+    runs = {}
+    for s in specs:
+        if s.kind not in ("logic", "comb", "domino", "ff"):
+            continue
+        for c in list(CORNERS) + (["hold"] if s.kind in ("logic", "ff") else []):
+            st = _required("compare", s.name, c)["run"]
+            runs[json.dumps(st, sort_keys=True)] = st
+    return [line(st, "(the side-by-side benches against the kit cells)") for st in runs.values()]
 
 
 def char_lines(name: str) -> list[str]:
-    """The run lines of the characterization results a page reads (charlib records each
-    (cell, corner)'s run beside its result), one per run with the corners it made."""
-    from ..charlib import recorded_run
+    """The run lines of the characterization records a page reads, one per run with the
+    corners it measured."""
     from ..runstamp import line
     by: dict[str, list[str]] = {}
     runs = {}
     for c in CORNERS:
-        st = recorded_run(name, c)
+        st = _required("cells", name, c)["run"]
         key = json.dumps(st, sort_keys=True)
         runs[key] = st
         by.setdefault(key, []).append(c)
@@ -152,7 +194,7 @@ def char_lines(name: str) -> list[str]:
 
 
 def load_compare(name: str, corner: str) -> Comparison:
-    d = json.loads(_required(comparison_path(name, corner)).read_text())
+    d = _required("compare", name, corner)["data"]
     return Comparison(d["cell"], d["peer"], d["corner"], Side(**d["ours"]), Side(**d["kit"]))
 
 
@@ -185,7 +227,7 @@ def page(spec: CellSpec) -> str:
     if spec.kind != "logic":
         L += ["No timing arcs.", ""]
         return "\n".join(L)
-    chars = {c: Char.load(CHAR / spec.name / f"{c}.json") for c in CORNERS}
+    chars = {c: _char(spec.name, c) for c in CORNERS}
     tt = chars["tt"]
     L += ["## Pins", "", "| pin | direction | capacitance tt (fF, rise/fall) |", "|---|---|---|"]
     for p in (spec.clock,) + spec.inputs:
@@ -227,7 +269,7 @@ def page(spec: CellSpec) -> str:
         L.append(f"| {label} | " + " | ".join(fn(chars[c], cmps[c]) for c in CORNERS) + " |")
     L += clock_slew_section(spec)
     # the section needs its bench's result: a missing one fails (_required)
-    h = json.loads(_required(hold_path(spec.name)).read_text())
+    h = _required("compare", spec.name, "hold")["data"]
     tf = h["t_fail"]
     L += ["", "## Dynamic-node hold", "",
           f"The {HOLD_AT}, every input low, CLK held high after a "
@@ -247,7 +289,7 @@ def page(spec: CellSpec) -> str:
 
 def load_ff_compare(name: str, corner: str):
     from ..benches.kit_compare_ff import FlopComparison, FlopSide
-    d = json.loads(_required(comparison_path(name, corner)).read_text())
+    d = _required("compare", name, corner)["data"]
     return FlopComparison(d["cell"], d["peer"], d["corner"], FlopSide(**d["ours"]), FlopSide(**d["kit"]))
 
 
@@ -276,7 +318,7 @@ def clock_slew_section(spec: CellSpec) -> list[str]:
 
 def ff_page(spec: CellSpec) -> list[str]:
     from ..characterize_ff import async_pins, data_pins
-    chars = {c: Char.load(CHAR / spec.name / f"{c}.json") for c in CORNERS}
+    chars = {c: _char(spec.name, c) for c in CORNERS}
     tt = chars["tt"]
     fn = f"Q takes `{spec.next_state.replace('IQ', 'Q')}` at the rising edge of CLK"
     if spec.clear:
@@ -322,7 +364,7 @@ def ff_page(spec: CellSpec) -> list[str]:
         L.append(f"| {label} | " + " | ".join(f(chars[c]) for c in CORNERS) + " |")
     L += clock_slew_section(spec)
     # the section needs its bench's result: a missing one fails (_required)
-    h = json.loads(_required(hold_path(spec.name)).read_text())
+    h = _required("compare", spec.name, "hold")["data"]
     vals = [t for t in h["t_hold"].values() if t is not None]
     w = min(vals) if vals else None
     L += ["", "## Lowest clock frequency", "",
@@ -360,7 +402,7 @@ def ff_page(spec: CellSpec) -> list[str]:
 
 def comb_page(spec: CellSpec) -> list[str]:
     from ..benches.kit_compare import COMB_LOAD
-    chars = {c: Char.load(CHAR / spec.name / f"{c}.json") for c in CORNERS}
+    chars = {c: _char(spec.name, c) for c in CORNERS}
     tt = chars["tt"]
     load = COMB_LOAD[spec.name]
     j = min(range(len(tt.loads)), key=lambda k: abs(tt.loads[k] - load * 1e12))
@@ -393,7 +435,7 @@ def comb_page(spec: CellSpec) -> list[str]:
 
 
 def domino_page(spec: CellSpec) -> list[str]:
-    chars = {c: Char.load(CHAR / spec.name / f"{c}.json") for c in CORNERS}
+    chars = {c: _char(spec.name, c) for c in CORNERS}
     tt = chars["tt"]
     L = ["## Pins", "", "| pin | direction | capacitance tt (fF, rise/fall) |", "|---|---|---|"]
     for p in (spec.clock,) + spec.inputs:
@@ -438,25 +480,64 @@ def _compare_table(spec: CellSpec, cp: Comparison, how: str) -> list[str]:
 
 
 def run_lines(spec: CellSpec, run: dict) -> list[str]:
-    """What a page names of the runs its figures come from: this writer's run, the
-    side-by-side benches' and the characterization's (cells that have them)."""
+    """What a page names of the runs its figures come from: this writer's run (the one
+    that last changed the page: see write), the side-by-side benches' and the
+    characterization's (cells that have them), each from its records."""
     from ..runstamp import line
     L = ["## Runs", "", line(run, "(this page)")]
     if spec.kind in ("logic", "comb", "domino", "ff"):
-        L += ["", compare_line()]
+        L += [""] + [x for st in compare_lines(spec.name) for x in (st, "")][:-1]
     if spec.kind in ("logic", "comb", "domino", "ff", "tie"):
         L += [""] + [x for st in char_lines(spec.name) for x in (st, "")][:-1]
     return L + [""]
 
 
+def text(spec: CellSpec, run: dict) -> str:
+    """The page of a cell with `run` as the run that wrote it."""
+    return page(spec).rstrip("\n") + "\n\n" + "\n".join(run_lines(spec, run))
+
+
+def own_run(page_text: str) -> dict | None:
+    """The run a page names as its writer's ('(this page)'), as runstamp.stamp makes it."""
+    from ..runstamp import RUN
+    for m in RUN.finditer(page_text):
+        if "(this page)" in m.group(0):
+            return {"command": m.group("command"), "commit": m.group("commit"),
+                    "diff": m.group("digest") or "", "started": m.group("date")}
+    return None
+
+
+def pages(specs: list[CellSpec] | None = None) -> list[CellSpec]:
+    """The cells with a page of their own (a fill cell of more than one site shares the
+    one-site page)."""
+    return [s for s in specs or select(None) if not (s.kind == "fill" and s.sites > 1)]
+
+
+def committed_diff(spec: CellSpec) -> list[str]:
+    """Where the committed page differs from the one written from the records now, with
+    the run the committed page names as its writer's (empty: byte for byte equal)."""
+    from ..util import text_diff
+    path = DOCS / f"{spec.name}.md"
+    if not path.exists():
+        return [f"{path} missing: run `make`"]
+    old = path.read_text()
+    st = own_run(old)
+    if st is None:
+        return [f"{path}: names no run of its own ('(this page)'): run `make`"]
+    return text_diff(old, text(spec, st))
+
+
 def write(specs: list[CellSpec] | None = None, run: dict | None = None) -> list[Path]:
-    """docs/cells/<cell>.md for every cell (a fill cell of more than one site shares the
-    one-site page); run: this writer's run (runstamp.stamp; default: this one)."""
+    """docs/cells/<cell>.md for every cell; run: this writer's run (runstamp.stamp;
+    default: this one). A page that would change in nothing but its own run line is left
+    as it is, so that its run line names the run that last changed it."""
     from ..runstamp import command, stamp
     run = run or stamp(command())
     out = []
-    for s in specs or select(None):
-        if s.kind == "fill" and s.sites > 1:
+    for s in pages(specs):
+        path = DOCS / f"{s.name}.md"
+        if path.exists() and not committed_diff(s):
+            out.append(path)
             continue
-        out.append(atomic_write(DOCS / f"{s.name}.md", page(s).rstrip("\n") + "\n\n" + "\n".join(run_lines(s, run))))
+        out.append(atomic_write(path, text(s, run)))
     return out

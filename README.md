@@ -11,7 +11,9 @@ never targets.
 On a machine of the `chip` kind (Debian 13 with the EDA tools listed below):
 
 ```sh
-make         # set-up (venv + pinned packages, tool check) and build: GDS + views
+make         # set-up (venv + pinned packages, tool check) and build: GDS, LEF, and every view
+             # written from the committed measurements (results/), re-measuring only stale ones
+make views  # every measurement made again (about 2 h on 8 cores), then every view
 make test    # set-up, then every check with its planted-fault tests (see reports/bench*.md)
 ```
 
@@ -156,23 +158,21 @@ Verilog module (`lib/uvtspcslice.v`).
 * Runs repeat byte for byte: one ngspice thread per run (`set num_threads=1` in each
   deck's `.spiceinit`; `OMP_NUM_THREADS=1` alone leaves ngspice 45 with two threads,
   measured), worker pools sized to the usable CPUs, one run folder per worker, fixed
-  seeds, no wall-clock limits. A fresh clone's `make` leaves `lib/` byte-equal. Stored
-  results are keyed by a hash of all their inputs: characterization (extracted netlist,
-  benches, netlist reader, Liberty writer, deck header, ngspice version, model files, the
-  spec values it reads), macro timing (the same, and the register flop's Liberty block),
-  block flow (flow files, views, GDS, schematics, openroad/yosys/sta/klayout versions,
-  every file of ORFS's scripts/ and util/, the platform's files, the kit Liberty,
-  NUM_CORES). tests/test_hashes.py changes each term of each hash in turn (a spec
-  value, a code file, the toolchain, the cell's spec, the flop's Liberty record, a flow
-  file) and holds each result's spec reads to its hash.
+  seeds, no wall-clock limits. A fresh clone's `make` leaves `lib/` and `docs/` byte-equal.
+  The measured results are committed records keyed by the terms of what sets their
+  numbers (next section); the block flows keep a stamp keyed by a hash of theirs (flow
+  files, views, GDS, schematics, openroad/yosys/sta/klayout versions, every file of ORFS's
+  scripts/ and util/, the platform's files, the kit Liberty, NUM_CORES).
+  tests/test_hashes.py changes each term of each hash in turn (a spec value, a code file,
+  the toolchain, the cell's spec, a flow file) and holds each result's spec reads to its
+  terms; tests/test_records.py the records and the views written from them.
 * Every page of `docs/` and `reports/` with figures names the run that made them, a line of the form
   ``Run: `python -m uvtspcslice noise`, commit 1a2b3c4, 2026-12-18 20:25 UTC.``
   (`src/uvtspcslice/runstamp.py`). Each
   report and view writer (the benches, the datasheets, reports/cells.md, block.md,
   macro.md, qcrit.md, the benchmark scripts) writes it when its run starts; the
-  characterization and the side-by-side benches record theirs beside their results as
-  each is stored (`build/char/<cell>/<corner>.run`, `build/compare/run.json`: the date
-  there is when the result was stored) and the datasheets name them. Run from a tree whose tracked source (src, spec, netlists, flow, setup,
+  characterization, the side-by-side benches and the macros' characterization record
+  theirs in each record (`results/`: the run as it started) and the datasheets name them. Run from a tree whose tracked source (src, spec, netlists, flow, setup,
   tests/cases, Makefile, pyproject.toml) differs from the commit, the line says "with
   uncommitted changes" and gives the SHA-256 of that difference, so that it never passes
   for a run of the commit. `tests/test_runstamp.py` fails on a page with figures and no
@@ -182,7 +182,47 @@ Verilog module (`lib/uvtspcslice.v`).
   page that passes makes its row stale. To name a run that anyone can repeat, commit
   first, then run the make target and commit what it wrote.
 
-## Views (`lib/`, committed; `make views` regenerates them)
+## Measured results (`results/`, committed) and the views written from them
+
+Every measurement a view, datasheet or report is written from is a record, one JSON file
+per part and corner, committed (`src/uvtspcslice/results.py`):
+
+| record | what | terms (what sets its numbers) |
+|---|---|---|
+| `results/cells/<cell>/<corner>.json` | a cell's characterization (`charlib.py`: tables, energies, constraints, leakage, capacitances; a tie cell's leakage) | its extracted netlist; code: `characterize.py`, `logic.py`, `netlist.py` (`characterize_ff.py` for a flop); each spec value that code and sim.py's deck header and run read (the `characterization.*` settings but `liberty_digits`, the thresholds, the clock edge, the constraint load, `runs.*`); the corner; the toolchain; the cell's pins, clock, logic and functions |
+| `results/compare/<cell>/<corner>.json` | a gate's or flop's side-by-side bench against its kit peer (`benches/kit_compare.py`, `kit_compare_ff.py`) | both extracted netlists; code: the bench module, `logic.py`, `netlist.py`, `verify/function.py`, `slice.py` (a flop's: `kit_compare_ff.py`, `kit_compare.py`, `characterize.py`, `characterize_ff.py` too); the spec values they read; the corner; the toolchain; the cell's description; a flop's: the hashes of its own characterization record and of the kit flop's figures |
+| `results/compare/<cell>/hold.json` | how long a TSPC gate's dynamic node or a flop holds (`benches/dn_hold.py`) | its extracted netlist; code: `dn_hold.py`, `netlist.py` (a flop's: `characterize_ff.py`, `characterize.py`); the spec values they read (`hold.*`); the hold corner; the toolchain; the cell's description |
+| `results/compare/sg13g2_dfrbp_1/<corner>.json` | the kit flop's setup, hold, CLK capacitance, leakage | its extracted netlist; code: `kit_compare_ff.py`, `kit_compare.py`, `characterize.py`, `characterize_ff.py`, `logic.py`, `netlist.py`; their spec values; the corner; the toolchain |
+| `results/macros/<macro>/<corner>.json` | a decoder macro's measured timing (`macro_char.py`: CLK->WL/SO tables, insertion delay, RN->SO, the RN window, pin capacitances, idle leakage) | its extracted netlist; code: `macro_char.py`, the ramp and thresholds of `characterize.py`, `netlist.py`; their spec values (`macro_characterization.*`, the macro clock, loads, the RN window's verdict tolerances); the corner; the toolchain; the macro's spec, register bits and ports |
+
+The toolchain term is `sim.toolchain_digest` (ngspice's version and build, every model
+and OSDI file, the kit `.spiceinit`, sim.py's bytes, reltol and thread count). A code term
+is the digest of the file's syntax tree without docstrings: a comment, a docstring or a
+blank line moves nothing. A writer, a report or a check of a result is no term: the
+Liberty writer, the datasheets, the macros' views (their input setup/hold/recovery/
+removal are derived from the register flop's Liberty block when written,
+`macro_views.derive_constraints`), the record reader and its scan for failed measurements.
+Each record holds its data, the run that measured it, each term's digest and the hash of
+the terms.
+
+`make` writes every view from the records alone and measures first only the records
+that are missing or stale (their terms moved); `make views` measures every one again;
+`make stale` lists the stale ones with the terms that moved. The macros' characterization
+runs every part of both macros at every corner (a table point, an RN->SO point, a side
+of the RN window, the capacitances, the leakage: 21 ngspice processes per macro and
+corner) in one pool, longest first. In CI (`tests/test_records.py`): every expected record
+is present and current (a stale one is named with its terms), no other file lies under
+`results/`, every view (cell Liberty files and Verilog, datasheets, macro Liberty files and
+Verilog, the macro datasheets' timing tables) is written again from the records and
+compared byte for byte with the committed one, and the spec's fixed sample
+(`runs.ci_regenerated`) is measured again and held to its record within
+`tolerances.remeasured_*` (`tests/test_views.py`). Planted: a record with one number
+changed fails the view comparison; a deck writer changed without a new hash fails the hash
+check, naming the term; a writer, docstring or comment changed alone leaves every hash;
+a record cut short, garbled, hand-edited, of another part, holding a failed measurement or
+missing fails naming its file; a left-over file is named.
+
+## Views (`lib/`, committed; written from the records by `make`)
 
 | file | what | from |
 |---|---|---|
@@ -268,7 +308,7 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate t
 | `make dc` | tie output levels (tt, ss; unloaded and 1 uA); tap and fill connectivity | a level more than 50 mV off its rail; a well or tie off its rail |
 | `make xor` | Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell, 4 orientations | an empty XOR |
 | `make sta` | OpenSTA (`-no_init`) reads each Liberty and times a one-cell design per cell, its SDC generated from the spec (`[sdc.cell_sta]`, 500 MHz) | more warnings or errors than `tolerances.sta_warnings_max` (0), or no path through a cell |
-| `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every cell of each committed Liberty records the hash of what it was characterized from (extracted netlist, characterization code, corner, cell spec) and that hash equals the one of this checkout; a fixed list of the spec (runs.ci_regenerated: a flop, a driver, a TSPC gate and a domino gate, each at one corner) is characterized again from scratch and equals its committed Liberty block byte for byte; LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell and corner re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C and at ff; planted faults (tests/cases/, each a deliberate test bug applied to a copy): a Metal1 bar one grid step (5 nm) closer to a pin than M1.b beside a twin at exactly M1.b, and a contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), one device 1 nm wider and 1 nm longer in a schematic copy and one gate 5 nm wider in a layout copy on a TSPC gate, a domino gate, a flop, a driver and a predecoder (LVS; the kit deck sets no MOS size tolerance, which a test reads from it), two ports swapped in a `.SUBCKT` line (the port-order check of `verify/ports.py`, and the kit LVS of the macro and of the block, which instantiate the cells by position), a 0.10 um cut in each rail of every tap and fill and a rail bridge in each, in both rows (tap/fill LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved by one database unit each way, a Liberty delay halved, a layout change that makes the Liberty stale | a check misses a fault or passes a good cell wrongly |
+| `make test` | all of the above; the committed LEF and Verilog equal the ones regenerated now (LEF byte for byte; the Verilog's specify numbers are read from the typical Liberty); every record under results/ is current (its terms are this checkout's) and every view written from the records equals the committed one byte for byte (the section above); a fixed list of the spec (runs.ci_regenerated: a flop, a driver, a TSPC gate and a domino gate, each at one corner) is characterized again from scratch, every number within `tolerances.remeasured_*` of its record and its Liberty block byte-equal to the committed one; LEF pins lie on the layout's pin Metal1; one CLK->output arc per cell and corner re-simulated by an independent bench within 10 % of its table entry; the OR4 dynamic node holds a 2 ns clock period at ss/110 C and at ff; planted faults (tests/cases/, each a deliberate test bug applied to a copy): a Metal1 bar one grid step (5 nm) closer to a pin than M1.b beside a twin at exactly M1.b, and a contact-free tie run (DRC), removed gate contact and cut dynamic node (LVS), one device 1 nm wider and 1 nm longer in a schematic copy and one gate 5 nm wider in a layout copy on a TSPC gate, a domino gate, a flop, a driver and a predecoder (LVS; the kit deck sets no MOS size tolerance, which a test reads from it), two ports swapped in a `.SUBCKT` line (the port-order check of `verify/ports.py`, and the kit LVS of the macro and of the block, which instantiate the cells by position), a 0.10 um cut in each rail of every tap and fill and a rail bridge in each, in both rows (tap/fill LVS), the word driver's only input contact removed (LVS and simulation), CLK/A swapped in the model (simulation), a renamed kit cell (XOR), stripped tap contacts, a tie judged as its opposite, a LEF pin moved by one database unit each way, a Liberty delay halved, a layout change that makes a record stale | a check misses a fault or passes a good cell wrongly |
 | `make test` (macro) | the 5-to-32 decoder macros, both variants: kit DRC zero and kit LVS match on the whole macro; the acceptance bench (extracted macro vs its Icarus model) on reduced ordered and seeded random vector sets at tt, ss and ff, every unselected word line within `tolerances.wl_glitch_frac` x VDD (the full sets, several times longer, run in `make bench`); the random set has what it promises (every address, an address change every cycle, EN random, a scan shift, a reset in each clock phase: each lack planted alone fails); the committed macro LEF equals the regenerated one, each macro Liberty records the hash of its extracted netlist and code; OpenSTA reads the macro Liberty and times CLK->WL; the model's specify numbers and the datasheets' equal the Liberty's (each input its own setup and hold, CLK->SO, RN->SO, the RN window), the SDCs that drive the macro change its inputs inside the window every corner's Liberty allows, and the bench's resets fall outside the RN window; planted fault: the word driver's only input contact removed in the macro, caught by LVS and by the bench | as above |
 | `make test` (flops) | each flip-flop's extracted netlist vs its model at tt, ss and ff (every data combination, async set/reset in both clock phases, enable held low, scan shift); Q held 200 ns with the clock stopped at ss/110 C and at ff; planted faults: D and SE swapped on a copy of the scan flop (LVS and simulation), a hold bench run long enough to see the dynamic node leak | as above |
 | `make bench` | the full acceptance bench of both macros on both vector sets at tt, ss and ff, the highest clock per corner (the reduced random set at each clock of `macro_bench.fmax_grid_mhz`), the kit-cell decoder through ORFS measured the same way, reports/macro.md and docs/macros/; then `make qcrit`, `make diode-sizing` and `make macro-leakage` | a mismatch, DRC item or LVS mismatch, or a glitch over the limit without its row in reports/unmet.md |
@@ -281,7 +321,7 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate t
 | `make test` (use case 4) | the benches' code on an inverter sized for the test: its long-pulse UNG at the unity-noise-gain points of its own DC transfer curve (a DC sweep of the test's own, 10 mV), its bounce growing as the square root of L within 20 %, none without L, within 2x of I sqrt(L / C); the OR2s at tt again against the report; their UNG bracketed and one bounce re-measured by decks of the test's own; each verdict just inside and past | a figure off its committed value or its own deck's |
 | `make test` (worst cases, failed measurements) | each reduction to a worst, least or greatest value on unequal synthetic inputs in both orders (`pytest -k both_orders`, seconds, no build): the Liberty writer's setup over a literal and its inverse, the Verilog $setuphold over rise and fall, the push-out limit, a flop's shortest hold, the macro bench's highest glitch and the two vector sets', the critical-charge table's least setting, the word lines' hold time, the router's violation count; a failed measurement (the decks' -1e30, NaN, infinity) in any field of a characterization result stops it naming cell, corner and field, and nothing is written (charlib.result_problems); the macro bench's missing energy line, a word line that never rises or falls, no unselected line, and a NaN figure each fail its run or its report; the block verdict on an unreadable worst slack and a router metric missing; a lyrdb missing, cut short or without its categories; Icarus printing no samples; stale stored kit-flop figures (tests/test_worst_cases.py, tests/test_failed_measurements.py) | a reduction that swaps, a failed measurement that passes |
 | `make test` (edges, issue 34 in part) | each limit just inside and just past, each side (tests/test_edges.py and beside the checks): the logic levels read from a waveform at each corner's VDD, the setup/hold probes' push-out limit (where its fraction rules and where its floor does), held level and hold glitch, the macro glitch limit with one corner past among many, one word line wrong in one cycle (and one model x) among 33 outputs, the tie level of both ties at every corner, each term of the tap and fill-row connectivity verdicts planted alone, the Liberty template index on index_1 and index_2, the critical-charge latch check's factor band, the function benches' least sample counts (`verify/samples.py`), the kit DRC item limit of cells and macros (`tolerances.drc_items_max`, as the block), the block's kit-cell and endpoint minima, the flows' SDC period, load and transition either way, each slice rule alone, the XOR's equality (a kit copy with one box moved by one database unit is distinct; each placement N, FS, FN, S found), the 1000 MHz row of reports/unmet.md held to the committed highest clock both ways; a selection put in by PYTEST_ADDOPTS or addopts fails the run | a limit that moved or a term that no longer bites |
-| `make views-check` | every cell characterized again from scratch at every corner and compared with the committed Liberty byte for byte, with the reference before issue 24's characterizer entry by entry (`verify/libcompare.py`: delays and transitions within 0.5 % or 1 ps, energies 0.5 % or 0.1 fJ, capacitances 0.5 % or 0.01 fF, leakage 0.5 %, setup/hold/recovery/removal 4 ps, everything else equal; the entries listed in tests/cases/liberty_f9721f8/changes.toml excepted, each with its old and new value and reason), and scanned for corrupt delay and transition tables (18 min on 8 cores; too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs, an unlisted entry past its tolerance, a listed change not made, a transition at or below 0 or an entry falling as the load grows |
+| `make views-check` | every cell characterized again from scratch at every corner (records of its own under build/views-check/, the committed ones untouched) and the Liberty written from them compared with the committed Liberty byte for byte, with the reference before issue 24's characterizer entry by entry (`verify/libcompare.py`: delays and transitions within 0.5 % or 1 ps, energies 0.5 % or 0.1 fJ, capacitances 0.5 % or 0.01 fF, leakage 0.5 %, setup/hold/recovery/removal 4 ps, everything else equal; the entries listed in tests/cases/liberty_f9721f8/changes.toml excepted, each with its old and new value and reason), and scanned for corrupt delay and transition tables (18 min on 8 cores; too long for CI on 2 cores, hence the hash + sample scheme above: a row of reports/unmet.md) | any byte differs, an unlisted entry past its tolerance, a listed change not made, a transition at or below 0 or an entry falling as the load grows |
 | `make test` (characterizer) | the setup/hold search (`characterize.Search`) on verdicts written in the test: the grid point a 9-round bisection finds, in fewer probes (leading and following tables, saturated and missing margins, two-term verdicts in both orders), a window whose high end fails, a point past the probe limit; a bench cut into parts gives the unsplit results digit for digit on a real cell, each part first setting what the cases before it left; the delay benches' settle check just inside and past at each edge, a point run again with its period doubled, one that never settles and a missing level failing; the Liberty comparison at each tolerance just inside and past both ways, a changed index, a missing table or cell, garbled texts; the committed Liberty of every corner against the reference with its listed changes, an unlisted change planted just past its tolerance both ways and a listed change not made; no corrupt table in the committed Liberty (tests/test_search.py, tests/test_libcompare.py) | a check misses a fault or passes a good result wrongly |
 | `make test` (spec) | every flow under `flow/` as ORFS runs it (config.mk evaluated by ORFS's own Makefile with the benches' command line): DESIGN_NAME, SDC_FILE, the ports of its Verilog, every corner's LIB_FILES / `<X>_LIB_FILES` / `ADDITIONAL_<X>_LIBS`, RCX_RULES, HOLD/SETUP_SLACK_MARGIN; its SDC evaluated in Tcl (period, waveform, clock port, current_design, which ports carry an input/output delay, a transition, a load, and their values, derates, uncertainty; any other constraint is an error); every timing-constraint command in the Tcl hooks it sources (any .tcl under the flow, and those config.mk names); every SDC under `flow/` at any depth is the spec's; the block's routed `6_final.sdc` where `benches/block.py` times with it; the SDC the code writes, the Liberty headers, operating conditions and limits, each corner's extraction, the corner lists and the benches' constants agree with `spec/uvtspcslice.toml`; no number of the spec is typed in the package or the tests (tests/test_spec_typed.py: a time or load with its unit, a named constant or default argument equal to a spec value, a fraction of the supply, a temperature or supply in a deck; what a scan cannot see, a bench's edge, is read back from the deck it writes); the measurement thresholds (50 %, 20-80 %) and the ramp normalisation come from the spec's [thresholds] and the Liberty headers state them; planted copies of one file each fail beside a twin just inside that passes (tests/test_spec.py, tests/test_spec_typed.py) | any value differs |
 | `make test` (Liberty, limits, spec leaves) | each committed Liberty at every corner against the spec, per pin (an input's max_transition is the input or clock limit by its `clock` attribute, an output's max_capacitance the x1 limit times the cell's drive; the macros' WL and SO their own), every header attribute (corner, thresholds, process, units, operating conditions) and every table template and table index (`verify/libspec.py`); the unselected word-line glitch against `tolerances.wl_glitch_frac` x VDD (the (macro, corner) over it are exactly the glitch rows of reports/unmet.md; `make bench` fails otherwise); OpenSTA warnings against `tolerances.sta_warnings_max`; the decks the macro and function benches write; every spec leaf read by some code during a full run (`uvtspcslice.spec_leaves`, also in child processes; a partial run is not judged); planted copies of each (tests/test_spec_liberty.py) | a pin, attribute, index, glitch or warning count differs from the spec, or a spec leaf is read by nothing |

@@ -39,3 +39,7 @@ Size 27.84 x 86.94 um (2420 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/
 | tt | 800 | 800 | 800 |
 | ss | 500 | 500 | 500 |
 | ff | 1000 | 1200 | 1000 |
+
+## Runs
+
+The acceptance bench and the highest clock above: run not named yet (written by `make bench` before pages named their runs; reports/macro.md waits for `make bench`: reports/unmet.md).

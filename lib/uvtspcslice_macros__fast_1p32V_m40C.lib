@@ -49,7 +49,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 55591e4b991dbdad */
+  /* uts_dec5to32_conv: characterized from inputs 09ec09b49a16b254 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -409,7 +409,7 @@ library (uvtspcslice_macros_fast_1p32V_m40C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs ede94c6aab1aec1c */
+  /* uts_dec5to32_dio: characterized from inputs 9dc7256a198ec8d1 */
   cell (uts_dec5to32_dio) {
     area : 2612.7;
     dont_touch : true;

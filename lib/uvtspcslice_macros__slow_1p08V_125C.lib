@@ -49,7 +49,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 472d97c7f0cd42b7 */
+  /* uts_dec5to32_conv: characterized from inputs 2dd9b9c4c6124115 */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -409,7 +409,7 @@ library (uvtspcslice_macros_slow_1p08V_125C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 6b1795f2703509e9 */
+  /* uts_dec5to32_dio: characterized from inputs 59dd3b12ec3e6f5f */
   cell (uts_dec5to32_dio) {
     area : 2612.7;
     dont_touch : true;

@@ -49,7 +49,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
     bit_to : 0;
     downto : true;
   }
-  /* uts_dec5to32_conv: characterized from inputs 567292abe9e8402b */
+  /* uts_dec5to32_conv: characterized from inputs 1c49e752e9e1ddab */
   cell (uts_dec5to32_conv) {
     area : 2420.4;
     dont_touch : true;
@@ -409,7 +409,7 @@ library (uvtspcslice_macros_typ_1p20V_25C) {
       }
     }
   }
-  /* uts_dec5to32_dio: characterized from inputs 2ce10fa11e75d964 */
+  /* uts_dec5to32_dio: characterized from inputs 96517c643781a0e2 */
   cell (uts_dec5to32_dio) {
     area : 2612.7;
     dont_touch : true;

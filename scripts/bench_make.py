@@ -59,8 +59,9 @@ def main() -> int:
     (BENCH / "make.log").write_text("\n".join(f"{t:7.1f} {l}" for t, l in log) + "\n")
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=clone,
                              capture_output=True, text=True).stdout.strip()
-    measured = [l for _, l in log if (" in " in l and "characterized " in l and "stored result" not in l)
-                or l.startswith("  [") and "measured " in l]
+    import re
+    stale = [l.strip() for _, l in log if re.match(r"\s*\d+ .*(missing or stale)", l)]
+    measured = [l for l in stale if not l.startswith("0 ")]
     stages = [(t, l) for t, l in log if l.startswith(("==", "setup:", ".venv/bin/python")) or "records" in l]
     L = ["# Benchmark: `make` on a fresh clone, nothing stale", "",
          "Written by `scripts/bench_make.py` (a benchmark, not a test: nothing here passes or fails on "
@@ -68,7 +69,8 @@ def main() -> int:
          "HOME. The goal (issue 43): under 5 minutes.", "",
          f"- exit status: {rc}",
          f"- wall time of `make`, venv set-up included: {wall / 60:.1f} min ({wall:.0f} s)",
-         f"- records measured: {len(measured)}" + (f" ({'; '.join(measured[:5])})" if measured else ""),
+         f"- records measured: {'none' if not measured else '; '.join(measured)} ("
+         + "; ".join(stale) + ")",
          f"- tracked files changed by it: {'none' if not changed else changed.replace(chr(10), ', ')}", "",
          "| s from start | stage |", "|---|---|"]
     L += [f"| {t:.0f} | {l.strip().replace('|', '/')[:120]} |" for t, l in stages]

@@ -22,6 +22,16 @@ def built():
 
 
 @pytest.fixture(scope="session")
+def extracted_records(built):
+    """Every netlist a stored record's terms take, extracted from this checkout once a
+    session: the characterized cells' and the macros' (side by side), the kit peers'
+    (verify/records.extract_all)."""
+    from uvtspcslice.verify import records
+    records.extract_all()
+    return True
+
+
+@pytest.fixture(scope="session")
 def work(tmp_path_factory):
     return tmp_path_factory.mktemp("uts")
 

@@ -32,11 +32,10 @@ from uvtspcslice import ROOT, charlib, macro_char, macro_views, pdk, sim  # noqa
 from uvtspcslice import spec as spec_mod
 from uvtspcslice.benches import block, kit_decoder
 from uvtspcslice.library import CELLS
-from uvtspcslice.macro import MacroSpec, write
+from uvtspcslice.macro import MacroSpec
 from uvtspcslice.spec import load, lookup
 from uvtspcslice.stale import spec_reads, stale_cells, stale_macros, unhashed_spec_reads
 from uvtspcslice.verify import sdc
-from uvtspcslice.verify.extract import extract
 from uvtspcslice.views import liberty
 
 SRC = ROOT / "src" / "uvtspcslice"
@@ -170,17 +169,14 @@ def fresh_toolchain(monkeypatch) -> None:
 # -- the results: a cell, a flop, a macro -------------------------------------------------
 
 @pytest.fixture(scope="module")
-def nets():
-    """The extracted netlists of CELL, FLOP (build/pex) and MACRO (build/macro)."""
-    from uvtspcslice.build import build_cell, gds_path
-    from uvtspcslice.library import get
+def nets(extracted_records):
+    """The extracted netlists of CELL, FLOP (build/pex) and MACRO (build/macro), extracted
+    once a session (conftest.extracted_records)."""
+    from uvtspcslice import BUILD
     from uvtspcslice.macro import macro_dir
-    out = {}
-    for n in (CELL, FLOP):
-        build_cell(get(n))
-        out[n] = extract(gds_path(n), n)
-    gds, _ = write(MACRO)
-    out[MACRO.name] = extract(gds, MACRO.name, macro_dir(MACRO) / "pex")
+    out = {n: BUILD / "pex" / n / f"{n}.pex.spice" for n in (CELL, FLOP)}
+    out[MACRO.name] = macro_dir(MACRO) / "pex" / f"{MACRO.name}.pex.spice"
+    assert all(p.exists() for p in out.values()), out
     return out
 
 
@@ -299,16 +295,20 @@ def test_netlist_term(target, nets, baseline, tmp_path):
 # these lists hold them to what the hashes really read and to what the code of the result
 # reads, so that a leaf missing here cannot go unplanted.
 
+# the leaves each record's terms take (the corner's own values are the corner term:
+# test_corner_term)
 CELL_SPEC_KEYS = tuple(f"characterization.{k}" for k in (
     "bisection_rounds", "cslews_ns", "dslew_ns", "dstep_ns", "edge_step_ns", "glitch_frac", "held_frac",
     "loads_pf", "pushout", "pushout_floor_ns", "search_probes_max", "settled_frac", "slews_ns", "stretch_max",
     "timing_chgtol_c", "timing_trtol", "tstep_ns")) + (
     "clocks.clock_transition_ns", "loads.constraint_pf", "thresholds.delay_pct", "thresholds.slew_lower_pct",
-    "thresholds.slew_upper_pct", f"corners.{CORNER}", "runs.reltol", "runs.ngspice_threads")
-MACRO_SPEC_KEYS = ("macro_characterization", "clocks.macro_period_ns", "clocks.clock_transition_ns",
-                   "loads.word_line_pf", "loads.so_pf", "clocks.input_transition_ns",
-                   "thresholds", f"corners.{CORNER}", "runs.reltol", "runs.ngspice_threads",
-                   "tolerances.wl_glitch_frac", "tolerances.logic_high_frac", "tolerances.sample_point_frac")
+    "thresholds.slew_upper_pct", "runs.reltol", "runs.ngspice_threads")
+MACRO_SPEC_KEYS = tuple(f"macro_characterization.{k}" for k in (
+    "idle_ns", "loads_pf", "rn_window_rounds", "rn_window_tstep_ns", "slews_ns")) + (
+    "clocks.macro_period_ns", "clocks.clock_transition_ns", "clocks.input_transition_ns", "loads.word_line_pf",
+    "loads.so_pf", "thresholds.delay_pct", "thresholds.slew_lower_pct", "thresholds.slew_upper_pct",
+    "runs.reltol", "runs.ngspice_threads", "tolerances.wl_glitch_frac", "tolerances.logic_high_frac",
+    "tolerances.sample_point_frac")
 SPEC_KEYS = {"cell": CELL_SPEC_KEYS, "flop": CELL_SPEC_KEYS, "macro": MACRO_SPEC_KEYS}
 
 # the code that measures a result, and the spec keys it reads: whole modules, or the
@@ -359,7 +359,7 @@ def test_an_unhashed_spec_read_is_found():
     its corner's voltage through an f-string, is not."""
     base = (SRC / "macro_char.py").read_text()
     bad = base + '\nX = spec("tolerances.arc_vs_table_frac")\n'
-    hashed = set(MACRO_SPEC_KEYS)
+    hashed = set(MACRO_SPEC_KEYS) | {f"corners.{CORNER}"}      # the corner term: its own values
     assert unhashed_spec_reads(spec_reads(base), hashed, CORNER) == []
     assert unhashed_spec_reads(spec_reads(bad), hashed, CORNER) == ["tolerances.arc_vs_table_frac"]
     ok = base + '\ndef f(c):\n    return spec("macro_characterization.idle_ns"), spec(f"corners.{c}.vdd_v")\n'

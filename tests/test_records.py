@@ -24,9 +24,8 @@ PICKED = [("cells", CELL, "tt"), ("cells", FLOP, "ss"), ("compare", GATE, "ff"),
 
 
 @pytest.fixture(scope="module")
-def extracted(built):
-    """Every netlist a record's terms take, extracted from this checkout."""
-    records.extract_all()
+def extracted(extracted_records):
+    """Every netlist a record's terms take, extracted from this checkout (conftest)."""
     return True
 
 
@@ -58,9 +57,8 @@ def test_every_expected_record_is_current(now):
     assert not bad, f"{len(bad)} record(s) stale or missing (run `make` and commit results/): {bad[:8]}"
 
 
-def test_no_record_file_is_left_over(extracted):
-    lines = [l for l in records.stale_lines(extract=False) if "no record the views read" in l]
-    assert lines == []
+def test_no_record_file_is_left_over():
+    assert records.left_over() == []
 
 
 def test_every_view_written_from_the_records_equals_the_committed_one(extracted):
@@ -185,11 +183,10 @@ def test_the_writers_refuse_a_garbled_record(extracted, copy_root):
         records.view_diffs()
 
 
-def test_a_left_over_file_is_named(extracted, copy_root):
+def test_a_left_over_file_is_named(copy_root):
     stray = copy_root / "cells" / CELL / "tt.json.bak"
     stray.write_text("{}")
-    lines = records.stale_lines(extract=False)
-    assert [l for l in lines if "no record the views read" in l] == [
+    assert records.left_over() == [
         f"{stray}: a file under results/ that is no record the views read (remove it)"]
 
 

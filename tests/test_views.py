@@ -60,12 +60,8 @@ CHAR_CELLS = [s.name for s in select(None) if s.kind in charlib.CHARACTERIZED]
 
 
 @pytest.fixture(scope="module")
-def extracted_all(built):
-    """Every characterized cell extracted from this checkout (a few seconds)."""
-    from uvtspcslice.build import gds_path
-    from uvtspcslice.verify.extract import extract
-    for n in CHAR_CELLS:
-        extract(gds_path(n), n)
+def extracted_all(extracted_records):
+    """Every characterized cell extracted from this checkout (conftest.extracted_records)."""
     return True
 
 

@@ -50,11 +50,10 @@ def input_terms(name: str, corner: str, netlist: Path | None = None) -> dict[str
     .spiceinit, deck header: sim.toolchain_digest) and the cell's own description. Not a
     term: the Liberty writer, the datasheets, the checks of a result (they read the
     stored record), the CLK max_transition the Liberty takes from the chain bench."""
-    from .results import code_terms, short, spec_terms
+    from .results import code_terms, netlist_digest, short, spec_terms
     from .sim import toolchain_digest
-    from .verify.extract import digest_text
     spec = get(name)
-    terms = {"netlist": short(digest_text(netlist or BUILD / "pex" / name / f"{name}.pex.spice"))}
+    terms = {"netlist": netlist_digest(netlist or BUILD / "pex" / name / f"{name}.pex.spice")}
     terms.update(code_terms(_code(spec.kind)))
     terms.update(spec_terms(spec_keys(spec.kind), corner))
     terms["corner"] = short(repr(CORNERS[corner]))
@@ -72,15 +71,15 @@ def input_hash(name: str, corner: str, netlist: Path | None = None) -> str:
     return hash_of(input_terms(name, corner, netlist))
 
 
-def _job(name: str, corner: str, fresh: bool, run: dict, root: Path | None) -> tuple[str, str, float]:
+def _job(name: str, corner: str, fresh: bool, stamp: dict, root: Path | None) -> tuple[str, str, float]:
     from . import characterize as char_mod
     shared = char_mod._SLOTS
     if shared is None:
-        return _run_job(name, corner, fresh, run, root)
+        return _run_job(name, corner, fresh, stamp, root)
     with shared[3].get_lock():
         shared[3].value += 1
     try:
-        return _run_job(name, corner, fresh, run, root)
+        return _run_job(name, corner, fresh, stamp, root)
     finally:
         with shared[3].get_lock():
             shared[3].value -= 1
@@ -127,7 +126,7 @@ class FailedMeasurement(RuntimeError):
     pass
 
 
-def _run_job(name: str, corner: str, fresh: bool, run: dict, root: Path | None) -> tuple[str, str, float]:
+def _run_job(name: str, corner: str, fresh: bool, stamp: dict, root: Path | None) -> tuple[str, str, float]:
     """Measure one (cell, corner) into its run folder build/char/<cell>/<corner>/ and store
     the record (results/cells/<cell>/<corner>.json); a stored record of the same input
     hash is kept unless fresh."""
@@ -149,7 +148,7 @@ def _run_job(name: str, corner: str, fresh: bool, run: dict, root: Path | None) 
         if not math.isfinite(leak) or abs(leak) >= FAILED:
             raise FailedMeasurement(f"{name} {corner}: leakage = {leak!r} (nothing written; see {run_dir})")
         data = {"leakage": leak}
-    results.write("cells", name, corner, terms, run, data, root)
+    results.write("cells", name, corner, terms, stamp, data, root)
     return name, corner, time.time() - t
 
 

@@ -378,7 +378,7 @@ def timing_section_diffs() -> list[str]:
         text = page.read_text()
         a, b = _timing_span(text, ms.name)
         new = "\n".join(timing_lines(ms)).rstrip("\n") + "\n"
-        out += [f"docs/macros/{ms.name}.md: {x}" for x in text_diff(text[a:b + 1], new)[:5]]
+        out += [f"docs/macros/{ms.name}.md: {x}" for x in text_diff(text[a:b], new)[:5]]
     return out
 
 

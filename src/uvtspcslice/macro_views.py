@@ -141,13 +141,26 @@ def input_hash(ms: MacroSpec, corner: str, netlist: Path | None = None) -> str:
     return hash_of(input_terms(ms, corner, netlist))
 
 
+_PARSED: dict[str, object] = {}
+
+
+def _parsed(text: str):
+    """views.libparse.parse of a Liberty text, parsed once a process for each text."""
+    from .results import short
+    from .views.libparse import parse
+    key = short(text)
+    if key not in _PARSED:
+        _PARSED[key] = parse(text)
+    return _PARSED[key]
+
+
 def derive_constraints(ms: MacroSpec, corner_name: str, ch) -> None:
     """Input constraints from the register flop's Liberty at this corner (0.1 ns slews)
     shifted by the measured clock insertion delay (at 0.15 ns CLK slew)."""
     from .views.liberty import lib_path
-    from .views.libparse import parse, timing_table
+    from .views.libparse import timing_table
     ff = f"uts_sdffr_{ms.variant}_x1"
-    lib = parse(lib_path(corner_name).read_text())
+    lib = _parsed(lib_path(corner_name).read_text())
     ins = ch.insertion[1]
     k = 1
     for p_macro, p_ff in [(b, "D") for b in ms.flops()] + [("SI", "SI"), ("SE", "SE")]:

@@ -21,6 +21,7 @@ have moved is stale, named with the terms that moved (`stale`).
 from __future__ import annotations
 
 import ast
+import functools
 import hashlib
 import json
 import math
@@ -48,8 +49,14 @@ def code_digest(path: Path | str, functions: tuple[str, ...] | None = None) -> s
     """A code file's term: the digest of its syntax tree without docstrings (a comment,
     a docstring or a blank line moves nothing; any code change does); with functions,
     of those top-level definitions and what they use in the module (stale.closure)."""
+    text = Path(path).read_text()
+    return _code_digest(text, functions)
+
+
+@functools.lru_cache(maxsize=256)
+def _code_digest(text: str, functions: tuple[str, ...] | None) -> str:
     from .stale import closure
-    tree = ast.parse(Path(path).read_text())
+    tree = ast.parse(text)
     for node in ast.walk(tree):
         if isinstance(node, (ast.Module, ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
             b = node.body
@@ -102,6 +109,18 @@ def spec_keys(readers) -> set[str]:
     return keys
 
 
+def netlist_digest(netlist: Path) -> str:
+    """An extracted netlist's term: the digest of extract.digest_text (capacitances to 3
+    digits), taken once a process for each text."""
+    return _netlist_digest(Path(netlist).read_text())
+
+
+@functools.lru_cache(maxsize=256)
+def _netlist_digest(text: str) -> str:
+    from .verify.extract import digest_of
+    return short(digest_of(text))
+
+
 def bench_terms(netlists: dict[str, Path], modules, corner: str, extra: dict[str, str] | None = None,
                 sim_functions: tuple[str, ...] = ("header", "run_deck", "read_wrdata")) -> dict[str, str]:
     """The terms of a bench's record: each extracted netlist it simulates ('netlist
@@ -109,8 +128,7 @@ def bench_terms(netlists: dict[str, Path], modules, corner: str, extra: dict[str
     value those modules (and sim.py's functions they call) read, the corner, the
     toolchain, and the extra terms given (the part's own description, a record it reads)."""
     from . import sim
-    from .verify.extract import digest_text
-    terms = {f"netlist {k}" if k else "netlist": short(digest_text(v)) for k, v in netlists.items()}
+    terms = {f"netlist {k}" if k else "netlist": netlist_digest(v) for k, v in netlists.items()}
     terms.update(code_terms(modules))
     terms.update(spec_terms(spec_keys([_split(m) for m in modules] + [(sim, sim_functions)]), corner))
     terms["corner"] = short(repr(sim.CORNERS[corner]))

@@ -140,8 +140,13 @@ def digest_text(netlist: Path) -> bytes:
     digits, and the last one can differ between two extractions of the same layout
     (1.19899f vs 1.199f, measured on the 5-to-32 macro); 0.1 % of a parasitic is below
     anything characterization resolves, and devices and connectivity stay exact."""
+    return digest_of(Path(netlist).read_text())
+
+
+def digest_of(text: str) -> bytes:
+    """digest_text of a netlist's text."""
     out = []
-    for line in Path(netlist).read_text().splitlines():
+    for line in text.splitlines():
         t = line.split()
         if line[:1] in "Cc" and len(t) == 4:
             v = t[3]

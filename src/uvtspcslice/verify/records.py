@@ -37,25 +37,36 @@ def expected() -> list[tuple[str, str, str]]:
     return out
 
 
-def extract_all() -> None:
-    """Every netlist a record's terms take: the cells', the kit peers' and the macros'."""
-    from ..benches.kit_compare import kit_netlist, kit_peer
-    from ..benches.kit_compare_ff import PEER
+def _extract_one(kind: str, name: str) -> str:
     from ..build import build_cell, gds_path
-    from ..library import select
+    from ..library import get
     from ..macro import macro_dir, write
     from ..macro_views import MACROS
     from .extract import extract
-    specs = select(None)
-    for s in specs:
-        if s.kind in ("logic", "comb", "domino", "ff", "tie"):
-            build_cell(s)
-            extract(gds_path(s.name), s.name)
-    for peer in sorted({kit_peer(s) for s in specs if s.kind in ("logic", "comb", "domino")} | {PEER}):
-        kit_netlist(peer)
-    for ms in MACROS:
+    if kind == "cell":
+        build_cell(get(name))
+        extract(gds_path(name), name)
+    else:
+        ms = next(m for m in MACROS if m.name == name)
         gds, _ = write(ms)
         extract(gds, ms.name, macro_dir(ms) / "pex")
+    return name
+
+
+def extract_all() -> None:
+    """Every netlist a record's terms take: the cells' and the macros' (side by side, each
+    in its own folder), then the kit peers' (in this process: kit_netlist keeps them)."""
+    from ..benches.kit_compare import kit_netlist, kit_peer
+    from ..benches.kit_compare_ff import PEER
+    from ..library import select
+    from ..macro_views import MACROS
+    from ..util import parallel
+    specs = select(None)
+    jobs = [("macro", ms.name) for ms in MACROS] + [("cell", s.name) for s in specs
+                                                     if s.kind in ("logic", "comb", "domino", "ff", "tie")]
+    parallel(_extract_one, jobs)
+    for peer in sorted({kit_peer(s) for s in specs if s.kind in ("logic", "comb", "domino")} | {PEER}):
+        kit_netlist(peer)
 
 
 def terms_now(kind: str, name: str, corner: str) -> dict[str, str]:
@@ -93,12 +104,15 @@ def stale_lines(root: Path | None = None, extract: bool = True) -> list[str]:
             line = str(e)
         if line:
             out.append(line)
+    return out + left_over(root)
+
+
+def left_over(root: Path | None = None) -> list[str]:
+    """A line for each file under root (default results/) that is no expected record."""
     base = root or results.RESULTS
-    known = {results.path(k, n, c, root) for k, n, c in want}
-    for f in sorted(base.rglob("*")) if base.exists() else []:
-        if f.is_file() and f not in known:
-            out.append(f"{f}: a file under {base.name}/ that is no record the views read (remove it)")
-    return out
+    known = {results.path(k, n, c, root) for k, n, c in expected()}
+    return [f"{f}: a file under {base.name}/ that is no record the views read (remove it)"
+            for f in (sorted(base.rglob("*")) if base.exists() else []) if f.is_file() and f not in known]
 
 
 def view_texts() -> dict[Path, str]:

@@ -39,19 +39,17 @@ reduced acceptance benches (tests/test_macro.py, twelve ngspice runs of the extr
 macros: 1896 s of the 5446).
 Per-stage times: `make benchmark` (`scripts/bench_test_time.py`, reports/bench*.md).
 
-A fresh clone's `make` (characterizes every cell and macro at every corner, runs the
-side-by-side benches, draws the pictures) took 98 min on 6 cores and left `lib/` and
-`docs/` byte-equal to the committed ones, measured before issue 24's characterizer (not
-measured since). The last regeneration (issue 24, 2026-12-18): the 69 cell jobs from
-scratch in 18.0 min on 8 cores, the machine otherwise idle (library run of b777add,
-reports/bench_characterization.md); then the side-by-side benches (16 min) and both
-macros at three corners (44 min) side by side on the 8 cores. Every Liberty entry came
-out within its tolerance of the f9721f8 Liberty (0.5 % or 1 ps / 0.1 fJ / 0.01 fF;
-constraints 4 ps) but the 142 entries of the 32 delay points whose output had not
-settled (tests/cases/liberty_f9721f8/changes.toml), 3887 of the 3888 setup, hold,
-recovery and removal entries equal to the last digit; the datasheets moved by at most
-0.4 ps and 0.01 fF; the macro Liberty kept every number (only its recorded input hashes
-changed).
+A fresh clone's `make` measures nothing when no record is stale: it builds the GDS and
+LEF, extracts, writes every view from the committed records and draws the pictures
+(`make benchmark-make`, reports/bench_make.md). `make views` measures
+everything again: the 69 (cell, corner) jobs took 18.0 min on 8 cores at the last
+regeneration from scratch (library run of b777add, reports/bench_characterization.md),
+the side-by-side benches about 16 min, and both macros at three corners 40.8 min on 8
+cores, cut into 132 parts run side by side, against 62.4 min as six (macro, corner) jobs
+before (`make benchmark-macro`, reports/bench_macro_char.md: runs of e681889 and 00fb568,
+2026-12-20; short test runs used the two cores the before run left idle, the after run had
+the machine to itself); the macro Liberty files written from the parts' records kept every number
+of the ones written from the whole jobs (only their recorded input hashes changed).
 
 All packages named in the developers' guide are served by PyPI; no substitute was
 needed.
@@ -209,7 +207,7 @@ the terms.
 that are missing or stale (their terms moved); `make views` measures every one again;
 `make stale` lists the stale ones with the terms that moved. The macros' characterization
 runs every part of both macros at every corner (a table point, an RN->SO point, a side
-of the RN window, the capacitances, the leakage: 21 ngspice processes per macro and
+of the RN window, the capacitances, the leakage: 22 ngspice processes per macro and
 corner) in one pool, longest first. In CI (`tests/test_records.py`): every expected record
 is present and current (a stale one is named with its terms), no other file lies under
 `results/`, every view (cell Liberty files and Verilog, datasheets, macro Liberty files and

@@ -21,13 +21,14 @@ glitch over the limit they find that has no row. None is over it now.
 |---|---|---|---|---|
 | highest clock of the decoder macros at tt | 1000 MHz at tt with every sample matching the model and every unselected word line within the glitch limit, both macros (the goal issue 13 names) | 800 MHz by both criteria, both macros (reports/macro.md, the reduced random set at each clock of `macro_bench.fmax_grid_mhz`); at 1000 MHz 20 (conv) and 38 (dio) of 2574 samples wrong and unselected word lines at 414 / 530 mV | `make bench` (`src/uvtspcslice/benches/macro_bench.py`) | at 1 GHz the predecoders get the CLK-low half period (500 ps) less CLKB's delay after CLK falls to evaluate and drive their lines; a faster predecoder output stage or an earlier CLKB (docs/macro.md, "Clocking the predecoders") is the next step |
 | TLP/TLN diode sizing sweep after extraction (use case 3) | reports/diode_sizing.md: the diode-stacked OR2 at 1, 1.5, 2 and 2.5x diode width (each DRC clean, LVS matched, extracted) beside the conventional OR2: energy, delay, idle leakage at 25 and 110 C, both input states, both idle clock levels; the 1x layout reported as 2x caught (issue 16) | reports/diode_sizing.md (and its plot, docs/img/diode_sizing.png) holds 1x, 1.5x and 2x (TLN/TLP 0.40/0.40, 0.60/0.60, 0.80/0.78 um), each kit DRC clean, kit LVS matched against its own schematic, extracted, beside the conventional OR2 at tt and ss: energy per cycle, CLK->X delays, idle leakage at 25 and 110 C with the inputs low and high, CLK low (DC) and CLK held high (the supply current 60 ns, 1 us and 10 us after the clock stopped, and how long X holds: at 110 C with the inputs low 4.6 us, then the floating dynamic node turns the latch on and the cell draws up to 9.7 uW); the reference's Table 4 and 5 as ratios beside ours; CI re-measures 1.5x at tt, re-derives its energy, delays, leakage and clock-high idle by decks of the test's own, and catches the 2x entry left at 1x widths by LVS (tests/test_diode_sizing.py). Not built: 2.5x (TLP 1.0 um needs a second finger in the 11-site cell) | `make diode-sizing` | not built yet (issue 16) |
-| the decoder macros' idle leakage read where it has settled (issue 16) | reports/macro.md's idle leakage and the macros' Liberty leakage read where the supply current has settled after the last clock edge and before the dynamic nodes droop, so that it is leakage | both read 40-60 ns after the clock stops low, in the return of the nodes the last edge drove past the rails: at tt 25 C 118.0 nA diode-stacked / 75.0 nA conventional (1.57x), against 11.19 / 11.42 nA 1 us after the stop and 10.48 / 12.86 nA after 10 us (reports/macro_leakage.md, `python -m uvtspcslice macro-leakage` at 69b77ec, 2026-12-18 20:52 UTC, every figure as in the earlier run; docs/macro.md, "Idle supply current") | `make macro`, `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `make macro-leakage` | not changed yet: at the hot corners there is no plateau (at 110 C the row outputs droop within microseconds and the current rises from 1 us on), so the span must be chosen per corner (the lowest mean current before the word lines' hold time); the macros' characterization (about 90 min on 8 cores) and the full acceptance bench run again after it |
+| the decoder macros' idle leakage read where it has settled (issue 16) | reports/macro.md's idle leakage and the macros' Liberty leakage read where the supply current has settled after the last clock edge and before the dynamic nodes droop, so that it is leakage | both read 40-60 ns after the clock stops low, in the return of the nodes the last edge drove past the rails: at tt 25 C 118.0 nA diode-stacked / 75.0 nA conventional (1.57x), against 11.19 / 11.42 nA 1 us after the stop and 10.48 / 12.86 nA after 10 us (reports/macro_leakage.md, `python -m uvtspcslice macro-leakage` at 69b77ec, 2026-12-18 20:52 UTC, every figure as in the earlier run; docs/macro.md, "Idle supply current") | `make macro`, `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `make macro-leakage` | not changed yet: at the hot corners there is no plateau (at 110 C the row outputs droop within microseconds and the current rises from 1 us on), so the span must be chosen per corner (the lowest mean current before the word lines' hold time); the macros' characterization (40.8 min on 8 cores since issue 43: reports/bench_macro_char.md) and the full acceptance bench run again after it |
 | the longest clock stop of the decoder macros in their datasheets (issue 16) | each macro datasheet states how long the clock may stay stopped low and high at each corner before a word line leaves its rail | measured at tt only (reports/macro_leakage.md: 25 C 118.7-188.6 us, 110 C 2.0-8.0 us, the diode-stacked macro the shorter); docs/macro.md states them; the datasheets (docs/macros/) do not, and ss and ff are not measured | `make macro-leakage` | not built yet: the hold run at ss and ff and the datasheet section |
 | every cell re-characterized from scratch in CI | all Liberty files regenerated and byte-equal at every CI run | CI writes every Liberty file again from the committed records (results/cells/) and compares it byte for byte, checks every record's terms against this checkout, and characterizes the spec's fixed list runs.ci_regenerated again (uts_dff_conv_x1 at tt, uts_wldrv_x4 and uts_or2_conv_x1 at ss, uts_and2_conv_x1 at ff: a cell of each kind), each within tolerances.remeasured_* of its record; measured again only by `make views` or `make views-check`: uts_tiehi, uts_tielo, uts_or4_conv_x1, uts_or4_dio_x1, uts_or2_dio_x1, uts_wldrv_x2, uts_clkbuf_x4, uts_and2_dio_x1, uts_predec2to4_conv_x1, uts_predec2to4_dio_x1, uts_dff_dio_x1, uts_dffr_conv_x1, uts_dffr_dio_x1, uts_dffs_conv_x1, uts_dffs_dio_x1, uts_dffe_conv_x1, uts_dffe_dio_x1, uts_sdffr_conv_x1, uts_sdffr_dio_x1, and the four above at their other corners | `make views-check`, `tests/test_views.py::test_sample_remeasured_equals_its_record_within_tolerance` | 69 (cell, corner) jobs: 8563 s of ngspice CPU, 18.0 min on 8 cores (reports/bench_characterization.md, library run of b777add, 2026-12-18); over an hour on CI's 2 cores, over CI's 60 min |
 | characterization CPU a quarter of f9721f8's (issue 24) | the whole library at three corners for at most 1/4 of the ngspice CPU seconds of the characterizer of f9721f8, measured side by side in one benchmark run | 18037 s before, 8563 s after: 0.475, 2.1 times less (reports/bench_characterization.md; the two sides by two invocations of the script on the idle 8-core machine, 2026-12-18 01:15 and 02:22 UTC) | `make benchmark-characterization` | 70 % of what is left is the setup/hold probes: the search now needs 5.6 probes a table point (21658 for 3888 points) instead of 9, but a probe's numerics cannot change (measured on uts_or2_dio_x1 at tt: a 40 ps largest step moved 25 of its 72 entries, some by two grid steps, 9.4 ps; ngspice's truncation control moved its crossings by up to 4.9 ps; the entries may move 4 ps) and its span is the clock periods its verdict reads (the edge that loads the state, the edge under test and the period after it); the predecoder tiles are 41 % of the CPU. Measured 2026-12-18 on the decks of `charlib.run(fresh=True, pairs=[uts_or2_dio_x1 tt, uts_predec2to4_dio_x1 tt])` at 9bdf950, each deck run again by ngspice -b with one option changed: the device evaluation is 89 % of a probe's time (ngspice `rusage`, one probe of uts_or2_dio_x1: 0.20 of 0.23 s, 1190 timepoints over 14.9 ns, 825 of them set by the 0.02 ns largest step); the KLU solver gives no gain (10.2 vs 10.3 s on four predecoder delay points); reltol 1e-3 instead of the spec's 1e-4 leaves the probe decks' CPU within run-to-run noise (three decks of 8 to 15 transients) and saves 33-38 % of a delay deck, but moves an internal energy by 0.11 fJ against reltol 1e-5 (tolerance 0.1 fJ; 3e-4: 20 %, 0.035 fJ): an estimate from the profile's delay-deck shares (9-37 %) puts that at 2-14 % of the library's CPU, not the half still needed |
 | the whole library at three corners within 15 min on 8 cores (issue 24) | `charlib.run(fresh=True)` of every cell at every corner in 15 min of wall time or less on 8 cores | 18.0 min (1081 s; every core busy: CPU / 8 = 1070 s), 38.0 min (2279 s) before | `make benchmark-characterization` | bound by the CPU seconds of the row above |
+| the decoder macros' characterization within 20 min on 8 cores (issue 43) | both 5-to-32 macros measured from scratch at tt, ss and ff in 20 min of wall time or less on 8 cores | 40.8 min after issue 43's cut into 132 parts run side by side, 62.4 min before (six (macro, corner) jobs on 6 of the 8 cores); 318.7 min of ngspice and worker CPU after, 334.6 before (reports/bench_macro_char.md: runs of e681889 and 00fb568, 2026-12-20: the before run's six jobs had short test runs beside them on the two cores they left, the after run had the machine to itself) | `make benchmark-macro` | bound by the ngspice CPU: every core stays busy to the end (40.8 min against 318.7 / 8 = 39.8), so under 20 min needs half the simulation work: shorter or coarser transients (each timing point is 12 ns at 5 ps steps, each RN->SO point two runs of 7.5 ns), which move the measured numbers and would need their own check against the committed tables; not attempted |
 | predecoder energies without another output's load (found while splitting the benches, issue 14's kind) | each output's delay bench of a multi-output cell with the other outputs at the bench's 1 fF, as `characterize.measure_delays` assumes when it subtracts their charge | the delay bench sets only the load of the output under test, so YN3's cases run with the 0.1 pF YN2 kept from its own last case; YN2 rises when YN3 falls: YN3 fall_power reads 71 fJ at tt against 10-11 fJ for YN0-YN2 (both predecoder tiles, every corner); kept as it is by issue 24 (results stay what they are) | `make views` | to fix with issue 14 (each case setting every output's load; a re-characterization of the two tiles) |
-| macro Liberty regenerated in CI | lib/uvtspcslice_macros__<corner>.lib characterized again and byte-equal at every CI run | CI writes each macro Liberty file and the macros' Verilog again from the committed records (results/macros/) and compares them byte for byte, checks each record's terms against this checkout, and has OpenSTA read each Liberty and time CLK->WL; the measurement itself runs only in `make` (a stale record) and `make views`, outside CI | `make views`, `tests/test_records.py::test_every_view_written_from_the_records_equals_the_committed_one` | six (macro, corner) characterizations of the extracted 5-to-32 macros (CLK->WL and CLK->SO tables, RN->SO, the RN window, pin capacitance, leakage) cut into 126 parts run side by side (reports/bench_macro_char.md: both macros at three corners on 8 cores, before and after); not fitted into CI's 60 min on 2 cores |
+| macro Liberty regenerated in CI | lib/uvtspcslice_macros__<corner>.lib characterized again and byte-equal at every CI run | CI writes each macro Liberty file and the macros' Verilog again from the committed records (results/macros/) and compares them byte for byte, checks each record's terms against this checkout, and has OpenSTA read each Liberty and time CLK->WL; the measurement itself runs only in `make` (a stale record) and `make views`, outside CI | `make views`, `tests/test_records.py::test_every_view_written_from_the_records_equals_the_committed_one` | six (macro, corner) characterizations of the extracted 5-to-32 macros (CLK->WL and CLK->SO tables, RN->SO, the RN window, pin capacitance, leakage) cut into 132 parts run side by side (reports/bench_macro_char.md: both macros at three corners on 8 cores, before and after); not fitted into CI's 60 min on 2 cores |
 | cell datasheets and the kit comparison regenerated in CI | docs/cells/*.md written again, with the side-by-side benches against the kit cells run again, and byte-equal at every CI run | CI writes every datasheet again from the committed records (results/cells/, results/compare/) and compares it byte for byte (with the run each page names as its writer's), and checks every side-by-side, hold and kit-flop record's terms against this checkout; the side-by-side benches themselves run only in `make` (a stale record) and `make views`, outside CI | `make views` (`src/uvtspcslice/benches/kit_compare.py`, `src/uvtspcslice/benches/kit_compare_ff.py`) | the side-by-side benches simulate every logic cell and flip-flop beside its kit counterpart at each corner: 21 jobs, about 25 min on 6 cores at the last regeneration; not fitted into CI's 60 min on 2 cores yet |
 | kit-cell decoder flow in CI | flow/kit_decoder through ORFS, extracted and measured on the macro bench, its row of reports/macro.md current at every CI run | CI compares the flow's SDC and config with the spec only; the ORFS run and its bench run in `make bench` | `make bench` (`src/uvtspcslice/benches/kit_decoder.py`), `tests/test_spec.py::test_flow_matches_spec[kit_decoder]` | an ORFS run plus the full acceptance bench on 151 kit cells: over CI's time budget on 2 cores |
 | full macro acceptance vector sets, the highest-clock sweep, reports/macro.md and the macro datasheets in CI | the ordered set (3366 samples a macro) and the seeded random set (64 cycles) at tt, ss and ff, and the reduced random set at each clock of `macro_bench.fmax_grid_mhz`, at every CI run; reports/macro.md and docs/macros/ written from them | CI runs the reduced sets of both (at tt, ss and ff) and writes neither | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | 48 runs of the extracted macros, the full ones 15-40 min each on one core: over CI's time budget on 2 cores |

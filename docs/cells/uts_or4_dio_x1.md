@@ -101,10 +101,8 @@ The clocked cell spends energy every cycle (precharge and evaluation), whatever 
 
 ## Runs
 
-Run: `python -m uvtspcslice views` (this page), commit 67bef66, 2026-12-19 02:03 UTC.
+Run: `python -m uvtspcslice views` (this page), commit 00fb568, 2026-12-20 14:38 UTC.
 
-Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 67bef66, 2026-12-19 02:03 UTC.
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells at tt, ss, ff, the hold bench), commit 00fb568, 2026-12-20 14:38 UTC.
 
-Run: `python -m uvtspcslice views` (the characterization at tt, ss), commit 67bef66, 2026-12-19 01:50 UTC.
-
-Run: `python -m uvtspcslice views` (the characterization at ff), commit 67bef66, 2026-12-19 01:51 UTC.
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 00fb568, 2026-12-20 14:38 UTC.

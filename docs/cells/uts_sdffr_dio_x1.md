@@ -89,10 +89,8 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 
 ## Runs
 
-Run: `python -m uvtspcslice views` (this page), commit 67bef66, 2026-12-19 02:03 UTC.
+Run: `python -m uvtspcslice views` (this page), commit 00fb568, 2026-12-20 14:38 UTC.
 
-Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 67bef66, 2026-12-19 02:03 UTC.
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells at tt, ss, ff, the hold bench), commit 00fb568, 2026-12-20 14:38 UTC.
 
-Run: `python -m uvtspcslice views` (the characterization at tt, ss), commit 67bef66, 2026-12-19 01:29 UTC.
-
-Run: `python -m uvtspcslice views` (the characterization at ff), commit 67bef66, 2026-12-19 01:36 UTC.
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 00fb568, 2026-12-20 14:38 UTC.

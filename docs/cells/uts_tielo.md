@@ -10,6 +10,6 @@ No timing arcs.
 
 ## Runs
 
-Run: `python -m uvtspcslice views` (this page), commit 67bef66, 2026-12-19 02:03 UTC.
+Run: `python -m uvtspcslice views` (this page), commit 00fb568, 2026-12-20 14:38 UTC.
 
-Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 67bef66, 2026-12-19 01:53 UTC.
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 00fb568, 2026-12-20 14:38 UTC.

@@ -46,8 +46,8 @@ Both cells extracted with Magic and simulated in one ngspice run: the same 500 M
 
 ## Runs
 
-Run: `python -m uvtspcslice views` (this page), commit 67bef66, 2026-12-19 02:03 UTC.
+Run: `python -m uvtspcslice views` (this page), commit 00fb568, 2026-12-20 14:38 UTC.
 
-Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells), commit 67bef66, 2026-12-19 02:03 UTC.
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells at tt, ss, ff), commit 00fb568, 2026-12-20 14:38 UTC.
 
-Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 67bef66, 2026-12-19 01:53 UTC.
+Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 00fb568, 2026-12-20 14:38 UTC.

@@ -24,6 +24,8 @@ Size 27.84 x 86.94 um (2420 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/
 | RN may not fall from ... before to ... after a rising edge (ps) | 328 / 16 | 703 / 16 | 172 / 16 |
 | CLK pin capacitance (fF) | 21.4 | 20.7 | 22.2 |
 
+Run: `scripts/bench_macro_char.py --before e681889 --only after` (the macro characterization at tt, ss, ff), commit 00fb568, 2026-12-20 13:57 UTC.
+
 ## Acceptance bench (extracted macro vs Icarus model, 500 MHz; reports/macro.md)
 
 | corner | samples matching, ordered / random set | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch, ordered / random set (mV) | idle leakage (nW) |

@@ -24,6 +24,8 @@ Size 28.80 x 90.72 um (2613 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/
 | RN may not fall from ... before to ... after a rising edge (ps) | 453 / 16 | 828 / 16 | 250 / 16 |
 | CLK pin capacitance (fF) | 18.3 | 17.6 | 19.1 |
 
+Run: `scripts/bench_macro_char.py --before e681889 --only after` (the macro characterization at tt, ss, ff), commit 00fb568, 2026-12-20 13:57 UTC.
+
 ## Acceptance bench (extracted macro vs Icarus model, 500 MHz; reports/macro.md)
 
 | corner | samples matching, ordered / random set | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch, ordered / random set (mV) | idle leakage (nW) |

@@ -41,7 +41,9 @@ Per-stage times: `make benchmark` (`scripts/bench_test_time.py`, reports/bench*.
 
 A fresh clone's `make` measures nothing when no record is stale: it builds the GDS and
 LEF, extracts, writes every view from the committed records and draws the pictures
-(`make benchmark-make`, reports/bench_make.md). `make views` measures
+(`make benchmark-make`, reports/bench_make.md: 2.5 min under `taskset -c 0,1` with an empty
+HOME, its venv set-up included, no record measured, no tracked file changed; run of 12d7f66,
+2026-12-20 15:47 UTC). `make views` measures
 everything again: the 69 (cell, corner) jobs took 18.0 min on 8 cores at the last
 regeneration from scratch (library run of b777add, reports/bench_characterization.md),
 the side-by-side benches about 16 min, and both macros at three corners 40.8 min on 8

@@ -2,8 +2,8 @@
 written from the records alone and byte-equal to the committed one, and the planted cases:
 a record with one number changed fails the view comparison; a deck writer changed without
 a new hash fails the hash check, naming the term; a writer, a docstring or a comment
-changed alone leaves every hash; a garbled, cut-short, hand-edited or misplaced record
-fails with its name; a record no view reads is named. Nothing here runs ngspice."""
+changed alone leaves every hash; a garbled or cut-short record, one whose hash is not that
+of its terms, or one of another part fails with its name; a record no view reads is named. Nothing here runs ngspice."""
 from __future__ import annotations
 
 import json
@@ -142,7 +142,7 @@ CUTS = {
     "garbled": lambda t: t.replace('"data"', '"dat\x00a', 1).replace("{", "[", 1),
     "empty": lambda t: "",
     "no run": lambda t: json.dumps({k: v for k, v in json.loads(t).items() if k != "run"}),
-    "hand-edited hash": lambda t: json.dumps({**json.loads(t), "hash": "0" * 16}),
+    "hash not of its terms": lambda t: json.dumps({**json.loads(t), "hash": "0" * 16}),
     "another part": lambda t: json.dumps({**json.loads(t), "name": "uts_other"}),
     "failed measurement": None,
 }

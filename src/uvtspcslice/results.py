@@ -204,7 +204,7 @@ def read(kind: str, name: str, corner: str, root: Path | None = None) -> dict:
     if (rec["kind"], rec["name"], rec["corner"]) != (kind, name, corner):
         raise ResultError(f"{p} holds {rec['kind']}/{rec['name']}/{rec['corner']}, not {kind}/{name}/{corner}; {fix}")
     if not isinstance(rec["terms"], dict) or rec["hash"] != hash_of(rec["terms"]):
-        raise ResultError(f"{p}: its hash {rec['hash']} is not that of its terms (edited by hand?); {fix}")
+        raise ResultError(f"{p}: its hash {rec['hash']} is not that of its terms (the file was changed after results.write wrote it); {fix}")
     for f in ("command", "commit", "started"):
         if not isinstance(rec["run"], dict) or f not in rec["run"]:
             raise ResultError(f"{p}: its run names no {f}; {fix}")

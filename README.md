@@ -219,7 +219,7 @@ compared byte for byte with the committed one, and the spec's fixed sample
 `tolerances.remeasured_*` (`tests/test_views.py`). Planted: a record with one number
 changed fails the view comparison; a deck writer changed without a new hash fails the hash
 check, naming the term; a writer, docstring or comment changed alone leaves every hash;
-a record cut short, garbled, hand-edited, of another part, holding a failed measurement or
+a record cut short, garbled, with a hash that is not its terms', of another part, holding a failed measurement or
 missing fails naming its file; a left-over file is named.
 
 ## Views (`lib/`, committed; written from the records by `make`)

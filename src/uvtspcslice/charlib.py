@@ -85,7 +85,7 @@ def _job(name: str, corner: str, fresh: bool, stamp: dict, root: Path | None) ->
             shared[3].value -= 1
 
 
-FAILED = 1e29      # the decks' `let x = -1e30`: a measurement that failed reads as -1e30
+from .results import FAILED  # noqa: E402  (one failure bound for the records and this scan)
 
 
 def result_problems(ch: Char) -> list[str]:

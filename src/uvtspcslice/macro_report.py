@@ -322,18 +322,11 @@ def timing_lines(ms) -> list[str]:
     for label, f in rows:
         L.append(f"| {label} | " + " | ".join(f(c) for c in CORNERS) + " |")
     # the runs that measured the records (results/macros/<macro>/<corner>.json)
-    import json
     from . import results
     from .runstamp import line
-    by: dict[str, list[str]] = {}
-    runs = {}
-    for c in CORNERS:
-        st = results.read("macros", ms.name, c)["run"]
-        k = json.dumps(st, sort_keys=True)
-        runs[k] = st
-        by.setdefault(k, []).append(c)
     L.append("")
-    L += [line(runs[k], f"(the macro characterization at {', '.join(cs)})") for k, cs in by.items()]
+    L += [line(st, f"(the macro characterization at {', '.join(cs)})")
+          for st, cs in results.runs_of("macros", ms.name, CORNERS)]
     return L
 
 

@@ -224,6 +224,16 @@ def read_as(cls, kind: str, name: str, corner: str, root: Path | None = None):
         raise ResultError(f"{path(kind, name, corner, root)}: not a {cls.__name__} ({e}); run `make views`") from e
 
 
+def runs_of(kind: str, name: str, corners, root: Path | None = None) -> list[tuple[dict, list[str]]]:
+    """The runs that measured a part's records at the corners given, each with the
+    corners it measured, in the order first met (a missing record: ResultError)."""
+    by: dict[str, tuple[dict, list[str]]] = {}
+    for c in corners:
+        st = read(kind, name, c, root)["run"]
+        by.setdefault(json.dumps(st, sort_keys=True), (st, []))[1].append(c)
+    return list(by.values())
+
+
 def stored_hash(kind: str, name: str, corner: str, root: Path | None = None) -> str:
     """The hash of a stored record, '' if there is none or it cannot be read."""
     try:

@@ -153,17 +153,12 @@ def compare_lines(name: str) -> list[str]:
     """The run lines of the side-by-side and hold records of a cell, one per run with
     what it measured."""
     from .. import results
-    from ..runstamp import line
-    by: dict[str, list[str]] = {}
-    runs = {}
     from ..library import get
-    for c in list(CORNERS) + (["hold"] if get(name).kind in ("logic", "ff") else []):
-        st = _required("compare", name, c)["run"]
-        key = json.dumps(st, sort_keys=True)
-        runs[key] = st
-        by.setdefault(key, []).append(c)
-    return [line(runs[k], "(the side-by-side benches against the kit cells at "
-                 + ", ".join(x if x != "hold" else "the hold bench" for x in cs) + ")") for k, cs in by.items()]
+    from ..runstamp import line
+    corners = list(CORNERS) + (["hold"] if get(name).kind in ("logic", "ff") else [])
+    return [line(st, "(the side-by-side benches against the kit cells at "
+                 + ", ".join(x if x != "hold" else "the hold bench" for x in cs) + ")")
+            for st, cs in results.runs_of("compare", name, corners)]
 
 
 def all_compare_lines(specs: list[CellSpec]) -> list[str]:
@@ -182,15 +177,10 @@ def all_compare_lines(specs: list[CellSpec]) -> list[str]:
 def char_lines(name: str) -> list[str]:
     """The run lines of the characterization records a page reads, one per run with the
     corners it measured."""
+    from .. import results
     from ..runstamp import line
-    by: dict[str, list[str]] = {}
-    runs = {}
-    for c in CORNERS:
-        st = _required("cells", name, c)["run"]
-        key = json.dumps(st, sort_keys=True)
-        runs[key] = st
-        by.setdefault(key, []).append(c)
-    return [line(runs[k], f"(the characterization at {', '.join(cs)})") for k, cs in by.items()]
+    return [line(st, f"(the characterization at {', '.join(cs)})")
+            for st, cs in results.runs_of("cells", name, CORNERS)]
 
 
 def load_compare(name: str, corner: str) -> Comparison:

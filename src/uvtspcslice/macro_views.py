@@ -317,18 +317,6 @@ def characterize_all(corners: tuple[str, ...] | None = None, fresh: bool = False
     return [(ms.name, c) for ms, c, _ in due]
 
 
-def stale(corner: str, macros: list | None = None, netlists: dict[str, Path] | None = None) -> list[str]:
-    """A line per stored macro record at `corner` whose terms moved, naming them."""
-    from . import results
-    nets = netlists or {}
-    out = []
-    for ms in macros or MACROS:
-        line = results.stale_line("macros", ms.name, corner, input_terms(ms, corner, nets.get(ms.name)))
-        if line:
-            out.append(line)
-    return out
-
-
 def texts(corners: tuple[str, ...] | None = None) -> dict[Path, str]:
     """lib/uvtspcslice_macros__<corner>.lib (every spec corner, or those given) and
     lib/uvtspcslice_macros.v (with tt), written from the stored records alone."""

@@ -1,67 +1,139 @@
 #!/usr/bin/env python3
-"""Benchmark: wall time of each check stage and of `make test` on this machine.
+"""Benchmark: where `make test`'s time goes, per test file and per fixture (issue 48).
 
-Usage: .venv/bin/python scripts/bench_test_time.py [--no-full] [--cores N]
-Writes reports/bench.md. --cores N runs every stage under `taskset` on N cores.
-(A benchmark script, not a timed test: nothing here passes or fails on time.)
+Usage:
+  .venv/bin/python scripts/bench_test_time.py --label after [--checkout DIR]
+        [--cores 0,1] [--cores all]
+  .venv/bin/python scripts/bench_test_time.py --render
+
+Each --cores runs the whole suite once in the checkout (this one unless --checkout names
+another clone, e.g. an older commit's, with its own .venv), under `taskset -c <cores>`
+(`all`: every core), as `make test` runs it (`python -m pytest -q tests`) with the plugin
+scripts/pytest_times.py, which records the wall time and the busy CPU time (of the bound
+cores, from /proc/stat) of every fixture's set-up and every test. The record of each run
+goes to build/bench/test_times/<label>-<cores>.json; --render (and each run) writes
+reports/bench_tests.md from every record there: per test file and per module or session
+fixture, the wall time of each label and core count side by side, and how busy the
+cores were.
+
+Run nothing else on the measured cores. A benchmark, not a test: nothing passes or fails
+on time.
 """
 from __future__ import annotations
 
 import argparse
+import json
 import os
-import platform
 import subprocess
 import sys
 import time
+from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-PY = str(ROOT / ".venv" / "bin" / "python")
+sys.path.insert(0, str(ROOT / "src"))
+OUT = ROOT / "build" / "bench" / "test_times"
+REPORT = ROOT / "reports" / "bench_tests.md"
+LABELS = ("before", "after")          # the order of the report's columns
 
 
-def timed(cmd: list[str], cores: int | None) -> tuple[float, int]:
-    if cores:
-        cmd = ["taskset", "-c", ",".join(str(i) for i in range(cores))] + cmd
+def run(checkout: Path, cores: str, label: str) -> Path:
+    from uvtspcslice.runstamp import commit_text, stamp
+    st = stamp(f"scripts/bench_test_time.py --label {label} --cores {cores}", root=checkout)
+    OUT.mkdir(parents=True, exist_ok=True)
+    rec = OUT / f"{label}-{cores.replace(',', '_')}.json"
+    raw = OUT / f".{rec.stem}.raw.json"
+    env = {k: v for k, v in os.environ.items() if k not in ("PYTHONPATH",)}
+    env.update(PYTEST_TIMES_OUT=str(raw), PYTHONPATH=str(ROOT / "scripts"), PDK="ihp-sg13g2")
+    cmd = [str(checkout / ".venv" / "bin" / "python"), "-m", "pytest", "-q", "-p", "pytest_times", "tests"]
+    if cores != "all":
+        cmd = ["taskset", "-c", cores] + cmd
+    print(f"... {label} on cores {cores}: {' '.join(cmd)} (in {checkout})", flush=True)
     t = time.time()
-    r = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    return time.time() - t, r.returncode
+    p = subprocess.run(cmd, cwd=checkout, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    wall = time.time() - t
+    (OUT / f"{rec.stem}.log").write_text(p.stdout)
+    if not raw.exists():
+        raise SystemExit(f"the pytest run wrote no timing record ({raw}); see {OUT / (rec.stem + '.log')}")
+    data = json.loads(raw.read_text())
+    data.update(label=label, cores=cores, wall_total=wall, rc=p.returncode,
+                run=f"`scripts/bench_test_time.py --label {label} --cores {cores}`, {commit_text(st)}, "
+                    f"{st['started']}", tail=p.stdout.strip().splitlines()[-1:] if p.stdout.strip() else [])
+    rec.write_text(json.dumps(data))
+    raw.unlink()
+    print(f"    {wall:.0f} s, exit {p.returncode}", flush=True)
+    return rec
+
+
+def _file(nodeid: str) -> str:
+    return nodeid.split("::")[0]
+
+
+def render() -> Path:
+    recs = []
+    for f in sorted(OUT.glob("*.json")):
+        d = json.loads(f.read_text())
+        recs.append(d)
+    if not recs:
+        raise SystemExit(f"no timing records under {OUT}: run with --label first")
+    recs.sort(key=lambda d: (LABELS.index(d["label"]) if d["label"] in LABELS else 9, d["cores"] != "0,1",
+                             d["cores"]))
+    cols = [f"{d['label']}, {len(d['cpus'])} cores" for d in recs]
+    files = defaultdict(dict)
+    fixtures = defaultdict(dict)
+    for k, d in enumerate(recs):
+        for t in d["tests"]:
+            e = files[_file(t["nodeid"])].setdefault(k, [0.0, 0.0])
+            e[0] += t["s"]
+            e[1] += t["cpu"]
+        for fx in d["fixtures"]:
+            if fx["scope"] in ("module", "session", "package", "class"):
+                key = f"{_file(fx['node'])}::{fx['fixture']}" if fx["scope"] != "session" else f"(session) {fx['fixture']}"
+                e = fixtures[key].setdefault(k, [0.0, 0.0])
+                e[0] += fx["s"]
+                e[1] += fx["cpu"]
+    lines = ["# Benchmark: where the test suite's time goes (per file, per fixture)", "",
+             "Written by `scripts/bench_test_time.py` (a benchmark, not a test: nothing passes or fails on "
+             "time). Each column is one whole `pytest -q tests` session under `taskset` on the cores it "
+             "names (the plugin scripts/pytest_times.py times every test and every fixture's set-up); "
+             "busy = CPU seconds the bound cores were busy over the same span (all processes on them).", ""]
+    for d, c in zip(recs, cols):
+        lines.append(f"- {c}: pytest {d['wall']:.0f} s wall, {d['cpu']:.0f} CPU-s busy "
+                     f"({d['cpu'] / max(d['wall'], 1e-9) / len(d['cpus']):.0%} of the cores), "
+                     f"{len(d['tests'])} tests, exit {d['rc']}; run: {d['run']}")
+    lines += ["", "## Per test file (wall s, and busy CPU-s in brackets)", "",
+              "| file | " + " | ".join(cols) + " |", "|---|" + "---|" * len(cols)]
+    order = sorted(files, key=lambda f: -max(v[0] for v in files[f].values()))
+    for f in order:
+        cells = [f"{files[f][k][0]:.0f} ({files[f][k][1]:.0f})" if k in files[f] else "-" for k in range(len(recs))]
+        lines.append(f"| {f} | " + " | ".join(cells) + " |")
+    tot = [f"{sum(files[f][k][0] for f in files if k in files[f]):.0f}" for k in range(len(recs))]
+    lines.append("| all files | " + " | ".join(tot) + " |")
+    lines += ["", "## Per module or session fixture, 5 s or more in some column (set-up wall s, busy CPU-s)", "",
+              "| fixture | " + " | ".join(cols) + " |", "|---|" + "---|" * len(cols)]
+    big = [f for f in fixtures if max(v[0] for v in fixtures[f].values()) >= 5]
+    for f in sorted(big, key=lambda f: -max(v[0] for v in fixtures[f].values())):
+        cells = [f"{fixtures[f][k][0]:.0f} ({fixtures[f][k][1]:.0f})" if k in fixtures[f] else "-"
+                 for k in range(len(recs))]
+        lines.append(f"| {f} | " + " | ".join(cells) + " |")
+    REPORT.write_text("\n".join(lines) + "\n")
+    print(f"wrote {REPORT}")
+    return REPORT
 
 
 def main() -> int:
-    ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--no-full", action="store_true",
-                    help="skip the one-session `make test` run (the per-file runs add up to it)")
-    ap.add_argument("--cores", type=int, default=None)
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--label", help="the name of this measurement's column (before, after)")
+    ap.add_argument("--checkout", type=Path, default=ROOT, help="the clone to measure (with its .venv)")
+    ap.add_argument("--cores", action="append", help="cores for taskset -c, or 'all' (repeatable)")
+    ap.add_argument("--render", action="store_true", help="only write the report from the records")
     a = ap.parse_args()
-    sys.path.insert(0, str(ROOT / "src"))
-    from uvtspcslice.runstamp import line, stamp
-    run = stamp(f".venv/bin/python scripts/bench_test_time.py{' --no-full' if a.no_full else ''}"
-                f"{' --cores ' + str(a.cores) if a.cores else ''}")
-    # the stages of `make test`: one pytest run per test file (each builds what it needs,
-    # as the session does), the same commands CI runs
-    stages = [("setup (setup/setup.sh, already done)", ["sh", "setup/setup.sh"])]
-    for f in sorted((ROOT / "tests").glob("test_*.py")):
-        stages.append((f"pytest {f.relative_to(ROOT)}", [PY, "-m", "pytest", "-q", str(f.relative_to(ROOT))]))
-    if not a.no_full:
-        stages.append(("make test (all checks + planted faults, one session)", ["make", "test"]))
-    rows = []
-    for name, cmd in stages:
-        print(f"... {name}", flush=True)
-        dt, rc = timed(cmd, a.cores)
-        rows.append((name, dt, rc))
-        print(f"    {dt:.0f} s (exit {rc})", flush=True)
-    cores = a.cores or os.cpu_count()
-    lines = [f"# Benchmark: check stages ({cores} cores{' via taskset' if a.cores else ''})", "",
-             f"`.venv/bin/python scripts/bench_test_time.py{' --cores ' + str(a.cores) if a.cores else ''}`"
-             f" on {platform.node()} ({os.cpu_count()} cores, Python {platform.python_version()}).", "",
-             line(run), "",
-             "| stage | wall time (s) | exit |", "|---|---|---|"]
-    lines += [f"| {n} | {dt:.0f} | {rc} |" for n, dt, rc in rows]
-    per_file = sum(dt for n, dt, _ in rows if n.startswith("pytest"))
-    lines += [f"| sum of the per-file runs | {per_file:.0f} | - |"]
-    out = ROOT / "reports" / (f"bench_{a.cores}cores.md" if a.cores else "bench.md")
-    out.write_text("\n".join(lines) + "\n")
-    print(f"wrote {out}")
+    if not a.render:
+        if not a.label:
+            ap.error("--label is needed to measure")
+        for cores in a.cores or ["0,1", "all"]:
+            run(a.checkout.resolve(), cores, a.label)
+    render()
     return 0
 
 

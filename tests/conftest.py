@@ -9,31 +9,88 @@ sys.path.insert(0, str(ROOT))
 pytest_plugins = ["uvtspcslice.spec_leaves"]   # a full session fails on a spec leaf no code read
 
 
+_ONCE: dict = {}
+
+
+def _built():
+    """Every cell's GDS in build/gds and the library GDS (once a session)."""
+    if "built" not in _ONCE:
+        from uvtspcslice.build import build_cell, build_library
+        from uvtspcslice.library import select
+        specs = select(None)
+        for s in specs:
+            build_cell(s)
+        build_library(specs)
+        _ONCE["built"] = specs
+    return _ONCE["built"]
+
+
+def _extracted():
+    """Every netlist a stored record's terms take, extracted from this checkout once a
+    session: the characterized cells' and the macros' (side by side), the kit peers'
+    (verify/records.extract_all). Every test reads these; none extracts them again."""
+    if "extracted" not in _ONCE:
+        _built()
+        from uvtspcslice.verify import records
+        records.extract_all()
+        _ONCE["extracted"] = True
+    return _ONCE["extracted"]
+
+
 @pytest.fixture(scope="session")
 def built():
     """Every cell's GDS in build/gds and the library GDS."""
-    from uvtspcslice.build import build_cell, build_library
-    from uvtspcslice.library import select
-    specs = select(None)
-    for s in specs:
-        build_cell(s)
-    build_library(specs)
-    return specs
+    return _built()
 
 
 @pytest.fixture(scope="session")
 def extracted_records(built):
     """Every netlist a stored record's terms take, extracted from this checkout once a
-    session: the characterized cells' and the macros' (side by side), the kit peers'
-    (verify/records.extract_all)."""
-    from uvtspcslice.verify import records
-    records.extract_all()
-    return True
+    session (_extracted)."""
+    return _extracted()
 
 
-@pytest.fixture(scope="session")
-def work(tmp_path_factory):
-    return tmp_path_factory.mktemp("uts")
+# -- the long fixtures' work first, in the background (tests/background.py) -------------
+
+def _background_lists(items) -> list[tuple]:
+    """(module name, key, fn, jobs) of every collected module's background_jobs(), in the
+    order they start (background.order)."""
+    from tests import background
+    seen, lists = set(), []
+    for item in items:
+        mod = getattr(item, "module", None)
+        if mod is None or mod.__name__ in seen or not hasattr(mod, "background_jobs"):
+            continue
+        seen.add(mod.__name__)
+        lists += [(mod.__name__, *x) for x in mod.background_jobs()]
+    keys = background.order([x[1] for x in lists])
+    return sorted(lists, key=lambda x: keys.index(x[1]))
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The modules whose fixtures read background results run last, in the order their
+    work starts (tests/background.py); the others keep their order and run first."""
+    mods: list[str] = []
+    for item in items:
+        mod = getattr(item, "module", None)
+        if mod is not None and hasattr(mod, "background_jobs") and mod.__name__ not in mods:
+            mods.append(mod.__name__)
+    if not mods:
+        return
+    from tests import background
+    keys = {}
+    for item in items:
+        mod = getattr(item, "module", None)
+        if mod is not None and mod.__name__ in mods and mod.__name__ not in keys:
+            keys[mod.__name__] = [k for k, _, _ in mod.background_jobs()]
+    flat = background.order([k for m in mods for k in keys[m]])
+    rank = {m: min(flat.index(k) for k in keys[m]) if keys[m] else len(flat) for m in mods}
+    idx = {id(i): k for k, i in enumerate(items)}
+
+    def where(i):
+        name = getattr(getattr(i, "module", None), "__name__", "")
+        return (name in rank, rank.get(name, -1), idx[id(i)])
+    items.sort(key=where)
 
 
 # -- nothing is skipped, xfailed or deselected (reports/unmet.md is the one list of what
@@ -73,8 +130,19 @@ def pytest_itemcollected(item):
 
 
 def pytest_collection_finish(session):
-    """Tests collected but neither run nor reported deselected: dropped by a hook."""
+    """Tests collected but neither run nor reported deselected: dropped by a hook. Then
+    the collected modules' background jobs start (their GDS and netlists made first)."""
     _DROPPED.extend(sorted(_COLLECTED - {i.nodeid for i in session.items} - set(_DESELECTED)))
+    if any(hasattr(getattr(i, "module", None), "background_jobs") for i in session.items):
+        _extracted()
+        from tests import background
+        for _, key, fn, jobs in _background_lists(session.items):
+            background.start(key, fn, jobs)
+
+
+def pytest_unconfigure(config):
+    from tests import background
+    background.shutdown()
 
 
 def _asked_to_select(config) -> bool:

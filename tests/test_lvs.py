@@ -1,48 +1,104 @@
-"""Kit LVS against the cells' schematics (netlists/); planted faults caught."""
+"""Kit LVS against the cells' schematics (netlists/); planted faults caught.
+
+Every cell and every planted copy of this module (a contact removed, an inner node cut, a
+device one step off in the schematic or the layout) is one item of ONE kit LVS run
+(verify/lvs.run_lvs_batch: each item's circuit judged on its own, its pins by name), started
+first in the background (tests/background.py). It replaces a kit run per cell and per
+planted copy (43 runs of about 18 s each, about 17 s of it the kit's start-up)."""
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from uvtspcslice import NETLISTS
+from uvtspcslice import BUILD, NETLISTS
 from uvtspcslice.build import atomic_write_gds, gds_path
 from uvtspcslice.library import select
-from uvtspcslice.verify.lvs import check_cell, parse_verdict, run_lvs
-from uvtspcslice.util import parallel
+from uvtspcslice.verify.lvs import parse_verdict, run_lvs, run_lvs_batch
+from tests import background
 from tests.cases import damage
 
 DEVICE_CELLS = [s.name for s in select(None) if s.kind in ("logic", "comb", "domino", "ff", "tie")]
+RUN = BUILD / "test_lvs"
+
+FAMILIES = ["uts_or2_dio_x1", "uts_and2_conv_x1", "uts_dffr_conv_x1", "uts_wldrv_x2", "uts_predec2to4_conv_x1"]
+STEP_SCHEMATIC_UM = 1 / damage.UM     # 1 nm: one database unit
+STEP_LAYOUT_UM = damage.GRID_UM
+
+# (key, cell, layout damage) of every planted layout copy; (key, cell, param) of every
+# planted schematic copy
+LAYOUT_PLANTS = ([(f"contact:{n}", n, "contact") for n in ("uts_or2_conv_x1", "uts_or2_dio_x1", "uts_wldrv_x2")]
+                 + [(f"cut:{n}", n, "cut") for n in ("uts_or2_conv_x1", "uts_or2_dio_x1")]
+                 + [(f"wider:{n}", n, "wider") for n in FAMILIES])
+SCHEMATIC_PLANTS = [(f"{param}+1nm:{n}", n, param) for n in FAMILIES for param in ("w", "l")]
+_LAYOUT_DAMAGE = {"contact": damage.lvs_remove_gate_contact, "cut": damage.lvs_cut_inner_node,
+                  "wider": lambda ly, c: damage.layout_widen_gate(ly, c, STEP_LAYOUT_UM)}
+
+
+def _file(key: str) -> str:
+    return key.replace(":", "_").replace("+", "p")
+
+
+def _items(d: Path) -> tuple[list, dict]:
+    """Every cell as drawn, and a deliberate test bug per planted key: a copy of the cell's
+    GDS or schematic with one fault (tests/cases/damage.py), as LVS batch items; and what
+    each plant broke."""
+    d.mkdir(parents=True, exist_ok=True)
+    items = [(n, gds_path(n), n, NETLISTS / f"{n}.sp") for n in DEVICE_CELLS]
+    what = {}
+    for key, name, kind in LAYOUT_PLANTS:
+        ly = db.Layout()
+        ly.read(str(gds_path(name)))
+        what[key] = _LAYOUT_DAMAGE[kind](ly, ly.cell(name))
+        g = atomic_write_gds(ly, d / f"{_file(key)}.gds", ly.cell(name))
+        items.append((key, g, name, NETLISTS / f"{name}.sp"))
+    for key, name, param in SCHEMATIC_PLANTS:
+        text = (NETLISTS / f"{name}.sp").read_text()
+        sch = d / f"{_file(key)}.sp"
+        sch.write_text(damage.schematic_param_step(text, name, param, STEP_SCHEMATIC_UM))
+        what[key] = f"{name} {param} +1 nm" if sch.read_text() != text else f"{name}: the schematic did not change"
+        items.append((key, gds_path(name), name, sch))
+    return items, what
+
+
+def _run(d: Path):
+    items, what = _items(d / "inputs")
+    return run_lvs_batch(items, d / "batch"), what
+
+
+def background_jobs():
+    return [("lvs cells", _run, [(RUN,)])]
 
 
 @pytest.fixture(scope="module")
-def verdicts(built):
-    """Every cell's kit LVS, side by side (run folders build/lvs/<cell>)."""
-    return dict(zip(DEVICE_CELLS, parallel(check_cell, [(n,) for n in DEVICE_CELLS])))
+def batch(built):
+    """({key: LvsResult} of the one batch run, {planted key: what it broke})."""
+    return background.results("lvs cells", _run, [(RUN,)])[0]
+
+
+@pytest.fixture(scope="module")
+def verdicts(batch):
+    return {n: batch[0][n] for n in DEVICE_CELLS}
 
 
 @pytest.mark.parametrize("name", DEVICE_CELLS)
 def test_lvs_matches_schematic(verdicts, name):
     r = verdicts[name]
-    assert r.match, f"{name}: {r.verdict} (log {r.log})"
+    assert r.match, f"{name}: {r.verdict} {r.detail} (log {r.log})"
 
 
-def _damaged(name, fn, tmp_path):
-    """A deliberate test bug: a copy of the cell's GDS with fn (tests/cases/damage.py)
-    applied, and the kit LVS on it against the cell's schematic: (what fn broke, verdict)."""
-    ly = db.Layout()
-    ly.read(str(gds_path(name)))
-    what = fn(ly, ly.cell(name))
-    gds = atomic_write_gds(ly, tmp_path / f"{name}.gds", ly.cell(name))
-    return what, run_lvs(gds, name, NETLISTS / f"{name}.sp", tmp_path / "lvs")
+def _planted(batch, key):
+    return batch[1][key], batch[0][key]
 
 
 @pytest.mark.parametrize("name", ["uts_or2_conv_x1", "uts_or2_dio_x1"])
-def test_lvs_catches_removed_only_contact(built, name, tmp_path):
-    what, r = _damaged(name, damage.lvs_remove_gate_contact, tmp_path)
+def test_lvs_catches_removed_only_contact(batch, name):
+    what, r = _planted(batch, f"contact:{name}")
     assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
 
 
 @pytest.mark.parametrize("name", ["uts_or2_conv_x1", "uts_or2_dio_x1"])
-def test_lvs_catches_cut_inner_node(built, name, tmp_path):
-    what, r = _damaged(name, damage.lvs_cut_inner_node, tmp_path)
+def test_lvs_catches_cut_inner_node(batch, name):
+    what, r = _planted(batch, f"cut:{name}")
     assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
 
 
@@ -52,15 +108,15 @@ def test_verdict_parser_reads_mismatch_although_exit_is_zero():
     assert not parse_verdict("nothing useful here")[0]
 
 
-def test_word_driver_missing_input_contact_caught_by_lvs_and_simulation(built, tmp_path):
+def test_word_driver_missing_input_contact_caught_by_lvs_and_simulation(batch, tmp_path):
     """Planted fault: the only contact of the word driver's input removed."""
     from uvtspcslice.library import get
     from uvtspcslice.verify.extract import extract
     from uvtspcslice.verify.function import check_comb
     name = "uts_wldrv_x2"
-    what, r = _damaged(name, damage.lvs_remove_gate_contact, tmp_path)
+    what, r = _planted(batch, f"contact:{name}")
     assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
-    net = extract(tmp_path / f"{name}.gds", name, tmp_path / "pex")
+    net = extract(RUN / "inputs" / f"{_file('contact:' + name)}.gds", name, tmp_path / "pex")
     f = check_comb(get(name), net, "tt", run_dir=tmp_path / "sim")
     assert not f.ok, f"{what}: simulation still matches the model"
 
@@ -164,25 +220,17 @@ def test_tolerance_reading_sees_a_planted_statement(tmp_path):
     assert tolerance_statements(tmp_path) == {("b.lvs", "top level"), ("c.lvs", "MyMos")}
 
 
-FAMILIES = ["uts_or2_dio_x1", "uts_and2_conv_x1", "uts_dffr_conv_x1", "uts_wldrv_x2", "uts_predec2to4_conv_x1"]
-STEP_SCHEMATIC_UM = 1 / damage.UM     # 1 nm: one database unit
-STEP_LAYOUT_UM = damage.GRID_UM
-
-
 @pytest.mark.parametrize("param", ["w", "l"])
 @pytest.mark.parametrize("name", FAMILIES)
-def test_lvs_fails_a_device_one_nm_off_in_the_schematic(verdicts, name, param, tmp_path):
-    assert verdicts[name].match, verdicts[name].verdict            # the unchanged twin
-    sch = tmp_path / f"{name}.sp"
-    text = (NETLISTS / f"{name}.sp").read_text()
-    sch.write_text(damage.schematic_param_step(text, name, param, STEP_SCHEMATIC_UM))
-    assert sch.read_text() != text
-    r = run_lvs(gds_path(name), name, sch, tmp_path / "lvs")
-    assert r.verdict == "mismatch", f"{name} {param} +1 nm: LVS says {r.verdict} (log {r.log})"
+def test_lvs_fails_a_device_one_nm_off_in_the_schematic(batch, name, param):
+    assert batch[0][name].match, batch[0][name].verdict            # the unchanged twin
+    what, r = _planted(batch, f"{param}+1nm:{name}")
+    assert "did not change" not in what, what
+    assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
 
 
 @pytest.mark.parametrize("name", FAMILIES)
-def test_lvs_fails_a_gate_one_grid_step_wider_in_the_layout(verdicts, name, tmp_path):
-    assert verdicts[name].match, verdicts[name].verdict            # the unchanged twin
-    what, r = _damaged(name, lambda ly, c: damage.layout_widen_gate(ly, c, STEP_LAYOUT_UM), tmp_path)
+def test_lvs_fails_a_gate_one_grid_step_wider_in_the_layout(batch, name):
+    assert batch[0][name].match, batch[0][name].verdict            # the unchanged twin
+    what, r = _planted(batch, f"wider:{name}")
     assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"

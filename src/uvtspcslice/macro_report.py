@@ -77,7 +77,7 @@ def run_all(corners=None, reduced: bool = False, fmax: bool = True) -> dict:
         gds, sp = write(ms)
         d = macro_dir(ms)
         print(f"== {ms.name}: DRC, LVS, extraction", flush=True)
-        drc = run_drc(gds, ms.name, d / "drc", mp=2)
+        drc = run_drc(gds, ms.name, d / "drc")
         lvs = run_lvs(gds, ms.name, sp, d / "lvs")
         extract(gds, ms.name, d / "pex")
         (d / f"{ms.name}.v").write_text("`timescale 1ns/1ps\n" + verilog(ms))

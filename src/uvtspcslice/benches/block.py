@@ -298,7 +298,7 @@ def parse_route_drc(route_json: str, drc_rpt: str | None = None) -> int:
 
 def drc(gds: Path | None = None, run_dir: Path | None = None) -> vdrc.DrcResult:
     gds = (gds or paths()["gds"]).resolve()
-    return vdrc.run_drc(gds, NAME, (run_dir or WORK / "drc").resolve(), mp=cpus())
+    return vdrc.run_drc(gds, NAME, (run_dir or WORK / "drc").resolve())
 
 
 def case_clashes(cdl: str) -> list[list[str]]:

@@ -195,16 +195,26 @@ def parse_lyrdb(path: Path, gds: Path | None = None) -> list[DrcItem]:
     return items
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 2) -> DrcResult:
+def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
     """Run the kit's run_drc.py with --no_density; parse its full lyrdb, every item
-    located in gds's top cell frame (one per placement of its cell)."""
+    located in gds's top cell frame (one per placement of its cell).
+
+    mp=1 (the default) runs the kit's whole rule deck in one KLayout process and its
+    extra rules (sg13g2_maximal) in a second, one after the other; mp=N > 1 starts one
+    KLayout process per rule table (38 of them), N at a time, each reading the layout and
+    the deck again. The same 862 rules are checked either way (the lyrdb's categories,
+    compared on uts_dec5to32_conv). Measured 2026-12-21 on d195c23's layouts, one run
+    each: on that macro mp=1 took 65 CPU-s (one core) against 225 s on two cores for
+    mp=2; on the routed block 258 s on one core against 269 s on two. With mp=1 the kit
+    writes into the current folder, so it runs in run_dir."""
     script = pdk.drc_script()
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
-    cmd = [pdk.kit_python(), str(script), f"--path={gds}", f"--topcell={top}",
+    cmd = [pdk.kit_python(), str(script), f"--path={Path(gds).resolve()}", f"--topcell={top}",
            f"--run_dir={run_dir}", "--no_density", f"--mp={mp}"]
-    proc = subprocess.run(cmd, env=pdk.tool_env(), capture_output=True, text=True)
+    proc = subprocess.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, cwd=run_dir)
     log = run_dir / "run_drc.log"
     log.write_text(proc.stdout + proc.stderr)
     dbs = sorted(run_dir.glob("*_full.lyrdb"))

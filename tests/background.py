@@ -3,11 +3,12 @@
 A test module that needs long, independent runs (ngspice benches, kit DRC and LVS, the
 block's flow) names them in a module-level function
 
-    def background_jobs() -> list[tuple[str, callable, list[tuple]]]:
-        return [("macro benches", _bench, [(args...), ...]), ...]
+    def background_jobs() -> list[tuple[str, callable, list[tuple], str]]:
+        return [("macro benches", _bench, [(args...), ...], "benches"), ...]
 
-each entry a key, a module-level function and its argument tuples (one process each, its
-own run folder). Once the session has collected its tests, tests/conftest.py builds the
+each entry a key, a module-level function, its argument tuples (one process each, its
+own run folder) and its reader: the fixture (or the test) that asks for the results; a
+list starts only when a collected test reads it. Once the session has collected its tests, tests/conftest.py builds the
 library's GDS and extracts every netlist the records name (the `built` and
 `extracted_records` fixtures, so every job finds them), then hands every collected
 module's jobs to one pool of util.cpus() worker processes, in a fixed order: the longest

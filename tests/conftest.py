@@ -53,18 +53,21 @@ def extracted_records(built):
 # -- the long fixtures' work first, in the background (tests/background.py) -------------
 
 def _background_lists(items) -> list[tuple]:
-    """(module name, key, fn, jobs) of every collected module's background_jobs(), in the
-    order they start (background.order)."""
+    """(module name, key, fn, jobs) of every collected module's background_jobs() that a
+    collected test reads (its reader: a fixture the test uses, or the test itself), in
+    the order they start (background.order)."""
     from tests import background
-    seen, lists = set(), []
+    lists = {}
     for item in items:
         mod = getattr(item, "module", None)
-        if mod is None or mod.__name__ in seen or not hasattr(mod, "background_jobs"):
+        if mod is None or not hasattr(mod, "background_jobs"):
             continue
-        seen.add(mod.__name__)
-        lists += [(mod.__name__, *x) for x in mod.background_jobs()]
-    keys = background.order([x[1] for x in lists])
-    return sorted(lists, key=lambda x: keys.index(x[1]))
+        for key, fn, jobs, reader in mod.background_jobs():
+            if key not in lists and (reader in getattr(item, "fixturenames", ()) or
+                                     getattr(item, "originalname", None) == reader):
+                lists[key] = (mod.__name__, key, fn, jobs)
+    keys = background.order(list(lists))
+    return [lists[k] for k in keys]
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -82,7 +85,7 @@ def pytest_collection_modifyitems(session, config, items):
     for item in items:
         mod = getattr(item, "module", None)
         if mod is not None and mod.__name__ in mods and mod.__name__ not in keys:
-            keys[mod.__name__] = [k for k, _, _ in mod.background_jobs()]
+            keys[mod.__name__] = [k for k, *_ in mod.background_jobs()]
     flat = background.order([k for m in mods for k in keys[m]])
     rank = {m: min(flat.index(k) for k in keys[m]) if keys[m] else len(flat) for m in mods}
     idx = {id(i): k for k, i in enumerate(items)}
@@ -133,10 +136,13 @@ def pytest_collection_finish(session):
     """Tests collected but neither run nor reported deselected: dropped by a hook. Then
     the collected modules' background jobs start (their GDS and netlists made first)."""
     _DROPPED.extend(sorted(_COLLECTED - {i.nodeid for i in session.items} - set(_DESELECTED)))
-    if any(hasattr(getattr(i, "module", None), "background_jobs") for i in session.items):
+    if session.config.option.collectonly:
+        return
+    lists = _background_lists(session.items)
+    if lists:
         _extracted()
         from tests import background
-        for _, key, fn, jobs in _background_lists(session.items):
+        for _, key, fn, jobs in lists:
             background.start(key, fn, jobs)
 
 

@@ -12,30 +12,60 @@ from __future__ import annotations
 
 import copy
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from uvtspcslice import BUILD
 from uvtspcslice.benches import block
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import load, spec
-from uvtspcslice.util import parallel
+from uvtspcslice.verify.lvs import run_lvs_batch
+from tests import background
 from tests.cases import damage
+
+
+RUN = BUILD / "test_block"
+
+
+def _flow_and_drc(d: Path) -> dict:
+    """The flow (ORFS, skipped when current), the kit DRC of the routed block and of the
+    planted sliver's copy (test_block_drc_catches_planted_sliver)."""
+    block.run_flow()
+    return {"drc": block.drc(), "sliver": _sliver_drc(d / "sliver")}
+
+
+def _checks(d: Path) -> dict:
+    """After the flow (block.run_flow waits for it, or finds it current): the block's six
+    kit LVS comparisons in one batch run (verify/lvs.run_lvs_batch; the intact schematic, a
+    cell's device dropped, each BLOCK_SWAPS swap) and OpenSTA at every corner."""
+    block.run_flow()
+    return {"lvs": _lvs_runs(d / "lvs"), "sta": {c: block.sta(c, run_dir=d / f"sta_{c}") for c in CORNERS}}
+
+
+def background_jobs():
+    return [("block flow", _flow_and_drc, [(RUN,)], "flow"), ("block checks", _checks, [(RUN,)], "checks")]
 
 
 @pytest.fixture(scope="module")
 def flow():
-    return block.run_flow()
+    return background.results("block flow", _flow_and_drc, [(RUN,)])[0]
+
+
+@pytest.fixture(scope="module")
+def checks(flow):
+    return background.results("block checks", _checks, [(RUN,)])[0]
 
 
 @pytest.fixture(scope="module")
 def drc_result(flow):
-    return block.drc()
+    return flow["drc"]
 
 
 @pytest.fixture(scope="module", params=list(CORNERS))
-def sta(request, flow):
-    return block.sta(request.param)
+def sta(request, checks):
+    return checks["sta"][request.param]
 
 
 def test_block_holds_every_row_cell_and_the_macro(flow):
@@ -56,31 +86,31 @@ def test_block_kit_drc_clean(drc_result):
     assert block.verdict(res) == []
 
 
-def _block_lvs(schematic, run_dir):
-    return block.lvs(schematic, run_dir=run_dir)
-
-
-@pytest.fixture(scope="module")
-def lvs_runs(flow, tmp_path_factory):
+def _lvs_runs(d: Path) -> dict:
     """The kit LVS of the routed block against its schematic and against each damaged copy
-    below (a cell's last device dropped; each BLOCK_SWAPS swap), side by side (one KLayout
-    process each): {name: (the cell schematics' text changed, LvsResult)}."""
+    below (a cell's last device dropped; each BLOCK_SWAPS swap), one batch run:
+    {name: (the cell schematics' text changed, LvsResult)}."""
     from tests.test_lvs import swapped_subckt
-    d = tmp_path_factory.mktemp("block_lvs")
     text = block.cells_cdl_path().read_text()
     copies = {"intact": text, "damaged": _damage_cell(text, "uts_or2_dio_x1")}
     copies.update({swap: swapped_subckt(text, *swap) for swap in BLOCK_SWAPS})
-    jobs = []
+    gds = block.paths()["gds"].resolve()
+    items = []
     for k, (name, t) in enumerate(copies.items()):
         run = d / f"run{k}"
-        run.mkdir()
+        run.mkdir(parents=True, exist_ok=True)
         cells = None
         if name != "intact":
             cells = run / "cells.cdl"
             cells.write_text(t)
-        jobs.append((block.lvs_schematic(cells, out=run / "sch.cdl"), run / "lvs"))
-    got = parallel(_block_lvs, jobs)
-    return {name: (t != text, r) for (name, t), r in zip(copies.items(), got)}
+        items.append((str(name), gds, block.NAME, block.lvs_schematic(cells, out=run / "sch.cdl")))
+    got = run_lvs_batch(items, d / "batch")
+    return {name: (t != text, got[str(name)]) for name, t in copies.items()}
+
+
+@pytest.fixture(scope="module")
+def lvs_runs(checks):
+    return checks["lvs"]
 
 
 def test_block_kit_lvs_matches(lvs_runs):
@@ -145,12 +175,11 @@ def test_block_lvs_fails_a_cell_with_two_ports_swapped(lvs_runs, cell, a, b):
     assert r.verdict == "mismatch", f"{cell} {a}/{b}: LVS says {r.verdict} (log {r.log})"
 
 
-def test_block_drc_catches_planted_sliver(flow, drc_result, tmp_path):
+def _sliver_drc(d: Path):
     """A deliberate test bug in a copy of the routed GDS: a Metal1 sliver one grid step
     narrower than M1.a (0.155 um against 0.16 um) in a free spot between the die edge and
     the power ring, beside a twin sliver of exactly M1.a's width 2 um above it, which must
     pass. The kit DRC runs on the Metal1 of the copy's corner that holds them."""
-    assert drc_result.items == []
     from uvtspcslice.build import atomic_write_gds
     ly = db.Layout()
     ly.read(str(block.paths()["gds"]))
@@ -158,8 +187,8 @@ def test_block_drc_catches_planted_sliver(flow, drc_result, tmp_path):
     w = damage.M1_WIDTH_UM
     top.shapes(ly.layer(8, 0)).insert(db.DBox(3.0, 3.0, 3.0 + w - damage.GRID_UM, 4.0))
     top.shapes(ly.layer(8, 0)).insert(db.DBox(3.0, 6.0, 3.0 + w, 7.0))
-    # the kit DRC of the whole block ran above (drc_result); here the Metal1 of the copy
-    # around both slivers, clipped out under the block's name (the clip cuts the top
+    # the kit DRC of the whole block runs beside it (drc_result); here the Metal1 of the
+    # copy around both slivers, clipped out under the block's name (the clip cuts the top
     # metals' ring, which would read as width errors of the clip's own making)
     corner = ly.cell(ly.clip(top.cell_index(), db.DBox(2.5, 2.5, 4.0, 7.5)))
     corner.flatten(True)
@@ -169,8 +198,15 @@ def test_block_drc_catches_planted_sliver(flow, drc_result, tmp_path):
             corner.shapes(li).clear()
     top.name = f"{block.NAME}_whole"
     corner.name = block.NAME
-    gds = atomic_write_gds(ly, tmp_path / "planted.gds", corner)
-    r = block.drc(gds, tmp_path / "drc")
+    d.mkdir(parents=True, exist_ok=True)
+    gds = atomic_write_gds(ly, d / "planted.gds", corner)
+    return block.drc(gds, d / "drc")
+
+
+def test_block_drc_catches_planted_sliver(flow, drc_result):
+    """The planted sliver's copy (_sliver_drc): only M1.a, only at the narrow sliver."""
+    assert drc_result.items == []
+    r = flow["sliver"]
     assert r.items, "planted M1 sliver not reported"
     assert {it.rule for it in r.items} == {"M1.a"}, r.by_rule()
     assert all(2.9 <= it.x <= 3.2 and 2.9 <= it.y <= 4.1 for it in r.items), "the twin of M1.a's width was flagged"

@@ -10,7 +10,8 @@ import pytest
 from uvtspcslice import ROOT
 from uvtspcslice.benches import diode_sizing as D
 from uvtspcslice.spec import spec
-from uvtspcslice.verify.lvs import run_lvs
+from uvtspcslice.verify.lvs import run_lvs_batch
+from tests import background
 
 REPORT = ROOT / "reports" / "diode_sizing.md"
 
@@ -34,11 +35,19 @@ def test_each_sized_schematic_states_its_diode_widths():
         assert re.search(rf"^MTLP NF  NF  NN  VDD sg13_lv_pmos w={s.tlp_um:.2f}u", text, re.M), s
 
 
+def _reduced():
+    size = next(s for s in D.sizes()[0] if s.factor == 1.5)
+    return D.run_size(size, corners=["tt"])
+
+
+def background_jobs():
+    return [("diode sizing", _reduced, [()], "reduced")]
+
+
 @pytest.fixture(scope="module")
 def reduced():
     """The reduced sweep: 1.5x at tt (kit DRC, kit LVS, extraction, the figures)."""
-    size = next(s for s in D.sizes()[0] if s.factor == 1.5)
-    return D.run_size(size, corners=["tt"])
+    return background.results("diode sizing", _reduced, [()])[0]
 
 
 def test_reduced_size_is_drc_clean_and_lvs_matched(reduced):
@@ -75,16 +84,19 @@ def test_planted_a_size_not_resized_fails_lvs_against_its_schematic(tmp_path):
     """A deliberate test fault on a copy of the sweep's 2x entry: its diodes left at the 1x
     widths while it is reported as 2x. The layout drawn from the copy, named as 2x, no
     longer matches the 2x schematic; the entry as it is matches."""
+    import klayout.db as db
+    from uvtspcslice.build import atomic_write_gds, draw
     size = next(s for s in D.sizes()[0] if s.factor == 2.0)
     wrong = dataclasses.replace(size, tln_um=D.UNIT, tlp_um=D.UNIT)
+    items = []
     for s, want in ((wrong, "mismatch"), (size, "match")):
-        import klayout.db as db
-        from uvtspcslice.build import atomic_write_gds, draw
         ly = db.Layout()
         ly.dbu = 0.001
         top = draw(D.cell(s), ly)
         g = atomic_write_gds(ly, tmp_path / want / f"{s.name}.gds", top)
-        assert run_lvs(g, s.name, size.schematic, tmp_path / want / "lvs").verdict == want
+        items.append((want, g, s.name, size.schematic))
+    got = run_lvs_batch(items, tmp_path / "lvs")             # both in one kit run
+    assert {k: r.verdict for k, r in got.items()} == {"mismatch": "mismatch", "match": "match"}, got
 
 
 def test_a_size_whose_tlp_falls_short_by_just_past_the_fraction_is_not_drawn(monkeypatch):

@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from uvtspcslice import BUILD
+from tests import background
 from uvtspcslice import slice as S
 from uvtspcslice.build import atomic_write_gds, draw
 from uvtspcslice.checks import run_drc
@@ -15,8 +16,20 @@ from tests.cases import damage
 from tests.cases.layouts import placed_gds
 
 
+RUN = BUILD / "test_drc"
+
+
+def _library():
+    return run_drc(select(None))
+
+
+def background_jobs():
+    return [("library drc", _library, [()], "test_library_drc_clean"),
+            ("planted drc", _planted_run, [(RUN / "planted",)], "test_drc_catches_planted_faults")]
+
+
 def test_library_drc_clean(built):
-    rows = run_drc(select(None))
+    rows = background.results("library drc", _library, [()])[0]
     bad = [f"{r.cell}: {r.detail}" for r in rows if not r.ok]
     assert not bad, bad
     assert any(r.cell == "abutment array" for r in rows)
@@ -29,12 +42,9 @@ def test_planted_limits_are_the_kits():
     assert damage.M1_SPACE_UM == damage.kit_rule("M1_b")
 
 
-def test_drc_catches_planted_faults(built, tmp_path):
-    """One kit run over a damaged bench: a Metal1 bar one grid step (5 nm) closer to the
-    OR2's X than M1.b allows (0.175 um against 0.18 um), beside a twin OR2 whose bar sits at
-    exactly 0.18 um and must pass, and runs of fill sites whose tie contacts were stripped
-    between two uts_tap (LU.d/LU.d1: an abutted tie at most 6 um beyond a contact): 25 sites
-    (12.0 um, 6.0 um to the middle) must give both, 24 sites (11.52 um) must pass."""
+def _planted_run(d: Path):
+    """The kit DRC of the damaged bench of test_drc_catches_planted_faults (a deliberate
+    test bug: see there)."""
     ly = db.Layout()
     ly.dbu = 0.001
     cells = {n: draw(get(n), ly) for n in ("uts_tap", "uts_or2_conv_x1", "uts_fill1")}
@@ -57,8 +67,18 @@ def test_drc_catches_planted_faults(built, tmp_path):
     row(["uts_tap"] + ["uts_fill1"] * 25 + ["uts_tap"], 4 * S.HEIGHT)
     row(["uts_tap", "twin", "uts_tap"], 8 * S.HEIGHT)
     row(["uts_tap"] + ["uts_fill1"] * 24 + ["uts_tap"], 12 * S.HEIGHT)
-    gds = atomic_write_gds(ly, tmp_path / "neg.gds", top)
-    res = kit_drc(gds, "neg", tmp_path / "drc")
+    gds = atomic_write_gds(ly, d / "neg.gds", top)
+    return kit_drc(gds, "neg", d / "drc")
+
+
+def test_drc_catches_planted_faults(built):
+    """One kit run over a damaged bench: a Metal1 bar one grid step (5 nm) closer to the
+    OR2's X than M1.b allows (0.175 um against 0.18 um), beside a twin OR2 whose bar sits at
+    exactly 0.18 um and must pass, and runs of fill sites whose tie contacts were stripped
+    between two uts_tap (LU.d/LU.d1: an abutted tie at most 6 um beyond a contact): 25 sites
+    (12.0 um, 6.0 um to the middle) must give both, 24 sites (11.52 um) must pass."""
+    tapw = get("uts_tap").sites * S.SITE
+    res = background.results("planted drc", _planted_run, [(RUN / "planted",)])[0]
     rules_row0 = {i.rule for i in res.items if i.y < 2 * S.HEIGHT}
     rules_row1 = {i.rule for i in res.items if 3 * S.HEIGHT < i.y < 6 * S.HEIGHT}
     assert "M1.b" in rules_row0, res.by_rule()

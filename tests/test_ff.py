@@ -4,28 +4,30 @@ shift); how long they hold with the clock stopped; planted faults caught."""
 import klayout.db as db
 import pytest
 
-from uvtspcslice import LIB, NETLISTS
+from uvtspcslice import BUILD, LIB, NETLISTS
 from uvtspcslice.benches.dn_hold import flop_hold
 from uvtspcslice.build import atomic_write_gds, gds_path
 from uvtspcslice.library import get, select
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import spec
-from uvtspcslice.util import parallel
-from uvtspcslice.verify.extract import extract
+from uvtspcslice.verify.extract import extract, netlist_path
 from uvtspcslice.verify.function_ff import check_ff
 from uvtspcslice.verify.lvs import run_lvs
 from uvtspcslice.verify import samples
+from tests import background
 from tests.cases import damage
 
 FF = [s.name for s in select(None) if s.kind == "ff"]
 
 
 @pytest.fixture(scope="module")
-def extracted(built):
-    return {n: extract(gds_path(n), n) for n in FF}
+def extracted(extracted_records):
+    """Each flop's netlist, extracted once a session (conftest._extracted)."""
+    return {n: netlist_path(n) for n in FF}
 
 
 HOLD_CASES = [(spec("hold.corner"), float(spec("hold.temp_c"))), ("ff", CORNERS["ff"].temp)]
+RUN = BUILD / "test_ff"
 
 
 def _function(name, corner, net):
@@ -36,15 +38,25 @@ def _hold(name, corner, temp, net, run_dir):
     return flop_hold(get(name), net, corner, temp, t_sim=spec("hold.flop_t_sim_ns"), run_dir=run_dir)
 
 
+def _function_jobs():
+    return [(n, c, netlist_path(n)) for n in FF for c in CORNERS]
+
+
+def _hold_jobs():
+    return [(n, c, t, netlist_path(n), RUN / "hold" / f"{n}_{c}") for n in FF for c, t in HOLD_CASES]
+
+
+def background_jobs():
+    """Every flop's function bench at every corner and hold bench at each hold case, one
+    process each (each in its own run folder)."""
+    return [("flop benches", _function, _function_jobs(), "results"), ("flop holds", _hold, _hold_jobs(), "results")]
+
+
 @pytest.fixture(scope="module")
-def results(extracted, tmp_path_factory):
-    """Every flop's function bench at every corner and hold bench at each hold case, run
-    side by side (one process per CPU, each in its own run folder)."""
-    d = tmp_path_factory.mktemp("hold")
-    fj = [(n, c, extracted[n]) for n in FF for c in CORNERS]
-    hj = [(n, c, t, extracted[n], d / f"{n}_{c}") for n in FF for c, t in HOLD_CASES]
-    f = parallel(_function, fj)
-    h = parallel(_hold, hj)
+def results(extracted):
+    fj, hj = _function_jobs(), _hold_jobs()
+    f = background.results("flop benches", _function, fj)
+    h = background.results("flop holds", _hold, hj)
     return {**{("f", n, c): r for (n, c, _), r in zip(fj, f)},
             **{("h", n, c): r for (n, c, *_), r in zip(hj, h)}}
 

@@ -7,10 +7,10 @@ from uvtspcslice.build import gds_path
 from uvtspcslice.library import get, select
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import spec
-from uvtspcslice.util import parallel
-from uvtspcslice.verify.extract import extract
+from uvtspcslice.verify.extract import netlist_path
 from uvtspcslice.verify.function import check_clocked, check_comb
 from uvtspcslice.verify import samples
+from tests import background
 from tests.cases import damage
 
 LOGIC = [s.name for s in select(None) if s.kind in ("logic", "domino")]
@@ -18,8 +18,9 @@ COMB = [s.name for s in select(None) if s.kind == "comb"]
 
 
 @pytest.fixture(scope="module")
-def extracted(built):
-    return {n: extract(gds_path(n), n) for n in LOGIC + COMB}
+def extracted(extracted_records):
+    """Each cell's netlist, extracted once a session (conftest._extracted)."""
+    return {n: netlist_path(n) for n in LOGIC + COMB}
 
 
 def _check(name: str, corner: str, net):
@@ -27,11 +28,19 @@ def _check(name: str, corner: str, net):
     return fn(get(name), net, corner)          # run folder build/func/<cell>/<corner>
 
 
+def _jobs():
+    return [(n, c, netlist_path(n)) for n in LOGIC + COMB for c in CORNERS]
+
+
+def background_jobs():
+    """Every (cell, corner) bench of this module, one process each."""
+    return [("function benches", _check, _jobs(), "results")]
+
+
 @pytest.fixture(scope="module")
 def results(extracted):
-    """Every (cell, corner) bench of this module, run side by side (one process per CPU)."""
-    jobs = [(n, c, extracted[n]) for n in LOGIC + COMB for c in CORNERS]
-    return dict(zip([(n, c) for n, c, _ in jobs], parallel(_check, jobs)))
+    jobs = _jobs()
+    return dict(zip([(n, c) for n, c, _ in jobs], background.results("function benches", _check, jobs)))
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

@@ -28,10 +28,12 @@ STEP_LAYOUT_UM = damage.GRID_UM
 # planted schematic copy
 LAYOUT_PLANTS = ([(f"contact:{n}", n, "contact") for n in ("uts_or2_conv_x1", "uts_or2_dio_x1", "uts_wldrv_x2")]
                  + [(f"cut:{n}", n, "cut") for n in ("uts_or2_conv_x1", "uts_or2_dio_x1")]
-                 + [(f"wider:{n}", n, "wider") for n in FAMILIES])
+                 + [(f"wider:{n}", n, "wider") for n in FAMILIES]
+                 + [("labels:uts_sdffr_conv_x1", "uts_sdffr_conv_x1", "labels")])
 SCHEMATIC_PLANTS = [(f"{param}+1nm:{n}", n, param) for n in FAMILIES for param in ("w", "l")]
 _LAYOUT_DAMAGE = {"contact": damage.lvs_remove_gate_contact, "cut": damage.lvs_cut_inner_node,
-                  "wider": lambda ly, c: damage.layout_widen_gate(ly, c, STEP_LAYOUT_UM)}
+                  "wider": lambda ly, c: damage.layout_widen_gate(ly, c, STEP_LAYOUT_UM),
+                  "labels": damage.swap_pin_labels}
 
 
 def _file(key: str) -> str:
@@ -66,7 +68,7 @@ def _run(d: Path):
 
 
 def background_jobs():
-    return [("lvs cells", _run, [(RUN,)])]
+    return [("lvs cells", _run, [(RUN,)], "batch")]
 
 
 @pytest.fixture(scope="module")
@@ -100,6 +102,15 @@ def test_lvs_catches_removed_only_contact(batch, name):
 def test_lvs_catches_cut_inner_node(batch, name):
     what, r = _planted(batch, f"cut:{name}")
     assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
+
+
+def test_lvs_catches_swapped_pin_labels_in_the_batch(batch):
+    """D and SE's labels traded in a copy of the scan flop: every device still matches, so
+    the circuit term passes; the pin term (each schematic pin with the layout pin of its
+    name) fails it, as the kit's strict port mode fails it on the cell run alone
+    (tests/test_ff.py)."""
+    what, r = _planted(batch, "labels:uts_sdffr_conv_x1")
+    assert r.verdict == "mismatch" and r.detail.startswith("pins:"), (what, r.verdict, r.detail)
 
 
 def test_verdict_parser_reads_mismatch_although_exit_is_zero():
@@ -234,3 +245,48 @@ def test_lvs_fails_a_gate_one_grid_step_wider_in_the_layout(batch, name):
     assert batch[0][name].match, batch[0][name].verdict            # the unchanged twin
     what, r = _planted(batch, f"wider:{name}")
     assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
+
+
+# -- the batch's verdict per item (verify/lvs.run_lvs_batch) -------------------------------------
+# In the real batch above: the label swap (test_lvs_catches_swapped_pin_labels_in_the_batch)
+# fails on the pin term alone, the planted copies on the circuit term. Here each term on a
+# cross-reference written for the test, and what cannot be read.
+
+def _lvsdb(status="1", pins=(("0", "0", "1"), ("1", "1", "1")), lay_pins=("A", "X"), ref_pins=("A", "X"),
+           child_status=None) -> str:
+    lay = "".join(f"  P({k} I({n}))\n" for k, n in enumerate(lay_pins))
+    ref = "".join(f"  P({k} I({n}))\n" for k, n in enumerate(ref_pins))
+    xp = "".join(f"   P({a} {b} {s})\n" for a, b, s in pins)
+    child = f" X(leaf__b0 LEAF__B0 {child_status}\n  Z(\n  )\n )\n" if child_status else ""
+    return ("#%lvsdb-klayout\nJ(\n W(lvs_batch)\n X(cell__b0\n" + lay + " )\n)\nH(\n X(CELL__B0\n" + ref
+            + " )\n)\nZ(\n" + child + f" X(cell__b0 CELL__B0 {status}\n  Z(\n" + xp + "  )\n )\n)\n")
+
+
+def _verdict(text: str):
+    from uvtspcslice.verify.lvs import _item_verdict, _lvsdb_circuits
+    return _item_verdict(_lvsdb_circuits(text), "cell__b0", "__b0")
+
+
+def test_batch_item_verdict_each_term():
+    assert _verdict(_lvsdb()) == (True, "")
+    assert not _verdict(_lvsdb(status="X"))[0]                              # the circuit term
+    assert not _verdict(_lvsdb(child_status="X"))[0]                        # a circuit under it
+    assert _verdict(_lvsdb(child_status="1"))[0]
+    assert not _verdict(_lvsdb(lay_pins=("X", "A")))[0]                     # the pin-name term
+    assert _verdict(_lvsdb(lay_pins=("a", "x")))[0]                         # names case-blind, as the kit's
+    assert not _verdict(_lvsdb(pins=(("0", "0", "1"),)))[0]                 # a schematic pin unpaired
+    assert not _verdict(_lvsdb(pins=(("0", "0", "1"), ("()", "1", "0"))))[0]
+
+
+def test_batch_item_verdict_fails_what_it_cannot_read():
+    assert not _verdict("")[0]
+    assert not _verdict(_lvsdb().replace(" X(cell__b0 CELL__B0 1", " X(other__b0 CELL__B0 1"))[0]
+    assert not _verdict(_lvsdb()[: len(_lvsdb()) // 2])[0]                  # cut short
+
+
+def test_batch_with_an_unreadable_item_fails_every_item(tmp_path):
+    """A batch whose layout the kit cannot read gives no cross-reference: every item fails."""
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"not a gds")
+    with pytest.raises(Exception):
+        run_lvs_batch([("x", bad, "uts_or2_conv_x1", NETLISTS / "uts_or2_conv_x1.sp")], tmp_path / "run")

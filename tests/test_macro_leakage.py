@@ -9,11 +9,12 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from uvtspcslice import pdk
+from uvtspcslice import BUILD, pdk
 from uvtspcslice.benches import macro_leakage as ML
-from uvtspcslice.macro import MacroSpec, write
+from uvtspcslice.macro import MacroSpec, macro_dir
 from uvtspcslice.spec import spec
-from uvtspcslice.verify.extract import extract
+from uvtspcslice.verify.extract import netlist_path
+from tests import background
 from tests.own import ngspice
 
 RUN = {"command": "python -m uvtspcslice x", "commit": "0000000", "diff": "", "started": "2026-12-18 00:00 UTC"}
@@ -31,29 +32,42 @@ def committed():
 TOP = "uts_dec5to32_dio"
 
 
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    """The diode-stacked macro, drawn and extracted (both runs below read it)."""
+RUN_DIR = BUILD / "test_macro_leakage"
+
+
+def _netlist():
+    """The diode-stacked macro's netlist, extracted once a session (conftest._extracted)."""
     ms = MacroSpec(5, "dio")
     assert ms.name == TOP
-    gds, _ = write(ms)
-    return extract(gds, ms.name, tmp_path_factory.mktemp("pex_dio"))
+    return netlist_path(ms.name, macro_dir(ms) / "pex")
+
+
+@pytest.fixture(scope="module")
+def netlist(extracted_records):
+    return _netlist()
 
 
 def _fine_run(netlist, run_dir):
     return ML.run_one("dio", 25.0, 0, netlist=netlist, run_dir=run_dir, spans=ML.SPANS[:1], long=False)
 
 
+def _own_run(netlist, run_dir):
+    return _own_macro_deck(netlist, TOP, run_dir)
+
+
+def background_jobs():
+    """The bench's fine run and this file's own deck, one ngspice process each, each in
+    its own folder."""
+    return [("macro leakage fine", _fine_run, [(_netlist(), RUN_DIR / "leak")], "runs"),
+            ("macro leakage own", _own_run, [(_netlist(), RUN_DIR / "own")], "runs")]
+
+
 @pytest.fixture(scope="module")
-def runs(netlist, tmp_path_factory):
-    """The bench's fine run and this file's own deck, side by side (one ngspice process
-    each, each in its own folder): {"again": (Run, its folder), "own": ({role: nA}, nA)}."""
-    from concurrent.futures import ProcessPoolExecutor
-    d_again, d_own = tmp_path_factory.mktemp("leak"), tmp_path_factory.mktemp("own")
-    with ProcessPoolExecutor(max_workers=2) as ex:
-        fine = ex.submit(_fine_run, netlist, d_again)
-        own = ex.submit(_own_macro_deck, netlist, TOP, d_own)
-        return {"again": (fine.result(), d_again), "own": own.result()}
+def runs(netlist):
+    """{"again": (Run, its folder), "own": ({role: nA}, nA)}."""
+    fine = background.results("macro leakage fine", _fine_run, [(netlist, RUN_DIR / "leak")])[0]
+    own = background.results("macro leakage own", _own_run, [(netlist, RUN_DIR / "own")])[0]
+    return {"again": (fine, RUN_DIR / "leak"), "own": own}
 
 
 @pytest.fixture(scope="module")

@@ -15,8 +15,9 @@ from uvtspcslice.spec import spec
 from uvtspcslice.stale import stale_cells
 from uvtspcslice.verify import sta
 from uvtspcslice.verify.arc import check_arc
-from uvtspcslice.util import parallel, text_diff
+from uvtspcslice.util import text_diff
 from uvtspcslice.views import lef, liberty, verilog
+from tests import background
 
 LOGIC = [s.name for s in select(None) if s.kind in ("logic", "domino", "ff")]
 COMB = [s.name for s in select(None) if s.kind == "comb"]
@@ -100,13 +101,30 @@ def test_every_characterized_cell_is_regenerated_in_ci_or_named_in_the_views_che
     assert all(c in CORNERS for _, c in _sample())
 
 
-@pytest.fixture(scope="module")
-def regenerated(extracted_all, tmp_path_factory):
-    """The sample measured again from scratch into records of its own (the committed
-    ones stay as they are)."""
-    root = tmp_path_factory.mktemp("remeasured")
+RUN = BUILD / "test_views"
+
+
+def _remeasure(root):
+    if root.exists():
+        shutil.rmtree(root)
+    root.mkdir(parents=True)
     charlib.run(pairs=_sample(), fresh=True, root=root)
     return root
+
+
+def _arc_jobs():
+    return [(n, c) for n in LOGIC + COMB for c in CORNERS]
+
+
+def background_jobs():
+    return [("remeasured", _remeasure, [(RUN / "remeasured",)], "regenerated"), ("arcs", _arc, _arc_jobs(), "arcs")]
+
+
+@pytest.fixture(scope="module")
+def regenerated(extracted_all):
+    """The sample measured again from scratch into records of its own (the committed
+    ones stay as they are)."""
+    return background.results("remeasured", _remeasure, [(RUN / "remeasured",)])[0]
 
 
 @pytest.mark.parametrize("pair", [":".join(p) for p in _sample()])
@@ -186,9 +204,9 @@ def _arc(name, corner):
 
 @pytest.fixture(scope="module")
 def arcs(extracted_all):
-    """The arc of every cell at every corner, re-simulated side by side."""
-    jobs = [(n, c) for n in LOGIC + COMB for c in CORNERS]
-    return dict(zip(jobs, parallel(_arc, jobs)))
+    """The arc of every cell at every corner, re-simulated, one process each."""
+    jobs = _arc_jobs()
+    return dict(zip(jobs, background.results("arcs", _arc, jobs)))
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

@@ -201,11 +201,12 @@ def inputs_hash(cores: int | None = None) -> str:
     """The flow's inputs: its files, our views and GDS, the cell schematics, the
     toolchain (toolchain_digest), the core count it runs with (NUM_CORES: the
     placer's and router's threads; the result is not shown to be independent of it)
-    and the code of run_flow (the make command and environment it runs ORFS with)."""
+    and the code of run_flow and _run_flow (the make command and environment it runs ORFS
+    with)."""
     import inspect
     h = hashlib.sha256()
     h.update(f"NUM_CORES={cores or cpus()}\n".encode())
-    h.update(inspect.getsource(run_flow).encode())
+    h.update((inspect.getsource(run_flow) + inspect.getsource(_run_flow)).encode())
     h.update(toolchain_digest().encode())
     for f in FLOW_FILES:
         h.update(f.encode() + b"\0" + (FLOW_SRC / f).read_bytes())
@@ -228,7 +229,17 @@ def flow_done(cores: int | None = None) -> bool:
 
 
 def run_flow(force: bool = False, cores: int | None = None) -> dict[str, Path]:
-    """Run ORFS on flow/block unless its results are current; return the result paths."""
+    """Run ORFS on flow/block unless its results are current; return the result paths.
+    Two processes that ask at once (tests start the block's checks in a pool) take turns
+    on a lock in build/block: the second finds the first one's results current."""
+    import fcntl
+    WORK.mkdir(parents=True, exist_ok=True)
+    with open(WORK / ".flow.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _run_flow(force, cores)
+
+
+def _run_flow(force: bool, cores: int | None) -> dict[str, Path]:
     prepare()
     cores = cores or cpus()
     if not force and flow_done(cores):

@@ -47,14 +47,19 @@ def extraction_of(corners=None) -> str:
     return names[0]
 
 
+def netlist_path(top: str, out_dir: Path | None = None) -> Path:
+    """Where extract() writes <top>.pex.spice (default build/pex/<top>/)."""
+    return (out_dir or BUILD / "pex" / top).resolve() / f"{top}.pex.spice"
+
+
 def extract(gds: Path, top: str, out_dir: Path | None = None, corners=None) -> Path:
     """Return the path of <top>.pex.spice (subckt <top>, X devices, C parasitics),
     extracted as the corners (default: every corner of the spec) name (extraction_of)."""
     commands = EXTRACTIONS[extraction_of(corners)]
     # find the tools first: a missing tool or kit must not cost the previous result
     magic, rc, env = pdk.tool("magic"), pdk.magicrc(), pdk.tool_env()
-    final_dir = (out_dir or BUILD / "pex" / top).resolve()
-    final = final_dir / f"{top}.pex.spice"
+    final = netlist_path(top, out_dir)
+    final_dir = final.parent
     # Magic runs in a folder of this process's own (two workers may extract the same
     # cell, e.g. a kit peer several benches share); the netlist replaces the final one
     # in one step once complete

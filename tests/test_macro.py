@@ -1,7 +1,9 @@
 """The 5-to-32 decoder macro, both variants: kit DRC zero, kit LVS against the
-composed schematic, the acceptance bench (extracted macro vs its Icarus model, reduced
-vector set and the reduced seeded random set, tt, ss and ff), and a planted fault (the word driver's only input contact
-removed) caught by LVS and by the bench. The full vector set runs in `make bench`."""
+composed schematic, the acceptance bench (extracted macro vs its Icarus model on the
+merged ci vector set, which holds the essentials of the reduced ordered and random sets,
+tt, ss and ff), and planted faults: the word driver's only input contact removed (caught
+by LVS and by the bench) and a register flop's reset tied off (caught by the bench's
+scan-out after a reset). The full vector sets run in `make bench`."""
 import klayout.db as db
 import pytest
 
@@ -64,47 +66,149 @@ def test_macro_lvs_matches_composed_schematic(lvs, variant):
 
 
 def _bench(args):
-    variant, corner, vector_set, net, model_path, run_dir = args
+    key, variant, corner, net, model_path, run_dir, vecs = args
     ms = MacroSpec(5, variant)
-    return (variant, corner, vector_set), macro_bench.run(ms, corner, model_path, net, reduced=True,
-                                                          vector_set=vector_set, run_dir=run_dir / "bench")
-
-
-SETS = ["ordered", "random"]
+    if vecs is None:
+        return key, macro_bench.run(ms, corner, model_path, net, reduced=True, vector_set="ci",
+                                    run_dir=run_dir / "bench")
+    return key, macro_bench.run(ms, corner, model_path, net, reduced=True, vectors=vecs, run_dir=run_dir / "bench")
 
 
 @pytest.fixture(scope="module")
 def nets(macros, tmp_path_factory):
-    """One extraction per variant, read by its six bench runs and, for the conventional
-    macro, by the intact twin of the planted driver-contact run; the two Magic runs side
-    by side."""
+    """One extraction per variant, read by its three bench runs and, for the conventional
+    macro, by the intact twins of the planted driver-contact and missing-reset runs and by
+    the missing-reset copy; the two Magic runs side by side."""
     d = tmp_path_factory.mktemp("pex")
     return dict(zip(VARIANTS, parallel(extract, [(macros[v][1], macros[v][0].name, d / v)
                                                  for v in VARIANTS])))
 
 
+# the register bit whose flop loses its reset in the planted missing-reset copy: the first
+# bit of the scan chain, the one that takes the most shifts to reach SO
+NO_RESET_BIT = "A0"
+
+
+def tie_flop_reset_high(text: str, flop: str, d_net: str) -> tuple[str, str]:
+    """In an extracted macro netlist (its text), the instance of `flop` whose D pin is on
+    net `d_net` with its RN pin moved from the reset net to VDD: (the new text, the
+    instance line as it was). ValueError unless exactly one instance matches and its RN
+    is on the net RN."""
+    import re
+    m = re.search(rf"^\.subckt {flop} (.*)$", text, re.M | re.I)
+    pins = m.group(1).split()
+    i_d, i_rn = pins.index("D"), pins.index("RN")
+    out, found = [], []
+    for line in text.splitlines(keepends=True):
+        f = line.split()
+        if f and f[0].upper().startswith("X") and f[-1] == flop and f[1 + i_d] == d_net:
+            if f[1 + i_rn] != "RN":
+                raise ValueError(f"{f[0]}: RN pin on {f[1 + i_rn]}, not the reset net RN")
+            found.append(line)
+            f[1 + i_rn] = "VDD"
+            line = " ".join(f) + "\n"
+        out.append(line)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} instances of {flop} with D on {d_net}, not one")
+    return "".join(out), found[0]
+
+
 @pytest.fixture(scope="module")
-def benches(nets, model, tmp_path_factory):
-    """The reduced acceptance bench of both variants at every corner, on both vector
-    sets (the ordered one and the seeded random one), run side by side (one ngspice
-    process each)."""
+def missing_reset(macros, nets, tmp_path_factory):
+    """A deliberate test bug: a copy of the conventional macro's extracted netlist in
+    which the register flop of NO_RESET_BIT has its RN pin on VDD instead of the reset
+    net (a text edit of the copy): that bit never resets."""
+    ms = macros["conv"][0]
+    d = tmp_path_factory.mktemp("missing_reset")
+    flop = next(line.split()[-1] for line in nets["conv"].read_text().splitlines()
+                if line.startswith("Xuts_sdffr_"))
+    text, was = tie_flop_reset_high(nets["conv"].read_text(), flop, NO_RESET_BIT)
+    out = d / nets["conv"].name
+    out.write_text(text)
+    return ms, out, was
+
+
+def reset_scan_set(ms: MacroSpec) -> list[dict]:
+    """The short run of the missing-reset fault, written here: two reset cycles, the
+    address of all ones with EN = 1 loaded, loaded again in the next cycle and RN falling
+    reset_high_at_frac into it (CLK high), then len(flops) cycles shifting the register
+    out (SE = 1, SI = 0): a bit that did not reset reaches SO (the scan-out of
+    macro_bench.ci_vectors, in few cycles)."""
+    zero = {**{f"A{k}": 0 for k in range(ms.bits)}, "EN": 0, "SE": 0, "SI": 0, "RN": 0}
+    ones = {**zero, **{f"A{k}": 1 for k in range(ms.bits)}, "EN": 1, "RN": 1}
+    return ([dict(zero), dict(zero), dict(ones),
+             {**ones, "RN": 0, macro_bench.RN_AT: float(spec("macro_bench.reset_high_at_frac"))}]
+            + [{**zero, "SE": 1, "RN": 1} for _ in ms.flops()])
+
+
+@pytest.fixture(scope="module")
+def bench_runs(nets, model, missing_reset, tmp_path_factory):
+    """Every bench run of this file's bench tests side by side, one ngspice process per
+    usable CPU (util.cpus()), the longest first: the merged ci set of both variants at
+    every corner, then the missing-reset copy and its intact twin on reset_scan_set."""
     from concurrent.futures import ProcessPoolExecutor
     from uvtspcslice.util import cpus
     d = tmp_path_factory.mktemp("bench")
-    jobs = [(v, c, vs, nets[v], model[v], d / f"{v}_{c}_{vs}") for vs in SETS for v in VARIANTS
-            for c in CORNERS]
+    ms, bad_net, _ = missing_reset
+    short = reset_scan_set(ms)
+    jobs = [((v, c), v, c, nets[v], model[v], d / f"{v}_{c}_ci", None) for v in VARIANTS for c in CORNERS]
+    jobs += [(("conv", "tt", "missing reset"), "conv", "tt", bad_net, model["conv"], d / "missing_reset", short),
+             (("conv", "tt", "intact"), "conv", "tt", nets["conv"], model["conv"], d / "missing_reset_intact",
+              short)]
     with ProcessPoolExecutor(max_workers=max(1, min(len(jobs), cpus()))) as ex:
         return dict(ex.map(_bench, jobs))
 
 
-@pytest.mark.parametrize("vector_set", SETS)
+@pytest.fixture(scope="module")
+def benches(bench_runs):
+    """The acceptance bench of both variants at every corner on the merged ci vector set
+    (macro_bench.ci_vectors): {(variant, corner): MacroResult}."""
+    return {k: r for k, r in bench_runs.items() if len(k) == 2}
+
+
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_macro_bench_matches_model(benches, variant, corner, vector_set):
-    r = benches[(variant, corner, vector_set)]
+def test_macro_bench_matches_model(benches, variant, corner):
+    """The merged ci set's run of a (variant, corner) matches the model in every sample
+    and compares at least samples.macro_min_per_line a line. It replaces the two runs of
+    the reduced ordered and random sets, test_macro_bench_matches_model[<variant>-<corner>-ordered]
+    and [<variant>-<corner>-random] (ids conv-tt-ordered, conv-tt-random, ..., dio-ff-random):
+    the ci set holds both sets' essentials (macro_bench.ci_set_problems) and a scan-out
+    after a reset that they lacked (test_macro_bench_catches_missing_reset)."""
+    r = benches[(variant, corner)]
     ms = MacroSpec(5, variant)
+    assert r.cycles == macro_bench.ci_cycles(ms)
     assert samples.problem(r.compared, samples.least("macro", words=ms.words)) is None, r.compared
     assert r.ok, r.mismatches[:5]
+
+
+def test_macro_bench_catches_missing_reset(bench_runs, missing_reset):
+    """The planted missing reset (missing_reset: one register flop's RN on VDD) fails the
+    bench on reset_scan_set: the bit that stayed 1 through the reset reaches SO and the
+    model's samples differ; the intact extraction on the same set matches (the twin: the
+    set alone does not fail). The short set holds the ci set's scan-out promise."""
+    ms, net, was = missing_reset
+    assert not [b for b in macro_bench.ci_set_problems(ms, reset_scan_set(ms)) if "every register bit at 1" in b]
+    assert macro_bench.vector_set_problems(ms, reset_scan_set(ms)) == []
+    r, intact = bench_runs[("conv", "tt", "missing reset")], bench_runs[("conv", "tt", "intact")]
+    assert r.compared > 0 and not r.ok, f"{was.split()[0]} with RN on VDD: the bench still matches the model"
+    assert any(" SO:" in m for m in r.mismatches), r.mismatches[:5]
+    assert intact.compared > 0 and intact.ok, intact.mismatches[:5]
+
+
+def test_flop_reset_tie_edits_one_instance():
+    """tie_flop_reset_high moves the RN pin of the one matching instance and nothing else;
+    it refuses a D net no flop has and an instance whose RN is on another net."""
+    text = (".subckt f SE SI D CLK RN Q VSS VDD\n.ends\n.subckt top A0 A1 RN VDD VSS\n"
+            "X0 SE SI A0 CLK RN q0 VSS VDD f\nX1 SE q0 A1 CLK RN q1 VSS VDD f\n.ends\n")
+    new, was = tie_flop_reset_high(text, "f", "A1")
+    assert was.startswith("X1 ")
+    diff = [(a, b) for a, b in zip(text.splitlines(), new.splitlines()) if a != b]
+    assert diff == [("X1 SE q0 A1 CLK RN q1 VSS VDD f", "X1 SE q0 A1 CLK VDD q1 VSS VDD f")]
+    with pytest.raises(ValueError, match="0 instances"):
+        tie_flop_reset_high(text, "f", "A4")
+    with pytest.raises(ValueError, match="not the reset net"):
+        tie_flop_reset_high(text.replace("A1 CLK RN", "A1 CLK n9"), "f", "A1")
 
 
 def test_macro_bench_glitch_over_the_limit_is_listed(benches):
@@ -115,7 +219,7 @@ def test_macro_bench_glitch_over_the_limit_is_listed(benches):
     tests/test_spec_liberty.py on the committed reports/macro.md."""
     from uvtspcslice import unmet
     g = {}
-    for (v, c, _), r in benches.items():
+    for (v, c), r in benches.items():
         g[(MacroSpec(5, v).name, c)] = max(g.get((MacroSpec(5, v).name, c), 0.0), r.glitch)
     listed = macro_bench.listed_glitches(unmet.PATH.read_text())
     assert macro_bench.glitch_verdict_problems(g, listed, judge_listed=False) == [], g
@@ -355,19 +459,22 @@ def test_datasheet_check_just_inside_and_past():
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_macro_bench_honours_the_rn_window(corner):
-    """The acceptance bench lets RN fall a quarter period before and after rising edges
-    (macro_bench.random_vectors): outside the window the corner's Liberty forbids."""
+    """The acceptance bench lets RN fall before and after rising edges (the random set,
+    macro_bench.random_vectors, and the merged ci set, macro_bench.ci_vectors, at
+    reset_low_at_frac and reset_high_at_frac): outside the window the corner's Liberty
+    forbids."""
     from uvtspcslice import LIB
     P = spec("clocks.macro_period_ns")
     for ms in (MacroSpec(5, v) for v in VARIANTS):
         lib = _lib_figures((LIB / f"uvtspcslice_macros__{CORNERS[corner].liberty}.lib").read_text(), ms.name)
-        vecs = macro_bench.random_vectors(ms, int(spec("macro_bench.random_cycles_full")))
-        offs = {macro_bench._at(v, "RN") for u, v in zip(vecs, vecs[1:]) if u["RN"] and not v["RN"]}
-        assert len(offs) == 2, offs
-        for at in offs:                   # CLK rises at 0.5 of the cycle
-            before, after = (0.5 - at) * P, (at - 0.5) * P
-            assert before >= lib["rn_assert_setup"] if before > 0 else after >= lib["rn_assert_hold"], \
-                (ms.name, at, lib["rn_assert_setup"], lib["rn_assert_hold"])
+        for vecs in (macro_bench.random_vectors(ms, int(spec("macro_bench.random_cycles_full"))),
+                     macro_bench.ci_vectors(ms)):
+            offs = {macro_bench._at(v, "RN") for u, v in zip(vecs, vecs[1:]) if u["RN"] and not v["RN"]}
+            assert len(offs) == 2, offs
+            for at in offs:                   # CLK rises at 0.5 of the cycle
+                before, after = (0.5 - at) * P, (at - 0.5) * P
+                assert before >= lib["rn_assert_setup"] if before > 0 else after >= lib["rn_assert_hold"], \
+                    (ms.name, at, lib["rn_assert_setup"], lib["rn_assert_hold"])
 
 
 @pytest.mark.parametrize("sdc", ["block", "macro_sta"])

@@ -115,7 +115,7 @@ def test_reduced_set_need_not_cover_every_address():
     assert any("never enabled" in b for b in bad)
 
 
-def _deck(monkeypatch, tmp_path, vecs):
+def _deck(monkeypatch, tmp_path, vecs, **kw):
     class Deck(Exception):
         pass
     seen = []
@@ -128,7 +128,7 @@ def _deck(monkeypatch, tmp_path, vecs):
     net = tmp_path / "m.spice"
     net.write_text(f".subckt {MS.name} " + " ".join(ports(MS)) + "\n.ends\n")
     with pytest.raises(Deck):
-        macro_bench.spice_run(MS, net, "tt", vecs, tmp_path / "run")
+        macro_bench.spice_run(MS, net, "tt", vecs, tmp_path / "run", **kw)
     return seen[0]
 
 
@@ -342,3 +342,168 @@ def test_rn_window_bisects_by_count_at_the_spec_step(monkeypatch, tmp_path):
     assert all(f"tran {step:.6g}n " in d for d in decks)
     want = P / 2 / 2 ** rounds
     assert got == {"RN:assert_setup": pytest.approx(want), "RN:assert_hold": pytest.approx(want)}
+
+
+# -- the merged set CI runs (macro_bench.ci_vectors, macro_bench.ci_set_problems) ----------------
+
+def _ci():
+    return macro_bench.ci_vectors(MS)
+
+
+def test_ci_set_of_the_spec_is_complete():
+    for ms in (MS, MacroSpec(5, "conv")):
+        vecs = macro_bench.ci_vectors(ms)
+        assert macro_bench.ci_set_problems(ms, vecs) == []
+        assert macro_bench.vector_set_problems(ms, vecs) == []
+
+
+def test_ci_set_is_as_short_as_its_promises():
+    """One cycle per address selected, the EN gaps, the two resets, the scan shift, the
+    two opening cycles and the tail: nothing more."""
+    n_scan = len(MS.flops()) + 3
+    want = 2 + MS.words + int(spec("macro_bench.ci_en_gaps")) + 2 + n_scan + 1
+    assert len(_ci()) == macro_bench.ci_cycles(MS) == want
+
+
+def test_ci_set_is_seeded():
+    assert macro_bench.ci_vectors(MS) == macro_bench.ci_vectors(MS)
+    assert macro_bench.ci_vectors(MS) != macro_bench.ci_vectors(MS, seed="nokit-other-seed")
+    assert macro_bench.ci_set_problems(MS, macro_bench.ci_vectors(MS, seed="nokit-other-seed")) == []
+
+
+def _ci_index(vecs, what):
+    """Where in a ci set: 'high' / 'low' (the vector whose RN falls in that clock phase),
+    'gaps' (the EN = 0 cycles), 'scan' (the SE = 1 cycles), 'selected' (those that select)."""
+    if what in ("high", "low"):
+        return next(k for k in range(2, len(vecs)) if vecs[k - 1]["RN"] and not vecs[k]["RN"]
+                    and (macro_bench._at(vecs[k], "RN") > 0.5) == (what == "high"))
+    if what == "gaps":
+        return [k for k in range(2, len(vecs)) if not vecs[k]["EN"] and vecs[k]["RN"]]
+    if what == "scan":
+        return [k for k, v in enumerate(vecs) if v["SE"]]
+    return [k for k in range(len(vecs)) if macro_bench._selected(vecs, k)]
+
+
+def _ci_break(kind):
+    """A deliberate test bug: a copy of the spec's ci set lacking one promise (`kind`)."""
+    vecs = [dict(v) for v in _ci()]
+    gaps = _ci_index(vecs, "gaps")
+    if kind == "no opening reset":
+        vecs[1]["RN"] = 1
+    elif kind == "address never selected":
+        k = next(k for k in _ci_index(vecs, "selected") if k > max(gaps) + 1)
+        vecs[k]["EN"] = 0                          # its only selected cycle
+    elif kind == "address repeated":
+        k = _ci_index(vecs, "selected")[-2]
+        vecs.insert(k + 1, dict(vecs[k]))          # the same vector again: one cycle more
+    elif kind == "EN not toggling":
+        for k in gaps:
+            vecs[k]["EN"] = 1
+    elif kind == "scan shift one short":
+        vecs[_ci_index(vecs, "scan")[-1]]["SE"] = 0
+    elif kind == "SI not toggling":
+        for k in _ci_index(vecs, "scan"):
+            vecs[k]["SI"] = 1
+    elif kind == "no reset with CLK low":
+        k = _ci_index(vecs, "low")
+        vecs[k]["RN"] = 1
+        vecs[k].pop(macro_bench.RN_AT)
+    elif kind == "no reset with CLK high":
+        # the all-ones cycle loads normally and RN falls while CLK is low in the first scan
+        # cycle instead: the scan-out still follows a reset of an all-ones register
+        k = _ci_index(vecs, "high")
+        vecs[k]["RN"] = 1
+        vecs[k].pop(macro_bench.RN_AT)
+        vecs[k + 1].update(RN=0, **{macro_bench.RN_AT: spec("macro_bench.reset_low_at_frac")})
+    elif kind == "a register bit at 0 before the scanned-out reset":
+        vecs[_ci_index(vecs, "high")]["EN"] = 0
+    elif kind == "a load between the reset and the scan-out":
+        k = _ci_index(vecs, "high")
+        a, b = (sum(vecs[j][f"A{i}"] << i for i in range(MS.bits)) for j in (k, k + 1))
+        c = next(x for x in range(MS.words) if x not in (a, b))
+        vecs.insert(k + 1, {**vecs[k + 1], **{f"A{i}": (c >> i) & 1 for i in range(MS.bits)}, "SE": 0})
+    return vecs
+
+
+CI_KINDS = {"no opening reset": "two reset cycles", "address never selected": "never selected",
+            "address repeated": "does not change", "EN not toggling": "EN toggles in",
+            "scan shift one short": "no scan shift", "SI not toggling": "SI does not toggle",
+            "no reset with CLK low": "CLK is low", "no reset with CLK high": "CLK is high",
+            "a register bit at 0 before the scanned-out reset": "every register bit at 1",
+            "a load between the reset and the scan-out": "every register bit at 1"}
+
+
+@pytest.mark.parametrize("kind", list(CI_KINDS))
+def test_ci_set_check_catches_each_lack_alone(kind):
+    vecs = _ci_break(kind)
+    assert vecs != _ci()
+    bad = macro_bench.ci_set_problems(MS, vecs)
+    assert len(bad) == 1 and CI_KINDS[kind] in bad[0], bad
+
+
+def test_ci_set_selection_before_a_clk_low_reset_does_not_count():
+    """An address whose only enabled cycle is the one before RN falls while CLK is low is
+    not selected (the reset clears the register before the edge that would raise its word
+    line); the same cycle before the CLK-high reset is (its line rises before RN falls)."""
+    vecs = [dict(v) for v in _ci()]
+    low = _ci_index(vecs, "low")
+    vecs[low - 1]["SE"] = 0                                           # now a normal enabled cycle
+    assert not macro_bench._selected(vecs, low - 1)
+    high = _ci_index(vecs, "high")
+    assert macro_bench._selected(vecs, high - 1)
+    assert not macro_bench._selected(vecs, len(vecs) - 1)             # the tail: its line is past the samples
+
+
+def test_ci_set_en_gaps_just_inside_and_past():
+    vecs = _ci()
+    n = len(_ci_index(vecs, "gaps"))
+    assert macro_bench.ci_set_problems(MS, vecs, gaps=n) == []
+    bad = macro_bench.ci_set_problems(MS, vecs, gaps=n + 1)
+    assert len(bad) == 1 and "EN toggles in" in bad[0], bad
+
+
+def test_ci_set_scan_out_just_long_enough():
+    """The scan-out after the reset needs len(flops) shifting cycles: the shift ended after
+    exactly that many (a normal cycle in place of the rest) passes that promise, one fewer
+    fails it."""
+    n = len(MS.flops())
+    for keep, ok in ((n, True), (n - 1, False)):
+        vecs = [dict(v) for v in _ci()]
+        high = _ci_index(vecs, "high")
+        for k in _ci_index(vecs, "scan")[keep:]:
+            vecs[k]["SE"] = 0
+        bad = [b for b in macro_bench.ci_set_problems(MS, vecs) if "every register bit at 1" in b]
+        assert (bad == []) == ok, (keep, bad)
+        assert vecs[high + keep]["SE"] and not vecs[high + keep + 1]["SE"]
+
+
+def test_run_takes_the_ci_set_with_its_settings(monkeypatch, tmp_path):
+    """run(vector_set="ci") simulates the spec's ci set at macro_bench.ci_tstep_ns with
+    macro_bench.ci_options, and refuses reduced=False (the set has one size)."""
+    from uvtspcslice.spec import ns
+    seen = {}
+
+    class Stop(Exception):
+        pass
+
+    def spice(ms, net, corner, vecs, run_dir, *a, **k):
+        seen.update(vecs=vecs, **k)
+        raise Stop
+    monkeypatch.setattr(macro_bench, "spice_run", spice)
+    with pytest.raises(Stop):
+        macro_bench.run(MS, "tt", tmp_path / "m.v", tmp_path / "m.spice", run_dir=tmp_path / "r",
+                        vector_set="ci", reduced=True)
+    assert seen["vecs"] == _ci()
+    assert seen["tstep"] == ns("macro_bench.ci_tstep_ns") and seen["options"] == spec("macro_bench.ci_options")
+    with pytest.raises(ValueError, match="one size"):
+        macro_bench.run(MS, "tt", tmp_path / "m.v", tmp_path / "m.spice", run_dir=tmp_path / "r",
+                        vector_set="ci")
+
+
+def test_ci_options_reach_the_deck(monkeypatch, tmp_path):
+    """spice_run writes the options as one `.options` card after the deck header (whose
+    reltol a later card overrides), and none when given none."""
+    assert ".options" not in _deck(monkeypatch, tmp_path, _ci())
+    lines = _deck(monkeypatch, tmp_path, _ci(), options="klu method=gear").splitlines()
+    i = lines.index(".options klu method=gear")
+    assert any(x.startswith(".option reltol") for x in lines[:i]) and lines[i + 1].startswith(".include")

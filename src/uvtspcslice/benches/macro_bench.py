@@ -14,6 +14,13 @@ Two vector sets (per cycle, changed a quarter period before the rising edge):
     about random_en_frac of the cycles, a scan shift in the middle, and a reset while
     the clock runs in each clock phase (RN falling a quarter period before a rising
     edge, and a quarter period after one); random_set_problems() checks each promise
+  ci (ci_vectors(), seeded from the spec: the one set CI runs)
+    both reduced sets' essentials in one run of ci_cycles() cycles: every address
+    selected once, the address changing every cycle, EN toggling, a scan shift with SI
+    toggling, a reset in each clock phase; and a reset of a register holding all ones
+    followed by a scan-out, which a register bit that does not reset fails (the reduced
+    sets miss it: EN's reset hides the address bits from the word lines, and no scan-out
+    follows their resets); ci_set_problems() checks each promise
 Every word line and SO are sampled before each falling and each rising edge and must
 equal the model's. Reported: CLK-to-word-line delay (selected line rising, deselected
 falling, 50 % points), energy per cycle over the sweep, the highest voltage an
@@ -25,8 +32,9 @@ over the last third of 60 ns).
 shift (ordered), or random_cycles_reduced cycles (random), idles 10 ns (its leakage
 figure is then only indicative) and lets ngspice step by up to 20 ps instead of 5 ps
 (spec [macro_bench]; the sampled logic values are the same, its delay and glitch
-figures are not the reported ones): the vector sets CI runs, because the full sets
-take several minutes a run on one core (`make bench` runs them).
+figures are not the reported ones); the full sets take several minutes a run on one
+core (`make bench` runs them). The ci set runs with the reduced idle span and its own
+step and solver settings (macro_bench.ci_tstep_ns, ci_options; reports/macro_bench_settings.md).
 """
 from __future__ import annotations
 
@@ -175,6 +183,158 @@ def random_set_problems(ms: MacroSpec, vecs: list[dict], cover: bool = True, en_
     return bad
 
 
+def ci_vectors(ms: MacroSpec, seed: str | None = None) -> list[dict]:
+    """The merged vector set CI runs (vector_set="ci"): the essentials of the reduced
+    ordered and random sets in one run, in as few cycles as they need (ci_cycles), the
+    address changing every cycle (a seeded shuffle of every address for the selected
+    cycles, seeded draws different from both neighbours for the others):
+
+      reset       two opening cycles at RN = 0
+      selected    every address once with EN = 1, SE = 0, RN = 1 (a cycle whose word line
+                  the next rising edge raises), half of them before the scan-out, half after
+      EN toggling macro_bench.ci_en_gaps cycles at EN = 0 (SE = 0, RN = 1), each between
+                  two selected cycles, after the first two selected ones
+      reset, CLK high, then scan-out
+                  the address of all ones with EN = 1 (SE = 0) loaded at a rising edge and
+                  RN falling reset_high_at_frac into that cycle (CLK high), then SE = 1 for
+                  len(flops) + 3 cycles with SI toggling (0, 1, 1, 0, 0, ...): every register
+                  bit was 1 just before the reset, so a bit that did not reset reaches SO
+                  within len(flops) shifts, and the shift then carries SI through the chain
+      reset, CLK low
+                  RN falling reset_low_at_frac into the cycle after the scan (CLK low; the
+                  last shift is sampled before it), rising again a cycle later
+      tail        one last cycle (EN = 1): the word line of the last selected address rises
+                  at its rising edge (the last vector's own is past the samples)
+
+    Each RN fall lies where random_vectors puts its own (spec reset_*_at_frac, outside the
+    window the Liberty forbids). ci_set_problems checks each promise. Seed from the spec
+    (macro_bench.ci_seed)."""
+    import random
+    seed = str(spec("macro_bench.ci_seed")) if seed is None else seed
+    gaps = int(spec("macro_bench.ci_en_gaps"))
+    n_scan = len(ms.flops()) + 3
+    ones = ms.words - 1
+    first = ms.words // 2                        # selected cycles before the scan-out
+    if first < 2 + gaps:
+        raise ValueError(f"{ms.name}: {ms.words} addresses leave no room for {gaps} EN gaps")
+    kinds = ["sel"] * 2 + ["gap", "sel"] * gaps + ["sel"] * (first - 2 - gaps)
+    kinds += ["ones"] + ["scan"] * n_scan + ["rlow"] + ["sel"] * (ms.words - first) + ["tail"]
+    rnd = random.Random(f"{seed}-{ms.name}-ci")
+    while True:                                  # a draw whose neighbours all differ (seeded)
+        deck = rnd.sample(range(ms.words), ms.words)
+        addrs: list[int] = []
+        di = 0
+        for k, kind in enumerate(kinds):
+            if kind == "sel":
+                addrs.append(deck[di])
+                di += 1
+                continue
+            if kind == "ones":
+                addrs.append(ones)
+                continue
+            nxt = kinds[k + 1] if k + 1 < len(kinds) else None
+            avoid = {addrs[-1]} if addrs else set()
+            avoid |= {deck[di]} if nxt == "sel" else {ones} if nxt == "ones" else set()
+            addrs.append(rnd.choice([a for a in range(ms.words) if a not in avoid]))
+        if all(a != b for a, b in zip(addrs, addrs[1:])):
+            break
+    bits = [f"A{k}" for k in range(ms.bits)]
+    zero = {**{b: 0 for b in bits}, "EN": 0, "SE": 0, "SI": 0, "RN": 0}
+    out = [dict(zero), dict(zero)]
+    i_scan = 0
+    for kind, a in zip(kinds, addrs):
+        v = {**zero, **{f"A{j}": (a >> j) & 1 for j in range(ms.bits)}, "EN": int(kind != "gap"), "RN": 1}
+        if kind == "ones":
+            v.update(RN=0, **{RN_AT: float(spec("macro_bench.reset_high_at_frac"))})
+        elif kind == "scan":
+            v.update(SE=1, SI=(i_scan + 1) // 2 % 2)
+            i_scan += 1
+        elif kind == "rlow":
+            v.update(RN=0, **{RN_AT: float(spec("macro_bench.reset_low_at_frac"))})
+        out.append(v)
+    return out
+
+
+def ci_cycles(ms: MacroSpec) -> int:
+    """The cycles the merged set's promises need (ci_vectors): the two opening resets,
+    one selected cycle per address, the EN gaps, the reset with CLK high (its own cycle
+    loads the all-ones register), the scan shift, the reset with CLK low, and the tail
+    that lets the last selected word line rise before the samples end."""
+    return 2 + ms.words + int(spec("macro_bench.ci_en_gaps")) + 1 + len(ms.flops()) + 3 + 1 + 1
+
+
+def _selected(vecs: list[dict], k: int) -> bool:
+    """Whether vector k selects its address: EN = 1, SE = 0, RN = 1, its word line
+    sampled (not the last vector: the line rises at the next rising edge) and the register
+    not cleared before that edge (the next vector does not make RN fall while CLK is low)."""
+    v = vecs[k]
+    if not (2 <= k < len(vecs) - 1 and v["EN"] and not v["SE"] and v["RN"]):
+        return False
+    nxt = vecs[k + 1]
+    return bool(nxt["RN"]) or _at(nxt, "RN") % 1.0 >= 0.5
+
+
+def ci_set_problems(ms: MacroSpec, vecs: list[dict], gaps: int | None = None) -> list[str]:
+    """What the merged vector set (ci_vectors) lacks of what it promises: two opening
+    reset cycles; every address selected (_selected); the address changing every cycle
+    after the two opening ones; `gaps` (spec macro_bench.ci_en_gaps) cycles at EN = 0
+    (SE = 0, RN = 1) each between two selected cycles; a scan shift of len(flops) + 3
+    cycles (SE = 1) in which SI rises and falls; RN falling while CLK is low and while it
+    is high; and a reset after which the register is scanned out: the vector loaded at
+    the last rising edge before RN falls has every address bit and EN at 1 (SE = 0), and
+    the len(flops) vectors after the reset's own shift the register (SE = 1, RN = 1), each
+    sampled."""
+    gaps = int(spec("macro_bench.ci_en_gaps")) if gaps is None else gaps
+    bits = [f"A{k}" for k in range(ms.bits)]
+    n_flops = len(ms.flops())
+    addr = [sum(v[b] << k for k, b in enumerate(bits)) for v in vecs]
+    bad = []
+    if len(vecs) < 2 or any(v["RN"] for v in vecs[:2]):
+        bad.append("the set does not open with two reset cycles (RN = 0)")
+    sel = {k for k in range(len(vecs)) if _selected(vecs, k)}
+    missing = sorted(set(range(ms.words)) - {addr[k] for k in sel})
+    if missing:
+        bad.append(f"addresses never selected (EN = 1, SE = 0, RN = 1, word line sampled): {missing}")
+    same = [k for k in range(3, len(vecs)) if addr[k] == addr[k - 1]]
+    if same:
+        bad.append(f"the address does not change at cycles {same}")
+    toggles = [k for k in range(1, len(vecs) - 1) if k - 1 in sel and k + 1 in sel and vecs[k]["RN"]
+               and not vecs[k]["SE"] and not vecs[k]["EN"]]
+    if len(toggles) < gaps:
+        bad.append(f"EN toggles in {len(toggles)} cycles (EN = 0 between two selected cycles), not {gaps}")
+    runs, start = [], None
+    for k, v in enumerate(vecs + [{"SE": 0}]):
+        if v["SE"] and start is None:
+            start = k
+        elif not v["SE"] and start is not None:
+            runs.append((start, k))
+            start = None
+    longest = max((b - a for a, b in runs), default=0)
+    if longest < n_flops + 3:
+        bad.append(f"no scan shift of {n_flops + 3} cycles (longest SE = 1 run: {longest})")
+    else:
+        si = lambda a, b: [vecs[k]["SI"] for k in range(a, b)]
+        if not any(b - a >= n_flops + 3 and any(x < y for x, y in zip(si(a, b), si(a, b)[1:]))
+                   and any(x > y for x, y in zip(si(a, b), si(a, b)[1:])) for a, b in runs):
+            bad.append(f"SI does not toggle (rise and fall) in the scan shift of {n_flops + 3} cycles")
+    falls = [k for k in range(2, len(vecs)) if vecs[k - 1]["RN"] and not vecs[k]["RN"]]
+    phases = {"low" if _at(vecs[k], "RN") % 1.0 < 0.5 else "high" for k in falls}
+    for ph in ("low", "high"):
+        if ph not in phases:
+            bad.append(f"no reset while the clock runs with RN falling while CLK is {ph}")
+
+    def scanned_out(k: int) -> bool:
+        j = k - 1 if _at(vecs[k], "RN") % 1.0 < 0.5 else k     # the last load before RN falls
+        v = vecs[j]
+        held = all(v[b] for b in bits) and v["EN"] and not v["SE"] and (j == k or v["RN"])
+        shift = vecs[k + 1:k + 1 + n_flops]
+        return held and len(shift) == n_flops and all(s["SE"] and s["RN"] for s in shift)
+    if not any(scanned_out(k) for k in falls):
+        bad.append(f"no reset with every register bit at 1 just before it (all address bits and EN) "
+                   f"followed by a scan-out of {n_flops} cycles (SE = 1, RN = 1)")
+    return bad
+
+
 def _at(vec: dict, pin: str) -> float:
     """When in its cycle a vector changes a pin (fraction of the period)."""
     return float(vec.get(RN_AT, 0.25)) if pin == "RN" else 0.25
@@ -230,8 +390,10 @@ def stimulus(ms: MacroSpec, vecs, v: float, P: float) -> tuple[list[str], dict, 
 
 def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Path,
               period: float = PERIOD, idle: float = IDLE_FULL, tstep: float = TSTEP_FULL,
-              probes: tuple[str, ...] = ()):
-    """probes: more of the netlist's ports to write into wave.txt (a diagnosis run)."""
+              probes: tuple[str, ...] = (), options: str = ""):
+    """probes: more of the netlist's ports to write into wave.txt (a diagnosis run).
+    options: an `.options` card's settings after the deck header (ci_options, the
+    merged set's solver settings); none by default."""
     c = CORNERS[corner_name]
     v = c.vdd
     P = period
@@ -244,6 +406,8 @@ def spice_run(ms: MacroSpec, netlist: Path, corner_name: str, vecs, run_dir: Pat
     prt = subckt_ports(netlist.read_text(), ms.name)
     lines = [f"* {ms.name} acceptance bench, {c.label}", header(c), f".include {netlist.resolve()}",
              f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0", f"Vclk CLK 0 {pwl(ck_t, ck_v)}"]
+    if options:
+        lines.insert(2, f".options {options}")
     lines += [f"V{p} {p} 0 {pwl(*ts[p])}" for p in pins_in]
     node = {p: p.replace("[", "_").replace("]", "") for p in prt}
     lines.append(f"Xdut {' '.join(node[p] for p in prt)} {ms.name}")
@@ -374,8 +538,11 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
         reduced: bool = False, run_dir: Path | None = None, skip: int = 3,
         vector_set: str | None = None, period: float | None = None,
         tstep: float | None = None, vectors: list[dict] | None = None) -> MacroResult:
-    """vector_set: "ordered" (vectors(), the default) or "random" (random_vectors(), the
-    spec's full or reduced cycle count, refused when random_set_problems finds a lack).
+    """vector_set: "ordered" (vectors(), the default), "random" (random_vectors(), the
+    spec's full or reduced cycle count, refused when random_set_problems finds a lack) or
+    "ci" (ci_vectors(), the merged set CI runs: one size, so reduced=True only, refused
+    when ci_set_problems finds a lack; its deck steps by macro_bench.ci_tstep_ns with the
+    solver settings macro_bench.ci_options, unless tstep is given).
     vectors: a set the caller writes instead (dicts as vectors() returns them, e.g. a
     short look at a macro). Whichever set runs, vector_set_problems must find nothing in
     it, else a ValueError names each problem and its fix before anything is simulated.
@@ -395,17 +562,29 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
         if bad:
             raise ValueError(f"{ms.name}: the random vector set misses: {'; '.join(bad)} "
                              "(more cycles in spec macro_bench.random_cycles_*, or another seed)")
+    elif vector_set == "ci":
+        if not reduced:
+            raise ValueError("the ci vector set has one size, run with reduced=True "
+                             "(the full sets are 'ordered' and 'random')")
+        vecs = ci_vectors(ms)
+        bad = ci_set_problems(ms, vecs)
+        if bad:
+            raise ValueError(f"{ms.name}: the ci vector set misses: {'; '.join(bad)} "
+                             "(another spec macro_bench.ci_seed, or a fix of ci_vectors)")
     else:
-        raise ValueError(f"vector set {vector_set!r}: name 'ordered' or 'random'")
+        raise ValueError(f"vector set {vector_set!r}: name 'ordered', 'random' or 'ci'")
     bad = vector_set_problems(ms, vecs, skip)
     if bad:
         raise ValueError(f"{ms.name}: the bench cannot run this vector set: {'; '.join(bad)}")
     tag = "" if vector_set == "ordered" else f"_{vector_set}"
     run_dir = run_dir or macro_dir(ms) / f"bench_{corner_name}{tag}{'_reduced' if reduced else ''}"
     netlist = netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"
+    ci = vector_set == "ci"
+    if tstep is None:
+        tstep = ns("macro_bench.ci_tstep_ns") if ci else TSTEP_REDUCED if reduced else TSTEP_FULL
     d, figs = spice_run(ms, netlist, corner_name, vecs, run_dir, P,
-                        idle=IDLE_REDUCED if reduced else IDLE_FULL,
-                        tstep=tstep if tstep is not None else TSTEP_REDUCED if reduced else TSTEP_FULL)
+                        idle=IDLE_REDUCED if reduced else IDLE_FULL, tstep=tstep,
+                        options=str(spec("macro_bench.ci_options")) if ci else "")
     md = model_run(ms, vecs, run_dir, model, P)
     v = CORNERS[corner_name].vdd
     n, bad = compare_samples(md, d, len(vecs), P, v, skip)

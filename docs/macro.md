@@ -76,9 +76,19 @@ Rows of 3.78 um, alternately N and FS, every row ending in `uts_tap` cells at bo
   a scan shift mid-run, a reset while the clock runs in each clock phase); every word line
   and SO sampled before every clock edge from the fourth cycle on (the first three, the
   reset and the register's first loads, are not compared: `macro_bench.run(skip=3)`), every
-  unselected word line checked against the glitch limit over those cycles. CI runs reduced sets of both at tt, ss and ff for both
-  variants; `make bench` runs the full sets at tt, ss and ff and the highest-clock sweep,
-  and writes reports/macro.md (the full sets in CI are a row of reports/unmet.md).
+  unselected word line checked against the glitch limit over those cycles. CI runs one
+  merged set instead (`macro_bench.ci_vectors`, tests/test_macro.py), once per variant at
+  tt, ss and ff: the essentials of the reduced ordered and random sets in one run (every
+  address selected once, the address changing every cycle from a seeded shuffle, EN
+  toggling, a scan shift with SI toggling, a reset while the clock runs in each clock
+  phase) and a scan-out right after a reset of a register holding all ones, so that a
+  register bit that does not reset reaches SO (the reduced sets miss such a bit: EN's
+  reset hides the address bits from the word lines, and no scan-out follows their
+  resets); `macro_bench.ci_set_problems` checks each promise, and its deck steps by
+  `macro_bench.ci_tstep_ns` with the KLU solver (`ci_options`; the comparison with the
+  reduced sets' settings is reports/macro_bench_settings.md). `make bench` runs the full
+  ordered and random sets at tt, ss and ff and the highest-clock sweep (the reduced random
+  set), and writes reports/macro.md (the full sets in CI are a row of reports/unmet.md).
 * Views in lib/: `uvtspcslice_macros.lef` (CLASS BLOCK), `uvtspcslice_macros__<corner>.lib`
   (timing model from ngspice runs of the extracted macro: CLK->WL and CLK->SO tables, the
   RN->SO clear arc and the RN-assertion window; input constraints from the register
@@ -225,9 +235,9 @@ are used; the datasheets do not state this limit yet (a row of reports/unmet.md)
   window (`$setuphold(posedge CLK, negedge RN, ...)`).
 * RN rising (release) must meet recovery and removal to the rising edge, as the register
   flop's.
-* The acceptance bench's random set resets while the clock runs twice, RN falling while
-  CLK is low (`macro_bench.reset_low_at_frac`) and while it is high
-  (`macro_bench.reset_high_at_frac`), both outside the window at every corner
+* The acceptance bench's random set and CI's merged set each reset while the clock runs
+  twice, RN falling while CLK is low (`macro_bench.reset_low_at_frac`) and while it is
+  high (`macro_bench.reset_high_at_frac`), both outside the window at every corner
   (tests/test_macro.py).
 
 ## Runs

@@ -1,7 +1,7 @@
 """Acceptance bench of the decoder macro (use case 1): the extracted macro in ngspice
 against the macro's Icarus model (macro_model), on the same vectors, at 500 MHz.
 
-Two vector sets (per cycle, changed a quarter period before the rising edge):
+Three vector sets (per cycle, changed a quarter period before the rising edge):
   ordered (vectors())
     reset    RN low for two cycles
     sweep    every address with EN = 1, in an order that changes several bits a step

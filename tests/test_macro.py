@@ -170,11 +170,15 @@ def benches(bench_runs):
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_macro_bench_matches_model(benches, variant, corner):
     """The merged ci set's run of a (variant, corner) matches the model in every sample
-    and compares at least samples.macro_min_per_line a line. It replaces the two runs of
-    the reduced ordered and random sets, test_macro_bench_matches_model[<variant>-<corner>-ordered]
-    and [<variant>-<corner>-random] (ids conv-tt-ordered, conv-tt-random, ..., dio-ff-random):
-    the ci set holds both sets' essentials (macro_bench.ci_set_problems) and a scan-out
-    after a reset that they lacked (test_macro_bench_catches_missing_reset)."""
+    and compares at least samples.macro_min_per_line a line. Each replaces the two runs
+    of the reduced ordered and random sets at its variant and corner, the former
+    test_macro_bench_matches_model[<variant>-<corner>-ordered] and [<variant>-<corner>-random]:
+    [conv-tt] replaces [conv-tt-ordered] and [conv-tt-random], [conv-ss] [conv-ss-ordered]
+    and [conv-ss-random], [conv-ff] [conv-ff-ordered] and [conv-ff-random], [dio-tt]
+    [dio-tt-ordered] and [dio-tt-random], [dio-ss] [dio-ss-ordered] and [dio-ss-random],
+    [dio-ff] [dio-ff-ordered] and [dio-ff-random]. The ci set holds both sets' essentials
+    (macro_bench.ci_set_problems) and a scan-out after a reset that they lacked
+    (test_macro_bench_catches_missing_reset)."""
     r = benches[(variant, corner)]
     ms = MacroSpec(5, variant)
     assert r.cycles == macro_bench.ci_cycles(ms)

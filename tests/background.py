@@ -25,10 +25,13 @@ from __future__ import annotations
 import multiprocessing
 from concurrent.futures import Future, ProcessPoolExecutor
 
-# the job lists started first, longest first (a key missing here starts after these, in
-# the order the test files are collected)
-ORDER = ("block flow", "macro benches", "flop benches", "function benches", "macro drc", "library drc",
-         "arcs")
+# the job lists in the order they start, the longest first, so that the pool's last
+# minutes hold short jobs on both workers (a key missing here starts after these, in the
+# order the test files are collected); "block checks" waits on the flow's lock, so it
+# comes well after "block flow"
+ORDER = ("macro benches", "block flow", "flop holds", "flop benches", "remeasured", "function benches",
+         "macro leakage fine", "macro leakage own", "block checks", "diode sizing", "library drc", "macro drc",
+         "macro lvs", "macro driver contact", "lvs cells", "planted drc", "arcs")
 
 _POOL: ProcessPoolExecutor | None = None
 _FUTURES: dict[str, list[Future]] = {}

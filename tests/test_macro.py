@@ -4,27 +4,35 @@ merged ci vector set, which holds the essentials of the reduced ordered and rand
 tt, ss and ff), and planted faults: the word driver's only input contact removed (caught
 by LVS and by the bench) and a register flop's reset tied off (caught by the bench's
 scan-out after a reset). The full vector sets run in `make bench`."""
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
+from uvtspcslice import BUILD
 from uvtspcslice.benches import macro_bench
 from uvtspcslice.build import atomic_write_gds
 from uvtspcslice.macro import MacroSpec, macro_dir, write
 from uvtspcslice.macro_model import verilog
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import spec
-from uvtspcslice.util import parallel
+from uvtspcslice.util import atomic_write
 from uvtspcslice.verify.drc import run_drc
-from uvtspcslice.verify.extract import extract
-from uvtspcslice.verify.lvs import run_lvs
+from uvtspcslice.verify.extract import extract, netlist_path
+from uvtspcslice.verify.lvs import run_lvs_batch
 from uvtspcslice.verify import samples
+from tests import background
 from tests.cases import damage
 
 VARIANTS = ["conv", "dio"]
 
 
-@pytest.fixture(scope="module")
-def macros():
+RUN = BUILD / "test_macro"
+
+
+def _macros() -> dict:
+    """{variant: (MacroSpec, GDS, composed schematic)} (macro.write: the GDS the session's
+    extraction read, conftest._extracted)."""
     out = {}
     for v in VARIANTS:
         ms = MacroSpec(5, v)
@@ -33,36 +41,95 @@ def macros():
     return out
 
 
-@pytest.fixture(scope="module")
-def model(macros, tmp_path_factory):
-    d = tmp_path_factory.mktemp("model")
+def _models() -> dict:
+    """Each variant's Icarus model, written under RUN."""
+    d = RUN / "model"
+    d.mkdir(parents=True, exist_ok=True)
     paths = {}
-    for v, (ms, _, _) in macros.items():
-        p = d / f"{ms.name}.v"
-        p.write_text("`timescale 1ns/1ps\n" + verilog(ms))
-        paths[v] = p
+    for v in VARIANTS:
+        ms = MacroSpec(5, v)
+        paths[v] = atomic_write(d / f"{ms.name}.v", "`timescale 1ns/1ps\n" + verilog(ms))
     return paths
 
 
-@pytest.mark.parametrize("variant", VARIANTS)
-def test_macro_drc_clean(macros, variant):
-    ms, gds, _ = macros[variant]
-    r = run_drc(gds, ms.name, macro_dir(ms) / "drc", mp=2)
-    assert r.ok, r.by_rule()
+def _nets() -> dict:
+    """Each variant's extracted netlist: the session's one extraction (conftest._extracted,
+    verify/records.extract_all into macro_dir/pex), read by every bench run here."""
+    return {v: netlist_path(MacroSpec(5, v).name, macro_dir(MacroSpec(5, v)) / "pex") for v in VARIANTS}
 
 
 @pytest.fixture(scope="module")
-def lvs(macros):
-    """The kit LVS of each variant against its composed schematic, side by side (one
-    KLayout process each)."""
-    jobs = [(macros[v][1], macros[v][0].name, macros[v][2], macro_dir(macros[v][0]) / "lvs") for v in VARIANTS]
-    return dict(zip(VARIANTS, parallel(run_lvs, jobs)))
+def macros(built):
+    return _macros()
+
+
+@pytest.fixture(scope="module")
+def model(macros):
+    return _models()
+
+
+@pytest.fixture(scope="module")
+def nets(extracted_records):
+    return _nets()
+
+
+def _drc(variant):
+    ms = MacroSpec(5, variant)
+    gds, _ = write(ms)
+    return run_drc(gds, ms.name, macro_dir(ms) / "drc")
+
+
+@pytest.fixture(scope="module")
+def drc():
+    return dict(zip(VARIANTS, background.results("macro drc", _drc, [(v,) for v in VARIANTS])))
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_macro_lvs_matches_composed_schematic(lvs, variant):
-    r = lvs[variant]
-    assert r.match, f"{r.verdict} (log {r.log})"
+def test_macro_drc_clean(drc, variant):
+    r = drc[variant]
+    assert r.ok, r.by_rule()
+
+
+def _lvs_all(d: Path) -> dict:
+    """Every kit LVS comparison of this file in one batch run (verify/lvs.run_lvs_batch):
+    each variant against its composed schematic, the conventional macro with its word
+    driver's input contact removed (broken), and the diode-stacked macro against each
+    POSITIONAL swap of a leaf's .SUBCKT line: {key: LvsResult}, and what each plant
+    changed."""
+    m = _macros()
+    items = [(v, m[v][1], m[v][0].name, m[v][2]) for v in VARIANTS]
+    ms, gds, sp, bd, what = _broken(d / "broken")
+    items.append(("broken", gds, ms.name, sp))
+    changed = {"broken": what}
+    ms, gds, sp = m["dio"]
+    from tests.test_lvs import swapped_subckt
+    text = sp.read_text()
+    for k, (cell, a, b) in enumerate(POSITIONAL):
+        bad = d / "swapped" / f"{k}_{cell}_{a}_{b}.sp"
+        bad.parent.mkdir(parents=True, exist_ok=True)
+        bad.write_text(swapped_subckt(text, cell, a, b))
+        changed[(cell, a, b)] = bad.read_text() != text
+        items.append((f"swap{k}", gds, ms.name, bad))
+    got = run_lvs_batch(items, d / "lvs")
+    out = {v: got[v] for v in VARIANTS}
+    out["broken"] = got["broken"]
+    out.update({(cell, a, b): got[f"swap{k}"] for k, (cell, a, b) in enumerate(POSITIONAL)})
+    return out, changed
+
+
+def _lvs_jobs():
+    return [(RUN / "lvs",)]
+
+
+@pytest.fixture(scope="module")
+def lvs_all(built):
+    return background.results("macro lvs", _lvs_all, _lvs_jobs())[0]
+
+
+@pytest.fixture(scope="module")
+def lvs(lvs_all):
+    """The kit LVS of each variant against its composed schematic (in the batch)."""
+    return {v: lvs_all[0][v] for v in VARIANTS}
 
 
 def _bench(args):
@@ -72,16 +139,6 @@ def _bench(args):
         return key, macro_bench.run(ms, corner, model_path, net, reduced=True, vector_set="ci",
                                     run_dir=run_dir / "bench")
     return key, macro_bench.run(ms, corner, model_path, net, reduced=True, vectors=vecs, run_dir=run_dir / "bench")
-
-
-@pytest.fixture(scope="module")
-def nets(macros, tmp_path_factory):
-    """One extraction per variant, read by its three bench runs and, for the conventional
-    macro, by the intact twins of the planted driver-contact and missing-reset runs and by
-    the missing-reset copy; the two Magic runs side by side."""
-    d = tmp_path_factory.mktemp("pex")
-    return dict(zip(VARIANTS, parallel(extract, [(macros[v][1], macros[v][0].name, d / v)
-                                                 for v in VARIANTS])))
 
 
 # the register bit whose flop loses its reset in the planted missing-reset copy: the first
@@ -113,19 +170,21 @@ def tie_flop_reset_high(text: str, flop: str, d_net: str) -> tuple[str, str]:
     return "".join(out), found[0]
 
 
-@pytest.fixture(scope="module")
-def missing_reset(macros, nets, tmp_path_factory):
+def _missing_reset(d: Path):
     """A deliberate test bug: a copy of the conventional macro's extracted netlist in
     which the register flop of NO_RESET_BIT has its RN pin on VDD instead of the reset
     net (a text edit of the copy): that bit never resets."""
-    ms = macros["conv"][0]
-    d = tmp_path_factory.mktemp("missing_reset")
-    flop = next(line.split()[-1] for line in nets["conv"].read_text().splitlines()
+    ms, net = MacroSpec(5, "conv"), _nets()["conv"]
+    d.mkdir(parents=True, exist_ok=True)
+    flop = next(line.split()[-1] for line in net.read_text().splitlines()
                 if line.startswith("Xuts_sdffr_"))
-    text, was = tie_flop_reset_high(nets["conv"].read_text(), flop, NO_RESET_BIT)
-    out = d / nets["conv"].name
-    out.write_text(text)
-    return ms, out, was
+    text, was = tie_flop_reset_high(net.read_text(), flop, NO_RESET_BIT)
+    return ms, atomic_write(d / net.name, text), was
+
+
+@pytest.fixture(scope="module")
+def missing_reset(nets):
+    return _missing_reset(RUN / "missing_reset")
 
 
 def reset_scan_set(ms: MacroSpec) -> list[dict]:
@@ -141,22 +200,34 @@ def reset_scan_set(ms: MacroSpec) -> list[dict]:
             + [{**zero, "SE": 1, "RN": 1} for _ in ms.flops()])
 
 
-@pytest.fixture(scope="module")
-def bench_runs(nets, model, missing_reset, tmp_path_factory):
-    """Every bench run of this file's bench tests side by side, one ngspice process per
-    usable CPU (util.cpus()), the longest first: the merged ci set of both variants at
-    every corner, then the missing-reset copy and its intact twin on reset_scan_set."""
-    from concurrent.futures import ProcessPoolExecutor
-    from uvtspcslice.util import cpus
-    d = tmp_path_factory.mktemp("bench")
-    ms, bad_net, _ = missing_reset
+def _bench_jobs():
+    """The merged ci set of both variants at every corner, then the missing-reset copy and
+    its intact twin on reset_scan_set, each run in its own folder."""
+    nets, model, d = _nets(), _models(), RUN / "bench"
+    ms = MacroSpec(5, "conv")
+    bad_net = RUN / "missing_reset" / nets["conv"].name
     short = reset_scan_set(ms)
-    jobs = [((v, c), v, c, nets[v], model[v], d / f"{v}_{c}_ci", None) for v in VARIANTS for c in CORNERS]
-    jobs += [(("conv", "tt", "missing reset"), "conv", "tt", bad_net, model["conv"], d / "missing_reset", short),
-             (("conv", "tt", "intact"), "conv", "tt", nets["conv"], model["conv"], d / "missing_reset_intact",
-              short)]
-    with ProcessPoolExecutor(max_workers=max(1, min(len(jobs), cpus()))) as ex:
-        return dict(ex.map(_bench, jobs))
+    jobs = [(((v, c), v, c, nets[v], model[v], d / f"{v}_{c}_ci", None),) for v in VARIANTS for c in CORNERS]
+    jobs += [((("conv", "tt", "missing reset"), "conv", "tt", bad_net, model["conv"], d / "missing_reset", short),),
+             ((("conv", "tt", "intact"), "conv", "tt", nets["conv"], model["conv"], d / "missing_reset_intact",
+               short),)]
+    return jobs
+
+
+def _planted_bench(args):
+    """A bench job of a planted copy: the copy made first (in the job's own process)."""
+    key = args[0]
+    if key == ("conv", "tt", "missing reset"):
+        _missing_reset(RUN / "missing_reset")
+    return _bench(args)
+
+
+@pytest.fixture(scope="module")
+def bench_runs(nets, model, missing_reset):
+    """Every bench run of this file's bench tests, one ngspice process each, started first
+    (tests/background.py): the merged ci set of both variants at every corner, then the
+    missing-reset copy and its intact twin on reset_scan_set."""
+    return dict(background.results("macro benches", _planted_bench, _bench_jobs()))
 
 
 @pytest.fixture(scope="module")
@@ -229,12 +300,11 @@ def test_macro_bench_glitch_over_the_limit_is_listed(benches):
     assert macro_bench.glitch_verdict_problems(g, listed, judge_listed=False) == [], g
 
 
-@pytest.fixture(scope="module")
-def broken(macros, tmp_path_factory):
+def _broken(d: Path):
     """A deliberate test bug: a copy of the conventional macro with the only contact of
     the word driver's input removed (in the driver cell, so in every word line)."""
-    ms, gds, sp = macros["conv"]
-    d = tmp_path_factory.mktemp("broken")
+    ms, gds, sp = _macros()["conv"]
+    d.mkdir(parents=True, exist_ok=True)
     ly = db.Layout()
     ly.read(str(gds))
     what = damage.lvs_remove_gate_contact(ly, ly.cell("uts_wldrv_x2"), "A")
@@ -242,9 +312,8 @@ def broken(macros, tmp_path_factory):
     return ms, out, sp, d, what
 
 
-def test_macro_lvs_catches_missing_driver_contact(broken):
-    ms, gds, sp, d, what = broken
-    r = run_lvs(gds, ms.name, sp, d / "lvs")
+def test_macro_lvs_catches_missing_driver_contact(lvs_all):
+    r, what = lvs_all[0]["broken"], lvs_all[1]["broken"]
     assert r.verdict == "mismatch", f"{what}: LVS says {r.verdict} (log {r.log})"
 
 
@@ -264,17 +333,26 @@ def _short_bench(ms, model_path, net, run_dir, vecs):
     return macro_bench.run(ms, "tt", model_path, net, reduced=True, run_dir=run_dir, vectors=vecs)
 
 
-def test_macro_bench_catches_missing_driver_contact(nets, broken, model):
+def _driver_contact(damaged: bool):
+    """The short set's bench on the damaged copy (broken, extracted in this process) or
+    on the intact macro's extraction."""
+    ms = MacroSpec(5, "conv")
+    d = RUN / "driver_contact"
+    if damaged:
+        ms, gds, _, _, what = _broken(d / "copy")
+        net = extract(gds, ms.name, d / "copy" / "pex")
+        return _short_bench(ms, _models()["conv"], net, d / "bench", short_set(ms)), what
+    return _short_bench(ms, _models()["conv"], _nets()["conv"], d / "bench_intact", short_set(ms)), ""
+
+
+def test_macro_bench_catches_missing_driver_contact(nets, model):
     """The bench as a user runs it, on a short set written here: on the damaged copy no
     word line rises, so samples differ from the model; the intact macro (its extraction
     the one the acceptance benches read) on the same set matches it (the twin: the set
-    alone does not fail). The two runs go side by side, one ngspice process each."""
-    ms, gds, sp, d, what = broken
-    vecs = short_set(ms)
-    assert macro_bench.vector_set_problems(ms, vecs) == []
-    net = extract(gds, ms.name, d / "pex")
-    r, intact = parallel(_short_bench, [(ms, model["conv"], net, d / "bench", vecs),
-                                        (ms, model["conv"], nets["conv"], d / "bench_intact", vecs)])
+    alone does not fail). One ngspice process each, started first (tests/background.py)."""
+    ms = MacroSpec(5, "conv")
+    assert macro_bench.vector_set_problems(ms, short_set(ms)) == []
+    (r, what), (intact, _) = background.results("macro driver contact", _driver_contact, [(True,), (False,)])
     assert r.compared > 0 and not r.ok, f"{what}: the bench still matches the model"
     assert intact.compared > 0 and intact.ok, intact.mismatches[:5]
 
@@ -525,26 +603,11 @@ POSITIONAL = [("uts_sdffr_dio_x1", "CLK", "D"), ("uts_sdffr_dio_x1", "D", "SE"),
               ("uts_or4_dio_x1", "CLK", "X"), ("uts_predec2to4_dio_x1", "CLK", "YN0"), ("uts_clkbuf_x4", "A", "Y")]
 
 
-def _swapped_lvs(gds, top, schematic, cell, a, b, run_dir):
-    """The kit LVS of the macro against its composed schematic with cell's ports a and b
-    swapped in the .SUBCKT line: (whether the text changed, the LVS result)."""
-    from tests.test_lvs import swapped_subckt
-    text = schematic.read_text()
-    run_dir.mkdir(parents=True)
-    bad = run_dir / f"{top}.sp"
-    bad.write_text(swapped_subckt(text, cell, a, b))
-    return bad.read_text() != text, run_lvs(gds, top, bad, run_dir / "lvs")
-
-
 @pytest.fixture(scope="module")
-def swapped(macros, tmp_path_factory):
-    """Each POSITIONAL swap's kit LVS of the diode-stacked macro, side by side (one
-    KLayout process each)."""
-    ms, gds, sp = macros["dio"]
-    d = tmp_path_factory.mktemp("swapped")
-    jobs = [(gds, ms.name, sp, cell, a, b, d / f"{k}_{cell}_{a}_{b}")
-            for k, (cell, a, b) in enumerate(POSITIONAL)]
-    return dict(zip(POSITIONAL, parallel(_swapped_lvs, jobs)))
+def swapped(lvs_all):
+    """Each POSITIONAL swap's kit LVS of the diode-stacked macro (in the batch): {swap:
+    (whether the text changed, LvsResult)}."""
+    return {k: (lvs_all[1][k], lvs_all[0][k]) for k in POSITIONAL}
 
 
 @pytest.mark.parametrize("cell,a,b", POSITIONAL)
@@ -552,3 +615,11 @@ def test_macro_lvs_fails_a_leaf_with_two_ports_swapped(swapped, cell, a, b):
     changed, r = swapped[(cell, a, b)]
     assert changed
     assert r.verdict == "mismatch", f"{cell} {a}/{b}: LVS says {r.verdict} (log {r.log})"
+
+
+def background_jobs():
+    return [("macro benches", _planted_bench, _bench_jobs(), "bench_runs"),
+            ("macro drc", _drc, [(v,) for v in VARIANTS], "drc"),
+            ("macro lvs", _lvs_all, _lvs_jobs(), "lvs_all"),
+            ("macro driver contact", _driver_contact, [(True,), (False,)],
+             "test_macro_bench_catches_missing_driver_contact")]

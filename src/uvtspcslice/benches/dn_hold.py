@@ -25,6 +25,7 @@ HOLD_TEMP = float(_spec("hold.temp_c"))
 HOLD_PERIOD = float(_spec("hold.period_ns"))
 HOLD_T_SIM = float(_spec("hold.t_sim_ns"))
 FLOP_T_SIM = float(_spec("hold.flop_t_sim_ns"))
+FLOP_TMAX = float(_spec("hold.flop_tmax_ns"))
 MEASURE_T_SIM = float(_spec("hold.measure_t_sim_ns"))
 HOLD_LOAD = float(_spec("loads.hold_bench_pf"))
 LEVEL = float(_spec("hold.level_frac"))
@@ -116,13 +117,17 @@ def flop_hold(spec: CellSpec, netlist: Path, corner_name: str = HOLD_CORNER, tem
               t_sim: float = MEASURE_T_SIM, run_dir: Path | None = None) -> FlopHold:
     """How long a TSPC flop keeps Q with the clock stopped: Q loaded to 0 and 1 at a
     rising edge, then CLK held low (QB dynamic) or high (N1/N2 dynamic), data at the value
-    that keeps the state. One transient per case; t is when Q first moves 10 % of VDD."""
+    that keeps the state. One transient per case; t is when Q first moves 10 % of VDD.
+    ngspice steps by at most the larger of the print step (t_sim / 20000, at least 10 ps)
+    and hold.flop_tmax_ns (so the 100 us measurement keeps its 5 ns, which ngspice took
+    as its default largest step, and a 200 ns check steps by up to 50 ps)."""
     from ..characterize_ff import inactive, load_vector
     c = CORNERS[corner_name].at(temp)
     v = c.vdd
     ports = subckt_ports(netlist.read_text(), spec.name)
     out = {}
     run_dir = run_dir or BUILD / "hold" / spec.name / f"{corner_name}_{int(temp)}"
+    step = max(0.01, t_sim / 20000)
     for level in (0, 1):
         for q in (0, 1):
             load = {**inactive(spec), **load_vector(spec, q)}
@@ -135,8 +140,8 @@ def flop_hold(spec: CellSpec, netlist: Path, corner_name: str = HOLD_CORNER, tem
                      f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0", f"Vclk {spec.clock} 0 {pwl(clk, cv)}"]
             lines += [f"V{p} {p} 0 DC {load[p] * v}" for p in spec.inputs]
             lines += [f"Xdut {' '.join(ports)} {spec.name}", f"Cl Q 0 {HOLD_LOAD}p",
-                      f".tran {max(0.01, t_sim / 20000):.4g}n {(t0 + t_sim) * 1e-9:.6g}", ".control", "run",
-                      "wrdata q.txt v(Q)", ".endc", ".end"]
+                      f".tran {step:.4g}n {(t0 + t_sim) * 1e-9:.6g} 0 {max(step, FLOP_TMAX):.4g}n", ".control",
+                      "run", "wrdata q.txt v(Q)", ".endc", ".end"]
             d = run_dir / f"clk{level}_q{q}"
             run_deck("\n".join(lines) + "\n", d, "hold")
             w = read_wrdata(d / "q.txt", ["q"])

@@ -14,7 +14,7 @@ The list holds an `unselected word-line glitch, <macro>, <corner>` row for exact
 reports/macro.md, the higher of the ordered and the seeded random vector set) is over
 the spec's limit (tolerances.wl_glitch_frac x VDD): `make bench` and
 tests/test_spec_liberty.py fail on a glitch over the limit without its row and on a row
-whose glitch is within it. CI's reduced benches (both sets, tt, ss, ff) fail on any
+whose glitch is within it. CI's merged-set benches (tt, ss, ff) fail on any
 glitch over the limit they find that has no row. None is over it now.
 
 | figure | target | measured now | bench | why not met / not in CI |
@@ -31,7 +31,7 @@ glitch over the limit they find that has no row. None is over it now.
 | macro Liberty regenerated in CI | lib/uvtspcslice_macros__<corner>.lib characterized again and byte-equal at every CI run | CI writes each macro Liberty file and the macros' Verilog again from the committed records (results/macros/) and compares them byte for byte, checks each record's terms against this checkout, and has OpenSTA read each Liberty and time CLK->WL; the measurement itself runs only in `make` (a stale record) and `make views`, outside CI | `make views`, `tests/test_records.py::test_every_view_written_from_the_records_equals_the_committed_one` | six (macro, corner) characterizations of the extracted 5-to-32 macros (CLK->WL and CLK->SO tables, RN->SO, the RN window, pin capacitance, leakage) cut into 132 parts run side by side (reports/bench_macro_char.md: both macros at three corners on 8 cores, before and after); not fitted into CI's 60 min on 2 cores |
 | cell datasheets and the kit comparison regenerated in CI | docs/cells/*.md written again, with the side-by-side benches against the kit cells run again, and byte-equal at every CI run | CI writes every datasheet again from the committed records (results/cells/, results/compare/) and compares it byte for byte (with the run each page names as its writer's), and checks every side-by-side, hold and kit-flop record's terms against this checkout; the side-by-side benches themselves run only in `make` (a stale record) and `make views`, outside CI | `make views` (`src/uvtspcslice/benches/kit_compare.py`, `src/uvtspcslice/benches/kit_compare_ff.py`) | the side-by-side benches simulate every logic cell and flip-flop beside its kit counterpart at each corner: 21 jobs, about 25 min on 6 cores at the last regeneration; not fitted into CI's 60 min on 2 cores yet |
 | kit-cell decoder flow in CI | flow/kit_decoder through ORFS, extracted and measured on the macro bench, its row of reports/macro.md current at every CI run | CI compares the flow's SDC and config with the spec only; the ORFS run and its bench run in `make bench` | `make bench` (`src/uvtspcslice/benches/kit_decoder.py`), `tests/test_spec.py::test_flow_matches_spec[kit_decoder]` | an ORFS run plus the full acceptance bench on 151 kit cells: over CI's time budget on 2 cores |
-| full macro acceptance vector sets, the highest-clock sweep, reports/macro.md and the macro datasheets in CI | the ordered set (3366 samples a macro) and the seeded random set (64 cycles) at tt, ss and ff, and the reduced random set at each clock of `macro_bench.fmax_grid_mhz`, at every CI run; reports/macro.md and docs/macros/ written from them | CI runs the reduced sets of both (at tt, ss and ff) and writes neither | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | 48 runs of the extracted macros, the full ones 15-40 min each on one core: over CI's time budget on 2 cores |
+| full macro acceptance vector sets, the highest-clock sweep, reports/macro.md and the macro datasheets in CI | the ordered set (3366 samples a macro) and the seeded random set (64 cycles) at tt, ss and ff, and the reduced random set at each clock of `macro_bench.fmax_grid_mhz`, at every CI run; reports/macro.md and docs/macros/ written from them | CI runs the merged ci set (macro_bench.ci_vectors: every address selected, EN toggling, a scan shift, a reset in each clock phase and a scan-out after one) once per macro at tt, ss and ff, and writes neither | `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `tests/test_macro.py::test_macro_bench_matches_model` | 48 runs of the extracted macros, the full ones 15-40 min each on one core: over CI's time budget on 2 cores |
 | critical-charge table regenerated in CI | reports/qcrit.md measured again from scratch and within tolerance (spec qcrit.tolerance_frac / tolerance_fc) at every CI run | CI checks, each by a two-run bracket, the committed rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, the diode-stacked macro's row-OR4 DN and the diode-stacked OR4's DN, and runs the TS1 gate-cut fault; the whole table is measured only by `make qcrit`, outside CI | `make qcrit`, `tests/test_qcrit.py::test_a_flop_holds_its_committed_qcrit` | 115 (cell or macro case, column) jobs: 47 min on 6 cores at the last regeneration, the 64 macro jobs (a 2.5-cycle transient of the extracted 5-to-32 macro per bisection round) most of it; several hours on CI's 2 cores |
 | the 6-to-64 decoder macro (the mission's next macro) | `MacroSpec(6, variant)` drawn, kit DRC clean, kit LVS matched, extracted, its acceptance bench against its model, its views, both variants | not built: the tiler takes 6 bits but does not route them yet: it finds no Metal4 track on the EN tile's A1 bus for the EN bit's line (docs/macro.md) | `make macro` | not built yet |
 | the register-file read decoder (the mission's next macro) | a read-port decoder configuration of the macro (its address register on the read clock, the word lines as read enables), drawn, checked, extracted, benched and viewed as the 5-to-32 | not built: no configuration, no generator option | `make macro` | not built yet |

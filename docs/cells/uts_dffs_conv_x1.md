@@ -77,8 +77,10 @@ Both flops extracted with Magic. Energy and clock-to-Q from one ngspice run with
 
 ## Runs
 
-Run: `python -m uvtspcslice views` (this page), commit 00fb568, 2026-12-20 14:38 UTC.
+Run: `python -m uvtspcslice views` (this page), commit ebadfdb, 2026-12-21 02:17 UTC.
 
-Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells at tt, ss, ff, the hold bench), commit 00fb568, 2026-12-20 14:38 UTC.
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells at tt, ss, ff), commit 00fb568, 2026-12-20 14:38 UTC.
+
+Run: `python -m uvtspcslice views` (the side-by-side benches against the kit cells at the hold bench), commit ebadfdb, 2026-12-21 02:17 UTC.
 
 Run: `python -m uvtspcslice views` (the characterization at tt, ss, ff), commit 00fb568, 2026-12-20 14:38 UTC.

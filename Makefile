@@ -85,9 +85,10 @@ chain: $(SETUP) gds
 block: $(SETUP) gds
 	$(PY) -m uvtspcslice block
 
-# wall time of the test stages (speed benchmark)
+# where the suite's time goes: every test file and fixture, wall and busy CPU, one whole
+# session on 2 cores and one on all (speed benchmark, reports/bench_tests.md)
 benchmark: $(SETUP)
-	$(PY) scripts/bench_test_time.py
+	$(PY) scripts/bench_test_time.py --label after --cores 0,1 --cores all
 
 # the characterization's profile and its cost for the whole library at three corners,
 # this checkout beside the one before issue 24 (reports/bench_characterization.md)

@@ -98,9 +98,10 @@ def render() -> Path:
              "names (the plugin scripts/pytest_times.py times every test and every fixture's set-up); "
              "busy = CPU seconds the bound cores were busy over the same span (all processes on them).", ""]
     for d, c in zip(recs, cols):
-        lines.append(f"- {c}: pytest {d['wall']:.0f} s wall, {d['cpu']:.0f} CPU-s busy "
-                     f"({d['cpu'] / max(d['wall'], 1e-9) / len(d['cpus']):.0%} of the cores), "
-                     f"{len(d['tests'])} tests, exit {d['rc']}; run: {d['run']}")
+        lines += [f"- {c}: pytest {d['wall']:.0f} s wall, {d['cpu']:.0f} CPU-s busy "
+                  f"({d['cpu'] / max(d['wall'], 1e-9) / len(d['cpus']):.0%} of the cores), "
+                  f"{len(d['tests'])} tests, exit {d['rc']}" + (f"; {d['note']}" if d.get("note") else "") + ".",
+                  "", f"  Run: {d['run']}.", ""]
     lines += ["", "## Per test file (wall s, and busy CPU-s in brackets)", "",
               "| file | " + " | ".join(cols) + " |", "|---|" + "---|" * len(cols)]
     order = sorted(files, key=lambda f: -max(v[0] for v in files[f].values()))

@@ -26,6 +26,9 @@ from ..sim import CORNERS, header, logic_bit, pwl, read_wrdata, run_deck
 from ..util import euler_pairs
 from ..spec import pf
 from .function import CLK_SLEW, PERIOD, SAMPLE, SLEW, FunctionResult
+from ..spec import spec as _spec
+
+TMAX = float(_spec("function_bench.flop_tmax_ns"))     # ngspice's largest step (ns)
 
 
 @dataclass
@@ -126,7 +129,8 @@ def spice_q(spec: CellSpec, netlist: Path, corner_name: str, ev: Events, run_dir
              f"Vclk {spec.clock} 0 {_clock(ev, v)}"]
     lines += [f"V{p} {p} 0 {_pwl(ev, p, v)}" for p in spec.inputs]
     lines += [f"Xdut {' '.join(ports)} {spec.name}", f"Cl Q 0 {load}",
-              f".tran 5p {ev.t_end:.6g}", ".control", "run", "wrdata out.txt v(Q)", ".endc", ".end"]
+              f".tran 5p {ev.t_end:.6g} 0 {TMAX:.6g}n", ".control", "run", "wrdata out.txt v(Q)", ".endc",
+              ".end"]
     run_deck("\n".join(lines) + "\n", run_dir)
     d = read_wrdata(run_dir / "out.txt", ["Q"])
     out = {}

@@ -46,6 +46,5 @@ glitch over the limit they find that has no row. None is over it now.
 | run named, docs/macros/uts_dec5to32_dio.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | the timing table names the runs of its records (results/macros/); the acceptance bench and highest-clock sections say their run is not named yet | `make bench` | as docs/macros/uts_dec5to32_conv.md |
 | run named, docs/noise.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the between-rails reading (+100 / -90 mV) and of the bounce against inductance (4.2-4.4 mV from 3.5 to 14 nH): from runs not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, docs/or2.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the TS1-gate table and the 0.23 V / 0.6 V pulse: from decks not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
-| run named, reports/bench.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make benchmark` | a timing of every test file and of `make test` (about an hour on 8 cores) has not run since scripts/bench_test_time.py names its run |
 | run named, reports/bench_characterization.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make benchmark-characterization` | its runs (the library from scratch with the characterizer of f9721f8 and of this checkout: 38 + 18 min on 8 cores) name the code of a tree with uncommitted changes; not run again in issue 39's session |
 | run named, reports/macro.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>') | `make bench` | the full acceptance bench of both macros at tt, ss and ff (48 runs of the extracted macros, 15-40 min each on one core) has not run since its writer (src/uvtspcslice/macro_report.py) names its run; not run in issue 39's session, which spent its cores on the chain, noise, diode-sizing, macro-leakage and library runs |

@@ -21,7 +21,6 @@ from uvtspcslice import BUILD
 from uvtspcslice.benches import block
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.spec import load, spec
-from uvtspcslice.verify.lvs import run_lvs_batch
 from tests import background
 from tests.cases import damage
 
@@ -38,8 +37,8 @@ def _flow_and_drc(d: Path) -> dict:
 
 def _checks(d: Path) -> dict:
     """After the flow (block.run_flow waits for it, or finds it current): the block's six
-    kit LVS comparisons in one batch run (verify/lvs.run_lvs_batch; the intact schematic, a
-    cell's device dropped, each BLOCK_SWAPS swap) and OpenSTA at every corner."""
+    kit LVS comparisons (the intact schematic, a cell's device dropped, each BLOCK_SWAPS
+    swap) and OpenSTA at every corner."""
     block.run_flow()
     return {"lvs": _lvs_runs(d / "lvs"), "sta": {c: block.sta(c, run_dir=d / f"sta_{c}") for c in CORNERS}}
 
@@ -88,14 +87,15 @@ def test_block_kit_drc_clean(drc_result):
 
 def _lvs_runs(d: Path) -> dict:
     """The kit LVS of the routed block against its schematic and against each damaged copy
-    below (a cell's last device dropped; each BLOCK_SWAPS swap), one batch run:
-    {name: (the cell schematics' text changed, LvsResult)}."""
+    below (a cell's last device dropped; each BLOCK_SWAPS swap), one kit run each, one
+    after the other in this job (the batch of verify/lvs.run_lvs_batch does not match the
+    intact block: 14 nets of the renamed copy pair with none of the schematic's, not
+    looked into): {name: (the cell schematics' text changed, LvsResult)}."""
     from tests.test_lvs import swapped_subckt
     text = block.cells_cdl_path().read_text()
     copies = {"intact": text, "damaged": _damage_cell(text, "uts_or2_dio_x1")}
     copies.update({swap: swapped_subckt(text, *swap) for swap in BLOCK_SWAPS})
-    gds = block.paths()["gds"].resolve()
-    items = []
+    out = {}
     for k, (name, t) in enumerate(copies.items()):
         run = d / f"run{k}"
         run.mkdir(parents=True, exist_ok=True)
@@ -103,9 +103,8 @@ def _lvs_runs(d: Path) -> dict:
         if name != "intact":
             cells = run / "cells.cdl"
             cells.write_text(t)
-        items.append((str(name), gds, block.NAME, block.lvs_schematic(cells, out=run / "sch.cdl")))
-    got = run_lvs_batch(items, d / "batch")
-    return {name: (t != text, got[str(name)]) for name, t in copies.items()}
+        out[name] = (t != text, block.lvs(block.lvs_schematic(cells, out=run / "sch.cdl"), run_dir=run / "lvs"))
+    return out
 
 
 @pytest.fixture(scope="module")

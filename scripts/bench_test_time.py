@@ -96,7 +96,13 @@ def render() -> Path:
              "Written by `scripts/bench_test_time.py` (a benchmark, not a test: nothing passes or fails on "
              "time). Each column is one whole `pytest -q tests` session under `taskset` on the cores it "
              "names (the plugin scripts/pytest_times.py times every test and every fixture's set-up); "
-             "busy = CPU seconds the bound cores were busy over the same span (all processes on them).", ""]
+             "busy = CPU seconds the bound cores were busy over the same span (all processes on them). "
+             "Since issue 48 the long runs go to a background pool started when the session has collected "
+             "its tests (tests/background.py): a file's wall time is then the time its tests ran or waited "
+             "for their pool results, and its busy CPU counts the pool's work that ran meanwhile; the pool's "
+             "work shows where a test first waits for it (after: tests/test_macro.py, the first module that "
+             "reads the pool, waited for most of it). Compare the totals; a file's own share reads best in "
+             "the before column.", ""]
     for d, c in zip(recs, cols):
         lines += [f"- {c}: pytest {d['wall']:.0f} s wall, {d['cpu']:.0f} CPU-s busy "
                   f"({d['cpu'] / max(d['wall'], 1e-9) / len(d['cpus']):.0%} of the cores), "

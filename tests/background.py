@@ -27,9 +27,10 @@ from concurrent.futures import Future, ProcessPoolExecutor
 
 # the job lists in the order they start, the longest first, so that the pool's last
 # minutes hold short jobs on both workers (a key missing here starts after these, in the
-# order the test files are collected); "block checks" waits on the flow's lock, so it
-# comes well after "block flow"
-ORDER = ("macro benches", "block flow", "flop holds", "flop benches", "remeasured", "function benches",
+# order the test files are collected); the block's flow first, as "block checks" waits
+# on its lock (in the run of 7276a98 the flow, second here, started after 31 min and its
+# chain ended near the session's end)
+ORDER = ("block flow", "macro benches", "flop holds", "flop benches", "remeasured", "function benches",
          "macro leakage fine", "macro leakage own", "block checks", "diode sizing", "library drc", "macro drc",
          "macro lvs", "macro driver contact", "lvs cells", "planted drc", "arcs")
 

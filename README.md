@@ -14,7 +14,7 @@ On a machine of the `chip` kind (Debian 13 with the EDA tools listed below):
 make         # set-up (venv + pinned packages, tool check) and build: GDS, LEF, and every view
              # written from the committed measurements (results/), re-measuring only stale ones
 make views  # every measurement made again (about 2 h on 8 cores), then every view
-make test    # set-up, then every check with its planted-fault tests (see reports/bench*.md)
+make test    # set-up, then every check with its planted-fault tests (see reports/bench_tests.md)
 ```
 
 Both commands run `setup/setup.sh` first; it is idempotent (a few seconds when done).
@@ -27,17 +27,45 @@ sets HOME to an empty folder, prints `reports/unmet.md`, installs the Debian pac
 the project uses itself (make, git, Tcl/Tk 8.6 for Python's tkinter, which evaluates the
 SDC files) with apt-get, and runs `make test`.
 
-Time of `.ci/run` from a fresh clone with an empty HOME (it prints the 30 slowest tests),
-2026-12-20, two runs side by side, each under `taskset` on 2 cores of this 8-core VM (the
-other cores held shorter test runs until 09:10 UTC, then nothing), both green: commit
-5bc3483 (1567 tests) on cores 2-3, 09:11-10:43 UTC, 5506 s (91.8 min; pytest 5446 s);
-commit 95e8e35 (1528 tests) on cores 0-1, 08:43-10:21 UTC, 5868 s (97.8 min; pytest
-5805 s). CI took 52.7 of its 60 min on 2 cores at 95e8e35 (the developers' guide); scaled
-by that pair, 5bc3483 takes about 49.5 min there. On 2026-12-18 the same VM had run
-3915b66 (1528 tests) in 41.0 min under `taskset -c 0,1`. The longest part is the macro's
-reduced acceptance benches (tests/test_macro.py, twelve ngspice runs of the extracted
-macros: 1896 s of the 5446).
-Per-stage times: `make benchmark` (`scripts/bench_test_time.py`, reports/bench*.md).
+Time of `.ci/run` from a fresh clone with an empty HOME (it prints the 30 slowest tests):
+2026-12-21, two fresh clones side by side on this 8-core VM, each `HOME=$(mktemp -d) bash
+.ci/run` under `taskset` on 2 cores, the other four cores idle: commit 7276a98 (1633
+tests; the timing plugin scripts/pytest_times.py loaded through PYTEST_ADDOPTS for
+reports/bench_tests.md) on cores 2-3, 02:45-03:41 UTC, green, 3337 s (55.6 min; pytest
+3271 s, its cores 97 % busy); commit 95e8e35 (1528 tests) on cores 0-1, 02:45-04:28 UTC,
+green, 6140 s (102.3 min; pytest 6068 s). 7276a98 took 0.54 of 95e8e35's time; issue 48
+asks for at most half (a row of reports/unmet.md). The same VM had run d195c23 (1613 tests)
+under `taskset -c 0,1` on 2026-12-20 in 7228 s of pytest (its cores 89 % busy, 12878
+CPU-s against 7276a98's 6371), with other work on its other cores; CI's own 2 cores took
+52.7 min at 95e8e35 (the developers' guide). The longest part is now the macro
+acceptance bench: one merged run per macro and corner (about 1900 ngspice CPU-s in the
+helper's runs of reports/macro_bench_settings.md).
+
+How `make test` spends its cores (issue 48; reports/bench_tests.md has the time of every test
+file and fixture before and after, `make benchmark` measures it again):
+
+* the long runs start first: each test module that needs long, independent runs names
+  them (`background_jobs()`, tests/background.py); once the session has collected its
+  tests, tests/conftest.py builds the GDS, extracts every netlist once (every test reads
+  that one extraction) and hands every job a collected test reads to one pool of a worker
+  per usable core, the longest first, while the other tests run; the modules that read
+  pool results run last. A job that fails fails the test that reads it;
+* the kit's DRC runs with `--mp=1`: the whole deck in one KLayout process and its extra
+  rules in a second (the same 862 rules; `--mp=2` started one process per rule table,
+  38 of them, each reading the layout again);
+* the kit's LVS compares many layouts in one run (`verify/lvs.run_lvs_batch`: each item's
+  cells renamed apart under one top, each item judged on its own circuit, the circuits
+  under it and its pins by name); tests/test_lvs.py's 44 comparisons and the macros' 9
+  each take one run instead of one a comparison (about 17 s of a cell's 18 is the kit's
+  start-up; the routed block's six still run one by one: in a batch the intact block did
+  not match);
+* the macro acceptance bench runs one merged vector set a macro and corner
+  (`macro_bench.ci_vectors`, with KLU and a 40 ps largest step: reports/macro_bench_settings.md)
+  instead of the reduced ordered and random sets, and scans the register out after a
+  reset, which a register bit without its reset fails (tests/test_macro.py);
+* the flops' 200 ns hold check steps by up to 50 ps (spec hold.flop_tmax_ns) instead of
+  10 ps; the 100 us hold measurement keeps its 5 ns (its records measured again, every
+  number as before).
 
 A fresh clone's `make` measures nothing when no record is stale: it builds the GDS and
 LEF, extracts, writes every view from the committed records and draws the pictures
@@ -108,7 +136,7 @@ Verilog module (`lib/uvtspcslice.v`).
 * `docs/qcrit.md`, `reports/qcrit.md`: the critical charge of every storage node (use
   case 2), the kit's sg13g2_dfrbp_1 measured the same way, and the TS1 gate-cut planted
   fault (`make qcrit`, also part of `make bench`).
-* `reports/bench*.md`: wall time of each check stage (`make benchmark`);
+* `reports/bench_tests.md`: wall and busy CPU time of every test file and fixture (`make benchmark`);
   `reports/bench_characterization.md`: where the characterization's ngspice time goes
   and what the whole library at three corners costs against the characterizer of
   f9721f8 (`make benchmark-characterization`).

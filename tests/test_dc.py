@@ -6,20 +6,20 @@ from uvtspcslice.build import gds_path
 from uvtspcslice.library import get, select
 from uvtspcslice.sim import CORNERS
 from uvtspcslice.verify import dc
-from uvtspcslice.verify.extract import extract
+from uvtspcslice.verify.extract import netlist_path
 from tests.cases import damage
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("name", ["uts_tiehi", "uts_tielo"])
-def test_tie_levels(built, name, corner, tmp_path):
-    r = dc.tie_levels(get(name), extract(gds_path(name), name), corner, tmp_path)
+def test_tie_levels(extracted_records, name, corner, tmp_path):
+    r = dc.tie_levels(get(name), netlist_path(name), corner, tmp_path)
     assert r.ok, r.detail
 
 
-def test_tie_check_fails_on_a_swapped_tie(built, tmp_path):
+def test_tie_check_fails_on_a_swapped_tie(extracted_records, tmp_path):
     """The tiehi netlist judged as if it were a tielo must fail."""
-    net = extract(gds_path("uts_tiehi"), "uts_tiehi")
+    net = netlist_path("uts_tiehi")
     text = net.read_text().replace("uts_tiehi", "uts_tielo").replace(" HI ", " LO ")
     p = tmp_path / "swapped.spice"
     p.write_text(text)

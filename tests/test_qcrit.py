@@ -279,11 +279,10 @@ def _planted_table_job(cell, com, run_dir):
 
 def _macro_job(q, run_dir):
     """The diode-stacked macro's row-OR4 DN holding 1 (the row selected) while CLK is high."""
-    from uvtspcslice.macro import macro_dir, write
-    from uvtspcslice.verify.extract import extract
+    from uvtspcslice.macro import macro_dir
+    from uvtspcslice.verify.extract import netlist_path
     ms = R.macro_spec("dio")
-    gds, _ = write(ms)
-    net = extract(gds, ms.name, macro_dir(ms) / "pex")
+    net = netlist_path(ms.name, macro_dir(ms) / "pex")      # the session's extraction (conftest._extracted)
     mb = Q.MacroBench(ms, net)
     case = next(c for c in mb.cases if c.inst == mb.row and c.node == "DN" and c.address == mb.word)
     return Q.macro_bracket(ms, net, case, FIRST, q, run_dir, mb)
@@ -328,7 +327,7 @@ def _ts1_job(com, run_dir):
 
 
 @pytest.fixture(scope="module")
-def ci(table, built, tmp_path_factory):
+def ci(table, extracted_records, tmp_path_factory):
     from concurrent.futures import ProcessPoolExecutor
     from uvtspcslice.util import cpus
     d = tmp_path_factory.mktemp("qcrit")

@@ -216,7 +216,7 @@ def test_one_arc_resimulated_within_10_percent(arcs, name, corner):
     assert r.ok, f"{r.arc} at {r.slew} ns / {r.load} pF: table {r.table:.4f} sim {r.simulated:.4f}"
 
 
-def test_arc_check_catches_a_halved_delay(built, tmp_path):
+def test_arc_check_catches_a_halved_delay(extracted_all, tmp_path):
     name = LOGIC[0]
     key, i, j = _arc_for(name)
     text = liberty.lib_path("tt").read_text()
@@ -236,9 +236,8 @@ def test_arc_check_catches_a_halved_delay(built, tmp_path):
     assert liberty.read_table(bad, name, "X", key)[2][i][j] == pytest.approx(vals[i][j] / 2, rel=1e-3)
     p = tmp_path / "bad.lib"
     p.write_text(bad)
-    from uvtspcslice.build import gds_path
-    from uvtspcslice.verify.extract import extract
-    net = extract(gds_path(name), name, tmp_path / "pex")      # its own extraction: runs alone in a fresh clone
+    from uvtspcslice.verify.extract import netlist_path
+    net = netlist_path(name)                                    # the session's extraction (conftest._extracted)
     r = check_arc(get(name), net, "tt", key, i, j, lib=p, run_dir=tmp_path / "arc")
     assert not r.ok
 

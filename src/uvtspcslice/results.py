@@ -48,14 +48,14 @@ def short(data: bytes | str) -> str:
 def code_digest(path: Path | str, functions: tuple[str, ...] | None = None) -> str:
     """A code file's term: the digest of its syntax tree without docstrings (a comment,
     a docstring or a blank line moves nothing; any code change does); with functions,
-    of those top-level definitions and what they use in the module (stale.closure)."""
+    of those top-level definitions and what they use in the module (astread.closure)."""
     text = Path(path).read_text()
     return _code_digest(text, functions)
 
 
 @functools.lru_cache(maxsize=256)
 def _code_digest(text: str, functions: tuple[str, ...] | None) -> str:
-    from .stale import closure
+    from .astread import closure
     tree = ast.parse(text)
     for node in ast.walk(tree):
         if isinstance(node, (ast.Module, ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
@@ -100,8 +100,8 @@ def spec_terms(keys, corner: str | None = None) -> dict[str, str]:
 
 def spec_keys(readers) -> set[str]:
     """The spec keys the code reads: (module or path, functions or None) pairs, as
-    stale.spec_reads finds them."""
-    from .stale import spec_reads
+    astread.spec_reads finds them."""
+    from .astread import spec_reads
     keys: set[str] = set()
     for m, fns in readers:
         p = Path(m.__file__ if hasattr(m, "__file__") else m)

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import json
 import os
+import resource
 import time
 
 import pytest
@@ -34,6 +35,44 @@ def busy() -> float:
 
 
 _B0 = busy()
+_JOBS_OUT = (os.environ.get("PYTEST_TIMES_OUT") or "") + ".jobs"
+
+
+def _cpu_self_children() -> float:
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+
+def _timed(key, k, fn, *args):
+    """One background job (tests/background.py), its wall and CPU seconds (the worker's
+    own and its waited-for children's) appended to PYTEST_TIMES_OUT.jobs as a JSON line."""
+    t, c = time.time(), _cpu_self_children()
+    try:
+        return fn(*args)
+    finally:
+        with open(_JOBS_OUT, "a") as f:
+            f.write(json.dumps({"key": key, "job": k, "args": [str(a) for a in args], "start": t - _T0,
+                                "s": time.time() - t, "cpu": _cpu_self_children() - c}) + "\n")
+
+
+def pytest_configure(config):
+    """Every background job goes through _timed (the plugin's own wrapper, nothing in the
+    suite changes)."""
+    try:
+        from tests import background
+    except ImportError:
+        return
+    submit = background.start
+
+    def start(key, fn, jobs):
+        if key in background._FUTURES:
+            return submit(key, fn, jobs)
+        jobs = [tuple(j) for j in jobs]
+        background._JOBS[key] = (fn, jobs)
+        background._FUTURES[key] = [background._pool().submit(_timed, key, k, fn, *j)
+                                    for k, j in enumerate(jobs)]
+        return background._FUTURES[key]
+    background.start = start
 
 
 @pytest.hookimpl(hookwrapper=True)

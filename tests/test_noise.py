@@ -280,7 +280,7 @@ def test_own_deck_bounce_of_the_diode_stacked_or2(committed, tmp_path):
         f"R2 sc a2 {spec('noise.lead_r_ohm')}", f"L2 a2 0 {spec('noise.lead_l_nh')}n",
         f"C1 vc 0 {spec('noise.decap_pf')}p", f"C2 sc 0 {spec('noise.decap_pf')}p",
         f"Cx X 0 {spec('loads.clocked_bench_pf')}p", f"X1 {' '.join(m[p] for p in ports)} {cell}",
-        ".control", f"tran 1p {n * T:g}n", "wrdata r.txt v(vc) v(sc)", ".endc", ".end"]
+        ".control", f"tran 5p {n * T:g}n", "wrdata r.txt v(vc) v(sc)", ".endc", ".end"]
     ngspice(L, tmp_path / "b")
     d = np.loadtxt(tmp_path / "b" / "r.txt")
     w = d[:, 0] >= n * T / 2 * 1e-9

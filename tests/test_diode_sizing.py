@@ -224,7 +224,8 @@ def test_own_bench_clock_high_idle_each_input_state_and_span(reduced, tmp_path, 
                   f"Cx{k} {m['X']} 0 {spec('loads.clocked_bench_pf')}p",
                   f"X{k} {' '.join(m[p] for p in ports)} {reduced.name}"]
         h = float(spec("diode_sizing.idle_tmax_ns")) / 2              # its own step: half the bench's
-        L += [f".options method=gear reltol={spec('runs.reltol')}", ".control",
+        # KLU: the same figures as Sparse to every printed digit at 25 and 110 C
+        L += [f".options method=gear reltol={spec('runs.reltol')} klu", ".control",
               f"tran {h:g}n {stop + max(spans):g}n 0 {h:g}n"]
         L += [f"meas tran i{k}_{j} avg i(Vd{k}) from={stop + sp * 2 / 3:g}n to={stop + sp:g}n"
               for k in range(2) for j, sp in enumerate(spans)]

@@ -138,7 +138,11 @@ def _bench(args):
     if vecs is None:
         return key, macro_bench.run(ms, corner, model_path, net, reduced=True, vector_set="ci",
                                     run_dir=run_dir / "bench")
-    return key, macro_bench.run(ms, corner, model_path, net, reduced=True, vectors=vecs, run_dir=run_dir / "bench")
+    # the merged run's solver and step (macro_bench.ci_options, ci_tstep_ns: the same waves
+    # as the reduced sets' Sparse and 20 ps, reports/macro_bench_settings.md)
+    return key, macro_bench.run(ms, corner, model_path, net, reduced=True, vectors=vecs, run_dir=run_dir / "bench",
+                                tstep=float(spec("macro_bench.ci_tstep_ns")) * 1e-9,
+                                options=str(spec("macro_bench.ci_options")))
 
 
 # the register bit whose flop loses its reset in the planted missing-reset copy: the first

@@ -158,7 +158,8 @@ def _own_macro_deck(netlist, top: str, run_dir) -> tuple[dict, float]:
     L += [f"{sid[r]} VDD vr_{r.replace(' ', '_').replace('-', '_')} 0" for r in rnames]
     L += out + [f"Cw{k} WL_{k} 0 {spec('loads.word_line_pf')}p" for k in range(32)] + [f"Cso SO 0 {spec('loads.so_pf')}p"]
     win = f"from={stop + span * 2 / 3:g}n to={stop + span:g}n"
-    L += [".control", f"tran {spec('macro_bench.tstep_reduced_ns')}n {stop + span + 0.01:g}n",
+    # KLU: every figure the same as with Sparse to 6 digits, 1.3x faster (153 s of CPU against 200 s, one core)
+    L += [".options klu", ".control", f"tran {spec('macro_bench.tstep_reduced_ns')}n {stop + span + 0.01:g}n",
           f"meas tran tot avg i(Vvdd) {win}"] + [f"meas tran m{k} avg i({sid[r]}) {win}" for k, r in enumerate(rnames)]
     L += ["echo OWN $&tot " + " ".join(f"$&m{k}" for k in range(len(rnames))), ".endc", ".end"]
     out = ngspice(L, run_dir)

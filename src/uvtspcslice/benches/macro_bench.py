@@ -537,7 +537,8 @@ def vector_set_problems(ms: MacroSpec, vecs: list[dict], skip: int = 3) -> list[
 def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = None,
         reduced: bool = False, run_dir: Path | None = None, skip: int = 3,
         vector_set: str | None = None, period: float | None = None,
-        tstep: float | None = None, vectors: list[dict] | None = None) -> MacroResult:
+        tstep: float | None = None, vectors: list[dict] | None = None,
+        options: str | None = None) -> MacroResult:
     """vector_set: "ordered" (vectors(), the default), "random" (random_vectors(), the
     spec's full or reduced cycle count, refused when random_set_problems finds a lack) or
     "ci" (ci_vectors(), the merged set CI runs: one size, so reduced=True only, refused
@@ -546,7 +547,9 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
     vectors: a set the caller writes instead (dicts as vectors() returns them, e.g. a
     short look at a macro). Whichever set runs, vector_set_problems must find nothing in
     it, else a ValueError names each problem and its fix before anything is simulated.
-    reduced: the reduced set of vector_set, and the reduced idle span and ngspice step."""
+    reduced: the reduced set of vector_set, and the reduced idle span and ngspice step.
+    options: the `.options` card's settings (spice_run); by default ci_options for the
+    ci set, none for the others."""
     P = PERIOD if period is None else period
     if vectors is not None:
         if vector_set is not None:
@@ -584,7 +587,7 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
         tstep = ns("macro_bench.ci_tstep_ns") if ci else TSTEP_REDUCED if reduced else TSTEP_FULL
     d, figs = spice_run(ms, netlist, corner_name, vecs, run_dir, P,
                         idle=IDLE_REDUCED if reduced else IDLE_FULL, tstep=tstep,
-                        options=str(spec("macro_bench.ci_options")) if ci else "")
+                        options=options if options is not None else str(spec("macro_bench.ci_options")) if ci else "")
     md = model_run(ms, vecs, run_dir, model, P)
     v = CORNERS[corner_name].vdd
     n, bad = compare_samples(md, d, len(vecs), P, v, skip)

@@ -14,7 +14,8 @@ from uvtspcslice.layout import gds_layers
 from uvtspcslice.library import get
 from uvtspcslice.netlist import subckt_ports
 from uvtspcslice.verify.extract import extract
-from uvtspcslice.verify.lvs import run_lvs
+from uvtspcslice.verify import lvs
+from uvtspcslice.verify.lvs import run_lvs_batch
 
 TS_W = 4 / 5        # um, TS1/TS2 width in netlists/uts_or4_dio_x1.sp
 MAX_CUT_UM2 = 0.03  # GatPoly removed: one Gat.b (0.18) x gate length (0.13) box = 0.0234
@@ -78,16 +79,22 @@ def _ts1(text: str, top: str) -> dict:
 
 
 def test_lvs_intact_matches_cut_mismatches(gds):
+    """The intact cell and the cut copy against the cell's schematic, two items of one kit
+    LVS run (verify/lvs.run_lvs_batch, each item's circuit judged on its own, as
+    tests/test_lvs.py's planted copies): the intact one matches, the cut one does not;
+    and the kit's own extraction of the cut copy shows why: TS1's gate is a net of its
+    own, TS2's is CLK."""
     sch = NETLISTS / f"{CELL}.sp"
-    ok = run_lvs(gds["intact"], CELL, sch, gds["dir"] / "lvs_intact")
-    assert ok.match and ok.verdict == "match", (ok.verdict, ok.log)
-    bad = run_lvs(gds["cut"], CELL, sch, gds["dir"] / "lvs_cut")
-    assert not bad.match and bad.verdict == "mismatch", (bad.verdict, bad.log)
-    # and the kit's own extraction shows why: TS1's gate is a net of its own
-    cir = list((gds["dir"] / "lvs_cut").glob("*_extracted.cir"))
+    res = run_lvs_batch([("intact", gds["intact"], CELL, sch), ("cut", gds["cut"], CELL, sch)], gds["dir"] / "lvs")
+    ok, bad = res["intact"], res["cut"]
+    assert ok.match and ok.verdict == "match", (ok.verdict, ok.detail, ok.log)
+    assert not bad.match and bad.verdict == "mismatch", (bad.verdict, bad.detail, bad.log)
+    cir = list((gds["dir"] / "lvs" / "run").glob("*_extracted.cir"))
     assert len(cir) == 1, cir
-    t = _ts1(cir[0].read_text(), CELL)
+    text = cir[0].read_text()
+    t = _ts1(text, CELL + lvs._SUFFIX.format(k=1))       # the cut copy, item 1
     assert t["g"] != "CLK" and t["ts2_gate"] == "CLK", t
+    assert _ts1(text, CELL + lvs._SUFFIX.format(k=0))["g"] == "CLK"      # the intact one
 
 
 def test_extraction_ts1_gate_floats(gds):

@@ -5,6 +5,7 @@ read it, so neither imports the other for it."""
 from __future__ import annotations
 
 import ast
+import functools
 
 
 SPEC_READERS = {"spec", "_spec", "ns", "pf"}      # spec.spec and its unit helpers
@@ -52,7 +53,13 @@ def spec_reads(text: str, functions: tuple[str, ...] | None = None) -> set[str]:
     """The spec keys a module's source reads (spec("a.b"), ns(...), pf(...), the fixed key
     of a helper such as leak_temps()): all of
     them, or those of the named top-level functions and of every module-level function
-    and name they use, transitively (fmt -> DIGITS = spec(...))."""
+    and name they use, transitively (fmt -> DIGITS = spec(...)). Read once a process for
+    each text and functions (a record's terms ask for the same modules again and again)."""
+    return set(_spec_reads(text, None if functions is None else tuple(functions)))
+
+
+@functools.lru_cache(maxsize=256)
+def _spec_reads(text: str, functions: tuple[str, ...] | None) -> frozenset[str]:
     tree = ast.parse(text)
     nodes: list[ast.AST] = [tree] if functions is None else closure(tree, functions)
     keys = set()
@@ -63,4 +70,4 @@ def spec_reads(text: str, functions: tuple[str, ...] | None = None) -> set[str]:
                 keys.add(k)
             elif isinstance(n, ast.Call) and isinstance(n.func, ast.Name) and n.func.id in SPEC_HELPERS:
                 keys.add(SPEC_HELPERS[n.func.id])
-    return keys
+    return frozenset(keys)

@@ -56,7 +56,8 @@ def compare_gds(ours: Path, cells: list[str], kit_gds: Path | None = None) -> li
         if c.name.startswith("sg13g2_"):
             box, regs = _regions(kly, c)
             t = db.ICplxTrans(1, 0, False, -box.left, -box.bottom)
-            kit[c.name] = (box, {k: r.transformed(t) for k, r in regs.items()})
+            moved = {k: r.transformed(t) for k, r in regs.items()}
+            kit[c.name] = (box, moved, {k: r.area() for k, r in moved.items()})
     oly = db.Layout()
     oly.read(str(ours))
     out = []
@@ -65,14 +66,42 @@ def compare_gds(ours: Path, cells: list[str], kit_gds: Path | None = None) -> li
         if cell is None:
             raise KeyError(f"{name} not in {ours}")
         box, regs = _regions(oly, cell)
-        equal, best = [], ("", float("inf"))
-        for kname, (kbox, kregs) in kit.items():
-            for _, pregs in _placements(box, regs):
-                area = sum((pregs[k] ^ kregs[k]).area() for k in LAYERS) * oly.dbu ** 2
-                if area < best[1]:
-                    best = (kname, area)
+        # The XOR of two layers holds at least the difference of their areas, in every
+        # placement. The kit cells are XORed in the order of that bound (summed over the
+        # layers), smallest first; a kit cell whose bound, or whose XOR of the first layers
+        # plus the bound of the rest, exceeds the closest area so far can be neither equal
+        # (that needs 0) nor closer, and is XORed no further. Areas are summed in database
+        # units, as before. The result is the one of XORing every kit cell in the kit's
+        # order: among equal areas the closest is the first in the kit's order, and the
+        # equal cells are listed in that order.
+        areas = {k: r.area() for k, r in regs.items()}
+        names = list(kit)
+        gap = {kname: [abs(areas[k] - kit[kname][2][k]) for k in LAYERS] for kname in names}
+        equal, best, first = [], ("", None), len(names)
+        placed = [pregs for _, pregs in _placements(box, regs)]
+
+        def beyond(a, i):           # a (database units) can neither be 0 nor the closest
+            return a > 0 and best[1] is not None and (a, i) > (best[1], first)
+        for i in sorted(range(len(names)), key=lambda i: sum(gap[names[i]])):
+            kname = names[i]
+            kbox, kregs, _ = kit[kname]
+            if beyond(sum(gap[kname]), i):
+                continue
+            for pregs in placed:
+                area = 0
+                for j, k in enumerate(LAYERS):
+                    area += (pregs[k] ^ kregs[k]).area()
+                    if beyond(area + sum(gap[kname][j + 1:]), i):
+                        area = None
+                        break
+                if area is None:
+                    continue
+                if best[1] is None or (area, i) < (best[1], first):
+                    best, first = (kname, area), i
                 if area == 0:
                     equal.append(kname)
                     break
+        equal.sort(key=names.index)
+        best = (best[0], best[1] * oly.dbu ** 2) if best[1] is not None else ("", float("inf"))
         out.append(XorResult(name, equal, best))
     return out

@@ -7,8 +7,10 @@ the test sources (syntax tree, so aliases count) finds the spellings before they
 Planted: one test module per form, run by pytest in a temporary folder with the real
 conftest (loaded by name, `-p tests.conftest`, so whatever it loads comes along); each
 must fail the run and be named in its message. Its twin, the same module without the
-lines marked `# planted`, must pass."""
+lines marked `# planted`, must pass (the module twins in one run together, each module
+its own; a folder's twin, with its conftest, in a run of its own)."""
 import ast
+import re
 import subprocess
 import sys
 
@@ -80,18 +82,40 @@ def _write(folder, name: str, planted: bool) -> None:
         (folder / f"test_{name}.py").write_text(_GONE)
 
 
+@pytest.fixture(scope="module")
+def twins(tmp_path_factory):
+    """The twins of every module form (CASES) side by side in one folder, one pytest run
+    (each a module of its own, no conftest, so that none sees another): its exit code and
+    output, with a PASSED line per test (-rA)."""
+    good = tmp_path_factory.mktemp("twins")
+    for name in CASES:
+        _write(good, name, False)
+    return _run(good, "-rA")
+
+
 @pytest.mark.parametrize("name", list(CASES) + list(FOLDERS))
-def test_planted_skip_fails_the_run_and_its_twin_passes(name, tmp_path):
+def test_planted_skip_fails_the_run_and_its_twin_passes(name, tmp_path, twins):
+    """The planted module (or folder) alone fails the run, named. Its twin passes: a
+    folder's twin in a run of its own (its conftest is the folder's); a module's in the
+    one run of every module twin (`twins`), which passes with one test passed per twin
+    and nothing skipped, this twin's test among them."""
     bad, good = tmp_path / "planted", tmp_path / "twin"
-    for d, planted in ((bad, True), (good, False)):
-        d.mkdir()
-        _write(d, name, planted)
+    bad.mkdir()
+    _write(bad, name, True)
     code, out = _run(bad)
     assert code != 0 and "error: tests skipped, xfailed or deselected" in out, out[-1500:]
     assert f"test_{name}.py" in out.split("error: tests skipped")[1], out[-1500:]
-    code, out = _run(good)
+    if name in FOLDERS:
+        good.mkdir()
+        _write(good, name, False)
+        code, out = _run(good)
+        assert code == 0 and "error:" not in out, out[-1500:]
+        assert "2 passed" in out and "skipped" not in out, out[-1500:]
+        return
+    code, out = twins
     assert code == 0 and "error:" not in out, out[-1500:]
-    assert f"{2 if name in FOLDERS else 1} passed" in out and "skipped" not in out, out[-1500:]
+    assert f"{len(CASES)} passed" in out and "skipped" not in out, out[-1500:]
+    assert len(re.findall(rf"^PASSED (?:\S*/)?test_{name}\.py::\S+$", out, re.M)) == 1, out[-3000:]
 
 
 def test_selection_asked_on_the_command_line_is_allowed(tmp_path):

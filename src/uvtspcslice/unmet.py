@@ -88,12 +88,26 @@ def unbuilt_targets(makefile: str) -> set[str]:
     return {t for t, recipe in make_rules(makefile).items() if any(NOT_BUILT in l for l in recipe)}
 
 
+_COLLECTED_FILE: dict[tuple[str, str], frozenset[str]] = {}
+
+
 @lru_cache(maxsize=None)
 def collected(test_files: tuple[str, ...], root: Path = ROOT) -> frozenset[str]:
-    """The node ids pytest collects from `test_files` (relative to `root`; one run)."""
-    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
-                        *test_files], capture_output=True, text=True, cwd=root)
-    return frozenset(l.strip() for l in p.stdout.splitlines() if "::" in l)
+    """The node ids pytest collects from `test_files` (relative to `root`; one run). A
+    file whose ids an earlier run of this process collected without error is not
+    collected again: its ids are those of any run that holds it."""
+    known = {f: _COLLECTED_FILE.get((str(root), f)) for f in test_files}
+    todo = tuple(f for f in test_files if known[f] is None)
+    if todo:
+        p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
+                            *todo], capture_output=True, text=True, cwd=root)
+        ids = frozenset(l.strip() for l in p.stdout.splitlines() if "::" in l)
+        if p.returncode != 0 or not {i.split("::")[0] for i in ids} <= set(todo):
+            # an error, or ids not told apart by file as named: this run's own, kept for none
+            return ids | frozenset().union(*(v for v in known.values() if v is not None))
+        for f in todo:
+            known[f] = _COLLECTED_FILE[(str(root), f)] = frozenset(i for i in ids if i.split("::")[0] == f)
+    return frozenset().union(*known.values())
 
 
 def missing_test_nodes(nodes: list[str], root: Path = ROOT) -> list[str]:

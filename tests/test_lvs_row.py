@@ -1,8 +1,10 @@
 """Kit LVS of the tap and fill cells in row test structures (verify/lvs_row.py), and the
 planted faults it must catch: a rail open (0.10 um cut) in each rail of every tap and
 fill cell, in both its rows, named by rail and cell; a VDD-VSS bridge in each, named; a
-tap or fill without its tie contacts; a schematic missing an instance. The planted rows
-run side by side; several faults share a row where each is still named."""
+tap or fill without its tie contacts; a schematic missing an instance. The rows as drawn
+and the planted rows are items of one kit LVS run (lvs_row.check_jobs, each row's verdict
+and findings its own circuit's); the schematic missing an instance is a run of its own
+(lvs_row.check_row). Several faults share a row where each is still named."""
 import re
 
 import klayout.db as db
@@ -200,6 +202,18 @@ def test_schematic_missing_instance_caught(tmp_path):
     r = lvs_row.check_row("all", tmp_path, row_schematic=cut)
     assert r.lvs.verdict == "mismatch" and not r.ok, f"schematic without XLO: LVS says {r.text()}"
     assert "layout 4 devices, schematic 2" in r.findings, r.text()
+
+
+def test_rows_of_a_batch_without_its_lvsdb_fail(tmp_path, monkeypatch):
+    """A batch kit run that says match for every row but leaves no lvsdb: each row fails
+    naming it, never passes unread."""
+    from uvtspcslice.verify.lvs import LvsResult
+    monkeypatch.setattr(lvs_row, "run_lvs_batch",
+                        lambda items, d: {k: LvsResult(True, "match", d / "lvs.log") for k, *_ in items})
+    got = lvs_row.check_jobs({"a": ("sole_uts_fill1", None), "b": ("all", None)}, tmp_path)
+    assert set(got) == {"a", "b"}
+    for r in got.values():
+        assert r.match and not r.ok and "no lvsdb written" in r.findings, r.text()
 
 
 def test_a_row_without_its_lvsdb_fails(tmp_path, monkeypatch):

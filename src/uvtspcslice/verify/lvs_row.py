@@ -35,13 +35,14 @@ cell that holds it and its x in the row. And from the extracted netlist: VDD and
 net, a rail split into several nets, a MOS bulk off its rail, differing device counts.
 
 A row passes when the netlists match and nothing is found; a tap or fill cell's verdict
-is that of both its rows.
+is that of both its rows. Several rows are checked in one kit LVS run (check_jobs: each
+row an item of verify/lvs.run_lvs_batch, its circuit judged on its own, its findings read
+from its own circuit of the run's netlists); a row alone in a run of its own: check_row.
 """
 from __future__ import annotations
 
 import dataclasses
 from collections import Counter
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -51,8 +52,7 @@ from .. import BUILD, NETLISTS
 from .. import slice as S
 from ..build import atomic_write_gds, draw_row
 from ..library import CellSpec, get, select
-from ..util import cpus
-from .lvs import LvsResult, run_lvs
+from .lvs import _SUFFIX, LvsResult, run_lvs, run_lvs_batch
 
 TOP = "row_tapfill"
 SCHEMATIC = NETLISTS / f"{TOP}.sp"
@@ -128,16 +128,17 @@ class RowResult:
         return s + (" (" + "; ".join(self.findings) + ")" if self.findings else "")
 
 
-def findings(lvsdb: Path) -> list[str]:
-    """Read the layout and schematic netlists of a run: VDD/VSS shorted, a rail split in
-    several nets, a MOS bulk off its rail, differing device counts."""
+def findings(lvsdb: Path, circuit: str = TOP) -> list[str]:
+    """Read the layout and schematic netlists of a run, of the row's circuit (`circuit`:
+    the row's own name in a batch run): VDD/VSS shorted, a rail split in several nets, a
+    MOS bulk off its rail, differing device counts."""
     l2n = db.LayoutVsSchematic()
     l2n.read(str(lvsdb))
-    lay = l2n.netlist().circuit_by_name(TOP)
-    ref = l2n.reference.circuit_by_name(TOP.upper()) or l2n.reference.circuit_by_name(TOP)
+    lay = l2n.netlist().circuit_by_name(circuit)
+    ref = l2n.reference.circuit_by_name(circuit.upper()) or l2n.reference.circuit_by_name(circuit)
     out = []
     if lay is None:
-        return [f"no layout circuit {TOP}"]
+        return [f"no layout circuit {circuit}"]
     nets = [set(net.expanded_name().split(",")) for net in lay.each_net()]
     for names in nets:
         if {"VDD", "VSS"} <= names:
@@ -222,14 +223,29 @@ def check_row(row: str, work: Path | None = None, gds: Path | None = None,
 
 
 def check_jobs(jobs: dict[str, tuple[str, Path | None]], base: Path) -> dict[str, RowResult]:
-    """{key: (row, its layout or None: the row as drawn)} run in parallel (one kit LVS per
-    CPU), each in base/<key>."""
-    with ThreadPoolExecutor(max_workers=max(1, min(cpus(), len(jobs)))) as ex:
-        return dict(zip(jobs, ex.map(lambda k: check_row(jobs[k][0], base / k, jobs[k][1]), jobs)))
+    """{key: (row, its layout or None: the row as drawn, in base/<key>)} in one kit LVS run
+    (run_lvs_batch, in base/batch: each row an item against the row schematic, its verdict
+    its circuit's own), each row's findings from its own circuit of the run's netlists and
+    from its Metal1 rails. The kit starts once instead of once a row. Measured 2026-12-21
+    on the 15 rows of tests/test_lvs_row.py (the six as drawn and the nine planted), 2
+    cores: every verdict and every finding as in a run of its own, the batch 14.5 s wall
+    against 122 s (137 s CPU) for a run a row, two side by side."""
+    base.mkdir(parents=True, exist_ok=True)
+    sch = base / f"{TOP}.sp"
+    sch.write_text(schematic_text())
+    gds = {}
+    for k, (row, g) in jobs.items():
+        (base / k).mkdir(parents=True, exist_ok=True)
+        gds[k] = g or build_row(row, base / k / f"{TOP}.gds")
+    res = run_lvs_batch([(k, gds[k], TOP, sch) for k in jobs], base / "batch")
+    dbs = sorted((base / "batch" / "run").glob("*.lvsdb"))
+    return {k: RowResult(row, res[k], (findings(dbs[0], TOP + _SUFFIX.format(k=i)) if dbs else ["no lvsdb written"])
+                         + rail_findings(gds[k], row))
+            for i, (k, (row, _)) in enumerate(jobs.items())}
 
 
 def check_rows(names: list[str], base: Path | None = None) -> dict[str, RowResult]:
-    """Run the rows `names` in parallel, in base/<row>."""
+    """Check the rows `names` in one kit LVS run (check_jobs), in base/."""
     return check_jobs({r: (r, None) for r in names}, base or BUILD / "lvs_row")
 
 

@@ -20,6 +20,10 @@ TOL = float(spec("tolerances.arc_vs_table_frac"))
 HALF = float(spec("thresholds.delay_pct")) / 100
 SPAN = (float(spec("thresholds.slew_upper_pct")) - float(spec("thresholds.slew_lower_pct"))) / 100
 DATA_SLEW = float(spec("clocks.input_transition_ns"))     # the data edge (20-80 %, ns)
+# each deck's largest step is its print step, 5 ps: the crossings are interpolated between
+# the points ngspice takes, which bunch at the edges anyway; against a 1 ps step every arc
+# of tests/test_views.py (63, each cell at each corner) read within 0.12 % in a quarter of
+# the CPU time (114 s against 445 s, 2026-12-21)
 
 
 def edge(slew: float) -> float:
@@ -83,7 +87,7 @@ def clk_to_out_deck(spec: CellSpec, netlist: Path, corner: str, slew: float,
         lines.append(f"V{p} {p} 0 DC {val * v}")
     out = spec.outputs[0]
     lines += [f"Xdut {' '.join(ports)} {spec.name}", f"Cl {out} 0 {load}p",
-              f".tran 1p {(edges[2] + T / 2) * 1e-9:.6g}", ".control", "run",
+              f".tran 5p {(edges[2] + T / 2) * 1e-9:.6g}", ".control", "run",
               f"wrdata arc.txt v({spec.clock}) v({out})", ".endc", ".end"]
     return "\n".join(lines) + "\n", edges, T
 
@@ -119,7 +123,7 @@ def simulate_in_to_out(spec: CellSpec, netlist: Path, corner: str, slew: float, 
              f"Vvdd VDD 0 DC {v}", "Vvss VSS 0 DC 0",
              f"V{a} {a} 0 {pwl([x * 1e-9 for x in pts], [0, 0, v, v, 0])}",
              f"Xdut {' '.join(ports)} {spec.name}", f"Cl {out} 0 {load}p",
-             f".tran 1p {2 * T * 1e-9:.6g}", ".control", "run",
+             f".tran 5p {2 * T * 1e-9:.6g}", ".control", "run",
              f"wrdata arc.txt v({a}) v({out})", ".endc", ".end"]
     run_deck("\n".join(lines) + "\n", run_dir, "arc")
     d = read_wrdata(run_dir / "arc.txt", ["a", "y"])
@@ -150,7 +154,7 @@ def simulate_domino(spec: CellSpec, netlist: Path, corner: str, slew: float, loa
              f"Vclk {spec.clock} 0 {pwl([x * 1e-9 for x in pts], [0, 0, v, v, 0])}"]
     lines += [f"V{p} {p} 0 DC {v}" for p in spec.inputs]
     lines += [f"Xdut {' '.join(ports)} {spec.name}", f"Cl {out} 0 {load}p",
-              f".tran 1p {1.6 * T * 1e-9:.6g}", ".control", "run",
+              f".tran 5p {1.6 * T * 1e-9:.6g}", ".control", "run",
               f"wrdata arc.txt v({spec.clock}) v({out})", ".endc", ".end"]
     run_deck("\n".join(lines) + "\n", run_dir, "arc")
     d = read_wrdata(run_dir / "arc.txt", ["c", "y"])

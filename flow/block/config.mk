@@ -29,6 +29,8 @@ export CORE_AREA = 17.5 17.5 137.5 137.5
 export DIE_AREA  = 0 0 155 155
 
 export MACRO_PLACEMENT_TCL = $(BLOCK_DIR)macro_place.tcl
+# the tech LEF's track pitches, a grid that repeats with the site (make_tracks.tcl)
+export MAKE_TRACKS         = $(BLOCK_DIR)make_tracks.tcl
 export MACRO_PLACE_HALO    = 2 2
 export PDN_TCL             = $(BLOCK_DIR)pdn.tcl
 export PRE_FLOORPLAN_TCL   = $(BLOCK_DIR)pre_floorplan.tcl

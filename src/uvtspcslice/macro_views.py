@@ -6,7 +6,10 @@
   VDD / VSS: the Metal5 straps over the rails (USE POWER / GROUND), each a PORT.
   OBS: Metal1 and Metal2 over the whole block (cells and stubs everywhere); Metal3,
   Metal4 and Metal5 as drawn, less the pins, grown by the layer's spacing so a router
-  keeps clear of them.
+  keeps clear of them. What the layout draws beyond the block's edges (the outer halves
+  of the rails and of the via stacks on them: Metal1..Metal5, Via1..Via4) is obstruction
+  as drawn, less the pins: clipped to the block, a router laid a Metal3 wire 0.13 um
+  from such a stack's pad (M3.b in the routed block).
 """
 from __future__ import annotations
 
@@ -83,8 +86,14 @@ def lef_text(ms: MacroSpec) -> str:
         L.append(f"  END {p}")
     L += ["  OBS"]
     full = (0.0, 0.0, W, H)
-    for lname in ("Metal1", "Metal2"):
+    block = db.Region(db.Box(0, 0, int(W * UM), int(H * UM)))
+    # the layout beyond the block's edges, as drawn, less the pins (the straps' pin
+    # shapes reach past the edges already)
+    outside = {m: layer_region(LAYER[m]) - block - pin_regions.get(m, db.Region())
+               for m in ("M1", "M2", "M3", "M4", "M5", "V1", "V2", "V3", "V4")}
+    for m, lname in (("M1", "Metal1"), ("M2", "Metal2")):
         L += [f"    LAYER {lname} ;", f"      RECT {' '.join(_f(v) for v in full)} ;"]
+        L += [f"      RECT {' '.join(_f(v) for v in r)} ;" for r in _rects(outside[m])]
     for m, lname in (("M3", "Metal3"), ("M4", "Metal4"), ("M5", "Metal5")):
         shapes = layer_region(LAYER[m])
         # shapes that carry no pin, grown by the spacing (clipped to the block)
@@ -92,8 +101,13 @@ def lef_text(ms: MacroSpec) -> str:
         if m != "M5":
             # pin-carrying wires: everything but the pin shape itself is obstruction too
             other += (shapes.interacting(pin_regions[m]) - pin_regions[m]) if not pin_regions[m].is_empty() else db.Region()
-        grown = other.sized(int(SPACE * UM)) & db.Region(db.Box(0, 0, int(W * UM), int(H * UM)))
-        rects = _rects(grown)
+        grown = other.sized(int(SPACE * UM)) & block
+        rects = _rects(grown + outside[m])
+        if rects:
+            L.append(f"    LAYER {lname} ;")
+            L += [f"      RECT {' '.join(_f(v) for v in r)} ;" for r in rects]
+    for m, lname in (("V1", "Via1"), ("V2", "Via2"), ("V3", "Via3"), ("V4", "Via4")):
+        rects = _rects(outside[m])
         if rects:
             L.append(f"    LAYER {lname} ;")
             L += [f"      RECT {' '.join(_f(v) for v in r)} ;" for r in rects]

@@ -59,8 +59,8 @@ from ..verify import sdc as vsdc
 
 NAME = "uts_block"
 FLOW_SRC = ROOT / "flow" / "block"
-FLOW_FILES = ("uts_block.v", "constraint.sdc", "config.mk", "macro_place.tcl", "pdn.tcl",
-              "post_pdn.tcl", "pre_floorplan.tcl", "pre_cts.tcl")
+FLOW_FILES = ("uts_block.v", "constraint.sdc", "config.mk", "macro_place.tcl", "make_tracks.tcl",
+              "pdn.tcl", "post_pdn.tcl", "pre_floorplan.tcl", "pre_cts.tcl")
 WORK = BUILD / "block"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = "ihp-sg13g2"

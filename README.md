@@ -258,7 +258,7 @@ missing fails naming its file; a left-over file is named.
 | `lib/uvtspcslice__typ_1p20V_25C.lib`, `__slow_1p08V_125C.lib`, `__fast_1p32V_m40C.lib` | NLDM timing (5x5 CLK slew 10 ps-1 ns x load 1-100 fF; 3x3 constraints), internal power, leakage per state, pin capacitance | our ngspice runs on Magic-extracted layouts (`characterize.py`), cells and corners in parallel |
 | `lib/uvtspcslice.v` | behavioural models with specify blocks (numbers from the typical Liberty) | `views/verilog.py` |
 | `docs/cells/<cell>.md` | one-page datasheets, with the kit comparison (flip-flops against sg13g2_dfrbp_1) | `views/datasheet.py`, `benches/kit_compare.py`, `benches/kit_compare_ff.py` |
-| `lib/uvtspcslice_macros.lef` | the decoder macros as blocks: CLASS BLOCK, pins on the boundary (Metal4 at the bottom, Metal3 word lines at the sides), VDD/VSS Metal5 straps, OBS | `macro_views.py` from the tiled layout |
+| `lib/uvtspcslice_macros.lef` | the decoder macros as blocks: CLASS BLOCK, pins on the boundary (Metal4 at the bottom, Metal3 word lines at the sides), VDD/VSS Metal5 straps, OBS (past the edges too: the rails' outer halves and the via stacks on them, as drawn) | `macro_views.py` from the tiled layout |
 | `lib/uvtspcslice_macros__<corner>.lib` | the macros' timing models (CLK->WL, CLK->SO tables; input constraints) | ngspice runs of the extracted macros (`macro_char.py`) |
 | `lib/uvtspcslice_macros.v` | the macros' Icarus models with specify | `macro_model.py` |
 

@@ -180,6 +180,55 @@ cycle 9 WL[0]), the intact extraction none.
 
 Run: `settings.py fault_<set> conv tt <step ns> <options> <set> <the copy>` (the script below; the three runs side by side, one per core, cores 5-7), commit c28ddd0, 2026-12-21 00:11 UTC. As the first settings runs, these started shortly before c28ddd0 was committed; their three decks are byte-equal to the ones c28ddd0 writes (checked the same way).
 
+## A looser reltol with KLU and 40 ps: faster, not kept (issue 48, second part)
+
+With KLU and the 40 ps step, an `.options` card `reltol=1e-3` (after the header's 1e-4)
+saved far more than it did alone at 20 ps with Sparse (first table): on one core, the
+conventional macro's merged run at tt took 193 s of CPU against 310 s (the deck of the CI
+run below, run again by ngspice as it was and with the card changed), at ff 223 s against
+349 s (run.py below, each on a core of its own). The waves moved little, except at the
+glitch: the six merged runs with `klu reltol=0.001` (run.py) against the same runs in a
+whole CI run of 4168333 (`ci_options = "klu"`), both on the extractions of 4168333:
+
+| macro | corner | samples compared | mismatches | logic values differing | largest difference at a sample (mV) | glitch, base / reltol 1e-3 (mV) | CLK->WL rise mean (ps) | CLK->WL fall mean (ps) | largest difference of one edge's interpolated crossing (ps) | energy per cycle (pJ) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| uts_dec5to32_conv | tt | 2970 / 2970 | 0 / 0 | 0 | 0.37 | 15.28 / 13.04 | 369.3 / 386.4 | 387.9 / 402.4 | 6.9 (67 edges) | 2.2158 / 2.2268 |
+| uts_dec5to32_conv | ss | 2970 / 2970 | 0 / 0 | 0 | 2.04 | 37.15 / 36.23 | 566.0 / 587.5 | 608.4 / 621.3 | 2.9 (67 edges) | 1.7405 / 1.7428 |
+| uts_dec5to32_conv | ff | 2970 / 2970 | 0 / 0 | 0 | 0.39 | 20.92 / 11.26 | 247.1 / 262.5 | 257.7 / 271.3 | 8.0 (67 edges) | 2.7809 / 2.7936 |
+| uts_dec5to32_dio | tt | 2970 / 2970 | 0 / 0 | 0 | 1.72 | 16.58 / 15.62 | 412.8 / 405.8 | 446.7 / 450.7 | 3.7 (67 edges) | 2.2220 / 2.2217 |
+| uts_dec5to32_dio | ss | 2970 / 2970 | 0 / 0 | 0 | 3.56 | 19.90 / 19.97 | 640.7 / 633.2 | 695.7 / 714.5 | 1.4 (67 edges) | 1.7434 / 1.7456 |
+| uts_dec5to32_dio | ff | 2970 / 2970 | 0 / 0 | 0 | 0.12 | 25.58 / 16.43 | 277.1 / 284.6 | 297.4 / 322.6 | 6.3 (67 edges) | 2.7883 / 2.7902 |
+
+At ff the glitch reading fell to about half of the base's (11.3 against 20.9 mV, 16.4
+against 25.6 mV) and of the full bench's (23 and 28 mV at 5 ps, reports/macro.md), a
+factor of 2 that the bench must not make. Two milder cards on uts_dec5to32_conv at ff
+kept most of the loss: `reltol=5e-4`, 234 s of CPU, glitch 17.1 mV (uts_dec5to32_dio:
+271 s, 17.3 mV); `reltol=1e-3 trtol=3`, 245 s, glitch 16.8 mV. Not kept: `ci_options`
+stays `klu`, with the header's reltol 1e-4.
+
+Run: `run.py <variant> <corner> "klu reltol=0.001"` (the script below; the three runs of
+each macro one after the other, the conventional ones under `taskset -c 0`, the
+diode-stacked ones under `taskset -c 1`), the macro bench code of 4168333 (unchanged in
+6531544), 2026-12-21 05:40-06:00 UTC; `run.py conv ff "klu reltol=0.0005"`, `run.py conv
+ff "klu reltol=0.001 trtol=3"`, `run.py conv ff klu`, `run.py dio ff "klu
+reltol=0.0005"`, same code, 2026-12-21 05:55-06:08 UTC; the base: `bash .ci/run` (a fresh
+clone, empty HOME, `taskset -c 2,3`), commit 4168333, 2026-12-21 05:05 UTC, its six
+merged runs' waves (build/test_macro/bench/<variant>_<corner>_ci); the table: `compare.py
+"klu reltol=0.001" conv,dio tt,ss,ff` (below).
+
+## The missing-reset pair with the merged run's settings
+
+Since issue 48's second part the missing-reset copy and its intact twin (10 cycles of
+reset_scan_set) run with the merged run's solver and step (KLU, 40 ps) instead of the
+reduced sets' Sparse and 20 ps: the copy fails as before (462 samples; 4 mismatches:
+cycle 8 SO at 1.198 and 1.200 V, cycle 9 WL[0]), the twin matches (462 samples), 161 s of
+CPU for the two side by side on two cores (against 228 s inside the CI run of 4168333
+above, two runs at a time on its two cores).
+
+Run: `mr.py` (`tests/test_macro.py`'s `_missing_reset` and the last two of `_bench_jobs()`
+through `_planted_bench`, two processes under `taskset -c 2,3`), commit 6531544 with the
+change of 16ce5f5, 2026-12-21 06:10 UTC.
+
 ## The scripts
 
 Kept outside the repository for these runs (they need a home under scripts/, which this change may not touch); each run above names its script and arguments. The first runs of settings.py (the eight settings, the three fault runs, the two merged runs of c28ddd0) ran it before its run stamp and CPU-time lines were added; the deck, model and comparison it runs are the same. compare.py takes the base run's name and the others'.
@@ -388,4 +437,104 @@ def worker(core):
         (out / f"{name}.json").write_text(json.dumps(res[name]))
 ts = [threading.Thread(target=worker, args=(c,)) for c in cores]
 [t.start() for t in ts]; [t.join() for t in ts]
+```
+
+### run.py (issue 48, second part: one merged run with given `.options` settings)
+
+```python
+"""Rerun the merged ci bench of one (variant, corner) with ci_options + reltol=0.001."""
+import sys, json, time, resource
+sys.path.insert(0, "/work/main/src"); sys.path.insert(0, "/work/main")
+from pathlib import Path
+from uvtspcslice.benches import macro_bench
+from uvtspcslice.macro import MacroSpec
+real = macro_bench.spec
+opt = sys.argv[3]
+macro_bench.spec = lambda k: opt if k == "macro_bench.ci_options" else real(k)
+v, c = sys.argv[1], sys.argv[2]
+ms = MacroSpec(5, v)
+clone = Path("/tmp/ci_head_0504/main/build")
+net = clone / "macro" / ms.name / "pex" / f"{ms.name}.pex.spice"
+model = clone / "test_macro" / "model" / f"{ms.name}.v"
+print(model)
+t = time.time()
+r = macro_bench.run(ms, c, model, net, reduced=True, vector_set="ci", run_dir=Path(f"/tmp/mbv/{v}_{c}_{opt.replace(' ','_')}"))
+ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+print(v, c, opt, f"wall {time.time()-t:.0f} cpu {ru.ru_utime+ru.ru_stime:.0f}", json.dumps(r.__dict__)[:600])
+```
+
+### compare.py (issue 48, second part: the table of the looser reltol)
+
+```python
+"""Compare the merged ci run of each (variant, corner): base (ci_options "klu", the whole
+CI run of 4168333: its wave.txt) against a candidate (/tmp/mbv/<v>_<c>_<opt>/wave.txt): logic value of
+every sample, largest |dV| at a sample, glitch and delay figures of result.json, and each
+switching word line's interpolated CLK->WL 50 % crossing."""
+import json, sys
+from pathlib import Path
+import numpy as np
+sys.path.insert(0, "/work/main/src")
+from uvtspcslice.benches import macro_bench as mb
+from uvtspcslice.macro import MacroSpec
+from uvtspcslice.sim import CORNERS, logic_bit, read_wrdata
+from uvtspcslice.spec import spec
+
+opt = sys.argv[1]
+cols = ["CLK", "SO"] + [f"WL_{i}" for i in range(32)]
+
+def delays(d, n, v, P, skip=3):
+    t = d["time"]; half = float(spec("thresholds.delay_pct")) / 100 * v
+    out = {}
+    for k in range(skip, n):
+        tr = k * P + P / 2 + mb.CLK_SLEW / 2
+        m = (t >= tr - P / 40) & (t <= tr + P - P / 20)
+        for i in range(32):
+            y = d[f"WL_{i}"][m]; tt = t[m]
+            if (y[0] < half) == (y[-1] < half):
+                continue
+            j = int(np.argmax(y > half)) if y[0] < half else int(np.argmax(y < half))
+            x = tt[j - 1] + (half - y[j - 1]) * (tt[j] - tt[j - 1]) / (y[j] - y[j - 1])
+            out[(k, i)] = x - tr
+    return out
+
+for v in sys.argv[2].split(","):
+    for c in sys.argv[3].split(","):
+        bdir = Path(f"/tmp/ci_head_0504/main/build/test_macro/bench/{v}_{c}_ci/bench")
+        cdir = Path(f"/tmp/mbv/{v}_{c}_{opt.replace(' ', '_')}")
+        if not (cdir / "result.json").exists():
+            print(v, c, "candidate missing"); continue
+        a, b = read_wrdata(bdir / "wave.txt", cols), read_wrdata(cdir / "wave.txt", cols)
+        ra, rb = json.loads((bdir / "result.json").read_text()), json.loads((cdir / "result.json").read_text())
+        n, P, vdd = ra["cycles"], mb.PERIOD, CORNERS[c].vdd
+        ld, dv = 0, 0.0
+        for k, ph, tt in mb.samples(n, P):
+            if k < 3: continue
+            for col in cols[1:]:
+                x, y = float(np.interp(tt, a["time"], a[col])), float(np.interp(tt, b["time"], b[col]))
+                ld += logic_bit(x, vdd) != logic_bit(y, vdd); dv = max(dv, abs(x - y))
+        da, db = delays(a, n, vdd, P), delays(b, n, vdd, P)
+        common = set(da) & set(db)
+        dd = max(abs(da[k] - db[k]) for k in common) * 1e12
+        print(f"| {v} | {c} | {ra['compared']} / {rb['compared']} | {len(ra['mismatches'])} / {len(rb['mismatches'])} | {ld} | {dv*1e3:.2f} | "
+              f"{ra['glitch']*1e3:.2f} / {rb['glitch']*1e3:.2f} | {ra['delay_rise']*1e3:.1f} / {rb['delay_rise']*1e3:.1f} | "
+              f"{ra['delay_fall']*1e3:.1f} / {rb['delay_fall']*1e3:.1f} | {dd:.1f} ({len(common)} edges, {len(set(da) ^ set(db))} unmatched) | "
+              f"{ra['energy_per_cycle']:.4f} / {rb['energy_per_cycle']:.4f} |")
+```
+
+### mr.py (issue 48, second part: the missing-reset pair)
+
+```python
+import sys, time, resource
+sys.path.insert(0, "/work/main/src"); sys.path.insert(0, "/work/main")
+from concurrent.futures import ProcessPoolExecutor
+import tests.test_macro as T
+jobs = T._bench_jobs()[-2:]
+T._missing_reset(T.RUN / "missing_reset")
+t = time.time()
+with ProcessPoolExecutor(2) as ex:
+    res = list(ex.map(T._planted_bench, [j[0] for j in jobs]))
+ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+for k, r in res:
+    print(k, r.compared, r.ok, r.mismatches[:5])
+print(f"wall {time.time()-t:.0f} cpu {ru.ru_utime+ru.ru_stime:.0f}")
 ```

@@ -5,12 +5,17 @@ Usage:
   .venv/bin/python scripts/bench_test_time.py --label after [--checkout DIR]
         [--cores 0,1] [--cores all]
   .venv/bin/python scripts/bench_test_time.py --render
+  .venv/bin/python scripts/bench_test_time.py --adopt <PYTEST_TIMES_OUT of a run> --label after
+        --cores 2,3 --run "<command>, commit <sha>, <date>" [--note "..."]
 
 Each --cores runs the whole suite once in the checkout (this one unless --checkout names
 another clone, e.g. an older commit's, with its own .venv), under `taskset -c <cores>`
 (`all`: every core), as `make test` runs it (`python -m pytest -q tests`) with the plugin
 scripts/pytest_times.py, which records the wall time and the busy CPU time (of the bound
-cores, from /proc/stat) of every fixture's set-up and every test. The record of each run
+cores, from /proc/stat) of every fixture's set-up and every test, and the CPU time of
+each background job (tests/background.py). --adopt makes a record of the plugin's output
+of a run made elsewhere (`.ci/run` with PYTEST_ADDOPTS="-p pytest_times",
+PYTHONPATH=scripts and PYTEST_TIMES_OUT set). The record of each run
 goes to build/bench/test_times/<label>-<cores>.json; --render (and each run) writes
 reports/bench_tests.md from every record there: per test file and per module or session
 fixture, the wall time of each label and core count side by side, and how busy the
@@ -55,13 +60,34 @@ def run(checkout: Path, cores: str, label: str) -> Path:
     (OUT / f"{rec.stem}.log").write_text(p.stdout)
     if not raw.exists():
         raise SystemExit(f"the pytest run wrote no timing record ({raw}); see {OUT / (rec.stem + '.log')}")
-    data = json.loads(raw.read_text())
+    data = _read_raw(raw)
     data.update(label=label, cores=cores, wall_total=wall, rc=p.returncode,
                 run=f"`scripts/bench_test_time.py --label {label} --cores {cores}`, {commit_text(st)}, "
                     f"{st['started']}", tail=p.stdout.strip().splitlines()[-1:] if p.stdout.strip() else [])
     rec.write_text(json.dumps(data))
     raw.unlink()
+    Path(f"{raw}.jobs").unlink(missing_ok=True)
     print(f"    {wall:.0f} s, exit {p.returncode}", flush=True)
+    return rec
+
+
+def _read_raw(raw: Path) -> dict:
+    """The plugin's record, with its background jobs (PYTEST_TIMES_OUT.jobs, a JSON line
+    each) under "jobs"."""
+    data = json.loads(raw.read_text())
+    jobs = Path(f"{raw}.jobs")
+    data["jobs"] = [json.loads(l) for l in jobs.read_text().splitlines() if l.strip()] if jobs.exists() else []
+    return data
+
+
+def adopt(raw: Path, label: str, cores: str, run_text: str, note: str, rc: int) -> Path:
+    """A record from the plugin's output of a run made elsewhere (e.g. `.ci/run` with
+    PYTEST_ADDOPTS="-p pytest_times"): run_text names its command, commit and date."""
+    OUT.mkdir(parents=True, exist_ok=True)
+    data = _read_raw(raw)
+    data.update(label=label, cores=cores, wall_total=data["wall"], rc=rc, run=run_text, note=note, tail=[])
+    rec = OUT / f"{label}-{cores.replace(',', '_')}.json"
+    rec.write_text(json.dumps(data))
     return rec
 
 
@@ -123,6 +149,26 @@ def render() -> Path:
         cells = [f"{fixtures[f][k][0]:.0f} ({fixtures[f][k][1]:.0f})" if k in fixtures[f] else "-"
                  for k in range(len(recs))]
         lines.append(f"| {f} | " + " | ".join(cells) + " |")
+    jobs = defaultdict(dict)
+    for k, d in enumerate(recs):
+        for j in d.get("jobs", []):
+            e = jobs[j["key"]].setdefault(k, [0, 0.0, 0.0])
+            e[0] += 1
+            e[1] += j["s"]
+            e[2] += j["cpu"]
+    if jobs:
+        lines += ["", "## Background jobs, per key (jobs, their wall s summed, CPU-s of the workers and their "
+                  "children)", "",
+                  "Recorded by the plugin where the run had the pool (tests/background.py); each job's wall "
+                  "time runs beside the others', so only the CPU column adds up.", "",
+                  "| key | " + " | ".join(cols) + " |", "|---|" + "---|" * len(cols)]
+        for key in sorted(jobs, key=lambda j: -max(v[2] for v in jobs[j].values())):
+            cells = [f"{jobs[key][k][0]} jobs, {jobs[key][k][1]:.0f} s, {jobs[key][k][2]:.0f} CPU-s"
+                     if k in jobs[key] else "-" for k in range(len(recs))]
+            lines.append(f"| {key} | " + " | ".join(cells) + " |")
+        tot = [f"{sum(jobs[j][k][2] for j in jobs if k in jobs[j]):.0f} CPU-s" if any(k in jobs[j] for j in jobs)
+               else "-" for k in range(len(recs))]
+        lines.append("| all jobs | " + " | ".join(tot) + " |")
     REPORT.write_text("\n".join(lines) + "\n")
     print(f"wrote {REPORT}")
     return REPORT
@@ -134,8 +180,17 @@ def main() -> int:
     ap.add_argument("--checkout", type=Path, default=ROOT, help="the clone to measure (with its .venv)")
     ap.add_argument("--cores", action="append", help="cores for taskset -c, or 'all' (repeatable)")
     ap.add_argument("--render", action="store_true", help="only write the report from the records")
+    ap.add_argument("--adopt", type=Path, help="the plugin's output (PYTEST_TIMES_OUT) of a run made elsewhere: "
+                    "make it the record of --label on --cores (one), with --run and --note")
+    ap.add_argument("--run", help="with --adopt: the run's command, commit and date")
+    ap.add_argument("--note", default="", help="with --adopt: what else ran on the machine")
+    ap.add_argument("--rc", type=int, default=0, help="with --adopt: the run's exit status")
     a = ap.parse_args()
-    if not a.render:
+    if a.adopt:
+        if not (a.label and a.run and a.cores and len(a.cores) == 1):
+            ap.error("--adopt needs --label, one --cores and --run")
+        adopt(a.adopt, a.label, a.cores[0], a.run, a.note, a.rc)
+    elif not a.render:
         if not a.label:
             ap.error("--label is needed to measure")
         for cores in a.cores or ["0,1", "all"]:

@@ -42,9 +42,10 @@ The literals A0, !A0, A1, !A1 and CLK run as five Metal3 buses (y = 0.60, 1.02, 
 track. Every OR2 input bar, every OR2 CLK bar and both inverter
 pins reach their bus through a Via1 / vertical Metal2 stub / Via2 stack placed on the
 Metal1 bar. Metal2 holds only these stubs, one per Metal1 track, so they never meet.
-The LEF lists the Metal2 stubs and Metal3 buses as OBS; the pins are Metal1 as in every
-cell (A0 and A1 on the inverter inputs, CLK on the first stage's clock bar, YNi on the
-stages' output bars).
+The LEF lists the Metal2 stubs and Metal3 buses in the PORT of the pin they join
+(views/lef.py): A0 and A1 (the inverter inputs) and CLK (the first stage's clock bar)
+hold their Metal1 bars, their Via1/Metal2/Via2 stacks and their Metal3 bus; YNi are the
+stages' Metal1 output bars, as in every cell.
 
 ## Clocking in the macro
 

@@ -86,7 +86,7 @@ throughout.
 | uts_wldrv_x2, uts_wldrv_x4, uts_clkbuf_x4 | klayout.db chains (fingered inverter stages, `cells/drivers.py`) |
 | uts_predec2to4_conv_x1, uts_predec2to4_dio_x1 | a tile: the library's own inverter and OR2 drawings pasted side by side (`Canvas.paste`), joined by Metal3 buses through Via1/Metal2/Via2 stacks on their Metal1 pin bars (docs/predecoder.md) |
 
-Tiles are the only cells that use Metal2 and Metal3; their LEF lists those shapes as OBS.
+Tiles are the only cells that use Metal2 and Metal3; their LEF lists those shapes in the PORT of the pin they join (views/lef.py: CLK, A0 and A1 of the predecoders hold their Via1/Metal2/Via2 stacks and Metal3 bus beside their Metal1 bars).
 
 ## Runs
 

@@ -39,7 +39,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 OUT = ROOT / "build" / "bench" / "test_times"
 REPORT = ROOT / "reports" / "bench_tests.md"
-LABELS = ("before", "after")          # the order of the report's columns
+LABELS = ("before", "part1", "after")          # the order of the report's columns (part1: issue 48's first session)
 
 
 def run(checkout: Path, cores: str, label: str) -> Path:
@@ -126,9 +126,10 @@ def render() -> Path:
              "Since issue 48 the long runs go to a background pool started when the session has collected "
              "its tests (tests/background.py): a file's wall time is then the time its tests ran or waited "
              "for their pool results, and its busy CPU counts the pool's work that ran meanwhile; the pool's "
-             "work shows where a test first waits for it (after: tests/test_macro.py, the first module that "
-             "reads the pool, waited for most of it). Compare the totals; a file's own share reads best in "
-             "the before column.", ""]
+             "work shows where a test first waits for it (part1: tests/test_macro.py, the first module that "
+             "read the pool, waited for most of it; after: tests/test_block.py, whose checks wait for the "
+             "block's flow, which starts first). Compare the totals; a file's own share reads best in "
+             "the before column. part1: the suite at the end of issue 48's first session; after: at the end of its second.", ""]
     for d, c in zip(recs, cols):
         lines += [f"- {c}: pytest {d['wall']:.0f} s wall, {d['cpu']:.0f} CPU-s busy "
                   f"({d['cpu'] / max(d['wall'], 1e-9) / len(d['cpus']):.0%} of the cores), "

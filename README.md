@@ -29,17 +29,19 @@ SDC files) with apt-get, and runs `make test`.
 
 Time of `.ci/run` from a fresh clone with an empty HOME (it prints the 30 slowest tests):
 2026-12-21, two fresh clones side by side on this 8-core VM, each `HOME=$(mktemp -d) bash
-.ci/run` under `taskset` on 2 cores, the other four cores idle: commit 7276a98 (1633
+.ci/run` under `taskset` on 2 cores, the other four cores idle: commit e32dd87 (1636
 tests; the timing plugin scripts/pytest_times.py loaded through PYTEST_ADDOPTS for
-reports/bench_tests.md) on cores 2-3, 02:45-03:41 UTC, green, 3337 s (55.6 min; pytest
-3271 s, its cores 97 % busy); commit 95e8e35 (1528 tests) on cores 0-1, 02:45-04:28 UTC,
-green, 6140 s (102.3 min; pytest 6068 s). 7276a98 took 0.54 of 95e8e35's time; issue 48
-asks for at most half (a row of reports/unmet.md). The same VM had run d195c23 (1613 tests)
-under `taskset -c 0,1` on 2026-12-20 in 7228 s of pytest (its cores 89 % busy, 12878
-CPU-s against 7276a98's 6371), with other work on its other cores; CI's own 2 cores took
-52.7 min at 95e8e35 (the developers' guide). The longest part is now the macro
-acceptance bench: one merged run per macro and corner (about 1900 ngspice CPU-s in the
-helper's runs of reports/macro_bench_settings.md).
+reports/bench_tests.md) on cores 2-3, 06:38-07:24 UTC, green, 2717 s (45.3 min; pytest
+2648 s, its cores 97 % busy, 5129 CPU-s); commit 95e8e35 (1528 tests) on cores 0-1,
+06:38-08:21 UTC, green, 6162 s (102.7 min; pytest 6092 s). e32dd87 took 0.44 of
+95e8e35's time (issue 48 asks for at most half). The first such pair, at the end of
+issue 48's first session (same VM, 02:45 UTC), gave 3337 s at 7276a98 (6371 CPU-s)
+against 6140 s at 95e8e35: 0.54. The same VM had run d195c23 (1613 tests) under
+`taskset -c 0,1` on 2026-12-20 in 7228 s of pytest (its cores 89 % busy, 12878 CPU-s),
+with other work on its other cores; CI's own 2 cores took 52.7 min at 95e8e35 (the
+developers' guide). The longest part is now the macro acceptance bench: one merged run
+per macro and corner, 1844 ngspice CPU-s with the missing-reset pair in the e32dd87 run
+(reports/bench_tests.md, background jobs).
 
 How `make test` spends its cores (issue 48; reports/bench_tests.md has the time of every test
 file and fixture before and after, `make benchmark` measures it again):
@@ -65,7 +67,22 @@ file and fixture before and after, `make benchmark` measures it again):
   reset, which a register bit without its reset fails (tests/test_macro.py);
 * the flops' 200 ns hold check steps by up to 50 ps (spec hold.flop_tmax_ns) instead of
   10 ps; the 100 us hold measurement keeps its 5 ns (its records measured again, every
-  number as before).
+  number as before);
+* the block's routing tracks are the kit technology LEF's pitches (flow/block/make_tracks.tcl
+  through ORFS's MAKE_TRACKS; the platform's file has the horizontal and vertical pitches
+  the other way round, a grid that does not repeat with the site): the router's pin
+  access took the block's 201 instances as 165 classes, now 56; the flow's stage CPU
+  401 s -> 196 s on 2 cores, no router violation, every cell and check kept;
+* a re-simulation or a test's own deck steps no finer than its check needs, each read
+  the same before and after: the arc check by 5 ps (was 1 ps; the 63 arcs within 0.12 %),
+  the inverter's bounce over 2 cycles (was 4), the diode-stacked OR2's own bounce deck by
+  5 ps (was 1 ps); KLU in the own macro-leakage and clock-high idle decks; the
+  missing-reset pair with the merged run's solver and step;
+* the row checks and the TS1 cut compare in one kit LVS run each (run_lvs_batch); the
+  OR4 hold check runs the two periods its verdict reads; a source's spec reads, a
+  macro's drawing for its Liberty and a test file's collection are each made once a
+  process; a cell's XOR against the kit's cells stops on one that can no longer be
+  closer; the no-skip twins run in one nested session.
 
 A fresh clone's `make` measures nothing when no record is stale: it builds the GDS and
 LEF, extracts, writes every view from the committed records and draws the pictures

@@ -39,7 +39,6 @@ glitch over the limit they find that has no row. None is over it now.
 | the rest of issue 31's worst cases and failed measurements | every reduction to a worst, least or greatest value with its both-orders test, every failed measurement and missing or garbled input stopping its check (issue 31) | built (tests/test_worst_cases.py, tests/test_failed_measurements.py, tests/test_parsers.py, tests/test_block.py): the Liberty writer's literal/inverse setup, the Verilog $setuphold, the push-out limit, the flop hold, the macro bench's glitch and vector sets, qcrit's least setting, the word lines' hold time, the router count; every field of a cell characterization result; the macro bench's energy line, rise, fall and glitch, its report's NaN; the block's slack and router metric; the lyrdb, the one-cell STA log and a row's lvsdb missing or cut short; Icarus without samples; stale kit-flop figures. The macro characterization's records (MacroChar) are scanned for failed measurements as every record is (results.read: the decks' -1e30, NaN and infinity, naming the file and the field; tests/test_records.py), a change that moved no record's hash. Not built: the macro characterization's RN->SO maximum over the RN phases and its setup/hold maxima (macro_char.py), the macro datasheet's CLK->SO, the critical-charge summary minima, the block's least word-line slack, the cell datasheets' constraint maxima and hold minima, the flop's two constraint cases in the Liberty writer (cell_ff), and missing/garbled-input tests of the characterizer's ngspice meas lines | `make test` | not built yet: the maxima over the RN phases and the setup/hold in macro_char.py and macro_views.derive_constraints, the datasheet's CLK->SO in macro_report.py (the writers are no term of a record since issue 43: a check there re-measures nothing; macro_char.py is, and re-measures both macros) |
 | OpenSTA's hold check of every chain failing within its cells' CLK max_transition (issue 29) | wherever a shift-register chain of the clocked cells fails at a CLK slew within the Liberty's CLK max_transition of its cells, OpenSTA's hold check on the committed Liberty fails too, at every corner and skew (reports/chain.md) | 1 of the 12 such failures passes it: uts_dffe_conv_x1 at ff with 50 ps skew fails at 0.875 ns (its CLK max_transition there 0.9 ns), hold slack +4.0 ps (reports/chain.md and reports/chain.json name the runs: the chains from 2026-12-18 05:53 UTC, OpenSTA by `python -m uvtspcslice chain --sta-only`, both on fd0b143 with issue 29's change uncommitted) | `make chain` | not isolated by a run; as the row below |
 | hold check of every failing chain within the tables' CLK slews (issue 29) | OpenSTA's hold check on the committed Liberty fails wherever a shift-register chain of the clocked cells fails at a CLK slew within the tables' 1 ns, at every corner and skew (reports/chain.md) | 35 chain failures within 1 ns: 11 of the 12 within their cells' CLK max_transition fail the hold check too (the other: the row above); at 11 of the 23 above it (listed in reports/chain.md, "Chains that fail above"), the hold check passes by +0.1 to +17.1 ps (one TSPC-gate chain with 50 ps skew: +159.5 ps), and only OpenSTA's max_transition check flags them (same runs) | `make chain` | not isolated by a run; the likely causes: the flops' CLK->Q tables are measured with D settled before the edge, while in a chain D arrives just after the previous edge and leaves the next CLK->Q earlier (the toggling hold case lets it be 10 % early, and along a chain those early edges add up); the TSPC gates' hold has no toggling case; a CLK->Q table with D arriving just after the previous edge, or a hold criterion that bounds the early edge by the chain's, is the next step |
-| CI in half of 95e8e35's time (issue 48) | `.ci/run` on a fresh clone in at most half of 95e8e35's time, the two side by side on 2 cores each of one machine (taskset, empty HOME, the other cores idle) | 0.54: 3337 s at 7276a98 against 6140 s at 95e8e35, run side by side on this 8-core VM on 2026-12-21 (README, Set-up; reports/bench_tests.md: 6371 busy CPU-s against d195c23's 12878) | `make benchmark` | the work left is CPU: the merged macro benches (about 1900 ngspice CPU-s), the flops' benches, the noise, qcrit and macro-leakage re-runs; the block's six LVS runs did not match as one batch; the block's flow started only after the macro benches in that run (the start order now puts it first, not yet timed) |
 | run named, docs/dff.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the held Q's glitch at the rising edge after extraction (at most 46 mV): from a run not kept; run not named yet. | `make test` | no bench of the project measures a flop's held-Q glitch at the edge; the figure came with commit e95628f from a deck not kept: it waits for such a bench (or leaves the page) |
 | run named, docs/domino.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); says some of its figures name no run yet: Figures of the footed-diode measurements (0.41-0.50 V, 0.13-0.47 V, 83 to 74 pA, 2.17 to 1.80 nA, the arrangement table): from schematic-level runs not kept; ru | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, docs/macro.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures from reports/macro.md: run not named yet (reports/macro.md waits for `make bench`: reports/unmet.md).; says some of its figures name no run yet: Figures from reports/macro.md as committed in ec909a8 (before the OR latch resize): that page names no run; run not named yet.; says some of its figures name no run yet: Figures from reports/macro.md as committed in 7fb0566 (after the OR latch resize, before the three CLKB inverters): that page names no run; run not named yet.; says some of its figures name no run yet: Figures from src/uvtspcslice/macro.py (the macro's tiler): run not named yet (the macro's layout and Liberty wait for `make macro`: reports/unmet.md).; says some of its figures name no run yet: Figures of the row-gate dip, the predecoder race and the inverter experiments (0.70-0.82 V, 170 ps, 0.77 fF, 1.26 V, 0.23-0.27 V, 0.61 / 1.07 V; 202 / 747 mV, 2 | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |

@@ -8,6 +8,7 @@ CPUs while it measures.
 """
 from __future__ import annotations
 
+import functools
 import json
 import os
 import resource
@@ -43,7 +44,7 @@ def _cpu_self_children() -> float:
     return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
 
 
-def _timed(key, k, fn, *args):
+def _timed(key, fn, *args):
     """One background job (tests/background.py), its wall and CPU seconds (the worker's
     own and its waited-for children's) appended to PYTEST_TIMES_OUT.jobs as a JSON line."""
     t, c = time.time(), _cpu_self_children()
@@ -51,13 +52,17 @@ def _timed(key, k, fn, *args):
         return fn(*args)
     finally:
         with open(_JOBS_OUT, "a") as f:
-            f.write(json.dumps({"key": key, "job": k, "args": [str(a) for a in args], "start": t - _T0,
+            f.write(json.dumps({"key": key, "args": [str(a) for a in args], "start": t - _T0,
                                 "s": time.time() - t, "cpu": _cpu_self_children() - c}) + "\n")
 
 
+_WRAPPED: dict = {}
+
+
 def pytest_configure(config):
-    """Every background job goes through _timed (the plugin's own wrapper, nothing in the
-    suite changes)."""
+    """Every background job goes through _timed: background.start hands the pool one
+    wrapper a (key, function), the same each time, so a key started again still names
+    the same work (nothing in the suite changes)."""
     try:
         from tests import background
     except ImportError:
@@ -65,13 +70,7 @@ def pytest_configure(config):
     submit = background.start
 
     def start(key, fn, jobs):
-        if key in background._FUTURES:
-            return submit(key, fn, jobs)
-        jobs = [tuple(j) for j in jobs]
-        background._JOBS[key] = (fn, jobs)
-        background._FUTURES[key] = [background._pool().submit(_timed, key, k, fn, *j)
-                                    for k, j in enumerate(jobs)]
-        return background._FUTURES[key]
+        return submit(key, _WRAPPED.setdefault((key, fn), functools.partial(_timed, key, fn)), jobs)
     background.start = start
 
 

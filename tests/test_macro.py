@@ -15,7 +15,7 @@ from uvtspcslice.build import atomic_write_gds
 from uvtspcslice.macro import MacroSpec, macro_dir, write
 from uvtspcslice.macro_model import verilog
 from uvtspcslice.sim import CORNERS
-from uvtspcslice.spec import spec
+from uvtspcslice.spec import ns, spec
 from uvtspcslice.util import atomic_write
 from uvtspcslice.verify.drc import run_drc
 from uvtspcslice.verify.extract import extract, netlist_path
@@ -141,7 +141,7 @@ def _bench(args):
     # the merged run's solver and step (macro_bench.ci_options, ci_tstep_ns: the same waves
     # as the reduced sets' Sparse and 20 ps, reports/macro_bench_settings.md)
     return key, macro_bench.run(ms, corner, model_path, net, reduced=True, vectors=vecs, run_dir=run_dir / "bench",
-                                tstep=float(spec("macro_bench.ci_tstep_ns")) * 1e-9,
+                                tstep=ns("macro_bench.ci_tstep_ns"),
                                 options=str(spec("macro_bench.ci_options")))
 
 

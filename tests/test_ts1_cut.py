@@ -14,8 +14,7 @@ from uvtspcslice.layout import gds_layers
 from uvtspcslice.library import get
 from uvtspcslice.netlist import subckt_ports
 from uvtspcslice.verify.extract import extract
-from uvtspcslice.verify import lvs
-from uvtspcslice.verify.lvs import run_lvs_batch
+from uvtspcslice.verify.lvs import batch_name, run_lvs_batch
 
 TS_W = 4 / 5        # um, TS1/TS2 width in netlists/uts_or4_dio_x1.sp
 MAX_CUT_UM2 = 0.03  # GatPoly removed: one Gat.b (0.18) x gate length (0.13) box = 0.0234
@@ -92,9 +91,9 @@ def test_lvs_intact_matches_cut_mismatches(gds):
     cir = list((gds["dir"] / "lvs" / "run").glob("*_extracted.cir"))
     assert len(cir) == 1, cir
     text = cir[0].read_text()
-    t = _ts1(text, CELL + lvs._SUFFIX.format(k=1))       # the cut copy, item 1
+    t = _ts1(text, batch_name(CELL, 1))       # the cut copy, item 1
     assert t["g"] != "CLK" and t["ts2_gate"] == "CLK", t
-    assert _ts1(text, CELL + lvs._SUFFIX.format(k=0))["g"] == "CLK"      # the intact one
+    assert _ts1(text, batch_name(CELL, 0))["g"] == "CLK"      # the intact one
 
 
 def test_extraction_ts1_gate_floats(gds):

@@ -585,9 +585,11 @@ def run(ms: MacroSpec, corner_name: str, model: Path, netlist: Path | None = Non
     ci = vector_set == "ci"
     if tstep is None:
         tstep = ns("macro_bench.ci_tstep_ns") if ci else TSTEP_REDUCED if reduced else TSTEP_FULL
+    if options is None:
+        options = str(spec("macro_bench.ci_options")) if ci else ""
     d, figs = spice_run(ms, netlist, corner_name, vecs, run_dir, P,
                         idle=IDLE_REDUCED if reduced else IDLE_FULL, tstep=tstep,
-                        options=options if options is not None else str(spec("macro_bench.ci_options")) if ci else "")
+                        options=options)
     md = model_run(ms, vecs, run_dir, model, P)
     v = CORNERS[corner_name].vdd
     n, bad = compare_samples(md, d, len(vecs), P, v, skip)

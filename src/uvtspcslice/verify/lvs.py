@@ -80,6 +80,16 @@ BATCH_TOP = "lvs_batch"
 _SUFFIX = "__b{k}"
 
 
+def batch_name(top: str, k: int) -> str:
+    """The name item k's top cell (and circuit) has in a batch run."""
+    return top + _SUFFIX.format(k=k)
+
+
+def batch_lvsdb(run_dir: Path) -> Path:
+    """The lvsdb a batch run in run_dir writes (its netlists and cross-reference)."""
+    return run_dir / "run" / f"{BATCH_TOP}.lvsdb"
+
+
 def _rename_schematic(text: str, suffix: str) -> tuple[str, dict[str, str]]:
     """Every subckt the text defines renamed name+suffix, in its .SUBCKT line and in
     each X line that instantiates it (the last token that is no parameter)."""
@@ -227,7 +237,7 @@ def run_lvs_batch(items: list[tuple[str, Path, str, Path]], run_dir: Path) -> di
     sch = run_dir / f"{BATCH_TOP}.sp"
     sch.write_text("".join(parts) + f".SUBCKT {BATCH_TOP} {' '.join(ports)}\n" + "\n".join(inst) + "\n.ENDS\n")
     whole = run_lvs(run_dir / f"{BATCH_TOP}.gds", BATCH_TOP, sch, run_dir / "run")
-    db_path = run_dir / "run" / f"{BATCH_TOP}.lvsdb"
+    db_path = batch_lvsdb(run_dir)
     out = {}
     if not db_path.exists():
         for name in names:

@@ -52,7 +52,7 @@ from .. import BUILD, NETLISTS
 from .. import slice as S
 from ..build import atomic_write_gds, draw_row
 from ..library import CellSpec, get, select
-from .lvs import _SUFFIX, LvsResult, run_lvs, run_lvs_batch
+from .lvs import LvsResult, batch_lvsdb, batch_name, run_lvs, run_lvs_batch
 
 TOP = "row_tapfill"
 SCHEMATIC = NETLISTS / f"{TOP}.sp"
@@ -238,8 +238,8 @@ def check_jobs(jobs: dict[str, tuple[str, Path | None]], base: Path) -> dict[str
         (base / k).mkdir(parents=True, exist_ok=True)
         gds[k] = g or build_row(row, base / k / f"{TOP}.gds")
     res = run_lvs_batch([(k, gds[k], TOP, sch) for k in jobs], base / "batch")
-    dbs = sorted((base / "batch" / "run").glob("*.lvsdb"))
-    return {k: RowResult(row, res[k], (findings(dbs[0], TOP + _SUFFIX.format(k=i)) if dbs else ["no lvsdb written"])
+    lvsdb = batch_lvsdb(base / "batch")
+    return {k: RowResult(row, res[k], (findings(lvsdb, batch_name(TOP, i)) if lvsdb.exists() else ["no lvsdb written"])
                          + rail_findings(gds[k], row))
             for i, (k, (row, _)) in enumerate(jobs.items())}
 

@@ -106,9 +106,11 @@ benchmark-macro: $(SETUP)
 	$(PY) scripts/bench_macro_char.py --before e681889
 
 # a part of the library not built yet gets a target that fails, naming what is missing and
-# its issue, and a row of reports/unmet.md naming it (tests/test_unmet.py)
-# use case 3 (issue 16): the diode pair of the diode-stacked OR2 at several widths ->
-# reports/diode_sizing.md (2.5x: reports/unmet.md)
+# its issue, and a row of reports/unmet.md naming it (tests/test_unmet.py); none of the
+# targets below is such a part
+
+# use case 3 (issue 16): the diode pair of the diode-stacked OR2 at 1, 1.5, 2 and 2.5 times
+# its width -> reports/diode_sizing.md
 diode-sizing: $(SETUP) gds
 	$(PY) -m uvtspcslice diode-sizing
 

@@ -16,23 +16,27 @@ from tests import background
 REPORT = ROOT / "reports" / "diode_sizing.md"
 
 
-def test_sizes_are_the_spec_factors_and_the_one_not_drawn_has_its_reason():
+def test_sizes_are_the_spec_factors_each_drawn_in_the_fingers_it_needs():
     drawn, skipped = D.sizes()
     unit = float(spec("diode_sizing.unit_um"))
-    assert [s.factor for s in drawn] + [f for f, _ in skipped] == [float(x) for x in spec("diode_sizing.factors")]
+    assert [s.factor for s in drawn] == [float(x) for x in spec("diode_sizing.factors")] and not skipped
     assert drawn[0].name == "uts_or2_dio_x1" and drawn[0].tln_um == unit
     for s in drawn:
-        assert s.tln_um == pytest.approx(s.factor * unit) and s.tlp_um <= float(spec("diode_sizing.tlp_max_um"))
+        assert s.tln_um == pytest.approx(s.factor * unit)
+        assert s.tlp_um / s.fingers <= float(spec("diode_sizing.tlp_max_um"))
         assert s.schematic.exists(), s
-    assert [f for f, _ in skipped] == [2.5] and "second finger" in skipped[0][1]
+    assert [s.fingers for s in drawn] == [1, 1, 1, 2]
+    assert drawn[-1].tlp_um == pytest.approx(2.5 * unit) and drawn[-1].sites > drawn[0].sites
 
 
 def test_each_sized_schematic_states_its_diode_widths():
     for s in D.sizes()[0][1:]:
         text = s.schematic.read_text()
         assert f".SUBCKT {s.name} CLK A B X VDD VSS" in text
-        assert re.search(rf"^MTLN NN  NN  NF  VSS sg13_lv_nmos w={s.tln_um:.2f}u", text, re.M), s
-        assert re.search(rf"^MTLP NF  NF  NN  VDD sg13_lv_pmos w={s.tlp_um:.2f}u", text, re.M), s
+        tln = re.findall(r"^MTLN\d? +NN +NN +NF +VSS sg13_lv_nmos w=([0-9.]+)u", text, re.M)
+        tlp = re.findall(r"^MTLP\d? +NF +NF +NN +VDD sg13_lv_pmos w=([0-9.]+)u", text, re.M)
+        assert tln == [f"{s.tln_um / s.fingers:.2f}"] * s.fingers, (s, tln)
+        assert tlp == [f"{s.tlp_um / s.fingers:.2f}"] * s.fingers, (s, tlp)
 
 
 def _reduced():
@@ -99,16 +103,32 @@ def test_planted_a_size_not_resized_fails_lvs_against_its_schematic(tmp_path):
     assert {k: r.verdict for k, r in got.items()} == {"mismatch": "mismatch", "match": "match"}, got
 
 
-def test_a_size_whose_tlp_falls_short_by_just_past_the_fraction_is_not_drawn(monkeypatch):
-    """2x (0.80 um) with the largest TLP just inside / just past tlp_short_frac below it."""
+def test_a_size_whose_tlp_falls_short_by_just_past_the_fraction_takes_two_fingers(monkeypatch):
+    """2x (0.80 um) with the largest TLP finger just inside / just past tlp_short_frac below
+    it: one finger of what fits, then two of half the width."""
     w = 2.0 * D.UNIT
     monkeypatch.setattr(D, "FACTORS", [2.0])
     monkeypatch.setattr(D, "TLP_MAX", w * (1 - D.SHORT) + 1e-9)
     drawn, skipped = D.sizes()
-    assert [s.factor for s in drawn] == [2.0] and not skipped
+    assert [(s.factor, s.fingers) for s in drawn] == [(2.0, 1)] and not skipped
+    assert drawn[0].tlp_um == pytest.approx(w * (1 - D.SHORT))
     monkeypatch.setattr(D, "TLP_MAX", w * (1 - D.SHORT) - 1e-6)
     drawn, skipped = D.sizes()
-    assert not drawn and [f for f, _ in skipped] == [2.0]
+    assert [(s.factor, s.fingers) for s in drawn] == [(2.0, 2)] and not skipped
+    assert drawn[0].tlp_um == pytest.approx(w) and drawn[0].tln_um == pytest.approx(w)
+
+
+def test_a_size_two_fingers_do_not_hold_is_not_drawn(monkeypatch):
+    """2.5x (1.00 um) with the largest TLP finger just inside / just past tlp_short_frac below
+    half its width."""
+    half = 2.5 * D.UNIT / 2
+    monkeypatch.setattr(D, "FACTORS", [2.5])
+    monkeypatch.setattr(D, "TLP_MAX", half * (1 - D.SHORT) + 1e-9)
+    drawn, skipped = D.sizes()
+    assert [(s.factor, s.fingers) for s in drawn] == [(2.5, 2)] and not skipped
+    monkeypatch.setattr(D, "TLP_MAX", half * (1 - D.SHORT) - 1e-6)
+    drawn, skipped = D.sizes()
+    assert not drawn and [f for f, _ in skipped] == [2.5] and "two fingers" in skipped[0][1]
 
 
 # -- the report's figures re-derived by a bench of this test's own, at 1.5x and tt -----------------

@@ -7,9 +7,11 @@ diodes against its other transistors). Each size is drawn by the generator
 (cells/or_tspc.or_dio with wd, wtlp: a parameter, not a copy) as uts_or2_dio_d<10 x
 factor>_x1 (the 1x size is the library cell), kit DRC and kit LVS against its schematic
 (netlists/sizing/<name>.sp, written apart from the layout; 1x: netlists/uts_or2_dio_x1.sp),
-and Magic-extracted. TLP's width stops at diode_sizing.tlp_max_um (0.78 um, where its gate
-contact still clears its Activ in the 11-site cell); a factor whose widths need more (2.5x:
-1.0 um) would need a second finger and is not drawn (a row of reports/unmet.md).
+and Magic-extracted. One finger holds TLP up to diode_sizing.tlp_max_um (0.78 um, where its
+gate contact still clears its Activ in the 11-site cell); a size whose TLP falls short of its
+width by more than diode_sizing.tlp_short_frac in one finger is drawn with both diodes in two
+fingers of half the width (2.5x: 2 x 0.50 um, the cell 13 sites wide; or_dio's docstring has
+its stick plan), and one that two fingers do not hold either is not drawn.
 
 Per size and corner (diode_sizing.corners), after extraction:
   * energy per cycle (fJ) and the mean CLK->X rise and fall delays (ps, 50 % points) over
@@ -39,6 +41,7 @@ from ..logic import evaluate
 from ..netlist import subckt_ports
 from ..sim import CORNERS, header, run_deck
 from ..spec import leak_temps, spec
+from .. import slice as S
 
 BASE = "uts_or2_dio_x1"
 CONV = "uts_or2_conv_x1"
@@ -58,8 +61,14 @@ RAMP_SPAN = (float(spec("thresholds.slew_upper_pct")) - float(spec("thresholds.s
 @dataclass(frozen=True)
 class Size:
     factor: float
-    tln_um: float
+    tln_um: float                 # each diode's whole width (its fingers together)
     tlp_um: float
+    fingers: int = 1
+
+    @property
+    def sites(self) -> int:
+        from ..cells import or_tspc
+        return or_tspc.OR2_DIO_SITES if self.fingers == 1 else or_tspc.OR2_DIO_2F_SITES
 
     @property
     def name(self) -> str:
@@ -71,16 +80,17 @@ class Size:
 
 
 def sizes() -> tuple[list[Size], list[tuple[float, str]]]:
-    """The sizes drawn, and the factors not drawn with the reason."""
+    """The sizes drawn, and the factors not drawn with the reason: each size in the fewest
+    fingers (1 or 2) whose TLP finger falls short of its share of the width by at most
+    tlp_short_frac."""
     drawn, skipped = [], []
     for f in FACTORS:
         w = round(f * UNIT, 4)
-        tlp = min(w, TLP_MAX)
-        if w - TLP_MAX > SHORT * w:
-            skipped.append((f, f"TLP {w:g} um is past the {TLP_MAX:g} um the 11-site cell holds: "
-                               f"a second finger needed"))
+        n = next((k for k in (1, 2) if w / k - TLP_MAX <= SHORT * w / k), None)
+        if n is None:
+            skipped.append((f, f"TLP {w:g} um is past two fingers of the {TLP_MAX:g} um the cell holds"))
             continue
-        drawn.append(Size(f, w, tlp))
+        drawn.append(Size(f, w, round(min(w / n, TLP_MAX) * n, 4), n))
     return drawn, skipped
 
 
@@ -90,8 +100,9 @@ def cell(size: Size) -> CellSpec:
     base = get(BASE)
     if size.factor == 1.0:
         return base
-    return dataclasses.replace(base, name=size.name,
-                               draw=lambda c, s=size: or_tspc.or_dio(c, ["A", "B"], wd=s.tln_um, wtlp=s.tlp_um))
+    return dataclasses.replace(base, name=size.name, sites=size.sites,
+                               draw=lambda c, s=size: or_tspc.or_dio(c, ["A", "B"], wd=s.tln_um, wtlp=s.tlp_um,
+                                                                     fingers=s.fingers))
 
 
 def gds(size: Size) -> Path:
@@ -113,6 +124,8 @@ class Row:
     factor: float | None          # None: the conventional reference
     tln_um: float | None
     tlp_um: float | None
+    fingers: int = 1
+    width_um: float | None = None  # the cell's width
     drc_items: int | None = None
     lvs: str = ""
     energy_fj: dict = field(default_factory=dict)      # corner -> fJ per cycle
@@ -251,13 +264,13 @@ def run_size(size: Size | None, corners: list[str] | None = None, checks: bool =
     if size is None:
         spec_ = get(CONV)
         g = build_cell(spec_)
-        row = Row(CONV, None, None, None)
+        row = Row(CONV, None, None, None, width_um=S.width(spec_.sites))
         sch = NETLISTS / f"{CONV}.sp"
         rd = ROOT_DIR / CONV
     else:
         spec_ = cell(size)
         g = gds(size)
-        row = Row(size.name, size.factor, size.tln_um, size.tlp_um)
+        row = Row(size.name, size.factor, size.tln_um, size.tlp_um, size.fingers, S.width(spec_.sites))
         sch = size.schematic
         rd = ROOT_DIR / size.name
     if checks:
@@ -303,11 +316,13 @@ def report(rows: list[Row], run: dict) -> str:
     for c in SWEEP_CORNERS:
         L += [f"## {CORNERS[c].label}", "",
               "| cell | diodes TLN / TLP (um) | DRC items | LVS | energy per cycle (fJ) | CLK->X rise (ps) | "
-              "CLK->X fall (ps) |", "|---|---|---|---|---|---|---|"]
+              "CLK->X fall (ps) | cell width (um) |", "|---|---|---|---|---|---|---|---|"]
         for r in rows:
             dio = "-" if r.factor is None else f"{r.factor:g}x: {r.tln_um:g} / {r.tlp_um:g}"
+            if r.fingers > 1:
+                dio += f", each in {r.fingers} fingers"
             L.append(f"| {r.name} | {dio} | {'-' if r.drc_items is None else r.drc_items} | {r.lvs or '-'} | "
-                     f"{r.energy_fj[c]:.2f} | {r.rise_ps[c]:.1f} | {r.fall_ps[c]:.1f} |")
+                     f"{r.energy_fj[c]:.2f} | {r.rise_ps[c]:.1f} | {r.fall_ps[c]:.1f} | {r.width_um:.2f} |")
         keys = [k.split("/", 2)[1:] for k in rows[0].leak_pw if k.startswith(f"{c}/")]
         L += ["", "Idle leakage (pW):", "",
               "| cell | " + " | ".join(f"{t} C, {s}" for t, s in keys) + " |", "|---|" + "---|" * len(keys)]

@@ -18,6 +18,7 @@ from .. import slice as S
 
 OR2_CONV_SITES = 8
 OR2_DIO_SITES = 11
+OR2_DIO_2F_SITES = 13     # the diode pair in two fingers (or_dio fingers=2)
 OR4_CONV_SITES = 13
 OR4_DIO_SITES = 14
 
@@ -118,7 +119,8 @@ def or4_conv(c: Canvas) -> None:
     or_conv(c, ["A", "B", "C", "D"])
 
 
-def or_dio(c: Canvas, ins: list[str], wl: float = 0.4, wd: float = 0.4, wtlp: float = 0.4) -> None:
+def or_dio(c: Canvas, ins: list[str], wl: float = 0.4, wd: float = 0.4, wtlp: float = 0.4,
+           fingers: int = 1) -> None:
     """Diode-stacked TSPC OR of len(ins) inputs (2 or 4). Stick plan (OR2):
       NMOS VSS |TEN| NF |TLN| NN |A| DN |B| NN |TS1| ns |TS2| VSS |DN| nl |CLK| X
       PMOS        NF |TLP| NN              DN |TPP| VDD |DN| X
@@ -131,11 +133,25 @@ def or_dio(c: Canvas, ins: list[str], wl: float = 0.4, wd: float = 0.4, wtlp: fl
     TS1/TS2 stack, and 0.8 devices let an unselected row's X dip to 0.2 V. The predecoder
     keeps 0.8 (its outputs drive up to 16 row inputs; see predec2_dio).
 
-    wd, wtlp: widths of the diode pair TLN (NMOS) and TLP (PMOS); 0.4 in the library's
-    cells, the footer TEN's width (the diode-sizing sweep draws 0.6 and 0.8: TLP stops at
-    0.78, where its gate contact at y 2.29 still clears its Activ; wider needs a second
-    finger, benches/diode_sizing.py).
+    wd, wtlp: widths of the diode pair TLN (NMOS) and TLP (PMOS), each device's total; 0.4 in
+    the library's cells, the footer TEN's width (the diode-sizing sweep draws 0.6, 0.8 and
+    1.0, benches/diode_sizing.py). One finger each holds TLP up to 0.78 (its gate contact at
+    y 2.29 clears its Activ) and TLN up to 0.8 (its gate contact clears the CLK GatPoly line).
+
+    fingers: 1, or 2 for wider diodes: each of TLN and TLP as two fingers of half the width,
+    the cell 13 sites wide (the OR2). Stick plan of the two-finger OR2's left part (the rest
+    as above, shifted right by one island):
+      NMOS NN |TLN| NF   VSS |TEN| NF |TLN| NN |A| ...
+      PMOS NN |TLP| NF |TLP| NN
+    The left island's NN and the PMOS island's NN-left share one Metal1 column, as do their
+    NF; the PMOS NN-right joins that column below the island and the chain's NN above it (as
+    the one-finger TLP's NN does). The PMOS NF reaches the NMOS NF through GatPoly: both TLP
+    gates on a bridge below the PMOS island, from it a GatPoly line down past the NN wire
+    to a gate contact joined to the left island's NF and to TEN's NF by Metal1 (a jumper
+    carrying only the second fingers' current).
     """
+    if fingers not in (1, 2):
+        raise ValueError(f"or_dio: fingers must be 1 or 2, not {fingers}")
     wf, wi, ws = 0.4, 0.7, 0.8            # footer, inputs, stack
     wpp, wpl = 0.5, 0.78
     items = ["VSS", ("CLK", wf), "NF", ("NN", wd), ("NN", 0.30)]
@@ -152,7 +168,12 @@ def or_dio(c: Canvas, ins: list[str], wl: float = 0.4, wd: float = 0.4, wtlp: fl
             lim[k] = (1.02, 1.03)
         elif kind[k] == "VSS" and k > 0:
             lim[k] = (0.0, 1.0)
-    n = c.chain("n", 0.15, items, cont_lim=lim)
+    x_main = 0.15
+    if fingers == 2:
+        isl = c.chain("n", 0.15, ["NN", ("NN", wd / 2), "NF"])
+        x_main = isl["x1"] + c.r.act_s
+        items[3] = ("NN", wd / 2)
+    n = c.chain("n", x_main, items, cont_lim=lim)
     g, d, w = n["g"], n["d"], n["w"]
     g_ten, g_tln = g[0], g[1]
     g_in = g[2:2 + len(ins)]
@@ -171,11 +192,15 @@ def or_dio(c: Canvas, ins: list[str], wl: float = 0.4, wd: float = 0.4, wtlp: fl
     pg_clk, pg_dn = p["g"]
     assert abs(pg_clk - g_ts2) < 1e-6 and abs(pg_dn - g_dn) < 1e-6
     dp_dn, dp_vdd, dp_x = p["d"]
-    # PMOS diode TLP over TLN
-    q = c.chain("p", g_tln - HL - 0.34, ["NF", ("NF", wtlp), "NN"])
-    (qg_tlp,) = q["g"]
-    dq_nn = q["d"][1]
-    pb = {"pp": S.PMOS_BAND[1] - wpp, "pl": S.PMOS_BAND[1] - wpl, "tlp": S.PMOS_BAND[1] - wtlp}
+    # PMOS diode TLP over TLN (two fingers: over the left island)
+    if fingers == 1:
+        q = c.chain("p", g_tln - HL - 0.34, ["NF", ("NF", wtlp), "NN"])
+        (qg_tlp,) = q["g"]
+        dq_nn = q["d"][1]
+    else:
+        q = c.chain("p", 0.15, ["NN", ("NF", wtlp / 2), "NF", ("NF", wtlp / 2), "NN"])
+        dq_nn = q["d"][2]
+    pb = {"pp": S.PMOS_BAND[1] - wpp, "pl": S.PMOS_BAND[1] - wpl, "tlp": S.PMOS_BAND[1] - wtlp / fingers}
 
     for x in d_vss:
         c.m1(x - 0.08, S.VSS_RAIL[1] - 0.02, x + 0.08, S.NMOS_BAND[0] + 0.2)
@@ -215,24 +240,61 @@ def or_dio(c: Canvas, ins: list[str], wl: float = 0.4, wd: float = 0.4, wtlp: fl
         c.poly(x - HL, nb + w_in, x + HL, y_in)
     _input_pins(c, ins[1:], g_in[1:], y_in, {k_clk, k_a}, pull=True)
     # --- NN: bottom wire, up to TLP source, TLN gate ------------------------------
+    wdf = wd / fingers
     c.wire([(d_nns[0], 0.63), (d_nns[-1], 0.63)])
-    y_tln = nb + wd + 0.22
+    y_tln = nb + wdf + 0.22
     x_tln = g_tln + 0.085
-    c.poly(g_tln - HL, nb + wd, g_tln + HL, y_tln)
+    c.poly(g_tln - HL, nb + wdf, g_tln + HL, y_tln)
     c.pcont(x_tln, y_tln, "v")
     c.m1(x_tln, y_tln - 0.13, d_nns[0], y_tln + 0.13)
     c.wire([(d_nns[0], 0.63), (d_nns[0], 3.10), (dq_nn, 3.10)])
-    # --- NF: N contact up to TLP drain, TLP gate ----------------------------------
-    y_tlp = 2.29
-    x_tlp = qg_tlp - 0.085
-    c.poly(qg_tlp - HL, y_tlp, qg_tlp + HL, pb["tlp"])
-    c.pcont(x_tlp, y_tlp, "v")
-    c.wire([(d_nf, 0.63), (d_nf, 3.10)])
-    c.m1(d_nf, y_tlp - 0.13, x_tlp, y_tlp + 0.13)
+    if fingers == 1:
+        # --- NF: N contact up to TLP drain, TLP gate ------------------------------
+        y_tlp = 2.29
+        x_tlp = qg_tlp - 0.085
+        c.poly(qg_tlp - HL, y_tlp, qg_tlp + HL, pb["tlp"])
+        c.pcont(x_tlp, y_tlp, "v")
+        c.wire([(d_nf, 0.63), (d_nf, 3.10)])
+        c.m1(d_nf, y_tlp - 0.13, x_tlp, y_tlp + 0.13)
+    else:
+        _second_fingers(c, isl, q, d_nf, pb["tlp"], y_tln)
     # --- X --------------------------------------------------------------------------
     kx = int(round(d_x / S.SITE))
     c.vpin("X", kx, 0.48, 3.30, "output")
     c.m1(dp_x - 0.08, 2.70, kx * S.SITE, S.PMOS_BAND[1])
+
+
+def _second_fingers(c: Canvas, isl: dict, q: dict, d_nf: float, y_tlp_act: float, y_tln: float) -> None:
+    """The two-finger diode pair's left island (NN |TLN| NF) and PMOS island
+    (NN |TLP| NF |TLP| NN), wired as or_dio's docstring says. y_tlp_act: the PMOS Activ's
+    bottom; y_tln: the TLN gate contacts' y."""
+    nb = S.NMOS_BAND[0]
+    (ig,) = isl["g"]
+    i_nn, i_nf = isl["d"]
+    q_nn, q_nf, q_nn2 = q["d"]
+    assert abs(i_nn - q_nn) < 1e-6 and abs(i_nf - q_nf) < 1e-6, (isl["d"], q["d"])
+    # NN: one column from the island up to the PMOS NN-left; the island's TLN gate on it;
+    # across below the PMOS island to its NN-right (joined to the chain's NN at y 3.10)
+    y_nn = 2.17
+    c.wire([(i_nn, 0.63), (i_nn, 3.10)])
+    x_g = ig - 0.085
+    c.poly(ig - HL, isl["y"][0][1], ig + HL, y_tln)
+    c.pcont(x_g, y_tln, "v")
+    c.m1(i_nn, y_tln - 0.13, x_g, y_tln + 0.13)
+    c.wire([(i_nn, y_nn), (q_nn2, y_nn), (q_nn2, 3.10)])
+    # NF: the TLP gates on a GatPoly plate below the PMOS island; a contact on it joins the
+    # PMOS NF; a GatPoly line down to a contact joined to the island's NF and TEN's NF
+    y_br = y_tlp_act - 0.23
+    g1, g2 = q["g"]
+    for g in (g1, g2):
+        c.poly(g - HL, y_br - HL, g + HL, y_tlp_act)
+    c.poly(g1 - HL, y_br - 0.15, g2 + HL, y_br + 0.15)      # as tall as the contact's pad: no notch
+    c.pcont(q_nf, y_br, "v")
+    c.wire([(q_nf, y_br), (q_nf, 3.10)])
+    y_lo = 1.70
+    c.poly(q_nf - HL, y_lo, q_nf + HL, y_br)
+    c.pcont(q_nf, y_lo, "v")
+    c.wire([(i_nf, 0.63), (i_nf, y_lo), (d_nf, y_lo), (d_nf, 0.63)])
 
 
 def or2_dio(c: Canvas) -> None:

@@ -40,7 +40,7 @@ def test_each_sized_schematic_states_its_diode_widths():
 
 
 def _reduced():
-    size = next(s for s in D.sizes()[0] if s.factor == 1.5)
+    size = next(s for s in D.sizes()[0] if s.factor == 2.5)       # the two-finger layout
     return D.run_size(size, corners=["tt"])
 
 
@@ -50,7 +50,8 @@ def background_jobs():
 
 @pytest.fixture(scope="module")
 def reduced():
-    """The reduced sweep: 1.5x at tt (kit DRC, kit LVS, extraction, the figures)."""
+    """The reduced sweep: 2.5x (the diodes in two fingers) at tt (kit DRC, kit LVS,
+    extraction, the figures)."""
     return background.results("diode sizing", _reduced, [()])[0]
 
 
@@ -66,7 +67,7 @@ def _committed_row(name: str) -> list[str]:
 
 
 def test_reduced_figures_equal_the_committed_report(reduced):
-    """The 1.5x row at tt measured again equals the committed report's (energy, both
+    """The 2.5x row at tt measured again equals the committed report's (energy, both
     delays, every leakage state) to its printed digits."""
     rows = _committed_row(reduced.name)
     assert len(rows) == 3, rows                      # the figures row, the leakage row, the clock-high row
@@ -131,9 +132,9 @@ def test_a_size_two_fingers_do_not_hold_is_not_drawn(monkeypatch):
     assert not drawn and [f for f, _ in skipped] == [2.5] and "two fingers" in skipped[0][1]
 
 
-# -- the report's figures re-derived by a bench of this test's own, at 1.5x and tt -----------------
+# -- the report's figures re-derived by a bench of this test's own, at 2.5x and tt -----------------
 # Its own decks (nothing of benches/diode_sizing.py or benches/kit_compare.py): the extracted
-# 1.5x netlist the reduced run wrote, the kit models at tt, one ngspice run each.
+# 2.5x netlist the reduced run wrote, the kit models at tt, one ngspice run each.
 
 def _own_deck(net, body, name: str, tmp_path, temp: float | None = None) -> str:
     import subprocess

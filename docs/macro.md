@@ -252,7 +252,7 @@ Figures from reports/macro_leakage.md: Run: `python -m uvtspcslice macro-leakage
 
 Figures from lib/uvtspcslice__typ_1p20V_25C.lib (uts_predec2to4_conv_x1's CLK pin): Run: `python -m uvtspcslice views`, commit 69b77ec, 2026-12-18 22:13 UTC.
 
-Figures from reports/diode_sizing.md: Run: `python -m uvtspcslice diode-sizing`, commit 69b77ec, 2026-12-18 20:34 UTC.
+Figures from reports/diode_sizing.md: Run: `python -m uvtspcslice diode-sizing`, commit f8a4c5c, 2026-12-21 09:54 UTC.
 
 Figures from src/uvtspcslice/slice.py and src/uvtspcslice/cells/or_tspc.py (the layout generator): Run: `make gds`, commit 69b77ec, 2026-12-18 21:18 UTC.
 

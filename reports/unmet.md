@@ -20,7 +20,6 @@ glitch over the limit they find that has no row. None is over it now.
 | figure | target | measured now | bench | why not met / not in CI |
 |---|---|---|---|---|
 | highest clock of the decoder macros at tt | 1000 MHz at tt with every sample matching the model and every unselected word line within the glitch limit, both macros (the goal issue 13 names) | 800 MHz by both criteria, both macros (reports/macro.md, the reduced random set at each clock of `macro_bench.fmax_grid_mhz`); at 1000 MHz 20 (conv) and 38 (dio) of 2574 samples wrong and unselected word lines at 414 / 530 mV | `make bench` (`src/uvtspcslice/benches/macro_bench.py`) | at 1 GHz the predecoders get the CLK-low half period (500 ps) less CLKB's delay after CLK falls to evaluate and drive their lines; a faster predecoder output stage or an earlier CLKB (docs/macro.md, "Clocking the predecoders") is the next step |
-| TLP/TLN diode sizing sweep after extraction (use case 3) | reports/diode_sizing.md: the diode-stacked OR2 at 1, 1.5, 2 and 2.5x diode width (each DRC clean, LVS matched, extracted) beside the conventional OR2: energy, delay, idle leakage at 25 and 110 C, both input states, both idle clock levels; the 1x layout reported as 2x caught (issue 16) | reports/diode_sizing.md (and its plot, docs/img/diode_sizing.png) holds 1x, 1.5x and 2x (TLN/TLP 0.40/0.40, 0.60/0.60, 0.80/0.78 um), each kit DRC clean, kit LVS matched against its own schematic, extracted, beside the conventional OR2 at tt and ss: energy per cycle, CLK->X delays, idle leakage at 25 and 110 C with the inputs low and high, CLK low (DC) and CLK held high (the supply current 60 ns, 1 us and 10 us after the clock stopped, and how long X holds: at 110 C with the inputs low 4.6 us, then the floating dynamic node turns the latch on and the cell draws up to 9.7 uW); the reference's Table 4 and 5 as ratios beside ours; CI re-measures 1.5x at tt, re-derives its energy, delays, leakage and clock-high idle by decks of the test's own, and catches the 2x entry left at 1x widths by LVS (tests/test_diode_sizing.py). Not built: 2.5x (TLP 1.0 um needs a second finger in the 11-site cell) | `make diode-sizing` | not built yet (issue 16) |
 | the decoder macros' idle leakage read where it has settled (issue 16) | reports/macro.md's idle leakage and the macros' Liberty leakage read where the supply current has settled after the last clock edge and before the dynamic nodes droop, so that it is leakage | both read 40-60 ns after the clock stops low, in the return of the nodes the last edge drove past the rails: at tt 25 C 118.0 nA diode-stacked / 75.0 nA conventional (1.57x), against 11.19 / 11.42 nA 1 us after the stop and 10.48 / 12.86 nA after 10 us (reports/macro_leakage.md, `python -m uvtspcslice macro-leakage` at 69b77ec, 2026-12-18 20:52 UTC, every figure as in the earlier run; docs/macro.md, "Idle supply current") | `make macro`, `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `make macro-leakage` | not changed yet: at the hot corners there is no plateau (at 110 C the row outputs droop within microseconds and the current rises from 1 us on), so the span must be chosen per corner (the lowest mean current before the word lines' hold time); the macros' characterization (40.8 min on 8 cores since issue 43: reports/bench_macro_char.md) and the full acceptance bench run again after it |
 | the longest clock stop of the decoder macros in their datasheets (issue 16) | each macro datasheet states how long the clock may stay stopped low and high at each corner before a word line leaves its rail | measured at tt only (reports/macro_leakage.md: 25 C 118.7-188.6 us, 110 C 2.0-8.0 us, the diode-stacked macro the shorter); docs/macro.md states them; the datasheets (docs/macros/) do not, and ss and ff are not measured | `make macro-leakage` | not built yet: the hold run at ss and ff and the datasheet section |
 | every cell re-characterized from scratch in CI | all Liberty files regenerated and byte-equal at every CI run | CI writes every Liberty file again from the committed records (results/cells/) and compares it byte for byte, checks every record's terms against this checkout, and characterizes the spec's fixed list runs.ci_regenerated again (uts_dff_conv_x1 at tt, uts_wldrv_x4 and uts_or2_conv_x1 at ss, uts_and2_conv_x1 at ff: a cell of each kind), each within tolerances.remeasured_* of its record; measured again only by `make views` or `make views-check`: uts_tiehi, uts_tielo, uts_or4_conv_x1, uts_or4_dio_x1, uts_or2_dio_x1, uts_wldrv_x2, uts_clkbuf_x4, uts_and2_dio_x1, uts_predec2to4_conv_x1, uts_predec2to4_dio_x1, uts_dff_dio_x1, uts_dffr_conv_x1, uts_dffr_dio_x1, uts_dffs_conv_x1, uts_dffs_dio_x1, uts_dffe_conv_x1, uts_dffe_dio_x1, uts_sdffr_conv_x1, uts_sdffr_dio_x1, and the four above at their other corners | `make views-check`, `tests/test_views.py::test_sample_remeasured_equals_its_record_within_tolerance` | 69 (cell, corner) jobs: 8563 s of ngspice CPU, 18.0 min on 8 cores (reports/bench_characterization.md, library run of b777add, 2026-12-18); over an hour on CI's 2 cores, over CI's 60 min |

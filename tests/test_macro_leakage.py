@@ -180,7 +180,7 @@ def test_own_bench_gives_each_role_its_current(own, committed):
     the committed one, which a current given to the wrong role, a factor of 2 or a swapped
     sign is not (the row OR4s carry most of it, the predecoders return current)."""
     roles, total = own
-    r = committed[f"uts_dec5to32_dio/{spec('leakage.temps_c')[0]:g}/low"]
+    r = committed[f"uts_dec5to32_dio/{spec('macro_leakage.corner')}/{spec('leakage.temps_c')[0]:g}/low"]
     k = ML.span_key(ML.SPANS[0])
     assert total == pytest.approx(r.total_na[k], rel=OWN)
     theirs = {role: i for role, (_, i) in ML.by_role(r, k).items()}
@@ -214,12 +214,12 @@ def test_hold_time_edges_and_both_orders_the_first_line_wins():
     assert ML.hold_time(inside_low, stop, V, {1}) == (None, "")
     past_low = _lines(t, WL_0=[0, 0, 0, 0, 1.01 * d, 1.01 * d], WL_1=[V] * 6)
     h, what = ML.hold_time(past_low, stop, V, {1})
-    assert h == pytest.approx((4e-6 - stop) * 1e9) and what == "WL[0] rose"
+    assert h == pytest.approx((2e-6 - stop) * 1e9) and what == "WL[0] rose"   # the last instant within
     inside_high = _lines(t, WL_0=[0] * 6, WL_1=[V, V, V, V - 0.99 * d, V - 0.99 * d, V - 0.99 * d])
     assert ML.hold_time(inside_high, stop, V, {1}) == (None, "")
     past_high = _lines(t, WL_0=[0] * 6, WL_1=[V, V, V, V, V, V - 1.01 * d])
     h, what = ML.hold_time(past_high, stop, V, {1})
-    assert h == pytest.approx((6e-6 - stop) * 1e9) and what == "WL[1] fell"
+    assert h == pytest.approx((4e-6 - stop) * 1e9) and what == "WL[1] fell"
     # the earlier of two lines, whichever comes first in the record
     a = dict(WL_0=[0, 0, 0, 0, 1.01 * d, 1.01 * d], WL_1=[V, V, V, V, V, V - 1.01 * d])
     for order in (a, dict(reversed(list(a.items())))):

@@ -26,7 +26,9 @@
             kit DRC, kit LVS, extracted) beside the conventional OR2 at tt and ss:
             energy, CLK->X delays, idle leakage; reports/diode_sizing.md
   macro-leakage  each decoder macro's idle supply current by instance (tt, 25 and 110 C,
-            clock stopped low and high) and its dynamic nodes' levels, reports/macro_leakage.md
+            clock stopped low and high) and its dynamic nodes' levels, and how long the
+            word lines hold with the clock stopped (tt, ss, ff), reports/macro_leakage.md,
+            reports/macro_leakage.json, the datasheets' clock-stop section (docs/macros/)
   noise     unity noise gain (tt, ss) and supply / ground bounce (tt) of the OR2, OR4 and
             domino AND2, both variants, reports/noise.md
   chain     shift-register chains of every clocked cell (alone, mixed, along the scan
@@ -70,6 +72,9 @@ def _macro_views(fresh: bool, run: dict) -> None:
     for p_ in macro_views.write_views(list(CORNERS)):
         print(p_)
     for p_ in macro_report.refresh_timing_tables():       # the datasheets' timing tables follow the records
+        print(p_)
+    from . import macro_hold
+    for p_ in macro_hold.refresh():                       # ... their clock-stop section follows reports/macro_leakage.json
         print(p_)
 
 

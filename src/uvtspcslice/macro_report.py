@@ -376,9 +376,10 @@ def timing_section_diffs() -> list[str]:
 
 
 def write_datasheets(res: dict, run: dict | None = None) -> list[Path]:
-    """docs/macros/<macro>.md: one page per macro (from the bench results and the stored
-    characterization); run: the bench's run (runstamp.stamp; default: this one)."""
-    from . import ROOT
+    """docs/macros/<macro>.md: one page per macro (from the bench results, the stored
+    characterization, and the clock-stop section from reports/macro_leakage.json:
+    macro_hold.py); run: the bench's run (runstamp.stamp; default: this one)."""
+    from . import ROOT, macro_hold
     from .runstamp import line, stamp
     run = run or stamp("python -m uvtspcslice macro-bench")
     from .macro_views import MACROS
@@ -396,6 +397,7 @@ def write_datasheets(res: dict, run: dict | None = None) -> list[Path]:
              "`lib/uvtspcslice_macros.v`.", "",
              f"![{ms.name}](../img/{ms.name}.png)", ""]
         L += timing_lines(ms)
+        L += ["", *macro_hold.section_lines(macro_hold.load_data(), ms.name)]   # reports/macro_leakage.json
         L += ["", "## Acceptance bench (extracted macro vs Icarus model, 500 MHz; reports/macro.md)", "",
               "| corner | samples matching, ordered / random set | CLK->WL mean / max (ps) | energy per cycle (pJ) "
               "| unselected WL glitch, ordered / random set (mV) | idle leakage (nW) |",

@@ -14,7 +14,7 @@ Vectors: the ordered acceptance set's two reset cycles and its last three addres
 leakage), at macro_bench's 500 MHz clock; then the clock stops, low after its last
 falling edge (the project's clock-gated idle, as `make bench`) or high after one more
 rising edge (the reference's idle: the leakage-reduced TSPC paper, section 4.3, holds
-the clock high). At tt, at each leakage.temps_c.
+the clock high). At tt (macro_leakage.corner), at each leakage.temps_c.
 
 The idle is read at macro_bench.idle_full_ns after the clock stops, where reports/macro.md
 reads its idle leakage, and at each of macro_leakage.later_spans_ns, every current and
@@ -22,16 +22,32 @@ every node level as its mean over the last third of the span: the first span fro
 whose largest step is macro_bench.tstep_reduced_ns), the later ones come from a second,
 long run to macro_leakage.long_span_ns (Gear integration, largest step
 macro_leakage.long_tmax_ns: the idle's nodes move over microseconds). The long run also
-gives how long the clock may stay stopped: the first instant at which a word line has
+gives how long the clock may stay stopped: the last saved instant before a word line has
 left its rail by tolerances.wl_glitch_frac of VDD (an unselected one risen, the selected
-one fallen), none within the span reported as "> span".
+one fallen; the selected ones are those the last vector selects, which the fine run's
+levels must confirm), none within the span reported as "> span".
+
+The hold time at the other corners of macro_leakage.hold_corners (ss and ff: each
+corner's process and supply) comes from the long run alone, without the current
+breakdown (its deck the same, measuring no current: only the word lines are written
+out), at each temperature of macro_hold.hold_points(): leakage.temps_c and the corner's
+own temp_c. A datasheet user needs the shortest hold a corner can give, and the word lines
+droop by leakage, which grows with temperature: a corner's shortest hold is expected at its
+hottest temperature, ss at its own temp_c (hotter than leakage's) and ff at leakage's
+hottest (its own temp_c is the coldest of all, kept for a block timed there). Every point
+is measured and the least taken, so the datasheets state the shortest measured whichever
+temperature gives it. At tt the full runs give it (its own temp_c is among
+leakage.temps_c). macro_hold.py writes the
+datasheets' section "How long the clock may stop" from reports/macro_leakage.json.
 
 Read as well: every net of every row OR4 and predecoder instance (Magic exposes each as
 a port of the leaf), named by the leaf schematic's nets (verify/netmatch), for the
 dynamic nodes' levels; a row is "selected" when its word line is high at the end.
 
 `python -m uvtspcslice macro-leakage` (`make macro-leakage`, part of `make bench`) writes
-reports/macro_leakage.md and reports/macro_leakage.json.
+reports/macro_leakage.md and reports/macro_leakage.json ({"run", "long_span_ns",
+"wl_glitch_frac", "runs": [Run...]}), then each macro datasheet's clock-stop section
+(macro_hold.refresh).
 """
 from __future__ import annotations
 
@@ -41,6 +57,7 @@ from pathlib import Path
 
 from .. import NETLISTS, REPORTS
 from ..macro import MacroSpec, macro_dir
+from ..macro_hold import DATA, hold_points, least
 from ..netlist import subckt_ports
 from ..sim import CORNERS, header, logic_bit, pwl, run_deck
 from ..spec import leak_temps, ns, pf, spec
@@ -49,7 +66,6 @@ from . import macro_bench as MB
 from .qcrit import _instances, safe_names
 
 REPORT = REPORTS / "macro_leakage.md"
-DATA = REPORTS / "macro_leakage.json"
 CORNER = str(spec("macro_leakage.corner"))
 SUM_TOL = float(spec("macro_leakage.sum_tolerance_frac"))
 IDLE = ns("macro_bench.idle_full_ns")
@@ -91,7 +107,7 @@ class Run:
 
     @property
     def key(self) -> str:
-        return f"{self.macro}/{self.temp:g}/{'high' if self.clock else 'low'}"
+        return f"{self.macro}/{self.corner}/{self.temp:g}/{'high' if self.clock else 'low'}"
 
 
 @dataclass
@@ -137,6 +153,30 @@ def vectors(ms: MacroSpec) -> list[dict[str, int]]:
     """The ordered set's two reset cycles and its last three addresses."""
     v = MB.vectors(ms)
     return v[:2] + v[-3:]
+
+
+def selected_at_stop(ms: MacroSpec) -> list[int]:
+    """The word lines the last vector selects (high while the clock is stopped): its
+    address when EN and RN are high and SE low, else none."""
+    v = vectors(ms)[-1]
+    if not (v["EN"] and v["RN"] and not v["SE"]):
+        return []
+    return [sum(v[f"A{k}"] << k for k in range(ms.bits))]
+
+
+def state_problem(wl: dict, t_stop: float, v: float, high: set) -> str | None:
+    """None when, half a clock period after the stop (the last evaluation settled), every
+    word line of `high` reads 1 and every other 0 (tolerances' logic levels), else which
+    do not: the hold is measured from the state the vectors set, not from another."""
+    t = wl["time"]
+    at = t >= t_stop + MB.PERIOD / 2
+    if not at.any():
+        raise RuntimeError("the word lines' record ends before half a period after the clock stopped")
+    i = int(at.argmax())
+    bad = [f"{n.replace('_', '[', 1)}] {wl[n][i]:.3f} V" for n in wl if n != "time"
+           and logic_bit(float(wl[n][i]), v) != ("1" if int(n.split("_")[1]) in high else "0")]
+    return None if not bad else (f"at {t[i] * 1e9:.3f} ns the word lines {', '.join(bad[:4])} are not as the "
+                                 f"last vector sets them (high: {sorted(high) or 'none'})")
 
 
 def span_key(span: float) -> str:
@@ -240,10 +280,13 @@ def sum_problem(total: float, parts: dict, tol: float = SUM_TOL) -> str | None:
 
 
 def hold_time(wl: dict, t_stop: float, v: float, high: set, drift: float = DRIFT) -> tuple[float | None, str]:
-    """The first instant (ns after the clock stopped), from half a clock period after it
-    (the last evaluation settled), at which a word line has left its rail by more than
-    drift x v: a line of `high` (the selected ones: their indices) fallen below
-    (1 - drift) v, another risen above drift x v; wl: {'time': t, 'WL_k': levels}."""
+    """How long (ns after the clock stopped) every word line stays on its rail: the last
+    saved instant before the first one, from half a clock period after the stop (the last
+    evaluation settled), at which a word line has left its rail by more than drift x v (a
+    line of `high`, the selected ones by index, fallen below (1 - drift) v, another risen
+    above drift x v). The last instant known within the rail, not the first known off it:
+    a datasheet limit must not exceed what was simulated (the run's points are up to
+    macro_leakage.long_tmax_ns apart). wl: {'time': t, 'WL_k': levels}."""
     t = wl["time"]
     first, what = None, ""
     for name, y in wl.items():
@@ -253,7 +296,7 @@ def hold_time(wl: dict, t_stop: float, v: float, high: set, drift: float = DRIFT
         off = (y < v * (1 - drift)) if up else (y > v * drift)
         off &= t >= t_stop + MB.PERIOD / 2
         if off.any():
-            tk = float(t[off.argmax()])
+            tk = float(t[max(int(off.argmax()) - 1, 0)])
             if first is None or tk < first:
                 first, what = tk, f"{name.replace('_', '[', 1)}] {'fell' if up else 'rose'}"
     return (None if first is None else (first - t_stop) * 1e9), what
@@ -261,27 +304,34 @@ def hold_time(wl: dict, t_stop: float, v: float, high: set, drift: float = DRIFT
 
 def run_one(variant: str, temp: float, clock: int, corner: str = CORNER,
             netlist: Path | None = None, run_dir: Path | None = None,
-            spans: list[float] | None = None, long: bool = True) -> Run:
+            spans: list[float] | None = None, long: bool = True, hold_only: bool = False) -> Run:
     """spans: the spans read (s; default the spec's), the first from the fine run, the
-    rest from the long run; long=False: the fine run alone (every span from it)."""
+    rest from the long run; long=False: the fine run alone (every span from it).
+    hold_only: the long run alone, no current or level read (the hold time at the other
+    corners)."""
     from ..sim import read_wrdata
-    spans = spans or SPANS
+    spans = [] if hold_only else (spans or SPANS)
     ms = MacroSpec(variant=variant)
     netlist = netlist or macro_dir(ms) / "pex" / f"{ms.name}.pex.spice"
     if not netlist.exists():
         raise FileNotFoundError(f"{netlist}: the extracted macro is missing; run `make macro` first")
     text = netlist.read_text()
     flat = flatten(text, ms.name)
-    run_dir = run_dir or macro_dir(ms) / f"leakage_{corner}_{temp:g}_{'high' if clock else 'low'}"
+    run_dir = run_dir or macro_dir(ms) / f"leakage_{corner}_{temp:g}_{'high' if clock else 'low'}" \
+                                         f"{'_hold' if hold_only else ''}"
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "leaves.spice").write_text(flat.leaves)
     r = Run(ms.name, corner, temp, clock)
-    r.cell_of = {inst: cell for inst, (cell, _) in flat.insts.items()}
-    r.cell_of[WIRING] = WIRING
+    if not hold_only:                                 # a hold-only run reads no instance
+        r.cell_of = {inst: cell for inst, (cell, _) in flat.insts.items()}
+        r.cell_of[WIRING] = WIRING
     v = CORNERS[corner].vdd
+    high = set(selected_at_stop(ms))
     parts = [("fine", spans[:1] if long else spans, False)] + ([("long", spans[1:], True)] if long else [])
+    if hold_only:
+        parts = [("long", [], True)]
     for tag, sp_, is_long in parts:
-        if not sp_:
+        if not sp_ and not (is_long and hold_only):
             continue
         vals, cur, lev, t_stop = _run(ms, flat, run_dir, corner, temp, clock, sp_, is_long, tag)
         for si, sp in enumerate(sp_):
@@ -295,24 +345,46 @@ def run_one(variant: str, temp: float, clock: int, corner: str = CORNER,
             bad = sum_problem(r.total_na[key], r.inst_na[key])
             if bad:
                 raise RuntimeError(f"{r.key} at {key} ns: {bad}; see {run_dir}")
+            if si == 0 and not is_long and set(r.selected[key]) != high:
+                raise RuntimeError(f"{r.key} at {key} ns: word lines {r.selected[key]} high, the last vector "
+                                   f"selects {sorted(high)}; see {run_dir}")
         if is_long:
             wl = read_wrdata(run_dir / "wl.txt", [f"WL_{k}" for k in range(ms.words)])
-            r.hold_ns, r.hold_line = hold_time(wl, t_stop, v, set(r.selected[span_key(spans[0])]))
+            bad = state_problem(wl, t_stop, v, high)
+            if bad:
+                raise RuntimeError(f"{r.key}: {bad}; see {run_dir}")
+            r.hold_ns, r.hold_line = hold_time(wl, t_stop, v, high)
     for cell in sorted({r.cell_of[i] for d in r.nets_v.values() for i in d}):
         r.names[cell] = net_map((NETLISTS / f"{cell}.sp").read_text(), cell, text)
     return r
 
 
-def _job(variant: str, temp: float, clock: int) -> Run:
-    return run_one(variant, temp, clock)
+def _job(variant: str, temp: float, clock: int, corner: str = CORNER, hold_only: bool = False) -> Run:
+    return run_one(variant, temp, clock, corner, hold_only=hold_only)
 
 
-def run_all() -> list[Run]:
+def jobs(which: str = "all") -> list[tuple]:
+    """(variant, temp, clock, corner, hold_only) of every run: the full runs at CORNER and
+    each leakage.temps_c, then the long run alone at every other point of hold_points().
+    which: "all", "full" (the full runs) or "hold" (the long runs alone)."""
+    full = [(v, float(t), c, CORNER, False) for v in VARIANTS for t in leak_temps() for c in CLOCK_LEVELS]
+    done = {(v, t, c, k) for v, t, c, k, _ in full}
+    hold = [(v, float(t), c, k, True) for k, t in hold_points() for v in VARIANTS for c in CLOCK_LEVELS
+            if (v, float(t), c, k) not in done]
+    return {"all": full + hold, "full": full, "hold": hold}[which]
+
+
+def order(r: Run) -> tuple:
+    """The records' order in reports/macro_leakage.json: macro, corner (the spec's order),
+    temperature, clock level."""
+    return (r.macro, list(CORNERS).index(r.corner), r.temp, r.clock)
+
+
+def run_all(which: str = "all") -> list[Run]:
     from ..util import pool_progress
-    jobs = [(v, float(t), c) for v in VARIANTS for t in leak_temps() for c in CLOCK_LEVELS]
-    done = pool_progress(_job, jobs, lambda r: f"measured {r.key}")
+    done = pool_progress(_job, jobs(which), lambda r: f"measured {r.key}: word lines hold {_fmt_hold(r)}")
     # in one order whatever order they finish in: reports/macro_leakage.json repeats byte for byte
-    return sorted(done, key=lambda r: (r.macro, r.temp, r.clock))
+    return sorted(done, key=order)
 
 
 # -- the tables -----------------------------------------------------------------------
@@ -368,13 +440,47 @@ ROW_NETS = ("DN", "NN", "NF", "NS", "FA", "FB", "FC", "FD", "NL", "X")
 
 
 def _fmt_hold(r: Run) -> str:
-    return f"> {LONG * 1e6:g} us" if r.hold_ns is None else f"{r.hold_ns / 1000:.1f} us ({r.hold_line})"
+    if r.hold_ns is None:
+        return f"> {LONG * 1e6:g} us"
+    return (f"{r.hold_ns / 1000:.1f} us" if r.hold_ns >= 1000 else f"{r.hold_ns:.0f} ns") + f" ({r.hold_line})"
+
+
+def hold_lines(runs: list[Run]) -> list[str]:
+    """The report's section of the hold time at every point of hold_points(), both macros,
+    and the shortest at each corner (over the macros, temperatures and clock levels)."""
+    get = {(r.macro, r.corner, r.temp, r.clock): r for r in runs}
+    names = [MacroSpec(variant=v).name for v in VARIANTS]
+    missing = [f"{m} {c} {t:g} C CLK {'high' if ck else 'low'}" for c, t in hold_points() for m in names
+               for ck in CLOCK_LEVELS if (m, c, float(t), ck) not in get]
+    if missing:
+        raise RuntimeError(f"no hold time for {', '.join(missing[:6])}: run `make macro-leakage`")
+    others = [c for c in dict(hold_points()) if c != CORNER]
+    L = ["## How long the word lines hold at each corner", "",
+         f"The last instant after the clock stopped before a word line leaves its rail by {DRIFT:.0%} of "
+         f"VDD (the run's last point within it), at each corner's process and supply: {CORNER} from the runs above, "
+         f"{' and '.join(others) or 'no other corner'} from the long run alone (the same deck to "
+         f"{LONG * 1e6:g} us, no current read), at each temperature of the leakage tables and at the corner's "
+         "own (the word lines droop by leakage, which grows with temperature). The "
+         "macro datasheets (docs/macros/) state these figures.", "",
+         "| corner | temperature | " + " | ".join(f"{m.split('_')[-1]}, CLK {'high' if ck else 'low'}"
+                                                for m in names for ck in CLOCK_LEVELS) + " |",
+         "|---|---|" + "---|" * (len(names) * len(CLOCK_LEVELS))]
+    for c, t in hold_points():
+        L.append(f"| {c} ({CORNERS[c].lib}, {CORNERS[c].vdd:.2f} V) | {float(t):g} C | " +
+                 " | ".join(_fmt_hold(get[(m, c, float(t), ck)]) for m in names for ck in CLOCK_LEVELS) + " |")
+    L += [""]
+    for c in dict(hold_points()):
+        (m, _, t, ck), _ = least({k: r.hold_ns for k, r in get.items() if k[1] == c})
+        L.append(f"* shortest at {c}: {_fmt_hold(get[(m, c, t, ck)])}, {m}, {t:g} C, CLK {'high' if ck else 'low'}")
+    L.append("")
+    return L
 
 
 def report(runs: list[Run], run: dict) -> str:
     from ..runstamp import line
-    get = {(r.macro, r.temp, r.clock): r for r in runs}
-    temps = sorted({r.temp for r in runs})
+    full = [r for r in runs if r.corner == CORNER and r.total_na]
+    get = {(r.macro, r.temp, r.clock): r for r in full}
+    temps = sorted({r.temp for r in full})
     names = {v: MacroSpec(variant=v).name for v in VARIANTS}
     keys = [span_key(sp) for sp in SPANS]
     span_txt = lambda k: f"{float(k):g} ns" if float(k) < 1000 else f"{float(k) / 1000:g} us"
@@ -389,8 +495,8 @@ def report(runs: list[Run], run: dict) -> str:
          "returns current to VDD) and levels (V) are means over the last third of each span after the clock "
          f"stopped: {', '.join(span_txt(k) for k in keys)}; the first from a run with a "
          f"{TSTEP * 1e12:g} ps largest step, the others from a long run (Gear, {LONG_TMAX * 1e9:g} ns largest "
-         f"step) to {LONG * 1e6:g} us, which also gives how long the word lines hold: the first instant a word "
-         f"line leaves its rail by {DRIFT:.0%} of VDD. {c.label.split(',')[0]} process and supply ({c.vdd:g} V).", ""]
+         f"step) to {LONG * 1e6:g} us, which also gives how long the word lines hold: the last instant before a "
+         f"word line leaves its rail by {DRIFT:.0%} of VDD (the run's last point within it). {c.label.split(',')[0]} process and supply ({c.vdd:g} V).", ""]
     L += ["## Totals", "",
           "| idle | " + " | ".join(f"{v} at {span_txt(k)} (nA)" for k in keys for v in VARIANTS) +
           " | word lines hold, conv | word lines hold, dio |", "|---|" + "---|" * (2 * len(keys) + 2)]
@@ -400,7 +506,8 @@ def report(runs: list[Run], run: dict) -> str:
             L.append(f"| {t:g} C, CLK {'high' if ck else 'low'} | " +
                      " | ".join(f"{r.total_na[k]:.2f}" for k in keys for r in (ra, rb)) +
                      f" | {_fmt_hold(ra)} | {_fmt_hold(rb)} |")
-    L += ["", "## By role", "",
+    L += [""] + hold_lines(runs)
+    L += ["## By role", "",
           "Current (nA) of each role's instances together, conv / dio; the two macros have the same "
           "instances in the same places.", ""]
     for t in temps:
@@ -441,18 +548,33 @@ def report(runs: list[Run], run: dict) -> str:
     return "\n".join(L)
 
 
+def data_text(runs: list[Run], run: dict) -> str:
+    """reports/macro_leakage.json: the run, the hold criterion and span, every record."""
+    return json.dumps({"run": run, "long_span_ns": LONG * 1e9, "wl_glitch_frac": DRIFT,
+                       "runs": [asdict(r) for r in sorted(runs, key=order)]}, indent=1, sort_keys=True) + "\n"
+
+
 def main(argv: list[str]) -> int:
+    from .. import macro_hold
     from ..util import atomic_write
     from ..runstamp import stamp
+    if argv:
+        print(f"error: `macro-leakage` takes no arguments: {argv}")
+        return 2
     run = stamp("python -m uvtspcslice macro-leakage")
     runs = run_all()
-    atomic_write(DATA, json.dumps([asdict(r) for r in runs], indent=1, sort_keys=True) + "\n")
+    atomic_write(DATA, data_text(runs, run))
     atomic_write(REPORT, report(runs, run))
     print(f"wrote {REPORT} and {DATA}")
+    for p in macro_hold.refresh():                  # the datasheets' clock-stop section follows the data
+        print(p)
     return 0
 
 
 def load(path: Path = DATA) -> list[Run]:
     if not path.exists():
         raise FileNotFoundError(f"{path} missing: run `make macro-leakage`")
-    return [Run(**d) for d in json.loads(path.read_text())]
+    d = json.loads(path.read_text())
+    if not isinstance(d, dict) or "runs" not in d:
+        raise ValueError(f"{path}: not the records of this bench (no 'runs'): run `make macro-leakage`")
+    return [Run(**r) for r in d["runs"]]

@@ -167,8 +167,10 @@ Verilog module (`lib/uvtspcslice.v`).
   case 4, issue 18).
 * `reports/macro_leakage.md`: where each decoder macro's idle supply current flows, by
   instance and role, with the clock stopped low and high, at 60 ns, 1 us and 10 us after
-  the stop, and how long the word lines hold (`make macro-leakage`; docs/macro.md, "Idle
-  supply current and how long the clock may stop").
+  the stop, and how long the word lines hold at tt, ss and ff (`make macro-leakage`;
+  docs/macro.md, "Idle supply current and how long the clock may stop"); each macro
+  datasheet's section "How long the clock may stop" is written from
+  reports/macro_leakage.json (`src/uvtspcslice/macro_hold.py`).
 * `reports/chain.md`, `reports/chain.json`: the lowest CLK slew at which an 8-stage shift
   register of each clocked cell (alone, mixed with the other kinds, along the scan path;
   the kit's sg13g2_dfrbp_1 beside them) stops shifting correctly after extraction, at
@@ -360,8 +362,8 @@ export DONT_USE_CELLS     += uts_*      # keep synthesis off them; instantiate t
 | `make qcrit` (also run by `make bench`) | use case 2: the critical charge of every storage node (storage.py lists them by the schematics' names; a test derives the nets that can store from each schematic and fails on one the list leaves out) of the ten flip-flops, the two OR4s, the decoder macros' row OR4 and predecoder line (inside the extracted macro, with its loads and clock tree) and the kit's sg13g2_dfrbp_1: a double-exponential pulse at the node's extracted net (named by matching the schematic to the Magic netlist, verify/netmatch.py) in every clock phase it stores in and every input setting, bisected (8 rounds, 0.1 fC) at tt, ss, tt 110 C (dynamic nodes) and tt with the slower tail; upset = an output differs from the Verilog model in Icarus at the next sample; the extracted node capacitance and the diffusion spacing to the nearest other storage node read from the layout (verify/spacing.py); reports/qcrit.md and docs/qcrit.md | a node below `qcrit.floor_fc`, a figure off the committed table by more than its tolerance (named; review and commit the new table), a reference run without a strike that differs from the model, a strike source whose delivered charge is off its closed form |
 | `make test` (critical charge) | the storage list against the schematics; the bench's code on an inverter latch sized for the test against an independent estimate (C V_M + I tf, within 1x-2x; a bench off by 2x fails); the committed rows of uts_dff_conv_x1 and uts_dff_dio_x1 at tt, of the decoder macro's row-OR4 dynamic node and of the diode-stacked OR4's DN, each by a bracket (the committed Qcrit less its tolerance must not upset, plus it must); planted fault: TS1's gate cut in a layout copy of uts_or4_dio_x1 (kit LVS mismatch; its DN table changes and fails the check); each verdict just inside and just past each limit | a committed Qcrit off by more than `qcrit.tolerance_frac` / `tolerance_fc`, a storing net not listed |
 | `make diode-sizing` (also run by `make bench`) | use case 3: the diode-stacked OR2 at 1x, 1.5x, 2x and 2.5x its diode width (2.5x in two fingers, a 13-site cell), each kit DRC clean and kit LVS matched against its own schematic, extracted, beside the conventional OR2 at tt and ss: energy per cycle and CLK->X delays at 500 MHz, idle leakage at 25 and 110 C with the inputs low and high, CLK low (DC) and CLK held high (the reference's idle: the supply current at each span of `macro_leakage`, and how long X holds); the reference's Table 4 and 5 as ratios beside ours; reports/diode_sizing.md and its plot | a size that fails DRC or LVS |
-| `make macro-leakage` (also run by `make bench`) | use case 3, the macro's half: each extracted decoder macro with a 0 V source in every instance's VDD pin, the clock stopped low and high at tt, 25 and 110 C; the supply current by instance and role at 60 ns, 1 us and 10 us after the stop, the row OR4s' and predecoders' node levels (by the schematics' names), how long the word lines hold; reports/macro_leakage.md, reports/macro_leakage.json | the parts' currents not adding up to the VDD source's (`macro_leakage.sum_tolerance_frac`), a measurement missing |
-| `make test` (use case 3) | the 2.5x OR2 (its diodes in two fingers) at tt measured again equals its report row; its energy, delays, leakage and clock-high idle re-derived by decks of the test's own; planted fault: the 2x entry left at 1x widths fails LVS against the 2x schematic; the diode-stacked macro's fine idle run again equals its committed figures, and a deck of the test's own gives the same total and role currents (1 %); the current-sum and hold-time verdicts just inside and past each limit, a garbled log | a figure off its committed value or its own bench's |
+| `make macro-leakage` (also run by `make bench`) | use case 3, the macro's half: each extracted decoder macro with a 0 V source in every instance's VDD pin, the clock stopped low and high at tt, 25 and 110 C; the supply current by instance and role at 60 ns, 1 us and 10 us after the stop, the row OR4s' and predecoders' node levels (by the schematics' names), how long the word lines hold; the hold time also at the other corners of `macro_leakage.hold_corners` (ss, ff: the long run alone) at `leakage.temps_c` and each corner's own temperature; reports/macro_leakage.md, reports/macro_leakage.json, and each macro datasheet's section "How long the clock may stop" (docs/macros/, written from that file by `macro_hold.py`, also by `make`) | the parts' currents not adding up to the VDD source's (`macro_leakage.sum_tolerance_frac`), a measurement missing, the word lines not in the state the last vector sets when the clock stops |
+| `make test` (use case 3) | the 2.5x OR2 (its diodes in two fingers) at tt measured again equals its report row; its energy, delays, leakage and clock-high idle re-derived by decks of the test's own; planted fault: the 2x entry left at 1x widths fails LVS against the 2x schematic; the diode-stacked macro's fine idle run again equals its committed figures, and a deck of the test's own gives the same total and role currents (1 %); the current-sum and hold-time verdicts just inside and past each limit, a garbled log; the macro datasheets' clock-stop section from synthetic data (each least, over clock levels, temperatures, corners and the two macros, in both orders; a missing file, record or figure and data of another criterion fail naming `make macro-leakage`) and the committed section equal to the one written from reports/macro_leakage.json (tests/test_macro_hold.py) | a figure off its committed value or its own bench's |
 | `make noise` (also run by `make bench`) | use case 4: the unity noise gain of the extracted OR2, OR4 and domino AND2, both variants, at tt and ss (a noise pulse on every input in the evaluation phase, the output's deviation from the same gate without it, a sweep then bisection) and the supply and ground bounce of the OR2s and OR4s at tt behind the reference's 7 nH / 0.6 ohm / 4 pF leads for every input combination; reports/noise.md, docs/noise.md | a failed run or a missing measurement |
 | `make test` (use case 4) | the benches' code on an inverter sized for the test: its long-pulse UNG at the unity-noise-gain points of its own DC transfer curve (a DC sweep of the test's own, 10 mV), its bounce growing as the square root of L within 20 %, none without L, within 2x of I sqrt(L / C); the OR2s at tt again against the report; their UNG bracketed and one bounce re-measured by decks of the test's own; each verdict just inside and past | a figure off its committed value or its own deck's |
 | `make test` (worst cases, failed measurements) | each reduction to a worst, least or greatest value on unequal synthetic inputs in both orders (`pytest -k both_orders`, seconds, no build): the Liberty writer's setup over a literal and its inverse, the Verilog $setuphold over rise and fall, the push-out limit, a flop's shortest hold, the macro bench's highest glitch and the two vector sets', the critical-charge table's least setting, the word lines' hold time, the router's violation count; a failed measurement (the decks' -1e30, NaN, infinity) in any field of a characterization result stops it naming cell, corner and field, and nothing is written (charlib.result_problems); the macro bench's missing energy line, a word line that never rises or falls, no unselected line, and a NaN figure each fail its run or its report; the block verdict on an unreadable worst slack and a router metric missing; a lyrdb missing, cut short or without its categories; Icarus printing no samples; stale stored kit-flop figures (tests/test_worst_cases.py, tests/test_failed_measurements.py) | a reduction that swaps, a failed measurement that passes |

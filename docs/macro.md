@@ -175,7 +175,7 @@ benches/macro_leakage.py); every figure below is in reports/macro_leakage.md, wh
 has the tables by instance role, the row OR4s' and predecoders' node levels and the
 method. Each extracted macro with a 0 V source in every instance's VDD pin, the state
 `make bench` leaves (address 22 selected, EN high), the clock then stopped low or high;
-tt, 1.20 V.
+the currents at tt, 1.20 V; how long the word lines hold at tt, ss and ff.
 
 **The diode-stacked macro's extra idle current is not leakage.** reports/macro.md reads
 the idle current 40-60 ns after the clock stops (as does the macros' Liberty): 118.0 nA
@@ -196,21 +196,39 @@ reports/unmet.md.
 
 **The clock may not stop for long.** Nothing holds a dynamic node or a latched output in
 idle: with the clock low the row OR4s' outputs X float (their latch is off) and droop,
-with it high the selected row's DN and the register flops' dynamic nodes do. The first
-word line off its rail by 10 % of VDD (the selected one, WL[22], falling in every case):
+with it high the selected row's DN and the register flops' dynamic nodes do. How long
+every word line stays within 10 % of VDD of its rail (the run's last point before the
+first one leaves it: the selected one, WL[22], falling in every case),
+at each corner's process and supply (`macro_leakage.hold_corners`), at the leakage
+tables' 25 and 110 C and at the corner's own temperature (ss 125 C, ff -40 C); at ss and
+ff from the long run alone, without the current breakdown:
 
-| idle | conventional | diode-stacked |
-|---|---|---|
-| 25 C, clock low | 188.6 us | 150.4 us |
-| 25 C, clock high | 174.7 us | 118.7 us |
-| 110 C, clock low | 8.0 us | 5.9 us |
-| 110 C, clock high | 3.1 us | 2.0 us |
+| corner | temperature | conventional, clock low | conventional, clock high | diode-stacked, clock low | diode-stacked, clock high |
+|---|---|---|---|---|---|
+| tt (1.20 V) | 25 C | 188.6 us | 174.7 us | 150.4 us | 118.7 us |
+| tt (1.20 V) | 110 C | 8.0 us | 3.0 us | 5.9 us | 2.0 us |
+| ss (1.08 V) | 25 C | > 300 us | > 300 us | > 300 us | > 300 us |
+| ss (1.08 V) | 110 C | 52.7 us | 27.7 us | 40.8 us | 18.5 us |
+| ss (1.08 V) | 125 C | 25.7 us | 13.7 us | 20.2 us | 9.3 us |
+| ff (1.32 V) | -40 C | 143.4 us | > 300 us | 133.0 us | > 300 us |
+| ff (1.32 V) | 25 C | 20.2 us | 18.3 us | 17.4 us | 9.4 us |
+| ff (1.32 V) | 110 C | 1.2 us | 541 ns | 926 ns | 316 ns |
 
-Past it the drivers of the drooping nets conduct both ways: at 110 C, 10 us after the
+("> 300 us": no line left its rail within the run.) At each corner the hottest
+temperature gives the shortest hold; wherever a line leaves its rail within the run the
+diode-stacked macro's hold is the shorter of the two, and the clock stopped high the
+shorter level but at ff, -40 C. The shortest of all is at ff, 110 C (the fast process at
+1.32 V, hot), with the clock stopped high: 316 ns diode-stacked, 541 ns conventional. At
+ss the slower devices at 1.08 V leak less than at tt (18.5 against 2.0 us at 110 C,
+diode-stacked, clock high): 9.3 us at the corner's own 125 C.
+
+Past it the drivers of the drooping nets conduct both ways: at tt, 110 C, 10 us after the
 clock stopped low, the macro draws 39 uA (the word-line drivers), high 9-13 uA (the
 register flops). A block that stops this macro's clock for longer must first stop it
 where nothing is read, and restart it with a reset or a full cycle before the word lines
-are used; the datasheets do not state this limit yet (a row of reports/unmet.md).
+are used. Each macro datasheet (docs/macros/, "How long the clock may stop") states the
+limit at each corner and temperature, written from reports/macro_leakage.json by
+src/uvtspcslice/macro_hold.py, each figure rounded down to 0.1 us (1 ns under 1 us).
 
 ## Inputs and reset
 
@@ -248,7 +266,7 @@ Figures from reports/macro.md as committed in ec909a8 (before the OR latch resiz
 
 Figures from reports/macro.md as committed in 7fb0566 (after the OR latch resize, before the three CLKB inverters): that page names no run; run not named yet.
 
-Figures from reports/macro_leakage.md: Run: `python -m uvtspcslice macro-leakage`, commit 69b77ec, 2026-12-18 20:52 UTC.
+Figures from reports/macro_leakage.md: Run: `python -m uvtspcslice macro-leakage`, commit 2d34456, 2026-12-21 11:03 UTC (every current and level as in the run of 69b77ec, 2026-12-18; the word lines' hold now the run's last point within the rail, which moved the tt 110 C conventional clock-high figure from 3.1 to 3.0 us).
 
 Figures from lib/uvtspcslice__typ_1p20V_25C.lib (uts_predec2to4_conv_x1's CLK pin): Run: `python -m uvtspcslice views`, commit 69b77ec, 2026-12-18 22:13 UTC.
 

@@ -1,8 +1,8 @@
 # Where the decoder macros' idle supply current flows (use case 3)
 
-Run: `python -m uvtspcslice macro-leakage` (src/uvtspcslice/benches/macro_leakage.py), commit 69b77ec, 2026-12-18 20:52 UTC.
+Run: `python -m uvtspcslice macro-leakage` (src/uvtspcslice/benches/macro_leakage.py), commit 2d34456, 2026-12-21 11:03 UTC.
 
-Each extracted macro with a 0 V source in every instance's VDD pin and one in the top cell's wiring capacitance to VDD: the ordered acceptance set's reset and its last three addresses (0, 11, 22, EN high; the state `make bench` measures reports/macro.md's idle leakage in), then the clock stopped low (after its falling edge, the project's clock-gated idle) or high (after one more rising edge, the reference's idle, section 4.3). Currents (nA, into each instance's VDD pin; negative: the instance returns current to VDD) and levels (V) are means over the last third of each span after the clock stopped: 60 ns, 1 us, 10 us; the first from a run with a 20 ps largest step, the others from a long run (Gear, 50 ns largest step) to 300 us, which also gives how long the word lines hold: the first instant a word line leaves its rail by 10% of VDD. tt (mos_tt process and supply (1.2 V).
+Each extracted macro with a 0 V source in every instance's VDD pin and one in the top cell's wiring capacitance to VDD: the ordered acceptance set's reset and its last three addresses (0, 11, 22, EN high; the state `make bench` measures reports/macro.md's idle leakage in), then the clock stopped low (after its falling edge, the project's clock-gated idle) or high (after one more rising edge, the reference's idle, section 4.3). Currents (nA, into each instance's VDD pin; negative: the instance returns current to VDD) and levels (V) are means over the last third of each span after the clock stopped: 60 ns, 1 us, 10 us; the first from a run with a 20 ps largest step, the others from a long run (Gear, 50 ns largest step) to 300 us, which also gives how long the word lines hold: the last instant before a word line leaves its rail by 10% of VDD (the run's last point within it). tt (mos_tt process and supply (1.2 V).
 
 ## Totals
 
@@ -11,7 +11,26 @@ Each extracted macro with a 0 V source in every instance's VDD pin and one in th
 | 25 C, CLK low | 74.97 | 118.02 | 11.42 | 11.19 | 12.86 | 10.48 | 188.6 us (WL[22] fell) | 150.4 us (WL[22] fell) |
 | 25 C, CLK high | 37.66 | 31.43 | 13.81 | 11.79 | 13.12 | 11.55 | 174.7 us (WL[22] fell) | 118.7 us (WL[22] fell) |
 | 110 C, CLK low | 245.44 | 233.58 | 703.79 | 500.37 | 39056.30 | 39726.60 | 8.0 us (WL[22] fell) | 5.9 us (WL[22] fell) |
-| 110 C, CLK high | 255.29 | 235.12 | 274.42 | 339.35 | 12773.90 | 9224.33 | 3.1 us (WL[22] fell) | 2.0 us (WL[22] fell) |
+| 110 C, CLK high | 255.29 | 235.12 | 274.42 | 339.35 | 12773.90 | 9224.33 | 3.0 us (WL[22] fell) | 2.0 us (WL[22] fell) |
+
+## How long the word lines hold at each corner
+
+The last instant after the clock stopped before a word line leaves its rail by 10% of VDD (the run's last point within it), at each corner's process and supply: tt from the runs above, ss and ff from the long run alone (the same deck to 300 us, no current read), at each temperature of the leakage tables and at the corner's own (the word lines droop by leakage, which grows with temperature). The macro datasheets (docs/macros/) state these figures.
+
+| corner | temperature | conv, CLK low | conv, CLK high | dio, CLK low | dio, CLK high |
+|---|---|---|---|---|---|
+| tt (mos_tt, 1.20 V) | 25 C | 188.6 us (WL[22] fell) | 174.7 us (WL[22] fell) | 150.4 us (WL[22] fell) | 118.7 us (WL[22] fell) |
+| tt (mos_tt, 1.20 V) | 110 C | 8.0 us (WL[22] fell) | 3.0 us (WL[22] fell) | 5.9 us (WL[22] fell) | 2.0 us (WL[22] fell) |
+| ss (mos_ss, 1.08 V) | 25 C | > 300 us | > 300 us | > 300 us | > 300 us |
+| ss (mos_ss, 1.08 V) | 110 C | 52.7 us (WL[22] fell) | 27.7 us (WL[22] fell) | 40.8 us (WL[22] fell) | 18.5 us (WL[22] fell) |
+| ss (mos_ss, 1.08 V) | 125 C | 25.7 us (WL[22] fell) | 13.7 us (WL[22] fell) | 20.2 us (WL[22] fell) | 9.3 us (WL[22] fell) |
+| ff (mos_ff, 1.32 V) | -40 C | 143.4 us (WL[22] fell) | > 300 us | 133.0 us (WL[22] fell) | > 300 us |
+| ff (mos_ff, 1.32 V) | 25 C | 20.2 us (WL[22] fell) | 18.3 us (WL[22] fell) | 17.4 us (WL[22] fell) | 9.4 us (WL[22] fell) |
+| ff (mos_ff, 1.32 V) | 110 C | 1.2 us (WL[22] fell) | 541 ns (WL[22] fell) | 926 ns (WL[22] fell) | 316 ns (WL[22] fell) |
+
+* shortest at tt: 2.0 us (WL[22] fell), uts_dec5to32_dio, 110 C, CLK high
+* shortest at ss: 9.3 us (WL[22] fell), uts_dec5to32_dio, 125 C, CLK high
+* shortest at ff: 316 ns (WL[22] fell), uts_dec5to32_dio, 110 C, CLK high
 
 ## By role
 

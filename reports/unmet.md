@@ -20,8 +20,7 @@ glitch over the limit they find that has no row. None is over it now.
 | figure | target | measured now | bench | why not met / not in CI |
 |---|---|---|---|---|
 | highest clock of the decoder macros at tt | 1000 MHz at tt with every sample matching the model and every unselected word line within the glitch limit, both macros (the goal issue 13 names) | 800 MHz by both criteria, both macros (reports/macro.md, the reduced random set at each clock of `macro_bench.fmax_grid_mhz`); at 1000 MHz 20 (conv) and 38 (dio) of 2574 samples wrong and unselected word lines at 414 / 530 mV | `make bench` (`src/uvtspcslice/benches/macro_bench.py`) | at 1 GHz the predecoders get the CLK-low half period (500 ps) less CLKB's delay after CLK falls to evaluate and drive their lines; a faster predecoder output stage or an earlier CLKB (docs/macro.md, "Clocking the predecoders") is the next step |
-| the decoder macros' idle leakage read where it has settled (issue 16) | reports/macro.md's idle leakage and the macros' Liberty leakage read where the supply current has settled after the last clock edge and before the dynamic nodes droop, so that it is leakage | both read 40-60 ns after the clock stops low, in the return of the nodes the last edge drove past the rails: at tt 25 C 118.0 nA diode-stacked / 75.0 nA conventional (1.57x), against 11.19 / 11.42 nA 1 us after the stop and 10.48 / 12.86 nA after 10 us (reports/macro_leakage.md, `python -m uvtspcslice macro-leakage` at 69b77ec, 2026-12-18 20:52 UTC, every figure as in the earlier run; docs/macro.md, "Idle supply current") | `make macro`, `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `make macro-leakage` | not changed yet: at the hot corners there is no plateau (at 110 C the row outputs droop within microseconds and the current rises from 1 us on), so the span must be chosen per corner (the lowest mean current before the word lines' hold time); the macros' characterization (40.8 min on 8 cores since issue 43: reports/bench_macro_char.md) and the full acceptance bench run again after it |
-| the longest clock stop of the decoder macros in their datasheets (issue 16) | each macro datasheet states how long the clock may stay stopped low and high at each corner before a word line leaves its rail | measured at tt only (reports/macro_leakage.md: 25 C 118.7-188.6 us, 110 C 2.0-8.0 us, the diode-stacked macro the shorter); docs/macro.md states them; the datasheets (docs/macros/) do not, and ss and ff are not measured | `make macro-leakage` | not built yet: the hold run at ss and ff and the datasheet section |
+| the decoder macros' idle leakage read where it has settled (issue 16) | reports/macro.md's idle leakage and the macros' Liberty leakage read where the supply current has settled after the last clock edge and before the dynamic nodes droop, so that it is leakage | both read 40-60 ns after the clock stops low, in the return of the nodes the last edge drove past the rails: at tt 25 C 118.0 nA diode-stacked / 75.0 nA conventional (1.57x), against 11.19 / 11.42 nA 1 us after the stop and 10.48 / 12.86 nA after 10 us (reports/macro_leakage.md, `python -m uvtspcslice macro-leakage` at 2d34456, 2026-12-21 11:03 UTC, every current as in the runs of 69b77ec and before; docs/macro.md, "Idle supply current") | `make macro`, `make bench` (`src/uvtspcslice/benches/macro_bench.py`), `make macro-leakage` | not changed yet: at the hot corners there is no plateau (at 110 C the row outputs droop within microseconds and the current rises from 1 us on), so the span must be chosen per corner (the lowest mean current before the word lines' hold time); the macros' characterization (40.8 min on 8 cores since issue 43: reports/bench_macro_char.md) and the full acceptance bench run again after it |
 | every cell re-characterized from scratch in CI | all Liberty files regenerated and byte-equal at every CI run | CI writes every Liberty file again from the committed records (results/cells/) and compares it byte for byte, checks every record's terms against this checkout, and characterizes the spec's fixed list runs.ci_regenerated again (uts_dff_conv_x1 at tt, uts_wldrv_x4 and uts_or2_conv_x1 at ss, uts_and2_conv_x1 at ff: a cell of each kind), each within tolerances.remeasured_* of its record; measured again only by `make views` or `make views-check`: uts_tiehi, uts_tielo, uts_or4_conv_x1, uts_or4_dio_x1, uts_or2_dio_x1, uts_wldrv_x2, uts_clkbuf_x4, uts_and2_dio_x1, uts_predec2to4_conv_x1, uts_predec2to4_dio_x1, uts_dff_dio_x1, uts_dffr_conv_x1, uts_dffr_dio_x1, uts_dffs_conv_x1, uts_dffs_dio_x1, uts_dffe_conv_x1, uts_dffe_dio_x1, uts_sdffr_conv_x1, uts_sdffr_dio_x1, and the four above at their other corners | `make views-check`, `tests/test_views.py::test_sample_remeasured_equals_its_record_within_tolerance` | 69 (cell, corner) jobs: 8563 s of ngspice CPU, 18.0 min on 8 cores (reports/bench_characterization.md, library run of b777add, 2026-12-18); over an hour on CI's 2 cores, over CI's 60 min |
 | characterization CPU a quarter of f9721f8's (issue 24) | the whole library at three corners for at most 1/4 of the ngspice CPU seconds of the characterizer of f9721f8, measured side by side in one benchmark run | 18037 s before, 8563 s after: 0.475, 2.1 times less (reports/bench_characterization.md; the two sides by two invocations of the script on the idle 8-core machine, 2026-12-18 01:15 and 02:22 UTC) | `make benchmark-characterization` | 70 % of what is left is the setup/hold probes: the search now needs 5.6 probes a table point (21658 for 3888 points) instead of 9, but a probe's numerics cannot change (measured on uts_or2_dio_x1 at tt: a 40 ps largest step moved 25 of its 72 entries, some by two grid steps, 9.4 ps; ngspice's truncation control moved its crossings by up to 4.9 ps; the entries may move 4 ps) and its span is the clock periods its verdict reads (the edge that loads the state, the edge under test and the period after it); the predecoder tiles are 41 % of the CPU. Measured 2026-12-18 on the decks of `charlib.run(fresh=True, pairs=[uts_or2_dio_x1 tt, uts_predec2to4_dio_x1 tt])` at 9bdf950, each deck run again by ngspice -b with one option changed: the device evaluation is 89 % of a probe's time (ngspice `rusage`, one probe of uts_or2_dio_x1: 0.20 of 0.23 s, 1190 timepoints over 14.9 ns, 825 of them set by the 0.02 ns largest step); the KLU solver gives no gain (10.2 vs 10.3 s on four predecoder delay points); reltol 1e-3 instead of the spec's 1e-4 leaves the probe decks' CPU within run-to-run noise (three decks of 8 to 15 transients) and saves 33-38 % of a delay deck, but moves an internal energy by 0.11 fJ against reltol 1e-5 (tolerance 0.1 fJ; 3e-4: 20 %, 0.035 fJ): an estimate from the profile's delay-deck shares (9-37 %) puts that at 2-14 % of the library's CPU, not the half still needed |
 | the whole library at three corners within 15 min on 8 cores (issue 24) | `charlib.run(fresh=True)` of every cell at every corner in 15 min of wall time or less on 8 cores | 18.0 min (1081 s; every core busy: CPU / 8 = 1070 s), 38.0 min (2279 s) before | `make benchmark-characterization` | bound by the CPU seconds of the row above |
@@ -41,8 +40,8 @@ glitch over the limit they find that has no row. None is over it now.
 | run named, docs/dff.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the held Q's glitch at the rising edge after extraction (at most 46 mV): from a run not kept; run not named yet. | `make test` | no bench of the project measures a flop's held-Q glitch at the edge; the figure came with commit e95628f from a deck not kept: it waits for such a bench (or leaves the page) |
 | run named, docs/domino.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); says some of its figures name no run yet: Figures of the footed-diode measurements (0.41-0.50 V, 0.13-0.47 V, 83 to 74 pA, 2.17 to 1.80 nA, the arrangement table): from schematic-level runs not kept; ru | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, docs/macro.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures from reports/macro.md: run not named yet (reports/macro.md waits for `make bench`: reports/unmet.md).; says some of its figures name no run yet: Figures from reports/macro.md as committed in ec909a8 (before the OR latch resize): that page names no run; run not named yet.; says some of its figures name no run yet: Figures from reports/macro.md as committed in 7fb0566 (after the OR latch resize, before the three CLKB inverters): that page names no run; run not named yet.; says some of its figures name no run yet: Figures from src/uvtspcslice/macro.py (the macro's tiler): run not named yet (the macro's layout and Liberty wait for `make macro`: reports/unmet.md).; says some of its figures name no run yet: Figures of the row-gate dip, the predecoder race and the inverter experiments (0.70-0.82 V, 170 ps, 0.77 fF, 1.26 V, 0.23-0.27 V, 0.61 / 1.07 V; 202 / 747 mV, 2 | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
-| run named, docs/macros/uts_dec5to32_conv.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | the timing table names the runs of its records (results/macros/); the acceptance bench and highest-clock sections say their run is not named yet | `make bench` | written by `make bench` (reports/macro.md's run) and `make` (its timing table, from the records); as reports/macro.md: `make bench` not run since pages name their runs |
-| run named, docs/macros/uts_dec5to32_dio.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | the timing table names the runs of its records (results/macros/); the acceptance bench and highest-clock sections say their run is not named yet | `make bench` | as docs/macros/uts_dec5to32_conv.md |
+| run named, docs/macros/uts_dec5to32_conv.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | the timing table names the runs of its records (results/macros/), the clock-stop section the macro-leakage run of reports/macro_leakage.json; the acceptance bench and highest-clock sections say their run is not named yet | `make bench` | written by `make bench` (reports/macro.md's run) and `make` (its timing table, from the records); as reports/macro.md: `make bench` not run since pages name their runs |
+| run named, docs/macros/uts_dec5to32_dio.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | the timing table names the runs of its records (results/macros/), the clock-stop section the macro-leakage run of reports/macro_leakage.json; the acceptance bench and highest-clock sections say their run is not named yet | `make bench` | as docs/macros/uts_dec5to32_conv.md |
 | run named, docs/noise.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the between-rails reading (+100 / -90 mV) and of the bounce against inductance (4.2-4.4 mV from 3.5 to 14 nH): from runs not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, docs/or2.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | says some of its figures name no run yet: Figures of the TS1-gate table and the 0.23 V / 0.6 V pulse: from decks not kept; run not named yet. | `make test` | a page written in docs/ (not generated): the runs its figures come from are named in its Runs section once those runs land (issue 39) |
 | run named, reports/bench_characterization.md | the page names the command, commit and date of the run that made its figures, a commit of main's history run from a committed tree (src/uvtspcslice/runstamp.py) | holds figures and names no run (a line 'Run: `<command>`, commit <sha>, <date>'); names a run from uncommitted changes outside its run lines ('uncommitted changes') | `make benchmark-characterization` | its runs (the library from scratch with the characterizer of f9721f8 and of this checkout: 38 + 18 min on 8 cores) name the code of a tree with uncommitted changes; not run again in issue 39's session |

@@ -26,6 +26,27 @@ Size 27.84 x 86.94 um (2420 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/
 
 Run: `scripts/bench_macro_char.py --before e681889 --only after` (the macro characterization at tt, ss, ff), commit 00fb568, 2026-12-20 13:57 UTC.
 
+## How long the clock may stop
+
+How long the clock may stay stopped, low (stopped after a falling edge) or high (after a rising edge), before a word line leaves its rail by 10 % of VDD (spec tolerances.wl_glitch_frac): the selected line falling or an unselected one rising. Nothing holds the row gates' outputs or the dynamic nodes while the clock is stopped: they drift by leakage, faster the hotter the die. Measured on the extracted macro in the state `make bench` leaves at the end of its ordered vector set (one word line selected, EN high), simulated to 300 us after the clock stopped, at each corner's process and supply (reports/macro_leakage.md); each figure is the last simulated instant before a word line is off its rail, rounded down; "> 300 us": no line left its rail within the run.
+
+| corner | temperature | clock stopped low | clock stopped high | the shorter of the two |
+|---|---|---|---|---|
+| tt (mos_tt, 1.20 V) | 25 C (the corner's) | 188.5 us | 174.6 us | 174.6 us |
+| tt (mos_tt, 1.20 V) | 110 C | 7.9 us | 3.0 us | 3.0 us |
+| ss (mos_ss, 1.08 V) | 25 C | > 300 us | > 300 us | > 300 us |
+| ss (mos_ss, 1.08 V) | 110 C | 52.6 us | 27.6 us | 27.6 us |
+| ss (mos_ss, 1.08 V) | 125 C (the corner's) | 25.6 us | 13.7 us | 13.7 us |
+| ff (mos_ff, 1.32 V) | -40 C (the corner's) | 143.3 us | > 300 us | 143.3 us |
+| ff (mos_ff, 1.32 V) | 25 C | 20.1 us | 18.2 us | 18.2 us |
+| ff (mos_ff, 1.32 V) | 110 C | 1.1 us | 540 ns | 540 ns |
+
+The shortest at each corner: tt 3.0 us (110 C, clock stopped high); ss 13.7 us (125 C, clock stopped high); ff 540 ns (110 C, clock stopped high). The shortest of all: 540 ns (ff, 110 C, clock stopped high).
+
+A block that stops this macro's clock for longer than that must stop it only where no word line is read, and restart it with a reset (RN low) or a full clock cycle before the word lines are used again: past the limit a word line may have left its rail, and the gates whose inputs have drifted conduct from VDD to VSS, so the idle current rises (reports/macro_leakage.md; docs/macro.md, "Idle supply current and how long the clock may stop").
+
+Run: `python -m uvtspcslice macro-leakage` (the hold times, reports/macro_leakage.json), commit 2d34456, 2026-12-21 11:03 UTC.
+
 ## Acceptance bench (extracted macro vs Icarus model, 500 MHz; reports/macro.md)
 
 | corner | samples matching, ordered / random set | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch, ordered / random set (mV) | idle leakage (nW) |

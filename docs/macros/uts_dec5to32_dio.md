@@ -26,6 +26,27 @@ Size 28.80 x 90.72 um (2613 um2). Kit DRC items: 0; kit LVS: match. Views: `lib/
 
 Run: `scripts/bench_macro_char.py --before e681889 --only after` (the macro characterization at tt, ss, ff), commit 00fb568, 2026-12-20 13:57 UTC.
 
+## How long the clock may stop
+
+How long the clock may stay stopped, low (stopped after a falling edge) or high (after a rising edge), before a word line leaves its rail by 10 % of VDD (spec tolerances.wl_glitch_frac): the selected line falling or an unselected one rising. Nothing holds the row gates' outputs or the dynamic nodes while the clock is stopped: they drift by leakage, faster the hotter the die. Measured on the extracted macro in the state `make bench` leaves at the end of its ordered vector set (one word line selected, EN high), simulated to 300 us after the clock stopped, at each corner's process and supply (reports/macro_leakage.md); each figure is the last simulated instant before a word line is off its rail, rounded down; "> 300 us": no line left its rail within the run.
+
+| corner | temperature | clock stopped low | clock stopped high | the shorter of the two |
+|---|---|---|---|---|
+| tt (mos_tt, 1.20 V) | 25 C (the corner's) | 150.3 us | 118.6 us | 118.6 us |
+| tt (mos_tt, 1.20 V) | 110 C | 5.8 us | 2.0 us | 2.0 us |
+| ss (mos_ss, 1.08 V) | 25 C | > 300 us | > 300 us | > 300 us |
+| ss (mos_ss, 1.08 V) | 110 C | 40.7 us | 18.4 us | 18.4 us |
+| ss (mos_ss, 1.08 V) | 125 C (the corner's) | 20.1 us | 9.2 us | 9.2 us |
+| ff (mos_ff, 1.32 V) | -40 C (the corner's) | 133.0 us | > 300 us | 133.0 us |
+| ff (mos_ff, 1.32 V) | 25 C | 17.3 us | 9.4 us | 9.4 us |
+| ff (mos_ff, 1.32 V) | 110 C | 925 ns | 315 ns | 315 ns |
+
+The shortest at each corner: tt 2.0 us (110 C, clock stopped high); ss 9.2 us (125 C, clock stopped high); ff 315 ns (110 C, clock stopped high). The shortest of all: 315 ns (ff, 110 C, clock stopped high).
+
+A block that stops this macro's clock for longer than that must stop it only where no word line is read, and restart it with a reset (RN low) or a full clock cycle before the word lines are used again: past the limit a word line may have left its rail, and the gates whose inputs have drifted conduct from VDD to VSS, so the idle current rises (reports/macro_leakage.md; docs/macro.md, "Idle supply current and how long the clock may stop").
+
+Run: `python -m uvtspcslice macro-leakage` (the hold times, reports/macro_leakage.json), commit 2d34456, 2026-12-21 11:03 UTC.
+
 ## Acceptance bench (extracted macro vs Icarus model, 500 MHz; reports/macro.md)
 
 | corner | samples matching, ordered / random set | CLK->WL mean / max (ps) | energy per cycle (pJ) | unselected WL glitch, ordered / random set (mV) | idle leakage (nW) |

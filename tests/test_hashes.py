@@ -848,6 +848,51 @@ def test_flow_toolchain_file_term(rel, world, monkeypatch):
     assert_flows(monkeypatch, h0, True, True)
 
 
+
+def _full_digest(monkeypatch) -> str:
+    """The toolchain digest read from every file again (nothing kept)."""
+    monkeypatch.setattr(block, "_DIGESTS", {})
+    fresh_toolchain(monkeypatch)
+    return block.toolchain_digest()
+
+
+def test_toolchain_digest_kept_by_file_status_equals_the_full_one(world, monkeypatch):
+    """Taken again with the files unchanged, the kept digest is the one read from every
+    file; a digest is kept only when no file changed within block.RACY_S (just past the
+    window: kept; just inside: read, not kept)."""
+    import time
+    full = _full_digest(monkeypatch)
+    assert len(block._DIGESTS) == 1
+    fresh_toolchain(monkeypatch)
+    assert block.toolchain_digest() == full                       # the kept one
+    f = world / "orfs" / "Makefile"
+    same_copy(f.resolve(), f.with_suffix(".tmp")).replace(f)     # the same bytes, a file changed now
+    s = f.stat()
+    changed = max(s.st_mtime, s.st_ctime)
+    for after, kept in ((block.RACY_S * 1.05, True), (block.RACY_S * 0.95, False)):
+        monkeypatch.setattr(time, "time", lambda a=after: changed + a)
+        assert _full_digest(monkeypatch) == full
+        assert bool(block._DIGESTS) == kept, (after, kept)
+
+
+def test_toolchain_digest_moves_with_a_file_changed_in_place_at_its_old_mtime(world, monkeypatch):
+    """A file of the toolchain rewritten in place with one byte changed (the same inode and
+    size) and its mtime set back: the kept digest is not taken (its status differs by
+    ctime) and the digest moves to the one read from the new bytes."""
+    import os
+    f = world / "orfs" / "Makefile"
+    same_copy(f.resolve(), f.with_suffix(".tmp")).replace(f)
+    monkeypatch.setattr(block, "RACY_S", 0.0)                    # the status alone decides
+    before = _full_digest(monkeypatch)
+    assert block._DIGESTS
+    st = f.stat()
+    one_byte_changed(f, f)
+    os.utime(f, ns=(st.st_atime_ns, st.st_mtime_ns))
+    assert (f.stat().st_ino, f.stat().st_size, f.stat().st_mtime_ns) == (st.st_ino, st.st_size, st.st_mtime_ns)
+    fresh_toolchain(monkeypatch)                                  # the kept digests stay
+    moved = block.toolchain_digest()
+    assert moved != before and moved == _full_digest(monkeypatch)
+
 # -- term (flows): the spec values, through the SDC and config.mk -----------------------------
 # The flows read the spec through their SDC files and config.mk (tests/test_spec.py holds
 # each to [sdc.<flow>] and its clock); a spec value changed makes the committed flow files

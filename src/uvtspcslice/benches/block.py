@@ -179,21 +179,55 @@ def toolchain_files() -> list[Path]:
         + sorted((pdk.stdcell_dir() / "lib").glob("sg13g2_stdcell_*.lib"))
 
 
+# toolchain_digest's digests by what sets them: the tools' outputs and each file's name and
+# status (the file it resolves to, its device, inode, size, mtime and ctime); a process
+# whose _TOOLS is reset (tests/test_hashes.py takes it again some 280 times, ORFS and the
+# kit 22 MB each time) reads the files again only where one of them changed
+_DIGESTS: dict[tuple, str] = {}
+# a file changed less than this long ago is read again and its digest not kept: a second
+# change within the file system's timestamp step would leave its status as it was
+RACY_S = 2.0
+
+
+def _status_key(tool_lines: list[str], files: list[tuple[str, Path]]) -> tuple | None:
+    """What sets the digest, without reading a file; None if a file changed within RACY_S."""
+    import time
+    now = time.time()
+    key = [tuple(tool_lines)]
+    for name, f in files:
+        s = f.stat()
+        if now - s.st_mtime < RACY_S or now - s.st_ctime < RACY_S:
+            return None
+        key.append((name, str(f.resolve()), s.st_dev, s.st_ino, s.st_size, s.st_mtime_ns, s.st_ctime_ns))
+    return tuple(key)
+
+
 def toolchain_digest() -> str:
     """What a flow result depends on besides its design files: the tool versions
     (TOOLS) and the files of ORFS, the platform and the kit (toolchain_files), each
-    named by its path under FLOW_HOME (or the kit's stdcell folder)."""
+    named by its path under FLOW_HOME (or the kit's stdcell folder); the SHA-256 of the
+    tools' lines, then of each file's name, a NUL and its bytes."""
     global _TOOLS
     if _TOOLS is None:
-        h = hashlib.sha256()
+        lines = []
         for t, arg in TOOLS:
             p = subprocess.run([pdk.tool(t), arg], capture_output=True, text=True, env=pdk.tool_env())
-            h.update(f"{t}: {(p.stdout + p.stderr).strip()}\n".encode())
+            lines.append(f"{t}: {(p.stdout + p.stderr).strip()}\n")
         kit = pdk.stdcell_dir()
-        for f in toolchain_files():
-            name = f.relative_to(FLOW_HOME if f.is_relative_to(FLOW_HOME) else kit)
-            h.update(str(name).encode() + b"\0" + f.read_bytes())
+        files = [(str(f.relative_to(FLOW_HOME if f.is_relative_to(FLOW_HOME) else kit)), f)
+                 for f in toolchain_files()]
+        key = _status_key(lines, files)
+        if key is not None and key in _DIGESTS:
+            _TOOLS = _DIGESTS[key]
+            return _TOOLS
+        h = hashlib.sha256()
+        for line in lines:
+            h.update(line.encode())
+        for name, f in files:
+            h.update(name.encode() + b"\0" + f.read_bytes())
         _TOOLS = h.hexdigest()
+        if key is not None:
+            _DIGESTS[key] = _TOOLS
     return _TOOLS
 
 

@@ -143,12 +143,13 @@ def or_dio(c: Canvas, ins: list[str], wl: float = 0.4, wd: float = 0.4, wtlp: fl
     as above, shifted right by one island):
       NMOS NN |TLN| NF   VSS |TEN| NF |TLN| NN |A| ...
       PMOS NN |TLP| NF |TLP| NN
-    The left island's NN and the PMOS island's NN-left share one Metal1 column, as do their
-    NF; the PMOS NN-right joins that column below the island and the chain's NN above it (as
-    the one-finger TLP's NN does). The PMOS NF reaches the NMOS NF through GatPoly: both TLP
-    gates on a bridge below the PMOS island, from it a GatPoly line down past the NN wire
-    to a gate contact joined to the left island's NF and to TEN's NF by Metal1 (a jumper
-    carrying only the second fingers' current).
+    The left island's NN and the PMOS island's NN-left share one Metal1 column; the PMOS
+    NN-right joins that column by a Metal1 wire below the PMOS island and the chain's NN
+    above it (as the one-finger TLP's NN does). The NF nets cannot cross that wire in Metal1:
+    the PMOS NF reaches the NMOS NF through GatPoly, both TLP gates on a GatPoly plate below
+    the PMOS island (a contact joins the PMOS NF to it), from it a GatPoly line down past the
+    NN wire to a gate contact on the Metal1 wire that joins the left island's NF to TEN's NF
+    (a jumper carrying only the PMOS diode's current).
     """
     if fingers not in (1, 2):
         raise ValueError(f"or_dio: fingers must be 1 or 2, not {fingers}")

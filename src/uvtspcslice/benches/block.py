@@ -184,9 +184,9 @@ def toolchain_files() -> list[Path]:
 # whose _TOOLS is reset (tests/test_hashes.py takes it again some 280 times, ORFS and the
 # kit 22 MB each time) reads the files again only where one of them changed
 _DIGESTS: dict[tuple, str] = {}
-# a file changed less than this long ago is read again and its digest not kept: a second
+# a file changed less than this long ago (s) is read again and its digest not kept: a second
 # change within the file system's timestamp step would leave its status as it was
-RACY_S = 2.0
+RACY_S = float(spec("runs.status_racy_s"))
 
 
 def _status_key(tool_lines: list[str], files: list[tuple[str, Path]]) -> tuple | None:
